@@ -1,0 +1,264 @@
+"""Measurement code tests"""
+
+import math
+
+import numpy as np
+import pytest
+
+from model.measure import (average_power, crossings, cycles_per_window, frequency, read_wrdata,
+                           recovery_updates, restart_errors, settled_index, spur_dbc)
+
+NS = 1e-9
+PS = 1e-12
+
+
+def bessel(order, x, terms=20):
+    return sum((-1) ** k * (x / 2) ** (2 * k + order)
+               / (math.factorial(k) * math.factorial(k + order)) for k in range(terms))
+
+
+def sample_times(stop, mean_step, seed=1):
+    # jitter the steps as an adaptive-step simulator does
+    generator = np.random.default_rng(seed)
+    steps = mean_step * generator.uniform(0.5, 1.5, int(stop / mean_step * 1.2))
+    times = np.concatenate(([0.0], np.cumsum(steps)))
+    return times[times <= stop]
+
+
+# read_wrdata
+
+def write(path, text):
+    path.write_text(text)
+    return path
+
+
+def test_read_wrdata_known(tmp_path):
+    path = write(tmp_path / "wave.txt",
+                 " time            v(g)            v(r)           \n"
+                 " 0.00000000e+00  1.80000000e+00  0.00000000e+00 \n"
+                 " 1.00000000e-09  2.50000000e-01  1.75000000e+00 \n")
+    data = read_wrdata(path)
+    assert list(data) == ["time", "v(g)", "v(r)"]
+    assert data["time"].tolist() == [0.0, 1e-9]
+    assert data["v(g)"].tolist() == [1.8, 0.25]
+    assert data["v(r)"].tolist() == [0.0, 1.75]
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    " 0.0 1.8\n 1.0e-9 0.0\n",
+    " time v(g)\n",
+    " time v(g)\n 0.0 1.8\n 1.0e-9 0.0 0.5\n",
+    " time v(g)\n 0.0 1.8\n 1.0e-9 low\n",
+    " time v(g)\n 0.0 1.8\n 1.0e-9 nan\n",
+    " time v(g) v(g)\n 0.0 1.8 1.8\n",
+], ids=["empty", "no header", "no data", "ragged", "text field", "not finite", "repeated name"])
+def test_read_wrdata_garbled(tmp_path, text):
+    with pytest.raises(ValueError):
+        read_wrdata(write(tmp_path / "wave.txt", text))
+
+
+def test_read_wrdata_missing(tmp_path):
+    with pytest.raises(ValueError):
+        read_wrdata(tmp_path / "absent.txt")
+
+
+# crossings
+
+def test_crossings_asymmetric_ramp():
+    # rises over 1 ns and falls over 3 ns, twice
+    t = np.array([0, 1, 4, 5, 8]) * NS
+    v = np.array([0, 1.8, 0, 1.8, 0])
+    assert crossings(t, v, 0.9, "rise") == pytest.approx([0.5 * NS, 4.5 * NS], abs=1e-18)
+    assert crossings(t, v, 0.9, "fall") == pytest.approx([2.5 * NS, 6.5 * NS], abs=1e-18)
+    assert crossings(t, v, 0.45, "rise") == pytest.approx([0.25 * NS, 4.25 * NS], abs=1e-18)
+    assert crossings(t, v, 0.45, "fall") == pytest.approx([3.25 * NS, 7.25 * NS], abs=1e-18)
+
+
+def test_crossings_sample_on_level():
+    t = np.array([0.0, 1.0, 2.0, 3.0])
+    v = np.array([0.0, 0.9, 1.8, 0.9])
+    assert crossings(t, v, 0.9, "rise").tolist() == [1.0]
+    assert crossings(t, v, 0.9, "fall").tolist() == []
+
+
+def test_crossings_bad_input():
+    with pytest.raises(ValueError):
+        crossings([0, 1, 2], [0, 1, 0], 0.5, "up")
+    with pytest.raises(ValueError):
+        crossings([0, 1, 2], [0, 1], 0.5, "rise")
+    with pytest.raises(ValueError):
+        crossings([0, 2, 1], [0, 1, 0], 0.5, "rise")
+
+
+# frequency
+
+def test_frequency_known():
+    assert frequency(np.arange(10) * NS) == pytest.approx(1e9, rel=1e-12)
+    assert frequency([0, 2 * NS, 4 * NS]) == pytest.approx(5e8, rel=1e-12)
+
+
+def test_frequency_bad_input():
+    with pytest.raises(ValueError):
+        frequency([1 * NS])
+    with pytest.raises(ValueError):
+        frequency([2 * NS, 1 * NS])
+
+
+# restart_errors
+
+def windows(arrivals, period=1 * NS, cycles=10):
+    # end each window's r edges at its arrival at the gate
+    steps = np.arange(cycles - 1, -1, -1) * period
+    return np.concatenate([arrival - steps for arrival in arrivals])
+
+
+def test_restart_errors_known():
+    en = np.array([20, 40, 60]) * NS
+    errors = np.array([-30, 12, -5]) * PS
+    r_rise = windows(en + errors)
+    assert restart_errors(r_rise, en) == pytest.approx(errors, abs=1e-16)
+    assert restart_errors(r_rise, en, period=1 * NS) == pytest.approx(errors, abs=1e-16)
+
+
+def test_restart_errors_half_period():
+    r_rise = np.arange(10) * NS
+    assert restart_errors(r_rise, [5.6 * NS]) == pytest.approx([0.4 * NS], abs=1e-16)
+    with pytest.raises(ValueError):
+        restart_errors(r_rise, [5.6 * NS], period=0.6 * NS)
+    with pytest.raises(ValueError):
+        restart_errors(r_rise, [20 * NS])
+
+
+def test_restart_errors_bad_input():
+    with pytest.raises(ValueError):
+        restart_errors([], [1 * NS])
+    with pytest.raises(ValueError):
+        restart_errors([1 * NS], [1 * NS])
+    with pytest.raises(ValueError):
+        restart_errors([2 * NS, 1 * NS], [1 * NS])
+
+
+# cycles_per_window
+
+def test_cycles_per_window_known():
+    en = np.array([0, 20, 40]) * NS
+    g_fall = np.concatenate([
+        [-1 * NS],
+        0.05 * NS + np.arange(10) * NS,
+        20.05 * NS + np.arange(11) * 0.95 * NS,
+        40.05 * NS + np.arange(5) * NS,
+    ])
+    assert cycles_per_window(g_fall, en).tolist() == [10, 11]
+
+
+def test_cycles_per_window_edge_on_restart():
+    g_fall = np.array([0, 5, 10, 12]) * NS
+    assert cycles_per_window(g_fall, np.array([0, 10, 20]) * NS).tolist() == [2, 2]
+
+
+def test_cycles_per_window_bad_input():
+    with pytest.raises(ValueError):
+        cycles_per_window([1 * NS, 2 * NS], [0])
+    with pytest.raises(ValueError):
+        cycles_per_window([1 * NS, 2 * NS], [10 * NS, 0])
+
+
+# spur_dbc
+
+def three_tones(t, lower, upper):
+    carrier = 2 * np.pi * 1e9 * t
+    offset = 2 * np.pi * 50e6 * t
+    return (np.cos(carrier + 0.3) + lower * np.cos(carrier - offset + 1.1)
+            + upper * np.cos(carrier + offset - 0.7))
+
+
+@pytest.mark.parametrize("lower, upper", [(0.1, 0.03), (0.03, 0.1)])
+def test_spur_larger_sideband_either_side(lower, upper):
+    t = 3.3 * NS + sample_times(210 * NS, 20 * PS)
+    assert spur_dbc(t, three_tones(t, lower, upper), 1e9, 50e6) == pytest.approx(-20.0, abs=0.05)
+
+
+def test_spur_phase_modulated_square_wave():
+    # a phase deviation beta gives sidebands J1(beta) / J0(beta) on the fundamental
+    beta = 0.1
+    t = sample_times(400 * NS, 20 * PS, seed=2)
+    phase = 2 * np.pi * 1e9 * t + beta * np.sin(2 * np.pi * 50e6 * t)
+    v = 0.9 * (1 + np.tanh(np.sin(phase) / 0.15))
+    expected = 20 * math.log10(bessel(1, beta) / bessel(0, beta))
+    assert expected == pytest.approx(-26.0, abs=0.05)
+    assert spur_dbc(t, v, 1e9, 50e6) == pytest.approx(expected, abs=0.2)
+
+
+def test_spur_bad_input():
+    t = sample_times(70 * NS, 20 * PS)
+    with pytest.raises(ValueError):
+        spur_dbc(t, three_tones(t, 0.1, 0.1), 1e9, 50e6)
+    t = sample_times(200 * NS, 20 * PS)
+    with pytest.raises(ValueError):
+        spur_dbc(t, three_tones(t, 0.1, 0.1), 50e6, 1e9)
+    with pytest.raises(ValueError):
+        spur_dbc(t, three_tones(t, 0.1, 0.1)[:-1], 1e9, 50e6)
+
+
+# average_power
+
+def test_average_power_trapezoid():
+    # a plain mean of the samples would give 1.8 mW
+    t = np.array([0, 1, 2, 4]) * NS
+    i = np.array([0, 0, 2, 2]) * 1e-3
+    assert average_power(t, i, 1.8) == pytest.approx(2.25e-3, rel=1e-12)
+
+
+def test_average_power_sine():
+    t = sample_times(100 * NS, 20 * PS)
+    t = t * (100 * NS / t[-1])
+    i = 1e-3 + 0.5e-3 * np.sin(2 * np.pi * 1e9 * t)
+    assert average_power(t, i, 1.8) == pytest.approx(1.8e-3, rel=1e-3)
+
+
+def test_average_power_bad_input():
+    with pytest.raises(ValueError):
+        average_power([0, 1 * NS], [-1e-3, -1e-3], 1.8)
+    with pytest.raises(ValueError):
+        average_power([0, 1 * NS], [1e-3], 1.8)
+    with pytest.raises(ValueError):
+        average_power([0], [1e-3], 1.8)
+
+
+# recovery_updates
+
+def test_recovery_updates_known():
+    assert recovery_updates([60, 55, 40, 20, 5, -3, 2]) == 5
+    assert recovery_updates([-60, -50, -10, 4, -1]) == 3
+    assert recovery_updates([10, 4, 0, -2]) == 2
+
+
+def test_recovery_updates_never():
+    with pytest.raises(ValueError):
+        recovery_updates([10, 5, 3])
+    with pytest.raises(ValueError):
+        recovery_updates([0, 1, -1])
+    with pytest.raises(ValueError):
+        recovery_updates([5])
+
+
+# settled_index
+
+def test_settled_index_known():
+    errors = [50, 20, -8, 3, -12, 4, -2, 1]
+    assert settled_index(errors, 5) == 5
+    assert settled_index(errors, 15) == 2
+    assert settled_index(errors, 60) == 0
+    assert settled_index([-50, 3], 5) == 1
+
+
+def test_settled_index_never():
+    with pytest.raises(ValueError):
+        settled_index([1, 2, 30], 5)
+    with pytest.raises(ValueError):
+        settled_index([1, 2, -30], 5)
+    with pytest.raises(ValueError):
+        settled_index([], 5)
+    with pytest.raises(ValueError):
+        settled_index([1, 2], -1)

@@ -1,0 +1,85 @@
+"""Window error and retime margin tests"""
+
+import numpy as np
+import pytest
+
+from model.measure import retime_margin, window_errors
+
+NS = 1e-9
+PS = 1e-12
+
+
+def test_window_errors_early_and_late():
+    # window 0 waits 30 ps at the gate, window 1 arrives 80 ps late
+    restarts = np.array([10, 30]) * NS
+    en_rise = restarts + 0.2 * NS
+    r_rise = np.array([en_rise[0] - 30 * PS, en_rise[1] + 80 * PS])
+    g_fall = np.array([en_rise[0] + 40 * PS, r_rise[1] + 40 * PS])
+    errors, starts, overrun = window_errors(restarts, en_rise, r_rise, g_fall)
+    assert errors == pytest.approx([-30 * PS, 80 * PS], abs=0.01 * PS)
+    assert starts == pytest.approx(en_rise)
+    assert not overrun.any()
+
+
+def test_window_errors_overrun_uses_median_delay():
+    # the middle restart finds en high, so it has no en edge of its own
+    restarts = np.array([10, 30, 50]) * NS
+    en_rise = np.array([10.2, 50.2]) * NS
+    r_rise = np.array([10.19, 30.45, 50.17]) * NS
+    g_fall = np.array([10.24, 30.49, 50.22]) * NS
+    errors, starts, overrun = window_errors(restarts, en_rise, r_rise, g_fall)
+    assert overrun.tolist() == [False, True, False]
+    assert starts[1] == pytest.approx(30.2 * NS)
+    assert errors == pytest.approx([-10 * PS, 250 * PS, -30 * PS], abs=0.01 * PS)
+
+
+def test_window_errors_takes_last_r_before_g():
+    # two r edges before g falls: the later one is the arrival
+    restarts = np.array([10]) * NS
+    en_rise = np.array([10.2]) * NS
+    r_rise = np.array([9.2, 10.15]) * NS
+    g_fall = np.array([10.25]) * NS
+    errors, _, _ = window_errors(restarts, en_rise, r_rise, g_fall)
+    assert errors[0] == pytest.approx(-50 * PS, abs=0.01 * PS)
+
+
+@pytest.mark.parametrize("broken", ["restarts", "en_rise", "r_rise", "g_fall"])
+def test_window_errors_missing_edges(broken):
+    edges = {"restarts": [10 * NS], "en_rise": [10.2 * NS], "r_rise": [10.1 * NS], "g_fall": [10.25 * NS]}
+    edges[broken] = []
+    with pytest.raises(ValueError):
+        window_errors(**edges)
+
+
+def test_window_errors_garbled():
+    with pytest.raises(ValueError):
+        window_errors([20 * NS, 10 * NS], [10.2 * NS], [10.1 * NS], [10.25 * NS])
+    with pytest.raises(ValueError):
+        window_errors([10 * NS], [10.2 * NS], [float("nan")], [10.25 * NS])
+    with pytest.raises(ValueError):
+        # g never falls after the window opens
+        window_errors([10 * NS], [10.2 * NS], [10.1 * NS], [9 * NS])
+
+
+def test_retime_margin_least_in_both_orders():
+    # margins 120 ps and 300 ps, then the same in the other order
+    en_fall = np.array([10, 30]) * NS
+    r_rise = np.array([10.12, 30.3, 40]) * NS
+    assert retime_margin(en_fall, r_rise, (0, 40 * NS)) == pytest.approx(120 * PS)
+    r_rise = np.array([10.3, 30.12, 40]) * NS
+    assert retime_margin(en_fall, r_rise, (0, 40 * NS)) == pytest.approx(120 * PS)
+
+
+def test_retime_margin_ignores_edges_outside_span():
+    en_fall = np.array([10, 30]) * NS
+    r_rise = np.array([10.05, 30.3]) * NS
+    assert retime_margin(en_fall, r_rise, (20 * NS, 40 * NS)) == pytest.approx(300 * PS)
+
+
+def test_retime_margin_fails_without_edges():
+    with pytest.raises(ValueError):
+        retime_margin([10 * NS], [10.1 * NS], (20 * NS, 40 * NS))
+    with pytest.raises(ValueError):
+        retime_margin([10 * NS], [9 * NS], (0, 40 * NS))
+    with pytest.raises(ValueError):
+        retime_margin(["x"], [9 * NS], (0, 40 * NS))
