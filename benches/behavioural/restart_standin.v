@@ -30,8 +30,14 @@ module restart_standin (
         if (request) request <= #30 1'b0;
 
     // Retime tc on r falling; a pending request clears it
-    always @(negedge r)
-        if (!request) retimed <= #120 tc;
+    // The request is checked again when the retimed value lands, because a
+    // retime that lands after the request has cleared it would halt the
+    // relaunched window for a whole window.
+    reg sampled;
+    always @(negedge r) begin
+        sampled = tc;
+        #120 if (!request) retimed = sampled;
+    end
     always @(posedge request)
         retimed <= 1'b0;
 

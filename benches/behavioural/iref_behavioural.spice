@@ -1,0 +1,4 @@
+* Reference stand-in
+.subckt iref vdd vss enb ibias
+Iref vdd ibias 20u
+.ends iref

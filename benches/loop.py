@@ -1,0 +1,218 @@
+#!/usr/bin/env python3
+"""Loop bench"""
+
+import argparse
+import concurrent.futures
+import json
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import measure  # noqa: E402
+
+WINDOW = 20e-9
+RATIO = 20
+HELD = 16
+SETTLE_MARGIN = 4
+OFFSET_PS = 60.0
+FIRST_RESTART = 30e-9
+STEPS_PER_CYCLE = 50
+RUN_TIME = {"early": 0.9e-6, "late": 1.2e-6}
+KIT_CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+PROBES = ["v(ref)", "v(xpll.en)", "v(xpll.g)", "v(xpll.r)", "v(out)", "v(early)", "v(phase)", "v(overrun)",
+          *[f"v(dac{bit})" for bit in range(9, -1, -1)], "i(vdd)"]
+
+
+# A rejected time step can leave Icarus a few ps ahead of ngspice. The
+# logic samples only ref-synchronous inputs, so the message is not a failure.
+REVERSAL = re.compile(r"Error: time reversal \([^)]*\) in Icarus Shim VPI!")
+FAILURE = re.compile(r"(?i)\berror\b|simulation\(s\) aborted|timestep too small|unable to open|mismatched|"
+                     r"could not find a valid modelname")
+
+
+def log(message):
+    print(f"loop: {message}", file=sys.stderr, flush=True)
+
+
+def loop_deck(start, preset, band, environment, standins=()):
+    """The whole transistor deck, from a preset code, with the logic in d_cosim."""
+    vdd = environment["vdd"]
+    stop = RUN_TIME[start]
+    step = 1e-9 / STEPS_PER_CYCLE
+    includes = [f'.include "{path}"' for path in standins]
+    includes += [f'.include "{environment["header"]}"', f'.include "{environment["netlist"]}"',
+                 f'.include "{ROOT / "cells" / "pll.spice"}"', f'.include "{ROOT / "cells" / "ctrl_io.spice"}"',
+                 f'.include "{os.path.expandvars(KIT_CELLS)}"']
+    dac_pins = " ".join(f"dac{bit}" for bit in range(9, -1, -1))
+    band_pins = " ".join(f"band{bit}" for bit in range(4, -1, -1))
+    trim_pins = " ".join(f"trim{bit}" for bit in range(4, -1, -1))
+    ratio_pins = " ".join(f"ratio{bit}" for bit in range(4, -1, -1))
+    return f"""* Loop bench, {start} start
+{chr(10).join(includes)}
+
+* Supplies; the IP alone draws from vdd
+vdd vdd 0 {vdd}
+vbench vbench 0 {vdd}
+
+* Reference through a source impedance and a kit driver
+vrefsrc refsrc 0 pulse(0 {vdd} 2n 100p 100p 4.9n 10n)
+rsource refsrc refin 50
+xrefdrv refin 0 0 vbench vbench ref sky130_fd_sc_hd__clkbuf_4
+vrstsrc rstsrc 0 pulse(0 {vdd} 15n 100p 100p 10u 20u)
+xrstdrv rstsrc 0 0 vbench vbench rst_n sky130_fd_sc_hd__buf_1
+
+* Logic, with a kit buffer on every output
+xctrl vdd 0 ref rst_n early overrun phase count {dac_pins} {band_pins} {trim_pins} cal freerun {ratio_pins} enb
++ ctrl_io dac_preset={preset} band_preset={band} ratio_set={RATIO}
+
+* The IP and its link clock tree
+xpll vdd 0 ref out early overrun phase count {dac_pins} {band_pins} {trim_pins} cal freerun {ratio_pins} enb pll
+cload out 0 0.5p
+
+.options method=trap
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+tran {step:.4g} {stop:.4g} 0 {step:.4g}
+wrdata loop_{start}.txt {" ".join(PROBES)}
+quit
+.endc
+.end
+"""
+
+
+def run_ngspice(deck_path, log_path):
+    """Run one deck; any error line but the co-simulator's time reversal fails it."""
+    with open(log_path, "w") as handle:
+        done = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=deck_path.parent, stdout=handle,
+                              stderr=subprocess.STDOUT)
+    text = Path(log_path).read_text(errors="replace")
+    failures = [line for line in text.splitlines() if FAILURE.search(REVERSAL.sub("", line))]
+    if done.returncode != 0 or failures:
+        raise RuntimeError(f"ngspice failed on {deck_path.name}: {(failures or ['exit code'])[0]}; see {log_path}")
+    return text
+
+
+def window_codes(data, times):
+    """The DAC code read from the logic's buffered outputs at each time."""
+    code = np.zeros(len(times), dtype=int)
+    for bit in range(10):
+        level = np.interp(times, data["time"], data[f"v(dac{bit})"])
+        code += (level > 0.5 * level.max()).astype(int) << bit
+    return code
+
+
+def analyse(data, vdd):
+    """Restart errors and the figures of the held windows."""
+    t = data["time"]
+    half = vdd / 2
+    ref_rise = measure.crossings(t, data["v(ref)"], half, "rise")
+    phase = data["v(phase)"]
+    # A restart edge is a ref edge after which phase goes high
+    restarts = np.array([edge for edge in ref_rise
+                         if np.interp(edge + 2e-9, t, phase) > half and np.interp(edge - 0.5e-9, t, phase) < half
+                         and edge > FIRST_RESTART])
+    en_rise = measure.crossings(t, data["v(xpll.en)"], half, "rise")
+    en_fall = measure.crossings(t, data["v(xpll.en)"], half, "fall")
+    r_rise = measure.crossings(t, data["v(xpll.r)"], half, "rise")
+    g_fall = measure.crossings(t, data["v(xpll.g)"], half, "fall")
+    errors, starts, overruns = measure.window_errors(restarts, en_rise, r_rise, g_fall)
+    codes = window_codes(data, starts + WINDOW * 0.75)
+    # Updates made in the first direction, before the decisions first turn
+    recovered = measure.recovery_updates(np.diff(codes))
+    settled = recovered + SETTLE_MARGIN
+    first_held = len(errors) - HELD
+    if first_held < settled:
+        raise RuntimeError(f"the loop settled at window {settled} of {len(errors)}, too late to hold {HELD} windows")
+    held = slice(first_held, len(errors))
+    span = (starts[first_held], starts[-1])
+    if span[1] + WINDOW > t[-1]:
+        span = (starts[first_held - 1], starts[-2])
+    out_rise = measure.crossings(t, data["v(out)"], half, "rise")
+    held_out = out_rise[(out_rise >= span[0]) & (out_rise < span[1])]
+    inside = (t >= span[0]) & (t <= span[1])
+    figures = {
+        "lock_error_ps": float(np.max(np.abs(errors[held])) * 1e12),
+        "f_out_mhz": float(len(held_out) / (span[1] - span[0]) / 1e6),
+        "retime_margin_ps": measure.retime_margin(en_fall, r_rise, span) * 1e12,
+        "spur_dbc": measure.spur_dbc(t[inside], data["v(out)"][inside], RATIO / WINDOW, 1 / WINDOW),
+        "power_mw": measure.average_power(t[inside], -data["i(vdd)"][inside], vdd) * 1e3,
+        "cycles_min": int(min(measure.cycles_per_window(g_fall, en_rise[en_rise > span[0]]), default=0)),
+    }
+    trace = {"window": list(range(len(errors))), "error_ps": [e * 1e12 for e in errors], "code": codes.tolist(),
+             "overrun": overruns.tolist(), "recovered": int(recovered), "first_held": int(first_held)}
+    return figures, trace
+
+
+def environment_from_signoff():
+    needed = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
+    if missing := [name for name in needed if not os.environ.get(name)]:
+        raise SystemExit(f"loop: missing {', '.join(missing)}; run it through signoff")
+    return {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
+            "folder": Path(os.environ["SIGNOFF_DIR"]), "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "corner": os.environ["SIGNOFF_CORNER"]}
+
+
+def main():
+    parser = argparse.ArgumentParser(description="transistor loop at one corner")
+    parser.add_argument("--standin", action="append", default=[], help="stand-in file included ahead of the cells")
+    parser.add_argument("--preset", type=int, help="code for 1 GHz, when not searched")
+    parser.add_argument("--band", type=int, help="band for 1 GHz, when not searched")
+    parser.add_argument("--step-ps", type=float, help="window-end move of one code, when not searched")
+    args = parser.parse_args()
+    environment = environment_from_signoff()
+    folder = environment["folder"]
+    began = time.time()
+
+    # Find the band and code for 1 GHz at this corner
+    if args.preset is None:
+        from benches import ring
+        point = ring.operating_point(environment, target_hz=RATIO / WINDOW)
+        band, code, step_ps = point["band"], point["code"], point["step_ps"]
+    else:
+        band, code, step_ps = args.band, args.preset, args.step_ps
+    offset = int(round(OFFSET_PS / step_ps))
+    presets = {"early": min(code + offset, 1023), "late": max(code - offset, 0)}
+    log(f"{environment['corner']}: band {band}, code {code} for 1 GHz, {step_ps:.2f} ps a code, presets {presets}")
+
+    # Run both starts side by side, one thread each
+    standins = [str(Path(path).resolve()) for path in args.standin]
+    decks = {}
+    for start, preset in presets.items():
+        decks[start] = folder / f"loop_{start}.sp"
+        decks[start].write_text(loop_deck(start, preset, band, environment, standins))
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        jobs = {start: pool.submit(run_ngspice, deck, folder / f"loop_{start}.log") for start, deck in decks.items()}
+        for start, job in jobs.items():
+            job.result()
+            log(f"{start} start simulated after {time.time() - began:.0f} s")
+
+    # Measure the held windows of each start
+    results = {}
+    for start in presets:
+        data = measure.read_wrdata(folder / f"loop_{start}.txt")
+        results[start] = analyse(data, environment["vdd"])
+    figures, trace = results["early"]
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    for start, (_, start_trace) in results.items():
+        print(f"updates_{start} = {start_trace['recovered']}")
+    print(f"loop_seconds = {time.time() - began:.0f}")
+    summary = {"corner": environment["corner"], "band": band, "code": code, "step_ps": step_ps, "presets": presets,
+               "figures": figures, "traces": {start: trace for start, (_, trace) in results.items()}}
+    (folder / "loop.json").write_text(json.dumps(summary, indent=1))
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,92 @@
+* Logic interface for transistor decks
+
+* The deck includes the kit's sky130_fd_sc_hd spice library once and sets the vdd parameter.
+* Icarus runs once per ngspice process, so a deck holds exactly one ctrl_io and no other ivlng model.
+
+.subckt ctrl_io vdd vss ref rst_n early overrun phase count
++ dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0
++ band4 band3 band2 band1 band0 trim4 trim3 trim2 trim1 trim0
++ cal freerun ratio4 ratio3 ratio2 ratio1 ratio0 enb
++ params: dac_preset=512 band_preset=16 ratio_set=20 vvp="build/rtl/pll_ctrl.vvp"
+
+* Preset bits as constant levels
+* They stand in for the register block and are sensed once, so they cost nothing in the transient.
+vdac_preset9 dac_preset9 vss {vdd*(floor(dac_preset/512) - 2*floor(dac_preset/1024))}
+vdac_preset8 dac_preset8 vss {vdd*(floor(dac_preset/256) - 2*floor(dac_preset/512))}
+vdac_preset7 dac_preset7 vss {vdd*(floor(dac_preset/128) - 2*floor(dac_preset/256))}
+vdac_preset6 dac_preset6 vss {vdd*(floor(dac_preset/64) - 2*floor(dac_preset/128))}
+vdac_preset5 dac_preset5 vss {vdd*(floor(dac_preset/32) - 2*floor(dac_preset/64))}
+vdac_preset4 dac_preset4 vss {vdd*(floor(dac_preset/16) - 2*floor(dac_preset/32))}
+vdac_preset3 dac_preset3 vss {vdd*(floor(dac_preset/8) - 2*floor(dac_preset/16))}
+vdac_preset2 dac_preset2 vss {vdd*(floor(dac_preset/4) - 2*floor(dac_preset/8))}
+vdac_preset1 dac_preset1 vss {vdd*(floor(dac_preset/2) - 2*floor(dac_preset/4))}
+vdac_preset0 dac_preset0 vss {vdd*(dac_preset - 2*floor(dac_preset/2))}
+vband_preset4 band_preset4 vss {vdd*(floor(band_preset/16) - 2*floor(band_preset/32))}
+vband_preset3 band_preset3 vss {vdd*(floor(band_preset/8) - 2*floor(band_preset/16))}
+vband_preset2 band_preset2 vss {vdd*(floor(band_preset/4) - 2*floor(band_preset/8))}
+vband_preset1 band_preset1 vss {vdd*(floor(band_preset/2) - 2*floor(band_preset/4))}
+vband_preset0 band_preset0 vss {vdd*(band_preset - 2*floor(band_preset/2))}
+vratio_set4 ratio_set4 vss {vdd*(floor(ratio_set/16) - 2*floor(ratio_set/32))}
+vratio_set3 ratio_set3 vss {vdd*(floor(ratio_set/8) - 2*floor(ratio_set/16))}
+vratio_set2 ratio_set2 vss {vdd*(floor(ratio_set/4) - 2*floor(ratio_set/8))}
+vratio_set1 ratio_set1 vss {vdd*(floor(ratio_set/2) - 2*floor(ratio_set/4))}
+vratio_set0 ratio_set0 vss {vdd*(ratio_set - 2*floor(ratio_set/2))}
+
+* Sense analog nets at half supply
+.model ctrl_io_sense adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+asense_loop [ref rst_n early overrun phase count] [d_ref d_rst_n d_early d_overrun d_phase d_count] ctrl_io_sense
+asense_preset [dac_preset9 dac_preset8 dac_preset7 dac_preset6 dac_preset5 dac_preset4 dac_preset3 dac_preset2 dac_preset1 dac_preset0
++ band_preset4 band_preset3 band_preset2 band_preset1 band_preset0 ratio_set4 ratio_set3 ratio_set2 ratio_set1 ratio_set0]
++ [d_dac_preset9 d_dac_preset8 d_dac_preset7 d_dac_preset6 d_dac_preset5 d_dac_preset4 d_dac_preset3 d_dac_preset2 d_dac_preset1 d_dac_preset0
++ d_band_preset4 d_band_preset3 d_band_preset2 d_band_preset1 d_band_preset0 d_ratio_set4 d_ratio_set3 d_ratio_set2 d_ratio_set1 d_ratio_set0] ctrl_io_sense
+
+* Run pll_ctrl in Icarus
+* Vectors follow the module's port order, inputs then outputs, each bus MSB first.
+.model ctrl_io_logic d_cosim simulation="ivlng" sim_args=[{vvp}] delay=10p
+alogic [d_ref d_rst_n d_early d_overrun d_phase d_count
++ d_dac_preset9 d_dac_preset8 d_dac_preset7 d_dac_preset6 d_dac_preset5 d_dac_preset4 d_dac_preset3 d_dac_preset2 d_dac_preset1 d_dac_preset0
++ d_band_preset4 d_band_preset3 d_band_preset2 d_band_preset1 d_band_preset0 d_ratio_set4 d_ratio_set3 d_ratio_set2 d_ratio_set1 d_ratio_set0]
++ [d_dac9 d_dac8 d_dac7 d_dac6 d_dac5 d_dac4 d_dac3 d_dac2 d_dac1 d_dac0
++ d_band4 d_band3 d_band2 d_band1 d_band0 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0
++ d_cal d_freerun d_ratio4 d_ratio3 d_ratio2 d_ratio1 d_ratio0 d_enb] ctrl_io_logic
+
+* Drive logic levels
+.model ctrl_io_drive dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p
+adrive [d_dac9 d_dac8 d_dac7 d_dac6 d_dac5 d_dac4 d_dac3 d_dac2 d_dac1 d_dac0
++ d_band4 d_band3 d_band2 d_band1 d_band0 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0
++ d_cal d_freerun d_ratio4 d_ratio3 d_ratio2 d_ratio1 d_ratio0 d_enb]
++ [a_dac9 a_dac8 a_dac7 a_dac6 a_dac5 a_dac4 a_dac3 a_dac2 a_dac1 a_dac0
++ a_band4 a_band3 a_band2 a_band1 a_band0 a_trim4 a_trim3 a_trim2 a_trim1 a_trim0
++ a_cal a_freerun a_ratio4 a_ratio3 a_ratio2 a_ratio1 a_ratio0 a_enb] ctrl_io_drive
+
+* Reach the blocks through kit buffers
+xbuf_dac9 a_dac9 vss vss vdd vdd dac9 sky130_fd_sc_hd__buf_1
+xbuf_dac8 a_dac8 vss vss vdd vdd dac8 sky130_fd_sc_hd__buf_1
+xbuf_dac7 a_dac7 vss vss vdd vdd dac7 sky130_fd_sc_hd__buf_1
+xbuf_dac6 a_dac6 vss vss vdd vdd dac6 sky130_fd_sc_hd__buf_1
+xbuf_dac5 a_dac5 vss vss vdd vdd dac5 sky130_fd_sc_hd__buf_1
+xbuf_dac4 a_dac4 vss vss vdd vdd dac4 sky130_fd_sc_hd__buf_1
+xbuf_dac3 a_dac3 vss vss vdd vdd dac3 sky130_fd_sc_hd__buf_1
+xbuf_dac2 a_dac2 vss vss vdd vdd dac2 sky130_fd_sc_hd__buf_1
+xbuf_dac1 a_dac1 vss vss vdd vdd dac1 sky130_fd_sc_hd__buf_1
+xbuf_dac0 a_dac0 vss vss vdd vdd dac0 sky130_fd_sc_hd__buf_1
+xbuf_band4 a_band4 vss vss vdd vdd band4 sky130_fd_sc_hd__buf_1
+xbuf_band3 a_band3 vss vss vdd vdd band3 sky130_fd_sc_hd__buf_1
+xbuf_band2 a_band2 vss vss vdd vdd band2 sky130_fd_sc_hd__buf_1
+xbuf_band1 a_band1 vss vss vdd vdd band1 sky130_fd_sc_hd__buf_1
+xbuf_band0 a_band0 vss vss vdd vdd band0 sky130_fd_sc_hd__buf_1
+xbuf_trim4 a_trim4 vss vss vdd vdd trim4 sky130_fd_sc_hd__buf_1
+xbuf_trim3 a_trim3 vss vss vdd vdd trim3 sky130_fd_sc_hd__buf_1
+xbuf_trim2 a_trim2 vss vss vdd vdd trim2 sky130_fd_sc_hd__buf_1
+xbuf_trim1 a_trim1 vss vss vdd vdd trim1 sky130_fd_sc_hd__buf_1
+xbuf_trim0 a_trim0 vss vss vdd vdd trim0 sky130_fd_sc_hd__buf_1
+xbuf_cal a_cal vss vss vdd vdd cal sky130_fd_sc_hd__buf_1
+xbuf_freerun a_freerun vss vss vdd vdd freerun sky130_fd_sc_hd__buf_1
+xbuf_ratio4 a_ratio4 vss vss vdd vdd ratio4 sky130_fd_sc_hd__buf_1
+xbuf_ratio3 a_ratio3 vss vss vdd vdd ratio3 sky130_fd_sc_hd__buf_1
+xbuf_ratio2 a_ratio2 vss vss vdd vdd ratio2 sky130_fd_sc_hd__buf_1
+xbuf_ratio1 a_ratio1 vss vss vdd vdd ratio1 sky130_fd_sc_hd__buf_1
+xbuf_ratio0 a_ratio0 vss vss vdd vdd ratio0 sky130_fd_sc_hd__buf_1
+xbuf_enb a_enb vss vss vdd vdd enb sky130_fd_sc_hd__buf_1
+
+.ends ctrl_io

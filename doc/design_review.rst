@@ -1,0 +1,105 @@
+Design review
+=============
+
+The plan was reviewed twice before design work, by reading and arithmetic, with no circuit simulated. Each row gives the failing case that was shown, its severity, the fix taken into the design, and the test or run that covers it. A row marked *not covered yet* has its fix in the design description but no test or run that exercises it; those parts are listed in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 28 20
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The NAND gate cannot advance a late ring, so a late window's error carries into the next. From a 60 ps late preset at 1 GHz the window ends run 60, 118, 174 and 218 ps before an overrun, and a model without that memory needs about 6 times fewer updates to recover.
+     - high
+     - The plant is modelled as x(k+1) = max(0, x(k)) + ΔL(k) + j(k) with the overrun threshold, and the loop bench runs the transistor loop from both an early and a late preset.
+     - Loop bench (``updates_early``, ``updates_late``). The model comparison (``model_agreement``) is not covered yet.
+   * - R2
+     - With tc retimed on g rising, en must fall within 2d − 70 ps (263 ps at 1 GHz), which a TSPC retime and the en load miss at ss, 1.71 V, 125 °C, so g runs a runt and the count fails.
+     - high
+     - tc is retimed on r falling, which allows 3d − 70 ps. The detector has its own clock buffer, so en loads only the gate.
+     - ``retime_margin`` in the loop bench; ``divider_retime`` in the divider bench at every corner.
+   * - R3
+     - An overrun cannot relaunch a NAND-gated ring, and a tc retimed after the restart edge drops en for a whole window, so a 950 to 1000 MHz step can deadlock.
+     - high
+     - A set-dominant restart request holds en high until g falls and clears the tc retime flop. An overrun counts as a late window and no window is lost.
+     - The restart overrun case in ``doc/notes/restart-modes.md`` (schematic, scratch run) and the late-start loop run. A restart bench with tc swept 0 to 430 ps is not covered yet.
+   * - R4
+     - The band search decided at mid code with a 3.1 % count step, so at ss_hot near 1000 MHz it kept a band whose DAC then railed, and repeated forever.
+     - high
+     - Count over 1024 reference periods, test the two bracketing bands at codes 102 and 921, hop one band on a rail exit and enter FAIL after two.
+     - Not covered yet (band search logic).
+   * - R5
+     - TRIM ran the ring open loop at mid code, so a band 1 % slow overran in half the trim windows and trim ran to a rail.
+     - high
+     - In cal mode en follows the reference alone, falling mid-window and rising at the restart edge, and overrun is ignored.
+     - Restart cal mode in ``doc/notes/restart-modes.md`` (schematic, scratch run). The logic trim case is not covered yet.
+   * - R6
+     - With the DAC moving at mid-window, ACQUIRE settled into a three-level cycle and handed over 8 to 24 codes off, and relock took 2.1 to 4.1 µs.
+     - high
+     - A ratio write enters ACQUIRE, gears step 16, 4 and 1 at the first and third sign change, loss of lock is a run of 40 not counted in the first 32 TRACK windows, and relock is measured to a lock held 32 windows.
+     - Not covered yet (gears, relock).
+   * - R7
+     - A high-po resistor rises 6.2 % from 27 to 125 °C, so a loop calibrated near code 800 rails the DAC when hot.
+     - high
+     - The reference mixes resistor types to cancel the first-order coefficient, and TRACK hops one band near a rail.
+     - The reference's mixed resistors are in ``cells/iref.spice``. The drift at fixed code and the temperature ramp are not covered yet.
+   * - R8
+     - A 5 + 5 segmented DAC with a plain scaled mirror moves its ratio by 3 to 6 % as ictl moves, so the step at a carry is negative or 10 to 15 ps.
+     - high
+     - The fine bits divide one coarse unit cell, so every carry is monotonic by construction.
+     - ``dac_step_min`` and ``dac_step_max`` over every coarse carry in the ring bench.
+   * - R9
+     - The static error terms were added in quadrature although the row holds on every sample, and the detector's threshold on the slow r edge was not budgeted.
+     - medium
+     - A gate symmetric in its two inputs, a trim step of 4 ps or less, and a detector input that replicates the gate's.
+     - Not covered yet (``phase_error`` over 12 samples needs the restart bench).
+   * - R10
+     - CI time did not count planted faults rerunning their rows nor a drawn block's configuration.
+     - medium
+     - At most 200 CPU-minutes in all, the loop at 50 steps a cycle for at most 1.2 µs a run, faults aimed at short benches, and every bench sets minutes.
+     - CI prints each bench's time at each corner.
+   * - R11
+     - The 20 µA bias chain adds 5 to 8 ps of window-end jitter unless its gate node is filtered, and the buffer's power line was below what the 0.5 pF load alone takes.
+     - medium
+     - The DAC bias is filtered below 1 MHz and the buffer is budgeted at 3.5 mW.
+     - ``power`` in the loop bench. The jitter estimate is not covered yet.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 28 20
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A ratio write from 10 to 20 enters ACQUIRE, which moves only dac, so the DAC rails at about 625 MHz, no sign change ever comes and two rail exits give FAIL. One band cannot follow a rate change larger than itself.
+     - high
+     - A ratio write whose target lies outside the measured range of the current band runs BAND before ACQUIRE, and so does a rail reached in ACQUIRE. Steps within a band keep the direct path.
+     - Not built yet (sequencer).
+   * - S2
+     - At ss_hot with a band step of 1.18, the 10 % to 90 % code ranges of adjacent bands leave a gap near 1000 MHz, so BAND finds no band for a frequency that both bands can make.
+     - high
+     - The band step is held to at most 1.13 at every corner, high capacitors included, so adjacent 10 % to 90 % ranges overlap by more than the count error.
+     - ``band_step`` in the ring bench at every corner.
+   * - S3
+     - A band hop in TRACK presets dac from a ratio measured to 0.8 %, so the ring may start 160 ps slow a window, and the late-side carry passes 5d, so a window loses a cycle. BAND also measures only the two bands bracketing the target.
+     - high
+     - BAND measures both neighbours of the chosen band, each hop is preset faster than the target by more than the measurement error, and TRACK uses 4-step moves until the first sign change.
+     - Not built yet (TRACK hop).
+   * - S4
+     - No transistor run exercised the divider at any ratio but 20, so a missed swallow at ss_hot would lock every odd ratio one cycle short with every row met.
+     - high
+     - A transistor run of ring, restart, prescaler and counter at every corner for M = 10 to 20 fails unless every window holds exactly M cycles.
+     - ``divider_count`` in the divider bench at every corner.
