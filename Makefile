@@ -1,18 +1,30 @@
 # blockrestartpll
 
-PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/pll.toml
+VENV := build/venv
+SIM := build/signoff/pll.sim
 
-.PHONY: all tables rtl test lock ring loop signoff clean
+# Every recipe runs the pinned Python environment first on PATH
+export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-all: tables rtl
+.PHONY: all env tables rtl test ring loop divider detector signoff clean
+
+all: env tables rtl
+
+# Install the pinned Python packages
+env: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # Build the gm/ID and delay tables from ngspice sweeps
-tables:
-	$(PYTHON) model/tables.py --out build/tables
+tables: env
+	python3 model/tables.py --out build/tables
 
-# Compile the accumulator for d_cosim
+# Compile the logic for d_cosim
 rtl: build/rtl/pll_ctrl.vvp
 
 build/rtl/pll_ctrl.vvp: rtl/pll_ctrl.sv
@@ -20,18 +32,25 @@ build/rtl/pll_ctrl.vvp: rtl/pll_ctrl.sv
 	iverilog -g2012 -o $@ $<
 
 # Run the unit tests
-test:
-	$(PYTHON) -m pytest -q tests
+test: env rtl
+	python3 -m pytest -q tests
 
-# Run the typical-corner ring bench
-ring:
+# Run the typical-corner ring bench and plot its tuning curves
+ring: env
 	$(SIGNOFF) sim $(CONFIG) ring --corner tt
+	python3 benches/plot_ring.py $(SIM).ring/spec/ring/tt/ring.json doc/plots/ring_tuning.png
 
-# Run the typical-corner lock transient, with its plot
-loop: rtl
+# Run the typical-corner lock transient and plot it
+loop: env rtl
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt
+	python3 benches/plot_loop.py $(SIM).loop/spec/loop/tt/loop.json doc/plots/lock_transient.png
 
-signoff: rtl
+# Run the divider over every ratio at every corner
+divider: env
+	$(SIGNOFF) sim $(CONFIG) divider
+
+# Run the whole sign-off
+signoff: env rtl
 	$(SIGNOFF) run $(CONFIG)
 
 clean:

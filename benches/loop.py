@@ -25,7 +25,8 @@ SETTLE_MARGIN = 4
 OFFSET_PS = 60.0
 FIRST_RESTART = 30e-9
 STEPS_PER_CYCLE = 50
-RUN_TIME = {"early": 0.9e-6, "late": 1.2e-6}
+RUN_TIME = {"early": 0.8e-6, "late": 1.2e-6}
+VVP = ROOT / "build" / "rtl" / "pll_ctrl.vvp"
 KIT_CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 PROBES = ["v(ref)", "v(xpll.en)", "v(xpll.g)", "v(xpll.r)", "v(out)", "v(early)", "v(phase)", "v(overrun)",
@@ -72,7 +73,7 @@ xrstdrv rstsrc 0 0 vbench vbench rst_n sky130_fd_sc_hd__buf_1
 
 * Logic, with a kit buffer on every output
 xctrl vdd 0 ref rst_n early overrun phase count {dac_pins} {band_pins} {trim_pins} cal freerun {ratio_pins} enb
-+ ctrl_io dac_preset={preset} band_preset={band} ratio_set={RATIO}
++ ctrl_io dac_preset={preset} band_preset={band} ratio_set={RATIO} vvp="./pll_ctrl.vvp"
 
 * The IP and its link clock tree
 xpll vdd 0 ref out early overrun phase count {dac_pins} {band_pins} {trim_pins} cal freerun {ratio_pins} enb pll
@@ -92,24 +93,32 @@ quit
 """
 
 
-def run_ngspice(deck_path, log_path):
-    """Run one deck; any error line but the co-simulator's time reversal fails it."""
-    with open(log_path, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=deck_path.parent, stdout=handle,
-                              stderr=subprocess.STDOUT)
+def failures(log_path):
     text = Path(log_path).read_text(errors="replace")
-    failures = [line for line in text.splitlines() if FAILURE.search(REVERSAL.sub("", line))]
-    if done.returncode != 0 or failures:
-        raise RuntimeError(f"ngspice failed on {deck_path.name}: {(failures or ['exit code'])[0]}; see {log_path}")
-    return text
+    return [line.strip()[:200] for line in text.splitlines() if FAILURE.search(REVERSAL.sub("", line))]
 
 
-def window_codes(data, times):
+def run_ngspice(deck_path, log_path):
+    """Run one deck; any error line but the co-simulator's time reversal fails it, as soon as it shows."""
+    with open(log_path, "w") as handle:
+        process = subprocess.Popen(["ngspice", "-b", str(deck_path)], cwd=deck_path.parent, stdout=handle,
+                                   stderr=subprocess.STDOUT)
+        while process.poll() is None:
+            time.sleep(5)
+            if found := failures(log_path):
+                process.kill()
+                process.wait()
+                raise RuntimeError(f"ngspice failed on {deck_path.name}: {found[0]}; see {log_path}")
+    if process.returncode != 0 or (found := failures(log_path)):
+        raise RuntimeError(f"ngspice failed on {deck_path.name}: {(found or ['exit code'])[0]}; see {log_path}")
+
+
+def window_codes(data, times, vdd):
     """The DAC code read from the logic's buffered outputs at each time."""
     code = np.zeros(len(times), dtype=int)
     for bit in range(10):
         level = np.interp(times, data["time"], data[f"v(dac{bit})"])
-        code += (level > 0.5 * level.max()).astype(int) << bit
+        code += (level > vdd / 2).astype(int) << bit
     return code
 
 
@@ -128,7 +137,7 @@ def analyse(data, vdd):
     r_rise = measure.crossings(t, data["v(xpll.r)"], half, "rise")
     g_fall = measure.crossings(t, data["v(xpll.g)"], half, "fall")
     errors, starts, overruns = measure.window_errors(restarts, en_rise, r_rise, g_fall)
-    codes = window_codes(data, starts + WINDOW * 0.75)
+    codes = window_codes(data, starts + WINDOW * 0.75, vdd)
     # Updates made in the first direction, before the decisions first turn
     recovered = measure.recovery_updates(np.diff(codes))
     settled = recovered + SETTLE_MARGIN
@@ -173,12 +182,18 @@ def main():
     args = parser.parse_args()
     environment = environment_from_signoff()
     folder = environment["folder"]
+    if not VVP.exists():
+        raise SystemExit(f"loop: {VVP} is missing; run make rtl")
+
+    # ngspice lowers the case of sim_args, so the logic is linked beside the decks
+    (folder / "pll_ctrl.vvp").unlink(missing_ok=True)
+    (folder / "pll_ctrl.vvp").symlink_to(VVP)
     began = time.time()
 
     # Find the band and code for 1 GHz at this corner
     if args.preset is None:
         from benches import ring
-        point = ring.operating_point(environment, target_hz=RATIO / WINDOW)
+        point = ring.operating_point(ring.environment_from(os.environ), target_hz=RATIO / WINDOW)
         band, code, step_ps = point["band"], point["code"], point["step_ps"]
     else:
         band, code, step_ps = args.band, args.preset, args.step_ps
