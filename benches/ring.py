@@ -5,6 +5,7 @@ import json
 import os
 import subprocess
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -413,6 +414,7 @@ def environment_from(variables):
 
 
 def main():
+    began = time.time()
     environment = environment_from(os.environ)
     environment["dir"].mkdir(parents=True, exist_ok=True)
 
@@ -471,7 +473,8 @@ def main():
             "ictl_v": ictl,
             "ring_power_mw": -iring * vdd * 1e3,
             "dac_power_mw": -idac * vdd * 1e3,
-            "iref_power_mw": -iiref * vdd * 1e3})
+            "iref_power_mw": -iiref * vdd * 1e3,
+            "ring_seconds": round(time.time() - began)})
 
 
 def report(figures):

@@ -82,6 +82,8 @@ module pll_ctrl #(
   assign trim = TRIM_MID;
   assign cal = 1'b0;
   assign freerun = 1'b0;
-  assign enb = !tracking;
+  // The reference and DAC stay powered from reset, so a loop restarts from
+  // its presets with its bias settled; power-down waits for the register block
+  assign enb = 1'b0;
 
 endmodule

@@ -77,11 +77,11 @@ module pll_ctrl_tb;
     check("reset: dac follows preset", dac == dac_start);
     check("reset: band follows preset", band == band_preset);
     check("reset: ratio follows preset", ratio == ratio_set);
-    check("reset: powered down", enb == 1'b1);
+    check("reset: powered", enb == 1'b0);
     repeat (3) @(posedge ref_clk);
     #1;
     check("reset: dac held at preset over ref edges", dac == dac_start);
-    check("reset: still powered down", enb == 1'b1);
+    check("reset: still powered", enb == 1'b0);
 
     // Release after a mid-window edge so that tracking starts on a window boundary
     next_edge(1'b1);
@@ -104,7 +104,7 @@ module pll_ctrl_tb;
     check("time 0: trim = 16", trim == 5'd16);
     check("time 0: cal = 0", cal == 1'b0);
     check("time 0: freerun = 0", freerun == 1'b0);
-    check("time 0: enb = 1", enb == 1'b1);
+    check("time 0: enb = 0", enb == 1'b0);
 
     // Early windows step down, late windows step up
     $display("early and late windows from 512");
@@ -149,7 +149,7 @@ module pll_ctrl_tb;
     $display("reset during tracking");
     rst_n = 1'b0;
     #0.5;
-    check("async reset: enb high", enb == 1'b1);
+    check("async reset: enb low", enb == 1'b0);
     check("async reset: dac back to preset", dac == 10'd100);
     check("async reset: ratio follows new preset", ratio == 5'd17);
 

@@ -1,0 +1,177 @@
+* Window counter
+
+* Registered inverter (true single-phase clock, rising edge)
+* Small devices; the counter clock runs at half the ring frequency at most
+.subckt counter_flop d clk q vdd vss
+XMp1 x1 d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMp2 x clk x1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMn1 x d vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+XMp3 y clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMn2 y x y1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMn3 y1 clk vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+XMp4 q y vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMn4 q y q1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMn5 q1 clk vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+.ends counter_flop
+
+* Registered inverter, q preset high while loadb is high (clk must be high)
+.subckt counter_flop_high d clk loadb q vdd vss
+XMp1 x1 d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMp2 x clk x1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMn1 x d vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+XMp3 y clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMn2 y x y1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMn3 y1 clk vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+XMp4 q y vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMn4 q y q1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMn5 q1 clk vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMn6 y loadb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends counter_flop_high
+
+* Registered inverter, q preset low while load is low (clk must be high)
+.subckt counter_flop_low d clk load loadb q vdd vss
+XMp1 x1 d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMp2 x clk x1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMn1 x d vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+XMp3 y clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMn2 y x y1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMn3 y1 clk vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+XMp4 q y vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMn4 q y q1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMn5 q1 clk vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMp5 y load vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMn6 x loadb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends counter_flop_low
+
+.subckt counter_inv a y vdd vss
+XMp1 y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMn1 y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends counter_inv
+
+.subckt counter_nand2 a b y vdd vss
+XMp1 y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XMp2 y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XMn1 y a m1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMn2 m1 b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+.ends counter_nand2
+
+.subckt counter_nand3 a b c y vdd vss
+XMp1 y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XMp2 y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XMp3 y c vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XMn1 y a m1 vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XMn2 m1 b m2 vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XMn3 m2 c vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+.ends counter_nand3
+
+.subckt counter_nand4 a b c d y vdd vss
+XMp1 y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XMp2 y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XMp3 y c vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XMp4 y d vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XMn1 y a m1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMn2 m1 b m2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMn3 m2 c m3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMn4 m3 d vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+.ends counter_nand4
+
+.subckt counter_nor2 a b y vdd vss
+XMp1 m1 a vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMp2 y b m1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMn1 y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMn2 y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends counter_nor2
+
+.subckt counter_nor3 a b c y vdd vss
+XMp1 m1 a vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMp2 m2 b m1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMp3 y c m2 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMn1 y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMn2 y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMn3 y c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends counter_nor3
+
+.subckt counter_aoi22 a1 a2 b1 b2 y vdd vss
+XMp1 m1 a1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMp2 m1 a2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMp3 y b1 m1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMp4 y b2 m1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMn1 y a1 m2 vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XMn2 m2 a2 vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XMn3 y b1 m3 vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XMn4 m3 b2 vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+.ends counter_aoi22
+
+.subckt counter vdd vss clk load ratio4 ratio3 ratio2 ratio1 ratio0 mc tc count
+* Connect load to en. The counter presets to state 1 while load is low, that is while the ring is halted
+* and clk is high, and reloads itself after the terminal cycle when en stays high.
+xloadb load loadb vdd vss counter_inv
+
+* invert the program value P = ratio4..ratio1
+xp3 ratio4 pb3 vdd vss counter_inv
+xp2 ratio3 pb2 vdd vss counter_inv
+xp1 ratio2 pb1 vdd vss counter_inv
+xp0 ratio1 pb0 vdd vss counter_inv
+
+* count prescaler cycles from 1 in c3..c0, registered as complements cb3..cb0
+xf0 d0 clk load loadb cb0 vdd vss counter_flop_low
+xf1 d1 clk loadb cb1 vdd vss counter_flop_high
+xf2 d2 clk loadb cb2 vdd vss counter_flop_high
+xf3 d3 clk loadb cb3 vdd vss counter_flop_high
+xc0 cb0 c0 vdd vss counter_inv
+xc1 cb1 c1 vdd vss counter_inv
+xc2 cb2 c2 vdd vss counter_inv
+xc3 cb3 c3 vdd vss counter_inv
+
+* flag the terminal cycle, the last prescaler cycle of a window, when c equals P
+xe0 c0 pb0 cb0 ratio1 e0 vdd vss counter_aoi22
+xe1 c1 pb1 cb1 ratio2 e1 vdd vss counter_aoi22
+xe2 c2 pb2 cb2 ratio3 e2 vdd vss counter_aoi22
+xe3 c3 pb3 cb3 ratio4 e3 vdd vss counter_aoi22
+xtermb e0 e1 e2 e3 termb vdd vss counter_nand4
+xterm termb term vdd vss counter_inv
+
+* step to c + 1, or back to 1 after the terminal cycle
+xcarry1b c1 c0 carry1b vdd vss counter_nand2
+xcarry1 carry1b carry1 vdd vss counter_inv
+xcarry2b c2 c1 c0 carry2b vdd vss counter_nand3
+xcarry2 carry2b carry2 vdd vss counter_inv
+xd0 c0 termb d0 vdd vss counter_nand2
+xs1 c1 cb0 cb1 c0 s1 vdd vss counter_aoi22
+xd1 term s1 d1 vdd vss counter_nor2
+xs2 c2 carry1b cb2 carry1 s2 vdd vss counter_aoi22
+xd2 term s2 d2 vdd vss counter_nor2
+xs3 c3 carry2b cb3 carry2 s3 vdd vss counter_aoi22
+xd3 term s3 d3 vdd vss counter_nor2
+
+* raise tc while clk is low in the terminal cycle, one g period around the r fall of cycle M
+xtc clk termb tc vdd vss counter_nor2
+
+* swallow one extra clk period in the first prescaler cycle when ratio0 is high
+xfirst c1 c2 c3 first vdd vss counter_nor3
+xmcb ratio0 c0 first mcb vdd vss counter_nand3
+xmc mcb mc vdd vss counter_inv
+
+* toggle count at every second terminal cycle
+xhalf half term halfb termb dhalf vdd vss counter_aoi22
+xfhalf dhalf clk halfb vdd vss counter_flop
+xhalfi halfb half vdd vss counter_inv
+xpair term half pairb vdd vss counter_nand2
+xpair1 pairb pair vdd vss counter_inv
+xcount count pair countb pairb dcount vdd vss counter_aoi22
+xfcount dcount clk countb vdd vss counter_flop
+xcountout countb count vdd vss counter_inv
+
+* wiring
+cw_clk clk vss 2f
+cw_term term vss 1f
+cw_termb termb vss 1f
+cw_mc mc vss 1f
+cw_tc tc vss 1f
+.ends counter

@@ -1,0 +1,133 @@
+* Restart request and enable
+
+* Registered inverter (true single-phase clock, rising edge)
+* Small devices, pfets 1.5x the nfets; these flops run at the 100 MHz reference
+.subckt restart_flop d clk q vdd vss
+XMp1 x1 d vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMp2 x clk x1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMn1 x d vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+
+XMp3 y clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMn2 y x y1 vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XMn3 y1 clk vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+
+XMp4 q y vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMn4 q y q1 vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XMn5 q1 clk vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+.ends restart_flop
+
+* Registered inverter for the retime, q held low while clear is high
+* Sized for the r falling to en falling path, 165 ps at tt and 225 ps at ss_hot
+.subckt restart_retime d clk clear q vdd vss
+XMp1 x1 d vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMp2 x clk x1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMn1 x d vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+XMp3 y clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* y discharges through two nfets on the critical edge
+XMn2 y x y1 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMn3 y1 clk vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+
+* one wide pfet raises q into the en driver
+XMp4 q y vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMn4 q y q1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMn5 q1 clk vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* clear; d is held high while clear is high, so y stays precharged and p4 stays off
+* except when a restart edge comes while r is still low after a retime, where en is held high anyway
+XMn6 q clear vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends restart_retime
+
+* Minimum logic
+.subckt restart_inv a y vdd vss
+XMp1 y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMn1 y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends restart_inv
+
+* r inverter, pfet 5x the nfet so rb rises early on the slow falling r edge
+.subckt restart_clock a y vdd vss
+XMp1 y a vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMn1 y a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+.ends restart_clock
+
+* Minimum logic, series pfets 3x the nfets
+.subckt restart_nor2 a b y vdd vss
+XMp1 m1 a vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMp2 y b m1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMn1 y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMn2 y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends restart_nor2
+
+* Minimum logic, series pfets 3x the nfets
+.subckt restart_nor3 a b c y vdd vss
+XMp1 m1 a vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMp2 m2 b m1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMp3 y c m2 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMn1 y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMn2 y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMn3 y c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends restart_nor3
+
+* Minimum logic, series devices 2x
+.subckt restart_aoi21 a1 a2 b y vdd vss
+XMp1 m1 a1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMp2 m1 a2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMp3 y b m1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMn1 y a1 m2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMn2 m2 a2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMn3 y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends restart_aoi21
+
+* en driver, NAND2 into about 25 fF (ring gate 8 um, detector clock buffer, wiring)
+.subckt restart_drive a b y vdd vss
+XMp1 y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMp2 y b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* en falls through the two nfets when the retime flop sets
+XMn1 y a m1 vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMn2 m1 b vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+.ends restart_drive
+
+.subckt restart vdd vss ref tc freerun cal g r en overrun phase
+* buffer ref
+xrefb ref refb vdd vss restart_inv
+xrefi refb refi vdd vss restart_inv
+
+* toggle on every ref rise, phase high after a restart edge
+xphase p refi p vdd vss restart_flop
+xphaseout p phase vdd vss restart_inv
+
+* sample phase at the ref fall
+xphasefall p refb phasefall vdd vss restart_flop
+
+* pass ref in the first half of a window only
+xstart refb phasefall start vdd vss restart_nor2
+
+* hold the restart request until g is low (set-dominant)
+xrequest req g start requestb vdd vss restart_aoi21
+xrequesti requestb req vdd vss restart_inv
+
+* hold en high for the request, in freerun, and in cal from the restart to the mid-window edge
+xcalb cal calb vdd vss restart_inv
+xcalphase calb p calphase vdd vss restart_nor2
+xhold req freerun calphase holdb vdd vss restart_nor3
+
+* retime tc on r falling. tc is ignored while the request is set, and cal sets the flop on every r fall.
+xsample tc requestb cal tcb vdd vss restart_aoi21
+xrb r rb vdd vss restart_clock
+xretime tcb rb req tcq vdd vss restart_retime
+
+* drop en once the retime flop sets and nothing holds it
+xdrive tcq holdb en vdd vss restart_drive
+
+* flag overrun when the retime flop is still clear at the restart edge
+xoverrun tcq start late vdd vss restart_flop
+xlateb late lateb vdd vss restart_inv
+xoverrunout lateb cal freerun overrun vdd vss restart_nor3
+
+* wiring
+cw_refi refi vss 1f
+cw_start start vss 1f
+cw_req req vss 1f
+cw_rb rb vss 1f
+cw_tcq tcq vss 1f
+cw_en en vss 3f
+.ends restart

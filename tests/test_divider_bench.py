@@ -1,0 +1,150 @@
+"""Divider bench tests"""
+
+import numpy as np
+import pytest
+
+from benches import divider
+
+NS = 1e-9
+PS = 1e-12
+VDD = 1.8
+
+
+def square(t, rises, falls, high_at_start):
+    """Logic waveform with 20 ps linear edges centred on the given times."""
+    edges = sorted([(time, 1.0) for time in rises] + [(time, 0.0) for time in falls])
+    level = 1.0 if high_at_start else 0.0
+    points, values = [t[0]], [level]
+    for time, target in edges:
+        points += [time - 10 * PS, time + 10 * PS]
+        values += [level, target]
+        level = target
+    points.append(t[-1])
+    values.append(level)
+    return VDD * np.interp(t, points, values)
+
+
+def windows(cycles, delays, period=800 * PS, restart=20 * NS, count=6, first=2 * NS):
+    """g, r and en of a halting ring, one window a restart.
+
+    cycles and delays give each window's g cycles and its en delay after
+    the last r fall. The ring halts with r high 3d after that fall.
+    """
+    stage = period / 6
+    g_rise, g_fall, r_rise, r_fall, en_rise, en_fall = [], [], [], [], [], []
+    for window in range(count):
+        start = first + window * restart
+        en_rise.append(start)
+        for cycle in range(cycles[window]):
+            edge = start + 50 * PS + cycle * period
+            g_fall.append(edge)
+            r_fall.append(edge + 2 * stage)
+            g_rise.append(edge + 3 * stage)
+            r_rise.append(edge + 5 * stage)
+        en_fall.append(r_fall[-1] + delays[window])
+    t = np.arange(0, first + count * restart, 2 * PS)
+    return (t, square(t, g_rise, g_fall, True), square(t, r_rise, r_fall, True),
+            square(t, en_rise, en_fall, False))
+
+
+# window_figures
+
+def test_known_windows():
+    cycles = [12, 12, 12, 12, 12, 12]
+    delays = [150 * PS, 150 * PS, 180 * PS, 150 * PS, 120 * PS, 150 * PS]
+    t, g, r, en = windows(cycles, delays)
+    counts, retime, delay = divider.window_figures(t, g, r, en, 12, VDD)
+    assert counts.tolist() == [12, 12, 12, 12]
+
+    # 3d is 400 ps at an 800 ps period
+    assert delay == pytest.approx([150 * PS, 180 * PS, 150 * PS, 120 * PS], abs=1 * PS)
+    assert retime == pytest.approx([250 * PS, 220 * PS, 250 * PS, 280 * PS], abs=1 * PS)
+
+
+def test_settling_window_is_skipped():
+    t, g, r, en = windows([7, 12, 12, 12, 12, 12], [150 * PS] * 6)
+    counts, _, _ = divider.window_figures(t, g, r, en, 12, VDD)
+    assert counts.tolist() == [12, 12, 12, 12]
+
+
+def test_wrong_count_is_seen():
+    t, g, r, en = windows([12, 12, 13, 12, 11, 12], [150 * PS] * 6)
+    counts, _, _ = divider.window_figures(t, g, r, en, 12, VDD)
+    assert counts.tolist() == [12, 13, 12, 11]
+
+
+def test_too_few_windows_fail():
+    t, g, r, en = windows([12] * 5, [150 * PS] * 5, count=5)
+    with pytest.raises(ValueError, match="en rising edges"):
+        divider.window_figures(t, g, r, en, 12, VDD)
+
+
+def test_overrun_merges_two_windows():
+    t, g, r, en = windows([12] * 7, [150 * PS] * 7, count=7)
+    en = np.where((t > 30 * NS) & (t < 42.1 * NS), VDD, en)
+    counts, _, _ = divider.window_figures(t, g, r, en, 12, VDD)
+    assert counts.tolist() == [24, 12, 12, 12]
+
+
+def test_en_glitch_splits_a_window():
+    t, g, r, en = windows([12] * 6, [150 * PS] * 6)
+    en = np.where((t > 50 * NS) & (t < 50.2 * NS), 0.0, en)
+    counts, _, _ = divider.window_figures(t, g, r, en, 12, VDD)
+    assert counts.tolist() == [12, 11, 1, 12]
+
+
+# summary
+
+def results(retime_ps, delay_ps, wrong=None):
+    rows = []
+    for index, ratio in enumerate(divider.RATIOS):
+        counts = np.full(divider.MEASURED_WINDOWS, ratio)
+        if ratio == wrong:
+            counts[1] += 1
+        rows.append((ratio, counts, np.full(divider.MEASURED_WINDOWS, retime_ps[index] * PS),
+                     np.full(divider.MEASURED_WINDOWS, delay_ps[index] * PS)))
+    return rows
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_summary_picks_the_worst_in_either_order(order):
+    retime = list(range(200, 200 + 10 * len(divider.RATIOS), 10))[::order]
+    delay = list(range(100, 100 + 10 * len(divider.RATIOS), 10))[::order]
+    figures = divider.summary(results(retime, delay))
+    assert figures["count_errors"] == 0
+    assert figures["retime_min_ps"] == pytest.approx(200)
+    assert figures["en_delay_max_ps"] == pytest.approx(200)
+
+
+def test_summary_counts_errors():
+    figures = divider.summary(results([200] * 11, [100] * 11, wrong=15))
+    assert figures["count_errors"] == 1
+
+
+def test_summary_needs_every_ratio():
+    with pytest.raises(ValueError, match="cover ratios"):
+        divider.summary(results([200] * 11, [100] * 11)[1:])
+
+
+# deck and environment
+
+def test_deck_runs_every_ratio_of_its_group():
+    environment = {"header": "header.spice", "netlist": "netlist.spice", "vdd": VDD}
+    deck = divider.divider_deck([13, 20], environment, "group1")
+    assert deck.count("tran ") == 2
+    assert "alterparam m4=0\nalterparam m3=1\nalterparam m2=1\nalterparam m1=0\nalterparam m0=1" in deck
+    assert "alterparam m4=1\nalterparam m3=0\nalterparam m2=1\nalterparam m1=0\nalterparam m0=0" in deck
+    assert "wrdata divider_group1_20.txt" in deck
+    assert sorted(sum(divider.GROUPS, [])) == divider.RATIOS
+
+
+def test_environment_must_be_complete(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    variables = {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(tmp_path / "missing.spice"),
+                 "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8"}
+    with pytest.raises(ValueError, match="SIGNOFF_NETLIST"):
+        divider.environment_from(variables)
+    del variables["SIGNOFF_VDD"]
+    with pytest.raises(ValueError, match="SIGNOFF_VDD"):
+        divider.environment_from(variables)
