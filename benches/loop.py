@@ -25,7 +25,7 @@ SETTLE_MARGIN = 4
 OFFSET_PS = 60.0
 FIRST_RESTART = 30e-9
 STEPS_PER_CYCLE = 50
-RUN_TIME = {"early": 0.8e-6, "late": 1.2e-6}
+RUN_TIME = {"calibrate": 0.15e-6, "early": 0.8e-6, "late": 1.1e-6}
 VVP = ROOT / "build" / "rtl" / "pll_ctrl.vvp"
 KIT_CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
@@ -57,6 +57,8 @@ def loop_deck(start, preset, band, environment, standins=()):
     band_pins = " ".join(f"band{bit}" for bit in range(4, -1, -1))
     trim_pins = " ".join(f"trim{bit}" for bit in range(4, -1, -1))
     ratio_pins = " ".join(f"ratio{bit}" for bit in range(4, -1, -1))
+    # The calibration run holds the logic in reset, so the code stays at its preset
+    reset = "0" if start == "calibrate" else f"pulse(0 {vdd} 15n 100p 100p 10u 20u)"
     return f"""* Loop bench, {start} start
 {chr(10).join(includes)}
 
@@ -68,7 +70,7 @@ vbench vbench 0 {vdd}
 vrefsrc refsrc 0 pulse(0 {vdd} 2n 100p 100p 4.9n 10n)
 rsource refsrc refin 50
 xrefdrv refin 0 0 vbench vbench ref sky130_fd_sc_hd__clkbuf_4
-vrstsrc rstsrc 0 pulse(0 {vdd} 15n 100p 100p 10u 20u)
+vrstsrc rstsrc 0 {reset}
 xrstdrv rstsrc 0 0 vbench vbench rst_n sky130_fd_sc_hd__buf_1
 
 * Logic, with a kit buffer on every output
@@ -122,8 +124,8 @@ def window_codes(data, times, vdd):
     return code
 
 
-def analyse(data, vdd):
-    """Restart errors and the figures of the held windows."""
+def windows(data, vdd):
+    """Restart error, start and overrun flag of every window after the first restarts."""
     t = data["time"]
     half = vdd / 2
     ref_rise = measure.crossings(t, data["v(ref)"], half, "rise")
@@ -131,12 +133,39 @@ def analyse(data, vdd):
     # A restart edge is a ref edge after which phase goes high
     restarts = np.array([edge for edge in ref_rise
                          if np.interp(edge + 2e-9, t, phase) > half and np.interp(edge - 0.5e-9, t, phase) < half
-                         and edge > FIRST_RESTART])
+                         and FIRST_RESTART < edge < t[-1] - WINDOW])
+    en_rise = measure.crossings(t, data["v(xpll.en)"], half, "rise")
+    r_rise = measure.crossings(t, data["v(xpll.r)"], half, "rise")
+    g_fall = measure.crossings(t, data["v(xpll.g)"], half, "fall")
+    return measure.window_errors(restarts, en_rise, r_rise, g_fall)
+
+
+def window_length_error(errors):
+    """Window-length error at a fixed code, from the restart errors of successive windows.
+
+    An early ring waits at the gate, so each window shows its own length
+    error. A late ring carries its lateness into the next window, so the
+    length error is the growth from one window to the next.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if len(errors) < 3:
+        raise ValueError("the calibration run holds fewer than 3 windows")
+    if np.all(errors[1:] < 0):
+        return float(np.mean(errors[1:]))
+    if np.all(errors[1:] > 0):
+        return float(np.mean(np.diff(errors[1:])))
+    raise ValueError(f"restart errors change sign at a fixed code: {np.round(errors * 1e12)} ps")
+
+
+def analyse(data, vdd):
+    """Restart errors and the figures of the held windows."""
+    t = data["time"]
+    half = vdd / 2
     en_rise = measure.crossings(t, data["v(xpll.en)"], half, "rise")
     en_fall = measure.crossings(t, data["v(xpll.en)"], half, "fall")
     r_rise = measure.crossings(t, data["v(xpll.r)"], half, "rise")
     g_fall = measure.crossings(t, data["v(xpll.g)"], half, "fall")
-    errors, starts, overruns = measure.window_errors(restarts, en_rise, r_rise, g_fall)
+    errors, starts, overruns = windows(data, vdd)
     codes = window_codes(data, starts + WINDOW * 0.75, vdd)
     # Updates made in the first direction, before the decisions first turn
     recovered = measure.recovery_updates(np.diff(codes))
@@ -197,12 +226,22 @@ def main():
         band, code, step_ps = point["band"], point["code"], point["step_ps"]
     else:
         band, code, step_ps = args.band, args.preset, args.step_ps
+    log(f"{environment['corner']}: ring bench gives band {band}, code {code} for 1 GHz, {step_ps:.2f} ps a code")
+    standins = [str(Path(path).resolve()) for path in args.standin]
+
+    # Correct the code for the loop's own loads, with the logic held at it
+    deck = folder / "loop_calibrate.sp"
+    deck.write_text(loop_deck("calibrate", code, band, environment, standins))
+    run_ngspice(deck, folder / "loop_calibrate.log")
+    errors, _, _ = windows(measure.read_wrdata(folder / "loop_calibrate.txt"), environment["vdd"])
+    length_error = window_length_error(errors)
+    code = int(round(code + length_error * 1e12 / step_ps))
     offset = int(round(OFFSET_PS / step_ps))
     presets = {"early": min(code + offset, 1023), "late": max(code - offset, 0)}
-    log(f"{environment['corner']}: band {band}, code {code} for 1 GHz, {step_ps:.2f} ps a code, presets {presets}")
+    log(f"window length error {length_error * 1e12:.1f} ps at the ring bench's code, so code {code}, "
+        f"presets {presets}")
 
     # Run both starts side by side, one thread each
-    standins = [str(Path(path).resolve()) for path in args.standin]
     decks = {}
     for start, preset in presets.items():
         decks[start] = folder / f"loop_{start}.sp"

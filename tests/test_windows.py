@@ -83,3 +83,56 @@ def test_retime_margin_fails_without_edges():
         retime_margin([10 * NS], [9 * NS], (0, 40 * NS))
     with pytest.raises(ValueError):
         retime_margin(["x"], [9 * NS], (0, 40 * NS))
+
+
+def load_loop():
+    import importlib.util
+    from pathlib import Path
+    path = Path(__file__).resolve().parents[1] / "benches" / "loop.py"
+    spec = importlib.util.spec_from_file_location("loop_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+loop = load_loop()
+
+
+def test_length_error_early_is_the_mean_wait():
+    # the first window is the start-up one and is left out
+    errors = np.array([-500, -60, -62, -58]) * PS
+    assert loop.window_length_error(errors) == pytest.approx(-60 * PS)
+
+
+def test_length_error_late_is_the_growth():
+    # a late ring carries its lateness, 40 ps more each window
+    errors = np.array([10, 50, 90, 130, 170]) * PS
+    assert loop.window_length_error(errors) == pytest.approx(40 * PS)
+
+
+def test_length_error_mixed_signs_fail():
+    with pytest.raises(ValueError):
+        loop.window_length_error(np.array([-10, -5, 5, -5]) * PS)
+
+
+def test_length_error_too_few_windows_fail():
+    with pytest.raises(ValueError):
+        loop.window_length_error(np.array([-10, -5]) * PS)
+
+
+def test_window_codes_reads_bits_msb_and_lsb():
+    # code 513 (bits 9 and 0) before 1 ns, code 2 after
+    times = np.array([0, 0.9, 1.1, 2]) * NS
+    data = {"time": times}
+    for bit in range(10):
+        data[f"v(dac{bit})"] = np.zeros(4)
+    data["v(dac9)"] = np.array([1.8, 1.8, 0, 0])
+    data["v(dac0)"] = np.array([1.8, 1.8, 0, 0])
+    data["v(dac1)"] = np.array([0, 0, 1.8, 1.8])
+    assert loop.window_codes(data, np.array([0.5, 1.5]) * NS, 1.8).tolist() == [513, 2]
+
+
+def test_window_codes_missing_bit_fails():
+    data = {"time": np.array([0, 1.0]) * NS}
+    with pytest.raises(KeyError):
+        loop.window_codes(data, np.array([0.5]) * NS, 1.8)

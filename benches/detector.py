@@ -1,0 +1,558 @@
+#!/usr/bin/env python3
+"""Detector bench"""
+
+import os
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import measure  # noqa: E402
+
+CODES = 32
+MID_TRIM = 16
+
+# Trim codes searched by each of the three ngspice runs, in the order walked
+MIDDLE_UP = [17, 18, 19, 20]
+MIDDLE_DOWN = [15, 14, 13, 12, 11]
+LOWER_WALK = list(range(0, 11))
+UPPER_WALK = list(range(31, 20, -1))
+TARGET_WAIT = -5e-12
+DAC_CODE = 512
+TRIAL_BANDS = [0, 12]
+TARGET_PERIOD = 1e-9
+PERIOD_STEP = 2e-12
+PERIOD_STOP = 8e-9
+RING_START = 0.6e-9
+EARLY_PRE = 0.2e-9
+CAPTURE_STOP = 9e-9
+STEP = 2e-12
+EN_EDGE = 62.5e-12
+PRE_WIDTH = 0.7e-9
+LOW_MIN = 0.4e-9
+OFFSET_REACH = 200e-12
+DECIDE_AFTER = 0.8e-9
+VALID_AFTER = 2e-9
+HOLD_WIDTH = 2.6e-9
+HOLD_AFTER = 1.0e-9
+RESOLUTION = 0.5e-12
+REPLAY_TOLERANCE = 2e-3
+WIDEN = 20e-12
+WALK_NEAR = 1.5e-12
+WALK_FAR = 5e-12
+STEP_GUESS = 3e-12
+FIRST_REACH = 12e-12
+MID_GUESS = -7e-12
+WIDEN_LIMIT = 8
+DECISION_MARGIN = 40e-12
+CAL_STOP = EARLY_PRE + VALID_AFTER
+LEVEL_MARGIN = 0.1
+KIT_CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+# Restart flop input and routing on r, beside the detector itself
+LOAD_R = "2f"
+WIRE_R = "2f"
+
+# ngspice exits 0 after these
+FAILURE_MARKS = ("simulation(s) aborted", "fatal error", "no such vector", "error:", "timestep too small",
+                 "could not find a valid modelname")
+
+
+class BenchError(Exception):
+    pass
+
+
+def log(message):
+    print(f"detector: {message}", file=sys.stderr, flush=True)
+
+
+def bits(value, width):
+    return [(value >> bit) & 1 for bit in range(width - 1, -1, -1)]
+
+
+def run(environment, name, text):
+    """Run one deck in batch mode and return its standard output."""
+    folder = environment["dir"]
+    path = folder / f"{name}.cir"
+    path.write_text(text)
+    log(f"running {path.name}")
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BenchError(f"ngspice failed on {path.name} (exit {result.returncode}), see {name}.log")
+    for line in (result.stdout + result.stderr).splitlines():
+        lowered = line.lower()
+        if any(mark in lowered for mark in FAILURE_MARKS) and "warning" not in lowered:
+            raise BenchError(f"ngspice reported '{line.strip()}' in {path.name}")
+    return result.stdout
+
+
+def ring_deck(environment, title, body):
+    """Ring, DAC and iref at mid code, relaunched by an en edge, with the detector on r."""
+    vdd = environment["vdd"]
+    dac_levels = " ".join(f"dac{bit}" for bit in range(9, -1, -1))
+    band_levels = " ".join(f"band{bit}" for bit in range(4, -1, -1))
+    trim_levels = " ".join(f"trim{bit}" for bit in range(4, -1, -1))
+    lines = [f"* {title}",
+             f'.include "{environment["header"]}"',
+             f'.include "{environment["netlist"]}"',
+             f'.include "{os.path.expandvars(KIT_CELLS)}"',
+             "",
+             ".param " + " ".join(f"b{bit}=0" for bit in range(4, -1, -1)),
+             f"vdd vdd 0 {vdd}",
+             f"vbench vbench 0 {vdd}",
+             "",
+             "* Relaunch through a kit driver",
+             f"vlaunch launch 0 pwl(0 0 {RING_START:.4g} 0 {RING_START + EN_EDGE:.4g} {vdd})",
+             "rlaunch launch launchin 100",
+             "xlaunch launchin 0 0 vbench vbench ringen sky130_fd_sc_hd__buf_2",
+             "",
+             "* Static levels"]
+    for bit, value in zip(range(9, -1, -1), bits(DAC_CODE, 10)):
+        lines.append(f"vdac{bit} dac{bit} 0 {value * vdd}")
+    for bit in range(4, -1, -1):
+        lines.append(f"vband{bit} band{bit} 0 {{b{bit}*{vdd}}}")
+    for bit, value in zip(range(4, -1, -1), bits(MID_TRIM, 5)):
+        lines.append(f"vtrim{bit} trim{bit} 0 {value * vdd}")
+    lines += ["venb enb 0 0",
+              "vcal cal 0 0",
+              "vdeten deten 0 0",
+              "",
+              "* Blocks",
+              "xiref vdd 0 enb ibias iref",
+              f"xdac vdd 0 enb ibias {dac_levels} ictl dac",
+              f"xring vdd 0 ictl ringen {band_levels} g r ring",
+              f"xdetector vdd 0 r deten cal {trim_levels} early detector",
+              f"cload_r r 0 {LOAD_R}",
+              f"cwire_r r 0 {WIRE_R}",
+              "",
+              ".options method=trap",
+              ".control",
+              "set num_threads=1",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              "option numdgt=12"]
+    lines += body
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def set_band(band):
+    return [f"alterparam b{bit} = {value}" for bit, value in zip(range(4, -1, -1), bits(band, 5))]
+
+
+def choose_band(environment):
+    """The band whose mid-code period is nearest the target, interpolated between trial bands."""
+    vdd = environment["vdd"]
+    body = []
+    for band in TRIAL_BANDS:
+        body += set_band(band) + ["reset",
+                                  f"tran {STEP:.4g} {PERIOD_STOP:.4g} 0 {PERIOD_STEP:.4g}",
+                                  f"meas tran first when v(r)={vdd / 2} rise=2 td={RING_START:.4g}",
+                                  f"meas tran last when v(r)={vdd / 2} rise=3 td={RING_START:.4g}",
+                                  f'echo "period {band} $&first $&last"',
+                                  "destroy all"]
+    output = run(environment, "detector_bands", ring_deck(environment, "Detector bench, band choice", body))
+    rows = parse_tagged(output, "period", 3)
+    if [int(row[0]) for row in rows] != TRIAL_BANDS:
+        raise BenchError("band trial incomplete")
+    periods = np.array([last - first for _, first, last in rows])
+    if np.any(np.diff(periods) <= 0):
+        raise BenchError("the ring period does not rise with band")
+    band = int(round(np.interp(TARGET_PERIOD, periods, TRIAL_BANDS)))
+    return band, periods
+
+
+def plan(time, voltage, vdd):
+    """Precondition and test times from the captured r edges.
+
+    The early precondition comes while the halted ring holds r high, the late
+    one in the middle of the first low phase, so both are far from any edge.
+    """
+    rises = measure.crossings(time, voltage, vdd / 2, "rise")
+    falls = measure.crossings(time, voltage, vdd / 2, "fall")
+    falls = falls[falls > RING_START]
+    rises = rises[rises > RING_START]
+    if len(falls) < 2 or len(rises) < 2:
+        raise BenchError(f"the ring gave {len(rises)} rising and {len(falls)} falling r edges")
+    if voltage[time < RING_START].min() < 0.9 * vdd:
+        raise BenchError("r is not high while the ring is halted")
+    early = EARLY_PRE
+    late = (falls[0] + rises[0]) / 2
+    release = max(early, late) + PRE_WIDTH + EN_EDGE
+    candidates = rises[rises - OFFSET_REACH - EN_EDGE > release + LOW_MIN]
+    if not len(candidates):
+        raise BenchError("no r edge late enough for the test edge")
+    test = float(candidates[0])
+    if test + HOLD_AFTER + HOLD_WIDTH + EN_EDGE > time[-1]:
+        raise BenchError("the capture ends before the hold check")
+    return {"early": early, "late": late, "release": release, "test": test}
+
+
+def simplify(time, voltage, tolerance):
+    """Indices of a PWL that follows the samples to within tolerance.
+
+    Every PWL corner is a breakpoint for ngspice, so the raw samples would
+    force a step at each of them.
+    """
+    keep = [0]
+    start = 0
+    while start < len(time) - 1:
+        end = start + 1
+        while end + 1 < len(time):
+            span = slice(start, end + 2)
+            line = np.interp(time[span], [time[start], time[end + 1]], [voltage[start], voltage[end + 1]])
+            if np.max(np.abs(line - voltage[span])) > tolerance:
+                break
+            end += 1
+        keep.append(end)
+        start = end
+    return keep
+
+
+def replay_source(time, voltage):
+    """The captured r as a PWL source at the detector pin, one point a line."""
+    keep = simplify(time, voltage, REPLAY_TOLERANCE)
+    points = [f"+ {time[index]:.6e} {voltage[index]:.6f}" for index in keep]
+    return "vr r 0 pwl(\n" + "\n".join(points) + "\n+ )"
+
+
+def replay_deck(environment, timeline, title, body, armed=False):
+    """The detector alone, r replayed, en from a pulse pair set by parameters.
+
+    Parameter offset places the test en edge so that r leads en by offset at
+    the sources; pre chooses the early (1) or late (0) precondition. With
+    armed, r is held high as the halted ring holds it in cal mode.
+    """
+    vdd = environment["vdd"]
+    half = EN_EDGE / 2
+    pre = f"({timeline['early']:.6e}*pre+{timeline['late']:.6e}*(1-pre))"
+    test = f"({timeline['test']:.6e}-offset)"
+    trim_levels = " ".join(f"trim{bit}" for bit in range(4, -1, -1))
+    lines = [f"* {title}",
+             f'.include "{environment["header"]}"',
+             f'.include "{environment["netlist"]}"',
+             f"vr r 0 {vdd}" if armed else f'.include "{environment["dir"] / "replay.spice"}"',
+             "",
+             ".param offset=0 pre=0 calmode=0 " + " ".join(f"t{bit}=0" for bit in range(4, -1, -1)),
+             f"vdd vdd 0 {vdd}",
+             "",
+             "* Precondition pulse, then the test edge",
+             f"ven ensrc 0 pwl(0 0 {{{pre}-{half:.4e}}} 0 {{{pre}+{half:.4e}}} {vdd} "
+             f"{{{pre}+{PRE_WIDTH:.4e}}} {vdd} {{{pre}+{PRE_WIDTH + EN_EDGE:.4e}}} 0 "
+             f"{{{test}-{half:.4e}}} 0 {{{test}+{half:.4e}}} {vdd} "
+             f"{{{test}+{HOLD_WIDTH:.4e}}} {vdd} {{{test}+{HOLD_WIDTH + EN_EDGE:.4e}}} 0)",
+             "ren ensrc en 100",
+             "",
+             "* Trim and cal through a source impedance"]
+    for bit in range(4, -1, -1):
+        lines.append(f"vtrim{bit} trim{bit}src 0 {{t{bit}*{vdd}}}")
+        lines.append(f"rtrim{bit} trim{bit}src trim{bit} 1k")
+    lines += [f"vcal calsrc 0 {{calmode*{vdd}}}",
+              "rcal calsrc cal 1k",
+              "",
+              f"xdetector vdd 0 r en cal {trim_levels} early detector",
+              f"cload_r r 0 {LOAD_R}",
+              "cload_early early 0 5f",
+              "",
+              ".options method=trap",
+              ".control",
+              "set num_threads=1",
+              "option numdgt=12"]
+    lines += body
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def trial(environment, timeline, tag, variable):
+    """Control lines for one run at offset = variable; leaves $dec at 1 for early."""
+    vdd = environment["vdd"]
+    stop = timeline["test"] + OFFSET_REACH + DECIDE_AFTER
+    return [f"alterparam offset = $&{variable}",
+            "reset",
+            f"tran {STEP:.4g} {stop:.4e} 0 {STEP:.4g}",
+            f"meas tran tr when v(r)={vdd / 2} rise=1 td={timeline['test'] - OFFSET_REACH - EN_EDGE:.4e}",
+            f"meas tran te when v(en)={vdd / 2} rise=1 td={timeline['release']:.4e}",
+            f"meas tran ve find v(early) at={stop - 10e-12:.4e}",
+            f'echo "run {tag} $&tr $&te $&ve"',
+            "set dec = 0",
+            f"if ve > {vdd / 2}",
+            "set dec = 1",
+            "end",
+            "setplot const",
+            "destroy all"]
+
+
+def bracket_search(environment, timeline, tag, low, high):
+    """Bisection of offset between low (early) and high (late), widening either end if needed.
+
+    low and high are ngspice expressions; the result is left in vector guess.
+    """
+    lines = [f"let lo = {low}", f"let hi = {high}", "let tries = 0", "let ok = 0",
+             "while ok < 1"]
+    lines += ["let x = lo"] + trial(environment, timeline, tag, "x")
+    lines += ["if $dec > 0", "let ok = 1", "else", "let hi = lo", f"let lo = lo - {WIDEN:.4e}", "end",
+              "let tries = tries + 1", f"if tries > {WIDEN_LIMIT}", "let ok = 2", "end", "end",
+              "let ok = 0", "while ok < 1"]
+    lines += ["let x = hi"] + trial(environment, timeline, tag, "x")
+    lines += ["if $dec > 0", "let lo = hi", f"let hi = hi + {WIDEN:.4e}", "else", "let ok = 1", "end",
+              "let tries = tries + 1", f"if tries > {WIDEN_LIMIT}", "let ok = 2", "end", "end",
+              f"while hi - lo > {RESOLUTION:.4e}", "let x = (lo + hi) / 2"]
+    lines += trial(environment, timeline, tag, "x")
+    lines += ["if $dec > 0", "let lo = x", "else", "let hi = x", "end", "end",
+              "let guess = (lo + hi) / 2"]
+    return lines
+
+
+def set_code(code):
+    return [f"alterparam t{bit} = {value}" for bit, value in zip(range(4, -1, -1), bits(code, 5))]
+
+
+def walk_lines(environment, timeline, codes, previous=None):
+    """Thresholds of a run of codes, each search starting beside the last one's result.
+
+    The threshold rises with code by about STEP_GUESS, so each bracket sits
+    just beyond the previous result in the direction of the walk. previous
+    is the code whose result is in vector guess, or None for a fresh start.
+    """
+    lines = []
+    for code in codes:
+        lines += set_code(code) + ["alterparam pre = 0"]
+        if previous is None:
+            start = MID_GUESS + (code - MID_TRIM) * STEP_GUESS
+            low, high = f"{start - FIRST_REACH:.4e}", f"{start + FIRST_REACH:.4e}"
+        elif code > previous:
+            low, high = f"guess + {WALK_NEAR:.4e}", f"guess + {WALK_FAR:.4e}"
+        else:
+            low, high = f"guess - {WALK_FAR:.4e}", f"guess - {WALK_NEAR:.4e}"
+        lines += bracket_search(environment, timeline, f"code{code}", low, high)
+        previous = code
+    return lines
+
+
+def threshold(rows, tag):
+    """Mean of the closest early and late offsets of one search, from the pin crossings."""
+    early = [row["offset"] for row in rows if row["tag"] == tag and row["early"]]
+    late = [row["offset"] for row in rows if row["tag"] == tag and not row["early"]]
+    if not early or not late:
+        raise BenchError(f"search {tag} has no {'early' if not early else 'late'} run")
+    if max(early) >= min(late):
+        raise BenchError(f"search {tag} reads early at {max(early) * 1e12:.2f} ps but late at "
+                         f"{min(late) * 1e12:.2f} ps")
+    if min(late) - max(early) > 2 * RESOLUTION:
+        raise BenchError(f"search {tag} ended {1e12 * (min(late) - max(early)):.2f} ps wide")
+    return (max(early) + min(late)) / 2
+
+
+def parse_runs(output, vdd):
+    """Rows of tag, offset (r 50 % minus en 50 % at the pins) and decision."""
+    rows = []
+    for line in output.splitlines():
+        fields = line.split()
+        if not fields or fields[0] != "run":
+            continue
+        if len(fields) != 5:
+            raise BenchError(f"garbled line '{line.strip()}'")
+        try:
+            r_cross, en_cross, level = (float(field) for field in fields[2:])
+        except ValueError:
+            raise BenchError(f"garbled line '{line.strip()}'") from None
+        # A run within a fraction of a ps of the threshold may still be resolving
+        if abs(level - vdd / 2) < (0.5 - LEVEL_MARGIN) * vdd:
+            log(f"early at {level:.3f} V, still resolving, in search {fields[1]}")
+        rows.append({"tag": fields[1], "offset": r_cross - en_cross, "early": level > vdd / 2})
+    return rows
+
+
+def parse_tagged(output, tag, count):
+    rows = []
+    for line in output.splitlines():
+        fields = line.split()
+        if fields and fields[0] == tag:
+            if len(fields) != count + 1:
+                raise BenchError(f"garbled line '{line.strip()}'")
+            try:
+                rows.append([float(field) for field in fields[1:]])
+            except ValueError:
+                raise BenchError(f"garbled line '{line.strip()}'") from None
+    return rows
+
+
+def decision_lines(environment, timeline, offset, pre, tag):
+    """One run held long enough to time the decision and check that it holds."""
+    vdd = environment["vdd"]
+    stop = timeline["test"] + OFFSET_REACH + HOLD_WIDTH + HOLD_AFTER
+    edge = "rise" if pre == 0 else "fall"
+    return [f"alterparam pre = {pre}",
+            f"let x = guess + {offset:.4e}",
+            "alterparam offset = $&x",
+            "reset",
+            f"tran {STEP:.4g} {stop:.4e} 0 {STEP:.4g}",
+            f"meas tran te when v(en)={vdd / 2} rise=1 td={timeline['release']:.4e}",
+            f"meas tran tq when v(early)={vdd / 2} {edge}=1 td={timeline['release']:.4e}",
+            f"let tvalid = te + {VALID_AFTER:.4e}",
+            f"meas tran low min v(early) from=$&tvalid to={stop:.4e}",
+            f"meas tran high max v(early) from=$&tvalid to={stop:.4e}",
+            f'echo "{tag} $&te $&tq $&low $&high"',
+            "setplot const",
+            "destroy all"]
+
+
+def cal_lines(environment):
+    """Cal mode decision at every code, en alone driving both inputs.
+
+    Each run starts from the operating point with en low and takes one
+    decision, which the code alone sets.
+    """
+    vdd = environment["vdd"]
+    lines = ["alterparam calmode = 1", "alterparam pre = 1", f"alterparam offset = {-OFFSET_REACH:.4e}"]
+    for code in range(CODES):
+        lines += set_code(code) + ["reset",
+                                   f"tran {STEP:.4g} {CAL_STOP:.4e} 0 {STEP:.4g}",
+                                   f"meas tran ve find v(early) at={CAL_STOP - 10e-12:.4e}",
+                                   f'echo "calscan {code} $&ve"',
+                                   "setplot const",
+                                   "destroy all"]
+    return lines
+
+
+def middle_worker(environment, timeline):
+    """Code 16 from both sides, the decision delay, the codes next to 16 and the cal scan."""
+    body = set_code(MID_TRIM) + ["alterparam pre = 1"]
+    body += bracket_search(environment, timeline, "from_early", f"{MID_GUESS - 2 * FIRST_REACH:.4e}",
+                           f"{MID_GUESS + 2 * FIRST_REACH:.4e}")
+    body += ["alterparam pre = 0"]
+    body += bracket_search(environment, timeline, "from_late", f"{MID_GUESS - 2 * FIRST_REACH:.4e}",
+                           f"{MID_GUESS + 2 * FIRST_REACH:.4e}")
+    body += ["let middle = guess"]
+    body += decision_lines(environment, timeline, -DECISION_MARGIN, 0, "to_early")
+    body += decision_lines(environment, timeline, DECISION_MARGIN, 1, "to_late")
+    body += walk_lines(environment, timeline, MIDDLE_UP, MID_TRIM)
+    body += ["let guess = middle"]
+    body += walk_lines(environment, timeline, MIDDLE_DOWN, MID_TRIM)
+    output = run(environment, "detector_middle", replay_deck(environment, timeline, "Detector bench, code 16", body))
+    calibration = replay_deck(environment, timeline, "Detector bench, cal mode", cal_lines(environment), True)
+    return output + run(environment, "detector_cal", calibration)
+
+
+def sweep_worker(environment, timeline, name, codes):
+    body = walk_lines(environment, timeline, codes)
+    return run(environment, f"detector_{name}", replay_deck(environment, timeline, f"Detector bench, {name}", body))
+
+
+def decision_delay(rows, vdd, want_early):
+    if len(rows) != 1:
+        raise BenchError("decision run missing or repeated")
+    en_cross, early_cross, low, high = rows[0]
+    if not 0 < early_cross - en_cross < VALID_AFTER:
+        raise BenchError(f"early moved {1e12 * (early_cross - en_cross):.0f} ps after en")
+    settled = low > (1 - LEVEL_MARGIN) * vdd if want_early else high < LEVEL_MARGIN * vdd
+    if not settled:
+        raise BenchError(f"early left its {'high' if want_early else 'low'} level between "
+                         f"{low:.3f} and {high:.3f} V after the decision time")
+    return early_cross - en_cross
+
+
+def cal_code(rows, vdd):
+    """Lowest code at which cal mode reads early; exactly one change over the codes."""
+    decisions = {int(code): level > vdd / 2 for code, level in rows}
+    if sorted(decisions) != list(range(CODES)):
+        raise BenchError("cal scan incomplete")
+    for code, level in rows:
+        if abs(level - vdd / 2) < (0.5 - LEVEL_MARGIN) * vdd:
+            raise BenchError(f"cal early at {level:.3f} V is not a logic level at code {int(code)}")
+    changes = [code for code in range(1, CODES) if decisions[code] != decisions[code - 1]]
+    if len(changes) != 1 or decisions[0]:
+        pattern = "".join("E" if decisions[code] else "L" for code in range(CODES))
+        raise BenchError(f"cal mode does not flip from late to early at one code ({pattern})")
+    return changes[0]
+
+
+def trim_figures(thresholds):
+    steps = np.diff([thresholds[code] for code in range(CODES)])
+    target = min(range(CODES), key=lambda code: abs(thresholds[code] - TARGET_WAIT))
+    return {"trim_step_max_ps": float(steps.max()) * 1e12,
+            "trim_step_min_ps": float(steps.min()) * 1e12,
+            "trim_range_ps": (thresholds[CODES - 1] - thresholds[0]) * 1e12,
+            "target_code": target}
+
+
+def environment_from(variables):
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
+    missing = [name for name in names if not variables.get(name)]
+    if missing:
+        raise BenchError(f"missing {', '.join(missing)}")
+    return {"header": variables["SIGNOFF_HEADER"],
+            "netlist": variables["SIGNOFF_NETLIST"],
+            "dir": Path(variables["SIGNOFF_DIR"]),
+            "vdd": float(variables["SIGNOFF_VDD"]),
+            "corner": variables["SIGNOFF_CORNER"]}
+
+
+def main():
+    began = time.time()
+    environment = environment_from(os.environ)
+    environment["dir"].mkdir(parents=True, exist_ok=True)
+    vdd = environment["vdd"]
+
+    # Choose the band nearest 1 GHz at mid code, then capture the ring's own r edge
+    band, periods = choose_band(environment)
+    log("mid-code periods " + ", ".join(f"band {trial} {period * 1e9:.3f} ns"
+                                        for trial, period in zip(TRIAL_BANDS, periods)) + f", using band {band}")
+    capture = set_band(band) + [f"tran {STEP:.4g} {CAPTURE_STOP:.4g} 0 {STEP:.4g}", "wrdata capture.txt v(r)"]
+    run(environment, "detector_capture", ring_deck(environment, "Detector bench, ring edge capture", capture))
+    data = measure.read_wrdata(environment["dir"] / "capture.txt")
+    if "time" not in data or "v(r)" not in data:
+        raise BenchError("capture.txt lacks time or v(r)")
+    timeline = plan(data["time"], data["v(r)"], vdd)
+    (environment["dir"] / "replay.spice").write_text(replay_source(data["time"], data["v(r)"]) + "\n")
+    log(f"test edge at {timeline['test'] * 1e9:.3f} ns")
+
+    # Search code 16 and the two halves of the trim range at once
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        middle = pool.submit(middle_worker, environment, timeline)
+        lower = pool.submit(sweep_worker, environment, timeline, "lower", LOWER_WALK)
+        upper = pool.submit(sweep_worker, environment, timeline, "upper", UPPER_WALK)
+        outputs = {"middle": middle.result(), "lower": lower.result(), "upper": upper.result()}
+
+    rows = [row for output in outputs.values() for row in parse_runs(output, vdd)]
+    from_early = threshold(rows, "from_early")
+    from_late = threshold(rows, "from_late")
+    thresholds = {code: threshold(rows, f"code{code}") for code in range(CODES) if code != MID_TRIM}
+    thresholds[MID_TRIM] = from_late
+
+    to_early = decision_delay(parse_tagged(outputs["middle"], "to_early", 4), vdd, True)
+    to_late = decision_delay(parse_tagged(outputs["middle"], "to_late", 4), vdd, False)
+    balance = cal_code(parse_tagged(outputs["middle"], "calscan", 2), vdd)
+
+    for code in range(CODES):
+        log(f"code {code:2d}: threshold {thresholds[code] * 1e12:7.2f} ps")
+    figures = {"threshold_ps": (from_early + from_late) / 2 * 1e12,
+               "hysteresis_ps": (from_early - from_late) * 1e12}
+    figures.update(trim_figures(thresholds))
+    figures.update({"decision_ps": max(to_early, to_late) * 1e12,
+                    "cal_code": balance,
+                    "band": band,
+                    "detector_seconds": round(time.time() - began)})
+    report(figures)
+
+
+def report(figures):
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            raise BenchError(f"{name} is not finite")
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}", flush=True)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, ValueError, OSError) as error:
+        log(f"failed: {error}")
+        sys.exit(1)
