@@ -16,6 +16,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from benches import ring  # noqa: E402
 from model import measure  # noqa: E402
 
 WINDOW = 20e-9
@@ -24,8 +25,9 @@ HELD = 16
 SETTLE_MARGIN = 4
 OFFSET_PS = 60.0
 FIRST_RESTART = 30e-9
+CALIBRATIONS = 3
 STEPS_PER_CYCLE = 50
-RUN_TIME = {"calibrate": 0.15e-6, "early": 0.8e-6, "late": 1.1e-6}
+RUN_TIME = {"calibrate": 0.15e-6, "early": 0.85e-6, "late": 1.2e-6}
 VVP = ROOT / "build" / "rtl" / "pll_ctrl.vvp"
 KIT_CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
@@ -44,19 +46,19 @@ def log(message):
     print(f"loop: {message}", file=sys.stderr, flush=True)
 
 
-def loop_deck(start, preset, band, environment, standins=()):
-    """The whole transistor deck, from a preset code, with the logic in d_cosim."""
+def loop_deck(start, preset, band, environment, plates=None):
+    """The whole transistor deck, from a preset code and settled band plates, with the logic in d_cosim."""
     vdd = environment["vdd"]
     stop = RUN_TIME[start]
     step = 1e-9 / STEPS_PER_CYCLE
-    includes = [f'.include "{path}"' for path in standins]
-    includes += [f'.include "{environment["header"]}"', f'.include "{environment["netlist"]}"',
+    includes = [f'.include "{environment["header"]}"', f'.include "{environment["netlist"]}"',
                  f'.include "{ROOT / "cells" / "pll.spice"}"', f'.include "{ROOT / "cells" / "ctrl_io.spice"}"',
                  f'.include "{os.path.expandvars(KIT_CELLS)}"']
     dac_pins = " ".join(f"dac{bit}" for bit in range(9, -1, -1))
     band_pins = " ".join(f"band{bit}" for bit in range(4, -1, -1))
     trim_pins = " ".join(f"trim{bit}" for bit in range(4, -1, -1))
     ratio_pins = " ".join(f"ratio{bit}" for bit in range(4, -1, -1))
+    settled = "\n".join(f".ic v(xpll.xring.{plate})={volts:.4f}" for plate, volts in (plates or {}).items())
     # The calibration run holds the logic in reset, so the code stays at its preset
     reset = "0" if start == "calibrate" else f"pulse(0 {vdd} 15n 100p 100p 10u 20u)"
     return f"""* Loop bench, {start} start
@@ -77,7 +79,11 @@ xrstdrv rstsrc 0 0 vbench vbench rst_n sky130_fd_sc_hd__buf_1
 xctrl vdd 0 ref rst_n early overrun phase count {dac_pins} {band_pins} {trim_pins} cal freerun {ratio_pins} enb
 + ctrl_io dac_preset={preset} band_preset={band} ratio_set={RATIO} vvp="./pll_ctrl.vvp"
 
-* The IP and its link clock tree
+* The IP and its link clock tree, its band plates preset to their settled level
+{settled}
+* The prescaler has no preset, so its power-up phase is chosen; the other
+* phase makes the first window one cycle long and late by a whole period
+.nodeset v(xpll.xprescaler.q1b)=0
 xpll vdd 0 ref out early overrun phase count {dac_pins} {band_pins} {trim_pins} cal freerun {ratio_pins} enb pll
 cload out 0 0.5p
 
@@ -157,6 +163,16 @@ def window_length_error(errors):
     raise ValueError(f"restart errors change sign at a fixed code: {np.round(errors * 1e12)} ps")
 
 
+def calibration_error(folder, attempt, code, band, environment, plates):
+    """Window-length error of the whole deck with the logic held at code."""
+    deck = folder / f"loop_calibrate{attempt}.sp"
+    deck.write_text(loop_deck("calibrate", code, band, environment, plates).replace(
+        "loop_calibrate.txt", f"loop_calibrate{attempt}.txt"))
+    run_ngspice(deck, folder / f"loop_calibrate{attempt}.log")
+    errors, _, _ = windows(measure.read_wrdata(folder / f"loop_calibrate{attempt}.txt"), environment["vdd"])
+    return window_length_error(errors)
+
+
 def analyse(data, vdd):
     """Restart errors and the figures of the held windows."""
     t = data["time"]
@@ -204,7 +220,6 @@ def environment_from_signoff():
 
 def main():
     parser = argparse.ArgumentParser(description="transistor loop at one corner")
-    parser.add_argument("--standin", action="append", default=[], help="stand-in file included ahead of the cells")
     parser.add_argument("--preset", type=int, help="code for 1 GHz, when not searched")
     parser.add_argument("--band", type=int, help="band for 1 GHz, when not searched")
     parser.add_argument("--step-ps", type=float, help="window-end move of one code, when not searched")
@@ -221,31 +236,35 @@ def main():
 
     # Find the band and code for 1 GHz at this corner
     if args.preset is None:
-        from benches import ring
         point = ring.operating_point(ring.environment_from(os.environ), target_hz=RATIO / WINDOW)
         band, code, step_ps = point["band"], point["code"], point["step_ps"]
     else:
         band, code, step_ps = args.band, args.preset, args.step_ps
     log(f"{environment['corner']}: ring bench gives band {band}, code {code} for 1 GHz, {step_ps:.2f} ps a code")
-    standins = [str(Path(path).resolve()) for path in args.standin]
 
-    # Correct the code for the loop's own loads, with the logic held at it
-    deck = folder / "loop_calibrate.sp"
-    deck.write_text(loop_deck("calibrate", code, band, environment, standins))
-    run_ngspice(deck, folder / "loop_calibrate.log")
-    errors, _, _ = windows(measure.read_wrdata(folder / "loop_calibrate.txt"), environment["vdd"])
-    length_error = window_length_error(errors)
-    code = int(round(code + length_error * 1e12 / step_ps))
+    # Settle the band plates in the ring alone, so the loop starts without the bank's drift
+    plates = ring.settled_plates(ring.environment_from(os.environ), band, code)
+
+    # Correct the code for the loop's own loads, with the logic held at it, by secant steps
+    tried = []
+    for attempt in range(CALIBRATIONS):
+        length_error = calibration_error(folder, attempt, code, band, environment, plates)
+        tried.append((code, length_error))
+        log(f"calibration {attempt}: window length error {length_error * 1e12:.1f} ps at code {code}")
+        if abs(length_error) * 1e12 < step_ps * 2:
+            break
+        if len(tried) > 1 and tried[-1][0] != tried[-2][0]:
+            step_ps = (tried[-2][1] - tried[-1][1]) * 1e12 / (tried[-1][0] - tried[-2][0])
+        code = int(np.clip(round(code + length_error * 1e12 / step_ps), 0, 1023))
     offset = int(round(OFFSET_PS / step_ps))
     presets = {"early": min(code + offset, 1023), "late": max(code - offset, 0)}
-    log(f"window length error {length_error * 1e12:.1f} ps at the ring bench's code, so code {code}, "
-        f"presets {presets}")
+    log(f"code {code} for 1 GHz in the whole deck, {step_ps:.2f} ps a code, presets {presets}")
 
     # Run both starts side by side, one thread each
     decks = {}
     for start, preset in presets.items():
         decks[start] = folder / f"loop_{start}.sp"
-        decks[start].write_text(loop_deck(start, preset, band, environment, standins))
+        decks[start].write_text(loop_deck(start, preset, band, environment, plates))
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
         jobs = {start: pool.submit(run_ngspice, deck, folder / f"loop_{start}.log") for start, deck in decks.items()}
         for start, job in jobs.items():

@@ -34,6 +34,8 @@ def closure_deck(start, preset, band, real, folder, vdd=1.8):
     constants += [(f"p_ratio{bit}", loop.RATIO >> bit & 1) for bit in range(5)]
     sources = "\n".join(f"a{name} {name} {'standin_one' if value else 'standin_zero'}" for name, value in constants)
     includes = "\n".join(f'.include "{path}"' for path in files)
+    # Stand-in detectors sample on a time step, so they need a fine one
+    step = "20p" if "detector" in real else "5p"
     header = f'.lib "{os.environ["PDK_ROOT"]}/sky130A/libs.tech/combined/sky130.lib.spice" tt' if real else ""
     return f"""* Behavioural loop, {start} start
 {header}
@@ -51,7 +53,7 @@ vrst rst_n 0 pulse(0 {vdd} 15n 100p 100p 10u 20u)
 {sources}
 .model standin_sense adc_bridge (in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p)
 .model standin_drive dac_bridge (out_low=0 out_high={vdd} t_rise=30p t_fall=30p)
-.model standin_logic d_cosim simulation="ivlng" sim_args=["{folder / 'standin_top.vvp'}"] delay=10p
+.model standin_logic d_cosim simulation="ivlng" sim_args=["./standin_top.vvp"] delay=10p
 asense [ref rst_n early g r] [d_ref d_rst_n d_early d_g d_r] standin_sense
 alogic [d_ref d_rst_n d_early d_g d_r {preset_bits} {band_preset_bits} {ratio_bits}]
 + [{dac_bits} {band_bits} d_en d_overrun d_phase] standin_logic
@@ -72,7 +74,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-tran 5p {loop.RUN_TIME[start]:.4g} 0 5p
+tran {step} {loop.RUN_TIME[start]:.4g} 0 {step}
 wrdata loop_{start}.txt v(ref) v(en) v(g) v(r) v(out) v(early) v(phase) v(overrun) {" ".join(f"v(dac{bit})" for bit in range(9, -1, -1))} i(vdd)
 quit
 .endc

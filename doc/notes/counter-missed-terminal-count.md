@@ -1,0 +1,9 @@
+# Counter: terminal count missed at M = 10, ff_cold
+
+The divider bench at ff_cold (schematic, band 0, DAC code 960) counted 20 cycles in every window at M = 10, while M = 11 to 20 were exact. The fault is not in the counter or the prescaler. A run of the bench deck with M = 10 alone showed the counter stepping 1 to 5 on the prescaler output and tc rising in cycle 10 of every window, 125 ps before the r fall that should retime it, exactly as it does in cycle 20, where the retime succeeds.
+
+The tc in cycle 10 is lost in the restart cell. There, tc is ignored while the restart request is set, and the request is held for the whole high phase of ref and then until the next g fall. In this run the ring period is 539 ps, so cycle 10 ends 5.46 ns after the restart edge of ref. The request holds until 5.49 ns (ref falls at 5.03 ns, g falls at 5.29 ns, and the request releases 190 ps later), so the sampled tc input falls only 15 ps before rb rises and the retime flop does not set. The window then runs on to the terminal count of cycle 20. M = 11 ends at 6.0 ns and is counted. At tt and ss_hot the ring is slow enough that no terminal count comes that early.
+
+Two variants of the same deck, with the counter and prescaler unchanged, confirm the cause. With DAC code 512 the ring slows, tc rises 5.67 ns after the restart edge, and en falls after exactly 10 cycles. With code 960 and the ref high phase cut from 4.9 ns to 1.9 ns, the request releases 2.29 ns after the restart edge, and en again falls after exactly 10 cycles.
+
+No change in the counter can recover this tc, because the restart cell gates tc with the request before the retime flop. The fix belongs in the restart request. The request must release at the first g fall after the restart edge, whatever the level of ref at that time, as the window timing requires. As the restart cell stands, any terminal count whose r fall comes before ref falls, or within one g cycle after it, is lost, and the window holds 2M cycles.
