@@ -81,9 +81,9 @@ xctrl vdd 0 ref rst_n early overrun phase count {dac_pins} {band_pins} {trim_pin
 
 * The IP and its link clock tree, its band plates preset to their settled level
 {settled}
-* The prescaler has no preset, so its power-up phase is chosen; the other
+* The prescaler has no preset, so its power-up phase is set; the other
 * phase makes the first window one cycle long and late by a whole period
-.nodeset v(xpll.xprescaler.q1b)=0
+.ic v(xpll.xprescaler.q1b)=0
 xpll vdd 0 ref out early overrun phase count {dac_pins} {band_pins} {trim_pins} cal freerun {ratio_pins} enb pll
 cload out 0 0.5p
 
