@@ -13,6 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from benches.ring import BenchError, bits, environment_from, report  # noqa: E402
 from model import measure  # noqa: E402
 
 CODES = 32
@@ -64,16 +65,8 @@ FAILURE_MARKS = ("simulation(s) aborted", "fatal error", "no such vector", "erro
                  "could not find a valid modelname")
 
 
-class BenchError(Exception):
-    pass
-
-
 def log(message):
     print(f"detector: {message}", file=sys.stderr, flush=True)
-
-
-def bits(value, width):
-    return [(value >> bit) & 1 for bit in range(width - 1, -1, -1)]
 
 
 def run(environment, name, text):
@@ -483,18 +476,6 @@ def trim_figures(thresholds):
             "target_code": target}
 
 
-def environment_from(variables):
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
-    missing = [name for name in names if not variables.get(name)]
-    if missing:
-        raise BenchError(f"missing {', '.join(missing)}")
-    return {"header": variables["SIGNOFF_HEADER"],
-            "netlist": variables["SIGNOFF_NETLIST"],
-            "dir": Path(variables["SIGNOFF_DIR"]),
-            "vdd": float(variables["SIGNOFF_VDD"]),
-            "corner": variables["SIGNOFF_CORNER"]}
-
-
 def main():
     began = time.time()
     environment = environment_from(os.environ)
@@ -541,13 +522,6 @@ def main():
                     "band": band,
                     "detector_seconds": round(time.time() - began)})
     report(figures)
-
-
-def report(figures):
-    for name, value in figures.items():
-        if not np.isfinite(value):
-            raise BenchError(f"{name} is not finite")
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}", flush=True)
 
 
 if __name__ == "__main__":

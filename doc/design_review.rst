@@ -59,7 +59,7 @@ First review
      - The static error terms were added in quadrature although the row holds on every sample, and the detector's threshold on the slow r edge was not budgeted.
      - medium
      - A gate symmetric in its two inputs, a trim step of 4 ps or less, and a detector input that replicates the gate's.
-     - Not covered yet (``phase_error`` over 12 samples needs the restart bench).
+     - ``detector_threshold`` and ``detector_trim_step`` in the detector bench at every corner, with the ring's own r edge. ``phase_error`` over 12 samples needs the restart bench and is not covered yet.
    * - R10
      - CI time did not count planted faults rerunning their rows nor a drawn block's configuration.
      - medium
@@ -102,4 +102,4 @@ Second review
      - No transistor run exercised the divider at any ratio but 20, so a missed swallow at ss_hot would lock every odd ratio one cycle short with every row met.
      - high
      - A transistor run of ring, restart, prescaler and counter at every corner for M = 10 to 20 fails unless every window holds exactly M cycles.
-     - ``divider_count`` in the divider bench at every corner.
+     - ``divider_count`` in the divider bench at every corner. It is missed at ff_cold, where a terminal count that comes while the restart request is still set is lost (listed in ``signoff/pending``).
