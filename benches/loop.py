@@ -173,6 +173,15 @@ def calibration_error(folder, attempt, code, band, environment, plates):
     return window_length_error(errors)
 
 
+def recovery(data, vdd):
+    """Restart errors, codes and the updates made before the code first turns, with no held windows."""
+    errors, starts, overruns = windows(data, vdd)
+    codes = window_codes(data, starts + WINDOW * 0.75, vdd)
+    return {"window": list(range(len(errors))), "error_ps": [e * 1e12 for e in errors], "code": codes.tolist(),
+            "overrun": overruns.tolist(), "recovered": measure.recovery_updates(np.diff(codes)),
+            "first_held": len(errors)}
+
+
 def analyse(data, vdd):
     """Restart errors and the figures of the held windows."""
     t = data["time"]
@@ -271,11 +280,9 @@ def main():
             job.result()
             log(f"{start} start simulated after {time.time() - began:.0f} s")
 
-    # Measure the held windows of each start
-    results = {}
-    for start in presets:
-        data = measure.read_wrdata(folder / f"loop_{start}.txt")
-        results[start] = analyse(data, environment["vdd"])
+    # Measure the held windows of the early start, and the recovery of both
+    results = {"early": analyse(measure.read_wrdata(folder / "loop_early.txt"), environment["vdd"])}
+    results["late"] = (None, recovery(measure.read_wrdata(folder / "loop_late.txt"), environment["vdd"]))
     figures, trace = results["early"]
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

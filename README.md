@@ -17,7 +17,25 @@ iref ──► dac ───────────ictl────────
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from the schematic (no layout is drawn yet), run with `signoff sim signoff/pll.toml ring divider detector` at each corner. Each row is named as `signoff` names it, and its limit is the specification's or, for the rows marked *project*, the project's own.
+
+| Row | Figure | tt | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|---|
+| range_low | ring.f_low_mhz | 294.6 MHz | 211.3 MHz | 429.0 MHz | at most 500 |
+| range_high | ring.f_high_mhz | 1411.9 MHz | 1102.5 MHz | 1896 MHz | at least 1000 |
+| band_overlap | ring.overlap_pct | 48.4 % | 31.8 % | 56.8 % | at least 10 |
+| dac_step_min | ring.step_min_ps | 2.62 ps | 2.35 ps | 2.65 ps | at least 2 |
+| dac_step_max | ring.step_max_ps | 5.40 ps | 5.17 ps | 5.50 ps | at most 6 |
+| band_step (project) | ring.band_step_max | 1.097 | 1.120 | 1.088 | at most 1.13 |
+| divider_count (project) | divider.count_errors | 0 | 0 | 4 (missed) | 0 |
+| divider_retime (project) | divider.retime_min_ps | 229 ps | 280 ps | 175 ps | at least 50 |
+| detector_threshold (project) | detector.threshold_ps | -7.4 ps | -9.4 ps | -9.3 ps | -15 to -3 |
+| detector_trim_step (project) | detector.trim_step_max_ps | 3.47 ps | 3.91 ps | 3.03 ps | at most 4 |
+| detector_decision (project) | detector.decision_ps | 489 ps | 674 ps | 368 ps | at most 2000 |
+
+The transistor loop (loop bench, every block as transistors with pll_ctrl in d_cosim, 50 steps a cycle) prints lock_error_ps, f_out_mhz, retime_margin_ps, spur_dbc and power_mw from its early start, and the updates to recover from both presets, at every corner when CI runs it. In this version no loop run at tt has finished with its present start-up, so no loop figure is quoted here. The last finished run at tt, before the prescaler's power-up phase was set, held 20 cycles in every window at 999.998 MHz, with a retime margin of 365 ps and 3.98 mW, but its first window started 0.8 ns late and it had not settled by the end of the run (`doc/notes/prescaler-power-up-phase.md`, `doc/notes/loop-preset.md`). `make loop` runs it and draws `doc/plots/lock_transient.png`. At ss_hot and ff_cold the loop is not closed yet (`doc/notes/loop-corners-and-time.md`).
+
+The ring bench measures each band within its first few tens of nanoseconds, while the switched-off band plates are still settling, so its frequencies read about 2 to 3 % low against a ring that has run for a microsecond (`doc/notes/ring-bank-drift.md`). Jitter, relock, static phase error, duty cycle and the model's agreement are not measured yet; `signoff/pending` says why.
 
 ## Getting started
 
