@@ -64,12 +64,12 @@ def test_run_ngspice_missing_tool(monkeypatch, tmp_path):
 # ngspice logs
 
 def test_ngspice_failure_found():
-    log = (CASES / "tables_ngspice_error.log").read_text()
+    log = (CASES / "tables_ngspice_error.out").read_text()
     assert tables.ngspice_failure(log).startswith("Error on line 770")
 
 
 def test_ngspice_failure_clean():
-    assert tables.ngspice_failure((CASES / "tables_ngspice_clean.log").read_text()) is None
+    assert tables.ngspice_failure((CASES / "tables_ngspice_clean.out").read_text()) is None
 
 
 # gm/ID
