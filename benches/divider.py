@@ -102,7 +102,7 @@ def divider_deck(ratios, environment, tag):
               "cw_mc mc 0 1f",
               "cw_gdiv gdiv 0 2f",
               "",
-              ".options method=trap",
+              ".options method=trap klu",
               ".control",
               "set num_threads=1",
               "set wr_singlescale",

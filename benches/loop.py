@@ -27,7 +27,10 @@ OFFSET_PS = 60.0
 FIRST_RESTART = 30e-9
 CALIBRATIONS = 3
 STEPS_PER_CYCLE = 50
-RUN_TIME = {"calibrate": 0.15e-6, "early": 0.85e-6, "late": 1.2e-6}
+# The band plates go on drifting through the run, so the early start turns
+# near 27 updates rather than 16 (doc/notes/ring-bank-drift.md); it holds 16
+# windows after 4 more. The late start is read for its recovery alone.
+RUN_TIME = {"calibrate": 0.13e-6, "early": 1.05e-6, "late": 0.75e-6}
 VVP = ROOT / "build" / "rtl" / "pll_ctrl.vvp"
 KIT_CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
@@ -87,7 +90,8 @@ xctrl vdd 0 ref rst_n early overrun phase count {dac_pins} {band_pins} {trim_pin
 xpll vdd 0 ref out early overrun phase count {dac_pins} {band_pins} {trim_pins} cal freerun {ratio_pins} enb pll
 cload out 0 0.5p
 
-.options method=trap
+* KLU halves the matrix solve time and changes no time point (doc/notes/loop-run-time.md)
+.options method=trap klu
 .control
 set num_threads=1
 set wr_singlescale
@@ -149,18 +153,20 @@ def windows(data, vdd):
 def window_length_error(errors):
     """Window-length error at a fixed code, from the restart errors of successive windows.
 
-    An early ring waits at the gate, so each window shows its own length
-    error. A late ring carries its lateness into the next window, so the
-    length error is the growth from one window to the next.
+    A window starts at en or at the ring's arrival, whichever is later: an
+    early ring waits at the gate, a late one carries its lateness on. With
+    en edges 20 ns apart, the length error of window k is therefore
+    e[k+1] - max(e[k], 0). The first window is the start-up one and is
+    left out.
     """
     errors = np.asarray(errors, dtype=float)
     if len(errors) < 3:
         raise ValueError("the calibration run holds fewer than 3 windows")
-    if np.all(errors[1:] < 0):
-        return float(np.mean(errors[1:]))
-    if np.all(errors[1:] > 0):
-        return float(np.mean(np.diff(errors[1:])))
-    raise ValueError(f"restart errors change sign at a fixed code: {np.round(errors * 1e12)} ps")
+    if not np.all(np.isfinite(errors)):
+        raise ValueError("a restart error is not a number")
+    following = errors[2:]
+    starting = np.maximum(errors[1:-1], 0.0)
+    return float(np.mean(following - starting))
 
 
 def calibration_error(folder, attempt, code, band, environment, plates):
@@ -295,4 +301,7 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (RuntimeError, ValueError, ring.BenchError) as failure:
+        raise SystemExit(f"loop: failed: {failure}") from failure

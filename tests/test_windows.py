@@ -110,9 +110,18 @@ def test_length_error_late_is_the_growth():
     assert loop.window_length_error(errors) == pytest.approx(40 * PS)
 
 
-def test_length_error_mixed_signs_fail():
+def test_length_error_mixed_signs():
+    # 5 ps too long a window: an 8 ps early arrival is waited out, then the ring carries 5 and 10 ps
+    errors = np.array([-300, -8, 5, 10]) * PS
+    assert loop.window_length_error(errors) == pytest.approx(5 * PS)
+    # the same ring 5 ps too short, late at first: the lateness shrinks, then it waits
+    errors = np.array([-300, 7, 2, -5, -5]) * PS
+    assert loop.window_length_error(errors) == pytest.approx(-5 * PS)
+
+
+def test_length_error_garbled_fail():
     with pytest.raises(ValueError):
-        loop.window_length_error(np.array([-10, -5, 5, -5]) * PS)
+        loop.window_length_error(np.array([-10, -5, np.nan, -5]) * PS)
 
 
 def test_length_error_too_few_windows_fail():

@@ -33,7 +33,18 @@ The figures below come from the schematic (no layout is drawn yet), run with `si
 | detector_trim_step (project) | detector.trim_step_max_ps | 3.47 ps | 3.91 ps | 3.03 ps | at most 4 |
 | detector_decision (project) | detector.decision_ps | 489 ps | 674 ps | 368 ps | at most 2000 |
 
-The transistor loop (loop bench, every block as transistors with pll_ctrl in d_cosim, 50 steps a cycle) prints lock_error_ps, f_out_mhz, retime_margin_ps, spur_dbc and power_mw from its early start, and the updates to recover from both presets, at every corner when CI runs it. In this version no loop run at tt has finished with its present start-up, so no loop figure is quoted here. The last finished run at tt, before the prescaler's power-up phase was set, held 20 cycles in every window at 999.998 MHz, with a retime margin of 365 ps and 3.98 mW, but its first window started 0.8 ns late and it had not settled by the end of the run (`doc/notes/prescaler-power-up-phase.md`, `doc/notes/loop-preset.md`). `make loop` runs it and draws `doc/plots/lock_transient.png`. At ss_hot and ff_cold the loop is not closed yet (`doc/notes/loop-corners-and-time.md`).
+The transistor loop (loop bench, every block as transistors with pll_ctrl in d_cosim, 50 steps a cycle) was run with `signoff sim signoff/pll.toml loop --corner tt`. It found code 208 in band 3 for 1 GHz in the whole deck and started from codes 224 and 192, 60 ps early and 60 ps late by that calibration. The figures come from the 16 held windows of the early start (schematic):
+
+| Row | Figure | tt | Limit |
+|---|---|---|---|
+| lock_typical | loop.lock_error_ps | 12.7 ps | at most 30 |
+| frequency_typical | loop.f_out_mhz | 1000.003 MHz | 999 to 1001 |
+| retime_margin | loop.retime_margin_ps | 366 ps | at least 50 |
+| spur | loop.spur_dbc | -29.3 dBc | at most -25 (stretch -32, missed) |
+| power | loop.power_mw | 3.99 mW | at most 15 |
+| model_agreement (open) | loop.updates_early, loop.updates_late | 27, 17 | within 20 % of the model, which is not built |
+
+Every held window holds 20 cycles. The early start needs 27 updates rather than the 16 that 60 ps would take, because the band plates drift on through the run and the lock code falls from 208 to about 196 (`doc/notes/ring-bank-drift.md`). The bench took 1048 s at tt on an 8-core machine that was running little else, with its two starts run side by side as two ngspice processes of one thread each (`doc/notes/loop-run-time.md`). `make loop` runs it and draws `doc/plots/lock_transient.png`. At ss_hot and ff_cold the loop is not closed yet (`doc/notes/loop-corners-and-time.md`), so lock_corners, frequency_corners, retime_margin and spur stay open there.
 
 The ring bench measures each band within its first few tens of nanoseconds, while the switched-off band plates are still settling, so its frequencies read about 2 to 3 % low against a ring that has run for a microsecond (`doc/notes/ring-bank-drift.md`). Jitter, relock, static phase error, duty cycle and the model's agreement are not measured yet; `signoff/pending` says why.
 
