@@ -179,12 +179,12 @@ def calibration_error(folder, attempt, code, band, environment, plates):
     return window_length_error(errors)
 
 
-def recovery(data, vdd):
-    """Restart errors, codes and the updates made before the code first turns, with no held windows."""
+def recovery(data, vdd, direction):
+    """Restart errors, codes and the updates made before the code turns, with no held windows."""
     errors, starts, overruns = windows(data, vdd)
     codes = window_codes(data, starts + WINDOW * 0.75, vdd)
     return {"window": list(range(len(errors))), "error_ps": [e * 1e12 for e in errors], "code": codes.tolist(),
-            "overrun": overruns.tolist(), "recovered": measure.recovery_updates(np.diff(codes)),
+            "overrun": overruns.tolist(), "recovered": measure.updates_to_turn(codes, direction),
             "first_held": len(errors)}
 
 
@@ -198,13 +198,15 @@ def analyse(data, vdd):
     g_fall = measure.crossings(t, data["v(xpll.g)"], half, "fall")
     errors, starts, overruns = windows(data, vdd)
     codes = window_codes(data, starts + WINDOW * 0.75, vdd)
-    # Updates made in the first direction, before the decisions first turn
-    recovered = measure.recovery_updates(np.diff(codes))
+    # Updates down from the early preset, before the decisions turn
+    recovered = measure.updates_to_turn(codes, -1)
     settled = recovered + SETTLE_MARGIN
     first_held = len(errors) - HELD
     if first_held < settled:
         raise RuntimeError(f"the loop settled at window {settled} of {len(errors)}, too late to hold {HELD} windows")
     held = slice(first_held, len(errors))
+    if not measure.dithers(codes[held]):
+        raise RuntimeError(f"the code still moves one way in the {HELD} held windows, so the loop has not settled")
     span = (starts[first_held], starts[-1])
     if span[1] + WINDOW > t[-1]:
         span = (starts[first_held - 1], starts[-2])
@@ -288,7 +290,7 @@ def main():
 
     # Measure the held windows of the early start, and the recovery of both
     results = {"early": analyse(measure.read_wrdata(folder / "loop_early.txt"), environment["vdd"])}
-    results["late"] = (None, recovery(measure.read_wrdata(folder / "loop_late.txt"), environment["vdd"]))
+    results["late"] = (None, recovery(measure.read_wrdata(folder / "loop_late.txt"), environment["vdd"], +1))
     figures, trace = results["early"]
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

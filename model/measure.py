@@ -246,6 +246,37 @@ def recovery_updates(errors):
     return int(turned[0] + 1)
 
 
+def updates_to_turn(codes, direction):
+    """Updates from a preset before the loop turns.
+
+    codes[k] is the DAC code in window k, and direction is the move the
+    preset calls for (-1 from an early start, +1 from a late one). Start-up
+    windows that move the other way are counted but do not end the count.
+    The result is the number of updates up to the first move against
+    direction that follows a move along it. It raises when the code never
+    turns.
+    """
+    codes = _vector(codes, "codes")
+    if direction not in (-1, 1):
+        raise ValueError("direction must be -1 or +1")
+    if len(codes) < 2:
+        raise ValueError("a turn needs at least 2 windows")
+    steps = np.sign(np.diff(codes))
+    along = np.nonzero(steps == direction)[0]
+    if not len(along):
+        raise ValueError("the code never moves the way the preset calls for")
+    against = np.nonzero(steps[along[0]:] == -direction)[0]
+    if not len(against):
+        raise ValueError("the code never turns")
+    return int(along[0] + against[0])
+
+
+def dithers(codes):
+    """True when the codes move both up and down, as a settled bang-bang loop does."""
+    steps = np.diff(_vector(codes, "codes"))
+    return bool(np.any(steps > 0) and np.any(steps < 0))
+
+
 def settled_index(errors, band):
     """Index of the first window from which every later error lies within +-band."""
     errors = _vector(errors, "errors")

@@ -5,8 +5,8 @@ import math
 import numpy as np
 import pytest
 
-from model.measure import (average_power, crossings, cycles_per_window, frequency, read_wrdata,
-                           recovery_updates, restart_errors, settled_index, spur_dbc)
+from model.measure import (average_power, crossings, cycles_per_window, dithers, frequency, read_wrdata,
+                           recovery_updates, restart_errors, settled_index, spur_dbc, updates_to_turn)
 
 NS = 1e-9
 PS = 1e-12
@@ -241,6 +241,56 @@ def test_recovery_updates_never():
         recovery_updates([0, 1, -1])
     with pytest.raises(ValueError):
         recovery_updates([5])
+
+
+# updates_to_turn
+
+def test_updates_to_turn_known():
+    assert updates_to_turn([223, 222, 221, 220, 221], -1) == 3
+    assert updates_to_turn([10, 11, 12, 13, 14, 13], +1) == 4
+    assert updates_to_turn([100, 100, 99, 98, 99], -1) == 3
+
+
+def test_updates_to_turn_start_up():
+    # Two start-up moves the wrong way count, then three along, then the turn
+    assert updates_to_turn([46, 47, 48, 47, 46, 45, 46], -1) == 5
+
+
+def test_updates_to_turn_sign():
+    # An early preset read as a late one sees no turn
+    with pytest.raises(ValueError):
+        updates_to_turn([223, 222, 221, 222], +1)
+    assert updates_to_turn([223, 222, 221, 222], -1) == 2
+
+
+def test_updates_to_turn_fail():
+    with pytest.raises(ValueError):
+        updates_to_turn([48, 47, 46, 45], -1)
+    with pytest.raises(ValueError):
+        updates_to_turn([48, 49, 50], -1)
+    with pytest.raises(ValueError):
+        updates_to_turn([48, 47, 48], 0)
+    with pytest.raises(ValueError):
+        updates_to_turn([48], -1)
+    with pytest.raises(ValueError):
+        updates_to_turn([48, float("nan"), 47, 48], -1)
+
+
+# dithers
+
+def test_dithers():
+    assert dithers([5, 4, 5])
+    assert dithers([5, 6, 5])
+    assert not dithers([5, 4, 3])
+    assert not dithers([3, 4, 5])
+    assert not dithers([5, 5, 5])
+
+
+def test_dithers_garbled():
+    with pytest.raises(ValueError):
+        dithers([5, float("nan"), 5])
+    with pytest.raises(ValueError):
+        dithers([[5, 4], [4, 5]])
 
 
 # settled_index

@@ -44,7 +44,7 @@ The transistor loop (loop bench, every block as transistors with pll_ctrl in d_c
 | power | loop.power_mw | 3.99 mW | at most 15 |
 | model_agreement (open) | loop.updates_early, loop.updates_late | 27, 17 | within 20 % of the model, which is not built |
 
-Every held window holds 20 cycles. The early start needs 27 updates rather than the 16 that 60 ps would take, because the band plates drift on through the run and the lock code falls from 208 to about 196 (`doc/notes/ring-bank-drift.md`). The bench took 1048 s at tt on an 8-core machine that was running little else, with its two starts run side by side as two ngspice processes of one thread each (`doc/notes/loop-run-time.md`). `make loop` runs it and draws `doc/plots/lock_transient.png`. At ss_hot and ff_cold the loop is not closed yet (`doc/notes/loop-corners-and-time.md`), so lock_corners, frequency_corners, retime_margin and spur stay open there.
+Every held window holds 20 cycles. The early start needs 27 updates rather than the 16 that 60 ps would take, because the band plates drift on through the run and the lock code falls from 208 to about 196 (`doc/notes/ring-bank-drift.md`). The bench took 1048 s at tt on an 8-core machine that was running little else, with its two starts run side by side as two ngspice processes of one thread each (`doc/notes/loop-run-time.md`). `make loop` runs it and draws `doc/plots/lock_transient.png`. At ss_hot and ff_cold the loop is not closed yet (`doc/notes/loop-settling-check.md`, `doc/notes/loop-corners-and-time.md`), so lock_corners, frequency_corners, retime_margin and spur stay open there.
 
 The ring bench measures each band within its first few tens of nanoseconds, while the switched-off band plates are still settling, so its frequencies read about 2 to 3 % low against a ring that has run for a microsecond (`doc/notes/ring-bank-drift.md`). Jitter, relock, static phase error, duty cycle and the model's agreement are not measured yet; `signoff/pending` says why.
 
