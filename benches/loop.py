@@ -180,12 +180,13 @@ def calibration_error(folder, attempt, code, band, environment, plates):
 
 
 def recovery(data, vdd, direction):
-    """Restart errors, codes and the updates made before the code turns, with no held windows."""
+    """Restart errors, codes and the updates made before the code turns, with no held windows, and the window starts."""
     errors, starts, overruns = windows(data, vdd)
     codes = window_codes(data, starts + WINDOW * 0.75, vdd)
-    return {"window": list(range(len(errors))), "error_ps": [e * 1e12 for e in errors], "code": codes.tolist(),
-            "overrun": overruns.tolist(), "recovered": measure.updates_to_turn(codes, direction),
-            "first_held": len(errors)}
+    trace = {"window": list(range(len(errors))), "error_ps": [e * 1e12 for e in errors], "code": codes.tolist(),
+             "overrun": overruns.tolist(), "recovered": measure.updates_to_turn(codes, direction),
+             "first_held": len(errors)}
+    return trace, starts
 
 
 def analyse(data, vdd):
@@ -196,11 +197,11 @@ def analyse(data, vdd):
     en_fall = measure.crossings(t, data["v(xpll.en)"], half, "fall")
     r_rise = measure.crossings(t, data["v(xpll.r)"], half, "rise")
     g_fall = measure.crossings(t, data["v(xpll.g)"], half, "fall")
-    errors, starts, overruns = windows(data, vdd)
-    codes = window_codes(data, starts + WINDOW * 0.75, vdd)
     # Updates down from the early preset, before the decisions turn
-    recovered = measure.updates_to_turn(codes, -1)
-    settled = recovered + SETTLE_MARGIN
+    trace, starts = recovery(data, vdd, -1)
+    errors = np.array(trace["error_ps"]) * 1e-12
+    codes = np.array(trace["code"])
+    settled = trace["recovered"] + SETTLE_MARGIN
     first_held = len(errors) - HELD
     if first_held < settled:
         raise RuntimeError(f"the loop settled at window {settled} of {len(errors)}, too late to hold {HELD} windows")
@@ -221,8 +222,7 @@ def analyse(data, vdd):
         "power_mw": measure.average_power(t[inside], -data["i(vdd)"][inside], vdd) * 1e3,
         "cycles_min": int(min(measure.cycles_per_window(g_fall, en_rise[en_rise > span[0]]), default=0)),
     }
-    trace = {"window": list(range(len(errors))), "error_ps": [e * 1e12 for e in errors], "code": codes.tolist(),
-             "overrun": overruns.tolist(), "recovered": int(recovered), "first_held": int(first_held)}
+    trace["first_held"] = int(first_held)
     return figures, trace
 
 
@@ -290,7 +290,7 @@ def main():
 
     # Measure the held windows of the early start, and the recovery of both
     results = {"early": analyse(measure.read_wrdata(folder / "loop_early.txt"), environment["vdd"])}
-    results["late"] = (None, recovery(measure.read_wrdata(folder / "loop_late.txt"), environment["vdd"], +1))
+    results["late"] = (None, recovery(measure.read_wrdata(folder / "loop_late.txt"), environment["vdd"], +1)[0])
     figures, trace = results["early"]
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

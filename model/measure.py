@@ -226,26 +226,6 @@ def average_power(t, i, vdd):
     return float(power)
 
 
-def recovery_updates(errors):
-    """Updates needed to recover from a preset restart error.
-
-    errors[0] is the error of the first window after the preset and
-    errors[k] the error after k updates. The result is the first k at which
-    the error is zero or has the opposite sign of errors[0]. It raises when
-    errors[0] is zero or the sign never turns.
-    """
-    errors = _vector(errors, "errors")
-    if len(errors) < 2:
-        raise ValueError("recovery needs at least 2 windows")
-    start = np.sign(errors[0])
-    if start == 0:
-        raise ValueError("the first window has no error to recover from")
-    turned = np.nonzero(np.sign(errors[1:]) != start)[0]
-    if not len(turned):
-        raise ValueError("the error never changes sign")
-    return int(turned[0] + 1)
-
-
 def updates_to_turn(codes, direction):
     """Updates from a preset before the loop turns.
 

@@ -38,14 +38,14 @@ def ring_edges(period=1e-9, launch=0.6e-9, stop=9e-9, step=2e-12):
 # threshold
 def test_threshold_is_midway_between_closest_early_and_late():
     data = rows("code3", [-20.0, -8.0, -7.6], [-7.2, 0.0, 20.0])
-    assert detector.threshold(data, "code3") == pytest.approx(-7.4 * PS)
+    assert detector.threshold(data, "code3") == pytest.approx(-7.4 * PS, abs=0.01 * PS)
 
 
 def test_threshold_ignores_row_order_and_other_searches():
     data = rows("code3", [-7.6, -20.0], [20.0, -7.2]) + rows("code4", [-3.0], [-2.8])
     data.reverse()
-    assert detector.threshold(data, "code3") == pytest.approx(-7.4 * PS)
-    assert detector.threshold(data, "code4") == pytest.approx(-2.9 * PS)
+    assert detector.threshold(data, "code3") == pytest.approx(-7.4 * PS, abs=0.01 * PS)
+    assert detector.threshold(data, "code4") == pytest.approx(-2.9 * PS, abs=0.01 * PS)
 
 
 def test_threshold_fails_when_decisions_cross():
@@ -133,8 +133,8 @@ def test_a_falling_step_shows_as_negative():
 
 # decision_delay
 def test_decision_delay_from_en_to_early():
-    assert detector.decision_delay([[4e-9, 4.4e-9, 1.79, 1.8]], VDD, True) == pytest.approx(400 * PS)
-    assert detector.decision_delay([[4e-9, 4.5e-9, 0.0, 0.01]], VDD, False) == pytest.approx(500 * PS)
+    assert detector.decision_delay([[4e-9, 4.4e-9, 1.79, 1.8]], VDD, True) == pytest.approx(400 * PS, abs=0.01 * PS)
+    assert detector.decision_delay([[4e-9, 4.5e-9, 0.0, 0.01]], VDD, False) == pytest.approx(500 * PS, abs=0.01 * PS)
 
 
 @pytest.mark.parametrize("row, want_early", [

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from model.measure import (average_power, crossings, cycles_per_window, dithers, frequency, read_wrdata,
-                           recovery_updates, restart_errors, settled_index, spur_dbc, updates_to_turn)
+                           restart_errors, settled_index, spur_dbc, updates_to_turn)
 
 NS = 1e-9
 PS = 1e-12
@@ -224,23 +224,6 @@ def test_average_power_bad_input():
         average_power([0, 1 * NS], [1e-3], 1.8)
     with pytest.raises(ValueError):
         average_power([0], [1e-3], 1.8)
-
-
-# recovery_updates
-
-def test_recovery_updates_known():
-    assert recovery_updates([60, 55, 40, 20, 5, -3, 2]) == 5
-    assert recovery_updates([-60, -50, -10, 4, -1]) == 3
-    assert recovery_updates([10, 4, 0, -2]) == 2
-
-
-def test_recovery_updates_never():
-    with pytest.raises(ValueError):
-        recovery_updates([10, 5, 3])
-    with pytest.raises(ValueError):
-        recovery_updates([0, 1, -1])
-    with pytest.raises(ValueError):
-        recovery_updates([5])
 
 
 # updates_to_turn

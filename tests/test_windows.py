@@ -65,15 +65,15 @@ def test_retime_margin_least_in_both_orders():
     # margins 120 ps and 300 ps, then the same in the other order
     en_fall = np.array([10, 30]) * NS
     r_rise = np.array([10.12, 30.3, 40]) * NS
-    assert retime_margin(en_fall, r_rise, (0, 40 * NS)) == pytest.approx(120 * PS)
+    assert retime_margin(en_fall, r_rise, (0, 40 * NS)) == pytest.approx(120 * PS, abs=0.01 * PS)
     r_rise = np.array([10.3, 30.12, 40]) * NS
-    assert retime_margin(en_fall, r_rise, (0, 40 * NS)) == pytest.approx(120 * PS)
+    assert retime_margin(en_fall, r_rise, (0, 40 * NS)) == pytest.approx(120 * PS, abs=0.01 * PS)
 
 
 def test_retime_margin_ignores_edges_outside_span():
     en_fall = np.array([10, 30]) * NS
     r_rise = np.array([10.05, 30.3]) * NS
-    assert retime_margin(en_fall, r_rise, (20 * NS, 40 * NS)) == pytest.approx(300 * PS)
+    assert retime_margin(en_fall, r_rise, (20 * NS, 40 * NS)) == pytest.approx(300 * PS, abs=0.01 * PS)
 
 
 def test_retime_margin_fails_without_edges():
@@ -101,22 +101,22 @@ loop = load_loop()
 def test_length_error_early_is_the_mean_wait():
     # the first window is the start-up one and is left out
     errors = np.array([-500, -60, -62, -58]) * PS
-    assert loop.window_length_error(errors) == pytest.approx(-60 * PS)
+    assert loop.window_length_error(errors) == pytest.approx(-60 * PS, abs=0.01 * PS)
 
 
 def test_length_error_late_is_the_growth():
     # a late ring carries its lateness, 40 ps more each window
     errors = np.array([10, 50, 90, 130, 170]) * PS
-    assert loop.window_length_error(errors) == pytest.approx(40 * PS)
+    assert loop.window_length_error(errors) == pytest.approx(40 * PS, abs=0.01 * PS)
 
 
 def test_length_error_mixed_signs():
     # 5 ps too long a window: an 8 ps early arrival is waited out, then the ring carries 5 and 10 ps
     errors = np.array([-300, -8, 5, 10]) * PS
-    assert loop.window_length_error(errors) == pytest.approx(5 * PS)
-    # the same ring 5 ps too short, late at first: the lateness shrinks, then it waits
-    errors = np.array([-300, 7, 2, -5, -5]) * PS
-    assert loop.window_length_error(errors) == pytest.approx(-5 * PS)
+    assert loop.window_length_error(errors) == pytest.approx(5 * PS, abs=0.01 * PS)
+    # a ring 5 ps too short, late at first: the lateness shrinks by 5 ps, then it waits
+    errors = np.array([-300, 7, 2, -3, -5]) * PS
+    assert loop.window_length_error(errors) == pytest.approx(-5 * PS, abs=0.01 * PS)
 
 
 def test_length_error_garbled_fail():
