@@ -2,7 +2,6 @@
 """Detector bench"""
 
 import os
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -13,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches.ring import BenchError, bits, environment_from, report  # noqa: E402
+from benches.common import BenchError, bits, environment_from, includes, logger, report, run  # noqa: E402
 from model import measure  # noqa: E402
 
 CODES = 32
@@ -54,36 +53,13 @@ WIDEN_LIMIT = 8
 DECISION_MARGIN = 40e-12
 CAL_STOP = EARLY_PRE + VALID_AFTER
 LEVEL_MARGIN = 0.1
-KIT_CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 # Restart flop input and routing on r, beside the detector itself
 LOAD_R = "2f"
 WIRE_R = "2f"
 
-# ngspice exits 0 after these
-FAILURE_MARKS = ("simulation(s) aborted", "fatal error", "no such vector", "error:", "timestep too small",
-                 "could not find a valid modelname")
 
-
-def log(message):
-    print(f"detector: {message}", file=sys.stderr, flush=True)
-
-
-def run(environment, name, text):
-    """Run one deck in batch mode and return its standard output."""
-    folder = environment["dir"]
-    path = folder / f"{name}.cir"
-    path.write_text(text)
-    log(f"running {path.name}")
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise BenchError(f"ngspice failed on {path.name} (exit {result.returncode}), see {name}.log")
-    for line in (result.stdout + result.stderr).splitlines():
-        lowered = line.lower()
-        if any(mark in lowered for mark in FAILURE_MARKS) and "warning" not in lowered:
-            raise BenchError(f"ngspice reported '{line.strip()}' in {path.name}")
-    return result.stdout
+log = logger("detector")
 
 
 def ring_deck(environment, title, body):
@@ -93,9 +69,7 @@ def ring_deck(environment, title, body):
     band_levels = " ".join(f"band{bit}" for bit in range(4, -1, -1))
     trim_levels = " ".join(f"trim{bit}" for bit in range(4, -1, -1))
     lines = [f"* {title}",
-             f'.include "{environment["header"]}"',
-             f'.include "{environment["netlist"]}"',
-             f'.include "{os.path.expandvars(KIT_CELLS)}"',
+             *includes(environment),
              "",
              ".param " + " ".join(f"b{bit}=0" for bit in range(4, -1, -1)),
              f"vdd vdd 0 {vdd}",
@@ -229,8 +203,7 @@ def replay_deck(environment, timeline, title, body, armed=False):
     test = f"({timeline['test']:.6e}-offset)"
     trim_levels = " ".join(f"trim{bit}" for bit in range(4, -1, -1))
     lines = [f"* {title}",
-             f'.include "{environment["header"]}"',
-             f'.include "{environment["netlist"]}"',
+             *includes(environment, kit_cells=False),
              f"vr r 0 {vdd}" if armed else f'.include "{environment["dir"] / "replay.spice"}"',
              "",
              ".param offset=0 pre=0 calmode=0 " + " ".join(f"t{bit}=0" for bit in range(4, -1, -1)),

@@ -12,6 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from benches.common import BenchError, bits, environment_from, failure, includes, logger  # noqa: E402
 from model import measure  # noqa: E402
 
 RATIOS = list(range(10, 21))
@@ -25,19 +26,10 @@ STOP = FIRST_EDGE + (SETTLING_WINDOWS + MEASURED_WINDOWS + 1.6) * WINDOW
 # 50 steps a cycle at 1 GHz; a 10 ps step moves the tt figures by under 2 ps
 STEP = 20e-12
 DAC_CODE = 960
-KIT_CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 PROBES = ["v(g)", "v(r)", "v(en)"]
 
-# ngspice exits 0 after these
-FAILURE_MARKS = ("simulation(s) aborted", "Fatal error", "no such vector", "Error:")
 
-
-def log(message):
-    print(f"divider: {message}", file=sys.stderr, flush=True)
-
-
-def bits(value, width):
-    return [(value >> bit) & 1 for bit in range(width - 1, -1, -1)]
+log = logger("divider")
 
 
 def level_driver(name, param, vdd):
@@ -50,9 +42,7 @@ def divider_deck(ratios, environment, tag):
     """One deck that runs each ratio of a group in turn, changing only the ratio bits."""
     vdd = environment["vdd"]
     lines = [f"* Divider bench, ratios {' '.join(map(str, ratios))}",
-             f'.include "{environment["header"]}"',
-             f'.include "{environment["netlist"]}"',
-             f'.include "{os.path.expandvars(KIT_CELLS)}"',
+             *includes(environment),
              "",
              "* Ratio bits, set per run",
              ".param " + " ".join(f"m{bit}={value}" for bit, value in zip(range(4, -1, -1), bits(ratios[0], 5))),
@@ -173,28 +163,15 @@ def summary(results):
     return {"count_errors": errors, "retime_min_ps": min(retime) * 1e12, "en_delay_max_ps": max(delay) * 1e12}
 
 
-def environment_from(variables):
-    names = {"header": "SIGNOFF_HEADER", "netlist": "SIGNOFF_NETLIST", "folder": "SIGNOFF_DIR",
-             "corner": "SIGNOFF_CORNER", "vdd": "SIGNOFF_VDD"}
-    missing = [value for value in names.values() if not variables.get(value)]
-    if missing:
-        raise ValueError(f"environment lacks {', '.join(missing)}")
-    environment = {key: variables[value] for key, value in names.items()}
-    environment["vdd"] = float(environment["vdd"])
-    for key in ("header", "netlist"):
-        if not Path(environment[key]).is_file():
-            raise ValueError(f"{names[key]} names no file: {environment[key]}")
-    return environment
-
 
 def main():
     began = time.time()
     try:
         environment = environment_from(os.environ)
-    except ValueError as error:
+    except BenchError as error:
         log(str(error))
         return 2
-    folder = Path(environment["folder"])
+    folder = environment["dir"]
     folder.mkdir(parents=True, exist_ok=True)
 
     # start the groups in parallel
@@ -214,7 +191,7 @@ def main():
         code = process.wait()
         logfile.close()
         text = (folder / f"divider_{tag}.log").read_text(errors="replace")
-        if code != 0 or any(mark in text for mark in FAILURE_MARKS):
+        if code != 0 or failure(text):
             log(f"ngspice run {tag} failed ({code}), see divider_{tag}.log")
             failed = True
     if failed:

@@ -6,7 +6,6 @@ import concurrent.futures
 import json
 import os
 import re
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -16,7 +15,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches import ring  # noqa: E402
+from benches import common  # noqa: E402
+from benches.common import BenchError  # noqa: E402
 from model import measure  # noqa: E402
 
 WINDOW = 20e-9
@@ -32,7 +32,6 @@ STEPS_PER_CYCLE = 50
 # windows after 4 more. The late start is read for its recovery alone.
 RUN_TIME = {"calibrate": 0.13e-6, "early": 1.05e-6, "late": 0.75e-6}
 VVP = ROOT / "build" / "rtl" / "pll_ctrl.vvp"
-KIT_CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 PROBES = ["v(ref)", "v(xpll.en)", "v(xpll.g)", "v(xpll.r)", "v(out)", "v(early)", "v(phase)", "v(overrun)",
           *[f"v(dac{bit})" for bit in range(9, -1, -1)], "i(vdd)"]
@@ -41,12 +40,8 @@ PROBES = ["v(ref)", "v(xpll.en)", "v(xpll.g)", "v(xpll.r)", "v(out)", "v(early)"
 # A rejected time step can leave Icarus a few ps ahead of ngspice. The
 # logic samples only ref-synchronous inputs, so the message is not a failure.
 REVERSAL = re.compile(r"Error: time reversal \([^)]*\) in Icarus Shim VPI!")
-FAILURE = re.compile(r"(?i)\berror\b|simulation\(s\) aborted|timestep too small|unable to open|mismatched|"
-                     r"could not find a valid modelname")
 
-
-def log(message):
-    print(f"loop: {message}", file=sys.stderr, flush=True)
+log = common.logger("loop")
 
 
 def loop_deck(start, preset, band, environment, plates=None):
@@ -54,9 +49,9 @@ def loop_deck(start, preset, band, environment, plates=None):
     vdd = environment["vdd"]
     stop = RUN_TIME[start]
     step = 1e-9 / STEPS_PER_CYCLE
-    includes = [f'.include "{environment["header"]}"', f'.include "{environment["netlist"]}"',
-                 f'.include "{ROOT / "cells" / "pll.spice"}"', f'.include "{ROOT / "cells" / "ctrl_io.spice"}"',
-                 f'.include "{os.path.expandvars(KIT_CELLS)}"']
+    includes = [*common.includes(environment, kit_cells=False),
+                f'.include "{ROOT / "cells" / "pll.spice"}"', f'.include "{ROOT / "cells" / "ctrl_io.spice"}"',
+                f'.include "{os.path.expandvars(common.KIT_CELLS)}"']
     dac_pins = " ".join(f"dac{bit}" for bit in range(9, -1, -1))
     band_pins = " ".join(f"band{bit}" for bit in range(4, -1, -1))
     trim_pins = " ".join(f"trim{bit}" for bit in range(4, -1, -1))
@@ -105,24 +100,10 @@ quit
 """
 
 
-def failures(log_path):
-    text = Path(log_path).read_text(errors="replace")
-    return [line.strip()[:200] for line in text.splitlines() if FAILURE.search(REVERSAL.sub("", line))]
-
 
 def run_ngspice(deck_path, log_path):
     """Run one deck; any error line but the co-simulator's time reversal fails it, as soon as it shows."""
-    with open(log_path, "w") as handle:
-        process = subprocess.Popen(["ngspice", "-b", str(deck_path)], cwd=deck_path.parent, stdout=handle,
-                                   stderr=subprocess.STDOUT)
-        while process.poll() is None:
-            time.sleep(5)
-            if found := failures(log_path):
-                process.kill()
-                process.wait()
-                raise RuntimeError(f"ngspice failed on {deck_path.name}: {found[0]}; see {log_path}")
-    if process.returncode != 0 or (found := failures(log_path)):
-        raise RuntimeError(f"ngspice failed on {deck_path.name}: {(found or ['exit code'])[0]}; see {log_path}")
+    common.run_watched(deck_path, log_path, ignore=REVERSAL)
 
 
 def window_codes(data, times, vdd):
@@ -226,23 +207,14 @@ def analyse(data, vdd):
     return figures, trace
 
 
-def environment_from_signoff():
-    needed = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
-    if missing := [name for name in needed if not os.environ.get(name)]:
-        raise SystemExit(f"loop: missing {', '.join(missing)}; run it through signoff")
-    return {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
-            "folder": Path(os.environ["SIGNOFF_DIR"]), "vdd": float(os.environ["SIGNOFF_VDD"]),
-            "corner": os.environ["SIGNOFF_CORNER"]}
-
-
 def main():
     parser = argparse.ArgumentParser(description="transistor loop at one corner")
     parser.add_argument("--preset", type=int, help="code for 1 GHz, when not searched")
     parser.add_argument("--band", type=int, help="band for 1 GHz, when not searched")
     parser.add_argument("--step-ps", type=float, help="window-end move of one code, when not searched")
     args = parser.parse_args()
-    environment = environment_from_signoff()
-    folder = environment["folder"]
+    environment = common.environment_from(os.environ)
+    folder = environment["dir"]
     if not VVP.exists():
         raise SystemExit(f"loop: {VVP} is missing; run make rtl")
 
@@ -253,14 +225,14 @@ def main():
 
     # Find the band and code for 1 GHz at this corner
     if args.preset is None:
-        point = ring.operating_point(ring.environment_from(os.environ), target_hz=RATIO / WINDOW)
+        point = common.operating_point(environment, target_hz=RATIO / WINDOW)
         band, code, step_ps = point["band"], point["code"], point["step_ps"]
     else:
         band, code, step_ps = args.band, args.preset, args.step_ps
     log(f"{environment['corner']}: ring bench gives band {band}, code {code} for 1 GHz, {step_ps:.2f} ps a code")
 
     # Settle the band plates in the ring alone, so the loop starts without the bank's drift
-    plates = ring.settled_plates(ring.environment_from(os.environ), band, code)
+    plates = common.settled_plates(environment, band, code)
 
     # Correct the code for the loop's own loads, with the logic held at it, by secant steps
     tried = []
@@ -305,5 +277,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (RuntimeError, ValueError, ring.BenchError) as failure:
+    except (RuntimeError, ValueError, BenchError) as failure:
         raise SystemExit(f"loop: failed: {failure}") from failure

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from benches import divider
+from benches import common, divider
 
 NS = 1e-9
 PS = 1e-12
@@ -143,8 +143,8 @@ def test_environment_must_be_complete(tmp_path):
     header.write_text("* header\n")
     variables = {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(tmp_path / "missing.spice"),
                  "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8"}
-    with pytest.raises(ValueError, match="SIGNOFF_NETLIST"):
-        divider.environment_from(variables)
+    with pytest.raises(common.BenchError, match="SIGNOFF_NETLIST"):
+        common.environment_from(variables)
     del variables["SIGNOFF_VDD"]
-    with pytest.raises(ValueError, match="SIGNOFF_VDD"):
-        divider.environment_from(variables)
+    with pytest.raises(common.BenchError, match="SIGNOFF_VDD"):
+        common.environment_from(variables)

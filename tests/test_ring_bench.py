@@ -18,21 +18,23 @@ def load(name):
     return module
 
 
-ring = load("ring")
+from benches import common  # noqa: E402
+from model import tuning  # noqa: E402
+
 plot_ring = load("plot_ring")
 
 
 def bank(ratio=1.1, span=1.2, base=1.4e9):
     """Geometric bands, each rising by span from code 0 to the top code."""
     frequencies = {}
-    for band in range(ring.BANDS):
+    for band in range(tuning.BANDS):
         bottom = base / ratio ** band
-        for code in ring.FIT_CODES:
-            frequencies[(band, code)] = bottom * (1 + (span - 1) * code / ring.TOP_CODE)
+        for code in tuning.FIT_CODES:
+            frequencies[(band, code)] = bottom * (1 + (span - 1) * code / tuning.TOP_CODE)
     return frequencies
 
 
-def power_law_fits(exponent, bands=ring.BANDS):
+def power_law_fits(exponent, bands=tuning.BANDS):
     """Fits for f proportional to I to the given power."""
     x = np.log([100e-6, 110e-6, 120e-6, 130e-6])
     return {band: np.polynomial.Polynomial.fit(x, exponent * x + band, 3) for band in range(bands)}
@@ -40,7 +42,7 @@ def power_law_fits(exponent, bands=ring.BANDS):
 
 def linear_currents(lsb=50e-9, base=100e-6, bad=None):
     """DC table of a linear DAC, with an optional (code, current) error."""
-    table = {code: (base + lsb * code, 1.1) for code in range(ring.TOP_CODE + 1)}
+    table = {code: (base + lsb * code, 1.1) for code in range(tuning.TOP_CODE + 1)}
     if bad is not None:
         code, error = bad
         table[code] = (table[code][0] + error, 1.1)
@@ -52,34 +54,34 @@ def linear_currents(lsb=50e-9, base=100e-6, bad=None):
 def test_window_move_known_answer():
     # f ~ I^0.5: a 5e-4 current step moves a 20 ns window end by 5 ps
     fit = power_law_fits(0.5)[0]
-    move = ring.window_move(fit, 100e-6, 100.05e-6)
+    move = tuning.window_move(fit, 100e-6, 100.05e-6)
     assert move == pytest.approx(5 * PS, rel=1e-3)
 
 
 def test_window_move_keeps_sign():
     fit = power_law_fits(0.5)[0]
-    assert ring.window_move(fit, 100.05e-6, 100e-6) < 0
+    assert tuning.window_move(fit, 100.05e-6, 100e-6) < 0
 
 
 def test_step_range_picks_worst_carry_either_way():
     fits = power_law_fits(0.5, bands=2)
-    even = ring.step_range(linear_currents(), fits)
+    even = tuning.step_range(linear_currents(), fits)
     below = 100e-6 + 63 * 50e-9
 
     # a current high by half an LSB at code 64 widens the 63 to 64 step
-    high = ring.step_range(linear_currents(bad=(64, 25e-9)), fits)
+    high = tuning.step_range(linear_currents(bad=(64, 25e-9)), fits)
     assert high[1] == pytest.approx(20e-9 * 0.5 * 75e-9 / below, rel=1e-3)
     assert high[0] == pytest.approx(even[0], rel=1e-6)
 
     # low by half an LSB narrows it
-    low = ring.step_range(linear_currents(bad=(64, -25e-9)), fits)
+    low = tuning.step_range(linear_currents(bad=(64, -25e-9)), fits)
     assert low[0] == pytest.approx(20e-9 * 0.5 * 25e-9 / below, rel=1e-3)
     assert low[1] == pytest.approx(even[1], rel=1e-6)
 
 
 def test_step_range_catches_non_monotonic_carry():
     fits = power_law_fits(0.5, bands=1)
-    step_min, _ = ring.step_range(linear_currents(bad=(32, -100e-9)), fits)
+    step_min, _ = tuning.step_range(linear_currents(bad=(32, -100e-9)), fits)
     assert step_min < 0
 
 
@@ -87,35 +89,35 @@ def test_step_range_catches_non_monotonic_carry():
 
 def test_overlap_known_answer():
     # ratio 1.1 and span 1.2: (1.2 - 1.1) / 0.2 of the slower band's width
-    assert ring.overlap(bank()) == pytest.approx(50, rel=1e-6)
+    assert tuning.overlap(bank()) == pytest.approx(50, rel=1e-6)
 
 
 @pytest.mark.parametrize("band", [3, 27])
 def test_overlap_finds_narrow_gap(band):
     frequencies = bank()
-    for code in ring.FIT_CODES:
+    for code in tuning.FIT_CODES:
         frequencies[(band + 1, code)] *= 0.95
-    assert ring.overlap(frequencies) < 30
+    assert tuning.overlap(frequencies) < 30
 
 
 def test_overlap_swapped_bands_go_negative():
     frequencies = bank()
-    for code in ring.FIT_CODES:
+    for code in tuning.FIT_CODES:
         frequencies[(5, code)], frequencies[(6, code)] = frequencies[(6, code)], frequencies[(5, code)]
-    assert ring.overlap(frequencies) < 0
+    assert tuning.overlap(frequencies) < 0
 
 
 def test_overlap_band_that_does_not_rise_fails():
     frequencies = bank()
-    frequencies[(9, ring.TOP_CODE)] = frequencies[(9, 0)] * 0.99
-    with pytest.raises(ring.BenchError):
-        ring.overlap(frequencies)
+    frequencies[(9, tuning.TOP_CODE)] = frequencies[(9, 0)] * 0.99
+    with pytest.raises(ValueError):
+        tuning.overlap(frequencies)
 
 
 # band and code for 1 GHz
 
 def test_pick_1ghz_prefers_mid_code_in_either_order():
-    currents = {0: (100e-6, 1.1), ring.TOP_CODE: (150e-6, 1.1)}
+    currents = {0: (100e-6, 1.1), tuning.TOP_CODE: (150e-6, 1.1)}
     x = np.log([100e-6, 150e-6])
 
     def fit(bottom):
@@ -127,21 +129,21 @@ def test_pick_1ghz_prefers_mid_code_in_either_order():
     frequencies = {}
     for band, bottom in ((0, 0.7e9), (1, 0.8e9)):
         frequencies[(band, 0)] = bottom
-        frequencies[(band, ring.TOP_CODE)] = bottom * 1.5
-    band, code = ring.pick_1ghz(frequencies, currents, {0: near_top, 1: near_mid})
+        frequencies[(band, tuning.TOP_CODE)] = bottom * 1.5
+    band, code = tuning.pick_1ghz(frequencies, currents, {0: near_top, 1: near_mid})
     assert band == 1
-    assert code == pytest.approx(ring.TOP_CODE * 0.25 / 0.5, abs=1)
+    assert code == pytest.approx(tuning.TOP_CODE * 0.25 / 0.5, abs=1)
 
     swapped = {(0 if b else 1, c): f for (b, c), f in frequencies.items()}
-    band, _ = ring.pick_1ghz(swapped, currents, {0: near_mid, 1: near_top})
+    band, _ = tuning.pick_1ghz(swapped, currents, {0: near_mid, 1: near_top})
     assert band == 0
 
 
 def test_pick_1ghz_without_a_band_fails():
-    frequencies = {(0, 0): 1.1e9, (0, ring.TOP_CODE): 1.3e9}
-    currents = {0: (100e-6, 1.1), ring.TOP_CODE: (150e-6, 1.1)}
-    with pytest.raises(ring.BenchError):
-        ring.pick_1ghz(frequencies, currents, power_law_fits(0.5, bands=1))
+    frequencies = {(0, 0): 1.1e9, (0, tuning.TOP_CODE): 1.3e9}
+    currents = {0: (100e-6, 1.1), tuning.TOP_CODE: (150e-6, 1.1)}
+    with pytest.raises(ValueError):
+        tuning.pick_1ghz(frequencies, currents, power_law_fits(0.5, bands=1))
 
 
 # simulator output
@@ -156,55 +158,55 @@ def write_wave(path, frequency, stop=40e-9, points=8000):
 def test_ring_frequency_known_answer(tmp_path):
     path = tmp_path / "wave.txt"
     write_wave(path, 1.0e9)
-    assert ring.ring_frequency(path, 1.8) == pytest.approx(1.0e9, rel=1e-3)
+    assert common.ring_frequency(path, 1.8) == pytest.approx(1.0e9, rel=1e-3)
 
 
 def test_ring_frequency_too_few_edges_fails(tmp_path):
     path = tmp_path / "wave.txt"
     write_wave(path, 0.2e9)
-    with pytest.raises(ring.BenchError):
-        ring.ring_frequency(path, 1.8)
+    with pytest.raises(common.BenchError):
+        common.ring_frequency(path, 1.8)
 
 
 def test_ring_frequency_wrong_vector_fails(tmp_path):
     path = tmp_path / "wave.txt"
     path.write_text(" time v(g)\n 0 0\n 1e-9 1.8\n")
-    with pytest.raises(ring.BenchError):
-        ring.ring_frequency(path, 1.8)
+    with pytest.raises(common.BenchError):
+        common.ring_frequency(path, 1.8)
 
 
 def test_ring_frequency_missing_file_fails(tmp_path):
     with pytest.raises(ValueError):
-        ring.ring_frequency(tmp_path / "absent.txt", 1.8)
+        common.ring_frequency(tmp_path / "absent.txt", 1.8)
 
 
 def test_printed_reads_each_key():
     output = ("Circuit: x\nDC 12\ncurrent = -1.5e-04\nvoltage = 1.13\nnoise\n"
               "DC 13\ncurrent = -1.6e-04\nvoltage = 1.12\n")
-    rows = ring.printed(output, "DC", ["current", "voltage"])
+    rows = common.printed(output, "DC", ["current", "voltage"])
     assert rows == {"12": [-1.5e-4, 1.13], "13": [-1.6e-4, 1.12]}
 
 
 def test_printed_missing_value_fails():
-    with pytest.raises(ring.BenchError):
-        ring.printed("DC 12\ncurrent = -1.5e-04\n", "DC", ["current", "voltage"])
+    with pytest.raises(common.BenchError):
+        common.printed("DC 12\ncurrent = -1.5e-04\n", "DC", ["current", "voltage"])
 
 
 def test_printed_value_twice_fails():
     output = "DC 12\ncurrent = -1.5e-04\nvoltage = 1.1\ncurrent = -1.6e-04\n"
-    with pytest.raises(ring.BenchError):
-        ring.printed(output, "DC", ["current", "voltage"])
+    with pytest.raises(common.BenchError):
+        common.printed(output, "DC", ["current", "voltage"])
 
 
 @pytest.mark.parametrize("value", ["abc", "nan"])
 def test_printed_garbled_value_fails(value):
-    with pytest.raises(ring.BenchError):
-        ring.printed(f"DC 12\ncurrent = {value}\nvoltage = 1.1\n", "DC", ["current", "voltage"])
+    with pytest.raises(common.BenchError):
+        common.printed(f"DC 12\ncurrent = {value}\nvoltage = 1.1\n", "DC", ["current", "voltage"])
 
 
 def test_environment_missing_variable_fails():
-    with pytest.raises(ring.BenchError):
-        ring.environment_from({"SIGNOFF_HEADER": "h.spice"})
+    with pytest.raises(common.BenchError):
+        common.environment_from({"SIGNOFF_HEADER": "h.spice"})
 
 
 # plot input
@@ -228,21 +230,21 @@ def test_plot_short_band_fails(tmp_path):
 
 
 def test_band_step_known_answer():
-    assert ring.band_step(bank(ratio=1.1)) == pytest.approx(1.1)
+    assert tuning.band_step(bank(ratio=1.1)) == pytest.approx(1.1)
 
 
 @pytest.mark.parametrize("band", [0, 30])
 def test_band_step_finds_largest_in_either_place(band):
     # one step of 1.2 among steps of 1.1, at the fast end and at the slow end
     frequencies = bank(ratio=1.1)
-    for other in range(band + 1, ring.BANDS):
-        for code in ring.FIT_CODES:
+    for other in range(band + 1, tuning.BANDS):
+        for code in tuning.FIT_CODES:
             frequencies[(other, code)] /= 1.2 / 1.1
-    assert ring.band_step(frequencies) == pytest.approx(1.2)
+    assert tuning.band_step(frequencies) == pytest.approx(1.2)
 
 
 def test_band_step_missing_band_fails():
     frequencies = bank()
     del frequencies[(5, 0)]
     with pytest.raises(KeyError):
-        ring.band_step(frequencies)
+        tuning.band_step(frequencies)

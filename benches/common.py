@@ -1,0 +1,359 @@
+"""Bench helpers"""
+
+import os
+import re
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from model import measure
+from model.tuning import BANDS, FIT_CODES, TARGET, code_gain, gain_fits, pick_1ghz
+
+KIT_CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+# ngspice exits 0 after these
+FAILURE = re.compile(r"(?i)\berror\b|simulation\(s\) aborted|no such vector|timestep too small|unable to open|"
+                     r"mismatched|could not find a valid modelname")
+
+
+class BenchError(Exception):
+    pass
+
+
+def logger(bench):
+    """A function that prints progress lines prefixed with the bench's name."""
+    def log(message):
+        print(f"{bench}: {message}", file=sys.stderr, flush=True)
+    return log
+
+
+def bits(value, width):
+    """Bits of value, most significant first."""
+    return [(value >> bit) & 1 for bit in range(width - 1, -1, -1)]
+
+
+def environment_from(variables):
+    """Paths, supply and corner that signoff hands a command bench."""
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
+    missing = [name for name in names if not variables.get(name)]
+    if missing:
+        raise BenchError(f"missing {', '.join(missing)}")
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not Path(variables[name]).is_file():
+            raise BenchError(f"{name} names no file: {variables[name]}")
+    try:
+        vdd = float(variables["SIGNOFF_VDD"])
+    except ValueError:
+        raise BenchError(f"SIGNOFF_VDD is not a number: {variables['SIGNOFF_VDD']}") from None
+    return {"header": variables["SIGNOFF_HEADER"],
+            "netlist": variables["SIGNOFF_NETLIST"],
+            "dir": Path(variables["SIGNOFF_DIR"]),
+            "vdd": vdd,
+            "corner": variables["SIGNOFF_CORNER"],
+            "temp": variables.get("SIGNOFF_TEMP"),
+            "seed": variables.get("SIGNOFF_SEED")}
+
+
+def includes(environment, kit_cells=True):
+    """The include lines that every bench deck starts with."""
+    lines = [f'.include "{environment["header"]}"', f'.include "{environment["netlist"]}"']
+    if kit_cells:
+        lines.append(f'.include "{os.path.expandvars(KIT_CELLS)}"')
+    return lines
+
+
+def failure(text, ignore=None):
+    """The first line of an ngspice log that reports a failure, or None.
+
+    ignore is a compiled pattern whose matches are cut from each line first.
+    """
+    for line in text.splitlines():
+        checked = ignore.sub("", line) if ignore is not None else line
+        if FAILURE.search(checked) and "warning" not in checked.lower():
+            return line.strip()[:200]
+    return None
+
+
+def run(environment, name, text):
+    """Write deck name.cir in the bench folder, run it in batch mode and return its standard output."""
+    folder = environment["dir"]
+    path = folder / f"{name}.cir"
+    path.write_text(text)
+    print(f"{environment['corner']}: running {path.name}", file=sys.stderr, flush=True)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BenchError(f"ngspice failed on {path.name} (exit {result.returncode}), see {name}.log")
+    found = failure(result.stdout + "\n" + result.stderr)
+    if found:
+        raise BenchError(f"ngspice reported '{found}' in {path.name}")
+    return result.stdout
+
+
+def run_watched(deck_path, log_path, ignore=None, poll=5):
+    """Run a long deck, killing it as soon as its log shows a failure."""
+    with open(log_path, "w") as handle:
+        process = subprocess.Popen(["ngspice", "-b", str(deck_path)], cwd=deck_path.parent, stdout=handle,
+                                   stderr=subprocess.STDOUT)
+        while process.poll() is None:
+            time.sleep(poll)
+            found = failure(Path(log_path).read_text(errors="replace"), ignore)
+            if found:
+                process.kill()
+                process.wait()
+                raise BenchError(f"ngspice failed on {deck_path.name}: {found}; see {log_path}")
+    found = failure(Path(log_path).read_text(errors="replace"), ignore)
+    if process.returncode != 0 or found:
+        raise BenchError(f"ngspice failed on {deck_path.name}: {found or 'exit code'}; see {log_path}")
+
+
+def printed(output, tag, names):
+    """Values that ngspice printed after each 'tag KEY' line, by key.
+
+    print gives twelve digits, where echo gives six, too few for a code step.
+    """
+    results = {}
+    key = None
+    for line in output.splitlines():
+        fields = line.split()
+        if len(fields) == 2 and fields[0] == tag:
+            key = fields[1]
+            results[key] = {}
+        elif key is not None and len(fields) == 3 and fields[0] in names and fields[1] == "=":
+            if fields[0] in results[key]:
+                raise BenchError(f"{fields[0]} printed twice under {tag} {key}")
+            try:
+                results[key][fields[0]] = float(fields[2])
+            except ValueError:
+                raise BenchError(f"garbled line '{line.strip()}'") from None
+    rows = {}
+    for key, values in results.items():
+        missing = [name for name in names if name not in values]
+        if missing:
+            raise BenchError(f"{tag} {key} lacks {', '.join(missing)}")
+        if not all(np.isfinite(list(values.values()))):
+            raise BenchError(f"{tag} {key} holds a value that is not finite")
+        rows[key] = [values[name] for name in names]
+    return rows
+
+
+def report(figures):
+    """Print figures as name = value lines, which signoff judges."""
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            raise BenchError(f"{name} is not finite")
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}", flush=True)
+
+
+# Ring, DAC and reference deck
+EN_RISE = 0.5e-9
+SKIPPED_EDGES = 2
+MEASURED_CYCLES = 10
+STEPS_PER_CYCLE = 50
+
+# Next-stage gates on g (buffer, prescaler, counter) and r (detector, restart)
+LOAD_G = "12f"
+LOAD_R = "7f"
+
+
+class TooFewEdges(BenchError):
+    pass
+
+
+def bit_params(code, band):
+    names = [f"d{bit}" for bit in range(9, -1, -1)] + [f"b{bit}" for bit in range(4, -1, -1)]
+    return dict(zip(names, bits(code, 10) + bits(band, 5)))
+
+
+def set_bits(code, band):
+    return [f"alterparam {name}={value}" for name, value in bit_params(code, band).items()] + ["reset"]
+
+
+def ring_deck(environment, title, body, code=0, band=0, options=""):
+    """A deck with iref, dac and ring on their own supplies, and body as its control lines."""
+    vdd = environment["vdd"]
+    params = bit_params(code, band)
+    dac_pins = " ".join(f"dac{bit}" for bit in range(9, -1, -1))
+    band_pins = " ".join(f"band{bit}" for bit in range(4, -1, -1))
+    lines = [f"* {title}",
+             f'.include "{environment["header"]}"',
+             f'.include "{environment["netlist"]}"',
+             f'.include "{os.path.expandvars(KIT_CELLS)}"',
+             "",
+             "* Code and band bits, set per run",
+             ".param " + " ".join(f"{name}={value}" for name, value in params.items()),
+             "",
+             "* Supplies, one a block so that each power can be read",
+             f"viref vdd_iref 0 {vdd}",
+             f"vdac vdd_dac 0 {vdd}",
+             f"vring vdd_ring 0 {vdd}",
+             f"vbench vbench 0 {vdd}",
+             "",
+             "* Restart with a 50 ps edge through a source impedance and a kit driver",
+             f"vensrc ensrc 0 pwl(0 0 {EN_RISE:.4g} 0 {EN_RISE + 50e-12:.4g} {vdd})",
+             "rensrc ensrc enin 100",
+             "xendrv enin 0 0 vbench vbench en sky130_fd_sc_hd__buf_2",
+             "",
+             "* Static levels through a source impedance",
+             "venbsrc enbsrc 0 0",
+             "renbsrc enbsrc enb 1k"]
+    for bit in range(9, -1, -1):
+        lines += [f"vdac{bit}src dac{bit}src 0 {{d{bit}*{vdd}}}", f"rdac{bit}src dac{bit}src dac{bit} 1k"]
+    for bit in range(4, -1, -1):
+        lines += [f"vband{bit}src band{bit}src 0 {{b{bit}*{vdd}}}", f"rband{bit}src band{bit}src band{bit} 1k"]
+    lines += ["",
+              "* Blocks under test",
+              "xiref vdd_iref 0 enb ibias iref",
+              f"xdac vdd_dac 0 enb ibias {dac_pins} ictl dac",
+              f"xring vdd_ring 0 ictl en {band_pins} g r ring",
+              "",
+              "* Next stages and routing",
+              f"cload_g g 0 {LOAD_G}",
+              f"cload_r r 0 {LOAD_R}",
+              "cw_g g 0 3f",
+              "cw_r r 0 2f",
+              "cw_ictl ictl 0 5f",
+              "",
+              f".options method=trap {options}".rstrip(),
+              ".control",
+              "set num_threads=1",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              "set numdgt=12"]
+    lines += body
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def transient_lines(code, band, period, name, margin=1.3):
+    step = period / STEPS_PER_CYCLE
+    stop = EN_RISE + (SKIPPED_EDGES + MEASURED_CYCLES + 3) * period * margin
+    return set_bits(code, band) + [f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
+                                   f"wrdata {name} v(r)",
+                                   "destroy all"]
+
+
+def ring_frequency(path, vdd):
+    """Frequency of r from the rising edges after the first few."""
+    data = measure.read_wrdata(path)
+    if "time" not in data or "v(r)" not in data:
+        raise BenchError(f"{path.name} lacks time or v(r)")
+    edges = measure.crossings(data["time"], data["v(r)"], vdd / 2, "rise")
+    edges = edges[edges > EN_RISE]
+    needed = SKIPPED_EDGES + MEASURED_CYCLES + 1
+    if len(edges) < needed:
+        raise TooFewEdges(f"{path.name} has {len(edges)} r edges, {needed} needed")
+    return measure.frequency(edges[SKIPPED_EDGES:needed])
+
+
+def dc_currents(environment, codes):
+    """Ring supply current (A) and ictl voltage at each code, from .op with the ring halted.
+
+    The ring supply current is its input diode current plus the mirrored
+    bias leg, a smooth function of the DAC current, and is the abscissa
+    of every gain fit.
+    """
+    body = []
+    for code in codes:
+        body += set_bits(code, 0)
+        body += ["op", "let current = i(vring)", "let voltage = v(ictl)",
+                 f'echo "DC {code}"', "print current voltage", "destroy all"]
+    output = run(environment, "ring_dc", ring_deck(environment, "Ring bench, DAC currents", body,
+                                               options="reltol=1e-7 abstol=1e-15 vntol=1e-9"))
+    rows = printed(output, "DC", ["current", "voltage"])
+    table = {int(code): (-current, voltage) for code, (current, voltage) in rows.items()}
+    missing = [code for code in codes if code not in table]
+    if missing:
+        raise BenchError(f"no DC result for codes {missing[:5]}")
+    return table
+
+
+def estimate_periods(environment):
+    """Rough period of every band at mid code, from the two ends of the bank.
+
+    Delay grows about linearly with the band capacitance, so the period is
+    interpolated in band code.
+    """
+    body = []
+    for band, guess in ((0, 1e-9), (BANDS - 1, 4e-9)):
+        body += transient_lines(512, band, guess, f"ring_estimate_{band}.txt", margin=2.5)
+    run(environment, "ring_estimate", ring_deck(environment, "Ring bench, period estimate", body))
+    fast = 1 / ring_frequency(environment["dir"] / "ring_estimate_0.txt", environment["vdd"])
+    slow = 1 / ring_frequency(environment["dir"] / f"ring_estimate_{BANDS - 1}.txt", environment["vdd"])
+    return {band: fast + (slow - fast) * band / (BANDS - 1) for band in range(BANDS)}
+
+
+def sweep(environment, points, periods, worker, log=None):
+    """Frequencies at (band, code) points, one ngspice run for the lot.
+
+    A point that ran out of edges, because its band is slower than the
+    estimate, runs again in a second deck with a longer period.
+    """
+    frequencies = {}
+    for attempt, stretch in enumerate((1, 3)):
+        body = []
+        for band, code in points:
+            body += transient_lines(code, band, periods[band] * stretch, f"ring_tran_{band}_{code}.txt")
+        run(environment, f"ring_sweep{worker}_{attempt}",
+            ring_deck(environment, f"Ring bench, sweep {worker}, attempt {attempt}", body))
+        slow = []
+        for band, code in points:
+            try:
+                frequencies[(band, code)] = ring_frequency(environment["dir"] / f"ring_tran_{band}_{code}.txt",
+                                                           environment["vdd"])
+            except TooFewEdges:
+                slow.append((band, code))
+        if not slow:
+            return frequencies
+        if log is not None:
+            log(f"sweep {worker}: {len(slow)} points again with a longer run")
+        points = slow
+    raise BenchError(f"bands {sorted({band for band, _ in points})} too slow to measure")
+
+
+def operating_point(environment, target_hz=TARGET):
+    """Band, code and window-end move per code for target_hz, from the bands near it alone.
+
+    The loop bench presets its codes from this, so it sweeps only the bands
+    whose estimated mid-code frequency lies within 15 % of the target.
+    """
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        dc_job = pool.submit(dc_currents, environment, FIT_CODES)
+        period_job = pool.submit(estimate_periods, environment)
+        currents = dc_job.result()
+        periods = period_job.result()
+    near = [band for band, period in periods.items() if abs(1 / period / target_hz - 1) < 0.15]
+    if not near:
+        raise BenchError(f"no band lies near {target_hz / 1e6:.0f} MHz")
+    points = [(band, code) for band in near for code in FIT_CODES]
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = [pool.submit(sweep, environment, points[worker::2], periods, f"near{worker}") for worker in range(2)]
+        frequencies = {point: value for job in jobs for point, value in job.result().items()}
+    fits = {band: fit for band, fit in gain_fits(currents, frequencies, near).items()}
+    band, code = pick_1ghz(frequencies, currents, fits, target_hz)
+    move, _ = code_gain(fits[band], currents, code)
+    return {"band": band, "code": code, "step_ps": float(move * 1e12)}
+
+
+PLATES = [f"xbank{stage}.c{bit}" for stage in "gsr" for bit in range(5)]
+
+
+def settled_plates(environment, band, code, settle=0.6e-6):
+    """Mean voltage of every band capacitor's bottom plate after the ring has run for settle.
+
+    A switched-off plate floats and is pumped up by its own switch over the
+    first microsecond (doc/notes/ring-bank-drift.md). A deck that starts
+    from these voltages starts with the bank settled.
+    """
+    window = f"from={settle - 20e-9:.4g} to={settle:.4g}"
+    body = set_bits(code, band) + [f"tran 20p {settle:.4g} 0 20p"]
+    for index, plate in enumerate(PLATES):
+        body += [f"meas tran plate{index} avg v(xring.{plate}) {window}", f"let plate_{index} = plate{index}"]
+    body += ['echo "PLATES 0"', "print " + " ".join(f"plate_{index}" for index in range(len(PLATES)))]
+    output = run(environment, "ring_plates", ring_deck(environment, "Ring bench, settled band plates", body, code, band))
+    values = printed(output, "PLATES", [f"plate_{index}" for index in range(len(PLATES))])["0"]
+    return dict(zip(PLATES, values))

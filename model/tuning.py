@@ -1,0 +1,98 @@
+"""Ring tuning figures"""
+
+import numpy as np
+
+BANDS = 32
+TOP_CODE = 1023
+FIT_CODES = [0, 341, 682, 1023]
+CARRIES = [(32 * k - 1, 32 * k) for k in range(1, 32)]
+END_STEPS = [(0, 1), (1022, 1023)]
+WINDOW = 20e-9
+TARGET = 1000e6
+
+
+def gain_fits(currents, frequencies, bands=range(BANDS)):
+    """Fit of ln f against ln I for each band through the fit codes, as numpy polynomials.
+
+    One code moves the frequency by about 2e-4, too little to simulate code
+    by code. The current at every code that matters comes from .op instead,
+    which resolves it to better than 1e-6 of itself, and the ring's gain
+    from this cubic through four transient frequencies per band, 6% apart.
+    Its slope is good to a few tenths of a percent, which is 0.02 ps on a
+    4 ps step, and window_check holds it to a direct window-end run.
+    """
+    fits = {}
+    x = np.log([currents[code][0] for code in FIT_CODES])
+    for band in bands:
+        y = np.log([frequencies[(band, code)] for code in FIT_CODES])
+        fits[band] = np.polynomial.Polynomial.fit(x, y, len(FIT_CODES) - 1)
+    return fits
+
+
+def window_move(fit, current_from, current_to):
+    """Window-end move (s) for a current step, from the fitted gain at the start.
+
+    The sign is kept, so a code step that slows the ring shows as a
+    negative move and fails the smallest-step row.
+    """
+    slope = fit.deriv()(np.log(current_from))
+    return WINDOW * slope * (current_to - current_from) / current_from
+
+
+def step_range(currents, fits):
+    moves = []
+    for band, fit in fits.items():
+        for low, high in END_STEPS + CARRIES:
+            moves.append(window_move(fit, currents[low][0], currents[high][0]))
+    return min(moves), max(moves)
+
+
+def overlap(frequencies):
+    """Smallest overlap of adjacent bands, in percent of the narrower band's width."""
+    worst = None
+    for band in range(BANDS - 1):
+        faster = (frequencies[(band, 0)], frequencies[(band, TOP_CODE)])
+        slower = (frequencies[(band + 1, 0)], frequencies[(band + 1, TOP_CODE)])
+        width = min(faster[1] - faster[0], slower[1] - slower[0])
+        if width <= 0:
+            raise ValueError(f"band {band} or {band + 1} does not rise with code")
+        share = 100 * (slower[1] - faster[0]) / width
+        worst = share if worst is None else min(worst, share)
+    return worst
+
+
+def band_step(frequencies):
+    """Largest frequency ratio of adjacent bands at the same code."""
+    return max(frequencies[(band, code)] / frequencies[(band + 1, code)]
+               for band in range(BANDS - 1) for code in FIT_CODES)
+
+
+def code_for(fit, currents, frequency):
+    """Code whose current gives frequency in a band, taking I linear in code between the ends."""
+    low, high = currents[0][0], currents[TOP_CODE][0]
+    codes = np.arange(TOP_CODE + 1)
+    predicted = np.exp(fit(np.log(low + (high - low) * codes / TOP_CODE)))
+    return int(np.argmin(np.abs(predicted - frequency)))
+
+
+def pick_1ghz(frequencies, currents, fits, target=TARGET):
+    """The band holding the target (1 GHz) nearest its mid code, and that code."""
+    best = None
+    for band, fit in fits.items():
+        if not frequencies[(band, 0)] <= target <= frequencies[(band, TOP_CODE)]:
+            continue
+        code = code_for(fit, currents, target)
+        if best is None or abs(code - TOP_CODE / 2) < abs(best[1] - TOP_CODE / 2):
+            best = (band, code)
+    if best is None:
+        raise ValueError(f"no band holds {target / 1e6:.0f} MHz")
+    return best
+
+
+def code_gain(fit, currents, code):
+    """Window-end move of one code step and the ictl voltage at a code that may lie between DC codes."""
+    codes = sorted(currents)
+    current = np.interp(code, codes, [currents[c][0] for c in codes])
+    step = (currents[TOP_CODE][0] - currents[0][0]) / TOP_CODE
+    voltage = np.interp(code, codes, [currents[c][1] for c in codes])
+    return window_move(fit, current, current + step), float(voltage)
