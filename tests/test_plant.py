@@ -1,0 +1,242 @@
+"""Loop plant tests"""
+
+import json
+
+import numpy as np
+import pytest
+
+from model.plant import TYPICAL, WINDOW, Plant, Ring, load_figures
+
+PS = 1e-12
+RATIO = 20
+
+
+def ring_at(*length_errors_ps):
+    """A one-band ring whose windows of RATIO cycles run long by each given error at codes 0, 1, 2, ...
+
+    A single error gets a second code 1 ps faster.
+    """
+    if len(length_errors_ps) == 1:
+        length_errors_ps += (length_errors_ps[0] - 1,)
+    return Ring(range(len(length_errors_ps)), {3: [RATIO / (WINDOW + e * PS) for e in length_errors_ps]})
+
+
+def linear_ring(step_ps, lock_code=500):
+    """A ring whose window end moves step_ps a code, on time at lock_code."""
+    codes = np.arange(0, 1024)
+    return Ring(codes, {3: RATIO / (WINDOW - (codes - lock_code) * step_ps * PS)})
+
+
+# Ring
+
+def test_ring_interpolates_ln_f():
+    ring = Ring([0, 100], {0: [800e6, 1000e6]})
+    assert ring.frequency(0, 0) == pytest.approx(800e6)
+    assert ring.frequency(0, 100) == pytest.approx(1000e6)
+    assert ring.frequency(0, 50) == pytest.approx(np.sqrt(800e6 * 1000e6), rel=1e-9)
+    assert ring.code_for(0, np.sqrt(800e6 * 1000e6)) == pytest.approx(50)
+
+
+@pytest.mark.parametrize("codes, bands", [
+    ([0], {0: [1e9]}),
+    ([0, 10, 5], {0: [1e9, 1.1e9, 1.2e9]}),
+    ([0, 10], {0: [1e9]}),
+    ([0, 10], {0: [1.1e9, 1e9]}),
+    ([0, 10], {0: [1e9, float("nan")]}),
+    ([0, 10], {0: [-1e9, 1e9]}),
+    ([0, "ten"], {0: [1e9, 1.1e9]}),
+    ([0, 10], {}),
+])
+def test_ring_refuses_bad_tables(codes, bands):
+    with pytest.raises(ValueError):
+        Ring(codes, bands)
+
+
+def test_ring_refuses_unknown_band_and_code():
+    ring = Ring([0, 100], {0: [800e6, 1000e6]})
+    with pytest.raises(ValueError):
+        ring.frequency(1, 50)
+    with pytest.raises(ValueError):
+        ring.frequency(0, 101)
+    with pytest.raises(ValueError):
+        ring.code_for(0, 1100e6)
+
+
+# Window equation
+
+def test_late_ring_carries_its_error():
+    plant = Plant(ring_at(10), overrun=1e-9)
+    errors = []
+    for _ in range(4):
+        plant.window(0, 3, RATIO, 16)
+        errors.append(plant.error / PS)
+    assert errors == pytest.approx([10, 20, 30, 40], abs=0.01)
+
+
+def test_early_ring_waits_at_the_gate():
+    plant = Plant(ring_at(-10), overrun=1e-9)
+    errors = []
+    for _ in range(3):
+        plant.window(0, 3, RATIO, 16)
+        errors.append(plant.error / PS)
+    assert errors == pytest.approx([-10, -10, -10], abs=0.01)
+
+
+def test_late_start_recovers_by_the_carry():
+    # 5 ps a code, 12 codes slow: the late start carries 60 ps, then the
+    # error grows by less each window as the code rises one a window
+    plant = Plant(linear_ring(5.0), overrun=1e-9)
+    errors = []
+    for code in range(488, 500):
+        plant.window(code, 3, RATIO, 16)
+        errors.append(plant.error / PS)
+    assert errors[:4] == pytest.approx([60, 115, 165, 210], abs=0.01)
+    assert errors[-1] == pytest.approx(390, abs=0.01)
+
+
+def test_ratio_sets_the_window_length():
+    plant = Plant(ring_at(0), overrun=1e-9)
+    plant.window(0, 3, 19, 16)
+    assert plant.error == pytest.approx(-1e-9, abs=0.01 * PS)
+
+
+def test_overrun_past_the_threshold():
+    plant = Plant(ring_at(100), overrun=350 * PS)
+    decisions = [plant.window(0, 3, RATIO, 16) for _ in range(5)]
+    assert [overrun for _, overrun in decisions] == [False, False, False, True, True]
+    assert plant.error == pytest.approx(500 * PS, abs=0.01 * PS)
+
+
+def test_overrun_leaves_the_last_decision():
+    # The detector is not clocked, so early holds; the logic must count the window late
+    plant = Plant(ring_at(400, -300), overrun=300 * PS)
+    assert plant.window(1, 3, RATIO, 16) == (True, False)
+    assert plant.window(0, 3, RATIO, 16) == (True, True)
+
+
+# Detector
+
+@pytest.mark.parametrize("error_ps, trim, early", [
+    (-10.0, 16, True),
+    (-5.0, 16, False),
+    (-5.0, 14, True),
+    (-10.0, 18, False),
+    (-15.0, 18, True),
+])
+def test_detector_sign(error_ps, trim, early):
+    plant = Plant(ring_at(error_ps), offset=7.4 * PS, trim_step=3.5 * PS, overrun=1e-9)
+    assert plant.window(0, 3, RATIO, trim) == (early, False)
+    assert plant.threshold(trim) == pytest.approx(-(7.4 + 3.5 * (trim - 16)) * PS)
+
+
+@pytest.mark.parametrize("trim, early", [(16, False), (13, True), (18, False), (11, True)])
+def test_cal_decision_sign(trim, early):
+    plant = Plant(ring_at(0), offset=7.4 * PS, trim_step=3.5 * PS)
+    assert all(plant.cal_decision(trim) == early for _ in range(50))
+
+
+def test_cal_noise_splits_a_balanced_detector():
+    plant = Plant(ring_at(0), offset=7.0 * PS, trim_step=3.5 * PS)
+    share = np.mean([plant.cal_decision(14) for _ in range(2000)])
+    assert 0.4 < share < 0.6
+
+
+# Jitter
+
+def test_window_jitter_rms_and_seed():
+    def errors(plant):
+        out = []
+        for _ in range(4000):
+            plant.window(0, 3, RATIO, 16)
+            out.append(plant.error)
+        return np.array(out)
+
+    first = errors(Plant(ring_at(-100), jitter=6 * PS, seed=3))
+    again = errors(Plant(ring_at(-100), jitter=6 * PS, seed=3))
+    other = errors(Plant(ring_at(-100), jitter=6 * PS, seed=4))
+    assert np.array_equal(first, again)
+    assert not np.array_equal(first, other)
+    assert np.std(first) / PS == pytest.approx(6.0, rel=0.05)
+    assert np.mean(first) / PS == pytest.approx(-100, abs=0.5)
+
+
+def test_cal_decisions_leave_the_window_jitter():
+    quiet = Plant(ring_at(-100), jitter=6 * PS, seed=3)
+    busy = Plant(ring_at(-100), jitter=6 * PS, seed=3)
+    quiet.window(0, 3, RATIO, 16)
+    busy.window(0, 3, RATIO, 16)
+    busy.cal_decision(16)
+    quiet.window(0, 3, RATIO, 16)
+    busy.window(0, 3, RATIO, 16)
+    assert quiet.error == busy.error
+
+
+# Freerun count
+
+def test_count_period():
+    plant = Plant(ring_at(0))
+    assert plant.count_period(0, 3, RATIO) == pytest.approx(2 * WINDOW)
+    assert plant.count_period(0, 3, 10) == pytest.approx(WINDOW)
+
+
+# Typical plant
+
+def test_typical_plant_matches_its_figures():
+    plant = Plant.typical()
+    ring = plant.ring
+    assert ring.frequency(3, 381) == pytest.approx(1e9, rel=1e-4)
+    step = RATIO / ring.frequency(3, 381) - RATIO / ring.frequency(3, 382)
+    assert step / PS == pytest.approx(3.8, abs=0.05)
+    assert ring.frequency(31, 0) == pytest.approx(294.6e6, rel=1e-6)
+    assert ring.frequency(0, 1023) / ring.frequency(1, 1023) == pytest.approx(1.10, abs=0.01)
+    assert ring.frequency(3, 1023) / ring.frequency(3, 0) == pytest.approx(1.21, abs=0.01)
+    assert plant.threshold(16) == pytest.approx(-7.4 * PS)
+    assert plant.overrun == pytest.approx(300 * PS)
+    assert plant.jitter == pytest.approx(6 * PS)
+
+
+def test_typical_plant_holds_950_mhz_in_band_3():
+    assert 0 < Plant.typical().ring.code_for(3, 950e6) < 381
+
+
+def write_figures(tmp_path, change):
+    figures = json.loads(TYPICAL.read_text())
+    change(figures)
+    path = tmp_path / "plant.json"
+    path.write_text(json.dumps(figures))
+    return path
+
+
+def test_figures_missing_a_key_fail(tmp_path):
+    path = write_figures(tmp_path, lambda figures: figures.pop("step_ps"))
+    with pytest.raises(ValueError, match="step_ps"):
+        Plant.from_figures(load_figures(path))
+
+
+def test_figures_not_a_number_fail(tmp_path):
+    path = write_figures(tmp_path, lambda figures: figures.update(offset_ps="seven"))
+    with pytest.raises(ValueError, match="offset_ps"):
+        Plant.from_figures(load_figures(path))
+
+
+def test_figures_garbled_or_missing_file_fail(tmp_path):
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text('{"bands": 32, "top_code": ')
+    with pytest.raises(ValueError):
+        load_figures(garbled)
+    with pytest.raises(ValueError):
+        load_figures(tmp_path / "absent.json")
+
+
+def test_plant_refuses_bad_parameters():
+    ring = ring_at(0)
+    with pytest.raises(ValueError):
+        Plant(ring, overrun=0.0)
+    with pytest.raises(ValueError):
+        Plant(ring, jitter=-1 * PS)
+    with pytest.raises(ValueError):
+        Plant(ring, offset=float("nan"))
+    with pytest.raises(TypeError):
+        Plant({3: [1e9, 1.1e9]})
+    with pytest.raises(ValueError):
+        Plant(ring).window(0, 3, 19.5, 16)
