@@ -81,7 +81,10 @@ class Plant:
 
         x(k+1) = max(0, x(k)) + ratio / f(band, dac) - WINDOW + j(k)
 
-    with j a seeded normal of rms jitter. A window whose error passes
+    with j a seeded normal of rms jitter. The logic moves dac and band on
+    the mid-window reference edge, so window() takes the codes in force at
+    the window's end, and the first half of the window runs at those of the
+    previous call: 1 / f is the mean of the two periods. A window whose error passes
     overrun (the restart edge finds en still high) is an overrun: the
     detector is not clocked, so early keeps its last value, and the logic
     counts the window as late.
@@ -117,12 +120,19 @@ class Plant:
         self._cal_noise = np.random.default_rng(cal_seed)
         self.error = 0.0
         self.early = False
+        self.previous = None
 
-    def window_length_error(self, dac, band, ratio):
-        """Window length less WINDOW for a ring that starts on time, s."""
+    def window_length_error(self, dac, band, ratio, previous=None):
+        """Window length less WINDOW for a ring that starts on time, s.
+
+        previous is the (dac, band) of the window's first half, when it differs.
+        """
         if int(ratio) != ratio or ratio < 1:
             raise ValueError(f"ratio must be a positive whole number: {ratio!r}")
-        return ratio / self.ring.frequency(band, dac) - WINDOW
+        period = 1 / self.ring.frequency(band, dac)
+        if previous is not None:
+            period = (period + 1 / self.ring.frequency(previous[1], previous[0])) / 2
+        return ratio * period - WINDOW
 
     def threshold(self, trim):
         """Restart error at which the detector flips, s."""
@@ -131,7 +141,9 @@ class Plant:
     def window(self, dac, band, ratio, trim):
         """(early, overrun) of the next window in normal mode; error is updated."""
         jitter = self.jitter * self._window_noise.standard_normal()
-        self.error = max(0.0, self.error) + self.window_length_error(dac, band, ratio) + jitter
+        length_error = self.window_length_error(dac, band, ratio, self.previous)
+        self.previous = (dac, band)
+        self.error = max(0.0, self.error) + length_error + jitter
         if self.error > self.overrun:
             return self.early, True
         self.early = self.error < self.threshold(trim)
@@ -143,6 +155,7 @@ class Plant:
 
         # en halts the ring mid-window, so the next normal window starts on time
         self.error = 0.0
+        self.previous = None
         self.early = self.offset + self.trim_step * (trim - self.trim_centre) + noise < 0
         return self.early
 

@@ -84,14 +84,24 @@ def test_early_ring_waits_at_the_gate():
 
 def test_late_start_recovers_by_the_carry():
     # 5 ps a code, 12 codes slow: the late start carries 60 ps, then the
-    # error grows by less each window as the code rises one a window
+    # error grows by less each window as the code rises one a window, half
+    # a window after each decision
     plant = Plant(linear_ring(5.0), overrun=1e-9)
     errors = []
-    for code in range(488, 500):
+    for code in range(488, 501):
         plant.window(code, 3, RATIO, 16)
         errors.append(plant.error / PS)
-    assert errors[:4] == pytest.approx([60, 115, 165, 210], abs=0.01)
-    assert errors[-1] == pytest.approx(390, abs=0.01)
+    assert errors[:4] == pytest.approx([60, 117.5, 170, 217.5], abs=0.01)
+    assert errors[-1] == pytest.approx(420, abs=0.01)
+
+
+def test_code_moves_at_mid_window():
+    plant = Plant(linear_ring(5.0), overrun=1e-9)
+    plant.window(520, 3, RATIO, 16)
+    plant.window(516, 3, RATIO, 16)
+    assert plant.error == pytest.approx(-90e-12, abs=0.01 * PS)
+    plant.window(516, 3, RATIO, 16)
+    assert plant.error == pytest.approx(-80e-12, abs=0.01 * PS)
 
 
 def test_ratio_sets_the_window_length():
@@ -109,7 +119,7 @@ def test_overrun_past_the_threshold():
 
 def test_overrun_leaves_the_last_decision():
     # The detector is not clocked, so early holds; the logic must count the window late
-    plant = Plant(ring_at(400, -300), overrun=300 * PS)
+    plant = Plant(ring_at(1000, -300), overrun=300 * PS)
     assert plant.window(1, 3, RATIO, 16) == (True, False)
     assert plant.window(0, 3, RATIO, 16) == (True, True)
 
