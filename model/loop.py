@@ -1,0 +1,237 @@
+"""Loop logic model"""
+
+import copy
+from collections import deque
+
+import numpy as np
+
+from model import measure
+from model.plant import WINDOW
+
+TOP_CODE = 1023
+ACQUIRE_STEPS = (16, 4, 1)
+SHIFT_AT = {1: 4, 3: 1}
+LOCK_WINDOWS = 32
+LOCK_CHANGES = 8
+LOCK_RUN = 8
+LOSS_RUN = 40
+LOSS_GRACE = 32
+LOSS_OVERRUNS = 4
+TARGET_WAITS = np.arange(0.0, 4.01, 0.5) * 1e-12
+
+
+def longest_run(decisions):
+    longest = run = 0
+    last = None
+    for decision in decisions:
+        run = run + 1 if decision == last else 1
+        last = decision
+        longest = max(longest, run)
+    return longest
+
+
+def sign_changes(decisions):
+    decisions = list(decisions)
+    return sum(1 for before, after in zip(decisions, decisions[1:]) if before != after)
+
+
+class Logic:
+    """Accumulator, gears and lock detection, one update a window.
+
+    update() takes the decision of the window that just ended and returns
+    the code that the mid-window edge of the next window sets.
+
+    ACQUIRE moves 16 codes a window, 4 from the first sign change and 1 from
+    the third, which enters TRACK. Lock is reported once the last 32 TRACK
+    decisions hold at least 8 sign changes and no run longer than 8. A run
+    of 40 equal decisions, not counted in the first 32 TRACK windows, or 4
+    overruns in 32 windows loses lock and re-enters ACQUIRE. An overrun is
+    counted late.
+    """
+
+    def __init__(self, code, state="acquire", track_step=1):
+        if state not in ("acquire", "track"):
+            raise ValueError(f"unknown state {state!r}")
+        if not 0 <= code <= TOP_CODE or int(code) != code:
+            raise ValueError(f"code {code!r} lies outside 0 to {TOP_CODE}")
+        self.code = int(code)
+        self.track_step = int(track_step)
+        self.locked = False
+        self.losses = 0
+        self.last = None
+        if state == "acquire":
+            self.enter_acquire()
+        else:
+            self.enter_track()
+
+    def enter_acquire(self):
+        self.state = "acquire"
+        self.step = ACQUIRE_STEPS[0]
+        self.changes = 0
+        self.last = None
+        self.locked = False
+
+    def enter_track(self):
+        self.state = "track"
+        self.step = self.track_step
+        self.track_windows = 0
+        self.history = deque(maxlen=LOCK_WINDOWS)
+        self.overruns = deque(maxlen=LOCK_WINDOWS)
+        self.loss_run = 0
+
+    def update(self, early, overrun=False):
+        late = bool(overrun) or not early
+        changed = self.last is not None and late != self.last
+        previous = self.last
+        self.last = late
+
+        # Shift gears on sign changes
+        if self.state == "acquire" and changed:
+            self.changes += 1
+            if self.changes in SHIFT_AT:
+                self.step = SHIFT_AT[self.changes]
+            if self.step == 1:
+                self.enter_track()
+                self.step = self.track_step
+
+        # Move the accumulator, saturating at both ends
+        self.code = int(np.clip(self.code + (self.step if late else -self.step), 0, TOP_CODE))
+
+        if self.state == "track":
+            self._watch_lock(late, previous, bool(overrun))
+        return self.code
+
+    def _watch_lock(self, late, previous, overrun):
+        self.track_windows += 1
+        self.history.append(late)
+        self.overruns.append(overrun)
+
+        # Loss of lock
+        if self.track_windows > LOSS_GRACE:
+            self.loss_run = self.loss_run + 1 if late == previous else 1
+        if self.loss_run >= LOSS_RUN or sum(self.overruns) >= LOSS_OVERRUNS:
+            self.losses += 1
+            self.enter_acquire()
+            self.last = late
+            return
+
+        # Lock
+        if (not self.locked and len(self.history) == LOCK_WINDOWS and sign_changes(self.history) >= LOCK_CHANGES
+                and longest_run(self.history) <= LOCK_RUN):
+            self.locked = True
+
+
+def step_at(plant, band, code, ratio=20):
+    """Window-end move of one code step up at code, s (positive: the window ends sooner)."""
+    ring = plant.ring
+    return ratio * (1 / ring.frequency(band, code) - 1 / ring.frequency(band, code + 1))
+
+
+def lock_code(plant, band, ratio=20):
+    """Code, rounded, at which band runs ratio cycles in one window."""
+    return int(round(plant.ring.code_for(band, ratio / WINDOW)))
+
+
+def run(plant, logic, band, ratio, trim, windows):
+    """Step plant and logic; codes[k] is the code in force at the end of window k."""
+    codes, errors, overruns = [], [], []
+    for _ in range(windows):
+        codes.append(logic.code)
+        early, overrun = plant.window(logic.code, band, ratio, trim)
+        errors.append(plant.error)
+        overruns.append(overrun)
+        logic.update(early, overrun)
+    return {"code": codes, "error": errors, "overrun": overruns}
+
+
+def relock(plant, band, code, from_ratio=20, to_ratio=19, trim=None, settle=64, hold=LOCK_WINDOWS, limit=1000):
+    """Time from a ratio write to a lock that then holds for hold windows, s, and the trace.
+
+    The loop first tracks from_ratio from code for settle windows. The write
+    takes effect at the next restart, which is window 0 of the count, and
+    enters ACQUIRE.
+    """
+    trim = plant.trim_centre if trim is None else trim
+    logic = Logic(code, state="track")
+    run(plant, logic, band, from_ratio, trim, settle)
+
+    logic.enter_acquire()
+    trace = {"code": [], "error": [], "locked": []}
+    locked_at = None
+    for window in range(limit):
+        trace["code"].append(logic.code)
+        early, overrun = plant.window(logic.code, band, to_ratio, trim)
+        logic.update(early, overrun)
+        trace["error"].append(plant.error)
+        trace["locked"].append(logic.locked)
+        if logic.locked and locked_at is None:
+            locked_at = window + 1
+        elif not logic.locked:
+            locked_at = None
+        if locked_at is not None and window + 1 - locked_at >= hold:
+            return locked_at * WINDOW, trace
+    raise RuntimeError(f"no lock held {hold} windows within {limit} windows of the ratio step")
+
+
+def updates_to_recover(plant, band, lock_code, offset_ps=60.0, step=1, ratio=20, trim=None, windows=200,
+                       preset=None):
+    """Updates from a preset offset_ps early (positive) or late (negative) to the first turn.
+
+    The preset is offset_ps over the window-end move per code at lock_code,
+    rounded, unless given. The loop runs in TRACK at step codes a window,
+    and the count is the loop bench's (measure.updates_to_turn).
+    """
+    if offset_ps == 0 and preset is None:
+        raise ValueError("a recovery needs an offset")
+    trim = plant.trim_centre if trim is None else trim
+    if preset is None:
+        preset = lock_code + int(round(offset_ps * 1e-12 / step_at(plant, band, lock_code, ratio)))
+    preset = int(np.clip(preset, 0, TOP_CODE))
+    direction = -1 if preset > lock_code else 1
+    logic = Logic(preset, state="track", track_step=step)
+    trace = run(plant, logic, band, ratio, trim, windows)
+    return measure.updates_to_turn(trace["code"], direction), trace
+
+
+def trim_for(plant, wait):
+    """The trim code whose threshold lies nearest a wait of wait at the gate, and that wait."""
+    if plant.trim_step == 0:
+        raise ValueError("a trim step of zero cannot move the threshold")
+    trim = int(np.clip(round(plant.trim_centre + (wait - plant.offset) / plant.trim_step), 0, 31))
+    return trim, -plant.threshold(trim)
+
+
+def choose_wait(plant, band, code, ratio=20, waits=TARGET_WAITS, windows=4000, settle=200):
+    """The target wait at the gate, from 0 to 4 ps, that gives the least rms restart error in lock.
+
+    A longer wait makes late windows, and their carry, rarer, at the cost
+    of a static error. Each wait is tried on a copy of the plant whose
+    threshold sits exactly there, so the trim step does not quantise it.
+    Returns the wait and the rms error (s) at each wait tried.
+    """
+    scores = {}
+    for wait in waits:
+        trial = copy.deepcopy(plant)
+        trial.offset = float(wait)
+        trial.trim_step = 0.0
+        logic = Logic(code, state="track")
+        run(trial, logic, band, ratio, trial.trim_centre, settle)
+        errors = np.array(run(trial, logic, band, ratio, trial.trim_centre, windows)["error"])
+        scores[float(wait)] = float(np.sqrt(np.mean(errors ** 2)))
+    return min(scores, key=scores.get), scores
+
+
+def agreement_pct(transistor, model):
+    """Worse of |n_transistor - n_model| / n_model * 100 over the early and the late start."""
+    worst = None
+    for start in ("early", "late"):
+        if start not in transistor or start not in model:
+            raise ValueError(f"no {start} start count")
+        counts = []
+        for value, name in ((transistor[start], "transistor"), (model[start], "model")):
+            if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or value < 1:
+                raise ValueError(f"the {name} {start} count is not a positive whole number: {value!r}")
+            counts.append(int(value))
+        share = abs(counts[0] - counts[1]) / counts[1] * 100
+        worst = share if worst is None else max(worst, share)
+    return worst
