@@ -104,7 +104,7 @@ module pll_ctrl_reset_tb;
       $display("not in the band search after start (freerun %b, rst %b)", freerun, rst);
     end
 
-    $display("%0d samples", samples);
+    $display("samples = %0d", samples);
     $display("unknown_outputs = %0d", unknown);
     $finish;
   end

@@ -8,7 +8,6 @@ from pathlib import Path
 from cocotb_tools.runner import get_runner
 
 ROOT = Path(__file__).resolve().parents[1]
-SOURCES = [ROOT / "rtl" / name for name in ("pll_ctrl.sv", "pll_regs.sv", "pll_seq.sv", "pll_loop.sv")]
 
 
 def main():
@@ -17,10 +16,9 @@ def main():
     parser.add_argument("--rtl", type=Path, default=ROOT / "rtl", help="folder of the logic sources")
     parser.add_argument("--test", help="run this case alone")
     args = parser.parse_args()
-    sources = [args.rtl / path.name for path in SOURCES]
-    missing = [str(path) for path in sources if not path.is_file()]
-    if missing:
-        sys.exit(f"missing sources: {', '.join(missing)}")
+    sources = sorted(args.rtl.glob("*.sv"))
+    if not any(path.name == "pll_ctrl.sv" for path in sources):
+        sys.exit(f"no pll_ctrl.sv under {args.rtl}")
     runner = get_runner("icarus")
     runner.build(sources=sources, hdl_toplevel="pll_ctrl", build_dir=args.folder, build_args=["-g2012"],
                  timescale=("1ns", "1ps"), always=True)
