@@ -82,6 +82,12 @@ class Bench:
 
     def finish(self):
         self.check("no code moved on a restart edge", self.moved_at_restart == 0, f"({self.moved_at_restart} moved)")
+
+        # An overrun counts as late, so the code never falls after one
+        pairs = zip(self.windows, self.windows[1:])
+        fell = [(a["time"], a["dac"], b["dac"]) for a, b in pairs
+                if a["overrun"] and a["state"] in ("ACQUIRE", "TRACK") and b["band"] == a["band"] and b["dac"] < a["dac"]]
+        self.check("no code fell after an overrun", not fell, f"({fell[:3]})")
         totals["checks"] += self.checks
         totals["failures"] += self.failures
         totals["finished"] += 1
@@ -389,13 +395,17 @@ async def loss_and_relock(dut):
     await bench.cold_start(20)
     await bench.check_lock(20, "before the steps")
 
-    # A 3 % slower ring overruns, and 4 overruns in 32 windows lose lock
+    # A 3 % slower ring overruns at once, and 4 overruns in 32 windows lose lock.
+    # The step follows an early window, so the unclocked detector still reads early.
+    await bench.wait_for(lambda: bench.windows[-1]["early"], 1, "an early window before the step")
     began = cocotb.utils.get_sim_time("ns")
     plant.ring.scale = 0.97
     await bench.wait_for(lambda: not bench.locked(), 1, "lock lost after a slower ring")
     bench.check("overruns seen", any(w["overrun"] for w in bench.windows if w["time"] >= began))
     await bench.wait_for(lambda: bench.state == "ACQUIRE", 1, "ACQUIRE after loss from overruns")
     await bench.wait_for(lambda: bench.state == "TRACK" and bench.locked(), 10, "relock after the slower ring")
+    states = bench.states_since(began)
+    bench.check("relock after overruns without a band search", "BAND" not in states, f"({states})")
     await bench.check_lock(20, "after the slower ring")
 
     # A 3 % faster ring gives a run of early decisions, and a run of 40 loses lock
