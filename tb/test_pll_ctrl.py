@@ -83,11 +83,14 @@ class Bench:
     def finish(self):
         self.check("no code moved on a restart edge", self.moved_at_restart == 0, f"({self.moved_at_restart} moved)")
 
-        # An overrun counts as late, so the code never falls after one
-        pairs = zip(self.windows, self.windows[1:])
-        fell = [(a["time"], a["dac"], b["dac"]) for a, b in pairs
-                if a["overrun"] and a["state"] in ("ACQUIRE", "TRACK") and b["band"] == a["band"] and b["dac"] < a["dac"]]
+        # A late or overrun window never lowers the code and an early one never raises it
+        pairs = [(a, b) for a, b in zip(self.windows, self.windows[1:])
+                 if a["state"] in ("ACQUIRE", "TRACK") and b["state"] in ("ACQUIRE", "TRACK") and a["band"] == b["band"]]
+        fell = [(a["time"], a["dac"], b["dac"]) for a, b in pairs if a["overrun"] and b["dac"] < a["dac"]]
         self.check("no code fell after an overrun", not fell, f"({fell[:3]})")
+        wrong = [(a["time"], a["dac"], b["dac"]) for a, b in pairs
+                 if (b["dac"] < a["dac"] and not a["early"]) or (b["dac"] > a["dac"] and a["early"] and not a["overrun"])]
+        self.check("every step follows its decision", not wrong, f"({wrong[:3]})")
         totals["checks"] += self.checks
         totals["failures"] += self.failures
         totals["finished"] += 1
@@ -498,6 +501,31 @@ async def override_modes(dut):
     bench.check("track steps by one", moves <= {-1, 1}, f"({moves})")
     states = [state for when, state in bench.visited if state in ("BAND", "TRIM", "ACQUIRE")]
     bench.check("overrides run no search", states == [], f"({states})")
+    bench.finish()
+
+
+@cocotb.test()
+async def rails(dut):
+    plant = plant_like_typical(seed=11)
+    bench = Bench(dut, plant, "saturation at both rails")
+    await bench.begin()
+    await bench.write(GAINS, (4 << 10) | (4 << 5) | 16)
+
+    # Band 5 near the top code runs 3 % slow at 1 GHz, so the code climbs to 1023 and stays
+    # there until the overruns end tracking; the step check in finish() catches a wrap
+    await bench.write(CODE, (5 << 10) | 1016)
+    await bench.write(CONTROL, ENABLE | TRACK_MODE)
+    await Timer(300, unit="ns")
+    top = [w["dac"] for w in bench.windows if w["state"] in ("ACQUIRE", "TRACK")]
+    bench.check("top rail reached and held", [1023, 1023] in [top[k:k + 2] for k in range(len(top))], f"({top})")
+
+    # Band 0 near code 0 is early, so the code falls to 0 and stays there until a hop is asked for
+    first = len(bench.windows)
+    await bench.write(CODE, 20)
+    await bench.write(CONTROL, ENABLE | TRACK_MODE)
+    await Timer(500, unit="ns")
+    bottom = [w["dac"] for w in bench.windows[first:] if w["state"] == "TRACK"]
+    bench.check("bottom rail reached and held", bottom[-15:] == [0] * 15, f"({bottom})")
     bench.finish()
 
 
