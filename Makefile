@@ -8,7 +8,7 @@ SIM := build/signoff/pll.sim
 # Every recipe runs the pinned Python environment first on PATH
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all env tables rtl test ring loop divider detector signoff clean
+.PHONY: all env tables rtl test ring loop divider detector logic signoff clean
 
 all: env tables rtl
 
@@ -24,12 +24,18 @@ $(VENV)/installed: requirements.txt
 tables: env
 	python3 model/tables.py --out build/tables
 
-# Compile the logic for d_cosim
-rtl: build/rtl/pll_ctrl.vvp
+RTL := $(wildcard rtl/*.sv)
 
-build/rtl/pll_ctrl.vvp: rtl/pll_ctrl.sv
+# Compile the logic alone, and with its register presets for d_cosim
+rtl: build/rtl/pll_ctrl.vvp build/rtl/ctrl_preset.vvp
+
+build/rtl/pll_ctrl.vvp: $(RTL)
 	mkdir -p build/rtl
-	iverilog -g2012 -o $@ $<
+	iverilog -g2012 -o $@ $(RTL)
+
+build/rtl/ctrl_preset.vvp: benches/ctrl_preset.sv $(RTL)
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ benches/ctrl_preset.sv $(RTL)
 
 # Run the unit tests
 test: env rtl
@@ -44,6 +50,10 @@ ring: env
 loop: env rtl
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt
 	python3 benches/plot_loop.py $(SIM).loop/spec/loop/tt/loop.json doc/plots/lock_transient.png
+
+# Run the cocotb logic bench and the reset test
+logic: env
+	$(SIGNOFF) sim $(CONFIG) logic --corner tt
 
 # Run the divider over every ratio at every corner
 divider: env

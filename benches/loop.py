@@ -30,8 +30,15 @@ STEPS_PER_CYCLE = 50
 # The band plates go on drifting through the run, so the early start turns
 # near 27 updates rather than 16 (doc/notes/ring-bank-drift.md); it holds 16
 # windows after 4 more. The late start is read for its recovery alone.
-RUN_TIME = {"calibrate": 0.13e-6, "early": 1.05e-6, "late": 0.75e-6}
-VVP = ROOT / "build" / "rtl" / "pll_ctrl.vvp"
+# The logic takes its presets from the register bus after reset and starts
+# TRACK at 72 ns, so the starts run 80 ns longer than they did with preset pins.
+RUN_TIME = {"calibrate": 0.13e-6, "early": 1.13e-6, "late": 0.83e-6}
+VVP = ROOT / "build" / "rtl" / "ctrl_preset.vvp"
+# Hold mode for the calibration run, track mode with gear 1 for the starts
+MODES = {"calibrate": 1, "early": 2, "late": 2}
+TRIM_MID = 16
+# Reset spans the reference edges at 2 and 12 ns, so that every flop is reset
+RESET_RELEASE = 15e-9
 
 PROBES = ["v(ref)", "v(xpll.en)", "v(xpll.g)", "v(xpll.r)", "v(out)", "v(early)", "v(phase)", "v(overrun)",
           *[f"v(dac{bit})" for bit in range(9, -1, -1)], "i(vdd)"]
@@ -57,8 +64,7 @@ def loop_deck(start, preset, band, environment, plates=None):
     trim_pins = " ".join(f"trim{bit}" for bit in range(4, -1, -1))
     ratio_pins = " ".join(f"ratio{bit}" for bit in range(4, -1, -1))
     settled = "\n".join(f".ic v(xpll.xring.{plate})={volts:.4f}" for plate, volts in (plates or {}).items())
-    # The calibration run holds the logic in reset, so the code stays at its preset
-    reset = "0" if start == "calibrate" else f"pulse(0 {vdd} 15n 100p 100p 10u 20u)"
+    reset = f"pulse(0 {vdd} {RESET_RELEASE:.4g} 100p 100p 10u 20u)"
     return f"""* Loop bench, {start} start
 {chr(10).join(includes)}
 
@@ -73,9 +79,11 @@ xrefdrv refin 0 0 vbench vbench ref sky130_fd_sc_hd__clkbuf_4
 vrstsrc rstsrc 0 {reset}
 xrstdrv rstsrc 0 0 vbench vbench rst_n sky130_fd_sc_hd__buf_1
 
-* Logic, with a kit buffer on every output
+* Logic, with a kit buffer on every output, its presets written through the register bus
+* rst_logic reaches no block, because cells/pll.spice has no rst port yet
 xctrl vdd 0 ref rst_n early overrun phase count {dac_pins} {band_pins} {trim_pins} cal freerun {ratio_pins} enb
-+ ctrl_io dac_preset={preset} band_preset={band} ratio_set={RATIO} vvp="./pll_ctrl.vvp"
++ rst_logic ctrl_io mode={MODES[start]} dac_preset={preset} band_preset={band} trim_preset={TRIM_MID}
++ ratio_set={RATIO} vvp="./ctrl_preset.vvp"
 
 * The IP and its link clock tree, its band plates preset to their settled level
 {settled}
@@ -219,8 +227,8 @@ def main():
         raise SystemExit(f"loop: {VVP} is missing; run make rtl")
 
     # ngspice lowers the case of sim_args, so the logic is linked beside the decks
-    (folder / "pll_ctrl.vvp").unlink(missing_ok=True)
-    (folder / "pll_ctrl.vvp").symlink_to(VVP)
+    (folder / VVP.name).unlink(missing_ok=True)
+    (folder / VVP.name).symlink_to(VVP)
     began = time.time()
 
     # Find the band and code for 1 GHz at this corner

@@ -1,4 +1,4 @@
-# Logic accumulator tests
+# Logic, reset test and d_cosim interface tests
 
 import re
 import shutil
@@ -7,31 +7,23 @@ from pathlib import Path
 
 import pytest
 
+from benches import logic
+from benches.common import BenchError
+
 ROOT = Path(__file__).resolve().parents[1]
-RTL = ROOT / "rtl" / "pll_ctrl.sv"
-BENCH = ROOT / "tb" / "pll_ctrl_tb.sv"
+RTL = sorted((ROOT / "rtl").glob("*.sv"))
+WRAPPER = ROOT / "benches" / "ctrl_preset.sv"
 CTRL_IO = ROOT / "cells" / "ctrl_io.spice"
+CASES = ROOT / "tests" / "cases"
 
-# Checks made by tb/pll_ctrl_tb.sv when every one passes
-BENCH_CHECKS = 143
-
-SUMMARY = re.compile(r"^(\d+) passed, (\d+) failed$", re.MULTILINE)
 PORT = re.compile(r"^\s*(input|output)\s+logic\s*(?:\[(\d+):(\d+)\])?\s*(\w+)\s*,?\s*$")
 
 # SPICE node names differ from the port only where the port name is a keyword
 SPICE_NAME = {"ref_clk": "ref"}
 
-
-class BenchError(Exception):
-    pass
-
-
-def parse_summary(text):
-    found = SUMMARY.findall(text)
-    if len(found) != 1:
-        raise BenchError(f"expected one 'N passed, N failed' line, found {len(found)}")
-    passed, failed = found[0]
-    return int(passed), int(failed)
+COCOTB_CASES = ["cold_start_20", "cold_start_10", "ratio_step_within_band", "ratio_step_across_bands", "drift_hop",
+                "loss_and_relock", "bad_writes", "override_modes", "rails", "fail_no_band", "fail_trim",
+                "fail_rail_exits", "summary"]
 
 
 def tool(name):
@@ -41,33 +33,32 @@ def tool(name):
     return path
 
 
-def run_bench(rtl_source, workdir):
-    if not Path(rtl_source).is_file():
-        raise BenchError(f"missing source {rtl_source}")
-    compiled = Path(workdir) / "pll_ctrl_tb.vvp"
-    print(f"compiling {rtl_source} with the accumulator bench")
-    build = subprocess.run(
-        [tool("iverilog"), "-g2012", "-Wall", "-o", str(compiled), str(rtl_source), str(BENCH)],
-        capture_output=True, text=True, timeout=120)
-    if build.returncode != 0:
-        raise BenchError(f"iverilog failed:\n{build.stderr}")
-    print("running the accumulator bench")
-    run = subprocess.run([tool("vvp"), "-n", str(compiled)],
-                         capture_output=True, text=True, timeout=120)
-    passed, failed = parse_summary(run.stdout)
-    print(f"{passed} passed, {failed} failed, exit code {run.returncode}")
-    return run.returncode, passed, failed, run.stdout
+def roots(sources, workdir):
+    """Top-level modules of an Icarus build, which d_cosim connects to."""
+    compiled = Path(workdir) / "roots.vvp"
+    build = subprocess.run([tool("iverilog"), "-g2012", "-o", str(compiled), *map(str, sources)],
+                           capture_output=True, text=True, timeout=120)
+    assert build.returncode == 0, build.stderr
+    scopes = re.findall(r'\.scope module, "(\w+)" "\w+"([^;]*);', compiled.read_text())
+    return [name for name, rest in scopes if ", S_" not in rest]
 
 
-def mutate(tmp_path, old, new):
-    source = RTL.read_text()
-    assert source.count(old) == 1, f"mutation target not found once: {old!r}"
-    mutant = tmp_path / "pll_ctrl.sv"
-    mutant.write_text(source.replace(old, new))
-    return mutant
+def mutate(tmp_path, name, old, new):
+    """A copy of the logic with one change, for the reset test."""
+    root = tmp_path / "mutant"
+    (root / "rtl").mkdir(parents=True)
+    (root / "tb").mkdir()
+    for path in RTL:
+        (root / "rtl" / path.name).write_text(path.read_text())
+    shutil.copy(logic.RESET_TEST, root / "tb" / logic.RESET_TEST.name)
+    source = root / "rtl" / name
+    text = source.read_text()
+    assert text.count(old) == 1, f"mutation target not found once: {old!r}"
+    source.write_text(text.replace(old, new))
+    return root
 
 
-def rtl_ports(text):
+def module_ports(text):
     ports = []
     for line in text.splitlines():
         match = PORT.match(line)
@@ -99,78 +90,115 @@ def cosim_vectors(text):
     return inputs.split(), outputs.split()
 
 
-def test_accumulator_bench_passes(tmp_path):
-    code, passed, failed, _ = run_bench(RTL, tmp_path)
-    assert (code, passed, failed) == (0, BENCH_CHECKS, 0)
-
-
-@pytest.mark.parametrize("old, new", [
-    ("    if (late) begin", "    if (!late) begin"),
-    ("parameter int unsigned TRACK_STEP = 1", "parameter int unsigned TRACK_STEP = 2"),
-    ("end else if (phase) begin", "end else if (!phase) begin"),
-    ("dac_next = DAC_MAX;", "dac_next = dac_q + 10'(step);"),
-    ("dac_next = 10'd0;", "dac_next = dac_q - 10'(step);"),
-    ("assign late = overrun || !early;", "assign late = !early;"),
-    ("assign tracking = rst_n && reset_sync[1];", "assign tracking = reset_sync[1];"),
-    ("      band_q <= band_preset;", "      band_q <= 5'd16;"),
-], ids=["sign", "step2", "restart_edge", "wrap_high", "wrap_low", "overrun", "reset_x", "band"])
-def test_bench_catches_mutant(tmp_path, old, new):
-    code, passed, failed, _ = run_bench(mutate(tmp_path, old, new), tmp_path)
-    assert failed > 0
-    assert code != 0
-
-
-def test_missing_source_fails(tmp_path):
-    with pytest.raises(BenchError):
-        run_bench(tmp_path / "absent.sv", tmp_path)
-
-
-def test_garbled_source_fails(tmp_path):
-    garbled = tmp_path / "pll_ctrl.sv"
-    text = RTL.read_text()
-    garbled.write_text(text[: len(text) // 2])
-    with pytest.raises(BenchError):
-        run_bench(garbled, tmp_path)
-
-
-def test_summary_known_answer():
-    assert parse_summary("bench\n12 passed, 3 failed\n") == (12, 3)
-    assert parse_summary("3 passed, 12 failed\n") == (3, 12)
-
-
-@pytest.mark.parametrize("text", ["", "12 passed\n", "1 passed, 0 failed\n1 passed, 0 failed\n"])
-def test_summary_garbled_fails(text):
-    with pytest.raises(BenchError):
-        parse_summary(text)
+def subckt_ports(text):
+    joined = re.sub(r"\n\+", " ", text)
+    found = re.findall(r"^\.subckt\s+ctrl_io\s+(.*?)\s+params:", joined, re.MULTILINE)
+    if len(found) != 1:
+        raise BenchError(f"expected one ctrl_io subcircuit, found {len(found)}")
+    return found[0].split()
 
 
 def test_rtl_compiles_alone(tmp_path):
-    compiled = tmp_path / "pll_ctrl.vvp"
-    build = subprocess.run([tool("iverilog"), "-g2012", "-o", str(compiled), str(RTL)],
-                           capture_output=True, text=True, timeout=120)
-    assert build.returncode == 0, build.stderr
-    scopes = re.findall(r'\.scope module, "(\w+)" "\w+"([^;]*);', compiled.read_text())
-    roots = [name for name, rest in scopes if ", S_" not in rest]
-    assert roots == ["pll_ctrl"], "d_cosim connects to the first top-level module only"
+    assert roots(RTL, tmp_path) == ["pll_ctrl"]
 
 
-def test_cosim_vectors_follow_ports():
-    inputs, outputs = expected_vectors(rtl_ports(RTL.read_text()))
-    assert len(inputs) == 26 and len(outputs) == 28
+def test_preset_wrapper_is_the_only_root(tmp_path):
+    assert roots([WRAPPER, *RTL], tmp_path) == ["ctrl_preset"], "d_cosim connects to the first top-level module only"
+
+
+def test_reset_test_finds_no_unknown_output(tmp_path):
+    print("running the reset test on the logic")
+    assert logic.run_reset_test(tmp_path) == 0
+
+
+@pytest.mark.parametrize("name, old, new", [
+    ("pll_ctrl.sv", "assign dac = rst_n ? dac_q : 10'd512;", "assign dac = dac_q;"),
+    ("pll_regs.sv", "      trim_offset <= 5'd0;\n", ""),
+    ("pll_seq.sv", "      trim_done <= 1'b0;\n      exits <= 1'b0;\n", "      trim_done <= 1'b0;\n"),
+], ids=["ungated_dac", "unreset_register", "unreset_status"])
+def test_reset_test_catches_mutant(tmp_path, name, old, new):
+    print(f"running the reset test on a copy with {name} changed")
+    assert logic.run_reset_test(tmp_path, root=mutate(tmp_path, name, old, new)) > 0
+
+
+def test_cosim_vectors_follow_wrapper_ports():
+    inputs, outputs = expected_vectors(module_ports(WRAPPER.read_text()))
+    assert len(inputs) == 33 and len(outputs) == 29
     assert cosim_vectors(CTRL_IO.read_text()) == (inputs, outputs)
 
 
+def test_ctrl_io_ends_with_rst():
+    ports = subckt_ports(CTRL_IO.read_text())
+    assert ports[:8] == ["vdd", "vss", "ref", "rst_n", "early", "overrun", "phase", "count"]
+    assert ports[-2:] == ["enb", "rst"]
+    assert len(ports) == 8 + 29
+
+
 def test_cosim_vectors_catch_swapped_ports():
-    text = RTL.read_text()
+    text = WRAPPER.read_text()
     swapped = text.replace("input  logic       early,\n    input  logic       overrun,",
                            "input  logic       overrun,\n    input  logic       early,")
     assert swapped != text
-    inputs, outputs = expected_vectors(rtl_ports(swapped))
-    assert cosim_vectors(CTRL_IO.read_text()) != (inputs, outputs)
+    assert cosim_vectors(CTRL_IO.read_text()) != expected_vectors(module_ports(swapped))
 
 
 def test_cosim_vectors_missing_instance_fails():
     with pytest.raises(BenchError):
         cosim_vectors("* no logic here\n")
     with pytest.raises(BenchError):
-        rtl_ports("module empty; endmodule\n")
+        module_ports("module empty; endmodule\n")
+    with pytest.raises(BenchError):
+        subckt_ports("* no subcircuit\n")
+
+
+def test_figure_known_answer():
+    assert logic.figure("checks = 12\nfailures = 3\n", "failures") == 3
+    assert logic.figure("failures = 12\nchecks = 3\n", "failures") == 12
+    assert logic.figure("unknown_outputs = 0\n", "unknown_outputs") == 0
+
+
+@pytest.mark.parametrize("text", ["", "failures = \n", "failures = -1\n", "failures = 2.5\n", "failures = x\n",
+                                  "failures = 1\nfailures = 1\n", "my_failures = 1\n"])
+def test_figure_garbled_fails(text):
+    with pytest.raises(BenchError):
+        logic.figure(text, "failures")
+
+
+def test_case_results_known_answer():
+    cases = logic.case_results(CASES / "logic_results.xml")
+    assert cases == {"cold_start_20": True, "fail_trim": False, "rails": False, "summary": True}
+
+
+@pytest.mark.parametrize("name", ["logic_results_garbled.xml", "logic_results_empty.xml", "absent.xml"])
+def test_case_results_garbled_fails(name):
+    with pytest.raises(BenchError):
+        logic.case_results(CASES / name)
+
+
+def test_declared_cases_of_the_bench():
+    assert logic.declared_cases() == COCOTB_CASES
+
+
+def test_cocotb_failures_known_answer():
+    cases = {"a": True, "b": False, "summary": True}
+    assert logic.cocotb_failures("failures = 4\n", cases, ["a", "b", "summary"]) == 4
+    assert logic.cocotb_failures("failures = 0\n", {"a": True, "summary": True}, ["a", "summary"]) == 0
+
+
+def test_cocotb_failures_inconsistent_fails():
+    # A failed case with no failure counted, a case that never ran, and no summary line
+    with pytest.raises(BenchError):
+        logic.cocotb_failures("failures = 0\n", {"a": False, "summary": True}, ["a", "summary"])
+    with pytest.raises(BenchError):
+        logic.cocotb_failures("failures = 0\n", {"a": True}, ["a", "summary"])
+    with pytest.raises(BenchError):
+        logic.cocotb_failures("checks = 10\n", {"a": True, "summary": True}, ["a", "summary"])
+    with pytest.raises(BenchError):
+        logic.cocotb_failures("failures = 0\n", {"a": True}, [])
+
+
+def test_missing_reset_test_source_fails(tmp_path):
+    empty = tmp_path / "empty"
+    (empty / "rtl").mkdir(parents=True)
+    with pytest.raises(BenchError):
+        logic.run_reset_test(tmp_path, root=empty)

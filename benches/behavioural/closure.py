@@ -17,7 +17,8 @@ from model import measure  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 BLOCKS = ["iref", "dac", "ring", "detector", "buffer"]
-VERILOG = [HERE / "standin_top.v", HERE / "restart_standin.v", HERE / "divider_standin.v", ROOT / "rtl" / "pll_ctrl.sv"]
+VERILOG = [HERE / "standin_top.v", HERE / "restart_standin.v", HERE / "divider_standin.v", ROOT / "benches" / "ctrl_preset.sv",
+           *sorted((ROOT / "rtl").glob("*.sv"))]
 
 
 def closure_deck(start, preset, band, real, folder, vdd=1.8):

@@ -17,7 +17,8 @@ cw_ref ref 0 10f
 * Restart phase, 150 ps after ref, high from a restart edge to the mid-window edge
 vphase phase 0 pulse(0 {vdd} 2.1n 100p 100p 9.9n 20n)
 
-* Reset released at 30 ns, so the first tracked window starts at the 42 ns edge
+* Reset released at 30 ns. The presets are written at the 32 to 62 ns edges, TRACK starts at
+* 82 ns and drops its first decision, so the first step is window 3's at 112 ns
 vrst rst_n 0 pwl(0 0 29.9n 0 30n {vdd})
 
 * Decisions settle 1.5 ns after each restart edge (window w starts at 42 + 20w ns)
@@ -35,8 +36,8 @@ vcount count 0 0
 xctrl vdd 0 ref rst_n early overrun phase count
 + dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0
 + band4 band3 band2 band1 band0 trim4 trim3 trim2 trim1 trim0
-+ cal freerun ratio4 ratio3 ratio2 ratio1 ratio0 enb
-+ ctrl_io dac_preset=1020 band_preset=5 ratio_set=13 vvp="build/rtl/pll_ctrl.vvp"
++ cal freerun ratio4 ratio3 ratio2 ratio1 ratio0 enb rst
++ ctrl_io mode=2 dac_preset=1020 band_preset=5 trim_preset=16 ratio_set=13 vvp="build/rtl/ctrl_preset.vvp"
 
 * Load every output with a typical block input
 .subckt check_load a
@@ -71,8 +72,9 @@ let trim = (v(trim4) gt half)*16 + (v(trim3) gt half)*8 + (v(trim2) gt half)*4
 + + (v(trim1) gt half)*2 + (v(trim0) gt half)
 let late = ((v(overrun) gt half) + (v(early) lt half)) gt 0
 let powered_down = v(enb) gt half
+let reset_out = v(rst) gt half
 let modes = (v(cal) gt half) + (v(freerun) gt half)
-linearize code band ratio trim late powered_down modes
+linearize code band ratio trim late powered_down reset_out modes
 
 * Round away the interpolation that linearize adds
 let code = floor(code + 0.5)
@@ -81,16 +83,17 @@ let ratio = floor(ratio + 0.5)
 let trim = floor(trim + 0.5)
 let late = floor(late + 0.5)
 let powered_down = floor(powered_down + 0.5)
+let reset_out = floor(reset_out + 0.5)
 let modes = floor(modes + 0.5)
 
 * Sample on the 20 ps grid
 let grid = 20p
 let errors = 0
 
-* Check reset values at 20 ns and the released state at 45 ns
+* Check the presets shown in reset at 20 ns and the written ones in TRACK at 95 ns
 let at_reset = floor(20n/grid)
-let at_release = floor(45n/grid)
-if code[at_reset] <> 1020 | powered_down[at_reset] <> 1
+let at_release = floor(95n/grid)
+if code[at_reset] <> 1020 | powered_down[at_reset] <> 0 | reset_out[at_reset] <> 1
   echo "FAIL: reset values"
   let errors = errors + 1
 end
@@ -98,15 +101,19 @@ if band[at_reset] <> 5 | ratio[at_reset] <> 13 | trim[at_reset] <> 16
   echo "FAIL: presets in reset"
   let errors = errors + 1
 end
-if powered_down[at_release] <> 0 | modes[at_release] <> 0 | code[at_release] <> 1020
+if powered_down[at_release] <> 0 | modes[at_release] <> 0 | code[at_release] <> 1020 | reset_out[at_release] <> 0
   echo "FAIL: released state"
+  let errors = errors + 1
+end
+if band[at_release] <> 5 | ratio[at_release] <> 13 | trim[at_release] <> 16
+  echo "FAIL: presets after release"
   let errors = errors + 1
 end
 
 * Step through the tracked windows
 let expected = 1020
 let highest = 0
-let window = 0
+let window = 3
 while window < 58
   let restart = 42n + 20n*window
   let before = floor((restart - 0.5n)/grid)

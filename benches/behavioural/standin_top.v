@@ -8,10 +8,13 @@ module standin_top (
     wire [4:0] trim, ratio;
     wire cal, freerun, enb, tc, count, mc;
 
-    pll_ctrl control (
+    wire rst;
+
+    // Track mode from the presets, written through the register bus
+    ctrl_preset control (
         .ref_clk(ref_clk), .rst_n(rst_n), .early(early), .overrun(overrun), .phase(phase), .count(count),
-        .dac_preset(dac_preset), .band_preset(band_preset), .ratio_set(ratio_set),
-        .dac(dac), .band(band), .trim(trim), .cal(cal), .freerun(freerun), .ratio(ratio), .enb(enb)
+        .mode(2'd2), .dac_preset(dac_preset), .band_preset(band_preset), .trim_preset(5'd16), .ratio_set(ratio_set),
+        .dac(dac), .band(band), .trim(trim), .cal(cal), .freerun(freerun), .ratio(ratio), .enb(enb), .rst(rst)
     );
 
     restart_standin restart (
