@@ -35,10 +35,10 @@ module ctrl_preset (
   logic        we;
   logic [15:0] rdata;
 
-  // Move the bus on the falling edge, so each write is taken on the next rising edge
-  always_ff @(negedge ref_clk or negedge rst_n) begin
+  // Count the writes that the register block has taken
+  always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) written <= 3'd0;
-    else if (written != WRITES) written <= written + 3'd1;
+    else if (we) written <= written + 3'd1;
   end
 
   // Write the overrides, the ratio and last the control word, with no settling wait
