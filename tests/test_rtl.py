@@ -13,6 +13,7 @@ from benches.common import BenchError
 ROOT = Path(__file__).resolve().parents[1]
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 WRAPPER = ROOT / "benches" / "ctrl_preset.sv"
+WRAPPER_TEST = ROOT / "tb" / "ctrl_preset_tb.sv"
 CTRL_IO = ROOT / "cells" / "ctrl_io.spice"
 CASES = ROOT / "tests" / "cases"
 
@@ -119,6 +120,40 @@ def test_reset_test_finds_no_unknown_output(tmp_path):
 def test_reset_test_catches_mutant(tmp_path, name, old, new):
     print(f"running the reset test on a copy with {name} changed")
     assert logic.run_reset_test(tmp_path, root=mutate(tmp_path, name, old, new)) > 0
+
+
+def run_wrapper_test(wrapper, workdir):
+    """Mismatches between the presets and the codes after the wrapper's writes."""
+    compiled = Path(workdir) / "ctrl_preset_tb.vvp"
+    print(f"compiling {wrapper.name} with its test")
+    build = subprocess.run([tool("iverilog"), "-g2012", "-o", str(compiled), str(WRAPPER_TEST), str(wrapper),
+                            *map(str, RTL)], capture_output=True, text=True, timeout=120)
+    if build.returncode != 0:
+        raise BenchError(f"iverilog failed:\n{build.stderr}")
+    run = subprocess.run([tool("vvp"), "-n", str(compiled)], capture_output=True, text=True, timeout=120)
+    if run.returncode != 0:
+        raise BenchError(f"vvp exited with {run.returncode}")
+    return logic.figure(run.stdout, "mismatches")
+
+
+def test_wrapper_writes_the_presets(tmp_path):
+    assert run_wrapper_test(WRAPPER, tmp_path) == 0
+
+
+def test_wrapper_test_catches_lost_write(tmp_path):
+    # Counting the writes on the falling edge loses the first one when reset is released between edges
+    mutant = tmp_path / "ctrl_preset.sv"
+    text = WRAPPER.read_text()
+    old = "  always_ff @(posedge ref_clk or negedge rst_n) begin\n    if (!rst_n) written <= 3'd0;\n    else if (we)"
+    assert text.count(old) == 1
+    mutant.write_text(text.replace(old, old.replace("posedge ref_clk", "negedge ref_clk").replace(
+        "if (we)", "if (written != WRITES)")))
+    assert run_wrapper_test(mutant, tmp_path) > 0
+
+
+def test_wrapper_test_missing_wrapper_fails(tmp_path):
+    with pytest.raises(BenchError):
+        run_wrapper_test(tmp_path / "absent.sv", tmp_path)
 
 
 def test_cosim_vectors_follow_wrapper_ports():
