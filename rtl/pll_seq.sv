@@ -179,7 +179,7 @@ module pll_seq (
 
   // Target against the measured span of the band in use
   assign slot_of_band = {1'b0, band} + 3'd1 - {1'b0, base_band};
-  assign band_measured = (band + 5'd1 >= base_band) && (band <= base_band + 5'd1) &&
+  assign band_measured = ({1'b0, band} + 6'd1 >= {1'b0, base_band}) && ({1'b0, band} <= {1'b0, base_band} + 6'd1) &&
                          measured[slot_of_band[1:0]];
   assign in_range = {5'd0, low_count[slot_of_band[1:0]]} * {10'd0, measured_ratio} <= {8'd0, TARGET} * {10'd0, ratio_set} &&
                     {5'd0, high_count[slot_of_band[1:0]]} * {10'd0, measured_ratio} >= {8'd0, TARGET} * {10'd0, ratio_set};
@@ -188,7 +188,8 @@ module pll_seq (
   assign hop_target = hop_faster ? band - 5'd1 : band + 5'd1;
   assign hop_slot = {1'b0, hop_target} + 3'd1 - {1'b0, base_band};
   assign hop_known = !(hop_faster && band == 5'd0) && !(hop_slower && band == 5'd31) &&
-                     (hop_target + 5'd1 >= base_band) && (hop_target <= base_band + 5'd1) &&
+                     ({1'b0, hop_target} + 6'd1 >= {1'b0, base_band}) &&
+                     ({1'b0, hop_target} <= {1'b0, base_band} + 6'd1) &&
                      measured[hop_slot[1:0]];
 
   // A larger trim code moves the detector's threshold earlier, so a bit is
