@@ -380,7 +380,7 @@ async def ratio_step_across_bands(dut):
     await bench.write(RATIO, 20)
     await bench.wait_for(lambda: "BAND" in bench.states_since(written), 1, "step outside the band runs BAND")
     await bench.wait_for(lambda: bench.state == "TRACK" and bench.locked(), 300, "lock after the band search")
-    states = [state for state in bench.states_since(written)]
+    states = bench.states_since(written)
     bench.check("BAND then ACQUIRE without a second trim", states[:3] == ["BAND", "ACQUIRE", "TRACK"], f"({states})")
     bench.check("band changed", bench.value("band") != first_band, f"({first_band} to {bench.value('band')})")
     await bench.check_lock(20, "after the step")
