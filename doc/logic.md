@@ -175,4 +175,13 @@ The cocotb bench (`tb/test_pll_ctrl.py`, run by `tb/run_cocotb.py`) closes the l
 
 Every case also checks that no output moved on a restart edge once windows ran, that each step follows its decision, and that the code never falls after an overrun.
 
-The fault `tests/faults/logic_overrun_early.patch` makes the accumulator take the stale detector output in an overrun window. The logic bench then reports 6 failed checks (run on a patched copy with `benches/logic.py`), in loss_and_relock.
+The figures below come from `make logic` (`signoff sim signoff/pll.toml logic --corner tt`), with the plant of the model, not a circuit.
+
+| Figure | Value |
+|---|---|
+| logic.failures | 0 of 289 checks in 15 cases |
+| logic.unknown_outputs | 0 in 153 samples |
+| logic.logic_seconds | 62 |
+| Relock after the ratio step from 20 to 19, to lock | 1.55 µs |
+
+The fault `tests/faults/logic_overrun_early.patch` makes the accumulator take the stale detector output in an overrun window. Run with `benches/logic.py` on a patched copy, the logic bench reported failures = 5, in loss_and_relock and fail_rail_exits.
