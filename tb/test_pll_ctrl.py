@@ -72,6 +72,7 @@ class Bench:
         self.previous_outputs = None
         self.previous_state = None
         self.moved_at_restart = 0
+        self.cal_overrun = 0
         totals["started"] += 1
 
     def check(self, what, ok, detail=""):
@@ -156,7 +157,7 @@ class Bench:
                 self.plant.previous = None
             elif cal:
                 dut.early.value = int(self.plant.cal_decision(trim))
-                dut.overrun.value = 0
+                dut.overrun.value = self.cal_overrun
             else:
                 early, overrun = self.plant.window(dac, band, ratio, trim)
                 dut.early.value = int(early)
@@ -251,8 +252,9 @@ class Bench:
                    f"(band {held[-1]['band']})")
 
 
-async def cold_start_case(dut, ratio, name):
+async def cold_start_case(dut, ratio, name, cal_overrun=0):
     bench = Bench(dut, plant_like_typical(), name)
+    bench.cal_overrun = cal_overrun
     await bench.begin()
     began = cocotb.utils.get_sim_time("ns")
     await bench.cold_start(ratio, settle=32)
@@ -307,7 +309,8 @@ async def cold_start_20(dut):
 
 @cocotb.test()
 async def cold_start_10(dut):
-    bench = await cold_start_case(dut, 10, "cold start M = 10")
+    # overrun stays high through trim, as from a slow ring, and cal mode must ignore it
+    bench = await cold_start_case(dut, 10, "cold start M = 10", cal_overrun=1)
     bench.finish()
 
 
@@ -537,6 +540,22 @@ async def override_modes(dut):
     bench.check("track steps by one", moves <= {-1, 1}, f"({moves})")
     states = [state for when, state in bench.visited if state in ("BAND", "TRIM", "ACQUIRE")]
     bench.check("overrides run no search", states == [], f"({states})")
+    bench.finish()
+
+
+@cocotb.test()
+async def loss_blanking(dut):
+    # Code 800 in band 3 runs about 8 % fast, so every window is early for hundreds of windows
+    bench = Bench(dut, plant_like_typical(seed=13), "run blanked at the start of TRACK")
+    await bench.begin()
+    await bench.write(CODE, (3 << 10) | 800)
+    await bench.write(CONTROL, ENABLE | TRACK_MODE)
+    await bench.wait_for(lambda: bench.state == "ACQUIRE", 3, "loss of lock from a run of early windows")
+    tracked = [w for w in bench.windows if w["state"] == "TRACK"]
+    bench.check("all tracked windows early", all(w["early"] for w in tracked))
+
+    # The first decision is dropped, the first 32 are not counted, and the 40th after them loses lock
+    bench.check("loss after 1 + 32 + 40 windows of TRACK", 72 <= len(tracked) <= 74, f"({len(tracked)})")
     bench.finish()
 
 

@@ -23,7 +23,7 @@ PORT = re.compile(r"^\s*(input|output)\s+logic\s*(?:\[(\d+):(\d+)\])?\s*(\w+)\s*
 SPICE_NAME = {"ref_clk": "ref"}
 
 COCOTB_CASES = ["cold_start_20", "cold_start_10", "fastest_band", "slowest_band", "ratio_step_within_band", "ratio_step_across_bands", "drift_hop",
-                "loss_and_relock", "bad_writes", "override_modes", "rails", "fail_no_band", "fail_trim",
+                "loss_and_relock", "bad_writes", "override_modes", "loss_blanking", "rails", "fail_no_band", "fail_trim",
                 "fail_rail_exits", "summary"]
 
 

@@ -160,7 +160,7 @@ The cocotb bench (`tb/test_pll_ctrl.py`, run by `tb/run_cocotb.py`) closes the l
 
 | Case | Plant | What is checked |
 |---|---|---|
-| cold_start_20, cold_start_10 | typical | States in order, START length, a chosen band that brackets and holds the target, trim on the waiting side within one step, status and counts, lock within 1 MHz and its restart error |
+| cold_start_20, cold_start_10 | typical | States in order, START length, a chosen band that brackets and holds the target, trim on the waiting side within one step (at M = 10 with overrun held high through trim), status and counts, lock within 1 MHz and its restart error |
 | fastest_band, slowest_band | 0.78 and 1.6 × typical | Band 0 for 1 GHz and band 31 for 500 MHz with one neighbour measured, then a ratio beyond the end band through BAND |
 | ratio_step_within_band | 0.97 × typical | 20 to 19 without a band search, relock within 2 µs |
 | ratio_step_across_bands | typical | 10 to 20 through BAND and no second trim, lock |
@@ -168,6 +168,7 @@ The cocotb bench (`tb/test_pll_ctrl.py`, run by `tb/run_cocotb.py`) closes the l
 | loss_and_relock | 3 % slower, then back | loss by overruns after an early window, then by a run of 40, relock without a search |
 | bad_writes | typical | reset values, 12 refused writes that change nothing, refused ratios in TRACK |
 | override_modes | typical | hold keeps the override codes, track starts at once and steps by one |
+| loss_blanking | typical | a run of early windows from the start of TRACK loses lock only after the dropped decision, the 32 uncounted windows and 40 more |
 | rails | typical | saturation at 1023 and at 0 |
 | fail_no_band | 0.5 × typical | FAIL with cause 1, then lock after a reachable ratio |
 | fail_trim | 80 ps offset | FAIL with cause 2 |
@@ -179,9 +180,9 @@ The figures below come from `make logic` (`signoff sim signoff/pll.toml logic --
 
 | Figure | Value |
 |---|---|
-| logic.failures | 0 of 289 checks in 15 cases |
+| logic.failures | 0 of 295 checks in 16 cases |
 | logic.unknown_outputs | 0 in 153 samples |
-| logic.logic_seconds | 62 |
+| logic.logic_seconds | 65 |
 | Relock after the ratio step from 20 to 19, to lock | 1.55 µs |
 
 The fault `tests/faults/logic_overrun_early.patch` makes the accumulator take the stale detector output in an overrun window. Run with `benches/logic.py` on a patched copy, the logic bench reported failures = 5, in loss_and_relock and fail_rail_exits.
