@@ -116,7 +116,6 @@ module pll_seq (
   logic [9:0]  high_count [3];
   logic [4:0]  outer;
   logic [1:0]  outer_slot;
-  logic        outer_exists;
 
   logic        lower_holds;
   logic        upper_holds;
@@ -273,7 +272,6 @@ module pll_seq (
       measured_ratio <= 5'd20;
       outer <= 5'd0;
       outer_slot <= 2'd0;
-      outer_exists <= 1'b0;
       interpolating <= 1'b0;
       interp_bit <= 4'd0;
       preset <= 10'd0;
@@ -423,7 +421,6 @@ module pll_seq (
                   measured <= keep_upper ? 3'b011 : 3'b110;
                   outer <= keep_upper ? lower + 5'd2 : lower - 5'd1;
                   outer_slot <= keep_upper ? 2'd2 : 2'd0;
-                  outer_exists <= keep_upper ? (lower != 5'd30) : (lower != 5'd0);
                   if (keep_upper ? (lower == 5'd30) : (lower == 5'd0)) band_step <= PRESET;
                   timer <= 13'd1;
                 end
