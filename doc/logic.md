@@ -46,14 +46,14 @@ count crosses from the ring's clock domain and passes through two flops before i
 |---|---|---|---|---|---|
 | 0 | RESET | 1 | 0 | 0 | to START when CONTROL is written with enable set |
 | 1 | START | 1 | 0 | 0 | after 16 × settle reference periods (one period when settle is 0), to BAND, HOLD or TRACK by mode |
-| 2 | BAND | 0 | 1 | 0 | to TRIM after the first search, then to ACQUIRE, or to FAIL |
+| 2 | BAND | 0 | 1 | 0 | to TRIM after the first search and to ACQUIRE after later ones, or to FAIL |
 | 3 | TRIM | 0 | 0 | 1 | to ACQUIRE, to BAND if the ratio was written meanwhile, or to FAIL |
 | 4 | ACQUIRE | 0 | 0 | 0 | to TRACK at the third sign change, to BAND on a rail, or to FAIL |
 | 5 | TRACK | 0 | 0 | 0 | to ACQUIRE on loss of lock, a ratio write or a hop, to BAND on a ratio outside the band or a hop into an unmeasured band, or to FAIL |
 | 6 | FAIL | 0 | 0 | 0 | to BAND on a ratio write, to START or RESET on a CONTROL write |
 | 7 | HOLD | 0 | 0 | 0 | on a CONTROL write |
 
-enb is high only in RESET with power_down set. A write to CONTROL always restarts the sequence from START (or RESET when enable is clear) and clears the FAIL cause, the trim and the band measurements.
+enb is high only in RESET with power_down set. A write to CONTROL always restarts the sequence from START (or RESET when enable is clear) and clears the FAIL cause, the trim-done flag and the band measurements.
 
 In RESET and START the outputs follow the override registers (dac, band and trim from CODE and TRIM, ratio from RATIO), so a transistor deck that writes them sees the right codes before rst falls.
 
@@ -148,7 +148,7 @@ Writes to an unused or read-only address, and values outside the ranges below, a
 
 Transistor decks use two modes, set in CONTROL after CODE, TRIM and RATIO have been written. In hold mode (1) dac, band, trim and ratio follow the override registers on each mid-window edge and the accumulator does not move. In track mode (2) the logic enters TRACK straight from START with the override codes in the slow gear, and then behaves as in normal operation.
 
-`benches/ctrl_preset.sv` wraps pll_ctrl for d_cosim. After rst_n rises it writes CODE, TRIM, RATIO and CONTROL (with settle 0) on four successive reference edges from its preset inputs, so rst falls and windows begin about 60 ns after reset. `cells/ctrl_io.spice` runs it in Icarus with the parameters mode, dac_preset, band_preset, trim_preset and ratio_set, and ends its port list with rst. `make rtl` compiles both `build/rtl/pll_ctrl.vvp` (the logic alone) and `build/rtl/ctrl_preset.vvp` (the one that decks load).
+`benches/ctrl_preset.sv` wraps pll_ctrl for d_cosim. After rst_n rises it writes CODE, TRIM, RATIO and CONTROL (with settle 0) on four successive reference edges from its preset inputs, so rst falls and windows begin about 60 ns after rst_n rises. `cells/ctrl_io.spice` runs it in Icarus with the parameters mode, dac_preset, band_preset, trim_preset and ratio_set, and ends its port list with rst. `make rtl` compiles both `build/rtl/pll_ctrl.vvp` (the logic alone) and `build/rtl/ctrl_preset.vvp` (the one that decks load).
 
 ## Verification
 
@@ -180,9 +180,9 @@ The figures below come from `make logic` (`signoff sim signoff/pll.toml logic --
 
 | Figure | Value |
 |---|---|
-| logic.failures | 0 of 295 checks in 16 cases |
+| logic.failures | 0 of 295 checks in 15 cases |
 | logic.unknown_outputs | 0 in 153 samples |
-| logic.logic_seconds | 65 |
+| logic.logic_seconds | 71 |
 | Relock after the ratio step from 20 to 19, to lock | 1.55 µs |
 
 The fault `tests/faults/logic_overrun_early.patch` makes the accumulator take the stale detector output in an overrun window. Run with `benches/logic.py` on a patched copy, the logic bench reported failures = 5, in loss_and_relock and fail_rail_exits.
