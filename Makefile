@@ -8,7 +8,7 @@ SIM := build/signoff/pll.sim
 # Every recipe runs the pinned Python environment first on PATH
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all env tables rtl test ring loop divider detector signoff clean
+.PHONY: all env tables rtl test ring loop noise divider detector signoff clean
 
 all: env tables rtl
 
@@ -44,6 +44,19 @@ ring: env
 loop: env rtl
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt
 	python3 benches/plot_loop.py $(SIM).loop/spec/loop/tt/loop.json doc/plots/lock_transient.png
+
+# Estimate the random jitter at tt through a scratch configuration that adds
+# the noise bench to pll.toml, and plot the phase noise by source
+NOISE_CONFIG := build/noise.toml
+NOISE_CELLS := "iref", "dac", "ring", "detector", "restart", "prescaler", "counter", "buffer"
+
+noise: env
+	mkdir -p build
+	printf '%s\n' 'include = "$(CONFIG)"' '' '[[bench]]' 'name = "noise"' \
+		'command = "python3 benches/noise.py"' 'cell = [$(NOISE_CELLS)]' 'minutes = 30' > $(NOISE_CONFIG)
+	$(SIGNOFF) sim $(NOISE_CONFIG) noise --corner tt
+	python3 benches/plot_noise.py build/signoff/noise.sim.noise/spec/noise/tt/noise.json \
+		--out doc/plots/phase_noise.png --run "signoff sim $(NOISE_CONFIG) noise --corner tt (make noise)"
 
 # Run the divider over every ratio at every corner
 divider: env
