@@ -108,9 +108,10 @@ XMn3 y b1 m3 vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.
 XMn4 m3 b2 vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 .ends counter_aoi22
 
-.subckt counter vdd vss clk load ratio4 ratio3 ratio2 ratio1 ratio0 mc tc count
+.subckt counter vdd vss clk load ratio4 ratio3 ratio2 ratio1 ratio0 mc tc count rst
 * Connect load to en. The counter presets to state 1 while load is low, that is while the ring is halted
-* and clk is high, and reloads itself after the terminal cycle when en stays high.
+* and clk is high, and reloads itself after the terminal cycle when en stays high. rst holds en low
+* through the restart cell and clears count, with clk held high by the prescaler's preset.
 xloadb load loadb vdd vss counter_inv
 
 * invert the program value P = ratio4..ratio1
@@ -160,12 +161,12 @@ xmc mcb mc vdd vss counter_inv
 
 * toggle count at every second terminal cycle
 xhalf half term halfb termb dhalf vdd vss counter_aoi22
-xfhalf dhalf clk halfb vdd vss counter_flop
+xfhalf dhalf clk rst halfb vdd vss counter_flop_high
 xhalfi halfb half vdd vss counter_inv
 xpair term half pairb vdd vss counter_nand2
 xpair1 pairb pair vdd vss counter_inv
 xcount count pair countb pairb dcount vdd vss counter_aoi22
-xfcount dcount clk countb vdd vss counter_flop
+xfcount dcount clk rst countb vdd vss counter_flop_high
 xcountout countb count vdd vss counter_inv
 
 * wiring

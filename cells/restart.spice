@@ -18,7 +18,7 @@ XMn5 q1 clk vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd
 
 * Registered inverter for the retime, q held low while clear is high
 * Sized for the r falling to en falling path, 165 ps at tt and 225 ps at ss_hot
-.subckt restart_retime d clk clear q vdd vss
+.subckt restart_retime d clk clear setb q vdd vss
 XMp1 x1 d vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XMp2 x clk x1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XMn1 x d vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -35,6 +35,9 @@ XMn5 q1 clk vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd
 * clear; d is held high while clear is high, so y stays precharged and p4 stays off
 * except when a restart edge comes while r is still low after a retime, where en is held high anyway
 XMn6 q clear vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* preset; it holds q while the ring is halted, where the flop's own output devices are off, and sets q
+* in the operating point. As wide as the clear, which it never meets because rst also clears the request.
+XMp5 q setb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends restart_retime
 
 * Minimum logic
@@ -57,6 +60,25 @@ XMn1 y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.
 XMn2 y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends restart_nor2
 
+* Minimum logic, series nfets 2x, for the phase flop input
+.subckt restart_nand2 a b y vdd vss
+XMp1 y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMp2 y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMn1 y a m1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMn2 m1 b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+.ends restart_nand2
+
+* start gate, NOR3 with rst on the pfet next to vdd
+* Three series pfets at 1.5x the NOR2's width keep the restart edge as fast as before
+.subckt restart_start a b c y vdd vss
+XMp1 m1 c vdd vdd sky130_fd_pr__pfet_01v8 w=1.89 l=0.15 ad=0.5481 as=0.5481 pd=4.36 ps=4.36
+XMp2 m2 b m1 vdd sky130_fd_pr__pfet_01v8 w=1.89 l=0.15 ad=0.5481 as=0.5481 pd=4.36 ps=4.36
+XMp3 y a m2 vdd sky130_fd_pr__pfet_01v8 w=1.89 l=0.15 ad=0.5481 as=0.5481 pd=4.36 ps=4.36
+XMn1 y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMn2 y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMn3 y c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends restart_start
+
 * Minimum logic, series pfets 3x the nfets
 .subckt restart_nor3 a b c y vdd vss
 XMp1 m1 a vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
@@ -77,6 +99,19 @@ XMn2 m2 a2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 XMn3 y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends restart_aoi21
 
+* Request latch, AOI31 with the hold branch cut by rstb
+* Pfets as in the AOI21, so the release is as fast as before; the hold stack only keeps a level
+.subckt restart_aoi31 a1 a2 a3 b y vdd vss
+XMp1 m1 a1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMp2 m1 a2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMp3 m1 a3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMp4 y b m1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMn1 y a1 m2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMn2 m2 a2 m3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMn3 m3 a3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMn4 y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends restart_aoi31
+
 * en driver, NAND2 into about 25 fF (ring gate 8 um, detector clock buffer, wiring)
 .subckt restart_drive a b y vdd vss
 XMp1 y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -86,23 +121,26 @@ XMn1 y a m1 vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 p
 XMn2 m1 b vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 .ends restart_drive
 
-.subckt restart vdd vss ref tc freerun cal g r en overrun phase
-* buffer ref
+.subckt restart vdd vss ref tc freerun cal g r en overrun phase rst
+* buffer ref and rst
 xrefb ref refb vdd vss restart_inv
 xrefi refb refi vdd vss restart_inv
+xrstb rst rstb vdd vss restart_inv
 
 * toggle on every ref rise, phase high after a restart edge
-xphase p refi p vdd vss restart_flop
+* rst holds phase and phasefall high, which blocks start; the second ref edge after rst falls is the first restart edge
+xphase dphase refi p vdd vss restart_flop
 xphaseout p phase vdd vss restart_inv
+xphasein phase rstb dphase vdd vss restart_nand2
 
 * sample phase at the ref fall
 xphasefall p refb phasefall vdd vss restart_flop
 
-* pass ref in the first half of a window only
-xstart refb phasefall start vdd vss restart_nor2
+* pass ref in the first half of a window only, never under rst
+xstart refb phasefall rst start vdd vss restart_start
 
-* hold the restart request until g is low (set-dominant)
-xrequest req g start requestb vdd vss restart_aoi21
+* hold the restart request until g is low (set-dominant); rst clears it at once
+xrequest req g rstb start requestb vdd vss restart_aoi31
 xrequesti requestb req vdd vss restart_inv
 
 * hold en high for the request, in freerun, and in cal from the restart to the mid-window edge
@@ -110,10 +148,14 @@ xcalb cal calb vdd vss restart_inv
 xcalphase calb p calphase vdd vss restart_nor2
 xhold req freerun calphase holdb vdd vss restart_nor3
 
-* retime tc on r falling. tc is ignored while the request is set, and cal sets the flop on every r fall.
-xsample tc requestb cal tcb vdd vss restart_aoi21
+* retime tc on r falling. tc is ignored while the request is set, and cal and rst set the flop on every r fall.
+* rst also presets the flop, which holds en low once the ring has halted at its next r fall. rst joins cal
+* ahead of the sample gate because tcb falls only about 70 ps before r at ff_cold and takes no more load.
+xcalrst cal rst calrstb vdd vss restart_nor2
+xcalrsti calrstb calrst vdd vss restart_inv
+xsample tc requestb calrst tcb vdd vss restart_aoi21
 xrb r rb vdd vss restart_clock
-xretime tcb rb req tcq vdd vss restart_retime
+xretime tcb rb req rstb tcq vdd vss restart_retime
 
 * drop en once the retime flop sets and nothing holds it
 xdrive tcq holdb en vdd vss restart_drive
@@ -123,8 +165,12 @@ xoverrun tcq start late vdd vss restart_flop
 xlateb late lateb vdd vss restart_inv
 xoverrunout lateb cal freerun overrun vdd vss restart_nor3
 
+* clear overrun under rst; start stays low then, so the flop's own output devices are off
+XMlate late rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * wiring
 cw_refi refi vss 1f
+cw_rstb rstb vss 2f
 cw_start start vss 1f
 cw_req req vss 1f
 cw_rb rb vss 1f
