@@ -1,10 +1,12 @@
 #!/usr/bin/env python3
 """Divider bench"""
 
+import argparse
 import os
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -12,21 +14,33 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches.common import BenchError, bits, environment_from, failure, includes, logger  # noqa: E402
+from benches.common import BenchError, bits, environment_from, estimate_periods, failure, includes, logger  # noqa: E402
 from model import measure  # noqa: E402
 
 RATIOS = list(range(10, 21))
 GROUPS = [[10, 13, 16, 19], [11, 14, 17, 20], [12, 15, 18]]
 WINDOW = 20e-9
+REFERENCE = 10e-9
 FIRST_EDGE = 2e-9
-SETTLING_WINDOWS = 1
 MEASURED_WINDOWS = 4
-# A ring running at power-up may overrun the first restart, so the first en rise can come 1.5 windows late
-STOP = FIRST_EDGE + (SETTLING_WINDOWS + MEASURED_WINDOWS + 1.6) * WINDOW
+
+# rst is released a flop delay after the third reference edge, as the logic releases it. It holds phase
+# at a restart, so the first restart edge comes two reference periods after that edge.
+RESET_EDGES = 3
+RELEASE = FIRST_EDGE + (RESET_EDGES - 1) * REFERENCE + 0.2e-9
+FIRST_RESTART = FIRST_EDGE + (RESET_EDGES + 1) * REFERENCE
+STOP = FIRST_RESTART + (MEASURED_WINDOWS + 0.6) * WINDOW
 # 50 steps a cycle at 1 GHz; a 10 ps step moves the tt figures by under 2 ps
 STEP = 20e-12
 DAC_CODE = 960
 PROBES = ["v(g)", "v(r)", "v(en)"]
+
+# Start-up cases: ratio, the ring's speed (band 0 at DAC_CODE, or this much above M x 50 MHz) and the initial state
+STARTUP_CASES = [(20, None, "running"), (20, 1.15, "running"), (10, 1.15, "running"), (20, 1.15, "halted")]
+PARALLEL = 3
+STARTUP_PROBES = PROBES + ["v(rst)", "v(phase)", "v(overrun)", "v(gdiv)", "v(tc)",
+                           "v(xprescaler.q1b)", "v(xprescaler.q2b)",
+                           *[f"v(xcounter.cb{bit})" for bit in range(4)]]
 
 
 log = logger("divider")
@@ -38,7 +52,36 @@ def level_driver(name, param, vdd):
             f"x{name}drv {name}src 0 0 vbench vbench {name} sky130_fd_sc_hd__buf_1"]
 
 
-def divider_deck(ratios, environment, tag):
+def adverse_state(vdd, state):
+    """Initial conditions that a reset must recover from.
+
+    In both states the prescaler is in the phase that gives M + 1 cycles,
+    the phase flop makes the next reference edge a restart and overrun is
+    set. Running has en high with the ring running, the request flag set
+    and the counter at 5. Halted has the ring halted and armed, as a reset
+    without a prescaler preset would leave it, with the counter loaded.
+    """
+    values = {"xrestart.p": vdd, "xrestart.late": vdd}
+
+    # A flop whose clock is high at the start drives its output from its inner nodes, so they are set too
+    def flop(output, stage, level):
+        values.update({output: level, f"{stage}.x": level, f"{stage}.y": vdd - level})
+
+    flop("xprescaler.q1b", "xprescaler.xstage1", vdd)
+    flop("xprescaler.q2b", "xprescaler.xstage2", 0.0)
+    flop("xrestart.phasefall", "xrestart.xphasefall", 0.0)
+    if state == "running":
+        values.update({"en": vdd, "g": 0.0, "xring.s": vdd, "r": vdd, "xrestart.req": vdd, "xrestart.tcq": 0.0})
+        for bit, level in enumerate((0.0, vdd, 0.0, vdd)):
+            flop(f"xcounter.cb{bit}", f"xcounter.xf{bit}", level)
+    elif state == "halted":
+        values.update({"en": 0.0, "g": vdd, "xring.s": 0.0, "r": vdd, "xrestart.req": 0.0, "xrestart.tcq": vdd})
+    else:
+        raise ValueError(f"no initial state named {state}")
+    return [".ic " + " ".join(f"v({node})={value:.4g}" for node, value in values.items())]
+
+
+def divider_deck(ratios, environment, tag, code=DAC_CODE, band=0, initial=(), probes=PROBES):
     """One deck that runs each ratio of a group in turn, changing only the ratio bits."""
     vdd = environment["vdd"]
     lines = [f"* Divider bench, ratios {' '.join(map(str, ratios))}",
@@ -56,6 +99,10 @@ def divider_deck(ratios, environment, tag):
              "rsource refsrc refin 50",
              "xrefdrv refin 0 0 vbench vbench ref sky130_fd_sc_hd__clkbuf_4",
              "",
+             "* Reset from the start, released after a reference edge",
+             f"vrstsrc rstsrc 0 pwl(0 {vdd} {RELEASE:.4g} {vdd} {RELEASE + 100e-12:.4g} 0)",
+             "xrstdrv rstsrc 0 0 vbench vbench rst sky130_fd_sc_hd__buf_1",
+             "",
              "* Logic levels through kit buffers"]
     for bit in range(4, -1, -1):
         lines += level_driver(f"ratio{bit}", f"m{bit}", vdd)
@@ -63,17 +110,18 @@ def divider_deck(ratios, environment, tag):
         lines += level_driver(name, "0", vdd)
     lines += ["", "* Static codes share one kit buffer a level"]
     lines += level_driver("high", "1", vdd) + level_driver("low", "0", vdd)
-    dac_pins = " ".join("high" if value else "low" for value in bits(DAC_CODE, 10))
-    band_pins = " ".join(["low"] * 5)
+    dac_pins = " ".join("high" if value else "low" for value in bits(code, 10))
+    band_pins = " ".join("high" if value else "low" for value in bits(band, 5))
     ratio_pins = " ".join(f"ratio{bit}" for bit in range(4, -1, -1))
     lines += ["",
               "* Blocks under test",
               "xiref vdd 0 low ibias iref",
               f"xdac vdd 0 low ibias {dac_pins} ictl dac",
               f"xring vdd 0 ictl en {band_pins} g r ring",
-              "xrestart vdd 0 ref tc freerun cal g r en overrun phase restart",
-              "xprescaler vdd 0 g mc gdiv prescaler",
-              f"xcounter vdd 0 gdiv en {ratio_pins} mc tc count counter",
+              "xrestart vdd 0 ref tc freerun cal g r en overrun phase rst restart",
+              "xprescaler vdd 0 g mc gdiv rst prescaler",
+              f"xcounter vdd 0 gdiv en {ratio_pins} mc tc count rst counter",
+              *initial,
               "",
               "* Next stages: output buffer on g, detector on r and en, logic inputs",
               "cbuffer g 0 5f",
@@ -91,6 +139,7 @@ def divider_deck(ratios, environment, tag):
               "cw_tc tc 0 1f",
               "cw_mc mc 0 1f",
               "cw_gdiv gdiv 0 2f",
+              "cw_rst rst 0 3f",
               "",
               ".options method=trap klu",
               ".control",
@@ -102,19 +151,19 @@ def divider_deck(ratios, environment, tag):
         values = bits(ratio, 5)
         lines += [f"alterparam m{bit}={value}" for bit, value in zip(range(4, -1, -1), values)]
         lines += ["reset",
-                  f"save {' '.join(PROBES)}",
+                  f"save {' '.join(probes)}",
                   f"tran {STEP:.4g} {STOP:.4g} 0 {STEP:.4g}",
-                  f"wrdata divider_{tag}_{ratio}.txt {' '.join(PROBES)}",
+                  f"wrdata divider_{tag}_{ratio}.txt {' '.join(probes)}",
                   "destroy all"]
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def window_figures(t, g, r, en, ratio, vdd, settling=SETTLING_WINDOWS, windows=MEASURED_WINDOWS):
+def window_figures(t, g, r, en, ratio, vdd, release=RELEASE, windows=MEASURED_WINDOWS):
     """Cycle counts, retime margins and en delays of the measured windows.
 
-    Windows run from one en rising edge to the next. The first settling
-    windows are skipped. The retime margin is the time from the en falling
+    Windows run from one en rising edge to the next, from the first after
+    rst is released. The retime margin is the time from the en falling
     edge of a window to the next r rising edge, and the en delay the time
     from the last r falling edge before that en edge.
     """
@@ -125,11 +174,11 @@ def window_figures(t, g, r, en, ratio, vdd, settling=SETTLING_WINDOWS, windows=M
     en_rise = measure.crossings(t, en, half, "rise")
     en_fall = measure.crossings(t, en, half, "fall")
 
-    # take the windows after settling
-    if len(en_rise) < settling + windows + 1:
-        raise ValueError(f"ratio {ratio}: {len(en_rise)} en rising edges, "
-                         f"{settling + windows + 1} needed")
-    starts = en_rise[settling:settling + windows + 1]
+    # take the windows from the release on
+    en_rise = en_rise[en_rise > release]
+    if len(en_rise) < windows + 1:
+        raise ValueError(f"ratio {ratio}: {len(en_rise)} en rising edges after the release, {windows + 1} needed")
+    starts = en_rise[:windows + 1]
     counts = measure.cycles_per_window(g_fall, starts)
 
     # time the halt at the end of each window
@@ -164,37 +213,88 @@ def summary(results):
 
 
 
-def main():
-    began = time.time()
-    try:
-        environment = environment_from(os.environ)
-    except BenchError as error:
-        log(str(error))
-        return 2
+def reset_rises(t, en, vdd, release=RELEASE):
+    """en rising edges while rst is high; a reset that holds en low has none."""
+    rises = measure.crossings(t, en, vdd / 2, "rise")
+    return int(np.sum(rises < release))
+
+
+def startup_summary(results, cases=STARTUP_CASES):
+    """Start-up figures from (ratio, counts, retime margins, en rises under rst) of every case."""
+    if len(results) != len(cases):
+        raise ValueError(f"{len(results)} start-up results for {len(cases)} cases")
+    errors, rises, retime = 0, 0, []
+    for (ratio, counts, margins, reset), (expected, *_) in zip(results, cases):
+        if ratio != expected:
+            raise ValueError(f"start-up result for M = {ratio} where M = {expected} was run")
+        if len(counts) != MEASURED_WINDOWS or len(margins) != MEASURED_WINDOWS:
+            raise ValueError(f"ratio {ratio}: {MEASURED_WINDOWS} windows expected")
+        errors += int(np.sum(np.asarray(counts) != ratio))
+        rises += int(reset)
+        retime.append(float(np.min(margins)))
+    return {"count_errors": errors, "reset_en_rises": rises, "retime_min_ps": min(retime) * 1e12}
+
+
+def counter_state(data, when, vdd):
+    """Counter value c from its complement flops at a time."""
+    value = 0
+    for bit in range(4):
+        value += int(np.interp(when, data["time"], data[f"v(xcounter.cb{bit})"]) < vdd / 2) << bit
+    return value
+
+
+def startup_points(environment):
+    """Ratio, band and code of every start-up case.
+
+    A case with a speed runs in the band whose period at code 512 is
+    nearest to a ring that fast, from the ring's period at both ends of
+    the bank.
+    """
+    periods = None
+    points = []
+    for ratio, speed, state in STARTUP_CASES:
+        if speed is None:
+            points.append((ratio, 0, DAC_CODE, state))
+            continue
+        if periods is None:
+            periods = estimate_periods(environment)
+        target = WINDOW / (ratio * speed)
+        band = min(periods, key=lambda candidate: abs(periods[candidate] - target))
+        points.append((ratio, band, 512, state))
+    return points
+
+
+def run_deck(folder, name, text):
+    """Run one deck in batch mode; False when it fails."""
+    deck = folder / f"{name}.cir"
+    deck.write_text(text)
+    with open(folder / f"{name}.log", "w") as logfile:
+        code = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=logfile,
+                              stderr=subprocess.STDOUT).returncode
+    text = (folder / f"{name}.log").read_text(errors="replace")
+    if code != 0 or failure(text):
+        log(f"ngspice run {name} failed ({code}), see {name}.log")
+        return False
+    return True
+
+
+def run_decks(folder, decks):
+    """Run decks side by side, at most PARALLEL ngspice processes at once; False when any fails."""
+    with ThreadPoolExecutor(PARALLEL) as pool:
+        passed = list(pool.map(lambda deck: run_deck(folder, *deck), decks))
+    return all(passed)
+
+
+def divider_main(environment, began):
     folder = environment["dir"]
-    folder.mkdir(parents=True, exist_ok=True)
 
     # start the groups in parallel
-    runs = []
+    decks = []
     for index, group in enumerate(GROUPS):
         tag = f"group{index}"
-        deck = folder / f"divider_{tag}.cir"
-        deck.write_text(divider_deck(group, environment, tag))
         log(f"{environment['corner']}: running ratios {group}")
-        logfile = open(folder / f"divider_{tag}.log", "w")
-        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=logfile,
-                                   stderr=subprocess.STDOUT)
-        runs.append((tag, group, process, logfile))
-
-    failed = False
-    for tag, group, process, logfile in runs:
-        code = process.wait()
-        logfile.close()
-        text = (folder / f"divider_{tag}.log").read_text(errors="replace")
-        if code != 0 or failure(text):
-            log(f"ngspice run {tag} failed ({code}), see divider_{tag}.log")
-            failed = True
-    if failed:
+        decks.append((f"divider_{tag}", divider_deck(group, environment, tag)))
+    if not run_decks(folder, decks):
         return 1
 
     # measure every ratio
@@ -217,6 +317,68 @@ def main():
         print(f"{name} = {value:.1f}" if name.endswith("_ps") else f"{name} = {value}")
     print(f"divider_seconds = {time.time() - began:.0f}")
     return 0
+
+
+def startup_main(environment, began):
+    folder = environment["dir"]
+    vdd = environment["vdd"]
+
+    # pick the ring's speed of each case, then run the cases side by side
+    try:
+        points = startup_points(environment)
+    except BenchError as error:
+        log(str(error))
+        return 1
+    decks = []
+    for index, (ratio, band, code, state) in enumerate(points):
+        log(f"{environment['corner']}: start-up case {index}, M = {ratio}, band {band}, code {code}, {state}")
+        decks.append((f"divider_startup{index}",
+                      divider_deck([ratio], environment, f"startup{index}", code, band, adverse_state(vdd, state),
+                                   STARTUP_PROBES)))
+    if not run_decks(folder, decks):
+        return 1
+
+    # count every window from the release
+    results = []
+    try:
+        for index, (ratio, band, code, state) in enumerate(points):
+            data = measure.read_wrdata(folder / f"divider_startup{index}_{ratio}.txt")
+            t = data["time"]
+            counts, margins, _ = window_figures(t, data["v(g)"], data["v(r)"], data["v(en)"], ratio, vdd)
+            rises = reset_rises(t, data["v(en)"], vdd)
+            levels = {name: float(np.interp(RELEASE, t, data[f"v({name})"]))
+                      for name in ("en", "g", "r", "phase", "overrun", "xprescaler.q1b", "xprescaler.q2b")}
+            log(f"M = {ratio}, band {band}, code {code}, {state}: counts {counts.tolist()}, "
+                f"retime {margins.min() * 1e12:.0f} ps, en rises under rst {rises}")
+            log("  at release: " + ", ".join(f"{name} {value:.2f} V" for name, value in levels.items())
+                + f", counter at {counter_state(data, RELEASE, vdd)}")
+            results.append((ratio, counts, margins, rises))
+        figures = startup_summary(results)
+    except (KeyError, ValueError) as error:
+        log(f"cannot measure: {error}")
+        return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.1f}" if name.endswith("_ps") else f"{name} = {value}")
+    print(f"startup_seconds = {time.time() - began:.0f}")
+    return 0
+
+
+def main():
+    parser = argparse.ArgumentParser(description="divider bench")
+    parser.add_argument("--startup", action="store_true",
+                        help="start from an adverse state under rst and count every window after its release")
+    args = parser.parse_args()
+    began = time.time()
+    try:
+        environment = environment_from(os.environ)
+    except BenchError as error:
+        log(str(error))
+        return 2
+    environment["dir"].mkdir(parents=True, exist_ok=True)
+    if args.startup:
+        return startup_main(environment, began)
+    return divider_main(environment, began)
 
 
 if __name__ == "__main__":

@@ -51,9 +51,9 @@ def windows(cycles, delays, period=800 * PS, restart=20 * NS, count=6, first=2 *
 
 def test_known_windows():
     cycles = [12, 12, 12, 12, 12, 12]
-    delays = [150 * PS, 150 * PS, 180 * PS, 150 * PS, 120 * PS, 150 * PS]
+    delays = [150 * PS, 180 * PS, 150 * PS, 120 * PS, 150 * PS, 150 * PS]
     t, g, r, en = windows(cycles, delays)
-    counts, retime, delay = divider.window_figures(t, g, r, en, 12, VDD)
+    counts, retime, delay = divider.window_figures(t, g, r, en, 12, VDD, release=1 * NS)
     assert counts.tolist() == [12, 12, 12, 12]
 
     # 3d is 400 ps at an 800 ps period
@@ -61,36 +61,66 @@ def test_known_windows():
     assert retime == pytest.approx([250 * PS, 220 * PS, 250 * PS, 280 * PS], abs=1 * PS)
 
 
-def test_settling_window_is_skipped():
+def test_windows_before_the_release_are_skipped():
     t, g, r, en = windows([7, 12, 12, 12, 12, 12], [150 * PS] * 6)
+    counts, _, _ = divider.window_figures(t, g, r, en, 12, VDD, release=10 * NS)
+    assert counts.tolist() == [12, 12, 12, 12]
+
+
+def test_first_window_after_the_release_is_counted():
+    t, g, r, en = windows([12, 13, 12, 12, 12, 12], [150 * PS] * 6)
+    counts, _, _ = divider.window_figures(t, g, r, en, 12, VDD, release=10 * NS)
+    assert counts.tolist() == [13, 12, 12, 12]
+
+
+def test_default_release_is_the_bench_release():
+    cycles = [12] * 7
+    cycles[1] = 11
+    t, g, r, en = windows(cycles, [150 * PS] * 7, count=7)
     counts, _, _ = divider.window_figures(t, g, r, en, 12, VDD)
+    # en rises at 2, 22, 42 ns; the bench releases rst at 22.2 ns
+    assert divider.RELEASE == pytest.approx(22.2 * NS)
     assert counts.tolist() == [12, 12, 12, 12]
 
 
 def test_wrong_count_is_seen():
     t, g, r, en = windows([12, 12, 13, 12, 11, 12], [150 * PS] * 6)
-    counts, _, _ = divider.window_figures(t, g, r, en, 12, VDD)
+    counts, _, _ = divider.window_figures(t, g, r, en, 12, VDD, release=10 * NS)
     assert counts.tolist() == [12, 13, 12, 11]
 
 
 def test_too_few_windows_fail():
     t, g, r, en = windows([12] * 5, [150 * PS] * 5, count=5)
     with pytest.raises(ValueError, match="en rising edges"):
-        divider.window_figures(t, g, r, en, 12, VDD)
+        divider.window_figures(t, g, r, en, 12, VDD, release=10 * NS)
 
 
 def test_overrun_merges_two_windows():
     t, g, r, en = windows([12] * 7, [150 * PS] * 7, count=7)
     en = np.where((t > 30 * NS) & (t < 42.1 * NS), VDD, en)
-    counts, _, _ = divider.window_figures(t, g, r, en, 12, VDD)
+    counts, _, _ = divider.window_figures(t, g, r, en, 12, VDD, release=10 * NS)
     assert counts.tolist() == [24, 12, 12, 12]
 
 
 def test_en_glitch_splits_a_window():
     t, g, r, en = windows([12] * 6, [150 * PS] * 6)
     en = np.where((t > 50 * NS) & (t < 50.2 * NS), 0.0, en)
-    counts, _, _ = divider.window_figures(t, g, r, en, 12, VDD)
+    counts, _, _ = divider.window_figures(t, g, r, en, 12, VDD, release=10 * NS)
     assert counts.tolist() == [12, 11, 1, 12]
+
+
+# reset_rises
+
+def test_en_rises_under_rst_are_counted():
+    t, _, _, en = windows([12] * 6, [150 * PS] * 6)
+    assert divider.reset_rises(t, en, VDD, release=30 * NS) == 2
+    assert divider.reset_rises(t, en, VDD, release=1 * NS) == 0
+
+
+def test_en_high_from_the_start_is_no_rise():
+    t = np.arange(0, 40 * NS, 2 * PS)
+    en = square(t, [], [5 * NS], True)
+    assert divider.reset_rises(t, en, VDD, release=30 * NS) == 0
 
 
 # summary
@@ -126,7 +156,97 @@ def test_summary_needs_every_ratio():
         divider.summary(results([200] * 11, [100] * 11)[1:])
 
 
+# startup_summary
+
+def startup_results(retime_ps, wrong=None, rises=(0, 0, 0, 0)):
+    rows = []
+    for index, (ratio, *_) in enumerate(divider.STARTUP_CASES):
+        counts = np.full(divider.MEASURED_WINDOWS, ratio)
+        if index == wrong:
+            counts[0] += 1
+        rows.append((ratio, counts, np.full(divider.MEASURED_WINDOWS, retime_ps[index] * PS), rises[index]))
+    return rows
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_startup_summary_picks_the_worst_in_either_order(order):
+    retime = [300, 200, 250, 280][::order]
+    figures = divider.startup_summary(startup_results(retime))
+    assert figures["count_errors"] == 0
+    assert figures["reset_en_rises"] == 0
+    assert figures["retime_min_ps"] == pytest.approx(200)
+
+
+def test_startup_summary_counts_a_wrong_first_window_and_rises():
+    figures = divider.startup_summary(startup_results([200] * 4, wrong=2, rises=(0, 2, 1, 0)))
+    assert figures["count_errors"] == 1
+    assert figures["reset_en_rises"] == 3
+
+
+def test_startup_summary_needs_every_case_in_order():
+    rows = startup_results([200] * 4)
+    with pytest.raises(ValueError, match="cases"):
+        divider.startup_summary(rows[1:])
+    with pytest.raises(ValueError, match="was run"):
+        divider.startup_summary(rows[::-1])
+
+
+def test_startup_summary_needs_every_window():
+    rows = startup_results([200] * 4)
+    ratio, counts, margins, rises = rows[0]
+    rows[0] = (ratio, counts[1:], margins[1:], rises)
+    with pytest.raises(ValueError, match="windows expected"):
+        divider.startup_summary(rows)
+
+
+# startup_points
+
+def test_startup_bands_follow_the_ring_speed(monkeypatch):
+    # 0.7 ns in band 0 to 2.8 ns in band 31, linear in band
+    periods = {band: (0.7 + 2.1 * band / 31) * NS for band in range(32)}
+    monkeypatch.setattr(divider, "estimate_periods", lambda environment: periods)
+    points = divider.startup_points({})
+    # 1.15 x 1 GHz is 870 ps, band 3 (903 ps) against band 2 (835 ps); 1.15 x 500 MHz is 1739 ps, band 15
+    assert points == [(20, 0, divider.DAC_CODE, "running"), (20, 3, 512, "running"), (10, 15, 512, "running"),
+                      (20, 3, 512, "halted")]
+
+
 # deck and environment
+
+def test_deck_drives_rst_and_sets_the_adverse_state():
+    environment = {"header": "header.spice", "netlist": "netlist.spice", "vdd": VDD}
+    deck = divider.divider_deck([10], environment, "startup2", code=512, band=15,
+                                initial=divider.adverse_state(VDD, "running"), probes=divider.STARTUP_PROBES)
+    assert "xrstdrv rstsrc 0 0 vbench vbench rst sky130_fd_sc_hd__buf_1" in deck
+    assert "pwl(0 1.8 2.22e-08 1.8 2.23e-08 0)" in deck
+    assert "phase rst restart" in deck and "gdiv rst prescaler" in deck and "count rst counter" in deck
+    assert "xdac vdd 0 low ibias high low low low low low low low low low ictl dac" in deck
+    assert "xring vdd 0 ictl en low high high high high g r ring" in deck
+    initial = [line for line in deck.splitlines() if line.startswith(".ic")]
+    assert len(initial) == 1
+    for setting in ("v(en)=1.8", "v(g)=0", "v(xprescaler.q1b)=1.8", "v(xprescaler.q2b)=0",
+                    "v(xrestart.p)=1.8", "v(xrestart.phasefall)=0", "v(xcounter.cb0)=0", "v(xcounter.cb1)=1.8"):
+        assert setting in initial[0]
+    assert "v(xcounter.cb3)" in deck.split("wrdata")[1]
+
+
+def test_halted_state_has_the_ring_armed_in_the_wrong_phase():
+    line = divider.adverse_state(VDD, "halted")[0]
+    for setting in ("v(en)=0", "v(g)=1.8", "v(r)=1.8", "v(xprescaler.q1b)=1.8", "v(xprescaler.q2b)=0",
+                    "v(xrestart.tcq)=1.8", "v(xrestart.req)=0"):
+        assert setting in line
+    assert "xcounter" not in line
+    with pytest.raises(ValueError, match="no initial state"):
+        divider.adverse_state(VDD, "stopped")
+
+
+def test_divider_deck_has_no_initial_state():
+    environment = {"header": "header.spice", "netlist": "netlist.spice", "vdd": VDD}
+    deck = divider.divider_deck([13, 20], environment, "group1")
+    assert ".ic" not in deck
+    assert "xring vdd 0 ictl en low low low low low g r ring" in deck
+
+
 
 def test_deck_runs_every_ratio_of_its_group():
     environment = {"header": "header.spice", "netlist": "netlist.spice", "vdd": VDD}
