@@ -25,6 +25,9 @@ HELD = 16
 SETTLE_MARGIN = 4
 OFFSET_PS = 60.0
 FIRST_RESTART = 30e-9
+# rst_n rises here, inside the reference's high phase after its 12 ns edge; rst holds the
+# restart phase, so the first restart edge is the one at 32 ns
+RESET = 15e-9
 CALIBRATIONS = 3
 STEPS_PER_CYCLE = 50
 # The band plates go on drifting through the run, so the early start turns
@@ -58,7 +61,7 @@ def loop_deck(start, preset, band, environment, plates=None):
     ratio_pins = " ".join(f"ratio{bit}" for bit in range(4, -1, -1))
     settled = "\n".join(f".ic v(xpll.xring.{plate})={volts:.4f}" for plate, volts in (plates or {}).items())
     # The calibration run holds the logic in reset, so the code stays at its preset
-    reset = "0" if start == "calibrate" else f"pulse(0 {vdd} 15n 100p 100p 10u 20u)"
+    reset = "0" if start == "calibrate" else f"pulse(0 {vdd} {RESET:.4g} 100p 100p 10u 20u)"
     return f"""* Loop bench, {start} start
 {chr(10).join(includes)}
 
@@ -73,16 +76,18 @@ xrefdrv refin 0 0 vbench vbench ref sky130_fd_sc_hd__clkbuf_4
 vrstsrc rstsrc 0 {reset}
 xrstdrv rstsrc 0 0 vbench vbench rst_n sky130_fd_sc_hd__buf_1
 
+* The IP's reset, high while rst_n is low, until the logic drives it; the calibration
+* run releases it at the same time, so that its ring runs with the logic held in reset
+vrstipsrc rstipsrc 0 pwl(0 {vdd} {RESET:.4g} {vdd} {RESET + 100e-12:.4g} 0)
+xrstipdrv rstipsrc 0 0 vbench vbench rst sky130_fd_sc_hd__buf_1
+
 * Logic, with a kit buffer on every output
 xctrl vdd 0 ref rst_n early overrun phase count {dac_pins} {band_pins} {trim_pins} cal freerun {ratio_pins} enb
 + ctrl_io dac_preset={preset} band_preset={band} ratio_set={RATIO} vvp="./pll_ctrl.vvp"
 
 * The IP and its link clock tree, its band plates preset to their settled level
 {settled}
-* The prescaler has no preset, so its power-up phase is set; the other
-* phase makes the first window one cycle long and late by a whole period
-.ic v(xpll.xprescaler.q1b)=0
-xpll vdd 0 ref out early overrun phase count {dac_pins} {band_pins} {trim_pins} cal freerun {ratio_pins} enb pll
+xpll vdd 0 ref out early overrun phase count {dac_pins} {band_pins} {trim_pins} cal freerun {ratio_pins} enb rst pll
 cload out 0 0.5p
 
 * KLU halves the matrix solve time and changes no time point (doc/notes/loop-run-time.md)
