@@ -8,7 +8,7 @@ SIM := build/signoff/pll.sim
 # Every recipe runs the pinned Python environment first on PATH
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all env tables rtl test ring loop divider detector signoff clean
+.PHONY: all env tables rtl test ring loop divider startup detector signoff clean
 
 all: env tables rtl
 
@@ -48,6 +48,11 @@ loop: env rtl
 # Run the divider over every ratio at every corner
 divider: env
 	$(SIGNOFF) sim $(CONFIG) divider
+
+# Start the divider from adverse states under rst, at tt and ff_cold
+startup: env
+	$(SIGNOFF) sim $(CONFIG) startup --corner tt
+	$(SIGNOFF) sim $(CONFIG) startup --corner ff_cold
 
 # Run the whole sign-off
 signoff: env rtl
