@@ -19,6 +19,7 @@ from model import measure  # noqa: E402
 
 RATIOS = list(range(10, 21))
 GROUPS = [[10, 13, 16, 19], [11, 14, 17, 20], [12, 15, 18]]
+PARALLEL = 3
 WINDOW = 20e-9
 REFERENCE = 10e-9
 FIRST_EDGE = 2e-9
@@ -37,7 +38,6 @@ PROBES = ["v(g)", "v(r)", "v(en)"]
 
 # Start-up cases: ratio, the ring's speed (band 0 at DAC_CODE, or this much above M x 50 MHz) and the initial state
 STARTUP_CASES = [(20, None, "running"), (20, 1.15, "running"), (10, 1.15, "running"), (20, 1.15, "halted")]
-PARALLEL = 3
 STARTUP_PROBES = PROBES + ["v(rst)", "v(phase)", "v(overrun)", "v(gdiv)", "v(tc)",
                            "v(xprescaler.q1b)", "v(xprescaler.q2b)",
                            *[f"v(xcounter.cb{bit})" for bit in range(4)]]

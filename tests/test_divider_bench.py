@@ -156,6 +156,23 @@ def test_summary_needs_every_ratio():
         divider.summary(results([200] * 11, [100] * 11)[1:])
 
 
+# counter_state
+
+def test_counter_state_reads_the_complement_flops():
+    # c = 5: cb0 and cb2 low, read after cb1 has fallen at 2 ns (c = 7 from there)
+    t = np.array([0, 1, 3, 4]) * NS
+    data = {"time": t, "v(xcounter.cb0)": np.zeros(4), "v(xcounter.cb1)": np.array([VDD, VDD, 0, 0]),
+            "v(xcounter.cb2)": np.zeros(4), "v(xcounter.cb3)": np.full(4, VDD)}
+    assert divider.counter_state(data, 0.5 * NS, VDD) == 5
+    assert divider.counter_state(data, 3.5 * NS, VDD) == 7
+
+
+def test_counter_state_needs_every_flop():
+    data = {"time": np.array([0, 1]) * NS, "v(xcounter.cb0)": np.zeros(2)}
+    with pytest.raises(KeyError):
+        divider.counter_state(data, 0.5 * NS, VDD)
+
+
 # startup_summary
 
 def startup_results(retime_ps, wrong=None, rises=(0, 0, 0, 0)):
