@@ -4,4 +4,4 @@ In the first version of the reset, rst preset the retime flop's output (tcq) thr
 
 The preset pfet raised tcq as soon as rst was high and en fell. r had fallen at 0.25 ns, though, and while r was low the flop's clock rb was high. Its input tcb was still high, so its own output nfets pulled tcq down against the pfet and en rose again until r rose and rb fell.
 
-rst now also joins cal at the input of the tc sample gate, so the flop's input is low and the flop sets on the next r fall, as it does on a terminal count. The pfet only holds tcq while the ring is halted, where the flop's output devices are off. The same bench then gave `reset_en_rises = 0` at tt and ff_cold (reset-startup.md).
+rst now also joins cal at the input of the tc sample gate, so the flop's input is low and the flop sets on the next r fall, as it does on a terminal count. The pfet only holds tcq while the ring is halted, where the flop's output devices are off. The same bench then gave `reset_en_rises = 0` at tt and ff_cold (see Reset of restart, prescaler and counter).
