@@ -25,6 +25,9 @@ HELD = 16
 SETTLE_MARGIN = 4
 OFFSET_PS = 60.0
 FIRST_RESTART = 30e-9
+# rst_n rises here, inside the reference's high phase after its 12 ns edge, so that every
+# flop of the logic has seen a reset edge; the logic then writes its presets and releases rst
+RESET = 15e-9
 CALIBRATIONS = 3
 STEPS_PER_CYCLE = 50
 # The band plates go on drifting through the run, so the early start turns
@@ -37,8 +40,6 @@ VVP = ROOT / "build" / "rtl" / "ctrl_preset.vvp"
 # Hold mode for the calibration run, track mode with gear 1 for the starts
 MODES = {"calibrate": 1, "early": 2, "late": 2}
 TRIM_MID = 16
-# Reset spans the reference edges at 2 and 12 ns, so that every flop is reset
-RESET_RELEASE = 15e-9
 
 PROBES = ["v(ref)", "v(xpll.en)", "v(xpll.g)", "v(xpll.r)", "v(out)", "v(early)", "v(phase)", "v(overrun)",
           *[f"v(dac{bit})" for bit in range(9, -1, -1)], "i(vdd)"]
@@ -64,7 +65,7 @@ def loop_deck(start, preset, band, environment, plates=None):
     trim_pins = " ".join(f"trim{bit}" for bit in range(4, -1, -1))
     ratio_pins = " ".join(f"ratio{bit}" for bit in range(4, -1, -1))
     settled = "\n".join(f".ic v(xpll.xring.{plate})={volts:.4f}" for plate, volts in (plates or {}).items())
-    reset = f"pulse(0 {vdd} {RESET_RELEASE:.4g} 100p 100p 10u 20u)"
+    reset = f"pulse(0 {vdd} {RESET:.4g} 100p 100p 10u 20u)"
     return f"""* Loop bench, {start} start
 {chr(10).join(includes)}
 
@@ -80,17 +81,13 @@ vrstsrc rstsrc 0 {reset}
 xrstdrv rstsrc 0 0 vbench vbench rst_n sky130_fd_sc_hd__buf_1
 
 * Logic, with a kit buffer on every output, its presets written through the register bus
-* rst_logic reaches no block, because cells/pll.spice has no rst port yet
 xctrl vdd 0 ref rst_n early overrun phase count {dac_pins} {band_pins} {trim_pins} cal freerun {ratio_pins} enb
-+ rst_logic ctrl_io mode={MODES[start]} dac_preset={preset} band_preset={band} trim_preset={TRIM_MID}
++ rst ctrl_io mode={MODES[start]} dac_preset={preset} band_preset={band} trim_preset={TRIM_MID}
 + ratio_set={RATIO} vvp="./ctrl_preset.vvp"
 
 * The IP and its link clock tree, its band plates preset to their settled level
 {settled}
-* The prescaler has no preset, so its power-up phase is set; the other
-* phase makes the first window one cycle long and late by a whole period
-.ic v(xpll.xprescaler.q1b)=0
-xpll vdd 0 ref out early overrun phase count {dac_pins} {band_pins} {trim_pins} cal freerun {ratio_pins} enb pll
+xpll vdd 0 ref out early overrun phase count {dac_pins} {band_pins} {trim_pins} cal freerun {ratio_pins} enb rst pll
 cload out 0 0.5p
 
 * KLU halves the matrix solve time and changes no time point (doc/notes/loop-run-time.md)
