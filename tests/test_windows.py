@@ -148,13 +148,14 @@ def test_window_codes_missing_bit_fails():
 
 
 @pytest.mark.parametrize("start", ["calibrate", "early"])
-def test_loop_deck_releases_rst_with_rst_n(start):
+def test_loop_deck_takes_rst_from_the_logic(start):
     environment = {"header": "header.spice", "netlist": "netlist.spice", "vdd": 1.8}
     deck = loop.loop_deck(start, 208, 3, environment)
-    assert "xrstipdrv rstipsrc 0 0 vbench vbench rst sky130_fd_sc_hd__buf_1" in deck
-    assert "vrstipsrc rstipsrc 0 pwl(0 1.8 1.5e-08 1.8 1.51e-08 0)" in deck
     assert "ratio0 enb rst pll" in deck
+    assert "+ rst ctrl_io mode=" in deck
+    assert "vrstipsrc" not in deck
     assert "xprescaler" not in deck
-    # the logic stays in reset through the calibration run, and the IP does not
+    # rst_n rises at 15 ns in every run, and the logic's mode sets hold or track
     reset_n = [line for line in deck.splitlines() if line.startswith("vrstsrc")][0]
-    assert reset_n.endswith(" 0") == (start == "calibrate")
+    assert "pulse(0 1.8 1.5e-08" in reset_n
+    assert f"mode={1 if start == 'calibrate' else 2}" in deck
