@@ -95,7 +95,9 @@ class Plant:
 
     so a positive offset asks for a ring that arrives before en (the
     detector's threshold is -offset at the centre trim code), and a larger
-    trim code moves the threshold earlier by trim_step a code.
+    trim code moves the threshold earlier by trim_step a code. The
+    detector's trim loads its own clock, which a larger code delays, so its
+    trim_step is negative.
     """
 
     def __init__(self, ring, offset=0.0, trim_step=3.5e-12, trim_centre=16, overrun=0.3e-9, jitter=0.0, seed=1,

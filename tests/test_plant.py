@@ -201,6 +201,9 @@ def test_typical_plant_matches_its_figures():
     assert ring.frequency(0, 1023) / ring.frequency(1, 1023) == pytest.approx(1.10, abs=0.01)
     assert ring.frequency(3, 1023) / ring.frequency(3, 0) == pytest.approx(1.21, abs=0.01)
     assert plant.threshold(16) == pytest.approx(-7.4 * PS)
+    # a larger trim code delays the detector's clock, so its threshold comes later
+    assert plant.threshold(18) == pytest.approx(-0.46 * PS)
+    assert plant.cal_decision(19) and not plant.cal_decision(16)
     assert plant.overrun == pytest.approx(300 * PS)
     assert plant.jitter == pytest.approx(6 * PS)
 
