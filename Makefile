@@ -8,7 +8,7 @@ SIM := build/signoff/pll.sim
 # Every recipe runs the pinned Python environment first on PATH
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all env tables rtl test ring loop divider detector signoff clean
+.PHONY: all env tables rtl test ring model loop divider detector signoff clean
 
 all: env tables rtl
 
@@ -39,6 +39,10 @@ test: env rtl
 ring: env
 	$(SIGNOFF) sim $(CONFIG) ring --corner tt
 	python3 benches/plot_ring.py $(SIM).ring/spec/ring/tt/ring.json doc/plots/ring_tuning.png
+
+# Run the typical-corner model bench
+model: env
+	$(SIGNOFF) sim $(CONFIG) model --corner tt
 
 # Run the typical-corner lock transient and plot it
 loop: env rtl

@@ -79,9 +79,14 @@ class Plant:
     A ring that is early waits at the gate, and one that is late starts
     the next window on its own edge, so
 
-        x(k+1) = max(0, x(k)) + ratio / f(band, dac) - WINDOW + j(k)
+        x(k+1) = max(0, x(k)) + c(x(k)) + ratio / f(band, dac) - WINDOW + j(k)
 
-    with j a seeded normal of rms jitter. The logic moves dac and band on
+    with j a seeded normal of rms jitter. c is the restart gate's delay
+    from its later input at error x, less its delay from en for a ring
+    that waited long: the gate is slower when r and en arrive close
+    together, and faster from a late r than from en. gate gives c as a
+    table (errors, delays), held at its ends; without it c is zero, which
+    is the plant of the design review. The logic moves dac and band on
     the mid-window reference edge, so window() takes the codes in force at
     the window's end, and the first half of the window runs at those of the
     previous call: 1 / f is the mean of the two periods. A window whose error passes
@@ -101,7 +106,7 @@ class Plant:
     """
 
     def __init__(self, ring, offset=0.0, trim_step=3.5e-12, trim_centre=16, overrun=0.3e-9, jitter=0.0, seed=1,
-                 cal_noise=0.5e-12):
+                 cal_noise=0.5e-12, gate=None):
         if not isinstance(ring, Ring):
             raise TypeError("ring must be a Ring")
         self.ring = ring
@@ -115,6 +120,13 @@ class Plant:
             raise ValueError("overrun threshold must be positive")
         if self.jitter < 0 or self.cal_noise < 0:
             raise ValueError("jitter and cal_noise must not be negative")
+        self.gate = None
+        if gate is not None:
+            errors = np.asarray([_finite(x, "gate error") for x in gate[0]], dtype=float)
+            delays = np.asarray([_finite(c, "gate delay") for c in gate[1]], dtype=float)
+            if len(errors) != len(delays) or len(errors) < 2 or np.any(np.diff(errors) <= 0):
+                raise ValueError("the gate table needs 2 or more points in increasing order of error")
+            self.gate = (errors, delays)
 
         # Separate streams, so cal decisions leave the window jitter unchanged
         window_seed, cal_seed = np.random.SeedSequence(seed).spawn(2)
@@ -123,6 +135,7 @@ class Plant:
         self.error = 0.0
         self.early = False
         self.previous = None
+        self.halted = True
 
     def window_length_error(self, dac, band, ratio, previous=None):
         """Window length less WINDOW for a ring that starts on time, s.
@@ -136,6 +149,12 @@ class Plant:
             period = (period + 1 / self.ring.frequency(previous[1], previous[0])) / 2
         return ratio * period - WINDOW
 
+    def gate_delay(self, error):
+        """c(x): the gate's extra delay at restart error x, s."""
+        if self.gate is None:
+            return 0.0
+        return float(np.interp(error, *self.gate))
+
     def threshold(self, trim):
         """Restart error at which the detector flips, s."""
         return -(self.offset + self.trim_step * (trim - self.trim_centre))
@@ -145,7 +164,10 @@ class Plant:
         jitter = self.jitter * self._window_noise.standard_normal()
         length_error = self.window_length_error(dac, band, ratio, self.previous)
         self.previous = (dac, band)
-        self.error = max(0.0, self.error) + length_error + jitter
+        # A ring that was halted before this window waited at the gate
+        carry = 0.0 if self.halted else max(0.0, self.error) + self.gate_delay(self.error)
+        self.halted = False
+        self.error = carry + length_error + jitter
         if self.error > self.overrun:
             return self.early, True
         self.early = self.error < self.threshold(trim)
@@ -158,6 +180,7 @@ class Plant:
         # en halts the ring mid-window, so the next normal window starts on time
         self.error = 0.0
         self.previous = None
+        self.halted = True
         self.early = self.offset + self.trim_step * (trim - self.trim_centre) + noise < 0
         return self.early
 

@@ -104,6 +104,30 @@ def test_code_moves_at_mid_window():
     assert plant.error == pytest.approx(-80e-12, abs=0.01 * PS)
 
 
+def test_gate_delay_table():
+    # +20 ps near coincidence, -10 ps for a late r: a ring 10 ps slow a
+    # window first climbs, then settles where the gate absorbs its lateness
+    gate = ([-50 * PS, 0, 50 * PS], [0, 20 * PS, -10 * PS])
+    plant = Plant(ring_at(10), overrun=1e-9, gate=gate)
+    errors = []
+    for _ in range(40):
+        plant.window(0, 3, RATIO, 16)
+        errors.append(plant.error / PS)
+    assert errors[:3] == pytest.approx([10, 34, 43.6], abs=0.01)
+    assert errors[-1] == pytest.approx(50, abs=0.01)
+    assert plant.gate_delay(-80 * PS) == 0
+    assert plant.gate_delay(200 * PS) == pytest.approx(-10 * PS)
+
+
+def test_gate_table_refuses_bad_points():
+    with pytest.raises(ValueError):
+        Plant(ring_at(0), gate=([0, -10 * PS], [0, 1 * PS]))
+    with pytest.raises(ValueError):
+        Plant(ring_at(0), gate=([0, 10 * PS], [0]))
+    with pytest.raises(ValueError):
+        Plant(ring_at(0), gate=([0, 10 * PS], [0, float("nan")]))
+
+
 def test_ratio_sets_the_window_length():
     plant = Plant(ring_at(0), overrun=1e-9)
     plant.window(0, 3, 19, 16)

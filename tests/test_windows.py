@@ -88,8 +88,8 @@ def test_retime_margin_fails_without_edges():
 def load_loop():
     import importlib.util
     from pathlib import Path
-    path = Path(__file__).resolve().parents[1] / "benches" / "loop.py"
-    spec = importlib.util.spec_from_file_location("loop_bench", path)
+    path = Path(__file__).resolve().parents[1] / "benches" / "model.py"
+    spec = importlib.util.spec_from_file_location("model_bench", path)
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module

@@ -1,0 +1,198 @@
+"""Model bench tests"""
+
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model.plant import WINDOW, Ring
+
+PS = 1e-12
+NS = 1e-9
+
+
+def load_bench():
+    path = Path(__file__).resolve().parents[1] / "benches" / "model.py"
+    spec = importlib.util.spec_from_file_location("model_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+bench = load_bench()
+
+
+def row(error_ps, early=True, overrun=False, code=500):
+    return {"error": error_ps * PS, "early": early, "overrun": overrun, "code": code}
+
+
+# Detector threshold
+
+def test_threshold_between_the_last_early_and_first_late():
+    table = [row(-20), row(-16), row(-12), row(-8, early=False), row(-4, early=False), row(30, early=False)]
+    threshold, resolution = bench.detector_threshold(table)
+    assert threshold == pytest.approx(-10 * PS)
+    assert resolution == pytest.approx(4 * PS)
+
+
+def test_threshold_on_the_late_side():
+    table = [row(-8), row(-2), row(3), row(7, early=False), row(15, early=False)]
+    assert bench.detector_threshold(table)[0] == pytest.approx(5 * PS)
+
+
+def test_threshold_ignores_overrun_windows():
+    # an overrun leaves the last decision on the pin
+    table = [row(-12), row(-8, early=False), row(400, early=True, overrun=True)]
+    assert bench.detector_threshold(table)[0] == pytest.approx(-10 * PS)
+
+
+def test_threshold_fails_when_the_detector_never_flips():
+    with pytest.raises(ValueError, match="never flipped"):
+        bench.detector_threshold([row(-20), row(-10)])
+    with pytest.raises(ValueError, match="never flipped"):
+        bench.detector_threshold([row(-20, early=False)])
+
+
+def test_threshold_fails_on_crossed_decisions():
+    with pytest.raises(ValueError):
+        bench.detector_threshold([row(-20, early=False), row(-10, early=True)])
+
+
+# Window-end step
+
+def length_row(code, time_ns, length_ps, overrun=False):
+    return {"error": -50 * PS, "early": True, "overrun": overrun, "time": time_ns * NS, "start_delay": 155 * PS,
+            "mean_code": code, "length": 20 * NS + length_ps * PS}
+
+
+def test_code_step_known_without_drift():
+    table = [length_row(code, 40 + 20 * k, -50 - 3.8 * (code - 220)) for k, code in enumerate([228, 216, 228, 216,
+                                                                                                196, 196, 196])]
+    assert bench.code_step([table]) == pytest.approx(3.8 * PS, rel=1e-6)
+
+
+def test_code_step_takes_out_a_quadratic_drift():
+    # the ring speeds up by 10 ps a window at first, less later
+    codes = [236, 224, 236, 224, 236, 224, 230, 190, 190, 190, 190, 190, 190]
+    table = []
+    for k, code in enumerate(codes):
+        t = 40 + 20 * k
+        drift = -0.2 * t + 0.0004 * t ** 2
+        table.append(length_row(code, t, -40 - 2.5 * (code - 220) + drift))
+    assert bench.code_step([table]) == pytest.approx(2.5 * PS, rel=1e-6)
+
+
+def test_code_step_shares_the_step_between_runs():
+    first = [length_row(code, 40 + 20 * k, 10 - 4 * (code - 200) - 0.1 * k) for k, code in enumerate(range(214, 186, -2))]
+    second = [length_row(code, 40 + 20 * k, 30 - 4 * (code - 200) + 0.2 * k)
+              for k, code in enumerate([222, 228, 216, 228, 216, 228, 216, 176, 176, 176, 176])]
+    assert bench.code_step([first, second]) == pytest.approx(4 * PS, rel=1e-6)
+
+
+def test_code_step_skips_overruns_and_needs_windows():
+    table = [length_row(code, 40 + 20 * k, -3 * (code - 200)) for k, code in enumerate([210, 200, 210, 200, 190, 190])]
+    table.append(length_row(150, 200, 999))
+    table[-1]["overrun"] = True
+    assert bench.code_step([table]) == pytest.approx(3 * PS, rel=1e-6)
+    with pytest.raises(ValueError):
+        bench.code_step([table[:4]])
+    with pytest.raises(ValueError):
+        bench.code_step([[length_row(200, 40 + 20 * k, 0) for k in range(8)]])
+
+
+# Gate delays
+
+def delay_row(error_ps, start_delay_ps):
+    return {"error": error_ps * PS, "early": error_ps < -7, "overrun": False, "start_delay": start_delay_ps * PS}
+
+
+def test_gate_table_known():
+    table = [delay_row(-90, 155), delay_row(-80, 155.2), delay_row(-45, 159.5), delay_row(6, 180.5),
+             delay_row(52.7, 212.7), delay_row(108.8, 258.6)]
+    (errors, delays), waited = bench.gate_table(table)
+    assert waited == pytest.approx(155.1 * PS)
+    assert np.array(errors) / PS == pytest.approx([-80, -45, 6, 52.7, 108.8])
+    assert np.array(delays) / PS == pytest.approx([0, 4.4, 19.4, 4.9, -5.3], abs=1e-6)
+
+
+def test_gate_table_needs_far_early_and_later_windows():
+    with pytest.raises(ValueError, match="early"):
+        bench.gate_table([delay_row(-45, 159.5), delay_row(6, 180.5)])
+    with pytest.raises(ValueError, match="later"):
+        bench.gate_table([delay_row(-90, 155), delay_row(-80, 155)])
+
+
+# Overrun threshold
+
+def test_overrun_threshold_known():
+    table = [row(60, early=False), row(120, early=False), row(180, early=False),
+             row(240, early=False, overrun=True), row(300, early=False, overrun=True)]
+    threshold, resolution = bench.overrun_threshold(table)
+    assert threshold == pytest.approx(210 * PS)
+    assert resolution == pytest.approx(60 * PS)
+
+
+def test_overrun_threshold_takes_the_closest_pair_of_both_runs():
+    first = [row(75), row(150), row(225, overrun=True)]
+    second = [row(64), row(128), row(192), row(256, overrun=True)]
+    assert bench.overrun_threshold(second + first)[0] == pytest.approx(208.5 * PS)
+    assert bench.overrun_threshold(first + second)[0] == pytest.approx(208.5 * PS)
+
+
+def test_overrun_threshold_fails_without_an_overrun_or_out_of_order():
+    with pytest.raises(ValueError, match="no window overran"):
+        bench.overrun_threshold([row(60), row(120)])
+    with pytest.raises(ValueError):
+        bench.overrun_threshold([row(60, overrun=True), row(120)])
+    with pytest.raises(ValueError):
+        bench.overrun_threshold([row(60, overrun=True)])
+
+
+# Schedules and decks
+
+def test_schedule_changes_codes_7_ns_after_a_reference_edge():
+    schedule, stop = bench.schedule_of([212, 210, 208])
+    assert schedule == [(0.0, 212), (pytest.approx(27 * NS), 210), (pytest.approx(47 * NS), 208)]
+    assert stop == pytest.approx(87 * NS)
+
+
+def test_stair_and_zigzag_codes():
+    stair = bench.stair_codes(200)
+    assert stair[:3] == [210, 207, 204]
+    assert stair[-1] == 150
+    zigzag = bench.zigzag_codes(200)
+    assert zigzag[:4] == [222, 228, 216, 228]
+    assert zigzag[9:] == [150] * 8
+    assert bench.stair_codes(1020)[0] == 1023
+
+
+def test_static_deck_code_bits(tmp_path):
+    environment = {"vdd": 1.8, "header": "h.spice", "netlist": "n.spice", "dir": tmp_path}
+    deck = bench.static_deck(environment, "test", 3, 16, [(0, 513), (47 * NS, 2)], 100 * NS, {"xbank": 0.3})
+    lines = {line.split()[0]: line for line in deck.splitlines() if line.startswith("vdac")}
+    assert "pwl(0 1.8 4.7e-08 1.8 4.705e-08 0.0)" in lines["vdac9src"]
+    assert "pwl(0 1.8 4.7e-08 1.8 4.705e-08 0.0)" in lines["vdac0src"]
+    assert "pwl(0 0.0 4.7e-08 0.0 4.705e-08 1.8)" in lines["vdac1src"]
+    assert "vband0src band0src 0 1.8" in deck and "vband2src band2src 0 0.0" in deck
+    assert "vtrim4src trim4src 0 1.8" in deck and "vtrim0src trim0src 0 0.0" in deck
+    assert "vratio4src ratio4src 0 1.8" in deck and "vratio2src ratio2src 0 1.8" in deck
+    assert "vfreerunsrc freerunsrc 0 0" in deck
+    assert ".ic v(xpll.xring.xbank)=0.3000" in deck
+
+
+# Relock band
+
+def test_relock_band_needs_both_frequencies():
+    codes = np.arange(1024)
+    ring = Ring(codes, {3: 0.98e9 * np.exp(1.9e-4 * codes), 4: 0.89e9 * np.exp(1.9e-4 * codes)})
+    assert bench.relock_band(ring, [3, 4]) == 4
+    with pytest.raises(bench.BenchError):
+        bench.relock_band(ring, [3])
+
+
+def test_jitter_stand_in_and_missing_estimate(monkeypatch):
+    assert bench.window_jitter({}, 3, 381, 6.0) == (pytest.approx(6 * PS), None)
+    monkeypatch.setattr(bench, "noise", None)
+    with pytest.raises(bench.BenchError, match="missing"):
+        bench.window_jitter({}, 3, 381, None)

@@ -1,0 +1,61 @@
+# Loop model
+
+The loop model steps once per 20 ns window. Its plant is `model/plant.py` and its logic `model/loop.py`, both plain Python with numpy. The model bench (`benches/model.py`) measures every parameter of the plant in block runs at its own corner, then runs the model for the relock time and the trim target. With `--loop` the same script goes on to the transistor loop and compares the update counts of both.
+
+## Plant
+
+The restart error x of a window is the time at which r reaches the restart gate less the time at which en rises, positive when the ring is late. An early ring waits at the gate, and a late ring relaunches itself on its own edge, so
+
+    x(k+1) = max(0, x(k)) + c(x(k)) + M · T(band, code) − 20 ns + j(k)
+
+where T is the ring period, j the window-end jitter (a seeded normal) and c the restart gate's extra delay. The logic moves the code at the mid-window reference edge, so the first half of a window runs at the previous code and T is the mean of the two periods.
+
+The gate term c(x) is the delay from en to the g fall that opens the window, less that delay for a ring that waited long, less max(0, x). The gate is slower when r and en arrive close together and faster from a late r than from en. In the first model bench run at tt (schematic) c was 0 at x = −70 ps, +4 ps at −45 ps, +19.5 ps at +6 ps, +5 ps at +52 ps and −5 ps at +109 ps. A late ring therefore carries less than its whole lateness, and a ring 5 to 19 ps too fast can still settle late. Without a gate table c is zero, which is the plant of the design review.
+
+A window whose x passes the overrun threshold is an overrun. The detector is not clocked in it, its output keeps the previous decision, and the logic counts the window as late. Otherwise the detector reports early when
+
+    x + offset + trim_step · (trim − 16) < 0
+
+so the detector flips at x = −offset at the centre trim code. A larger trim code delays the detector's clock and moves the threshold later, so trim_step is negative in this circuit. In cal mode both detector inputs come from en and the decision is the sign of offset + trim_step · (trim − 16) with a small seeded noise. In freerun the count output toggles every 2M/f.
+
+`Plant.typical()` holds tt figures typed in from the ring and detector benches (`tests/cases/plant_typical.json`), with no gate table. The logic's testbench uses it.
+
+## Logic
+
+`model/loop.py` has the accumulator, the gears and the lock detector of the architecture. ACQUIRE moves 16 codes a window, 4 from the first sign change and 1 from the third, which enters TRACK. Lock is reported once the last 32 TRACK decisions hold at least 8 sign changes and no run longer than 8. A run of 40 equal decisions after the first 32 TRACK windows, or 4 overruns in 32 windows, re-enters ACQUIRE. The accumulator saturates at 0 and 1023.
+
+| Function | Result |
+|---|---|
+| `relock` | Time from a ratio write (20 to 19) to a lock that then holds 32 windows. The write takes effect at the next restart, which counts as window 0. |
+| `updates_to_recover` | Updates from a preset 60 ps early or late to the first move against the preset's direction, counted by `measure.updates_to_turn` exactly as the loop bench counts them. |
+| `choose_wait` | The target wait at the gate, from 0 to 4 ps in 0.5 ps steps, that gives the least rms restart error in lock with the window jitter. `trim_for` gives the trim code nearest to it for a plant whose trim step is known. |
+| `agreement_pct` | The worse of the early and late starts of abs(n_transistor − n_model) / n_model · 100. |
+
+A plant of 5 ps a code started 60 ps early needs 13 updates, one more than the 12 codes, because the window that runs half at the lock code still ends 2.5 ps early. Started 60 ps late with no overrun, the error climbs to 420 ps and the loop needs 25 updates. With a 300 ps overrun threshold the fourth overrun loses lock, ACQUIRE takes over, and the count falls to 14.
+
+## Parameters
+
+Every parameter is simulated by the model bench at its own corner. Nothing is cached or shared with another bench.
+
+| Parameter | Run |
+|---|---|
+| Band and code for 1 GHz, DC currents | `common.operating_point` on the ring deck (iref, dac, ring) |
+| Band plates | `common.settled_plates`, ring deck, 0.6 µs, for each band used |
+| Ring tuning T(band, code) | The whole deck (every block from `cells/pll.spice`, code bits through kit buffers, no logic) in freerun at codes 0, 341, 682 and 1023 of the 1 GHz band and the next slower one. ln f is fitted against ln I of the ring's DC current, as the ring bench does. |
+| Window-end step per code | Every clean window of the two normal-mode runs below. The time from the g fall that opens a window to the r edge that ends it holds no gate delay, and it is fitted against the window's mean code with a quadratic drift in time for each run. It must agree with the free-running tuning to 25 %. |
+| Detector offset | The staircase run, which lowers the code by 3 a window from 10 codes above the free-running lock code to 50 below it: the midpoint of the latest early and earliest late decision. |
+| Gate term c(x) | The start delay of every window of both runs, less the median start delay of the windows more than 70 ps early. |
+| Overrun threshold | Simulated. The second run swings the code 6 codes about a code 22 above lock for 8 windows and then holds it 50 below lock. The threshold is the midpoint of the latest clean window and the earliest window whose overrun pin was set, in either run. |
+| Window-end jitter | `estimate()` of `benches/noise.py`, which also gives the random jitter. |
+
+The bench fails when `benches/noise.py` is missing. While it is not built, `--stand-in-jitter-ps` gives the window jitter by hand, and the bench then prints no random jitter figure. CI never uses that option.
+
+The trim step is not measured, so the model sets the detector's threshold directly to the wait that it chooses, and the loop bench's comparison runs at trim 16 as the transistor deck does.
+
+## Relock
+
+The relock runs in the measured band that holds both 1000 and 950 MHz with its codes nearest the middle of the DAC span. It starts from the 1000 MHz lock code after 64 windows of TRACK, with the detector's threshold at the chosen wait, and model.relock_us is the worst of 20 seeds.
+
+## Comparison with the transistor loop
+
+The transistor deck is noiseless, so the loop bench runs the model without jitter and at trim 16. The model starts from its own lock code offset by the same number of codes as the transistor presets, so both see the same code step. The logic in the transistor deck must be the logic of this model for the counts to compare: a logic in TRACK alone, with no loss of lock, lets a late start carry its error much further (34 updates against 14 in the typical plant, without jitter).
