@@ -52,16 +52,11 @@ FREERUN_CYCLES = 12
 CODE_CHANGE = 7e-9
 SAMPLE_AFTER = 8e-9
 # The whole deck's ring speeds up by tens of ps a window over its first few
-# hundred ns, so the staircase reaches 50 codes below the free-running lock
-STAIR_ABOVE = 10
-STAIR_STEP = 3
+# hundred ns, and faster with a DAC code that moves, so the staircases reach
+# far below the free-running lock code
+FAR_ABOVE = 40
+STAIRS = {"coarse": (10, 3), "fine": (2, 2)}
 STAIR_WINDOWS = 20
-ZIGZAG_ABOVE = 22
-ZIGZAG_SWING = 6
-ZIGZAG_WINDOWS = 8
-LATE_BELOW = 50
-LATE_WINDOWS = 8
-STEP_TOLERANCE = 0.25
 RELOCK_SEEDS = 20
 
 PROBES = ["v(ref)", "v(xpll.en)", "v(xpll.g)", "v(xpll.r)", "v(out)", "v(early)", "v(phase)", "v(overrun)",
@@ -226,12 +221,12 @@ def windows(data, vdd):
 
 
 def window_table(data, vdd):
-    """One row a restart: its error, the detector's decision and overrun flag on it, and the window it opens.
+    """One row a restart: its error, the detector's decision and overrun flag on it, and its start delay.
 
-    start_delay is the time from en to the g fall that opens the window,
-    length the time from that g fall to the r edge that ends it, and
-    mean_code the DAC code averaged over that time. The first restart is
-    the start-up one and is left out.
+    start_delay is the time from en to the g fall that opens the window. The
+    first restart is the start-up one and is left out. Once a window
+    overruns, en stays high and the ring runs on, so no later restart can
+    be measured against and the table ends at the first overrun.
     """
     t = data["time"]
     half = vdd / 2
@@ -244,15 +239,13 @@ def window_table(data, vdd):
     overrun = np.interp(sampled, t, data["v(overrun)"]) > half
     g_fall = measure.crossings(t, data["v(xpll.g)"], half, "fall")
     opening = g_fall[np.searchsorted(g_fall, starts)]
+    codes = window_codes(data, restarts - 1e-9, vdd)
     rows = []
     for index in range(1, len(errors)):
-        row = {"error": float(errors[index]), "early": bool(early[index]), "overrun": bool(overrun[index]),
-               "time": float(opening[index]), "start_delay": float(opening[index] - starts[index])}
-        if index + 1 < len(errors):
-            arrival = starts[index + 1] + errors[index + 1]
-            row["length"] = float(arrival - opening[index])
-            row["mean_code"] = float(np.mean(window_codes(data, np.linspace(opening[index], arrival, 200), vdd)))
-        rows.append(row)
+        rows.append({"error": float(errors[index]), "early": bool(early[index]), "overrun": bool(overrun[index]),
+                     "code": int(codes[index]), "start_delay": float(opening[index] - starts[index])})
+        if overrun[index]:
+            break
     return rows
 
 
@@ -296,33 +289,6 @@ def detector_threshold(table):
     if max(early) >= min(late):
         raise ValueError(f"the detector called {max(early) * 1e12:.1f} ps early and {min(late) * 1e12:.1f} ps late")
     return (max(early) + min(late)) / 2, min(late) - max(early)
-
-
-def code_step(runs):
-    """Window-end move of one code up, s, from the ring time of every clean window.
-
-    The time from the g fall that opens a window to the r edge that ends it
-    holds no gate delay, so it is fitted against the window's mean code
-    with a quadratic drift in time of each run's own, which takes out the
-    band plates' slow drift.
-    """
-    columns, lengths = [], []
-    for number, table in enumerate(runs):
-        for row in table:
-            if "length" not in row or row["overrun"]:
-                continue
-            time_us = row["time"] * 1e6
-            drift = [0.0] * (3 * len(runs))
-            drift[3 * number:3 * number + 3] = [1.0, time_us, time_us ** 2]
-            columns.append([row["mean_code"], *drift])
-            lengths.append(row["length"])
-    if len(lengths) < 3 * len(runs) + 3:
-        raise ValueError(f"only {len(lengths)} clean windows to fit the code step")
-    matrix = np.array(columns)
-    if np.ptp(matrix[:, 0]) < 4:
-        raise ValueError("the windows span too few codes to fit the code step")
-    solution, *_ = np.linalg.lstsq(matrix, np.array(lengths), rcond=None)
-    return float(-solution[0])
 
 
 def gate_table(table, far_early=-70e-12):
@@ -370,50 +336,45 @@ def schedule_of(codes):
     return schedule, CODE_CHANGE + (len(codes) + 1) * WINDOW
 
 
-def stair_codes(lock):
-    """Three codes down a window from above lock to far below it, through the detector's threshold."""
-    top = lock + STAIR_ABOVE
-    return [int(np.clip(top - STAIR_STEP * k, 0, TOP_CODE)) for k in range(STAIR_WINDOWS + 1)]
-
-
-def zigzag_codes(lock):
-    """Codes alternating about a far-early code, then held below lock until the windows overrun."""
-    centre = lock + ZIGZAG_ABOVE
-    codes = [centre] + [centre + ZIGZAG_SWING * (1 if k % 2 == 0 else -1) for k in range(ZIGZAG_WINDOWS)]
-    codes += [lock - LATE_BELOW] * LATE_WINDOWS
+def stair_codes(lock, above, step):
+    """Two windows far early, then the code down step a window from above lock until the windows overrun."""
+    codes = [lock + FAR_ABOVE] * 2 + [lock + above - step * k for k in range(STAIR_WINDOWS)]
     return [int(np.clip(code, 0, TOP_CODE)) for code in codes]
 
 
 def whole_deck_windows(environment, band, ring, plates):
-    """Window-end step, detector threshold, gate delays and overrun threshold, in two runs of the whole deck.
+    """Detector threshold, gate delays and overrun threshold, from two staircase runs of the whole deck.
 
-    One run steps the code down three a window through the detector's
-    threshold into late windows. The other swings the code about a
-    far-early code and then holds it below lock until the windows overrun.
+    Both start far early, then step the code down through the detector's
+    threshold into late windows until they overrun, one coarsely from
+    further above lock, one finely from nearer it.
     """
     vdd = environment["vdd"]
     lock = int(round(ring.code_for(band, RATIO / WINDOW)))
-    runs = {"stair": stair_codes(lock), "zigzag": zigzag_codes(lock)}
+    runs = {name: stair_codes(lock, above, step) for name, (above, step) in STAIRS.items()}
     tables = {}
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
         jobs = {}
         for name, codes in runs.items():
             schedule, stop = schedule_of(codes)
             jobs[name] = pool.submit(run_static, environment, f"model_{name}",
-                                     static_deck(environment, f"{name} about code {lock}", band, TRIM_CENTRE,
-                                                 schedule, stop, plates, name=f"model_{name}"))
+                                     static_deck(environment, f"{name} staircase about code {lock}", band,
+                                                 TRIM_CENTRE, schedule, stop, plates, name=f"model_{name}"))
         for name, job in jobs.items():
             tables[name] = window_table(job.result(), vdd)
-            log(f"{name}: " + ", ".join(f"{row['error'] * 1e12:.1f}{'e' if row['early'] else 'l'}"
+            log(f"{name}: " + ", ".join(f"{row['code']}:{row['error'] * 1e12:.1f}{'e' if row['early'] else 'l'}"
                                         f"{'o' if row['overrun'] else ''}" for row in tables[name]))
 
-    every = tables["stair"] + tables["zigzag"]
-    threshold, resolution = detector_threshold(every)
+    # The detector's threshold from each run, and their mean
+    found = [detector_threshold(table) for table in tables.values()]
+    threshold = float(np.mean([value for value, _ in found]))
+    spread = max(value for value, _ in found) - min(value for value, _ in found)
+    resolution = max(width for _, width in found) + spread
+    every = [row for table in tables.values() for row in table]
     overrun, overrun_resolution = overrun_threshold(every)
-    gate, waited = gate_table(every)
-    return {"lock": lock, "step": code_step([tables["stair"], tables["zigzag"]]), "threshold": threshold,
-            "threshold_resolution": resolution, "overrun": overrun, "overrun_resolution": overrun_resolution,
-            "gate": gate, "waited": waited, "tables": tables}
+    gate, waited = gate_table([row for row in every if not row["overrun"]])
+    return {"lock": lock, "threshold": threshold, "threshold_resolution": resolution, "overrun": overrun,
+            "overrun_resolution": overrun_resolution, "gate": gate, "waited": waited, "tables": tables}
 
 
 def window_jitter(environment, band, code, stand_in_ps):
@@ -467,17 +428,8 @@ def measure_model(environment, stand_in_ps, with_jitter=True):
     ring, _ = whole_deck_ring(environment, point, bands, plates)
     deck = whole_deck_windows(environment, band, ring, plates[band])
 
-    # Hold the free-running tuning to the windows' own code step
-    low, high = deck["lock"] - LATE_BELOW, deck["lock"] + ZIGZAG_ABOVE + ZIGZAG_SWING
-    model_step = RATIO * (1 / ring.frequency(band, low) - 1 / ring.frequency(band, high)) / (high - low)
-    log(f"window-end step {deck['step'] * 1e12:.2f} ps a code in the whole deck's windows, "
-        f"{model_step * 1e12:.2f} ps in the free-running tuning")
-    if abs(model_step - deck["step"]) > STEP_TOLERANCE * deck["step"]:
-        raise BenchError(f"the free-running tuning gives {model_step * 1e12:.2f} ps a code, the whole deck's windows "
-                         f"{deck['step'] * 1e12:.2f} ps")
-    launch = float(np.median([row["length"] + deck["waited"] - RATIO / ring.frequency(band, row["mean_code"])
-                              for table in deck["tables"].values() for row in table
-                              if "length" in row and not row["overrun"]]))
+    lock_step = logic_model.step_at(Plant(ring), band, deck["lock"])
+    log(f"window-end step {lock_step * 1e12:.2f} ps a code at code {deck['lock']} in the free-running tuning")
     log(f"gate table (ps): " + ", ".join(f"{x * 1e12:.1f}:{c * 1e12:.1f}" for x, c in zip(*deck["gate"])))
 
     # Window jitter
@@ -499,8 +451,7 @@ def measure_model(environment, stand_in_ps, with_jitter=True):
     log(f"relock in band {target_band} from code {start}: {min(relocks) * 1e6:.2f} to {max(relocks) * 1e6:.2f} us over "
         f"{RELOCK_SEEDS} seeds, {noiseless * 1e6:.2f} us without jitter")
 
-    figures = {"band": band, "lock_code": lock, "step_ps": deck["step"] * 1e12, "step_model_ps": model_step * 1e12,
-               "launch_ps": launch * 1e12, "threshold_ps": deck["threshold"] * 1e12,
+    figures = {"band": band, "lock_code": lock, "step_ps": lock_step * 1e12, "threshold_ps": deck["threshold"] * 1e12,
                "overrun_ps": deck["overrun"] * 1e12, "gate_peak_ps": max(deck["gate"][1]) * 1e12,
                "gate_late_ps": deck["gate"][1][-1] * 1e12, "window_jitter_ps": jitter * 1e12, "wait_ps": wait * 1e12,
                "relock_band": target_band, "relock_noiseless_us": noiseless * 1e6, "relock_us": max(relocks) * 1e6}

@@ -59,48 +59,6 @@ def test_threshold_fails_on_crossed_decisions():
         bench.detector_threshold([row(-20, early=False), row(-10, early=True)])
 
 
-# Window-end step
-
-def length_row(code, time_ns, length_ps, overrun=False):
-    return {"error": -50 * PS, "early": True, "overrun": overrun, "time": time_ns * NS, "start_delay": 155 * PS,
-            "mean_code": code, "length": 20 * NS + length_ps * PS}
-
-
-def test_code_step_known_without_drift():
-    table = [length_row(code, 40 + 20 * k, -50 - 3.8 * (code - 220)) for k, code in enumerate([228, 216, 228, 216,
-                                                                                                196, 196, 196])]
-    assert bench.code_step([table]) == pytest.approx(3.8 * PS, rel=1e-6)
-
-
-def test_code_step_takes_out_a_quadratic_drift():
-    # the ring speeds up by 10 ps a window at first, less later
-    codes = [236, 224, 236, 224, 236, 224, 230, 190, 190, 190, 190, 190, 190]
-    table = []
-    for k, code in enumerate(codes):
-        t = 40 + 20 * k
-        drift = -0.2 * t + 0.0004 * t ** 2
-        table.append(length_row(code, t, -40 - 2.5 * (code - 220) + drift))
-    assert bench.code_step([table]) == pytest.approx(2.5 * PS, rel=1e-6)
-
-
-def test_code_step_shares_the_step_between_runs():
-    first = [length_row(code, 40 + 20 * k, 10 - 4 * (code - 200) - 0.1 * k) for k, code in enumerate(range(214, 186, -2))]
-    second = [length_row(code, 40 + 20 * k, 30 - 4 * (code - 200) + 0.2 * k)
-              for k, code in enumerate([222, 228, 216, 228, 216, 228, 216, 176, 176, 176, 176])]
-    assert bench.code_step([first, second]) == pytest.approx(4 * PS, rel=1e-6)
-
-
-def test_code_step_skips_overruns_and_needs_windows():
-    table = [length_row(code, 40 + 20 * k, -3 * (code - 200)) for k, code in enumerate([210, 200, 210, 200, 190, 190])]
-    table.append(length_row(150, 200, 999))
-    table[-1]["overrun"] = True
-    assert bench.code_step([table]) == pytest.approx(3 * PS, rel=1e-6)
-    with pytest.raises(ValueError):
-        bench.code_step([table[:4]])
-    with pytest.raises(ValueError):
-        bench.code_step([[length_row(200, 40 + 20 * k, 0) for k in range(8)]])
-
-
 # Gate delays
 
 def delay_row(error_ps, start_delay_ps):
@@ -157,14 +115,13 @@ def test_schedule_changes_codes_7_ns_after_a_reference_edge():
     assert stop == pytest.approx(87 * NS)
 
 
-def test_stair_and_zigzag_codes():
-    stair = bench.stair_codes(200)
-    assert stair[:3] == [210, 207, 204]
-    assert stair[-1] == 150
-    zigzag = bench.zigzag_codes(200)
-    assert zigzag[:4] == [222, 228, 216, 228]
-    assert zigzag[9:] == [150] * 8
-    assert bench.stair_codes(1020)[0] == 1023
+def test_stair_codes():
+    codes = bench.stair_codes(200, 10, 3)
+    assert codes[:5] == [240, 240, 210, 207, 204]
+    assert len(codes) == 22
+    assert codes[-1] == 153
+    assert bench.stair_codes(1000, 2, 2)[:3] == [1023, 1023, 1002]
+    assert bench.stair_codes(20, 2, 2)[-1] == 0
 
 
 def test_static_deck_code_bits(tmp_path):

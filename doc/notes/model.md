@@ -42,15 +42,15 @@ Every parameter is simulated by the model bench at its own corner. Nothing is ca
 | Band and code for 1 GHz, DC currents | `common.operating_point` on the ring deck (iref, dac, ring) |
 | Band plates | `common.settled_plates`, ring deck, 0.6 µs, for each band used |
 | Ring tuning T(band, code) | The whole deck (every block from `cells/pll.spice`, code bits through kit buffers, no logic) in freerun at codes 0, 341, 682 and 1023 of the 1 GHz band and the next slower one. ln f is fitted against ln I of the ring's DC current, as the ring bench does. |
-| Window-end step per code | Every clean window of the two normal-mode runs below. The time from the g fall that opens a window to the r edge that ends it holds no gate delay, and it is fitted against the window's mean code with a quadratic drift in time for each run. It must agree with the free-running tuning to 25 %. |
-| Detector offset | The staircase run, which lowers the code by 3 a window from 10 codes above the free-running lock code to 50 below it: the midpoint of the latest early and earliest late decision. |
-| Gate term c(x) | The start delay of every window of both runs, less the median start delay of the windows more than 70 ps early. |
-| Overrun threshold | Simulated. The second run swings the code 6 codes about a code 22 above lock for 8 windows and then holds it 50 below lock. The threshold is the midpoint of the latest clean window and the earliest window whose overrun pin was set, in either run. |
+| Window-end step per code | The free-running tuning at the code that gives 1 GHz. |
+| Detector offset | Two staircase runs of the whole deck, which hold the code 40 above the free-running lock code for two windows and then lower it by 3 a window from 10 above, and by 2 a window from 2 above, until a window overruns. In each run the threshold is the midpoint of the latest early and the earliest late decision, and the offset is the mean of the two. |
+| Gate term c(x) | The start delay of every clean window of both runs, less the median start delay of the windows more than 70 ps early. |
+| Overrun threshold | Simulated, in the same two runs: the midpoint of the latest clean window and the earliest window whose overrun pin was set. |
 | Window-end jitter | `estimate()` of `benches/noise.py`, which also gives the random jitter. |
 
 The bench fails when `benches/noise.py` is missing. While it is not built, `--stand-in-jitter-ps` gives the window jitter by hand, and the bench then prints no random jitter figure. CI never uses that option.
 
-The trim step is not measured, so the model sets the detector's threshold directly to the wait that it chooses, and the loop bench's comparison runs at trim 16 as the transistor deck does.
+The trim step is not measured, so the model sets the detector's threshold directly to the wait that it chooses, and the loop bench's comparison runs at trim 16 as the transistor deck does. The window-end step is not taken from the whole deck's windows, because a moving code there does not give the step of the static tuning (model-whole-deck-windows.md).
 
 ## Relock
 
