@@ -56,7 +56,7 @@ SAMPLE_AFTER = 8e-9
 # far below the free-running lock code
 FAR_ABOVE = 40
 STAIRS = {"coarse": (10, 3), "fine": (2, 2)}
-STAIR_WINDOWS = 20
+STAIR_WINDOWS = 19
 RELOCK_SEEDS = 20
 
 PROBES = ["v(ref)", "v(xpll.en)", "v(xpll.g)", "v(xpll.r)", "v(out)", "v(early)", "v(phase)", "v(overrun)",
@@ -223,8 +223,8 @@ def windows(data, vdd):
 def window_table(data, vdd):
     """One row a restart: its error, the detector's decision and overrun flag on it, and its start delay.
 
-    start_delay is the time from en to the g fall that opens the window. The
-    first restart is the start-up one and is left out. Once a window
+    start_delay is the time from en to the g fall that opens the window.
+    The restarts start after FIRST_RESTART, past the start-up window. Once a window
     overruns, en stays high and the ring runs on, so no later restart can
     be measured against and the table ends at the first overrun.
     """
@@ -241,7 +241,7 @@ def window_table(data, vdd):
     opening = g_fall[np.searchsorted(g_fall, starts)]
     codes = window_codes(data, restarts - 1e-9, vdd)
     rows = []
-    for index in range(1, len(errors)):
+    for index in range(len(errors)):
         rows.append({"error": float(errors[index]), "early": bool(early[index]), "overrun": bool(overrun[index]),
                      "code": int(codes[index]), "start_delay": float(opening[index] - starts[index])})
         if overrun[index]:
@@ -280,15 +280,30 @@ def window_length_error(errors):
 # Detector, gate, window-end step and overrun from the windows
 
 def detector_threshold(table):
-    """Restart error at which the detector flips, from the clocked windows: the midpoint of the closest pair."""
-    clocked = [row for row in table if not row["overrun"]]
-    early = [row["error"] for row in clocked if row["early"]]
-    late = [row["error"] for row in clocked if not row["early"]]
+    """Restart error at which the detector flips, and the width of its uncertainty, from the clocked windows.
+
+    The threshold is the middle of the range of cuts between sorted errors
+    that miscalls the fewest windows. The width is that range, or the span
+    of the miscalled windows when that is wider, since a decision depends a
+    little on the windows before it.
+    """
+    clocked = sorted((row["error"], row["early"]) for row in table if not row["overrun"])
+    early = [error for error, called in clocked if called]
+    late = [error for error, called in clocked if not called]
     if not early or not late:
         raise ValueError(f"the detector never flipped ({len(early)} early and {len(late)} late windows)")
-    if max(early) >= min(late):
-        raise ValueError(f"the detector called {max(early) * 1e12:.1f} ps early and {min(late) * 1e12:.1f} ps late")
-    return (max(early) + min(late)) / 2, min(late) - max(early)
+    errors = [error for error, _ in clocked]
+    cuts = [(a + b) / 2 for a, b in zip(errors, errors[1:]) if b > a]
+    miscalls = [sum(1 for error, called in clocked if called != (error < cut)) for cut in cuts]
+    best = [cut for cut, count in zip(cuts, miscalls) if count == min(miscalls)]
+    threshold = (min(best) + max(best)) / 2
+    wrong = [error for error, called in clocked if called != (error < threshold)]
+    if len(wrong) > 2:
+        raise ValueError(f"the detector miscalled {len(wrong)} windows about {threshold * 1e12:.1f} ps")
+    low = max(error for error in early if error < threshold) if any(e < threshold for e in early) else min(best)
+    high = min(error for error in late if error > threshold) if any(e > threshold for e in late) else max(best)
+    width = max(high - low, (max(wrong) - min(wrong)) if wrong else 0.0)
+    return threshold, width
 
 
 def gate_table(table, far_early=-70e-12):
@@ -337,8 +352,8 @@ def schedule_of(codes):
 
 
 def stair_codes(lock, above, step):
-    """Two windows far early, then the code down step a window from above lock until the windows overrun."""
-    codes = [lock + FAR_ABOVE] * 2 + [lock + above - step * k for k in range(STAIR_WINDOWS)]
+    """Three windows far early, then the code down step a window from above lock until the windows overrun."""
+    codes = [lock + FAR_ABOVE] * 3 + [lock + above - step * k for k in range(STAIR_WINDOWS)]
     return [int(np.clip(code, 0, TOP_CODE)) for code in codes]
 
 
@@ -365,12 +380,8 @@ def whole_deck_windows(environment, band, ring, plates):
             log(f"{name}: " + ", ".join(f"{row['code']}:{row['error'] * 1e12:.1f}{'e' if row['early'] else 'l'}"
                                         f"{'o' if row['overrun'] else ''}" for row in tables[name]))
 
-    # The detector's threshold from each run, and their mean
-    found = [detector_threshold(table) for table in tables.values()]
-    threshold = float(np.mean([value for value, _ in found]))
-    spread = max(value for value, _ in found) - min(value for value, _ in found)
-    resolution = max(width for _, width in found) + spread
     every = [row for table in tables.values() for row in table]
+    threshold, resolution = detector_threshold(every)
     overrun, overrun_resolution = overrun_threshold(every)
     gate, waited = gate_table([row for row in every if not row["overrun"]])
     return {"lock": lock, "threshold": threshold, "threshold_resolution": resolution, "overrun": overrun,

@@ -54,9 +54,20 @@ def test_threshold_fails_when_the_detector_never_flips():
         bench.detector_threshold([row(-20, early=False)])
 
 
+def test_threshold_between_two_runs_that_overlap():
+    # one run calls 10.8 ps early, the other 7.3 ps late: the cut lies near them
+    coarse = [row(-6.5), row(10.8), row(23.9, early=False)]
+    fine = [row(-0.4), row(7.3, early=False), row(17.1, early=False)]
+    threshold, width = bench.detector_threshold(coarse + fine)
+    assert threshold == pytest.approx(8.7 * PS)
+    assert width == pytest.approx(17.5 * PS)
+    assert bench.detector_threshold(fine + coarse)[0] == pytest.approx(8.7 * PS)
+
+
 def test_threshold_fails_on_crossed_decisions():
     with pytest.raises(ValueError):
-        bench.detector_threshold([row(-20, early=False), row(-10, early=True)])
+        bench.detector_threshold([row(-20, early=False), row(-15, early=False), row(-10, early=False),
+                                  row(-5), row(0), row(5)])
 
 
 # Gate delays
@@ -117,10 +128,10 @@ def test_schedule_changes_codes_7_ns_after_a_reference_edge():
 
 def test_stair_codes():
     codes = bench.stair_codes(200, 10, 3)
-    assert codes[:5] == [240, 240, 210, 207, 204]
+    assert codes[:5] == [240, 240, 240, 210, 207]
     assert len(codes) == 22
-    assert codes[-1] == 153
-    assert bench.stair_codes(1000, 2, 2)[:3] == [1023, 1023, 1002]
+    assert codes[-1] == 156
+    assert bench.stair_codes(1000, 2, 2)[:4] == [1023, 1023, 1023, 1002]
     assert bench.stair_codes(20, 2, 2)[-1] == 0
 
 
