@@ -21,3 +21,9 @@ At trim 16 the detector called a window 6 ps late early, and the first late deci
 The second version fitted the code step from a staircase and from a run that swung the code between 12 codes apart every window (codes 232 and 244, free-running lock near 216) before holding it 50 codes below lock. At tt (`signoff sim signoff/pll.toml model --corner tt`, schematic) it failed with "a window 101 ps late ran clean and one −102 ps late overran". The swinging run never came early: its errors rose from 38.5 to 96.8 ps, and its ring ran at 1000 to 1003 ps a period at codes where the staircase run's ring ran at 996 to 999 ps. The ring's DC current at these codes rises by 0.18 µA a code with no step out of line (ring deck, `.op` every second code from 160 to 258), so the swing itself slows the ring. A likely cause is that switching unit cells in and out every window moves the DAC's filtered gate nodes (550 kΩ and 0.98 pF), which would take about 550 ns to recover. The gate nodes were not probed in this run. The code step of a loop that dithers is therefore smaller than that of the static tuning, which may explain part of the 27 updates that the transistor loop's early start needs for 60 ps.
 
 The second failure was the bench's own: once a window overruns, en stays high, every g fall follows the previous cycle, and the errors measured after it wrap around the ring period. The table of windows now ends at the first overrun of each run. The window-end step is taken from the free-running tuning, and the two staircases of the third version run at trim 16 alone.
+
+## The far-early windows were left out
+
+The third version held the code 40 above the free-running lock code for two windows and then stepped it down from 10 and from 2 above lock, by 3 and by 2 a window. At tt (`signoff sim signoff/pll.toml model --corner tt`, schematic) it failed with "no window came more than 70 ps early". The restarts that the bench reads already start after the start-up window, but the table of windows left out the first of them as well, and that was the only window run wholly at the far-early code (−168 ps). The table now keeps it, and the far-early code is held for three windows.
+
+The same run showed that the detector's decision depends a little on the windows before it. The coarse staircase called a window 10.8 ps late early, and the fine one called a window 7.3 ps late late. The threshold is now the middle of the range of cuts that miscall the fewest windows of both runs (8.7 ps in that run), and its width (17.5 ps) is printed with it. The overrun threshold from both runs was 130 ps, between a clean window 109 ps late and an overrun at 150 ps.
