@@ -10,7 +10,7 @@ The restart error x of a window is the time at which r reaches the restart gate 
 
 where T is the ring period, j the window-end jitter (a seeded normal) and c the restart gate's extra delay. The logic moves the code at the mid-window reference edge, so the first half of a window runs at the previous code and T is the mean of the two periods.
 
-The gate term c(x) is the delay from en to the g fall that opens the window, less that delay for a ring that waited long, less max(0, x). The gate is slower when r and en arrive close together and faster from a late r than from en. In the first model bench run at tt (schematic) c was 0 at x = −70 ps, +4 ps at −45 ps, +19.5 ps at +6 ps, +5 ps at +52 ps and −5 ps at +109 ps. A late ring therefore carries less than its whole lateness, and a ring 5 to 19 ps too fast can still settle late. Without a gate table c is zero, which is the plant of the design review.
+The gate term c(x) is the delay from en to the g fall that opens the window, less that delay for a ring that waited long, less max(0, x). The gate is slower when r and en arrive close together, and its delay from a late r falls back towards its delay from en as the ring comes later. A late ring therefore carries less than its whole lateness, and a ring up to about 20 ps too fast can still come in late. Without a gate table c is zero, which is the plant of the design review.
 
 A window whose x passes the overrun threshold is an overrun. The detector is not clocked in it, its output keeps the previous decision, and the logic counts the window as late. Otherwise the detector reports early when
 
@@ -43,7 +43,7 @@ Every parameter is simulated by the model bench at its own corner. Nothing is ca
 | Band plates | `common.settled_plates`, ring deck, 0.6 µs, for each band used |
 | Ring tuning T(band, code) | The whole deck (every block from `cells/pll.spice`, code bits through kit buffers, no logic) in freerun at codes 0, 341, 682 and 1023 of the 1 GHz band and the next slower one. ln f is fitted against ln I of the ring's DC current, as the ring bench does. |
 | Window-end step per code | The free-running tuning at the code that gives 1 GHz. |
-| Detector offset | Two staircase runs of the whole deck, which hold the code 40 above the free-running lock code for two windows and then lower it by 3 a window from 10 above, and by 2 a window from 2 above, until a window overruns. In each run the threshold is the midpoint of the latest early and the earliest late decision, and the offset is the mean of the two. |
+| Detector offset | Two staircase runs of the whole deck, which hold the code 40 above the free-running lock code for three windows and then lower it by 3 a window from 10 above, and by 2 a window from 2 above, until a window overruns. The threshold is the middle of the range of cuts in restart error that miscall the fewest windows of both runs. |
 | Gate term c(x) | The start delay of every clean window of both runs, less the median start delay of the windows more than 70 ps early. |
 | Overrun threshold | Simulated, in the same two runs: the midpoint of the latest clean window and the earliest window whose overrun pin was set. |
 | Window-end jitter | `estimate()` of `benches/noise.py`, which also gives the random jitter. |
@@ -59,3 +59,20 @@ The relock runs in the measured band that holds both 1000 and 950 MHz with its c
 ## Comparison with the transistor loop
 
 The transistor deck is noiseless, so the loop bench runs the model without jitter and at trim 16. The model starts from its own lock code offset by the same number of codes as the transistor presets, so both see the same code step. The logic in the transistor deck must be the logic of this model for the counts to compare: a logic in TRACK alone, with no loss of lock, lets a late start carry its error much further (34 updates against 14 in the typical plant, without jitter).
+
+## Results at tt
+
+The figures below come from `signoff sim signoff/pll.toml model --corner tt` (schematic, every block), run with the window jitter given as 6 ps rms by `--stand-in-jitter-ps`, because the jitter estimate is not built yet. The bench took 955 s on a shared 8-core machine.
+
+| Figure | Value | Source |
+|---|---|---|
+| 1 GHz band and free-running lock code | band 3, code 216 | whole deck in freerun |
+| Window-end step at the lock code | 4.18 ps | whole deck in freerun |
+| Relock band, start code | band 4, code 664 | whole deck in freerun (band 3 reaches 950 MHz only at code 0) |
+| Detector threshold, trim 16 | +14.0 ps (uncertain by 6.6 ps) | staircases: early at +6.0 and +10.7 ps, late at +17.3 and +20.6 ps |
+| Gate term c(x) | 0 at −157 ps, +7 at −64 ps, +26.3 at −1.7 ps, +17.6 at +26.5 ps, +4.4 at +80 ps, +1.1 at +102 ps | staircases |
+| Overrun threshold | 122 ps (uncertain by 40 ps) | staircases: clean at 101.7 ps, overrun at 141.6 ps |
+| Chosen wait | 1.5 ps (rms restart error 10.5 ps) | model |
+| Relock 1000 to 950 MHz | 1.26 to 1.62 µs over 20 seeds, 1.46 µs without jitter | model |
+
+The detector's threshold in the whole deck lies on the late side, where the detector bench finds −7.4 ps at its own pins. The overrun threshold is well below the 300 ps assumed by the typical plant.
