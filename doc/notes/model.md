@@ -76,3 +76,5 @@ The figures below come from `signoff sim signoff/pll.toml model --corner tt` (sc
 | Relock 1000 to 950 MHz | 1.26 to 1.62 µs over 20 seeds, 1.46 µs without jitter | model |
 
 The detector's threshold in the whole deck lies on the late side, where the detector bench finds −7.4 ps at its own pins. The overrun threshold is well below the 300 ps assumed by the typical plant.
+
+With the plant of that run, presets 16 codes from its lock code give 14 updates from the early start and 9 from the late one, where the late start's fourth overrun (past 122 ps) sends the logic back to ACQUIRE. The loop bench has not been run with the model yet. Its last transistor run at tt, with the logic in TRACK alone, needed 27 and 17 updates.
