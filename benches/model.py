@@ -51,8 +51,9 @@ TRIM_MID = 16
 # rst_n rises here, inside the reference's high phase after its 12 ns edge, so that every
 # flop of the logic has seen a reset edge; the logic then writes its presets and releases rst
 RESET = 15e-9
-# The static decks release rst after the first reference edge, so their first restart is at 22 ns
-STATIC_RESET = 5e-9
+# The static decks release rst just after the 12 ns reference edge, as the logic does on a
+# reference edge, so their first restart is at 32 ns
+STATIC_RESET = 12.4e-9
 
 # Block runs of the model
 TRIM_CENTRE = 16

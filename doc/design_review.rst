@@ -103,3 +103,53 @@ Second review
      - high
      - A transistor run of ring, restart, prescaler and counter at every corner for M = 10 to 20 fails unless every window holds exactly M cycles.
      - ``divider_count`` in the divider bench at every corner. It is missed at ff_cold, where a terminal count that comes while the restart request is still set is lost (listed in ``signoff/pending``).
+
+Review of the first transistor loop
+-----------------------------------
+
+The landed loop (schematic, every block as transistors, locked at tt) was read block by block, and two short decks were run: the DAC alone at DC on the kit's mismatch models, and the ring with the prescaler at ff, -40 °C, 1.89 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 28 20
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The coarse bits were binary groups of separate units and the fine array divided a unit of its own, so no carry was monotonic by construction. Over 10 mismatch samples the step from 511 to 512 ran from -28 to +30 LSB.
+     - high
+     - F1_FIX
+     - F1_COVER
+   * - F2
+     - The off band capacitors' plates floated, dipped below ground and were pumped by their switches, so the ring sped up by about 90 ps a window over microseconds and the early start needed 27 updates instead of about 16.
+     - high
+     - F2_FIX
+     - F2_COVER
+   * - F3
+     - Restart, prescaler and counter had no reset, so at ff_cold the calibration deck started with en high and never saw a terminal count, and a window after power-up could hold M + 1 cycles.
+     - high
+     - F3_FIX
+     - F3_COVER
+   * - F4
+     - A terminal count within the reference's high phase is lost (M = 10 at 1.86 GHz, ff_cold), and releasing the request at the first g fall lets an overrun's in-flight terminal count halt the relaunched ring.
+     - medium
+     - The restart request reloads the counter, so the request can release at the first g fall.
+     - Not covered yet (``divider_count`` at ff_cold is listed in ``signoff/pending``).
+   * - F5
+     - Trim balances the detector's en path while operation uses its r path, which leaves about 20 ps at 3 sigma at 500 MHz.
+     - high
+     - Replica input devices with at least 8 times the area, with the threshold checked at the trimmed code at 500 and 1000 MHz.
+     - Not covered yet (restart bench, ``phase_error``).
+   * - F6
+     - The buffer's first stage was centred for an ideal 50 % input, while g swings 0.12 to 1.51 V at ff, which gives about 46 % duty before mismatch.
+     - medium
+     - Bench the buffer from the ring's own g and put its trip point at the middle of g's swing at every corner.
+     - Not covered yet (duty bench).
+   * - F7
+     - The restart spur at tt is -29.3 dBc while the restart error is at most 12.7 ps, which would give -37.9 dBc, so about 20 ps a window of output phase step is not seen by the r-to-en measure.
+     - medium
+     - Measure the output phase step of each window in the loop bench and set the trim target to null it.
+     - Not covered yet (``spur`` at every corner).
