@@ -216,10 +216,15 @@ def restart_edges(data, vdd):
     half = vdd / 2
     ref_rise = measure.crossings(t, data["v(ref)"], half, "rise")
     phase = data["v(phase)"]
+
+    # The ring waits armed under rst, so the window that the first restart opens has no arriving r edge
+    r_rise = measure.crossings(t, data["v(xpll.r)"], half, "rise")
+    running = r_rise[0] if len(r_rise) else t[-1]
+
     # A restart edge is a ref edge after which phase goes high
     return np.array([edge for edge in ref_rise
                      if np.interp(edge + 2e-9, t, phase) > half and np.interp(edge - 0.5e-9, t, phase) < half
-                     and FIRST_RESTART < edge < t[-1] - WINDOW])
+                     and max(FIRST_RESTART, running) < edge < t[-1] - WINDOW])
 
 
 def windows(data, vdd):

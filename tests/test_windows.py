@@ -159,3 +159,27 @@ def test_loop_deck_takes_rst_from_the_logic(start):
     reset_n = [line for line in deck.splitlines() if line.startswith("vrstsrc")][0]
     assert "pulse(0 1.8 1.5e-08" in reset_n
     assert f"mode={1 if start == 'calibrate' else 2}" in deck
+
+
+def restart_record(r_first_rise):
+    """Reference edges every 10 ns from 2 ns, phase high after the restart edges at 32 and 52 ns."""
+    t = np.arange(0, 90e-9, 0.05e-9)
+    ref = np.where(((t - 2e-9) % 10e-9 < 5e-9) & (t > 2e-9), 1.8, 0.0)
+    phase = np.where(((t - 32.2e-9) % 20e-9 < 10e-9) & (t > 32.2e-9), 1.8, 0.0)
+    r = np.where(t > r_first_rise, 1.8, 0.0) if r_first_rise is not None else np.full_like(t, 1.8)
+    return {"time": t, "v(ref)": ref, "v(phase)": phase, "v(xpll.r)": r}
+
+
+def test_restart_edges_skip_the_window_of_a_ring_waiting_under_rst():
+    # r high from the start has no rising edge, so the first counted restart is the one after r first rises
+    edges = loop.restart_edges(restart_record(40e-9), 1.8)
+    assert np.allclose(edges, [52e-9], atol=0.1e-9)
+
+
+def test_restart_edges_keep_every_restart_of_a_running_ring():
+    edges = loop.restart_edges(restart_record(20e-9), 1.8)
+    assert np.allclose(edges, [32e-9, 52e-9], atol=0.1e-9)
+
+
+def test_restart_edges_none_without_a_running_ring():
+    assert len(loop.restart_edges(restart_record(None), 1.8)) == 0
