@@ -191,13 +191,13 @@ module pll_seq (
                      ({1'b0, hop_target} <= {1'b0, base_band} + 6'd1) &&
                      measured[hop_slot[1:0]];
 
-  // A larger trim code moves the detector's threshold earlier, so a bit is
-  // kept while half or more of its decisions still read early. The code
-  // above the search's result is the first that reads late, and it leaves
-  // the ring waiting at the gate rather than carrying lateness on.
-  assign trim_keep = earlies + {6'd0, early} >= TRIM_DECISIONS / 2;
+  // A larger trim code delays the detector's clock and moves its threshold
+  // later, so a bit is kept while half or more of its decisions still read
+  // late. The search's result is the last code that reads late, which
+  // leaves the ring waiting at the gate rather than carrying lateness on.
+  assign trim_keep = earlies + {6'd0, early} <= TRIM_DECISIONS / 2;
   assign balanced = trim_keep ? trim : trim_search;
-  assign trimmed = {1'b0, balanced} + 6'd1 + {trim_offset[4], trim_offset};
+  assign trimmed = {1'b0, balanced} + {trim_offset[4], trim_offset};
 
   // Code loads land on the mid-window edge once windows run
   always_comb begin

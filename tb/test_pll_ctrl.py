@@ -279,7 +279,7 @@ async def cold_start_case(dut, ratio, name, cal_overrun=0):
     # Trim leaves the detector's threshold within one step before the reference
     trim = bench.value("trim")
     threshold = plant.threshold(trim)
-    bench.check("trim threshold within one step on the waiting side", -plant.trim_step <= threshold <= 0,
+    bench.check("trim threshold within one step on the waiting side", -abs(plant.trim_step) <= threshold <= 0,
                 f"(trim {trim}, {threshold * 1e12:.2f} ps)")
 
     # Registers report what was found

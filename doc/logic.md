@@ -67,7 +67,7 @@ A search takes 11 measurements of 1088 periods, about 120 µs.
 
 ## Trim
 
-In cal mode both detector inputs come from the reference, so the decision shows the detector's offset. The trim code is found bit by bit from trim4 down, over 64 decisions a bit after one dropped decision. A larger code moves the threshold earlier, so a bit is kept while 32 or more of its decisions read early. The code above the result is the first that reads late, and the logic uses it plus the signed trim offset of register TRIM, limited to 0 to 31. Each code of offset asks the ring to arrive about one trim step (3.5 ps) earlier, and the default offset of 0 leaves a mean wait of 0 to one step at the gate. When the search ends at code 0 or 31 the detector cannot be balanced within the trim range, and the logic enters FAIL with cause 2.
+In cal mode both detector inputs come from the reference, so the decision shows the detector's offset. The trim code is found bit by bit from trim4 down, over 64 decisions a bit after one dropped decision. A larger code delays the detector's clock and moves its threshold later, so a bit is kept while 32 or more of its decisions read late. The result is the last code that reads late, and the logic uses it plus the signed trim offset of register TRIM, limited to 0 to 31. Each code of offset lets the ring arrive about one trim step (3.5 ps) later, and the default offset of 0 leaves a mean wait of 0 to one step at the gate. When the search ends at code 0 or 31 the detector cannot be balanced within the trim range, and the logic enters FAIL with cause 2.
 
 Trim runs once after power-up, in about 330 windows (6.6 µs).
 
