@@ -515,6 +515,7 @@ def loop_deck(start, preset, band, environment, plates=None):
     ratio_pins = " ".join(f"ratio{bit}" for bit in range(4, -1, -1))
     settled = "\n".join(f".ic v(xpll.xring.{plate})={volts:.4f}" for plate, volts in (plates or {}).items())
     reset = f"pulse(0 {vdd} {RESET:.4g} 100p 100p 10u 20u)"
+    held = "\n".join(f".ic v({net})={level:.4g}" for net, level in reset_levels(vdd).items())
     return f"""* Loop bench, {start} start
 {chr(10).join(includes)}
 
@@ -534,6 +535,11 @@ xctrl vdd 0 ref rst_n early overrun phase count {dac_pins} {band_pins} {trim_pin
 + rst ctrl_io mode={MODES[start]} dac_preset={preset} band_preset={band} trim_preset={TRIM_MID}
 + ratio_set={RATIO} vvp="./ctrl_preset.vvp"
 
+* The logic's outputs at their reset levels in the operating point. Icarus does not
+* always answer within the operating point, and a code or rst left undefined there
+* sent it into repeated slow solutions
+{held}
+
 * The IP and its link clock tree, its band plates preset to their settled level
 {settled}
 xpll vdd 0 ref out early overrun phase count {dac_pins} {band_pins} {trim_pins} cal freerun {ratio_pins} enb rst pll
@@ -552,6 +558,16 @@ quit
 .endc
 .end
 """
+
+
+def reset_levels(vdd):
+    """Levels of the logic's outputs while rst_n is low: dac 512, band 16, trim 16, ratio 20, rst high, the rest low."""
+    levels = {}
+    for name, value, width in (("dac", 512, 10), ("band", 16, 5), ("trim", 16, 5), ("ratio", RATIO, 5)):
+        for bit in range(width):
+            levels[f"{name}{bit}"] = vdd * ((value >> bit) & 1)
+    levels.update({"cal": 0.0, "freerun": 0.0, "enb": 0.0, "rst": vdd})
+    return levels
 
 
 def run_ngspice(deck_path, log_path):
