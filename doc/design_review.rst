@@ -19,7 +19,7 @@ First review
      - The NAND gate cannot advance a late ring, so a late window's error carries into the next. From a 60 ps late preset at 1 GHz the window ends run 60, 118, 174 and 218 ps before an overrun, and a model without that memory needs about 6 times fewer updates to recover.
      - high
      - The plant is modelled as x(k+1) = max(0, x(k)) + ΔL(k) + j(k) with the overrun threshold, and the loop bench runs the transistor loop from both an early and a late preset.
-     - Loop bench (``updates_early``, ``updates_late``). The model comparison (``model_agreement``) is not covered yet.
+     - Loop bench (``updates_early``, ``updates_late``, ``model_agreement`` from both presets), and the model's unit tests of the carry. ``model_agreement`` is not met yet (listed in ``signoff/pending``).
    * - R2
      - With tc retimed on g rising, en must fall within 2d − 70 ps (263 ps at 1 GHz), which a TSPC retime and the en load miss at ss, 1.71 V, 125 °C, so g runs a runt and the count fails.
      - high
@@ -29,22 +29,22 @@ First review
      - An overrun cannot relaunch a NAND-gated ring, and a tc retimed after the restart edge drops en for a whole window, so a 950 to 1000 MHz step can deadlock.
      - high
      - A set-dominant restart request holds en high until g falls and clears the tc retime flop. An overrun counts as a late window and no window is lost.
-     - The restart overrun case in ``doc/notes/restart-modes.md`` (schematic, scratch run) and the late-start loop run. A restart bench with tc swept 0 to 430 ps is not covered yet.
+     - The restart overrun case in ``doc/notes/restart-modes.md`` (schematic, scratch run), the late-start loop run, and the logic bench, where an overrun counts as late (the planted fault ``logic_overrun_early`` breaks it). A restart bench with tc swept 0 to 430 ps is not covered yet.
    * - R4
      - The band search decided at mid code with a 3.1 % count step, so at ss_hot near 1000 MHz it kept a band whose DAC then railed, and repeated forever.
      - high
      - Count over 1024 reference periods, test the two bracketing bands at codes 102 and 921, hop one band on a rail exit and enter FAIL after two.
-     - Not covered yet (band search logic).
+     - Logic bench cases through the model plant: cold start at M = 20 and M = 10, the target at band 0 and at band 31, and a bank that cannot reach the target (FAIL with its cause).
    * - R5
      - TRIM ran the ring open loop at mid code, so a band 1 % slow overran in half the trim windows and trim ran to a rail.
      - high
      - In cal mode en follows the reference alone, falling mid-window and rising at the restart edge, and overrun is ignored.
-     - Restart cal mode in ``doc/notes/restart-modes.md`` (schematic, scratch run). The logic trim case is not covered yet.
+     - Restart cal mode in ``doc/notes/restart-modes.md`` (schematic, scratch run), and the trim of every cold start in the logic bench, which must leave the detector's threshold within one step on the waiting side.
    * - R6
      - With the DAC moving at mid-window, ACQUIRE settled into a three-level cycle and handed over 8 to 24 codes off, and relock took 2.1 to 4.1 µs.
      - high
      - A ratio write enters ACQUIRE, gears step 16, 4 and 1 at the first and third sign change, loss of lock is a run of 40 not counted in the first 32 TRACK windows, and relock is measured to a lock held 32 windows.
-     - Not covered yet (gears, relock).
+     - ``relock`` in the model bench, and the logic bench's ratio step and loss-of-lock cases.
    * - R7
      - A high-po resistor rises 6.2 % from 27 to 125 °C, so a loop calibrated near code 800 rails the DAC when hot.
      - high
@@ -69,7 +69,7 @@ First review
      - The 20 µA bias chain adds 5 to 8 ps of window-end jitter unless its gate node is filtered, and the buffer's power line was below what the 0.5 pF load alone takes.
      - medium
      - The DAC bias is filtered below 1 MHz and the buffer is budgeted at 3.5 mW.
-     - ``power`` in the loop bench. The jitter estimate is not covered yet.
+     - ``power`` in the loop bench, and ``jitter`` in the model bench with phase noise by source (``doc/plots/phase_noise.png``).
 
 Second review
 -------------
@@ -87,7 +87,7 @@ Second review
      - A ratio write from 10 to 20 enters ACQUIRE, which moves only dac, so the DAC rails at about 625 MHz, no sign change ever comes and two rail exits give FAIL. One band cannot follow a rate change larger than itself.
      - high
      - A ratio write whose target lies outside the measured range of the current band runs BAND before ACQUIRE, and so does a rail reached in ACQUIRE. Steps within a band keep the direct path.
-     - Not built yet (sequencer).
+     - The logic bench's ratio step from 10 to 20, which must pass through BAND and lock.
    * - S2
      - At ss_hot with a band step of 1.18, the 10 % to 90 % code ranges of adjacent bands leave a gap near 1000 MHz, so BAND finds no band for a frequency that both bands can make.
      - high
@@ -97,7 +97,7 @@ Second review
      - A band hop in TRACK presets dac from a ratio measured to 0.8 %, so the ring may start 160 ps slow a window, and the late-side carry passes 5d, so a window loses a cycle. BAND also measures only the two bands bracketing the target.
      - high
      - BAND measures both neighbours of the chosen band, each hop is preset faster than the target by more than the measurement error, and TRACK uses 4-step moves until the first sign change.
-     - Not built yet (TRACK hop).
+     - The logic bench's drift case, which must hop one band in TRACK and lock again.
    * - S4
      - No transistor run exercised the divider at any ratio but 20, so a missed swallow at ss_hot would lock every odd ratio one cycle short with every row met.
      - high
@@ -121,18 +121,18 @@ The landed loop (schematic, every block as transistors, locked at tt) was read b
    * - F1
      - The coarse bits were binary groups of separate units and the fine array divided a unit of its own, so no carry was monotonic by construction. Over 10 mismatch samples the step from 511 to 512 ran from -28 to +30 LSB.
      - high
-     - F1_FIX
-     - F1_COVER
+     - Coarse cells in thermometer code, with the fine array dividing the next cell to be switched in.
+     - Not covered yet. The design meets its carry rows over 12 mismatch samples in a copy of the cells (every carry 0.89 to 1.15 LSB, 2.58 to 5.17 ps), but it is not in the cells because of its simulation cost (``doc/notes/dac-thermometer.md``).
    * - F2
      - The off band capacitors' plates floated, dipped below ground and were pumped by their switches, so the ring sped up by about 90 ps a window over microseconds and the early start needed 27 updates instead of about 16.
      - high
-     - F2_FIX
-     - F2_COVER
+     - The switch between the stage and a capacitor on vss, the switched plate held at vss while off, and the bank resized.
+     - Not covered yet. The redesigned ring drifts by 0.17 to 0.43 ps at the three corners and the slow cold crossing in a copy of the cells, but the other benches have not been run with it (``doc/notes/ring-bank-drift.md``).
    * - F3
      - Restart, prescaler and counter had no reset, so at ff_cold the calibration deck started with en high and never saw a terminal count, and a window after power-up could hold M + 1 cycles.
      - high
-     - F3_FIX
-     - F3_COVER
+     - rst from the logic into restart, prescaler and counter halts the ring armed, presets the prescaler and loads the counter.
+     - ``divider_startup`` and ``divider_reset_hold`` in the start-up bench from adverse initial states, and ``divider_count`` from the first window after rst, at every corner.
    * - F4
      - A terminal count within the reference's high phase is lost (M = 10 at 1.86 GHz, ff_cold), and releasing the request at the first g fall lets an overrun's in-flight terminal count halt the relaunched ring.
      - medium
