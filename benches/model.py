@@ -42,8 +42,9 @@ STEPS_PER_CYCLE = 50
 # near 27 updates rather than 16 (doc/notes/ring-bank-drift.md); it holds 16
 # windows after 4 more. The late start is read for its recovery alone.
 # The logic takes its presets from the register bus after reset and starts
-# TRACK at 72 ns, so the starts run 80 ns longer than they did with preset pins.
-RUN_TIME = {"calibrate": 0.13e-6, "early": 1.13e-6, "late": 0.83e-6}
+# TRACK at 72 ns, so the starts run 80 ns longer than they did with preset pins,
+# and the calibration run holds five windows after the one that rst opens.
+RUN_TIME = {"calibrate": 0.23e-6, "early": 1.13e-6, "late": 0.83e-6}
 VVP = ROOT / "build" / "rtl" / "ctrl_preset.vvp"
 # Hold mode for the calibration run, track mode with gear 1 for the starts
 MODES = {"calibrate": 1, "early": 2, "late": 2}

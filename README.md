@@ -17,7 +17,7 @@ iref ──► dac ───────────ictl────────
 
 ## Results
 
-The figures below come from the schematic (no layout is drawn yet), run with `signoff sim signoff/pll.toml ring divider detector` at each corner. Each row is named as `signoff` names it, and its limit is the specification's or, for the rows marked *project*, the project's own.
+The figures below come from the schematic (no layout is drawn yet). The block benches were run at each corner by `.ci/run` on a clean clone (`signoff run signoff/pll.toml`, 8 cores). Each row is named as `signoff` names it, and its limit is the specification's or, for the rows marked *project*, the project's own.
 
 | Row | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|---|
@@ -28,42 +28,39 @@ The figures below come from the schematic (no layout is drawn yet), run with `si
 | dac_step_max | ring.step_max_ps | 5.40 ps | 5.17 ps | 5.50 ps | at most 6 |
 | band_step (project) | ring.band_step_max | 1.097 | 1.120 | 1.088 | at most 1.13 |
 | divider_count (project) | divider.count_errors | 0 | 0 | 4 (missed) | 0 |
-| divider_retime (project) | divider.retime_min_ps | 229 ps | 280 ps | 175 ps | at least 50 |
+| divider_retime (project) | divider.retime_min_ps | 225 ps | 274 ps | 172 ps | at least 50 |
+| divider_startup (project) | startup.count_errors | 0 | 0 | 0 | 0 |
+| divider_reset_hold (project) | startup.reset_en_rises | 0 | 0 | 0 | 0 |
 | detector_threshold (project) | detector.threshold_ps | -7.4 ps | -9.4 ps | -9.3 ps | -15 to -3 |
 | detector_trim_step (project) | detector.trim_step_max_ps | 3.47 ps | 3.91 ps | 3.03 ps | at most 4 |
 | detector_decision (project) | detector.decision_ps | 489 ps | 674 ps | 368 ps | at most 2000 |
+| jitter | model.rj_ps | 3.63 ps | no figure | 3.40 ps | at most 12 (stretch 10) |
+| relock | model.relock_us | 1.62 µs | no figure | 1.44 µs | at most 2 |
 
-The transistor loop (loop bench, every block as transistors with pll_ctrl in d_cosim, 50 steps a cycle) was run with `signoff sim signoff/pll.toml loop --corner tt`. It found code 208 in band 3 for 1 GHz in the whole deck and started from codes 224 and 192, 60 ps early and 60 ps late by that calibration. The figures come from the 16 held windows of the early start (schematic):
+The divider bench releases rst on a reference edge and counts every window from the first. At ff_cold, M = 10 holds 20 cycles, because the restart request masks a terminal count that comes while the reference is high (`doc/notes/counter-missed-terminal-count.md`). The start-up bench starts ring, restart, prescaler and counter from adverse states (en high with the ring running, the prescaler in the phase that gave M + 1, the counter mid-count) and holds every window after rst at exactly M cycles (`doc/notes/reset-startup.md`).
 
-| Row | Figure | tt | Limit |
-|---|---|---|---|
-| lock_typical | loop.lock_error_ps | 12.7 ps | at most 30 |
-| frequency_typical | loop.f_out_mhz | 1000.003 MHz | 999 to 1001 |
-| retime_margin | loop.retime_margin_ps | 366 ps | at least 50 |
-| spur | loop.spur_dbc | -29.3 dBc | at most -25 (stretch -32, missed) |
-| power | loop.power_mw | 3.99 mW | at most 15 |
-| model_agreement (open) | loop.updates_early, loop.updates_late | 27, 17 | within 20 % of the model, which is not built |
+Jitter and relock come from the model (`benches/model.py`), whose parameters are simulated by the same bench at its corner: the ring's tuning and the detector, gate and overrun thresholds in the whole transistor deck, and the window-end jitter from the impulse sensitivity of the ring's nodes and the device noise at 32 bias points across the cycle. Random jitter is therefore an estimate from simulated sensitivities and device noise, not a noisy transient. At tt the largest share is the DAC and starving current (2.77 ps), then ring thermal noise (1.45 ps), loop dither (1.42 ps) and ring flicker (1.02 ps) (`doc/notes/jitter-estimate.md`, `doc/plots/phase_noise.png`). At ss_hot the bench stops: 1 GHz lies near the bottom of band 0 there, and its staircase run never makes the detector flip.
 
-Every held window holds 20 cycles. The early start needs 27 updates rather than the 16 that 60 ps would take, because the band plates drift on through the run and the lock code falls from 208 to about 196 (`doc/notes/ring-bank-drift.md`). The bench took 1048 s at tt on an 8-core machine that was running little else, with its two starts run side by side as two ngspice processes of one thread each (`doc/notes/loop-run-time.md`). `make loop` runs it and draws `doc/plots/lock_transient.png`. At ss_hot and ff_cold the loop is not closed yet (`doc/notes/loop-settling-check.md`, `doc/notes/loop-corners-and-time.md`), so lock_corners, frequency_corners, retime_margin and spur stay open there.
+LOOP_RESULTS
 
-The ring bench measures each band within its first few tens of nanoseconds, while the switched-off band plates are still settling, so its frequencies read about 2 to 3 % low against a ring that has run for a microsecond (`doc/notes/ring-bank-drift.md`). Jitter, relock, static phase error, duty cycle and the model's agreement are not measured yet; `signoff/pending` says why.
+The logic bench (`signoff sim signoff/pll.toml logic --corner tt`, Icarus and cocotb) closes the logic's loops around the model plant in 15 cases and counted 0 failed checks (logic.failures). The reset test counted 0 unknown outputs (logic.unknown_outputs). `doc/logic.md` gives the states, registers and status bits.
 
 ## Getting started
 
-You need the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with its Icarus co-simulation library, Icarus Verilog, Python 3.11 and the `signoff` command (the project's sign-off tool, installed on the design machines). Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the list in `signoff/pending`.
+You need the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with its Icarus co-simulation library, Icarus Verilog, Python 3.11 and the `signoff` command (the project's sign-off tool, installed on the design machines). Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list in `signoff/pending`.
 
-Two commands do all the set-up. The first installs the pinned Python packages, compiles the logic and runs the typical-corner lock transient of the whole transistor loop, writing `doc/plots/lock_transient.png`. The second runs the unit tests.
+Two commands do all the set-up. The first installs the pinned Python packages (numpy, scipy, matplotlib, pytest and cocotb), compiles the logic and runs the typical-corner lock transient of the whole transistor loop, writing `doc/plots/lock_transient.png`. The second runs the unit tests.
 
 ```
 make loop
 make test
 ```
 
-`make ring` runs the ring bench at tt and redraws `doc/plots/ring_tuning.png`. `make signoff` runs every bench at every corner, as CI does with `.ci/run`.
+`make ring` runs the ring bench at tt and redraws `doc/plots/ring_tuning.png`. `make model` runs the model bench at tt, `make logic` the logic bench, `make startup` the start-up bench at tt and ff_cold, and `make noise` redraws `doc/plots/phase_noise.png`. `make signoff` runs every bench at every corner, as CI does with `.ci/run`.
 
 ## Blocks
 
-Each block is one SPICE subcircuit under `cells/`, and `cells/pll.spice` connects them. The logic is SystemVerilog under `rtl/` (top module `pll_ctrl`, clocked by the reference). In transistor decks it runs in ngspice's d_cosim with Icarus through `cells/ctrl_io.spice`, and every output reaches the blocks through a kit standard-cell buffer.
+Each block is one SPICE subcircuit under `cells/`, and `cells/pll.spice` connects them. The logic is SystemVerilog under `rtl/` (top module `pll_ctrl`, clocked by the reference, described in `doc/logic.md`). In transistor decks the whole pll_ctrl runs in ngspice's d_cosim with Icarus through `cells/ctrl_io.spice`, which writes its override registers at start-up (`benches/ctrl_preset.sv`), and every output reaches the blocks through a kit standard-cell buffer.
 
 | Block | Ports | Function |
 |---|---|---|
@@ -71,9 +68,9 @@ Each block is one SPICE subcircuit under `cells/`, and `cells/pll.spice` connect
 | dac | vdd vss enb ibias dac9..dac0 ictl | Starving current I0 + code·Ilsb, fine bits by current division from a coarse unit cell, bias filtered below 1 MHz |
 | ring | vdd vss ictl en band4..band0 g r | NAND restart gate symmetric in its inputs, two inverters, all starved on both rails, binary MIM band bank |
 | detector | vdd vss r en cal trim4..trim0 early | StrongARM sense amplifier and latch with its own clock buffer, gate-replica data input, trim and calibration inputs |
-| restart | vdd vss ref tc freerun cal g r en overrun phase | Reference divide-by-two, set-dominant restart request, tc retimed on r falling, overrun, cal and freerun modes |
-| prescaler | vdd vss clk mc out | TSPC 2/3 prescaler clocked by g |
-| counter | vdd vss clk load ratio4..ratio0 mc tc count | TSPC program and swallow counters, preset while en is low, count is tc divided by four |
+| restart | vdd vss ref tc freerun cal g r en overrun phase rst | Reference divide-by-two, set-dominant restart request, tc retimed on r falling, overrun, cal and freerun modes, known state under rst |
+| prescaler | vdd vss clk mc out rst | TSPC 2/3 prescaler clocked by g, preset under rst to the phase in which a window ends |
+| counter | vdd vss clk load ratio4..ratio0 mc tc count rst | TSPC program and swallow counters, preset while en is low, count is tc divided by four and cleared by rst |
 | buffer | vdd vss g out | Four tapered inverters into the 0.5 pF load |
 
 Device sizes are set from the gm/ID and delay tables that `make tables` builds from ngspice sweeps (`model/tables.py`, summarised in `doc/tables.md`).
@@ -83,12 +80,15 @@ Device sizes are set from the gm/ID and delay tables that `make tables` builds f
 | Bench | Cells | Figures |
 |---|---|---|
 | ring | ring, dac, iref | Tuning range, band overlap, DAC step at every coarse carry and at both ends of every band, band step |
-| divider | ring, dac, iref, restart, prescaler, counter | Cycles per window for M = 10 to 20, retime margin |
+| divider | ring, dac, iref, restart, prescaler, counter | Cycles per window for M = 10 to 20 from the first window after rst, retime margin |
+| startup | as divider | Cycles per window after rst from adverse initial states, en rises under rst |
 | detector | detector, ring, dac, iref | Decision threshold, trim range and step, decision delay |
-| loop | every block, with `cells/pll.spice` and the logic | Lock error, output frequency, retime margin, restart spur, power, updates to recover from both presets |
+| model | every block | The model's parameters from block runs at its corner, relock time, random jitter estimate |
+| loop | every block, with `cells/pll.spice` and the logic | The model bench's runs, then the whole transistor deck from two presets: lock error, output frequency, retime margin, restart spur, power, updates to recover and their agreement with the model |
+| logic | none (no corner) | Failed checks of the cocotb bench around the model plant, unknown outputs after reset |
 
-Each bench is a Python command under `benches/` that writes plain ngspice decks, and `signoff/pll.toml` runs it at the corners tt, ss_hot and ff_cold. The measurement code is `model/measure.py`, tested under `tests/`. Design notes, including every failure met and its fix, are in `doc/notes/`, and the review of the plan is in `doc/design_review.rst`.
+Each bench is a Python command under `benches/` that writes plain ngspice decks, and `signoff/pll.toml` runs it at the corners tt, ss_hot and ff_cold. The benches share their deck, run and report helpers through `benches/common.py`. The model is `model/plant.py` (the window-by-window plant), `model/loop.py` (the logic's gears and lock detection) and `model/noise.py` (phase noise from the impulse sensitivity and device noise), and the measurement code is `model/measure.py` and `model/tuning.py`, all tested under `tests/`. Design notes, including every failure met and its fix, are in `doc/notes/`, and the reviews are in `doc/design_review.rst`.
 
 ## Open items
 
-`signoff/pending` lists every row that is not met yet, with its best figure and reason, and every part of the specification that is not built yet (model, restart and duty benches, sequencer and calibration logic, the ring's layout and three of the four planted faults). CI prints it after every run.
+`signoff/pending` lists every row that is not met yet, with its best figure and reason, and every part of the specification that is not built yet. The thermometer DAC and the ring's band bank without floating plates (review items F1 and F2) have been run in their own benches in a copy of the cells and are recorded with their netlists in `doc/notes/`, but are not yet in the cells. The restart and duty benches, the logic's flow, the ring's layout, two of the four planted faults and the datasheet are not built. CI prints the list after every run.
