@@ -159,6 +159,9 @@ def test_loop_deck_takes_rst_from_the_logic(start):
     reset_n = [line for line in deck.splitlines() if line.startswith("vrstsrc")][0]
     assert "pulse(0 1.8 1.5e-08" in reset_n
     assert f"mode={1 if start == 'calibrate' else 2}" in deck
+    # the operating point sees the logic's reset levels: dac 512, band 16, rst high
+    assert ".ic v(rst)=1.8" in deck and ".ic v(dac9)=1.8" in deck and ".ic v(dac8)=0" in deck
+    assert ".ic v(band4)=1.8" in deck and ".ic v(band0)=0" in deck and ".ic v(cal)=0" in deck
 
 
 def restart_record(r_first_rise):
