@@ -41,7 +41,18 @@ The divider bench releases rst on a reference edge and counts every window from 
 
 Jitter and relock come from the model (`benches/model.py`), whose parameters are simulated by the same bench at its corner: the ring's tuning and the detector, gate and overrun thresholds in the whole transistor deck, and the window-end jitter from the impulse sensitivity of the ring's nodes and the device noise at 32 bias points across the cycle. Random jitter is therefore an estimate from simulated sensitivities and device noise, not a noisy transient. At tt the largest share is the DAC and starving current (2.77 ps), then ring thermal noise (1.45 ps), loop dither (1.42 ps) and ring flicker (1.02 ps) (`doc/notes/jitter-estimate.md`, `doc/plots/phase_noise.png`). At ss_hot the bench stops: 1 GHz lies near the bottom of band 0 there, and its staircase run never makes the detector flip.
 
-LOOP_RESULTS
+The transistor loop (loop bench, every block as transistors with the whole pll_ctrl in d_cosim, 50 steps a cycle) was run with `signoff sim signoff/pll.toml loop --corner tt`. The logic takes its presets through its override registers, holds the code for the calibration runs and tracks from codes 242 and 210, 60 ps early and late of the code 226 that calibration found for 1 GHz in the whole deck (band 3). The figures come from the 16 held windows of the early start (schematic):
+
+| Row | Figure | tt | Limit |
+|---|---|---|---|
+| lock_typical | loop.lock_error_ps | 17.8 ps | at most 30 |
+| frequency_typical | loop.f_out_mhz | 1000.0 MHz | 999 to 1001 |
+| retime_margin | loop.retime_margin_ps | 364 ps | at least 50 |
+| spur | loop.spur_dbc | -29.8 dBc | at most -25 (stretch -32, missed) |
+| power | loop.power_mw | 3.99 mW | at most 15 |
+| model_agreement | loop.agreement_pct | 271 % (missed) | at most 20 |
+
+Every held window holds 20 cycles. The early start needed 26 updates against the model's 7, and the late start 9 against 10. The late start overran, lost lock and reacquired in the fast gear, as the model does. The early start's count is still set by the band plates' drift, which the model does not hold (`doc/notes/ring-bank-drift.md`). The bench took 3028 s at tt on a machine that was running little else. At ss_hot the loop bench stops in its model stage, as the model bench does.
 
 The logic bench (`signoff sim signoff/pll.toml logic --corner tt`, Icarus and cocotb) closes the logic's loops around the model plant in 15 cases and counted 0 failed checks (logic.failures). The reset test counted 0 unknown outputs (logic.unknown_outputs). `doc/logic.md` gives the states, registers and status bits.
 
