@@ -78,3 +78,5 @@ The figures below come from `signoff sim signoff/pll.toml model --corner tt` (sc
 The detector's threshold in the whole deck lies on the late side, where the detector bench finds −7.4 ps at its own pins. The overrun threshold is well below the 300 ps assumed by the typical plant.
 
 With the plant of that run, presets 16 codes from its lock code give 14 updates from the early start and 9 from the late one, where the late start's fourth overrun (past 122 ps) sends the logic back to ACQUIRE. The loop bench has not been run with the model yet. Its last transistor run at tt, with the logic in TRACK alone, needed 27 and 17 updates.
+
+The loop bench was then run at tt with the logic in d_cosim (`signoff sim signoff/pll.toml loop --corner tt`, schematic): from presets 16 codes either side of the calibrated code 226, the transistor loop needed 26 updates from the early start and 9 from the late one, the model 7 and 10, so loop.agreement_pct read 271 %. The late start overran, lost lock and reacquired in the fast gear in both. The early start's count is still set by the band plates' drift in the whole deck.
