@@ -643,9 +643,7 @@ def run_loop(environment, measured):
     (folder / VVP.name).unlink(missing_ok=True)
     (folder / VVP.name).symlink_to(VVP)
     began = time.time()
-    # Start the calibration from the whole deck's free-running lock code, which lies far nearer
-    # than the ring deck's code because the whole deck loads the ring more
-    band, code, step_ps = measured["band"], int(measured["figures"]["lock_code"]), measured["figures"]["step_ps"]
+    band, code, step_ps = measured["band"], measured["point"]["code"], measured["point"]["step_ps"]
     plates = measured["plates"]
 
     # Correct the code for the loop's own loads, with the logic held at it, by secant steps
