@@ -1,24 +1,15 @@
 """Detector bench measurement tests"""
 
-import importlib.util
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
 PS = 1e-12
 VDD = 1.8
 
 
-def load(name):
-    spec = importlib.util.spec_from_file_location(name, ROOT / "benches" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-detector = load("detector")
+from benches import detector  # noqa: E402
 
 
 def rows(tag, early, late):

@@ -1,26 +1,16 @@
 """Model bench tests"""
 
-import importlib.util
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-from model.plant import WINDOW, Ring
+from model.plant import Ring
 
 PS = 1e-12
 NS = 1e-9
 
 
-def load_bench():
-    path = Path(__file__).resolve().parents[1] / "benches" / "model.py"
-    spec = importlib.util.spec_from_file_location("model_bench", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-bench = load_bench()
+from benches import model as bench  # noqa: E402
 
 
 def row(error_ps, early=True, overrun=False, code=500):

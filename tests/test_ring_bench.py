@@ -1,27 +1,14 @@
 """Ring bench measurement tests"""
 
-import importlib.util
 import json
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
+from benches import common, plot_ring
+from model import tuning
+
 PS = 1e-12
-
-
-def load(name):
-    spec = importlib.util.spec_from_file_location(name, ROOT / "benches" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-from benches import common  # noqa: E402
-from model import tuning  # noqa: E402
-
-plot_ring = load("plot_ring")
 
 
 def bank(ratio=1.1, span=1.2, base=1.4e9):

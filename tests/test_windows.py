@@ -85,17 +85,7 @@ def test_retime_margin_fails_without_edges():
         retime_margin(["x"], [9 * NS], (0, 40 * NS))
 
 
-def load_loop():
-    import importlib.util
-    from pathlib import Path
-    path = Path(__file__).resolve().parents[1] / "benches" / "model.py"
-    spec = importlib.util.spec_from_file_location("model_bench", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-loop = load_loop()
+from benches import model as loop  # noqa: E402
 
 
 def test_length_error_early_is_the_mean_wait():
