@@ -1,6 +1,5 @@
 """Detector bench measurement tests"""
 
-from pathlib import Path
 
 import numpy as np
 import pytest
