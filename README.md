@@ -17,7 +17,7 @@ iref ──► dac ───────────ictl────────
 
 ## Results
 
-The figures below come from the schematic (no layout is drawn yet). The block benches were run at each corner by `.ci/run` on a clean clone (`signoff run signoff/pll.toml`, 8 cores). Each row is named as `signoff` names it, and its limit is the specification's or, for the rows marked *project*, the project's own.
+The figures below come from the schematic (no layout is drawn yet). The block benches and the model bench were run at each corner by `.ci/run` on a clean clone of commit dfe10be (`signoff run signoff/pll.toml`, 8 cores). Later commits changed the logic's trim search and the loop deck, which none of those benches use. Each row is named as `signoff` names it, and its limit is the specification's or, for the rows marked *project*, the project's own.
 
 | Row | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|---|
