@@ -339,22 +339,3 @@ def operating_point(environment, target_hz=TARGET):
     return {"band": band, "code": code, "step_ps": float(move * 1e12), "currents": currents, "fits": fits,
             "frequencies": frequencies}
 
-
-PLATES = [f"xbank{stage}.c{bit}" for stage in "gsr" for bit in range(5)]
-
-
-def settled_plates(environment, band, code, settle=0.6e-6, name="ring_plates"):
-    """Mean voltage of every band capacitor's bottom plate after the ring has run for settle.
-
-    A switched-off plate floats and is pumped up by its own switch over the
-    first microsecond (doc/notes/ring-bank-drift.md). A deck that starts
-    from these voltages starts with the bank settled.
-    """
-    window = f"from={settle - 20e-9:.4g} to={settle:.4g}"
-    body = set_bits(code, band) + [f"tran 20p {settle:.4g} 0 20p"]
-    for index, plate in enumerate(PLATES):
-        body += [f"meas tran plate{index} avg v(xring.{plate}) {window}", f"let plate_{index} = plate{index}"]
-    body += ['echo "PLATES 0"', "print " + " ".join(f"plate_{index}" for index in range(len(PLATES)))]
-    output = run(environment, name, ring_deck(environment, "Ring bench, settled band plates", body, code, band))
-    values = printed(output, "PLATES", [f"plate_{index}" for index in range(len(PLATES))])["0"]
-    return dict(zip(PLATES, values))

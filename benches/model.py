@@ -38,9 +38,8 @@ OFFSET_PS = 60.0
 FIRST_RESTART = 30e-9
 CALIBRATIONS = 3
 STEPS_PER_CYCLE = 50
-# The band plates go on drifting through the run, so the early start turns
-# near 27 updates rather than 16 (doc/notes/ring-bank-drift.md); it holds 16
-# windows after 4 more. The late start is read for its recovery alone.
+# The early start holds 16 windows after its turn and 4 more; the late
+# start is read for its recovery alone.
 # The logic takes its presets from the register bus after reset and starts
 # TRACK at 72 ns, so the starts run 80 ns longer than they did with preset pins,
 # and the calibration run holds five windows after the one that rst opens.
@@ -86,7 +85,7 @@ log = common.logger("model")
 
 # Whole deck with its control inputs from sources
 
-def static_deck(environment, title, band, trim, schedule, stop, plates, freerun=False, probes=WINDOW_PROBES,
+def static_deck(environment, title, band, trim, schedule, stop, freerun=False, probes=WINDOW_PROBES,
                 name="static"):
     """The whole transistor deck with the logic replaced by sources.
 
@@ -142,8 +141,7 @@ def static_deck(environment, title, band, trim, schedule, stop, plates, freerun=
     trim_pins = " ".join(f"trim{bit}" for bit in range(4, -1, -1))
     ratio_pins = " ".join(f"ratio{bit}" for bit in range(4, -1, -1))
     lines += ["",
-              "* The IP, its band plates preset to their settled level",
-              *[f".ic v(xpll.xring.{plate})={volts:.4f}" for plate, volts in plates.items()],
+              "* The IP",
               f"xpll vdd 0 ref out early overrun phase count {dac_pins} {band_pins} {trim_pins} cal freerun "
               f"{ratio_pins} enb rst pll",
               "",
@@ -172,13 +170,13 @@ def run_static(environment, name, text):
     return measure.read_wrdata(environment["dir"] / f"{name}.txt")
 
 
-def freerun_frequency(environment, band, code, plates, frequency_guess):
+def freerun_frequency(environment, band, code, frequency_guess):
     """Frequency of g with the ring running free in the whole deck."""
     stop = FREERUN_START + (FREERUN_SKIP + FREERUN_CYCLES + 4) * 1.3 / frequency_guess
     name = f"model_freerun_{band}_{code}"
     data = run_static(environment, name,
                       static_deck(environment, f"free-running ring, band {band}, code {code}", band, TRIM_CENTRE,
-                                  [(0, code)], stop, plates, freerun=True, probes=["v(xpll.g)"], name=name))
+                                  [(0, code)], stop, freerun=True, probes=["v(xpll.g)"], name=name))
     edges = measure.crossings(data["time"], data["v(xpll.g)"], environment["vdd"] / 2, "fall")
     edges = edges[edges > FREERUN_START]
     needed = FREERUN_SKIP + FREERUN_CYCLES + 1
@@ -187,13 +185,13 @@ def freerun_frequency(environment, band, code, plates, frequency_guess):
     return measure.frequency(edges[FREERUN_SKIP:needed])
 
 
-def whole_deck_ring(environment, point, bands, plates):
+def whole_deck_ring(environment, point, bands):
     """The ring's tuning in the whole deck, from freerun runs at the fit codes and the DC currents."""
     points = [(band, code) for band in bands for code in FIT_CODES]
     guesses = {band: np.exp(point["fits"][band](np.log(point["currents"][FIT_CODES[1]][0]))) for band in bands}
     frequencies = {}
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
-        jobs = {(band, code): pool.submit(freerun_frequency, environment, band, code, plates[band], guesses[band])
+        jobs = {(band, code): pool.submit(freerun_frequency, environment, band, code, guesses[band])
                 for band, code in points}
         for key, job in jobs.items():
             frequencies[key] = job.result()
@@ -376,7 +374,7 @@ def stair_codes(lock, above, step):
     return [int(np.clip(code, 0, TOP_CODE)) for code in codes]
 
 
-def whole_deck_windows(environment, band, ring, plates):
+def whole_deck_windows(environment, band, ring):
     """Detector threshold, gate delays and overrun threshold, from two staircase runs of the whole deck.
 
     Both start far early, then step the code down through the detector's
@@ -393,7 +391,7 @@ def whole_deck_windows(environment, band, ring, plates):
             schedule, stop = schedule_of(codes)
             jobs[name] = pool.submit(run_static, environment, f"model_{name}",
                                      static_deck(environment, f"{name} staircase about code {lock}", band,
-                                                 TRIM_CENTRE, schedule, stop, plates, name=f"model_{name}"))
+                                                 TRIM_CENTRE, schedule, stop, name=f"model_{name}"))
         for name, job in jobs.items():
             tables[name] = window_table(job.result(), vdd)
             log(f"{name}: " + ", ".join(f"{row['code']}:{row['error'] * 1e12:.1f}{'e' if row['early'] else 'l'}"
@@ -449,14 +447,9 @@ def measure_model(environment, stand_in_ps, with_jitter=True):
     log(f"{environment['corner']}: ring deck gives band {band}, code {code} for 1 GHz, {point['step_ps']:.2f} ps a code")
     bands = [b for b in (band, band + 1) if b <= 31]
 
-    # Settle the band plates of each band in the ring alone
-    with concurrent.futures.ThreadPoolExecutor(2) as pool:
-        jobs = {b: pool.submit(common.settled_plates, environment, b, code, name=f"model_plates_{b}") for b in bands}
-        plates = {b: job.result() for b, job in jobs.items()}
-
     # Tune the ring with the loads of the whole deck, then read its windows
-    ring, _ = whole_deck_ring(environment, point, bands, plates)
-    deck = whole_deck_windows(environment, band, ring, plates[band])
+    ring, _ = whole_deck_ring(environment, point, bands)
+    deck = whole_deck_windows(environment, band, ring)
 
     lock_step = logic_model.step_at(Plant(ring), band, deck["lock"])
     log(f"window-end step {lock_step * 1e12:.2f} ps a code at code {deck['lock']} in the free-running tuning")
@@ -496,14 +489,14 @@ def measure_model(environment, stand_in_ps, with_jitter=True):
                "relock_us": [value * 1e6 for value in relocks], "windows": deck["tables"], "figures": figures}
     (environment["dir"] / "model.json").write_text(json.dumps(summary, indent=1))
     log(f"model parameters measured in {time.time() - began:.0f} s")
-    return {"point": point, "plates": plates[band], "ring": ring, "band": band, "plant": plant_figures,
+    return {"point": point, "ring": ring, "band": band, "plant": plant_figures,
             "figures": figures}
 
 
 # Transistor loop
 
-def loop_deck(start, preset, band, environment, plates=None):
-    """The whole transistor deck, from a preset code and settled band plates, with the logic in d_cosim."""
+def loop_deck(start, preset, band, environment):
+    """The whole transistor deck, from a preset code, with the logic in d_cosim."""
     vdd = environment["vdd"]
     stop = RUN_TIME[start]
     step = 1e-9 / STEPS_PER_CYCLE
@@ -514,7 +507,6 @@ def loop_deck(start, preset, band, environment, plates=None):
     band_pins = " ".join(f"band{bit}" for bit in range(4, -1, -1))
     trim_pins = " ".join(f"trim{bit}" for bit in range(4, -1, -1))
     ratio_pins = " ".join(f"ratio{bit}" for bit in range(4, -1, -1))
-    settled = "\n".join(f".ic v(xpll.xring.{plate})={volts:.4f}" for plate, volts in (plates or {}).items())
     reset = f"pulse(0 {vdd} {RESET:.4g} 100p 100p 10u 20u)"
     held = "\n".join(f".ic v({net})={level:.4g}" for net, level in reset_levels(vdd).items())
     return f"""* Loop bench, {start} start
@@ -541,8 +533,7 @@ xctrl vdd 0 ref rst_n early overrun phase count {dac_pins} {band_pins} {trim_pin
 * sent it into repeated slow solutions
 {held}
 
-* The IP and its link clock tree, its band plates preset to their settled level
-{settled}
+* The IP and its link clock tree
 xpll vdd 0 ref out early overrun phase count {dac_pins} {band_pins} {trim_pins} cal freerun {ratio_pins} enb rst pll
 cload out 0 0.5p
 
@@ -576,10 +567,10 @@ def run_ngspice(deck_path, log_path):
     common.run_watched(deck_path, log_path, ignore=REVERSAL)
 
 
-def calibration_error(folder, attempt, code, band, environment, plates):
+def calibration_error(folder, attempt, code, band, environment):
     """Window-length error of the whole deck with the logic held at code."""
     deck = folder / f"loop_calibrate{attempt}.sp"
-    deck.write_text(loop_deck("calibrate", code, band, environment, plates).replace(
+    deck.write_text(loop_deck("calibrate", code, band, environment).replace(
         "loop_calibrate.txt", f"loop_calibrate{attempt}.txt"))
     run_ngspice(deck, folder / f"loop_calibrate{attempt}.log")
     errors, _, _ = windows(measure.read_wrdata(folder / f"loop_calibrate{attempt}.txt"), environment["vdd"])
@@ -644,12 +635,11 @@ def run_loop(environment, measured):
     (folder / VVP.name).symlink_to(VVP)
     began = time.time()
     band, code, step_ps = measured["band"], measured["point"]["code"], measured["point"]["step_ps"]
-    plates = measured["plates"]
 
     # Correct the code for the loop's own loads, with the logic held at it, by secant steps
     tried = []
     for attempt in range(CALIBRATIONS):
-        length_error = calibration_error(folder, attempt, code, band, environment, plates)
+        length_error = calibration_error(folder, attempt, code, band, environment)
         tried.append((code, length_error))
         log(f"calibration {attempt}: window length error {length_error * 1e12:.1f} ps at code {code}")
         if abs(length_error) * 1e12 < step_ps * 2:
@@ -665,7 +655,7 @@ def run_loop(environment, measured):
     decks = {}
     for start, preset in presets.items():
         decks[start] = folder / f"loop_{start}.sp"
-        decks[start].write_text(loop_deck(start, preset, band, environment, plates))
+        decks[start].write_text(loop_deck(start, preset, band, environment))
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
         jobs = {start: pool.submit(run_ngspice, deck, folder / f"loop_{start}.log") for start, deck in decks.items()}
         for start, job in jobs.items():

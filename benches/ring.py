@@ -21,6 +21,14 @@ EN_RISE = 0.5e-9
 WORKERS = 3
 CHECK_TOLERANCE = 0.1
 
+# The drift run holds band and code from the operating point for 2 us and
+# compares its windows from 0.1 us on. Its step is not a whole fraction of the
+# period: at 40 steps a cycle the ring locked to the time grid and every
+# window read 20000.00 ps (doc/notes/ring-bank-drift.md).
+DRIFT_START = 0.1e-6
+DRIFT_STOP = 2.0e-6
+DRIFT_STEPS_PER_CYCLE = 36.3
+
 log = logger("ring")
 
 
@@ -64,6 +72,20 @@ def window_check(environment, band, code, cycles):
                              f"{cycles} needed")
         results.append([edges[cycles - 1]] + rows[str(step_code)])
     return results
+
+
+def drift(environment, band, code, cycles):
+    """Largest less smallest window end of the ring held at band and code, from 0.1 to 2 us after start."""
+    step = 1 / TARGET / DRIFT_STEPS_PER_CYCLE
+    stop = DRIFT_STOP + 2 * WINDOW
+    body = set_bits(code, band) + [f"tran {step:.5g} {stop:.4g} 0 {step:.5g}", "wrdata ring_drift.txt v(r)"]
+    run(environment, "ring_drift", ring_deck(environment, "Ring bench, window-end drift", body, code, band))
+    data = measure.read_wrdata(environment["dir"] / "ring_drift.txt")
+    edges = measure.crossings(data["time"], data["v(r)"], environment["vdd"] / 2, "rise")
+    spread, lengths = measure.window_drift(edges, cycles, DRIFT_START, DRIFT_STOP)
+    log(f"drift at band {band} code {code}: windows {lengths.min() * 1e12:.1f} to {lengths.max() * 1e12:.1f} ps "
+        f"over {len(lengths)} windows")
+    return spread
 
 
 def main():
@@ -118,6 +140,9 @@ def main():
         raise BenchError(f"fitted gain {kvco * 1e12:.3f} ps disagrees with the direct "
                          f"{direct * 1e12:.3f} ps")
 
+    # The window end at that band and code must not drift after start-up
+    drift_ps = drift(environment, band, code, cycles) * 1e12
+
     vdd = environment["vdd"]
     report({"band_1ghz": band,
             "code_1ghz": code,
@@ -127,6 +152,7 @@ def main():
             "ring_power_mw": -iring * vdd * 1e3,
             "dac_power_mw": -idac * vdd * 1e3,
             "iref_power_mw": -iiref * vdd * 1e3,
+            "drift_ps": drift_ps,
             "ring_seconds": round(time.time() - began)})
 
 

@@ -40,11 +40,13 @@ XMnb1 dacb1 dac1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 XMib0 dacb0 dac0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMnb0 dacb0 dac0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* Fixed current I0, 72 units, through an always-on switch
-* 72 units against the 32-unit span give x1.44 in current, which the ring
-* turns into x1.17 to x1.24 in frequency, 2.4 to 5.5 ps a code
-XUfix tfix nb nc vss dac_unit units=72
-XMonfix ictl vdd tfix vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=72
+* Fixed current I0, 88 units, through an always-on switch
+* 88 units against the 32-unit span give x1.36 in current. The ring's
+* slope of ln f against ln I (0.38 to 0.85 over bands and corners) turns
+* one code into 2.4 to 5.9 ps at the window end; 72 units gave up to
+* 7.2 ps at the low codes (doc/notes/ring-speed-margin.md)
+XUfix tfix nb nc vss dac_unit units=88
+XMonfix ictl vdd tfix vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=88
 
 * Coarse bits, binary groups of identical units
 XU9 t9 nb nc vss dac_unit units=16

@@ -327,3 +327,25 @@ def retime_margin(en_fall, r_rise, span):
     if following[-1] >= len(r_rise):
         raise ValueError("the last en fall has no r edge after it")
     return float(np.min(r_rise[following] - inside))
+
+
+def window_drift(edges, cycles, start, stop):
+    """Largest less smallest length of back-to-back windows of cycles edges inside start to stop.
+
+    edges are one direction's crossing times of a free-running ring. Each
+    window runs from one edge to the edge cycles later, the next window
+    starts where the last ended, and only windows lying whole between start
+    and stop count. Returns the drift and the window lengths, in seconds.
+    """
+    edges = _vector(edges, "edges")
+    if np.any(np.diff(edges) <= 0):
+        raise ValueError("edges are not in increasing order")
+    if cycles < 1 or stop <= start:
+        raise ValueError("window_drift needs cycles of at least 1 and stop after start")
+    inside = edges[(edges >= start) & (edges <= stop)]
+    ends = inside[::cycles]
+    if len(ends) < 3:
+        raise ValueError(f"only {max(len(ends) - 1, 0)} windows of {cycles} cycles lie between "
+                         f"{start:.3g} and {stop:.3g} s, 2 needed")
+    lengths = np.diff(ends)
+    return float(lengths.max() - lengths.min()), lengths

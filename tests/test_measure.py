@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from model.measure import (average_power, crossings, cycles_per_window, dithers, frequency, read_wrdata,
-                           restart_errors, settled_index, spur_dbc, updates_to_turn)
+                           restart_errors, settled_index, spur_dbc, updates_to_turn, window_drift)
 
 NS = 1e-9
 PS = 1e-12
@@ -295,3 +295,49 @@ def test_settled_index_never():
         settled_index([], 5)
     with pytest.raises(ValueError):
         settled_index([1, 2], -1)
+
+
+# window_drift
+
+def test_window_drift_known():
+    # period 1 ns rising by 0.01 ps an edge: a 20-cycle window grows by 4 ps a window
+    periods = 1 * NS + 0.01 * PS * np.arange(400)
+    edges = np.concatenate(([0.0], np.cumsum(periods)))
+    drift, lengths = window_drift(edges, 20, 0.0, edges[-1])
+    assert len(lengths) == 20
+    assert drift == pytest.approx(19 * 4 * PS, rel=1e-6)
+    assert lengths[0] == pytest.approx(20 * NS + 1.9 * PS, rel=1e-9)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_window_drift_either_way(sign):
+    # one long window in the middle, longer or shorter: the drift is its size either way
+    periods = np.full(200, 1 * NS)
+    periods[105] += sign * 3 * PS
+    edges = np.concatenate(([0.0], np.cumsum(periods)))
+    drift, _ = window_drift(edges, 10, 0.0, edges[-1])
+    assert drift == pytest.approx(3 * PS, rel=1e-6)
+
+
+def test_window_drift_counts_only_inside():
+    # a slow start before start is not counted
+    periods = np.full(300, 1 * NS)
+    periods[:50] = 1.1 * NS
+    edges = np.concatenate(([0.0], np.cumsum(periods)))
+    drift, _ = window_drift(edges, 20, edges[60], edges[-1])
+    assert drift == pytest.approx(0.0, abs=1e-6 * PS)
+    drift, _ = window_drift(edges, 20, 0.0, edges[-1])
+    assert drift == pytest.approx(2 * NS, rel=1e-6)
+
+
+@pytest.mark.parametrize("edges, cycles, start, stop", [
+    ([0.0, 1.0], 1, 0.0, 2.0),
+    (np.arange(100.0), 20, 0.0, 30.0),
+    ([0.0, 2.0, 1.0, 3.0, 4.0], 1, 0.0, 4.0),
+    ([0.0, 1.0, float("nan"), 3.0], 1, 0.0, 3.0),
+    (np.arange(100.0), 0, 0.0, 99.0),
+    (np.arange(100.0), 5, 50.0, 10.0),
+])
+def test_window_drift_bad_input(edges, cycles, start, stop):
+    with pytest.raises(ValueError):
+        window_drift(edges, cycles, start, stop)
