@@ -40,7 +40,6 @@ Every parameter is simulated by the model bench at its own corner. Nothing is ca
 | Parameter | Run |
 |---|---|
 | Band and code for 1 GHz, DC currents | `common.operating_point` on the ring deck (iref, dac, ring) |
-| Band plates | `common.settled_plates`, ring deck, 0.6 µs, for each band used |
 | Ring tuning T(band, code) | The whole deck (every block from `cells/pll.spice`, code bits through kit buffers, no logic) in freerun at codes 0, 341, 682 and 1023 of the 1 GHz band and the next slower one. ln f is fitted against ln I of the ring's DC current, as the ring bench does. |
 | Window-end step per code | The free-running tuning at the code that gives 1 GHz. |
 | Detector offset | Two staircase runs of the whole deck, which hold the code 40 above the free-running lock code for three windows and then lower it by 3 a window from 10 above, and by 2 a window from 2 above, until a window overruns. The threshold is the middle of the range of cuts in restart error that miscall the fewest windows of both runs. |

@@ -14,7 +14,7 @@ A plate bias from kit resistors was tried in a scratch copy: a pair of 1 MΩ `re
 
 ## Fix: a bank with no floating plate
 
-Review item F2. The redesign below was run in the ring bench at tt, ss_hot, ff_cold and the slow cold crossing, in a copy of the cells. `cells/ring.spice` still holds the bank with floating plates, because the divider, detector, model and loop benches have not been run with the new ring yet. Its netlist is listed in ring-redesign-netlist.md. The bank puts the switch between the stage node and the capacitor. Each bit's MIM has its met3 bottom plate on vss and its capm top plate on a node p, which an lvt NMOS joins to the stage node when the bit is on. When the bit is off, a minimum NMOS holds p at vss, and the switch's gate and source are both at 0 V. No off capacitor then has a plate that the stage swings and a junction can pump. The stage node sees only the off switch's drain. The band bits are buffered by two inverters inside the ring, one for the switches and one, inverted, for the pulldowns.
+Review item F2. The redesign below was first run in the ring bench at tt, ss_hot, ff_cold and the slow cold crossing in a copy of the cells, and is now the bank of `cells/ring.spice`. The bank puts the switch between the stage node and the capacitor. Each bit's MIM has its met3 bottom plate on vss and its capm top plate on a node p, which an lvt NMOS joins to the stage node when the bit is on. When the bit is off, a minimum NMOS holds p at vss, and the switch's gate and source are both at 0 V. No off capacitor then has a plate that the stage swings and a junction can pump. The stage node sees only the off switch's drain. The band bits are buffered by two inverters inside the ring, one for the switches and one, inverted, for the pulldowns.
 
 Five arrangements were tried before this one, with probe runs at bands 0 to 31 and code 512 (iref, dac and ring, schematic):
 
@@ -28,7 +28,7 @@ Five arrangements were tried before this one, with probe runs at bands 0 to 31 a
 
 The kept bank's NMOS passes the stage node up to about vdd − 0.5 V, so a capacitor loads mainly the low half of the swing. Its bit 0 has the 0.42 µm minimum switch, heavier for one unit than 0.25 µm, and with a full unit its band steps ran 1.119, 1.064, 1.116 (0 to 1, 1 to 2, 2 to 3, tt). Bit 0's capacitor is 0.7 of a unit long, which evened them to 1.099, 1.084, 1.095.
 
-The ring bench of that copy also runs the ring alone at the band and code it picks for 1 GHz, from the operating point to 2.04 µs. It prints ring.drift_ps: the largest 20-cycle window end (r rising edges, so 20 times the local mean period) less the smallest, over the windows between 0.1 and 2 µs. A project row ring_drift is to hold it to 2 ps at every corner. Final runs (ring bench of that copy, schematic):
+The ring bench also runs the ring alone at the band and code it picks for 1 GHz, from the operating point to 2.04 µs. It prints ring.drift_ps: the largest 20-cycle window end (r rising edges, so 20 times the local mean period) less the smallest, over the windows between 0.1 and 2 µs. The project row ring_drift holds it to 2 ps at every corner. Runs of the ring bench in the copy of the cells (schematic):
 
 | corner | band, code | window end (ps) | drift_ps |
 |---|---|---|---|
@@ -41,6 +41,6 @@ At tt the first window after the restart reads 20001.7 ps and the window settles
 
 The drift run first used 40 time steps a period at 1 GHz. The ring then locked to the time grid: every window read 20000.00 ps at ss_hot, and at the crossing a pattern of ±2 ps repeated every 0.3 µs. The bench now uses 36.3 steps a period, which is not a whole number. The run adds about 3 minutes beside the window-end check (ring_seconds 376 to 434 at the three corners).
 
-With the new bank, settled_plates in `benches/common.py` and the plate presets of the model and loop decks are no longer needed.
+With the new bank, the model and loop decks no longer preset the band plates from a ring-alone run, and that run was removed.
 
 The planted fault `tests/faults/ring_band_order.patch` must be rewritten for the new bank. A version that swaps the two largest capacitors of the new bank was run: with it the ring bench at tt gives overlap_pct = -14.4 and band_step_max = 1.364, so band_overlap fails as the fault expects.

@@ -1,6 +1,6 @@
 # Ring floorplan and wire loads
 
-The ring is not drawn yet. The cw_* capacitors in `cells/ring.spice` are first guesses of 1 to 5 fF. The redesigned ring (ring-redesign-netlist.md) takes them from the sketch below, so that its schematic carries the wiring a drawn ring will have. A drawn ring is expected to run at 0.45 to 0.8 of a bare schematic. Most of that loss is wire load on the three stage nodes, which the schematic now includes.
+The ring is not drawn yet. Its cw_* capacitors were first guesses of 1 to 5 fF. The redesigned ring in `cells/ring.spice` takes them from the sketch below, so that its schematic carries the wiring a drawn ring will have. A drawn ring is expected to run at 0.45 to 0.8 of a bare schematic. Most of that loss is wire load on the three stage nodes, which the schematic now includes.
 
 ## Sketch
 

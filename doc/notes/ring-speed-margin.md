@@ -1,6 +1,6 @@
 # Ring speed margin
 
-The runs below were made with the redesigned ring of ring-redesign-netlist.md, in a copy of the cells. `cells/ring.spice` does not hold it yet.
+The runs below were made in a copy of the cells with the redesigned ring, which `cells/ring.spice` now holds, and with the DAC's fixed current I0 raised from 72 to 88 units.
 
 range_high held at ss_hot with 1102 MHz on the schematic. A drawn ring runs slower, and the slow corner is not the slowest case. The ring bench at the crossing of ss devices, 1.71 V and -40 °C with high resistors and capacitors (`signoff sim signoff/pll.toml ring --corner ss_hot --at temp=-40`; its header includes `parameters_fet_ss`, `res_high__cap_high`, `.temp -40.0` and `vdd=1.71`) gave these figures:
 
