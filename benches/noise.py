@@ -54,14 +54,16 @@ PERIOD_GUESS = 1 / TARGET
 
 # Charge kicks: a triangle of four steps into one node, 32 phases at the
 # small charge and every fourth phase again at twice it, each read for
-# half a cycle after it has settled for 0.9 of one
+# 0.8 of a cycle after it has settled for 0.9 of one
 KICK_PHASES = 32
 KICK_CHARGE = 0.25e-15
 KICK_STEPS = 4
 LINEARITY_EVERY = 4
 KICK_START = 6
 SETTLE = 0.9
-READ = 0.5
+# The read window must hold at least three of the six g, s and r edges of a
+# cycle wherever it falls. Half a cycle held two at the ring's 1 GHz band at tt
+READ = 0.8
 LINEARITY_LIMIT = 0.15
 NODES = {"g": "g", "s": "xring.s", "r": "r"}
 

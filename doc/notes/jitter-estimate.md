@@ -6,7 +6,7 @@ The specification's jitter row asks for the integrated random jitter of the outp
 
 All runs hold iref, dac and ring at the 1 GHz band and code, loaded as in the ring bench (12 fF on g, 7 fF on r), schematic, one thread, at most two ngspice processes at a time.
 
-1. **Sensitivity (ISF).** A reference transient runs without kicks at 200 steps a cycle. One transient a node (g, s, r) then adds 40 triangular charge kicks of 20 ps: 32 phases across the cycle at 0.25 fC, and every fourth phase again at 0.5 fC. Each kick lands about one and a half cycles after the last. Its settled shift is the mean move of every g, s and r edge from 0.9 cycles after it up to the next kick, against the reference, less the moves of the kicks before it. Shifts settle to about 0.005 ps within half a cycle. The ISF h(φ) is the shift per charge, with phase 0 at r rising.
+1. **Sensitivity (ISF).** A reference transient runs without kicks at 200 steps a cycle. One transient a node (g, s, r) then adds 40 triangular charge kicks of 20 ps: 32 phases across the cycle at 0.25 fC, and every fourth phase again at 0.5 fC. Each kick lands at least 1.7 cycles after the last. Its settled shift is the mean move of every g, s and r edge from 0.9 cycles after it up to the next kick, against the reference, less the moves of the kicks before it. Shifts settle to about 0.005 ps within half a cycle. The ISF h(φ) is the shift per charge, with phase 0 at r rising.
 2. **Device noise.** `.noise` runs at 32 bias points across one cycle of the reference run. The loop is broken by holding g, s and r with DC sources at the waveform's values at each phase, with en held high. Each held node's noise current is read through a 1 Ω current-controlled source, device by device. A device's flicker is its `1overf` generator, and its thermal noise is the rest at 10 MHz. The ring's devices feed the ring sources. The ring's mirror (xmpin, xmpleg, xmnleg), the DAC and iref are read separately, as below. No KLU.
 3. **Bias currents.** `.noise` is referred to a current drawn from ictl and from the ring's nbias node, device by device, with the DAC's gate filters in the circuit. The kit's xhigh-po resistors (the DAC's two 553 kΩ filter resistors and 2.7 kΩ in iref) have a voltage-dependent body that ngspice's `.noise` leaves silent. Their 4kT/R is added by hand through the transfer of a current source across each body, and R comes from a copy of each resistor at 0.1 V. Short window-end transients give the move of the 20th r edge per current, ±1 µA at ictl and at nbias, and per code, ±8 codes.
 4. **Model.** Each source becomes a timing rate y (edge shift per second): ⟨h² S_i⟩ for thermal noise, ⟨h √S_i(f)⟩² device by device for flicker (slow, so it adds coherently over the cycle), and (∂t_end/∂I / t_end)² S_I for the bias currents. The output edge error is x(t) = z(t) − z(t_w) − c_w(τ). It restarts at every 20 ns window, and the loop subtracts a window-length correction. That correction moves by one code a decision, half a window after the restart that ends the decided window. The decision is linearised (Bussgang: gain √(2/π)/σ_v, with white dither of variance 1 − 2/π), and σ_v and the gain are solved together. The time-averaged output spectrum comes from the window-periodic operator's harmonic transfer functions. The output is integrated from 10 kHz to 50 MHz, leaving out ±2 % around 50 MHz/n for n = 2 to 8, where the bang-bang limit cycles put their tones. `tests/test_noise_model.py` checks the equations against closed forms: a white density through a known ISF, √2 for twice the density, the restarted random walk, band edges and tones. It also checks them against a window-by-window simulation of the linear loop, within 5 %.
