@@ -39,12 +39,16 @@ XMnb1 x r nb vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 
 XMnb2 nb ein vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * Data delay matched to the clock buffer
-* Six always-on trim-type units on xd make the data path slower than the clock at code 16,
-* so the ring must wait about 8 ps at the gate before it reads early.
+* Always-on trim-type units on xd make the data path slower than the clock at code 16,
+* so the ring must wait about 8 ps at the gate before it reads early. With the ring's
+* faster r edge, six units left 2.7 ps and eight 23 ps at tt. A seventh unit with
+* the least capacitor gives 9.8 ps at tt, its switch drain doing most of it.
 XMpd2 xd x vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
 XMnd2 xd x vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
 XMfsw xd vdd fct vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=6
 XMfct vss fct vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.3 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=6
+XMhsw xd vdd hct vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMhct vss hct vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Sense amplifier
 * The reference device has its gate at vdd and half the width of the data device.
