@@ -38,12 +38,12 @@ OFFSET_PS = 60.0
 FIRST_RESTART = 30e-9
 CALIBRATIONS = 3
 STEPS_PER_CYCLE = 50
-# The early start holds 16 windows after its turn and 4 more; the late
-# start is read for its recovery alone.
+# The early start holds 16 windows after its turn and 4 more (turn at
+# window 17 at tt, 43 windows run); the late start is read for its recovery alone.
 # The logic takes its presets from the register bus after reset and starts
 # TRACK at 72 ns, so the starts run 80 ns longer than they did with preset pins,
 # and the calibration run holds five windows after the one that rst opens.
-RUN_TIME = {"calibrate": 0.23e-6, "early": 1.13e-6, "late": 0.83e-6}
+RUN_TIME = {"calibrate": 0.23e-6, "early": 0.99e-6, "late": 0.83e-6}
 VVP = ROOT / "build" / "rtl" / "ctrl_preset.vvp"
 # Hold mode for the calibration run, track mode with gear 1 for the starts
 MODES = {"calibrate": 1, "early": 2, "late": 2}
@@ -668,18 +668,21 @@ def run_loop(environment, measured):
     figures, _ = results["early"]
     transistor = {start: trace["recovered"] for start, (_, trace) in results.items()}
 
-    # The model from the same presets, in codes from its own lock code, without jitter as the deck has none
+    # The model from the same presets, in codes from its own calibrated code, without jitter as the deck has none.
+    # Its free-running lock code leaves out the gate's delay near lock, which the deck's calibration holds.
     plant = Plant(measured["ring"], **measured["plant"])
-    lock = logic_model.lock_code(plant, band)
+    calibrated = int(round(logic_model.calibrated_code(plant, band)))
+    log(f"calibrated code {calibrated} in the model, free-running lock code {logic_model.lock_code(plant, band)}")
     model_counts = {}
     for start, preset in presets.items():
         model_counts[start], _ = logic_model.updates_to_recover(Plant(measured["ring"], **measured["plant"]), band,
-                                                                lock, preset=lock + preset - code)
+                                                                calibrated, preset=calibrated + preset - code)
     log(f"updates to the turn: transistors {transistor}, model {model_counts}")
     figures.update({f"updates_{start}": count for start, count in transistor.items()})
     figures.update({f"model_updates_{start}": count for start, count in model_counts.items()})
     figures["agreement_pct"] = logic_model.agreement_pct(transistor, model_counts)
-    summary = {"corner": environment["corner"], "band": band, "code": code, "step_ps": step_ps, "presets": presets,
+    summary = {"corner": environment["corner"], "band": band, "code": code, "model_code": calibrated, "step_ps": step_ps,
+               "presets": presets,
                "figures": figures, "traces": {start: trace for start, (_, trace) in results.items()}}
     (folder / "loop.json").write_text(json.dumps(summary, indent=1))
     return figures

@@ -127,7 +127,7 @@ The landed loop (schematic, every block as transistors, locked at tt) was read b
      - The off band capacitors' plates floated, dipped below ground and were pumped by their switches, so the ring sped up by about 90 ps a window over microseconds and the early start needed 27 updates instead of about 16.
      - high
      - The switch between the stage and a capacitor on vss, the switched plate held at vss while off, and the bank resized.
-     - Not covered yet. The redesigned ring drifts by 0.17 to 0.43 ps at the three corners and the slow cold crossing in a copy of the cells, but the other benches have not been run with it (``doc/notes/ring-bank-drift.md``).
+     - ``ring_drift`` in the ring bench at every corner (0.18 ps at tt, ring bench on the cells), and ``model_agreement`` in the loop bench (``doc/notes/ring-bank-drift.md``).
    * - F3
      - Restart, prescaler and counter had no reset, so at ff_cold the calibration deck started with en high and never saw a terminal count, and a window after power-up could hold M + 1 cycles.
      - high

@@ -132,6 +132,40 @@ def lock_code(plant, band, ratio=20):
     return int(round(plant.ring.code_for(band, ratio / WINDOW)))
 
 
+def calibrated_code(plant, band, ratio=20, windows=8):
+    """Code, not rounded, at which the held windows' length error is zero, as the loop bench calibrates.
+
+    The plant runs at a fixed code, and the length error of window k is
+    e[k+1] - max(e[k], 0) averaged over the windows after the first, so it
+    holds the gate's delay at the errors the held windows reach, where the
+    free-running lock code does not.
+    """
+    if windows < 3:
+        raise ValueError("a held run needs 3 windows at least")
+    trim = plant.trim_centre
+
+    def length_error(code):
+        trial = copy.deepcopy(plant)
+        trial.jitter = 0.0
+        errors = []
+        for _ in range(windows):
+            trial.window(code, band, ratio, trim)
+            errors.append(trial.error)
+        errors = np.array(errors)
+        return float(np.mean(errors[2:] - np.maximum(errors[1:-1], 0.0)))
+
+    low, high = float(plant.ring.codes[0]), float(plant.ring.codes[-1])
+    if not length_error(low) > 0 > length_error(high):
+        raise ValueError(f"band {band} holds no code whose held windows last {ratio} cycles")
+    for _ in range(40):
+        middle = (low + high) / 2
+        if length_error(middle) > 0:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
 def run(plant, logic, band, ratio, trim, windows):
     """Step plant and logic; codes[k] is the code in force at the end of window k."""
     codes, errors, overruns = [], [], []

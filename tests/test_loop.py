@@ -210,3 +210,26 @@ def test_agreement_factor_of_two():
 def test_agreement_missing_or_garbled_fails(transistor, model):
     with pytest.raises(ValueError):
         loop.agreement_pct(transistor, model)
+
+
+# Calibrated code
+
+def test_calibrated_code_without_gate_is_the_lock_code():
+    assert loop.calibrated_code(linear_plant(), 3) == pytest.approx(500, abs=0.01)
+
+
+@pytest.mark.parametrize("delay_ps, expected", [(10.0, 502.0), (-10.0, 498.0)])
+def test_calibrated_code_holds_the_gate_delay(delay_ps, expected):
+    # a gate that adds its delay to every window asks for a faster ring, 5 ps a code
+    plant = linear_plant()
+    plant.gate = (np.array([-1e-9, 1e-9]), np.array([delay_ps, delay_ps]) * PS)
+    assert loop.calibrated_code(plant, 3) == pytest.approx(expected, abs=0.01)
+
+
+def test_calibrated_code_refuses_an_unreachable_ratio():
+    with pytest.raises(ValueError):
+        loop.calibrated_code(linear_plant(), 3, ratio=40)
+    with pytest.raises(ValueError):
+        loop.calibrated_code(linear_plant(), 3, windows=2)
+    with pytest.raises(ValueError):
+        loop.calibrated_code(linear_plant(), 5)

@@ -127,7 +127,7 @@ def test_stair_codes():
 
 def test_static_deck_code_bits(tmp_path):
     environment = {"vdd": 1.8, "header": "h.spice", "netlist": "n.spice", "dir": tmp_path}
-    deck = bench.static_deck(environment, "test", 3, 16, [(0, 513), (47 * NS, 2)], 100 * NS, {"xbank": 0.3})
+    deck = bench.static_deck(environment, "test", 3, 16, [(0, 513), (47 * NS, 2)], 100 * NS)
     lines = {line.split()[0]: line for line in deck.splitlines() if line.startswith("vdac")}
     assert "pwl(0 1.8 4.7e-08 1.8 4.705e-08 0.0)" in lines["vdac9src"]
     assert "pwl(0 1.8 4.7e-08 1.8 4.705e-08 0.0)" in lines["vdac0src"]
@@ -136,7 +136,6 @@ def test_static_deck_code_bits(tmp_path):
     assert "vtrim4src trim4src 0 1.8" in deck and "vtrim0src trim0src 0 0.0" in deck
     assert "vratio4src ratio4src 0 1.8" in deck and "vratio2src ratio2src 0 1.8" in deck
     assert "vfreerunsrc freerunsrc 0 0" in deck
-    assert ".ic v(xpll.xring.xbank)=0.3000" in deck
 
 
 # Relock band
