@@ -62,11 +62,10 @@ FREERUN_SKIP = 4
 FREERUN_CYCLES = 12
 CODE_CHANGE = 7e-9
 SAMPLE_AFTER = 8e-9
-# The whole deck's ring speeds up by tens of ps a window over its first few
-# hundred ns, and faster with a DAC code that moves, so the staircases reach
-# far below the free-running lock code
-FAR_ABOVE = 40
-STAIRS = {"coarse": (10, 3), "fine": (2, 2)}
+# Staircases in window-end time, turned into codes by the step at the lock
+# code: three windows far early, then down from above lock a step a window
+FAR_EARLY = 176e-12
+STAIRS = {"coarse": (44e-12, 13.2e-12), "fine": (8.8e-12, 8.8e-12)}
 STAIR_WINDOWS = 19
 RELOCK_SEEDS = 20
 
@@ -368,10 +367,18 @@ def schedule_of(codes):
     return schedule, CODE_CHANGE + (len(codes) + 1) * WINDOW
 
 
-def stair_codes(lock, above, step):
-    """Three windows far early, then the code down step a window from above lock until the windows overrun."""
-    codes = [lock + FAR_ABOVE] * 3 + [lock + above - step * k for k in range(STAIR_WINDOWS)]
+def stair_codes(lock, above, step, far):
+    """Three windows far codes above lock, then the code down step a window from above lock until the windows overrun."""
+    codes = [lock + far] * 3 + [lock + above - step * k for k in range(STAIR_WINDOWS)]
     return [int(np.clip(code, 0, TOP_CODE)) for code in codes]
+
+
+def stair_plan(stairs, far_early, step):
+    """Codes above lock and code steps of each staircase, and the far-early offset, from times and a step (s a code)."""
+    if not step > 0:
+        raise ValueError(f"the window-end step must be positive, not {step!r}")
+    plan = {name: (int(round(above / step)), max(1, int(round(down / step)))) for name, (above, down) in stairs.items()}
+    return plan, int(round(far_early / step))
 
 
 def whole_deck_windows(environment, band, ring):
@@ -383,7 +390,8 @@ def whole_deck_windows(environment, band, ring):
     """
     vdd = environment["vdd"]
     lock = int(round(ring.code_for(band, RATIO / WINDOW)))
-    runs = {name: stair_codes(lock, above, step) for name, (above, step) in STAIRS.items()}
+    plan, far = stair_plan(STAIRS, FAR_EARLY, logic_model.step_at(Plant(ring), band, lock))
+    runs = {name: stair_codes(lock, above, step, far) for name, (above, step) in plan.items()}
     tables = {}
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
         jobs = {}

@@ -117,12 +117,30 @@ def test_schedule_changes_codes_7_ns_after_a_reference_edge():
 
 
 def test_stair_codes():
-    codes = bench.stair_codes(200, 10, 3)
+    codes = bench.stair_codes(200, 10, 3, 40)
     assert codes[:5] == [240, 240, 240, 210, 207]
     assert len(codes) == 22
     assert codes[-1] == 156
-    assert bench.stair_codes(1000, 2, 2)[:4] == [1023, 1023, 1023, 1002]
-    assert bench.stair_codes(20, 2, 2)[-1] == 0
+    assert bench.stair_codes(1000, 2, 2, 40)[:4] == [1023, 1023, 1023, 1002]
+    assert bench.stair_codes(20, 2, 2, 40)[-1] == 0
+
+
+def test_stair_plan_in_codes():
+    # 4.4 ps a code gives the staircases the typical corner was designed with
+    plan, far = bench.stair_plan(bench.STAIRS, bench.FAR_EARLY, 4.4e-12)
+    assert plan == {"coarse": (10, 3), "fine": (2, 2)} and far == 40
+    # a third of the step asks for three times the codes
+    plan, far = bench.stair_plan(bench.STAIRS, bench.FAR_EARLY, 4.4e-12 / 3)
+    assert plan == {"coarse": (30, 9), "fine": (6, 6)} and far == 120
+    # a step larger than a stair still moves a code a window
+    plan, _ = bench.stair_plan(bench.STAIRS, bench.FAR_EARLY, 20e-12)
+    assert plan["fine"][1] == 1
+
+
+@pytest.mark.parametrize("step", [0.0, -4e-12, float("nan")])
+def test_stair_plan_bad_step(step):
+    with pytest.raises(ValueError):
+        bench.stair_plan(bench.STAIRS, bench.FAR_EARLY, step)
 
 
 def test_static_deck_code_bits(tmp_path):

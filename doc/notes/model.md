@@ -42,7 +42,7 @@ Every parameter is simulated by the model bench at its own corner. Nothing is ca
 | Band and code for 1 GHz, DC currents | `common.operating_point` on the ring deck (iref, dac, ring) |
 | Ring tuning T(band, code) | The whole deck (every block from `cells/pll.spice`, code bits through kit buffers, no logic) in freerun at codes 0, 341, 682 and 1023 of the 1 GHz band and the next slower one. ln f is fitted against ln I of the ring's DC current, as the ring bench does. |
 | Window-end step per code | The free-running tuning at the code that gives 1 GHz. |
-| Detector offset | Two staircase runs of the whole deck, which hold the code 40 above the free-running lock code for three windows and then lower it by 3 a window from 10 above, and by 2 a window from 2 above, until a window overruns. The threshold is the middle of the range of cuts in restart error that miscall the fewest windows of both runs. |
+| Detector offset | Two staircase runs of the whole deck, which hold the code 176 ps of window end above the free-running lock code for three windows and then lower it by 13.2 ps a window from 44 ps above, and by 8.8 ps a window from 8.8 ps above, until a window overruns. The times become codes through the window-end step at the lock code (40, 3, 10, 2 and 2 codes at tt). The threshold is the middle of the range of cuts in restart error that miscall the fewest windows of both runs. |
 | Gate term c(x) | The start delay of every clean window of both runs, less the median start delay of the windows more than 70 ps early. |
 | Overrun threshold | Simulated, in the same two runs: the midpoint of the latest clean window and the earliest window whose overrun pin was set. |
 | Window-end jitter | `estimate()` of `benches/noise.py`, which also gives the random jitter. |
