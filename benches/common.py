@@ -337,5 +337,5 @@ def operating_point(environment, target_hz=TARGET):
     band, code = pick_1ghz(frequencies, currents, fits, target_hz)
     move, _ = code_gain(fits[band], currents, code)
     return {"band": band, "code": code, "step_ps": float(move * 1e12), "currents": currents, "fits": fits,
-            "frequencies": frequencies}
+            "frequencies": frequencies, "periods": periods}
 

@@ -187,7 +187,10 @@ def freerun_frequency(environment, band, code, frequency_guess):
 def whole_deck_ring(environment, point, bands):
     """The ring's tuning in the whole deck, from freerun runs at the fit codes and the DC currents."""
     points = [(band, code) for band in bands for code in FIT_CODES]
-    guesses = {band: np.exp(point["fits"][band](np.log(point["currents"][FIT_CODES[1]][0]))) for band in bands}
+    # A band outside the 15 % that the operating point swept has only its period estimate
+    middle = np.log(point["currents"][FIT_CODES[1]][0])
+    guesses = {band: np.exp(point["fits"][band](middle)) if band in point["fits"] else 1 / point["periods"][band]
+               for band in bands}
     frequencies = {}
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
         jobs = {(band, code): pool.submit(freerun_frequency, environment, band, code, guesses[band])
