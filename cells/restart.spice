@@ -184,7 +184,7 @@ xcalb cal calb vdd vss restart_inv
 xcalphase calb p calphase vdd vss restart_nor2
 xhold reqeff freerun calphase holdb vdd vss restart_nor3
 
-* retime tc on r falling. tc is ignored while the request is set, and cal and rst set the flop on every r fall.
+* retime tc on r falling. tc is ignored while the effective request is set, and cal and rst set the flop on every r fall.
 * rst also presets the flop, which holds en low once the ring has halted at its next r fall. rst joins cal
 * ahead of the sample gate because tcb falls only about 70 ps before r at ff_cold and takes no more load.
 xcalrst cal rst calrstb vdd vss restart_nor2
