@@ -1,6 +1,42 @@
 # Restart: releasing the request at the first g fall
 
-The restart request is set by ref high in the first half of the window, so it holds for the whole high phase of ref and misses an early terminal count at M = 10, ff_cold (see counter-missed-terminal-count.md). A version of the cell that set the request from a pulse on the restart edge was tried and then withdrawn, and this note records what it showed.
+The restart request is set by ref high in the first half of the window. It used to mask tc and clear the retime flop for the whole high phase of ref, so a terminal count that came before ref fell was lost (M = 10 at ff_cold, see Counter: terminal count missed at M = 10, ff_cold).
+
+The request latch is still set by start, the ref level, but the effective request (reqeff), which holds en, masks tc and clears the retime flop, now ends at the first g fall after the restart edge. A latch (done) is set once g is low while the request is set, and cleared once start and the request are both low. done also cuts the request's hold on g, so the request ends with start and cannot relaunch a halted ring when ref falls. The request keeps its old length, the whole high phase of ref, in two cases:
+
+| Case | Effective request | Reason |
+|---|---|---|
+| after a halt (overrun flop clear) | restart edge to the first g fall | a terminal count that comes while ref is high is retimed |
+| after an overrun (overrun flop set) | while ref is high | the late window's terminal count is masked, so it cannot halt the relaunched ring |
+| cal | while ref is high | calphase takes over the hold soon after the restart edge, and the request covers the gap |
+
+The overrun flop samples the retime flop on the start edge and settles before the request can have seen a g fall, so the case is known before the request could end. The change adds 34 devices to the restart cell (105 to 139). en now rises 463 ps after a restart edge of ref at tt against 427 ps before, from the added load on the request nodes, which the set nfet of the request latch (0.84 µm) partly recovers.
+
+## Checks
+
+The divider bench at ff_cold holds every window at exactly M cycles for M = 10 to 20 (see Divider: terminal count too late for the faster ring). At M = 10 en falls 4.20 ns after it rises, while ref is still high. Short transients of the divider bench deck at tt (schematic, outside the repository, band 0, code 960) checked the modes, with one setting changed:
+
+| Case | Result |
+|---|---|
+| cal, M = 10 | en rose 411 ps after each restart edge and fell 470 ps after each mid-window edge, overrun low |
+| freerun, M = 10 | en above 1.73 V, 10 g cycles between terminal counts, count toggling 200 to 230 ps after every second tc fall |
+
+For the overrun sweep (M = 20) the reference period was shortened so that the r fall that samples tc in cycle 20 came at a chosen time after the restart edge of ref, and in the longer shifts the lateness grew from window to window. The table gives the sampling r fall against that edge.
+
+| Sampling r fall | en | overrun | g cycles between terminal counts |
+|---|---|---|---|
+| -248 to -235 ps | fell just before the edge, rose with the request | low | 20 |
+| -146 to -74 ps | fell 40 to 115 ps after the edge, rose with the request | low | 20 |
+| -23 to +8 ps | fell 160 to 195 ps after the edge, rose with the request | low | 20 |
+| +96 ps | fell 280 ps after the edge, rose with the request | low | 20 |
+| +128 to +183 ps | fell for 30 to 220 ps and rose with the request | set | 20 |
+| +205 to +1490 ps | stayed high | set | 20 |
+
+The overrun flop is clocked by start, which lags ref by a few gate delays, so a window whose tc is retimed within that time is a halt and a relaunch, not an overrun. In the dips of the +128 to +183 ps row the request had not yet risen when the late retime dropped en, and where en rose after r the ring waited up to about 115 ps for it, as after a halt. No case lost or added a cycle, and no relaunched ring was halted by the late window's terminal count.
+
+## The pulse-set version
+
+A version of the cell that set the request from a pulse on the restart edge was tried first and withdrawn.
 
 In that version the set pulse was ref high, phasefall low and a delayed phase low, so it lasted from the restart edge until phase rose plus two long-channel inverters (l = 0.8 um). The request held while g was high or until a TSPC flop clocked by g rising had seen the request, so it released at the first g fall that followed a g rise. An overrun therefore still swallowed the terminal count of the late window. The cell grew from 87 to 108 devices.
 
@@ -16,4 +52,4 @@ Cal and freerun still behaved as in restart-modes.md at tt. In cal, en rose 450 
 
 The overrun check failed. In the divider bench deck at tt with M = 20, band 0, code 960 and the reference period shortened to 7.55 ns (ring period 752 ps), the windows overran with tc rising 240, 226, 181 and 118 ps after the restart edge and each kept 20 cycles. With tc rising 43 ps after the restart edge, the window held 19 cycles. A second run at a 7.475 ns reference period held 20 cycles in every window for tc from 389 to 972 ps after the restart edge.
 
-The failing case comes from the slow set. The set pulse crossed mid-supply 210 ps after the restart edge and the request 160 ps later, after the r fall that sampled tc (248 ps after the restart edge). The retime flop set and dropped en, and the request clear then fought the wide output pfet of the retime flop, so the flop output sat near 1.2 V and en stayed low for about 200 ps while r rose. The window that followed held 19 cycles. A working version will likely need the request set as fast as in the level-set cell, with only the end of the set pulse delayed. The cell is left as it was until a version passes both the divider bench and the overrun sweep.
+The failing case comes from the slow set. The set pulse crossed mid-supply 210 ps after the restart edge and the request 160 ps later, after the r fall that sampled tc (248 ps after the restart edge). The retime flop set and dropped en, and the request clear then fought the wide output pfet of the retime flop, so the flop output sat near 1.2 V and en stayed low for about 200 ps while r rose. The window that followed held 19 cycles. A working version will likely need the request set as fast as in the level-set cell, with only the end of the set pulse delayed. That version was not kept.
