@@ -1,0 +1,17 @@
+# Divider bench: reference operating point at ss_hot
+
+The divider bench at ss_hot (`signoff sim signoff/pll.toml divider --corner ss_hot`, commit 3cfcf86, schematic) gave no figure. One deck stopped with "Timestep too small" on the cal source at 7 ns, and the logs show that 7 of the 11 ratios started from an operating point in which the reference's resistor node xiref.xm sat at -141 V, xiref.pg at about -0.6 V and ibias near the rail. That point is a solution of the kit's resistor models, not a state of the circuit, but the transient holds it and the DAC then drives the ring far too fast. In an earlier run of the tt bench with the same cells (before the request latch's set nfet was widened), M = 14 and 15 started from the same kind of point (-139 V), the ring ran at a 356 ps period, and the first window of each held M + 1 cycles.
+
+Which ratios land there depends on nothing but the solver's path. Operating points of the bench decks alone (ss_hot, M = 10 to 20, run outside the repository) gave:
+
+| Cells | Runs at the non-physical point |
+|---|---|
+| as before this change | 0 of 11 (and 0 of 11 at tt) |
+| new restart, previous counter | 0 of 11 |
+| previous restart, new counter | 3 of 11 |
+| new restart and counter | 7 of 11 |
+| new cells, counter flops on clk without their buffer | 1 of 11 |
+
+No node of restart, prescaler or counter connects to the reference or the DAC. With `.nodeset v(xiref.xm)=0.05 v(xiref.x)=0.6 v(xiref.pg)=1.1 v(xiref.y)=1.4` every run started from the physical point (xiref.xm at 50 mV) and the divider passed at ss_hot (see Divider: terminal count too late for the faster ring). The start-up bench, whose decks set initial conditions, started from the physical point at every corner.
+
+The fix belongs in the reference or in the benches' operating point, not in the divider. It is open.
