@@ -34,6 +34,18 @@ For the overrun sweep (M = 20) the reference period was shortened so that the r 
 
 The overrun flop is clocked by start, which lags ref by a few gate delays, so a window whose tc is retimed within that time is a halt and a relaunch, not an overrun. In the dips of the +128 to +183 ps row the request had not yet risen when the late retime dropped en, and where en rose after r the ring waited up to about 115 ps for it, as after a halt. No case lost or added a cycle, and no relaunched ring was halted by the late window's terminal count.
 
+The same sweep at the other corners (M = 20, band 0, code 960, schematic, with the reference's operating point set by `.nodeset` at ss_hot, see Divider bench: reference operating point at ss_hot) gave:
+
+| Corner | Sampling r fall | en | overrun | g cycles between terminal counts |
+|---|---|---|---|---|
+| ff_cold | +132 to +139 ps | fell for 40 to 75 ps, ending near the r rise | set | 20 |
+| ff_cold | +280 to +1126 ps | stayed high | set | 20 |
+| ss_hot | -99 to +16 ps | fell 140 to 250 ps after the edge, rose with the request | low | 20 |
+| ss_hot | +152 to +244 ps | fell for 250 to 330 ps, or stayed high | set | 20 |
+| ss_hot | +288 to +603 ps | stayed high | set | 20 |
+
+At ss_hot the dips are longer because the request rises later, and the ring waited up to about 210 ps for en after r rose. That window then starts close to where a relaunch from a halt would start it, so it carries less lateness than the plant model assumes, while the logic counts it as late.
+
 ## The pulse-set version
 
 A version of the cell that set the request from a pulse on the restart edge was tried first and withdrawn.
