@@ -38,10 +38,10 @@ The same sweep at the other corners (M = 20, band 0, code 960, schematic, with t
 
 | Corner | Sampling r fall | en | overrun | g cycles between terminal counts |
 |---|---|---|---|---|
-| ff_cold | +132 to +139 ps | fell for 40 to 75 ps, ending near the r rise | set | 20 |
+| ff_cold | +132 to +139 ps | fell for 35 to 75 ps, ending near the r rise | set | 20 |
 | ff_cold | +280 to +1126 ps | stayed high | set | 20 |
 | ss_hot | -99 to +16 ps | fell 140 to 250 ps after the edge, rose with the request | low | 20 |
-| ss_hot | +152 to +244 ps | fell for 250 to 330 ps, or stayed high | set | 20 |
+| ss_hot | +152 to +244 ps | fell for 150 to 330 ps and rose with the request | set | 20 |
 | ss_hot | +288 to +603 ps | stayed high | set | 20 |
 
 At ss_hot the dips are longer because the request rises later, and the ring waited up to about 210 ps for en after r rose. That window then starts close to where a relaunch from a halt would start it, so it carries less lateness than the plant model assumes, while the logic counts it as late.
