@@ -22,7 +22,7 @@ The table gives the path in a 70 ns run of the divider bench deck (tt and ff_col
 
 ## Fix
 
-The counter registers its terminal flag one cycle ahead. A flop clocked with the count takes "c + 1 equals P" from the next-state logic and is preset to not terminal while load is low, so termb settles one flop delay after the prescaler output rises and no longer limits tc. The counter's flops take their clock through two inverters of their own, so the prescaler output drives only that buffer and the tc gate. The tc gate is a NOR2 with 2.5 µm series pfets and the clock pfet next to the output. In the restart cell the sample gate's tc and enable nfets are 0.84 µm instead of 0.42 µm.
+The counter registers its terminal flag one cycle ahead. A flop clocked with the count takes "c + 1 equals P" from the next-state logic and is preset to not terminal while load is low, so termb settles one flop delay after the prescaler output rises and no longer limits tc. The counter's flops take their clock through two inverters of their own, so the prescaler output drives only that buffer and the tc gate. The tc gate is a NOR2 with 2.5 µm series pfets and the clock pfet next to the output. In the restart cell the sample gate's tc and enable nfets are 0.84 µm instead of 0.42 µm. In 70 ns runs of the same deck (tt at M = 14, ff_cold at M = 20) the flops' clock rose 136 ps after the prescaler output at tt, and termb settled 291 ps (tt) and 209 ps (ff_cold) before the prescaler output fell.
 
 The restart cell now also has an inverter on g (see Restart: releasing the request at the first g fall). Its load slows band 0 at code 960 by 0.9 % at tt (566 to 571 ps a period).
 
