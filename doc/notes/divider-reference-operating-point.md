@@ -14,4 +14,6 @@ Which ratios land there depends on nothing but the solver's path. Operating poin
 
 No node of restart, prescaler or counter connects to the reference or the DAC. With `.nodeset v(xiref.xm)=0.05 v(xiref.x)=0.6 v(xiref.pg)=1.1 v(xiref.y)=1.4` every run started from the physical point (xiref.xm at 50 mV) and the divider passed at ss_hot (see Divider: terminal count too late for the faster ring). The start-up bench, whose decks set initial conditions, started from the physical point at every corner.
 
+The point belongs to the reference itself. A deck of the reference alone at ss_hot (cells/iref.spice, enb low, a diode-connected nfet of 4/1 µm for the DAC input, outside the repository) found the physical point from a plain operating point (xiref.xm at 50 mV, 49 µA from vdd). Started with `.nodeset` near the other point it converged there (xiref.xm at -141 V, xiref.x at -0.90 V, xiref.pg at -0.47 V, 1.33 mA from vdd), and a 2 µs transient from it stayed there.
+
 The fix belongs in the reference or in the benches' operating point, not in the divider. It is open.
