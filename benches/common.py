@@ -66,6 +66,17 @@ def includes(environment, kit_cells=True):
     return lines
 
 
+def reference_nodeset(path):
+    """A .nodeset near the bias reference's working point, for the reference instance at path.
+
+    The kit's xhigh-po resistor model has a second solution far outside its
+    range (the resistor node near -141 V at ss_hot, 1.3 mA from vdd), which
+    the operating point can land on. The guess steers it to the working point,
+    which the reference's start-up reaches in a power-up transient.
+    """
+    return f".nodeset v({path}.xm)=0.05 v({path}.x)=0.6 v({path}.pg)=1.1 v({path}.y)=1.4"
+
+
 def failure(text, ignore=None):
     """The first line of an ngspice log that reports a failure, or None.
 

@@ -141,6 +141,7 @@ def static_deck(environment, title, band, trim, schedule, stop, freerun=False, p
     ratio_pins = " ".join(f"ratio{bit}" for bit in range(4, -1, -1))
     lines += ["",
               "* The IP",
+              common.reference_nodeset("xpll.xiref"),
               f"xpll vdd 0 ref out early overrun phase count {dac_pins} {band_pins} {trim_pins} cal freerun "
               f"{ratio_pins} enb rst pll",
               "",
@@ -545,6 +546,7 @@ xctrl vdd 0 ref rst_n early overrun phase count {dac_pins} {band_pins} {trim_pin
 {held}
 
 * The IP and its link clock tree
+{common.reference_nodeset("xpll.xiref")}
 xpll vdd 0 ref out early overrun phase count {dac_pins} {band_pins} {trim_pins} cal freerun {ratio_pins} enb rst pll
 cload out 0 0.5p
 

@@ -285,3 +285,9 @@ def test_environment_must_be_complete(tmp_path):
     del variables["SIGNOFF_VDD"]
     with pytest.raises(common.BenchError, match="SIGNOFF_VDD"):
         common.environment_from(variables)
+
+
+def test_reference_nodeset_names_the_instance():
+    line = common.reference_nodeset("xpll.xiref")
+    assert line.startswith(".nodeset ")
+    assert "v(xpll.xiref.xm)=0.05" in line and "v(xpll.xiref.pg)=1.1" in line
