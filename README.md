@@ -102,4 +102,4 @@ Each bench is a Python command under `benches/` that writes plain ngspice decks,
 
 ## Open items
 
-`signoff/pending` lists every row that is not met yet, with its best figure and reason, and every part of the specification that is not built yet. The thermometer DAC and the ring's band bank without floating plates (review items F1 and F2) have been run in their own benches in a copy of the cells and are recorded with their netlists in `doc/notes/`, but are not yet in the cells. The restart and duty benches, the logic's flow, the ring's layout, two of the four planted faults and the datasheet are not built. CI prints the list after every run.
+`signoff/pending` lists every row that is not met yet, with its best figure and reason, and every part of the specification that is not built yet. The thermometer DAC (review item F1) has been run in its own bench in a copy of the cells and is recorded with its netlist in `doc/notes/`, but is not yet in the cells. The restart and duty benches, the logic's flow, the ring's layout, the layout fault and the datasheet are not built. CI prints the list after every run.
