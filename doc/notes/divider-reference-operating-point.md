@@ -16,4 +16,8 @@ No node of restart, prescaler or counter connects to the reference or the DAC. W
 
 The point belongs to the reference itself. A deck of the reference alone at ss_hot (cells/iref.spice, enb low, a diode-connected nfet of 4/1 µm for the DAC input, outside the repository) found the physical point from a plain operating point (xiref.xm at 50 mV, 49 µA from vdd). Started with `.nodeset` near the other point it converged there (xiref.xm at -141 V, xiref.x at -0.90 V, xiref.pg at -0.47 V, 1.33 mA from vdd), and a 2 µs transient from it stayed there.
 
-The fix belongs in the reference or in the benches' operating point, not in the divider. It is open.
+The fix belongs in the reference or in the benches' operating point, not in the divider.
+
+## Fix
+
+The divider decks and the whole-deck decks of the model and loop benches now carry a `.nodeset` on the reference's four inner nodes (`reference_nodeset` in `benches/common.py`). A nodeset only seeds the operating point's first guess and is released once the solver has converged, so it moves no physical solution. With it the divider bench at ss_hot gave count_errors 0 and retime_min_ps 172.7 (`signoff sim signoff/pll.toml divider --corner ss_hot`, schematic). The reference cell itself is unchanged: its start-up reaches the working point in a power-up transient, and the second solution lies far outside the resistor model's range.
