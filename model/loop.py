@@ -4,6 +4,7 @@ import copy
 from collections import deque
 
 import numpy as np
+from scipy import optimize
 
 from model import measure
 from model.plant import WINDOW
@@ -157,13 +158,7 @@ def calibrated_code(plant, band, ratio=20, windows=8):
     low, high = float(plant.ring.codes[0]), float(plant.ring.codes[-1])
     if not length_error(low) > 0 > length_error(high):
         raise ValueError(f"band {band} holds no code whose held windows last {ratio} cycles")
-    for _ in range(40):
-        middle = (low + high) / 2
-        if length_error(middle) > 0:
-            low = middle
-        else:
-            high = middle
-    return (low + high) / 2
+    return float(optimize.brentq(length_error, low, high, xtol=1e-6))
 
 
 def run(plant, logic, band, ratio, trim, windows):
