@@ -2,12 +2,13 @@
 .subckt dac vdd vss enb ibias dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 ictl
 
 * Bias chain, 20 uA through two resistors into the unit diode
-* The resistors stack the three gate levels without a diode each, which
-* would put ibias near 2.3 V. At tt the unit drains sit at 0.44 V, the
-* fine slices' common source p at 0.89 V and ibias at 1.47 V (1.50 V at
-* ss), inside the reference's output range.
-XRf ibias nm vss sky130_fd_pr__res_xhigh_po_0p35 l=1.4
-XRc nm nbr vss sky130_fd_pr__res_xhigh_po_0p35 l=5.1
+* The resistors set the three gate levels 20 uA R apart, where a diode
+* for each level put ibias at 2.3 V. At tt the unit drains sit at 0.38 V,
+* the fine slices' common source p at 0.80 V and ibias at 1.37 V. XRf
+* keeps p 0.43 V above m, so the column slices stay saturated, and XRc
+* sets m, the unit drains' level.
+XRf ibias nm vss sky130_fd_pr__res_xhigh_po_0p35 l=1.0
+XRc nm nbr vss sky130_fd_pr__res_xhigh_po_0p35 l=3.6
 * Unit source 1.54 uA, one thirteenth of the input. L = 4 um because at
 * 2 um a few mV of switch drop moved a row carry by 0.3 LSB.
 XMin nbr nbr vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=13
@@ -189,19 +190,22 @@ XMs1_0 e1 nf p vss sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 p
 XMs1_1 e1 nf p vss sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMs0_0 e0 nf p vss sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMsd ed nf p vss sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* Fine switches, one finger a slice so every group drain sits at one level
-XMon4 ictl dac4 e4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16
-XMoff4 vdd dacb4 e4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16
-XMon3 ictl dac3 e3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8
-XMoff3 vdd dacb3 e3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8
-XMon2 ictl dac2 e2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4
-XMoff2 vdd dacb2 e2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4
-XMon1 ictl dac1 e1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2
-XMoff1 vdd dacb1 e1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2
-XMon0 ictl dac0 e0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMoff0 vdd dacb0 e0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Fine switches, 0.42 um a slice so every group drain sits at one level
+* lvt, so an on drain follows ictl: standard switches held it a threshold
+* below vdd, 0.07 V above p at tt, and some mismatch samples pushed the
+* fine slices out of saturation.
+XMon4 ictl dac4 e4 vss sky130_fd_pr__nfet_01v8_lvt w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
+XMoff4 vdd dacb4 e4 vss sky130_fd_pr__nfet_01v8_lvt w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
+XMon3 ictl dac3 e3 vss sky130_fd_pr__nfet_01v8_lvt w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+XMoff3 vdd dacb3 e3 vss sky130_fd_pr__nfet_01v8_lvt w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+XMon2 ictl dac2 e2 vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMoff2 vdd dacb2 e2 vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMon1 ictl dac1 e1 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMoff1 vdd dacb1 e1 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMon0 ictl dac0 e0 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMoff0 vdd dacb0 e0 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * Dump slice steered like an off bit
-XMoffd vdd vdd ed vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMoffd vdd vdd ed vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Estimated wiring
 cw_nb nb vss 5f
