@@ -104,13 +104,14 @@ XMcol4 d4 nc m vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.
 XMcol5 d5 nc m vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMcol6 d6 nc m vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMcol7 d7 nc m vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* Level holders, gate nf like the fine slices, sized for four slices
+* Level holders on nf, as wide as four columns of fine slices
 XMqon ictl nf qon vss sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=128
 XMqoff vdd nf qoff vss sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=128
 * Steering tree of dac7..dac5
 * Each level passes the slices of its lower half up while its bit is
 * high and its upper half down while it is low, so every slice sees
-* three switches in series and no decoder is needed.
+* three switches in series and no decoder is needed. The switches widen
+* toward the root, 0.42 um for each slice they can carry.
 XMtls1 qon dac7 tls vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMtls0 p dacb7 tls vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMtly1 qon dac7 tly vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
