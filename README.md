@@ -76,7 +76,7 @@ Each block is one SPICE subcircuit under `cells/`, and `cells/pll.spice` connect
 | Block | Ports | Function |
 |---|---|---|
 | iref | vdd vss enb ibias | Resistor-defined 20 µA reference with start-up, mixed resistor types |
-| dac | vdd vss enb ibias dac9..dac0 ictl | Starving current I0 + code·Ilsb, fine bits by current division from a coarse unit cell, bias filtered below 1 MHz |
+| dac | vdd vss enb ibias dac9..dac0 ictl | Starving current I0 + code·Ilsb, thermometer-coded row cells and column slices with a fine divider of the next slice, bias filtered below 1 MHz |
 | ring | vdd vss ictl en band4..band0 g r | NAND restart gate symmetric in its inputs, two inverters, all starved on both rails, binary MIM band bank |
 | detector | vdd vss r en cal trim4..trim0 early | StrongARM sense amplifier and latch with its own clock buffer, gate-replica data input, trim and calibration inputs |
 | restart | vdd vss ref tc freerun cal g r en overrun phase rst | Reference divide-by-two, set-dominant restart request, tc retimed on r falling, overrun, cal and freerun modes, known state under rst |
@@ -91,6 +91,7 @@ Device sizes are set from the gm/ID and delay tables that `make tables` builds f
 | Bench | Cells | Figures |
 |---|---|---|
 | ring | ring, dac, iref | Tuning range, band overlap, DAC step at every coarse carry and at both ends of every band, band step |
+| dac | dac, ring, iref | Step at every coarse carry and both end steps over 12 mismatch samples, in LSB and as a window-end move at the 1 GHz band |
 | divider | ring, dac, iref, restart, prescaler, counter | Cycles per window for M = 10 to 20 from the first window after rst, retime margin |
 | startup | as divider | Cycles per window after rst from adverse initial states, en rises under rst |
 | detector | detector, ring, dac, iref | Decision threshold, trim range and step, decision delay |
@@ -102,4 +103,4 @@ Each bench is a Python command under `benches/` that writes plain ngspice decks,
 
 ## Open items
 
-`signoff/pending` lists every row that is not met yet, with its best figure and reason, and every part of the specification that is not built yet. The thermometer DAC and the ring's band bank without floating plates (review items F1 and F2) have been run in their own benches in a copy of the cells and are recorded with their netlists in `doc/notes/`, but are not yet in the cells. The restart and duty benches, the logic's flow, the ring's layout, two of the four planted faults and the datasheet are not built. CI prints the list after every run.
+`signoff/pending` lists every row that is not met yet, with its best figure and reason, and every part of the specification that is not built yet. The two-level thermometer DAC (review item F1) is in the cells and has been run in the DAC and ring benches at tt, but not yet in the other benches or at the other corners (`doc/notes/dac-thermometer.md`). The restart and duty benches, the logic's flow, the ring's layout, two of the four planted faults and the datasheet are not built. CI prints the list after every run.

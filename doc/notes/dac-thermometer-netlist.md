@@ -1,6 +1,6 @@
 # Thermometer DAC, netlist
 
-This is the DAC of dac-thermometer.md as it was run in the DAC bench over 12 mismatch samples and in the ring bench at tt (schematic). It is listed here because it is not yet in `cells/dac.spice` (see that note for why).
+This is the first thermometer DAC of review item F1, as it was run in the DAC bench over 12 mismatch samples and in the ring bench at tt (schematic), with I0 at 72 units. It met its carry rows but held about 560 kit devices, most of them in its decoder, and the ring bench took 41 minutes with it against about 8. The two-level design in `cells/dac.spice` replaced it (dac-thermometer.md), and it is kept here because that note compares the simulation cost of both.
 
 ```
 * Starving-current DAC

@@ -1,75 +1,110 @@
 # Thermometer-coded DAC
 
-Review item F1. The DAC below was built and run in the DAC and ring benches in a copy of the cells, and every row it was run against holds. It is not yet in `cells/dac.spice`, because it holds about 560 kit devices against 66 (see Simulation cost): a ring deck loads in 15 s instead of 1.2 s and runs about six times slower, the ring bench took 41 minutes at tt against its 15-minute limit, and the whole-deck model and loop benches would roughly double in time. Its netlist is listed in dac-thermometer-netlist.md. The next step is to cut the device count, for example by letting the steering switches of each cell decode the row and column lines themselves (three switches to ictl, two to the divider and three to vdd a cell, with no gate), which would bring the DAC near 350 devices.
+Review item F1. The DAC in `cells/dac.spice` is thermometer-coded in two levels with a fine divider below them, so every coarse carry is positive under mismatch by construction. It holds 157 kit devices (149 transistors, 5 resistors, 3 capacitors) and 64 internal nodes, against 72 devices and 34 nodes in the binary DAC it replaces and about 560 devices in the first thermometer design (listed in dac-thermometer-netlist.md). The ring bench takes about as long with it as with the binary DAC.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.8 V and ground |
+| enb | in | Power-down, active high. Pulls the three bias gates to vss |
+| ibias | in | 20 µA from the reference |
+| dac9..dac0 | in | Code, dac9 most significant |
+| ictl | out | Starving current I = I0 + code·Ilsb, sunk from the ring's input diode |
 
 ## Design
 
-The starving current is I = I0 + code·Ilsb, with I0 from 72 unit sources (110.7 µA at tt, DAC alone with ictl held at 1.15 V) and the 32-unit span from 32 identical coarse cells. Every unit and cell carries 1.54 µA, one thirteenth of the 20 µA bias, so Ilsb is 48 nA. The nominal current at every code is the same as in the binary-weighted DAC that it replaces.
+Every unit carries 1.54 µA, one thirteenth of the bias. I0 is 88 units and the span is 32 units, so Ilsb is 48 nA, as in the binary DAC.
 
-The five coarse bits (dac9..dac5, value C) are decoded inside the block into a thermometer code on(i) = (C > i). Each cell i has three ways out.
+The code is split three ways, and each level passes on only the one element that the next level divides.
 
-| Coarse value | Cell i | Its current goes to |
+| Level | Bits | Elements | Element i is on (to ictl) | Selected | Off (to vdd) |
+|---|---|---|---|---|---|
+| Row cells | dac9, dac8 (row R) | 4 cells of 8 units | R > i | R = i, to the column slices | R < i |
+| Column slices | dac7..dac5 (column C) | 8 slices of the selected cell | C > i | C = i, to the fine divider | C < i |
+| Fine divider | dac4..dac0 | 32 slices of the selected column slice | binary groups of 16, 8, 4, 2 and 1 slices by their bit | | the dump slice, always |
+
+At a column carry (32k - 1 to 32k) the divided slice, of which 31 shares reached ictl, goes to ictl whole, and the next slice enters the divider with every share off. At a row carry the divided cell, of which 7 slices and 31/32 of the eighth reached ictl, goes to ictl whole. Either way the step is the dump slice's share of one column slice, so it is positive whatever the mismatch of the cells, the slices or the fine groups. The fine slices share gate and source, and so do the column slices, so each level's split depends only on the matching of its own devices.
+
+No decoder gates are needed. A row cell's on, off and select paths are one or two switches in series or in parallel, gated by dac9, dac8 and their complements (cell 0 has no off path and cell 3 no on path). The column slices go through a three-level switch tree. At each level the lower half goes up (toward on) while the level's bit is high and the upper half goes down (toward off) while it is low, so every slice passes three switches and the tree needs 40 of them. The only logic is the ten bit inverters.
+
+Each row cell and I0 have their own cascode, so a unit's drain never moves when another cell switches (DAC shared cascode). On and off leave through the cascode, and the selected path leaves below it through two 8 µm switches into the column slices' common source m. An always-on 4 µm switch in the cascode path gives the unit the same drop both ways (DAC select switch drop). The drains of on and off column slices go to qon and qoff, two lvt level holders on the fine slices' gate, which hold them within tens of millivolts of the fine divider's common source p (DAC column slice drain level). The fine switches are lvt, 0.42 µm a slice, so every group drain follows ictl when on (DAC fine switch size, DAC fine headroom).
+
+The three gate levels come from one 20 µA branch: the unit diode sets nb, and two resistors in series above it set nc and nf, each through its own 550 kΩ and 0.98 pF filter. With the header that signoff writes for tt, and the ring as the load at code 527, the levels are:
+
+| Node | Voltage | Set by |
 |---|---|---|
-| C > i | on | ictl, through its own cascode |
-| C = i | selected | the fine divider |
-| C < i | off | vdd, through its own cascode |
-
-The fine divider is 32 slices that share gate and source. 31 of them are steered to ictl or vdd by the fine bits (16, 8, 4, 2 and 1 slices for dac4..dac0), and one dump slice always goes to vdd. At a coarse carry (32k - 1 to 32k) cell k - 1 moves from the divider, where 31 of its 32 shares reached ictl, to ictl whole, and cell k enters the divider with every share on vdd. The step is the dump slice's share of one cell, so it is positive whatever the mismatch of the cells or the slices. The cell's cascode is 32 slices in parallel, so the unit's drain sits at the same voltage in the divider and on ictl, and its current is the same in both.
+| nb | 0.70 V | unit diode |
+| m (unit drains) | 0.38 V | nc less a column slice's VGS |
+| p (fine sources) | 0.80 V | nf less a fine slice's VGS |
+| fine drains, on | 1.12 V | ictl through an lvt switch |
+| ibias | 1.37 V | top of the chain (1.40 V with the binary DAC) |
 
 | Part | Size | Reason |
 |---|---|---|
-| Unit source | 1/2 µm | gm/ID near 11 at 1.54 µA, as before |
-| Cell cascode | 32 × 1/8 µm | the divider's slices, so the unit sees one drain voltage both ways |
-| Divider slice | 1/8 µm, one instance each | gm/ID near 20 at 48 nA, about 3.5 % current sigma in the kit's model |
-| Divider path switches | 2 in series, 1/0.15 µm | a few mV at 1.54 µA, below the cascode |
-| ictl and vdd switches | 0.42/0.15 µm nmos | the cascode holds the current, and t stays near 1 V both ways |
-| Decoder gates | 0.42 and 0.84/0.15 µm | static logic, nanoseconds to settle before the next restart |
+| Unit source, I0 and cells | 2/4 µm | 1.54 µA. At 1/2 µm a 4 mV switch drop moved a row carry by 0.3 LSB |
+| Cascodes, column slices | 2/8 µm, one a unit | equal density, so a cell's unit sees the same drain on its cascode and at m |
+| Fine slices and dump | 2/8 µm lvt, one instance each | 48 nA. lvt keeps p low enough under the fine drains. Separate instances, because the kit draws one mismatch value per instance whatever its m (DAC slice mismatch) |
+| Level holders qon, qoff | 128 × 2/8 µm lvt | the density of four columns of fine slices, so qon and qoff sit near p |
+| Select switches | 8 µm | a few mV at 12 µA |
+| Matching switch | 4 µm | the two select switches in series |
+| Column tree switches | 1.68, 0.84, 0.42 µm from the root | the same current density at each level |
+| Fine switches | lvt, 0.42 µm a slice (6.72 µm for bit 4) | the same drain level for every group |
+| Bias resistors | xhigh_po, 1.0 and 3.6 µm | p 0.43 V above m, m at 0.38 V |
 
-The decoder is an and-or gate with its complement (dac_ao21) built from kit transistors: row signals from dac9 and dac8, column signals from dac7..dac5, and on(i) = row above, or row equal and column above. The kit's standard cells were tried first. Their netlists place the drains on the rails, and ten kit inverters were enough to send the binary DAC's operating points into gmin stepping, where the same inverters as kit transistors were not. The DAC still needs gmin stepping at many codes without them (DAC operating-point convergence).
+## Mismatch
 
-Each divider slice is its own instance because the kit draws one mismatch value for an instance whatever its m. A group written as one instance with m = 16 moves as a single device, which made the bit-3 carry read 2.0 LSB in one sample.
-
-The gate filters (550 kΩ and 0.98 pF on each bias gate), the power-down transistors and I0 (XUfix with units = 72 and XMonfix with m = 72) are unchanged. The cascode gate nc now also carries about 8200 µm² of slice gate, so the filter's corner is lower and the bias takes longer to settle after power-down.
-
-## Mismatch, before and after
-
-Before, the coarse bits switched binary groups of separate units and the fine array divided a unit of its own. The design review ran the DAC alone at DC on the kit's mismatch models (ictl held at 1.15 V, 20 µA bias, 10 samples) and found the step from 511 to 512 between -28 and +30 LSB, 255 to 256 between -15 and +18 LSB and 31 to 32 between -0.9 and +3.7 LSB. The same deck here with seed 12 gave +31 LSB at 511 to 512.
-
-After, the DAC alone in the same deck (seeds 0 and 11 to 17) gave every coarse carry between 0.95 and 1.09 LSB, both end steps between 0.92 and 1.06 LSB, and the fine bit-4 carry (527 to 528) between 0.70 and 1.24 LSB.
-
-The DAC bench of that copy (benches/dac.py there, not yet in the project) measures the DAC loaded by the ring's starving mirror with the ring halted, reading the ring's supply current, which is the abscissa of the ring bench's gain fits too. It runs one DC sweep through both codes of every coarse carry, both end steps, the fit codes and the fine carries of cell 16, two decks side by side. It then runs a transient at each fit code of the band that holds 1 GHz and converts each step to a window-end move with that band's fitted gain, as the ring bench does. Each mismatch sample runs all of it, and two samples give different currents (ring current at code 0 of 222.7 µA for seed 1 and 238.0 µA for seed 2).
-
-Over 12 samples at tt (`signoff sim signoff/pll.toml dac --corner tt --samples 12 -j 1`, schematic, seeds 1 to 12) every row holds:
+`signoff sim signoff/pll.toml dac --corner tt --samples 12 -j 1`, schematic, seeds 1 to 12, DAC bench:
 
 | Figure | Least | Greatest | Row |
 |---|---|---|---|
-| dac.carry_step_min_lsb | 0.887 | 1.012 | dac_carry_positive, at least 0.5 |
-| dac.carry_step_max_lsb | 1.035 | 1.154 | |
-| dac.carry_step_min_ps | 2.58 ps | 3.17 ps | dac_carry_min, at least 2 |
-| dac.carry_step_max_ps | 4.05 ps | 5.17 ps | dac_carry_max, at most 6 |
-| dac.end_step_min_lsb | 0.914 | 1.021 | |
-| dac.end_step_max_ps | 3.89 ps | 4.86 ps | |
-| dac.fine_step_min_lsb | 0.638 | 1.016 | |
-| dac.fine_step_max_lsb | 1.026 | 1.316 | |
-| dac.band_1ghz | 3 | 3 | |
+| dac.carry_step_min_lsb | 0.858 | 0.960 | dac_carry_positive, at least 0.5 |
+| dac.carry_step_max_lsb | 1.070 | 1.150 | |
+| dac.carry_step_min_ps | 2.96 ps | 3.43 ps | dac_carry_min, at least 2 |
+| dac.carry_step_max_ps | 5.01 ps | 5.74 ps | dac_carry_max, at most 6 |
+| dac.fine_step_min_lsb | 0.540 | 0.967 | |
+| dac.fine_step_max_lsb | 1.041 | 1.356 | |
+| dac.band_1ghz | 7 | 7 | |
+| dac.dac_seconds | 47 s | 79 s | |
 
-The carries spread from 0.89 to 1.15 LSB, which is the dump slice's share scaled by each cell's own current (about 3 % sigma a cell). The largest window-end move is at the first carry, where the current is lowest, and the smallest near the top code. The fine carries of cell 16 (bits 1 to 4) reach 0.64 LSB in one sample, so the slices hold the fine steps within 0.5 to 1.5 LSB over these samples with little margin. No row judges them.
+Every sample meets the three rows. A sample took 47 to 79 s and the whole run 719 s, so the bench's limit of 15 minutes holds all twelve samples run one at a time. The carries spread from 0.86 to 1.15 LSB. Without mismatch (the same ring deck with signoff's tt header) they spread from 0.91 to 1.09 LSB in a pattern that repeats in every row cell, about 1.08 into columns 1 and 7 and 0.91 into column 4. The likely cause is that qon and qoff sit a few tens of millivolts from p, by an amount that depends on how many slices each carries. The largest window-end move is at the first carry (31 to 32), where the current is lowest, and it leaves 0.26 ps to the dac_carry_max limit. Those fine carries reach 0.54 LSB in one sample, so the fine slices hold the fine step within 0.5 to 1.5 LSB over these samples with little margin.
 
-## Runs
+The bench (`benches/dac.py`) loads the DAC with the ring's starving mirror and halts the ring. One deck reads the ring's supply current at both codes of every coarse carry, both end steps, the fit codes and the fine carries of the column slice that code 512 selects (codes 513 to 528). A second part runs the fit codes at the bands within 15 % of 1 GHz and fits their gain, as the ring bench does. Each step is given in LSB of the span from code 0 to 1023, and as a window-end move with the fitted gain of the band that holds 1 GHz. The carry figures include both end steps. The fine steps are printed but judged by no row.
 
-| Run | Corner | Result |
-|---|---|---|
-| DAC alone, ictl held at 1.15 V, ideal 20 µA, kit mismatch models, seeds 11 and 12, binary DAC | tt | 511 to 512 read +31 LSB with seed 12 |
-| The same deck, thermometer DAC, seeds 0 and 11 to 17 | tt | carries 0.95 to 1.09 LSB |
-| `signoff sim signoff/pll.toml dac --corner tt --samples 12 -j 1` | tt, 12 samples | every row met, 121 to 180 s a sample |
-| `signoff sim` of the ring bench at tt, from a copy of signoff/pll.toml with minutes = 60 and the bench run with two sweep workers instead of three | tt | ring.f_low_mhz 294.6, f_high_mhz 1411.5, overlap_pct 48.3, step_min_ps 2.60, step_max_ps 5.45, band_step_max 1.097, so range_low, range_high, band_overlap, dac_step_min, dac_step_max and band_step are met. The window check gave 3.854 ps direct against 3.775 ps fitted at band 3, code 382. The bench took 2458 s against its 15 minutes |
+## Ring bench
 
-The bench's samples ran one at a time (-j 1) because each sample runs two ngspice processes side by side.
+`signoff sim signoff/pll.toml ring --corner tt`, schematic, with this DAC in the cells:
 
-An operating point of the ring deck at code 0 with the header of sample 2 read a ring current of 246.5 µA, where the DC sweep of the same sample read 238.0 µA. The two decks differ only in their code sources (V sources against B sources driven by the sweep index), so the kit's draw may not land on the same devices in both. The carry figures in LSB come from the DC sweep alone. The figures in ps combine the sweep's current ratios with the ring gain from the transient decks, and a common scale of the current cancels there, but a different draw of the ring's own mirror would not. This is not resolved.
+| Row | Figure | Two-level DAC | Binary DAC | Limit |
+|---|---|---|---|---|
+| range_low | ring.f_low_mhz | 318.0 MHz | 320.1 MHz | at most 500 |
+| range_high | ring.f_high_mhz | 1772.6 MHz | 1780.6 MHz | at least 1000 |
+| band_overlap | ring.overlap_pct | 51.9 % | 51.9 % | at least 10 |
+| dac_step_min | ring.step_min_ps | 2.39 ps | 2.53 ps | at least 2 |
+| dac_step_max | ring.step_max_ps | 5.68 ps | 5.32 ps | at most 6 |
+| band_step | ring.band_step_max | 1.090 | 1.091 | at most 1.13 |
+| ring_drift | ring.drift_ps | 0.28 ps | 0.18 ps | at most 2 |
+| | ring.kvco_ps_per_code, fitted and direct | 4.205 and 4.164 ps at band 7, code 387 | 4.239 and 4.256 ps at band 7, code 361 | |
+| | ring.ictl_v | 1.1375 V | 1.1373 V | |
+| | ring.ring_seconds | 392 s | 290 s | 15 minutes |
+
+Every ring row holds with the two-level DAC. The binary DAC column is the same bench run on the binary DAC of commit 66d4fea, one run after the other on the same shared machine. The DAC's nominal current follows the binary DAC's to within 1 % (ring supply current 278.5 against 280.8 µA at code 0 and 368.6 against 371.6 µA at code 1023, ring deck with signoff's tt header), so the tuning figures hardly move. The step figures move because the carries of the two DACs differ.
 
 ## Simulation cost
 
-The DAC now holds about 560 kit devices against 66 before. Loading a ring, DAC and reference deck went from 1.2 s to 15 s, and a ring transient at 1 GHz (op and 20 ns) took about 16 s against 2.7 s. In that copy, ring decks set the code and band with alter instead of alterparam and reset, so a deck is parsed once. The divider and detector benches still reset between runs and pay the load each time.
+The decks below hold iref, DAC and ring as the ring bench builds them, with signoff's tt header, run one at a time with one thread (schematic). The load is the time to parse and set up a deck, and a code change is one alterparam, reset and operating point.
 
-A DC sweep through the codes still needs gmin stepping at most points with the ring as the load, about 2 s a code. Tolerances tighter than reltol = 1e-6 made ngspice give up on the operating point and fall back on a transient, whose bias gates had not settled (67 nA through the 550 kΩ filter in one sample). In that copy, the DAC bench and the ring bench's DC table fail when that fallback appears.
+| DAC | Kit devices | Load | Code change | Transient, op and 20.5 ns at band 3, code 382 |
+|---|---|---|---|---|
+| binary | 72 | 1.1 s | 0.60 s | 1.54 s |
+| first thermometer design | about 560 | 13.0 s | 4.6 s | 13.9 s |
+| two-level thermometer | 157 | 1.7 s | 1.05 s | 2.80 s |
+
+The time goes into the reset that each code change needs and into the transient's device evaluations, both of which grow with the device count. The operating point itself takes 0.01 to 0.15 s with the binary and two-level DACs and about 0.5 s with the first thermometer design. Dynamic gmin stepping appears at 2 of the 6 codes with the binary DAC, 4 with the two-level DAC and 6 with the first thermometer design.
+
+The ring bench took 392 s with the two-level DAC against 290 s with the binary DAC in the runs above, and 462 s with the first version of the two-level DAC earlier in the same session, The first thermometer design took 2458 s in its own run, with two sweep workers instead of three, against the bench's 15-minute limit. Other people's simulations shared the machine during all of these runs.
+
+## Open
+
+- The DAC and ring benches were run with this DAC at tt only. ss_hot and ff_cold, and the divider, start-up, detector, model and loop benches, have not been run with it.
+- The row cells (m = 8) and I0 (m = 88) are single instances, so each draws the mismatch of one unit. That overstates their spread, which moves only the size of an LSB between rows, not the sign of any carry.
