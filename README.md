@@ -103,4 +103,4 @@ Each bench is a Python command under `benches/` that writes plain ngspice decks,
 
 ## Open items
 
-`signoff/pending` lists every row that is not met yet, with its best figure and reason, and every part of the specification that is not built yet. The two-level thermometer DAC (review item F1) is in the cells and has been run in the DAC and ring benches at tt, but not yet in the other benches or at the other corners (`doc/notes/dac-thermometer.md`). The restart and duty benches, the logic's flow, the ring's layout, two of the four planted faults and the datasheet are not built. CI prints the list after every run.
+`signoff/pending` lists every row that is not met yet, with its best figure and reason, and every part of the specification that is not built yet. The two-level thermometer DAC (review item F1) is in the cells and has been run in the DAC and ring benches at tt and ss_hot, but not yet at ff_cold or in the other benches (`doc/notes/dac-thermometer.md`). The restart and duty benches, the logic's flow, the ring's layout, two of the four planted faults and the datasheet are not built. CI prints the list after every run.

@@ -104,7 +104,25 @@ The time goes into the reset that each code change needs and into the transient'
 
 The ring bench took 392 s with the two-level DAC against 290 s with the binary DAC in the runs above, and 462 s with the first version of the two-level DAC earlier in the same session, The first thermometer design took 2458 s in its own run, with two sweep workers instead of three, against the bench's 15-minute limit. Other people's simulations shared the machine during all of these runs.
 
+## Other corners
+
+At ss_hot, `signoff sim signoff/pll.toml ring --corner ss_hot` (schematic) meets every ring row: f_low_mhz 250.8, f_high_mhz 1379.1, overlap_pct 51.0, step_min_ps 2.03, step_max_ps 5.70, band_step_max 1.121 and drift_ps 0.25, in 432 s. The smallest step leaves 0.03 ps to its limit, against 2.36 ps with the binary DAC (ring-speed-margin.md). `signoff sim signoff/pll.toml dac --corner ss_hot`, which runs the 12 mismatch samples of the rows, meets all three rows:
+
+| Figure | Least | Greatest | Row |
+|---|---|---|---|
+| dac.carry_step_min_lsb | 0.725 | 0.848 | dac_carry_positive, at least 0.5 |
+| dac.carry_step_min_ps | 2.38 ps | 2.94 ps | dac_carry_min, at least 2 |
+| dac.carry_step_max_ps | 4.73 ps | 5.41 ps | dac_carry_max, at most 6 |
+| dac.fine_step_min_lsb | 0.615 | 0.980 | |
+
+The carries are lower at ss_hot than at tt. Without mismatch (the ring deck with the ss_hot header, DAC bench codes) they spread from 0.81 to 1.04 LSB, and the carries into column 4 are the lowest in every row cell (0.81 to 0.82 LSB). This is the same pattern as at tt, larger, and likely sets the ring bench's smallest step there (895 to 896 lies near the top code, where a code moves the window end least).
+
+At the crossing of ss devices, 1.71 V and -40 °C (the ss_hot header with .temp -40, the ring deck without mismatch, DAC bench codes) the carries spread from 0.95 to 1.16 LSB and the fine carries from 0.93 to 1.07 LSB. ictl sits at 0.89 V there, so an on fine drain is only 0.07 V above p (0.82 V). No mismatch run was made at the crossing, and the fine slices may leave saturation in some samples.
+
+ff_cold was not run. Its DAC bench was started and stopped, because signoff ran its samples in parallel beyond the three cores available.
+
 ## Open
 
-- The DAC and ring benches were run with this DAC at tt only. ss_hot and ff_cold, and the divider, start-up, detector, model and loop benches, have not been run with it.
+- The DAC and ring benches were run with this DAC at tt and ss_hot. ff_cold, and the divider, start-up, detector, model and loop benches, have not been run with it.
+- The ring's smallest step at ss_hot (2.03 ps) and the fine headroom at the slow cold crossing (0.07 V) are thin. The first comes from the column slices' drain levels and the second from the three-level stack under ictl. Wider margins would need level holders that follow the number of slices they carry, and a lower p.
 - The row cells (m = 8) and I0 (m = 88) are single instances, so each draws the mismatch of one unit. That overstates their spread, which moves only the size of an LSB between rows, not the sign of any carry.
