@@ -102,11 +102,11 @@ The decks below hold iref, DAC and ring as the ring bench builds them, with sign
 
 The time goes into the reset that each code change needs and into the transient's device evaluations, both of which grow with the device count. The operating point itself takes 0.01 to 0.15 s with the binary and two-level DACs and about 0.5 s with the first thermometer design. Dynamic gmin stepping appears at 2 of the 6 codes with the binary DAC, 4 with the two-level DAC and 6 with the first thermometer design.
 
-The ring bench took 392 s with the two-level DAC against 290 s with the binary DAC in the runs above, and 462 s with the first version of the two-level DAC earlier in the same session, The first thermometer design took 2458 s in its own run, with two sweep workers instead of three, against the bench's 15-minute limit. Other people's simulations shared the machine during all of these runs.
+The ring bench took 392 s with the two-level DAC against 290 s with the binary DAC in the runs above, and 462 s with the first version of the two-level DAC earlier in the same session. The first thermometer design took 2458 s in its own run, with two sweep workers instead of three, against the bench's 15-minute limit. Other people's simulations shared the machine during all of these runs.
 
 ## Other corners
 
-At ss_hot, `signoff sim signoff/pll.toml ring --corner ss_hot` (schematic) meets every ring row: f_low_mhz 250.8, f_high_mhz 1379.1, overlap_pct 51.0, step_min_ps 2.03, step_max_ps 5.70, band_step_max 1.121 and drift_ps 0.25, in 432 s. The smallest step leaves 0.03 ps to its limit, against 2.36 ps with the binary DAC (ring-speed-margin.md). `signoff sim signoff/pll.toml dac --corner ss_hot`, which runs the 12 mismatch samples of the rows, meets all three rows:
+At ss_hot, `signoff sim signoff/pll.toml ring --corner ss_hot` (schematic) meets every ring row: f_low_mhz 250.8, f_high_mhz 1379.1, overlap_pct 51.0, step_min_ps 2.03, step_max_ps 5.70, band_step_max 1.121 and drift_ps 0.25, in 432 s. The smallest step leaves 0.03 ps to its limit, against 2.36 ps with the binary DAC (ring-speed-margin.md). `signoff sim signoff/pll.toml dac --corner ss_hot`, which runs the 12 mismatch samples of the rows side by side (320 s), meets all three rows:
 
 | Figure | Least | Greatest | Row |
 |---|---|---|---|
@@ -119,7 +119,7 @@ The carries are lower at ss_hot than at tt. Without mismatch (the ring deck with
 
 At the crossing of ss devices, 1.71 V and -40 °C (the ss_hot header with .temp -40, the ring deck without mismatch, DAC bench codes) the carries spread from 0.95 to 1.16 LSB and the fine carries from 0.93 to 1.07 LSB. ictl sits at 0.89 V there, so an on fine drain is only 0.07 V above p (0.82 V). No mismatch run was made at the crossing, and the fine slices may leave saturation in some samples.
 
-ff_cold was not run. Its DAC bench was started and stopped, because signoff ran its samples in parallel beyond the three cores available.
+ff_cold was not run. Its DAC bench was started and stopped, because signoff ran its twelve samples side by side and the machine was shared.
 
 ## Open
 
