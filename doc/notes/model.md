@@ -79,3 +79,5 @@ The detector's threshold in the whole deck lies on the late side, where the dete
 With the plant of that run, presets 16 codes from its lock code give 14 updates from the early start and 9 from the late one, where the late start's fourth overrun (past 122 ps) sends the logic back to ACQUIRE. The loop bench has not been run with the model yet. Its last transistor run at tt, with the logic in TRACK alone, needed 27 and 17 updates.
 
 The loop bench was then run at tt with the logic in d_cosim (`signoff sim signoff/pll.toml loop --corner tt`, schematic): from presets 16 codes either side of the calibrated code 226, the transistor loop needed 26 updates from the early start and 9 from the late one, the model 7 and 10, so loop.agreement_pct read 271 %. The late start overran, lost lock and reacquired in the fast gear in both. The early start's count is still set by the band plates' drift in the whole deck.
+
+With the band bank without floating plates in the cells (binary DAC, restart and counter as before the terminal-count change), the loop bench at tt gave updates of 17 (early) and 10 (late) against the model's 14 and 10, so agreement_pct read 21.4 %. The model's presets then started from its free-running lock code, which leaves out the gate's delay near lock (model-agreement-reference.md). From its own calibrated code (288, against the free-running 286) the model gave 16 and 10 against the transistors' 16 and 11, and agreement_pct read 10 % (`signoff sim signoff/pll.toml loop --corner tt`, schematic, 2120 s). The same run gave lock_error_ps 22.6, f_out_mhz 1000.0, retime_margin_ps 394, spur_dbc -27.2 and power_mw 4.47.
