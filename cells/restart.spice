@@ -201,8 +201,8 @@ xlate tcq start late vdd vss restart_flop
 
 * flag overrun when the retime flop is still clear as the request takes hold
 * The flag samples tcq on a copy of req, not on start, because en rises about 700 ps after the restart
-* edge at ss_hot. A terminal count retimed in between drops en and the ring is relaunched by the request,
-* so that window is a halt. Sampled on start, a window whose ring came 21 ps after en read as an overrun.
+* edge at ss_hot. A terminal count retimed in between drops en, and the detector is clocked when the request
+* raises en again. Sampled on start, such a window 21 ps late read as an overrun and its decision was lost.
 * The request clears tcq only after req rises, and not at all while rb is high, so the flag holds it.
 * The copy, flop and inverter are the cell's smallest parts, because the logic reads the flag 10 ns later
 * and the copy adds one minimum inverter to requestb.
