@@ -196,25 +196,13 @@ xretime tcb rb reqeff rstb tcq vdd vss restart_retime
 * drop en once the retime flop sets and nothing holds it
 xdrive tcq holdb en vdd vss restart_drive
 
-* note a retime flop still clear at the restart edge, which keeps the request for the whole high phase of ref
-xlate tcq start late vdd vss restart_flop
+* flag overrun when the retime flop is still clear at the restart edge
+xoverrun tcq start late vdd vss restart_flop
+xlateb late lateb vdd vss restart_inv
+xoverrunout lateb cal freerun overrun vdd vss restart_nor3
 
-* flag overrun when the retime flop is still clear as the request takes hold
-* The flag samples tcq on a copy of req, not on start, because en rises about 700 ps after the restart
-* edge at ss_hot. A terminal count retimed in between drops en, and the detector is clocked when the request
-* raises en again. Sampled on start, such a window 21 ps late read as an overrun and its decision was lost.
-* The request clears tcq only after req rises, and not at all while rb is high, so the flag holds it.
-* The copy, flop and inverter are the cell's smallest parts, because the logic reads the flag 10 ns later
-* and the copy adds one minimum inverter to requestb.
-xreqclock requestb reqclock vdd vss restart_inv
-xmissed tcq reqclock missed vdd vss restart_flop
-xmissedb missed missedb vdd vss restart_inv
-xoverrunout missedb cal freerun overrun vdd vss restart_nor3
-
-* clear both flags under rst; start and req stay low then, so the flops' own output devices are off
-* The clears are minimum nfets, because nothing fights them under rst.
+* clear overrun under rst; start stays low then, so the flop's own output devices are off
 XMlate late rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMmissed missed rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * wiring
 cw_refi refi vss 1f

@@ -1,15 +1,15 @@
-# Restart: overrun flag read on the request
+# Restart: overrun flag in the ss_hot staircase
 
-The overrun output tells the logic that the detector's decision for a window is void, because en never fell and the detector was not clocked. The retime flop in the restart cell sets when the terminal count is retimed on r falling and drops en. The overrun flag samples that flop. If it is still clear, the window's terminal count is masked by the request, en stays high, and the ring relaunches on its own late edge (see the architecture, One window, step 6).
+The overrun output tells the logic that the detector's decision for a window is void, because en never fell and the detector was not clocked. The retime flop in the restart cell sets when the terminal count is retimed on r falling and drops en. The overrun flag samples that flop. If it is still clear, the window's terminal count is masked by the request, en stays high, and the ring relaunches on its own late edge (see blockrestartpll architecture, One window).
 
-The flag is now sampled on a copy of the request latch output (req) instead of on start. A second flop on start still notes a retime flop that was clear at the restart edge, and only that flop decides whether the request ends at the first g fall or lasts for the high phase of ref (see Restart: releasing the request at the first g fall).
+A version that sampled the flag on a copy of the request latch output (req) instead of on start was tried and withdrawn, because the model bench then trusted a detector decision that was wrong (see Second failure). A second flop on start still notes a retime flop that was clear at the restart edge, and only that flop decides whether the request ends at the first g fall or lasts for the high phase of ref (see Restart: releasing the request at the first g fall).
 
 | Flop | Clock | Samples | Use |
 |---|---|---|---|
 | xlate | start (ref + 225 ps at ss_hot) | tcq | request length |
 | xmissed | reqclock, a copy of req (ref + 380 ps at ss_hot) | tcq | overrun output |
 
-The change adds 12 devices to the restart cell (139 to 151). The ports are unchanged.
+That version added 12 devices to the restart cell (139 to 151) and kept the ports. The cell is back at the start-clocked flag.
 
 ## Failure
 
@@ -41,11 +41,11 @@ At ss_hot en rises about 706 ps after the restart edge of ref, while start rises
 
 The ring came 21 ps after en, so the window carried 21 ps, which the detector reads, and the flag voided it. With the flag on start, windows were clean up to 43 ps early and flagged from 21 ps late at ss_hot, which leaves the detector's threshold inside the overrun range.
 
-## Fix
+## Tried fix
 
-The overrun flop is clocked by a copy of req. The request clears tcq only after req has risen, and a retime flop that has set holds tcq high against the clear until rb falls, so the flag reads tcq before the clear. A terminal count retimed before the request takes hold drops en, so the flag stays clear and the detector decides that window. A terminal count retimed later is masked, en stays high and the flag is set.
+The overrun flop was clocked by a copy of req. The request clears tcq only after req has risen, and a retime flop that has set holds tcq high against the clear until rb falls, so the flag reads tcq before the clear. A terminal count retimed before the request took hold dropped en, so the flag stayed clear and the detector decides that window. A terminal count retimed later was masked, en stayed high and the flag was set.
 
-## Checks
+## Checks of the tried fix
 
 The overrun deck is the coarse staircase deck with its code schedule replaced (ss_hot, schematic, outside the repository). It holds code 169 for three windows, then 140, 125 and three windows at 110, then code 169 again to 287 ns. The sampling r fall is given against the restart edge, and the ring's arrival against the en rise (x) only where en fell and rose again before r.
 
@@ -68,7 +68,7 @@ Every window held exactly 20 g cycles in both runs. The ring runs about 10 ps la
 
 Windows close to that boundary drop en for about 200 ps only. Whether the detector's precharge completes in that time was not checked.
 
-The added flop loads tcq with one more flop input, which slows en's fall by about 7 ps. Run with `signoff sim signoff/pll.toml divider --corner CORNER` (schematic), against the figures of Divider: terminal count too late for the faster ring:
+The added flop loaded tcq with one more flop input, which slowed en's fall by about 7 ps. Run with `signoff sim signoff/pll.toml divider --corner CORNER` (schematic), against the figures of Divider: terminal count too late for the faster ring:
 
 | Corner | count_errors | retime_min_ps | en_delay_max_ps | retime_min_ps before | en_delay_max_ps before |
 |---|---|---|---|---|---|
@@ -76,6 +76,21 @@ The added flop loads tcq with one more flop input, which slows en's fall by abou
 | ss_hot | 0 | 165.4 | 242.6 | 172.7 | 235.6 |
 | ff_cold | 0 | 106.8 | 151.3 | 112.1 | 146.6 |
 
-Every window held exactly M cycles for M = 10 to 20 at each corner, so a terminal count that comes while ref is high at M = 10 (ff_cold) is still retimed.
+Every window held exactly M cycles for M = 10 to 20 at each corner, so a terminal count that comes while ref is high at M = 10 (ff_cold) was still retimed.
 
 The start-up bench (`signoff sim signoff/pll.toml startup --corner CORNER`, schematic) gave count_errors 0 and reset_en_rises 0 at every corner, with retime_min_ps 139.6 (tt), 166.1 (ss_hot) and 107.2 (ff_cold).
+
+## Second failure
+
+With the req-clocked flag the model bench at ss_hot (`signoff sim signoff/pll.toml model --corner ss_hot --out build/signoff/m_ss_fix`, schematic, commit bd8670f) still failed, now with "a window 162 ps late ran clean and one 140 ps late overran":
+
+```
+model: coarse: 169:-249.3e, 140:15.8e, 137:85.2l, 134:151.5l, 131:239.5lo
+model: fine: 169:-249.3e, 132:15.0e, 130:161.9e, 128:139.9eo
+```
+
+The coarse staircase now flips the detector and overruns past its clean windows. In the fine staircase the window at code 130 (restart at 92.168 ns) dropped en for only 146 ps (92.683 to 92.829 ns), the flag stayed clear, and early stayed high although r came 162 ps after en. A dip that short is not enough for the detector, which precharges while en is low, so the flag must still void windows whose en dip is shorter than the detector needs. The dip length that the detector needs was not measured. A flag clocked between start and req, or one that samples en itself, is the next thing to try.
+
+## Status
+
+The cell is unchanged from commit 8818cc3. The model bench at ss_hot still fails, and the window-table ordering between the overrun and detector thresholds at ss_hot is open.
