@@ -44,7 +44,7 @@ test: env rtl
 # Run the typical-corner ring bench and plot its tuning curves
 ring: env
 	$(SIGNOFF) sim $(CONFIG) ring --corner tt
-	python3 benches/plot_ring.py $(SIM).ring/spec/ring/tt/ring.json doc/plots/ring_tuning.png
+	python3 benches/plot_ring.py $(SIM).ring/spec/ring/tt/ring_tuning.json --out doc/plots/ring_tuning.png
 
 # Run the typical-corner model bench
 model: env
@@ -59,18 +59,11 @@ loop: env rtl
 logic: env
 	$(SIGNOFF) sim $(CONFIG) logic --corner tt
 
-# Estimate the random jitter at tt through a scratch configuration that adds
-# the noise bench to pll.toml, and plot the phase noise by source
-NOISE_CONFIG := build/noise.toml
-NOISE_CELLS := "iref", "dac", "ring", "detector", "restart", "prescaler", "counter", "buffer"
-
+# Run the typical-corner model bench, whose jitter estimate gives the phase noise by source, and plot it
 noise: env
-	mkdir -p build
-	printf '%s\n' 'include = "$(CONFIG)"' '' '[[bench]]' 'name = "noise"' \
-		'command = "python3 benches/noise.py"' 'cell = [$(NOISE_CELLS)]' 'minutes = 30' > $(NOISE_CONFIG)
-	$(SIGNOFF) sim $(NOISE_CONFIG) noise --corner tt
-	python3 benches/plot_noise.py build/signoff/noise.sim.noise/spec/noise/tt/noise.json \
-		--out doc/plots/phase_noise.png --run "signoff sim $(NOISE_CONFIG) noise --corner tt (make noise)"
+	$(SIGNOFF) sim $(CONFIG) model --corner tt
+	python3 benches/plot_noise.py $(SIM).model/spec/model/tt/noise.json \
+		--out doc/plots/phase_noise.png --run "signoff sim $(CONFIG) model --corner tt (make noise)"
 
 # Run the divider over every ratio at every corner
 divider: env

@@ -1,6 +1,6 @@
 # Random jitter estimate
 
-The specification's jitter row asks for the integrated random jitter of the output at 1 GHz, 10 kHz to 50 MHz with the spurs (the bang-bang tones) left out, at most 12 ps rms (stretch 10), as an estimate from simulated sensitivities and device noise through the model. ngspice has no periodic noise analysis and its devices are silent in a transient, so a noiseless transient never shows random jitter. `benches/noise.py` builds the estimate from three kinds of ngspice run and `model/noise.py` holds the equations. The model bench imports `estimate()`; until it exists the estimate runs as a command bench through a scratch configuration that `make noise` writes (`build/noise.toml`, which includes `signoff/pll.toml` and adds the bench `noise`).
+The specification's jitter row asks for the integrated random jitter of the output at 1 GHz, 10 kHz to 50 MHz with the spurs (the bang-bang tones) left out, at most 12 ps rms (stretch 10), as an estimate from simulated sensitivities and device noise through the model. ngspice has no periodic noise analysis and its devices are silent in a transient, so a noiseless transient never shows random jitter. `benches/noise.py` builds the estimate from three kinds of ngspice run and `model/noise.py` holds the equations. The model bench imports `estimate()` and writes its result to noise.json beside the bench's figures. `make noise` runs the model bench at tt and plots that file.
 
 ## Method
 
@@ -15,7 +15,7 @@ All runs hold iref, dac and ring at the 1 GHz band and code, loaded as in the ri
 
 ## Results at tt
 
-Run: `make noise`, which is `signoff sim build/noise.toml noise --corner tt` (schematic). operating_point picked band 3, code 381, and the reference period was 998.1 ps. The window end (20th r rise) came at 20.28 ns, and one code moves it by 3.85 ps. Window-end moves per current: −81.1 ps/µA at ictl and +41.9 ps/µA at nbias. ISF peaks: 5.09 (g), 7.04 (s) and 6.25 (r) ps/fC. Twice the charge changed the ISF by at most 1.0 % of its peak. Loop: linearised gain 0.466, error at the detector 6.58 ps rms. The bench took 173 s from start to end, 42 s of it for the operating point and 131 s for the estimate, on an 8-core machine whose load stood near 9 from other runs. `doc/plots/phase_noise.png` is drawn from this run.
+Run: `signoff sim build/noise.toml noise --corner tt` through a scratch configuration that included `signoff/pll.toml` and added the estimate as a bench of its own (schematic, the ring with floating band plates and the binary DAC). operating_point picked band 3, code 381, and the reference period was 998.1 ps. The window end (20th r rise) came at 20.28 ns, and one code moves it by 3.85 ps. Window-end moves per current: −81.1 ps/µA at ictl and +41.9 ps/µA at nbias. ISF peaks: 5.09 (g), 7.04 (s) and 6.25 (r) ps/fC. Twice the charge changed the ISF by at most 1.0 % of its peak. Loop: linearised gain 0.466, error at the detector 6.58 ps rms. The bench took 173 s from start to end, 42 s of it for the operating point and 131 s for the estimate, on an 8-core machine whose load stood near 9 from other runs.
 
 | Source | Output jitter, 10 kHz to 50 MHz (ps rms) | Window-end jitter, new each window (ps rms) | Budget (ps rms) |
 |---|---|---|---|
