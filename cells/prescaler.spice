@@ -32,7 +32,7 @@ xstage2 q1 mc clk rst q2b vdd vss prescaler_stage
 XMp1 q1 q1b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMn1 q1 q1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* drive the counter's clock pin, its tc gate and flop clock buffer, about 6 fF of gates and 6 fF of wiring
+* drive the counter clock, about 20 fF of gates
 XMp2 out q1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMn2 out q1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

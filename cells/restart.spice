@@ -99,28 +99,8 @@ XMn2 m2 a2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 XMn3 y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends restart_aoi21
 
-* tc sample gate, AOI21 with the tc and enable nfets at 2x the minimum
-* tcb falls through the two series nfets on the tc path, which sets the setup at the retime flop
-.subckt restart_sample a1 a2 b y vdd vss
-XMp1 m1 a1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMp2 m1 a2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMp3 y b m1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMn1 y a1 m2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMn2 m2 a2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMn3 y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-.ends restart_sample
-
-* Effective request, NOR2 with pfets at 2x the minimum NOR2 so en rises as fast as from an inverter
-.subckt restart_release a b y vdd vss
-XMp1 m1 a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=4.36 ps=4.36
-XMp2 y b m1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=4.36 ps=4.36
-XMn1 y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMn2 y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-.ends restart_release
-
-* Request latch, AOI31 with the hold branch cut by keep
-* Pfets as in the AOI21, so the release is as fast as before; the hold stack only keeps a level.
-* The set nfet is 2x the minimum because requestb also drives the effective request gate.
+* Request latch, AOI31 with the hold branch cut by rstb
+* Pfets as in the AOI21, so the release is as fast as before; the hold stack only keeps a level
 .subckt restart_aoi31 a1 a2 a3 b y vdd vss
 XMp1 m1 a1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMp2 m1 a2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -129,7 +109,7 @@ XMp4 y b m1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.2
 XMn1 y a1 m2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMn2 m2 a2 m3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMn3 m3 a3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMn4 y b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMn4 y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends restart_aoi31
 
 * en driver, NAND2 into about 25 fF (ring gate 8 um, detector clock buffer, wiring)
@@ -159,39 +139,23 @@ xphasefall p refb phasefall vdd vss restart_flop
 * pass ref in the first half of a window only, never under rst
 xstart refb phasefall rst start vdd vss restart_start
 
-* hold the restart request until g is low (set-dominant); rst and a seen g fall cut the hold
-xrequest req g keep start requestb vdd vss restart_aoi31
+* hold the restart request until g is low (set-dominant); rst clears it at once
+xrequest req g rstb start requestb vdd vss restart_aoi31
 xrequesti requestb req vdd vss restart_inv
-
-* note the first g fall under the request, until start and the request are both low
-xgb g gb vdd vss restart_inv
-xdoneset req gb done doneset vdd vss restart_aoi21
-xdoneclear start req doneclear vdd vss restart_nor2
-xdone doneset doneclear done vdd vss restart_nor2
-xdoneb done doneb vdd vss restart_inv
-xkeep done rst keep vdd vss restart_nor2
-
-* end the request at the first g fall, unless the window overran or cal is set
-* After a halt the ring is relaunched once g falls, so the request ends there and a terminal count
-* that comes while ref is still high (M = 10 at ff_cold) is retimed. After an overrun the request
-* lasts while ref is high, as before, so that the late window's terminal count is ignored.
-xreleased late cal doneb released vdd vss restart_nor3
-xeffective requestb released reqeff vdd vss restart_release
-xeffectiveb reqeff reqeffb vdd vss restart_inv
 
 * hold en high for the request, in freerun, and in cal from the restart to the mid-window edge
 xcalb cal calb vdd vss restart_inv
 xcalphase calb p calphase vdd vss restart_nor2
-xhold reqeff freerun calphase holdb vdd vss restart_nor3
+xhold req freerun calphase holdb vdd vss restart_nor3
 
-* retime tc on r falling. tc is ignored while the effective request is set, and cal and rst set the flop on every r fall.
+* retime tc on r falling. tc is ignored while the request is set, and cal and rst set the flop on every r fall.
 * rst also presets the flop, which holds en low once the ring has halted at its next r fall. rst joins cal
 * ahead of the sample gate because tcb falls only about 70 ps before r at ff_cold and takes no more load.
 xcalrst cal rst calrstb vdd vss restart_nor2
 xcalrsti calrstb calrst vdd vss restart_inv
-xsample tc reqeffb calrst tcb vdd vss restart_sample
+xsample tc requestb calrst tcb vdd vss restart_aoi21
 xrb r rb vdd vss restart_clock
-xretime tcb rb reqeff rstb tcq vdd vss restart_retime
+xretime tcb rb req rstb tcq vdd vss restart_retime
 
 * drop en once the retime flop sets and nothing holds it
 xdrive tcq holdb en vdd vss restart_drive
@@ -209,7 +173,6 @@ cw_refi refi vss 1f
 cw_rstb rstb vss 2f
 cw_start start vss 1f
 cw_req req vss 1f
-cw_reqeff reqeff vss 1f
 cw_rb rb vss 1f
 cw_tcq tcq vss 1f
 cw_en en vss 3f

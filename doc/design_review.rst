@@ -102,7 +102,7 @@ Second review
      - No transistor run exercised the divider at any ratio but 20, so a missed swallow at ss_hot would lock every odd ratio one cycle short with every row met.
      - high
      - A transistor run of ring, restart, prescaler and counter at every corner for M = 10 to 20 fails unless every window holds exactly M cycles.
-     - ``divider_count`` in the divider bench at every corner. It is met at tt and ff_cold. At ss_hot the bench stops on a non-physical operating point of the reference (``doc/notes/divider-reference-operating-point.md``, listed in ``signoff/pending``).
+     - ``divider_count`` in the divider bench at every corner. With the faster ring the bench's band 0 at code 960 runs at 1.77 GHz at tt and 2.38 GHz at ff_cold, where the terminal count reaches the retime flop too late and en never falls (``doc/notes/divider-terminal-count-setup.md``, listed in ``signoff/pending``).
 
 Review of the first transistor loop
 -----------------------------------
@@ -136,8 +136,8 @@ The landed loop (schematic, every block as transistors, locked at tt) was read b
    * - F4
      - A terminal count within the reference's high phase is lost (M = 10 at 1.86 GHz, ff_cold), and releasing the request at the first g fall lets an overrun's in-flight terminal count halt the relaunched ring.
      - medium
-     - The request that holds en, masks tc and clears the retime flop ends at the first g fall after a halt, and keeps the whole high phase of ref after an overrun, so the late window's terminal count stays masked. The counter still loads on en, because its port list has no request input.
-     - ``divider_count`` at ff_cold, and an overrun sweep from -248 to +1490 ps in which every window kept 20 cycles (``doc/notes/restart-request-release.md``).
+     - The restart request reloads the counter, so the request can release at the first g fall.
+     - Not covered yet. A request that ends at the first g fall after a halt held M = 10 at ff_cold and passed the divider and start-up benches, but the whole deck then lost windows after a late window at tt, so it was withdrawn (``doc/notes/restart-request-release.md``). ``divider_count`` is listed in ``signoff/pending``.
    * - F5
      - Trim balances the detector's en path while operation uses its r path, which leaves about 20 ps at 3 sigma at 500 MHz.
      - high

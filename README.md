@@ -37,7 +37,7 @@ The figures below come from the schematic (no layout is drawn yet). The block be
 | jitter | model.rj_ps | 3.63 ps | no figure | 3.40 ps | at most 12 (stretch 10) |
 | relock | model.relock_us | 1.62 µs | no figure | 1.44 µs | at most 2 |
 
-The divider bench releases rst on a reference edge and counts every window from the first. The figures above come from the slower ring. With the faster ring now in the cells, the counter's registered terminal flag and the restart request released at the first g fall, the divider bench holds every window at exactly M cycles at tt and ff_cold (retime_min_ps 145.9 and 112.1), and at ss_hot it stops on a non-physical operating point of the reference (`doc/notes/divider-terminal-count-setup.md`, `doc/notes/divider-reference-operating-point.md`). The start-up bench starts ring, restart, prescaler and counter from adverse states (en high with the ring running, the prescaler in the phase that gave M + 1, the counter mid-count) and holds every window after rst at exactly M cycles (`doc/notes/reset-startup.md`).
+The divider bench releases rst on a reference edge and counts every window from the first, with the ring in band 0 at code 960. The figures above come from the slower ring. The faster ring now in the cells runs there at 1.77 GHz at tt, where the terminal count reaches the retime flop too late and en never falls. A registered terminal flag with a request released at the first g fall passed the divider bench at every corner, but lost windows after a late window in the whole deck, so the restart and counter are as before (`doc/notes/divider-terminal-count-setup.md`). The start-up bench starts ring, restart, prescaler and counter from adverse states (en high with the ring running, the prescaler in the phase that gave M + 1, the counter mid-count) and holds every window after rst at exactly M cycles (`doc/notes/reset-startup.md`).
 
 Jitter and relock come from the model (`benches/model.py`), whose parameters are simulated by the same bench at its corner: the ring's tuning and the detector, gate and overrun thresholds in the whole transistor deck, and the window-end jitter from the impulse sensitivity of the ring's nodes and the device noise at 32 bias points across the cycle. Random jitter is therefore an estimate from simulated sensitivities and device noise, not a noisy transient. At tt the largest share is the DAC and starving current (2.77 ps), then ring thermal noise (1.45 ps), loop dither (1.42 ps) and ring flicker (1.02 ps) (`doc/notes/jitter-estimate.md`, `doc/plots/phase_noise.png`). At ss_hot the bench stops: 1 GHz lies near the bottom of band 0 there, and its staircase run never makes the detector flip.
 

@@ -7,5 +7,3 @@ The tc in cycle 10 is lost in the restart cell. There, tc is ignored while the r
 Two variants of the same deck, with the counter and prescaler unchanged, confirm the cause. With DAC code 512 the ring slows, tc rises 5.67 ns after the restart edge, and en falls after exactly 10 cycles. With code 960 and the ref high phase cut from 4.9 ns to 1.9 ns, the request releases 2.29 ns after the restart edge, and en again falls after exactly 10 cycles.
 
 No change in the counter can recover this tc, because the restart cell gates tc with the request before the retime flop. The fix belongs in the restart request. The request must release at the first g fall after the restart edge, whatever the level of ref at that time, as the window timing requires. As the restart cell stands, any terminal count whose r fall comes before ref falls, or within one g cycle after it, is lost, and the window holds 2M cycles.
-
-The restart request now ends at the first g fall after a halt (see Restart: releasing the request at the first g fall), and the divider bench at ff_cold holds every window at exactly M cycles for M = 10 to 20.

@@ -79,6 +79,4 @@ Over the same 40 ns of the tt run the IP drew 4.001 mW, against 3.999 mW for the
 
 At ff_cold the calibration run had never seen a terminal count in 150 ns before the reset (see Transistor loop at the other corners, and its run time). The same 150 ns run with the deck before the reset did not show that failure at band 7, code 512: its ring ran from the operating point, en fell at 2.3 ns, and the six windows from 22.5 ns on held 20 cycles each. The operating point of the failing run was not recorded, so this run neither reproduces nor clears it. The whole loop bench was not run.
 
-With the faster ring, the counter's registered terminal flag and the request released at the first g fall, the start-up bench met both rows at tt, ss_hot and ff_cold (see Divider: terminal count too late for the faster ring). The restart cell now holds 139 devices and the counter 237.
-
 The two reset versions that failed are described in Restart reset: en rose while rst was high, and Restart reset: a fourth input on the tc sample gate slowed the retime.

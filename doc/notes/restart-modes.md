@@ -29,5 +29,3 @@ From the first overrun on, the request held en high, the ring relaunched on its 
 The -124 ps case lies between the two ordinary outcomes. The restart edge came after r fell but before the retime flop had set, so the overrun flop saw a clear retime flop and reported overrun. The retime flop then set and was cleared again by the request, so en dipped for 210 ps. The dip lies wholly inside the low half of r, so g did not change and no cycle was lost, but the detector sees one en rising edge there and decides late, which agrees with overrun.
 
 Note that from power-up the ring may start in the middle of a window. If 20 cycles then take longer than 20 ns, it stays late and overruns in every window until the loop speeds it up. The runs above therefore start with the ring fast.
-
-The restart cell with the request released at the first g fall was checked in the same deck. Its cal, freerun and overrun figures are in Restart: releasing the request at the first g fall.

@@ -94,3 +94,7 @@ The coarse staircase now flips the detector and overruns past its clean windows.
 ## Status
 
 The cell is unchanged from commit 8818cc3. The model bench at ss_hot still fails, and the window-table ordering between the overrun and detector thresholds at ss_hot is open.
+
+## With the restart cell before the request change
+
+The restart, prescaler and counter cells are back to their versions before the request change (see Divider: terminal count too late for the faster ring, Withdrawn). The model bench at ss_hot with those cells, the faster ring and the binary DAC (`signoff sim signoff/pll.toml model --corner ss_hot`, schematic) stopped the same way: `coarse: 123:-241.9e, 94:22.9lo`, `fine: 123:-241.9e, 87:22.6lo`, "the detector never flipped (2 early and 0 late windows)". The flag's clock is the same start edge in both cells, so the failure belongs to the flag and not to the request change.

@@ -1,8 +1,8 @@
 # Restart: releasing the request at the first g fall
 
-The restart request is set by ref high in the first half of the window. It used to mask tc and clear the retime flop for the whole high phase of ref, so a terminal count that came before ref fell was lost (M = 10 at ff_cold, see Counter: terminal count missed at M = 10, ff_cold).
+The restart request is set by ref high in the first half of the window. It used to mask tc and clear the retime flop for the whole high phase of ref, so a terminal count that came before ref fell was lost (M = 10 at ff_cold, see Counter: terminal count missed at M = 10, ff_cold). It still does. The second version below was in the cells for one CI run and was withdrawn, because the whole deck then lost windows after a late window (see Divider: terminal count too late for the faster ring, Withdrawn). A first version is described at the end.
 
-The request latch is still set by start, the ref level, but the effective request (reqeff), which holds en, masks tc and clears the retime flop, now ends at the first g fall after the restart edge. A latch (done) is set once g is low while the request is set, and cleared once start and the request are both low. done also cuts the request's hold on g, so the request ends with start and cannot relaunch a halted ring when ref falls. The request keeps its old length, the whole high phase of ref, in two cases:
+In the second version the request latch was still set by start, the ref level, but the effective request (reqeff), which holds en, masks tc and clears the retime flop, ended at the first g fall after the restart edge. A latch (done) is set once g is low while the request is set, and cleared once start and the request are both low. done also cuts the request's hold on g, so the request ends with start and cannot relaunch a halted ring when ref falls. The request kept its old length, the whole high phase of ref, in two cases:
 
 | Case | Effective request | Reason |
 |---|---|---|
@@ -10,11 +10,11 @@ The request latch is still set by start, the ref level, but the effective reques
 | after an overrun (overrun flop set) | while ref is high | the late window's terminal count is masked, so it cannot halt the relaunched ring |
 | cal | while ref is high | calphase takes over the hold soon after the restart edge, and the request covers the gap |
 
-The overrun flop samples the retime flop on the start edge and settles before the request can have seen a g fall, so the case is known before the request could end. The change adds 34 devices to the restart cell (105 to 139). en now rises 463 ps after a restart edge of ref at tt against 427 ps before, from the added load on the request nodes, which the set nfet of the request latch (0.84 µm) partly recovers.
+The overrun flop samples the retime flop on the start edge and settles before the request can have seen a g fall, so the case is known before the request could end. The change added 34 devices to the restart cell (105 to 139). en rose 463 ps after a restart edge of ref at tt against 427 ps before, from the added load on the request nodes, which the set nfet of the request latch (0.84 µm) partly recovers.
 
 ## Checks
 
-The divider bench at ff_cold holds every window at exactly M cycles for M = 10 to 20 (see Divider: terminal count too late for the faster ring). At M = 10 en falls 4.20 ns after it rises, while ref is still high. Short transients of the divider bench deck at tt (schematic, outside the repository, band 0, code 960) checked the modes, with one setting changed:
+The divider bench at ff_cold held every window at exactly M cycles for M = 10 to 20 (see Divider: terminal count too late for the faster ring). At M = 10 en falls 4.20 ns after it rises, while ref is still high. Short transients of the divider bench deck at tt (schematic, outside the repository, band 0, code 960) checked the modes, with one setting changed:
 
 | Case | Result |
 |---|---|
