@@ -17,42 +17,40 @@ iref ──► dac ───────────ictl────────
 
 ## Results
 
-The figures below come from the schematic (no layout is drawn yet). The block benches and the model bench were run at each corner by `.ci/run` on a clean clone of commit dfe10be (`signoff run signoff/pll.toml`, 8 cores). Later commits changed the logic's trim search and the loop deck, which none of those benches use. Each row is named as `signoff` names it, and its limit is the specification's or, for the rows marked *project*, the project's own.
+The figures below come from the schematic (no layout is drawn yet), from `signoff sim signoff/pll.toml BENCH --corner C` runs of the benches on the present cells unless a row says otherwise. Each row is named as `signoff` names it, and its limit is the specification's or, for the rows marked *project*, the project's own. The ring figures at ss_hot and ff_cold come from the ring bench run on the same ring and DAC in a copy of the cells (`doc/notes/ring-speed-margin.md`).
 
 | Row | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|---|
-| range_low | ring.f_low_mhz | 294.6 MHz | 211.3 MHz | 429.0 MHz | at most 500 |
-| range_high | ring.f_high_mhz | 1411.9 MHz | 1102.5 MHz | 1896 MHz | at least 1000 |
-| band_overlap | ring.overlap_pct | 48.4 % | 31.8 % | 56.8 % | at least 10 |
-| dac_step_min | ring.step_min_ps | 2.62 ps | 2.35 ps | 2.65 ps | at least 2 |
-| dac_step_max | ring.step_max_ps | 5.40 ps | 5.17 ps | 5.50 ps | at most 6 |
-| band_step (project) | ring.band_step_max | 1.097 | 1.120 | 1.088 | at most 1.13 |
-| divider_count (project) | divider.count_errors | 0 | 0 | 4 (missed) | 0 |
-| divider_retime (project) | divider.retime_min_ps | 225 ps | 274 ps | 172 ps | at least 50 |
-| divider_startup (project) | startup.count_errors | 0 | 0 | 0 | 0 |
-| divider_reset_hold (project) | startup.reset_en_rises | 0 | 0 | 0 | 0 |
-| detector_threshold (project) | detector.threshold_ps | -7.4 ps | -9.4 ps | -9.3 ps | -15 to -3 |
+| range_low | ring.f_low_mhz | 320.1 MHz | 253.5 MHz | 445.4 MHz | at most 500 |
+| range_high | ring.f_high_mhz | 1780.6 MHz | 1387.7 MHz | 2394.1 MHz | at least 1000 |
+| band_overlap | ring.overlap_pct | 51.9 % | 50.6 % | 49.2 % | at least 10 |
+| dac_step_min | ring.step_min_ps | 2.53 ps | 2.36 ps | 2.51 ps | at least 2 |
+| dac_step_max | ring.step_max_ps | 5.32 ps | 5.58 ps | 5.24 ps | at most 6 |
+| band_step (project) | ring.band_step_max | 1.091 | 1.121 | 1.089 | at most 1.13 |
+| ring_drift (project) | ring.drift_ps | 0.18 ps | 0.29 ps | 0.16 ps | at most 2 |
+| divider_count (project) | divider.count_errors | no figure (missed) | | no figure (missed) | 0 |
+| detector_threshold (project) | detector.threshold_ps | -9.85 ps | -11.42 ps | -12.04 ps | -15 to -3 |
 | detector_trim_step (project) | detector.trim_step_max_ps | 3.47 ps | 3.91 ps | 3.03 ps | at most 4 |
-| detector_decision (project) | detector.decision_ps | 489 ps | 674 ps | 368 ps | at most 2000 |
-| jitter | model.rj_ps | 3.63 ps | no figure | 3.40 ps | at most 12 (stretch 10) |
-| relock | model.relock_us | 1.62 µs | no figure | 1.44 µs | at most 2 |
+| detector_decision (project) | detector.decision_ps | 489 ps | 675 ps | 368 ps | at most 2000 |
+| jitter | model.rj_ps | 3.73 ps | no figure | 3.39 ps | at most 12 (stretch 10) |
+| relock | model.relock_us | 1.34 µs | no figure | 1.32 µs | at most 2 |
 
-The divider bench releases rst on a reference edge and counts every window from the first, with the ring in band 0 at code 960. The figures above come from the slower ring. The faster ring now in the cells runs there at 1.77 GHz at tt, where the terminal count reaches the retime flop too late and en never falls. A registered terminal flag with a request released at the first g fall passed the divider bench at every corner, but lost windows after a late window in the whole deck, so the restart and counter are as before (`doc/notes/divider-terminal-count-setup.md`). The start-up bench starts ring, restart, prescaler and counter from adverse states (en high with the ring running, the prescaler in the phase that gave M + 1, the counter mid-count) and holds every window after rst at exactly M cycles (`doc/notes/reset-startup.md`).
+The divider bench releases rst on a reference edge and counts every window from the first, with the ring in band 0 at code 960. The faster ring runs there at 1.77 GHz at tt and 2.38 GHz at ff_cold, where the terminal count reaches the retime flop after the r fall that should sample it, and en never falls, so the bench and the start-up bench stop without a figure. A registered terminal flag with a request released at the first g fall passed both benches at every corner, but lost windows after a late window in the whole deck, so it was withdrawn (`doc/notes/divider-terminal-count-setup.md`). The loop itself runs the ring near 1 GHz, where the terminal count is caught.
 
-Jitter and relock come from the model (`benches/model.py`), whose parameters are simulated by the same bench at its corner: the ring's tuning and the detector, gate and overrun thresholds in the whole transistor deck, and the window-end jitter from the impulse sensitivity of the ring's nodes and the device noise at 32 bias points across the cycle. Random jitter is therefore an estimate from simulated sensitivities and device noise, not a noisy transient. At tt the largest share is the DAC and starving current (2.77 ps), then ring thermal noise (1.45 ps), loop dither (1.42 ps) and ring flicker (1.02 ps) (`doc/notes/jitter-estimate.md`, `doc/plots/phase_noise.png`). At ss_hot the bench stops: 1 GHz lies near the bottom of band 0 there, and its staircase run never makes the detector flip.
+Jitter and relock come from the model (`benches/model.py`), whose parameters are simulated by the same bench at its corner: the ring's tuning and the detector, gate and overrun thresholds in the whole transistor deck, and the window-end jitter from the impulse sensitivity of the ring's nodes and the device noise at 32 bias points across the cycle. Random jitter is therefore an estimate from simulated sensitivities and device noise, not a noisy transient (`doc/notes/jitter-estimate.md`, `doc/plots/phase_noise.png`, drawn from the ring with floating band plates). At ss_hot the bench stops in its staircases: the restart cell's overrun flag is set for windows only 12 to 37 ps late, so no late window runs clean and the detector's threshold cannot be read (`doc/notes/restart-overrun-flag.md`).
 
-The transistor loop (loop bench, every block as transistors with the whole pll_ctrl in d_cosim, 50 steps a cycle) was run with `signoff sim signoff/pll.toml loop --corner tt`. The logic takes its presets through its override registers, holds the code for the calibration runs and tracks from codes 242 and 210, 60 ps early and late of the code 226 that calibration found for 1 GHz in the whole deck (band 3). The figures come from the 16 held windows of the early start (schematic):
+The transistor loop (loop bench, every block as transistors with the whole pll_ctrl in d_cosim, 50 steps a cycle) calibrates the code for 1 GHz in the whole deck with the logic holding it (code 304 in band 7 at tt), then tracks from presets 15 codes (60 ps) early and late of it. The model starts from its own calibrated code, found by the same held-window measure (`doc/notes/model-agreement-reference.md`). The figures come from the 16 held windows of the early start (`signoff sim signoff/pll.toml loop --corner tt`, schematic, 2120 s):
 
 | Row | Figure | tt | Limit |
 |---|---|---|---|
-| lock_typical | loop.lock_error_ps | 17.8 ps | at most 30 |
+| lock_typical | loop.lock_error_ps | 22.6 ps | at most 30 |
 | frequency_typical | loop.f_out_mhz | 1000.0 MHz | 999 to 1001 |
-| retime_margin | loop.retime_margin_ps | 364 ps | at least 50 |
-| spur | loop.spur_dbc | -29.8 dBc | at most -25 (stretch -32, missed) |
-| power | loop.power_mw | 3.99 mW | at most 15 |
-| model_agreement | loop.agreement_pct | 271 % (missed) | at most 20 |
+| retime_margin | loop.retime_margin_ps | 394 ps | at least 50 |
+| spur | loop.spur_dbc | -27.2 dBc | at most -25 (stretch -32, missed) |
+| power | loop.power_mw | 4.47 mW | at most 15 |
+| model_agreement | loop.agreement_pct | 10 % | at most 20 |
 
-Every held window holds 20 cycles. The early start needed 26 updates against the model's 7, and the late start 9 against 10. The late start overran, lost lock and reacquired in the fast gear, as the model does. The early start's count is still set by the band plates' drift, which the model does not hold (`doc/notes/ring-bank-drift.md`). The bench took 3028 s at tt on a machine that was running little else. At ss_hot the loop bench stops in its model stage, as the model bench does.
+Every held window holds 20 cycles. The early start needed 16 updates and the late start 11, against the model's 16 and 10. At ss_hot the loop bench stops in its model stage, as the model bench does, and ff_cold has not run to the end with these cells.
 
 The logic bench (`signoff sim signoff/pll.toml logic --corner tt`, Icarus and cocotb) closes the logic's loops around the model plant in 15 cases and counted 0 failed checks (logic.failures). The reset test counted 0 unknown outputs (logic.unknown_outputs). `doc/logic.md` gives the states, registers and status bits.
 
@@ -76,7 +74,7 @@ Each block is one SPICE subcircuit under `cells/`, and `cells/pll.spice` connect
 | Block | Ports | Function |
 |---|---|---|
 | iref | vdd vss enb ibias | Resistor-defined 20 µA reference with start-up, mixed resistor types |
-| dac | vdd vss enb ibias dac9..dac0 ictl | Starving current I0 + code·Ilsb, thermometer-coded row cells and column slices with a fine divider of the next slice, bias filtered below 1 MHz |
+| dac | vdd vss enb ibias dac9..dac0 ictl | Starving current I0 + code·Ilsb, fine bits by current division from a coarse unit cell, bias filtered below 1 MHz |
 | ring | vdd vss ictl en band4..band0 g r | NAND restart gate symmetric in its inputs, two inverters, all starved on both rails, binary MIM band bank whose switched plates are held at vss while off |
 | detector | vdd vss r en cal trim4..trim0 early | StrongARM sense amplifier and latch with its own clock buffer, gate-replica data input, trim and calibration inputs |
 | restart | vdd vss ref tc freerun cal g r en overrun phase rst | Reference divide-by-two, set-dominant restart request, tc retimed on r falling, overrun, cal and freerun modes, known state under rst |
@@ -91,7 +89,6 @@ Device sizes are set from the gm/ID and delay tables that `make tables` builds f
 | Bench | Cells | Figures |
 |---|---|---|
 | ring | ring, dac, iref | Tuning range, band overlap, DAC step at every coarse carry and at both ends of every band, band step, window-end drift at the 1 GHz band and code from 0.1 to 2 µs |
-| dac | dac, ring, iref | Step at every coarse carry and both end steps over 12 mismatch samples, in LSB and as a window-end move at the 1 GHz band |
 | divider | ring, dac, iref, restart, prescaler, counter | Cycles per window for M = 10 to 20 from the first window after rst, retime margin |
 | startup | as divider | Cycles per window after rst from adverse initial states, en rises under rst |
 | detector | detector, ring, dac, iref | Decision threshold, trim range and step, decision delay |

@@ -1,6 +1,6 @@
 # Thermometer-coded DAC
 
-Review item F1. The DAC in `cells/dac.spice` is thermometer-coded in two levels with a fine divider below them, so every coarse carry is positive under mismatch by construction. It holds 157 kit devices (149 transistors, 5 resistors, 3 capacitors) and 64 internal nodes, against 72 devices and 34 nodes in the binary DAC it replaces and about 560 devices in the first thermometer design (listed in dac-thermometer-netlist.md). The ring bench takes about as long with it as with the binary DAC.
+Review item F1. The DAC below is thermometer-coded in two levels with a fine divider below them, so every coarse carry is positive under mismatch by construction. It was in `cells/dac.spice` for two CI runs and was taken out again, because the whole deck's divider stopped halting the ring at tt with it (see Whole deck). `cells/dac.spice` holds the binary DAC, and the two-level netlist is in the history at commit c2218d5. It holds 157 kit devices (149 transistors, 5 resistors, 3 capacitors) and 64 internal nodes, against 72 devices and 34 nodes in the binary DAC and about 560 devices in the first thermometer design (listed in dac-thermometer-netlist.md). The ring bench takes about as long with it as with the binary DAC.
 
 ## Ports
 
@@ -126,3 +126,9 @@ ff_cold was not run. Its DAC bench was started and stopped, because signoff ran 
 - The DAC and ring benches were run with this DAC at tt and ss_hot. ff_cold, and the divider, start-up, detector, model and loop benches, have not been run with it.
 - The ring's smallest step at ss_hot (2.03 ps) and the fine headroom at the slow cold crossing (0.07 V) are thin. The first comes from the column slices' drain levels and the second from the three-level stack under ictl. Wider margins would need level holders that follow the number of slices they carry, and a lower p.
 - The row cells (m = 8) and I0 (m = 88) are single instances, so each draws the mismatch of one unit. That overstates their spread, which moves only the size of an LSB between rows, not the sign of any carry.
+
+## Whole deck
+
+`.ci/run` on clean clones of commits 116e14c and da52448 (schematic) ran every bench with this DAC. The DAC bench met its three rows in all 12 samples and the ring bench met every ring row at the three corners. The loop bench at tt stopped in its calibration deck with "no restart edge raised en within reach": after the first restart edge en rose at 92.56 ns and never fell, and the ring ran free at 975 MHz (band 7, code 387, the logic holding the code).
+
+The same calibration deck was run again outside the repository in two copies. With this DAC and without the reference's nodeset, en again never fell, and g swung only from 0.08 to 1.63 V. With the binary DAC and the nodeset, en fell 19.3 ns after each restart edge, the ring ran at 1020 MHz, and g swung from 0.06 to 1.85 V. The prescaler is clocked by g, so a g that stops 0.17 V below the rail is the likely reason that no terminal count came. Why the ring's swing falls with this DAC at the same nominal current is not known yet. The DAC bench (`benches/dac.py`) and its rows dac_carry_positive, dac_carry_min and dac_carry_max return to `signoff/pll.toml` with the DAC.
