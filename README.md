@@ -28,7 +28,7 @@ The figures below come from the schematic (no layout is drawn yet), from `signof
 | dac_step_max | ring.step_max_ps | 5.32 ps | 5.58 ps | 5.24 ps | at most 6 |
 | band_step (project) | ring.band_step_max | 1.091 | 1.121 | 1.089 | at most 1.13 |
 | ring_drift (project) | ring.drift_ps | 0.18 ps | 0.29 ps | 0.16 ps | at most 2 |
-| divider_count (project) | divider.count_errors | no figure (missed) | | no figure (missed) | 0 |
+| divider_count (project) | divider.count_errors | no figure (missed) | not run with these cells | no figure (missed) | 0 |
 | detector_threshold (project) | detector.threshold_ps | -9.85 ps | -11.42 ps | -12.04 ps | -15 to -3 |
 | detector_trim_step (project) | detector.trim_step_max_ps | 3.47 ps | 3.91 ps | 3.03 ps | at most 4 |
 | detector_decision (project) | detector.decision_ps | 489 ps | 675 ps | 368 ps | at most 2000 |
