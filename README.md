@@ -28,14 +28,14 @@ The figures below come from the schematic (no layout is drawn yet), from `signof
 | dac_step_max | ring.step_max_ps | 5.32 ps | 5.58 ps | 5.24 ps | at most 6 |
 | band_step (project) | ring.band_step_max | 1.091 | 1.121 | 1.089 | at most 1.13 |
 | ring_drift (project) | ring.drift_ps | 0.18 ps | 0.29 ps | 0.16 ps | at most 2 |
-| divider_count (project) | divider.count_errors | no figure (missed) | not run with these cells | no figure (missed) | 0 |
+| divider_count (project) | divider.count_errors | no figure (missed, CI run of da52448) | no figure (CI run of da52448) | no figure (missed, CI run of da52448) | 0 |
 | detector_threshold (project) | detector.threshold_ps | -9.85 ps | -11.42 ps | -12.04 ps | -15 to -3 |
 | detector_trim_step (project) | detector.trim_step_max_ps | 3.47 ps | 3.91 ps | 3.03 ps | at most 4 |
 | detector_decision (project) | detector.decision_ps | 489 ps | 675 ps | 368 ps | at most 2000 |
 | jitter | model.rj_ps | 3.73 ps | no figure | 3.39 ps | at most 12 (stretch 10) |
 | relock | model.relock_us | 1.34 µs | no figure | 1.32 µs | at most 2 |
 
-The divider bench releases rst on a reference edge and counts every window from the first, with the ring in band 0 at code 960. The faster ring runs there at 1.77 GHz at tt and 2.38 GHz at ff_cold, where the terminal count reaches the retime flop after the r fall that should sample it, and en never falls, so the bench and the start-up bench stop without a figure. A registered terminal flag with a request released at the first g fall passed both benches at every corner, but lost windows after a late window in the whole deck, so it was withdrawn (`doc/notes/divider-terminal-count-setup.md`). The loop itself runs the ring near 1 GHz, where the terminal count is caught.
+The divider bench releases rst on a reference edge and counts every window from the first, with the ring in band 0 at code 960. The faster ring runs there at 1.77 GHz at tt and 2.38 GHz at ff_cold, where the terminal count reaches the retime flop after the r fall that should sample it, and en never falls, so the bench and the start-up bench stop without a figure. These runs come from `.ci/run` on a clean clone of commit da52448, whose restart, prescaler, counter and ring are the present ones and whose DAC was the two-level thermometer DAC, which gives the same current at code 960 within 1 %. At ss_hot the divider bench of that run stopped at M = 16 after four windows. A registered terminal flag with a request released at the first g fall passed both benches at every corner, but lost windows after a late window in the whole deck, so it was withdrawn (`doc/notes/divider-terminal-count-setup.md`). The loop itself runs the ring near 1 GHz, where the terminal count is caught.
 
 Jitter and relock come from the model (`benches/model.py`), whose parameters are simulated by the same bench at its corner: the ring's tuning and the detector, gate and overrun thresholds in the whole transistor deck, and the window-end jitter from the impulse sensitivity of the ring's nodes and the device noise at 32 bias points across the cycle. Random jitter is therefore an estimate from simulated sensitivities and device noise, not a noisy transient (`doc/notes/jitter-estimate.md`, `doc/plots/phase_noise.png`, drawn from the ring with floating band plates). At ss_hot the bench stops in its staircases: the restart cell's overrun flag is set for windows only 12 to 37 ps late, so no late window runs clean and the detector's threshold cannot be read (`doc/notes/restart-overrun-flag.md`).
 
