@@ -58,6 +58,15 @@ def environment_from(variables):
             "seed": variables.get("SIGNOFF_SEED")}
 
 
+def run_bench(main, log):
+    """Run a bench's main, and exit non-zero with its reason when a simulation or a measure fails."""
+    try:
+        main()
+    except (BenchError, ValueError, OSError) as error:
+        log(f"failed: {error}")
+        sys.exit(1)
+
+
 def includes(environment, kit_cells=True):
     """The include lines that every bench deck starts with."""
     lines = [f'.include "{environment["header"]}"', f'.include "{environment["netlist"]}"']

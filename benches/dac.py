@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches.common import (BenchError, dc_currents, environment_from, estimate_periods, logger,  # noqa: E402
-                            report, sweep)
+                            report, run_bench, sweep)
 from model.tuning import (CARRIES, END_STEPS, FIT_CODES, TARGET, TOP_CODE, gain_fits, pick_1ghz,  # noqa: E402
                           window_move)
 
@@ -94,8 +94,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, ValueError, OSError) as error:
-        log(f"failed: {error}")
-        sys.exit(1)
+    run_bench(main, log)

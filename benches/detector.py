@@ -12,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches.common import BenchError, bits, environment_from, includes, logger, report, run  # noqa: E402
+from benches.common import BenchError, bits, environment_from, includes, logger, report, run, run_bench  # noqa: E402
 from model import measure  # noqa: E402
 
 CODES = 32
@@ -498,8 +498,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, ValueError, OSError) as error:
-        log(f"failed: {error}")
-        sys.exit(1)
+    run_bench(main, log)

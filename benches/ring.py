@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches.common import (BenchError, dc_currents, environment_from, estimate_periods, logger,  # noqa: E402
-                            printed, report, ring_deck, run, set_bits, sweep)
+                            printed, report, ring_deck, run, run_bench, set_bits, sweep)
 from model import measure  # noqa: E402
 from model.tuning import (BANDS, CARRIES, END_STEPS, FIT_CODES, TARGET, TOP_CODE, WINDOW, band_step,  # noqa: E402
                           code_gain, gain_fits, overlap, pick_1ghz, step_range)
@@ -157,8 +157,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, ValueError, OSError) as error:
-        log(f"failed: {error}")
-        sys.exit(1)
+    run_bench(main, log)
