@@ -307,6 +307,14 @@ def estimate_periods(environment):
     return {band: fast + (slow - fast) * band / (BANDS - 1) for band in range(BANDS)}
 
 
+def currents_and_periods(environment, codes):
+    """DC currents at codes and the rough period of every band, from two decks side by side."""
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        dc_job = pool.submit(dc_currents, environment, codes)
+        period_job = pool.submit(estimate_periods, environment)
+        return dc_job.result(), period_job.result()
+
+
 def sweep(environment, points, periods, worker, log=None):
     """Frequencies at (band, code) points, one ngspice run for the lot.
 
@@ -341,11 +349,7 @@ def operating_point(environment, target_hz=TARGET):
     The loop bench presets its codes from this, so it sweeps only the bands
     whose estimated mid-code frequency lies within 15 % of the target.
     """
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        dc_job = pool.submit(dc_currents, environment, FIT_CODES)
-        period_job = pool.submit(estimate_periods, environment)
-        currents = dc_job.result()
-        periods = period_job.result()
+    currents, periods = currents_and_periods(environment, FIT_CODES)
     near = [band for band, period in periods.items() if abs(1 / period / target_hz - 1) < 0.15]
     if not near:
         raise BenchError(f"no band lies near {target_hz / 1e6:.0f} MHz")

@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches.common import (BenchError, dc_currents, environment_from, estimate_periods, logger,  # noqa: E402
+from benches.common import (BenchError, currents_and_periods, environment_from, logger,  # noqa: E402
                             report, run_bench, sweep)
 from model.tuning import (CARRIES, END_STEPS, FIT_CODES, TARGET, TOP_CODE, gain_fits, pick_1ghz,  # noqa: E402
                           window_move)
@@ -57,11 +57,7 @@ def main():
     # Read the DAC currents and rough periods side by side
     pairs = END_STEPS + CARRIES
     codes = sorted(set(FIT_CODES) | {code for pair in pairs + FINE_CARRIES for code in pair})
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        dc_job = pool.submit(dc_currents, environment, codes)
-        period_job = pool.submit(estimate_periods, environment)
-        currents = dc_job.result()
-        periods = period_job.result()
+    currents, periods = currents_and_periods(environment, codes)
     log(f"read {len(currents)} DC points")
 
     # Fit the gain of the bands near 1 GHz

@@ -11,7 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches.common import (BenchError, dc_currents, environment_from, estimate_periods, logger,  # noqa: E402
+from benches.common import (BenchError, currents_and_periods, environment_from, logger,  # noqa: E402
                             printed, report, ring_deck, run, run_bench, set_bits, sweep)
 from model import measure  # noqa: E402
 from model.tuning import (BANDS, CARRIES, END_STEPS, FIT_CODES, TARGET, TOP_CODE, WINDOW, band_step,  # noqa: E402
@@ -95,11 +95,7 @@ def main():
 
     # DAC currents and rough periods, side by side
     codes = sorted(set(FIT_CODES) | {code for pair in END_STEPS + CARRIES for code in pair})
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        dc_job = pool.submit(dc_currents, environment, codes)
-        period_job = pool.submit(estimate_periods, environment)
-        currents = dc_job.result()
-        periods = period_job.result()
+    currents, periods = currents_and_periods(environment, codes)
 
     # Sweep every band at the fit codes
     points = [(band, code) for band in range(BANDS) for code in FIT_CODES]
