@@ -17,7 +17,7 @@ iref ──► dac ───────────ictl────────
 
 ## Results
 
-The figures below come from the schematic (no layout is drawn yet), from `signoff sim signoff/pll.toml BENCH --corner C` runs of the benches on the present cells unless a row says otherwise. Each row is named as `signoff` names it, and its limit is the specification's or, for the rows marked *project*, the project's own. The ring figures at ss_hot and ff_cold come from the ring bench run on the same ring and DAC in a copy of the cells (`doc/notes/ring-speed-margin.md`).
+The figures below come from the schematic (no layout is drawn yet), from `signoff sim signoff/pll.toml BENCH --corner C` runs of the benches on the present cells unless a row says otherwise. Each row is named as `signoff` names it, and its limit is the specification's or, for the rows marked *project*, the project's own. The ring rows at all three corners come from `.ci/run` on a clean clone of commit edd8cc2, whose cells are the present ones.
 
 | Row | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|---|
@@ -27,7 +27,7 @@ The figures below come from the schematic (no layout is drawn yet), from `signof
 | dac_step_min | ring.step_min_ps | 2.53 ps | 2.36 ps | 2.51 ps | at least 2 |
 | dac_step_max | ring.step_max_ps | 5.32 ps | 5.58 ps | 5.24 ps | at most 6 |
 | band_step (project) | ring.band_step_max | 1.091 | 1.121 | 1.089 | at most 1.13 |
-| ring_drift (project) | ring.drift_ps | 0.18 ps | 0.29 ps | 0.16 ps | at most 2 |
+| ring_drift (project) | ring.drift_ps | 0.18 ps | 0.28 ps | 0.23 ps | at most 2 |
 | divider_count (project) | divider.count_errors | no figure (missed, CI run of da52448) | no figure (CI run of da52448) | no figure (missed, CI run of da52448) | 0 |
 | detector_threshold (project) | detector.threshold_ps | -9.85 ps | -11.42 ps | -12.04 ps | -15 to -3 |
 | detector_trim_step (project) | detector.trim_step_max_ps | 3.47 ps | 3.91 ps | 3.03 ps | at most 4 |
