@@ -40,18 +40,18 @@ The divider bench releases rst on a reference edge and counts every window from 
 
 Jitter and relock come from the model (`benches/model.py`), whose parameters are simulated by the same bench at its corner: the ring's tuning and the detector, gate and overrun thresholds in the whole transistor deck, and the window-end jitter from the impulse sensitivity of the ring's nodes and the device noise at 32 bias points across the cycle. Random jitter is therefore an estimate from simulated sensitivities and device noise, not a noisy transient (`doc/notes/jitter-estimate.md`, `doc/plots/phase_noise.png`, drawn from the ring with floating band plates). At ss_hot the bench stops in its staircases: the restart cell's overrun flag is set for windows only 12 to 37 ps late, so no late window runs clean and the detector's threshold cannot be read (`doc/notes/restart-overrun-flag.md`).
 
-The transistor loop (loop bench, every block as transistors with the whole pll_ctrl in d_cosim, 50 steps a cycle) calibrates the code for 1 GHz in the whole deck with the logic holding it (code 304 in band 7 at tt), then tracks from presets 15 codes (60 ps) early and late of it. The model starts from its own calibrated code, found by the same held-window measure (`doc/notes/model-agreement-reference.md`). The figures come from the 16 held windows of the early start (`signoff sim signoff/pll.toml loop --corner tt`, schematic, 2120 s):
+The transistor loop (loop bench, every block as transistors with the whole pll_ctrl in d_cosim, 50 steps a cycle) calibrates the code for 1 GHz in the whole deck with the logic holding it (code 304 in band 7 at tt), then tracks from presets 15 codes (60 ps) early and late of it. The model starts from its own calibrated code, found by the same held-window measure (`doc/notes/model-agreement-reference.md`). The figures come from the 16 held windows of the early start (CI run of edd8cc2, schematic, 3409 s at tt):
 
 | Row | Figure | tt | Limit |
 |---|---|---|---|
-| lock_typical | loop.lock_error_ps | 22.6 ps | at most 30 |
+| lock_typical | loop.lock_error_ps | 22.7 ps | at most 30 |
 | frequency_typical | loop.f_out_mhz | 1000.0 MHz | 999 to 1001 |
 | retime_margin | loop.retime_margin_ps | 394 ps | at least 50 |
-| spur | loop.spur_dbc | -27.2 dBc | at most -25 (stretch -32, missed) |
+| spur | loop.spur_dbc | -27.3 dBc | at most -25 (stretch -32, missed) |
 | power | loop.power_mw | 4.47 mW | at most 15 |
 | model_agreement | loop.agreement_pct | 10 % | at most 20 |
 
-Every held window holds 20 cycles. The early start needed 16 updates and the late start 11, against the model's 16 and 10. At ss_hot the loop bench stops in its model stage, as the model bench does, and ff_cold has not run to the end with these cells.
+Every held window holds 20 cycles. The early start needed 17 updates and the late start 11, against the model's 16 and 10. At ss_hot the loop bench stops in its model stage, as the model bench does, and ff_cold has not run to the end with these cells.
 
 The logic bench (`signoff sim signoff/pll.toml logic --corner tt`, Icarus and cocotb) closes the logic's loops around the model plant in 15 cases and counted 0 failed checks (logic.failures). The reset test counted 0 unknown outputs (logic.unknown_outputs). `doc/logic.md` gives the states, registers and status bits.
 
