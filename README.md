@@ -51,7 +51,7 @@ The transistor loop (loop bench, every block as transistors with the whole pll_c
 | power | loop.power_mw | 4.47 mW | at most 15 |
 | model_agreement | loop.agreement_pct | 10 % | at most 20 |
 
-Every held window holds 20 cycles. The early start needed 17 updates and the late start 11, against the model's 16 and 10. At ss_hot the loop bench stops in its model stage, as the model bench does, and ff_cold has not run to the end with these cells.
+Every held window holds 20 cycles. The early start needed 17 updates and the late start 11, against the model's 16 and 10. At ff_cold the same run gave lock_error_ps 10.4, f_out_mhz 1000.0, retime_margin_ps 439, spur_dbc -26.3, power_mw 5.27 and agreement_pct 14.3 (11 and 18 updates against the model's 11 and 21). At ss_hot the loop bench stops in its model stage, as the model bench does.
 
 The logic bench (`signoff sim signoff/pll.toml logic --corner tt`, Icarus and cocotb) closes the logic's loops around the model plant in 15 cases and counted 0 failed checks (logic.failures). The reset test counted 0 unknown outputs (logic.unknown_outputs). `doc/logic.md` gives the states, registers and status bits.
 
