@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from model import measure
-from model.tuning import BANDS, FIT_CODES, TARGET, code_gain, gain_fits, pick_1ghz
+from model.tuning import BANDS, FIT_CODES, TARGET, code_gain, gain_fits, live_bands, pick_1ghz
 
 KIT_CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
@@ -270,6 +270,28 @@ def ring_frequency(path, vdd):
     return measure.frequency(edges[SKIPPED_EDGES:needed])
 
 
+def ring_stopped(path, vdd):
+    """Level (V) at which r has settled, or None while it still swings.
+
+    A ring that stops oscillating sits at a DC level. It has settled when r
+    crosses vdd/2 nowhere in the second half of the run and moves by less
+    than 5 % of vdd over its last quarter.
+    """
+    data = measure.read_wrdata(path)
+    if "time" not in data or "v(r)" not in data:
+        raise BenchError(f"{path.name} lacks time or v(r)")
+    time, level = data["time"], data["v(r)"]
+    if len(time) < 8:
+        raise BenchError(f"{path.name} has {len(time)} points")
+    second_half = time >= time[0] + (time[-1] - time[0]) / 2
+    last_quarter = time >= time[0] + 3 * (time[-1] - time[0]) / 4
+    if len(measure.crossings(time[second_half], level[second_half], vdd / 2, "rise")) > 0:
+        return None
+    if np.ptp(level[last_quarter]) >= 0.05 * vdd:
+        return None
+    return float(np.mean(level[last_quarter]))
+
+
 def dc_currents(environment, codes):
     """Ring supply current (A) and ictl voltage at each code, from .op with the ring halted.
 
@@ -319,7 +341,8 @@ def sweep(environment, points, periods, worker, log=None):
     """Frequencies at (band, code) points, one ngspice run for the lot.
 
     A point that ran out of edges, because its band is slower than the
-    estimate, runs again in a second deck with a longer period.
+    estimate, runs again in a second deck with a longer period. A ring that
+    has stopped at a DC level by then is swept as 0 Hz.
     """
     frequencies = {}
     for attempt, stretch in enumerate((1, 3)):
@@ -337,10 +360,19 @@ def sweep(environment, points, periods, worker, log=None):
                 slow.append((band, code))
         if not slow:
             return frequencies
-        if log is not None:
+        if log is not None and attempt == 0:
             log(f"sweep {worker}: {len(slow)} points again with a longer run")
         points = slow
-    raise BenchError(f"bands {sorted({band for band, _ in points})} too slow to measure")
+
+    # Name rings that stopped, and fail on any that still swing
+    for band, code in points:
+        level = ring_stopped(environment["dir"] / f"ring_tran_{band}_{code}.txt", environment["vdd"])
+        if level is None:
+            raise BenchError(f"band {band} at code {code} too slow to measure")
+        if log is not None:
+            log(f"sweep {worker}: ring stopped at band {band}, code {code}, r at {level:.3f} V")
+        frequencies[(band, code)] = 0.0
+    return frequencies
 
 
 def operating_point(environment, target_hz=TARGET):
@@ -357,7 +389,10 @@ def operating_point(environment, target_hz=TARGET):
     with ThreadPoolExecutor(max_workers=2) as pool:
         jobs = [pool.submit(sweep, environment, points[worker::2], periods, f"near{worker}") for worker in range(2)]
         frequencies = {point: value for job in jobs for point, value in job.result().items()}
-    fits = {band: fit for band, fit in gain_fits(currents, frequencies, near).items()}
+    live = [band for band in live_bands(frequencies) if band in near]
+    if not live:
+        raise BenchError(f"the ring stopped in every band near {target_hz / 1e6:.0f} MHz")
+    fits = gain_fits(currents, frequencies, live)
     band, code = pick_1ghz(frequencies, currents, fits, target_hz)
     move, _ = code_gain(fits[band], currents, code)
     return {"band": band, "code": code, "step_ps": float(move * 1e12), "currents": currents, "fits": fits,

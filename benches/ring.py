@@ -15,7 +15,7 @@ from benches.common import (BenchError, currents_and_periods, environment_from, 
                             printed, report, ring_deck, run, run_bench, set_bits, sweep)
 from model import measure  # noqa: E402
 from model.tuning import (BANDS, CARRIES, END_STEPS, FIT_CODES, TARGET, TOP_CODE, WINDOW, band_step,  # noqa: E402
-                          code_gain, gain_fits, overlap, pick_1ghz, step_range)
+                          code_gain, gain_fits, live_bands, overlap, pick_1ghz, step_range)
 
 EN_RISE = 0.5e-9
 WORKERS = 3
@@ -107,7 +107,12 @@ def main():
             frequencies.update(job.result())
     log(f"swept {len(frequencies)} points")
 
-    fits = gain_fits(currents, frequencies)
+    # Judge the tuning over the bands whose ring runs at every code
+    live = live_bands(frequencies)
+    stopped = sorted(point for point, frequency in frequencies.items() if frequency == 0)
+    if len(live) < 2:
+        raise BenchError(f"the ring runs in {len(live)} bands")
+    fits = gain_fits(currents, frequencies, live)
     step_min, step_max = step_range(currents, fits)
 
     # Tuning curves for the plot
@@ -116,12 +121,13 @@ def main():
                         for b in range(BANDS)]}
     (environment["dir"] / "ring_tuning.json").write_text(json.dumps(curves, indent=1))
 
-    report({"f_low_mhz": frequencies[(BANDS - 1, 0)] / 1e6,
-            "f_high_mhz": frequencies[(0, TOP_CODE)] / 1e6,
-            "overlap_pct": overlap(frequencies),
+    report({"f_low_mhz": frequencies[(live[-1], 0)] / 1e6,
+            "f_high_mhz": frequencies[(live[0], TOP_CODE)] / 1e6,
+            "overlap_pct": overlap(frequencies, live),
             "step_min_ps": step_min * 1e12,
             "step_max_ps": step_max * 1e12,
-            "band_step_max": band_step(frequencies)})
+            "band_step_max": band_step(frequencies, live),
+            "stopped_points": len(stopped)})
 
     # Check the fitted gain against a direct window-end run at 1 GHz
     band, code = pick_1ghz(frequencies, currents, fits)

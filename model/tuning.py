@@ -47,24 +47,34 @@ def step_range(currents, fits):
     return min(moves), max(moves)
 
 
-def overlap(frequencies):
-    """Smallest overlap of adjacent bands, in percent of the narrower band's width."""
+def live_bands(frequencies):
+    """Swept bands whose ring oscillates at every fit code, a stopped ring being swept as 0 Hz."""
+    swept = sorted({band for band, _ in frequencies})
+    return [band for band in swept if all(frequencies[(band, code)] > 0 for code in FIT_CODES)]
+
+
+def overlap(frequencies, bands=range(BANDS)):
+    """Smallest overlap of bands next to each other in bands, in percent of the narrower band's width."""
+    bands = list(bands)
     worst = None
-    for band in range(BANDS - 1):
+    for band, next_band in zip(bands, bands[1:]):
         faster = (frequencies[(band, 0)], frequencies[(band, TOP_CODE)])
-        slower = (frequencies[(band + 1, 0)], frequencies[(band + 1, TOP_CODE)])
+        slower = (frequencies[(next_band, 0)], frequencies[(next_band, TOP_CODE)])
         width = min(faster[1] - faster[0], slower[1] - slower[0])
         if width <= 0:
-            raise ValueError(f"band {band} or {band + 1} does not rise with code")
+            raise ValueError(f"band {band} or {next_band} does not rise with code")
         share = 100 * (slower[1] - faster[0]) / width
         worst = share if worst is None else min(worst, share)
+    if worst is None:
+        raise ValueError(f"overlap needs two bands, not {bands}")
     return worst
 
 
-def band_step(frequencies):
-    """Largest frequency ratio of adjacent bands at the same code."""
-    return max(frequencies[(band, code)] / frequencies[(band + 1, code)]
-               for band in range(BANDS - 1) for code in FIT_CODES)
+def band_step(frequencies, bands=range(BANDS)):
+    """Largest frequency ratio of bands next to each other in bands, at the same code."""
+    bands = list(bands)
+    return max(frequencies[(band, code)] / frequencies[(next_band, code)]
+               for band, next_band in zip(bands, bands[1:]) for code in FIT_CODES)
 
 
 def code_for(fit, currents, frequency):

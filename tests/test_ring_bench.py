@@ -101,6 +101,35 @@ def test_overlap_band_that_does_not_rise_fails():
         tuning.overlap(frequencies)
 
 
+def test_overlap_over_listed_bands_bridges_a_stopped_band():
+    # band 6 stopped: 5 and 7 are two ratios apart, (1.2 - 1.21) / 0.2 of the slower band's width
+    frequencies = bank()
+    for code in tuning.FIT_CODES:
+        frequencies[(6, code)] = 0.0
+    live = tuning.live_bands(frequencies)
+    assert 6 not in live and len(live) == tuning.BANDS - 1
+    assert tuning.overlap(frequencies, live) == pytest.approx(-5, rel=1e-6)
+
+
+def test_overlap_of_one_band_fails():
+    with pytest.raises(ValueError):
+        tuning.overlap(bank(), [4])
+
+
+@pytest.mark.parametrize("code", tuning.FIT_CODES)
+def test_live_bands_drop_a_band_stopped_at_any_code(code):
+    frequencies = bank()
+    frequencies[(9, code)] = 0.0
+    assert tuning.live_bands(frequencies) == [band for band in range(tuning.BANDS) if band != 9]
+
+
+def test_live_bands_missing_point_fails():
+    frequencies = bank()
+    del frequencies[(3, 341)]
+    with pytest.raises(KeyError):
+        tuning.live_bands(frequencies)
+
+
 # band and code for 1 GHz
 
 def test_pick_1ghz_prefers_mid_code_in_either_order():
@@ -167,6 +196,42 @@ def test_ring_frequency_missing_file_fails(tmp_path):
         common.ring_frequency(tmp_path / "absent.txt", 1.8)
 
 
+def write_level(path, level, stop=80e-9, points=4000, ripple=0.0):
+    t = np.linspace(0, stop, points)
+    v = np.where(t < 3e-9, 1.7, level + ripple * np.sin(2 * np.pi * 0.3e9 * t))
+    lines = [" time v(r)"] + [f" {a:.12e} {b:.12e}" for a, b in zip(t, v)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_ring_stopped_reads_the_level(tmp_path):
+    path = tmp_path / "wave.txt"
+    write_level(path, 0.764)
+    assert common.ring_stopped(path, 1.8) == pytest.approx(0.764, abs=1e-3)
+
+
+def test_ring_stopped_slow_ring_still_runs(tmp_path):
+    # 0.1 GHz: too few edges for a frequency, but r still crosses in the second half
+    path = tmp_path / "wave.txt"
+    write_wave(path, 0.1e9, stop=80e-9)
+    with pytest.raises(common.BenchError):
+        common.ring_frequency(path, 1.8)
+    assert common.ring_stopped(path, 1.8) is None
+
+
+def test_ring_stopped_swinging_level_still_runs(tmp_path):
+    # r wanders by 0.2 V about 0.5 V without crossing mid-supply
+    path = tmp_path / "wave.txt"
+    write_level(path, 0.5, ripple=0.1)
+    assert common.ring_stopped(path, 1.8) is None
+
+
+def test_ring_stopped_wrong_vector_fails(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text(" time v(g)\n 0 0\n 1e-9 1.8\n")
+    with pytest.raises(common.BenchError):
+        common.ring_stopped(path, 1.8)
+
+
 def test_printed_reads_each_key():
     output = ("Circuit: x\nDC 12\ncurrent = -1.5e-04\nvoltage = 1.13\nnoise\n"
               "DC 13\ncurrent = -1.6e-04\nvoltage = 1.12\n")
@@ -228,6 +293,13 @@ def test_band_step_finds_largest_in_either_place(band):
         for code in tuning.FIT_CODES:
             frequencies[(other, code)] /= 1.2 / 1.1
     assert tuning.band_step(frequencies) == pytest.approx(1.2)
+
+
+def test_band_step_over_listed_bands_bridges_a_stopped_band():
+    frequencies = bank(ratio=1.1)
+    for code in tuning.FIT_CODES:
+        frequencies[(12, code)] = 0.0
+    assert tuning.band_step(frequencies, tuning.live_bands(frequencies)) == pytest.approx(1.21)
 
 
 def test_band_step_missing_band_fails():

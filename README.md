@@ -28,6 +28,7 @@ The figures below come from the schematic (no layout is drawn yet), from `.ci/ru
 | dac_step_max | ring.step_max_ps | 5.32 ps | 5.58 ps | 5.24 ps | at most 6 |
 | band_step (project) | ring.band_step_max | 1.091 | 1.121 | 1.089 | at most 1.13 |
 | ring_drift (project) | ring.drift_ps | 0.18 ps | 0.28 ps | 0.23 ps | at most 2 |
+| ring_runs (project) | ring.stopped_points | not run | 0 (ring bench alone, `doc/notes/ring-stopped-band.md`) | not run | 0 |
 | divider_count (project) | divider.count_errors | no figure (missed) | 11 (missed) | no figure (missed) | 0 |
 | divider_retime (project) | divider.retime_min_ps | no figure (missed) | 21.1 ps (missed) | no figure (missed) | at least 50 |
 | detector_threshold (project) | detector.threshold_ps | -9.85 ps | -11.42 ps | -12.04 ps | -15 to -3 |
