@@ -86,6 +86,16 @@ def reference_nodeset(path):
     return f".nodeset v({path}.xm)=0.05 v({path}.x)=0.6 v({path}.pg)=1.1 v({path}.y)=1.4"
 
 
+def dac_nodeset(path, ibias):
+    """A .nodeset near the DAC's working point, for the DAC instance at path fed from node ibias.
+
+    The DAC's filter resistors are of the same xhigh-po model, and an operating
+    point at ss_hot has landed with their node nb near 7.3 kV and ibias at
+    -0.57 V, with the reference itself at its working point.
+    """
+    return f".nodeset v({ibias})=1.4 v({path}.nc)=1.4 v({path}.nbr)=0.7 v({path}.nb)=0.7"
+
+
 def failure(text, ignore=None):
     """The first line of an ngspice log that reports a failure, or None.
 

@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches.common import (BenchError, bits, environment_from, estimate_periods, failure, includes, logger,  # noqa: E402
-                            reference_nodeset)
+                            dac_nodeset, reference_nodeset)
 from model import measure  # noqa: E402
 
 RATIOS = list(range(10, 21))
@@ -119,6 +119,7 @@ def divider_deck(ratios, environment, tag, code=DAC_CODE, band=0, initial=(), pr
               "xiref vdd 0 low ibias iref",
               reference_nodeset("xiref"),
               f"xdac vdd 0 low ibias {dac_pins} ictl dac",
+              dac_nodeset("xdac", "ibias"),
               f"xring vdd 0 ictl en {band_pins} g r ring",
               "xrestart vdd 0 ref tc freerun cal g r en overrun phase rst restart",
               "xprescaler vdd 0 g mc gdiv rst prescaler",

@@ -88,6 +88,22 @@ XMn1 y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.
 XMn2 y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends counter_nor2
 
+* tc gate, NOR2 with wide series pfets and the clock pfet next to the output
+* tc rises on the clock's falling edge, and its setup at the retime flop is the divider's
+* tightest path at the fast end of band 0, so this edge is sized for speed
+.subckt counter_tc clk termb tc vdd vss
+XMp1 m1 termb vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMp2 tc clk m1 vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMn1 tc clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMn2 tc termb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends counter_tc
+
+* Flop clock driver, about 25 fF of flop clock gates
+.subckt counter_clock a y vdd vss
+XMp1 y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMn1 y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends counter_clock
+
 .subckt counter_nor3 a b c y vdd vss
 XMp1 m1 a vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XMp2 m2 b m1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
@@ -120,23 +136,21 @@ xp2 ratio3 pb2 vdd vss counter_inv
 xp1 ratio2 pb1 vdd vss counter_inv
 xp0 ratio1 pb0 vdd vss counter_inv
 
+* buffer the flop clock
+* The flops load clk through two inverters, so that the prescaler drives little more than the tc gate.
+* They switch up to 150 ps after clk, well inside the one g period before clk falls.
+xclkb clk clkb vdd vss counter_inv
+xclkd clkb clkd vdd vss counter_clock
+
 * count prescaler cycles from 1 in c3..c0, registered as complements cb3..cb0
-xf0 d0 clk load loadb cb0 vdd vss counter_flop_low
-xf1 d1 clk loadb cb1 vdd vss counter_flop_high
-xf2 d2 clk loadb cb2 vdd vss counter_flop_high
-xf3 d3 clk loadb cb3 vdd vss counter_flop_high
+xf0 d0 clkd load loadb cb0 vdd vss counter_flop_low
+xf1 d1 clkd loadb cb1 vdd vss counter_flop_high
+xf2 d2 clkd loadb cb2 vdd vss counter_flop_high
+xf3 d3 clkd loadb cb3 vdd vss counter_flop_high
 xc0 cb0 c0 vdd vss counter_inv
 xc1 cb1 c1 vdd vss counter_inv
 xc2 cb2 c2 vdd vss counter_inv
 xc3 cb3 c3 vdd vss counter_inv
-
-* flag the terminal cycle, the last prescaler cycle of a window, when c equals P
-xe0 c0 pb0 cb0 ratio1 e0 vdd vss counter_aoi22
-xe1 c1 pb1 cb1 ratio2 e1 vdd vss counter_aoi22
-xe2 c2 pb2 cb2 ratio3 e2 vdd vss counter_aoi22
-xe3 c3 pb3 cb3 ratio4 e3 vdd vss counter_aoi22
-xtermb e0 e1 e2 e3 termb vdd vss counter_nand4
-xterm termb term vdd vss counter_inv
 
 * step to c + 1, or back to 1 after the terminal cycle
 xcarry1b c1 c0 carry1b vdd vss counter_nand2
@@ -151,8 +165,21 @@ xd2 term s2 d2 vdd vss counter_nor2
 xs3 c3 carry2b cb3 carry2 s3 vdd vss counter_aoi22
 xd3 term s3 d3 vdd vss counter_nor2
 
+* flag the next cycle as terminal when c + 1 equals P
+* The flag is registered with the count, so termb is settled one flop delay after the clock edge that
+* enters the terminal cycle. Comparing c itself left termb settling only 104 ps before clk fell at tt.
+* Outside the terminal cycle c + 1 is cb0 and d3..d1, with s3..s1 as complements.
+xe0 cb0 pb0 c0 ratio1 e0 vdd vss counter_aoi22
+xe1 d1 pb1 s1 ratio2 e1 vdd vss counter_aoi22
+xe2 d2 pb2 s2 ratio3 e2 vdd vss counter_aoi22
+xe3 d3 pb3 s3 ratio4 e3 vdd vss counter_aoi22
+xnextb e0 e1 e2 e3 nextb vdd vss counter_nand4
+xnext nextb term next vdd vss counter_nor2
+xfterm next clkd loadb termb vdd vss counter_flop_high
+xterm termb term vdd vss counter_inv
+
 * raise tc while clk is low in the terminal cycle, one g period around the r fall of cycle M
-xtc clk termb tc vdd vss counter_nor2
+xtc clk termb tc vdd vss counter_tc
 
 * swallow one extra clk period in the first prescaler cycle when ratio0 is high
 xfirst c1 c2 c3 first vdd vss counter_nor3
@@ -161,16 +188,17 @@ xmc mcb mc vdd vss counter_inv
 
 * toggle count at every second terminal cycle
 xhalf half term halfb termb dhalf vdd vss counter_aoi22
-xfhalf dhalf clk rst halfb vdd vss counter_flop_high
+xfhalf dhalf clkd rst halfb vdd vss counter_flop_high
 xhalfi halfb half vdd vss counter_inv
 xpair term half pairb vdd vss counter_nand2
 xpair1 pairb pair vdd vss counter_inv
 xcount count pair countb pairb dcount vdd vss counter_aoi22
-xfcount dcount clk rst countb vdd vss counter_flop_high
+xfcount dcount clkd rst countb vdd vss counter_flop_high
 xcountout countb count vdd vss counter_inv
 
 * wiring
 cw_clk clk vss 2f
+cw_clkd clkd vss 2f
 cw_term term vss 1f
 cw_termb termb vss 1f
 cw_mc mc vss 1f

@@ -99,6 +99,17 @@ XMn2 m2 a2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 XMn3 y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends restart_aoi21
 
+* tc sample gate, AOI21 with the tc and enable nfets at 2x the minimum
+* tcb falls through the two series nfets on the tc path, which sets the setup at the retime flop
+.subckt restart_sample a1 a2 b y vdd vss
+XMp1 m1 a1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMp2 m1 a2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMp3 y b m1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMn1 y a1 m2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMn2 m2 a2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMn3 y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends restart_sample
+
 * Request latch, AOI31 with the hold branch cut by rstb
 * Pfets as in the AOI21, so the release is as fast as before; the hold stack only keeps a level
 .subckt restart_aoi31 a1 a2 a3 b y vdd vss
@@ -153,7 +164,7 @@ xhold req freerun calphase holdb vdd vss restart_nor3
 * ahead of the sample gate because tcb falls only about 70 ps before r at ff_cold and takes no more load.
 xcalrst cal rst calrstb vdd vss restart_nor2
 xcalrsti calrstb calrst vdd vss restart_inv
-xsample tc requestb calrst tcb vdd vss restart_aoi21
+xsample tc requestb calrst tcb vdd vss restart_sample
 xrb r rb vdd vss restart_clock
 xretime tcb rb req rstb tcq vdd vss restart_retime
 

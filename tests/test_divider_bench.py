@@ -287,6 +287,18 @@ def test_environment_must_be_complete(tmp_path):
         common.environment_from(variables)
 
 
+def test_dac_nodeset_names_the_instance_and_its_input():
+    line = common.dac_nodeset("xpll.xdac", "xpll.ibias")
+    assert line.startswith(".nodeset ")
+    assert "v(xpll.ibias)=1.4" in line and "v(xpll.xdac.nb)=0.7" in line and "v(xpll.xdac.nc)=1.4" in line
+
+
+def test_divider_deck_seeds_the_bias_chain():
+    environment = {"vdd": VDD, "header": "h.spice", "netlist": "n.spice"}
+    deck = divider.divider_deck([10], environment, "seed")
+    assert ".nodeset v(ibias)=1.4" in deck and "v(xiref.xm)=0.05" in deck
+
+
 def test_reference_nodeset_names_the_instance():
     line = common.reference_nodeset("xpll.xiref")
     assert line.startswith(".nodeset ")
