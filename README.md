@@ -17,7 +17,7 @@ iref ──► dac ───────────ictl────────
 
 ## Results
 
-The figures below come from the schematic (no layout is drawn yet), from `.ci/run` on a clean clone of commit edd8cc2 (`signoff run signoff/pll.toml`, 8 cores), whose cells are the present ones, unless the text says otherwise. Each row is named as `signoff` names it, and its limit is the specification's or, for the rows marked *project*, the project's own.
+The figures below come from the schematic (no layout is drawn yet), from `.ci/run` on a clean clone of commit edd8cc2 (`signoff run signoff/pll.toml`, 8 cores), unless the text says otherwise. Its cells are the present ones except the counter and the restart cell's tc sample gate, which changed in commit 9c231c2 (see the divider paragraph below). Each row is named as `signoff` names it, and its limit is the specification's or, for the rows marked *project*, the project's own.
 
 | Row | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|---|
@@ -28,15 +28,15 @@ The figures below come from the schematic (no layout is drawn yet), from `.ci/ru
 | dac_step_max | ring.step_max_ps | 5.32 ps | 5.58 ps | 5.24 ps | at most 6 |
 | band_step (project) | ring.band_step_max | 1.091 | 1.121 | 1.089 | at most 1.13 |
 | ring_drift (project) | ring.drift_ps | 0.18 ps | 0.28 ps | 0.23 ps | at most 2 |
-| divider_count (project) | divider.count_errors | no figure (missed) | 11 (missed) | no figure (missed) | 0 |
-| divider_retime (project) | divider.retime_min_ps | no figure (missed) | 21.1 ps (missed) | no figure (missed) | at least 50 |
+| divider_count (project) | divider.count_errors | 0 | 0 | 12 (missed) | 0 |
+| divider_retime (project) | divider.retime_min_ps | 142.9 ps | 168.9 ps | 109.5 ps | at least 50 |
 | detector_threshold (project) | detector.threshold_ps | -9.85 ps | -11.42 ps | -12.04 ps | -15 to -3 |
 | detector_trim_step (project) | detector.trim_step_max_ps | 3.47 ps | 3.91 ps | 3.03 ps | at most 4 |
 | detector_decision (project) | detector.decision_ps | 489 ps | 675 ps | 368 ps | at most 2000 |
 | jitter | model.rj_ps | 3.73 ps | no figure | 3.39 ps | at most 12 (stretch 10) |
 | relock | model.relock_us | 1.34 µs | no figure | 1.32 µs | at most 2 |
 
-The divider bench releases rst on a reference edge and counts every window from the first, with the ring in band 0 at code 960. The faster ring runs there at 1.77 GHz at tt and 2.38 GHz at ff_cold, where the terminal count reaches the retime flop after the r fall that should sample it, and en never falls, so the bench and the start-up bench stop without a figure. At ss_hot, where band 0 runs at 1.39 GHz, 11 windows held the wrong count and the retime margin fell to 21.1 ps. These figures come from `.ci/run` on a clean clone of commit edd8cc2, as do the start-up bench's, which stops at every corner in its band 0 case. A registered terminal flag with a request released at the first g fall passed both benches at every corner, but lost windows after a late window in the whole deck, so it was withdrawn (`doc/notes/divider-terminal-count-setup.md`). The loop itself runs the ring near 1 GHz, where the terminal count is caught.
+The divider bench releases rst on a reference edge and counts every window from the first, with the ring in band 0 at code 960, where it runs at 1.77 GHz at tt and 2.38 GHz at ff_cold. Its figures and the start-up bench's come from `signoff sim signoff/pll.toml divider --corner CORNER` and `signoff sim signoff/pll.toml startup --corner CORNER` on the cells of commit 9c231c2, in which the counter registers its terminal flag one cycle ahead (`doc/notes/divider-terminal-count-setup.md`). At ff_cold M = 10, 11 and 12 hold 2M cycles, because the restart request masks a terminal count that comes while ref is high (design review item F4, `doc/notes/counter-missed-terminal-count.md`). The start-up bench counted no wrong window and no en rise under rst at any corner. The loop itself runs the ring near 1 GHz, where the terminal count is caught.
 
 Jitter and relock come from the model (`benches/model.py`), whose parameters are simulated by the same bench at its corner: the ring's tuning and the detector, gate and overrun thresholds in the whole transistor deck, and the window-end jitter from the impulse sensitivity of the ring's nodes and the device noise at 32 bias points across the cycle. Random jitter is therefore an estimate from simulated sensitivities and device noise, not a noisy transient (`doc/notes/jitter-estimate.md`, `doc/plots/phase_noise.png`, drawn from the ring with floating band plates). At ss_hot the bench stops in its staircases: the restart cell's overrun flag is set for windows only 12 to 37 ps late, so no late window runs clean and the detector's threshold cannot be read (`doc/notes/restart-overrun-flag.md`).
 

@@ -7,3 +7,7 @@ The tc in cycle 10 is lost in the restart cell. There, tc is ignored while the r
 Two variants of the same deck, with the counter and prescaler unchanged, confirm the cause. With DAC code 512 the ring slows, tc rises 5.67 ns after the restart edge, and en falls after exactly 10 cycles. With code 960 and the ref high phase cut from 4.9 ns to 1.9 ns, the request releases 2.29 ns after the restart edge, and en again falls after exactly 10 cycles.
 
 No change in the counter can recover this tc, because the restart cell gates tc with the request before the retime flop. The fix belongs in the restart request. The request must release at the first g fall after the restart edge, whatever the level of ref at that time, as the window timing requires. As the restart cell stands, any terminal count whose r fall comes before ref falls, or within one g cycle after it, is lost, and the window holds 2M cycles.
+
+## With the faster ring
+
+Band 0 at code 960 now runs at a 433 ps period at ff_cold, so more ratios end inside the request. With the registered terminal flag and the request unchanged (`signoff sim signoff/pll.toml divider --corner ff_cold`, commit 9c231c2, schematic), M = 10, 11 and 12 held 2M cycles in every window and M = 13 to 20 were exact (count_errors 12). The r fall that samples tc in cycle M came 4.48, 4.91, 5.33 and 5.75 ns after the restart edge for M = 10 to 13. Only the request release of design review item F4 recovers these windows (see Divider: terminal count too late for the faster ring).

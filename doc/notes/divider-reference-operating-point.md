@@ -21,3 +21,9 @@ The fix belongs in the reference or in the benches' operating point, not in the 
 ## Fix
 
 The divider decks and the whole-deck decks of the model and loop benches now carry a `.nodeset` on the reference's four inner nodes (`reference_nodeset` in `benches/common.py`). A nodeset only seeds the operating point's first guess and is released once the solver has converged, so it moves no physical solution. With it the divider bench at ss_hot gave count_errors 0 and retime_min_ps 172.7 (`signoff sim signoff/pll.toml divider --corner ss_hot`, schematic). The reference cell itself is unchanged: its start-up reaches the working point in a power-up transient, and the second solution lies far outside the resistor model's range.
+
+## The DAC's filter nodes
+
+The DAC's gate filters use the same xhigh-po resistor model, and it has the same kind of second solution. With the registered terminal flag in the counter (commit 9c231c2), the divider bench at ss_hot (`signoff sim signoff/pll.toml divider --corner ss_hot`, schematic) stopped with "Timestep too small" at 7.0 ns in the deck of M = 11, 14, 17 and 20. Its operating point had the reference at its working point (xiref.xm at 50 mV) but ibias at -0.57 V and the DAC's filtered node xdac.nb at 7.3 kV. The other two decks started from ibias at 1.29 V and xdac.nb at 0.68 V.
+
+The divider decks now also carry a `.nodeset` on ibias and the DAC's nodes nbr, nb and nc (`dac_nodeset` in `benches/common.py`), near their values at the three corners (ibias 1.29 to 1.47 V, nb 0.68 to 0.75 V). With it the same bench at ss_hot gave count_errors 0 and retime_min_ps 168.9. The model and loop decks do not carry it yet. The model bench's staircase decks at tt in Divider: terminal count too late for the faster ring started from the working point (ibias 1.40 V, xdac.nb 0.72 V).

@@ -65,3 +65,18 @@ Cal and freerun still behaved as in restart-modes.md at tt. In cal, en rose 450 
 The overrun check failed. In the divider bench deck at tt with M = 20, band 0, code 960 and the reference period shortened to 7.55 ns (ring period 752 ps), the windows overran with tc rising 240, 226, 181 and 118 ps after the restart edge and each kept 20 cycles. With tc rising 43 ps after the restart edge, the window held 19 cycles. A second run at a 7.475 ns reference period held 20 cycles in every window for tc from 389 to 972 ps after the restart edge.
 
 The failing case comes from the slow set. The set pulse crossed mid-supply 210 ps after the restart edge and the request 160 ps later, after the r fall that sampled tc (248 ps after the restart edge). The retime flop set and dropped en, and the request clear then fought the wide output pfet of the retime flop, so the flop output sat near 1.2 V and en stayed low for about 200 ps while r rose. The window that followed held 19 cycles. A working version will likely need the request set as fast as in the level-set cell, with only the end of the set pulse delayed. That version was not kept.
+
+## Failure in the whole deck
+
+The second version lost windows after a late window in the model bench's staircases at tt (see Divider: terminal count too late for the faster ring, First version, withdrawn). The loss was reproduced with the model bench's whole-deck staircase deck (tt, band 7, trim 16, schematic, outside the repository) with the restart and counter cells of commit 3cfcf86, holding the DAC code after the three far-early windows. At codes 321 and 324 the windows came later by about 30 to 60 ps each until one was lost:
+
+| Deck | Restart (ns) | Ring after en (ps) | tcq rises | start rises | late | Request ends | en falls again | g cycles between en falls |
+|---|---|---|---|---|---|---|---|---|
+| code 321 | 92.138 | 128 | +206 ps | +171 ps | 0.0 V | +733 ps | +972 ps | 1, then 19 |
+| code 324 | 112.138 | 145 | +221 ps | +171 ps | 0.26 V | +676 ps | +911 ps | 1, then 19 |
+
+Times are from the restart edge of ref. In both windows the terminal count was retimed just after start had risen, so the late flop stayed clear (or stopped at 0.26 V) and the window was handled as a halt. en fell and the request raised it again before r rose. The request clears the retime flop, but the flop's wide output pfet holds tcq against the clear while rb is high, and tcq sat near 1.1 V. The ring came about 130 ps after en, so its first g fall followed the r rise at once, and the request ended there while tcq still sat at 1.0 to 1.1 V. tcq then rose back to the rail and dropped en again 235 ps later, which halted the relaunched ring after one cycle. At code 321 the next r fall sampled tc low and en rose after about 650 ps. At code 324 the ring halted with r high, so no r fall came to clear the flop, and the ring waited until the next restart edge 19 ns later. That is the -19776 ps window of the model bench.
+
+The same deck with the cells of commit 9c231c2 (counter and sample gate as in 3cfcf86, request unchanged), held at codes 289, 290 and 291, ran windows whose tcq rose 129 to 226 ps after the restart edge, with the late flop reading anywhere from 0.01 to 1.76 V. Every interval between en falls held exactly 20 g cycles, because the request clears the flop for the whole high phase of ref, long after rb has fallen. The extra inverter on g slows the ring by about 0.9 %, so the two cell sets reach the same lateness at different codes.
+
+A request that ends at the first g fall must therefore make sure that a retime flop which set before the request took hold is cleared before the request ends, for example by holding the clear until the flop has sampled a low tc on an r fall, or by reloading the counter as design review item F4 proposes. The deciding flop must also not be left half way, as the late flop was at 0.26 V.
