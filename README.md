@@ -38,7 +38,7 @@ The figures below come from the schematic (no layout is drawn yet), from `.ci/ru
 
 The divider bench releases rst on a reference edge and counts every window from the first, with the ring in band 0 at code 960, where it runs at 1.77 GHz at tt and 2.38 GHz at ff_cold. Its figures and the start-up bench's come from `signoff sim signoff/pll.toml divider --corner CORNER` and `signoff sim signoff/pll.toml startup --corner CORNER` on the cells of commit 9c231c2, in which the counter registers its terminal flag one cycle ahead (`doc/notes/divider-terminal-count-setup.md`). At ff_cold M = 10, 11 and 12 hold 2M cycles, because the restart request masks a terminal count that comes while ref is high (design review item F4, `doc/notes/counter-missed-terminal-count.md`). The start-up bench counted no wrong window and no en rise under rst at any corner. The loop itself runs the ring near 1 GHz, where the terminal count is caught.
 
-Jitter and relock come from the model (`benches/model.py`), whose parameters are simulated by the same bench at its corner: the ring's tuning and the detector, gate and overrun thresholds in the whole transistor deck, and the window-end jitter from the impulse sensitivity of the ring's nodes and the device noise at 32 bias points across the cycle. Random jitter is therefore an estimate from simulated sensitivities and device noise, not a noisy transient (`doc/notes/jitter-estimate.md`, `doc/plots/phase_noise.png`, drawn from the ring with floating band plates). At ss_hot the bench stops in its staircases: the restart cell's overrun flag is set for windows only 12 to 37 ps late, so no late window runs clean and the detector's threshold cannot be read (`doc/notes/restart-overrun-flag.md`).
+Jitter and relock come from the model (`benches/model.py`), whose parameters are simulated by the same bench at its corner: the ring's tuning and the detector, gate and overrun thresholds in the whole transistor deck, and the window-end jitter from the impulse sensitivity of the ring's nodes and the device noise at 32 bias points across the cycle. Random jitter is therefore an estimate from simulated sensitivities and device noise, not a noisy transient (`doc/notes/jitter-estimate.md`, `doc/plots/phase_noise.png`, drawn from the ring with floating band plates). With the cells of commit 9c231c2 the same bench (`signoff sim signoff/pll.toml model --corner CORNER`) gave relock_us 1.28 and rj_ps 3.73 at tt and relock_us 1.28 and rj_ps 3.39 at ff_cold. At ss_hot the bench stops in its staircases: the restart cell's overrun flag is set for windows only 12 to 37 ps late, so no late window runs clean and the detector's threshold cannot be read (`doc/notes/restart-overrun-flag.md`).
 
 The transistor loop (loop bench, every block as transistors with the whole pll_ctrl in d_cosim, 50 steps a cycle) calibrates the code for 1 GHz in the whole deck with the logic holding it (code 304 in band 7 at tt), then tracks from presets 15 codes (60 ps) early and late of it. The model starts from its own calibrated code, found by the same held-window measure (`doc/notes/model-agreement-reference.md`). The figures come from the 16 held windows of the early start (CI run of edd8cc2, schematic, 3409 s at tt):
 

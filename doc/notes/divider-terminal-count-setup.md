@@ -30,7 +30,7 @@ The restart request is unchanged. It still masks tc for the whole high phase of 
 
 ## Results
 
-Run with `signoff sim signoff/pll.toml divider --corner CORNER`, `signoff sim signoff/pll.toml startup --corner CORNER` and `signoff sim signoff/pll.toml model --corner tt` on the cells of commit 9c231c2 (schematic, band 0 at code 960 in the divider and start-up benches).
+Run with `signoff sim signoff/pll.toml divider --corner CORNER`, `signoff sim signoff/pll.toml startup --corner CORNER` and `signoff sim signoff/pll.toml model --corner CORNER` on the cells of commit 9c231c2 (schematic, band 0 at code 960 in the divider and start-up benches).
 
 | Bench | Corner | count_errors | retime_min_ps | en_delay_max_ps | reset_en_rises | Time |
 |---|---|---|---|---|---|---|
@@ -43,14 +43,21 @@ Run with `signoff sim signoff/pll.toml divider --corner CORNER`, `signoff sim si
 
 At ff_cold every window held exactly M cycles for M = 13 to 20, and M = 10, 11 and 12 held 2M cycles in every window. The retime margin is lower than with the slower ring (225 ps at tt before) because the r low phase, 3d, is shorter. The path from r falling to en falling is unchanged.
 
-The model bench at tt gave relock_us 1.28 and rj_ps 3.73 (1.34 µs and 3.73 ps with the cells before the fix) in 604 s. Its staircases ran whole:
+The model bench at tt gave relock_us 1.28 and rj_ps 3.73 (1.34 µs and 3.73 ps with the cells before the fix, CI run of edd8cc2) in 604 s. Its staircases ran whole:
 
 ```
 model: coarse: 326:-148.0e, 296:-48.6e, 293:48.1l, 290:85.4l, 287:154.6lo
 model: fine: 326:-148.0e, 288:-49.3e, 286:118.9l, 284:164.3lo
 ```
 
-The clean windows reach 118.9 ps late and the first overruns come at 154.6 and 164.3 ps. In the coarse run every interval between en falls held exactly 20 g falls (52.1 to 172.5 ns), en dipped and rose with the request in the three windows restarted at 132.1, 152.1 and 172.1 ns, which were flagged as overruns, and after that en stayed high to the end of the run (467 ns) while the code went on falling, as an overrun must.
+At ff_cold (`signoff sim signoff/pll.toml model --corner ff_cold`, 619 s) it gave relock_us 1.28 and rj_ps 3.39 (1.32 µs and 3.39 ps in the same CI run):
+
+```
+model: coarse: 454:-109.8e, 424:-66.6e, 421:33.2l, 418:59.4l, 415:113.6l, 412:138.3l, 409:172.7l, 406:221.3l, 403:285.8lo
+model: fine: 454:-109.8e, 416:-66.0e, 414:98.7l, 412:128.4l, 410:165.9l, 408:208.5l, 406:260.4lo
+```
+
+At tt the clean windows reach 118.9 ps late and the first overruns come at 154.6 and 164.3 ps. In the coarse run every interval between en falls held exactly 20 g falls (52.1 to 172.5 ns), en dipped and rose with the request in the three windows restarted at 132.1, 152.1 and 172.1 ns, which were flagged as overruns, and after that en stayed high to the end of the run (467 ns) while the code went on falling, as an overrun must. At ff_cold every interval between en falls held exactly 20 g falls in both staircase runs (52.0 to 212.3 ns in the coarse run). At ss_hot (`signoff sim signoff/pll.toml model --corner ss_hot`, 431 s) the bench stopped as it did with the cells before the fix, with `coarse: 123:-243.4e, 94:25.5lo`, `fine: 123:-243.4e, 87:24.9lo` and "the detector never flipped (2 early and 0 late windows)", because the overrun flag is set for windows about 25 ps late (Restart: overrun flag in the ss_hot staircase). Its intervals between en falls held exactly 20 g falls there too, and en stayed high after the first overrun.
 
 ## M = 10 to 12 at ff_cold
 
