@@ -85,7 +85,7 @@ TONE_WIDTH = 0.02
 
 # Device groups: the ring's mirror belongs with the starving current
 MIRROR = ("xring.xmpin", "xring.xmpleg", "xring.xmnleg")
-BIAS_CHAIN = ("xdac.xmcin", "xdac.xmin", "xdac.xrb", "xdac.xrc", "xdac.xmpdb", "xdac.xmpdc")
+BIAS_CHAIN = ("xdac.xrf", "xdac.xrc", "xdac.xmin", "xdac.xrb", "xdac.xmpd")
 SOURCES = ["ring thermal", "ring flicker", "DAC and starving current", "bias chain", "reference current",
            "loop dither"]
 RATE_SOURCES = SOURCES[:-1]
