@@ -50,9 +50,11 @@ XMnb0 dacb0 dac0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 
 * Fixed current I0, 88 units with their own cascode
 * 88 units against the 32-unit span give x1.36 in current, 2.4 to 5.9 ps
-* a code at the window end (doc/notes/ring-speed-margin.md)
+* a code at the window end (doc/notes/ring-speed-margin.md). One cascode
+* passes its unit through qon, so qon never runs empty.
 XMfix sfix nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=88
-XMcfix ictl nc sfix vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=88
+XMcfix ictl nc sfix vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=87
+XMcbon qon nc sfix vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Row cells, four of 8 units in thermometer code of dac9 and dac8
 * Cell r is on (to ictl) while the row exceeds r, selected (to the column
@@ -104,9 +106,16 @@ XMcol4 d4 nc m vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.
 XMcol5 d5 nc m vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMcol6 d6 nc m vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMcol7 d7 nc m vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* Level holders on nf, as wide as four columns of fine slices
-XMqon ictl nf qon vss sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=128
-XMqoff vdd nf qoff vss sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=128
+* Level holders on nf, short and never empty
+* Keep their gate area small. At 128 x 2/8 um a code change that took qon
+* from no slice to four moved its source down 0.4 V against 2048 um2 of
+* gate, which the on slices charged instead of ictl for hundreds of ns
+* (doc/notes/dac-level-holder-settling.md). W/L 64 at L = 1 um keeps every
+* carry within 0.92 to 1.07 LSB without mismatch.
+XMqon ictl nf qon vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16
+XMqoff vdd nf qoff vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16
+* One unit into qoff, so it never floats at column 7
+XMboff qoff nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * Steering tree of dac7..dac5
 * Each level passes the slices of its lower half up while its bit is
 * high and its upper half down while it is low, so every slice sees
