@@ -17,17 +17,20 @@ iref ──► dac ───────────ictl────────
 
 ## Results
 
-The figures below come from the schematic (no layout is drawn yet), from `.ci/run` on a clean clone of commit edd8cc2 (`signoff run signoff/pll.toml`, 8 cores), whose cells are the present ones, unless the text says otherwise. Each row is named as `signoff` names it, and its limit is the specification's or, for the rows marked *project*, the project's own.
+The figures below come from the schematic (no layout is drawn yet), from `.ci/run` on a clean clone of commit edd8cc2 (`signoff run signoff/pll.toml`, 8 cores), unless the text says otherwise. That commit held the binary DAC. The two-level thermometer DAC is now in the cells, and the rows that it touches were run again with it at tt alone, by `signoff sim signoff/pll.toml BENCH --corner tt` on commit 3601485 (DAC bench with its 12 mismatch samples, ring, model and loop benches). Their tt figures are the ones given. The ss_hot and ff_cold figures and the divider and detector rows still come from the binary DAC, and the DAC bench has not been run at ss_hot and ff_cold. Each row is named as `signoff` names it, and its limit is the specification's or, for the rows marked *project*, the project's own.
 
 | Row | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|---|
-| range_low | ring.f_low_mhz | 320.1 MHz | 253.5 MHz | 445.4 MHz | at most 500 |
-| range_high | ring.f_high_mhz | 1780.6 MHz | 1387.7 MHz | 2394.1 MHz | at least 1000 |
+| range_low | ring.f_low_mhz | 318.0 MHz | 253.5 MHz | 445.4 MHz | at most 500 |
+| range_high | ring.f_high_mhz | 1772.6 MHz | 1387.7 MHz | 2394.1 MHz | at least 1000 |
 | band_overlap | ring.overlap_pct | 51.9 % | 50.6 % | 49.2 % | at least 10 |
-| dac_step_min | ring.step_min_ps | 2.53 ps | 2.36 ps | 2.51 ps | at least 2 |
-| dac_step_max | ring.step_max_ps | 5.32 ps | 5.58 ps | 5.24 ps | at most 6 |
+| dac_step_min | ring.step_min_ps | 2.42 ps | 2.36 ps | 2.51 ps | at least 2 |
+| dac_step_max | ring.step_max_ps | 5.59 ps | 5.58 ps | 5.24 ps | at most 6 |
 | band_step (project) | ring.band_step_max | 1.091 | 1.121 | 1.089 | at most 1.13 |
-| ring_drift (project) | ring.drift_ps | 0.18 ps | 0.28 ps | 0.23 ps | at most 2 |
+| ring_drift (project) | ring.drift_ps | 0.24 ps | 0.28 ps | 0.23 ps | at most 2 |
+| dac_carry_positive (project) | dac.carry_step_min_lsb | 0.83, 12 samples | not run | not run | at least 0.5 |
+| dac_carry_min (project) | dac.carry_step_min_ps | 2.96 ps, 12 samples | not run | not run | at least 2 |
+| dac_carry_max (project) | dac.carry_step_max_ps | 5.66 ps, 12 samples | not run | not run | at most 6 |
 | divider_count (project) | divider.count_errors | no figure (missed) | 11 (missed) | no figure (missed) | 0 |
 | divider_retime (project) | divider.retime_min_ps | no figure (missed) | 21.1 ps (missed) | no figure (missed) | at least 50 |
 | detector_threshold (project) | detector.threshold_ps | -9.85 ps | -11.42 ps | -12.04 ps | -15 to -3 |
@@ -40,18 +43,18 @@ The divider bench releases rst on a reference edge and counts every window from 
 
 Jitter and relock come from the model (`benches/model.py`), whose parameters are simulated by the same bench at its corner: the ring's tuning and the detector, gate and overrun thresholds in the whole transistor deck, and the window-end jitter from the impulse sensitivity of the ring's nodes and the device noise at 32 bias points across the cycle. Random jitter is therefore an estimate from simulated sensitivities and device noise, not a noisy transient (`doc/notes/jitter-estimate.md`, `doc/plots/phase_noise.png`, drawn from the ring with floating band plates). At ss_hot the bench stops in its staircases: the restart cell's overrun flag is set for windows only 12 to 37 ps late, so no late window runs clean and the detector's threshold cannot be read (`doc/notes/restart-overrun-flag.md`).
 
-The transistor loop (loop bench, every block as transistors with the whole pll_ctrl in d_cosim, 50 steps a cycle) calibrates the code for 1 GHz in the whole deck with the logic holding it (code 304 in band 7 at tt), then tracks from presets 15 codes (60 ps) early and late of it. The model starts from its own calibrated code, found by the same held-window measure (`doc/notes/model-agreement-reference.md`). The figures come from the 16 held windows of the early start (CI run of edd8cc2, schematic, 3409 s at tt):
+The transistor loop (loop bench, every block as transistors with the whole pll_ctrl in d_cosim, 50 steps a cycle) calibrates the code for 1 GHz in the whole deck with the logic holding it (code 333 in band 7 at tt), then tracks from presets 14 codes (60 ps) early and late of it. The model starts from its own calibrated code, found by the same held-window measure (`doc/notes/model-agreement-reference.md`). The figures come from the 16 held windows of the early start (`signoff sim signoff/pll.toml loop --corner tt` on commit 3601485, schematic, 2967 s), with the CI run of edd8cc2 on the binary DAC beside them:
 
-| Row | Figure | tt | Limit |
-|---|---|---|---|
-| lock_typical | loop.lock_error_ps | 22.7 ps | at most 30 |
-| frequency_typical | loop.f_out_mhz | 1000.0 MHz | 999 to 1001 |
-| retime_margin | loop.retime_margin_ps | 394 ps | at least 50 |
-| spur | loop.spur_dbc | -27.3 dBc | at most -25 (stretch -32, missed) |
-| power | loop.power_mw | 4.47 mW | at most 15 |
-| model_agreement | loop.agreement_pct | 10 % | at most 20 |
+| Row | Figure | tt | tt, binary DAC | Limit |
+|---|---|---|---|---|
+| lock_typical | loop.lock_error_ps | 41.5 ps (missed) | 22.7 ps | at most 30 |
+| frequency_typical | loop.f_out_mhz | 1000.0 MHz | 1000.0 MHz | 999 to 1001 |
+| retime_margin | loop.retime_margin_ps | 394 ps | 394 ps | at least 50 |
+| spur | loop.spur_dbc | -26.9 dBc | -27.3 dBc | at most -25 (stretch -32, missed) |
+| power | loop.power_mw | 4.47 mW | 4.47 mW | at most 15 |
+| model_agreement | loop.agreement_pct | 50 % (missed) | 10 % | at most 20 |
 
-Every held window holds 20 cycles. The early start needed 17 updates and the late start 11, against the model's 16 and 10. At ff_cold the same run gave lock_error_ps 10.4, f_out_mhz 1000.0, retime_margin_ps 439, spur_dbc -26.3, power_mw 5.27 and agreement_pct 14.3 (11 and 18 updates against the model's 11 and 21). At ss_hot the loop bench stops in its model stage, as the model bench does.
+Every held window holds 20 cycles. With the two-level DAC the early start needed 18 updates and the late start 15, against the model's 16 and 10. The held windows hunt between codes 327 and 332, every one of them late, and a late window carries its error into the next, so the lock error reached 41.5 ps. The late start's windows reached 124 ps late and never set the overrun flag. Why the loop settles on the late side with this DAC is not known yet (`doc/notes/dac-thermometer.md`). With the binary DAC the early start needed 17 updates and the late start 11. At ff_cold the CI run of edd8cc2 (binary DAC) gave lock_error_ps 10.4, f_out_mhz 1000.0, retime_margin_ps 439, spur_dbc -26.3, power_mw 5.27 and agreement_pct 14.3 (11 and 18 updates against the model's 11 and 21). At ss_hot the loop bench stops in its model stage, as the model bench does.
 
 The logic bench (`signoff sim signoff/pll.toml logic --corner tt`, Icarus and cocotb) closes the logic's loops around the model plant in 15 cases and counted 0 failed checks (logic.failures). The reset test counted 0 unknown outputs (logic.unknown_outputs). `doc/logic.md` gives the states, registers and status bits.
 
@@ -75,7 +78,7 @@ Each block is one SPICE subcircuit under `cells/`, and `cells/pll.spice` connect
 | Block | Ports | Function |
 |---|---|---|
 | iref | vdd vss enb ibias | Resistor-defined 20 µA reference with start-up, mixed resistor types |
-| dac | vdd vss enb ibias dac9..dac0 ictl | Starving current I0 + code·Ilsb, fine bits by current division from a coarse unit cell, bias filtered below 1 MHz |
+| dac | vdd vss enb ibias dac9..dac0 ictl | Starving current I0 + code·Ilsb, thermometer-coded row cells and column slices with a fine divider of the next slice, bias filtered below 1 MHz |
 | ring | vdd vss ictl en band4..band0 g r | NAND restart gate symmetric in its inputs, two inverters, all starved on both rails, binary MIM band bank whose switched plates are held at vss while off |
 | detector | vdd vss r en cal trim4..trim0 early | StrongARM sense amplifier and latch with its own clock buffer, gate-replica data input, trim and calibration inputs |
 | restart | vdd vss ref tc freerun cal g r en overrun phase rst | Reference divide-by-two, set-dominant restart request, tc retimed on r falling, overrun, cal and freerun modes, known state under rst |
@@ -90,6 +93,7 @@ Device sizes are set from the gm/ID and delay tables that `make tables` builds f
 | Bench | Cells | Figures |
 |---|---|---|
 | ring | ring, dac, iref | Tuning range, band overlap, DAC step at every coarse carry and at both ends of every band, band step, window-end drift at the 1 GHz band and code from 0.1 to 2 µs |
+| dac | dac, ring, iref | Step at every coarse carry and both end steps over 12 mismatch samples, in LSB and as a window-end move at the 1 GHz band |
 | divider | ring, dac, iref, restart, prescaler, counter | Cycles per window for M = 10 to 20 from the first window after rst, retime margin |
 | startup | as divider | Cycles per window after rst from adverse initial states, en rises under rst |
 | detector | detector, ring, dac, iref | Decision threshold, trim range and step, decision delay |
