@@ -36,8 +36,8 @@ The figures below come from the schematic (no layout is drawn yet), from `.ci/ru
 | detector_threshold (project) | detector.threshold_ps | -9.85 ps | -11.42 ps | -12.04 ps | -15 to -3 |
 | detector_trim_step (project) | detector.trim_step_max_ps | 3.47 ps | 3.91 ps | 3.03 ps | at most 4 |
 | detector_decision (project) | detector.decision_ps | 489 ps | 675 ps | 368 ps | at most 2000 |
-| jitter | model.rj_ps | 3.73 ps | no figure | 3.39 ps | at most 12 (stretch 10) |
-| relock | model.relock_us | 1.34 µs | no figure | 1.32 µs | at most 2 |
+| jitter | model.rj_ps | 3.71 ps | no figure | 3.39 ps | at most 12 (stretch 10) |
+| relock | model.relock_us | 1.32 µs | no figure | 1.32 µs | at most 2 |
 
 The divider bench releases rst on a reference edge and counts every window from the first, with the ring in band 0 at code 960. The faster ring runs there at 1.77 GHz at tt and 2.38 GHz at ff_cold, where the terminal count reaches the retime flop after the r fall that should sample it, and en never falls, so the bench and the start-up bench stop without a figure. At ss_hot, where band 0 runs at 1.39 GHz, 11 windows held the wrong count and the retime margin fell to 21.1 ps. These figures come from `.ci/run` on a clean clone of commit edd8cc2, as do the start-up bench's, which stops at every corner in its band 0 case. A registered terminal flag with a request released at the first g fall passed both benches at every corner, but lost windows after a late window in the whole deck, so it was withdrawn (`doc/notes/divider-terminal-count-setup.md`). The loop itself runs the ring near 1 GHz, where the terminal count is caught.
 
