@@ -138,7 +138,7 @@ ff_cold was not run. Its DAC bench was started and stopped, because signoff ran 
 
 `.ci/run` on clean clones of commits 116e14c and da52448 (schematic) ran every bench with the first version of this DAC. The DAC bench met its three rows in all 12 samples and the ring bench met every ring row at the three corners. The loop bench at tt stopped in its calibration deck with "no restart edge raised en within reach": en rose at 92.56 ns and never fell, and the ring ran free at 975 MHz (band 7, code 387, the logic holding the code).
 
-The comparison first made outside the repository was not a fair one, because the copy with this DAC ran without the reference's nodeset and the copy with the binary DAC ran with it. With the nodeset in both, the calibration deck failed in the same way with this DAC and worked with the binary DAC, and the operating point of the whole deck was the same as the DAC bench's. The cause was the settling of the level holders qon and qoff. The deck takes its operating point at the logic's reset code 512, where qon carried no slice, and at the preset 387 the on column slices spent hundreds of nanoseconds discharging qon's 2048 µm² of gate before their current reached ictl. The ring therefore ran 4 % slow in the first window and the terminal count came too late for en to fall. The low swing of g (0.08 to 1.63 V against 0.06 to 1.85 V) followed from the ring never halting and was not a cause. The holders are now 16 × 4/1 µm lvt, and each always carries at least one unit, so a change of column settles within about 50 ns. With that change the loop bench's first calibration deck at tt (code 388 in band 7, commit 3601485) closed every window, en falling 19.4 ns after each restart edge, and the ring ran at 1015.6 MHz in the first window and 1014.8 MHz in the later ones. The runs and figures are in DAC level holder settling (`doc/notes/dac-level-holder-settling.md`).
+The comparison first made outside the repository was not a fair one, because the copy with this DAC ran without the reference's nodeset and the copy with the binary DAC ran with it. With the nodeset in both, the calibration deck failed in the same way with this DAC and worked with the binary DAC, and the operating point of the whole deck matched the levels given under Design. The cause was the settling of the level holders qon and qoff. The deck takes its operating point at the logic's reset code 512, where qon carried no slice, and at the preset 387 the on column slices spent hundreds of nanoseconds discharging qon's 2048 µm² of gate before their current reached ictl. The ring therefore ran 4 % slow in the first window and the terminal count came too late for en to fall. The low swing of g (0.08 to 1.63 V against 0.06 to 1.85 V) followed from the ring never halting and was not a cause. The holders are now 16 × 4/1 µm lvt, and each always carries at least one unit, so a change of column settles within about 50 ns. With that change the loop bench's first calibration deck at tt (code 388 in band 7, commit 3601485) closed every window, en falling 19.4 ns after each restart edge, and the ring ran at 1015.6 MHz in the first window and 1014.8 MHz in the later ones. The runs and figures are in DAC level holder settling (`doc/notes/dac-level-holder-settling.md`).
 
 The model bench at tt (`signoff sim signoff/pll.toml model --corner tt`, commit 3601485, schematic, 981 s) met its rows with this DAC: model.relock_us 1.32 µs and model.rj_ps 3.71 ps, against 1.34 µs and 3.73 ps with the binary DAC (CI run of edd8cc2). Its staircases in the whole deck put the lock code at 314 in band 7, 4.39 ps a code, and jumped from -26.4 ps (early) to +80.9 ps (late) in one step of two codes, so the detector threshold it read (+6.4 ps) carries 65 ps of uncertainty.
 
