@@ -122,7 +122,7 @@ The landed loop (schematic, every block as transistors, locked at tt) was read b
      - The coarse bits were binary groups of separate units and the fine array divided a unit of its own, so no carry was monotonic by construction. Over 10 mismatch samples the step from 511 to 512 ran from -28 to +30 LSB.
      - high
      - Coarse cells in thermometer code, with the fine array dividing the next cell to be switched in.
-     - Not covered yet. A two-level thermometer DAC met its carry rows over 12 mismatch samples at tt in the DAC bench, but in the whole deck at tt the ring's g stopped 0.17 V below the rail and the divider never halted the ring, so the binary DAC is back in the cells (``doc/notes/dac-thermometer.md``).
+     - Not covered yet. A two-level thermometer DAC met ``dac_carry_positive``, ``dac_carry_min`` and ``dac_carry_max`` over 12 mismatch samples at tt (0.83 LSB, 2.96 ps and 5.66 ps at worst, commit 3601485). Its first version stopped the loop's calibration deck, because a change of column took hundreds of ns to reach ictl through oversized level holders, which shorter holders that never run empty fixed (``doc/notes/dac-level-holder-settling.md``). With it the loop bench at tt runs through but misses ``lock_typical`` (41.5 ps) and ``model_agreement`` (50 %), which the binary DAC meets, so the binary DAC is in the cells (``doc/notes/dac-thermometer.md``).
    * - F2
      - The off band capacitors' plates floated, dipped below ground and were pumped by their switches, so the ring sped up by about 90 ps a window over microseconds and the early start needed 27 updates instead of about 16.
      - high
