@@ -121,6 +121,31 @@ XMn1 y a m1 vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 p
 XMn2 m1 b vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 .ends restart_drive
 
+* Precharge replica of the detector, ready high once en has been low long enough for its precharge
+.subckt restart_replica en ready vdd vss
+* detector clock buffer at 0.84 of its widths, loaded as the detector's clock at trim code 16
+XMpc1 enr en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMnc1 enr en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMpc2 clkr enr vdd vdd sky130_fd_pr__pfet_01v8 w=2.94 l=0.15 ad=0.8526 as=0.8526 pd=6.46 ps=6.46
+XMnc2 clkr enr vss vss sky130_fd_pr__nfet_01v8 w=1.47 l=0.15 ad=0.4263 as=0.4263 pd=3.52 ps=3.52
+XMcl vss clkr vss vss sky130_fd_pr__nfet_01v8 w=0.95 l=0.3 ad=0.2755 as=0.2755 pd=2.48 ps=2.48 m=16
+
+* sense node precharged as the detector's, its load set so that ready rises about 20 ps of en low
+* after the detector decides correctly (tt, ss_hot) and 13 ps after (ff_cold)
+XMpre pr clkr vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMdis pr clkr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMcn vss pr vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=7
+XMcp vdd pr vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=7
+
+* sense node buffer as the detector's, then an inverter
+XMps readyb pr vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMns readyb pr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMpr ready readyb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMnr ready readyb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+cw_pr pr vss 1f
+.ends restart_replica
+
 .subckt restart vdd vss ref tc freerun cal g r en overrun phase rst
 * buffer ref and rst
 xrefb ref refb vdd vss restart_inv
@@ -160,12 +185,19 @@ xretime tcb rb req rstb tcq vdd vss restart_retime
 * drop en once the retime flop sets and nothing holds it
 xdrive tcq holdb en vdd vss restart_drive
 
-* flag overrun when the retime flop is still clear at the restart edge
-xoverrun tcq start late vdd vss restart_flop
+* note a halt that let the detector precharge, set-dominant, cleared while phase is low
+xreplica en ready vdd vss restart_replica
+xhalt halted phase ready haltedb vdd vss restart_aoi21
+xhalti haltedb halted vdd vss restart_inv
+
+* flag overrun at the ref fall after the restart edge unless the window halted
+* The window's en rise comes before that edge at every corner, and the logic reads overrun 5 ns later.
+xreadclock refi p rst readclock vdd vss restart_nor3
+xoverrun halted readclock late vdd vss restart_flop
 xlateb late lateb vdd vss restart_inv
 xoverrunout lateb cal freerun overrun vdd vss restart_nor3
 
-* clear overrun under rst; start stays low then, so the flop's own output devices are off
+* clear overrun under rst; readclock stays low then, so the flop's own output devices are off
 XMlate late rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * wiring
