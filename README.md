@@ -34,12 +34,12 @@ The figures below come from the schematic (no layout is drawn yet), from `.ci/ru
 | detector_threshold (project) | detector.threshold_ps | -9.85 ps | -11.42 ps | -12.04 ps | -15 to -3 |
 | detector_trim_step (project) | detector.trim_step_max_ps | 3.47 ps | 3.91 ps | 3.03 ps | at most 4 |
 | detector_decision (project) | detector.decision_ps | 489 ps | 675 ps | 368 ps | at most 2000 |
-| jitter | model.rj_ps | 3.73 ps | no figure | 3.39 ps | at most 12 (stretch 10) |
-| relock | model.relock_us | 1.34 µs | no figure | 1.32 µs | at most 2 |
+| jitter | model.rj_ps | 3.73 ps | 4.56 ps | 3.39 ps | at most 12 (stretch 10) |
+| relock | model.relock_us | 1.34 µs | 1.86 µs | 1.28 µs | at most 2 |
 
 The divider bench releases rst on a reference edge and counts every window from the first, with the ring in band 0 at code 960. The faster ring runs there at 1.77 GHz at tt and 2.38 GHz at ff_cold, where the terminal count reaches the retime flop after the r fall that should sample it, and en never falls, so the bench and the start-up bench stop without a figure. At ss_hot, where band 0 runs at 1.39 GHz, 11 windows held the wrong count and the retime margin fell to 21.1 ps. These figures come from `.ci/run` on a clean clone of commit edd8cc2, as do the start-up bench's, which stops at every corner in its band 0 case. A registered terminal flag with a request released at the first g fall passed both benches at every corner, but lost windows after a late window in the whole deck, so it was withdrawn (`doc/notes/divider-terminal-count-setup.md`). The loop itself runs the ring near 1 GHz, where the terminal count is caught.
 
-Jitter and relock come from the model (`benches/model.py`), whose parameters are simulated by the same bench at its corner: the ring's tuning and the detector, gate and overrun thresholds in the whole transistor deck, and the window-end jitter from the impulse sensitivity of the ring's nodes and the device noise at 32 bias points across the cycle. Random jitter is therefore an estimate from simulated sensitivities and device noise, not a noisy transient (`doc/notes/jitter-estimate.md`, `doc/plots/phase_noise.png`, drawn from the ring with floating band plates). At ss_hot the bench stops in its staircases: the restart cell's overrun flag is set for windows only 12 to 37 ps late, so no late window runs clean and the detector's threshold cannot be read (`doc/notes/restart-overrun-flag.md`).
+Jitter and relock come from the model (`benches/model.py`), whose parameters are simulated by the same bench at its corner: the ring's tuning and the detector, gate and overrun thresholds in the whole transistor deck, and the window-end jitter from the impulse sensitivity of the ring's nodes and the device noise at 32 bias points across the cycle. Random jitter is therefore an estimate from simulated sensitivities and device noise, not a noisy transient (`doc/notes/jitter-estimate.md`, `doc/plots/phase_noise.png`, drawn from the ring with floating band plates). The jitter and relock figures come from `signoff sim signoff/pll.toml model --corner CORNER` on commit a208fcb, whose restart cell flags an overrun only when en was not low long enough for the detector's precharge. At ss_hot the first staircase window after the far-early ones is already 23.5 ps late, so the detector's threshold there is only the midpoint of the gap between the early and late windows (`doc/notes/restart-overrun-flag.md`).
 
 The transistor loop (loop bench, every block as transistors with the whole pll_ctrl in d_cosim, 50 steps a cycle) calibrates the code for 1 GHz in the whole deck with the logic holding it (code 304 in band 7 at tt), then tracks from presets 15 codes (60 ps) early and late of it. The model starts from its own calibrated code, found by the same held-window measure (`doc/notes/model-agreement-reference.md`). The figures come from the 16 held windows of the early start (CI run of edd8cc2, schematic, 3409 s at tt):
 
@@ -52,7 +52,7 @@ The transistor loop (loop bench, every block as transistors with the whole pll_c
 | power | loop.power_mw | 4.47 mW | at most 15 |
 | model_agreement | loop.agreement_pct | 10 % | at most 20 |
 
-Every held window holds 20 cycles. The early start needed 17 updates and the late start 11, against the model's 16 and 10. At ff_cold the same run gave lock_error_ps 10.4, f_out_mhz 1000.0, retime_margin_ps 439, spur_dbc -26.3, power_mw 5.27 and agreement_pct 14.3 (11 and 18 updates against the model's 11 and 21). At ss_hot the loop bench stops in its model stage, as the model bench does.
+Every held window holds 20 cycles. The early start needed 17 updates and the late start 11, against the model's 16 and 10. At ff_cold the same run gave lock_error_ps 10.4, f_out_mhz 1000.0, retime_margin_ps 439, spur_dbc -26.3, power_mw 5.27 and agreement_pct 14.3 (11 and 18 updates against the model's 11 and 21). At ss_hot the loop bench stopped in its model stage, as the model bench did. The loop figures above come from the start-clocked overrun flag, and the loop bench has not been run since the flag changed.
 
 The logic bench (`signoff sim signoff/pll.toml logic --corner tt`, Icarus and cocotb) closes the logic's loops around the model plant in 15 cases and counted 0 failed checks (logic.failures). The reset test counted 0 unknown outputs (logic.unknown_outputs). `doc/logic.md` gives the states, registers and status bits.
 

@@ -1,15 +1,17 @@
 # Restart: overrun flag in the ss_hot staircase
 
-The overrun output tells the logic that the detector's decision for a window is void, because en never fell and the detector was not clocked. The retime flop in the restart cell sets when the terminal count is retimed on r falling and drops en. The overrun flag samples that flop. If it is still clear, the window's terminal count is masked by the request, en stays high, and the ring relaunches on its own late edge (see blockrestartpll architecture, One window).
+The overrun output tells the logic that the detector's decision for a window is void. The detector decides on the en rise only if en was low long enough before it for the sense amplifier to precharge. After a shorter dip it keeps its last decision. The restart cell therefore judges each window by en itself. A replica of the detector's clock buffer and of one sense node (restart_replica) raises ready once en has been low for the precharge and some margin. A set-dominant latch (halted) notes ready and is cleared while phase is low, which covers the second half of the window before the restart edge. A flop clocked on the ref fall after the restart edge (readclock) samples halted, so overrun is set for a window whose en never fell or fell too briefly. cal and freerun mask it as before, and rst clears it.
 
-A version that sampled the flag on a copy of the request latch output (req) instead of on start was tried and withdrawn, because the model bench then trusted a detector decision that was wrong (see Second failure). A second flop on start still notes a retime flop that was clear at the restart edge, and only that flop decides whether the request ends at the first g fall or lasts for the high phase of ref (see Restart: releasing the request at the first g fall).
+| Node | Meaning |
+|---|---|
+| ready | en has been low for about 308 ps (ss_hot), 243 ps (tt) or 185 ps (ff_cold) |
+| halted | ready was seen since phase rose, or while it was low |
+| readclock | ref low while phase is high, never under rst |
+| late | halted was clear at the readclock rise |
 
-| Flop | Clock | Samples | Use |
-|---|---|---|---|
-| xlate | start (ref + 225 ps at ss_hot) | tcq | request length |
-| xmissed | reqclock, a copy of req (ref + 380 ps at ss_hot) | tcq | overrun output |
+The window's en rise comes 441 to 465 ps after the restart edge at tt and 566 to 641 ps at ss_hot (model bench staircases below), well before the ref fall. The logic reads overrun at the mid-window edge, 5 ns after the readclock rise. The replica adds about 2 fF to en, and the start-clocked flop that it replaces no longer loads tcq.
 
-That version added 12 devices to the restart cell (139 to 151) and kept the ports. The cell is back at the start-clocked flag.
+The sections below record the flag clocked on start, the req-clocked flag that was withdrawn, and the measurement that set the replica. The overrun table in Restart: cal, freerun and overrun was taken with the flag clocked on start.
 
 ## Failure
 
@@ -91,10 +93,71 @@ model: fine: 169:-249.3e, 132:15.0e, 130:161.9e, 128:139.9eo
 
 The coarse staircase now flips the detector and overruns past its clean windows. In the fine staircase the window at code 130 (restart at 92.168 ns) dropped en for only 146 ps (92.683 to 92.829 ns), the flag stayed clear, and early stayed high although r came 162 ps after en. A dip that short is not enough for the detector, which precharges while en is low, so the flag must still void windows whose en dip is shorter than the detector needs. The dip length that the detector needs was not measured. A flag clocked between start and req, or one that samples en itself, is the next thing to try.
 
-## Status
+## Status before the precharge replica
 
-The cell is unchanged from commit 8818cc3. The model bench at ss_hot still fails, and the window-table ordering between the overrun and detector thresholds at ss_hot is open.
+The cell was unchanged from commit 8818cc3. The model bench at ss_hot still failed, and the window-table ordering between the overrun and detector thresholds at ss_hot was open.
 
 ## With the restart cell before the request change
 
 The restart, prescaler and counter cells are back to their versions before the request change (see Divider: terminal count too late for the faster ring, Withdrawn). The model bench at ss_hot with those cells, the faster ring and the binary DAC (`signoff sim signoff/pll.toml model --corner ss_hot`, schematic) stopped the same way: `coarse: 123:-241.9e, 94:22.9lo`, `fine: 123:-241.9e, 87:22.6lo`, "the detector never flipped (2 early and 0 late windows)". The flag's clock is the same start edge in both cells, so the failure belongs to the flag and not to the request change.
+
+## Precharge that the detector needs
+
+The detector's clock buffer carries the trim bank, so at ss_hot clk falls about 155 ps after en and rises about 230 ps after it. The precharge pfets (0.42 µm) then need about 250 ps to raise the discharged sense node, and a dip shorter than that leaves the latch holding the last decision.
+
+The need was measured in a short deck (schematic, outside the repository, detector and en driver as in commit a208fcb): the detector at trim code 16, en driven by the restart cell's en driver into 20 fF, and r as a 120 ps ramp. A long window first set the latch to one decision. A dip of en then followed, swept in 10 ps steps, and r was placed 25 ps on the other side of the detector's threshold for a long dip, so the right decision was the opposite one. The table gives en's low time at mid-supply, the longest dip that repeated the old decision and the shortest that gave the right one.
+
+| Corner | last early, r late | last late, r early |
+|---|---|---|
+| ss_hot | 195 / 206 ps | 280 / 290 ps |
+| tt | 151 / 163 ps | 216 / 226 ps |
+| ff_cold | 136 / 146 ps | 167 / 177 ps |
+
+The flag does not know the last decision, so it must take the longer need (290, 226 and 177 ps). A dip that ends with a late ring after an early decision is therefore voided from 206 ps at ss_hot although the detector would decide it. That costs nothing, because the logic counts an overrun as late. The need grows with the trim code, which loads the clock, and only code 16 was measured. The replica's load is fixed at code 16, so at high trim codes its margin shrinks.
+
+## Fix
+
+The replica copies the detector's clock buffer at 0.84 of its widths, loaded by 16 trim units as the detector's clock is at code 16. Its 0.42 µm pfet precharges a node loaded by seven pairs of 0.5 µm gates, and two inverters give ready. The load was set in the same deck. ready rose for these dips:
+
+| Corner | dip without ready | dip with ready | margin over the need |
+|---|---|---|---|
+| ss_hot | 302 ps | 313 ps | 23 ps |
+| tt | 238 ps | 248 ps | 22 ps |
+| ff_cold | 180 ps | 190 ps | 13 ps |
+
+The upper bound is an early window at ss_hot. There the dip is about 347 ps less the restart error (from the staircase below), so a window at the detector's threshold (-11.4 ps in the detector bench) dips about 358 ps, 45 ps more than ready needs.
+
+The change adds 27 device instances to the restart cell and keeps its ports. The counter and the tc sample gate are unchanged.
+
+## Checks of the fix
+
+The model bench was run on the schematic of commit a208fcb with `signoff sim signoff/pll.toml model --corner CORNER --out build/signoff/NAME`. The staircases, as the bench prints them (code, restart error in ps, e early or l late, o overrun):
+
+| Corner | Staircase | Windows |
+|---|---|---|
+| ss_hot | coarse | 123:-237.4e, 94:23.5l, 91:95.4lo |
+| ss_hot | fine | 123:-237.4e, 87:23.5l, 85:161.5lo |
+| tt | coarse | 326:-152.4e, 296:-44.3e, 293:49.5l, 290:83.8l, 287:152.8lo |
+| tt | fine | 326:-152.4e, 288:-45.4e, 286:120.7l, 284:166.9lo |
+| ff_cold | coarse | 454:-112.7e, 424:-68.7e, 421:33.7l, 418:60.3l, 415:119.0l, 412:144.4l, 409:178.9l, 406:224.9l, 403:293.5lo |
+| ff_cold | fine | 454:-112.7e, 416:-68.2e, 414:101.3l, 412:135.3l, 410:169.2l, 408:207.6l, 406:261.7lo |
+
+In these runs en stayed low for 324 ps in the clean window 23.5 ps late at ss_hot and for 251 ps in the voided one 95.4 ps late. At tt the latest clean window (120.7 ps) dipped 278 ps and the first voided one (152.8 ps) 245 ps, and at ff_cold 220 ps (224.9 ps) and 185 ps (261.7 ps).
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| threshold_ps | 2.61 | -106.93 | -17.23 |
+| overrun_ps | 136.72 | 59.50 | 243.27 |
+| relock_us | 1.34 | 1.86 | 1.28 |
+| rj_ps | 3.73 | 4.56 | 3.39 |
+| model_seconds | 594 | 567 | 664 |
+
+With the start-clocked flag `.ci/run` of commit edd8cc2 gave 1.34 µs and 3.73 ps at tt and 1.32 µs and 3.39 ps at ff_cold. Relock ran from 1.16 to 1.86 µs over the 20 seeds at ss_hot (1.26 µs without jitter), 1.14 to 1.34 µs at tt and 1.14 to 1.28 µs at ff_cold.
+
+Note that at ss_hot the first window after the far-early ones is already 23.5 ps late in both staircases, because the lock code that the bench takes from the free-running whole deck (85) lies about 14 codes (at 4.67 ps a code) below the code at which the restarted ring locks. No window therefore falls between -237.4 and 23.5 ps, and the detector threshold at ss_hot is only the midpoint of that gap. The flag was not the cause. The start-clocked flag gave the same first windows (-241.9 and 22.9 ps).
+
+The detector bench does not include the restart cell, so its figures cannot change and it was not run. The loop bench was not run.
+
+## Status
+
+The model bench runs its staircases at every corner and meets relock and jitter. The ss_hot detector threshold waits for a staircase that starts nearer lock. The divider and start-up benches are compared with the cells before the change in Divider and start-up benches with the replica below.
