@@ -160,4 +160,27 @@ The detector bench does not include the restart cell, so its figures cannot chan
 
 ## Status
 
-The model bench runs its staircases at every corner and meets relock and jitter. The ss_hot detector threshold waits for a staircase that starts nearer lock. The divider and start-up benches are compared with the cells before the change in Divider and start-up benches with the replica below.
+The model bench runs its staircases at every corner and meets relock and jitter. The ss_hot detector threshold waits for a staircase that starts nearer lock. The divider bench at ss_hot stops in its M = 17 run on a solver failure that the cells before the change did not meet (below). The replica's load is fixed at trim code 16.
+
+## Divider and start-up benches with the replica
+
+Both benches were run at ss_hot on commit a208fcb and, for comparison, on a copy of commit 655916d (the cells before the change), with `signoff sim signoff/pll.toml divider --corner ss_hot` and `signoff sim signoff/pll.toml startup --corner ss_hot` (schematic). They were not run at tt and ff_cold, where both stop in band 0 before and after the change.
+
+The start-up bench stopped the same way with both cells, with the same log: "ratio 20: 1 en rising edges after the release, 5 needed" in the band 0 case, after `counts [21, 20, 20, 20], retime 60 ps, en rises under rst 0`.
+
+The divider bench with the cells before the change gave count_errors 11, retime_min_ps 21.1 and en_delay_max_ps 523.1 (969 s), the first two as in `.ci/run` of commit edd8cc2. With the replica it stopped twice in the same way: the M = 17 run aborted at 7.0 ns, the ref fall, with "Timestep too small" while the DAC and reference nodes diverged. The same run alone (tran to 12 ns) aborts with the bench's KLU solver and runs with ngspice's default sparse solver. The cells before the change run it with KLU. The other ten ratios gave these windows and retime margins (the first window held M + 1 cycles with both cells):
+
+| M | counts | retime before (ps) | retime after (ps) |
+|---|---|---|---|
+| 10 | 11, 10, 10, 10 | 41 | 55.4 |
+| 11 | 12, 11, 11, 11 | 33 | 59.3 |
+| 12 | 13, 12, 12, 12 | 29 | 58.3 |
+| 13 | 14, 13, 13, 13 | 39 | 50.2 |
+| 14 | 15, 14, 14, 14 | 26 | 36.7 |
+| 15 | 16, 15, 15, 15 | 34 | 47.9 |
+| 16 | 17, 16, 16, 16 | 35 | 69.7 |
+| 18 | 19, 18, 18, 18 | 35 | 61.3 |
+| 19 | 20, 19, 19, 19 | 24 | 55.3 |
+| 20 | 21, 20, 20, 20 | 21 | 59.5 |
+
+The margins are 11 to 38 ps larger with the replica. tcq no longer loads the overrun flop, which was worth about 7 ps in Checks of the tried fix, and the rest was not traced. The solver failure at M = 17 is open. The bench's solver choice was not changed.
