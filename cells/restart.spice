@@ -130,8 +130,8 @@ XMpc2 clkr enr vdd vdd sky130_fd_pr__pfet_01v8 w=2.94 l=0.15 ad=0.8526 as=0.8526
 XMnc2 clkr enr vss vss sky130_fd_pr__nfet_01v8 w=1.47 l=0.15 ad=0.4263 as=0.4263 pd=3.52 ps=3.52
 XMcl vss clkr vss vss sky130_fd_pr__nfet_01v8 w=0.95 l=0.3 ad=0.2755 as=0.2755 pd=2.48 ps=2.48 m=16
 
-* sense node precharged as the detector's, its load set so that ready rises about 20 ps of en low
-* after the detector decides correctly (tt, ss_hot) and 13 ps after (ff_cold)
+* sense node precharged as the detector's; its gate load puts ready about 22 ps of en low past the
+* detector's precharge need at tt and ss_hot and 13 ps past it at ff_cold
 XMpre pr clkr vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMdis pr clkr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMcn vss pr vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=7
