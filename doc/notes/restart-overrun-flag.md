@@ -5,11 +5,11 @@ The overrun output tells the logic that the detector's decision for a window is 
 | Node | Meaning |
 |---|---|
 | ready | en has been low for about 308 ps (ss_hot), 243 ps (tt) or 185 ps (ff_cold) |
-| halted | ready was seen since phase rose, or while it was low |
+| halted | ready was high when phase rose or has been since |
 | readclock | ref low while phase is high, never under rst |
 | late | halted was clear at the readclock rise |
 
-The window's en rise comes 441 to 465 ps after the restart edge at tt and 566 to 641 ps at ss_hot (model bench staircases below), well before the ref fall. The logic reads overrun at the mid-window edge, 5 ns after the readclock rise. The replica adds about 2 fF to en, and the start-clocked flop that it replaces no longer loads tcq.
+The window's en rise comes 441 to 465 ps after the restart edge at tt, 566 to 641 ps at ss_hot and 338 to 359 ps at ff_cold (model bench staircases below), well before the ref fall. The logic reads overrun at the mid-window edge, 5 ns after the readclock rise. The replica adds about 2 fF to en, and the start-clocked flop that it replaces no longer loads tcq.
 
 The sections below record the flag clocked on start, the req-clocked flag that was withdrawn, and the measurement that set the replica. The overrun table in Restart: cal, freerun and overrun was taken with the flag clocked on start.
 
