@@ -164,7 +164,7 @@ The model bench runs its staircases at every corner and meets relock and jitter.
 
 ## Divider and start-up benches with the replica
 
-Both benches were run at ss_hot on commit a208fcb and, for comparison, on a copy of commit 655916d (the cells before the change), with `signoff sim signoff/pll.toml divider --corner ss_hot` and `signoff sim signoff/pll.toml startup --corner ss_hot` (schematic). They were not run at tt and ff_cold, where both stop in band 0 before and after the change.
+Both benches were run at ss_hot on commit a208fcb and, for comparison, on a copy of commit 655916d (the cells before the change), with `signoff sim signoff/pll.toml divider --corner ss_hot` and `signoff sim signoff/pll.toml startup --corner ss_hot` (schematic). The divider bench was also run at tt and ff_cold on commit a208fcb. It stopped without a figure at both, as `.ci/run` of commit edd8cc2 did, with "ratio 10: 1 en rising edges after the release, 5 needed" (tt) and "3 en rising edges" (ff_cold). The start-up bench was not run at tt and ff_cold.
 
 The start-up bench stopped the same way with both cells, with the same log: "ratio 20: 1 en rising edges after the release, 5 needed" in the band 0 case, after `counts [21, 20, 20, 20], retime 60 ps, en rises under rst 0`.
 
