@@ -17,7 +17,7 @@ iref ──► dac ───────────ictl────────
 
 ## Results
 
-The figures below come from the schematic (no layout is drawn yet), from `.ci/run` on a clean clone of commit edd8cc2 (`signoff run signoff/pll.toml`, 8 cores), unless the text says otherwise. Its cells are the present ones except the counter and the restart cell's tc sample gate, which changed in commit 9c231c2 (see the divider paragraph below). Each row is named as `signoff` names it, and its limit is the specification's or, for the rows marked *project*, the project's own.
+The figures below come from the schematic (no layout is drawn yet), from `.ci/run` on a clean clone of commit edd8cc2 (`signoff run signoff/pll.toml`, 8 cores), unless the text says otherwise. Its cells are the present ones except the counter, the restart cell's tc sample gate and its overrun flag, which changed in commits 9c231c2 and a208fcb (see the paragraphs below). Each row is named as `signoff` names it, and its limit is the specification's or, for the rows marked *project*, the project's own.
 
 | Row | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|---|
@@ -30,16 +30,16 @@ The figures below come from the schematic (no layout is drawn yet), from `.ci/ru
 | ring_drift (project) | ring.drift_ps | 0.18 ps | 0.28 ps | 0.23 ps | at most 2 |
 | ring_runs (project) | ring.stopped_points | not run | 0 (ring bench alone, `doc/notes/ring-stopped-band.md`) | not run | 0 |
 | divider_count (project) | divider.count_errors | 0 | 0 | 12 (missed) | 0 |
-| divider_retime (project) | divider.retime_min_ps | 142.9 ps | 168.9 ps | 109.5 ps | at least 50 |
+| divider_retime (project) | divider.retime_min_ps | 147.8 ps | 174.1 ps | 113.2 ps | at least 50 |
 | detector_threshold (project) | detector.threshold_ps | -9.85 ps | -11.42 ps | -12.04 ps | -15 to -3 |
 | detector_trim_step (project) | detector.trim_step_max_ps | 3.47 ps | 3.91 ps | 3.03 ps | at most 4 |
 | detector_decision (project) | detector.decision_ps | 489 ps | 675 ps | 368 ps | at most 2000 |
-| jitter | model.rj_ps | 3.73 ps | 4.56 ps | 3.39 ps | at most 12 (stretch 10) |
-| relock | model.relock_us | 1.34 µs | 1.86 µs | 1.28 µs | at most 2 |
+| jitter | model.rj_ps | 3.73 ps | no figure | 3.39 ps | at most 12 (stretch 10) |
+| relock | model.relock_us | 1.34 µs | no figure | 1.28 µs | at most 2 |
 
-The divider bench releases rst on a reference edge and counts every window from the first, with the ring in band 0 at code 960, where it runs at 1.77 GHz at tt and 2.38 GHz at ff_cold. Its figures and the start-up bench's come from `signoff sim signoff/pll.toml divider --corner CORNER` and `signoff sim signoff/pll.toml startup --corner CORNER` on the cells of commit 9c231c2, in which the counter registers its terminal flag one cycle ahead (`doc/notes/divider-terminal-count-setup.md`). At ff_cold M = 10, 11 and 12 hold 2M cycles, because the restart request masks a terminal count that comes while ref is high (design review item F4, `doc/notes/counter-missed-terminal-count.md`). The start-up bench counted no wrong window and no en rise under rst at any corner. The loop itself runs the ring near 1 GHz, where the terminal count is caught.
+The divider bench releases rst on a reference edge and counts every window from the first, with the ring in band 0 at code 960, where it runs at 1.77 GHz at tt and 2.38 GHz at ff_cold. Its figures and the start-up bench's come from `signoff sim signoff/pll.toml divider --corner CORNER` and `signoff sim signoff/pll.toml startup --corner CORNER` on the cells of commit 4f897d2, in which the counter registers its terminal flag one cycle ahead (`doc/notes/divider-terminal-count-setup.md`). At ff_cold M = 10, 11 and 12 hold 2M cycles, because the restart request masks a terminal count that comes while ref is high (design review item F4, `doc/notes/counter-missed-terminal-count.md`). The start-up bench counted no wrong window and no en rise under rst at any corner. The loop itself runs the ring near 1 GHz, where the terminal count is caught.
 
-Jitter and relock come from the model (`benches/model.py`), whose parameters are simulated by the same bench at its corner: the ring's tuning and the detector, gate and overrun thresholds in the whole transistor deck, and the window-end jitter from the impulse sensitivity of the ring's nodes and the device noise at 32 bias points across the cycle. Random jitter is therefore an estimate from simulated sensitivities and device noise, not a noisy transient (`doc/notes/jitter-estimate.md`, `doc/plots/phase_noise.png`, drawn from the ring with floating band plates). The jitter and relock figures come from `signoff sim signoff/pll.toml model --corner CORNER` on commit a208fcb, whose restart cell flags an overrun only when en was not low long enough for the detector's precharge. At ss_hot the first staircase window after the far-early ones is already 23.5 ps late, so the detector's threshold there is only the midpoint of the gap between the early and late windows (`doc/notes/restart-overrun-flag.md`). With the registered terminal flag alone (commit 9c231c2) the same bench gave relock_us 1.28 and rj_ps 3.73 at tt and relock_us 1.28 and rj_ps 3.39 at ff_cold.
+Jitter and relock come from the model (`benches/model.py`), whose parameters are simulated by the same bench at its corner: the ring's tuning and the detector, gate and overrun thresholds in the whole transistor deck, and the window-end jitter from the impulse sensitivity of the ring's nodes and the device noise at 32 bias points across the cycle. Random jitter is therefore an estimate from simulated sensitivities and device noise, not a noisy transient (`doc/notes/jitter-estimate.md`, `doc/plots/phase_noise.png`, drawn from the ring with floating band plates). The restart cell flags an overrun only when en was not low long enough for the detector's precharge, judged by a replica of the detector's clock and sense node. The jitter and relock figures at tt come from `signoff sim signoff/pll.toml model --corner tt` on commit 4f897d2, and those at ff_cold from the same bench on commit 9c231c2, before the replica flag. At ss_hot the bench stops in its staircases: the first window after the far-early ones lands 23 ps late, where en dips for only 318 ps against the replica's 308 ps, so it is flagged and the detector is never seen to flip. With the replica flag and the earlier counter (commit a208fcb) the same window ran clean and the bench gave relock_us 1.86 and rj_ps 4.56, but its detector threshold was only the midpoint of a 261 ps gap (`doc/notes/restart-overrun-flag.md`).
 
 The transistor loop (loop bench, every block as transistors with the whole pll_ctrl in d_cosim, 50 steps a cycle) calibrates the code for 1 GHz in the whole deck with the logic holding it (code 304 in band 7 at tt), then tracks from presets 15 codes (60 ps) early and late of it. The model starts from its own calibrated code, found by the same held-window measure (`doc/notes/model-agreement-reference.md`). The figures come from the 16 held windows of the early start (CI run of edd8cc2, schematic, 3409 s at tt):
 

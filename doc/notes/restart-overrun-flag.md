@@ -184,3 +184,9 @@ The divider bench with the cells before the change gave count_errors 11, retime_
 | 20 | 21, 20, 20, 20 | 21 | 59.5 |
 
 The margins are 11 to 38 ps larger with the replica. tcq no longer loads the overrun flop, which was worth about 7 ps in Checks of the tried fix, and the rest was not traced. The solver failure at M = 17 is open. The bench's solver choice was not changed.
+
+## With the registered terminal flag
+
+The precharge-replica flag and the counter's registered terminal flag (Divider: terminal count too late for the faster ring) were first run on separate branches. With both in the cells (commit 4f897d2), the model bench at ss_hot (`signoff sim signoff/pll.toml model --corner ss_hot`, schematic) stopped again in its staircases: `coarse: 123:-235.7e, 94:23.3lo`, `fine: 123:-235.7e, 87:23.4lo`, "the detector never flipped (2 early and 0 late windows)". In the coarse deck the window restarted at 72.168 ns had en fall 309 ps after the restart edge and rise 628 ps after it, a dip of 318 ps, only 10 ps above the replica's 308 ps at ss_hot, and it was flagged. The window with commit a208fcb alone, 23.5 ps late, ran clean, so a few ps in the en fall or in the replica decide the case. The detector itself needs 290 ps at ss_hot, so the flag voided a window that the detector had decided.
+
+The narrow range is the corner's, not the flag's alone. At ss_hot en rises about 620 to 650 ps after the restart edge, so every ps of lateness shortens the dip, and only windows from the detector's threshold (about -11 ps) to roughly +40 ps late are both halted and decided. The bench's staircase jumps from 236 ps early to 23 ps late in one step, because its lock code is about 14 codes below the code the whole deck locks at, so it never lands in that range. A staircase that steps finely from the far-early windows up to the first late one, or a replica with its margin on the other side, is the next thing to try. The same run at tt gave relock_us 1.34 and rj_ps 3.73, as before, and the divider and start-up benches passed at tt and ss_hot (divider_count at ff_cold still misses for M = 10 to 12, review item F4).
