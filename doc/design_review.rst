@@ -102,7 +102,7 @@ Second review
      - No transistor run exercised the divider at any ratio but 20, so a missed swallow at ss_hot would lock every odd ratio one cycle short with every row met.
      - high
      - A transistor run of ring, restart, prescaler and counter at every corner for M = 10 to 20 fails unless every window holds exactly M cycles.
-     - ``divider_count`` in the divider bench at every corner. With the faster ring the bench's band 0 at code 960 runs at 1.77 GHz at tt and 2.38 GHz at ff_cold, where the terminal count reaches the retime flop too late and en never falls (``doc/notes/divider-terminal-count-setup.md``, listed in ``signoff/pending``).
+     - ``divider_count`` in the divider bench at every corner. With the faster ring the bench's band 0 at code 960 runs at 1.77 GHz at tt and 2.38 GHz at ff_cold. A counter that registers its terminal flag one cycle ahead holds every ratio at tt and ss_hot; at ff_cold M = 10 to 12 still hold 2M cycles (F4, listed in ``signoff/pending``, ``doc/notes/divider-terminal-count-setup.md``).
 
 Review of the first transistor loop
 -----------------------------------
@@ -132,12 +132,12 @@ The landed loop (schematic, every block as transistors, locked at tt) was read b
      - Restart, prescaler and counter had no reset, so at ff_cold the calibration deck started with en high and never saw a terminal count, and a window after power-up could hold M + 1 cycles.
      - high
      - rst from the logic into restart, prescaler and counter halts the ring armed, presets the prescaler and loads the counter.
-     - ``divider_startup`` and ``divider_reset_hold`` in the start-up bench from adverse initial states, and ``divider_count`` from the first window after rst, at every corner.
+     - ``divider_startup`` and ``divider_reset_hold`` in the start-up bench from adverse initial states, and ``divider_count`` from the first window after rst, at every corner. The start-up bench on commit 4f897d2 counted no wrong window and no en rise under rst at tt, ss_hot and ff_cold.
    * - F4
      - A terminal count within the reference's high phase is lost (M = 10 at 1.86 GHz, ff_cold), and releasing the request at the first g fall lets an overrun's in-flight terminal count halt the relaunched ring.
      - medium
      - The restart request reloads the counter, so the request can release at the first g fall.
-     - Not covered yet. A request that ends at the first g fall after a halt held M = 10 at ff_cold and passed the divider and start-up benches, but the whole deck then lost windows after a late window at tt, so it was withdrawn (``doc/notes/restart-request-release.md``). ``divider_count`` is listed in ``signoff/pending``.
+     - Not covered yet. A request that ends at the first g fall after a halt held M = 10 at ff_cold and passed the divider and start-up benches, but the whole deck then lost windows after a late window at tt, so it was withdrawn. The loss came from the request's end: a terminal count retimed just after start left the flop that decides the request's length clear, and the request's end at the next g fall let the retime flop halt the relaunched ring (``doc/notes/restart-request-release.md``). With the faster ring M = 10 to 12 now miss at ff_cold, and ``divider_count`` is listed in ``signoff/pending``.
    * - F5
      - Trim balances the detector's en path while operation uses its r path, which leaves about 20 ps at 3 sigma at 500 MHz.
      - high
