@@ -623,11 +623,10 @@ def analyse(data, vdd):
     if span[1] + WINDOW > t[-1]:
         span = (starts[first_held - 1], starts[-2])
     out_rise = measure.crossings(t, data["v(out)"], half, "rise")
-    held_out = out_rise[(out_rise >= span[0]) & (out_rise < span[1])]
     inside = (t >= span[0]) & (t <= span[1])
     figures = {
         "lock_error_ps": float(np.max(np.abs(errors[held])) * 1e12),
-        "f_out_mhz": float(len(held_out) / (span[1] - span[0]) / 1e6),
+        "f_out_mhz": measure.held_frequency(out_rise, span, WINDOW) / 1e6,
         "retime_margin_ps": measure.retime_margin(en_fall, r_rise, span) * 1e12,
         "spur_dbc": measure.spur_dbc(t[inside], data["v(out)"][inside], RATIO / WINDOW, 1 / WINDOW),
         "power_mw": measure.average_power(t[inside], -data["i(vdd)"][inside], vdd) * 1e3,

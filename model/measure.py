@@ -329,6 +329,29 @@ def retime_margin(en_fall, r_rise, span):
     return float(np.min(r_rise[following] - inside))
 
 
+def held_frequency(edges, span, window):
+    """Mean frequency of edges over the whole windows from span[0] to span[1], the window starts.
+
+    At lock a window's last edge comes at the next window's start, so a
+    count between window starts can gain or lose that edge. Each end is
+    moved half a window on, to the middle between the two edges there, and
+    the edges between the two ends are counted over the time between them.
+    """
+    edges = _vector(edges, "edges")
+    if not span[1] > span[0]:
+        raise ValueError(f"span {span} is empty")
+
+    def middle(time):
+        after = np.searchsorted(edges, time)
+        if after == 0 or after >= len(edges):
+            raise ValueError(f"no edges on both sides of {time:.4g} s")
+        return (edges[after - 1] + edges[after]) / 2
+
+    start, stop = middle(span[0] + window / 2), middle(span[1] + window / 2)
+    count = np.count_nonzero((edges > start) & (edges < stop))
+    return float(count / (stop - start))
+
+
 def window_drift(edges, cycles, start, stop):
     """Largest less smallest length of back-to-back windows of cycles edges inside start to stop.
 

@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from model.measure import (average_power, crossings, cycles_per_window, dithers, frequency, read_wrdata,
+from model.measure import (average_power, held_frequency, crossings, cycles_per_window, dithers, frequency, read_wrdata,
                            restart_errors, settled_index, spur_dbc, updates_to_turn, window_drift)
 
 NS = 1e-9
@@ -341,3 +341,43 @@ def test_window_drift_counts_only_inside():
 def test_window_drift_bad_input(edges, cycles, start, stop):
     with pytest.raises(ValueError):
         window_drift(edges, cycles, start, stop)
+
+
+# frequency over held windows
+
+def window_edges(cycles=20, windows=17, period=1e-9, delay=0.15e-9):
+    """Output edges of restarted windows 20 ns apart."""
+    return np.concatenate([index * 20e-9 + delay + period * np.arange(cycles) for index in range(windows)])
+
+
+def test_held_frequency_known_answer():
+    assert held_frequency(window_edges(), (20e-9, 320e-9), 20e-9) == pytest.approx(1e9, rel=1e-4)
+
+
+def test_held_frequency_edge_on_the_window_start():
+    # the last edge before the span comes 5 ps after its first start, where a count between starts gains it
+    edges = window_edges()
+    edges[19] = 20e-9 + 5e-12
+    naive = np.count_nonzero((edges >= 20e-9) & (edges < 320e-9)) / 300e-9
+    assert naive == pytest.approx(1e9 * 301 / 300, rel=1e-4)
+    assert held_frequency(edges, (20e-9, 320e-9), 20e-9) == pytest.approx(1e9, rel=1e-4)
+
+
+def test_held_frequency_half_rate():
+    edges = window_edges(cycles=10, period=2e-9)
+    assert held_frequency(edges, (20e-9, 320e-9), 20e-9) == pytest.approx(0.5e9, rel=1e-4)
+
+
+def test_held_frequency_counts_an_extra_cycle():
+    edges = np.sort(np.append(window_edges(), 150e-9 + 19.6e-9))
+    assert held_frequency(edges, (20e-9, 320e-9), 20e-9) == pytest.approx(1e9 * 301 / 300, rel=1e-3)
+
+
+def test_held_frequency_span_past_the_edges_fails():
+    with pytest.raises(ValueError):
+        held_frequency(window_edges(windows=5), (20e-9, 100e-9), 20e-9)
+
+
+def test_held_frequency_empty_span_fails():
+    with pytest.raises(ValueError):
+        held_frequency(window_edges(), (100e-9, 100e-9), 20e-9)

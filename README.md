@@ -17,7 +17,7 @@ iref ──► dac ───────────ictl────────
 
 ## Results
 
-The figures below come from the schematic (no layout is drawn yet), from `.ci/run` on a clean clone of commit edd8cc2 (`signoff run signoff/pll.toml`, 8 cores), unless the text says otherwise. Its cells are the present ones except the counter, the restart cell's tc sample gate and its overrun flag, which changed in commits 9c231c2 and a208fcb (see the paragraphs below). Each row is named as `signoff` names it, and its limit is the specification's or, for the rows marked *project*, the project's own.
+The figures below come from the schematic (no layout is drawn yet), from `.ci/run` on a clean clone of commit 6412160 (`signoff run signoff/pll.toml`, 8 cores), whose cells are the present ones, unless the text says otherwise. Each row is named as `signoff` names it, and its limit is the specification's or, for the rows marked *project*, the project's own.
 
 | Row | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|---|
@@ -28,7 +28,7 @@ The figures below come from the schematic (no layout is drawn yet), from `.ci/ru
 | dac_step_max | ring.step_max_ps | 5.32 ps | 5.58 ps | 5.24 ps | at most 6 |
 | band_step (project) | ring.band_step_max | 1.091 | 1.121 | 1.089 | at most 1.13 |
 | ring_drift (project) | ring.drift_ps | 0.18 ps | 0.28 ps | 0.23 ps | at most 2 |
-| ring_runs (project) | ring.stopped_points | not run | 0 (ring bench alone, `doc/notes/ring-stopped-band.md`) | not run | 0 |
+| ring_runs (project) | ring.stopped_points | 0 | 0 | 0 | 0 |
 | divider_count (project) | divider.count_errors | 0 | 0 | 12 (missed) | 0 |
 | divider_retime (project) | divider.retime_min_ps | 147.8 ps | 174.1 ps | 113.2 ps | at least 50 |
 | detector_threshold (project) | detector.threshold_ps | -9.85 ps | -11.42 ps | -12.04 ps | -15 to -3 |
@@ -37,22 +37,22 @@ The figures below come from the schematic (no layout is drawn yet), from `.ci/ru
 | jitter | model.rj_ps | 3.73 ps | no figure | 3.39 ps | at most 12 (stretch 10) |
 | relock | model.relock_us | 1.34 µs | no figure | 1.28 µs | at most 2 |
 
-The divider bench releases rst on a reference edge and counts every window from the first, with the ring in band 0 at code 960, where it runs at 1.77 GHz at tt and 2.38 GHz at ff_cold. Its figures and the start-up bench's come from `signoff sim signoff/pll.toml divider --corner CORNER` and `signoff sim signoff/pll.toml startup --corner CORNER` on the cells of commit 4f897d2, in which the counter registers its terminal flag one cycle ahead (`doc/notes/divider-terminal-count-setup.md`). At ff_cold M = 10, 11 and 12 hold 2M cycles, because the restart request masks a terminal count that comes while ref is high (design review item F4, `doc/notes/counter-missed-terminal-count.md`). The start-up bench counted no wrong window and no en rise under rst at any corner. The loop itself runs the ring near 1 GHz, where the terminal count is caught.
+The divider bench releases rst on a reference edge and counts every window from the first, with the ring in band 0 at code 960, where it runs at 1.77 GHz at tt and 2.38 GHz at ff_cold. The counter registers its terminal flag one cycle ahead (`doc/notes/divider-terminal-count-setup.md`). At ff_cold M = 10, 11 and 12 hold 2M cycles, because the restart request masks a terminal count that comes while ref is high (design review item F4, `doc/notes/counter-missed-terminal-count.md`). The start-up bench counted no wrong window and no en rise under rst at any corner (retime_min_ps 148.1, 174.8 and 114.8 at tt, ss_hot and ff_cold). The loop itself runs the ring near 1 GHz, where the terminal count is caught.
 
-Jitter and relock come from the model (`benches/model.py`), whose parameters are simulated by the same bench at its corner: the ring's tuning and the detector, gate and overrun thresholds in the whole transistor deck, and the window-end jitter from the impulse sensitivity of the ring's nodes and the device noise at 32 bias points across the cycle. Random jitter is therefore an estimate from simulated sensitivities and device noise, not a noisy transient (`doc/notes/jitter-estimate.md`, `doc/plots/phase_noise.png`, drawn from the ring with floating band plates). The restart cell flags an overrun only when en was not low long enough for the detector's precharge, judged by a replica of the detector's clock and sense node. The jitter and relock figures at tt come from `signoff sim signoff/pll.toml model --corner tt` on commit 4f897d2, and those at ff_cold from the same bench on commit 9c231c2, before the replica flag. At ss_hot the bench stops in its staircases: the first window after the far-early ones lands 23 ps late, where en dips for only 318 ps against the replica's 308 ps, so it is flagged and the detector is never seen to flip. With the replica flag and the earlier counter (commit a208fcb) the same window ran clean and the bench gave relock_us 1.86 and rj_ps 4.56, but its detector threshold was only the midpoint of a 261 ps gap (`doc/notes/restart-overrun-flag.md`).
+Jitter and relock come from the model (`benches/model.py`), whose parameters are simulated by the same bench at its corner: the ring's tuning and the detector, gate and overrun thresholds in the whole transistor deck, and the window-end jitter from the impulse sensitivity of the ring's nodes and the device noise at 32 bias points across the cycle. Random jitter is therefore an estimate from simulated sensitivities and device noise, not a noisy transient (`doc/notes/jitter-estimate.md`, `doc/plots/phase_noise.png`, drawn from the ring with floating band plates). The restart cell flags an overrun only when en was not low long enough for the detector's precharge, judged by a replica of the detector's clock and sense node. At ss_hot the model bench stops in its staircases: the first window after the far-early ones lands 23 ps late, where en dips for only 318 ps against the replica's 308 ps, so it is flagged and the detector is never seen to flip. A staircase run again about the whole deck's lock code (outside this commit) bracketed the lock but found the window error jumping from 56 ps early to 23 ps late over three codes, so the cause lies in the restart near lock at ss_hot (`doc/notes/restart-overrun-flag.md`).
 
-The transistor loop (loop bench, every block as transistors with the whole pll_ctrl in d_cosim, 50 steps a cycle) calibrates the code for 1 GHz in the whole deck with the logic holding it (code 304 in band 7 at tt), then tracks from presets 15 codes (60 ps) early and late of it. The model starts from its own calibrated code, found by the same held-window measure (`doc/notes/model-agreement-reference.md`). The figures come from the 16 held windows of the early start (CI run of edd8cc2, schematic, 3409 s at tt):
+The transistor loop (loop bench, every block as transistors with the whole pll_ctrl in d_cosim, 50 steps a cycle) calibrates the code for 1 GHz in the whole deck with the logic holding it (code 305 in band 7 at tt), then tracks from presets 14 codes (60 ps) early and late of it. The model starts from its own calibrated code, found by the same held-window measure (`doc/notes/model-agreement-reference.md`). The figures come from the 16 held windows of the early start (CI run of 6412160, schematic, 3168 s at tt):
 
 | Row | Figure | tt | Limit |
 |---|---|---|---|
-| lock_typical | loop.lock_error_ps | 22.7 ps | at most 30 |
-| frequency_typical | loop.f_out_mhz | 1000.0 MHz | 999 to 1001 |
-| retime_margin | loop.retime_margin_ps | 394 ps | at least 50 |
-| spur | loop.spur_dbc | -27.3 dBc | at most -25 (stretch -32, missed) |
-| power | loop.power_mw | 4.47 mW | at most 15 |
-| model_agreement | loop.agreement_pct | 10 % | at most 20 |
+| lock_typical | loop.lock_error_ps | 19.6 ps | at most 30 |
+| frequency_typical | loop.f_out_mhz | 1003.33 MHz in the run (missed), 1000.02 MHz with the present count | 999 to 1001 |
+| retime_margin | loop.retime_margin_ps | 397 ps | at least 50 |
+| spur | loop.spur_dbc | -26.7 dBc | at most -25 (stretch -32, missed) |
+| power | loop.power_mw | 4.53 mW | at most 15 |
+| model_agreement | loop.agreement_pct | 60 % (missed) | at most 20 |
 
-Every held window holds 20 cycles. The early start needed 17 updates and the late start 11, against the model's 16 and 10. At ff_cold the same run gave lock_error_ps 10.4, f_out_mhz 1000.0, retime_margin_ps 439, spur_dbc -26.3, power_mw 5.27 and agreement_pct 14.3 (11 and 18 updates against the model's 11 and 21). At ss_hot the loop bench stopped in its model stage, as the model bench did. The loop figures above come from the start-clocked overrun flag, and the loop bench has not been run since the flag changed.
+Every held window holds 20 cycles. The output frequency of that run counted the output's rising edges between two window starts, and at lock a window's last edge lies at the next start, so the count gained one edge (301 in 300 ns). The count now runs between points half a window on, midway between two edges, and the same run's waveforms give 1000.02 MHz at tt and 999.99 MHz at ff_cold with it (`doc/notes/loop-output-frequency-count.md`); the loop bench has not been run again since. The early start needed 16 updates and the late start 16, against the model's 15 and 10, so agreement_pct rose from 10 % (CI run of edd8cc2, 17 and 11 against 16 and 10) to 60 %, with the registered terminal flag and the replica overrun flag new in the cells. Which of the two moved the late start was not found. At ff_cold the same run gave lock_error_ps 10.1, retime_margin_ps 444, spur_dbc -27.3, power_mw 5.34 and agreement_pct 28.6 (13 and 18 updates against the model's 11 and 14). At ss_hot the loop bench stopped in its model stage, as the model bench did.
 
 The logic bench (`signoff sim signoff/pll.toml logic --corner tt`, Icarus and cocotb) closes the logic's loops around the model plant in 15 cases and counted 0 failed checks (logic.failures). The reset test counted 0 unknown outputs (logic.unknown_outputs). `doc/logic.md` gives the states, registers and status bits.
 
