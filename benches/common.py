@@ -267,12 +267,18 @@ def transient_lines(code, band, period, name, margin=1.3):
                                    "destroy all"]
 
 
-def ring_frequency(path, vdd):
-    """Frequency of r from the rising edges after the first few."""
+def read_r(path):
+    """Time and v(r) of a ring run."""
     data = measure.read_wrdata(path)
     if "time" not in data or "v(r)" not in data:
         raise BenchError(f"{path.name} lacks time or v(r)")
-    edges = measure.crossings(data["time"], data["v(r)"], vdd / 2, "rise")
+    return data["time"], data["v(r)"]
+
+
+def ring_frequency(path, vdd):
+    """Frequency of r from the rising edges after the first few."""
+    time, level = read_r(path)
+    edges = measure.crossings(time, level, vdd / 2, "rise")
     edges = edges[edges > EN_RISE]
     needed = SKIPPED_EDGES + MEASURED_CYCLES + 1
     if len(edges) < needed:
@@ -287,10 +293,7 @@ def ring_stopped(path, vdd):
     crosses vdd/2 nowhere in the second half of the run and moves by less
     than 5 % of vdd over its last quarter.
     """
-    data = measure.read_wrdata(path)
-    if "time" not in data or "v(r)" not in data:
-        raise BenchError(f"{path.name} lacks time or v(r)")
-    time, level = data["time"], data["v(r)"]
+    time, level = read_r(path)
     if len(time) < 8:
         raise BenchError(f"{path.name} has {len(time)} points")
     second_half = time >= time[0] + (time[-1] - time[0]) / 2

@@ -164,11 +164,14 @@ def test_pick_1ghz_without_a_band_fails():
 
 # simulator output
 
-def write_wave(path, frequency, stop=40e-9, points=8000):
-    t = np.linspace(0, stop, points)
-    v = 0.9 + 0.9 * np.sin(2 * np.pi * frequency * t)
+def write_r(path, t, v):
     lines = [" time v(r)"] + [f" {a:.12e} {b:.12e}" for a, b in zip(t, v)]
     path.write_text("\n".join(lines) + "\n")
+
+
+def write_wave(path, frequency, stop=40e-9, points=8000):
+    t = np.linspace(0, stop, points)
+    write_r(path, t, 0.9 + 0.9 * np.sin(2 * np.pi * frequency * t))
 
 
 def test_ring_frequency_known_answer(tmp_path):
@@ -198,9 +201,7 @@ def test_ring_frequency_missing_file_fails(tmp_path):
 
 def write_level(path, level, stop=80e-9, points=4000, ripple=0.0):
     t = np.linspace(0, stop, points)
-    v = np.where(t < 3e-9, 1.7, level + ripple * np.sin(2 * np.pi * 0.3e9 * t))
-    lines = [" time v(r)"] + [f" {a:.12e} {b:.12e}" for a, b in zip(t, v)]
-    path.write_text("\n".join(lines) + "\n")
+    write_r(path, t, np.where(t < 3e-9, 1.7, level + ripple * np.sin(2 * np.pi * 0.3e9 * t)))
 
 
 def test_ring_stopped_reads_the_level(tmp_path):
