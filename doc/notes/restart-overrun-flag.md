@@ -190,3 +190,14 @@ The margins are 11 to 38 ps larger with the replica. tcq no longer loads the ove
 The precharge-replica flag and the counter's registered terminal flag (Divider: terminal count too late for the faster ring) were first run on separate branches. With both in the cells (commit 4f897d2), the model bench at ss_hot (`signoff sim signoff/pll.toml model --corner ss_hot`, schematic) stopped again in its staircases: `coarse: 123:-235.7e, 94:23.3lo`, `fine: 123:-235.7e, 87:23.4lo`, "the detector never flipped (2 early and 0 late windows)". In the coarse deck the window restarted at 72.168 ns had en fall 309 ps after the restart edge and rise 628 ps after it, a dip of 318 ps, only 10 ps above the replica's 308 ps at ss_hot, and it was flagged. The window with commit a208fcb alone, 23.5 ps late, ran clean, so a few ps in the en fall or in the replica decide the case. The detector itself needs 290 ps at ss_hot, so the flag voided a window that the detector had decided.
 
 The narrow range is the corner's, not the flag's alone. At ss_hot en rises about 620 to 650 ps after the restart edge, so every ps of lateness shortens the dip, and only windows from the detector's threshold (about -11 ps) to roughly +40 ps late are both halted and decided. The bench's staircase jumps from 236 ps early to 23 ps late in one step, because its lock code is about 14 codes below the code the whole deck locks at, so it never lands in that range. A staircase that steps finely from the far-early windows up to the first late one, or a replica with its margin on the other side, is the next thing to try. The same run at tt gave relock_us 1.34 and rj_ps 3.73, as before, and the divider and start-up benches passed at tt and ss_hot (divider_count at ff_cold still misses for M = 10 to 12, review item F4).
+
+## Staircases about the whole deck's lock code
+
+A version of the model bench that runs its staircases a second time, about the code that their first windows give, when both start late, was run at ss_hot (`signoff sim signoff/pll.toml model --corner ss_hot`, schematic, commit dd2d46f, cells of commit 4f897d2). It is not in the benches yet. The first pass gave `coarse: 123:-235.7e, 94:23.3lo` and the second, about code 99 instead of 85:
+
+```
+model: coarse_again: 137:-284.3e, 108:-56.3e, 105:23.0lo
+model: fine_again: 137:-284.3e, 101:-56.1e, 99:64.3lo
+```
+
+The staircases then bracket the lock, but the window error jumps from 56 ps early to 23 ps late over three codes (coarse) and from 56 ps early to 64 ps late over two (fine), where the ring's gain gives about 14 and 9 ps. Every late window is flagged, so the detector is still never seen to flip at ss_hot. No window ran between 56 ps early and 23 ps late, so the jump comes from the restart itself near lock at ss_hot, not from the staircase's plan. Its cause was not found.
