@@ -411,3 +411,102 @@ def operating_point(environment, target_hz=TARGET):
     return {"band": band, "code": code, "step_ps": float(move * 1e12), "currents": currents, "fits": fits,
             "frequencies": frequencies, "periods": periods}
 
+
+
+# Whole transistor deck with its control inputs from sources
+ROOT = Path(__file__).resolve().parents[1]
+WHOLE_PROBES = ["v(ref)", "v(xpll.en)", "v(xpll.g)", "v(xpll.r)", "v(early)", "v(phase)", "v(overrun)",
+                *[f"v(dac{bit})" for bit in range(9, -1, -1)]]
+REFERENCE = "pulse(0 {vdd} 2n 100p 100p 4.9n 10n)"
+FREERUN_START = 1e-9
+# rst falls just after the 12 ns reference edge, as the logic releases it on a reference edge,
+# so the first restart is the one at 32 ns
+WHOLE_RESET = 12.4e-9
+
+
+def whole_deck(environment, title, band, trim, schedule, stop, freerun=False, probes=WHOLE_PROBES, name="whole",
+               reference=REFERENCE, ratio=20):
+    """The whole transistor deck with the logic replaced by sources.
+
+    schedule lists (time, code) changes of the DAC code, the first at 0.
+    The code bits reach the DAC through kit buffers, as the logic's do.
+    With freerun, freerun rises at FREERUN_START and the ring runs free.
+    reference is the reference source's waveform, with {vdd} for the supply.
+    """
+    vdd = environment["vdd"]
+    step = 1e-9 / STEPS_PER_CYCLE
+    edge = 50e-12
+    lines = [f"* Whole deck, {title}",
+             *includes(environment, kit_cells=False),
+             f'.include "{ROOT / "cells" / "pll.spice"}"',
+             f'.include "{os.path.expandvars(KIT_CELLS)}"',
+             "",
+             "* Supplies; the IP and the code buffers draw from vdd",
+             f"vdd vdd 0 {vdd}",
+             f"vbench vbench 0 {vdd}",
+             "",
+             "* Reference through a source impedance and a kit driver",
+             f"vrefsrc refsrc 0 {reference.format(vdd=vdd)}",
+             "rsource refsrc refin 50",
+             "xrefdrv refin 0 0 vbench vbench ref sky130_fd_sc_hd__clkbuf_4",
+             "",
+             "* Code bits through kit buffers"]
+    for bit in range(10):
+        points = []
+        for index, (when, code) in enumerate(schedule):
+            level = vdd * ((code >> bit) & 1)
+            if index == 0:
+                points.append(f"0 {level}")
+            else:
+                before = vdd * ((schedule[index - 1][1] >> bit) & 1)
+                points += [f"{when:.6g} {before}", f"{when + edge:.6g} {level}"]
+        lines += [f"vdac{bit}src dac{bit}src 0 pwl({' '.join(points)})",
+                  f"rdac{bit}src dac{bit}src dac{bit}in 1k",
+                  f"xdac{bit}buf dac{bit}in 0 0 vdd vdd dac{bit} sky130_fd_sc_hd__buf_1"]
+    lines += ["", "* Static levels through a source impedance"]
+    statics = {**{f"band{bit}": (band >> bit) & 1 for bit in range(5)},
+               **{f"trim{bit}": (trim >> bit) & 1 for bit in range(5)},
+               **{f"ratio{bit}": (ratio >> bit) & 1 for bit in range(5)},
+               "cal": 0, "enb": 0}
+    for pin, value in statics.items():
+        lines += [f"v{pin}src {pin}src 0 {value * vdd}", f"r{pin}src {pin}src {pin} 1k"]
+    freerun_source = f"pwl(0 0 {FREERUN_START:.4g} 0 {FREERUN_START + edge:.4g} {vdd})" if freerun else "0"
+    lines += [f"vfreerunsrc freerunsrc 0 {freerun_source}", "rfreerunsrc freerunsrc freerun 1k",
+              "", "* rst as the logic drives it, through a kit buffer",
+              f"vrstsrc rstsrc 0 pwl(0 {vdd} {WHOLE_RESET:.4g} {vdd} {WHOLE_RESET + edge:.4g} 0)",
+              "xrstdrv rstsrc 0 0 vdd vdd rst sky130_fd_sc_hd__buf_1"]
+
+    dac_pins = " ".join(f"dac{bit}" for bit in range(9, -1, -1))
+    band_pins = " ".join(f"band{bit}" for bit in range(4, -1, -1))
+    trim_pins = " ".join(f"trim{bit}" for bit in range(4, -1, -1))
+    ratio_pins = " ".join(f"ratio{bit}" for bit in range(4, -1, -1))
+    lines += ["",
+              "* The IP",
+              reference_nodeset("xpll.xiref"),
+              f"xpll vdd 0 ref out early overrun phase count {dac_pins} {band_pins} {trim_pins} cal freerun "
+              f"{ratio_pins} enb rst pll",
+              "",
+              "* Link clock tree and the logic's input gates",
+              "cload out 0 0.5p",
+              *[f"x{pin}load {pin} 0 0 vdd vdd {pin}_load sky130_fd_sc_hd__buf_1"
+                for pin in ("early", "overrun", "phase", "count")],
+              "",
+              ".options method=trap klu",
+              ".control",
+              "set num_threads=1",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              "option numdgt=12",
+              f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
+              f"wrdata {name}.txt {' '.join(probes)}",
+              "quit",
+              ".endc",
+              ".end",
+              ""]
+    return "\n".join(lines)
+
+
+def run_whole(environment, name, text):
+    """Run a whole deck written by whole_deck and return its wrdata columns."""
+    run(environment, name, text)
+    return measure.read_wrdata(environment["dir"] / f"{name}.txt")

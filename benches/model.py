@@ -37,7 +37,6 @@ SETTLE_MARGIN = 4
 OFFSET_PS = 60.0
 FIRST_RESTART = 30e-9
 CALIBRATIONS = 3
-STEPS_PER_CYCLE = 50
 # The early start holds 16 windows after its turn and 4 more (turn at
 # window 17 at tt, 43 windows run); the late start is read for its recovery alone.
 # The logic takes its presets from the register bus after reset and starts
@@ -51,13 +50,9 @@ TRIM_MID = 16
 # rst_n rises here, inside the reference's high phase after its 12 ns edge, so that every
 # flop of the logic has seen a reset edge; the logic then writes its presets and releases rst
 RESET = 15e-9
-# The static decks release rst just after the 12 ns reference edge, as the logic does on a
-# reference edge, so their first restart is at 32 ns
-STATIC_RESET = 12.4e-9
 
 # Block runs of the model
 TRIM_CENTRE = 16
-FREERUN_START = 1e-9
 FREERUN_SKIP = 4
 FREERUN_CYCLES = 12
 CODE_CHANGE = 7e-9
@@ -71,9 +66,6 @@ RELOCK_SEEDS = 20
 
 PROBES = ["v(ref)", "v(xpll.en)", "v(xpll.g)", "v(xpll.r)", "v(out)", "v(early)", "v(phase)", "v(overrun)",
           *[f"v(dac{bit})" for bit in range(9, -1, -1)], "i(vdd)"]
-WINDOW_PROBES = ["v(ref)", "v(xpll.en)", "v(xpll.g)", "v(xpll.r)", "v(early)", "v(phase)", "v(overrun)",
-                 *[f"v(dac{bit})" for bit in range(9, -1, -1)]]
-
 
 # A rejected time step can leave Icarus a few ps ahead of ngspice. The
 # logic samples only ref-synchronous inputs, so the message is not a failure.
@@ -82,103 +74,15 @@ REVERSAL = re.compile(r"Error: time reversal \([^)]*\) in Icarus Shim VPI!")
 log = common.logger("model")
 
 
-# Whole deck with its control inputs from sources
-
-def static_deck(environment, title, band, trim, schedule, stop, freerun=False, probes=WINDOW_PROBES,
-                name="static"):
-    """The whole transistor deck with the logic replaced by sources.
-
-    schedule lists (time, code) changes of the DAC code, the first at 0.
-    The code bits reach the DAC through kit buffers, as the logic's do.
-    With freerun, freerun rises at FREERUN_START and the ring runs free.
-    """
-    vdd = environment["vdd"]
-    step = 1e-9 / STEPS_PER_CYCLE
-    edge = 50e-12
-    lines = [f"* Model bench, {title}",
-             *common.includes(environment, kit_cells=False),
-             f'.include "{ROOT / "cells" / "pll.spice"}"',
-             f'.include "{os.path.expandvars(common.KIT_CELLS)}"',
-             "",
-             "* Supplies; the IP and the code buffers draw from vdd",
-             f"vdd vdd 0 {vdd}",
-             f"vbench vbench 0 {vdd}",
-             "",
-             "* Reference through a source impedance and a kit driver",
-             f"vrefsrc refsrc 0 pulse(0 {vdd} 2n 100p 100p 4.9n 10n)",
-             "rsource refsrc refin 50",
-             "xrefdrv refin 0 0 vbench vbench ref sky130_fd_sc_hd__clkbuf_4",
-             "",
-             "* Code bits through kit buffers"]
-    for bit in range(10):
-        points = []
-        for index, (when, code) in enumerate(schedule):
-            level = vdd * ((code >> bit) & 1)
-            if index == 0:
-                points.append(f"0 {level}")
-            else:
-                before = vdd * ((schedule[index - 1][1] >> bit) & 1)
-                points += [f"{when:.6g} {before}", f"{when + edge:.6g} {level}"]
-        lines += [f"vdac{bit}src dac{bit}src 0 pwl({' '.join(points)})",
-                  f"rdac{bit}src dac{bit}src dac{bit}in 1k",
-                  f"xdac{bit}buf dac{bit}in 0 0 vdd vdd dac{bit} sky130_fd_sc_hd__buf_1"]
-    lines += ["", "* Static levels through a source impedance"]
-    statics = {**{f"band{bit}": (band >> bit) & 1 for bit in range(5)},
-               **{f"trim{bit}": (trim >> bit) & 1 for bit in range(5)},
-               **{f"ratio{bit}": (RATIO >> bit) & 1 for bit in range(5)},
-               "cal": 0, "enb": 0}
-    for pin, value in statics.items():
-        lines += [f"v{pin}src {pin}src 0 {value * vdd}", f"r{pin}src {pin}src {pin} 1k"]
-    freerun_source = f"pwl(0 0 {FREERUN_START:.4g} 0 {FREERUN_START + edge:.4g} {vdd})" if freerun else "0"
-    lines += [f"vfreerunsrc freerunsrc 0 {freerun_source}", "rfreerunsrc freerunsrc freerun 1k",
-              "", "* rst as the logic drives it, through a kit buffer",
-              f"vrstsrc rstsrc 0 pwl(0 {vdd} {STATIC_RESET:.4g} {vdd} {STATIC_RESET + edge:.4g} 0)",
-              "xrstdrv rstsrc 0 0 vdd vdd rst sky130_fd_sc_hd__buf_1"]
-
-    dac_pins = " ".join(f"dac{bit}" for bit in range(9, -1, -1))
-    band_pins = " ".join(f"band{bit}" for bit in range(4, -1, -1))
-    trim_pins = " ".join(f"trim{bit}" for bit in range(4, -1, -1))
-    ratio_pins = " ".join(f"ratio{bit}" for bit in range(4, -1, -1))
-    lines += ["",
-              "* The IP",
-              common.reference_nodeset("xpll.xiref"),
-              f"xpll vdd 0 ref out early overrun phase count {dac_pins} {band_pins} {trim_pins} cal freerun "
-              f"{ratio_pins} enb rst pll",
-              "",
-              "* Link clock tree and the logic's input gates",
-              "cload out 0 0.5p",
-              *[f"x{pin}load {pin} 0 0 vdd vdd {pin}_load sky130_fd_sc_hd__buf_1"
-                for pin in ("early", "overrun", "phase", "count")],
-              "",
-              ".options method=trap klu",
-              ".control",
-              "set num_threads=1",
-              "set wr_singlescale",
-              "set wr_vecnames",
-              "option numdgt=12",
-              f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
-              f"wrdata {name}.txt {' '.join(probes)}",
-              "quit",
-              ".endc",
-              ".end",
-              ""]
-    return "\n".join(lines)
-
-
-def run_static(environment, name, text):
-    common.run(environment, name, text)
-    return measure.read_wrdata(environment["dir"] / f"{name}.txt")
-
-
 def freerun_frequency(environment, band, code, frequency_guess):
     """Frequency of g with the ring running free in the whole deck."""
-    stop = FREERUN_START + (FREERUN_SKIP + FREERUN_CYCLES + 4) * 1.3 / frequency_guess
+    stop = common.FREERUN_START + (FREERUN_SKIP + FREERUN_CYCLES + 4) * 1.3 / frequency_guess
     name = f"model_freerun_{band}_{code}"
-    data = run_static(environment, name,
-                      static_deck(environment, f"free-running ring, band {band}, code {code}", band, TRIM_CENTRE,
-                                  [(0, code)], stop, freerun=True, probes=["v(xpll.g)"], name=name))
+    deck = common.whole_deck(environment, f"free-running ring, band {band}, code {code}", band, TRIM_CENTRE,
+                             [(0, code)], stop, freerun=True, probes=["v(xpll.g)"], name=name)
+    data = common.run_whole(environment, name, deck)
     edges = measure.crossings(data["time"], data["v(xpll.g)"], environment["vdd"] / 2, "fall")
-    edges = edges[edges > FREERUN_START]
+    edges = edges[edges > common.FREERUN_START]
     needed = FREERUN_SKIP + FREERUN_CYCLES + 1
     if len(edges) < needed:
         raise BenchError(f"{name} has {len(edges)} g edges in freerun, {needed} needed")
@@ -401,8 +305,8 @@ def whole_deck_windows(environment, band, ring):
         jobs = {}
         for name, codes in runs.items():
             schedule, stop = schedule_of(codes)
-            jobs[name] = pool.submit(run_static, environment, f"model_{name}",
-                                     static_deck(environment, f"{name} staircase about code {lock}", band,
+            jobs[name] = pool.submit(common.run_whole, environment, f"model_{name}",
+                                     common.whole_deck(environment, f"{name} staircase about code {lock}", band,
                                                  TRIM_CENTRE, schedule, stop, name=f"model_{name}"))
         for name, job in jobs.items():
             tables[name] = window_table(job.result(), vdd)
@@ -511,7 +415,7 @@ def loop_deck(start, preset, band, environment):
     """The whole transistor deck, from a preset code, with the logic in d_cosim."""
     vdd = environment["vdd"]
     stop = RUN_TIME[start]
-    step = 1e-9 / STEPS_PER_CYCLE
+    step = 1e-9 / common.STEPS_PER_CYCLE
     includes = [*common.includes(environment, kit_cells=False),
                 f'.include "{ROOT / "cells" / "pll.spice"}"', f'.include "{ROOT / "cells" / "ctrl_io.spice"}"',
                 f'.include "{os.path.expandvars(common.KIT_CELLS)}"']

@@ -10,6 +10,7 @@ PS = 1e-12
 NS = 1e-9
 
 
+from benches import common  # noqa: E402
 from benches import model as bench  # noqa: E402
 
 
@@ -143,9 +144,9 @@ def test_stair_plan_bad_step(step):
         bench.stair_plan(bench.STAIRS, bench.FAR_EARLY, step)
 
 
-def test_static_deck_code_bits(tmp_path):
+def test_whole_deck_code_bits(tmp_path):
     environment = {"vdd": 1.8, "header": "h.spice", "netlist": "n.spice", "dir": tmp_path}
-    deck = bench.static_deck(environment, "test", 3, 16, [(0, 513), (47 * NS, 2)], 100 * NS)
+    deck = common.whole_deck(environment, "test", 3, 16, [(0, 513), (47 * NS, 2)], 100 * NS)
     lines = {line.split()[0]: line for line in deck.splitlines() if line.startswith("vdac")}
     assert "pwl(0 1.8 4.7e-08 1.8 4.705e-08 0.0)" in lines["vdac9src"]
     assert "pwl(0 1.8 4.7e-08 1.8 4.705e-08 0.0)" in lines["vdac0src"]
