@@ -425,13 +425,16 @@ WHOLE_RESET = 12.4e-9
 
 
 def whole_deck(environment, title, band, trim, schedule, stop, freerun=False, probes=WHOLE_PROBES, name="whole",
-               reference=REFERENCE, ratio=20):
+               reference=REFERENCE, ratio=20, until=None):
     """The whole transistor deck with the logic replaced by sources.
 
     schedule lists (time, code) changes of the DAC code, the first at 0.
     The code bits reach the DAC through kit buffers, as the logic's do.
     With freerun, freerun rises at FREERUN_START and the ring runs free.
     reference is the reference source's waveform, with {vdd} for the supply.
+    until is (condition, not_before, after): the run ends after seconds past
+    the first time from not_before on that the ngspice condition holds, or
+    at stop.
     """
     vdd = environment["vdd"]
     step = 1e-9 / STEPS_PER_CYCLE
@@ -497,13 +500,45 @@ def whole_deck(environment, title, band, trim, schedule, stop, freerun=False, pr
               "set wr_singlescale",
               "set wr_vecnames",
               "option numdgt=12",
+              *ending_lines(until, stop),
               f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
+              *resume_lines(until, stop),
               f"wrdata {name}.txt {' '.join(probes)}",
               "quit",
               ".endc",
               ".end",
               ""]
     return "\n".join(lines)
+
+
+def ending_lines(until, stop):
+    """A breakpoint where the until condition first holds, before the tran line."""
+    if until is None:
+        return []
+    condition, not_before, _ = until
+    if not 0 <= not_before < stop:
+        raise ValueError(f"the condition is watched from {not_before!r} s, outside the run")
+    return [f"stop when {condition} when time > {not_before:.6g}"]
+
+
+def resume_lines(until, stop):
+    """Run on for the after time once the breakpoint has been met, after the tran line.
+
+    ngspice starts the analysis again on resume once it has run to its end,
+    so the run resumes only when it stopped early.
+    """
+    if until is None:
+        return []
+    _, _, after = until
+    if not after > 0:
+        raise ValueError(f"the time after the condition must be positive, not {after!r}")
+    return ["let last = time[length(time) - 1]",
+            f"if last < {stop - 1e-12:.9g}",
+            f"let until = last + {after:.6g}",
+            "delete all",
+            "stop when time > $&until",
+            "resume",
+            "end"]
 
 
 def run_whole(environment, name, text):

@@ -19,6 +19,7 @@ from benches import common  # noqa: E402
 from benches.common import BenchError  # noqa: E402
 from model import loop as logic_model  # noqa: E402
 from model import measure  # noqa: E402
+from model import windows  # noqa: E402
 from model.plant import Plant, Ring  # noqa: E402
 from model.tuning import FIT_CODES, TOP_CODE, gain_fits  # noqa: E402
 
@@ -35,14 +36,12 @@ RELOCK_RATIO = 19
 HELD = 16
 SETTLE_MARGIN = 4
 OFFSET_PS = 60.0
-FIRST_RESTART = 30e-9
 CALIBRATIONS = 3
-# The early start holds 16 windows after its turn and 4 more (turn at
-# window 17 at tt, 43 windows run); the late start is read for its recovery alone.
-# The logic takes its presets from the register bus after reset and starts
-# TRACK at 72 ns, so the starts run 80 ns longer than they did with preset pins,
-# and the calibration run holds five windows after the one that rst opens.
-RUN_TIME = {"calibrate": 0.23e-6, "early": 0.99e-6, "late": 0.83e-6}
+# The early start holds its turn (window 17 at tt), 4 windows more and the 16 held windows, and
+# the late start is read for its recovery alone, about 20 windows at tt and ff_cold. TRACK starts
+# at 72 ns, once the logic has written its presets and released rst, and the calibration run
+# holds three windows after the two that follow the launch.
+RUN_TIME = {"calibrate": 0.23e-6, "early": 0.89e-6, "late": 0.65e-6}
 VVP = ROOT / "build" / "rtl" / "ctrl_preset.vvp"
 # Hold mode for the calibration run, track mode with gear 1 for the starts
 MODES = {"calibrate": 1, "early": 2, "late": 2}
@@ -55,13 +54,20 @@ RESET = 15e-9
 TRIM_CENTRE = 16
 FREERUN_SKIP = 4
 FREERUN_CYCLES = 12
-CODE_CHANGE = 7e-9
-SAMPLE_AFTER = 8e-9
-# Staircases in window-end time, turned into codes by the step at the lock
-# code: three windows far early, then down from above lock a step a window
+SAMPLE_AFTER = windows.SAMPLE_AFTER
+# The whole deck releases rst before its 12 ns reference edge, so the ring launches at 32 ns.
+# A code is set just after the restart edge that opens its window, once g has fallen there
+LAUNCH = 32e-9
+HOLD_AFTER = 1.5e-9
+READ_MARGIN = 1e-9
+OVERRUN_READ = 5e-9
+# Staircase in window-end time, turned into codes by the step at the lock code:
+# two far-early windows, early stairs closing on lock, then late stairs
 FAR_EARLY = 176e-12
-STAIRS = {"coarse": (44e-12, 13.2e-12), "fine": (8.8e-12, 8.8e-12)}
-STAIR_WINDOWS = 19
+FAR_WINDOWS = 2
+EARLY_STAIRS = (66e-12, 44e-12, 26.4e-12, 13.2e-12, 4.4e-12)
+LATE_STAIR = 8.8e-12
+STAIR_WINDOWS = 16
 RELOCK_SEEDS = 20
 
 PROBES = ["v(ref)", "v(xpll.en)", "v(xpll.g)", "v(xpll.r)", "v(out)", "v(early)", "v(phase)", "v(overrun)",
@@ -115,210 +121,74 @@ def ring_from(currents, frequencies, bands):
     return Ring(codes, {band: np.exp(fits[band](np.log(current))) for band in bands})
 
 
-# Windows of a normal-mode run
-
-def restart_edges(data, vdd):
-    t = data["time"]
-    half = vdd / 2
-    ref_rise = measure.crossings(t, data["v(ref)"], half, "rise")
-    phase = data["v(phase)"]
-
-    # The ring waits armed under rst, so the window that the first restart opens has no arriving r edge
-    r_rise = measure.crossings(t, data["v(xpll.r)"], half, "rise")
-    running = r_rise[0] if len(r_rise) else t[-1]
-
-    # A restart edge is a ref edge after which phase goes high
-    return np.array([edge for edge in ref_rise
-                     if np.interp(edge + 2e-9, t, phase) > half and np.interp(edge - 0.5e-9, t, phase) < half
-                     and max(FIRST_RESTART, running) < edge < t[-1] - WINDOW])
-
-
-def windows(data, vdd):
-    """Restart error, start and overrun flag of every window after the first restarts."""
-    t = data["time"]
-    half = vdd / 2
-    restarts = restart_edges(data, vdd)
-    en_rise = measure.crossings(t, data["v(xpll.en)"], half, "rise")
-    r_rise = measure.crossings(t, data["v(xpll.r)"], half, "rise")
-    g_fall = measure.crossings(t, data["v(xpll.g)"], half, "fall")
-    return measure.window_errors(restarts, en_rise, r_rise, g_fall)
-
-
-def window_table(data, vdd):
-    """One row a restart: its error, the detector's decision and overrun flag on it, and its start delay.
-
-    start_delay is the time from en to the g fall that opens the window.
-    The restarts start after FIRST_RESTART, past the start-up window. Once a window
-    overruns, en stays high and the ring runs on, so no later restart can
-    be measured against and the table ends at the first overrun.
-    """
-    t = data["time"]
-    half = vdd / 2
-    restarts = restart_edges(data, vdd)
-    errors, starts, _ = windows(data, vdd)
-    sampled = restarts + SAMPLE_AFTER
-    if not len(restarts) or sampled[-1] > t[-1]:
-        raise BenchError("the run ends before the last decision is read")
-    early = np.interp(sampled, t, data["v(early)"]) > half
-    overrun = np.interp(sampled, t, data["v(overrun)"]) > half
-    g_fall = measure.crossings(t, data["v(xpll.g)"], half, "fall")
-    opening = g_fall[np.searchsorted(g_fall, starts)]
-    codes = window_codes(data, restarts - 1e-9, vdd)
-    rows = []
-    for index in range(len(errors)):
-        rows.append({"error": float(errors[index]), "early": bool(early[index]), "overrun": bool(overrun[index]),
-                     "code": int(codes[index]), "start_delay": float(opening[index] - starts[index])})
-        if overrun[index]:
-            break
-    return rows
-
-
-def window_codes(data, times, vdd):
-    """The DAC code read from the logic's buffered outputs at each time."""
-    code = np.zeros(len(times), dtype=int)
-    for bit in range(10):
-        level = np.interp(times, data["time"], data[f"v(dac{bit})"])
-        code += (level > vdd / 2).astype(int) << bit
-    return code
-
-
-def window_length_error(errors):
-    """Window-length error at a fixed code, from the restart errors of successive windows.
-
-    A window starts at en or at the ring's arrival, whichever is later: an
-    early ring waits at the gate, a late one carries its lateness on. With
-    en edges 20 ns apart, the length error of window k is therefore
-    e[k+1] - max(e[k], 0). The first window is the start-up one and is
-    left out.
-    """
-    errors = np.asarray(errors, dtype=float)
-    if len(errors) < 3:
-        raise ValueError("the calibration run holds fewer than 3 windows")
-    if not np.all(np.isfinite(errors)):
-        raise ValueError("a restart error is not a number")
-    following = errors[2:]
-    starting = np.maximum(errors[1:-1], 0.0)
-    return float(np.mean(following - starting))
-
-
-# Detector, gate, window-end step and overrun from the windows
-
-def detector_threshold(table):
-    """Restart error at which the detector flips, and the width of its uncertainty, from the clocked windows.
-
-    The threshold is the middle of the range of cuts between sorted errors
-    that miscalls the fewest windows. The width is that range, or the span
-    of the miscalled windows when that is wider, since a decision depends a
-    little on the windows before it.
-    """
-    clocked = sorted((row["error"], row["early"]) for row in table if not row["overrun"])
-    early = [error for error, called in clocked if called]
-    late = [error for error, called in clocked if not called]
-    if not early or not late:
-        raise ValueError(f"the detector never flipped ({len(early)} early and {len(late)} late windows)")
-    errors = [error for error, _ in clocked]
-    cuts = [(a + b) / 2 for a, b in zip(errors, errors[1:]) if b > a]
-    miscalls = [sum(1 for error, called in clocked if called != (error < cut)) for cut in cuts]
-    best = [cut for cut, count in zip(cuts, miscalls) if count == min(miscalls)]
-    threshold = (min(best) + max(best)) / 2
-    wrong = [error for error, called in clocked if called != (error < threshold)]
-    if len(wrong) > 2:
-        raise ValueError(f"the detector miscalled {len(wrong)} windows about {threshold * 1e12:.1f} ps")
-    low = max(error for error in early if error < threshold) if any(e < threshold for e in early) else min(best)
-    high = min(error for error in late if error > threshold) if any(e > threshold for e in late) else max(best)
-    width = max(high - low, (max(wrong) - min(wrong)) if wrong else 0.0)
-    return threshold, width
-
-
-def gate_table(table, far_early=-70e-12):
-    """c(x): the start delay of each window less that of a ring that waited long, and less max(0, x).
-
-    Returns the errors and delays in increasing order of error, from the
-    latest far-early window on, and the start delay from en alone.
-    """
-    far = [row["start_delay"] for row in table if row["error"] < far_early]
-    if not far:
-        raise ValueError(f"no window came more than {-far_early * 1e12:.0f} ps early")
-    waited = float(np.median(far))
-    points = {}
-    for row in table:
-        if row["error"] >= far_early:
-            key = round(row["error"] * 1e13)
-            points.setdefault(key, []).append((row["error"], row["start_delay"] - waited - max(0.0, row["error"])))
-    if not points:
-        raise ValueError(f"no window came later than {far_early * 1e12:.0f} ps")
-    merged = sorted((np.mean([e for e, _ in group]), np.mean([c for _, c in group])) for group in points.values())
-    errors = [max(row["error"] for row in table if row["error"] < far_early)] + [e for e, _ in merged]
-    delays = [0.0] + [c for _, c in merged]
-    return (errors, delays), waited
-
-
-def overrun_threshold(table):
-    """Restart error past which a window overruns: the midpoint of the closest clean and overrun windows."""
-    clean = [row["error"] for row in table if not row["overrun"]]
-    overrun = [row["error"] for row in table if row["overrun"]]
-    if not overrun:
-        raise ValueError(f"no window overran; the latest reached {max(clean) * 1e12:.0f} ps")
-    if not clean:
-        raise ValueError("every window overran")
-    if max(clean) >= min(overrun):
-        raise ValueError(f"a window {max(clean) * 1e12:.0f} ps late ran clean and one "
-                         f"{min(overrun) * 1e12:.0f} ps late overran")
-    return (max(clean) + min(overrun)) / 2, min(overrun) - max(clean)
-
+# Held staircase of the whole deck
 
 def schedule_of(codes):
-    """Code changes for one code a window, each 7 ns after a reference edge, from 27 ns on."""
+    """Code changes for one code a window, each just after the restart edge that opens the window.
+
+    codes[0] runs from the start and opens at the launching restart; the
+    run stops SAMPLE_AFTER and a margin after the restart that ends the last
+    window, when its decision is read.
+    """
     schedule = [(0.0, codes[0])]
-    for index, code in enumerate(codes[1:]):
-        schedule.append((CODE_CHANGE + (index + 1) * WINDOW, code))
-    return schedule, CODE_CHANGE + (len(codes) + 1) * WINDOW
+    for index, code in enumerate(codes[1:], start=1):
+        schedule.append((LAUNCH + index * WINDOW + HOLD_AFTER, code))
+    return schedule, LAUNCH + len(codes) * WINDOW + SAMPLE_AFTER + READ_MARGIN
 
 
-def stair_codes(lock, above, step, far):
-    """Three windows far codes above lock, then the code down step a window from above lock until the windows overrun."""
-    codes = [lock + far] * 3 + [lock + above - step * k for k in range(STAIR_WINDOWS)]
+def stair_codes(lock, far, above, late_step):
+    """Codes a window: the dropped and far-early windows, the early stairs, then down late_step a window.
+
+    above lists the codes above lock of the early stairs, in falling order.
+    """
+    codes = [lock + far] * (windows.AFTER_RESET + FAR_WINDOWS) + [lock + offset for offset in above]
+    codes += [lock - late_step * k for k in range(STAIR_WINDOWS - len(above))]
     return [int(np.clip(code, 0, TOP_CODE)) for code in codes]
 
 
-def stair_plan(stairs, far_early, step):
-    """Codes above lock and code steps of each staircase, and the far-early offset, from times and a step (s a code)."""
+def stair_plan(step):
+    """Far-early offset, early stairs and late step in codes, from the window-end move of a code (s)."""
     if not step > 0:
         raise ValueError(f"the window-end step must be positive, not {step!r}")
-    plan = {name: (int(round(above / step)), max(1, int(round(down / step)))) for name, (above, down) in stairs.items()}
-    return plan, int(round(far_early / step))
+    above = []
+    for offset in EARLY_STAIRS:
+        code = max(1, int(round(offset / step)))
+        if not above or code < above[-1]:
+            above.append(code)
+    return int(round(FAR_EARLY / step)), above, max(1, int(round(LATE_STAIR / step)))
 
 
 def whole_deck_windows(environment, band, ring):
-    """Detector threshold, gate delays and overrun threshold, from two staircase runs of the whole deck.
+    """Detector threshold, gate delays and overrun threshold, from a held staircase of the whole deck.
 
-    Both start far early, then step the code down through the detector's
-    threshold into late windows until they overrun, one coarsely from
-    further above lock, one finely from nearer it.
+    Each code is held for a whole window, set just after the restart edge
+    that opens it, and the first two windows after the launch are dropped.
+    The staircase starts far early, steps down through the detector's
+    threshold and on into late windows, and ends soon after the first
+    overrun.
     """
     vdd = environment["vdd"]
     lock = int(round(ring.code_for(band, RATIO / WINDOW)))
-    plan, far = stair_plan(STAIRS, FAR_EARLY, logic_model.step_at(Plant(ring), band, lock))
-    runs = {name: stair_codes(lock, above, step, far) for name, (above, step) in plan.items()}
-    tables = {}
-    with concurrent.futures.ThreadPoolExecutor(2) as pool:
-        jobs = {}
-        for name, codes in runs.items():
-            schedule, stop = schedule_of(codes)
-            jobs[name] = pool.submit(common.run_whole, environment, f"model_{name}",
-                                     common.whole_deck(environment, f"{name} staircase about code {lock}", band,
-                                                 TRIM_CENTRE, schedule, stop, name=f"model_{name}"))
-        for name, job in jobs.items():
-            tables[name] = window_table(job.result(), vdd)
-            log(f"{name}: " + ", ".join(f"{row['code']}:{row['error'] * 1e12:.1f}{'e' if row['early'] else 'l'}"
-                                        f"{'o' if row['overrun'] else ''}" for row in tables[name]))
+    far, above, late_step = stair_plan(logic_model.step_at(Plant(ring), band, lock))
+    codes = stair_codes(lock, far, above, late_step)
+    schedule, stop = schedule_of(codes)
+    watched = LAUNCH + (windows.AFTER_RESET + 1) * WINDOW
+    deck = common.whole_deck(environment, f"held staircase about code {lock}", band, TRIM_CENTRE, schedule, stop,
+                             name="model_stairs", until=(f"v(overrun) > {vdd / 2:.4g}", watched, OVERRUN_READ))
+    data = common.run_whole(environment, "model_stairs", deck)
+    table = windows.window_table(data, vdd, tail=SAMPLE_AFTER + READ_MARGIN / 2)
+    log("staircase (code:error ps, e early, l late, o overrun, en low ps): " + ", ".join(
+        f"{row['code']}:{row['error'] * 1e12:.1f}{'e' if row['early'] else 'l'}{'o' if row['overrun'] else ''}"
+        f"/{row['en_low'] * 1e12:.0f}" for row in table))
+    held = windows.settled(table)
+    if not held:
+        raise BenchError("the staircase holds no window after the two that follow the launch")
 
-    every = [row for table in tables.values() for row in table]
-    threshold, resolution = detector_threshold(every)
-    overrun, overrun_resolution = overrun_threshold(every)
-    gate, waited = gate_table([row for row in every if not row["overrun"]])
+    threshold, resolution = windows.detector_threshold(held)
+    overrun, overrun_resolution = windows.overrun_threshold(held)
+    gate, waited = windows.gate_table([row for row in held if not row["overrun"]])
     return {"lock": lock, "threshold": threshold, "threshold_resolution": resolution, "overrun": overrun,
-            "overrun_resolution": overrun_resolution, "gate": gate, "waited": waited, "tables": tables}
+            "overrun_resolution": overrun_resolution, "gate": gate, "waited": waited, "table": table}
 
 
 def window_jitter(environment, band, code, stand_in_ps):
@@ -353,29 +223,40 @@ def relock_band(ring, bands):
     return best[0]
 
 
-def measure_model(environment, stand_in_ps, with_jitter=True):
-    """Every model parameter from block runs at this corner, the plant, and the model's figures."""
-    began = time.time()
+def tune(environment, for_loop):
+    """Band and code for 1 GHz from the ring deck, and the ring's tuning with the loads of the whole deck.
 
-    # Band and code for 1 GHz from the ring bench's deck
+    The loop bench compares the model with the transistors in the lock band
+    alone, so it tunes that band only. The model bench also tunes the next
+    band, in which the relock may run.
+    """
     point = common.operating_point(environment, target_hz=RATIO / WINDOW)
-    band, code = point["band"], point["code"]
-    log(f"{environment['corner']}: ring deck gives band {band}, code {code} for 1 GHz, {point['step_ps']:.2f} ps a code")
-    bands = [b for b in (band, band + 1) if b <= 31]
-
-    # Tune the ring with the loads of the whole deck, then read its windows
+    band = point["band"]
+    log(f"{environment['corner']}: ring deck gives band {band}, code {point['code']} for 1 GHz, "
+        f"{point['step_ps']:.2f} ps a code")
+    bands = [band] if for_loop else [b for b in (band, band + 1) if b <= 31]
     ring, _ = whole_deck_ring(environment, point, bands)
-    deck = whole_deck_windows(environment, band, ring)
+    return point, ring, bands
 
+
+def plant_of(ring, deck):
+    """The plant's figures from the held staircase: detector offset, overrun threshold and gate table."""
+    return {"offset": -deck["threshold"], "trim_step": 0.0, "trim_centre": TRIM_CENTRE,
+            "overrun": deck["overrun"], "gate": deck["gate"]}
+
+
+def measure_model(environment, point, ring, bands, deck, stand_in_ps):
+    """The model's figures at this corner: relock with window jitter, and the random jitter estimate."""
+    began = time.time()
+    band, code = point["band"], point["code"]
     lock_step = logic_model.step_at(Plant(ring), band, deck["lock"])
     log(f"window-end step {lock_step * 1e12:.2f} ps a code at code {deck['lock']} in the free-running tuning")
     log(f"gate table (ps): " + ", ".join(f"{x * 1e12:.1f}:{c * 1e12:.1f}" for x, c in zip(*deck["gate"])))
 
     # Window jitter
-    jitter, rj_ps = window_jitter(environment, band, code, stand_in_ps) if with_jitter else (0.0, None)
+    jitter, rj_ps = window_jitter(environment, band, code, stand_in_ps)
 
-    plant_figures = {"offset": -deck["threshold"], "trim_step": 0.0, "trim_centre": TRIM_CENTRE,
-                     "overrun": deck["overrun"], "gate": deck["gate"]}
+    plant_figures = plant_of(ring, deck)
     lock = logic_model.lock_code(Plant(ring, **plant_figures), band)
 
     # Trim target, then relock with the detector trimmed to it
@@ -402,11 +283,10 @@ def measure_model(environment, stand_in_ps, with_jitter=True):
                "resolution_ps": {"threshold": deck["threshold_resolution"] * 1e12,
                                  "overrun": deck["overrun_resolution"] * 1e12},
                "wait_scores_ps": {f"{key * 1e12:.1f}": value * 1e12 for key, value in scores.items()},
-               "relock_us": [value * 1e6 for value in relocks], "windows": deck["tables"], "figures": figures}
+               "relock_us": [value * 1e6 for value in relocks], "windows": deck["table"], "figures": figures}
     (environment["dir"] / "model.json").write_text(json.dumps(summary, indent=1))
-    log(f"model parameters measured in {time.time() - began:.0f} s")
-    return {"point": point, "ring": ring, "band": band, "plant": plant_figures,
-            "figures": figures}
+    log(f"model figures in {time.time() - began:.0f} s")
+    return figures
 
 
 # Transistor loop
@@ -490,14 +370,14 @@ def calibration_error(folder, attempt, code, band, environment):
     deck.write_text(loop_deck("calibrate", code, band, environment).replace(
         "loop_calibrate.txt", f"loop_calibrate{attempt}.txt"))
     run_ngspice(deck, folder / f"loop_calibrate{attempt}.log")
-    errors, _, _ = windows(measure.read_wrdata(folder / f"loop_calibrate{attempt}.txt"), environment["vdd"])
-    return window_length_error(errors)
+    errors, _, _ = windows.windows(measure.read_wrdata(folder / f"loop_calibrate{attempt}.txt"), environment["vdd"])
+    return windows.window_length_error(errors)
 
 
 def recovery(data, vdd, direction):
     """Restart errors, codes and the updates made before the code turns, with no held windows, and the window starts."""
-    errors, starts, overruns = windows(data, vdd)
-    codes = window_codes(data, starts + WINDOW * 0.75, vdd)
+    errors, starts, overruns = windows.windows(data, vdd)
+    codes = windows.window_codes(data, starts + WINDOW * 0.75, vdd)
     trace = {"window": list(range(len(errors))), "error_ps": [e * 1e12 for e in errors], "code": codes.tolist(),
              "overrun": overruns.tolist(), "recovered": measure.updates_to_turn(codes, direction),
              "first_held": len(errors)}
@@ -540,19 +420,9 @@ def analyse(data, vdd):
     return figures, trace
 
 
-def run_loop(environment, measured):
-    """The transistor loop from both presets, and the model's updates from the same presets."""
+def calibrate(environment, band, code, step_ps):
+    """The code at which the loop deck's held windows last 20 cycles, by secant steps from code."""
     folder = environment["dir"]
-    if not VVP.exists():
-        raise BenchError(f"{VVP} is missing; run make rtl")
-
-    # ngspice lowers the case of sim_args, so the logic is linked beside the decks
-    (folder / VVP.name).unlink(missing_ok=True)
-    (folder / VVP.name).symlink_to(VVP)
-    began = time.time()
-    band, code, step_ps = measured["band"], measured["point"]["code"], measured["point"]["step_ps"]
-
-    # Correct the code for the loop's own loads, with the logic held at it, by secant steps
     tried = []
     for attempt in range(CALIBRATIONS):
         length_error = calibration_error(folder, attempt, code, band, environment)
@@ -563,9 +433,49 @@ def run_loop(environment, measured):
         if len(tried) > 1 and tried[-1][0] != tried[-2][0]:
             step_ps = (tried[-2][1] - tried[-1][1]) * 1e12 / (tried[-1][0] - tried[-2][0])
         code = int(np.clip(round(code + length_error * 1e12 / step_ps), 0, 1023))
+    return code, step_ps
+
+
+def side_by_side(transistor, model, launch_window):
+    """Rows of window, transistor error and code, and model error and code, from the window the launch opens.
+
+    transistor holds the deck's trace, whose first window ends at the
+    restart after the launch; model holds the model's errors (s) and codes,
+    whose first window is the launch's.
+    """
+    rows = []
+    for index, (error_ps, code) in enumerate(zip(transistor["error_ps"], transistor["code"])):
+        window = launch_window + index
+        entry = {"window": window, "transistor_ps": error_ps, "transistor_code": code}
+        if window - 1 < len(model["error"]):
+            entry.update({"model_ps": model["error"][window - 1] * 1e12, "model_code": model["code"][window - 1]})
+        rows.append(entry)
+    return rows
+
+
+def run_loop(environment, point, ring, band):
+    """Plant, calibration and the transistor loop from both presets, and the model from the same presets."""
+    folder = environment["dir"]
+    if not VVP.exists():
+        raise BenchError(f"{VVP} is missing; run make rtl")
+
+    # ngspice lowers the case of sim_args, so the logic is linked beside the decks
+    (folder / VVP.name).unlink(missing_ok=True)
+    (folder / VVP.name).symlink_to(VVP)
+    began = time.time()
+
+    # Read the held plant and calibrate the loop deck side by side, from the free-running lock code
+    start_code = logic_model.lock_code(Plant(ring), band)
+    start_step = logic_model.step_at(Plant(ring), band, start_code) * 1e12
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        deck_job = pool.submit(whole_deck_windows, environment, band, ring)
+        calibration_job = pool.submit(calibrate, environment, band, start_code, start_step)
+        deck = deck_job.result()
+        code, step_ps = calibration_job.result()
     offset = int(round(OFFSET_PS / step_ps))
     presets = {"early": min(code + offset, 1023), "late": max(code - offset, 0)}
-    log(f"code {code} for 1 GHz in the whole deck, {step_ps:.2f} ps a code, presets {presets}")
+    log(f"code {code} for 1 GHz in the whole deck, {step_ps:.2f} ps a code, presets {presets}, "
+        f"plant read after {time.time() - began:.0f} s")
 
     # Run both starts side by side, one thread each
     decks = {}
@@ -579,27 +489,37 @@ def run_loop(environment, measured):
             log(f"{start} start simulated after {time.time() - began:.0f} s")
 
     # Measure the held windows of the early start, and the recovery of both
-    results = {"early": analyse(measure.read_wrdata(folder / "loop_early.txt"), environment["vdd"])}
-    results["late"] = (None, recovery(measure.read_wrdata(folder / "loop_late.txt"), environment["vdd"], +1)[0])
+    runs = {start: measure.read_wrdata(folder / f"loop_{start}.txt") for start in presets}
+    results = {"early": analyse(runs["early"], environment["vdd"])}
+    results["late"] = (None, recovery(runs["late"], environment["vdd"], +1)[0])
     figures, _ = results["early"]
     transistor = {start: trace["recovered"] for start, (_, trace) in results.items()}
 
     # The model from the same presets, in codes from its own calibrated code, without jitter as the deck has none.
     # Its free-running lock code leaves out the gate's delay near lock, which the deck's calibration holds.
-    plant = Plant(measured["ring"], **measured["plant"])
+    plant = Plant(ring, **plant_of(ring, deck))
     calibrated = int(round(logic_model.calibrated_code(plant, band)))
     log(f"calibrated code {calibrated} in the model, free-running lock code {logic_model.lock_code(plant, band)}")
-    model_counts = {}
+    model_counts, compared = {}, {}
     for start, preset in presets.items():
-        model_counts[start], _ = logic_model.updates_to_recover(Plant(measured["ring"], **measured["plant"]), band,
-                                                                calibrated, preset=calibrated + preset - code)
+        model_counts[start], trace = logic_model.updates_to_recover(Plant(ring, **plant_of(ring, deck)), band,
+                                                                    calibrated, preset=calibrated + preset - code)
+        _, launch = windows.restart_edges(runs[start], environment["vdd"])
+        first = windows.restart_edges(runs[start], environment["vdd"])[0][0]
+        compared[start] = side_by_side(results[start][1], trace, int(round((first - launch) / WINDOW)))
+        log(f"{start} start, window: transistor error ps (code) | model error ps (code, relative to calibration)")
+        for row in compared[start][:30]:
+            model_text = (f"{row['model_ps']:7.1f} ({row['model_code'] - calibrated:+d})" if "model_ps" in row else "")
+            log(f"  {row['window']:3d}: {row['transistor_ps']:7.1f} ({row['transistor_code'] - code:+d}) | {model_text}")
     log(f"updates to the turn: transistors {transistor}, model {model_counts}")
     figures.update({f"updates_{start}": count for start, count in transistor.items()})
     figures.update({f"model_updates_{start}": count for start, count in model_counts.items()})
     figures["agreement_pct"] = logic_model.agreement_pct(transistor, model_counts)
     summary = {"corner": environment["corner"], "band": band, "code": code, "model_code": calibrated, "step_ps": step_ps,
-               "presets": presets,
-               "figures": figures, "traces": {start: trace for start, (_, trace) in results.items()}}
+               "presets": presets, "plant": {"threshold_ps": deck["threshold"] * 1e12, "overrun_ps": deck["overrun"] * 1e12,
+                                             "gate": [list(column) for column in deck["gate"]]},
+               "staircase": deck["table"], "figures": figures,
+               "traces": {start: trace for start, (_, trace) in results.items()}, "side_by_side": compared}
     (folder / "loop.json").write_text(json.dumps(summary, indent=1))
     return figures
 
@@ -614,14 +534,15 @@ def main():
     environment = common.environment_from(os.environ)
     environment["dir"].mkdir(parents=True, exist_ok=True)
 
-    # The transistor deck has no noise, so the loop bench's model runs without jitter
-    measured = measure_model(environment, args.stand_in_jitter_ps, with_jitter=not args.loop)
-    if not args.loop:
-        common.report(measured["figures"])
-        print(f"model_seconds = {time.time() - began:.0f}")
+    # Tune the ring with the loads of the whole deck, then read its held windows
+    point, ring, bands = tune(environment, args.loop)
+    if args.loop:
+        common.report(run_loop(environment, point, ring, point["band"]))
+        print(f"loop_seconds = {time.time() - began:.0f}")
         return
-    common.report(run_loop(environment, measured))
-    print(f"loop_seconds = {time.time() - began:.0f}")
+    deck = whole_deck_windows(environment, point["band"], ring)
+    common.report(measure_model(environment, point, ring, bands, deck, args.stand_in_jitter_ps))
+    print(f"model_seconds = {time.time() - began:.0f}")
 
 
 if __name__ == "__main__":

@@ -11,6 +11,7 @@ NS = 1e-9
 
 
 from benches import common  # noqa: E402
+from model import windows  # noqa: E402
 from benches import model as bench  # noqa: E402
 
 
@@ -22,42 +23,42 @@ def row(error_ps, early=True, overrun=False, code=500):
 
 def test_threshold_between_the_last_early_and_first_late():
     table = [row(-20), row(-16), row(-12), row(-8, early=False), row(-4, early=False), row(30, early=False)]
-    threshold, resolution = bench.detector_threshold(table)
+    threshold, resolution = windows.detector_threshold(table)
     assert threshold == pytest.approx(-10 * PS)
     assert resolution == pytest.approx(4 * PS)
 
 
 def test_threshold_on_the_late_side():
     table = [row(-8), row(-2), row(3), row(7, early=False), row(15, early=False)]
-    assert bench.detector_threshold(table)[0] == pytest.approx(5 * PS)
+    assert windows.detector_threshold(table)[0] == pytest.approx(5 * PS)
 
 
 def test_threshold_ignores_overrun_windows():
     # an overrun leaves the last decision on the pin
     table = [row(-12), row(-8, early=False), row(400, early=True, overrun=True)]
-    assert bench.detector_threshold(table)[0] == pytest.approx(-10 * PS)
+    assert windows.detector_threshold(table)[0] == pytest.approx(-10 * PS)
 
 
 def test_threshold_fails_when_the_detector_never_flips():
     with pytest.raises(ValueError, match="never flipped"):
-        bench.detector_threshold([row(-20), row(-10)])
+        windows.detector_threshold([row(-20), row(-10)])
     with pytest.raises(ValueError, match="never flipped"):
-        bench.detector_threshold([row(-20, early=False)])
+        windows.detector_threshold([row(-20, early=False)])
 
 
 def test_threshold_between_two_runs_that_overlap():
     # one run calls 10.8 ps early, the other 7.3 ps late: the cut lies near them
     coarse = [row(-6.5), row(10.8), row(23.9, early=False)]
     fine = [row(-0.4), row(7.3, early=False), row(17.1, early=False)]
-    threshold, width = bench.detector_threshold(coarse + fine)
+    threshold, width = windows.detector_threshold(coarse + fine)
     assert threshold == pytest.approx(8.7 * PS)
     assert width == pytest.approx(17.5 * PS)
-    assert bench.detector_threshold(fine + coarse)[0] == pytest.approx(8.7 * PS)
+    assert windows.detector_threshold(fine + coarse)[0] == pytest.approx(8.7 * PS)
 
 
 def test_threshold_fails_on_crossed_decisions():
     with pytest.raises(ValueError):
-        bench.detector_threshold([row(-20, early=False), row(-15, early=False), row(-10, early=False),
+        windows.detector_threshold([row(-20, early=False), row(-15, early=False), row(-10, early=False),
                                   row(-5), row(0), row(5)])
 
 
@@ -70,7 +71,7 @@ def delay_row(error_ps, start_delay_ps):
 def test_gate_table_known():
     table = [delay_row(-90, 155), delay_row(-80, 155.2), delay_row(-45, 159.5), delay_row(6, 180.5),
              delay_row(52.7, 212.7), delay_row(108.8, 258.6)]
-    (errors, delays), waited = bench.gate_table(table)
+    (errors, delays), waited = windows.gate_table(table)
     assert waited == pytest.approx(155.1 * PS)
     assert np.array(errors) / PS == pytest.approx([-80, -45, 6, 52.7, 108.8])
     assert np.array(delays) / PS == pytest.approx([0, 4.4, 19.4, 4.9, -5.3], abs=1e-6)
@@ -78,9 +79,9 @@ def test_gate_table_known():
 
 def test_gate_table_needs_far_early_and_later_windows():
     with pytest.raises(ValueError, match="early"):
-        bench.gate_table([delay_row(-45, 159.5), delay_row(6, 180.5)])
+        windows.gate_table([delay_row(-45, 159.5), delay_row(6, 180.5)])
     with pytest.raises(ValueError, match="later"):
-        bench.gate_table([delay_row(-90, 155), delay_row(-80, 155)])
+        windows.gate_table([delay_row(-90, 155), delay_row(-80, 155)])
 
 
 # Overrun threshold
@@ -88,7 +89,7 @@ def test_gate_table_needs_far_early_and_later_windows():
 def test_overrun_threshold_known():
     table = [row(60, early=False), row(120, early=False), row(180, early=False),
              row(240, early=False, overrun=True), row(300, early=False, overrun=True)]
-    threshold, resolution = bench.overrun_threshold(table)
+    threshold, resolution = windows.overrun_threshold(table)
     assert threshold == pytest.approx(210 * PS)
     assert resolution == pytest.approx(60 * PS)
 
@@ -96,52 +97,70 @@ def test_overrun_threshold_known():
 def test_overrun_threshold_takes_the_closest_pair_of_both_runs():
     first = [row(75), row(150), row(225, overrun=True)]
     second = [row(64), row(128), row(192), row(256, overrun=True)]
-    assert bench.overrun_threshold(second + first)[0] == pytest.approx(208.5 * PS)
-    assert bench.overrun_threshold(first + second)[0] == pytest.approx(208.5 * PS)
+    assert windows.overrun_threshold(second + first)[0] == pytest.approx(208.5 * PS)
+    assert windows.overrun_threshold(first + second)[0] == pytest.approx(208.5 * PS)
 
 
 def test_overrun_threshold_fails_without_an_overrun_or_out_of_order():
     with pytest.raises(ValueError, match="no window overran"):
-        bench.overrun_threshold([row(60), row(120)])
+        windows.overrun_threshold([row(60), row(120)])
     with pytest.raises(ValueError):
-        bench.overrun_threshold([row(60, overrun=True), row(120)])
+        windows.overrun_threshold([row(60, overrun=True), row(120)])
     with pytest.raises(ValueError):
-        bench.overrun_threshold([row(60, overrun=True)])
+        windows.overrun_threshold([row(60, overrun=True)])
 
 
 # Schedules and decks
 
-def test_schedule_changes_codes_7_ns_after_a_reference_edge():
+def test_schedule_changes_codes_just_after_each_restart_edge():
     schedule, stop = bench.schedule_of([212, 210, 208])
-    assert schedule == [(0.0, 212), (pytest.approx(27 * NS), 210), (pytest.approx(47 * NS), 208)]
-    assert stop == pytest.approx(87 * NS)
+    assert schedule == [(0.0, 212), (pytest.approx(53.5 * NS), 210), (pytest.approx(73.5 * NS), 208)]
+    # the restart at 92 ns ends the last window, and its decision is read 8 ns on
+    assert stop == pytest.approx(101 * NS)
 
 
 def test_stair_codes():
-    codes = bench.stair_codes(200, 10, 3, 40)
-    assert codes[:5] == [240, 240, 240, 210, 207]
-    assert len(codes) == 22
-    assert codes[-1] == 156
-    assert bench.stair_codes(1000, 2, 2, 40)[:4] == [1023, 1023, 1023, 1002]
-    assert bench.stair_codes(20, 2, 2, 40)[-1] == 0
+    codes = bench.stair_codes(200, 40, [15, 10, 6, 3, 1], 2)
+    assert codes[:4] == [240] * 4
+    assert codes[4:11] == [215, 210, 206, 203, 201, 200, 198]
+    assert len(codes) == 4 + bench.STAIR_WINDOWS
+    assert codes[-1] == 200 - 2 * (bench.STAIR_WINDOWS - 6)
+    assert bench.stair_codes(1000, 40, [15, 1], 2)[:5] == [1023, 1023, 1023, 1023, 1015]
+    assert bench.stair_codes(10, 40, [15, 1], 2)[-1] == 0
 
 
 def test_stair_plan_in_codes():
-    # 4.4 ps a code gives the staircases the typical corner was designed with
-    plan, far = bench.stair_plan(bench.STAIRS, bench.FAR_EARLY, 4.4e-12)
-    assert plan == {"coarse": (10, 3), "fine": (2, 2)} and far == 40
+    # 4.4 ps a code: far-early 40 codes, early stairs 15 to 1 above lock, late stairs of 2
+    far, above, late = bench.stair_plan(4.4e-12)
+    assert far == 40 and above == [15, 10, 6, 3, 1] and late == 2
     # a third of the step asks for three times the codes
-    plan, far = bench.stair_plan(bench.STAIRS, bench.FAR_EARLY, 4.4e-12 / 3)
-    assert plan == {"coarse": (30, 9), "fine": (6, 6)} and far == 120
-    # a step larger than a stair still moves a code a window
-    plan, _ = bench.stair_plan(bench.STAIRS, bench.FAR_EARLY, 20e-12)
-    assert plan["fine"][1] == 1
+    far, above, late = bench.stair_plan(4.4e-12 / 3)
+    assert far == 120 and above == [45, 30, 18, 9, 3] and late == 6
+    # a step larger than a stair keeps the stairs falling, a code at least apart
+    far, above, late = bench.stair_plan(20e-12)
+    assert above == [3, 2, 1] and late == 1
 
 
 @pytest.mark.parametrize("step", [0.0, -4e-12, float("nan")])
 def test_stair_plan_bad_step(step):
     with pytest.raises(ValueError):
-        bench.stair_plan(bench.STAIRS, bench.FAR_EARLY, step)
+        bench.stair_plan(step)
+
+
+def test_whole_deck_ends_soon_after_the_condition():
+    environment = {"vdd": 1.8, "header": "h.spice", "netlist": "n.spice"}
+    deck = common.whole_deck(environment, "test", 3, 16, [(0, 513)], 200 * NS,
+                             until=("v(overrun) > 0.9", 92 * NS, 5 * NS))
+    lines = deck.splitlines()
+    stop = lines.index("stop when v(overrun) > 0.9 when time > 9.2e-08")
+    assert lines[stop + 1].startswith("tran ")
+    assert "if last < 1.99999e-07" in lines and "let until = last + 5e-09" in lines
+    assert lines.index("resume") < lines.index("end") < next(i for i, line in enumerate(lines) if line.startswith("wrdata"))
+    with pytest.raises(ValueError):
+        common.whole_deck(environment, "test", 3, 16, [(0, 513)], 200 * NS, until=("v(overrun) > 0.9", 300 * NS, 5 * NS))
+    with pytest.raises(ValueError):
+        common.whole_deck(environment, "test", 3, 16, [(0, 513)], 200 * NS, until=("v(overrun) > 0.9", 92 * NS, 0))
+    assert "stop when" not in common.whole_deck(environment, "test", 3, 16, [(0, 513)], 200 * NS)
 
 
 def test_whole_deck_code_bits(tmp_path):
@@ -172,3 +191,16 @@ def test_jitter_stand_in_and_missing_estimate(monkeypatch):
     monkeypatch.setattr(bench, "noise", None)
     with pytest.raises(bench.BenchError, match="missing"):
         bench.window_jitter({}, 3, 381, None)
+
+
+# Window-by-window comparison
+
+def test_side_by_side_aligns_the_model_with_the_launch():
+    transistor = {"error_ps": [-180.0, 40.0, 12.5], "code": [310, 310, 309]}
+    model = {"error": [-60e-12, 10e-12, 8e-12], "code": [305, 305, 304]}
+    rows = bench.side_by_side(transistor, model, 1)
+    assert [row["window"] for row in rows] == [1, 2, 3]
+    assert rows[0]["model_ps"] == pytest.approx(-60) and rows[2]["model_code"] == 304
+    # a transistor trace that starts a window later meets the model's second window first
+    rows = bench.side_by_side(transistor, model, 2)
+    assert rows[0]["model_ps"] == pytest.approx(10) and "model_ps" not in rows[2]

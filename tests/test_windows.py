@@ -86,37 +86,38 @@ def test_retime_margin_fails_without_edges():
 
 
 from benches import model as loop  # noqa: E402
+from model import windows  # noqa: E402
 
 
 def test_length_error_early_is_the_mean_wait():
-    # the first window is the start-up one and is left out
+    # the first two windows after the launch are left out
     errors = np.array([-500, -60, -62, -58]) * PS
-    assert loop.window_length_error(errors) == pytest.approx(-60 * PS, abs=0.01 * PS)
+    assert windows.window_length_error(errors) == pytest.approx(-60 * PS, abs=0.01 * PS)
 
 
 def test_length_error_late_is_the_growth():
     # a late ring carries its lateness, 40 ps more each window
     errors = np.array([10, 50, 90, 130, 170]) * PS
-    assert loop.window_length_error(errors) == pytest.approx(40 * PS, abs=0.01 * PS)
+    assert windows.window_length_error(errors) == pytest.approx(40 * PS, abs=0.01 * PS)
 
 
 def test_length_error_mixed_signs():
     # 5 ps too long a window: an 8 ps early arrival is waited out, then the ring carries 5 and 10 ps
     errors = np.array([-300, -8, 5, 10]) * PS
-    assert loop.window_length_error(errors) == pytest.approx(5 * PS, abs=0.01 * PS)
+    assert windows.window_length_error(errors) == pytest.approx(5 * PS, abs=0.01 * PS)
     # a ring 5 ps too short, late at first: the lateness shrinks by 5 ps, then it waits
     errors = np.array([-300, 7, 2, -3, -5]) * PS
-    assert loop.window_length_error(errors) == pytest.approx(-5 * PS, abs=0.01 * PS)
+    assert windows.window_length_error(errors) == pytest.approx(-5 * PS, abs=0.01 * PS)
 
 
 def test_length_error_garbled_fail():
     with pytest.raises(ValueError):
-        loop.window_length_error(np.array([-10, -5, np.nan, -5]) * PS)
+        windows.window_length_error(np.array([-10, -5, np.nan, -5]) * PS)
 
 
 def test_length_error_too_few_windows_fail():
     with pytest.raises(ValueError):
-        loop.window_length_error(np.array([-10, -5]) * PS)
+        windows.window_length_error(np.array([-10, -5]) * PS)
 
 
 def test_window_codes_reads_bits_msb_and_lsb():
@@ -128,13 +129,13 @@ def test_window_codes_reads_bits_msb_and_lsb():
     data["v(dac9)"] = np.array([1.8, 1.8, 0, 0])
     data["v(dac0)"] = np.array([1.8, 1.8, 0, 0])
     data["v(dac1)"] = np.array([0, 0, 1.8, 1.8])
-    assert loop.window_codes(data, np.array([0.5, 1.5]) * NS, 1.8).tolist() == [513, 2]
+    assert windows.window_codes(data, np.array([0.5, 1.5]) * NS, 1.8).tolist() == [513, 2]
 
 
 def test_window_codes_missing_bit_fails():
     data = {"time": np.array([0, 1.0]) * NS}
     with pytest.raises(KeyError):
-        loop.window_codes(data, np.array([0.5]) * NS, 1.8)
+        windows.window_codes(data, np.array([0.5]) * NS, 1.8)
 
 
 @pytest.mark.parametrize("start", ["calibrate", "early"])
@@ -165,14 +166,80 @@ def restart_record(r_first_rise):
 
 def test_restart_edges_skip_the_window_of_a_ring_waiting_under_rst():
     # r high from the start has no rising edge, so the first counted restart is the one after r first rises
-    edges = loop.restart_edges(restart_record(40e-9), 1.8)
+    edges, launch = windows.restart_edges(restart_record(40e-9), 1.8)
     assert np.allclose(edges, [52e-9], atol=0.1e-9)
+    assert launch == pytest.approx(32e-9, abs=0.1e-9)
 
 
 def test_restart_edges_keep_every_restart_of_a_running_ring():
-    edges = loop.restart_edges(restart_record(20e-9), 1.8)
+    edges, launch = windows.restart_edges(restart_record(20e-9), 1.8)
     assert np.allclose(edges, [32e-9, 52e-9], atol=0.1e-9)
+    assert launch is None
 
 
 def test_restart_edges_none_without_a_running_ring():
-    assert len(loop.restart_edges(restart_record(None), 1.8)) == 0
+    edges, launch = windows.restart_edges(restart_record(None), 1.8)
+    assert len(edges) == 0 and launch is None
+
+
+def staircase_record(overrun_at=112e-9):
+    """Restarts at 32 to 112 ns with the ring launched at 32 ns, windows ending 180 ps early, 40 ps late, 15 ps early."""
+    t = np.arange(0, 125e-9, 5e-12)
+    ref = np.where(((t - 2e-9) % 10e-9 < 5e-9) & (t > 2e-9), 1.8, 0.0)
+    phase = np.where(((t - 32.2e-9) % 20e-9 < 10e-9) & (t > 32.2e-9), 1.8, 0.0)
+    en = np.full_like(t, 1.8)
+    r = np.zeros_like(t)
+    g = np.full_like(t, 1.8)
+    ends = {52e-9: (-180e-12, 0.30e-9), 72e-9: (40e-12, 0.30e-9), 92e-9: (-15e-12, 0.25e-9)}
+    arrivals = [32.9e-9]
+    for restart, (error, fall_before) in ends.items():
+        en[(t >= restart - fall_before) & (t < restart + 0.45e-9)] = 0.0
+        arrivals.append(restart + 0.45e-9 + error)
+        opening = max(restart + 0.45e-9, arrivals[-1]) + 0.1e-9
+        g[(t >= opening) & (t < opening + 0.2e-9)] = 0.0
+    if overrun_at is not None:
+        arrivals.append(overrun_at + 0.75e-9)
+        g[(t >= overrun_at + 0.85e-9) & (t < overrun_at + 1.05e-9)] = 0.0
+    for arrival in arrivals:
+        r[(t >= arrival) & (t < arrival + 0.3e-9)] = 1.8
+    early = np.where((t > 75e-9) & (t < 85e-9), 0.0, 1.8)
+    overrun = np.where(t > (overrun_at or 1) + 5e-9, 1.8, 0.0)
+    data = {"time": t, "v(ref)": ref, "v(phase)": phase, "v(xpll.en)": en, "v(xpll.r)": r, "v(xpll.g)": g,
+            "v(early)": early, "v(overrun)": overrun}
+    for bit in range(10):
+        data[f"v(dac{bit})"] = np.where(t < 73.5e-9, 1.8 * ((300 >> bit) & 1), 1.8 * ((290 >> bit) & 1))
+    return data
+
+
+def test_window_table_known_rows():
+    table = windows.window_table(staircase_record(), 1.8, tail=9e-9)
+    assert [row["window"] for row in table] == [1, 2, 3, 4]
+    assert [row["restart"] / NS for row in table] == pytest.approx([52, 72, 92, 112], abs=0.01)
+    assert np.array([row["error"] for row in table[:3]]) / PS == pytest.approx([-180, 40, -15], abs=0.5)
+    # the overrun window takes the median delay from restart to en, 450 ps
+    assert table[3]["error"] / PS == pytest.approx(300, abs=6)
+    assert [row["early"] for row in table[:3]] == [True, False, True]
+    assert [row["overrun"] for row in table] == [False, False, False, True]
+    assert [row["code"] for row in table] == [300, 300, 290, 290]
+    assert np.array([row["en_low"] for row in table]) / PS == pytest.approx([750, 750, 700, 0], abs=6)
+    assert np.array([row["start_delay"] for row in table[:3]]) / PS == pytest.approx([100, 140, 100], abs=6)
+
+
+def test_window_table_drops_the_two_windows_after_the_launch():
+    held = windows.settled(windows.window_table(staircase_record(), 1.8, tail=9e-9))
+    assert [row["window"] for row in held] == [3, 4]
+    assert windows.settled(windows.window_table(staircase_record(), 1.8, tail=9e-9), dropped=3)[0]["window"] == 4
+
+
+def test_window_table_fails_when_the_last_decision_is_not_run():
+    data = staircase_record()
+    kept = data["time"] < 118e-9
+    with pytest.raises(ValueError, match="decision"):
+        windows.window_table({name: values[kept] for name, values in data.items()}, 1.8, tail=3e-9)
+
+
+def test_window_table_fails_without_a_running_ring():
+    data = staircase_record()
+    data["v(xpll.r)"] = np.zeros_like(data["time"])
+    with pytest.raises(ValueError, match="never started"):
+        windows.window_table(data, 1.8, tail=9e-9)

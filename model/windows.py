@@ -1,0 +1,189 @@
+"""Window reading of whole-deck runs"""
+
+import numpy as np
+
+from model import measure
+
+WINDOW = 20e-9
+FIRST_RESTART = 30e-9
+SAMPLE_AFTER = 8e-9
+AFTER_RESET = 2
+
+
+def restart_edges(data, vdd, tail=WINDOW):
+    """Restart edges after the ring has started, and the restart edge that launched it.
+
+    A restart edge is a ref rising edge after which phase goes high. The
+    ring waits armed under rst, so the window that the launching restart
+    opens has no arriving r edge, and the edges counted are those after r
+    first rises. An edge closer than tail to the end of the run is left
+    out. The launch is None when r never rises.
+    """
+    t = data["time"]
+    half = vdd / 2
+    ref_rise = measure.crossings(t, data["v(ref)"], half, "rise")
+    phase = data["v(phase)"]
+    restarts = np.array([edge for edge in ref_rise
+                         if np.interp(edge + 2e-9, t, phase) > half and np.interp(edge - 0.5e-9, t, phase) < half])
+
+    r_rise = measure.crossings(t, data["v(xpll.r)"], half, "rise")
+    if not len(r_rise):
+        return np.array([]), None
+    running = r_rise[0]
+    before = restarts[restarts < running]
+    launch = float(before[-1]) if len(before) else None
+    counted = restarts[(restarts > max(FIRST_RESTART, running)) & (restarts < t[-1] - tail)]
+    return counted, launch
+
+
+def windows(data, vdd, tail=WINDOW):
+    """Restart error, start (en rise) and overrun flag of every window after the ring has started."""
+    t = data["time"]
+    half = vdd / 2
+    restarts, _ = restart_edges(data, vdd, tail)
+    if not len(restarts):
+        raise ValueError("the run holds no restart edge after the ring started")
+    en_rise = measure.crossings(t, data["v(xpll.en)"], half, "rise")
+    r_rise = measure.crossings(t, data["v(xpll.r)"], half, "rise")
+    g_fall = measure.crossings(t, data["v(xpll.g)"], half, "fall")
+    return measure.window_errors(restarts, en_rise, r_rise, g_fall)
+
+
+def window_codes(data, times, vdd):
+    """The DAC code read from the buffered code bits at each time."""
+    code = np.zeros(len(times), dtype=int)
+    for bit in range(10):
+        level = np.interp(times, data["time"], data[f"v(dac{bit})"])
+        code += (level > vdd / 2).astype(int) << bit
+    return code
+
+
+def window_table(data, vdd, tail=WINDOW, sample_after=SAMPLE_AFTER):
+    """One row a restart edge, for the window that it ends.
+
+    Each row holds the restart edge's time, the window's number counted from
+    the launch (1 for the window that the launching restart opens), its
+    restart error, the detector's decision and the overrun flag read
+    sample_after the restart, the code in force 1 ns before the restart,
+    the start delay from en to the g fall that opens the next window, and
+    the time en was low before it rose (0 when en never fell). Once a
+    window overruns, en stays high and the ring runs on, so no later
+    restart can be measured against and the table ends at the first
+    overrun.
+    """
+    t = data["time"]
+    half = vdd / 2
+    restarts, launch = restart_edges(data, vdd, tail)
+    if launch is None:
+        raise ValueError("the ring never started")
+    errors, starts, _ = windows(data, vdd, tail)
+    sampled = restarts + sample_after
+    if sampled[-1] > t[-1]:
+        raise ValueError("the run ends before the last decision is read")
+    early = np.interp(sampled, t, data["v(early)"]) > half
+    overrun = np.interp(sampled, t, data["v(overrun)"]) > half
+    g_fall = measure.crossings(t, data["v(xpll.g)"], half, "fall")
+    en_fall = measure.crossings(t, data["v(xpll.en)"], half, "fall")
+    opening = g_fall[np.searchsorted(g_fall, starts)]
+    codes = window_codes(data, restarts - 1e-9, vdd)
+    rows = []
+    for index, restart in enumerate(restarts):
+        fell = en_fall[(en_fall > restart - WINDOW / 2) & (en_fall < starts[index])]
+        rows.append({"restart": float(restart), "window": int(round((restart - launch) / WINDOW)),
+                     "error": float(errors[index]), "early": bool(early[index]), "overrun": bool(overrun[index]),
+                     "code": int(codes[index]), "start_delay": float(opening[index] - starts[index]),
+                     "en_low": float(starts[index] - fell[-1]) if len(fell) and not overrun[index] else 0.0})
+        if overrun[index]:
+            break
+    return rows
+
+
+def settled(table, dropped=AFTER_RESET):
+    """The rows after the first dropped windows from the launch, which run short and then long."""
+    return [row for row in table if row["window"] > dropped]
+
+
+def window_length_error(errors):
+    """Window-length error at a fixed code, from the restart errors of successive windows.
+
+    A window starts at en or at the ring's arrival, whichever is later: an
+    early ring waits at the gate, a late one carries its lateness on. With
+    en edges 20 ns apart, the length error of window k is therefore
+    e[k+1] - max(e[k], 0). errors[0] and errors[1] end the first two
+    windows after the launch, so their own lengths are left out, and
+    errors[1] serves only as the start of the third.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if len(errors) < 3:
+        raise ValueError("the calibration run holds fewer than 3 windows")
+    if not np.all(np.isfinite(errors)):
+        raise ValueError("a restart error is not a number")
+    following = errors[2:]
+    starting = np.maximum(errors[1:-1], 0.0)
+    return float(np.mean(following - starting))
+
+
+# Detector, gate and overrun from the windows
+
+def detector_threshold(table):
+    """Restart error at which the detector flips, and the width of its uncertainty, from the clocked windows.
+
+    The threshold is the middle of the range of cuts between sorted errors
+    that miscalls the fewest windows. The width is that range, or the span
+    of the miscalled windows when that is wider, since a decision depends a
+    little on the windows before it.
+    """
+    clocked = sorted((row["error"], row["early"]) for row in table if not row["overrun"])
+    early = [error for error, called in clocked if called]
+    late = [error for error, called in clocked if not called]
+    if not early or not late:
+        raise ValueError(f"the detector never flipped ({len(early)} early and {len(late)} late windows)")
+    errors = [error for error, _ in clocked]
+    cuts = [(a + b) / 2 for a, b in zip(errors, errors[1:]) if b > a]
+    miscalls = [sum(1 for error, called in clocked if called != (error < cut)) for cut in cuts]
+    best = [cut for cut, count in zip(cuts, miscalls) if count == min(miscalls)]
+    threshold = (min(best) + max(best)) / 2
+    wrong = [error for error, called in clocked if called != (error < threshold)]
+    if len(wrong) > 2:
+        raise ValueError(f"the detector miscalled {len(wrong)} windows about {threshold * 1e12:.1f} ps")
+    low = max(error for error in early if error < threshold) if any(e < threshold for e in early) else min(best)
+    high = min(error for error in late if error > threshold) if any(e > threshold for e in late) else max(best)
+    width = max(high - low, (max(wrong) - min(wrong)) if wrong else 0.0)
+    return threshold, width
+
+
+def gate_table(table, far_early=-70e-12):
+    """c(x): the start delay of each window less that of a ring that waited long, and less max(0, x).
+
+    Returns the errors and delays in increasing order of error, from the
+    latest far-early window on, and the start delay from en alone.
+    """
+    far = [row["start_delay"] for row in table if row["error"] < far_early]
+    if not far:
+        raise ValueError(f"no window came more than {-far_early * 1e12:.0f} ps early")
+    waited = float(np.median(far))
+    points = {}
+    for row in table:
+        if row["error"] >= far_early:
+            key = round(row["error"] * 1e13)
+            points.setdefault(key, []).append((row["error"], row["start_delay"] - waited - max(0.0, row["error"])))
+    if not points:
+        raise ValueError(f"no window came later than {far_early * 1e12:.0f} ps")
+    merged = sorted((np.mean([e for e, _ in group]), np.mean([c for _, c in group])) for group in points.values())
+    errors = [max(row["error"] for row in table if row["error"] < far_early)] + [e for e, _ in merged]
+    delays = [0.0] + [c for _, c in merged]
+    return (errors, delays), waited
+
+
+def overrun_threshold(table):
+    """Restart error past which a window overruns: the midpoint of the closest clean and overrun windows."""
+    clean = [row["error"] for row in table if not row["overrun"]]
+    overrun = [row["error"] for row in table if row["overrun"]]
+    if not overrun:
+        raise ValueError(f"no window overran; the latest reached {max(clean) * 1e12:.0f} ps")
+    if not clean:
+        raise ValueError("every window overran")
+    if max(clean) >= min(overrun):
+        raise ValueError(f"a window {max(clean) * 1e12:.0f} ps late ran clean and one "
+                         f"{min(overrun) * 1e12:.0f} ps late overran")
+    return (max(clean) + min(overrun)) / 2, min(overrun) - max(clean)
