@@ -68,6 +68,8 @@ FAR_WINDOWS = 2
 EARLY_STAIRS = (66e-12, 44e-12, 26.4e-12, 13.2e-12, 4.4e-12)
 LATE_STAIR = 8.8e-12
 STAIR_WINDOWS = 16
+PROBE_ABOVE = 40
+PROBE_WINDOWS = 5
 RELOCK_SEEDS = 20
 
 PROBES = ["v(ref)", "v(xpll.en)", "v(xpll.g)", "v(xpll.r)", "v(out)", "v(early)", "v(phase)", "v(overrun)",
@@ -158,8 +160,33 @@ def stair_plan(step):
     return int(round(FAR_EARLY / step)), above, max(1, int(round(LATE_STAIR / step)))
 
 
-def whole_deck_windows(environment, band, ring):
-    """Detector threshold, gate delays and overrun threshold, from a held staircase of the whole deck.
+def probe_lock(environment, band, ring):
+    """The code at which the whole deck's held windows last 20 cycles, from one run held early of it.
+
+    A restarted window is longer than 20 free-running periods by the gate's
+    start delay, so the held lock lies some 20 codes above the free-running
+    lock code. The probe holds a code PROBE_ABOVE codes above the latter,
+    where the windows come early and carry nothing, and corrects it by the
+    window-length error of the windows after the two that follow the launch.
+    """
+    free_running = logic_model.lock_code(Plant(ring), band)
+    code = min(free_running + PROBE_ABOVE, TOP_CODE)
+    stop = LAUNCH + PROBE_WINDOWS * WINDOW + READ_MARGIN
+    deck = common.whole_deck(environment, f"held probe at code {code}", band, TRIM_CENTRE, [(0, code)], stop,
+                             name="model_probe")
+    data = common.run_whole(environment, "model_probe", deck)
+    errors, _, _ = windows.windows(data, environment["vdd"], tail=READ_MARGIN / 2)
+    length_error = windows.window_length_error(errors)
+    step = logic_model.step_at(Plant(ring), band, code)
+    lock = int(np.clip(round(code + length_error / step), 0, TOP_CODE))
+    log(f"probe at code {code}: restart errors " + ", ".join(f"{error * 1e12:.1f}" for error in errors) +
+        f" ps, window length error {length_error * 1e12:.1f} ps, held lock near code {lock} "
+        f"(free-running lock code {free_running})")
+    return lock
+
+
+def whole_deck_windows(environment, band, ring, lock):
+    """Detector threshold, gate delays and overrun threshold, from a held staircase of the whole deck about lock.
 
     Each code is held for a whole window, set just after the restart edge
     that opens it, and the first two windows after the launch are dropped.
@@ -168,7 +195,6 @@ def whole_deck_windows(environment, band, ring):
     overrun.
     """
     vdd = environment["vdd"]
-    lock = int(round(ring.code_for(band, RATIO / WINDOW)))
     far, above, late_step = stair_plan(logic_model.step_at(Plant(ring), band, lock))
     codes = stair_codes(lock, far, above, late_step)
     schedule, stop = schedule_of(codes)
@@ -245,16 +271,18 @@ def plant_of(ring, deck):
             "overrun": deck["overrun"], "gate": deck["gate"]}
 
 
-def measure_model(environment, point, ring, bands, deck, stand_in_ps):
-    """The model's figures at this corner: relock with window jitter, and the random jitter estimate."""
+def measure_model(environment, point, ring, bands, deck, jitter):
+    """The model's figures at this corner: relock with window jitter, and the random jitter estimate.
+
+    jitter is the window jitter (s) and the random jitter estimate from window_jitter.
+    """
     began = time.time()
     band, code = point["band"], point["code"]
     lock_step = logic_model.step_at(Plant(ring), band, deck["lock"])
     log(f"window-end step {lock_step * 1e12:.2f} ps a code at code {deck['lock']} in the free-running tuning")
     log(f"gate table (ps): " + ", ".join(f"{x * 1e12:.1f}:{c * 1e12:.1f}" for x, c in zip(*deck["gate"])))
 
-    # Window jitter
-    jitter, rj_ps = window_jitter(environment, band, code, stand_in_ps)
+    jitter, rj_ps = jitter
 
     plant_figures = plant_of(ring, deck)
     lock = logic_model.lock_code(Plant(ring, **plant_figures), band)
@@ -420,19 +448,24 @@ def analyse(data, vdd):
     return figures, trace
 
 
-def calibrate(environment, band, code, step_ps):
-    """The code at which the loop deck's held windows last 20 cycles, by secant steps from code."""
+def calibrate(environment, band, tried, step_ps):
+    """The code at which the loop deck's held windows last 20 cycles, by secant steps on from the (code, error) tried."""
     folder = environment["dir"]
-    tried = []
-    for attempt in range(CALIBRATIONS):
-        length_error = calibration_error(folder, attempt, code, band, environment)
-        tried.append((code, length_error))
-        log(f"calibration {attempt}: window length error {length_error * 1e12:.1f} ps at code {code}")
-        if abs(length_error) * 1e12 < step_ps * 2:
+    tried = list(tried)
+    code = tried[-1][0]
+    for attempt in range(len(tried), CALIBRATIONS + 1):
+        if abs(tried[-1][1]) * 1e12 < step_ps * 2:
             break
         if len(tried) > 1 and tried[-1][0] != tried[-2][0]:
             step_ps = (tried[-2][1] - tried[-1][1]) * 1e12 / (tried[-1][0] - tried[-2][0])
-        code = int(np.clip(round(code + length_error * 1e12 / step_ps), 0, 1023))
+        if not step_ps > 0:
+            raise BenchError(f"the calibration's window length does not fall with code ({tried})")
+        code = int(np.clip(round(tried[-1][0] + tried[-1][1] * 1e12 / step_ps), 0, TOP_CODE))
+        length_error = calibration_error(folder, attempt, code, band, environment)
+        tried.append((code, length_error))
+        log(f"calibration {attempt}: window length error {length_error * 1e12:.1f} ps at code {code}")
+    if abs(tried[-1][1]) * 1e12 >= step_ps * 2:
+        raise BenchError(f"the calibration left {tried[-1][1] * 1e12:.1f} ps of window length error at code {code}")
     return code, step_ps
 
 
@@ -464,12 +497,16 @@ def run_loop(environment, point, ring, band):
     (folder / VVP.name).symlink_to(VVP)
     began = time.time()
 
-    # Read the held plant and calibrate the loop deck side by side, from the free-running lock code
-    start_code = logic_model.lock_code(Plant(ring), band)
-    start_step = logic_model.step_at(Plant(ring), band, start_code) * 1e12
+    # Calibrate the loop deck from a code held early of lock, then read the held plant about the
+    # code that the first calibration run gives, beside the rest of the calibration
+    start_code = min(logic_model.lock_code(Plant(ring), band) + PROBE_ABOVE, TOP_CODE)
+    step_ps = logic_model.step_at(Plant(ring), band, start_code) * 1e12
+    tried = [(start_code, calibration_error(folder, 0, start_code, band, environment))]
+    log(f"calibration 0: window length error {tried[0][1] * 1e12:.1f} ps at code {start_code}")
+    centre = int(np.clip(round(start_code + tried[0][1] * 1e12 / step_ps), 0, TOP_CODE))
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
-        deck_job = pool.submit(whole_deck_windows, environment, band, ring)
-        calibration_job = pool.submit(calibrate, environment, band, start_code, start_step)
+        deck_job = pool.submit(whole_deck_windows, environment, band, ring, centre)
+        calibration_job = pool.submit(calibrate, environment, band, tried, step_ps)
         deck = deck_job.result()
         code, step_ps = calibration_job.result()
     offset = int(round(OFFSET_PS / step_ps))
@@ -540,8 +577,12 @@ def main():
         common.report(run_loop(environment, point, ring, point["band"]))
         print(f"loop_seconds = {time.time() - began:.0f}")
         return
-    deck = whole_deck_windows(environment, point["band"], ring)
-    common.report(measure_model(environment, point, ring, bands, deck, args.stand_in_jitter_ps))
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        deck_job = pool.submit(lambda: whole_deck_windows(environment, point["band"], ring,
+                                                          probe_lock(environment, point["band"], ring)))
+        jitter_job = pool.submit(window_jitter, environment, point["band"], point["code"], args.stand_in_jitter_ps)
+        deck, jitter = deck_job.result(), jitter_job.result()
+    common.report(measure_model(environment, point, ring, bands, deck, jitter))
     print(f"model_seconds = {time.time() - began:.0f}")
 
 

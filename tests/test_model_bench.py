@@ -204,3 +204,28 @@ def test_side_by_side_aligns_the_model_with_the_launch():
     # a transistor trace that starts a window later meets the model's second window first
     rows = bench.side_by_side(transistor, model, 2)
     assert rows[0]["model_ps"] == pytest.approx(10) and "model_ps" not in rows[2]
+
+
+# Calibration of the loop deck
+
+def test_calibrate_steps_to_the_code_whose_windows_last_20_cycles(monkeypatch):
+    # the deck's windows last 20 cycles at code 300, 4.5 ps a code, and the first run was at code 340
+    runs = []
+
+    def length_error(folder, attempt, code, band, environment):
+        runs.append(code)
+        return (300 - code) * 4.5e-12
+
+    monkeypatch.setattr(bench, "calibration_error", length_error)
+    code, step = bench.calibrate({"dir": None}, 7, [(340, -180e-12)], 4.0)
+    # a 4.0 ps step overshoots to 295, and the secant then finds the deck's own 4.5 ps
+    assert runs == [295, 300] and code == 300 and step == pytest.approx(4.5)
+    # a first run already within two steps needs no more
+    runs.clear()
+    assert bench.calibrate({"dir": None}, 7, [(301, -4.5e-12)], 4.5)[0] == 301 and runs == []
+
+
+def test_calibrate_fails_when_it_does_not_converge(monkeypatch):
+    monkeypatch.setattr(bench, "calibration_error", lambda *args: 50e-12)
+    with pytest.raises(bench.BenchError, match="calibration"):
+        bench.calibrate({"dir": None}, 7, [(340, 50e-12)], 4.5)

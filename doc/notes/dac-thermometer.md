@@ -105,7 +105,7 @@ The decks below hold iref, DAC and ring as the ring bench builds them, with sign
 
 The time goes into the reset that each code change needs and into the transient's device evaluations, both of which grow with the device count. The operating point itself takes 0.01 to 0.15 s with the binary and two-level DACs and about 0.5 s with the first thermometer design. Dynamic gmin stepping appears at 2 of the 6 codes with the binary DAC, 4 with the two-level DAC and 6 with the first thermometer design.
 
-The ring bench took 392 s with the two-level DAC against 290 s with the binary DAC in the runs above, and 462 s with the first version of the two-level DAC earlier in the same session. The first thermometer design took 2458 s in its own run, with two sweep workers instead of three, against the bench's 15-minute limit. Other people's simulations shared the machine during all of these runs.
+The ring bench took 392 s with the two-level DAC against 290 s with the binary DAC in the runs above, and 462 s with the first version of the two-level DAC in an earlier run. The first thermometer design took 2458 s in its own run, with two sweep workers instead of three, against the bench's 15-minute limit. Other simulations shared the machine during all of these runs, so these wall times are loaded ones.
 
 ## Other corners
 
