@@ -5,6 +5,7 @@ import os
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
+from functools import partial
 from pathlib import Path
 
 import numpy as np
@@ -12,7 +13,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches.common import BenchError, bits, environment_from, includes, logger, report, run, run_bench  # noqa: E402
+from benches.common import (BenchError, bits, environment_from, includes, logger, printed, report, run,  # noqa: E402
+                            run_bench)
 from model import measure  # noqa: E402
 
 CODES = 32
@@ -53,6 +55,10 @@ WIDEN_LIMIT = 8
 DECISION_MARGIN = 40e-12
 CAL_STOP = EARLY_PRE + VALID_AFTER
 LEVEL_MARGIN = 0.1
+
+# The third r rise after the relaunch comes by 2.9 ns in band 0 and by 5.2 ns in band 12 at
+# ss_hot. A trial band that has not risen three times by its stop runs again to PERIOD_STOP.
+TRIAL_STOPS = {0: 3.5e-9, 12: 6e-9}
 
 # Restart flop input and routing on r, beside the detector itself
 LOAD_R = "2f"
@@ -99,7 +105,7 @@ def ring_deck(environment, title, body):
               f"cload_r r 0 {LOAD_R}",
               f"cwire_r r 0 {WIRE_R}",
               "",
-              ".options method=trap",
+              ".options method=trap klu",
               ".control",
               "set num_threads=1",
               "set wr_singlescale",
@@ -114,22 +120,44 @@ def set_band(band):
     return [f"alterparam b{bit} = {value}" for bit, value in zip(range(4, -1, -1), bits(band, 5))]
 
 
+def trial_period(time, voltage, vdd):
+    """Period of r from its second to its third rise after the relaunch, or None before the third."""
+    rises = measure.crossings(time, voltage, vdd / 2, "rise")
+    rises = rises[rises > RING_START]
+    if len(rises) < 3:
+        return None
+    return float(rises[2] - rises[1])
+
+
+def band_periods(environment, stops, name):
+    """Mid-code period of each band in stops, run to its stop, or None where r rose too few times."""
+    body = []
+    for band, stop in stops.items():
+        body += set_band(band) + ["reset",
+                                  f"tran {STEP:.4g} {stop:.4g} 0 {PERIOD_STEP:.4g}",
+                                  f"wrdata band{band}.txt v(r)",
+                                  "destroy all"]
+    run(environment, name, ring_deck(environment, "Detector bench, band choice", body))
+    periods = {}
+    for band in stops:
+        data = measure.read_wrdata(environment["dir"] / f"band{band}.txt")
+        if "time" not in data or "v(r)" not in data:
+            raise BenchError(f"band{band}.txt lacks time or v(r)")
+        periods[band] = trial_period(data["time"], data["v(r)"], environment["vdd"])
+    return periods
+
+
 def choose_band(environment):
     """The band whose mid-code period is nearest the target, interpolated between trial bands."""
-    vdd = environment["vdd"]
-    body = []
+    periods = band_periods(environment, TRIAL_STOPS, "detector_bands")
+    short = {band: PERIOD_STOP for band, period in periods.items() if period is None}
+    if short:
+        log(f"band {', '.join(map(str, short))} again to {PERIOD_STOP * 1e9:.0f} ns")
+        periods.update(band_periods(environment, short, "detector_bands_long"))
     for band in TRIAL_BANDS:
-        body += set_band(band) + ["reset",
-                                  f"tran {STEP:.4g} {PERIOD_STOP:.4g} 0 {PERIOD_STEP:.4g}",
-                                  f"meas tran first when v(r)={vdd / 2} rise=2 td={RING_START:.4g}",
-                                  f"meas tran last when v(r)={vdd / 2} rise=3 td={RING_START:.4g}",
-                                  f'echo "period {band} $&first $&last"',
-                                  "destroy all"]
-    output = run(environment, "detector_bands", ring_deck(environment, "Detector bench, band choice", body))
-    rows = parse_tagged(output, "period", 3)
-    if [int(row[0]) for row in rows] != TRIAL_BANDS:
-        raise BenchError("band trial incomplete")
-    periods = np.array([last - first for _, first, last in rows])
+        if periods.get(band) is None:
+            raise BenchError(f"band {band} gave fewer than three r rises")
+    periods = np.array([periods[band] for band in TRIAL_BANDS])
     if np.any(np.diff(periods) <= 0):
         raise BenchError("the ring period does not rise with band")
     band = int(round(np.interp(TARGET_PERIOD, periods, TRIAL_BANDS)))
@@ -159,7 +187,19 @@ def plan(time, voltage, vdd):
     test = float(candidates[0])
     if test + HOLD_AFTER + HOLD_WIDTH + EN_EDGE > time[-1]:
         raise BenchError("the capture ends before the hold check")
-    return {"early": early, "late": late, "release": release, "test": test}
+    return {"early": early, "late": late, "release": release, "test": test, "replay": "replay.spice"}
+
+
+def late_only(timeline, start):
+    """The timeline of decks that precondition late alone, with time 0 moved to start.
+
+    Before its first corner the replay holds r at the halted level, so the
+    detector sits at its operating point until then and these decks begin there.
+    """
+    if timeline["late"] - EN_EDGE < start:
+        raise BenchError(f"r leaves its halted level at {start * 1e9:.3f} ns, after the late precondition")
+    return {"early": None, "late": timeline["late"] - start, "release": timeline["release"] - start,
+            "test": timeline["test"] - start, "replay": "replay_late.spice"}
 
 
 def simplify(time, voltage, tolerance):
@@ -183,10 +223,9 @@ def simplify(time, voltage, tolerance):
     return keep
 
 
-def replay_source(time, voltage):
-    """The captured r as a PWL source at the detector pin, one point a line."""
-    keep = simplify(time, voltage, REPLAY_TOLERANCE)
-    points = [f"+ {time[index]:.6e} {voltage[index]:.6f}" for index in keep]
+def replay_source(times, levels, start=0.0):
+    """PWL corners from start on as a source at the detector pin, one point a line, time 0 at start."""
+    points = [f"+ {when - start:.6e} {level:.6f}" for when, level in zip(times, levels) if when >= start]
     return "vr r 0 pwl(\n" + "\n".join(points) + "\n+ )"
 
 
@@ -194,17 +233,21 @@ def replay_deck(environment, timeline, title, body, armed=False):
     """The detector alone, r replayed, en from a pulse pair set by parameters.
 
     Parameter offset places the test en edge so that r leads en by offset at
-    the sources; pre chooses the early (1) or late (0) precondition. With
-    armed, r is held high as the halted ring holds it in cal mode.
+    the sources; pre chooses the early (1) or late (0) precondition, where the
+    timeline has both. With armed, r is held high as the halted ring holds it
+    in cal mode.
     """
     vdd = environment["vdd"]
     half = EN_EDGE / 2
-    pre = f"({timeline['early']:.6e}*pre+{timeline['late']:.6e}*(1-pre))"
+    if timeline["early"] is None:
+        pre = f"{timeline['late']:.6e}"
+    else:
+        pre = f"({timeline['early']:.6e}*pre+{timeline['late']:.6e}*(1-pre))"
     test = f"({timeline['test']:.6e}-offset)"
     trim_levels = " ".join(f"trim{bit}" for bit in range(4, -1, -1))
     lines = [f"* {title}",
              *includes(environment, kit_cells=False),
-             f"vr r 0 {vdd}" if armed else f'.include "{environment["dir"] / "replay.spice"}"',
+             f"vr r 0 {vdd}" if armed else f'.include "{environment["dir"] / timeline["replay"]}"',
              "",
              ".param offset=0 pre=0 calmode=0 " + " ".join(f"t{bit}=0" for bit in range(4, -1, -1)),
              f"vdd vdd 0 {vdd}",
@@ -255,24 +298,70 @@ def trial(environment, timeline, tag, variable):
             "destroy all"]
 
 
-def bracket_search(environment, timeline, tag, low, high):
-    """Bisection of offset between low (early) and high (late), widening either end if needed.
+def bisection(probe, tag, low=None, high=None):
+    """Bisection of offset between lo (early) and hi (late), leaving the result in vector guess.
 
-    low and high are ngspice expressions; the result is left in vector guess.
+    An end is run only when the result rests on it, and one found on the
+    wrong side moves the bracket by WIDEN beyond it, so every bracket and
+    result are those of checking both ends first. lok and hok mark ends
+    already run. probe(tag, variable) gives the lines of one run that leave
+    $dec at 1 for early. Without low and high, lo, hi, lok and hok are set.
     """
-    lines = [f"let lo = {low}", f"let hi = {high}", "let tries = 0", "let ok = 0",
-             "while ok < 1"]
-    lines += ["let x = lo"] + trial(environment, timeline, tag, "x")
-    lines += ["if $dec > 0", "let ok = 1", "else", "let hi = lo", f"let lo = lo - {WIDEN:.4e}", "end",
-              "let tries = tries + 1", f"if tries > {WIDEN_LIMIT}", "let ok = 2", "end", "end",
-              "let ok = 0", "while ok < 1"]
-    lines += ["let x = hi"] + trial(environment, timeline, tag, "x")
-    lines += ["if $dec > 0", "let lo = hi", f"let hi = hi + {WIDEN:.4e}", "else", "let ok = 1", "end",
-              "let tries = tries + 1", f"if tries > {WIDEN_LIMIT}", "let ok = 2", "end", "end",
+    lines = []
+    if low is not None:
+        lines += [f"let lo = {low}", f"let hi = {high}", "let lok = 0", "let hok = 0"]
+    lines += ["let widened = 0", "let done = 0", "while done < 1",
               f"while hi - lo > {RESOLUTION:.4e}", "let x = (lo + hi) / 2"]
-    lines += trial(environment, timeline, tag, "x")
-    lines += ["if $dec > 0", "let lo = x", "else", "let hi = x", "end", "end",
+    lines += probe(tag, "x")
+    lines += ["if $dec > 0", "let lo = x", "let lok = 1", "else", "let hi = x", "let hok = 1", "end", "end",
+              "let done = 1",
+              "if lok < 0.5", "let x = lo"]
+    lines += probe(tag, "x")
+    lines += ["if $dec > 0", "let lok = 1", "else", "let hi = lo", "let hok = 1", f"let lo = lo - {WIDEN:.4e}",
+              "let done = 0", "end", "end",
+              "if done > 0.5", "if hok < 0.5", "let x = hi"]
+    lines += probe(tag, "x")
+    lines += ["if $dec > 0", "let lo = hi", "let lok = 1", f"let hi = hi + {WIDEN:.4e}", "let done = 0", "else",
+              "let hok = 1", "end", "end", "end",
+              "if done < 0.5", "let widened = widened + 1", f"if widened > {WIDEN_LIMIT}", "let done = 2", "end", "end",
+              "end",
               "let guess = (lo + hi) / 2"]
+    return lines
+
+
+def grid_walk(probe, tag, low, high, prediction):
+    """The result of bisection from low to high, found by walking its final grid from a prediction.
+
+    Bisection ends on a cell of the grid that halves the bracket until a cell
+    is no wider than RESOLUTION. The walk runs the grid point nearest the
+    prediction, then steps one point at a time towards the threshold until an
+    early and a late point are neighbours, so a close prediction takes two
+    runs. A threshold outside the bracket hands over to bisection beyond the
+    end passed, as checking both ends first would.
+    """
+    point = ["let x = base + at * cell", "if at > count - 0.5", "let x = top", "end"]
+    lines = [f"let base = {low}", f"let top = {high}", f"let aim = {prediction}",
+             "let count = 1", f"while (top - base) / count > {RESOLUTION:.4e}", "let count = count * 2", "end",
+             "let cell = (top - base) / count",
+             "let at = nint((aim - base) / cell)",
+             "if at < 0", "let at = 0", "end",
+             "if at > count", "let at = count", "end",
+             "let lower = -2", "let upper = count + 2", "let found = 0", "let fell = 0"]
+
+    # Step towards the threshold until an early and a late point are neighbours
+    lines += ["while found < 1"] + point + probe(tag, "x")
+    lines += ["if $dec > 0", "let lower = at", "let at = at + 1", "else", "let upper = at", "let at = at - 1", "end",
+              "if upper - lower < 1.5", "let found = 1", "end",
+              "if at < -0.5", "let fell = -1", "let found = 2", "end",
+              "if at > count + 0.5", "let fell = 1", "let found = 2", "end",
+              "end"]
+
+    # Take the neighbours, or bisect beyond the end passed
+    lines += ["let at = lower"] + point + ["let lo = x", "let at = upper"] + point + ["let hi = x"]
+    lines += ["if fell < -0.5", "let hi = base", "let hok = 1", f"let lo = base - {WIDEN:.4e}", "let lok = 0", "end",
+              "if fell > 0.5", "let lo = top", "let lok = 1", f"let hi = top + {WIDEN:.4e}", "let hok = 0", "end",
+              "if found > 1.5"]
+    lines += bisection(probe, tag) + ["end", "let guess = (lo + hi) / 2"]
     return lines
 
 
@@ -280,24 +369,31 @@ def set_code(code):
     return [f"alterparam t{bit} = {value}" for bit, value in zip(range(4, -1, -1), bits(code, 5))]
 
 
-def walk_lines(environment, timeline, codes, previous=None):
+def walk_lines(probe, codes, previous=None):
     """Thresholds of a run of codes, each search starting beside the last one's result.
 
     The threshold rises with code by about STEP_GUESS, so each bracket sits
-    just beyond the previous result in the direction of the walk. previous
+    just beyond the previous result in the direction of the walk, and the
+    walk's mean step so far predicts where in it the threshold lies. previous
     is the code whose result is in vector guess, or None for a fresh start.
     """
-    lines = []
+    lines = [] if previous is None else ["let origin = guess", "let walked = 0"]
     for code in codes:
         lines += set_code(code) + ["alterparam pre = 0"]
         if previous is None:
             start = MID_GUESS + (code - MID_TRIM) * STEP_GUESS
-            low, high = f"{start - FIRST_REACH:.4e}", f"{start + FIRST_REACH:.4e}"
-        elif code > previous:
-            low, high = f"guess + {WALK_NEAR:.4e}", f"guess + {WALK_FAR:.4e}"
+            lines += bisection(probe, f"code{code}", f"{start - FIRST_REACH:.4e}", f"{start + FIRST_REACH:.4e}")
+            lines += ["let origin = guess", "let walked = 0"]
         else:
-            low, high = f"guess - {WALK_FAR:.4e}", f"guess - {WALK_NEAR:.4e}"
-        lines += bracket_search(environment, timeline, f"code{code}", low, high)
+            sign = "+" if code > previous else "-"
+            if code > previous:
+                low, high = f"guess + {WALK_NEAR:.4e}", f"guess + {WALK_FAR:.4e}"
+            else:
+                low, high = f"guess - {WALK_FAR:.4e}", f"guess - {WALK_NEAR:.4e}"
+            lines += [f"let stride = {STEP_GUESS:.4e}", "if walked > 0.5", "let stride = abs(guess - origin) / walked",
+                      "end", f"let aim = guess {sign} stride"]
+            lines += grid_walk(probe, f"code{code}", low, high, "aim")
+            lines += ["let walked = walked + 1"]
         previous = code
     return lines
 
@@ -388,28 +484,46 @@ def cal_lines(environment):
     return lines
 
 
-def middle_worker(environment, timeline):
-    """Code 16 from both sides, the decision delay, the codes next to 16 and the cal scan."""
+def middle_guess(output):
+    """The code-16 result from late that the middle run prints for the walk beside it."""
+    found = printed(output, "guess", ["middle"])
+    if "code16" not in found:
+        raise BenchError("the middle run printed no code-16 result")
+    return found["code16"][0]
+
+
+def middle_worker(environment, timeline, late_timeline):
+    """Code 16 from both sides and the decision delay, then the codes next to 16 from its result."""
+    probe = partial(trial, environment, timeline)
+    low, high = f"{MID_GUESS - 2 * FIRST_REACH:.4e}", f"{MID_GUESS + 2 * FIRST_REACH:.4e}"
     body = set_code(MID_TRIM) + ["alterparam pre = 1"]
-    body += bracket_search(environment, timeline, "from_early", f"{MID_GUESS - 2 * FIRST_REACH:.4e}",
-                           f"{MID_GUESS + 2 * FIRST_REACH:.4e}")
+    body += bisection(probe, "from_early", low, high)
+
+    # Search from late on the same grid, starting at the result from early
     body += ["alterparam pre = 0"]
-    body += bracket_search(environment, timeline, "from_late", f"{MID_GUESS - 2 * FIRST_REACH:.4e}",
-                           f"{MID_GUESS + 2 * FIRST_REACH:.4e}")
-    body += ["let middle = guess"]
+    body += grid_walk(probe, "from_late", low, high, "guess")
+    body += ["let middle = guess", 'echo "guess code16"', "print middle"]
     body += decision_lines(environment, timeline, -DECISION_MARGIN, 0, "to_early")
     body += decision_lines(environment, timeline, DECISION_MARGIN, 1, "to_late")
-    body += walk_lines(environment, timeline, MIDDLE_UP, MID_TRIM)
-    body += ["let guess = middle"]
-    body += walk_lines(environment, timeline, MIDDLE_DOWN, MID_TRIM)
     output = run(environment, "detector_middle", replay_deck(environment, timeline, "Detector bench, code 16", body))
-    calibration = replay_deck(environment, timeline, "Detector bench, cal mode", cal_lines(environment), True)
-    return output + run(environment, "detector_cal", calibration)
+
+    # Walk out from the code-16 result
+    middle = middle_guess(output)
+    probe = partial(trial, environment, late_timeline)
+    body = [f"let guess = {middle!r}"] + walk_lines(probe, MIDDLE_UP, MID_TRIM)
+    body += [f"let guess = {middle!r}"] + walk_lines(probe, MIDDLE_DOWN, MID_TRIM)
+    deck = replay_deck(environment, late_timeline, "Detector bench, codes 11 to 20", body)
+    return output + run(environment, "detector_near", deck)
 
 
 def sweep_worker(environment, timeline, name, codes):
-    body = walk_lines(environment, timeline, codes)
+    body = walk_lines(partial(trial, environment, timeline), codes)
     return run(environment, f"detector_{name}", replay_deck(environment, timeline, f"Detector bench, {name}", body))
+
+
+def cal_worker(environment, timeline):
+    deck = replay_deck(environment, timeline, "Detector bench, cal mode", cal_lines(environment), True)
+    return run(environment, "detector_cal", deck)
 
 
 def decision_delay(rows, vdd, want_early):
@@ -465,17 +579,24 @@ def main():
     if "time" not in data or "v(r)" not in data:
         raise BenchError("capture.txt lacks time or v(r)")
     timeline = plan(data["time"], data["v(r)"], vdd)
-    (environment["dir"] / "replay.spice").write_text(replay_source(data["time"], data["v(r)"]) + "\n")
-    log(f"test edge at {timeline['test'] * 1e9:.3f} ns")
+    keep = simplify(data["time"], data["v(r)"], REPLAY_TOLERANCE)
+    times, levels = data["time"][keep], data["v(r)"][keep]
+    late_timeline = late_only(timeline, float(times[1]))
+    (environment["dir"] / timeline["replay"]).write_text(replay_source(times, levels) + "\n")
+    (environment["dir"] / late_timeline["replay"]).write_text(replay_source(times, levels, times[1]) + "\n")
+    log(f"test edge at {timeline['test'] * 1e9:.3f} ns, late-only runs from {times[1] * 1e9:.3f} ns")
 
-    # Search code 16 and the two halves of the trim range at once
+    # Search code 16 and the two halves of the trim range at once, and scan cal mode
     with ThreadPoolExecutor(max_workers=3) as pool:
-        middle = pool.submit(middle_worker, environment, timeline)
-        lower = pool.submit(sweep_worker, environment, timeline, "lower", LOWER_WALK)
-        upper = pool.submit(sweep_worker, environment, timeline, "upper", UPPER_WALK)
-        outputs = {"middle": middle.result(), "lower": lower.result(), "upper": upper.result()}
+        middle = pool.submit(middle_worker, environment, timeline, late_timeline)
+        lower = pool.submit(sweep_worker, environment, late_timeline, "lower", LOWER_WALK)
+        upper = pool.submit(sweep_worker, environment, late_timeline, "upper", UPPER_WALK)
+        calibration = pool.submit(cal_worker, environment, timeline)
+        outputs = {"middle": middle.result(), "lower": lower.result(), "upper": upper.result(),
+                   "cal": calibration.result()}
 
-    rows = [row for output in outputs.values() for row in parse_runs(output, vdd)]
+    rows = [row for name in ("middle", "lower", "upper") for row in parse_runs(outputs[name], vdd)]
+    log(f"{len(rows)} threshold runs")
     from_early = threshold(rows, "from_early")
     from_late = threshold(rows, "from_late")
     thresholds = {code: threshold(rows, f"code{code}") for code in range(CODES) if code != MID_TRIM}
@@ -483,7 +604,7 @@ def main():
 
     to_early = decision_delay(parse_tagged(outputs["middle"], "to_early", 4), vdd, True)
     to_late = decision_delay(parse_tagged(outputs["middle"], "to_late", 4), vdd, False)
-    balance = cal_code(parse_tagged(outputs["middle"], "calscan", 2), vdd)
+    balance = cal_code(parse_tagged(outputs["cal"], "calscan", 2), vdd)
 
     for code in range(CODES):
         log(f"code {code:2d}: threshold {thresholds[code] * 1e12:7.2f} ps")

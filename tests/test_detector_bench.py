@@ -9,6 +9,7 @@ VDD = 1.8
 
 
 from benches import detector  # noqa: E402
+from model import measure  # noqa: E402
 
 
 def rows(tag, early, late):
@@ -185,3 +186,170 @@ def test_missing_environment_fails():
     with pytest.raises(detector.BenchError, match="SIGNOFF_NETLIST"):
         detector.environment_from({"SIGNOFF_HEADER": "h", "SIGNOFF_DIR": "d", "SIGNOFF_VDD": "1.8",
                                    "SIGNOFF_CORNER": "tt"})
+
+
+# trial_period and choose_band
+def test_trial_period_runs_from_the_second_to_the_third_rise():
+    time, voltage = ring_edges(period=0.8e-9)
+    assert detector.trial_period(time, voltage, VDD) == pytest.approx(0.8e-9, abs=0.01 * PS)
+
+
+def test_trial_period_needs_three_rises_after_the_relaunch():
+    time, voltage = ring_edges(period=0.8e-9, stop=2.5e-9)
+    assert detector.trial_period(time, voltage, VDD) is None
+    early = np.where(time < detector.RING_START, VDD * (np.sin(time * 2e10) > 0), voltage)
+    assert len(measure.crossings(time, early, VDD / 2, "rise")) >= 3
+    assert detector.trial_period(time, early, VDD) is None
+
+
+def periods_from(*answers):
+    """A stand-in for band_periods that gives one answer a call and records the stops asked for."""
+    calls = []
+
+    def band_periods(environment, stops, name):
+        calls.append(dict(stops))
+        return {band: answers[len(calls) - 1][band] for band in stops}
+    return band_periods, calls
+
+
+def test_band_is_interpolated_to_the_target_period(monkeypatch):
+    stand_in, calls = periods_from({0: 0.5e-9, 12: 1.2e-9})
+    monkeypatch.setattr(detector, "band_periods", stand_in)
+    band, periods = detector.choose_band({})
+    assert band == 9
+    assert list(periods) == pytest.approx([0.5e-9, 1.2e-9])
+    assert calls == [detector.TRIAL_STOPS]
+
+
+def test_a_short_trial_band_runs_again_to_the_full_stop(monkeypatch):
+    stand_in, calls = periods_from({0: 0.5e-9, 12: None}, {12: 1.5e-9})
+    monkeypatch.setattr(detector, "band_periods", stand_in)
+    band, _ = detector.choose_band({})
+    assert calls[1] == {12: detector.PERIOD_STOP}
+    assert band == 6
+
+
+def test_a_band_without_three_rises_at_the_full_stop_fails(monkeypatch):
+    stand_in, _ = periods_from({0: None, 12: 1.2e-9}, {0: None})
+    monkeypatch.setattr(detector, "band_periods", stand_in)
+    with pytest.raises(detector.BenchError, match="band 0"):
+        detector.choose_band({})
+
+
+def test_bands_out_of_order_fail(monkeypatch):
+    stand_in, _ = periods_from({0: 1.2e-9, 12: 0.5e-9})
+    monkeypatch.setattr(detector, "band_periods", stand_in)
+    with pytest.raises(detector.BenchError, match="does not rise"):
+        detector.choose_band({})
+
+
+# replay_source and late_only
+def test_replay_from_a_corner_starts_there_at_time_zero():
+    times = np.array([0.0, 0.7e-9, 0.9e-9, 1.2e-9])
+    levels = np.array([1.8, 1.801, 1.2, 0.0])
+    whole = detector.replay_source(times, levels).splitlines()
+    assert whole[1:5] == ["+ 0.000000e+00 1.800000", "+ 7.000000e-10 1.801000", "+ 9.000000e-10 1.200000",
+                          "+ 1.200000e-09 0.000000"]
+    late = detector.replay_source(times, levels, times[1]).splitlines()
+    assert late[0] == "vr r 0 pwl(" and late[-1] == "+ )"
+    assert late[1:4] == ["+ 0.000000e+00 1.801000", "+ 2.000000e-10 1.200000", "+ 5.000000e-10 0.000000"]
+
+
+def test_late_only_timeline_moves_every_time_by_the_start():
+    timeline = {"early": 0.2e-9, "late": 1.2e-9, "release": 2.0e-9, "test": 2.9e-9, "replay": "replay.spice"}
+    moved = detector.late_only(timeline, 0.7e-9)
+    assert moved["early"] is None
+    assert moved["late"] == pytest.approx(0.5e-9)
+    assert moved["release"] == pytest.approx(1.3e-9)
+    assert moved["test"] == pytest.approx(2.2e-9)
+    assert moved["replay"] != timeline["replay"]
+
+
+def test_late_only_fails_when_r_moves_after_the_late_precondition():
+    timeline = {"early": 0.2e-9, "late": 1.2e-9, "release": 2.0e-9, "test": 2.9e-9, "replay": "replay.spice"}
+    with pytest.raises(detector.BenchError, match="halted level"):
+        detector.late_only(timeline, 1.18e-9)
+
+
+# middle_guess
+def test_middle_guess_reads_the_printed_result():
+    output = "run from_late 1e-09 1e-09 0\nguess code16\nmiddle = -1.003125000000e-11\n"
+    assert detector.middle_guess(output) == pytest.approx(-10.03125 * PS, abs=1e-6 * PS)
+
+
+@pytest.mark.parametrize("output", ["", "guess code15\nmiddle = -1e-11\n", "guess code16\nmiddle = abc\n",
+                                    "guess code16\n"])
+def test_a_missing_or_garbled_middle_result_fails(output):
+    with pytest.raises(detector.BenchError):
+        detector.middle_guess(output)
+
+
+# bisection and grid_walk, run in ngspice with a decision that flips at vector limit
+def stand_in_run(tag, variable):
+    return [f'echo "run {tag} $&{variable}"', "set dec = 0", f"if {variable} < limit", "set dec = 1", "end"]
+
+
+def both_ends_first(low, high, limit):
+    """The bracket search that checks both ends, widening past either, before it bisects."""
+    lo, hi = low, high
+    while lo >= limit:
+        lo, hi = lo - detector.WIDEN, lo
+    while hi < limit:
+        lo, hi = hi, hi + detector.WIDEN
+    while hi - lo > detector.RESOLUTION:
+        middle = (lo + hi) / 2
+        lo, hi = (middle, hi) if middle < limit else (lo, middle)
+    return (lo + hi) / 2
+
+
+def run_searches(tmp_path, searches):
+    """Run each (search lines, limit) in one ngspice deck; give each search's result and run count."""
+    body = ["option numdgt=12"]
+    for number, (lines, limit) in enumerate(searches):
+        body += [f"let limit = {limit!r}"] + lines + [f'echo "guess s{number}"', "print guess"]
+    deck = "* Search check\nr1 a 0 1k\nv1 a 0 1\n.control\n" + "\n".join(body) + "\nquit\n.endc\n.end\n"
+    output = detector.run({"dir": tmp_path, "corner": "test"}, "search", deck)
+    found = detector.printed(output, "guess", ["guess"])
+    runs = [line.split()[1] for line in output.splitlines() if line.startswith("run ")]
+    return [(found[f"s{number}"][0], runs.count(f"s{number}")) for number in range(len(searches))]
+
+
+LOW, HIGH = -31e-12, 17e-12
+LIMITS = [-30.9e-12, -10.1e-12, -9.95e-12, 3.3e-12, 16.9e-12, -44.0e-12, -80.0e-12, 29.0e-12]
+
+
+def test_bisection_ends_where_checking_both_ends_first_does(tmp_path):
+    searches = [(detector.bisection(stand_in_run, f"s{number}", f"{LOW:.4e}", f"{HIGH:.4e}"), limit)
+                for number, limit in enumerate(LIMITS)]
+    results = run_searches(tmp_path, searches)
+    for limit, (guess, runs) in zip(LIMITS, results):
+        print(f"limit {limit / PS:6.2f} ps: {guess / PS:8.4f} ps after {runs} runs")
+        assert guess == pytest.approx(both_ends_first(LOW, HIGH, limit), abs=1e-6 * PS)
+    # Inside the bracket the ends are not run
+    assert [runs for _, runs in results[1:4]] == [7, 7, 7]
+
+
+@pytest.mark.parametrize("miss", [-7e-12, 0.0, 5e-12])
+def test_grid_walk_ends_where_bisection_does(tmp_path, miss):
+    searches = [([f"let aim = {limit + miss!r}"] + detector.grid_walk(stand_in_run, f"s{number}", f"{LOW:.4e}",
+                                                                       f"{HIGH:.4e}", "aim"), limit)
+                for number, limit in enumerate(LIMITS)]
+    results = run_searches(tmp_path, searches)
+    for limit, (guess, runs) in zip(LIMITS, results):
+        print(f"limit {limit / PS:6.2f} ps, aim {miss / PS:+.0f} ps: {guess / PS:8.4f} ps after {runs} runs")
+        assert guess == pytest.approx(both_ends_first(LOW, HIGH, limit), abs=1e-6 * PS)
+    if miss == 0:
+        assert [runs for _, runs in results[1:4]] == [2, 2, 2]
+
+
+def test_grid_walk_of_a_walk_bracket_uses_its_eight_cells(tmp_path):
+    guess = -10.03125e-12
+    low, high = f"{guess!r} + {detector.WALK_NEAR:.4e}", f"{guess!r} + {detector.WALK_FAR:.4e}"
+    limits = [guess + 1.6e-12, guess + 3.0e-12, guess + 4.9e-12]
+    searches = [(detector.grid_walk(stand_in_run, f"s{number}", low, high, f"{limit!r}"), limit)
+                for number, limit in enumerate(limits)]
+    for limit, (found, runs) in zip(limits, run_searches(tmp_path, searches)):
+        expected = both_ends_first(guess + detector.WALK_NEAR, guess + detector.WALK_FAR, limit)
+        assert found == pytest.approx(expected, abs=1e-6 * PS)
+        assert abs(found - limit) < detector.WALK_FAR - detector.WALK_NEAR
+        assert runs == 2
