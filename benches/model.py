@@ -206,6 +206,8 @@ def whole_deck_windows(environment, band, ring, lock):
     log("staircase (code:error ps, e early, l late, o overrun, en low ps): " + ", ".join(
         f"{row['code']}:{row['error'] * 1e12:.1f}{'e' if row['early'] else 'l'}{'o' if row['overrun'] else ''}"
         f"/{row['en_low'] * 1e12:.0f}" for row in table))
+    (environment["dir"] / "staircase.json").write_text(json.dumps({"lock": lock, "codes": codes, "table": table},
+                                                                  indent=1))
     held = windows.settled(table)
     if not held:
         raise BenchError("the staircase holds no window after the two that follow the launch")
