@@ -139,12 +139,15 @@ def schedule_of(codes):
 
 
 def stair_codes(lock, far, above, late_step):
-    """Codes a window: the dropped and far-early windows, the early stairs, then down late_step a window.
+    """Codes a window: the dropped and far-early windows, the early stairs, then late stairs that widen.
 
     above lists the codes above lock of the early stairs, in falling order.
+    The late stairs start at lock and fall late_step codes a window at
+    first, a sixth more with every window, because a late ring carries its
+    error and the overrun lies 60 to 260 ps late.
     """
     codes = [lock + far] * (windows.AFTER_RESET + FAR_WINDOWS) + [lock + offset for offset in above]
-    codes += [lock - late_step * k for k in range(STAIR_WINDOWS - len(above))]
+    codes += [lock - int(round(late_step * k * (1 + k / 6))) for k in range(STAIR_WINDOWS - len(above))]
     return [int(np.clip(code, 0, TOP_CODE)) for code in codes]
 
 

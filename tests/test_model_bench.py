@@ -122,11 +122,12 @@ def test_schedule_changes_codes_just_after_each_restart_edge():
 def test_stair_codes():
     codes = bench.stair_codes(200, 40, [15, 10, 6, 3, 1], 2)
     assert codes[:4] == [240] * 4
-    assert codes[4:11] == [215, 210, 206, 203, 201, 200, 198]
+    # late stairs of 2 codes, a sixth wider each window: 0, 2, 5, 9, 13, 18 below lock
+    assert codes[4:15] == [215, 210, 206, 203, 201, 200, 198, 195, 191, 187, 182]
     assert len(codes) == 4 + bench.STAIR_WINDOWS
-    assert codes[-1] == 200 - 2 * (bench.STAIR_WINDOWS - 6)
     assert bench.stair_codes(1000, 40, [15, 1], 2)[:5] == [1023, 1023, 1023, 1023, 1015]
     assert bench.stair_codes(10, 40, [15, 1], 2)[-1] == 0
+    assert bench.stair_codes(900, 40, [15, 1], 2)[-1] == 900 - round(2 * 13 * (1 + 13 / 6))
 
 
 def test_stair_plan_in_codes():
