@@ -38,10 +38,12 @@ SETTLE_MARGIN = 4
 OFFSET_PS = 60.0
 CALIBRATIONS = 3
 # The early start holds its turn (window 17 at tt), 4 windows more and the 16 held windows, and
-# the late start is read for its recovery alone, about 20 windows at tt and ff_cold. TRACK starts
+# the late start ends 50 ns after its first early decision from 150 ns on, which is its turn. TRACK starts
 # at 72 ns, once the logic has written its presets and released rst, and the calibration run
 # holds three windows after the two that follow the launch.
-RUN_TIME = {"calibrate": 0.23e-6, "early": 0.89e-6, "late": 0.65e-6}
+RUN_TIME = {"calibrate": 0.23e-6, "early": 0.89e-6, "late": 0.85e-6}
+TURN_WATCHED = 150e-9
+TURN_READ = 50e-9
 VVP = ROOT / "build" / "rtl" / "ctrl_preset.vvp"
 # Hold mode for the calibration run, track mode with gear 1 for the starts
 MODES = {"calibrate": 1, "early": 2, "late": 2}
@@ -338,6 +340,11 @@ def loop_deck(start, preset, band, environment):
     ratio_pins = " ".join(f"ratio{bit}" for bit in range(4, -1, -1))
     reset = f"pulse(0 {vdd} {RESET:.4g} 100p 100p 10u 20u)"
     held = "\n".join(f".ic v({net})={level:.4g}" for net, level in reset_levels(vdd).items())
+
+    # The late start is read for its recovery alone, so it ends a few windows after its first early decision
+    until = (f"v(early) > {vdd / 2:.4g}", TURN_WATCHED, TURN_READ) if start == "late" else None
+    ending = "\n".join(common.ending_lines(until, stop))
+    resume = "\n".join(common.resume_lines(until, stop))
     return f"""* Loop bench, {start} start
 {chr(10).join(includes)}
 
@@ -374,7 +381,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
+{ending}
 tran {step:.4g} {stop:.4g} 0 {step:.4g}
+{resume}
 wrdata loop_{start}.txt {" ".join(PROBES)}
 quit
 .endc

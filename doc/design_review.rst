@@ -153,3 +153,43 @@ The landed loop (schematic, every block as transistors, locked at tt) was read b
      - medium
      - Measure the output phase step of each window in the loop bench and set the trim target to null it.
      - Not covered yet (``spur`` at every corner).
+
+Review of the logic and model landing
+-------------------------------------
+
+The landed design (schematic, logic in d_cosim) was read against the design description, with the whole deck run at ss_hot, tt and ff_cold with each DAC code held for five windows, and the loop bench's early start run with a supply step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 28 20
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F8
+     - At ss_hot the overrun flag's onset and the detector's threshold fall at the same restart error: held windows are early and clean up to about +18 ps and flagged from about +21 ps, so no window is both clean and called late, and the model and loop benches stop there.
+     - high
+     - The flag's onset lies at least 20 ps of restart error beyond the detector's threshold at every corner: a shorter flag need, a faster en fall, or a detector whose precharge does not depend on the halt.
+     - Not covered yet. The held staircase at ss_hot (``doc/notes/held-plant.md``) calls every window up to 16.8 ps late early and flags the next, 29.2 ps late, so ``jitter``, ``relock`` and the loop rows at ss_hot stay in ``signoff/pending``.
+   * - F9
+     - While r is low, the request's clear fights the retime flop's output pfet, so en rises through the hold pfet alone, 632 ps after the restart edge at ss_hot, and the whole deck's threshold (+18.5 ps) lies far from the detector bench's (-11.4 ps).
+     - medium
+     - The request's clear overpowers the retime flop, so the restart edge to en rise is at most 530 ps at ss_hot.
+     - Not covered yet (restart bench, ``phase_error``). The held staircases put the whole deck's threshold near +20 ps at tt against -9.85 ps on the detector bench.
+   * - F10
+     - The model bench's staircases changed the code 5 ns before each restart edge and kept the first two windows after rst, so a row labelled with one code ran 15 ns at the code before, and near lock at ss_hot the plant seemed to jump 79 ps over three codes.
+     - high
+     - Every run that reads the plant holds a code for whole windows, set just after the restart edge that opens the window, and drops the first two windows after the launch.
+     - The model and loop benches read the plant this way (``model/windows.py``, ``doc/notes/held-plant.md``). Held, the plant is continuous near lock at every corner (about 5 ps a code at ss_hot over codes 111 to 104).
+   * - F11
+     - A long halt changes the window after it, and the halt varies with the restart error, so a window's length may depend on the last error, which the model did not carry.
+     - medium
+     - Measure the window length against the preceding halt, and carry the dependence in the model until the starved nodes are kept from charging during a halt.
+     - The measurement is ``make halt`` (``doc/notes/ring-halt-memory.md``), and the plant carries a length per ps of halt (``memory`` in ``model/plant.py``). The circuit repair is not covered yet.
+   * - F12
+     - A supply step of -50 mV at lock in the early-start deck at tt left a window 622 ps late, after which every terminal count fell inside the restart request, en never fell again and the logic stepped blind. A ratio step up takes the same path.
+     - high
+     - After an overrun the loop regains halted windows within a few windows, and relock in the late direction is measured as the early one is.
+     - Not covered yet (supply steps of -50 and +50 mV in the transistor loop at tt, relock from 950 to 1000 MHz in the model and the logic bench).
