@@ -94,11 +94,6 @@ class Plant:
     detector is not clocked, so early keeps its last value, and the logic
     counts the window as late.
 
-    A ring that halted armed before a window starts it with its starved
-    nodes charged further, so the window's length grows by memory times
-    that halt, max(0, -x(k)). memory is zero in the plant of the design
-    review.
-
     The detector reports early when
 
         x + offset + trim_step * (trim - trim_centre) < 0
@@ -111,7 +106,7 @@ class Plant:
     """
 
     def __init__(self, ring, offset=0.0, trim_step=3.5e-12, trim_centre=16, overrun=0.3e-9, jitter=0.0, seed=1,
-                 cal_noise=0.5e-12, gate=None, memory=0.0):
+                 cal_noise=0.5e-12, gate=None):
         if not isinstance(ring, Ring):
             raise TypeError("ring must be a Ring")
         self.ring = ring
@@ -121,7 +116,6 @@ class Plant:
         self.overrun = _finite(overrun, "overrun")
         self.jitter = _finite(jitter, "jitter")
         self.cal_noise = _finite(cal_noise, "cal_noise")
-        self.memory = _finite(memory, "memory")
         if self.overrun <= 0:
             raise ValueError("overrun threshold must be positive")
         if self.jitter < 0 or self.cal_noise < 0:
@@ -171,8 +165,7 @@ class Plant:
         length_error = self.window_length_error(dac, band, ratio, self.previous)
         self.previous = (dac, band)
         # A ring that was halted before this window waited at the gate
-        carry = 0.0 if self.halted else (max(0.0, self.error) + self.gate_delay(self.error) +
-                                         self.memory * max(0.0, -self.error))
+        carry = 0.0 if self.halted else max(0.0, self.error) + self.gate_delay(self.error)
         self.halted = False
         self.error = carry + length_error + jitter
         if self.error > self.overrun:

@@ -187,31 +187,3 @@ def overrun_threshold(table):
         raise ValueError(f"a window {max(clean) * 1e12:.0f} ps late ran clean and one "
                          f"{min(overrun) * 1e12:.0f} ps late overran")
     return (max(clean) + min(overrun)) / 2, min(overrun) - max(clean)
-
-
-def halt_memory(table, code):
-    """Window length against the halt before it, from successive early windows held at code.
-
-    Window k's length error is its restart error x(k), since an early ring
-    starts on en, and the halt before it is -x(k - 1). The first window
-    after the launch follows the halt under rst and is left out as a
-    length, but its end gives the halt before the second. Returns the
-    slope (s of length per s of halt) of a least-squares line and the
-    (halt, length) points.
-    """
-    points = []
-    for before, row in zip(table, table[1:]):
-        if row["window"] != before["window"] + 1 or row["window"] < 2:
-            continue
-        if before["code"] != code or row["code"] != code or row["overrun"]:
-            continue
-        if before["error"] >= 0 or row["error"] >= 0:
-            raise ValueError(f"a window held at code {code} came late, so it carries and gives no length")
-        points.append((-before["error"], row["error"]))
-    if len(points) < 3:
-        raise ValueError(f"{len(points)} windows held at code {code} follow another, 3 needed")
-    halts = np.array([halt for halt, _ in points])
-    if np.ptp(halts) <= 0:
-        raise ValueError("every halt is the same, so the slope is not defined")
-    slope = float(np.polyfit(halts, [length for _, length in points], 1)[0])
-    return slope, points

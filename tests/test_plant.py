@@ -82,25 +82,6 @@ def test_early_ring_waits_at_the_gate():
     assert errors == pytest.approx([-10, -10, -10], abs=0.01)
 
 
-def test_halt_memory_lengthens_the_window_after_a_halt():
-    # a quarter of a 40 ps halt comes back as window length: -40, -30, -32.5, ... settling at -32
-    plant = Plant(ring_at(-40), overrun=1e-9, memory=0.25)
-    errors = []
-    for _ in range(4):
-        plant.window(0, 3, RATIO, 16)
-        errors.append(plant.error / PS)
-    assert errors == pytest.approx([-40, -30, -32.5, -31.875], abs=0.01)
-
-
-def test_halt_memory_leaves_a_late_ring_alone():
-    plant = Plant(ring_at(10), overrun=1e-9, memory=0.25)
-    errors = []
-    for _ in range(3):
-        plant.window(0, 3, RATIO, 16)
-        errors.append(plant.error / PS)
-    assert errors == pytest.approx([10, 20, 30], abs=0.01)
-
-
 def test_late_start_recovers_by_the_carry():
     # 5 ps a code, 12 codes slow: the late start carries 60 ps, then the
     # error grows by less each window as the code rises one a window, half
@@ -292,8 +273,6 @@ def test_plant_refuses_bad_parameters():
         Plant(ring, jitter=-1 * PS)
     with pytest.raises(ValueError):
         Plant(ring, offset=float("nan"))
-    with pytest.raises(ValueError):
-        Plant(ring, memory="x")
     with pytest.raises(TypeError):
         Plant({3: [1e9, 1.1e9]})
     with pytest.raises(ValueError):

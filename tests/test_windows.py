@@ -243,31 +243,3 @@ def test_window_table_fails_without_a_running_ring():
     data["v(xpll.r)"] = np.zeros_like(data["time"])
     with pytest.raises(ValueError, match="never started"):
         windows.window_table(data, 1.8, tail=9e-9)
-
-
-def held_row(window, error_ps, code=326):
-    return {"window": window, "error": error_ps * PS, "code": code, "overrun": False, "early": error_ps < 0}
-
-
-def test_halt_memory_known_slope():
-    # a quarter of the halt comes back on a window 60 ps short; the late window at another code is left out
-    table = [held_row(1, -235.5), held_row(2, -1.125), held_row(3, -59.71875), held_row(4, -45.0703125),
-             held_row(5, 10, 300)]
-    slope, points = windows.halt_memory(table, 326)
-    assert slope == pytest.approx(0.25, abs=1e-6)
-    assert [halt / PS for halt, _ in points] == pytest.approx([235.5, 1.125, 59.71875])
-
-
-def test_halt_memory_sign_and_order():
-    # a window that shortens after a longer halt gives a negative slope
-    table = [held_row(1, -200), held_row(2, -80), held_row(3, -60), held_row(4, -65)]
-    assert windows.halt_memory(table, 326)[0] < 0
-
-
-def test_halt_memory_needs_three_early_windows_at_the_code():
-    with pytest.raises(ValueError, match="3 needed"):
-        windows.halt_memory([held_row(1, -200), held_row(2, -80), held_row(3, -60)], 326)
-    with pytest.raises(ValueError, match="late"):
-        windows.halt_memory([held_row(1, -200), held_row(2, 5), held_row(3, -60), held_row(4, -65)], 326)
-    with pytest.raises(ValueError, match="3 needed"):
-        windows.halt_memory([held_row(1, -200), held_row(2, -80), held_row(3, -60), held_row(4, -65)], 300)
