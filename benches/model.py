@@ -219,9 +219,17 @@ def whole_deck_windows(environment, band, ring, lock):
 
     threshold, resolution = windows.detector_threshold(held)
     overrun, overrun_resolution = windows.overrun_threshold(held)
-    gate, waited = windows.gate_table([row for row in held if not row["overrun"]])
+    # Read c(x) end to end, and the gate's part of it from the start delays alone
+    plant = Plant(ring)
+    gate, offset = windows.carry_table(held, lambda code: plant.window_length_error(code, band, RATIO))
+    start_delays, waited = windows.gate_table([row for row in held if not row["overrun"]])
+    log("carry c(x) (ps): " + ", ".join(f"{x * 1e12:.1f}:{c * 1e12:.1f}" for x, c in zip(*gate)) +
+        f"; held windows {offset * 1e12:.1f} ps longer than the free-running tuning far early")
+    log("of which the gate's start delay (ps): " + ", ".join(f"{x * 1e12:.1f}:{c * 1e12:.1f}"
+                                                           for x, c in zip(*start_delays)))
     return {"lock": lock, "threshold": threshold, "threshold_resolution": resolution, "overrun": overrun,
-            "overrun_resolution": overrun_resolution, "gate": gate, "waited": waited, "table": table}
+            "overrun_resolution": overrun_resolution, "gate": gate, "offset": offset, "start_delays": start_delays,
+            "waited": waited, "table": table}
 
 
 def window_jitter(environment, band, code, stand_in_ps):
@@ -314,7 +322,8 @@ def measure_model(environment, point, ring, bands, deck, jitter):
         figures["rj_ps"] = rj_ps
     summary = {"corner": environment["corner"], "point": {"band": band, "code": code, "step_ps": point["step_ps"]},
                "plant": {"offset": plant_figures["offset"], "overrun": plant_figures["overrun"],
-                         "gate": [list(column) for column in deck["gate"]], "waited": deck["waited"]},
+                         "gate": [list(column) for column in deck["gate"]], "offset": deck["offset"],
+                         "start_delays": [list(column) for column in deck["start_delays"]], "waited": deck["waited"]},
                "resolution_ps": {"threshold": deck["threshold_resolution"] * 1e12,
                                  "overrun": deck["overrun_resolution"] * 1e12},
                "wait_scores_ps": {f"{key * 1e12:.1f}": value * 1e12 for key, value in scores.items()},

@@ -187,3 +187,40 @@ def overrun_threshold(table):
         raise ValueError(f"a window {max(clean) * 1e12:.0f} ps late ran clean and one "
                          f"{min(overrun) * 1e12:.0f} ps late overran")
     return (max(clean) + min(overrun)) / 2, min(overrun) - max(clean)
+
+
+def carry_table(table, length_at, far_early=-70e-12):
+    """c(x) from successive held windows: x(k+1) - max(0, x(k)) - length_at(code(k+1)), less its far-early value.
+
+    length_at(code) is the free-running ring's window-length error at a
+    code (s). Read end to end, c holds everything by which a window's end
+    follows the error of the window before it beyond the carry of the
+    plant: the gate's delay, the memory of the halt before an early window
+    (a halt of -x) and the shorter window after a late one. A ring that
+    waited long is the reference, so c is zero at the far-early windows,
+    and their mean offset from the free-running tuning is returned with
+    the table. Rows must be consecutive windows after the dropped ones; a
+    window that overran gives no error and ends the pairs.
+    """
+    pairs = []
+    for before, row in zip(table, table[1:]):
+        if row["window"] != before["window"] + 1 or before["overrun"] or row["overrun"]:
+            continue
+        raw = row["error"] - max(0.0, before["error"]) - length_at(row["code"])
+        if not np.isfinite(raw):
+            raise ValueError(f"window {row['window']} gives no carry")
+        pairs.append((before["error"], raw))
+    far = [raw for error, raw in pairs if error < far_early]
+    if not far:
+        raise ValueError(f"no window followed one more than {-far_early * 1e12:.0f} ps early")
+    offset = float(np.mean(far))
+    points = {}
+    for error, raw in pairs:
+        if error >= far_early:
+            points.setdefault(round(error * 1e13), []).append((error, raw - offset))
+    if not points:
+        raise ValueError(f"no window followed one later than {far_early * 1e12:.0f} ps")
+    merged = sorted((np.mean([e for e, _ in group]), np.mean([c for _, c in group])) for group in points.values())
+    errors = [max(error for error, _ in pairs if error < far_early)] + [e for e, _ in merged]
+    carries = [0.0] + [c for _, c in merged]
+    return (errors, carries), offset

@@ -243,3 +243,40 @@ def test_window_table_fails_without_a_running_ring():
     data["v(xpll.r)"] = np.zeros_like(data["time"])
     with pytest.raises(ValueError, match="never started"):
         windows.window_table(data, 1.8, tail=9e-9)
+
+
+def carry_row(window, error_ps, code, overrun=False):
+    return {"window": window, "error": error_ps * PS, "code": code, "overrun": overrun, "early": error_ps < 0}
+
+
+def length_at(code):
+    """A ring whose free-running windows end 4 ps earlier a code, on time at code 300."""
+    return -(code - 300) * 4e-12
+
+
+def test_carry_table_known_values():
+    # the held windows run 20 ps later than the free-running tuning; near lock a window ends 5 and
+    # 8.5 ps later again after an early one, and 4.75 ps earlier after one 33.5 ps late
+    table = [carry_row(3, -140, 340), carry_row(4, -140, 340), carry_row(5, -40, 315), carry_row(6, 5, 305),
+             carry_row(7, 33.5, 300), carry_row(8, 72.75, 294), carry_row(9, 200, 290, overrun=True)]
+    (errors, carries), offset = windows.carry_table(table, length_at)
+    assert offset == pytest.approx(20 * PS)
+    assert np.array(errors) / PS == pytest.approx([-140, -40, 5, 33.5])
+    assert np.array(carries) / PS == pytest.approx([0, 5, 8.5, -4.75], abs=1e-6)
+
+
+def test_carry_table_sign_of_a_slower_next_window():
+    # a window that ends later than the tuning after a near one gives a positive carry, an earlier one a negative
+    start = [carry_row(3, -140, 340), carry_row(4, -140, 340), carry_row(5, -40, 315)]
+    later = windows.carry_table(start + [carry_row(6, 5, 305)], length_at)[0][1]
+    earlier = windows.carry_table(start + [carry_row(6, -15, 305)], length_at)[0][1]
+    assert later[1] == pytest.approx(5 * PS) and earlier[1] == pytest.approx(-15 * PS)
+
+
+def test_carry_table_fails_without_far_early_or_later_windows():
+    with pytest.raises(ValueError, match="early"):
+        windows.carry_table([carry_row(3, -35, 315), carry_row(4, 5, 305)], length_at)
+    with pytest.raises(ValueError, match="later"):
+        windows.carry_table([carry_row(3, -140, 340), carry_row(4, -140, 340)], length_at)
+    with pytest.raises(ValueError, match="carry"):
+        windows.carry_table([carry_row(3, -140, 340), carry_row(4, -140, 340)], lambda code: float("nan"))
