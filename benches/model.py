@@ -67,9 +67,11 @@ OVERRUN_READ = 5e-9
 # two far-early windows, early stairs closing on lock, then late stairs
 FAR_EARLY = 176e-12
 FAR_WINDOWS = 2
-EARLY_STAIRS = (66e-12, 44e-12, 26.4e-12, 13.2e-12, 4.4e-12)
+EARLY_STAIRS = (35.2e-12, 26.4e-12, 17.6e-12, 8.8e-12)
 LATE_STAIR = 8.8e-12
-STAIR_WINDOWS = 16
+STAIR_WINDOWS = 30
+# A window whose code moved further than this runs through the DAC's settling after the move
+LARGEST_STEP = 2
 PROBE_ABOVE = 40
 PROBE_WINDOWS = 5
 RELOCK_SEEDS = 20
@@ -141,15 +143,16 @@ def schedule_of(codes):
 
 
 def stair_codes(lock, far, above, late_step):
-    """Codes a window: the dropped and far-early windows, the early stairs, then late stairs that widen.
+    """Codes a window: the dropped and far-early windows, the early stairs, then down late_step a window.
 
     above lists the codes above lock of the early stairs, in falling order.
-    The late stairs start at lock and fall late_step codes a window at
-    first, a sixth more with every window, because a late ring carries its
-    error and the overrun lies 60 to 260 ps late.
+    The early stairs close on lock by steps of a few codes, because a
+    window after a larger move of the code runs through the DAC's settling,
+    and a late window ends about a third of its lateness sooner, so the
+    late stairs close on the overrun by ever smaller steps of error.
     """
     codes = [lock + far] * (windows.AFTER_RESET + FAR_WINDOWS) + [lock + offset for offset in above]
-    codes += [lock - int(round(late_step * k * (1 + k / 6))) for k in range(STAIR_WINDOWS - len(above))]
+    codes += [lock - late_step * k for k in range(STAIR_WINDOWS - len(above))]
     return [int(np.clip(code, 0, TOP_CODE)) for code in codes]
 
 
@@ -221,7 +224,8 @@ def whole_deck_windows(environment, band, ring, lock):
     overrun, overrun_resolution = windows.overrun_threshold(held)
     # Read c(x) end to end, and the gate's part of it from the start delays alone
     plant = Plant(ring)
-    gate, offset = windows.carry_table(held, lambda code: plant.window_length_error(code, band, RATIO))
+    gate, offset = windows.carry_table(held, lambda code: plant.window_length_error(code, band, RATIO),
+                                       largest_step=max(LARGEST_STEP, late_step))
     start_delays, waited = windows.gate_table([row for row in held if not row["overrun"]])
     log("carry c(x) (ps): " + ", ".join(f"{x * 1e12:.1f}:{c * 1e12:.1f}" for x, c in zip(*gate)) +
         f"; held windows {offset * 1e12:.1f} ps longer than the free-running tuning far early")
@@ -492,19 +496,18 @@ def calibrate(environment, band, tried, step_ps):
     return code, step_ps
 
 
-def side_by_side(transistor, model, launch_window):
-    """Rows of window, transistor error and code, and model error and code, from the window the launch opens.
+def side_by_side(transistor, model, first_window, shift=1):
+    """Rows of window, transistor error and code, and model error and code.
 
-    transistor holds the deck's trace, whose first window ends at the
-    restart after the launch; model holds the model's errors (s) and codes,
-    whose first window is the launch's.
+    transistor holds the deck's trace, whose first entry is window
+    first_window after the launch; model holds the model's errors (s) and
+    codes, whose first entry stands beside the transistor's entry shift.
     """
     rows = []
     for index, (error_ps, code) in enumerate(zip(transistor["error_ps"], transistor["code"])):
-        window = launch_window + index
-        entry = {"window": window, "transistor_ps": error_ps, "transistor_code": code}
-        if window - 1 < len(model["error"]):
-            entry.update({"model_ps": model["error"][window - 1] * 1e12, "model_code": model["code"][window - 1]})
+        entry = {"window": first_window + index, "transistor_ps": error_ps, "transistor_code": code}
+        if 0 <= index - shift < len(model["error"]):
+            entry.update({"model_ps": model["error"][index - shift] * 1e12, "model_code": model["code"][index - shift]})
         rows.append(entry)
     return rows
 
@@ -553,20 +556,26 @@ def run_loop(environment, point, ring, band):
     results = {"early": analyse(runs["early"], environment["vdd"])}
     results["late"] = (None, recovery(runs["late"], environment["vdd"], +1)[0])
     figures, _ = results["early"]
-    transistor = {start: trace["recovered"] for start, (_, trace) in results.items()}
 
     # The model from the same presets, in codes from its own calibrated code, without jitter as the deck has none.
     # Its free-running lock code leaves out the gate's delay near lock, which the deck's calibration holds.
     plant = Plant(ring, **plant_of(ring, deck))
     calibrated = int(round(logic_model.calibrated_code(plant, band)))
     log(f"calibrated code {calibrated} in the model, free-running lock code {logic_model.lock_code(plant, band)}")
-    model_counts, compared = {}, {}
+    # The logic has moved the code before the launch window ends, and that window runs short after rst,
+    # so both start from the deck's state at the end of the launch window: its error, and the code of
+    # the next window
+    model_counts, transistor, compared = {}, {}, {}
     for start, preset in presets.items():
-        model_counts[start], trace = logic_model.updates_to_recover(Plant(ring, **plant_of(ring, deck)), band,
-                                                                    calibrated, preset=calibrated + preset - code)
-        _, launch = windows.restart_edges(runs[start], environment["vdd"])
-        first = windows.restart_edges(runs[start], environment["vdd"])[0][0]
-        compared[start] = side_by_side(results[start][1], trace, int(round((first - launch) / WINDOW)))
+        deck_trace = results[start][1]
+        direction = -1 if start == "early" else 1
+        transistor[start] = measure.updates_to_turn(deck_trace["code"][1:], direction)
+        plant = Plant(ring, **plant_of(ring, deck))
+        plant.error, plant.halted = deck_trace["error_ps"][0] * 1e-12, False
+        model_counts[start], trace = logic_model.updates_to_recover(
+            plant, band, calibrated, preset=calibrated + deck_trace["code"][1] - code)
+        restarts, launch = windows.restart_edges(runs[start], environment["vdd"])
+        compared[start] = side_by_side(deck_trace, trace, int(round((restarts[0] - launch) / WINDOW)))
         log(f"{start} start, window: transistor error ps (code) | model error ps (code, relative to calibration)")
         for row in compared[start][:30]:
             model_text = (f"{row['model_ps']:7.1f} ({row['model_code'] - calibrated:+d})" if "model_ps" in row else "")

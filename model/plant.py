@@ -81,12 +81,14 @@ class Plant:
 
         x(k+1) = max(0, x(k)) + c(x(k)) + ratio / f(band, dac) - WINDOW + j(k)
 
-    with j a seeded normal of rms jitter. c is the restart gate's delay
-    from its later input at error x, less its delay from en for a ring
-    that waited long: the gate is slower when r and en arrive close
-    together, and faster from a late r than from en. gate gives c as a
-    table (errors, delays), held at its ends; without it c is zero, which
-    is the plant of the design review. The logic moves dac and band on
+    with j a seeded normal of rms jitter. c is how much later a window
+    ends after one that ended at error x than after one that waited long:
+    the gate is slower when r and en arrive close together, a window that
+    follows a halt runs longer, and one that follows a late window runs
+    shorter, about a third of the lateness. gate gives c as a table
+    (errors, delays), held at its early end and extended along its last
+    slope past its late end, since c keeps falling with lateness; without
+    it c is zero, which is the plant of the design review. The logic moves dac and band on
     the mid-window reference edge, so window() takes the codes in force at
     the window's end, and the first half of the window runs at those of the
     previous call: 1 / f is the mean of the two periods. A window whose error passes
@@ -153,7 +155,11 @@ class Plant:
         """c(x): the gate's extra delay at restart error x, s."""
         if self.gate is None:
             return 0.0
-        return float(np.interp(error, *self.gate))
+        errors, delays = self.gate
+        if error > errors[-1]:
+            slope = (delays[-1] - delays[-2]) / (errors[-1] - errors[-2])
+            return float(delays[-1] + slope * (error - errors[-1]))
+        return float(np.interp(error, errors, delays))
 
     def threshold(self, trim):
         """Restart error at which the detector flips, s."""

@@ -189,7 +189,7 @@ def overrun_threshold(table):
     return (max(clean) + min(overrun)) / 2, min(overrun) - max(clean)
 
 
-def carry_table(table, length_at, far_early=-70e-12):
+def carry_table(table, length_at, far_early=-70e-12, largest_step=2):
     """c(x) from successive held windows: x(k+1) - max(0, x(k)) - length_at(code(k+1)), less its far-early value.
 
     length_at(code) is the free-running ring's window-length error at a
@@ -200,11 +200,15 @@ def carry_table(table, length_at, far_early=-70e-12):
     waited long is the reference, so c is zero at the far-early windows,
     and their mean offset from the free-running tuning is returned with
     the table. Rows must be consecutive windows after the dropped ones; a
-    window that overran gives no error and ends the pairs.
+    window that overran gives no error and ends the pairs. A window whose
+    code moved more than largest_step codes from the window before runs
+    through the DAC's settling after the move, so it starts no pair.
     """
     pairs = []
     for before, row in zip(table, table[1:]):
         if row["window"] != before["window"] + 1 or before["overrun"] or row["overrun"]:
+            continue
+        if abs(row["code"] - before["code"]) > largest_step:
             continue
         raw = row["error"] - max(0.0, before["error"]) - length_at(row["code"])
         if not np.isfinite(raw):

@@ -122,24 +122,23 @@ def test_schedule_changes_codes_just_after_each_restart_edge():
 def test_stair_codes():
     codes = bench.stair_codes(200, 40, [15, 10, 6, 3, 1], 2)
     assert codes[:4] == [240] * 4
-    # late stairs of 2 codes, a sixth wider each window: 0, 2, 5, 9, 13, 18 below lock
-    assert codes[4:15] == [215, 210, 206, 203, 201, 200, 198, 195, 191, 187, 182]
+    assert codes[4:11] == [215, 210, 206, 203, 201, 200, 198]
     assert len(codes) == 4 + bench.STAIR_WINDOWS
+    assert codes[-1] == 200 - 2 * (bench.STAIR_WINDOWS - 6)
     assert bench.stair_codes(1000, 40, [15, 1], 2)[:5] == [1023, 1023, 1023, 1023, 1015]
     assert bench.stair_codes(10, 40, [15, 1], 2)[-1] == 0
-    assert bench.stair_codes(900, 40, [15, 1], 2)[-1] == 900 - round(2 * 13 * (1 + 13 / 6))
 
 
 def test_stair_plan_in_codes():
-    # 4.4 ps a code: far-early 40 codes, early stairs 15 to 1 above lock, late stairs of 2
+    # 4.4 ps a code: far-early 40 codes, early stairs 8 to 2 above lock, late stairs of 2
     far, above, late = bench.stair_plan(4.4e-12)
-    assert far == 40 and above == [15, 10, 6, 3, 1] and late == 2
+    assert far == 40 and above == [8, 6, 4, 2] and late == 2
     # a third of the step asks for three times the codes
     far, above, late = bench.stair_plan(4.4e-12 / 3)
-    assert far == 120 and above == [45, 30, 18, 9, 3] and late == 6
+    assert far == 120 and above == [24, 18, 12, 6] and late == 6
     # a step larger than a stair keeps the stairs falling, a code at least apart
     far, above, late = bench.stair_plan(20e-12)
-    assert above == [3, 2, 1] and late == 1
+    assert above == [2, 1] and late == 1
 
 
 @pytest.mark.parametrize("step", [0.0, -4e-12, float("nan")])
@@ -196,15 +195,16 @@ def test_jitter_stand_in_and_missing_estimate(monkeypatch):
 
 # Window-by-window comparison
 
-def test_side_by_side_aligns_the_model_with_the_launch():
-    transistor = {"error_ps": [-180.0, 40.0, 12.5], "code": [310, 310, 309]}
-    model = {"error": [-60e-12, 10e-12, 8e-12], "code": [305, 305, 304]}
+def test_side_by_side_puts_the_model_beside_the_second_window():
+    transistor = {"error_ps": [-180.0, 40.0, 12.5], "code": [310, 309, 308]}
+    model = {"error": [38e-12, 10e-12, 8e-12], "code": [305, 304, 303]}
     rows = bench.side_by_side(transistor, model, 1)
     assert [row["window"] for row in rows] == [1, 2, 3]
-    assert rows[0]["model_ps"] == pytest.approx(-60) and rows[2]["model_code"] == 304
-    # a transistor trace that starts a window later meets the model's second window first
-    rows = bench.side_by_side(transistor, model, 2)
-    assert rows[0]["model_ps"] == pytest.approx(10) and "model_ps" not in rows[2]
+    assert "model_ps" not in rows[0]
+    assert rows[1]["model_ps"] == pytest.approx(38) and rows[2]["model_code"] == 304
+    # without a shift the model's first window stands beside the transistor's first
+    rows = bench.side_by_side(transistor, model, 1, shift=0)
+    assert rows[0]["model_ps"] == pytest.approx(38) and rows[2]["model_ps"] == pytest.approx(8)
 
 
 # Calibration of the loop deck

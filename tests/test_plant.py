@@ -115,8 +115,9 @@ def test_gate_delay_table():
         errors.append(plant.error / PS)
     assert errors[:3] == pytest.approx([10, 34, 43.6], abs=0.01)
     assert errors[-1] == pytest.approx(50, abs=0.01)
+    # held at the early end, and extended along the last slope, -0.6, past the late end
     assert plant.gate_delay(-80 * PS) == 0
-    assert plant.gate_delay(200 * PS) == pytest.approx(-10 * PS)
+    assert plant.gate_delay(200 * PS) == pytest.approx(-100 * PS)
 
 
 def test_gate_table_refuses_bad_points():

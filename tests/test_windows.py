@@ -259,7 +259,7 @@ def test_carry_table_known_values():
     # 8.5 ps later again after an early one, and 4.75 ps earlier after one 33.5 ps late
     table = [carry_row(3, -140, 340), carry_row(4, -140, 340), carry_row(5, -40, 315), carry_row(6, 5, 305),
              carry_row(7, 33.5, 300), carry_row(8, 72.75, 294), carry_row(9, 200, 290, overrun=True)]
-    (errors, carries), offset = windows.carry_table(table, length_at)
+    (errors, carries), offset = windows.carry_table(table, length_at, largest_step=40)
     assert offset == pytest.approx(20 * PS)
     assert np.array(errors) / PS == pytest.approx([-140, -40, 5, 33.5])
     assert np.array(carries) / PS == pytest.approx([0, 5, 8.5, -4.75], abs=1e-6)
@@ -268,9 +268,21 @@ def test_carry_table_known_values():
 def test_carry_table_sign_of_a_slower_next_window():
     # a window that ends later than the tuning after a near one gives a positive carry, an earlier one a negative
     start = [carry_row(3, -140, 340), carry_row(4, -140, 340), carry_row(5, -40, 315)]
-    later = windows.carry_table(start + [carry_row(6, 5, 305)], length_at)[0][1]
-    earlier = windows.carry_table(start + [carry_row(6, -15, 305)], length_at)[0][1]
+    later = windows.carry_table(start + [carry_row(6, 5, 305)], length_at, largest_step=40)[0][1]
+    earlier = windows.carry_table(start + [carry_row(6, -15, 305)], length_at, largest_step=40)[0][1]
     assert later[1] == pytest.approx(5 * PS) and earlier[1] == pytest.approx(-15 * PS)
+
+
+def test_carry_table_skips_a_window_after_a_large_move():
+    # the window after the 25-code move starts no pair, the ones after 2-code moves do
+    table = [carry_row(3, -140, 340), carry_row(4, -140, 340), carry_row(5, -30, 315), carry_row(6, -33, 313),
+             carry_row(7, -20, 311)]
+    (errors, carries), offset = windows.carry_table(table, length_at)
+    assert offset == pytest.approx(20 * PS)
+    assert np.array(errors) / PS == pytest.approx([-140, -30, -33])
+    assert np.array(carries) / PS == pytest.approx([0, -1, 4])
+    # allowed, the move's window counts among the far-early ones and moves the reference
+    assert windows.carry_table(table, length_at, largest_step=25)[1] == pytest.approx(25 * PS)
 
 
 def test_carry_table_fails_without_far_early_or_later_windows():
