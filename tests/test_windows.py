@@ -279,8 +279,8 @@ def test_carry_table_skips_a_window_after_a_large_move():
              carry_row(7, -20, 311)]
     (errors, carries), offset = windows.carry_table(table, length_at)
     assert offset == pytest.approx(20 * PS)
-    assert np.array(errors) / PS == pytest.approx([-140, -30, -33])
-    assert np.array(carries) / PS == pytest.approx([0, -1, 4])
+    assert np.array(errors) / PS == pytest.approx([-140, -33, -30])
+    assert np.array(carries) / PS == pytest.approx([0, 4, -1])
     # allowed, the move's window counts among the far-early ones and moves the reference
     assert windows.carry_table(table, length_at, largest_step=25)[1] == pytest.approx(25 * PS)
 
