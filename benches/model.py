@@ -68,7 +68,7 @@ OVERRUN_READ = 5e-9
 FAR_EARLY = 176e-12
 FAR_WINDOWS = 2
 EARLY_STAIRS = (35.2e-12, 26.4e-12, 17.6e-12, 8.8e-12)
-LATE_STAIR = 8.8e-12
+LATE_STAIR = 4.4e-12
 STAIR_WINDOWS = 30
 # A window whose code moved further than this runs through the DAC's settling after the move
 LARGEST_STEP = 2

@@ -187,7 +187,7 @@ The landed design (schematic, logic in d_cosim) was read against the design desc
      - A long halt changes the window after it, and the halt varies with the restart error, so a window's length may depend on the last error, which the model did not carry.
      - medium
      - Measure the window length against the preceding halt, and carry the dependence in the model until the starved nodes are kept from charging during a halt.
-     - The measurement is ``make halt`` (``doc/notes/ring-halt-memory.md``), and the plant carries a length per ps of halt (``memory`` in ``model/plant.py``). The circuit repair is not covered yet.
+     - Measured by ``make halt`` at tt and ss_hot (``doc/notes/ring-halt-memory.md``): the first cycle after a halt grows by up to 33 ps (tt) and 65 ps (ss_hot), and the time from en to the ring's arrival by up to 12 and 39 ps. The model's carry c(x) is now read end to end from held windows, so it holds that change as a function of the error before, whose halt is -x. The circuit repair is not covered yet.
    * - F12
      - A supply step of -50 mV at lock in the early-start deck at tt left a window 622 ps late, after which every terminal count fell inside the restart request, en never fell again and the logic stepped blind. A ratio step up takes the same path.
      - high

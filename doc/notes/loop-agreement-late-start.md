@@ -9,4 +9,31 @@
 | edd8cc2 | ff_cold | 11 | 18 | 11 | 21 |
 | 6412160 | ff_cold | 13 | 18 | 11 | 14 |
 
-At tt the early start still agrees with the model, and the late start on transistors needs six more updates than before. Two cell changes came between the runs. The counter registers its terminal flag one cycle ahead (Divider: terminal count too late for the faster ring). The restart cell flags an overrun only when en was low too briefly for the detector's precharge (Restart: overrun flag in the ss_hot staircase). The late start begins 14 codes (60 ps) late, and its first windows carry their lateness on, so the overrun flag may now void some of them, which the logic then does not count as updates. The model bench at tt on the present cells reads the overrun threshold at 136.75 ps (`signoff sim signoff/pll.toml model --corner tt`, commit 4f897d2, whose cells are those of 6412160). Neither change has been run alone in the loop bench, so the cause is not known yet. The row stays in `signoff/pending` with these figures.
+## Window by window
+
+The loop bench now prints the transistor run's restart error and code window by window beside the model's. The first such run (`signoff sim signoff/pll.toml loop --corner tt`, schematic, commit 07cc776, held-code plant) gave 16 and 16 updates against the model's 17 and 10, so agreement_pct 60 %. The late start, with codes relative to each side's calibrated code:
+
+| Window | Transistors (ps) | Code | Model (ps) | Code |
+|---|---|---|---|---|
+| 1 | -16.1 | -16 | 41.5 | -14 |
+| 2 | 68.8 | -15 | 89.3 | -13 |
+| 3 | 104.9 | -14 | 122.3 | -12 |
+| 4 | 124.6 | -13 | 146.9 | -11 |
+| 5 | 135.8 | -12 | 167.0 | -10 |
+| 6 | 139.1 | -11 | 182.7 | -9 |
+| 7 | 137.8 | -10 | 193.9 | -8 |
+| 8 | 131.9 | -9 | 200.7 | -7 |
+| 9 | 123.6 | -8 | 170.0 | +9 |
+| 10 | 110.6 | -7 | 69.0 | +25 |
+
+The two part at once, for three reasons.
+
+1. The logic enters TRACK at 72 ns and acts on two decisions before the ring's first window after the launch has ended, although no window has run. In both starts they moved the code down, so the late start ran from 16 codes late and the early start from 12 codes early, where the model started from the preset, 14 codes off.
+2. The first window after the launch runs short after the long halt under rst (-16.1 ps here), so the deck's late start loses most of its first window's lateness. The model started that window halted, with its full lateness.
+3. The model took c(x) from the gate's start delays alone, about -7 ps on the late side. The deck's windows show that a window after a late one ends about a third of the lateness sooner: its lateness grew 68.8, 104.9, 124.6, 135.8 and 139.1 ps and turned below the overrun flag. The model's grew past its overrun threshold (132 ps), four overruns in 32 windows lost lock, and ACQUIRE's 16-code steps turned it after 10 updates.
+
+## Mends
+
+The bench now starts the model from the deck's state at the end of the launch window: that window's error, and the code of the next window, and both sides count their updates from there. The staircase's c(x) is read end to end, as how much later a window ends after one at error x than the free-running tuning says, less the same for a ring that waited long (`model/windows.py`, `carry_table`). It therefore holds the gate's delay, the halt's memory (Ring: memory of the halt before a window) and the shorter window after a late one. Past the staircase's latest clean window the plant extends c along its last slope. A window whose code moved more than two codes from the window before runs through the DAC's settling (the tt staircase's window after a move of 5 codes ended 81 ps later than the one before it), so it gives no point of c.
+
+Replayed on the same run's waveforms and staircase, with the ring rebuilt from the logged tuning, the model's counts became 13 and 8 against the deck's 15 and 15 from the same state. The early side then follows the deck within about 20 ps, and the late side peaked at 164 ps against the deck's 139 ps, past the model's overrun threshold, so it still lost lock. The staircase's late stairs of 2 codes left the carry's points 20 ps apart up to 95 ps, and its overrun threshold lay between 118.6 and 146.3 ps, while the late start ran clean at 139.1 ps.
