@@ -8,7 +8,7 @@ SIM := build/signoff/pll.sim
 # Every recipe runs the pinned Python environment first on PATH
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all env tables rtl test ring model loop noise divider startup detector logic signoff clean
+.PHONY: all env tables rtl test ring model loop noise divider startup detector logic halt signoff clean
 
 all: env tables rtl
 
@@ -73,6 +73,12 @@ divider: env
 startup: env
 	$(SIGNOFF) sim $(CONFIG) startup --corner tt
 	$(SIGNOFF) sim $(CONFIG) startup --corner ff_cold
+
+# Read the window length against the halt before it, at tt and ss_hot. Its configuration
+# lies outside signoff/, so CI does not run it
+halt: env
+	$(SIGNOFF) sim benches/halt.toml halt --corner tt --out build/signoff/halt.tt
+	$(SIGNOFF) sim benches/halt.toml halt --corner ss_hot --out build/signoff/halt.ss_hot
 
 # Run the whole sign-off
 signoff: env rtl

@@ -425,16 +425,17 @@ WHOLE_RESET = 12.4e-9
 
 
 def whole_deck(environment, title, band, trim, schedule, stop, freerun=False, probes=WHOLE_PROBES, name="whole",
-               reference=REFERENCE, ratio=20):
+               reference=REFERENCE, ratio=20, step=None):
     """The whole transistor deck with the logic replaced by sources.
 
     schedule lists (time, code) changes of the DAC code, the first at 0.
     The code bits reach the DAC through kit buffers, as the logic's do.
     With freerun, freerun rises at FREERUN_START and the ring runs free.
     reference is the reference source's waveform, with {vdd} for the supply.
+    step is the largest time step, STEPS_PER_CYCLE a ns unless given.
     """
     vdd = environment["vdd"]
-    step = 1e-9 / STEPS_PER_CYCLE
+    step = step or 1e-9 / STEPS_PER_CYCLE
     edge = 50e-12
     lines = [f"* Whole deck, {title}",
              *includes(environment, kit_cells=False),

@@ -1,0 +1,287 @@
+#!/usr/bin/env python3
+"""Halt memory bench"""
+
+import json
+import os
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from benches import common  # noqa: E402
+from benches.common import BenchError  # noqa: E402
+from model import halt, measure  # noqa: E402
+
+WINDOW = 20e-9
+RATIO = 20
+TRIM = 16
+FIRST_RESTART = 32e-9
+REFERENCE_RISE = 2e-9
+REFERENCE_PERIOD = 10e-9
+EDGE = 100e-12
+# The first two windows after rst run short and then long
+DROPPED = 2
+SETTLE = 3
+NORMAL_AFTER = 2
+
+# Calibration to a code whose windows come a few ps early
+TARGET_HALT = 8e-12
+HALT_RANGE = (2e-12, 20e-12)
+CALIBRATIONS = 3
+CALIBRATION_WINDOWS = 6
+FREERUN_SKIP = 4
+FREERUN_CYCLES = 12
+FREERUN_OFFSET = 80
+
+# Delays of the chosen restart edges, one run a list
+RUNS = {"long": [0.3e-9, 0.6e-9, 1.0e-9, 1.5e-9, 2.0e-9],
+        "short": [0.05e-9, 0.1e-9, 0.2e-9, 0.3e-9]}
+
+# Use a largest step that is no whole fraction of the 1 ns period, because a ring
+# with a whole number of steps a cycle can lock to the time grid (doc/notes/ring-bank-drift.md)
+STEP = 1e-9 / 50.7
+
+NODES = ["xpll.xring.hg", "xpll.xring.fg", "xpll.xring.hs", "xpll.xring.fs", "xpll.xring.hr", "xpll.xring.fr",
+         "xpll.xring.na", "xpll.xring.nb", "xpll.ictl", "xpll.xring.nbias"]
+PROBES = ["v(ref)", "v(xpll.en)", "v(xpll.g)", "v(xpll.r)", *[f"v({node})" for node in NODES]]
+
+log = common.logger("halt")
+
+
+def restart_times(delays, count):
+    """Restart edges 0 to count - 1 (s), each moved by the delays given for it and every earlier one."""
+    shift = 0.0
+    times = []
+    for index in range(count):
+        shift += delays.get(index, 0.0)
+        times.append(FIRST_RESTART + index * WINDOW + shift)
+    return np.array(times)
+
+
+def reference_wave(delays, stop):
+    """The reference as a PWL with {vdd} for its high level.
+
+    delays maps a restart index to the delay of that restart edge. The
+    reference's own edges from it on move with it, so phase and the restart
+    cell see an ordinary edge, only later.
+    """
+    points = ["0 0"]
+    shift = 0.0
+    edge = 0
+    while True:
+        rise = REFERENCE_RISE + edge * REFERENCE_PERIOD
+        restart = (rise - FIRST_RESTART) / WINDOW
+        if restart >= 0 and abs(restart - round(restart)) < 1e-6:
+            shift += delays.get(int(round(restart)), 0.0)
+        rise += shift
+        if rise > stop:
+            break
+        fall = rise + REFERENCE_PERIOD / 2
+        points += [f"{rise:.6g} 0", f"{rise + EDGE:.6g} {{vdd}}", f"{fall:.6g} {{vdd}}", f"{fall + EDGE:.6g} 0"]
+        edge += 1
+    return f"pwl({' '.join(points)})"
+
+
+def run_windows(environment, name, band, code, delays, last):
+    """Run the whole deck at a held code, with restarts 0 to last, and return its windows and levels."""
+    stop = float(restart_times(delays, last + 1)[-1]) + 2e-9
+    deck = common.whole_deck(environment, f"halt memory, band {band}, code {code}, {name}", band, TRIM, [(0, code)],
+                             stop, probes=PROBES, name=name, reference=reference_wave(delays, stop), step=STEP)
+    began = time.time()
+    data = common.run_whole(environment, name, deck)
+    log(f"{name}: simulated {stop * 1e9:.0f} ns in {time.time() - began:.0f} s")
+    return read_windows(data, environment["vdd"], restart_times(delays, last + 1))
+
+
+def read_windows(data, vdd, restarts):
+    """Windows of a run, checked against the restart edges that should open them."""
+    for probe in ("v(xpll.en)", "v(xpll.g)", "v(xpll.r)"):
+        if probe not in data:
+            raise BenchError(f"the run lacks {probe}")
+    t = data["time"]
+    en_rise = measure.crossings(t, data["v(xpll.en)"], vdd / 2, "rise")
+    g_fall = measure.crossings(t, data["v(xpll.g)"], vdd / 2, "fall")
+    r_rise = measure.crossings(t, data["v(xpll.r)"], vdd / 2, "rise")
+    if len(en_rise) != len(restarts):
+        raise BenchError(f"en rose {len(en_rise)} times for {len(restarts)} restart edges")
+    delay = en_rise - restarts
+    if np.any(delay <= 0) or np.any(delay > 1.5e-9):
+        raise BenchError(f"en rose {delay.min() * 1e12:.0f} to {delay.max() * 1e12:.0f} ps after its restart edge")
+    found = halt.windows(en_rise, g_fall, r_rise, RATIO)
+    found["levels"] = {node: np.interp(found["en"], t, data[f"v({node})"]) for node in NODES if f"v({node})" in data}
+    return found
+
+
+def freerun_period(environment, band, code, guess):
+    """The whole deck's free-running period at code, from g falls."""
+    stop = common.FREERUN_START + (FREERUN_SKIP + FREERUN_CYCLES + 4) * 1.3 * guess
+    name = f"halt_freerun_{code}"
+    deck = common.whole_deck(environment, f"free-running ring, band {band}, code {code}", band, TRIM, [(0, code)],
+                             stop, freerun=True, probes=["v(xpll.g)"], name=name, step=STEP)
+    data = common.run_whole(environment, name, deck)
+    edges = measure.crossings(data["time"], data["v(xpll.g)"], environment["vdd"] / 2, "fall")
+    edges = edges[edges > common.FREERUN_START]
+    needed = FREERUN_SKIP + FREERUN_CYCLES + 1
+    if len(edges) < needed:
+        raise BenchError(f"{name} has {len(edges)} g falls in freerun, {needed} needed")
+    return 1 / measure.frequency(edges[FREERUN_SKIP:needed])
+
+
+def first_guess(environment, band, code):
+    """A code for windows TARGET_HALT early, and the window's move a code (s), from two free-running runs."""
+    other = code - FREERUN_OFFSET if code >= FREERUN_OFFSET else code + FREERUN_OFFSET
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = {value: pool.submit(freerun_period, environment, band, value, WINDOW / RATIO) for value in (code, other)}
+        periods = {value: job.result() for value, job in jobs.items()}
+    for value, period in periods.items():
+        log(f"code {value}: free-running period {period * 1e12:.2f} ps in the whole deck")
+    step = RATIO * (periods[other] - periods[code]) / (code - other)
+    if not step > 0:
+        raise BenchError(f"the window does not shorten with code ({step * 1e12:.2f} ps a code)")
+    guess = code + (RATIO * periods[code] - WINDOW + TARGET_HALT) / step
+    return int(np.clip(round(guess), 0, 1023)), step
+
+
+def calibrate(environment, band, code, step):
+    """A held code whose settled windows halt within HALT_RANGE, by whole-deck runs."""
+    for attempt in range(CALIBRATIONS):
+        found = run_windows(environment, f"halt_calibrate{attempt}", band, code, {}, CALIBRATION_WINDOWS)
+        settled = found["halt"][CALIBRATION_WINDOWS - 2:]
+        log(f"calibration {attempt}: code {code}, halts " + ", ".join(f"{h * 1e12:.1f}" for h in found["halt"][1:])
+            + " ps")
+        if np.all((settled >= HALT_RANGE[0]) & (settled <= HALT_RANGE[1])):
+            return code
+
+        # Move by the halt's distance from the target; a late ring overshoots to early, which is safe
+        move = (TARGET_HALT - settled[-1]) / step
+        code = int(np.clip(code + (np.sign(move) * max(1, round(abs(move)))), 0, 1023))
+    raise BenchError(f"no code within {CALIBRATIONS} runs put the windows {HALT_RANGE[0] * 1e12:.0f} to "
+                     f"{HALT_RANGE[1] * 1e12:.0f} ps early")
+
+
+def plan(delays):
+    """Restart indices of the delayed edges and the last window read, for a list of delays."""
+    first = DROPPED + SETTLE
+    marked = [first + index * (NORMAL_AFTER + 1) for index in range(len(delays))]
+    return dict(zip(marked, delays)), marked[-1] + NORMAL_AFTER
+
+
+def table(found, delays):
+    """One row a read window: its index, the edge delay before it, halt, times and levels, in ps and V."""
+    rows = []
+    for index in range(DROPPED, len(found["start"])):
+        rows.append({"window": index, "delay_ps": delays.get(index, 0.0) * 1e12,
+                     "halt_ps": found["halt"][index] * 1e12, "start_delay_ps": found["start_delay"][index] * 1e12,
+                     "length_ps": found["length"][index] * 1e12, "total_ps": found["total"][index] * 1e12,
+                     "levels": {node: float(found["levels"][node][index]) for node in found["levels"]}})
+    return rows
+
+
+def fit_points(runs):
+    """Halts, lengths and totals of every window after a long halt and every settled normal window.
+
+    A window right after a delayed one is left out, so that each point
+    follows normal windows, and so is a late one.
+    """
+    points = []
+    for found, delays in runs:
+        after = {index + 1 for index in delays}
+        for index in range(DROPPED + 1, len(found["start"])):
+            if index in after or found["halt"][index] < 0:
+                continue
+            points.append((found["halt"][index], found["length"][index], found["total"][index],
+                           found["start_delay"][index]))
+    return np.array(points)
+
+
+def main():
+    began = time.time()
+    environment = common.environment_from(os.environ)
+    environment["dir"].mkdir(parents=True, exist_ok=True)
+    corner = environment["corner"]
+
+    # Band and code for 1 GHz, then a held code a few ps early in the whole deck
+    point = common.operating_point(environment, target_hz=RATIO / WINDOW)
+    band = point["band"]
+    log(f"{corner}: ring deck gives band {band}, code {point['code']} for 1 GHz, {point['step_ps']:.2f} ps a code")
+    guess, step = first_guess(environment, band, point["code"])
+    log(f"free-running guess: code {guess}, {step * 1e12:.2f} ps a code")
+    code = calibrate(environment, band, guess, step)
+    log(f"held code {code}")
+
+    # Both delay runs side by side
+    plans = {name: plan(delays) for name, delays in RUNS.items()}
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = {name: pool.submit(run_windows, environment, f"halt_{name}", band, code, delays, last)
+                for name, (delays, last) in plans.items()}
+        results = {name: job.result() for name, job in jobs.items()}
+
+    # Tables and the change of each window after a long halt against its neighbours
+    summary = {"corner": corner, "band": band, "code": code, "step_ps": step * 1e12, "runs": {}}
+    changes = []
+    for name, found in results.items():
+        delays = plans[name][0]
+        rows = table(found, delays)
+        for row in rows:
+            log(f"{name} window {row['window']}: delay {row['delay_ps']:.0f}, halt {row['halt_ps']:.1f}, "
+                f"start {row['start_delay_ps']:.1f}, length {row['length_ps']:.1f}, total {row['total_ps']:.1f} ps")
+        marked = sorted(delays)
+        near = {key: halt.against_neighbours(found[key], marked) for key in ("length", "total", "start_delay")}
+        for position, index in enumerate(marked):
+            change = {"run": name, "window": index, "delay_ps": delays[index] * 1e12,
+                      "halt_ps": found["halt"][index] * 1e12}
+            for key, values in near.items():
+                change[f"{key}_ps"] = values[position][1] * 1e12
+                change[f"{key}_next_ps"] = values[position][2] * 1e12
+            changes.append(change)
+            log(f"{name}: halt {change['halt_ps']:.0f} ps changes the length by {change['length_ps']:+.2f} ps "
+                f"(next {change['length_next_ps']:+.2f}), en to arrival by {change['total_ps']:+.2f} ps "
+                f"(next {change['total_next_ps']:+.2f})")
+
+        # Cycle periods of settled normal windows, and of the windows after a long halt
+        after = {index + 1 for index in delays}
+        normal = [index for index in range(DROPPED + 1, len(found["start"])) if index not in delays
+                  and index not in after]
+        mean, spread = halt.cycle_profile(found["periods"][normal])
+        summary["runs"][name] = {"delays_ps": {str(k): v * 1e12 for k, v in delays.items()}, "windows": rows,
+                                 "normal_windows": normal, "normal_periods_ps": (mean * 1e12).tolist(),
+                                 "normal_spread_ps": (spread * 1e12).tolist(),
+                                 "delayed_periods_ps": {str(index): (found["periods"][index] * 1e12).tolist()
+                                                        for index in marked}}
+        log(f"{name}: cycle periods over windows {normal} (ps): " + ", ".join(f"{p * 1e12:.2f}" for p in mean))
+    summary["changes"] = changes
+
+    # Fit the en-to-arrival time and the length against the halt
+    points = fit_points([(results[name], plans[name][0]) for name in results])
+    normal_halts = [results[name]["halt"][index] for name in results for index in summary["runs"][name]["normal_windows"]]
+    figures = {"band": band, "code": code, "step_ps": step * 1e12, "normal_halt_ps": float(np.median(normal_halts) * 1e12)}
+    summary["fits"] = {}
+    for column, key in ((1, "length"), (2, "total"), (3, "start_delay")):
+        base, slope, rms = halt.linear_fit(points[:, 0], points[:, column])
+        saturating = halt.saturating_fit(points[:, 0], points[:, column])
+        summary["fits"][key] = {"linear": {"base_ps": base * 1e12, "slope_ps_per_ns": slope * 1e3, "rms_ps": rms * 1e12},
+                                "saturating": {"base_ps": saturating["base"] * 1e12,
+                                               "amplitude_ps": saturating["amplitude"] * 1e12,
+                                               "tau_ps": saturating["tau"] * 1e12, "rms_ps": saturating["rms"] * 1e12,
+                                               "resolved": saturating["resolved"]}}
+        log(f"{key}: {slope * 1e3:+.3f} ps a ns of halt (rms {rms * 1e12:.2f} ps); saturating "
+            f"{saturating['amplitude'] * 1e12:+.2f} ps, tau {saturating['tau'] * 1e12:.0f} ps "
+            f"(rms {saturating['rms'] * 1e12:.2f} ps{'' if saturating['resolved'] else ', tau not bounded'})")
+        figures[f"{key}_slope_ps_per_ns"] = slope * 1e3
+        figures[f"{key}_amplitude_ps"] = saturating["amplitude"] * 1e12
+        figures[f"{key}_tau_ps"] = saturating["tau"] * 1e12
+    longest = max(changes, key=lambda change: change["halt_ps"])
+    figures["total_change_longest_ps"] = longest["total_ps"]
+    figures["halt_longest_ps"] = longest["halt_ps"]
+    figures["halt_seconds"] = round(time.time() - began)
+    (environment["dir"] / "halt.json").write_text(json.dumps(summary, indent=1))
+    common.report(figures)
+
+
+if __name__ == "__main__":
+    common.run_bench(main, log)

@@ -1,0 +1,157 @@
+"""Halt memory of the restarted ring"""
+
+import math
+
+import numpy as np
+
+
+def _edges(values, name):
+    array = np.asarray(values, dtype=float)
+    if array.ndim != 1:
+        raise ValueError(f"{name} must be one-dimensional")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name} holds a value that is not finite")
+    if np.any(np.diff(array) <= 0):
+        raise ValueError(f"{name} is not in increasing order")
+    return array
+
+
+def windows(en_rise, g_fall, r_rise, cycles, reach=2e-9):
+    """Every window between two en rising edges, as a dict of arrays with one entry a window.
+
+    A window opens at the first g fall after its en rise (start) and ends at
+    its arrival, the r rise of its last cycle. halt is the window's en rise
+    less the previous window's arrival: the time the ring waited armed, or
+    minus the lateness of a ring that had not arrived. The first window
+    has no halt (nan). length runs from start to arrival, start_delay from
+    en to start and total from en to arrival. periods holds each cycle's
+    period: successive g falls for all but the last, and for the last the
+    interval between the window's last two r rises. The last en rise only
+    closes the window before it.
+    """
+    en_rise = _edges(en_rise, "en_rise")
+    g_fall = _edges(g_fall, "g_fall")
+    r_rise = _edges(r_rise, "r_rise")
+    if int(cycles) != cycles or cycles < 2:
+        raise ValueError(f"cycles must be a whole number of at least 2, not {cycles!r}")
+    cycles = int(cycles)
+    if len(en_rise) < 2:
+        raise ValueError("a whole window needs 2 en rising edges")
+
+    # Find each window's opening g fall
+    opening = np.searchsorted(g_fall, en_rise)
+    for edge, fall in zip(en_rise, opening):
+        if fall == len(g_fall) or g_fall[fall] - edge > reach:
+            raise ValueError(f"en rise at {edge:.4e} s opens no window: g does not fall within "
+                             f"{reach * 1e9:.1f} ns")
+
+    # Read the cycles of each window
+    count = len(en_rise) - 1
+    starts = g_fall[opening[:-1]]
+    arrivals = np.empty(count)
+    periods = np.empty((count, cycles))
+    for index in range(count):
+        falls = g_fall[opening[index]:opening[index + 1]]
+        if len(falls) != cycles:
+            raise ValueError(f"window at {starts[index]:.4e} s holds {len(falls)} cycles, not {cycles}")
+        closing = g_fall[opening[index + 1]]
+        following = np.searchsorted(r_rise, falls, side="right")
+        if following[-1] == len(r_rise):
+            raise ValueError(f"window at {starts[index]:.4e} s has no r rise after its last g fall")
+        rises = r_rise[following]
+        bounds = np.append(falls[1:], closing)
+        if np.any(rises >= bounds):
+            raise ValueError(f"window at {starts[index]:.4e} s misses an r rise inside a cycle")
+        arrivals[index] = rises[-1]
+        periods[index, :-1] = np.diff(falls)
+        periods[index, -1] = rises[-1] - rises[-2]
+
+    halts = np.concatenate(([math.nan], en_rise[1:count] - arrivals[:-1]))
+    return {"en": en_rise[:-1], "start": starts, "arrival": arrivals, "halt": halts, "length": arrivals - starts,
+            "start_delay": starts - en_rise[:-1], "total": arrivals - en_rise[:-1], "periods": periods}
+
+
+def against_neighbours(values, marked):
+    """Each marked window and the one after it, less the mean of the windows either side of the pair.
+
+    values holds one figure a window and marked the indices of the windows
+    after a long halt. The neighbours are window k - 1 and window k + 2,
+    whose halts were normal. Returns a list of (k, change of k, change of k + 1).
+    """
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or not np.all(np.isfinite(values)):
+        raise ValueError("values must be a one-dimensional array of finite numbers")
+    rows = []
+    for index in marked:
+        if int(index) != index or index < 1 or index + 2 >= len(values):
+            raise ValueError(f"window {index} has no neighbour two windows on either side of it")
+        index = int(index)
+        reference = (values[index - 1] + values[index + 2]) / 2
+        rows.append((index, float(values[index] - reference), float(values[index + 1] - reference)))
+    return rows
+
+
+def _points(halts, values):
+    halts = np.asarray(halts, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if halts.ndim != 1 or values.ndim != 1 or len(halts) != len(values):
+        raise ValueError("halts and values must be one-dimensional and of one length")
+    if not (np.all(np.isfinite(halts)) and np.all(np.isfinite(values))):
+        raise ValueError("a halt or a value is not finite")
+    if np.any(halts < 0):
+        raise ValueError("a fit takes halts of 0 or more, so a late window must be left out")
+    if len(np.unique(halts)) < 3:
+        raise ValueError("a fit needs 3 distinct halts at least")
+    return halts, values
+
+
+def linear_fit(halts, values):
+    """Least-squares value = base + slope * halt, as (base, slope, rms residual)."""
+    halts, values = _points(halts, values)
+    slope, base = np.polyfit(halts, values, 1)
+    residual = values - (base + slope * halts)
+    return float(base), float(slope), float(np.sqrt(np.mean(residual ** 2)))
+
+
+def saturating_fit(halts, values, shortest=5e-12, longest=20e-9):
+    """Least-squares value = base + amplitude * (1 - exp(-halt / tau)).
+
+    tau is searched on a log grid from shortest to longest, with base and
+    amplitude solved exactly at each point, then refined about the best.
+    Returns a dict with base, amplitude, tau, rms and resolved, which is
+    False when the best tau lies at an end of the grid, so that the data
+    do not bound it.
+    """
+    halts, values = _points(halts, values)
+    if not 0 < shortest < longest:
+        raise ValueError("the tau range must be positive and increasing")
+
+    def solve(tau):
+        basis = np.column_stack((np.ones_like(halts), 1 - np.exp(-halts / tau)))
+        coefficients, *_ = np.linalg.lstsq(basis, values, rcond=None)
+        residual = values - basis @ coefficients
+        return float(np.sqrt(np.mean(residual ** 2))), coefficients
+
+    grid = np.geomspace(shortest, longest, 241)
+    scores = [solve(tau)[0] for tau in grid]
+    best = int(np.argmin(scores))
+    resolved = 0 < best < len(grid) - 1
+
+    # Refine between the grid neighbours
+    if resolved:
+        fine = np.geomspace(grid[best - 1], grid[best + 1], 201)
+        tau = float(fine[int(np.argmin([solve(value)[0] for value in fine]))])
+    else:
+        tau = float(grid[best])
+    rms, (base, amplitude) = solve(tau)
+    return {"base": float(base), "amplitude": float(amplitude), "tau": tau, "rms": rms, "resolved": resolved}
+
+
+def cycle_profile(periods):
+    """Mean and standard deviation of each cycle's period over the windows given, one row a window."""
+    periods = np.asarray(periods, dtype=float)
+    if periods.ndim != 2 or periods.shape[0] < 1 or periods.shape[1] < 2:
+        raise ValueError("periods must hold one row of 2 or more cycles for each window")
+    if not np.all(np.isfinite(periods)) or np.any(periods <= 0):
+        raise ValueError("a period is not a positive number")
+    return periods.mean(axis=0), periods.std(axis=0)
