@@ -27,20 +27,24 @@ EDGE = 100e-12
 # The first two windows after rst run short and then long
 DROPPED = 2
 SETTLE = 3
-NORMAL_AFTER = 2
+NORMAL_AFTER = 3
+# Below this halt a window counts as near lock in the linear fit
+NEAR_LOCK = 130e-12
 
 # Calibration to a code whose windows come a few ps early
 TARGET_HALT = 8e-12
 HALT_RANGE = (2e-12, 20e-12)
-CALIBRATIONS = 3
+CALIBRATIONS = 4
 CALIBRATION_WINDOWS = 6
 FREERUN_SKIP = 4
 FREERUN_CYCLES = 12
 FREERUN_OFFSET = 80
+# A window from en to arrival ran 80 ps longer than 20 free-running periods at tt (code 309)
+WINDOWED_EXCESS = 80e-12
 
 # Delays of the chosen restart edges, one run a list
 RUNS = {"long": [0.3e-9, 0.6e-9, 1.0e-9, 1.5e-9, 2.0e-9],
-        "short": [0.05e-9, 0.1e-9, 0.2e-9, 0.3e-9]}
+        "short": [0.025e-9, 0.05e-9, 0.1e-9, 0.2e-9]}
 
 # Use a largest step that is no whole fraction of the 1 ns period, because a ring
 # with a whole number of steps a cycle can lock to the time grid (doc/notes/ring-bank-drift.md)
@@ -87,15 +91,16 @@ def reference_wave(delays, stop):
     return f"pwl({' '.join(points)})"
 
 
-def run_windows(environment, name, band, code, delays, last):
-    """Run the whole deck at a held code, with restarts 0 to last, and return its windows and levels."""
-    stop = float(restart_times(delays, last + 1)[-1]) + 2e-9
+def run_windows(environment, name, band, code, delays, count):
+    """Run the whole deck at a held code and return its windows 0 to count - 1 and their levels at en."""
+    restarts = restart_times(delays, count + 1)
+    stop = float(restarts[-1]) + 2e-9
     deck = common.whole_deck(environment, f"halt memory, band {band}, code {code}, {name}", band, TRIM, [(0, code)],
                              stop, probes=PROBES, name=name, reference=reference_wave(delays, stop), step=STEP)
     began = time.time()
     data = common.run_whole(environment, name, deck)
     log(f"{name}: simulated {stop * 1e9:.0f} ns in {time.time() - began:.0f} s")
-    return read_windows(data, environment["vdd"], restart_times(delays, last + 1))
+    return read_windows(data, environment["vdd"], restarts)
 
 
 def read_windows(data, vdd, restarts):
@@ -113,6 +118,7 @@ def read_windows(data, vdd, restarts):
     if np.any(delay <= 0) or np.any(delay > 1.5e-9):
         raise BenchError(f"en rose {delay.min() * 1e12:.0f} to {delay.max() * 1e12:.0f} ps after its restart edge")
     found = halt.windows(en_rise, g_fall, r_rise, RATIO)
+    found["en_delay"] = delay[:-1]
     found["levels"] = {node: np.interp(found["en"], t, data[f"v({node})"]) for node in NODES if f"v({node})" in data}
     return found
 
@@ -143,12 +149,13 @@ def first_guess(environment, band, code):
     step = RATIO * (periods[other] - periods[code]) / (code - other)
     if not step > 0:
         raise BenchError(f"the window does not shorten with code ({step * 1e12:.2f} ps a code)")
-    guess = code + (RATIO * periods[code] - WINDOW + TARGET_HALT) / step
+    guess = code + (RATIO * periods[code] + WINDOWED_EXCESS - WINDOW + TARGET_HALT) / step
     return int(np.clip(round(guess), 0, 1023)), step
 
 
 def calibrate(environment, band, code, step):
     """A held code whose settled windows halt within HALT_RANGE, by whole-deck runs."""
+    early = {}
     for attempt in range(CALIBRATIONS):
         found = run_windows(environment, f"halt_calibrate{attempt}", band, code, {}, CALIBRATION_WINDOWS)
         settled = found["halt"][CALIBRATION_WINDOWS - 2:]
@@ -156,6 +163,13 @@ def calibrate(environment, band, code, step):
             + " ps")
         if np.all((settled >= HALT_RANGE[0]) & (settled <= HALT_RANGE[1])):
             return code
+
+        # Take the step from two early runs once there are two
+        if settled[-1] > 0:
+            early[code] = settled[-1]
+        if len(early) > 1:
+            (low, low_halt), (high, high_halt) = sorted(early.items())[:2]
+            step = max((high_halt - low_halt) / (high - low), step / 4)
 
         # Move by the halt's distance from the target; a late ring overshoots to early, which is safe
         move = (TARGET_HALT - settled[-1]) / step
@@ -165,37 +179,57 @@ def calibrate(environment, band, code, step):
 
 
 def plan(delays):
-    """Restart indices of the delayed edges and the last window read, for a list of delays."""
+    """Restart indices of the delayed edges and the number of windows read, for a list of delays."""
     first = DROPPED + SETTLE
     marked = [first + index * (NORMAL_AFTER + 1) for index in range(len(delays))]
-    return dict(zip(marked, delays)), marked[-1] + NORMAL_AFTER
+    return dict(zip(marked, delays)), marked[-1] + NORMAL_AFTER + 1
+
+
+def kinds(count, delays):
+    """The kind of each window read: delayed, after (the next), before (the next edge is delayed) or clean."""
+    result = {}
+    for index in range(DROPPED, count):
+        if index in delays:
+            result[index] = "delayed"
+        elif index - 1 in delays:
+            result[index] = "after"
+        elif index + 1 in delays:
+            result[index] = "before"
+        else:
+            result[index] = "clean"
+    return result
 
 
 def table(found, delays):
-    """One row a read window: its index, the edge delay before it, halt, times and levels, in ps and V."""
+    """One row a read window, in ps and V.
+
+    arrival is the previous window's r arrival less this window's restart
+    edge, and en_delay the restart edge to en rise.
+    """
     rows = []
-    for index in range(DROPPED, len(found["start"])):
-        rows.append({"window": index, "delay_ps": delays.get(index, 0.0) * 1e12,
-                     "halt_ps": found["halt"][index] * 1e12, "start_delay_ps": found["start_delay"][index] * 1e12,
-                     "length_ps": found["length"][index] * 1e12, "total_ps": found["total"][index] * 1e12,
+    for index, kind in kinds(len(found["start"]), delays).items():
+        rows.append({"window": index, "kind": kind, "delay_ps": delays.get(index, 0.0) * 1e12,
+                     "halt_ps": found["halt"][index] * 1e12, "en_delay_ps": found["en_delay"][index] * 1e12,
+                     "arrival_ps": (found["en_delay"][index] - found["halt"][index]) * 1e12,
+                     "start_delay_ps": found["start_delay"][index] * 1e12, "length_ps": found["length"][index] * 1e12,
+                     "total_ps": found["total"][index] * 1e12, "first_period_ps": found["periods"][index][0] * 1e12,
                      "levels": {node: float(found["levels"][node][index]) for node in found["levels"]}})
     return rows
 
 
 def fit_points(runs):
-    """Halts, lengths and totals of every window after a long halt and every settled normal window.
+    """Halt, length, total and start delay of every delayed and every clean window, a row each.
 
-    A window right after a delayed one is left out, so that each point
-    follows normal windows, and so is a late one.
+    A late window has no halt and is left out.
     """
     points = []
     for found, delays in runs:
-        after = {index + 1 for index in delays}
-        for index in range(DROPPED + 1, len(found["start"])):
-            if index in after or found["halt"][index] < 0:
-                continue
-            points.append((found["halt"][index], found["length"][index], found["total"][index],
-                           found["start_delay"][index]))
+        for index, kind in kinds(len(found["start"]), delays).items():
+            if kind in ("delayed", "clean") and found["halt"][index] >= 0:
+                points.append((found["halt"][index], found["length"][index], found["total"][index],
+                               found["start_delay"][index]))
+    if not points:
+        raise BenchError("no delayed or clean window halted")
     return np.array(points)
 
 
@@ -217,19 +251,32 @@ def main():
     # Both delay runs side by side
     plans = {name: plan(delays) for name, delays in RUNS.items()}
     with ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = {name: pool.submit(run_windows, environment, f"halt_{name}", band, code, delays, last)
-                for name, (delays, last) in plans.items()}
+        jobs = {name: pool.submit(run_windows, environment, f"halt_{name}", band, code, delays, count)
+                for name, (delays, count) in plans.items()}
         results = {name: job.result() for name, job in jobs.items()}
 
-    # Tables and the change of each window after a long halt against its neighbours
-    summary = {"corner": corner, "band": band, "code": code, "step_ps": step * 1e12, "runs": {}}
+    summary, figures = analyse(results, plans)
+    summary.update({"corner": corner, "band": band, "code": code, "step_ps": step * 1e12})
+    figures = {"band": band, "code": code, "step_ps": step * 1e12, **figures, "halt_seconds": round(time.time() - began)}
+    (environment["dir"] / "halt.json").write_text(json.dumps(summary, indent=1))
+    common.report(figures)
+
+
+def analyse(results, plans):
+    """Tables, cycle periods and fits of the delay runs, and the figures printed from them."""
+
+    # Tables, and each delayed window against the clean windows two either side
+    summary = {"runs": {}}
     changes = []
+    profiles = []
     for name, found in results.items():
         delays = plans[name][0]
         rows = table(found, delays)
         for row in rows:
-            log(f"{name} window {row['window']}: delay {row['delay_ps']:.0f}, halt {row['halt_ps']:.1f}, "
-                f"start {row['start_delay_ps']:.1f}, length {row['length_ps']:.1f}, total {row['total_ps']:.1f} ps")
+            log(f"{name} window {row['window']} ({row['kind']}): delay {row['delay_ps']:.0f}, halt "
+                f"{row['halt_ps']:.1f}, en delay {row['en_delay_ps']:.1f}, start {row['start_delay_ps']:.1f}, "
+                f"length {row['length_ps']:.1f}, total {row['total_ps']:.1f}, first period "
+                f"{row['first_period_ps']:.1f} ps")
         marked = sorted(delays)
         near = {key: halt.against_neighbours(found[key], marked) for key in ("length", "total", "start_delay")}
         for position, index in enumerate(marked):
@@ -239,48 +286,52 @@ def main():
                 change[f"{key}_ps"] = values[position][1] * 1e12
                 change[f"{key}_next_ps"] = values[position][2] * 1e12
             changes.append(change)
-            log(f"{name}: halt {change['halt_ps']:.0f} ps changes the length by {change['length_ps']:+.2f} ps "
+            log(f"{name}: halt {change['halt_ps']:.0f} ps moves the length by {change['length_ps']:+.2f} ps "
                 f"(next {change['length_next_ps']:+.2f}), en to arrival by {change['total_ps']:+.2f} ps "
                 f"(next {change['total_next_ps']:+.2f})")
 
-        # Cycle periods of settled normal windows, and of the windows after a long halt
-        after = {index + 1 for index in delays}
-        normal = [index for index in range(DROPPED + 1, len(found["start"])) if index not in delays
-                  and index not in after]
-        mean, spread = halt.cycle_profile(found["periods"][normal])
+        # Cycle periods of the clean windows and of the delayed ones
+        clean = [index for index, kind in kinds(len(found["start"]), delays).items() if kind == "clean"]
+        profiles += [found["periods"][index] for index in clean]
         summary["runs"][name] = {"delays_ps": {str(k): v * 1e12 for k, v in delays.items()}, "windows": rows,
-                                 "normal_windows": normal, "normal_periods_ps": (mean * 1e12).tolist(),
-                                 "normal_spread_ps": (spread * 1e12).tolist(),
+                                 "clean_windows": clean,
                                  "delayed_periods_ps": {str(index): (found["periods"][index] * 1e12).tolist()
                                                         for index in marked}}
-        log(f"{name}: cycle periods over windows {normal} (ps): " + ", ".join(f"{p * 1e12:.2f}" for p in mean))
     summary["changes"] = changes
+    mean, spread = halt.cycle_profile(profiles)
+    summary["clean_periods_ps"] = (mean * 1e12).tolist()
+    summary["clean_spread_ps"] = (spread * 1e12).tolist()
+    log(f"cycle periods over {len(profiles)} clean windows (ps): " + ", ".join(f"{p * 1e12:.2f}" for p in mean))
 
-    # Fit the en-to-arrival time and the length against the halt
+    # Fit length, en to arrival and start delay against the halt
     points = fit_points([(results[name], plans[name][0]) for name in results])
-    normal_halts = [results[name]["halt"][index] for name in results for index in summary["runs"][name]["normal_windows"]]
-    figures = {"band": band, "code": code, "step_ps": step * 1e12, "normal_halt_ps": float(np.median(normal_halts) * 1e12)}
+    clean_halts = [results[name]["halt"][index] for name in results for index in summary["runs"][name]["clean_windows"]]
+    clean_delays = [results[name]["en_delay"][index] for name in results
+                    for index in summary["runs"][name]["clean_windows"]]
+    figures = {"clean_halt_ps": float(np.median(clean_halts) * 1e12),
+               "clean_en_delay_ps": float(np.median(clean_delays) * 1e12),
+               "least_en_delay_ps": float(min(np.min(found["en_delay"][DROPPED:]) for found in results.values()) * 1e12),
+               "first_period_excess_ps": float((mean[0] - np.mean(mean[1:-1])) * 1e12)}
     summary["fits"] = {}
-    for column, key in ((1, "length"), (2, "total"), (3, "start_delay")):
-        base, slope, rms = halt.linear_fit(points[:, 0], points[:, column])
-        saturating = halt.saturating_fit(points[:, 0], points[:, column])
-        summary["fits"][key] = {"linear": {"base_ps": base * 1e12, "slope_ps_per_ns": slope * 1e3, "rms_ps": rms * 1e12},
-                                "saturating": {"base_ps": saturating["base"] * 1e12,
-                                               "amplitude_ps": saturating["amplitude"] * 1e12,
-                                               "tau_ps": saturating["tau"] * 1e12, "rms_ps": saturating["rms"] * 1e12,
-                                               "resolved": saturating["resolved"]}}
-        log(f"{key}: {slope * 1e3:+.3f} ps a ns of halt (rms {rms * 1e12:.2f} ps); saturating "
-            f"{saturating['amplitude'] * 1e12:+.2f} ps, tau {saturating['tau'] * 1e12:.0f} ps "
-            f"(rms {saturating['rms'] * 1e12:.2f} ps{'' if saturating['resolved'] else ', tau not bounded'})")
-        figures[f"{key}_slope_ps_per_ns"] = slope * 1e3
-        figures[f"{key}_amplitude_ps"] = saturating["amplitude"] * 1e12
-        figures[f"{key}_tau_ps"] = saturating["tau"] * 1e12
-    longest = max(changes, key=lambda change: change["halt_ps"])
-    figures["total_change_longest_ps"] = longest["total_ps"]
-    figures["halt_longest_ps"] = longest["halt_ps"]
-    figures["halt_seconds"] = round(time.time() - began)
-    (environment["dir"] / "halt.json").write_text(json.dumps(summary, indent=1))
-    common.report(figures)
+    near_lock = points[:, 0] <= NEAR_LOCK
+    start = halt.saturating_fit(points[:, 0], points[:, 3])
+    summary["fits"]["start_delay"] = {key: value * 1e12 if key != "resolved" else value for key, value in start.items()}
+    log(f"start delay: {start['base'] * 1e12:.1f} ps {start['amplitude'] * 1e12:+.1f} ps at tau "
+        f"{start['tau'] * 1e12:.0f} ps (rms {start['rms'] * 1e12:.2f} ps{'' if start['resolved'] else ', not bounded'})")
+    figures.update({"start_delay_change_ps": start["amplitude"] * 1e12, "start_delay_tau_ps": start["tau"] * 1e12})
+    for column, key in ((1, "length"), (2, "total")):
+        both = halt.rise_and_fall_fit(points[:, 0], points[:, column])
+        base, slope, rms = halt.linear_fit(points[near_lock, 0], points[near_lock, column])
+        summary["fits"][key] = {**{name: value * 1e12 if name != "resolved" else value for name, value in both.items()},
+                                "near_lock_slope_ps_per_ns": slope * 1e3, "near_lock_rms_ps": rms * 1e12}
+        log(f"{key}: {both['base'] * 1e12:.1f} ps {both['rise'] * 1e12:+.1f} ps at {both['fast'] * 1e12:.0f} ps, "
+            f"{-both['fall'] * 1e12:+.1f} ps at {both['slow'] * 1e12:.0f} ps (rms {both['rms'] * 1e12:.2f} ps"
+            f"{'' if both['resolved'] else ', not bounded'}); {slope * 1e3:+.1f} ps a ns below "
+            f"{NEAR_LOCK * 1e12:.0f} ps (rms {rms * 1e12:.2f} ps)")
+        figures.update({f"{key}_rise_ps": both["rise"] * 1e12, f"{key}_fast_ps": both["fast"] * 1e12,
+                        f"{key}_fall_ps": both["fall"] * 1e12, f"{key}_slow_ps": both["slow"] * 1e12,
+                        f"{key}_fit_rms_ps": both["rms"] * 1e12, f"{key}_near_lock_ps_per_ns": slope * 1e3})
+    return summary, figures
 
 
 if __name__ == "__main__":

@@ -71,22 +71,25 @@ def windows(en_rise, g_fall, r_rise, cycles, reach=2e-9):
             "start_delay": starts - en_rise[:-1], "total": arrivals - en_rise[:-1], "periods": periods}
 
 
-def against_neighbours(values, marked):
-    """Each marked window and the one after it, less the mean of the windows either side of the pair.
+def against_neighbours(values, marked, around=(2, 2)):
+    """Each marked window and the one after it, less the mean of two normal windows around them.
 
     values holds one figure a window and marked the indices of the windows
-    after a long halt. The neighbours are window k - 1 and window k + 2,
-    whose halts were normal. Returns a list of (k, change of k, change of k + 1).
+    after a long halt. The reference is the mean of windows k - around[0]
+    and k + around[1]. Returns a list of (k, change of k, change of k + 1).
     """
     values = np.asarray(values, dtype=float)
     if values.ndim != 1 or not np.all(np.isfinite(values)):
         raise ValueError("values must be a one-dimensional array of finite numbers")
+    before, after = around
+    if before < 1 or after < 2:
+        raise ValueError(f"the reference windows {around} must lie outside the marked window and the next")
     rows = []
     for index in marked:
-        if int(index) != index or index < 1 or index + 2 >= len(values):
-            raise ValueError(f"window {index} has no neighbour two windows on either side of it")
+        if int(index) != index or index - before < 0 or index + after >= len(values):
+            raise ValueError(f"window {index} lacks a reference window {before} before or {after} after it")
         index = int(index)
-        reference = (values[index - 1] + values[index + 2]) / 2
+        reference = (values[index - before] + values[index + after]) / 2
         rows.append((index, float(values[index] - reference), float(values[index + 1] - reference)))
     return rows
 
@@ -145,6 +148,49 @@ def saturating_fit(halts, values, shortest=5e-12, longest=20e-9):
         tau = float(grid[best])
     rms, (base, amplitude) = solve(tau)
     return {"base": float(base), "amplitude": float(amplitude), "tau": tau, "rms": rms, "resolved": resolved}
+
+
+def rise_and_fall_fit(halts, values, shortest=5e-12, longest=20e-9, apart=4):
+    """Least-squares value = base + rise * (1 - exp(-halt / fast)) - fall * (1 - exp(-halt / slow)).
+
+    Both time constants are searched on a log grid from shortest to
+    longest, with base, rise and fall solved exactly at each pair. slow is
+    held at least apart times fast, because two terms of nearly one time
+    constant trade large rises against large falls with no better fit.
+    Returns a dict with base, rise, fast, fall, slow, rms and resolved,
+    which is False when either time constant lies at an end of the grid.
+    """
+    halts, values = _points(halts, values)
+    if len(np.unique(halts)) < 5:
+        raise ValueError("a fit of two time constants needs 5 distinct halts at least")
+    if not 0 < shortest < longest / apart:
+        raise ValueError("the time constant range must be positive and wider than apart")
+
+    def solve(fast, slow):
+        basis = np.column_stack((np.ones_like(halts), 1 - np.exp(-halts / fast), -(1 - np.exp(-halts / slow))))
+        coefficients, *_ = np.linalg.lstsq(basis, values, rcond=None)
+        residual = values - basis @ coefficients
+        return float(np.sqrt(np.mean(residual ** 2))), coefficients
+
+    def search(fasts, slows):
+        best = None
+        for fast in fasts:
+            for slow in slows[slows >= fast * apart]:
+                rms = solve(fast, slow)[0]
+                if best is None or rms < best[0]:
+                    best = (rms, fast, slow)
+        return best
+
+    grid = np.geomspace(shortest, longest, 97)
+    _, fast, slow = search(grid, grid)
+    resolved = grid[0] < fast and slow < grid[-1]
+
+    # Refine within a grid step either side
+    ratio = grid[1] / grid[0]
+    _, fast, slow = search(np.geomspace(fast / ratio, fast * ratio, 21), np.geomspace(slow / ratio, slow * ratio, 21))
+    rms, (base, rise, fall) = solve(fast, slow)
+    return {"base": float(base), "rise": float(rise), "fast": float(fast), "fall": float(fall), "slow": float(slow),
+            "rms": rms, "resolved": bool(resolved)}
 
 
 def cycle_profile(periods):

@@ -115,26 +115,34 @@ def test_windows_needs_two_en_edges_and_whole_cycles():
 # Neighbours
 
 def test_against_neighbours_known_answer():
-    print("neighbours: a window 30 ps long and the next 5 ps long")
-    lengths = np.array([100, 102, 131, 106, 100, 100]) * PS
+    print("neighbours: a window 30 ps long and the next 5 ps long, against windows 2 either side")
+    lengths = np.array([100, 90, 131, 106, 102, 100]) * PS
     rows = halt.against_neighbours(lengths, [2])
     assert rows[0][0] == 2
     assert rows[0][1] == pytest.approx(30 * PS)
     assert rows[0][2] == pytest.approx(5 * PS)
 
 
+def test_against_neighbours_other_reference():
+    lengths = np.array([100, 90, 131, 106, 102, 100]) * PS
+    rows = halt.against_neighbours(lengths, [2], around=(1, 3))
+    assert rows[0][1] == pytest.approx(36 * PS)
+
+
 def test_against_neighbours_sign_kept():
-    lengths = np.array([100, 70, 100, 100]) * PS
-    assert halt.against_neighbours(lengths, [1])[0][1] == pytest.approx(-30 * PS)
+    lengths = np.array([100, 100, 70, 100, 100, 100]) * PS
+    assert halt.against_neighbours(lengths, [2])[0][1] == pytest.approx(-30 * PS)
 
 
 def test_against_neighbours_needs_both_sides():
     with pytest.raises(ValueError):
-        halt.against_neighbours([1.0, 2.0, 3.0, 4.0], [0])
+        halt.against_neighbours([1.0, 2.0, 3.0, 4.0, 5.0], [1])
     with pytest.raises(ValueError):
-        halt.against_neighbours([1.0, 2.0, 3.0, 4.0], [2])
+        halt.against_neighbours([1.0, 2.0, 3.0, 4.0, 5.0], [3])
     with pytest.raises(ValueError):
-        halt.against_neighbours([1.0, float("nan"), 3.0, 4.0], [1])
+        halt.against_neighbours([1.0, 2.0, 3.0, float("nan"), 5.0], [2])
+    with pytest.raises(ValueError):
+        halt.against_neighbours([1.0, 2.0, 3.0, 4.0, 5.0], [2], around=(0, 2))
 
 
 # Fits
@@ -175,7 +183,34 @@ def test_saturating_fit_flags_an_unbounded_tau():
     assert not fit["resolved"]
 
 
-@pytest.mark.parametrize("fit", [halt.linear_fit, halt.saturating_fit])
+def test_rise_and_fall_fit_known_answer_in_both_orders():
+    print("fits: +35 ps at 90 ps and -20 ps at 900 ps, points in either order")
+    halts = np.array([0.003, 0.017, 0.045, 0.07, 0.12, 0.2, 0.26, 0.54, 0.94, 1.44, 1.94]) * NS
+    values = 19.98 * NS + 35 * PS * (1 - np.exp(-halts / (90 * PS))) - 20 * PS * (1 - np.exp(-halts / (900 * PS)))
+    for order in (slice(None), slice(None, None, -1)):
+        fit = halt.rise_and_fall_fit(halts[order], values[order])
+        assert fit["rise"] == pytest.approx(35 * PS, rel=0.03)
+        assert fit["fast"] == pytest.approx(90 * PS, rel=0.03)
+        assert fit["fall"] == pytest.approx(20 * PS, rel=0.05)
+        assert fit["slow"] == pytest.approx(900 * PS, rel=0.05)
+        assert fit["rms"] < 0.05 * PS
+        assert fit["resolved"]
+
+
+def test_rise_and_fall_fit_sign_kept():
+    halts = np.array([0.003, 0.02, 0.05, 0.1, 0.2, 0.5, 1.0, 2.0]) * NS
+    values = 20 * NS - 10 * PS * (1 - np.exp(-halts / (50 * PS))) + 6 * PS * (1 - np.exp(-halts / (800 * PS)))
+    fit = halt.rise_and_fall_fit(halts, values)
+    assert fit["rise"] == pytest.approx(-10 * PS, rel=0.05)
+    assert fit["fall"] == pytest.approx(-6 * PS, rel=0.1)
+
+
+def test_rise_and_fall_fit_needs_five_halts():
+    with pytest.raises(ValueError, match="5 distinct"):
+        halt.rise_and_fall_fit([0.0, 0.1 * NS, 0.2 * NS, 0.3 * NS], [1.0, 2.0, 3.0, 4.0])
+
+
+@pytest.mark.parametrize("fit", [halt.linear_fit, halt.saturating_fit, halt.rise_and_fall_fit])
 def test_fits_refuse_bad_points(fit):
     with pytest.raises(ValueError, match="distinct"):
         fit([0.1 * NS, 0.1 * NS, 0.2 * NS], [1.0, 2.0, 3.0])
@@ -233,7 +268,14 @@ def test_delays_add_up():
     assert np.diff(times) == pytest.approx(np.array([20.3, 20, 20.6]) * NS)
 
 
-def test_plan_leaves_two_normal_windows_after_each_delay():
-    marked, last = bench.plan([0.3 * NS, 0.6 * NS])
-    assert marked == {5: 0.3 * NS, 8: 0.6 * NS}
-    assert last == 10
+def test_plan_leaves_three_normal_windows_after_each_delay():
+    marked, count = bench.plan([0.3 * NS, 0.6 * NS])
+    assert marked == {5: 0.3 * NS, 9: 0.6 * NS}
+    assert count == 13
+
+
+def test_kinds_of_windows():
+    print("bench: windows after, before and between delayed edges")
+    found = bench.kinds(13, {5: 0.3 * NS, 9: 0.6 * NS})
+    assert [found[index] for index in range(2, 13)] == ["clean", "clean", "before", "delayed", "after", "clean",
+                                                        "before", "delayed", "after", "clean", "clean"]
