@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Halt memory bench"""
 
+import argparse
 import json
 import os
 import sys
@@ -235,6 +236,30 @@ def fit_points(runs):
 
 def main():
     began = time.time()
+    parser = argparse.ArgumentParser(description="window length against the halt before it, at one corner")
+    parser.add_argument("--reread", type=Path, metavar="FOLDER",
+                        help="analyse the delay runs of a finished bench run in FOLDER again, without simulating")
+    parser.add_argument("--vdd", type=float, help="the supply of the run read again")
+    args = parser.parse_args()
+    plans = {name: plan(delays) for name, delays in RUNS.items()}
+
+    # Read a finished run's waveforms again
+    if args.reread:
+        if args.vdd is None:
+            raise BenchError("--reread needs --vdd")
+        try:
+            before = json.loads((args.reread / "halt.json").read_text())
+        except (OSError, json.JSONDecodeError) as error:
+            raise BenchError(f"cannot read the run's halt.json: {error}") from None
+        results = {name: read_windows(measure.read_wrdata(args.reread / f"halt_{name}.txt"), args.vdd,
+                                      restart_times(delays, count + 1))
+                   for name, (delays, count) in plans.items()}
+        summary, figures = analyse(results, plans)
+        summary.update({key: before[key] for key in ("corner", "band", "code", "step_ps")})
+        (args.reread / "halt_reread.json").write_text(json.dumps(summary, indent=1))
+        common.report({key: before[key] for key in ("band", "code", "step_ps")} | figures)
+        return
+
     environment = common.environment_from(os.environ)
     environment["dir"].mkdir(parents=True, exist_ok=True)
     corner = environment["corner"]
@@ -249,7 +274,6 @@ def main():
     log(f"held code {code}")
 
     # Both delay runs side by side
-    plans = {name: plan(delays) for name, delays in RUNS.items()}
     with ThreadPoolExecutor(max_workers=2) as pool:
         jobs = {name: pool.submit(run_windows, environment, f"halt_{name}", band, code, delays, count)
                 for name, (delays, count) in plans.items()}
@@ -265,10 +289,11 @@ def main():
 def analyse(results, plans):
     """Tables, cycle periods and fits of the delay runs, and the figures printed from them."""
 
-    # Tables, and each delayed window against the clean windows two either side
+    # Tables, and each delayed window against the clean windows of its run that halted
     summary = {"runs": {}}
     changes = []
     profiles = []
+    late_first = []
     for name, found in results.items():
         delays = plans[name][0]
         rows = table(found, delays)
@@ -278,7 +303,13 @@ def analyse(results, plans):
                 f"length {row['length_ps']:.1f}, total {row['total_ps']:.1f}, first period "
                 f"{row['first_period_ps']:.1f} ps")
         marked = sorted(delays)
-        near = {key: halt.against_neighbours(found[key], marked) for key in ("length", "total", "start_delay")}
+        clean = [index for index, kind in kinds(len(found["start"]), delays).items() if kind == "clean"]
+        halted = [index for index in clean if found["halt"][index] >= 0]
+        if not halted:
+            raise BenchError(f"no clean window of the {name} run halted")
+        near = {key: halt.against_reference(found[key], marked, halted)
+                for key in ("length", "total", "start_delay")}
+        near["first_period"] = halt.against_reference(found["periods"][:, 0], marked, halted)
         for position, index in enumerate(marked):
             change = {"run": name, "window": index, "delay_ps": delays[index] * 1e12,
                       "halt_ps": found["halt"][index] * 1e12}
@@ -288,26 +319,31 @@ def analyse(results, plans):
             changes.append(change)
             log(f"{name}: halt {change['halt_ps']:.0f} ps moves the length by {change['length_ps']:+.2f} ps "
                 f"(next {change['length_next_ps']:+.2f}), en to arrival by {change['total_ps']:+.2f} ps "
-                f"(next {change['total_next_ps']:+.2f})")
+                f"(next {change['total_next_ps']:+.2f}), against clean windows {halted}")
 
-        # Cycle periods of the clean windows and of the delayed ones
-        clean = [index for index, kind in kinds(len(found["start"]), delays).items() if kind == "clean"]
-        profiles += [found["periods"][index] for index in clean]
+        # Cycle periods of the clean windows that halted, and the first period of those that came late
+        profiles += [found["periods"][index] for index in halted]
+        late_first += [found["periods"][index][0] for index in clean if index not in halted]
         summary["runs"][name] = {"delays_ps": {str(k): v * 1e12 for k, v in delays.items()}, "windows": rows,
-                                 "clean_windows": clean,
+                                 "clean_windows": clean, "halted_windows": halted,
                                  "delayed_periods_ps": {str(index): (found["periods"][index] * 1e12).tolist()
                                                         for index in marked}}
     summary["changes"] = changes
     mean, spread = halt.cycle_profile(profiles)
     summary["clean_periods_ps"] = (mean * 1e12).tolist()
     summary["clean_spread_ps"] = (spread * 1e12).tolist()
-    log(f"cycle periods over {len(profiles)} clean windows (ps): " + ", ".join(f"{p * 1e12:.2f}" for p in mean))
+    summary["late_first_periods_ps"] = [value * 1e12 for value in late_first]
+    log(f"cycle periods over {len(profiles)} clean windows that halted (ps): "
+        + ", ".join(f"{p * 1e12:.2f}" for p in mean))
+    if late_first:
+        log(f"first periods of {len(late_first)} clean windows that came late (ps): "
+            + ", ".join(f"{p * 1e12:.1f}" for p in late_first))
 
     # Fit length, en to arrival and start delay against the halt
     points = fit_points([(results[name], plans[name][0]) for name in results])
-    clean_halts = [results[name]["halt"][index] for name in results for index in summary["runs"][name]["clean_windows"]]
+    clean_halts = [results[name]["halt"][index] for name in results for index in summary["runs"][name]["halted_windows"]]
     clean_delays = [results[name]["en_delay"][index] for name in results
-                    for index in summary["runs"][name]["clean_windows"]]
+                    for index in summary["runs"][name]["halted_windows"]]
     figures = {"clean_halt_ps": float(np.median(clean_halts) * 1e12),
                "clean_en_delay_ps": float(np.median(clean_delays) * 1e12),
                "least_en_delay_ps": float(min(np.min(found["en_delay"][DROPPED:]) for found in results.values()) * 1e12),

@@ -71,26 +71,30 @@ def windows(en_rise, g_fall, r_rise, cycles, reach=2e-9):
             "start_delay": starts - en_rise[:-1], "total": arrivals - en_rise[:-1], "periods": periods}
 
 
-def against_neighbours(values, marked, around=(2, 2)):
-    """Each marked window and the one after it, less the mean of two normal windows around them.
+def against_reference(values, marked, reference):
+    """Each marked window and the one after it, less the mean of the reference windows.
 
-    values holds one figure a window and marked the indices of the windows
-    after a long halt. The reference is the mean of windows k - around[0]
-    and k + around[1]. Returns a list of (k, change of k, change of k + 1).
+    values holds one figure a window, marked the indices of the windows
+    after a long halt and reference those of normal windows of the same run.
+    Returns a list of (k, change of k, change of k + 1).
     """
     values = np.asarray(values, dtype=float)
     if values.ndim != 1 or not np.all(np.isfinite(values)):
         raise ValueError("values must be a one-dimensional array of finite numbers")
-    before, after = around
-    if before < 1 or after < 2:
-        raise ValueError(f"the reference windows {around} must lie outside the marked window and the next")
+    reference = [int(index) for index in reference]
+    if not reference:
+        raise ValueError("no reference window")
+    if min(reference) < 0 or max(reference) >= len(values):
+        raise ValueError("a reference window lies outside the run")
+    if set(reference) & set(marked):
+        raise ValueError("a marked window is also a reference window")
+    level = float(np.mean(values[reference]))
     rows = []
     for index in marked:
-        if int(index) != index or index - before < 0 or index + after >= len(values):
-            raise ValueError(f"window {index} lacks a reference window {before} before or {after} after it")
+        if int(index) != index or index < 0 or index + 1 >= len(values):
+            raise ValueError(f"window {index} has no next window in the run")
         index = int(index)
-        reference = (values[index - before] + values[index + after]) / 2
-        rows.append((index, float(values[index] - reference), float(values[index + 1] - reference)))
+        rows.append((index, float(values[index] - level), float(values[index + 1] - level)))
     return rows
 
 

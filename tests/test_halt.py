@@ -114,35 +114,33 @@ def test_windows_needs_two_en_edges_and_whole_cycles():
 
 # Neighbours
 
-def test_against_neighbours_known_answer():
-    print("neighbours: a window 30 ps long and the next 5 ps long, against windows 2 either side")
+def test_against_reference_known_answer():
+    print("reference: a window 30 ps long and the next 5 ps long, against two normal windows")
     lengths = np.array([100, 90, 131, 106, 102, 100]) * PS
-    rows = halt.against_neighbours(lengths, [2])
+    rows = halt.against_reference(lengths, [2], [0, 4])
     assert rows[0][0] == 2
     assert rows[0][1] == pytest.approx(30 * PS)
     assert rows[0][2] == pytest.approx(5 * PS)
 
 
-def test_against_neighbours_other_reference():
-    lengths = np.array([100, 90, 131, 106, 102, 100]) * PS
-    rows = halt.against_neighbours(lengths, [2], around=(1, 3))
-    assert rows[0][1] == pytest.approx(36 * PS)
+def test_against_reference_sign_kept_in_both_orders():
+    lengths = np.array([100, 70, 100, 100, 130, 100]) * PS
+    assert halt.against_reference(lengths, [1], [0, 2])[0][1] == pytest.approx(-30 * PS)
+    assert halt.against_reference(lengths, [4, 1], [5, 3])[0][1] == pytest.approx(30 * PS)
+    assert halt.against_reference(lengths, [4, 1], [5, 3])[1][1] == pytest.approx(-30 * PS)
 
 
-def test_against_neighbours_sign_kept():
-    lengths = np.array([100, 100, 70, 100, 100, 100]) * PS
-    assert halt.against_neighbours(lengths, [2])[0][1] == pytest.approx(-30 * PS)
-
-
-def test_against_neighbours_needs_both_sides():
-    with pytest.raises(ValueError):
-        halt.against_neighbours([1.0, 2.0, 3.0, 4.0, 5.0], [1])
-    with pytest.raises(ValueError):
-        halt.against_neighbours([1.0, 2.0, 3.0, 4.0, 5.0], [3])
-    with pytest.raises(ValueError):
-        halt.against_neighbours([1.0, 2.0, 3.0, float("nan"), 5.0], [2])
-    with pytest.raises(ValueError):
-        halt.against_neighbours([1.0, 2.0, 3.0, 4.0, 5.0], [2], around=(0, 2))
+def test_against_reference_refuses_bad_windows():
+    with pytest.raises(ValueError, match="no reference"):
+        halt.against_reference([1.0, 2.0, 3.0], [1], [])
+    with pytest.raises(ValueError, match="outside"):
+        halt.against_reference([1.0, 2.0, 3.0], [1], [3])
+    with pytest.raises(ValueError, match="also a reference"):
+        halt.against_reference([1.0, 2.0, 3.0], [1], [0, 1])
+    with pytest.raises(ValueError, match="no next"):
+        halt.against_reference([1.0, 2.0, 3.0], [2], [0])
+    with pytest.raises(ValueError, match="finite"):
+        halt.against_reference([1.0, float("nan"), 3.0], [1], [0])
 
 
 # Fits
