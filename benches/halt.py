@@ -31,6 +31,7 @@ SETTLE = 3
 NORMAL_AFTER = 3
 # Below this halt a window counts as near lock in the linear fit
 NEAR_LOCK = 130e-12
+SETTLED_CYCLE = 5
 
 # Calibration to a code whose windows come a few ps early
 TARGET_HALT = 8e-12
@@ -120,6 +121,12 @@ def read_windows(data, vdd, restarts):
         raise BenchError(f"en rose {delay.min() * 1e12:.0f} to {delay.max() * 1e12:.0f} ps after its restart edge")
     found = halt.windows(en_rise, g_fall, r_rise, RATIO)
     found["en_delay"] = delay[:-1]
+
+    # Split the first and a settled cycle into the gate and the two stages after it
+    g_rise = measure.crossings(t, data["v(xpll.g)"], vdd / 2, "rise")
+    r_fall = measure.crossings(t, data["v(xpll.r)"], vdd / 2, "fall")
+    for key, cycle in (("first_stages", 1), ("settled_stages", SETTLED_CYCLE)):
+        found[key] = halt.stage_delays(found["start"], g_fall, r_fall, g_rise, r_rise, cycle)
     found["levels"] = {node: np.interp(found["en"], t, data[f"v({node})"]) for node in NODES if f"v({node})" in data}
     return found
 
@@ -214,6 +221,8 @@ def table(found, delays):
                      "arrival_ps": (found["en_delay"][index] - found["halt"][index]) * 1e12,
                      "start_delay_ps": found["start_delay"][index] * 1e12, "length_ps": found["length"][index] * 1e12,
                      "total_ps": found["total"][index] * 1e12, "first_period_ps": found["periods"][index][0] * 1e12,
+                     "first_stages_ps": (found["first_stages"][index] * 1e12).tolist(),
+                     "settled_stages_ps": (found["settled_stages"][index] * 1e12).tolist(),
                      "levels": {node: float(found["levels"][node][index]) for node in found["levels"]}})
     return rows
 
@@ -319,7 +328,8 @@ def analyse(results, plans):
             changes.append(change)
             log(f"{name}: halt {change['halt_ps']:.0f} ps moves the length by {change['length_ps']:+.2f} ps "
                 f"(next {change['length_next_ps']:+.2f}), en to arrival by {change['total_ps']:+.2f} ps "
-                f"(next {change['total_next_ps']:+.2f}), against clean windows {halted}")
+                f"(next {change['total_next_ps']:+.2f}), against clean windows {halted}; first cycle "
+                + ", ".join(f"{part * 1e12:.1f}" for part in found["first_stages"][index]) + " ps")
 
         # Cycle periods of the clean windows that halted, and the first period of those that came late
         profiles += [found["periods"][index] for index in halted]
@@ -333,6 +343,12 @@ def analyse(results, plans):
     summary["clean_periods_ps"] = (mean * 1e12).tolist()
     summary["clean_spread_ps"] = (spread * 1e12).tolist()
     summary["late_first_periods_ps"] = [value * 1e12 for value in late_first]
+    for key in ("first_stages", "settled_stages"):
+        parts = np.mean([results[name][key][index] for name in results
+                         for index in summary["runs"][name]["halted_windows"]], axis=0)
+        summary[f"clean_{key}_ps"] = (parts * 1e12).tolist()
+        log(f"{key.replace('_', ' ')} of the clean windows that halted (g fall to r fall, r fall to g rise, "
+            "g rise to r rise, r rise to g fall): " + ", ".join(f"{part * 1e12:.1f}" for part in parts) + " ps")
     log(f"cycle periods over {len(profiles)} clean windows that halted (ps): "
         + ", ".join(f"{p * 1e12:.2f}" for p in mean))
     if late_first:

@@ -197,6 +197,34 @@ def rise_and_fall_fit(halts, values, shortest=5e-12, longest=20e-9, apart=4):
             "rms": rms, "resolved": bool(resolved)}
 
 
+def stage_delays(starts, g_fall, r_fall, g_rise, r_rise, cycle):
+    """The four parts of cycle (1 for the first) of each window opened at starts, one row a window.
+
+    The columns are g fall to r fall (stages 2 and 3), r fall to g rise
+    (the restart gate), g rise to r rise (stages 2 and 3) and r rise to the
+    next g fall (the restart gate).
+    """
+    starts = _edges(starts, "starts")
+    edges = {name: _edges(values, name) for name, values in
+             (("g_fall", g_fall), ("r_fall", r_fall), ("g_rise", g_rise), ("r_rise", r_rise))}
+    if int(cycle) != cycle or cycle < 1:
+        raise ValueError(f"cycle must be a whole number of at least 1, not {cycle!r}")
+    rows = []
+    for start in starts:
+        index = np.searchsorted(edges["g_fall"], start)
+        if index + int(cycle) >= len(edges["g_fall"]) or abs(edges["g_fall"][index] - start) > 1e-15:
+            raise ValueError(f"the window at {start:.4e} s has no g fall at its start or too few after it")
+        time = edges["g_fall"][index + int(cycle) - 1]
+        marks = [time]
+        for name in ("r_fall", "g_rise", "r_rise", "g_fall"):
+            following = np.searchsorted(edges[name], marks[-1], side="right")
+            if following == len(edges[name]):
+                raise ValueError(f"the window at {start:.4e} s has no {name.replace('_', ' ')} in cycle {cycle}")
+            marks.append(edges[name][following])
+        rows.append(np.diff(marks))
+    return np.array(rows)
+
+
 def cycle_profile(periods):
     """Mean and standard deviation of each cycle's period over the windows given, one row a window."""
     periods = np.asarray(periods, dtype=float)

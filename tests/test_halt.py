@@ -220,6 +220,53 @@ def test_fits_refuse_bad_points(fit):
         fit([0.0, 0.1 * NS, 0.2 * NS], [1.0, 2.0])
 
 
+# Stage delays
+
+def stages(starts, parts, cycles=3):
+    """g and r edges of windows at starts, each cycle split into parts (s)."""
+    edges = {"g_fall": [], "r_fall": [], "g_rise": [], "r_rise": []}
+    for start in starts:
+        time = start
+        for _ in range(cycles):
+            for name, part in zip(("g_fall", "r_fall", "g_rise", "r_rise"), (0.0, *parts[:3])):
+                time += part
+                edges[name].append(time)
+            time += parts[3]
+    return {name: np.array(values) for name, values in edges.items()}
+
+
+def test_stage_delays_known_answer():
+    print("stages: 320, 290, 310 and 80 ps in every cycle")
+    parts = np.array([320, 290, 310, 80]) * PS
+    edges = stages([10 * NS, 20 * NS], parts)
+    for cycle in (1, 2):
+        found = halt.stage_delays([10 * NS, 20 * NS], edges["g_fall"], edges["r_fall"], edges["g_rise"],
+                                  edges["r_rise"], cycle)
+        assert found == pytest.approx(np.tile(parts, (2, 1)))
+
+
+def test_stage_delays_do_not_swap_edges():
+    parts = np.array([360, 290, 310, 80]) * PS
+    edges = stages([10 * NS], parts)
+    found = halt.stage_delays([10 * NS], edges["g_fall"], edges["r_fall"], edges["g_rise"], edges["r_rise"], 1)
+    assert found[0][0] == pytest.approx(360 * PS)
+    assert found[0][2] == pytest.approx(310 * PS)
+
+
+def test_stage_delays_refuse_bad_input():
+    parts = np.array([320, 290, 310, 80]) * PS
+    edges = stages([10 * NS], parts)
+    arguments = [edges["g_fall"], edges["r_fall"], edges["g_rise"], edges["r_rise"]]
+    with pytest.raises(ValueError, match="no g fall at its start"):
+        halt.stage_delays([10.1 * NS], *arguments, 1)
+    with pytest.raises(ValueError, match="too few"):
+        halt.stage_delays([10 * NS], *arguments, 3)
+    with pytest.raises(ValueError, match="increasing"):
+        halt.stage_delays([10 * NS], edges["g_fall"][::-1], *arguments[1:], 1)
+    with pytest.raises(ValueError, match="whole number"):
+        halt.stage_delays([10 * NS], *arguments, 0)
+
+
 # Cycle profile
 
 def test_cycle_profile_known_answer():
