@@ -32,6 +32,8 @@ NORMAL_AFTER = 3
 # Below this halt a window counts as near lock in the linear fit
 NEAR_LOCK = 130e-12
 SETTLED_CYCLE = 5
+# Arrivals this close to the clean windows' give the restart-to-en slope
+EN_SPAN = 100e-12
 
 # Calibration to a code whose windows come a few ps early
 TARGET_HALT = 8e-12
@@ -383,6 +385,31 @@ def analyse(results, plans):
         figures.update({f"{key}_rise_ps": both["rise"] * 1e12, f"{key}_fast_ps": both["fast"] * 1e12,
                         f"{key}_fall_ps": both["fall"] * 1e12, f"{key}_slow_ps": both["slow"] * 1e12,
                         f"{key}_fit_rms_ps": both["rms"] * 1e12, f"{key}_near_lock_ps_per_ns": slope * 1e3})
+
+    # Windows after a long one, against the others at their own halt
+    order = np.argsort(points[:, 0])
+    misses = []
+    for name, found in results.items():
+        for index, kind in kinds(len(found["start"]), plans[name][0]).items():
+            if kind == "after" and found["halt"][index] >= 0:
+                misses.append([found[key][index] - np.interp(found["halt"][index], points[order, 0], points[order, column])
+                               for key, column in (("length", 1), ("total", 2))])
+    if misses:
+        worst = np.max(np.abs(misses), axis=0)
+        log(f"{len(misses)} windows after a long one lie within {worst[0] * 1e12:.2f} ps in length and "
+            f"{worst[1] * 1e12:.2f} ps from en to arrival of the others at their own halt")
+        figures.update({"after_length_miss_ps": worst[0] * 1e12, "after_total_miss_ps": worst[1] * 1e12})
+
+    # Restart to en against the ring's arrival, near the clean windows' arrival
+    arrivals = np.array([(found["en_delay"][index] - found["halt"][index], found["en_delay"][index])
+                         for name, found in results.items() for index in kinds(len(found["start"]), plans[name][0])])
+    centre = np.mean([results[name]["en_delay"][index] - results[name]["halt"][index] for name in results
+                      for index in summary["runs"][name]["halted_windows"]])
+    near = np.abs(arrivals[:, 0] - centre) <= EN_SPAN
+    slope = float(np.polyfit(arrivals[near, 0], arrivals[near, 1], 1)[0])
+    log(f"restart to en moves {slope:+.3f} ps a ps of arrival over {near.sum()} windows within "
+        f"{EN_SPAN * 1e12:.0f} ps of the clean arrival")
+    figures["en_delay_per_arrival"] = slope
     return summary, figures
 
 
