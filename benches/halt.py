@@ -405,9 +405,9 @@ def analyse(results, plans):
                          for name, found in results.items() for index in kinds(len(found["start"]), plans[name][0])])
     centre = np.mean([results[name]["en_delay"][index] - results[name]["halt"][index] for name in results
                       for index in summary["runs"][name]["halted_windows"]])
-    near = np.abs(arrivals[:, 0] - centre) <= EN_SPAN
-    slope = float(np.polyfit(arrivals[near, 0], arrivals[near, 1], 1)[0])
-    log(f"restart to en moves {slope:+.3f} ps a ps of arrival over {near.sum()} windows within "
+    close = np.abs(arrivals[:, 0] - centre) <= EN_SPAN
+    slope = float(np.polyfit(arrivals[close, 0], arrivals[close, 1], 1)[0])
+    log(f"restart to en moves {slope:+.3f} ps a ps of arrival over {close.sum()} windows within "
         f"{EN_SPAN * 1e12:.0f} ps of the clean arrival")
     figures["en_delay_per_arrival"] = slope
     return summary, figures
