@@ -425,7 +425,7 @@ WHOLE_RESET = 12.4e-9
 
 
 def whole_deck(environment, title, band, trim, schedule, stop, freerun=False, probes=WHOLE_PROBES, name="whole",
-               reference=REFERENCE, ratio=20, until=None):
+               reference=REFERENCE, ratio=20, until=None, step=None):
     """The whole transistor deck with the logic replaced by sources.
 
     schedule lists (time, code) changes of the DAC code, the first at 0.
@@ -434,10 +434,10 @@ def whole_deck(environment, title, band, trim, schedule, stop, freerun=False, pr
     reference is the reference source's waveform, with {vdd} for the supply.
     until is (condition, not_before, after): the run ends after seconds past
     the first time from not_before on that the ngspice condition holds, or
-    at stop.
+    at stop. step is the largest time step, STEPS_PER_CYCLE a ns unless given.
     """
     vdd = environment["vdd"]
-    step = 1e-9 / STEPS_PER_CYCLE
+    step = step or 1e-9 / STEPS_PER_CYCLE
     edge = 50e-12
     lines = [f"* Whole deck, {title}",
              *includes(environment, kit_cells=False),
