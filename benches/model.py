@@ -287,7 +287,7 @@ def tune(environment, for_loop):
 def plant_of(ring, deck):
     """The plant's figures from the held staircase: detector offset, overrun threshold and gate table."""
     return {"offset": -deck["threshold"], "trim_step": 0.0, "trim_centre": TRIM_CENTRE,
-            "overrun": deck["overrun"], "gate": deck["gate"]}
+            "overrun": deck["overrun"], "gate": deck["gate"], "lengthen": deck["offset"]}
 
 
 def measure_model(environment, point, ring, bands, deck, jitter):
@@ -557,28 +557,28 @@ def run_loop(environment, point, ring, band):
     results["late"] = (None, recovery(runs["late"], environment["vdd"], +1)[0])
     figures, _ = results["early"]
 
-    # The model from the same presets, in codes from its own calibrated code, without jitter as the deck has none.
-    # Its free-running lock code leaves out the gate's delay near lock, which the deck's calibration holds.
+    # The model without jitter, as the deck has none. Its plant holds the held windows' own length, so its
+    # codes are the deck's; its calibrated code is printed beside the deck's as a check
     plant = Plant(ring, **plant_of(ring, deck))
     calibrated = int(round(logic_model.calibrated_code(plant, band)))
-    log(f"calibrated code {calibrated} in the model, free-running lock code {logic_model.lock_code(plant, band)}")
+    log(f"calibrated code {calibrated} in the model against {code} in the loop deck")
+
     # The logic has moved the code before the launch window ends, and that window runs short after rst,
     # so both start from the deck's state at the end of the launch window: its error, and the code of
     # the next window
     model_counts, transistor, compared = {}, {}, {}
-    for start, preset in presets.items():
+    for start in presets:
         deck_trace = results[start][1]
         direction = -1 if start == "early" else 1
         transistor[start] = measure.updates_to_turn(deck_trace["code"][1:], direction)
         plant = Plant(ring, **plant_of(ring, deck))
         plant.error, plant.halted = deck_trace["error_ps"][0] * 1e-12, False
-        model_counts[start], trace = logic_model.updates_to_recover(
-            plant, band, calibrated, preset=calibrated + deck_trace["code"][1] - code)
+        model_counts[start], trace = logic_model.updates_to_recover(plant, band, code, preset=deck_trace["code"][1])
         restarts, launch = windows.restart_edges(runs[start], environment["vdd"])
         compared[start] = side_by_side(deck_trace, trace, int(round((restarts[0] - launch) / WINDOW)))
-        log(f"{start} start, window: transistor error ps (code) | model error ps (code, relative to calibration)")
+        log(f"{start} start, window: transistor error ps (code) | model error ps (code), codes from {code}")
         for row in compared[start][:30]:
-            model_text = (f"{row['model_ps']:7.1f} ({row['model_code'] - calibrated:+d})" if "model_ps" in row else "")
+            model_text = (f"{row['model_ps']:7.1f} ({row['model_code'] - code:+d})" if "model_ps" in row else "")
             log(f"  {row['window']:3d}: {row['transistor_ps']:7.1f} ({row['transistor_code'] - code:+d}) | {model_text}")
     log(f"updates to the turn: transistors {transistor}, model {model_counts}")
     figures.update({f"updates_{start}": count for start, count in transistor.items()})

@@ -88,7 +88,10 @@ class Plant:
     shorter, about a third of the lateness. gate gives c as a table
     (errors, delays), held at its early end and extended along its last
     slope past its late end, since c keeps falling with lateness; without
-    it c is zero, which is the plant of the design review. The logic moves dac and band on
+    it c is zero, which is the plant of the design review. A restarted
+    window that waited long runs lengthen longer than ratio free-running
+    periods, from the gate's start delay and the first cycle, so the
+    plant's codes are the deck's own. The logic moves dac and band on
     the mid-window reference edge, so window() takes the codes in force at
     the window's end, and the first half of the window runs at those of the
     previous call: 1 / f is the mean of the two periods. A window whose error passes
@@ -108,7 +111,7 @@ class Plant:
     """
 
     def __init__(self, ring, offset=0.0, trim_step=3.5e-12, trim_centre=16, overrun=0.3e-9, jitter=0.0, seed=1,
-                 cal_noise=0.5e-12, gate=None):
+                 cal_noise=0.5e-12, gate=None, lengthen=0.0):
         if not isinstance(ring, Ring):
             raise TypeError("ring must be a Ring")
         self.ring = ring
@@ -118,6 +121,7 @@ class Plant:
         self.overrun = _finite(overrun, "overrun")
         self.jitter = _finite(jitter, "jitter")
         self.cal_noise = _finite(cal_noise, "cal_noise")
+        self.lengthen = _finite(lengthen, "lengthen")
         if self.overrun <= 0:
             raise ValueError("overrun threshold must be positive")
         if self.jitter < 0 or self.cal_noise < 0:
@@ -149,7 +153,7 @@ class Plant:
         period = 1 / self.ring.frequency(band, dac)
         if previous is not None:
             period = (period + 1 / self.ring.frequency(previous[1], previous[0])) / 2
-        return ratio * period - WINDOW
+        return ratio * period - WINDOW + self.lengthen
 
     def gate_delay(self, error):
         """c(x): the gate's extra delay at restart error x, s."""

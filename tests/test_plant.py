@@ -278,3 +278,14 @@ def test_plant_refuses_bad_parameters():
         Plant({3: [1e9, 1.1e9]})
     with pytest.raises(ValueError):
         Plant(ring).window(0, 3, 19.5, 16)
+
+
+def test_lengthen_moves_every_window_by_the_same_time():
+    # a restarted window 90 ps longer than the free-running tuning puts the plant's lock that much later
+    plain = Plant(ring_at(-100), overrun=1e-9)
+    longer = Plant(ring_at(-100), overrun=1e-9, lengthen=90 * PS)
+    plain.window(0, 3, RATIO, 16)
+    longer.window(0, 3, RATIO, 16)
+    assert plain.error / PS == pytest.approx(-100) and longer.error / PS == pytest.approx(-10)
+    with pytest.raises(ValueError):
+        Plant(ring_at(0), lengthen=float("inf"))

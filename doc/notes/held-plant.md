@@ -4,13 +4,15 @@ The model's detector threshold, overrun threshold and gate table come from a sta
 
 ## Reading
 
-The staircase now holds each code for a whole window. The code is set 1.5 ns after the restart edge that opens the window, after g has fallen there, and the row of a window is the restart error at the edge that ends it. The windows are counted from the restart edge that launches the ring after rst, and the first two are dropped (`model/windows.py`, `settled`). The run holds two dropped and two far-early windows 176 ps early of lock, early stairs 66, 44, 26, 13 and 4 ps early of lock, and late stairs that start at lock and fall 2 codes a window at first, a sixth more with every window. The run ends 5 ns after the first overrun flag, once that window's decision has been read (an ngspice `stop when` breakpoint, then `resume` for the 5 ns).
+The staircase now holds each code for a whole window. The code is set 1.5 ns after the restart edge that opens the window, after g has fallen there, and the row of a window is the restart error at the edge that ends it. The windows are counted from the restart edge that launches the ring after rst, and the first two are dropped (`model/windows.py`, `settled`). The run holds two dropped and two far-early windows 176 ps early of lock, early stairs 35, 26, 18 and 9 ps early of lock, and late stairs that start at lock and fall one code a window. The run ends 5 ns after the first overrun flag, once that window's decision has been read (an ngspice `stop when` breakpoint, then `resume` for the 5 ns).
+
+The early stairs move the code by 2 codes a window because a larger move disturbs the window it opens. In the tt staircase below, the window after a move of 5 codes (320 to 315) ended 81 ps later than the one before it, where the tuning gives 22 ps, and the windows after it fell back on the smooth curve. The staircase's c(x) therefore takes no point from a window whose code moved more than 2 codes. Late stairs of one code close on the overrun by steps of about 10 ps of error, because a window after a late one ends about a third of the lateness sooner.
 
 The staircase is centred on the held lock, not on the free-running lock code. A restarted window lasts longer than 20 free-running periods, so the held lock lies 16 to 25 codes above the free-running lock code. A probe run holds the free-running lock code plus 40, where every window is early and carries nothing, and corrects that code by the mean window-length error of its windows 3 to 5. The loop bench uses its first calibration run, held at the same code in the loop deck, for the same purpose.
 
 ## Held plant at each corner
 
-Each entry gives code, restart error in ps, the detector's decision (e early, l late, o overrun) and the time en was low before the window's en rise, in ps. The windows are in run order, and the first two of each run are the dropped ones. The runs were on the schematic: `signoff sim signoff/pll.toml loop --corner tt` and `... model --corner ss_hot` on commit 07cc776, and `... model --corner ff_cold` on commit 9b205bc, whose staircases differ from the present one only in their late stairs.
+Each entry gives code, restart error in ps, the detector's decision (e early, l late, o overrun) and the time en was low before the window's en rise, in ps. The windows are in run order, and the first two of each run are the dropped ones. The runs were on the schematic: `signoff sim signoff/pll.toml loop --corner tt` and `... model --corner ss_hot` on commit 07cc776, and `... model --corner ff_cold` on commit 9b205bc. Their staircases stepped from 66 ps early of lock in larger moves and had late stairs of 2 codes.
 
 | Corner | Probe (code: windows 1 to 5) | Held lock | Free-running lock |
 |---|---|---|---|
@@ -34,4 +36,4 @@ The overrun flag sets between 118.6 and 146.3 ps late at tt. en stays low for ab
 
 ## Memory of the halt
 
-The windows held at one code do not settle at once after the launch. At ss_hot the probe's windows 2 to 5 ran -27.2, -77.7, -60.9 and -67.0 ps, and in the staircase the window at code 120 came 43 ps earlier than the one at code 124 before it, although a lower code slows the ring. Both follow the halt before the window: a window that follows a longer halt runs longer. At ss_hot about a third of a ps of length comes back for every ps of halt, at tt much less, and at ff_cold the probe's windows settle within 1 ps from the second on. Ring halt memory (`doc/notes/ring-halt-memory.md`) measures it with delayed restart edges.
+The windows held at one code do not settle at once after the launch. At ss_hot the probe's windows 2 to 5 ran -27.2, -77.7, -60.9 and -67.0 ps, a ringing that follows the halt before each window. With delayed restart edges at one held code (Ring: memory of the halt before a window), the time from en to the ring's arrival grows by about 0.18 ps for every ps of halt below 130 ps at ss_hot and 0.04 ps at tt, and the memory lasts one window. At ff_cold the probe's windows settle within 1 ps from the second on. The staircase's larger code moves add the DAC's settling to this, as at code 120 at ss_hot, which came 43 ps earlier than code 124 before it. The plant carries the halt's part through c(x), which is read end to end, as a function of the error before, whose halt is -x. The DAC's part is kept out of c(x) by taking no point after a move of more than 2 codes, because the loop moves the code by one a window.
