@@ -252,12 +252,15 @@ def window_jitter(environment, band, code, stand_in_ps):
     return float(estimate["window_jitter_ps"]) * 1e-12, float(estimate["rj_ps"])
 
 
-def relock_band(ring, bands):
-    """The measured band holding both 1000 and 950 MHz whose codes for them lie nearest its middle."""
+def relock_band(ring, bands, lengthen=0.0):
+    """The measured band holding both 1000 and 950 MHz whose codes for them lie nearest its middle.
+
+    lengthen is how much longer a restarted window runs than the free-running periods (s).
+    """
     best = None
     for band in bands:
         try:
-            codes = [ring.code_for(band, ratio / WINDOW) for ratio in (RATIO, RELOCK_RATIO)]
+            codes = [ring.code_for(band, ratio / (WINDOW - lengthen)) for ratio in (RATIO, RELOCK_RATIO)]
         except ValueError:
             continue
         distance = abs(sum(codes) / 2 - TOP_CODE / 2)
@@ -310,7 +313,7 @@ def measure_model(environment, point, ring, bands, deck, jitter):
     wait, scores = logic_model.choose_wait(Plant(ring, **plant_figures, jitter=jitter), band, lock)
     log(f"target wait {wait * 1e12:.1f} ps, rms restart error {scores[wait] * 1e12:.2f} ps")
     trimmed = {**plant_figures, "offset": wait}
-    target_band = relock_band(ring, bands)
+    target_band = relock_band(ring, bands, plant_figures["lengthen"])
     start = logic_model.lock_code(Plant(ring, **trimmed), target_band)
     relocks = [logic_model.relock(Plant(ring, **trimmed, jitter=jitter, seed=seed), target_band, start)[0]
                for seed in range(1, RELOCK_SEEDS + 1)]

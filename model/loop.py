@@ -129,8 +129,8 @@ def step_at(plant, band, code, ratio=20):
 
 
 def lock_code(plant, band, ratio=20):
-    """Code, rounded, at which band runs ratio cycles in one window."""
-    return int(round(plant.ring.code_for(band, ratio / WINDOW)))
+    """Code, rounded, at which a window of ratio cycles in band, lengthened as the plant's are, lasts WINDOW."""
+    return int(round(plant.ring.code_for(band, ratio / (WINDOW - plant.lengthen))))
 
 
 def calibrated_code(plant, band, ratio=20, windows=8):

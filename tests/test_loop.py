@@ -233,3 +233,13 @@ def test_calibrated_code_refuses_an_unreachable_ratio():
         loop.calibrated_code(linear_plant(), 3, windows=2)
     with pytest.raises(ValueError):
         loop.calibrated_code(linear_plant(), 5)
+
+
+def test_lock_code_holds_the_lengthened_window():
+    # windows 20 ps longer than the free-running tuning lock 4 codes higher at 5 ps a code
+    plant = linear_plant(step_ps=5.0)
+    assert loop.lock_code(plant, 3) == 500
+    plant.lengthen = 20 * PS
+    assert loop.lock_code(plant, 3) == 504
+    plant.lengthen = -20 * PS
+    assert loop.lock_code(plant, 3) == 496
