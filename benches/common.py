@@ -545,3 +545,21 @@ def run_whole(environment, name, text):
     """Run a whole deck written by whole_deck and return its wrdata columns."""
     run(environment, name, text)
     return measure.read_wrdata(environment["dir"] / f"{name}.txt")
+
+
+FREERUN_SKIP = 4
+FREERUN_CYCLES = 12
+
+
+def freerun_frequency(environment, band, code, frequency_guess, trim, name, step=None):
+    """Frequency of g with the ring running free in the whole deck, from the g falls after the first few."""
+    stop = FREERUN_START + (FREERUN_SKIP + FREERUN_CYCLES + 4) * 1.3 / frequency_guess
+    deck = whole_deck(environment, f"free-running ring, band {band}, code {code}", band, trim, [(0, code)], stop,
+                      freerun=True, probes=["v(xpll.g)"], name=name, step=step)
+    data = run_whole(environment, name, deck)
+    edges = measure.crossings(data["time"], data["v(xpll.g)"], environment["vdd"] / 2, "fall")
+    edges = edges[edges > FREERUN_START]
+    needed = FREERUN_SKIP + FREERUN_CYCLES + 1
+    if len(edges) < needed:
+        raise BenchError(f"{name} has {len(edges)} g falls in freerun, {needed} needed")
+    return measure.frequency(edges[FREERUN_SKIP:needed])

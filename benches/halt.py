@@ -40,8 +40,6 @@ TARGET_HALT = 8e-12
 HALT_RANGE = (2e-12, 20e-12)
 CALIBRATIONS = 4
 CALIBRATION_WINDOWS = 6
-FREERUN_SKIP = 4
-FREERUN_CYCLES = 12
 FREERUN_OFFSET = 80
 # A window from en to arrival ran 80 ps longer than 20 free-running periods at tt (code 309)
 WINDOWED_EXCESS = 80e-12
@@ -135,17 +133,7 @@ def read_windows(data, vdd, restarts):
 
 def freerun_period(environment, band, code, guess):
     """The whole deck's free-running period at code, from g falls."""
-    stop = common.FREERUN_START + (FREERUN_SKIP + FREERUN_CYCLES + 4) * 1.3 * guess
-    name = f"halt_freerun_{code}"
-    deck = common.whole_deck(environment, f"free-running ring, band {band}, code {code}", band, TRIM, [(0, code)],
-                             stop, freerun=True, probes=["v(xpll.g)"], name=name, step=STEP)
-    data = common.run_whole(environment, name, deck)
-    edges = measure.crossings(data["time"], data["v(xpll.g)"], environment["vdd"] / 2, "fall")
-    edges = edges[edges > common.FREERUN_START]
-    needed = FREERUN_SKIP + FREERUN_CYCLES + 1
-    if len(edges) < needed:
-        raise BenchError(f"{name} has {len(edges)} g falls in freerun, {needed} needed")
-    return 1 / measure.frequency(edges[FREERUN_SKIP:needed])
+    return 1 / common.freerun_frequency(environment, band, code, 1 / guess, TRIM, f"halt_freerun_{code}", step=STEP)
 
 
 def first_guess(environment, band, code):

@@ -54,8 +54,6 @@ RESET = 15e-9
 
 # Block runs of the model
 TRIM_CENTRE = 16
-FREERUN_SKIP = 4
-FREERUN_CYCLES = 12
 SAMPLE_AFTER = windows.SAMPLE_AFTER
 # The whole deck releases rst before its 12 ns reference edge, so the ring launches at 32 ns.
 # A code is set just after the restart edge that opens its window, once g has fallen there
@@ -86,21 +84,6 @@ REVERSAL = re.compile(r"Error: time reversal \([^)]*\) in Icarus Shim VPI!")
 log = common.logger("model")
 
 
-def freerun_frequency(environment, band, code, frequency_guess):
-    """Frequency of g with the ring running free in the whole deck."""
-    stop = common.FREERUN_START + (FREERUN_SKIP + FREERUN_CYCLES + 4) * 1.3 / frequency_guess
-    name = f"model_freerun_{band}_{code}"
-    deck = common.whole_deck(environment, f"free-running ring, band {band}, code {code}", band, TRIM_CENTRE,
-                             [(0, code)], stop, freerun=True, probes=["v(xpll.g)"], name=name)
-    data = common.run_whole(environment, name, deck)
-    edges = measure.crossings(data["time"], data["v(xpll.g)"], environment["vdd"] / 2, "fall")
-    edges = edges[edges > common.FREERUN_START]
-    needed = FREERUN_SKIP + FREERUN_CYCLES + 1
-    if len(edges) < needed:
-        raise BenchError(f"{name} has {len(edges)} g edges in freerun, {needed} needed")
-    return measure.frequency(edges[FREERUN_SKIP:needed])
-
-
 def whole_deck_ring(environment, point, bands):
     """The ring's tuning in the whole deck, from freerun runs at the fit codes and the DC currents."""
     points = [(band, code) for band in bands for code in FIT_CODES]
@@ -110,7 +93,8 @@ def whole_deck_ring(environment, point, bands):
                for band in bands}
     frequencies = {}
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
-        jobs = {(band, code): pool.submit(freerun_frequency, environment, band, code, guesses[band])
+        jobs = {(band, code): pool.submit(common.freerun_frequency, environment, band, code, guesses[band], TRIM_CENTRE,
+                                                f"model_freerun_{band}_{code}")
                 for band, code in points}
         for key, job in jobs.items():
             frequencies[key] = job.result()
@@ -302,7 +286,6 @@ def measure_model(environment, point, ring, bands, deck, jitter):
     band, code = point["band"], point["code"]
     lock_step = logic_model.step_at(Plant(ring), band, deck["lock"])
     log(f"window-end step {lock_step * 1e12:.2f} ps a code at code {deck['lock']} in the free-running tuning")
-    log(f"gate table (ps): " + ", ".join(f"{x * 1e12:.1f}:{c * 1e12:.1f}" for x, c in zip(*deck["gate"])))
 
     jitter, rj_ps = jitter
 
@@ -329,7 +312,7 @@ def measure_model(environment, point, ring, bands, deck, jitter):
         figures["rj_ps"] = rj_ps
     summary = {"corner": environment["corner"], "point": {"band": band, "code": code, "step_ps": point["step_ps"]},
                "plant": {"offset": plant_figures["offset"], "overrun": plant_figures["overrun"],
-                         "gate": [list(column) for column in deck["gate"]], "offset": deck["offset"],
+                         "gate": [list(column) for column in deck["gate"]], "lengthen": deck["offset"],
                          "start_delays": [list(column) for column in deck["start_delays"]], "waited": deck["waited"]},
                "resolution_ps": {"threshold": deck["threshold_resolution"] * 1e12,
                                  "overrun": deck["overrun_resolution"] * 1e12},
