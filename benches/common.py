@@ -11,7 +11,8 @@ from pathlib import Path
 import numpy as np
 
 from model import measure
-from model.tuning import BANDS, FIT_CODES, TARGET, code_gain, gain_fits, live_bands, pick_1ghz
+from model.tuning import (BANDS, FIT_CODES, MID_CODE, TARGET, code_gain, expected_periods, gain_fits, live_bands,
+                          pick_1ghz)
 
 KIT_CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
@@ -184,6 +185,7 @@ EN_RISE = 0.5e-9
 SKIPPED_EDGES = 2
 MEASURED_CYCLES = 10
 STEPS_PER_CYCLE = 50
+SHORT_RUN_PERIODS = 15
 
 # Next-stage gates on g (buffer, prescaler, counter) and r (detector, restart)
 LOAD_G = "12f"
@@ -201,6 +203,17 @@ def bit_params(code, band):
 
 def set_bits(code, band):
     return [f"alterparam {name}={value}" for name, value in bit_params(code, band).items()] + ["reset"]
+
+
+def alter_bits(code, band, vdd):
+    """Control lines that set the code and band bits on their sources.
+
+    Use these between analyses in place of set_bits, whose reset parses the
+    whole deck again. An altered source takes effect at the next analysis
+    and gives the same operating point and waveform.
+    """
+    sources = [f"vdac{bit}src" for bit in range(9, -1, -1)] + [f"vband{bit}src" for bit in range(4, -1, -1)]
+    return [f"alter {source} dc = {value * vdd}" for source, value in zip(sources, bit_params(code, band).values())]
 
 
 def ring_deck(environment, title, body, code=0, band=0, options=""):
@@ -259,12 +272,16 @@ def ring_deck(environment, title, body, code=0, band=0, options=""):
     return "\n".join(lines)
 
 
-def transient_lines(code, band, period, name, margin=1.3):
+def run_stop(period, margin=1.3):
+    """End of a ring run whose period is roughly known, with room for the edges it needs."""
+    return EN_RISE + (SKIPPED_EDGES + MEASURED_CYCLES + 3) * period * margin
+
+
+def transient_lines(code, band, vdd, period, stop, name):
     step = period / STEPS_PER_CYCLE
-    stop = EN_RISE + (SKIPPED_EDGES + MEASURED_CYCLES + 3) * period * margin
-    return set_bits(code, band) + [f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
-                                   f"wrdata {name} v(r)",
-                                   "destroy all"]
+    return alter_bits(code, band, vdd) + [f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
+                                          f"wrdata {name} v(r)",
+                                          "destroy all"]
 
 
 def read_r(path):
@@ -275,11 +292,13 @@ def read_r(path):
     return data["time"], data["v(r)"]
 
 
-def ring_frequency(path, vdd):
-    """Frequency of r from the rising edges after the first few."""
+def ring_frequency(path, vdd, until=None):
+    """Frequency of r from the rising edges after the first few, counting only edges before until if given."""
     time, level = read_r(path)
     edges = measure.crossings(time, level, vdd / 2, "rise")
     edges = edges[edges > EN_RISE]
+    if until is not None:
+        edges = edges[edges < until]
     needed = SKIPPED_EDGES + MEASURED_CYCLES + 1
     if len(edges) < needed:
         raise TooFewEdges(f"{path.name} has {len(edges)} r edges, {needed} needed")
@@ -314,7 +333,7 @@ def dc_currents(environment, codes):
     """
     body = []
     for code in codes:
-        body += set_bits(code, 0)
+        body += alter_bits(code, 0, environment["vdd"])
         body += ["op", "let current = i(vring)", "let voltage = v(ictl)",
                  f'echo "DC {code}"', "print current voltage", "destroy all"]
     output = run(environment, "ring_dc", ring_deck(environment, "Ring bench, DAC currents", body,
@@ -331,15 +350,29 @@ def estimate_periods(environment):
     """Rough period of every band at mid code, from the two ends of the bank.
 
     Delay grows about linearly with the band capacitance, so the period is
-    interpolated in band code.
+    interpolated in band code. The runs stop at run_stop's usual margin over
+    the guessed periods, and again at 2.5 times the guesses if that holds
+    too few edges. The time step follows the guess alone, so the edges read
+    are the same in both.
     """
-    body = []
-    for band, guess in ((0, 1e-9), (BANDS - 1, 4e-9)):
-        body += transient_lines(512, band, guess, f"ring_estimate_{band}.txt", margin=2.5)
-    run(environment, "ring_estimate", ring_deck(environment, "Ring bench, period estimate", body))
-    fast = 1 / ring_frequency(environment["dir"] / "ring_estimate_0.txt", environment["vdd"])
-    slow = 1 / ring_frequency(environment["dir"] / f"ring_estimate_{BANDS - 1}.txt", environment["vdd"])
-    return {band: fast + (slow - fast) * band / (BANDS - 1) for band in range(BANDS)}
+    vdd = environment["vdd"]
+    guesses = {0: 1e-9, BANDS - 1: 4e-9}
+    for margin in (1.3, 2.5):
+        body = ["save v(r)"]
+        limits = {}
+        for band, guess in guesses.items():
+            stop = run_stop(guess, margin)
+            limits[band] = stop - 3 * guess / STEPS_PER_CYCLE
+            body += transient_lines(MID_CODE, band, vdd, guess, stop, f"ring_estimate_{band}.txt")
+        run(environment, "ring_estimate", ring_deck(environment, "Ring bench, period estimate", body))
+        try:
+            fast, slow = (1 / ring_frequency(environment["dir"] / f"ring_estimate_{band}.txt", vdd, limits[band])
+                          for band in guesses)
+        except TooFewEdges:
+            if margin == 2.5:
+                raise
+            continue
+        return {band: fast + (slow - fast) * band / (BANDS - 1) for band in range(BANDS)}
 
 
 def currents_and_periods(environment, codes):
@@ -350,36 +383,79 @@ def currents_and_periods(environment, codes):
         return dc_job.result(), period_job.result()
 
 
-def sweep(environment, points, periods, worker, log=None):
+def short_sweep(environment, points, periods, guesses, worker):
+    """Frequencies from runs that stop SHORT_RUN_PERIODS expected periods after en rises.
+
+    Each run keeps the time step of the full run. Its last three steps are
+    not read, because ngspice shortens the final step to land on the stop
+    time, so every edge read falls on the time points of the full run.
+    Returns the frequencies and the points that lack edges, split into rings
+    that still swing and rings that have settled at a DC level.
+    """
+    vdd = environment["vdd"]
+    body = ["save v(r)"]
+    limits = {}
+    for band, code in points:
+        step = periods[band] / STEPS_PER_CYCLE
+        stop = EN_RISE + SHORT_RUN_PERIODS * guesses[(band, code)]
+        limits[(band, code)] = stop - 3 * step
+        body += transient_lines(code, band, vdd, periods[band], stop, f"ring_tran_{band}_{code}.txt")
+    run(environment, f"ring_sweep{worker}_short", ring_deck(environment, f"Ring bench, sweep {worker}, short", body))
+
+    frequencies, swinging, settled = {}, [], []
+    for band, code in points:
+        path = environment["dir"] / f"ring_tran_{band}_{code}.txt"
+        try:
+            frequencies[(band, code)] = ring_frequency(path, vdd, until=limits[(band, code)])
+        except TooFewEdges:
+            (swinging if ring_stopped(path, vdd) is None else settled).append((band, code))
+    return frequencies, swinging, settled
+
+
+def sweep(environment, points, periods, worker, log=None, guesses=None):
     """Frequencies at (band, code) points, one ngspice run for the lot.
 
     A point that ran out of edges, because its band is slower than the
     estimate, runs again in a second deck with a longer period. A ring that
     has stopped at a DC level by then is swept as 0 Hz.
+
+    guesses, the expected period at each point, add a first deck whose runs
+    stop soon after the last needed edge. The points it cannot measure go on
+    as without guesses, except that a ring already settled there goes
+    straight to the longer period.
     """
+    vdd = environment["vdd"]
     frequencies = {}
+    batches = [list(points), []]
+    if guesses is not None:
+        frequencies, swinging, settled = short_sweep(environment, points, periods, guesses, worker)
+        batches = [swinging, settled]
+        if log is not None and swinging + settled:
+            log(f"sweep {worker}: {len(swinging) + len(settled)} points again after the short run")
+
+    slow = []
     for attempt, stretch in enumerate((1, 3)):
-        body = []
+        points = slow + batches[attempt]
+        if not points:
+            continue
+        body = ["save v(r)"]
         for band, code in points:
-            body += transient_lines(code, band, periods[band] * stretch, f"ring_tran_{band}_{code}.txt")
+            period = periods[band] * stretch
+            body += transient_lines(code, band, vdd, period, run_stop(period), f"ring_tran_{band}_{code}.txt")
         run(environment, f"ring_sweep{worker}_{attempt}",
             ring_deck(environment, f"Ring bench, sweep {worker}, attempt {attempt}", body))
         slow = []
         for band, code in points:
             try:
-                frequencies[(band, code)] = ring_frequency(environment["dir"] / f"ring_tran_{band}_{code}.txt",
-                                                           environment["vdd"])
+                frequencies[(band, code)] = ring_frequency(environment["dir"] / f"ring_tran_{band}_{code}.txt", vdd)
             except TooFewEdges:
                 slow.append((band, code))
-        if not slow:
-            return frequencies
-        if log is not None and attempt == 0:
+        if log is not None and attempt == 0 and slow:
             log(f"sweep {worker}: {len(slow)} points again with a longer run")
-        points = slow
 
     # Name rings that stopped, and fail on any that still swing
-    for band, code in points:
-        level = ring_stopped(environment["dir"] / f"ring_tran_{band}_{code}.txt", environment["vdd"])
+    for band, code in slow:
+        level = ring_stopped(environment["dir"] / f"ring_tran_{band}_{code}.txt", vdd)
         if level is None:
             raise BenchError(f"band {band} at code {code} too slow to measure")
         if log is not None:
@@ -399,8 +475,10 @@ def operating_point(environment, target_hz=TARGET):
     if not near:
         raise BenchError(f"no band lies near {target_hz / 1e6:.0f} MHz")
     points = [(band, code) for band in near for code in FIT_CODES]
+    guesses = expected_periods(periods, currents, points)
     with ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = [pool.submit(sweep, environment, points[worker::2], periods, f"near{worker}") for worker in range(2)]
+        jobs = [pool.submit(sweep, environment, points[worker::2], periods, f"near{worker}", guesses=guesses)
+                for worker in range(2)]
         frequencies = {point: value for job in jobs for point, value in job.result().items()}
     live = [band for band in live_bands(frequencies) if band in near]
     if not live:

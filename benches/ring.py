@@ -11,11 +11,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches.common import (BenchError, currents_and_periods, environment_from, logger,  # noqa: E402
-                            printed, report, ring_deck, run, run_bench, set_bits, sweep)
+from benches.common import (BenchError, alter_bits, currents_and_periods, environment_from, logger,  # noqa: E402
+                            printed, report, ring_deck, run, run_bench, sweep)
 from model import measure  # noqa: E402
 from model.tuning import (BANDS, CARRIES, END_STEPS, FIT_CODES, TARGET, TOP_CODE, WINDOW, band_step,  # noqa: E402
-                          code_gain, gain_fits, live_bands, overlap, pick_1ghz, step_range)
+                          code_gain, expected_periods, gain_fits, live_bands, overlap, pick_1ghz, step_range)
 
 EN_RISE = 0.5e-9
 WORKERS = 3
@@ -24,10 +24,12 @@ CHECK_TOLERANCE = 0.1
 # The drift run holds band and code from the operating point for 2 us and
 # compares its windows from 0.1 us on. Its step is not a whole fraction of the
 # period: at 40 steps a cycle the ring locked to the time grid and every
-# window read 20000.00 ps (doc/notes/ring-bank-drift.md).
+# window read 20000.00 ps (doc/notes/ring-bank-drift.md). It ends two periods
+# after the last window it reads.
 DRIFT_START = 0.1e-6
 DRIFT_STOP = 2.0e-6
 DRIFT_STEPS_PER_CYCLE = 36.3
+DRIFT_TAIL = 2 / TARGET
 
 log = logger("ring")
 
@@ -42,9 +44,9 @@ def window_check(environment, band, code, cycles):
     """
     stop = EN_RISE + WINDOW + 2e-9
     span = f"from={EN_RISE:.4g} to={EN_RISE + WINDOW:.4g}"
-    body = []
+    body = ["save v(r) i(viref) i(vdac) i(vring)"]
     for step_code in (code, code + 1):
-        body += set_bits(step_code, band)
+        body += alter_bits(step_code, band, environment["vdd"])
         body += [f"tran 2p {stop:.4g} 0 2p",
                  f"wrdata ring_check_{step_code}.txt v(r)",
                  f"meas tran iiref avg i(viref) {span}",
@@ -77,8 +79,8 @@ def window_check(environment, band, code, cycles):
 def drift(environment, band, code, cycles):
     """Largest less smallest window end of the ring held at band and code, from 0.1 to 2 us after start."""
     step = 1 / TARGET / DRIFT_STEPS_PER_CYCLE
-    stop = DRIFT_STOP + 2 * WINDOW
-    body = set_bits(code, band) + [f"tran {step:.5g} {stop:.4g} 0 {step:.5g}", "wrdata ring_drift.txt v(r)"]
+    stop = DRIFT_STOP + DRIFT_TAIL
+    body = ["save v(r)", f"tran {step:.5g} {stop:.4g} 0 {step:.5g}", "wrdata ring_drift.txt v(r)"]
     run(environment, "ring_drift", ring_deck(environment, "Ring bench, window-end drift", body, code, band))
     data = measure.read_wrdata(environment["dir"] / "ring_drift.txt")
     edges = measure.crossings(data["time"], data["v(r)"], environment["vdd"] / 2, "rise")
@@ -100,9 +102,11 @@ def main():
     # Sweep every band at the fit codes
     points = [(band, code) for band in range(BANDS) for code in FIT_CODES]
     shares = [points[worker::WORKERS] for worker in range(WORKERS)]
+    guesses = expected_periods(periods, currents, points)
     frequencies = {}
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        jobs = [pool.submit(sweep, environment, share, periods, worker, log) for worker, share in enumerate(shares)]
+        jobs = [pool.submit(sweep, environment, share, periods, worker, log, guesses)
+                for worker, share in enumerate(shares)]
         for job in jobs:
             frequencies.update(job.result())
     log(f"swept {len(frequencies)} points")
@@ -129,21 +133,25 @@ def main():
             "band_step_max": band_step(frequencies, live),
             "stopped_points": len(stopped)})
 
-    # Check the fitted gain against a direct window-end run at 1 GHz
+    # Check the fitted gain against a direct window-end run at 1 GHz, and run
+    # the drift at that band and code beside it
     band, code = pick_1ghz(frequencies, currents, fits)
     kvco, ictl = code_gain(fits[band], currents, code)
     cycles = round(TARGET * WINDOW)
     first = min(code, TOP_CODE - 1)
-    (end_low, iiref, idac, iring), (end_high, *_) = window_check(environment, band, first, cycles)
-    direct = end_low - end_high
-    log(f"window-end move at band {band} code {code}: direct {direct * 1e12:.3f} ps, "
-        f"fitted {kvco * 1e12:.3f} ps")
-    if abs(direct - kvco) > CHECK_TOLERANCE * kvco:
-        raise BenchError(f"fitted gain {kvco * 1e12:.3f} ps disagrees with the direct "
-                         f"{direct * 1e12:.3f} ps")
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        drift_job = pool.submit(drift, environment, band, code, cycles)
+        check_job = pool.submit(window_check, environment, band, first, cycles)
+        (end_low, iiref, idac, iring), (end_high, *_) = check_job.result()
+        direct = end_low - end_high
+        log(f"window-end move at band {band} code {code}: direct {direct * 1e12:.3f} ps, "
+            f"fitted {kvco * 1e12:.3f} ps")
+        if abs(direct - kvco) > CHECK_TOLERANCE * kvco:
+            raise BenchError(f"fitted gain {kvco * 1e12:.3f} ps disagrees with the direct "
+                             f"{direct * 1e12:.3f} ps")
 
-    # The window end at that band and code must not drift after start-up
-    drift_ps = drift(environment, band, code, cycles) * 1e12
+        # The window end at that band and code must not drift after start-up
+        drift_ps = drift_job.result() * 1e12
 
     vdd = environment["vdd"]
     report({"band_1ghz": band,

@@ -4,6 +4,7 @@ import numpy as np
 
 BANDS = 32
 TOP_CODE = 1023
+MID_CODE = 512
 FIT_CODES = [0, 341, 682, 1023]
 CARRIES = [(32 * k - 1, 32 * k) for k in range(1, 32)]
 END_STEPS = [(0, 1), (1022, 1023)]
@@ -106,3 +107,17 @@ def code_gain(fit, currents, code):
     step = (currents[TOP_CODE][0] - currents[0][0]) / TOP_CODE
     voltage = np.interp(code, codes, [currents[c][1] for c in codes])
     return window_move(fit, current, current + step), float(voltage)
+
+
+def expected_periods(periods, currents, points, exponent=0.5):
+    """Period expected at each (band, code) point, from the band's period at MID_CODE and the DC currents.
+
+    The ring's frequency is taken to go as its supply current to the power
+    exponent, and the current at MID_CODE is interpolated between DC codes.
+    """
+    codes = sorted(currents)
+    supply = np.array([currents[code][0] for code in codes])
+    if not np.all(np.isfinite(supply)) or np.any(supply <= 0):
+        raise ValueError("the DC currents must be positive")
+    middle = np.interp(MID_CODE, codes, supply)
+    return {(band, code): periods[band] * (middle / currents[code][0]) ** exponent for band, code in points}

@@ -308,3 +308,186 @@ def test_band_step_missing_band_fails():
     del frequencies[(5, 0)]
     with pytest.raises(KeyError):
         tuning.band_step(frequencies)
+
+
+# code and band bits on their sources
+
+def test_alter_bits_known_answer():
+    # code 5 and band 18, most significant bit first
+    lines = common.alter_bits(5, 18, 1.8)
+    levels = {line.split()[1]: float(line.split()[-1]) for line in lines}
+    assert len(lines) == 15 and all(line.startswith("alter ") for line in lines)
+    assert [bit for bit in range(10) if levels[f"vdac{bit}src"] > 0] == [0, 2]
+    assert [bit for bit in range(5) if levels[f"vband{bit}src"] > 0] == [1, 4]
+    assert levels["vdac0src"] == 1.8
+
+
+def test_alter_bits_name_sources_of_the_deck():
+    environment = {"header": "h.spice", "netlist": "n.spice", "vdd": 1.62}
+    deck = common.ring_deck(environment, "t", common.alter_bits(1023, 31, 1.62)).splitlines()
+    defined = {line.split()[0] for line in deck if line.startswith("v")}
+    for line in common.alter_bits(1023, 31, 1.62):
+        assert line.split()[1] in defined
+        assert line.endswith("= 1.62")
+
+
+# expected periods
+
+def test_expected_periods_known_answer_in_either_order():
+    # a quarter of the mid-code current doubles the period, and more current shortens it
+    currents = {0: (0.5e-4, 1.1), 1023: (0.5e-4 + 1.5e-4 * 1023 / tuning.MID_CODE, 1.1)}
+    guesses = tuning.expected_periods({2: 1e-9, 5: 3e-9}, currents, [(2, 0), (5, 1023)])
+    assert guesses[(2, 0)] == pytest.approx(2e-9, rel=1e-9)
+    assert guesses[(5, 1023)] == pytest.approx(3e-9 * (2e-4 / currents[1023][0]) ** 0.5, rel=1e-9)
+    assert guesses[(5, 1023)] < 3e-9
+
+
+def test_expected_periods_missing_band_fails():
+    currents = {0: (1e-4, 1.1), 1023: (2e-4, 1.1)}
+    with pytest.raises(KeyError):
+        tuning.expected_periods({0: 1e-9}, currents, [(1, 0)])
+
+
+@pytest.mark.parametrize("bad", [0.0, -1e-4, float("nan")])
+def test_expected_periods_bad_current_fails(bad):
+    currents = {0: (bad, 1.1), 1023: (2e-4, 1.1)}
+    with pytest.raises(ValueError):
+        tuning.expected_periods({0: 1e-9}, currents, [(0, 0)])
+
+
+def test_ring_frequency_ignores_edges_after_until(tmp_path):
+    # 1 GHz from 0: edges after en at 1, 2, ... ns, the 13th at 13 ns
+    path = tmp_path / "wave.txt"
+    write_wave(path, 1.0e9)
+    assert common.ring_frequency(path, 1.8, until=13.5e-9) == pytest.approx(1.0e9, rel=1e-3)
+    with pytest.raises(common.TooFewEdges):
+        common.ring_frequency(path, 1.8, until=12.5e-9)
+
+
+# sweep attempts, with ngspice replaced by written waveforms
+
+class FakeRing:
+    """Stands in for common.run, writing r from each run's true period, or settling it after two cycles.
+
+    periods and settled are keyed by the run's point, (band, code) for a
+    sweep run and band for an estimate run.
+    """
+
+    def __init__(self, periods, settled=()):
+        self.periods = periods
+        self.settled = set(settled)
+        self.decks = []
+        self.stops = {}
+
+    def __call__(self, environment, name, text):
+        self.decks.append(name)
+        print(f"fake ngspice: {name}")
+        for line in text.splitlines():
+            fields = line.split()
+            if fields[:1] == ["tran"]:
+                step, stop = float(fields[1]), float(fields[2])
+            elif fields[:1] == ["wrdata"]:
+                numbers = tuple(int(field) for field in fields[1][:-4].split("_") if field.isdigit())
+                point = numbers[0] if len(numbers) == 1 else numbers
+                self.stops.setdefault(point, []).append(stop)
+                self.write(environment["dir"] / fields[1], point, step, stop)
+        return ""
+
+    def write(self, path, point, step, stop):
+        t = np.arange(0, stop + step / 2, step)
+        phase = np.clip(t - common.EN_RISE, 0, None) / self.periods[point]
+        v = 0.9 - 0.9 * np.cos(2 * np.pi * phase)
+        if point in self.settled:
+            v = np.where(phase < 2, v, 0.764)
+        write_r(path, t, v)
+
+
+def bench_folder(tmp_path):
+    return {"header": "h.spice", "netlist": "n.spice", "vdd": 1.8, "dir": tmp_path, "corner": "tt"}
+
+
+SWEPT = [(0, 0), (0, 1023), (31, 0)]
+ESTIMATES = {0: 1e-9, 31: 3e-9}
+
+
+def sweep_with(monkeypatch, tmp_path, fake, guesses=True):
+    monkeypatch.setattr(common, "run", fake)
+    environment = bench_folder(tmp_path)
+    expected = {point: ESTIMATES[point[0]] for point in SWEPT} if guesses else None
+    return common.sweep(environment, SWEPT, ESTIMATES, 0, print, expected)
+
+
+def test_sweep_short_run_measures_every_point(monkeypatch, tmp_path):
+    fake = FakeRing({point: ESTIMATES[point[0]] * 1.05 for point in SWEPT})
+    frequencies = sweep_with(monkeypatch, tmp_path, fake)
+    assert fake.decks == ["ring_sweep0_short"]
+    for point in SWEPT:
+        assert frequencies[point] == pytest.approx(1 / fake.periods[point], rel=1e-3)
+        assert fake.stops[point][0] == pytest.approx(common.EN_RISE + common.SHORT_RUN_PERIODS * ESTIMATES[point[0]],
+                                                     rel=1e-3)
+
+
+def test_sweep_slow_point_runs_again_in_full(monkeypatch, tmp_path):
+    # 30 % slow: too few edges in the short run, enough in the full one
+    periods = {point: ESTIMATES[point[0]] for point in SWEPT}
+    periods[(31, 0)] *= 1.3
+    fake = FakeRing(periods)
+    frequencies = sweep_with(monkeypatch, tmp_path, fake)
+    assert fake.decks == ["ring_sweep0_short", "ring_sweep0_0"]
+    assert frequencies[(31, 0)] == pytest.approx(1 / periods[(31, 0)], rel=1e-3)
+    assert fake.stops[(31, 0)][1] == pytest.approx(common.run_stop(ESTIMATES[31]), rel=1e-3)
+    assert len(fake.stops[(0, 0)]) == 1
+
+
+def test_sweep_settled_ring_goes_straight_to_the_long_run(monkeypatch, tmp_path):
+    periods = {point: ESTIMATES[point[0]] for point in SWEPT}
+    fake = FakeRing(periods, settled=[(0, 1023)])
+    frequencies = sweep_with(monkeypatch, tmp_path, fake)
+    assert fake.decks == ["ring_sweep0_short", "ring_sweep0_1"]
+    assert frequencies[(0, 1023)] == 0.0
+    assert frequencies[(0, 0)] == pytest.approx(1e9, rel=1e-3)
+
+
+def test_sweep_ring_too_slow_everywhere_fails(monkeypatch, tmp_path):
+    periods = {point: ESTIMATES[point[0]] for point in SWEPT}
+    periods[(0, 0)] *= 5
+    fake = FakeRing(periods)
+    with pytest.raises(common.BenchError, match="too slow"):
+        sweep_with(monkeypatch, tmp_path, fake)
+    assert fake.decks == ["ring_sweep0_short", "ring_sweep0_0", "ring_sweep0_1"]
+
+
+def test_sweep_without_guesses_runs_in_full(monkeypatch, tmp_path):
+    fake = FakeRing({point: ESTIMATES[point[0]] for point in SWEPT})
+    frequencies = sweep_with(monkeypatch, tmp_path, fake, guesses=False)
+    assert fake.decks == ["ring_sweep0_0"]
+    assert frequencies[(31, 0)] == pytest.approx(1 / 3e-9, rel=1e-3)
+
+
+# period estimate
+
+def test_estimate_periods_known_answer(monkeypatch, tmp_path):
+    fake = FakeRing({0: 0.6e-9, 31: 2.8e-9})
+    monkeypatch.setattr(common, "run", fake)
+    periods = common.estimate_periods(bench_folder(tmp_path))
+    assert fake.decks == ["ring_estimate"]
+    assert fake.stops[0] == [pytest.approx(common.run_stop(1e-9), rel=1e-3)]
+    assert periods[0] == pytest.approx(0.6e-9, rel=1e-3)
+    assert periods[31] == pytest.approx(2.8e-9, rel=1e-3)
+    assert periods[10] == pytest.approx(0.6e-9 + 2.2e-9 * 10 / 31, rel=1e-3)
+
+
+def test_estimate_periods_slow_band_runs_again_longer(monkeypatch, tmp_path):
+    # band 31 at 1.6 times its guess lacks edges at the usual margin
+    fake = FakeRing({0: 0.6e-9, 31: 6.4e-9})
+    monkeypatch.setattr(common, "run", fake)
+    periods = common.estimate_periods(bench_folder(tmp_path))
+    assert fake.decks == ["ring_estimate", "ring_estimate"]
+    assert fake.stops[31][1] == pytest.approx(common.run_stop(4e-9, margin=2.5), rel=1e-3)
+    assert periods[31] == pytest.approx(6.4e-9, rel=1e-3)
+
+
+def test_estimate_periods_too_slow_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(common, "run", FakeRing({0: 3.5e-9, 31: 2.8e-9}))
+    with pytest.raises(common.TooFewEdges):
+        common.estimate_periods(bench_folder(tmp_path))
