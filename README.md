@@ -17,7 +17,7 @@ iref ──► dac ───────────ictl────────
 
 ## Results
 
-The figures below come from the schematic (no layout is drawn yet), from `.ci/run` on a clean clone of commit 6412160 (`signoff run signoff/pll.toml`, 8 cores), whose cells are the present ones, unless the text says otherwise. Each row is named as `signoff` names it, and its limit is the specification's or, for the rows marked *project*, the project's own.
+The figures below come from the schematic (no layout is drawn yet), from `.ci/run` on a clean clone of commit 77210ce (`signoff run signoff/pll.toml`, 8 cores), unless the text says otherwise. Each row is named as `signoff` names it, and its limit is the specification's or, for the rows marked *project*, the project's own.
 
 | Row | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|---|
@@ -31,28 +31,32 @@ The figures below come from the schematic (no layout is drawn yet), from `.ci/ru
 | ring_runs (project) | ring.stopped_points | 0 | 0 | 0 | 0 |
 | divider_count (project) | divider.count_errors | 0 | 0 | 12 (missed) | 0 |
 | divider_retime (project) | divider.retime_min_ps | 147.8 ps | 174.1 ps | 113.2 ps | at least 50 |
+| divider_startup (project) | startup.count_errors | 0 | 0 | 0 | 0 |
+| divider_reset_hold (project) | startup.reset_en_rises | 0 | 0 | 0 | 0 |
 | detector_threshold (project) | detector.threshold_ps | -9.85 ps | -11.42 ps | -12.04 ps | -15 to -3 |
 | detector_trim_step (project) | detector.trim_step_max_ps | 3.47 ps | 3.91 ps | 3.03 ps | at most 4 |
 | detector_decision (project) | detector.decision_ps | 489 ps | 675 ps | 368 ps | at most 2000 |
 | jitter | model.rj_ps | 3.73 ps | no figure | 3.39 ps | at most 12 (stretch 10) |
-| relock | model.relock_us | 1.34 µs | no figure | 1.28 µs | at most 2 |
+| relock | model.relock_us | 1.30 µs | no figure | 1.16 µs | at most 2 |
 
-The divider bench releases rst on a reference edge and counts every window from the first, with the ring in band 0 at code 960, where it runs at 1.77 GHz at tt and 2.38 GHz at ff_cold. The counter registers its terminal flag one cycle ahead (`doc/notes/divider-terminal-count-setup.md`). At ff_cold M = 10, 11 and 12 hold 2M cycles, because the restart request masks a terminal count that comes while ref is high (design review item F4, `doc/notes/counter-missed-terminal-count.md`). The start-up bench counted no wrong window and no en rise under rst at any corner (retime_min_ps 148.1, 174.8 and 114.8 at tt, ss_hot and ff_cold). The loop itself runs the ring near 1 GHz, where the terminal count is caught.
+The divider bench releases rst on a reference edge and counts every window from the first, with the ring in band 0 at code 960, where it runs at 1.77 GHz at tt and 2.38 GHz at ff_cold. The counter registers its terminal flag one cycle ahead (`doc/notes/divider-terminal-count-setup.md`). At ff_cold M = 10, 11 and 12 hold 2M cycles, because the restart request masks a terminal count that comes while ref is high (design review item F4, `doc/notes/counter-missed-terminal-count.md`). The loop itself runs the ring near 1 GHz, where the terminal count is caught.
 
-Jitter and relock come from the model (`benches/model.py`), whose parameters are simulated by the same bench at its corner: the ring's tuning and the detector, gate and overrun thresholds in the whole transistor deck, and the window-end jitter from the impulse sensitivity of the ring's nodes and the device noise at 32 bias points across the cycle. Random jitter is therefore an estimate from simulated sensitivities and device noise, not a noisy transient (`doc/notes/jitter-estimate.md`, `doc/plots/phase_noise.png`, drawn from the ring with floating band plates). The restart cell flags an overrun only when en was not low long enough for the detector's precharge, judged by a replica of the detector's clock and sense node. At ss_hot the model bench stops in its staircases: the first window after the far-early ones lands 23 ps late, where en dips for only 318 ps against the replica's 308 ps, so it is flagged and the detector is never seen to flip. A staircase run again about the whole deck's lock code (outside this commit) bracketed the lock but found the window error jumping from 56 ps early to 23 ps late over three codes, so the cause lies in the restart near lock at ss_hot (`doc/notes/restart-overrun-flag.md`).
+Jitter and relock come from the model (`benches/model.py`), whose parameters are simulated by the same bench at its corner: the ring's tuning in the whole transistor deck, the detector and overrun thresholds and the carry c(x) from a staircase of held codes in the whole deck, and the window-end jitter from the impulse sensitivity of the ring's nodes and the device noise at 32 bias points across the cycle. Random jitter is therefore an estimate from simulated sensitivities and device noise, not a noisy transient (`doc/notes/jitter-estimate.md`, `doc/plots/phase_noise.png`, drawn from the ring with floating band plates). The staircase holds each code for a whole window and drops the first two windows after the ring's launch (design review item F10, `doc/notes/held-plant.md`). Held, the plant is continuous near lock at every corner. At tt the whole deck's detector flips about 13 ps late at trim code 16, at ff_cold about 5 ps late, and the overrun flag sets near 141 and 246 ps late. At ss_hot the detector calls every window up to 18.8 ps late early and the flag voids the next one, 26.1 ps late, so no window is both clean and called late, and the model and loop benches stop there with "the detector never flipped" (design review item F8, whose repair in the restart cell is later work).
 
-The transistor loop (loop bench, every block as transistors with the whole pll_ctrl in d_cosim, 50 steps a cycle) calibrates the code for 1 GHz in the whole deck with the logic holding it (code 305 in band 7 at tt), then tracks from presets 14 codes (60 ps) early and late of it. The model starts from its own calibrated code, found by the same held-window measure (`doc/notes/model-agreement-reference.md`). The figures come from the 16 held windows of the early start (CI run of 6412160, schematic, 3168 s at tt):
+A window's length also depends on the halt before it. With the code held and restart edges delayed, the first cycle after a halt grows by up to 33 ps at tt and 65 ps at ss_hot, and every window's first cycle runs 20 ps (tt) and 37 ps (ss_hot) longer than the others (`make halt`, schematic, `doc/notes/ring-halt-memory.md`). The model carries the effect through c(x), which is read end to end from the held windows.
 
-| Row | Figure | tt | Limit |
-|---|---|---|---|
-| lock_typical | loop.lock_error_ps | 19.6 ps | at most 30 |
-| frequency_typical | loop.f_out_mhz | 1003.33 MHz in the run (missed), 1000.02 MHz with the present count | 999 to 1001 |
-| retime_margin | loop.retime_margin_ps | 397 ps | at least 50 |
-| spur | loop.spur_dbc | -26.7 dBc | at most -25 (stretch -32, missed) |
-| power | loop.power_mw | 4.53 mW | at most 15 |
-| model_agreement | loop.agreement_pct | 60 % (missed) | at most 20 |
+The transistor loop (loop bench, every block as transistors with the whole pll_ctrl in d_cosim, 50 steps a cycle) calibrates the code for 1 GHz in the whole deck with the logic holding it (code 305 in band 7 at tt), then tracks from presets 14 codes (60 ps) early and late of it. The lock figures come from the 16 held windows of the early start:
 
-Every held window holds 20 cycles. The output frequency of that run counted the output's rising edges between two window starts, and at lock a window's last edge lies at the next start, so the count gained one edge (301 in 300 ns). The count now runs between points half a window on, midway between two edges, and the same run's waveforms give 1000.02 MHz at tt and 999.99 MHz at ff_cold with it (`doc/notes/loop-output-frequency-count.md`); the loop bench has not been run again since. The early start needed 16 updates and the late start 16, against the model's 15 and 10, so agreement_pct rose from 10 % (CI run of edd8cc2, 17 and 11 against 16 and 10) to 60 %, with the registered terminal flag and the replica overrun flag new in the cells. Which of the two moved the late start was not found. At ff_cold the same run gave lock_error_ps 10.1, retime_margin_ps 444, spur_dbc -27.3, power_mw 5.34 and agreement_pct 28.6 (13 and 18 updates against the model's 11 and 14). At ss_hot the loop bench stopped in its model stage, as the model bench did.
+| Row | Figure | tt | ff_cold | Limit |
+|---|---|---|---|---|
+| lock_typical, lock_corners | loop.lock_error_ps | 19.6 ps | 10.1 ps | at most 30 |
+| frequency_typical, frequency_corners | loop.f_out_mhz | 999.98 MHz | 999.99 MHz | 999 to 1001 |
+| retime_margin | loop.retime_margin_ps | 397 ps | 444 ps | at least 50 |
+| spur | loop.spur_dbc | -26.6 dBc | -27.0 dBc | at most -25 (stretch -32, missed) |
+| power | loop.power_mw | 4.53 mW | (tt only) | at most 15 |
+| model_agreement | loop.agreement_pct | 7.1 % | 9.1 % | at most 20 |
+
+Every held window holds 20 cycles. The model is compared with the transistors window by window from the same state, the deck's error and code after the launch window, and in the deck's own codes, because the plant holds the held windows' own length over the free-running tuning (`doc/notes/loop-agreement-late-start.md`). At tt the transistors needed 15 and 15 updates from the early and late presets and the model 14 and 16, at ff_cold 12 and 17 against the model's 11 and 17. At ss_hot the loop bench stops in its staircase as the model bench does. The loop bench took 3369 s at tt and 3307 s at ff_cold in that run.
 
 The logic bench (`signoff sim signoff/pll.toml logic --corner tt`, Icarus and cocotb) closes the logic's loops around the model plant in 15 cases and counted 0 failed checks (logic.failures). The reset test counted 0 unknown outputs (logic.unknown_outputs). `doc/logic.md` gives the states, registers and status bits.
 
@@ -67,7 +71,7 @@ make loop
 make test
 ```
 
-`make ring` runs the ring bench at tt and redraws `doc/plots/ring_tuning.png`. `make model` runs the model bench at tt, `make logic` the logic bench, `make startup` the start-up bench at tt and ff_cold, and `make noise` redraws `doc/plots/phase_noise.png`. `make signoff` runs every bench at every corner, as CI does with `.ci/run`.
+`make ring` runs the ring bench at tt and redraws `doc/plots/ring_tuning.png`. `make model` runs the model bench at tt, `make logic` the logic bench, `make startup` the start-up bench at tt and ff_cold, and `make noise` redraws `doc/plots/phase_noise.png`. `make halt` measures each window's length against the halt before it at tt and ss_hot (`benches/halt.py`, about 30 CPU-minutes, not part of CI). `make signoff` runs every bench at every corner, as CI does with `.ci/run`, which prints the CPU-minutes of the whole run at its end.
 
 ## Blocks
 
@@ -98,7 +102,7 @@ Device sizes are set from the gm/ID and delay tables that `make tables` builds f
 | loop | every block, with `cells/pll.spice` and the logic | The model bench's runs, then the whole transistor deck from two presets: lock error, output frequency, retime margin, restart spur, power, updates to recover and their agreement with the model |
 | logic | none (no corner) | Failed checks of the cocotb bench around the model plant, unknown outputs after reset |
 
-Each bench is a Python command under `benches/` that writes plain ngspice decks, and `signoff/pll.toml` runs it at the corners tt, ss_hot and ff_cold. The benches share their deck, run and report helpers through `benches/common.py`. The model is `model/plant.py` (the window-by-window plant), `model/loop.py` (the logic's gears and lock detection) and `model/noise.py` (phase noise from the impulse sensitivity and device noise), and the measurement code is `model/measure.py` and `model/tuning.py`, all tested under `tests/`. Design notes, including every failure met and its fix, are in `doc/notes/`, and the reviews are in `doc/design_review.rst`.
+Each bench is a Python command under `benches/` that writes plain ngspice decks, and `signoff/pll.toml` runs it at the corners tt, ss_hot and ff_cold. The benches share their deck, run and report helpers through `benches/common.py`. The model is `model/plant.py` (the window-by-window plant), `model/loop.py` (the logic's gears and lock detection) and `model/noise.py` (phase noise from the impulse sensitivity and device noise), and the measurement code is `model/measure.py`, `model/windows.py` (restart edges, held windows, the detector and overrun thresholds and the carry c(x)), `model/halt.py` and `model/tuning.py`, all tested under `tests/`. Design notes, including every failure met and its fix, are in `doc/notes/`, and the reviews are in `doc/design_review.rst`.
 
 ## Open items
 

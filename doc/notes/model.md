@@ -6,11 +6,11 @@ The loop model steps once per 20 ns window. Its plant is `model/plant.py` and it
 
 The restart error x of a window is the time at which r reaches the restart gate less the time at which en rises, positive when the ring is late. An early ring waits at the gate, and a late ring relaunches itself on its own edge, so
 
-    x(k+1) = max(0, x(k)) + c(x(k)) + M · T(band, code) − 20 ns + j(k)
+    x(k+1) = max(0, x(k)) + c(x(k)) + M · T(band, code) + L − 20 ns + j(k)
 
-where T is the ring period, j the window-end jitter (a seeded normal) and c the restart gate's extra delay. The logic moves the code at the mid-window reference edge, so the first half of a window runs at the previous code and T is the mean of the two periods.
+where T is the free-running ring period, L how much longer a restarted window that waited long runs than M free-running periods (the gate's start delay and the long first cycle, 92 ps at tt), j the window-end jitter (a seeded normal) and c the carry. The logic moves the code at the mid-window reference edge, so the first half of a window runs at the previous code and T is the mean of the two periods. With L in the plant, the model's codes are the deck's own.
 
-The gate term c(x) is the delay from en to the g fall that opens the window, less that delay for a ring that waited long, less max(0, x). The gate is slower when r and en arrive close together, and its delay from a late r falls back towards its delay from en as the ring comes later. A late ring therefore carries less than its whole lateness, and a ring up to about 20 ps too fast can still come in late. Without a gate table c is zero, which is the plant of the design review.
+The carry c(x) is how much later a window ends after one that ended at error x than after one that waited long, beyond max(0, x). It is read end to end from held windows, so it holds the gate's slower start when r and en arrive close together, the longer first cycle after a halt of -x (Ring: memory of the halt before a window), and the shorter window after a late one, which ends about a third of the lateness sooner at tt. It is held at its early end and extended along its last slope past its late end. Without a table c is zero, which is the plant of the design review.
 
 A window whose x passes the overrun threshold is an overrun. The detector is not clocked in it, its output keeps the previous decision, and the logic counts the window as late. Otherwise the detector reports early when
 
@@ -40,16 +40,16 @@ Every parameter is simulated by the model bench at its own corner. Nothing is ca
 | Parameter | Run |
 |---|---|
 | Band and code for 1 GHz, DC currents | `common.operating_point` on the ring deck (iref, dac, ring) |
-| Ring tuning T(band, code) | The whole deck (every block from `cells/pll.spice`, code bits through kit buffers, no logic) in freerun at codes 0, 341, 682 and 1023 of the 1 GHz band and the next slower one. ln f is fitted against ln I of the ring's DC current, as the ring bench does. |
-| Window-end step per code | The free-running tuning at the code that gives 1 GHz. |
-| Detector offset | Two staircase runs of the whole deck, which hold the code 176 ps of window end above the free-running lock code for three windows and then lower it by 13.2 ps a window from 44 ps above, and by 8.8 ps a window from 8.8 ps above, until a window overruns. The times become codes through the window-end step at the lock code (40, 3, 10, 2 and 2 codes at tt). The threshold is the middle of the range of cuts in restart error that miscall the fewest windows of both runs. |
-| Gate term c(x) | The start delay of every clean window of both runs, less the median start delay of the windows more than 70 ps early. |
-| Overrun threshold | Simulated, in the same two runs: the midpoint of the latest clean window and the earliest window whose overrun pin was set. |
+| Ring tuning T(band, code) | The whole deck (every block from `cells/pll.spice`, code bits through kit buffers, no logic) in freerun at codes 0, 341, 682 and 1023 of the 1 GHz band and the next slower one (the lock band alone in the loop bench). ln f is fitted against ln I of the ring's DC current, as the ring bench does. |
+| Held lock | A probe run of the whole deck holding the free-running lock code plus 40, where every window comes early, corrected by the mean window-length error of its windows 3 to 5 (the loop bench uses its first calibration run instead). |
+| Detector offset | One held staircase of the whole deck about the held lock (Plant read from held codes): two dropped and two far-early windows 176 ps early, early stairs of 2 codes from 35 ps early, then late stairs of one code until a window overruns, each code set just after the restart edge that opens its window. The threshold is the middle of the range of cuts in restart error that miscall the fewest held windows. |
+| Carry c(x) and L | The same staircase: x(k+1) − max(0, x(k)) − M · T + 20 ns for successive held windows whose code moved by 2 codes or less, less its mean over the windows that followed one more than 70 ps early, which is L. The start delays of the same windows are kept beside it. |
+| Overrun threshold | The same staircase: the midpoint of the latest clean window and the earliest window whose overrun pin was set. |
 | Window-end jitter | `estimate()` of `benches/noise.py`, which also gives the random jitter. |
 
 The bench fails when `benches/noise.py` is missing. While it is not built, `--stand-in-jitter-ps` gives the window jitter by hand, and the bench then prints no random jitter figure. CI never uses that option.
 
-The trim step is not measured, so the model sets the detector's threshold directly to the wait that it chooses, and the loop bench's comparison runs at trim 16 as the transistor deck does. The window-end step is not taken from the whole deck's windows, because a moving code there does not give the step of the static tuning (model-whole-deck-windows.md).
+The trim step is not measured, so the model sets the detector's threshold directly to the wait that it chooses, and the loop bench's comparison runs at trim 16 as the transistor deck does.
 
 ## Relock
 
@@ -57,27 +57,4 @@ The relock runs in the measured band that holds both 1000 and 950 MHz with its c
 
 ## Comparison with the transistor loop
 
-The transistor deck is noiseless, so the loop bench runs the model without jitter and at trim 16. The model starts from its own lock code offset by the same number of codes as the transistor presets, so both see the same code step. The logic in the transistor deck must be the logic of this model for the counts to compare: a logic in TRACK alone, with no loss of lock, lets a late start carry its error much further (34 updates against 14 in the typical plant, without jitter).
-
-## Results at tt
-
-The figures below come from `signoff sim signoff/pll.toml model --corner tt` (schematic, every block), run with the window jitter given as 6 ps rms by `--stand-in-jitter-ps`, because the jitter estimate is not built yet. The bench took 955 s on a shared 8-core machine.
-
-| Figure | Value | Source |
-|---|---|---|
-| 1 GHz band and free-running lock code | band 3, code 216 | whole deck in freerun |
-| Window-end step at the lock code | 4.18 ps | whole deck in freerun |
-| Relock band, start code | band 4, code 664 | whole deck in freerun (band 3 reaches 950 MHz only at code 0) |
-| Detector threshold, trim 16 | +14.0 ps (uncertain by 6.6 ps) | staircases: early at +6.0 and +10.7 ps, late at +17.3 and +20.6 ps |
-| Gate term c(x) | 0 at −157 ps, +7 at −64 ps, +26.3 at −1.7 ps, +17.6 at +26.5 ps, +4.4 at +80 ps, +1.1 at +102 ps | staircases |
-| Overrun threshold | 122 ps (uncertain by 40 ps) | staircases: clean at 101.7 ps, overrun at 141.6 ps |
-| Chosen wait | 1.5 ps (rms restart error 10.5 ps) | model |
-| Relock 1000 to 950 MHz | 1.26 to 1.62 µs over 20 seeds, 1.46 µs without jitter | model |
-
-The detector's threshold in the whole deck lies on the late side, where the detector bench finds −7.4 ps at its own pins. The overrun threshold is well below the 300 ps assumed by the typical plant.
-
-With the plant of that run, presets 16 codes from its lock code give 14 updates from the early start and 9 from the late one, where the late start's fourth overrun (past 122 ps) sends the logic back to ACQUIRE. The loop bench has not been run with the model yet. Its last transistor run at tt, with the logic in TRACK alone, needed 27 and 17 updates.
-
-The loop bench was then run at tt with the logic in d_cosim (`signoff sim signoff/pll.toml loop --corner tt`, schematic): from presets 16 codes either side of the calibrated code 226, the transistor loop needed 26 updates from the early start and 9 from the late one, the model 7 and 10, so loop.agreement_pct read 271 %. The late start overran, lost lock and reacquired in the fast gear in both. The early start's count is still set by the band plates' drift in the whole deck.
-
-With the band bank without floating plates in the cells (binary DAC, restart and counter as before the terminal-count change), the loop bench at tt gave updates of 17 (early) and 10 (late) against the model's 14 and 10, so agreement_pct read 21.4 %. The model's presets then started from its free-running lock code, which leaves out the gate's delay near lock (model-agreement-reference.md). From its own calibrated code (288, against the free-running 286) the model gave 16 and 10 against the transistors' 16 and 11, and agreement_pct read 10 % (`signoff sim signoff/pll.toml loop --corner tt`, schematic, 2120 s). The same run gave lock_error_ps 22.6, f_out_mhz 1000.0, retime_margin_ps 394, spur_dbc -27.2 and power_mw 4.47.
+The transistor deck is noiseless, so the loop bench runs the model without jitter and at trim 16. The logic in the deck enters TRACK before the ring's first window after rst and moves the code on two decisions from before it, and that first window runs short after the halt under rst. Both sides therefore start from the deck's state at the end of that window: its restart error, and the code of the next window, in the deck's own codes. The logic in the transistor deck must be the logic of this model for the counts to compare: a logic in TRACK alone, with no loss of lock, lets a late start carry its error much further (34 updates against 14 in the typical plant, without jitter).
