@@ -4,13 +4,11 @@ import math
 
 import numpy as np
 
+from model import measure
+
 
 def _edges(values, name):
-    array = np.asarray(values, dtype=float)
-    if array.ndim != 1:
-        raise ValueError(f"{name} must be one-dimensional")
-    if not np.all(np.isfinite(array)):
-        raise ValueError(f"{name} holds a value that is not finite")
+    array = measure._vector(values, name)
     if np.any(np.diff(array) <= 0):
         raise ValueError(f"{name} is not in increasing order")
     return array

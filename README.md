@@ -58,6 +58,8 @@ The transistor loop (loop bench, every block as transistors with the whole pll_c
 
 Every held window holds 20 cycles. The model is compared with the transistors window by window from the same state, the deck's error and code after the launch window, and in the deck's own codes, because the plant holds the held windows' own length over the free-running tuning (`doc/notes/loop-agreement-late-start.md`). At tt the transistors needed 15 and 15 updates from the early and late presets and the model 14 and 16, at ff_cold 12 and 17 against the model's 11 and 17. At ss_hot the loop bench stops in its staircase as the model bench does. The loop bench took 3369 s at tt and 3307 s at ff_cold in that run.
 
+That CI run took 4485 s of wall time and 382.7 CPU-minutes on 8 cores, over the 40 minutes and 200 CPU-minutes that CI aims at, mostly in the loop bench's two starts at tt and ff_cold (`doc/notes/ci-run-time.md`).
+
 The logic bench (`signoff sim signoff/pll.toml logic --corner tt`, Icarus and cocotb) closes the logic's loops around the model plant in 15 cases and counted 0 failed checks (logic.failures). The reset test counted 0 unknown outputs (logic.unknown_outputs). `doc/logic.md` gives the states, registers and status bits.
 
 ## Getting started
