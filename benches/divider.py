@@ -19,8 +19,6 @@ from benches.common import (BenchError, bits, environment_from, estimate_periods
 from model import measure  # noqa: E402
 
 RATIOS = list(range(10, 21))
-GROUPS = [[10, 13, 16, 19], [11, 14, 17, 20], [12, 15, 18]]
-PARALLEL = 3
 WINDOW = 20e-9
 REFERENCE = 10e-9
 FIRST_EDGE = 2e-9
@@ -31,7 +29,20 @@ MEASURED_WINDOWS = 4
 RESET_EDGES = 3
 RELEASE = FIRST_EDGE + (RESET_EDGES - 1) * REFERENCE + 0.2e-9
 FIRST_RESTART = FIRST_EDGE + (RESET_EDGES + 1) * REFERENCE
-STOP = FIRST_RESTART + (MEASURED_WINDOWS + 0.6) * WINDOW
+
+# The run ends once en has risen at the restart that closes the last window (0.55 ns after it at tt)
+TAIL = 2e-9
+STOP = FIRST_RESTART + MEASURED_WINDOWS * WINDOW + TAIL
+
+# The divider steps through the ratios in rising order in one run, four windows each. The counter reads
+# the ratio bits throughout a window, so they change while the ring is halted, this long before a
+# restart edge. The window before it has at most 19 cycles, so it has halted by then at every corner.
+SWITCH_LEAD = 1e-9
+EDGE = 100e-12
+
+# Start-up cases run side by side, at most this many at once
+PARALLEL = 3
+
 # 50 steps a cycle at 1 GHz; a 10 ps step moves the tt figures by under 2 ps
 STEP = 20e-12
 DAC_CODE = 960
@@ -47,10 +58,31 @@ STARTUP_PROBES = PROBES + ["v(rst)", "v(phase)", "v(overrun)", "v(gdiv)", "v(tc)
 log = logger("divider")
 
 
-def level_driver(name, param, vdd):
-    """A logic level from a parameter through a kit buffer on the bench supply."""
-    return [f"v{name}src {name}src 0 {{{param}*{vdd}}}",
+def level_driver(name, level, vdd):
+    """A fixed logic level (0 or 1) through a kit buffer on the bench supply."""
+    return [f"v{name}src {name}src 0 {level * vdd:.4g}",
             f"x{name}drv {name}src 0 0 vbench vbench {name} sky130_fd_sc_hd__buf_1"]
+
+
+def ratio_schedule(ratios=RATIOS):
+    """(time, ratio) of every ratio change of the divider run, the first at 0."""
+    return [(0.0, ratios[0])] + [(FIRST_RESTART + index * MEASURED_WINDOWS * WINDOW - SWITCH_LEAD, ratio)
+                                 for index, ratio in enumerate(ratios) if index > 0]
+
+
+def ratio_drivers(schedule, vdd):
+    """Ratio bits from sources that follow the schedule, each through a kit buffer."""
+    lines = []
+    for bit in range(4, -1, -1):
+        levels = [(when, (ratio >> bit) & 1) for when, ratio in schedule]
+        points = [f"0 {levels[0][1] * vdd:.4g}"]
+        for (_, before), (when, level) in zip(levels, levels[1:]):
+            if level != before:
+                points += [f"{when:.6g} {before * vdd:.4g}", f"{when + EDGE:.6g} {level * vdd:.4g}"]
+        source = f"pwl({' '.join(points)})" if len(points) > 1 else f"{levels[0][1] * vdd:.4g}"
+        lines += [f"vratio{bit}src ratio{bit}src 0 {source}",
+                  f"xratio{bit}drv ratio{bit}src 0 0 vbench vbench ratio{bit} sky130_fd_sc_hd__buf_1"]
+    return lines
 
 
 def adverse_state(vdd, state):
@@ -82,14 +114,12 @@ def adverse_state(vdd, state):
     return [".ic " + " ".join(f"v({node})={value:.4g}" for node, value in values.items())]
 
 
-def divider_deck(ratios, environment, tag, code=DAC_CODE, band=0, initial=(), probes=PROBES):
-    """One deck that runs each ratio of a group in turn, changing only the ratio bits."""
+def divider_deck(schedule, environment, name, stop, code=DAC_CODE, band=0, initial=(), probes=PROBES):
+    """One deck and one run with the ratio bits following the schedule, written to name.txt."""
     vdd = environment["vdd"]
-    lines = [f"* Divider bench, ratios {' '.join(map(str, ratios))}",
+    ratios = " ".join(str(ratio) for _, ratio in schedule)
+    lines = [f"* Divider bench, ratio {ratios}",
              *includes(environment),
-             "",
-             "* Ratio bits, set per run",
-             ".param " + " ".join(f"m{bit}={value}" for bit, value in zip(range(4, -1, -1), bits(ratios[0], 5))),
              "",
              "* Supplies; the blocks alone draw from vdd",
              f"vdd vdd 0 {vdd}",
@@ -101,16 +131,15 @@ def divider_deck(ratios, environment, tag, code=DAC_CODE, band=0, initial=(), pr
              "xrefdrv refin 0 0 vbench vbench ref sky130_fd_sc_hd__clkbuf_4",
              "",
              "* Reset from the start, released after a reference edge",
-             f"vrstsrc rstsrc 0 pwl(0 {vdd} {RELEASE:.4g} {vdd} {RELEASE + 100e-12:.4g} 0)",
+             f"vrstsrc rstsrc 0 pwl(0 {vdd} {RELEASE:.4g} {vdd} {RELEASE + EDGE:.4g} 0)",
              "xrstdrv rstsrc 0 0 vbench vbench rst sky130_fd_sc_hd__buf_1",
              "",
-             "* Logic levels through kit buffers"]
-    for bit in range(4, -1, -1):
-        lines += level_driver(f"ratio{bit}", f"m{bit}", vdd)
-    for name in ("freerun", "cal"):
-        lines += level_driver(name, "0", vdd)
+             "* Logic levels through kit buffers",
+             *ratio_drivers(schedule, vdd)]
+    for signal in ("freerun", "cal"):
+        lines += level_driver(signal, 0, vdd)
     lines += ["", "* Static codes share one kit buffer a level"]
-    lines += level_driver("high", "1", vdd) + level_driver("low", "0", vdd)
+    lines += level_driver("high", 1, vdd) + level_driver("low", 0, vdd)
     dac_pins = " ".join("high" if value else "low" for value in bits(code, 10))
     band_pins = " ".join("high" if value else "low" for value in bits(band, 5))
     ratio_pins = " ".join(f"ratio{bit}" for bit in range(4, -1, -1))
@@ -149,16 +178,14 @@ def divider_deck(ratios, environment, tag, code=DAC_CODE, band=0, initial=(), pr
               "set num_threads=1",
               "set wr_singlescale",
               "set wr_vecnames",
-              "option numdgt=12"]
-    for ratio in ratios:
-        values = bits(ratio, 5)
-        lines += [f"alterparam m{bit}={value}" for bit, value in zip(range(4, -1, -1), values)]
-        lines += ["reset",
-                  f"save {' '.join(probes)}",
-                  f"tran {STEP:.4g} {STOP:.4g} 0 {STEP:.4g}",
-                  f"wrdata divider_{tag}_{ratio}.txt {' '.join(probes)}",
-                  "destroy all"]
-    lines += ["quit", ".endc", ".end", ""]
+              "option numdgt=12",
+              f"save {' '.join(probes)}",
+              f"tran {STEP:.4g} {stop:.4g} 0 {STEP:.4g}",
+              f"wrdata {name}.txt {' '.join(probes)}",
+              "quit",
+              ".endc",
+              ".end",
+              ""]
     return "\n".join(lines)
 
 
@@ -198,6 +225,31 @@ def window_figures(t, g, r, en, ratio, vdd, release=RELEASE, windows=MEASURED_WI
         retime.append(after[0] - fall)
         delay.append(fall - before[-1])
     return counts, np.array(retime), np.array(delay)
+
+
+def chain_figures(t, g, r, en, schedule, vdd):
+    """(ratio, counts, retime margins, en delays) of each ratio of a run that follows the schedule.
+
+    The first ratio's windows start at the release of rst, and each later
+    ratio's at its change. Every window a ratio is measured on must start
+    before the next change, with the ring halted at the change, so that no
+    window is counted against two ratios.
+    """
+    en_rise = measure.crossings(t, en, vdd / 2, "rise")
+    results = []
+    for index, (when, ratio) in enumerate(schedule):
+        begin = RELEASE if index == 0 else when
+        counts, margins, delays = window_figures(t, g, r, en, ratio, vdd, release=begin)
+        if index + 1 < len(schedule):
+            change = schedule[index + 1][0]
+            starts = int(np.sum((en_rise > begin) & (en_rise < change)))
+            if starts != MEASURED_WINDOWS:
+                raise ValueError(f"ratio {ratio}: {starts} windows start before the change to "
+                                 f"M = {schedule[index + 1][1]}, {MEASURED_WINDOWS} expected")
+            if np.interp(change, t, en) > vdd / 2:
+                raise ValueError(f"ratio {ratio}: en is high at the change to M = {schedule[index + 1][1]}")
+        results.append((ratio, counts, margins, delays))
+    return results
 
 
 def summary(results):
@@ -290,27 +342,22 @@ def run_decks(folder, decks):
 
 def divider_main(environment, began):
     folder = environment["dir"]
+    vdd = environment["vdd"]
 
-    # start the groups in parallel
-    decks = []
-    for index, group in enumerate(GROUPS):
-        tag = f"group{index}"
-        log(f"{environment['corner']}: running ratios {group}")
-        decks.append((f"divider_{tag}", divider_deck(group, environment, tag)))
-    if not run_decks(folder, decks):
+    # run every ratio in turn
+    schedule = ratio_schedule()
+    stop = FIRST_RESTART + len(schedule) * MEASURED_WINDOWS * WINDOW + TAIL
+    log(f"{environment['corner']}: running ratios {RATIOS[0]} to {RATIOS[-1]} in turn")
+    if not run_deck(folder, "divider_ratios", divider_deck(schedule, environment, "divider_ratios", stop)):
         return 1
 
     # measure every ratio
-    results = []
     try:
-        for index, group in enumerate(GROUPS):
-            for ratio in group:
-                data = measure.read_wrdata(folder / f"divider_group{index}_{ratio}.txt")
-                counts, margins, delays = window_figures(
-                    data["time"], data["v(g)"], data["v(r)"], data["v(en)"], ratio, environment["vdd"])
-                log(f"M = {ratio}: counts {counts.tolist()}, retime {margins.min() * 1e12:.0f} ps, "
-                    f"en delay {delays.max() * 1e12:.0f} ps")
-                results.append((ratio, counts, margins, delays))
+        data = measure.read_wrdata(folder / "divider_ratios.txt")
+        results = chain_figures(data["time"], data["v(g)"], data["v(r)"], data["v(en)"], schedule, vdd)
+        for ratio, counts, margins, delays in results:
+            log(f"M = {ratio}: counts {counts.tolist()}, retime {margins.min() * 1e12:.0f} ps, "
+                f"en delay {delays.max() * 1e12:.0f} ps")
         figures = summary(results)
     except (KeyError, ValueError) as error:
         log(f"cannot measure: {error}")
@@ -335,9 +382,9 @@ def startup_main(environment, began):
     decks = []
     for index, (ratio, band, code, state) in enumerate(points):
         log(f"{environment['corner']}: start-up case {index}, M = {ratio}, band {band}, code {code}, {state}")
-        decks.append((f"divider_startup{index}",
-                      divider_deck([ratio], environment, f"startup{index}", code, band, adverse_state(vdd, state),
-                                   STARTUP_PROBES)))
+        name = f"divider_startup{index}"
+        decks.append((name, divider_deck([(0.0, ratio)], environment, name, STOP, code, band,
+                                         adverse_state(vdd, state), STARTUP_PROBES)))
     if not run_decks(folder, decks):
         return 1
 
@@ -345,7 +392,7 @@ def startup_main(environment, began):
     results = []
     try:
         for index, (ratio, band, code, state) in enumerate(points):
-            data = measure.read_wrdata(folder / f"divider_startup{index}_{ratio}.txt")
+            data = measure.read_wrdata(folder / f"divider_startup{index}.txt")
             t = data["time"]
             counts, margins, _ = window_figures(t, data["v(g)"], data["v(r)"], data["v(en)"], ratio, vdd)
             rises = reset_rises(t, data["v(en)"], vdd)

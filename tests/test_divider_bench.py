@@ -123,6 +123,85 @@ def test_en_high_from_the_start_is_no_rise():
     assert divider.reset_rises(t, en, VDD, release=30 * NS) == 0
 
 
+# chain_figures
+
+def chain(cycles, delays=None):
+    """g, r and en of windows from 2 ns on, with M = 12 measured from 42 ns and M = 13 from 122 ns."""
+    delays = delays or [150 * PS] * len(cycles)
+    return windows(cycles, delays, count=len(cycles))
+
+
+SCHEDULE = [(0.0, 12), (121 * NS, 13)]
+
+
+def test_chain_measures_each_ratio_on_its_own_windows():
+    delays = [150 * PS] * 2 + [150 * PS, 170 * PS, 150 * PS, 150 * PS] + [150 * PS, 150 * PS, 130 * PS, 150 * PS] + [150 * PS]
+    t, g, r, en = chain([12] * 6 + [13] * 5, delays)
+    results = divider.chain_figures(t, g, r, en, SCHEDULE, VDD)
+    assert [ratio for ratio, *_ in results] == [12, 13]
+    assert results[0][1].tolist() == [12] * 4 and results[1][1].tolist() == [13] * 4
+
+    # 3d is 400 ps at an 800 ps period, so the margin is 400 ps less the en delay
+    assert results[0][3] == pytest.approx([150 * PS, 170 * PS, 150 * PS, 150 * PS], abs=1 * PS)
+    assert results[1][2] == pytest.approx([250 * PS, 250 * PS, 270 * PS, 250 * PS], abs=1 * PS)
+
+
+@pytest.mark.parametrize("window, ratio", [(3, 12), (8, 13)])
+def test_chain_gives_a_wrong_window_to_its_own_ratio(window, ratio):
+    cycles = [12] * 6 + [13] * 5
+    cycles[window] += 1
+    t, g, r, en = chain(cycles)
+    counts = {measured: counts.tolist() for measured, counts, *_ in divider.chain_figures(t, g, r, en, SCHEDULE, VDD)}
+    wrong = [measured for measured, values in counts.items() if values != [measured] * 4]
+    assert wrong == [ratio]
+    assert sum(value != ratio for value in counts[ratio]) == 1
+
+
+def test_chain_fails_when_en_is_high_at_a_change():
+    delays = [150 * PS] * 11
+    delays[5] = 10.2 * NS
+    t, g, r, en = chain([12] * 6 + [13] * 5, delays)
+    with pytest.raises(ValueError, match="en is high at the change"):
+        divider.chain_figures(t, g, r, en, SCHEDULE, VDD)
+
+
+def test_chain_fails_when_windows_merge_or_split_before_a_change():
+    t, g, r, en = chain([12] * 6 + [13] * 5)
+    merged = np.where((t > 70 * NS) & (t < 82.1 * NS), VDD, en)
+    with pytest.raises(ValueError, match="3 windows start before the change"):
+        divider.chain_figures(t, g, r, merged, SCHEDULE, VDD)
+    split = np.where((t > 90 * NS) & (t < 90.2 * NS), 0.0, en)
+    with pytest.raises(ValueError, match="5 windows start before the change"):
+        divider.chain_figures(t, g, r, split, SCHEDULE, VDD)
+
+
+def test_chain_fails_when_the_run_ends_early():
+    t, g, r, en = chain([12] * 6 + [13] * 4)
+    with pytest.raises(ValueError, match="ratio 13: 4 en rising edges"):
+        divider.chain_figures(t, g, r, en, SCHEDULE, VDD)
+
+
+# ratio_schedule and ratio_drivers
+
+def test_schedule_runs_every_ratio_in_turn_and_changes_before_a_restart():
+    schedule = divider.ratio_schedule()
+    assert [ratio for _, ratio in schedule] == divider.RATIOS
+    assert schedule[0][0] == 0
+    for index, (when, _) in enumerate(schedule[1:], start=1):
+        assert when == pytest.approx(42 * NS + index * 80 * NS - 1 * NS)
+
+
+def test_ratio_drivers_follow_the_schedule():
+    # 13 is 01101 and 20 is 10100
+    lines = divider.ratio_drivers([(0.0, 13), (121 * NS, 20)], VDD)
+    assert "vratio4src ratio4src 0 pwl(0 0 1.21e-07 0 1.211e-07 1.8)" in lines
+    assert "vratio3src ratio3src 0 pwl(0 1.8 1.21e-07 1.8 1.211e-07 0)" in lines
+    assert "vratio2src ratio2src 0 1.8" in lines
+    assert "vratio1src ratio1src 0 0" in lines
+    assert "vratio0src ratio0src 0 pwl(0 1.8 1.21e-07 1.8 1.211e-07 0)" in lines
+    assert "xratio0drv ratio0src 0 0 vbench vbench ratio0 sky130_fd_sc_hd__buf_1" in lines
+
+
 # summary
 
 def results(retime_ps, delay_ps, wrong=None):
@@ -230,21 +309,33 @@ def test_startup_bands_follow_the_ring_speed(monkeypatch):
 
 # deck and environment
 
+ENVIRONMENT = {"header": "header.spice", "netlist": "netlist.spice", "vdd": VDD}
+
+
 def test_deck_drives_rst_and_sets_the_adverse_state():
-    environment = {"header": "header.spice", "netlist": "netlist.spice", "vdd": VDD}
-    deck = divider.divider_deck([10], environment, "startup2", code=512, band=15,
+    deck = divider.divider_deck([(0.0, 10)], ENVIRONMENT, "divider_startup2", divider.STOP, code=512, band=15,
                                 initial=divider.adverse_state(VDD, "running"), probes=divider.STARTUP_PROBES)
     assert "xrstdrv rstsrc 0 0 vbench vbench rst sky130_fd_sc_hd__buf_1" in deck
     assert "pwl(0 1.8 2.22e-08 1.8 2.23e-08 0)" in deck
     assert "phase rst restart" in deck and "gdiv rst prescaler" in deck and "count rst counter" in deck
     assert "xdac vdd 0 low ibias high low low low low low low low low low ictl dac" in deck
     assert "xring vdd 0 ictl en low high high high high g r ring" in deck
+    assert "vratio3src ratio3src 0 1.8" in deck and "vratio1src ratio1src 0 1.8" in deck
+    assert "vratio4src ratio4src 0 0" in deck
     initial = [line for line in deck.splitlines() if line.startswith(".ic")]
     assert len(initial) == 1
     for setting in ("v(en)=1.8", "v(g)=0", "v(xprescaler.q1b)=1.8", "v(xprescaler.q2b)=0",
                     "v(xrestart.p)=1.8", "v(xrestart.phasefall)=0", "v(xcounter.cb0)=0", "v(xcounter.cb1)=1.8"):
         assert setting in initial[0]
+    assert "wrdata divider_startup2.txt" in deck
     assert "v(xcounter.cb3)" in deck.split("wrdata")[1]
+
+
+def test_start_up_run_ends_after_the_last_window():
+    # four windows from the restart at 42 ns, then 2 ns for en to rise at the fifth
+    assert divider.STOP == pytest.approx(124 * NS)
+    deck = divider.divider_deck([(0.0, 20)], ENVIRONMENT, "divider_startup0", divider.STOP)
+    assert "tran 2e-11 1.24e-07 0 2e-11" in deck
 
 
 def test_halted_state_has_the_ring_armed_in_the_wrong_phase():
@@ -258,21 +349,17 @@ def test_halted_state_has_the_ring_armed_in_the_wrong_phase():
 
 
 def test_divider_deck_has_no_initial_state():
-    environment = {"header": "header.spice", "netlist": "netlist.spice", "vdd": VDD}
-    deck = divider.divider_deck([13, 20], environment, "group1")
+    deck = divider.divider_deck(divider.ratio_schedule(), ENVIRONMENT, "divider_ratios", 924 * NS)
     assert ".ic" not in deck
     assert "xring vdd 0 ictl en low low low low low g r ring" in deck
 
 
-
-def test_deck_runs_every_ratio_of_its_group():
-    environment = {"header": "header.spice", "netlist": "netlist.spice", "vdd": VDD}
-    deck = divider.divider_deck([13, 20], environment, "group1")
-    assert deck.count("tran ") == 2
-    assert "alterparam m4=0\nalterparam m3=1\nalterparam m2=1\nalterparam m1=0\nalterparam m0=1" in deck
-    assert "alterparam m4=1\nalterparam m3=0\nalterparam m2=1\nalterparam m1=0\nalterparam m0=0" in deck
-    assert "wrdata divider_group1_20.txt" in deck
-    assert sorted(sum(divider.GROUPS, [])) == divider.RATIOS
+def test_deck_runs_once_with_the_ratio_bits_from_sources():
+    deck = divider.divider_deck(divider.ratio_schedule(), ENVIRONMENT, "divider_ratios", 924 * NS)
+    assert deck.count("tran ") == 1 and "tran 2e-11 9.24e-07 0 2e-11" in deck
+    assert "alterparam" not in deck and "reset" not in deck.split(".control")[1]
+    assert "wrdata divider_ratios.txt v(g) v(r) v(en)" in deck
+    assert deck.count("sky130_fd_sc_hd__buf_1") == 10
 
 
 def test_environment_must_be_complete(tmp_path):
@@ -294,8 +381,7 @@ def test_dac_nodeset_names_the_instance_and_its_input():
 
 
 def test_divider_deck_seeds_the_bias_chain():
-    environment = {"vdd": VDD, "header": "h.spice", "netlist": "n.spice"}
-    deck = divider.divider_deck([10], environment, "seed")
+    deck = divider.divider_deck([(0.0, 10)], ENVIRONMENT, "seed", divider.STOP)
     assert ".nodeset v(ibias)=1.4" in deck and "v(xiref.xm)=0.05" in deck
 
 
