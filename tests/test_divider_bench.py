@@ -135,7 +135,9 @@ SCHEDULE = [(0.0, 12), (121 * NS, 13)]
 
 
 def test_chain_measures_each_ratio_on_its_own_windows():
-    delays = [150 * PS] * 2 + [150 * PS, 170 * PS, 150 * PS, 150 * PS] + [150 * PS, 150 * PS, 130 * PS, 150 * PS] + [150 * PS]
+    delays = [150 * PS] * 11
+    delays[3] = 170 * PS
+    delays[8] = 130 * PS
     t, g, r, en = chain([12] * 6 + [13] * 5, delays)
     results = divider.chain_figures(t, g, r, en, SCHEDULE, VDD)
     assert [ratio for ratio, *_ in results] == [12, 13]
