@@ -578,6 +578,7 @@ def whole_deck(environment, title, band, trim, schedule, stop, freerun=False, pr
               "set wr_singlescale",
               "set wr_vecnames",
               "option numdgt=12",
+              f"save {' '.join(probes)}",
               *ending_lines(until, stop),
               f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
               *resume_lines(until, stop),

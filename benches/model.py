@@ -380,6 +380,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
+save {" ".join(PROBES)}
 {ending}
 tran {step:.4g} {stop:.4g} 0 {step:.4g}
 {resume}

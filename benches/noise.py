@@ -249,7 +249,7 @@ def tran_line(step, stop):
 
 
 def waveform_lines(code, band, period, stop, name):
-    return set_bits(code, band) + [tran_line(step_for(period), stop),
+    return set_bits(code, band) + ["save v(g) v(xring.s) v(r)", tran_line(step_for(period), stop),
                                    f"wrdata {name} v(g) v(xring.s) v(r)",
                                    "destroy all"]
 
