@@ -1,9 +1,12 @@
 """Bench helpers"""
 
+import contextlib
+import fcntl
 import os
 import re
 import subprocess
 import sys
+import tempfile
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -23,6 +26,46 @@ FAILURE = re.compile(r"(?i)\berror\b|simulation\(s\) aborted|no such vector|time
 
 class BenchError(Exception):
     pass
+
+
+# Simulation slots shared by every bench on the machine. signoff starts every bench and corner at once,
+# and more ngspice runs than cores more than halve the machine's throughput, so each run holds a slot.
+# The loop bench sets FIRST: its runs may take every slot, and the others only the lower ones
+SLOT_FOLDER = Path(tempfile.gettempdir()) / f"blockrestartpll-slots-{os.getuid()}"
+SLOT_POLL = 1.0
+FIRST = False
+
+
+def slot_counts(cores):
+    """Slots a run may take on a machine of cores: (every slot, the lower ones that other benches share)."""
+    if cores < 1:
+        raise ValueError(f"a machine needs a core, not {cores!r}")
+    return cores, max(1, cores - cores * 3 // 8)
+
+
+@contextlib.contextmanager
+def simulation_slot(first=None, folder=None, cores=None):
+    """Hold a free simulation slot while the block runs, waiting for one if every slot is taken."""
+    first = FIRST if first is None else first
+    folder = SLOT_FOLDER if folder is None else folder
+    every, shared = slot_counts(len(os.sched_getaffinity(0)) if cores is None else cores)
+    order = range(every - 1, -1, -1) if first else range(shared)
+    folder.mkdir(parents=True, exist_ok=True)
+    while True:
+        for index in order:
+            handle = open(folder / f"slot{index}", "w")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            try:
+                yield index
+            finally:
+                fcntl.flock(handle, fcntl.LOCK_UN)
+                handle.close()
+            return
+        time.sleep(SLOT_POLL)
 
 
 def logger(bench):
@@ -114,8 +157,9 @@ def run(environment, name, text):
     folder = environment["dir"]
     path = folder / f"{name}.cir"
     path.write_text(text)
-    print(f"{environment['corner']}: running {path.name}", file=sys.stderr, flush=True)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    with simulation_slot():
+        print(f"{environment['corner']}: running {path.name}", file=sys.stderr, flush=True)
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     (folder / f"{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise BenchError(f"ngspice failed on {path.name} (exit {result.returncode}), see {name}.log")
@@ -125,13 +169,18 @@ def run(environment, name, text):
     return result.stdout
 
 
-def run_watched(deck_path, log_path, ignore=None, poll=5):
-    """Run a long deck, killing it as soon as its log shows a failure."""
-    with open(log_path, "w") as handle:
+def run_watched(deck_path, log_path, ignore=None, poll=5, stop=None):
+    """Run a long deck, killing it as soon as its log shows a failure or stop (an Event) is set."""
+    with simulation_slot(), open(log_path, "w") as handle:
         process = subprocess.Popen(["ngspice", "-b", str(deck_path)], cwd=deck_path.parent, stdout=handle,
                                    stderr=subprocess.STDOUT)
         while process.poll() is None:
-            time.sleep(poll)
+            if stop is not None and stop.wait(poll):
+                process.kill()
+                process.wait()
+                raise BenchError(f"{deck_path.name} stopped before its end")
+            if stop is None:
+                time.sleep(poll)
             found = failure(Path(log_path).read_text(errors="replace"), ignore)
             if found:
                 process.kill()

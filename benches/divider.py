@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches.common import (BenchError, bits, environment_from, estimate_periods, failure, includes, logger,  # noqa: E402
-                            dac_nodeset, reference_nodeset)
+                            dac_nodeset, reference_nodeset, simulation_slot)
 from model import measure  # noqa: E402
 
 RATIOS = list(range(10, 21))
@@ -323,7 +323,7 @@ def run_deck(folder, name, text):
     """Run one deck in batch mode; False when it fails."""
     deck = folder / f"{name}.cir"
     deck.write_text(text)
-    with open(folder / f"{name}.log", "w") as logfile:
+    with simulation_slot(), open(folder / f"{name}.log", "w") as logfile:
         code = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=logfile,
                               stderr=subprocess.STDOUT).returncode
     text = (folder / f"{name}.log").read_text(errors="replace")

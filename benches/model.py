@@ -7,6 +7,7 @@ import json
 import os
 import re
 import sys
+import threading
 import time
 from pathlib import Path
 
@@ -36,17 +37,15 @@ RELOCK_RATIO = 19
 HELD = 16
 SETTLE_MARGIN = 4
 OFFSET_PS = 60.0
-CALIBRATIONS = 3
 # The early start holds its turn (window 17 at tt), 4 windows more and the 16 held windows, and
 # the late start ends 50 ns after its first early decision from 150 ns on, which is its turn. TRACK starts
-# at 72 ns, once the logic has written its presets and released rst, and the calibration run
-# holds three windows after the two that follow the launch.
-RUN_TIME = {"calibrate": 0.23e-6, "early": 0.89e-6, "late": 0.85e-6}
+# at 72 ns, once the logic has written its presets and released rst
+RUN_TIME = {"early": 0.89e-6, "late": 0.85e-6}
 TURN_WATCHED = 150e-9
 TURN_READ = 50e-9
 VVP = ROOT / "build" / "rtl" / "ctrl_preset.vvp"
-# Hold mode for the calibration run, track mode with gear 1 for the starts
-MODES = {"calibrate": 1, "early": 2, "late": 2}
+# Track mode with gear 1
+TRACK = 2
 TRIM_MID = 16
 # rst_n rises here, inside the reference's high phase after its 12 ns edge, so that every
 # flop of the logic has seen a reset edge; the logic then writes its presets and releases rst
@@ -360,7 +359,7 @@ xrstdrv rstsrc 0 0 vbench vbench rst_n sky130_fd_sc_hd__buf_1
 
 * Logic, with a kit buffer on every output, its presets written through the register bus
 xctrl vdd 0 ref rst_n early overrun phase count {dac_pins} {band_pins} {trim_pins} cal freerun {ratio_pins} enb
-+ rst ctrl_io mode={MODES[start]} dac_preset={preset} band_preset={band} trim_preset={TRIM_MID}
++ rst ctrl_io mode={TRACK} dac_preset={preset} band_preset={band} trim_preset={TRIM_MID}
 + ratio_set={RATIO} vvp="./ctrl_preset.vvp"
 
 * The logic's outputs at their reset levels in the operating point. Icarus does not
@@ -401,19 +400,9 @@ def reset_levels(vdd):
     return levels
 
 
-def run_ngspice(deck_path, log_path):
+def run_ngspice(deck_path, log_path, stop=None):
     """Run one deck; any error line but the co-simulator's time reversal fails it, as soon as it shows."""
-    common.run_watched(deck_path, log_path, ignore=REVERSAL)
-
-
-def calibration_error(folder, attempt, code, band, environment):
-    """Window-length error of the whole deck with the logic held at code."""
-    deck = folder / f"loop_calibrate{attempt}.sp"
-    deck.write_text(loop_deck("calibrate", code, band, environment).replace(
-        "loop_calibrate.txt", f"loop_calibrate{attempt}.txt"))
-    run_ngspice(deck, folder / f"loop_calibrate{attempt}.log")
-    errors, _, _ = windows.windows(measure.read_wrdata(folder / f"loop_calibrate{attempt}.txt"), environment["vdd"])
-    return windows.window_length_error(errors)
+    common.run_watched(deck_path, log_path, ignore=REVERSAL, stop=stop)
 
 
 def recovery(data, vdd, direction):
@@ -462,27 +451,6 @@ def analyse(data, vdd):
     return figures, trace
 
 
-def calibrate(environment, band, tried, step_ps):
-    """The code at which the loop deck's held windows last 20 cycles, by secant steps on from the (code, error) tried."""
-    folder = environment["dir"]
-    tried = list(tried)
-    code = tried[-1][0]
-    for attempt in range(len(tried), CALIBRATIONS + 1):
-        if abs(tried[-1][1]) * 1e12 < step_ps * 2:
-            break
-        if len(tried) > 1 and tried[-1][0] != tried[-2][0]:
-            step_ps = (tried[-2][1] - tried[-1][1]) * 1e12 / (tried[-1][0] - tried[-2][0])
-        if not step_ps > 0:
-            raise BenchError(f"the calibration's window length does not fall with code ({tried})")
-        code = int(np.clip(round(tried[-1][0] + tried[-1][1] * 1e12 / step_ps), 0, TOP_CODE))
-        length_error = calibration_error(folder, attempt, code, band, environment)
-        tried.append((code, length_error))
-        log(f"calibration {attempt}: window length error {length_error * 1e12:.1f} ps at code {code}")
-    if abs(tried[-1][1]) * 1e12 >= step_ps * 2:
-        raise BenchError(f"the calibration left {tried[-1][1] * 1e12:.1f} ps of window length error at code {code}")
-    return code, step_ps
-
-
 def side_by_side(transistor, model, first_window, shift=1):
     """Rows of window, transistor error and code, and model error and code.
 
@@ -500,7 +468,7 @@ def side_by_side(transistor, model, first_window, shift=1):
 
 
 def run_loop(environment, point, ring, band):
-    """Plant, calibration and the transistor loop from both presets, and the model from the same presets."""
+    """Held lock and plant, the transistor loop from both presets, and the model from the same presets."""
     folder = environment["dir"]
     if not VVP.exists():
         raise BenchError(f"{VVP} is missing; run make rtl")
@@ -510,30 +478,30 @@ def run_loop(environment, point, ring, band):
     (folder / VVP.name).symlink_to(VVP)
     began = time.time()
 
-    # Calibrate the loop deck from a code held early of lock, then read the held plant about the
-    # code that the first calibration run gives, beside the rest of the calibration
-    start_code = min(logic_model.lock_code(Plant(ring), band) + PROBE_ABOVE, TOP_CODE)
-    step_ps = logic_model.step_at(Plant(ring), band, start_code) * 1e12
-    tried = [(start_code, calibration_error(folder, 0, start_code, band, environment))]
-    log(f"calibration 0: window length error {tried[0][1] * 1e12:.1f} ps at code {start_code}")
-    centre = int(np.clip(round(start_code + tried[0][1] * 1e12 / step_ps), 0, TOP_CODE))
-    with concurrent.futures.ThreadPoolExecutor(2) as pool:
-        deck_job = pool.submit(whole_deck_windows, environment, band, ring, centre)
-        calibration_job = pool.submit(calibrate, environment, band, tried, step_ps)
-        deck = deck_job.result()
-        code, step_ps = calibration_job.result()
+    # Find the held lock from a probe held early of it, and set the presets 60 ps either side
+    lock = probe_lock(environment, band, ring)
+    step_ps = logic_model.step_at(Plant(ring), band, lock) * 1e12
     offset = int(round(OFFSET_PS / step_ps))
-    presets = {"early": min(code + offset, 1023), "late": max(code - offset, 0)}
-    log(f"code {code} for 1 GHz in the whole deck, {step_ps:.2f} ps a code, presets {presets}, "
-        f"plant read after {time.time() - began:.0f} s")
+    presets = {"early": min(lock + offset, TOP_CODE), "late": max(lock - offset, 0)}
+    log(f"held lock near code {lock}, {step_ps:.2f} ps a code, presets {presets}, after {time.time() - began:.0f} s")
 
-    # Run both starts side by side, one thread each
+    # Read the held plant about the lock beside both starts, one thread each. A staircase that fails
+    # stops the starts, because the comparison needs its plant
     decks = {}
     for start, preset in presets.items():
         decks[start] = folder / f"loop_{start}.sp"
         decks[start].write_text(loop_deck(start, preset, band, environment))
-    with concurrent.futures.ThreadPoolExecutor(2) as pool:
-        jobs = {start: pool.submit(run_ngspice, deck, folder / f"loop_{start}.log") for start, deck in decks.items()}
+    stop = threading.Event()
+    with concurrent.futures.ThreadPoolExecutor(3) as pool:
+        jobs = {start: pool.submit(run_ngspice, deck, folder / f"loop_{start}.log", stop)
+                for start, deck in decks.items()}
+        deck_job = pool.submit(whole_deck_windows, environment, band, ring, lock)
+        try:
+            deck = deck_job.result()
+        except BaseException:
+            stop.set()
+            raise
+        log(f"held plant read after {time.time() - began:.0f} s")
         for start, job in jobs.items():
             job.result()
             log(f"{start} start simulated after {time.time() - began:.0f} s")
@@ -545,10 +513,10 @@ def run_loop(environment, point, ring, band):
     figures, _ = results["early"]
 
     # The model without jitter, as the deck has none. Its plant holds the held windows' own length, so its
-    # codes are the deck's; its calibrated code is printed beside the deck's as a check
+    # codes are the deck's; its calibrated code is printed beside the probe's as a check
     plant = Plant(ring, **plant_of(ring, deck))
-    calibrated = int(round(logic_model.calibrated_code(plant, band)))
-    log(f"calibrated code {calibrated} in the model against {code} in the loop deck")
+    code = int(round(logic_model.calibrated_code(plant, band)))
+    log(f"calibrated code {code} in the model against {lock} from the probe")
 
     # The logic has moved the code before the launch window ends, and that window runs short after rst,
     # so both start from the deck's state at the end of the launch window: its error, and the code of
@@ -571,7 +539,7 @@ def run_loop(environment, point, ring, band):
     figures.update({f"updates_{start}": count for start, count in transistor.items()})
     figures.update({f"model_updates_{start}": count for start, count in model_counts.items()})
     figures["agreement_pct"] = logic_model.agreement_pct(transistor, model_counts)
-    summary = {"corner": environment["corner"], "band": band, "code": code, "model_code": calibrated, "step_ps": step_ps,
+    summary = {"corner": environment["corner"], "band": band, "probe_code": lock, "model_code": code, "step_ps": step_ps,
                "presets": presets, "plant": {"threshold_ps": deck["threshold"] * 1e12, "overrun_ps": deck["overrun"] * 1e12,
                                              "gate": [list(column) for column in deck["gate"]]},
                "staircase": deck["table"], "figures": figures,
@@ -590,7 +558,9 @@ def main():
     environment = common.environment_from(os.environ)
     environment["dir"].mkdir(parents=True, exist_ok=True)
 
-    # Tune the ring with the loads of the whole deck, then read its held windows
+    # Tune the ring with the loads of the whole deck, then read its held windows. The transistor
+    # loop is the longest chain of runs, so its runs take the first free simulation slots
+    common.FIRST = args.loop
     point, ring, bands = tune(environment, args.loop)
     if args.loop:
         common.report(run_loop(environment, point, ring, point["band"]))

@@ -1,6 +1,9 @@
 """Model bench tests"""
 
 
+import threading
+import time
+
 import numpy as np
 import pytest
 
@@ -207,26 +210,68 @@ def test_side_by_side_puts_the_model_beside_the_second_window():
     assert rows[0]["model_ps"] == pytest.approx(38) and rows[2]["model_ps"] == pytest.approx(8)
 
 
-# Calibration of the loop deck
+# Long runs that are stopped or fail
 
-def test_calibrate_steps_to_the_code_whose_windows_last_20_cycles(monkeypatch):
-    # the deck's windows last 20 cycles at code 300, 4.5 ps a code, and the first run was at code 340
-    runs = []
-
-    def length_error(folder, attempt, code, band, environment):
-        runs.append(code)
-        return (300 - code) * 4.5e-12
-
-    monkeypatch.setattr(bench, "calibration_error", length_error)
-    code, step = bench.calibrate({"dir": None}, 7, [(340, -180e-12)], 4.0)
-    # a 4.0 ps step overshoots to 295, and the secant then finds the deck's own 4.5 ps
-    assert runs == [295, 300] and code == 300 and step == pytest.approx(4.5)
-    # a first run already within two steps needs no more
-    runs.clear()
-    assert bench.calibrate({"dir": None}, 7, [(301, -4.5e-12)], 4.5)[0] == 301 and runs == []
+LONG_DECK = """* long rc run
+vin in 0 pulse(0 1 0 1n 1n 5n 10n)
+r1 in out 1k
+c1 out 0 1p
+.control
+tran 1p 20u 0 1p
+quit
+.endc
+.end
+"""
 
 
-def test_calibrate_fails_when_it_does_not_converge(monkeypatch):
-    monkeypatch.setattr(bench, "calibration_error", lambda *args: 50e-12)
-    with pytest.raises(bench.BenchError, match="calibration"):
-        bench.calibrate({"dir": None}, 7, [(340, 50e-12)], 4.5)
+def test_run_watched_kills_a_run_once_it_is_stopped(tmp_path):
+    deck = tmp_path / "long.sp"
+    deck.write_text(LONG_DECK)
+    stop = threading.Event()
+    threading.Timer(0.5, stop.set).start()
+    began = time.time()
+    with pytest.raises(common.BenchError, match="stopped"):
+        common.run_watched(deck, tmp_path / "long.log", poll=0.1, stop=stop)
+    assert time.time() - began < 20
+
+
+def test_run_watched_fails_on_an_error_line(tmp_path):
+    deck = tmp_path / "bad.sp"
+    deck.write_text(LONG_DECK.replace("r1 in out 1k", "r1 in out 1k\nxmissing in out nosuchcell"))
+    with pytest.raises(common.BenchError):
+        common.run_watched(deck, tmp_path / "bad.log", poll=0.1, stop=threading.Event())
+
+
+# Simulation slots
+
+def test_slot_counts_leave_the_upper_slots_to_the_loop():
+    assert common.slot_counts(8) == (8, 5)
+    assert common.slot_counts(2) == (2, 2)
+    assert common.slot_counts(1) == (1, 1)
+    with pytest.raises(ValueError):
+        common.slot_counts(0)
+
+
+def test_slots_are_taken_lowest_first_and_the_loop_highest_first(tmp_path):
+    with common.simulation_slot(first=False, folder=tmp_path, cores=8) as lower:
+        with common.simulation_slot(first=True, folder=tmp_path, cores=8) as upper:
+            with common.simulation_slot(first=False, folder=tmp_path, cores=8) as next_lower:
+                assert (lower, upper, next_lower) == (0, 7, 1)
+
+
+def test_a_run_waits_while_every_slot_it_may_take_is_held(tmp_path, monkeypatch):
+    monkeypatch.setattr(common, "SLOT_POLL", 0.05)
+    taken = []
+
+    def wait_for_slot():
+        with common.simulation_slot(first=False, folder=tmp_path, cores=1) as index:
+            taken.append((index, time.time()))
+
+    with common.simulation_slot(first=False, folder=tmp_path, cores=1):
+        waiting = threading.Thread(target=wait_for_slot)
+        waiting.start()
+        time.sleep(0.3)
+        released = time.time()
+        assert taken == []
+    waiting.join(5)
+    assert len(taken) == 1 and taken[0][0] == 0 and taken[0][1] >= released

@@ -138,7 +138,7 @@ def test_window_codes_missing_bit_fails():
         windows.window_codes(data, np.array([0.5]) * NS, 1.8)
 
 
-@pytest.mark.parametrize("start", ["calibrate", "early"])
+@pytest.mark.parametrize("start", ["early", "late"])
 def test_loop_deck_takes_rst_from_the_logic(start):
     environment = {"header": "header.spice", "netlist": "netlist.spice", "vdd": 1.8}
     deck = loop.loop_deck(start, 208, 3, environment)
@@ -146,10 +146,10 @@ def test_loop_deck_takes_rst_from_the_logic(start):
     assert "+ rst ctrl_io mode=" in deck
     assert "vrstipsrc" not in deck
     assert "xprescaler" not in deck
-    # rst_n rises at 15 ns in every run, and the logic's mode sets hold or track
+    # rst_n rises at 15 ns in every run, and the logic runs in track
     reset_n = [line for line in deck.splitlines() if line.startswith("vrstsrc")][0]
     assert "pulse(0 1.8 1.5e-08" in reset_n
-    assert f"mode={1 if start == 'calibrate' else 2}" in deck
+    assert "mode=2" in deck
     # the operating point sees the logic's reset levels: dac 512, band 16, rst high
     assert ".ic v(rst)=1.8" in deck and ".ic v(dac9)=1.8" in deck and ".ic v(dac8)=0" in deck
     assert ".ic v(band4)=1.8" in deck and ".ic v(band0)=0" in deck and ".ic v(cal)=0" in deck
