@@ -8,7 +8,7 @@ SIM := build/signoff/pll.sim
 # Every recipe runs the pinned Python environment first on PATH
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all env tables rtl test ring model loop noise divider startup detector logic halt signoff clean
+.PHONY: all env tables rtl test ring bands model loop noise divider startup detector logic halt signoff clean
 
 all: env tables rtl
 
@@ -45,6 +45,10 @@ test: env rtl
 ring: env
 	$(SIGNOFF) sim $(CONFIG) ring --corner tt
 	python3 benches/plot_ring.py $(SIM).ring/spec/ring/tt/ring_tuning.json --out doc/plots/ring_tuning.png
+
+# Run the band order bench at every corner
+bands: env
+	$(SIGNOFF) sim $(CONFIG) bands
 
 # Run the typical-corner model bench
 model: env

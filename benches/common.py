@@ -109,8 +109,11 @@ def failure(text, ignore=None):
     return None
 
 
-def run(environment, name, text):
-    """Write deck name.cir in the bench folder, run it in batch mode and return its standard output."""
+def run(environment, name, text, ignore=None):
+    """Write deck name.cir in the bench folder, run it in batch mode and return its standard output.
+
+    ignore is a compiled pattern of expected messages, cut from each line before the failure check.
+    """
     folder = environment["dir"]
     path = folder / f"{name}.cir"
     path.write_text(text)
@@ -119,7 +122,7 @@ def run(environment, name, text):
     (folder / f"{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise BenchError(f"ngspice failed on {path.name} (exit {result.returncode}), see {name}.log")
-    found = failure(result.stdout + "\n" + result.stderr)
+    found = failure(result.stdout + "\n" + result.stderr, ignore)
     if found:
         raise BenchError(f"ngspice reported '{found}' in {path.name}")
     return result.stdout
