@@ -29,6 +29,7 @@ The figures below come from the schematic (no layout is drawn yet), from `.ci/ru
 | band_step (project) | ring.band_step_max | 1.091 | 1.121 | 1.089 | at most 1.13 |
 | ring_drift (project) | ring.drift_ps | 0.18 ps | 0.28 ps | 0.23 ps | at most 2 |
 | ring_runs (project) | ring.stopped_points | 0 | 0 | 0 | 0 |
+| band_order (project) | bands.band_ratio_min | 1.0251 | 1.0020 | 1.0235 | at least 1 |
 | divider_count (project) | divider.count_errors | 0 | 0 | 12 (missed) | 0 |
 | divider_retime (project) | divider.retime_min_ps | 147.8 ps | 174.1 ps | 113.2 ps | at least 50 |
 | divider_startup (project) | startup.count_errors | 0 | 0 | 0 | 0 |
@@ -38,6 +39,8 @@ The figures below come from the schematic (no layout is drawn yet), from `.ci/ru
 | detector_decision (project) | detector.decision_ps | 489 ps | 675 ps | 368 ps | at most 2000 |
 | jitter | model.rj_ps | 3.73 ps | no figure | 3.39 ps | at most 12 (stretch 10) |
 | relock | model.relock_us | 1.30 µs | no figure | 1.16 µs | at most 2 |
+
+The band_order figures come from `signoff sim signoff/pll.toml bands` on commit 1fdd671, one corner at a time, and not from that CI run. The band order bench runs every band at code 512 in one ngspice run, and the planted band-order fault is aimed at its row, which it misses with 0.647 at tt and 0 at ss_hot. At ss_hot band 2 runs only 0.2 % slower than band 1 (`doc/notes/band-order-bench.md`).
 
 The divider bench releases rst on a reference edge and counts every window from the first, with the ring in band 0 at code 960, where it runs at 1.77 GHz at tt and 2.38 GHz at ff_cold. The counter registers its terminal flag one cycle ahead (`doc/notes/divider-terminal-count-setup.md`). At ff_cold M = 10, 11 and 12 hold 2M cycles, because the restart request masks a terminal count that comes while ref is high (design review item F4, `doc/notes/counter-missed-terminal-count.md`). The loop itself runs the ring near 1 GHz, where the terminal count is caught.
 
@@ -73,7 +76,7 @@ make loop
 make test
 ```
 
-`make ring` runs the ring bench at tt and redraws `doc/plots/ring_tuning.png`. `make model` runs the model bench at tt, `make logic` the logic bench, `make startup` the start-up bench at tt and ff_cold, and `make noise` redraws `doc/plots/phase_noise.png`. `make halt` measures each window's length against the halt before it at tt and ss_hot (`benches/halt.py`, about 30 CPU-minutes, not part of CI). `make signoff` runs every bench at every corner, as CI does with `.ci/run`, which prints the CPU-minutes of the whole run at its end.
+`make ring` runs the ring bench at tt and redraws `doc/plots/ring_tuning.png`. `make bands` runs the band order bench at every corner. `make model` runs the model bench at tt, `make logic` the logic bench, `make startup` the start-up bench at tt and ff_cold, and `make noise` redraws `doc/plots/phase_noise.png`. `make halt` measures each window's length against the halt before it at tt and ss_hot (`benches/halt.py`, about 30 CPU-minutes, not part of CI). `make signoff` runs every bench at every corner, as CI does with `.ci/run`, which prints the CPU-minutes of the whole run at its end.
 
 ## Blocks
 
@@ -97,6 +100,7 @@ Device sizes are set from the gm/ID and delay tables that `make tables` builds f
 | Bench | Cells | Figures |
 |---|---|---|
 | ring | ring, dac, iref | Tuning range, band overlap, DAC step at every coarse carry and at both ends of every band, band step, window-end drift at the 1 GHz band and code from 0.1 to 2 µs, sweep points where the ring stopped |
+| bands | ring, dac, iref | Smallest frequency ratio of a band to the band above it at code 512, every band in one run, bands where the ring stopped |
 | divider | ring, dac, iref, restart, prescaler, counter | Cycles per window for M = 10 to 20 from the first window after rst, retime margin |
 | startup | as divider | Cycles per window after rst from adverse initial states, en rises under rst |
 | detector | detector, ring, dac, iref | Decision threshold, trim range and step, decision delay |
