@@ -8,7 +8,7 @@ The staircase now holds each code for a whole window. The code is set 1.5 ns aft
 
 The early stairs move the code by 2 codes a window because a larger move disturbs the window it opens. In the tt staircase below, the window after a move of 5 codes (320 to 315) ended 81 ps later than the one before it, where the tuning gives 22 ps, and the windows after it fell back on the smooth curve. The staircase's c(x) therefore takes no point from a window whose code moved more than 2 codes. Late stairs of one code close on the overrun by steps of about 10 ps of error, because a window after a late one ends about a third of the lateness sooner.
 
-The staircase is centred on the held lock, not on the free-running lock code. A restarted window lasts longer than 20 free-running periods, so the held lock lies 16 to 25 codes above the free-running lock code. A probe run holds the free-running lock code plus 40, where every window is early and carries nothing, and corrects that code by the mean window-length error of its windows 3 to 5. The loop bench uses its first calibration run, held at the same code in the loop deck, for the same purpose.
+The staircase is centred on the held lock, not on the free-running lock code. A restarted window lasts longer than 20 free-running periods, so the held lock lies 16 to 25 codes above the free-running lock code. A probe run holds the free-running lock code plus 40, where every window is early and carries nothing, and corrects that code by the mean window-length error of its windows 3 to 5. The loop bench runs the same probe and sets its presets 60 ps either side of its held lock. It used to take a calibration run of the loop deck held at the same code, which the tt row below still shows.
 
 ## Held plant at each corner
 

@@ -41,7 +41,7 @@ Every parameter is simulated by the model bench at its own corner. Nothing is ca
 |---|---|
 | Band and code for 1 GHz, DC currents | `common.operating_point` on the ring deck (iref, dac, ring) |
 | Ring tuning T(band, code) | The whole deck (every block from `cells/pll.spice`, code bits through kit buffers, no logic) in freerun at codes 0, 341, 682 and 1023 of the 1 GHz band and the next slower one (the lock band alone in the loop bench). ln f is fitted against ln I of the ring's DC current, as the ring bench does. |
-| Held lock | A probe run of the whole deck holding the free-running lock code plus 40, where every window comes early, corrected by the mean window-length error of its windows 3 to 5 (the loop bench uses its first calibration run instead). |
+| Held lock | A probe run of the whole deck holding the free-running lock code plus 40, where every window comes early, corrected by the mean window-length error of its windows 3 to 5. The loop bench sets its presets from the same probe. |
 | Detector offset | One held staircase of the whole deck about the held lock (Plant read from held codes): two dropped and two far-early windows 176 ps early, early stairs of 2 codes from 35 ps early, then late stairs of one code until a window overruns, each code set just after the restart edge that opens its window. The threshold is the middle of the range of cuts in restart error that miscall the fewest held windows. |
 | Carry c(x) and L | The same staircase: x(k+1) − max(0, x(k)) − M · T + 20 ns for successive held windows whose code moved by 2 codes or less, less its mean over the windows that followed one more than 70 ps early, which is L. The start delays of the same windows are kept beside it. |
 | Overrun threshold | The same staircase: the midpoint of the latest clean window and the earliest window whose overrun pin was set. |
