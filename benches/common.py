@@ -7,6 +7,7 @@ import re
 import subprocess
 import sys
 import tempfile
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -30,42 +31,89 @@ class BenchError(Exception):
 
 # Simulation slots shared by every bench on the machine. signoff starts every bench and corner at once,
 # and more ngspice runs than cores more than halve the machine's throughput, so each run holds a slot.
-# The loop bench sets FIRST: its runs may take every slot, and the others only the lower ones
+# Runs wait in one queue of tickets, ordered by the bench's priority and then by arrival. The loop
+# bench's chain of runs is the longest and the model bench's the next, so they set PRIORITY 0 and 1
 SLOT_FOLDER = Path(tempfile.gettempdir()) / f"blockrestartpll-slots-{os.getuid()}"
-SLOT_POLL = 1.0
-FIRST = False
+SLOT_POLL = 0.5
+PRIORITY = 2
 
 
-def slot_counts(cores):
-    """Slots a run may take on a machine of cores: (every slot, the lower ones that other benches share)."""
-    if cores < 1:
-        raise ValueError(f"a machine needs a core, not {cores!r}")
-    return cores, max(1, cores - cores * 3 // 8)
-
-
-@contextlib.contextmanager
-def simulation_slot(first=None, folder=None, cores=None):
-    """Hold a free simulation slot while the block runs, waiting for one if every slot is taken."""
-    first = FIRST if first is None else first
-    folder = SLOT_FOLDER if folder is None else folder
-    every, shared = slot_counts(len(os.sched_getaffinity(0)) if cores is None else cores)
-    order = range(every - 1, -1, -1) if first else range(shared)
-    folder.mkdir(parents=True, exist_ok=True)
-    while True:
-        for index in order:
-            handle = open(folder / f"slot{index}", "w")
+def live_tickets(folder):
+    """Ticket names of the runs still waiting, in queue order. A ticket whose process has ended is removed."""
+    names = []
+    for path in folder.glob("ticket-*"):
+        try:
+            handle = open(path)
+        except FileNotFoundError:
+            continue
+        with handle:
             try:
                 fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
             except BlockingIOError:
-                handle.close()
+                names.append(path.name)
                 continue
-            try:
-                yield index
-            finally:
-                fcntl.flock(handle, fcntl.LOCK_UN)
-                handle.close()
-            return
-        time.sleep(SLOT_POLL)
+            path.unlink(missing_ok=True)
+    return sorted(names)
+
+
+@contextlib.contextmanager
+def queue_ticket(folder, priority):
+    """A ticket in the queue, locked for as long as its run waits."""
+    if priority not in (0, 1, 2):
+        raise ValueError(f"a run's priority is 0, 1 or 2, not {priority!r}")
+    name = f"ticket-{priority}-{time.time_ns():020d}-{os.getpid()}-{threading.get_ident()}"
+    handle = open(folder / f"new-{name}", "w")
+    try:
+        # Lock before the ticket shows, so that no other run takes it for a stale one
+        fcntl.flock(handle, fcntl.LOCK_EX)
+        os.rename(folder / f"new-{name}", folder / name)
+        yield name
+    finally:
+        (folder / name).unlink(missing_ok=True)
+        (folder / f"new-{name}").unlink(missing_ok=True)
+        handle.close()
+
+
+def take_slot(folder, cores, ahead):
+    """The open, locked handle of a free slot when more slots are free than runs stand ahead, or None."""
+    free = 0
+    for index in range(cores):
+        handle = open(folder / f"slot{index}", "w")
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            handle.close()
+            continue
+        if free >= ahead:
+            return index, handle
+        fcntl.flock(handle, fcntl.LOCK_UN)
+        handle.close()
+        free += 1
+    return None
+
+
+@contextlib.contextmanager
+def simulation_slot(priority=None, folder=None, cores=None):
+    """Hold a simulation slot while the block runs, after the runs queued ahead of this one."""
+    priority = PRIORITY if priority is None else priority
+    folder = SLOT_FOLDER if folder is None else folder
+    cores = len(os.sched_getaffinity(0)) if cores is None else cores
+    if cores < 1:
+        raise ValueError(f"a machine needs a core, not {cores!r}")
+    folder.mkdir(parents=True, exist_ok=True)
+    with queue_ticket(folder, priority) as ticket:
+        while True:
+            queue = live_tickets(folder)
+            taken = take_slot(folder, cores, queue.index(ticket))
+            if taken is not None:
+                break
+            time.sleep(SLOT_POLL)
+    index, handle = taken
+    try:
+        yield index
+    finally:
+        fcntl.flock(handle, fcntl.LOCK_UN)
+        handle.close()
 
 
 def logger(bench):

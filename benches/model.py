@@ -493,9 +493,9 @@ def run_loop(environment, point, ring, band):
         decks[start].write_text(loop_deck(start, preset, band, environment))
     stop = threading.Event()
     with concurrent.futures.ThreadPoolExecutor(3) as pool:
+        deck_job = pool.submit(whole_deck_windows, environment, band, ring, lock)
         jobs = {start: pool.submit(run_ngspice, deck, folder / f"loop_{start}.log", stop)
                 for start, deck in decks.items()}
-        deck_job = pool.submit(whole_deck_windows, environment, band, ring, lock)
         try:
             deck = deck_job.result()
         except BaseException:
@@ -558,9 +558,9 @@ def main():
     environment = common.environment_from(os.environ)
     environment["dir"].mkdir(parents=True, exist_ok=True)
 
-    # Tune the ring with the loads of the whole deck, then read its held windows. The transistor
-    # loop is the longest chain of runs, so its runs take the first free simulation slots
-    common.FIRST = args.loop
+    # Tune the ring with the loads of the whole deck, then read its held windows. The loop's runs
+    # go ahead of every other bench's in the queue for simulation slots, and the model's next
+    common.PRIORITY = 0 if args.loop else 1
     point, ring, bands = tune(environment, args.loop)
     if args.loop:
         common.report(run_loop(environment, point, ring, point["band"]))

@@ -244,34 +244,68 @@ def test_run_watched_fails_on_an_error_line(tmp_path):
 
 # Simulation slots
 
-def test_slot_counts_leave_the_upper_slots_to_the_loop():
-    assert common.slot_counts(8) == (8, 5)
-    assert common.slot_counts(2) == (2, 2)
-    assert common.slot_counts(1) == (1, 1)
-    with pytest.raises(ValueError):
-        common.slot_counts(0)
+def test_slots_go_to_the_queue_in_priority_then_arrival_order(tmp_path, monkeypatch):
+    monkeypatch.setattr(common, "SLOT_POLL", 0.02)
+    order = []
+
+    def wait(priority, label):
+        with common.simulation_slot(priority=priority, folder=tmp_path, cores=1):
+            order.append(label)
+            time.sleep(0.05)
+
+    with common.simulation_slot(priority=2, folder=tmp_path, cores=1):
+        threads = []
+        for priority, label in ((2, "other first"), (2, "other second"), (1, "model"), (0, "loop")):
+            threads.append(threading.Thread(target=wait, args=(priority, label)))
+            threads[-1].start()
+            time.sleep(0.1)
+        assert order == []
+    for thread in threads:
+        thread.join(10)
+    assert order == ["loop", "model", "other first", "other second"]
 
 
-def test_slots_are_taken_lowest_first_and_the_loop_highest_first(tmp_path):
-    with common.simulation_slot(first=False, folder=tmp_path, cores=8) as lower:
-        with common.simulation_slot(first=True, folder=tmp_path, cores=8) as upper:
-            with common.simulation_slot(first=False, folder=tmp_path, cores=8) as next_lower:
-                assert (lower, upper, next_lower) == (0, 7, 1)
+def test_free_slots_are_left_to_the_runs_ahead(tmp_path):
+    held = common.take_slot(tmp_path, 3, 0)
+    assert held[0] == 0
+    # two runs ahead and two slots free: nothing for this run
+    assert common.take_slot(tmp_path, 3, 2) is None
+    one_ahead = common.take_slot(tmp_path, 3, 1)
+    assert one_ahead[0] == 2
+    for _, handle in (held, one_ahead):
+        handle.close()
 
 
-def test_a_run_waits_while_every_slot_it_may_take_is_held(tmp_path, monkeypatch):
-    monkeypatch.setattr(common, "SLOT_POLL", 0.05)
+def test_a_ticket_left_by_an_ended_run_is_removed(tmp_path):
+    (tmp_path / "ticket-0-00000000000000000001-1-1").write_text("")
+    with common.queue_ticket(tmp_path, 2) as ticket:
+        assert common.live_tickets(tmp_path) == [ticket]
+    assert common.live_tickets(tmp_path) == []
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_a_run_waits_while_every_slot_is_held(tmp_path, monkeypatch):
+    monkeypatch.setattr(common, "SLOT_POLL", 0.02)
     taken = []
 
     def wait_for_slot():
-        with common.simulation_slot(first=False, folder=tmp_path, cores=1) as index:
+        with common.simulation_slot(priority=0, folder=tmp_path, cores=2) as index:
             taken.append((index, time.time()))
 
-    with common.simulation_slot(first=False, folder=tmp_path, cores=1):
+    with common.simulation_slot(folder=tmp_path, cores=2), common.simulation_slot(folder=tmp_path, cores=2):
         waiting = threading.Thread(target=wait_for_slot)
         waiting.start()
         time.sleep(0.3)
         released = time.time()
         assert taken == []
     waiting.join(5)
-    assert len(taken) == 1 and taken[0][0] == 0 and taken[0][1] >= released
+    assert len(taken) == 1 and taken[0][1] >= released
+
+
+def test_a_priority_outside_the_queue_or_no_core_fails(tmp_path):
+    with pytest.raises(ValueError):
+        with common.simulation_slot(priority=3, folder=tmp_path, cores=2):
+            pass
+    with pytest.raises(ValueError):
+        with common.simulation_slot(priority=0, folder=tmp_path, cores=0):
+            pass

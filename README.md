@@ -48,7 +48,7 @@ Jitter and relock come from the model (`benches/model.py`), whose parameters are
 
 A window's length also depends on the halt before it. With the code held and restart edges delayed, the first cycle after a halt grows by up to 33 ps at tt and 65 ps at ss_hot, and every window's first cycle runs 20 ps (tt) and 37 ps (ss_hot) longer than the others (`make halt`, schematic, `doc/notes/ring-halt-memory.md`). The model carries the effect through c(x), which is read end to end from the held windows.
 
-The transistor loop (loop bench, every block as transistors with the whole pll_ctrl in d_cosim, 50 steps a cycle) calibrates the code for 1 GHz in the whole deck with the logic holding it (code 305 in band 7 at tt), then tracks from presets 14 codes (60 ps) early and late of it. The lock figures come from the 16 held windows of the early start:
+The transistor loop (loop bench, every block as transistors with the whole pll_ctrl in d_cosim, 50 steps a cycle) finds the held lock with the model bench's probe run of the whole deck (code 306 in band 7 at tt), then tracks from presets 14 codes (60 ps) early and late of it, while a held staircase beside the two starts reads the plant for the model. The lock figures come from the 16 held windows of the early start:
 
 | Row | Figure | tt | ff_cold | Limit |
 |---|---|---|---|---|
