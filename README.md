@@ -17,7 +17,7 @@ iref ──► dac ───────────ictl────────
 
 ## Results
 
-The figures below come from the schematic (no layout is drawn yet), from `.ci/run` on a clean clone of commit 77210ce (`signoff run signoff/pll.toml`, 8 cores), unless the text says otherwise. Each row is named as `signoff` names it, and its limit is the specification's or, for the rows marked *project*, the project's own.
+The figures below come from the schematic (no layout is drawn yet), from `.ci/run` on a clean clone of commit 4a95822 (`signoff run signoff/pll.toml`, 8 cores), unless the text says otherwise. Each row is named as `signoff` names it, and its limit is the specification's or, for the rows marked *project*, the project's own.
 
 | Row | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|---|
@@ -31,16 +31,16 @@ The figures below come from the schematic (no layout is drawn yet), from `.ci/ru
 | ring_runs (project) | ring.stopped_points | 0 | 0 | 0 | 0 |
 | band_order (project) | bands.band_ratio_min | 1.0251 | 1.0020 | 1.0235 | at least 1 |
 | divider_count (project) | divider.count_errors | 0 | 0 | 12 (missed) | 0 |
-| divider_retime (project) | divider.retime_min_ps | 147.8 ps | 174.1 ps | 113.2 ps | at least 50 |
+| divider_retime (project) | divider.retime_min_ps | 147.8 ps | 174.1 ps | 113.3 ps | at least 50 |
 | divider_startup (project) | startup.count_errors | 0 | 0 | 0 | 0 |
 | divider_reset_hold (project) | startup.reset_en_rises | 0 | 0 | 0 | 0 |
 | detector_threshold (project) | detector.threshold_ps | -9.85 ps | -11.42 ps | -12.04 ps | -15 to -3 |
-| detector_trim_step (project) | detector.trim_step_max_ps | 3.47 ps | 3.91 ps | 3.03 ps | at most 4 |
+| detector_trim_step (project) | detector.trim_step_max_ps | 3.47 ps | 3.905 ps | 3.03 ps | at most 4 |
 | detector_decision (project) | detector.decision_ps | 489 ps | 675 ps | 368 ps | at most 2000 |
 | jitter | model.rj_ps | 3.73 ps | no figure | 3.39 ps | at most 12 (stretch 10) |
 | relock | model.relock_us | 1.30 µs | no figure | 1.16 µs | at most 2 |
 
-The band_order figures come from `signoff sim signoff/pll.toml bands` on commit 1fdd671, one corner at a time, and not from that CI run. The band order bench runs every band at code 512 in one ngspice run, and the planted band-order fault is aimed at its row, which it misses with 0.647 at tt and 0 at ss_hot. At ss_hot band 2 runs only 0.2 % slower than band 1 (`doc/notes/band-order-bench.md`).
+The band order bench runs every band at code 512 in one ngspice run, and the planted band-order fault is aimed at its row, which it misses with 0.647 at tt and 0 at ss_hot. At ss_hot band 2 runs only 0.2 % slower than band 1 (`doc/notes/band-order-bench.md`).
 
 The divider bench releases rst on a reference edge and counts every window from the first, with the ring in band 0 at code 960, where it runs at 1.77 GHz at tt and 2.38 GHz at ff_cold. The counter registers its terminal flag one cycle ahead (`doc/notes/divider-terminal-count-setup.md`). At ff_cold M = 10, 11 and 12 hold 2M cycles, because the restart request masks a terminal count that comes while ref is high (design review item F4, `doc/notes/counter-missed-terminal-count.md`). The loop itself runs the ring near 1 GHz, where the terminal count is caught.
 
@@ -52,16 +52,16 @@ The transistor loop (loop bench, every block as transistors with the whole pll_c
 
 | Row | Figure | tt | ff_cold | Limit |
 |---|---|---|---|---|
-| lock_typical, lock_corners | loop.lock_error_ps | 19.6 ps | 10.1 ps | at most 30 |
-| frequency_typical, frequency_corners | loop.f_out_mhz | 999.98 MHz | 999.99 MHz | 999 to 1001 |
+| lock_typical, lock_corners | loop.lock_error_ps | 19.9 ps | 10.7 ps | at most 30 |
+| frequency_typical, frequency_corners | loop.f_out_mhz | 999.98 MHz | 1000.03 MHz | 999 to 1001 |
 | retime_margin | loop.retime_margin_ps | 397 ps | 444 ps | at least 50 |
-| spur | loop.spur_dbc | -26.6 dBc | -27.0 dBc | at most -25 (stretch -32, missed) |
+| spur | loop.spur_dbc | -26.6 dBc | -27.6 dBc | at most -25 (stretch -32, missed) |
 | power | loop.power_mw | 4.53 mW | (tt only) | at most 15 |
-| model_agreement | loop.agreement_pct | 7.1 % | 9.1 % | at most 20 |
+| model_agreement | loop.agreement_pct | 6.7 % | 7.7 % | at most 20 |
 
-Every held window holds 20 cycles. The model is compared with the transistors window by window from the same state, the deck's error and code after the launch window, and in the deck's own codes, because the plant holds the held windows' own length over the free-running tuning (`doc/notes/loop-agreement-late-start.md`). At tt the transistors needed 15 and 15 updates from the early and late presets and the model 14 and 16, at ff_cold 12 and 17 against the model's 11 and 17. At ss_hot the loop bench stops in its staircase as the model bench does. The loop bench took 3369 s at tt and 3307 s at ff_cold in that run.
+Every held window holds 20 cycles. The model is compared with the transistors window by window from the same state, the deck's error and code after the launch window, and in the deck's own codes, because the plant holds the held windows' own length over the free-running tuning (`doc/notes/loop-agreement-late-start.md`). At tt the transistors needed 16 and 14 updates from the early and late presets and the model 15 and 15, at ff_cold 14 and 15 against the model's 13 and 15. At ss_hot the loop bench stops in its staircase as the model bench does. The loop bench took 1642 s at tt and 2039 s at ff_cold in that run.
 
-That CI run took 4485 s of wall time and 382.7 CPU-minutes on 8 cores, over the 40 minutes and 200 CPU-minutes that CI aims at, mostly in the loop bench's two starts at tt and ff_cold (`doc/notes/ci-run-time.md`).
+That CI run took 2214 s of wall time and 272.2 CPU-minutes on 8 cores. It is within the 40 minutes that CI aims at, but over its 200 CPU-minutes, mostly in the transistor loop's two starts at tt and ff_cold and in the plant that the model and loop benches each read at every corner (`doc/notes/ci-run-time.md`).
 
 The logic bench (`signoff sim signoff/pll.toml logic --corner tt`, Icarus and cocotb) closes the logic's loops around the model plant in 15 cases and counted 0 failed checks (logic.failures). The reset test counted 0 unknown outputs (logic.unknown_outputs). `doc/logic.md` gives the states, registers and status bits.
 

@@ -4,22 +4,24 @@ The whole of CI (`.ci/run`: the build, the unit tests and `signoff run signoff/p
 
 A quiet clean-clone run of commit c21bbba took 74.6 minutes and 380 CPU-minutes. Most of it went to the loop bench's chain of runs and to the model stage that the model and loop benches both ran at every corner.
 
-## What was cut
+## First round
+
+### What was cut
 
 | Bench | Change | CPU-s a corner before | after |
 |---|---|---|---|
-| detector | Bisection searches that start from a predicted point and run a bracket end only when the result rests on it, shorter band trials (Detector: run time) | 346 to 413 | 211 to 222 |
-| ring | Code bits set on the sources without a new parse, only the read vectors saved, sweeps stopped after their last needed edge, the drift run beside the window check (Ring bench: run time) | 731 to 766 | 561 to 603 |
+| detector | Bisection searches that start from a predicted point and run a bracket end only when the result rests on it, shorter band trials (Run time of the detector bench) | 346 to 413 | 211 to 222 |
+| ring | Code bits set on the sources without a new parse, only the read vectors saved, sweeps stopped after their last needed edge, the drift run beside the window check (Run time of the ring bench) | 731 to 766 | 561 to 603 |
 | model | One held staircase that ends 5 ns after its first overrun, in place of two staircases of 24 windows run to their end, and the jitter estimate beside the probe and staircase | 1836 at tt | 1278 at tt, 1469 at ff_cold |
 | loop | The lock band alone tuned, the calibration from a code held early of lock with the staircase beside its second run, the early start shortened from 0.99 to 0.89 µs, and the late start ended 50 ns after its first early decision | not run alone (about 5500 at tt from its run lengths) | 3968 at tt |
 
 The figures above come from single benches run with `signoff sim signoff/pll.toml BENCH --corner CORNER` on a machine that other simulations shared, so they are loaded ones. The detector and ring figures are unchanged to every printed digit (the notes above give them). The model and loop benches read the plant differently now (Plant read from held codes), so their figures moved.
 
-## What is left
+### What was left
 
 The transistor loop's two starts dominate. At tt the early start took 26 CPU-minutes for 0.89 µs and the late start 15, so the loop bench at tt and ff_cold takes about 65 CPU-minutes each, and at ss_hot, where it stops after its staircase (review item F8), about 20. The model bench takes 20 to 25 CPU-minutes a corner, of which about 5 are the jitter estimate, the ring bench 10 a corner and 10 more under each of the three reruns of the band-order fault, and the divider bench 17.
 
-## Whole run
+### Whole run
 
 `.ci/run` on a clean clone of commit 77210ce (with the shared documents beside it, an empty HOME, `/usr/bin/time -v` around it) ended SIGNOFF OPEN with exit 0 after 4485 s of wall time, and printed 382.7 CPU-minutes (22961 s of user and system time, the same as `/usr/bin/time` gave). Two other workers ran their own simulations on the machine during parts of it. The budget of 200 CPU-minutes and 40 minutes is therefore not met, and the whole run took as much CPU as before the cuts.
 
@@ -44,3 +46,62 @@ The loop bench at tt and ff_cold sets the wall time: 23 to 25 minutes to read th
 The divider bench can run its eleven ratios in one transient (about 600 CPU-s a corner against about 1000) and the start-up bench end its runs 2 ns after their last window (about 350 CPU-s against about 420), with every figure unchanged at every corner (`signoff sim`, schematic, on a version of the bench that is not in this commit). That version was finished after this CI run began, so it is not in the benches here.
 
 What is left to reach the budget lies in the loop bench: its two starts at tt and ff_cold take about 90 CPU-minutes of a loaded run. The specification's two-run form (a settling run with behavioural oscillator and dividers fitted at the corner, and ten reference cycles on transistors started in lock) would replace them at a corner whose loop takes over 30 minutes, as both do in a loaded run, but model_agreement still needs the transistor recoveries from both presets there.
+
+## Second round
+
+### What changed
+
+| Part | Change |
+|---|---|
+| Whole, loop and noise decks | Only the vectors that the bench writes are saved (`save` before the transient). |
+| Loop bench | The held lock comes from the model bench's probe run of the whole deck (133 ns) in place of two or more calibration runs of the loop deck (230 ns each, one after the other). The held staircase then runs beside the early and late starts, one thread each, and a staircase that fails stops both starts. |
+| Band-order fault | Aimed at the row band_order of the new band order bench (84 to 107 CPU-s a corner, Band order bench) in place of band_overlap, whose reruns took the whole ring bench at every corner. |
+| Divider and start-up benches | The eleven ratios in one transient, and every run ended 2 ns after its last window (Run time of the divider and start-up benches). |
+| Scheduling | `.ci/run` lets signoff start every bench and corner at once (`-j` three times the number of benches), and every ngspice run queues for one of as many simulation slots as the machine has cores (`simulation_slot` in `benches/common.py`). The queue is ordered by the bench's priority (loop, then model, then the rest) and then by arrival. Every bench has 90 minutes or more, because the benches at the back of the queue wait up to half an hour for their first run. |
+
+The loop figures at tt and ff_cold moved little (README, Results). The probe puts the held lock one or two codes above the old calibration (306 against 305 at tt, 430 against 428 at ff_cold), and the presets move with it.
+
+### Measurements behind the changes
+
+Each deck below was run on its own with `ngspice -b` in the folder that signoff wrote for it (tt, schematic, commit 77210ce), with `rusage all` or `/usr/bin/time`.
+
+- **Saved vectors.** The model bench's staircase (0.5 µs) took 490 CPU-s and 1.27 GB with every vector saved and 436 CPU-s and 0.72 GB with only its 17 written vectors, run side by side under the same load. Every restart error and decision of the two runs is the same to 0.1 ps.
+- **Time step.** The same staircase at a largest step of 30 ps and 40 ps (33 and 25 steps a cycle) took 240 and 143 CPU-s, but its windows ran longer at the same codes: the window at code 314 ended 10.1 ps and 73.9 ps late, where it ended 38.7 ps early at 20 ps. The step stays at 50 steps a cycle, as the tool notes give it.
+- **Runs side by side.** Eight copies of a 60 ns whole deck at once took 64 to 69 CPU-s and 66 to 70 s each. Sixteen copies took 67 to 71 CPU-s each but 281 to 289 s, so the machine delivered less than four cores' worth of work with twice as many runs as cores. The previous CI run, at a load of 13 to 16, lost its wall time this way. This is why every run now holds a slot.
+- **Cost of the loop deck.** 160 ns of the late start took 181 s of analysis (1.13 CPU-s a ns, 9643 accepted and 1362 rejected time points), where 60 ns of the whole deck with sources in place of the logic took 47 s (0.78 CPU-s a ns, 3144 and 83). The difference lies in the rejected time points, which any XSPICE instance brings (Run time of the loop bench), and in the 18 more kit buffers of the logic's outputs. Driving the 18 static outputs (band, trim, ratio, cal, freerun, enb) through 1 kΩ in place of a kit buffer saved 10 %. It is not kept, because every output of the logic reaches the IP through a kit buffer.
+- **Deck loads.** Under signoff's header a whole deck loads in 2.6 to 3.7 s. Running all fit codes of a band in one process with `alter` gave the same free-running frequencies to every digit and saved about 25 CPU-s of the model bench at tt (1355 against 1380 CPU-s), but it made the loop bench's tuning a minute longer, so it is not kept.
+
+### Loop bench alone
+
+`signoff sim signoff/pll.toml loop --corner tt` with the probe and the staircase beside the starts (commit efa9260, before the simulation slots), on a machine that two other benches shared, took 2012 s and 3573 CPU-s, against 3968 CPU-s before. The early start alone took about 27 CPU-minutes for 0.89 µs (1.75 CPU-s a ns under that load), the late start about 15 and the staircase about 10. The figures were lock_error_ps 19.89, f_out_mhz 999.983, retime_margin_ps 397.2, spur_dbc -26.55, power_mw 4.53 and agreement_pct 6.67 (16 and 14 updates against the model's 15 and 15).
+
+### Whole run
+
+`.ci/run` on a clean clone of commit 4a95822 (shared documents beside it, an empty HOME, `/usr/bin/time -v` around it, no other work on the machine) ended SIGNOFF OPEN with exit 0 after 2214 s and printed 272.2 CPU-minutes (16329 s of user and system time). The machine ran at 737 % of one core on average. The wall time is within 40 minutes. The CPU time is not within 200 CPU-minutes.
+
+| Phase | Wall time |
+|---|---|
+| Build and unit tests | 82 s |
+| Benches at the three corners | about 2040 s |
+| Planted faults (band order at three corners, logic) | 90 s |
+
+Each bench's time below runs from its start to its end, including its waits in the slot queue.
+
+| Bench | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| loop | 1642 s | stopped after its staircase | 2039 s |
+| model | 1488 s | stopped after its staircase | 1732 s |
+| ring | 1957 s | 2002 s | 2030 s |
+| bands | 1363 s | 1245 s | 1333 s |
+| divider | 599 s | 580 s | 1801 s |
+| startup | 1949 s | 1913 s | 2021 s |
+| detector | 1988 s | 1974 s | 1971 s |
+| logic | 74 s | | |
+
+Every row met in the first round's run is still met at the same corners (README, Results).
+
+### What is left
+
+From the single-bench runs, the CPU time of a whole run divides roughly as follows: the loop bench 50 to 60 CPU-minutes at tt and at ff_cold and about 15 at ss_hot, the model bench 20 to 25 a corner, the ring bench 10 a corner, the divider 10 and the start-up bench 6, the detector 4, and the band order bench with its fault reruns about 10 in all. The transistor loop's two starts alone take about 40 CPU-minutes a corner, and the tuning, probe and held staircase that both the model and loop benches run at every corner (each bench simulates its own, as the tool notes require) about 15 a bench and corner.
+
+Two ways remain. The specification lets a corner whose loop takes over 30 minutes use two runs in its place: a settling run with behavioural oscillator and dividers fitted at that corner, and ten reference cycles on transistors started in lock. The loop at ff_cold took 34 minutes in this run. That would save the held windows of the early start at ff_cold, about 12 CPU-minutes, but model_agreement at ff_cold still needs the transistor recoveries from both presets, which are most of the starts. The other way is fewer simulated nanoseconds in the rows themselves (fewer held windows, fewer windows a ratio in the divider, a shorter drift span), each of which would ease a gate and is not done. The budget of 200 CPU-minutes is therefore still missed after two recorded attempts.

@@ -19,3 +19,5 @@ Other settings were tried on the same deck and not kept:
 At tt with Sparse 1.3 and an early start of 0.8 µs the whole bench took 1296 s (21.6 min) from start to the end of both loop starts: operating point and plates about 2 min, two 130 ns calibration runs about 3 min each, and the two loop starts side by side, one ngspice process and one thread each, about 15 min.
 
 With KLU and the early start lengthened to 1.05 µs (ring-bank-drift.md) the bench took 1048 s (17.5 min) at tt. The two starts run side by side, so the wall time is that of the early start. Run one after the other on a single thread, the bench would take about 29 min.
+
+Since the second round of CI cuts the loop bench runs no calibration deck. It takes the held lock from the model bench's probe of the whole deck and runs its held staircase beside both starts (Run time of CI).
