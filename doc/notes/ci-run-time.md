@@ -104,4 +104,4 @@ Every row met in the first round's run is still met at the same corners (README,
 
 From the single-bench runs, the CPU time of a whole run divides roughly as follows: the loop bench 50 to 60 CPU-minutes at tt and at ff_cold and about 15 at ss_hot, the model bench 20 to 25 a corner, the ring bench 10 a corner, the divider 10 and the start-up bench 6, the detector 4, and the band order bench with its fault reruns about 10 in all. The transistor loop's two starts alone take about 40 CPU-minutes a corner, and the tuning, probe and held staircase that both the model and loop benches run at every corner (each bench simulates its own, as the tool notes require) about 15 a bench and corner.
 
-Two ways remain. The specification lets a corner whose loop takes over 30 minutes use two runs in its place: a settling run with behavioural oscillator and dividers fitted at that corner, and ten reference cycles on transistors started in lock. The loop at ff_cold took 34 minutes in this run. That would save the held windows of the early start at ff_cold, about 12 CPU-minutes, but model_agreement at ff_cold still needs the transistor recoveries from both presets, which are most of the starts. The other way is fewer simulated nanoseconds in the rows themselves (fewer held windows, fewer windows a ratio in the divider, a shorter drift span), each of which would ease a gate and is not done. The budget of 200 CPU-minutes is therefore still missed after two recorded attempts.
+Two ways remain. The specification lets a corner whose loop takes over 30 minutes use two runs in its place: a settling run with behavioural oscillator and dividers fitted at that corner, and ten reference cycles on transistors started in lock. The loop at ff_cold took 34 minutes in this run. That would save the held windows of the early start at ff_cold, about 12 CPU-minutes, but model_agreement at ff_cold still needs the transistor recoveries from both presets, which are most of the starts. The other way is fewer simulated nanoseconds in the rows themselves (fewer held windows, fewer windows a ratio in the divider, a shorter drift span), each of which would ease a gate and is not done. A third way lies in the circuit: every ns of the whole deck costs device evaluations, and the counter holds 217 of the deck's 507 IP transistors (Run time of the loop bench), so a leaner counter would cut the divider, start-up, model and loop benches alike. The budget of 200 CPU-minutes is therefore still missed after two recorded attempts.
