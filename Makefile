@@ -84,9 +84,11 @@ halt: env
 	$(SIGNOFF) sim benches/halt.toml halt --corner tt --out build/signoff/halt.tt
 	$(SIGNOFF) sim benches/halt.toml halt --corner ss_hot --out build/signoff/halt.ss_hot
 
-# Run the whole sign-off
+# Run the whole sign-off, every bench and corner at once as in CI; the benches queue
+# their ngspice runs for the machine's cores themselves
+BENCHES := $(shell grep -c '^\[\[bench\]\]' $(CONFIG))
 signoff: env rtl
-	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run $(CONFIG) -j $$(( 3 * $(BENCHES) ))
 
 clean:
 	rm -rf build
