@@ -100,6 +100,8 @@ Each bench's time below runs from its start to its end, including its waits in t
 
 Every row met in the first round's run is still met at the same corners (README, Results).
 
+A second clean-clone run on commit 12bb706, whose benches and cells are those of 4a95822 (only documents and the Makefile's signoff target differ), gave every figure to the same digits but took 2655 s and 327.2 CPU-minutes. Nothing else ran on the machine that either run could see, so the CPU time of the same work varies by about a fifth from run to run here, and the wall time of 40 minutes is met in one run of the two.
+
 ### What is left
 
 From the single-bench runs, the CPU time of a whole run divides roughly as follows: the loop bench 50 to 60 CPU-minutes at tt and at ff_cold and about 15 at ss_hot, the model bench 20 to 25 a corner, the ring bench 10 a corner, the divider 10 and the start-up bench 6, the detector 4, and the band order bench with its fault reruns about 10 in all. The transistor loop's two starts alone take about 40 CPU-minutes a corner, and the tuning, probe and held staircase that both the model and loop benches run at every corner (each bench simulates its own, as the tool notes require) about 15 a bench and corner.
