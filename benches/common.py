@@ -222,16 +222,15 @@ def run(environment, name, text, ignore=None):
 
 def run_watched(deck_path, log_path, ignore=None, poll=5, stop=None):
     """Run a long deck, killing it as soon as its log shows a failure or stop (an Event) is set."""
+    stop = threading.Event() if stop is None else stop
     with simulation_slot(), open(log_path, "w") as handle:
         process = subprocess.Popen(["ngspice", "-b", str(deck_path)], cwd=deck_path.parent, stdout=handle,
                                    stderr=subprocess.STDOUT)
         while process.poll() is None:
-            if stop is not None and stop.wait(poll):
+            if stop.wait(poll):
                 process.kill()
                 process.wait()
                 raise BenchError(f"{deck_path.name} stopped before its end")
-            if stop is None:
-                time.sleep(poll)
             found = failure(Path(log_path).read_text(errors="replace"), ignore)
             if found:
                 process.kill()

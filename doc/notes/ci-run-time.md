@@ -73,7 +73,7 @@ Each deck below was run on its own with `ngspice -b` in the folder that signoff 
 
 ### Loop bench alone
 
-`signoff sim signoff/pll.toml loop --corner tt` with the probe and the staircase beside the starts (commit efa9260, before the simulation slots), on a machine that two other benches shared, took 2012 s and 3573 CPU-s, against 3968 CPU-s before. The early start alone took about 27 CPU-minutes for 0.89 µs (1.75 CPU-s a ns under that load), the late start about 15 and the staircase about 10. The figures were lock_error_ps 19.89, f_out_mhz 999.983, retime_margin_ps 397.2, spur_dbc -26.55, power_mw 4.53 and agreement_pct 6.67 (16 and 14 updates against the model's 15 and 15).
+`signoff sim signoff/pll.toml loop --corner tt` (schematic) with the probe and the staircase beside the starts (commit efa9260, before the simulation slots), on a machine that two other benches shared, took 2012 s and 3573 CPU-s, against 3968 CPU-s before. The early start alone took about 27 CPU-minutes for 0.89 µs (1.75 CPU-s a ns under that load), the late start about 15 and the staircase about 10. The figures were lock_error_ps 19.89, f_out_mhz 999.983, retime_margin_ps 397.2, spur_dbc -26.55, power_mw 4.53 and agreement_pct 6.67 (16 and 14 updates against the model's 15 and 15).
 
 ### Whole run
 
