@@ -61,7 +61,7 @@ The transistor loop (loop bench, every block as transistors with the whole pll_c
 
 Every held window holds 20 cycles. The model is compared with the transistors window by window from the same state, the deck's error and code after the launch window, and in the deck's own codes, because the plant holds the held windows' own length over the free-running tuning (`doc/notes/loop-agreement-late-start.md`). At tt the transistors needed 16 and 14 updates from the early and late presets and the model 15 and 15, at ff_cold 14 and 15 against the model's 13 and 15. At ss_hot the loop bench stops in its staircase as the model bench does. The loop bench took 1642 s at tt and 2039 s at ff_cold in that run.
 
-That CI run took 2214 s of wall time and 272.2 CPU-minutes on 8 cores. A second run on commit 12bb706, whose benches are the same, gave every figure to the same digits but took 2655 s and 327.2 CPU-minutes, so the time of a run varies by about a fifth on these machines. The first run is within the 40 minutes that CI aims at and the second is not, and both are over its 200 CPU-minutes, mostly in the transistor loop's two starts at tt and ff_cold and in the plant that the model and loop benches each read at every corner (`doc/notes/ci-run-time.md`).
+That CI run took 2214 s of wall time and 272.2 CPU-minutes on 8 cores. Runs on commits 12bb706 and cf9c8f5, whose benches are the same, gave every figure to the same digits but took 2655 s and 327.2 CPU-minutes, and 2872 s and 351.6 CPU-minutes, so the time of a run varies by about a third on these machines. The first run is within the 40 minutes that CI aims at and the other two are not, and all three are over its 200 CPU-minutes, mostly in the transistor loop's two starts at tt and ff_cold and in the plant that the model and loop benches each read at every corner (`doc/notes/ci-run-time.md`).
 
 The logic bench (`signoff sim signoff/pll.toml logic --corner tt`, Icarus and cocotb) closes the logic's loops around the model plant in 15 cases and counted 0 failed checks (logic.failures). The reset test counted 0 unknown outputs (logic.unknown_outputs). `doc/logic.md` gives the states, registers and status bits.
 

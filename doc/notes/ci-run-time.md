@@ -100,7 +100,7 @@ Each bench's time below runs from its start to its end, including its waits in t
 
 Every row met in the first round's run is still met at the same corners (README, Results).
 
-A second clean-clone run on commit 12bb706, whose benches and cells are those of 4a95822 (only documents and the Makefile's signoff target differ), gave every figure to the same digits but took 2655 s and 327.2 CPU-minutes. Nothing else ran on the machine that either run could see, so the CPU time of the same work varies by about a fifth from run to run here, and the wall time of 40 minutes is met in one run of the two.
+Clean-clone runs on commits 12bb706 and cf9c8f5, whose benches and cells are those of 4a95822 (documents, the Makefile's signoff target and the stop wait of `run_watched` differ), gave every figure to the same digits but took 2655 s and 327.2 CPU-minutes, and 2872 s and 351.6 CPU-minutes. Nothing else ran on the machine that the runs could see, so the CPU time of the same work varies by about a third from run to run here, and the wall time of 40 minutes is met in one run of the three.
 
 ### What is left
 

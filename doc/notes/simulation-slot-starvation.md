@@ -8,4 +8,4 @@ The first scheme gave the loop bench's runs every slot, scanned from the top, an
 
 ## Fix
 
-Each waiting run now holds a ticket in one queue, named by the bench's priority (loop 0, model 1, the rest 2) and its arrival time, and takes a free slot only when fewer tickets stand ahead of it than slots are free (`simulation_slot` in `benches/common.py`). A ticket is a file locked by its run, so a ticket whose process has ended is seen and removed. The first run with this queue (commit 6a33811) was stopped after 8 minutes, because the benches at the back of the queue would wait longer than the 20 and 30 minutes that the band order and detector benches were given, and time out. Every bench now has 90 minutes or more. In the runs of commits 4a95822 and 12bb706 no bench timed out, and the benches at the back of the queue ended 1245 to 2475 s after their start (Run time of CI).
+Each waiting run now holds a ticket in one queue, named by the bench's priority (loop 0, model 1, the rest 2) and its arrival time, and takes a free slot only when fewer tickets stand ahead of it than slots are free (`simulation_slot` in `benches/common.py`). A ticket is a file locked by its run, so a ticket whose process has ended is seen and removed. The first run with this queue (commit 6a33811) was stopped after 8 minutes, because the benches at the back of the queue would wait longer than the 20 and 30 minutes that the band order and detector benches were given, and time out. Every bench now has 90 minutes or more. In the runs of commits 4a95822, 12bb706 and cf9c8f5 no bench timed out, and the benches at the back of the queue ended 1245 to 2475 s after their start (Run time of CI).
