@@ -4,6 +4,7 @@ import contextlib
 import fcntl
 import os
 import re
+import signal
 import subprocess
 import sys
 import tempfile
@@ -200,6 +201,49 @@ def failure(text, ignore=None):
     return None
 
 
+CPU_LEDGER = "cpu_seconds.txt"
+_ledger_lock = threading.Lock()
+
+
+def finish(process, folder, name, block=True):
+    """Reap an ngspice process and add its user and system time to the folder's ledger; its exit code.
+
+    With block False, None while the process still runs. The process must
+    not have been waited for, or its CPU time is lost.
+    """
+    pid, status, usage = os.wait4(process.pid, 0 if block else os.WNOHANG)
+    if pid == 0:
+        return None
+    process.returncode = os.waitstatus_to_exitcode(status)
+    with _ledger_lock, open(Path(folder) / CPU_LEDGER, "a") as ledger:
+        ledger.write(f"{name} {usage.ru_utime + usage.ru_stime:.2f}\n")
+    return process.returncode
+
+
+def end(process, deck_path):
+    """Kill a run and book its time.
+
+    Popen.kill would reap a run that has just ended, and its CPU time with it,
+    so the signal goes to the pid, which stays reserved until finish reaps it.
+    """
+    os.kill(process.pid, signal.SIGKILL)
+    finish(process, deck_path.parent, deck_path.name)
+
+
+def ledger_total(folder):
+    """CPU seconds of every run in a folder's ledger, by deck name and in all."""
+    runs = {}
+    for number, line in enumerate((Path(folder) / CPU_LEDGER).read_text().splitlines(), start=1):
+        fields = line.split()
+        if len(fields) != 2:
+            raise ValueError(f"{CPU_LEDGER} line {number} is not 'deck seconds': {line!r}")
+        seconds = float(fields[1])
+        if not seconds >= 0:
+            raise ValueError(f"{CPU_LEDGER} line {number} gives a negative time: {line!r}")
+        runs[fields[0]] = runs.get(fields[0], 0.0) + seconds
+    return runs, sum(runs.values())
+
+
 def run(environment, name, text, ignore=None):
     """Write deck name.cir in the bench folder, run it in batch mode and return its standard output.
 
@@ -208,16 +252,20 @@ def run(environment, name, text, ignore=None):
     folder = environment["dir"]
     path = folder / f"{name}.cir"
     path.write_text(text)
-    with simulation_slot():
+    with simulation_slot(), tempfile.TemporaryFile("w+") as output, tempfile.TemporaryFile("w+") as errors:
         print(f"{environment['corner']}: running {path.name}", file=sys.stderr, flush=True)
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise BenchError(f"ngspice failed on {path.name} (exit {result.returncode}), see {name}.log")
-    found = failure(result.stdout + "\n" + result.stderr, ignore)
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=output, stderr=errors, text=True)
+        code = finish(process, folder, path.name)
+        output.seek(0)
+        errors.seek(0)
+        stdout, stderr = output.read(), errors.read()
+    (folder / f"{name}.log").write_text(stdout + stderr)
+    if code != 0:
+        raise BenchError(f"ngspice failed on {path.name} (exit {code}), see {name}.log")
+    found = failure(stdout + "\n" + stderr, ignore)
     if found:
         raise BenchError(f"ngspice reported '{found}' in {path.name}")
-    return result.stdout
+    return stdout
 
 
 def run_watched(deck_path, log_path, ignore=None, poll=5, stop=None):
@@ -226,15 +274,13 @@ def run_watched(deck_path, log_path, ignore=None, poll=5, stop=None):
     with simulation_slot(), open(log_path, "w") as handle:
         process = subprocess.Popen(["ngspice", "-b", str(deck_path)], cwd=deck_path.parent, stdout=handle,
                                    stderr=subprocess.STDOUT)
-        while process.poll() is None:
+        while finish(process, deck_path.parent, deck_path.name, block=False) is None:
             if stop.wait(poll):
-                process.kill()
-                process.wait()
+                end(process, deck_path)
                 raise BenchError(f"{deck_path.name} stopped before its end")
             found = failure(Path(log_path).read_text(errors="replace"), ignore)
             if found:
-                process.kill()
-                process.wait()
+                end(process, deck_path)
                 raise BenchError(f"ngspice failed on {deck_path.name}: {found}; see {log_path}")
     found = failure(Path(log_path).read_text(errors="replace"), ignore)
     if process.returncode != 0 or found:

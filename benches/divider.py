@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches.common import (BenchError, bits, environment_from, estimate_periods, failure, includes, logger,  # noqa: E402
-                            dac_nodeset, reference_nodeset, simulation_slot)
+                            dac_nodeset, finish, reference_nodeset, simulation_slot)
 from model import measure  # noqa: E402
 
 RATIOS = list(range(10, 21))
@@ -324,8 +324,8 @@ def run_deck(folder, name, text):
     deck = folder / f"{name}.cir"
     deck.write_text(text)
     with simulation_slot(), open(folder / f"{name}.log", "w") as logfile:
-        code = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=logfile,
-                              stderr=subprocess.STDOUT).returncode
+        code = finish(subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=logfile,
+                                       stderr=subprocess.STDOUT), folder, deck.name)
     text = (folder / f"{name}.log").read_text(errors="replace")
     if code != 0 or failure(text):
         log(f"ngspice run {name} failed ({code}), see {name}.log")

@@ -75,7 +75,7 @@ adrive [d_dac9 d_dac8 d_dac7 d_dac6 d_dac5 d_dac4 d_dac3 d_dac2 d_dac1 d_dac0 d_
 + a_band1 a_band0 a_trim4 a_trim3 a_trim2 a_trim1 a_trim0 a_cal a_freerun a_ratio4 a_ratio3 a_ratio2
 + a_ratio1 a_ratio0 a_enb a_rst] ctrl_io_drive
 
-* Reach the blocks through kit buffers
+* Reach the blocks that the code and rst drive through kit buffers
 xbuf_dac9 a_dac9 vss vss vdd vdd dac9 sky130_fd_sc_hd__buf_1
 xbuf_dac8 a_dac8 vss vss vdd vdd dac8 sky130_fd_sc_hd__buf_1
 xbuf_dac7 a_dac7 vss vss vdd vdd dac7 sky130_fd_sc_hd__buf_1
@@ -86,24 +86,28 @@ xbuf_dac3 a_dac3 vss vss vdd vdd dac3 sky130_fd_sc_hd__buf_1
 xbuf_dac2 a_dac2 vss vss vdd vdd dac2 sky130_fd_sc_hd__buf_1
 xbuf_dac1 a_dac1 vss vss vdd vdd dac1 sky130_fd_sc_hd__buf_1
 xbuf_dac0 a_dac0 vss vss vdd vdd dac0 sky130_fd_sc_hd__buf_1
-xbuf_band4 a_band4 vss vss vdd vdd band4 sky130_fd_sc_hd__buf_1
-xbuf_band3 a_band3 vss vss vdd vdd band3 sky130_fd_sc_hd__buf_1
-xbuf_band2 a_band2 vss vss vdd vdd band2 sky130_fd_sc_hd__buf_1
-xbuf_band1 a_band1 vss vss vdd vdd band1 sky130_fd_sc_hd__buf_1
-xbuf_band0 a_band0 vss vss vdd vdd band0 sky130_fd_sc_hd__buf_1
-xbuf_trim4 a_trim4 vss vss vdd vdd trim4 sky130_fd_sc_hd__buf_1
-xbuf_trim3 a_trim3 vss vss vdd vdd trim3 sky130_fd_sc_hd__buf_1
-xbuf_trim2 a_trim2 vss vss vdd vdd trim2 sky130_fd_sc_hd__buf_1
-xbuf_trim1 a_trim1 vss vss vdd vdd trim1 sky130_fd_sc_hd__buf_1
-xbuf_trim0 a_trim0 vss vss vdd vdd trim0 sky130_fd_sc_hd__buf_1
-xbuf_cal a_cal vss vss vdd vdd cal sky130_fd_sc_hd__buf_1
-xbuf_freerun a_freerun vss vss vdd vdd freerun sky130_fd_sc_hd__buf_1
-xbuf_ratio4 a_ratio4 vss vss vdd vdd ratio4 sky130_fd_sc_hd__buf_1
-xbuf_ratio3 a_ratio3 vss vss vdd vdd ratio3 sky130_fd_sc_hd__buf_1
-xbuf_ratio2 a_ratio2 vss vss vdd vdd ratio2 sky130_fd_sc_hd__buf_1
-xbuf_ratio1 a_ratio1 vss vss vdd vdd ratio1 sky130_fd_sc_hd__buf_1
-xbuf_ratio0 a_ratio0 vss vss vdd vdd ratio0 sky130_fd_sc_hd__buf_1
-xbuf_enb a_enb vss vss vdd vdd enb sky130_fd_sc_hd__buf_1
 xbuf_rst a_rst vss vss vdd vdd rst sky130_fd_sc_hd__buf_1
+
+* Static levels through a source impedance, as in the whole deck
+* band, trim, ratio, cal, freerun and enb hold still in the loop bench's runs, and 18 kit buffers
+* cost a tenth of the deck's run time
+r_band4 a_band4 band4 1k
+r_band3 a_band3 band3 1k
+r_band2 a_band2 band2 1k
+r_band1 a_band1 band1 1k
+r_band0 a_band0 band0 1k
+r_trim4 a_trim4 trim4 1k
+r_trim3 a_trim3 trim3 1k
+r_trim2 a_trim2 trim2 1k
+r_trim1 a_trim1 trim1 1k
+r_trim0 a_trim0 trim0 1k
+r_cal a_cal cal 1k
+r_freerun a_freerun freerun 1k
+r_ratio4 a_ratio4 ratio4 1k
+r_ratio3 a_ratio3 ratio3 1k
+r_ratio2 a_ratio2 ratio2 1k
+r_ratio1 a_ratio1 ratio1 1k
+r_ratio0 a_ratio0 ratio0 1k
+r_enb a_enb enb 1k
 
 .ends ctrl_io

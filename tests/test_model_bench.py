@@ -1,6 +1,7 @@
 """Model bench tests"""
 
-
+import subprocess
+import sys
 import threading
 import time
 
@@ -309,3 +310,49 @@ def test_a_priority_outside_the_queue_or_no_core_fails(tmp_path):
     with pytest.raises(ValueError):
         with common.simulation_slot(priority=0, folder=tmp_path, cores=0):
             pass
+
+
+# CPU ledger
+
+BUSY = "import time\nend = time.process_time() + 0.4\nwhile time.process_time() < end:\n    pass\n"
+
+
+def test_finish_books_the_cpu_time_of_the_run(tmp_path):
+    process = subprocess.Popen([sys.executable, "-c", BUSY + "raise SystemExit(3)"])
+    assert common.finish(process, tmp_path, "busy.cir") == 3
+    runs, total = common.ledger_total(tmp_path)
+    assert list(runs) == ["busy.cir"]
+    assert 0.35 < total < 1.5
+
+
+def test_finish_without_blocking_waits_for_the_end(tmp_path):
+    process = subprocess.Popen([sys.executable, "-c", "import time; time.sleep(0.5)"])
+    assert common.finish(process, tmp_path, "sleep.cir", block=False) is None
+    assert not (tmp_path / common.CPU_LEDGER).exists()
+    assert common.finish(process, tmp_path, "sleep.cir") == 0
+    assert common.ledger_total(tmp_path)[1] < 0.3
+
+
+def test_ledger_known_and_garbled(tmp_path):
+    (tmp_path / common.CPU_LEDGER).write_text("a.cir 1.5\nb.cir 2.25\na.cir 0.5\n")
+    runs, total = common.ledger_total(tmp_path)
+    assert runs == {"a.cir": 2.0, "b.cir": 2.25}
+    assert total == pytest.approx(4.25)
+    for garbled in ("a.cir\n", "a.cir 1 2\n", "a.cir -1\n", "a.cir nan\n", "a.cir many\n"):
+        (tmp_path / common.CPU_LEDGER).write_text(garbled)
+        with pytest.raises(ValueError):
+            common.ledger_total(tmp_path)
+    (tmp_path / common.CPU_LEDGER).unlink()
+    with pytest.raises(FileNotFoundError):
+        common.ledger_total(tmp_path)
+
+
+def test_cpu_table_by_bench_and_corner(tmp_path):
+    from benches import cpu
+    for bench, corner, text in (("loop", "tt", "a.cir 60\nb.cir 30\n"), ("ring", "ff_cold", "c.cir 12\n")):
+        (tmp_path / bench / corner).mkdir(parents=True)
+        (tmp_path / bench / corner / common.CPU_LEDGER).write_text(text)
+    (tmp_path / "logic" / "tt").mkdir(parents=True)
+    rows, total = cpu.table(tmp_path)
+    assert rows == [("loop", "tt", 90.0), ("ring", "ff_cold", 12.0)]
+    assert total == 102.0
