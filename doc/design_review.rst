@@ -64,7 +64,7 @@ First review
      - CI time did not count planted faults rerunning their rows nor a drawn block's configuration.
      - medium
      - At most 200 CPU-minutes in all, the loop at 50 steps a cycle for at most 1.2 µs a run, faults aimed at short benches, and every bench sets minutes.
-     - Partly covered. CI prints each bench's time at each corner and the CPU-minutes of the whole run, and the band-order fault reruns a short bench. Runs on commits 4a95822, 12bb706 and cf9c8f5, with the same benches, took 2214 s and 272.2 CPU-minutes, 2655 s and 327.2, and 2872 s and 351.6, so the 200 CPU-minutes are not met yet (doc/notes/ci-run-time.md).
+     - Not met after three recorded attempts. CI prints each bench's time and the CPU-minutes of its ngspice runs at each corner, and the CPU-minutes of the whole run, and the band-order fault reruns a short bench. Runs on commits 4a95822, 12bb706 and cf9c8f5, with the same benches, took 2214 s and 272.2 CPU-minutes, 2655 s and 327.2, and 2872 s and 351.6, and the run on fc65305 took 2823 s and 337.4, of which the loop bench's ngspice runs took 142.7 (doc/notes/ci-run-time.md).
    * - R11
      - The 20 µA bias chain adds 5 to 8 ps of window-end jitter unless its gate node is filtered, and the buffer's power line was below what the 0.5 pF load alone takes.
      - medium

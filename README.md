@@ -17,7 +17,7 @@ iref ──► dac ───────────ictl────────
 
 ## Results
 
-The figures below come from the schematic (no layout is drawn yet), from `.ci/run` on a clean clone of commit 4a95822 (`signoff run signoff/pll.toml`, 8 cores), unless the text says otherwise. Each row is named as `signoff` names it, and its limit is the specification's or, for the rows marked *project*, the project's own.
+The figures below come from the schematic (no layout is drawn yet), from `.ci/run` on a clean clone of commit fc65305 (`signoff run signoff/pll.toml`, 8 cores), unless the text says otherwise. Each row is named as `signoff` names it, and its limit is the specification's or, for the rows marked *project*, the project's own.
 
 | Row | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|---|
@@ -52,16 +52,18 @@ The transistor loop (loop bench, every block as transistors with the whole pll_c
 
 | Row | Figure | tt | ff_cold | Limit |
 |---|---|---|---|---|
-| lock_typical, lock_corners | loop.lock_error_ps | 19.9 ps | 10.7 ps | at most 30 |
-| frequency_typical, frequency_corners | loop.f_out_mhz | 999.98 MHz | 1000.03 MHz | 999 to 1001 |
+| lock_typical, lock_corners | loop.lock_error_ps | 28.4 ps | 5.0 ps | at most 30 |
+| frequency_typical, frequency_corners | loop.f_out_mhz | 999.98 MHz | 1000.01 MHz | 999 to 1001 |
 | retime_margin | loop.retime_margin_ps | 397 ps | 444 ps | at least 50 |
-| spur | loop.spur_dbc | -26.6 dBc | -27.6 dBc | at most -25 (stretch -32, missed) |
+| spur | loop.spur_dbc | -27.4 dBc | -27.1 dBc | at most -25 (stretch -32, missed) |
 | power | loop.power_mw | 4.53 mW | (tt only) | at most 15 |
-| model_agreement | loop.agreement_pct | 6.7 % | 7.7 % | at most 20 |
+| model_agreement | loop.agreement_pct | 13.3 % | 6.7 % | at most 20 |
 
-Every held window holds 20 cycles. The model is compared with the transistors window by window from the same state, the deck's error and code after the launch window, and in the deck's own codes, because the plant holds the held windows' own length over the free-running tuning (`doc/notes/loop-agreement-late-start.md`). At tt the transistors needed 16 and 14 updates from the early and late presets and the model 15 and 15, at ff_cold 14 and 15 against the model's 13 and 15. At ss_hot the loop bench stops in its staircase as the model bench does. The loop bench took 1642 s at tt and 2039 s at ff_cold in that run.
+Every held window holds 20 cycles. The model is compared with the transistors window by window from the same state, the deck's error and code after the launch window, and in the deck's own codes, because the plant holds the held windows' own length over the free-running tuning (`doc/notes/loop-agreement-late-start.md`). At tt the transistors needed 17 and 13 updates from the early and late presets and the model 15 and 15, at ff_cold 13 and 14 against the model's 13 and 15. At ss_hot the loop bench stops in its staircase as the model bench does. The loop bench took 1933 s at tt and 2188 s at ff_cold in that run.
 
-That CI run took 2214 s of wall time and 272.2 CPU-minutes on 8 cores. Runs on commits 12bb706 and cf9c8f5, whose benches are the same, gave every figure to the same digits but took 2655 s and 327.2 CPU-minutes, and 2872 s and 351.6 CPU-minutes, so the time of a run varies by about a third on these machines. The first run is within the 40 minutes that CI aims at and the other two are not, and all three are over its 200 CPU-minutes, mostly in the transistor loop's two starts at tt and ff_cold and in the plant that the model and loop benches each read at every corner (`doc/notes/ci-run-time.md`).
+At tt the held windows dither about the whole deck's detector threshold, which lies about 10 to 13 ps late at trim code 16 (design review item F9), so the largest held error lies near the limit. The run before, whose loop deck drove the logic's static outputs through kit buffers (CI run of 4a95822), gave 19.9 ps, 999.98 MHz, -26.6 dBc and 6.7 % at tt and 10.7 ps, 1000.03 MHz, -27.6 dBc and 7.7 % at ff_cold. Its windows match this run's within 1 ps up to window 17 at tt, which ended 9.2 ps late in both, and there the detector decided late in one run and early in the other. From there the two dither patterns differ (`doc/notes/ci-run-time.md`, Third round).
+
+That CI run took 2823 s of wall time and 337.4 CPU-minutes on 8 cores, of which the ngspice runs took 324.6: the loop bench 56 at tt, 65 at ff_cold and 22 at ss_hot, the model bench 19 to 27 a corner, the divider 13 to 14, the ring 11 to 12, the start-up 8, the detector 4 and the band order bench 1.5. CI prints this table at the end of every run. Three earlier runs of the same benches with kit buffers on the loop deck's static outputs took 2214 s and 272.2 CPU-minutes (commit 4a95822), 2655 s and 327.2, and 2872 s and 351.6. The same late-start deck took 1.04 CPU-s for every ns it simulated when run alone and 1.9 in the CI run, so much of the CPU time depends on what else loads the machine. One run of four was within the 40 minutes of wall time that CI aims at, and none within its 200 CPU-minutes (`doc/notes/ci-run-time.md`).
 
 The logic bench (`signoff sim signoff/pll.toml logic --corner tt`, Icarus and cocotb) closes the logic's loops around the model plant in 15 cases and counted 0 failed checks (logic.failures). The reset test counted 0 unknown outputs (logic.unknown_outputs). `doc/logic.md` gives the states, registers and status bits.
 

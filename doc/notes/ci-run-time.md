@@ -107,3 +107,42 @@ Clean-clone runs on commits 12bb706 and cf9c8f5, whose benches and cells are tho
 From the single-bench runs, the CPU time of a whole run divides roughly as follows: the loop bench 50 to 60 CPU-minutes at tt and at ff_cold and about 15 at ss_hot, the model bench 20 to 25 a corner, the ring bench 10 a corner, the divider 10 and the start-up bench 6, the detector 4, and the band order bench with its fault reruns about 10 in all. The transistor loop's two starts alone take about 40 CPU-minutes a corner, and the tuning, probe and held staircase that both the model and loop benches run at every corner (each bench simulates its own, as the tool notes require) about 15 a bench and corner.
 
 Two ways remain. The specification lets a corner whose loop takes over 30 minutes use two runs in its place: a settling run with behavioural oscillator and dividers fitted at that corner, and ten reference cycles on transistors started in lock. The loop at ff_cold took 34 minutes in this run. That would save the held windows of the early start at ff_cold, about 12 CPU-minutes, but model_agreement at ff_cold still needs the transistor recoveries from both presets, which are most of the starts. The other way is fewer simulated nanoseconds in the rows themselves (fewer held windows, fewer windows a ratio in the divider, a shorter drift span), each of which would ease a gate and is not done. A third way lies in the circuit: every ns of the whole deck costs device evaluations, and the counter holds 217 of the deck's 507 IP transistors (Run time of the loop bench), so a leaner counter would cut the divider, start-up, model and loop benches alike. The budget of 200 CPU-minutes is therefore still missed after two recorded attempts.
+
+## Third round
+
+### What changed
+
+| Part | Change |
+|---|---|
+| Every bench | Each ngspice run's user and system time is booked in `cpu_seconds.txt` in its run folder (`finish` in `benches/common.py`, which reaps the run with `wait4`), and `.ci/run` prints the total of each bench at each corner (`benches/cpu.py`). |
+| Loop deck | The logic's 18 static outputs (band, trim, ratio, cal, freerun, enb) reach the IP through 1 kΩ, as the whole deck's static levels do, and only the DAC bits and rst through kit buffers (`cells/ctrl_io.spice`). These outputs do not move in the loop bench's runs. |
+
+The second round kept the kit buffers on the static outputs, because every output of the logic reaches the IP through a kit buffer. They are dropped now because they hold a DC level that a resistor gives as well, and because the whole deck, from which the model reads its plant, already drives these pins through 1 kΩ. Run side by side on a quiet machine, 250 ns of the late-start deck at tt took 298 CPU-s with the buffers and 261 CPU-s without (16 156 and 16 139 accepted time points, 3134 and 3152 rejected), 12 % less.
+
+The change moved the loop figures at tt. `signoff sim signoff/pll.toml loop --corner tt` and the CI run below gave the same figures to every digit: lock_error_ps 28.37 against 19.89, spur_dbc -27.37 against -26.55 and agreement_pct 13.3 (17 and 13 updates against the model's 15 and 15) against 6.7 (16 and 14). The windows of the two versions agree within 1 ps up to window 17 of the early start, which ended 9.2 ps late in both at code 301. The whole deck's detector flips about 10 to 13 ps late at tt (design review item F9), and here it decided late in one version and early in the other. From that window on the two dither patterns differ, and in this one the code reaches 300 and the held windows run up to 28.4 ps late. The lock figure thus sits on a decision at the threshold, and it moves with any change of the deck's time points, until the repair of F9 moves the threshold early. At ff_cold the loop figures moved the other way (lock_error_ps 5.0 against 10.7, agreement_pct 6.7 against 7.7).
+
+### Whole run
+
+`.ci/run` on a clean clone of commit fc65305 (shared documents beside it, an empty HOME, `/usr/bin/time -v` around it, no other work on the machine) ended SIGNOFF OPEN with exit 0 after 2823 s and printed 337.4 CPU-minutes. Every row met in the earlier runs is still met at the same corners, and every figure outside the loop bench is the same to every printed digit. The ngspice runs took 324.6 CPU-minutes of it, in CPU-minutes:
+
+| Bench | tt | ss_hot | ff_cold | All |
+|---|---|---|---|---|
+| loop | 55.9 | 22.0 | 64.8 | 142.7 |
+| model | 23.2 | 18.8 | 27.4 | 69.4 |
+| divider | 13.2 | 13.2 | 14.0 | 40.4 |
+| ring | 11.5 | 10.6 | 11.7 | 33.8 |
+| startup | 7.5 | 7.5 | 8.0 | 23.0 |
+| detector | 3.5 | 3.5 | 3.8 | 10.8 |
+| bands | 1.5 | 1.3 | 1.6 | 4.4 |
+
+The planted faults' reruns took 4.3 CPU-minutes more, and the build, the unit tests, the logic bench and signoff itself the remaining 8.5 or so.
+
+At tt the loop bench's early start took 1557 CPU-s, its late start 804, its staircase 648 and its probe 152. At ff_cold they took 1760, 921, 790 and 173. At ss_hot the two starts ran for 383 and 257 CPU-s beside the staircase before it failed and stopped them. The model bench's staircase took 593 CPU-s at tt, and its four noise runs 48 to 59 CPU-s each. The divider bench's one run took 790 CPU-s at tt, and the ring bench's drift run 239.
+
+### Load
+
+The same work costs much more CPU time in a full run than alone. The late start's 250 ns above took 1.04 CPU-s for every ns alone (two runs side by side on an idle machine), while in this CI run the late start took about 1.9 CPU-s a ns and the early start 1.75 at tt and 1.98 at ff_cold. The machine's steal time stayed below 1 % of its user time, so the guest was not descheduled. The runs were slower per instruction, most likely because the host's other tenants and the eight runs share its caches and memory. The four clean-clone runs of the same benches took 272.2, 327.2, 351.6 and 337.4 CPU-minutes. Eight copies of one 27 ns whole deck at once took 43.8 CPU-s each on a quiet machine, against 37.1 alone, so most of the spread lies outside the project.
+
+### What is left
+
+From the table, the simulations that the rows need take about 325 CPU-minutes under CI's load. At the late start's cost alone they would take about 180, and with the 18 % that eight runs at once cost on a quiet machine about 210, before the build, the tests and the fault reruns. Nothing left to cut is free. The loop's two starts at tt and ff_cold (about 84 CPU-minutes here) hold the recoveries from both presets that model_agreement compares and the 16 held windows of lock_corners, spur and retime_margin. The staircase, probe and tuning that the model and loop benches each run at every corner (about 45 CPU-minutes in all) are required because each command bench simulates what it needs at its own corner. The divider, start-up, ring and detector benches hold rows of their own at every corner. When the repair of review item F8 lets the loop run at ss_hot, it will add about 50 CPU-minutes. The budget of 200 CPU-minutes is therefore missed after three recorded attempts (the three rounds above), with 272.2 CPU-minutes as the best whole run. What would meet it is a faster simulation of the same circuits, for example fewer devices in the blocks that every whole deck holds (the counter is 217 of the IP's 507 transistors), or a machine on which a run costs what it costs alone.

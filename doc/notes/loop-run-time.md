@@ -1,6 +1,6 @@
 # Run time of the loop bench
 
-The whole deck holds about 620 transistors: 507 in the IP (counter 217, restart 87, dac 66, detector 56, ring 34, prescaler 26, iref 13, buffer 8) and 112 in the 28 kit buffers of the logic interface. At 50 steps a cycle every run is bound by the 20 ps maximum step, and the device evaluation takes about three quarters of the time.
+The whole deck holds about 620 transistors: 507 in the IP (counter 217, restart 87, dac 66, detector 56, ring 34, prescaler 26, iref 13, buffer 8) and 112 in the 28 kit buffers of the logic interface. The loop deck now drives the 18 static outputs of the logic through 1 kΩ and keeps kit buffers on the 10 DAC bits and rst only, which saves 12 % (Run time of CI, Third round). At 50 steps a cycle every run is bound by the 20 ps maximum step, and the device evaluation takes about three quarters of the time.
 
 The figures below are for 40 ns of the calibration deck at tt (schematic, one thread, logic in d_cosim), as ngspice reports them:
 
