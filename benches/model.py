@@ -303,10 +303,28 @@ def measure_model(environment, point, ring, bands, deck, jitter):
     log(f"relock in band {target_band} from code {start}: {min(relocks) * 1e6:.2f} to {max(relocks) * 1e6:.2f} us over "
         f"{RELOCK_SEEDS} seeds, {noiseless * 1e6:.2f} us without jitter")
 
+    # Relock upward, 950 to 1000 MHz in the same band, where the ring starts 5 % slow and overruns
+    below = logic_model.lock_code(Plant(ring, **trimmed), target_band, ratio=RELOCK_RATIO)
+    # No row reads it yet, so a relock that never holds is logged and leaves the figures out
+    try:
+        upward = [logic_model.relock(Plant(ring, **trimmed, jitter=jitter, seed=seed), target_band, below,
+                                     from_ratio=RELOCK_RATIO, to_ratio=RATIO)
+                  for seed in range(1, RELOCK_SEEDS + 1)]
+    except RuntimeError as failure:
+        upward = None
+        log(f"relock upward in band {target_band} from code {below} failed: {failure}")
+    else:
+        latest = max(max(trace["error"]) for _, trace in upward)
+        log(f"relock upward in band {target_band} from code {below}: {min(t for t, _ in upward) * 1e6:.2f} to "
+            f"{max(t for t, _ in upward) * 1e6:.2f} us over {RELOCK_SEEDS} seeds, the error reaching "
+            f"{latest * 1e9:.2f} ns")
+
     figures = {"band": band, "lock_code": lock, "step_ps": lock_step * 1e12, "threshold_ps": deck["threshold"] * 1e12,
                "overrun_ps": deck["overrun"] * 1e12, "gate_peak_ps": max(deck["gate"][1]) * 1e12,
                "gate_late_ps": deck["gate"][1][-1] * 1e12, "window_jitter_ps": jitter * 1e12, "wait_ps": wait * 1e12,
                "relock_band": target_band, "relock_noiseless_us": noiseless * 1e6, "relock_us": max(relocks) * 1e6}
+    if upward is not None:
+        figures.update({"relock_up_us": max(t for t, _ in upward) * 1e6, "relock_up_error_ns": latest * 1e9})
     if rj_ps is not None:
         figures["rj_ps"] = rj_ps
     summary = {"corner": environment["corner"], "point": {"band": band, "code": code, "step_ps": point["step_ps"]},
