@@ -304,13 +304,14 @@ def measure_model(environment, point, ring, bands, deck, jitter):
         f"{RELOCK_SEEDS} seeds, {noiseless * 1e6:.2f} us without jitter")
 
     # Relock upward, 950 to 1000 MHz in the same band, where the ring starts 5 % slow and overruns
-    below = logic_model.lock_code(Plant(ring, **trimmed), target_band, ratio=RELOCK_RATIO)
     # No row reads it yet, so a relock that never holds is logged and leaves the figures out
+    below = None
     try:
+        below = logic_model.lock_code(Plant(ring, **trimmed), target_band, ratio=RELOCK_RATIO)
         upward = [logic_model.relock(Plant(ring, **trimmed, jitter=jitter, seed=seed), target_band, below,
                                      from_ratio=RELOCK_RATIO, to_ratio=RATIO)
                   for seed in range(1, RELOCK_SEEDS + 1)]
-    except RuntimeError as failure:
+    except (RuntimeError, ValueError) as failure:
         upward = None
         log(f"relock upward in band {target_band} from code {below} failed: {failure}")
     else:
