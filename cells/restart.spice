@@ -89,6 +89,20 @@ XMn2 y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.
 XMn3 y c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends restart_nor3
 
+* Hold gate, NOR4 with start beside the request, so that en rises one gate after start
+* instead of three. The start nfet is wide for that edge, into the en driver's wide pfet.
+* The pfet stack only restores holdb once the request has ended, long before the terminal count.
+.subckt restart_hold a b c d y vdd vss
+XMp1 m1 a vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMp2 m2 b m1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMp3 m3 c m2 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMp4 y d m3 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMn1 y a vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMn2 y b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMn3 y c vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMn4 y d vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+.ends restart_hold
+
 * Minimum logic, series devices 2x
 .subckt restart_aoi21 a1 a2 b y vdd vss
 XMp1 m1 a1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -123,13 +137,17 @@ XMn3 m3 a3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 XMn4 y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends restart_aoi31
 
-* en driver, NAND2 into about 25 fF (ring gate 8 um, detector clock buffer, wiring)
+* en driver, NAND2 into about 30 fF (ring gate 16 um, detector and replica clock buffers, wiring)
+* en must rise in under 60 ps at every corner, because the ring gate and the detector's clock
+* buffer trip at different levels of a slow edge. So the holdb pfet is wide, while the tcq pfet
+* only keeps en high through the window and stays small, which leaves tcq's load and the
+* r falling to en falling path as they were.
 .subckt restart_drive a b y vdd vss
-XMp1 y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMp2 y b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMp1 y a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMp2 y b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
 * en falls through the two nfets when the retime flop sets
-XMn1 y a m1 vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XMn2 m1 b vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMn1 y a m1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMn2 m1 b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 .ends restart_drive
 
 * Precharge replica of the detector, ready high once en has been low long enough for its precharge
@@ -143,10 +161,10 @@ XMcl vss clkr vss vss sky130_fd_pr__nfet_01v8 w=0.95 l=0.3 ad=0.2755 as=0.2755 p
 
 * sense node precharged as the detector's; its gate load puts ready about 22 ps of en low past the
 * detector's precharge need at tt and ss_hot and 13 ps past it at ff_cold
-XMpre pr clkr vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMpre pr clkr vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMdis pr clkr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMcn vss pr vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=7
-XMcp vdd pr vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=7
+XMcn vss pr vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8
+XMcp vdd pr vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8
 
 * sense node buffer as the detector's, then an inverter
 XMps readyb pr vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -179,10 +197,10 @@ xstart refb phasefall rst start vdd vss restart_start
 xrequest req g rstb start requestb vdd vss restart_aoi31
 xrequesti requestb req vdd vss restart_inv
 
-* hold en high for the request, in freerun, and in cal from the restart to the mid-window edge
+* hold en high from the restart edge for the request, in freerun, and in cal from the restart to the mid-window edge
 xcalb cal calb vdd vss restart_inv
 xcalphase calb p calphase vdd vss restart_nor2
-xhold req freerun calphase holdb vdd vss restart_nor3
+xhold start req freerun calphase holdb vdd vss restart_hold
 
 * retime tc on r falling. tc is ignored while the request is set, and cal and rst set the flop on every r fall.
 * rst also presets the flop, which holds en low once the ring has halted at its next r fall. rst joins cal
