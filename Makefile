@@ -8,7 +8,7 @@ SIM := build/signoff/pll.sim
 # Every recipe runs the pinned Python environment first on PATH
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all env tables rtl test ring bands model loop noise divider startup detector logic halt signoff clean
+.PHONY: all env tables rtl test ring bands model loop noise divider startup detector logic halt flag-crossing signoff clean
 
 all: env tables rtl
 
@@ -77,6 +77,11 @@ divider: env
 startup: env
 	$(SIGNOFF) sim $(CONFIG) startup --corner tt
 	$(SIGNOFF) sim $(CONFIG) startup --corner ff_cold
+
+# Read the overrun flag's margin over the detector threshold at the slow cold crossing (ss, 1.71 V,
+# -40 C, high R and C), the ss_hot corner taken to -40 C. Its configuration is kept out of CI
+flag-crossing: env
+	$(SIGNOFF) sim benches/flag.toml stairs --corner ss_hot --at temp=-40 --out build/signoff/flag.ss_cold
 
 # Read the window length against the halt before it, at tt and ss_hot. Its configuration
 # lies outside signoff/, so CI does not run it

@@ -270,6 +270,12 @@ def tune(environment, for_loop):
     return point, ring, bands
 
 
+def flag_figures(deck):
+    """The whole deck's detector threshold, the overrun flag's onset and the margin between them, in ps."""
+    threshold, overrun = deck["threshold"] * 1e12, deck["overrun"] * 1e12
+    return {"threshold_ps": threshold, "overrun_ps": overrun, "flag_margin_ps": overrun - threshold}
+
+
 def plant_of(ring, deck):
     """The plant's figures from the held staircase: detector offset, overrun threshold and gate table."""
     return {"offset": -deck["threshold"], "trim_step": 0.0, "trim_centre": TRIM_CENTRE,
@@ -320,8 +326,8 @@ def measure_model(environment, point, ring, bands, deck, jitter):
             f"{max(t for t, _ in upward) * 1e6:.2f} us over {RELOCK_SEEDS} seeds, the error reaching "
             f"{latest * 1e9:.2f} ns")
 
-    figures = {"band": band, "lock_code": lock, "step_ps": lock_step * 1e12, "threshold_ps": deck["threshold"] * 1e12,
-               "overrun_ps": deck["overrun"] * 1e12, "gate_peak_ps": max(deck["gate"][1]) * 1e12,
+    figures = {"band": band, "lock_code": lock, "step_ps": lock_step * 1e12, **flag_figures(deck),
+               "gate_peak_ps": max(deck["gate"][1]) * 1e12,
                "gate_late_ps": deck["gate"][1][-1] * 1e12, "window_jitter_ps": jitter * 1e12, "wait_ps": wait * 1e12,
                "relock_band": target_band, "relock_noiseless_us": noiseless * 1e6, "relock_us": max(relocks) * 1e6}
     if upward is not None:
@@ -570,6 +576,8 @@ def run_loop(environment, point, ring, band):
 def main():
     parser = argparse.ArgumentParser(description="loop model, and with --loop the transistor loop, at one corner")
     parser.add_argument("--loop", action="store_true", help="go on to the whole transistor loop")
+    parser.add_argument("--stairs", action="store_true",
+                        help="stop after the held staircase, with the detector threshold and the flag's margin")
     parser.add_argument("--stand-in-jitter-ps", type=float,
                         help="window jitter to use in place of the estimate, while the estimate is not built")
     args = parser.parse_args()
@@ -580,7 +588,12 @@ def main():
     # Tune the ring with the loads of the whole deck, then read its held windows. The loop's runs
     # go ahead of every other bench's in the queue for simulation slots, and the model's next
     common.PRIORITY = 0 if args.loop else 1
-    point, ring, bands = tune(environment, args.loop)
+    point, ring, bands = tune(environment, args.loop or args.stairs)
+    if args.stairs:
+        deck = whole_deck_windows(environment, point["band"], ring, probe_lock(environment, point["band"], ring))
+        common.report({"band": point["band"], "lock_code": deck["lock"], **flag_figures(deck)})
+        print(f"stairs_seconds = {time.time() - began:.0f}")
+        return
     if args.loop:
         common.report(run_loop(environment, point, ring, point["band"]))
         print(f"loop_seconds = {time.time() - began:.0f}")
