@@ -57,7 +57,8 @@ model: env
 # Run the typical-corner lock transient and plot it
 loop: env rtl
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt
-	python3 benches/plot_loop.py $(SIM).loop/spec/loop/tt/loop.json doc/plots/lock_transient.png
+	python3 benches/plot_loop.py $(SIM).loop/spec/loop/tt/loop.json doc/plots/lock_transient.png \
+		"$(SIGNOFF) sim $(CONFIG) loop --corner tt (make loop), schematic"
 
 # Run the cocotb logic bench and the reset test
 logic: env

@@ -11,8 +11,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 
 def main():
-    if len(sys.argv) != 3:
-        raise SystemExit("usage: plot_loop.py LOOP_JSON PNG")
+    if len(sys.argv) not in (3, 4):
+        raise SystemExit("usage: plot_loop.py LOOP_JSON PNG [RUN]")
     summary = json.loads(open(sys.argv[1]).read())
     traces = summary["traces"]
     if set(traces) != {"early", "late"}:
@@ -31,7 +31,9 @@ def main():
     error_axis.set_ylabel("restart error (ps)")
     error_axis.set_xlabel("window (20 ns)")
     code_axis.set_title(f"Transistor loop at {summary['corner']}, 1 GHz, band {summary['band']} (schematic)", fontsize=10)
-    figure.tight_layout()
+    if len(sys.argv) == 4:
+        figure.text(0.01, 0.005, f"run: {sys.argv[3]}", fontsize=7, color="gray")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(sys.argv[2])
     print(f"plot_loop: wrote {sys.argv[2]}")
 

@@ -172,12 +172,12 @@ The landed design (schematic, logic in d_cosim) was read against the design desc
      - At ss_hot the overrun flag's onset and the detector's threshold fall at the same restart error: held windows are early and clean up to about +18 ps and flagged from about +21 ps, so no window is both clean and called late, and the model and loop benches stop there.
      - high
      - The flag's onset lies at least 20 ps of restart error beyond the detector's threshold at every corner: a shorter flag need, a faster en fall, or a detector whose precharge does not depend on the halt.
-     - Not covered yet. The held staircase at ss_hot (``doc/notes/held-plant.md``) calls every window up to 16.8 ps late early and flags the next, 29.2 ps late, so ``jitter``, ``relock`` and the loop rows at ss_hot stay in ``signoff/pending``.
+     - ``flag_margin`` (model bench, at least 20 ps): 224, 138 and 327 ps at tt, ss_hot and ff_cold (``signoff sim signoff/pll.toml model``, commit 24d754c). The threshold moved to the waiting side (F13), and the detector and the flag's replica precharge through wider pfets, so the detector needs 168 to 207 ps of en low and the replica about 20 to 40 ps more. At the slow cold crossing (ss, 1.71 V, -40 °C) a held staircase gives a margin of 102 ps (``doc/notes/restart-en-edge.md``). The model and loop benches now run at ss_hot.
    * - F9
      - While r is low, the request's clear fights the retime flop's output pfet, so en rises through the hold pfet alone, 632 ps after the restart edge at ss_hot, and the whole deck's threshold (+18.5 ps) lies far from the detector bench's (-11.4 ps).
      - medium
      - The request's clear overpowers the retime flop, so the restart edge to en rise is at most 530 ps at ss_hot.
-     - Not covered yet (restart bench, ``phase_error``). The held staircases put the whole deck's threshold near +20 ps at tt against -9.85 ps on the detector bench.
+     - ``en_delay`` (divider bench, at most 530 ps): 188.5, 220.6 and 157.6 ps at tt, ss_hot and ff_cold, and 334 ps at ss_hot in the whole deck at lock. start now lowers the hold gate itself and en rises through an 8 µm holdb pfet, so its edge no longer depends on the clear's fight, which still runs in a late window and is left as it was. ``phase_error`` (restart bench) is not covered yet.
    * - F10
      - The model bench's staircases changed the code 5 ns before each restart edge and kept the first two windows after rst, so a row labelled with one code ran 15 ns at the code before, and near lock at ss_hot the plant seemed to jump 79 ps over three codes.
      - high
@@ -193,3 +193,8 @@ The landed design (schematic, logic in d_cosim) was read against the design desc
      - high
      - After an overrun the loop regains halted windows within a few windows, and relock in the late direction is measured as the early one is.
      - Not covered yet (supply steps of -50 and +50 mV in the transistor loop at tt, relock from 950 to 1000 MHz in the model and the logic bench).
+   * - F13
+     - The loop locks on the late side of the gate: at tt the held windows run 0 to +28.4 ps late and the code swings over 5 codes, because the whole deck's detector threshold lies +13 to +20 ps late at trim code 16 (about +5 ps at ff_cold) against -9.85 to -12.0 ps on the detector bench, whose en rose in 62.5 ps where the restart cell's en rose in 150 to 205 ps.
+     - high
+     - The detector bench drives en from the restart cell's own en driver with the ring gate's load, en's threshold no longer depends on its edge rate, and the threshold lies on the waiting side by more than one code step at every corner.
+     - ``deck_threshold`` (model bench, at most -6 ps): -11.2, -21.7 and -23.1 ps at tt, ss_hot and ff_cold (commit 24d754c), with en rising in 57 to 82 ps. The loop bench holds its lock at 11.0, 22.1 and 20.7 ps, every held window early. The detector bench drives en through the restart cell's hold gate and en driver with the ring and the flag's replica on en (``doc/notes/detector-bench-en-driver.md``). The lock on the waiting side shows the relaunch's phase step in the spur (F7, ``doc/notes/loop-spur-waiting-lock.md``).

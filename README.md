@@ -17,7 +17,7 @@ iref ──► dac ───────────ictl────────
 
 ## Results
 
-The figures below come from the schematic (no layout is drawn yet), from `.ci/run` on a clean clone of commit fc65305 (`signoff run signoff/pll.toml`, 8 cores), unless the text says otherwise. Each row is named as `signoff` names it, and its limit is the specification's or, for the rows marked *project*, the project's own.
+The figures below come from the schematic (no layout is drawn yet). The ring and band order figures come from `.ci/run` on a clean clone of commit fc65305 (`signoff run signoff/pll.toml`, 8 cores), whose ring, DAC and reference are the present ones. Every other figure comes from `signoff sim signoff/pll.toml BENCH` of each bench at all three corners on commit 24d754c, whose cells are the present ones, unless the text says otherwise. Each row is named as `signoff` names it, and its limit is the specification's or, for the rows marked *project*, the project's own.
 
 | Row | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|---|
@@ -30,38 +30,41 @@ The figures below come from the schematic (no layout is drawn yet), from `.ci/ru
 | ring_drift (project) | ring.drift_ps | 0.18 ps | 0.28 ps | 0.23 ps | at most 2 |
 | ring_runs (project) | ring.stopped_points | 0 | 0 | 0 | 0 |
 | band_order (project) | bands.band_ratio_min | 1.0251 | 1.0020 | 1.0235 | at least 1 |
-| divider_count (project) | divider.count_errors | 0 | 0 | 12 (missed) | 0 |
-| divider_retime (project) | divider.retime_min_ps | 147.8 ps | 174.1 ps | 113.3 ps | at least 50 |
+| divider_count (project) | divider.count_errors | 4 (missed) | 0 | 16 (missed) | 0 |
+| divider_retime (project) | divider.retime_min_ps | 141.8 ps | 184.4 ps | 99.2 ps | at least 50 |
+| en_delay (project) | divider.en_delay_max_ps | 188.5 ps | 220.6 ps | 157.6 ps | at most 530 |
 | divider_startup (project) | startup.count_errors | 0 | 0 | 0 | 0 |
 | divider_reset_hold (project) | startup.reset_en_rises | 0 | 0 | 0 | 0 |
 | detector_threshold (project) | detector.threshold_ps | -9.85 ps | -11.42 ps | -12.04 ps | -15 to -3 |
 | detector_trim_step (project) | detector.trim_step_max_ps | 3.47 ps | 3.905 ps | 3.03 ps | at most 4 |
 | detector_decision (project) | detector.decision_ps | 489 ps | 675 ps | 368 ps | at most 2000 |
-| jitter | model.rj_ps | 3.73 ps | no figure | 3.39 ps | at most 12 (stretch 10) |
-| relock | model.relock_us | 1.30 µs | no figure | 1.16 µs | at most 2 |
+| jitter | model.rj_ps | 3.73 ps | 4.56 ps | 3.39 ps | at most 12 (stretch 10) |
+| relock | model.relock_us | 1.26 µs | 1.20 µs | 1.14 µs | at most 2 |
+| deck_threshold (project) | model.threshold_ps | -11.2 ps | -21.7 ps | -23.1 ps | at most -6 |
+| flag_margin (project) | model.flag_margin_ps | 224.0 ps | 137.7 ps | 326.6 ps | at least 20 |
 
 The band order bench runs every band at code 512 in one ngspice run, and the planted band-order fault is aimed at its row, which it misses with 0.647 at tt and 0 at ss_hot (`signoff sim` of the bench on a patched copy of commit 1fdd671, schematic). At ss_hot band 2 runs only 0.2 % slower than band 1 (1.002 in the CI run, schematic, `doc/notes/band-order-bench.md`).
 
-The divider bench releases rst on a reference edge and counts every window from the first, with the ring in band 0 at code 960, where it runs at 1.77 GHz at tt and 2.38 GHz at ff_cold. The counter registers its terminal flag one cycle ahead (`doc/notes/divider-terminal-count-setup.md`). At ff_cold M = 10, 11 and 12 hold 2M cycles, because the restart request masks a terminal count that comes while ref is high (design review item F4, `doc/notes/counter-missed-terminal-count.md`). The loop itself runs the ring near 1 GHz, where the terminal count is caught.
+The divider bench releases rst on a reference edge and counts every window from the first, with the ring in band 0 at code 960, where it runs at 1.77 GHz at tt and 2.38 GHz at ff_cold. The counter registers its terminal flag one cycle ahead (`doc/notes/divider-terminal-count-setup.md`). At tt M = 10 and at ff_cold M = 10 to 13 hold 2M cycles, because the restart request masks a terminal count that comes while ref is high (design review item F4, `doc/notes/counter-missed-terminal-count.md`). M = 10 at tt was exact before en rose sooner after the restart edge. The loop itself runs the ring near 1 GHz, where the terminal count is caught. en_delay is the longest time from the restart edge to en rising.
 
-Jitter and relock come from the model (`benches/model.py`), whose parameters are simulated by the same bench at its corner: the ring's tuning in the whole transistor deck, the detector and overrun thresholds and the carry c(x) from a staircase of held codes in the whole deck, and the window-end jitter from the impulse sensitivity of the ring's nodes and the device noise at 32 bias points across the cycle. Random jitter is therefore an estimate from simulated sensitivities and device noise, not a noisy transient (`doc/notes/jitter-estimate.md`, `doc/plots/phase_noise.png`, drawn from the ring with floating band plates). The staircase holds each code for a whole window and drops the first two windows after the ring's launch (design review item F10, `doc/notes/held-plant.md`). Held, the plant is continuous near lock at every corner. At tt the whole deck's detector flips about 13 ps late at trim code 16, at ff_cold about 5 ps late, and the overrun flag sets near 141 and 246 ps late. At ss_hot the detector calls every window up to 18.8 ps late early and the flag voids the next one, 26.1 ps late, so no window is both clean and called late, and the model and loop benches stop there with "the detector never flipped" (design review item F8, whose repair in the restart cell is later work).
+Jitter and relock come from the model (`benches/model.py`), whose parameters are simulated by the same bench at its corner: the ring's tuning in the whole transistor deck, the detector and overrun thresholds and the carry c(x) from a staircase of held codes in the whole deck, and the window-end jitter from the impulse sensitivity of the ring's nodes and the device noise at 32 bias points across the cycle. Random jitter is therefore an estimate from simulated sensitivities and device noise, not a noisy transient (`doc/notes/jitter-estimate.md`, `doc/plots/phase_noise.png`, drawn from the ring with floating band plates). The staircase holds each code for a whole window and drops the first two windows after the ring's launch (design review item F10, `doc/notes/held-plant.md`). Held, the plant is continuous near lock at every corner. The whole deck's detector flips with the ring waiting 11.2, 21.7 and 23.1 ps at the gate at tt, ss_hot and ff_cold (trim code 16), and the overrun flag sets 224, 138 and 327 ps beyond that (deck_threshold and flag_margin). en rises in 57 to 82 ps (10 to 90 %) through the restart cell's wide hold pfet, so the gate and the detector's clock buffer no longer trip at different levels of a slow edge, and the detector and the flag's replica precharge through wider pfets (design review items F8, F9 and F13, `doc/notes/restart-en-edge.md`). At the slow cold crossing (ss, 1.71 V, -40 °C, high R and C) a held staircase puts the threshold at -11.5 ps and the flag 102 ps beyond it. `make flag-crossing` runs the bench's own staircase there, whose probe misplaces the held lock (see the note).
 
 A window's length also depends on the halt before it. With the code held and restart edges delayed, the first cycle after a halt grows by up to 33 ps at tt and 65 ps at ss_hot, and every window's first cycle runs 20 ps (tt) and 37 ps (ss_hot) longer than the others (`make halt`, schematic, `doc/notes/ring-halt-memory.md`). The model carries the effect through c(x), which is read end to end from the held windows.
 
-The transistor loop (loop bench, every block as transistors with the whole pll_ctrl in d_cosim, 50 steps a cycle) finds the held lock with the model bench's probe run of the whole deck (code 306 in band 7 at tt), then tracks from presets 14 codes (60 ps) early and late of it, while a held staircase beside the two starts reads the plant for the model. The lock figures come from the 16 held windows of the early start:
+The transistor loop (loop bench, every block as transistors with the whole pll_ctrl in d_cosim, 50 steps a cycle) finds the held lock with the model bench's probe run of the whole deck (code 302 in band 7 at tt, 107 in band 4 at ss_hot, 427 in band 12 at ff_cold), then tracks from presets 14 codes (60 ps) early and late of it, while a held staircase beside the two starts reads the plant for the model. The lock figures come from the 16 held windows of the early start:
 
-| Row | Figure | tt | ff_cold | Limit |
-|---|---|---|---|---|
-| lock_typical, lock_corners | loop.lock_error_ps | 28.4 ps | 5.0 ps | at most 30 |
-| frequency_typical, frequency_corners | loop.f_out_mhz | 999.98 MHz | 1000.01 MHz | 999 to 1001 |
-| retime_margin | loop.retime_margin_ps | 397 ps | 444 ps | at least 50 |
-| spur | loop.spur_dbc | -27.4 dBc | -27.1 dBc | at most -25 (stretch -32, missed) |
-| power | loop.power_mw | 4.53 mW | (tt only) | at most 15 |
-| model_agreement | loop.agreement_pct | 13.3 % | 6.7 % | at most 20 |
+| Row | Figure | tt | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|---|
+| lock_typical, lock_corners | loop.lock_error_ps | 11.0 ps | 22.1 ps | 20.7 ps | at most 30 |
+| frequency_typical, frequency_corners | loop.f_out_mhz | 1000.00 MHz | 1000.00 MHz | 999.99 MHz | 999 to 1001 |
+| retime_margin | loop.retime_margin_ps | 399 ps | 347 ps | 444 ps | at least 50 |
+| spur | loop.spur_dbc | -23.1 dBc (missed) | -19.0 dBc (missed) | -23.3 dBc (missed) | at most -25 (stretch -32) |
+| power | loop.power_mw | 4.53 mW | 3.90 mW | 5.33 mW | at most 15 (tt) |
+| model_agreement | loop.agreement_pct | 9.1 % | 27.8 % (missed) | 42.9 % (missed) | at most 20 |
 
-Every held window holds 20 cycles. The model is compared with the transistors window by window from the same state, the deck's error and code after the launch window, and in the deck's own codes, because the plant holds the held windows' own length over the free-running tuning (`doc/notes/loop-agreement-late-start.md`). At tt the transistors needed 17 and 13 updates from the early and late presets and the model 15 and 15, at ff_cold 13 and 14 against the model's 13 and 15. At ss_hot the loop bench stops in its staircase as the model bench does. The loop bench took 1933 s at tt and 2188 s at ff_cold in that run.
+Every held window holds 20 cycles. The model is compared with the transistors window by window from the same state, the deck's error and code after the launch window, and in the deck's own codes, because the plant holds the held windows' own length over the free-running tuning (`doc/notes/loop-agreement-late-start.md`). The transistors needed 12 and 14 updates from the early and late presets at tt against the model's 11 and 15, 12 and 13 at ss_hot against 10 and 18, and 10 and 16 at ff_cold against 7 and 19. The late starts part, because the held staircase's late side holds a step of 40 to 50 ps at one code between 55 and 110 ps late, which the model carries as a function of the error (`doc/notes/loop-agreement-waiting-lock.md`).
 
-At tt the held windows dither about the whole deck's detector threshold, which lies about 10 to 13 ps late at trim code 16 (design review item F9), so the largest held error lies near the limit. The run before, whose loop deck drove the logic's static outputs through kit buffers (CI run of 4a95822), gave 19.9 ps, 999.98 MHz, -26.6 dBc and 6.7 % at tt and 10.7 ps, 1000.03 MHz, -27.6 dBc and 7.7 % at ff_cold. Its windows match this run's within 1 ps up to window 17 at tt, which ended 9.2 ps late in both, and there the detector decided late in one run and early in the other. From there the two dither patterns differ (`doc/notes/ci-run-time.md`, Third round).
+The held windows dither by one or two codes about the whole deck's threshold, every one of them early (`doc/plots/lock_transient.png`). Each window is therefore relaunched by en, and the relaunch costs more output phase than the wait itself: the cycle across the restart runs 36 to 54 ps longer than the ring's own and the first cycle after it 20 to 41 ps longer, so the output's phase steps 60 to 80 ps at every restart and the spur misses its limit at every corner (design review items F7 and F11, `doc/notes/loop-spur-waiting-lock.md`). The lock on the late side before, where a late ring relaunched on its own edge, gave -27.4 and -27.1 dBc at tt and ff_cold with held errors up to 28.4 ps (CI run of fc65305).
 
 That CI run took 2823 s of wall time and 337.4 CPU-minutes on 8 cores, of which the ngspice runs took 324.6: the loop bench 56 at tt, 65 at ff_cold and 22 at ss_hot, the model bench 19 to 27 a corner, the divider 13 to 14, the ring 11 to 12, the start-up 8, the detector 4 and the band order bench 1.5. CI prints this table at the end of every run. Three earlier runs of the same benches with kit buffers on the loop deck's static outputs took 2214 s and 272.2 CPU-minutes (commit 4a95822), 2655 s and 327.2, and 2872 s and 351.6. The same late-start deck took 1.04 CPU-s for every ns it simulated when run alone and 1.9 in the CI run, so much of the CPU time depends on what else loads the machine. One run of four was within the 40 minutes of wall time that CI aims at, and none within its 200 CPU-minutes (`doc/notes/ci-run-time.md`).
 
@@ -78,7 +81,7 @@ make loop
 make test
 ```
 
-`make ring` runs the ring bench at tt and redraws `doc/plots/ring_tuning.png`. `make bands` runs the band order bench at every corner. `make model` runs the model bench at tt, `make logic` the logic bench, `make startup` the start-up bench at tt and ff_cold, and `make noise` redraws `doc/plots/phase_noise.png`. `make halt` measures each window's length against the halt before it at tt and ss_hot (`benches/halt.py`, about 30 CPU-minutes, not part of CI). `make signoff` runs every bench at every corner, as CI does with `.ci/run`, which prints the CPU-minutes of the whole run at its end.
+`make ring` runs the ring bench at tt and redraws `doc/plots/ring_tuning.png`. `make bands` runs the band order bench at every corner. `make model` runs the model bench at tt, `make logic` the logic bench, `make startup` the start-up bench at tt and ff_cold, and `make noise` redraws `doc/plots/phase_noise.png`. `make flag-crossing` runs the model bench's held staircase alone at the slow cold crossing and prints the overrun flag's margin over the detector's threshold there (`benches/flag.toml`, not part of CI). `make halt` measures each window's length against the halt before it at tt and ss_hot (`benches/halt.py`, about 30 CPU-minutes, not part of CI). `make signoff` runs every bench at every corner, as CI does with `.ci/run`, which prints the CPU-minutes of the whole run at its end.
 
 ## Blocks
 
@@ -103,10 +106,10 @@ Device sizes are set from the gm/ID and delay tables that `make tables` builds f
 |---|---|---|
 | ring | ring, dac, iref | Tuning range, band overlap, DAC step at every coarse carry and at both ends of every band, band step, window-end drift at the 1 GHz band and code from 0.1 to 2 µs, sweep points where the ring stopped |
 | bands | ring, dac, iref | Smallest frequency ratio of a band to the band above it at code 512, every band in one run, bands where the ring stopped |
-| divider | ring, dac, iref, restart, prescaler, counter | Cycles per window for M = 10 to 20 from the first window after rst, retime margin |
+| divider | ring, dac, iref, restart, prescaler, counter | Cycles per window for M = 10 to 20 from the first window after rst, retime margin, restart edge to en rise |
 | startup | as divider | Cycles per window after rst from adverse initial states, en rises under rst |
-| detector | detector, ring, dac, iref | Decision threshold, trim range and step, decision delay |
-| model | every block | The model's parameters from block runs at its corner, relock time, random jitter estimate |
+| detector | detector, ring, dac, iref, restart | Decision threshold with en from the restart cell's hold gate and en driver and the ring gate on en, trim range and step, decision delay |
+| model | every block | The model's parameters from block runs at its corner, relock time, random jitter estimate, the whole deck's detector threshold and the overrun flag's margin over it |
 | loop | every block, with `cells/pll.spice` and the logic | The model bench's runs, then the whole transistor deck from two presets: lock error, output frequency, retime margin, restart spur, power, updates to recover and their agreement with the model |
 | logic | none (no corner) | Failed checks of the cocotb bench around the model plant, unknown outputs after reset |
 

@@ -11,3 +11,15 @@ No change in the counter can recover this tc, because the restart cell gates tc 
 ## With the faster ring
 
 Band 0 at code 960 now runs at a 433 ps period at ff_cold, so more ratios end inside the request. With the registered terminal flag and the request unchanged (`signoff sim signoff/pll.toml divider --corner ff_cold`, commit 9c231c2, schematic), M = 10, 11 and 12 held 2M cycles in every window and M = 13 to 20 were exact (count_errors 12). The r fall that samples tc in cycle M came 4.48, 4.91, 5.33 and 5.75 ns after the restart edge for M = 10 to 13. Only the request release of design review item F4 recovers these windows (see Divider: terminal count too late for the faster ring).
+
+## With en rising from the hold gate
+
+Once start lowers holdb itself and the holdb pfet is wide (Restart: en's edge and the detector's threshold), en rises 210 ps sooner after the restart edge at tt and about 100 ps sooner at ff_cold, so every window and its terminal count come that much sooner. The divider bench on commit 24d754c (`signoff sim signoff/pll.toml divider startup --out build/signoff/divstart`, schematic) gave these windows with the ring in band 0 at code 960:
+
+| Corner | ratios holding 2M cycles | count_errors | before |
+|---|---|---|---|
+| tt | M = 10 | 4 | 0 |
+| ss_hot | none | 0 | 0 |
+| ff_cold | M = 10 to 13 | 16 | 12 |
+
+The cause is the same mask, reached by one more ratio at each fast corner. The request still holds for the whole high phase of ref after the restart edge, because a request that ended at the first g fall let an overrun's in-flight terminal count halt the relaunched ring. The start-up bench gave 0 errors and 0 en rises under rst at every corner, and divider_retime stayed met (141.8, 184.4 and 99.2 ps).
