@@ -19,6 +19,6 @@ One cause was seen in the gate. The ring's gate has both stack orders in paralle
 ## Attempts
 
 1. The cells of commit b9a1040 (en rising in 57 to 82 ps, lock on the waiting side): -23.1, -19.0 and -23.3 dBc.
-2. A gate with en next to g in both stacks, so that no middle node charges while the ring waits, was run in a held staircase (schematic, outside the repository). The free-running ring slowed by about 4 %, so that no held window at tt in band 7 up to code 350 or at ss_hot in band 4 up to code 150 came early. That gate would move every band, and the ring's rows would need the whole ring bench again. It was not taken further.
+2. A gate with en next to g in both stacks, so that no middle node charges while the ring waits, was run in held staircases at tt (schematic, outside the repository, the other cells of commit b9a1040). The free-running ring slowed by about 4 %, so the lock moved from band 7 to band 6 near code 220. Near the balance point the relaunch cost less: a window 31.8 ps early ran its cycle across the restart 40.5 ps and its first cycle 25.9 ps long (53.1 and 27.9 ps with the present gate at 31.5 ps early), and a window 4.1 ps late 14.4 and 15.3 ps (28.1 and 18.7 ps at 3.3 ps late). Far early the relaunch from en came 12 ps sooner than the ring's own r edge would have. The first cycle's stretch hardly moved, and the loop, the ring's rows and the model were not run with this gate, which would move every band. It is a candidate for the repair, not a change of the cells.
 
 The repair belongs to design review items F7 and F11: null the relaunch's phase step in the gate or the ring (for example keep the starved and stacked nodes from charging while the ring waits), or set the trim target from the measured output step. The spur row stays in `signoff/pending` with these figures.
