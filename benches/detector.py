@@ -13,8 +13,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches.common import (BenchError, bits, environment_from, includes, logger, printed, report, run,  # noqa: E402
-                            run_bench)
+from benches.common import (LOAD_G, BenchError, bits, environment_from, includes, logger, printed, report,  # noqa: E402
+                            run, run_bench)
 from model import measure  # noqa: E402
 
 CODES = 32
@@ -31,12 +31,12 @@ TRIAL_BANDS = [0, 12]
 TARGET_PERIOD = 1e-9
 PERIOD_STEP = 2e-12
 PERIOD_STOP = 8e-9
-RING_START = 0.6e-9
-EARLY_PRE = 0.2e-9
+RING_START = 0.9e-9
+EARLY_PRE = 0.5e-9
 CAPTURE_STOP = 9e-9
 STEP = 2e-12
 EN_EDGE = 62.5e-12
-PRE_WIDTH = 0.7e-9
+PRE_WIDTH = 1.4e-9
 LOW_MIN = 0.4e-9
 OFFSET_REACH = 200e-12
 DECIDE_AFTER = 0.8e-9
@@ -56,13 +56,35 @@ DECISION_MARGIN = 40e-12
 CAL_STOP = EARLY_PRE + VALID_AFTER
 LEVEL_MARGIN = 0.1
 
-# The third r rise after the relaunch comes by 2.9 ns in band 0 and by 5.2 ns in band 12 at
+# The third r rise after the relaunch comes by 3.2 ns in band 0 and by 5.5 ns in band 12 at
 # ss_hot. A trial band that has not risen three times by its stop runs again to PERIOD_STOP.
-TRIAL_STOPS = {0: 3.5e-9, 12: 6e-9}
+TRIAL_STOPS = {0: 3.8e-9, 12: 6.3e-9}
 
 # Restart flop input and routing on r, beside the detector itself
 LOAD_R = "2f"
 WIRE_R = "2f"
+
+# en driver of the restart cell
+# refb's ramp gives 80 ps from 10 to 90 %, near the restart inverter's 77 ps at tt. tcq clears
+# after en has risen, as the request clears the retime flop, and refb rises again 0.2 ns after
+# the precondition edge and 1 ns after the test edge. holdb must then be high before tcq drops en,
+# and the hold gate's series pfets take up to 1.2 ns (ss_hot) to raise it, so the precondition
+# pulse is 1.4 ns long.
+REFB_EDGE = 100e-12
+TCQ_EDGE = 50e-12
+TCQ_CLEAR = 150e-12
+PRE_LOW = 200e-12
+TEST_LOW = 1.0e-9
+HOLD_LEVEL = 0.8
+LEAD_LIMIT = EARLY_PRE - REFB_EDGE
+PLACEMENT_LIMIT = 5e-12
+DRIVER_RUNS = 3
+RISE_LIMIT = 200e-12
+
+# Routing on en (3 fF in the restart cell, 2 fF at the top level), start and g
+WIRE_EN = "5f"
+WIRE_START = "1f"
+WIRE_G = "3f"
 
 
 log = logger("detector")
@@ -190,14 +212,16 @@ def plan(time, voltage, vdd):
     return {"early": early, "late": late, "release": release, "test": test, "replay": "replay.spice"}
 
 
-def late_only(timeline, start):
+def late_only(timeline, start, lead):
     """The timeline of decks that precondition late alone, with time 0 moved to start.
 
     Before its first corner the replay holds r at the halted level, so the
     detector sits at its operating point until then and these decks begin there.
+    refb leads en by lead, and it must not move before start either.
     """
-    if timeline["late"] - EN_EDGE < start:
-        raise BenchError(f"r leaves its halted level at {start * 1e9:.3f} ns, after the late precondition")
+    if timeline["late"] - lead - REFB_EDGE / 2 < start:
+        raise BenchError(f"r leaves its halted level at {start * 1e9:.3f} ns, after the en driver starts "
+                         f"the late precondition")
     return {"early": None, "late": timeline["late"] - start, "release": timeline["release"] - start,
             "test": timeline["test"] - start, "replay": "replay_late.spice"}
 
@@ -229,37 +253,70 @@ def replay_source(times, levels, start=0.0):
     return "vr r 0 pwl(\n" + "\n".join(points) + "\n+ )"
 
 
-def replay_deck(environment, timeline, title, body, armed=False):
-    """The detector alone, r replayed, en from a pulse pair set by parameters.
+def driver_sources(vdd, pulses):
+    """refb and tcq sources that raise en at each (on, width, low) pulse's on time and drop it width later.
+
+    on is an expression in the deck's parameters and marks en's 50 % point
+    at the detector pin once parameter lead holds the driver's delay. refb
+    stays low for low after on, and holdb must be high again before tcq rises.
+    """
+    half = REFB_EDGE / 2
+    refb = [f"0 {vdd}"]
+    tcq = [f"0 {vdd}"]
+    for on, width, low in pulses:
+        refb += [f"{{{on}-lead-{half:.4e}}} {vdd}", f"{{{on}-lead+{half:.4e}}} 0",
+                 f"{{{on}+{low - half:.4e}}} 0", f"{{{on}+{low + half:.4e}}} {vdd}"]
+        tcq += [f"{{{on}+{TCQ_CLEAR - TCQ_EDGE / 2:.4e}}} {vdd}", f"{{{on}+{TCQ_CLEAR + TCQ_EDGE / 2:.4e}}} 0",
+                f"{{{on}+{width - TCQ_EDGE / 2:.4e}}} 0", f"{{{on}+{width + TCQ_EDGE / 2:.4e}}} {vdd}"]
+    return [f"vrefb refb 0 pwl({' '.join(refb)})", f"vtcq tcq 0 pwl({' '.join(tcq)})"]
+
+
+def replay_deck(environment, timeline, drive, title, body, armed=False):
+    """The detector with r replayed and en from the restart cell's driver into its loop load.
 
     Parameter offset places the test en edge so that r leads en by offset at
-    the sources; pre chooses the early (1) or late (0) precondition, where the
-    timeline has both. With armed, r is held high as the halted ring holds it
-    in cal mode.
+    the pins; pre chooses the early (1) or late (0) precondition, where the
+    timeline has both. drive gives the ring's band and ictl level and the
+    driver's delay from refb to en (lead). With armed, r is held high as the
+    halted ring holds it in cal mode.
     """
     vdd = environment["vdd"]
-    half = EN_EDGE / 2
     if timeline["early"] is None:
         pre = f"{timeline['late']:.6e}"
     else:
         pre = f"({timeline['early']:.6e}*pre+{timeline['late']:.6e}*(1-pre))"
     test = f"({timeline['test']:.6e}-offset)"
     trim_levels = " ".join(f"trim{bit}" for bit in range(4, -1, -1))
+    band_levels = " ".join(f"band{bit}" for bit in range(4, -1, -1))
     lines = [f"* {title}",
              *includes(environment, kit_cells=False),
              f"vr r 0 {vdd}" if armed else f'.include "{environment["dir"] / timeline["replay"]}"',
              "",
-             ".param offset=0 pre=0 calmode=0 " + " ".join(f"t{bit}=0" for bit in range(4, -1, -1)),
+             ".param offset=0 pre=0 calmode=0 " + " ".join(f"t{bit}=0" for bit in range(4, -1, -1))
+             + f" lead={drive['lead']:.6e}",
              f"vdd vdd 0 {vdd}",
              "",
-             "* Precondition pulse, then the test edge",
-             f"ven ensrc 0 pwl(0 0 {{{pre}-{half:.4e}}} 0 {{{pre}+{half:.4e}}} {vdd} "
-             f"{{{pre}+{PRE_WIDTH:.4e}}} {vdd} {{{pre}+{PRE_WIDTH + EN_EDGE:.4e}}} 0 "
-             f"{{{test}-{half:.4e}}} 0 {{{test}+{half:.4e}}} {vdd} "
-             f"{{{test}+{HOLD_WIDTH:.4e}}} {vdd} {{{test}+{HOLD_WIDTH + EN_EDGE:.4e}}} 0)",
-             "ren ensrc en 100",
+             "* Precondition pulse, then the test edge, through start, hold and the en driver",
+             *driver_sources(vdd, [(pre, PRE_WIDTH, PRE_LOW), (test, HOLD_WIDTH, TEST_LOW)]),
+             "xstart refb 0 0 start vdd 0 restart_start",
+             "xrequest 0 0 0 start requestb vdd 0 restart_aoi31",
+             f"cwire_start start 0 {WIRE_START}",
+             "xhold start 0 0 0 holdb vdd 0 restart_hold",
+             "xdrive tcq holdb en vdd 0 restart_drive",
              "",
-             "* Trim and cal through a source impedance"]
+             "* Loads on en besides the detector",
+             "* The ring's own third stage drives r against the replayed source, which wins, so its gate",
+             "* loads en with the Miller charge of the r edge being tested.",
+             f"victl ictl 0 {drive['ictl']:.6f}"]
+    for bit, value in zip(range(4, -1, -1), bits(drive["band"], 5)):
+        lines.append(f"vband{bit} band{bit} 0 {value * vdd}")
+    lines += [f"xring vdd 0 ictl en {band_levels} g r ring",
+              f"cload_g g 0 {LOAD_G}",
+              f"cwire_g g 0 {WIRE_G}",
+              "xreplica en ready vdd 0 restart_replica",
+              f"cwire_en en 0 {WIRE_EN}",
+              "",
+              "* Trim and cal through a source impedance"]
     for bit in range(4, -1, -1):
         lines.append(f"vtrim{bit} trim{bit}src 0 {{t{bit}*{vdd}}}")
         lines.append(f"rtrim{bit} trim{bit}src trim{bit} 1k")
@@ -268,6 +325,7 @@ def replay_deck(environment, timeline, title, body, armed=False):
               "",
               f"xdetector vdd 0 r en cal {trim_levels} early detector",
               f"cload_r r 0 {LOAD_R}",
+              f"cwire_r r 0 {WIRE_R}",
               "cload_early early 0 5f",
               "",
               ".options method=trap",
@@ -484,6 +542,69 @@ def cal_lines(environment):
     return lines
 
 
+def driver_lines(environment, timeline):
+    """The test edge at the middle guess from late, each run placed by the delay of the one before.
+
+    The ring gate's Miller charge on en depends on where r is at en's edge, so
+    the delay settles only once en is placed near r.
+    """
+    vdd = environment["vdd"]
+    stop = timeline["test"] + OFFSET_REACH + DECIDE_AFTER
+    release = f"td={timeline['release']:.4e}"
+    lines = set_code(MID_TRIM) + ["alterparam pre = 0", f"alterparam offset = {MID_GUESS:.4e}"]
+    for _ in range(DRIVER_RUNS):
+        lines += ["reset",
+                  f"tran {STEP:.4g} {stop:.4e} 0 {STEP:.4g}",
+                  f"meas tran tb when v(refb)={vdd / 2:.4g} fall=1 {release}",
+                  f"meas tran te when v(en)={vdd / 2:.4g} rise=1 {release}",
+                  f"meas tran t10 when v(en)={0.1 * vdd:.4g} rise=1 {release}",
+                  f"meas tran t90 when v(en)={0.9 * vdd:.4g} rise=1 {release}",
+                  f"meas tran hold find v(holdb) at={timeline['late'] + PRE_WIDTH - TCQ_EDGE / 2:.4e}",
+                  'echo "driver $&tb $&te $&t10 $&t90 $&hold"',
+                  "let delay = te - tb",
+                  "alterparam lead = $&delay",
+                  "setplot const",
+                  "destroy all"]
+    return lines
+
+
+def en_driver(rows, target, vdd):
+    """Delay from refb to en and en's 10-90 % rise at the pin, from the last driver run.
+
+    Each run is placed by the delay of the one before, and the last one's en
+    must cross within PLACEMENT_LIMIT of target, so that offset holds at the pins.
+    holdb is read as tcq starts to end the precondition pulse.
+    """
+    if len(rows) != DRIVER_RUNS:
+        raise BenchError(f"the en driver gave {len(rows)} runs, not {DRIVER_RUNS}")
+    for refb_cross, en_cross, low, high, hold in rows:
+        if hold < HOLD_LEVEL * vdd:
+            raise BenchError(f"holdb is at {hold:.3f} V when tcq rises to end the precondition")
+        if not low < en_cross < high:
+            raise BenchError(f"en crossed 10, 50 and 90 % at {low * 1e9:.4f}, {en_cross * 1e9:.4f} and "
+                             f"{high * 1e9:.4f} ns, out of order")
+        if not 0 < en_cross - refb_cross < LEAD_LIMIT:
+            raise BenchError(f"en rose {(en_cross - refb_cross) * 1e12:.1f} ps after refb fell")
+    refb_cross, en_cross, low, high, _ = rows[-1]
+    if abs(en_cross - target) > PLACEMENT_LIMIT:
+        raise BenchError(f"en rose {(en_cross - target) * 1e12:.1f} ps from its place")
+    if high - low > RISE_LIMIT:
+        raise BenchError(f"en took {(high - low) * 1e12:.1f} ps from 10 to 90 %")
+    return {"lead": en_cross - refb_cross, "rise": high - low, "miss": en_cross - target,
+            "hold": min(row[4] for row in rows)}
+
+
+def control_level(output, vdd):
+    """The ring's mean ictl in the capture, which the replay decks hold."""
+    rows = parse_tagged(output, "ictl_mean", 1)
+    if len(rows) != 1:
+        raise BenchError(f"the capture printed ictl {len(rows)} times")
+    level = rows[0][0]
+    if not 0 < level < vdd:
+        raise BenchError(f"ictl at {level:.4f} V lies outside the supply")
+    return level
+
+
 def middle_guess(output):
     """The code-16 result from late that the middle run prints for the walk beside it."""
     found = printed(output, "guess", ["middle"])
@@ -492,7 +613,7 @@ def middle_guess(output):
     return found["code16"][0]
 
 
-def middle_worker(environment, timeline, late_timeline):
+def middle_worker(environment, timeline, late_timeline, drive):
     """Code 16 from both sides and the decision delay, then the codes next to 16 from its result."""
     probe = partial(trial, environment, timeline)
     low, high = f"{MID_GUESS - 2 * FIRST_REACH:.4e}", f"{MID_GUESS + 2 * FIRST_REACH:.4e}"
@@ -505,24 +626,26 @@ def middle_worker(environment, timeline, late_timeline):
     body += ["let middle = guess", 'echo "guess code16"', "print middle"]
     body += decision_lines(environment, timeline, -DECISION_MARGIN, 0, "to_early")
     body += decision_lines(environment, timeline, DECISION_MARGIN, 1, "to_late")
-    output = run(environment, "detector_middle", replay_deck(environment, timeline, "Detector bench, code 16", body))
+    deck = replay_deck(environment, timeline, drive, "Detector bench, code 16", body)
+    output = run(environment, "detector_middle", deck)
 
     # Walk out from the code-16 result
     middle = middle_guess(output)
     probe = partial(trial, environment, late_timeline)
     body = [f"let guess = {middle!r}"] + walk_lines(probe, MIDDLE_UP, MID_TRIM)
     body += [f"let guess = {middle!r}"] + walk_lines(probe, MIDDLE_DOWN, MID_TRIM)
-    deck = replay_deck(environment, late_timeline, "Detector bench, codes 11 to 20", body)
+    deck = replay_deck(environment, late_timeline, drive, "Detector bench, codes 11 to 20", body)
     return output + run(environment, "detector_near", deck)
 
 
-def sweep_worker(environment, timeline, name, codes):
+def sweep_worker(environment, timeline, drive, name, codes):
     body = walk_lines(partial(trial, environment, timeline), codes)
-    return run(environment, f"detector_{name}", replay_deck(environment, timeline, f"Detector bench, {name}", body))
+    deck = replay_deck(environment, timeline, drive, f"Detector bench, {name}", body)
+    return run(environment, f"detector_{name}", deck)
 
 
-def cal_worker(environment, timeline):
-    deck = replay_deck(environment, timeline, "Detector bench, cal mode", cal_lines(environment), True)
+def cal_worker(environment, timeline, drive):
+    deck = replay_deck(environment, timeline, drive, "Detector bench, cal mode", cal_lines(environment), True)
     return run(environment, "detector_cal", deck)
 
 
@@ -573,25 +696,39 @@ def main():
     band, periods = choose_band(environment)
     log("mid-code periods " + ", ".join(f"band {trial} {period * 1e9:.3f} ns"
                                         for trial, period in zip(TRIAL_BANDS, periods)) + f", using band {band}")
-    capture = set_band(band) + [f"tran {STEP:.4g} {CAPTURE_STOP:.4g} 0 {STEP:.4g}", "wrdata capture.txt v(r)"]
-    run(environment, "detector_capture", ring_deck(environment, "Detector bench, ring edge capture", capture))
+    capture = set_band(band) + [f"tran {STEP:.4g} {CAPTURE_STOP:.4g} 0 {STEP:.4g}", "wrdata capture.txt v(r)",
+                                f"meas tran level avg v(ictl) from={RING_START:.4g} to={CAPTURE_STOP:.4g}",
+                                'echo "ictl_mean $&level"']
+    output = run(environment, "detector_capture", ring_deck(environment, "Detector bench, ring edge capture", capture))
+    drive = {"band": band, "ictl": control_level(output, vdd), "lead": 0.0}
     data = measure.read_wrdata(environment["dir"] / "capture.txt")
     if "time" not in data or "v(r)" not in data:
         raise BenchError("capture.txt lacks time or v(r)")
     timeline = plan(data["time"], data["v(r)"], vdd)
     keep = simplify(data["time"], data["v(r)"], REPLAY_TOLERANCE)
     times, levels = data["time"][keep], data["v(r)"][keep]
-    late_timeline = late_only(timeline, float(times[1]))
     (environment["dir"] / timeline["replay"]).write_text(replay_source(times, levels) + "\n")
+    log(f"ictl at {drive['ictl']:.4f} V, test edge at {timeline['test'] * 1e9:.3f} ns")
+
+    # Time the en driver at the test edge, then place every en edge by its delay
+    deck = replay_deck(environment, timeline, drive, "Detector bench, en driver", driver_lines(environment, timeline))
+    output = run(environment, "detector_driver", deck)
+    driver = en_driver(parse_tagged(output, "driver", 5), timeline["test"] - MID_GUESS, vdd)
+    drive["lead"] = driver["lead"]
+    log(f"en rises {driver['lead'] * 1e12:.1f} ps after refb falls, in {driver['rise'] * 1e12:.1f} ps "
+        f"from 10 to 90 %, {driver['miss'] * 1e12:+.2f} ps from its place; holdb at {driver['hold']:.3f} V "
+        f"as tcq rises")
+
+    late_timeline = late_only(timeline, float(times[1]), drive["lead"])
     (environment["dir"] / late_timeline["replay"]).write_text(replay_source(times, levels, times[1]) + "\n")
-    log(f"test edge at {timeline['test'] * 1e9:.3f} ns, late-only runs from {times[1] * 1e9:.3f} ns")
+    log(f"late-only runs from {times[1] * 1e9:.3f} ns")
 
     # Search code 16 and the two halves of the trim range at once, and scan cal mode
     with ThreadPoolExecutor(max_workers=3) as pool:
-        middle = pool.submit(middle_worker, environment, timeline, late_timeline)
-        lower = pool.submit(sweep_worker, environment, late_timeline, "lower", LOWER_WALK)
-        upper = pool.submit(sweep_worker, environment, late_timeline, "upper", UPPER_WALK)
-        calibration = pool.submit(cal_worker, environment, timeline)
+        middle = pool.submit(middle_worker, environment, timeline, late_timeline, drive)
+        lower = pool.submit(sweep_worker, environment, late_timeline, drive, "lower", LOWER_WALK)
+        upper = pool.submit(sweep_worker, environment, late_timeline, drive, "upper", UPPER_WALK)
+        calibration = pool.submit(cal_worker, environment, timeline, drive)
         outputs = {"middle": middle.result(), "lower": lower.result(), "upper": upper.result(),
                    "cal": calibration.result()}
 
@@ -613,6 +750,7 @@ def main():
     figures.update(trim_figures(thresholds))
     figures.update({"decision_ps": max(to_early, to_late) * 1e12,
                     "cal_code": balance,
+                    "en_rise_ps": driver["rise"] * 1e12,
                     "band": band,
                     "detector_seconds": round(time.time() - began)})
     report(figures)

@@ -17,7 +17,7 @@ def rows(tag, early, late):
             + [{"tag": tag, "offset": value * PS, "early": False} for value in late])
 
 
-def ring_edges(period=1e-9, launch=0.6e-9, stop=9e-9, step=2e-12):
+def ring_edges(period=1e-9, launch=detector.RING_START, stop=9e-9, step=2e-12):
     """r held high before the launch, then a square wave with 100 ps ramps."""
     time = np.arange(0, stop, step)
     phase = np.clip(time - launch - 0.2e-9, 0, None) % period
@@ -255,20 +255,28 @@ def test_replay_from_a_corner_starts_there_at_time_zero():
     assert late[1:4] == ["+ 0.000000e+00 1.801000", "+ 2.000000e-10 1.200000", "+ 5.000000e-10 0.000000"]
 
 
+TIMELINE = {"early": 0.5e-9, "late": 1.5e-9, "release": 2.3e-9, "test": 3.2e-9, "replay": "replay.spice"}
+
+
 def test_late_only_timeline_moves_every_time_by_the_start():
-    timeline = {"early": 0.2e-9, "late": 1.2e-9, "release": 2.0e-9, "test": 2.9e-9, "replay": "replay.spice"}
-    moved = detector.late_only(timeline, 0.7e-9)
+    moved = detector.late_only(TIMELINE, 1.0e-9, 0.2e-9)
     assert moved["early"] is None
     assert moved["late"] == pytest.approx(0.5e-9)
     assert moved["release"] == pytest.approx(1.3e-9)
     assert moved["test"] == pytest.approx(2.2e-9)
-    assert moved["replay"] != timeline["replay"]
+    assert moved["replay"] != TIMELINE["replay"]
 
 
 def test_late_only_fails_when_r_moves_after_the_late_precondition():
-    timeline = {"early": 0.2e-9, "late": 1.2e-9, "release": 2.0e-9, "test": 2.9e-9, "replay": "replay.spice"}
     with pytest.raises(detector.BenchError, match="halted level"):
-        detector.late_only(timeline, 1.18e-9)
+        detector.late_only(TIMELINE, 1.48e-9, 0.0)
+
+
+def test_late_only_allows_for_the_en_driver_lead():
+    # refb's ramp starts 0.05 ns before its midpoint, which leads en by lead
+    detector.late_only(TIMELINE, 1.0e-9, 0.44e-9)
+    with pytest.raises(detector.BenchError, match="en driver"):
+        detector.late_only(TIMELINE, 1.0e-9, 0.46e-9)
 
 
 # middle_guess
@@ -353,3 +361,79 @@ def test_grid_walk_of_a_walk_bracket_uses_its_eight_cells(tmp_path):
         assert found == pytest.approx(expected, abs=1e-6 * PS)
         assert abs(found - limit) < detector.WALK_FAR - detector.WALK_NEAR
         assert runs == 2
+
+
+# driver_sources
+def pwl_corners(line, values):
+    """Times and levels of a PWL source line, its expressions evaluated with values."""
+    fields = line[line.index("pwl(") + 4:-1].split()
+    times = [eval(field.strip("{}"), {}, dict(values)) for field in fields[0::2]]
+    return np.array(times), np.array([float(field) for field in fields[1::2]])
+
+
+@pytest.mark.parametrize("lead", [0.0, 0.21e-9])
+def test_driver_sources_raise_en_at_each_pulse_and_drop_it_at_its_end(lead):
+    refb_line, tcq_line = detector.driver_sources(VDD, [("(pre)", 0.7e-9, 0.2e-9), ("(test-offset)", 2.6e-9, 1e-9)])
+    values = {"pre": 1.2e-9, "test": 3.2e-9, "offset": -7e-12, "lead": lead}
+    refb_times, refb_levels = pwl_corners(refb_line, values)
+    tcq_times, tcq_levels = pwl_corners(tcq_line, values)
+    assert np.all(np.diff(refb_times) > 0) and np.all(np.diff(tcq_times) > 0)
+
+    # en = NAND(tcq, holdb) and holdb follows refb through two inversions
+    time = np.arange(0, 7e-9, 1e-12)
+    refb = np.interp(time, refb_times, refb_levels) > VDD / 2
+    tcq = np.interp(time, tcq_times, tcq_levels) > VDD / 2
+    en = ~(refb & tcq)
+    rises = time[1:][en[1:] & ~en[:-1]]
+    falls = time[1:][~en[1:] & en[:-1]]
+    assert rises == pytest.approx([1.2e-9 - lead, 3.207e-9 - lead], abs=1.5e-12)
+    assert falls == pytest.approx([1.9e-9, 5.807e-9], abs=1.5e-12)
+
+    # each rise comes from refb with tcq still high, each fall from tcq with refb high
+    for rise in rises:
+        assert np.interp(rise, tcq_times, tcq_levels) == VDD
+    for fall in falls:
+        assert np.interp(fall, refb_times, refb_levels) == VDD
+    assert np.interp([1.4e-9, 4.207e-9], refb_times, refb_levels) == pytest.approx([VDD / 2, VDD / 2])
+
+
+# en_driver
+DRIVER_ROWS = [[3.000e-9, 3.210e-9, 3.180e-9, 3.245e-9, 1.79], [2.790e-9, 3.006e-9, 2.978e-9, 3.044e-9, 1.79],
+               [2.790e-9, 3.002e-9, 2.975e-9, 3.040e-9, 1.79]]
+FIRST = DRIVER_ROWS[:-1]
+
+
+def test_en_driver_reads_the_last_run():
+    driver = detector.en_driver(DRIVER_ROWS, 3.0e-9, VDD)
+    assert driver["lead"] == pytest.approx(212 * PS, abs=0.01 * PS)
+    assert driver["rise"] == pytest.approx(65 * PS, abs=0.01 * PS)
+    assert driver["miss"] == pytest.approx(2 * PS, abs=0.01 * PS)
+    assert driver["hold"] == pytest.approx(1.79)
+
+
+@pytest.mark.parametrize("rows, match", [
+    (FIRST, "2 runs"),
+    (DRIVER_ROWS + DRIVER_ROWS[2:], "4 runs"),
+    (FIRST + [[2.790e-9, 3.002e-9, 3.040e-9, 2.975e-9, 1.79]], "out of order"),
+    (FIRST + [[3.010e-9, 3.002e-9, 2.975e-9, 3.040e-9, 1.79]], "after refb"),
+    ([[2.700e-9, 3.210e-9, 3.180e-9, 3.245e-9, 1.79]] + DRIVER_ROWS[1:], "after refb"),
+    (FIRST + [[2.800e-9, 3.012e-9, 2.985e-9, 3.050e-9, 1.79]], "from its place"),
+    (FIRST + [[2.790e-9, 3.002e-9, 2.800e-9, 3.040e-9, 1.79]], "10 to 90"),
+    (FIRST + [[2.790e-9, 3.002e-9, 2.975e-9, 3.040e-9, 1.4]], "holdb"),
+])
+def test_a_missing_or_wrong_driver_run_fails(rows, match):
+    with pytest.raises(detector.BenchError, match=match):
+        detector.en_driver(rows, 3.0e-9, VDD)
+
+
+# control_level
+def test_control_level_reads_the_mean_and_not_the_operating_point():
+    output = "ictl                                   1.12943\nictl_mean 1.12848\n"
+    assert detector.control_level(output, VDD) == pytest.approx(1.12848)
+
+
+@pytest.mark.parametrize("output", ["ictl 1.12943\n", "ictl_mean 1.1\nictl_mean 1.2\n", "ictl_mean abc\n",
+                                    "ictl_mean 1.1 1.2\n", "ictl_mean 2.5\n", "ictl_mean -0.1\n"])
+def test_a_missing_or_garbled_control_level_fails(output):
+    with pytest.raises(detector.BenchError):
+        detector.control_level(output, VDD)
