@@ -186,6 +186,21 @@ def choose_band(environment):
     return band, periods
 
 
+def check_capture(period, band, periods):
+    """The captured r period, which must lie between the trial bands' periods, as the chosen band's does.
+
+    A band set by alterparam takes effect only after reset, and a capture
+    without it ran in band 0 while the bench reported the chosen band.
+    """
+    if period is None:
+        raise BenchError("the capture holds fewer than three r rises")
+    low, high = min(periods), max(periods)
+    if not low * 1.01 < period < high * 1.01 and band not in TRIAL_BANDS:
+        raise BenchError(f"the captured r period {period * 1e9:.3f} ns lies outside band {TRIAL_BANDS[0]} to "
+                         f"{TRIAL_BANDS[-1]}'s {low * 1e9:.3f} to {high * 1e9:.3f} ns, so band {band} was not set")
+    return period
+
+
 def plan(time, voltage, vdd):
     """Precondition and test times from the captured r edges.
 
@@ -696,7 +711,7 @@ def main():
     band, periods = choose_band(environment)
     log("mid-code periods " + ", ".join(f"band {trial} {period * 1e9:.3f} ns"
                                         for trial, period in zip(TRIAL_BANDS, periods)) + f", using band {band}")
-    capture = set_band(band) + [f"tran {STEP:.4g} {CAPTURE_STOP:.4g} 0 {STEP:.4g}", "wrdata capture.txt v(r)",
+    capture = set_band(band) + ["reset", f"tran {STEP:.4g} {CAPTURE_STOP:.4g} 0 {STEP:.4g}", "wrdata capture.txt v(r)",
                                 f"meas tran level avg v(ictl) from={RING_START:.4g} to={CAPTURE_STOP:.4g}",
                                 'echo "ictl_mean $&level"']
     output = run(environment, "detector_capture", ring_deck(environment, "Detector bench, ring edge capture", capture))
@@ -704,6 +719,8 @@ def main():
     data = measure.read_wrdata(environment["dir"] / "capture.txt")
     if "time" not in data or "v(r)" not in data:
         raise BenchError("capture.txt lacks time or v(r)")
+    captured = check_capture(trial_period(data["time"], data["v(r)"], vdd), band, periods)
+    log(f"captured r period {captured * 1e9:.3f} ns in band {band}")
     timeline = plan(data["time"], data["v(r)"], vdd)
     keep = simplify(data["time"], data["v(r)"], REPLAY_TOLERANCE)
     times, levels = data["time"][keep], data["v(r)"][keep]

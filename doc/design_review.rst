@@ -197,4 +197,4 @@ The landed design (schematic, logic in d_cosim) was read against the design desc
      - The loop locks on the late side of the gate: at tt the held windows run 0 to +28.4 ps late and the code swings over 5 codes, because the whole deck's detector threshold lies +13 to +20 ps late at trim code 16 (about +5 ps at ff_cold) against -9.85 to -12.0 ps on the detector bench, whose en rose in 62.5 ps where the restart cell's en rose in 150 to 205 ps.
      - high
      - The detector bench drives en from the restart cell's own en driver with the ring gate's load, en's threshold no longer depends on its edge rate, and the threshold lies on the waiting side by more than one code step at every corner.
-     - ``deck_threshold`` (model bench, at most -6 ps): -11.2, -21.7 and -23.1 ps at tt, ss_hot and ff_cold (commit 24d754c), with en rising in 57 to 82 ps. The loop bench holds its lock at 11.0, 22.1 and 20.7 ps, every held window early. The detector bench drives en through the restart cell's hold gate and en driver with the ring and the flag's replica on en (``doc/notes/detector-bench-en-driver.md``). The lock on the waiting side shows the relaunch's phase step in the spur (F7, ``doc/notes/loop-spur-waiting-lock.md``).
+     - ``deck_threshold`` (model bench, at most -6 ps): -11.2, -21.7 and -23.1 ps at tt, ss_hot and ff_cold (commit 24d754c), with en rising in 57 to 82 ps. The loop bench holds its lock at 11.0, 22.1 and 20.7 ps, every held window early. The detector bench drives en through the restart cell's start, hold and driver gates with the ring and the flag's replica on en, and gives -13.73, -7.66 and -16.44 ps, so it agrees with the whole deck within one code step at tt only: it replays r at code 512 in the band nearest 1 GHz, not at the loop's band and code (``doc/notes/detector-bench-en-driver.md``, ``detector_threshold`` in ``signoff/pending``). The lock on the waiting side shows the relaunch's phase step in the spur (F7, ``doc/notes/loop-spur-waiting-lock.md``).

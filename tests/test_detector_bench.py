@@ -9,6 +9,7 @@ VDD = 1.8
 
 
 from benches import detector  # noqa: E402
+from benches.common import BenchError  # noqa: E402
 from model import measure  # noqa: E402
 
 
@@ -437,3 +438,19 @@ def test_control_level_reads_the_mean_and_not_the_operating_point():
 def test_a_missing_or_garbled_control_level_fails(output):
     with pytest.raises(detector.BenchError):
         detector.control_level(output, VDD)
+
+
+def test_capture_in_the_chosen_band_passes():
+    assert detector.check_capture(0.957e-9, 8, [0.527e-9, 1.25e-9]) == 0.957e-9
+
+
+@pytest.mark.parametrize("period", [0.527e-9, 0.40e-9, 1.4e-9])
+def test_capture_outside_the_trial_bands_fails(period):
+    with pytest.raises(BenchError):
+        detector.check_capture(period, 8, [0.527e-9, 1.25e-9])
+
+
+def test_capture_in_a_trial_band_itself_passes_and_none_fails():
+    assert detector.check_capture(0.527e-9, 0, [0.527e-9, 1.25e-9]) == 0.527e-9
+    with pytest.raises(BenchError):
+        detector.check_capture(None, 8, [0.527e-9, 1.25e-9])

@@ -17,7 +17,7 @@ iref ──► dac ───────────ictl────────
 
 ## Results
 
-The figures below come from the schematic (no layout is drawn yet). The ring and band order figures come from `.ci/run` on a clean clone of commit fc65305 (`signoff run signoff/pll.toml`, 8 cores), whose ring, DAC and reference are the present ones. Every other figure comes from `signoff sim signoff/pll.toml BENCH` of each bench at all three corners on commit 24d754c, whose cells are the present ones, unless the text says otherwise. Each row is named as `signoff` names it, and its limit is the specification's or, for the rows marked *project*, the project's own.
+The figures below come from the schematic (no layout is drawn yet). The ring and band order figures come from `.ci/run` on a clean clone of commit fc65305 (`signoff run signoff/pll.toml`, 8 cores), whose ring, DAC and reference are the present ones. Every other figure comes from `signoff sim signoff/pll.toml BENCH` of each bench at all three corners with the present cells (commit 24d754c, and for the detector bench its present version), unless the text says otherwise. Each row is named as `signoff` names it, and its limit is the specification's or, for the rows marked *project*, the project's own.
 
 | Row | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|---|
@@ -35,9 +35,9 @@ The figures below come from the schematic (no layout is drawn yet). The ring and
 | en_delay (project) | divider.en_delay_max_ps | 188.5 ps | 220.6 ps | 157.6 ps | at most 530 |
 | divider_startup (project) | startup.count_errors | 0 | 0 | 0 | 0 |
 | divider_reset_hold (project) | startup.reset_en_rises | 0 | 0 | 0 | 0 |
-| detector_threshold (project) | detector.threshold_ps | -9.85 ps | -11.42 ps | -12.04 ps | -15 to -3 |
-| detector_trim_step (project) | detector.trim_step_max_ps | 3.47 ps | 3.905 ps | 3.03 ps | at most 4 |
-| detector_decision (project) | detector.decision_ps | 489 ps | 675 ps | 368 ps | at most 2000 |
+| detector_threshold (project) | detector.threshold_ps | -13.73 ps | -7.66 ps | -16.44 ps (missed) | -15 to -3 |
+| detector_trim_step (project) | detector.trim_step_max_ps | 3.48 ps | 3.92 ps | 3.045 ps | at most 4 |
+| detector_decision (project) | detector.decision_ps | 504 ps | 699 ps | 376 ps | at most 2000 |
 | jitter | model.rj_ps | 3.73 ps | 4.56 ps | 3.39 ps | at most 12 (stretch 10) |
 | relock | model.relock_us | 1.26 µs | 1.20 µs | 1.14 µs | at most 2 |
 | deck_threshold (project) | model.threshold_ps | -11.2 ps | -21.7 ps | -23.1 ps | at most -6 |
@@ -47,7 +47,7 @@ The band order bench runs every band at code 512 in one ngspice run, and the pla
 
 The divider bench releases rst on a reference edge and counts every window from the first, with the ring in band 0 at code 960, where it runs at 1.77 GHz at tt and 2.38 GHz at ff_cold. The counter registers its terminal flag one cycle ahead (`doc/notes/divider-terminal-count-setup.md`). At tt M = 10 and at ff_cold M = 10 to 13 hold 2M cycles, because the restart request masks a terminal count that comes while ref is high (design review item F4, `doc/notes/counter-missed-terminal-count.md`). M = 10 at tt was exact before en rose sooner after the restart edge. The loop itself runs the ring near 1 GHz, where the terminal count is caught. en_delay is the longest time from the restart edge to en rising.
 
-Jitter and relock come from the model (`benches/model.py`), whose parameters are simulated by the same bench at its corner: the ring's tuning in the whole transistor deck, the detector and overrun thresholds and the carry c(x) from a staircase of held codes in the whole deck, and the window-end jitter from the impulse sensitivity of the ring's nodes and the device noise at 32 bias points across the cycle. Random jitter is therefore an estimate from simulated sensitivities and device noise, not a noisy transient (`doc/notes/jitter-estimate.md`, `doc/plots/phase_noise.png`, drawn from the ring with floating band plates). The staircase holds each code for a whole window and drops the first two windows after the ring's launch (design review item F10, `doc/notes/held-plant.md`). Held, the plant is continuous near lock at every corner. The whole deck's detector flips with the ring waiting 11.2, 21.7 and 23.1 ps at the gate at tt, ss_hot and ff_cold (trim code 16), and the overrun flag sets 224, 138 and 327 ps beyond that (deck_threshold and flag_margin). en rises in 57 to 82 ps (10 to 90 %) through the restart cell's wide hold pfet, so the gate and the detector's clock buffer no longer trip at different levels of a slow edge, and the detector and the flag's replica precharge through wider pfets (design review items F8, F9 and F13, `doc/notes/restart-en-edge.md`). At the slow cold crossing (ss, 1.71 V, -40 °C, high R and C) a held staircase puts the threshold at -11.5 ps and the flag 102 ps beyond it. `make flag-crossing` runs the bench's own staircase there, whose probe misplaces the held lock (see the note).
+Jitter and relock come from the model (`benches/model.py`), whose parameters are simulated by the same bench at its corner: the ring's tuning in the whole transistor deck, the detector and overrun thresholds and the carry c(x) from a staircase of held codes in the whole deck, and the window-end jitter from the impulse sensitivity of the ring's nodes and the device noise at 32 bias points across the cycle. Random jitter is therefore an estimate from simulated sensitivities and device noise, not a noisy transient (`doc/notes/jitter-estimate.md`, `doc/plots/phase_noise.png`, drawn from the ring with floating band plates). The staircase holds each code for a whole window and drops the first two windows after the ring's launch (design review item F10, `doc/notes/held-plant.md`). Held, the plant is continuous near lock at every corner. The whole deck's detector flips with the ring waiting 11.2, 21.7 and 23.1 ps at the gate at tt, ss_hot and ff_cold (trim code 16), and the overrun flag sets 224, 138 and 327 ps beyond that (deck_threshold and flag_margin). en rises in 57 to 82 ps (10 to 90 %) through the restart cell's wide hold pfet, so the gate and the detector's clock buffer no longer trip at different levels of a slow edge, and the detector and the flag's replica precharge through wider pfets (design review items F8, F9 and F13, `doc/notes/restart-en-edge.md`). The detector bench drives en through the restart cell's start, hold and driver gates with the ring on en, and captures r in its chosen band. Its threshold agrees with the whole deck's within one code step at tt only, because it replays r at code 512 in the band nearest 1 GHz rather than at the loop's band and code (`doc/notes/detector-bench-en-driver.md`). At the slow cold crossing (ss, 1.71 V, -40 °C, high R and C) a held staircase puts the threshold at -11.5 ps and the flag 102 ps beyond it. `make flag-crossing` runs the bench's own staircase there, whose probe misplaces the held lock (see the note).
 
 A window's length also depends on the halt before it. With the code held and restart edges delayed, the first cycle after a halt grows by up to 33 ps at tt and 65 ps at ss_hot, and every window's first cycle runs 20 ps (tt) and 37 ps (ss_hot) longer than the others (`make halt`, schematic, `doc/notes/ring-halt-memory.md`). The model carries the effect through c(x), which is read end to end from the held windows.
 

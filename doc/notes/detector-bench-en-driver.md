@@ -64,3 +64,18 @@ With the 0.7 ns pulse, holdb is still rising when tcq rises, and en falls only a
 | ss_hot | 8.05 ps | 8.44 ps | 9.53 ps | 9.36 ps |
 
 The bench keeps the 1.4 ns pulse, because it falls through tcq as in the loop and leaves the planned precharge time at every offset.
+
+## Capture in the chosen band
+
+The capture run set the chosen band with alterparam but ran no reset, so r was captured in band 0 at every corner (0.527 ns at tt) while the bench reported band 8. The capture now resets after the band is set, and the bench checks that the captured period lies between the two trial bands' periods. With both changes (`signoff sim signoff/pll.toml detector`, schematic, the cells of commit b9a1040):
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| band, captured r period | 8, 0.955 ns | 5, 0.866 ns | 12, 0.914 ns |
+| threshold_ps | -13.73 | -7.66 | -16.44 |
+| whole deck's threshold (model bench) | -11.2 | -21.7 | -23.1 |
+| trim_step_max_ps | 3.48 | 3.92 | 3.045 |
+| decision_ps | 504 | 699 | 376 |
+| cal_code | 16 | 14 | 21 |
+
+The bench and the whole deck agree within one code step (4.4 ps) at tt only, and detector_threshold misses at ff_cold. The bench runs the ring at code 512 in the band whose period is nearest 1 ns by interpolation between bands 0 and 12, while the whole deck locks in band 4 near code 107 at ss_hot and in band 12 near code 427 at ff_cold, so the r edge that the bench replays is not the loop's. The detector's data path was tuned against the band-0 edge, and every detector figure before this change came from that edge.
