@@ -66,7 +66,7 @@ Every held window holds 20 cycles. The model is compared with the transistors wi
 
 The held windows dither by one or two codes about the whole deck's threshold, every one of them early (`doc/plots/lock_transient.png`). Each window is therefore relaunched by en, and the relaunch costs more output phase than the wait itself: the cycle across the restart runs 36 to 54 ps longer than the ring's own and the first cycle after it 20 to 41 ps longer, so the output's phase steps 60 to 80 ps at every restart and the spur misses its limit at every corner (design review items F7 and F11, `doc/notes/loop-spur-waiting-lock.md`). The lock on the late side before, where a late ring relaunched on its own edge, gave -27.4 and -27.1 dBc at tt and ff_cold with held errors up to 28.4 ps (CI run of fc65305).
 
-That CI run took 2823 s of wall time and 337.4 CPU-minutes on 8 cores, of which the ngspice runs took 324.6: the loop bench 56 at tt, 65 at ff_cold and 22 at ss_hot, the model bench 19 to 27 a corner, the divider 13 to 14, the ring 11 to 12, the start-up 8, the detector 4 and the band order bench 1.5. CI prints this table at the end of every run. Three earlier runs of the same benches with kit buffers on the loop deck's static outputs took 2214 s and 272.2 CPU-minutes (commit 4a95822), 2655 s and 327.2, and 2872 s and 351.6. The same late-start deck took 1.04 CPU-s for every ns it simulated when run alone and 1.9 in the CI run, so much of the CPU time depends on what else loads the machine. One run of four was within the 40 minutes of wall time that CI aims at, and none within its 200 CPU-minutes (`doc/notes/ci-run-time.md`).
+`.ci/run` on a clean clone of commit adf0074 (8 cores, ../shared beside it, empty HOME) gave every figure above to the digit, SIGNOFF OPEN with 27 of 38 spec items and 2 of 2 faults passed, and 537 tests passed. It took 2040 s of wall time and 253.6 CPU-minutes: the loop bench 42.1, 36.4 and 48.0 CPU-minutes at tt, ss_hot and ff_cold, the model bench 16.5, 15.7 and 19.5, the divider 6.1 to 7.3, the detector 5.5 to 6.4, the ring 5.1 to 5.4, the start-up 3.2 to 3.7 and the band order bench 0.8 to 0.9. CI prints this table at the end of every run. The wall time is within the 40 minutes that CI aims at, and the CPU time is not within its 200 CPU-minutes (`doc/notes/ci-run-time.md`).
 
 The logic bench (`signoff sim signoff/pll.toml logic --corner tt`, Icarus and cocotb) closes the logic's loops around the model plant in 15 cases and counted 0 failed checks (logic.failures). The reset test counted 0 unknown outputs (logic.unknown_outputs). `doc/logic.md` gives the states, registers and status bits.
 

@@ -146,3 +146,19 @@ The same work costs much more CPU time in a full run than alone. The late start'
 ### What is left
 
 From the table, the simulations that the rows need take about 325 CPU-minutes under CI's load. At the late start's cost alone they would take about 180, and with the 18 % that eight runs at once cost on a quiet machine about 210, before the build, the tests and the fault reruns. Nothing left to cut is free. The loop's two starts at tt and ff_cold (about 84 CPU-minutes here) hold the recoveries from both presets that model_agreement compares and the 16 held windows of lock_corners, spur and retime_margin. The staircase, probe and tuning that the model and loop benches each run at every corner (about 45 CPU-minutes in all) are required because each command bench simulates what it needs at its own corner. The divider, start-up, ring and detector benches hold rows of their own at every corner. When the repair of review item F8 lets the loop run at ss_hot, it will add about 50 CPU-minutes. The budget of 200 CPU-minutes is therefore missed after three recorded attempts (the three rounds above), with 272.2 CPU-minutes as the best whole run. What would meet it is a faster simulation of the same circuits, for example fewer devices in the blocks that every whole deck holds (the counter is 217 of the IP's 507 transistors), or a machine on which a run costs what it costs alone.
+
+## With the loop at every corner
+
+Once the loop locks with the ring waiting, the loop and model benches run at ss_hot too, and the detector bench simulates the ring and the restart cell's gates on en. `.ci/run` on a clean clone of commit adf0074 (8 cores, the shared documents beside it, empty HOME, CI=true) took 2040 s and 253.6 CPU-minutes, with every bench and corner started at once as before:
+
+| Bench | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| loop | 42.1 | 36.4 | 48.0 |
+| model | 16.5 | 15.7 | 19.5 |
+| divider | 7.1 | 6.1 | 7.3 |
+| detector | 5.5 | 6.4 | 6.3 |
+| ring | 5.1 | 5.2 | 5.4 |
+| start-up | 3.7 | 3.2 | 3.6 |
+| band order | 0.9 | 0.8 | 0.9 |
+
+The figures are CPU-minutes of the ngspice runs. The wall time is within 40 minutes, and the CPU time misses 200 CPU-minutes by about a quarter. The detector bench took 1.5 to 2 CPU-minutes a corner before the ring joined its decks.
