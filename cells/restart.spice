@@ -138,8 +138,8 @@ XMn4 y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.
 .ends restart_aoi31
 
 * en driver, NAND2 into about 30 fF (ring gate 16 um, detector and replica clock buffers, wiring)
-* en must rise in under 60 ps at every corner, because the ring gate and the detector's clock
-* buffer trip at different levels of a slow edge. So the holdb pfet is wide, while the tcq pfet
+* en must rise in well under 100 ps (57 to 82 ps over the corners), because the ring gate and
+* the detector's clock buffer trip at different levels of a slow edge. So the holdb pfet is wide, while the tcq pfet
 * only keeps en high through the window and stays small, which leaves tcq's load and the
 * r falling to en falling path as they were.
 .subckt restart_drive a b y vdd vss
@@ -159,8 +159,8 @@ XMpc2 clkr enr vdd vdd sky130_fd_pr__pfet_01v8 w=2.94 l=0.15 ad=0.8526 as=0.8526
 XMnc2 clkr enr vss vss sky130_fd_pr__nfet_01v8 w=1.47 l=0.15 ad=0.4263 as=0.4263 pd=3.52 ps=3.52
 XMcl vss clkr vss vss sky130_fd_pr__nfet_01v8 w=0.95 l=0.3 ad=0.2755 as=0.2755 pd=2.48 ps=2.48 m=16
 
-* sense node precharged as the detector's; its gate load puts ready about 22 ps of en low past the
-* detector's precharge need at tt and ss_hot and 13 ps past it at ff_cold
+* sense node precharged as the detector's; its gate load puts ready about 20 ps of en low past the
+* detector's precharge need at tt and ff_cold, 33 ps at ss_hot and 40 ps at the slow cold crossing
 XMpre pr clkr vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMdis pr clkr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMcn vss pr vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8
