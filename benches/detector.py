@@ -13,9 +13,10 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches.common import (LOAD_G, BenchError, bits, environment_from, includes, logger, printed, report,  # noqa: E402
-                            run, run_bench)
+from benches.common import (LOAD_G, TARGET, BenchError, bits, environment_from, includes, logger,  # noqa: E402
+                            operating_point, printed, report, run, run_bench)
 from model import measure  # noqa: E402
+from model.tuning import TOP_CODE, code_for  # noqa: E402
 
 CODES = 32
 MID_TRIM = 16
@@ -26,11 +27,7 @@ MIDDLE_DOWN = [15, 14, 13, 12, 11]
 LOWER_WALK = list(range(0, 11))
 UPPER_WALK = list(range(31, 20, -1))
 TARGET_WAIT = -5e-12
-DAC_CODE = 512
-TRIAL_BANDS = [0, 12]
-TARGET_PERIOD = 1e-9
-PERIOD_STEP = 2e-12
-PERIOD_STOP = 8e-9
+PERIOD_TOLERANCE = 0.05
 RING_START = 0.9e-9
 EARLY_PRE = 0.5e-9
 CAPTURE_STOP = 9e-9
@@ -56,10 +53,6 @@ DECISION_MARGIN = 40e-12
 CAL_STOP = EARLY_PRE + VALID_AFTER
 LEVEL_MARGIN = 0.1
 
-# The third r rise after the relaunch comes by 3.2 ns in band 0 and by 5.5 ns in band 12 at
-# ss_hot. A trial band that has not risen three times by its stop runs again to PERIOD_STOP.
-TRIAL_STOPS = {0: 3.8e-9, 12: 6.3e-9}
-
 # Restart flop input and routing on r, beside the detector itself
 LOAD_R = "2f"
 WIRE_R = "2f"
@@ -69,12 +62,17 @@ WIRE_R = "2f"
 # after en has risen, as the request clears the retime flop, and refb rises again 0.2 ns after
 # the precondition edge and 1 ns after the test edge. holdb must then be high before tcq drops en,
 # and the hold gate's series pfets take up to 1.2 ns (ss_hot) to raise it, so the precondition
-# pulse is 1.4 ns long.
+# pulse lasts at least 1.4 ns.
 REFB_EDGE = 100e-12
 TCQ_EDGE = 50e-12
 TCQ_CLEAR = 150e-12
 PRE_LOW = 200e-12
 TEST_LOW = 1.0e-9
+
+# en's low time before the test edge at the pin. The counter's terminal count drops en 344 to 366 ps
+# before the restart raises it at lock in held whole-deck windows at ss_hot, and the detector
+# precharges only while en is low. tcq rises early by the driver's fall delay (parameter lag).
+EN_LOW = 350e-12
 HOLD_LEVEL = 0.8
 LEAD_LIMIT = EARLY_PRE - REFB_EDGE
 PLACEMENT_LIMIT = 5e-12
@@ -90,8 +88,8 @@ WIRE_G = "3f"
 log = logger("detector")
 
 
-def ring_deck(environment, title, body):
-    """Ring, DAC and iref at mid code, relaunched by an en edge, with the detector on r."""
+def ring_deck(environment, title, body, code):
+    """Ring, DAC and iref at code, relaunched by an en edge, with the detector on r."""
     vdd = environment["vdd"]
     dac_levels = " ".join(f"dac{bit}" for bit in range(9, -1, -1))
     band_levels = " ".join(f"band{bit}" for bit in range(4, -1, -1))
@@ -109,7 +107,7 @@ def ring_deck(environment, title, body):
              "xlaunch launchin 0 0 vbench vbench ringen sky130_fd_sc_hd__buf_2",
              "",
              "* Static levels"]
-    for bit, value in zip(range(9, -1, -1), bits(DAC_CODE, 10)):
+    for bit, value in zip(range(9, -1, -1), bits(code, 10)):
         lines.append(f"vdac{bit} dac{bit} 0 {value * vdd}")
     for bit in range(4, -1, -1):
         lines.append(f"vband{bit} band{bit} 0 {{b{bit}*{vdd}}}")
@@ -126,6 +124,8 @@ def ring_deck(environment, title, body):
               f"xdetector vdd 0 r deten cal {trim_levels} early detector",
               f"cload_r r 0 {LOAD_R}",
               f"cwire_r r 0 {WIRE_R}",
+              f"cload_g g 0 {LOAD_G}",
+              f"cwire_g g 0 {WIRE_G}",
               "",
               ".options method=trap klu",
               ".control",
@@ -151,54 +151,43 @@ def trial_period(time, voltage, vdd):
     return float(rises[2] - rises[1])
 
 
-def band_periods(environment, stops, name):
-    """Mid-code period of each band in stops, run to its stop, or None where r rose too few times."""
-    body = []
-    for band, stop in stops.items():
-        body += set_band(band) + ["reset",
-                                  f"tran {STEP:.4g} {stop:.4g} 0 {PERIOD_STEP:.4g}",
-                                  f"wrdata band{band}.txt v(r)",
-                                  "destroy all"]
-    run(environment, name, ring_deck(environment, "Detector bench, band choice", body))
-    periods = {}
-    for band in stops:
-        data = measure.read_wrdata(environment["dir"] / f"band{band}.txt")
-        if "time" not in data or "v(r)" not in data:
-            raise BenchError(f"band{band}.txt lacks time or v(r)")
-        periods[band] = trial_period(data["time"], data["v(r)"], environment["vdd"])
-    return periods
-
-
-def choose_band(environment):
-    """The band whose mid-code period is nearest the target, interpolated between trial bands."""
-    periods = band_periods(environment, TRIAL_STOPS, "detector_bands")
-    short = {band: PERIOD_STOP for band, period in periods.items() if period is None}
-    if short:
-        log(f"band {', '.join(map(str, short))} again to {PERIOD_STOP * 1e9:.0f} ns")
-        periods.update(band_periods(environment, short, "detector_bands_long"))
-    for band in TRIAL_BANDS:
-        if periods.get(band) is None:
-            raise BenchError(f"band {band} gave fewer than three r rises")
-    periods = np.array([periods[band] for band in TRIAL_BANDS])
-    if np.any(np.diff(periods) <= 0):
-        raise BenchError("the ring period does not rise with band")
-    band = int(round(np.interp(TARGET_PERIOD, periods, TRIAL_BANDS)))
-    return band, periods
-
-
-def check_capture(period, band, periods):
-    """The captured r period, which must lie between the trial bands' periods, as the chosen band's does.
+def check_capture(period, band, code):
+    """The captured r period, which must lie near the loop's period, as the ring deck's band and code give.
 
     A band set by alterparam takes effect only after reset, and a capture
     without it ran in band 0 while the bench reported the chosen band.
     """
     if period is None:
         raise BenchError("the capture holds fewer than three r rises")
-    low, high = min(periods), max(periods)
-    if not low * 1.01 < period < high * 1.01 and band not in TRIAL_BANDS:
-        raise BenchError(f"the captured r period {period * 1e9:.3f} ns lies outside band {TRIAL_BANDS[0]} to "
-                         f"{TRIAL_BANDS[-1]}'s {low * 1e9:.3f} to {high * 1e9:.3f} ns, so band {band} was not set")
+    if abs(period * TARGET - 1) > PERIOD_TOLERANCE:
+        raise BenchError(f"the captured r period {period * 1e9:.3f} ns lies more than {PERIOD_TOLERANCE:.0%} from "
+                         f"{1e9 / TARGET:.3f} ns, so band {band} at code {code} was not set")
     return period
+
+
+def aimed_code(fit, currents, code, period):
+    """The code at which the ring runs at TARGET in this deck, from its period here at code.
+
+    The ring deck's fit gives the frequency at each code, and this deck's
+    loads are taken to scale it by the same factor at every code nearby.
+    """
+    low, high = currents[0][0], currents[TOP_CODE][0]
+    fitted = np.exp(fit(np.log(low + (high - low) * code / TOP_CODE)))
+    return code_for(fit, currents, TARGET * fitted * period)
+
+
+def capture_at(environment, band, code):
+    """ngspice output, r waveform and r period of the ring relaunched in band at code."""
+    vdd = environment["vdd"]
+    body = set_band(band) + ["reset", f"tran {STEP:.4g} {CAPTURE_STOP:.4g} 0 {STEP:.4g}", "wrdata capture.txt v(r)",
+                             f"meas tran level avg v(ictl) from={RING_START:.4g} to={CAPTURE_STOP:.4g}",
+                             'echo "ictl_mean $&level"']
+    output = run(environment, f"detector_capture_{code}",
+                 ring_deck(environment, "Detector bench, ring edge capture", body, code))
+    data = measure.read_wrdata(environment["dir"] / "capture.txt")
+    if "time" not in data or "v(r)" not in data:
+        raise BenchError("capture.txt lacks time or v(r)")
+    return output, data, check_capture(trial_period(data["time"], data["v(r)"], vdd), band, code)
 
 
 def plan(time, voltage, vdd):
@@ -271,18 +260,20 @@ def replay_source(times, levels, start=0.0):
 def driver_sources(vdd, pulses):
     """refb and tcq sources that raise en at each (on, width, low) pulse's on time and drop it width later.
 
-    on is an expression in the deck's parameters and marks en's 50 % point
-    at the detector pin once parameter lead holds the driver's delay. refb
-    stays low for low after on, and holdb must be high again before tcq rises.
+    on, and width where it is a string, are expressions in the deck's
+    parameters, and on marks en's 50 % point at the detector pin once
+    parameter lead holds the driver's delay. refb stays low for low after
+    on, and holdb must be high again before tcq rises.
     """
     half = REFB_EDGE / 2
     refb = [f"0 {vdd}"]
     tcq = [f"0 {vdd}"]
     for on, width, low in pulses:
+        span = width if isinstance(width, str) else f"{width:.4e}"
         refb += [f"{{{on}-lead-{half:.4e}}} {vdd}", f"{{{on}-lead+{half:.4e}}} 0",
                  f"{{{on}+{low - half:.4e}}} 0", f"{{{on}+{low + half:.4e}}} {vdd}"]
         tcq += [f"{{{on}+{TCQ_CLEAR - TCQ_EDGE / 2:.4e}}} {vdd}", f"{{{on}+{TCQ_CLEAR + TCQ_EDGE / 2:.4e}}} 0",
-                f"{{{on}+{width - TCQ_EDGE / 2:.4e}}} 0", f"{{{on}+{width + TCQ_EDGE / 2:.4e}}} {vdd}"]
+                f"{{{on}+{span}-{TCQ_EDGE / 2:.4e}}} 0", f"{{{on}+{span}+{TCQ_EDGE / 2:.4e}}} {vdd}"]
     return [f"vrefb refb 0 pwl({' '.join(refb)})", f"vtcq tcq 0 pwl({' '.join(tcq)})"]
 
 
@@ -308,11 +299,12 @@ def replay_deck(environment, timeline, drive, title, body, armed=False):
              f"vr r 0 {vdd}" if armed else f'.include "{environment["dir"] / timeline["replay"]}"',
              "",
              ".param offset=0 pre=0 calmode=0 " + " ".join(f"t{bit}=0" for bit in range(4, -1, -1))
-             + f" lead={drive['lead']:.6e}",
+             + f" lead={drive['lead']:.6e} lag={drive['lag']:.6e}",
              f"vdd vdd 0 {vdd}",
              "",
              "* Precondition pulse, then the test edge, through start, hold and the en driver",
-             *driver_sources(vdd, [(pre, PRE_WIDTH, PRE_LOW), (test, HOLD_WIDTH, TEST_LOW)]),
+             *driver_sources(vdd, [(pre, f"({test}-{EN_LOW:.4e}-lag-{pre})", PRE_LOW),
+                                   (test, HOLD_WIDTH, TEST_LOW)]),
              "xstart refb 0 0 start vdd 0 restart_start",
              "xrequest 0 0 0 start requestb vdd 0 restart_aoi31",
              f"cwire_start start 0 {WIRE_START}",
@@ -574,17 +566,21 @@ def driver_lines(environment, timeline):
                   f"meas tran te when v(en)={vdd / 2:.4g} rise=1 {release}",
                   f"meas tran t10 when v(en)={0.1 * vdd:.4g} rise=1 {release}",
                   f"meas tran t90 when v(en)={0.9 * vdd:.4g} rise=1 {release}",
-                  f"meas tran hold find v(holdb) at={timeline['late'] + PRE_WIDTH - TCQ_EDGE / 2:.4e}",
-                  'echo "driver $&tb $&te $&t10 $&t90 $&hold"',
+                  f"meas tran hold find v(holdb) at={timeline['test'] - MID_GUESS - EN_LOW - TCQ_EDGE / 2:.4e}",
+                  f"meas tran tf when v(en)={vdd / 2:.4g} fall=1 {release}",
+                  f"meas tran tq when v(tcq)={vdd / 2:.4g} rise=1 {release}",
+                  'echo "driver $&tb $&te $&t10 $&t90 $&hold $&tf $&tq"',
                   "let delay = te - tb",
+                  "let fall = tf - tq",
                   "alterparam lead = $&delay",
+                  "alterparam lag = $&fall",
                   "setplot const",
                   "destroy all"]
     return lines
 
 
 def en_driver(rows, target, vdd):
-    """Delay from refb to en and en's 10-90 % rise at the pin, from the last driver run.
+    """Delay from refb to en, en's 10-90 % rise and its low time before it at the pin, from the last driver run.
 
     Each run is placed by the delay of the one before, and the last one's en
     must cross within PLACEMENT_LIMIT of target, so that offset holds at the pins.
@@ -592,7 +588,7 @@ def en_driver(rows, target, vdd):
     """
     if len(rows) != DRIVER_RUNS:
         raise BenchError(f"the en driver gave {len(rows)} runs, not {DRIVER_RUNS}")
-    for refb_cross, en_cross, low, high, hold in rows:
+    for refb_cross, en_cross, low, high, hold, fall, tcq_rise in rows:
         if hold < HOLD_LEVEL * vdd:
             raise BenchError(f"holdb is at {hold:.3f} V when tcq rises to end the precondition")
         if not low < en_cross < high:
@@ -600,12 +596,18 @@ def en_driver(rows, target, vdd):
                              f"{high * 1e9:.4f} ns, out of order")
         if not 0 < en_cross - refb_cross < LEAD_LIMIT:
             raise BenchError(f"en rose {(en_cross - refb_cross) * 1e12:.1f} ps after refb fell")
-    refb_cross, en_cross, low, high, _ = rows[-1]
+        if not 0 < fall - tcq_rise < LEAD_LIMIT:
+            raise BenchError(f"en fell {(fall - tcq_rise) * 1e12:.1f} ps after tcq rose")
+    refb_cross, en_cross, low, high, _, fall, tcq_rise = rows[-1]
+    if abs(en_cross - fall - EN_LOW) > PLACEMENT_LIMIT:
+        raise BenchError(f"en was low for {(en_cross - fall) * 1e12:.1f} ps before the test edge, not "
+                         f"{EN_LOW * 1e12:.0f} ps")
     if abs(en_cross - target) > PLACEMENT_LIMIT:
         raise BenchError(f"en rose {(en_cross - target) * 1e12:.1f} ps from its place")
     if high - low > RISE_LIMIT:
         raise BenchError(f"en took {(high - low) * 1e12:.1f} ps from 10 to 90 %")
-    return {"lead": en_cross - refb_cross, "rise": high - low, "miss": en_cross - target,
+    return {"lead": en_cross - refb_cross, "rise": high - low, "miss": en_cross - target, "low": en_cross - fall,
+            "lag": fall - tcq_rise,
             "hold": min(row[4] for row in rows)}
 
 
@@ -707,20 +709,18 @@ def main():
     environment["dir"].mkdir(parents=True, exist_ok=True)
     vdd = environment["vdd"]
 
-    # Choose the band nearest 1 GHz at mid code, then capture the ring's own r edge
-    band, periods = choose_band(environment)
-    log("mid-code periods " + ", ".join(f"band {trial} {period * 1e9:.3f} ns"
-                                        for trial, period in zip(TRIAL_BANDS, periods)) + f", using band {band}")
-    capture = set_band(band) + ["reset", f"tran {STEP:.4g} {CAPTURE_STOP:.4g} 0 {STEP:.4g}", "wrdata capture.txt v(r)",
-                                f"meas tran level avg v(ictl) from={RING_START:.4g} to={CAPTURE_STOP:.4g}",
-                                'echo "ictl_mean $&level"']
-    output = run(environment, "detector_capture", ring_deck(environment, "Detector bench, ring edge capture", capture))
-    drive = {"band": band, "ictl": control_level(output, vdd), "lead": 0.0}
-    data = measure.read_wrdata(environment["dir"] / "capture.txt")
-    if "time" not in data or "v(r)" not in data:
-        raise BenchError("capture.txt lacks time or v(r)")
-    captured = check_capture(trial_period(data["time"], data["v(r)"], vdd), band, periods)
-    log(f"captured r period {captured * 1e9:.3f} ns in band {band}")
+    # Take the loop's band and code for 1 GHz from the ring deck, then move the code to 1 GHz with this deck's loads
+    point = operating_point(environment)
+    band, code = point["band"], point["code"]
+    log(f"ring deck gives band {band}, code {code} for {TARGET / 1e6:.0f} MHz")
+    output, data, captured = capture_at(environment, band, code)
+    aimed = aimed_code(point["fits"][band], point["currents"], code, captured)
+    log(f"r period {captured * 1e9:.3f} ns at code {code}, so code {aimed} for {1e9 / TARGET:.3f} ns")
+    if aimed != code:
+        code = aimed
+        output, data, captured = capture_at(environment, band, code)
+    log(f"captured r period {captured * 1e9:.3f} ns in band {band} at code {code}")
+    drive = {"band": band, "ictl": control_level(output, vdd), "lead": 0.0, "lag": 0.0}
     timeline = plan(data["time"], data["v(r)"], vdd)
     keep = simplify(data["time"], data["v(r)"], REPLAY_TOLERANCE)
     times, levels = data["time"][keep], data["v(r)"][keep]
@@ -730,11 +730,12 @@ def main():
     # Time the en driver at the test edge, then place every en edge by its delay
     deck = replay_deck(environment, timeline, drive, "Detector bench, en driver", driver_lines(environment, timeline))
     output = run(environment, "detector_driver", deck)
-    driver = en_driver(parse_tagged(output, "driver", 5), timeline["test"] - MID_GUESS, vdd)
+    driver = en_driver(parse_tagged(output, "driver", 7), timeline["test"] - MID_GUESS, vdd)
     drive["lead"] = driver["lead"]
+    drive["lag"] = driver["lag"]
     log(f"en rises {driver['lead'] * 1e12:.1f} ps after refb falls, in {driver['rise'] * 1e12:.1f} ps "
         f"from 10 to 90 %, {driver['miss'] * 1e12:+.2f} ps from its place; holdb at {driver['hold']:.3f} V "
-        f"as tcq rises")
+        f"as tcq rises, after {driver['low'] * 1e12:.1f} ps low")
 
     late_timeline = late_only(timeline, float(times[1]), drive["lead"])
     (environment["dir"] / late_timeline["replay"]).write_text(replay_source(times, levels, times[1]) + "\n")
@@ -753,22 +754,24 @@ def main():
     log(f"{len(rows)} threshold runs")
     from_early = threshold(rows, "from_early")
     from_late = threshold(rows, "from_late")
-    thresholds = {code: threshold(rows, f"code{code}") for code in range(CODES) if code != MID_TRIM}
+    thresholds = {trim: threshold(rows, f"code{trim}") for trim in range(CODES) if trim != MID_TRIM}
     thresholds[MID_TRIM] = from_late
 
     to_early = decision_delay(parse_tagged(outputs["middle"], "to_early", 4), vdd, True)
     to_late = decision_delay(parse_tagged(outputs["middle"], "to_late", 4), vdd, False)
     balance = cal_code(parse_tagged(outputs["cal"], "calscan", 2), vdd)
 
-    for code in range(CODES):
-        log(f"code {code:2d}: threshold {thresholds[code] * 1e12:7.2f} ps")
+    for trim in range(CODES):
+        log(f"trim {trim:2d}: threshold {thresholds[trim] * 1e12:7.2f} ps")
     figures = {"threshold_ps": (from_early + from_late) / 2 * 1e12,
                "hysteresis_ps": (from_early - from_late) * 1e12}
     figures.update(trim_figures(thresholds))
     figures.update({"decision_ps": max(to_early, to_late) * 1e12,
                     "cal_code": balance,
                     "en_rise_ps": driver["rise"] * 1e12,
+                    "en_low_ps": driver["low"] * 1e12,
                     "band": band,
+                    "code": code,
                     "detector_seconds": round(time.time() - began)})
     report(figures)
 

@@ -1,11 +1,16 @@
 * Early-late detector
 .subckt detector vdd vss r en cal trim4 trim3 trim2 trim1 trim0 early
 
-* Clock buffer, about 3 fF on en
-XMpc1 enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMnc1 enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* Clock buffer, about 6 fF on en
+* clk must fall fast when en falls, because the trim bank's charge held it near 0.4 V for
+* 200 ps at ss_hot with a 1 um pfet and a 1.75 um pulldown here. The precharge then came
+* late, and the threshold read -21 ps after 370 ps of en low and -11 ps after 700 ps at
+* ss_hot. The wide pfet and pulldown do the fall. The nfet is sized with them for the rise,
+* which times the sample (doc/notes/detector-precharge-en-low.md).
+XMpc1 enb en vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMnc1 enb en vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 XMpc2 clk enb vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
-XMnc2 clk enb vss vss sky130_fd_pr__nfet_01v8 w=1.75 l=0.15 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
+XMnc2 clk enb vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
 
 * Trim bank on the sampling clock, binary units of 0.95 by 0.3 um
 * Each unit adds about 3 ps to the clock at tt, so code 16 holds the centre of the range.
@@ -40,13 +45,14 @@ XMnb2 nb ein vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1
 
 * Data delay matched to the clock buffer
 * Always-on trim-type units on xd make the data path slower than the clock at code 16,
-* so the ring must wait about 8 ps at the gate before it reads early. With the ring's
-* faster r edge, six units left 2.7 ps and eight 23 ps at tt. A seventh unit with
-* the least capacitor gives 9.8 ps at tt, its switch drain doing most of it.
+* so the ring must wait at the gate before it reads early. With the faster clock fall,
+* seven units and the small one put the threshold at -11.7, -9.4 and -17.2 ps at tt,
+* ss_hot and ff_cold after 350 ps of en low. Each unit moves it about 11 ps at ss_hot,
+* and the small one, its switch drain doing most of it, about 7 ps.
 XMpd2 xd x vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
 XMnd2 xd x vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XMfsw xd vdd fct vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=6
-XMfct vss fct vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.3 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=6
+XMfsw xd vdd fct vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=7
+XMfct vss fct vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.3 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=7
 XMhsw xd vdd hct vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMhct vss hct vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -67,6 +73,9 @@ XMpre1 outa clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 XMpre2 outb clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMpre3 da clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMpre4 db clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* The tail is precharged too, because it otherwise charges only through the reference device,
+* and the level it reached set how soon the next decision came.
+XMpre5 tail clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * Sense node buffers
 * The latch gates load outa and outb differently in each state, which gave 16 ps of

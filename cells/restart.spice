@@ -153,14 +153,16 @@ XMn2 m1 b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=
 * Precharge replica of the detector, ready high once en has been low long enough for its precharge
 .subckt restart_replica en ready vdd vss
 * detector clock buffer at 0.84 of its widths, loaded as the detector's clock at trim code 16
-XMpc1 enr en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMnc1 enr en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The fast clock fall follows the detector's, so that ready still tracks its precharge.
+XMpc1 enr en vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+XMnc1 enr en vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
 XMpc2 clkr enr vdd vdd sky130_fd_pr__pfet_01v8 w=2.94 l=0.15 ad=0.8526 as=0.8526 pd=6.46 ps=6.46
-XMnc2 clkr enr vss vss sky130_fd_pr__nfet_01v8 w=1.47 l=0.15 ad=0.4263 as=0.4263 pd=3.52 ps=3.52
+XMnc2 clkr enr vss vss sky130_fd_pr__nfet_01v8 w=2.94 l=0.15 ad=0.8526 as=0.8526 pd=6.46 ps=6.46
 XMcl vss clkr vss vss sky130_fd_pr__nfet_01v8 w=0.95 l=0.3 ad=0.2755 as=0.2755 pd=2.48 ps=2.48 m=16
 
-* sense node precharged as the detector's; its gate load puts ready about 20 ps of en low past the
-* detector's precharge need at tt and ff_cold, 33 ps at ss_hot and 40 ps at the slow cold crossing
+* sense node precharged as the detector's; with the slower clock buffers of both cells before, its
+* gate load put ready about 20 ps of en low past the detector's precharge need at tt and ff_cold,
+* 33 ps at ss_hot and 40 ps at the slow cold crossing
 XMpre pr clkr vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMdis pr clkr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMcn vss pr vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8

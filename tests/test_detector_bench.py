@@ -189,7 +189,7 @@ def test_missing_environment_fails():
                                    "SIGNOFF_CORNER": "tt"})
 
 
-# trial_period and choose_band
+# trial_period
 def test_trial_period_runs_from_the_second_to_the_third_rise():
     time, voltage = ring_edges(period=0.8e-9)
     assert detector.trial_period(time, voltage, VDD) == pytest.approx(0.8e-9, abs=0.01 * PS)
@@ -201,47 +201,6 @@ def test_trial_period_needs_three_rises_after_the_relaunch():
     early = np.where(time < detector.RING_START, VDD * (np.sin(time * 2e10) > 0), voltage)
     assert len(measure.crossings(time, early, VDD / 2, "rise")) >= 3
     assert detector.trial_period(time, early, VDD) is None
-
-
-def periods_from(*answers):
-    """A stand-in for band_periods that gives one answer a call and records the stops asked for."""
-    calls = []
-
-    def band_periods(environment, stops, name):
-        calls.append(dict(stops))
-        return {band: answers[len(calls) - 1][band] for band in stops}
-    return band_periods, calls
-
-
-def test_band_is_interpolated_to_the_target_period(monkeypatch):
-    stand_in, calls = periods_from({0: 0.5e-9, 12: 1.2e-9})
-    monkeypatch.setattr(detector, "band_periods", stand_in)
-    band, periods = detector.choose_band({})
-    assert band == 9
-    assert list(periods) == pytest.approx([0.5e-9, 1.2e-9])
-    assert calls == [detector.TRIAL_STOPS]
-
-
-def test_a_short_trial_band_runs_again_to_the_full_stop(monkeypatch):
-    stand_in, calls = periods_from({0: 0.5e-9, 12: None}, {12: 1.5e-9})
-    monkeypatch.setattr(detector, "band_periods", stand_in)
-    band, _ = detector.choose_band({})
-    assert calls[1] == {12: detector.PERIOD_STOP}
-    assert band == 6
-
-
-def test_a_band_without_three_rises_at_the_full_stop_fails(monkeypatch):
-    stand_in, _ = periods_from({0: None, 12: 1.2e-9}, {0: None})
-    monkeypatch.setattr(detector, "band_periods", stand_in)
-    with pytest.raises(detector.BenchError, match="band 0"):
-        detector.choose_band({})
-
-
-def test_bands_out_of_order_fail(monkeypatch):
-    stand_in, _ = periods_from({0: 1.2e-9, 12: 0.5e-9})
-    monkeypatch.setattr(detector, "band_periods", stand_in)
-    with pytest.raises(detector.BenchError, match="does not rise"):
-        detector.choose_band({})
 
 
 # replay_source and late_only
@@ -398,9 +357,26 @@ def test_driver_sources_raise_en_at_each_pulse_and_drop_it_at_its_end(lead):
     assert np.interp([1.4e-9, 4.207e-9], refb_times, refb_levels) == pytest.approx([VDD / 2, VDD / 2])
 
 
+
+def test_driver_sources_drop_en_a_set_time_before_the_test_edge():
+    width = f"((test-offset)-{detector.EN_LOW:.4e}-lag-(pre))"
+    refb_line, tcq_line = detector.driver_sources(VDD, [("(pre)", width, 0.2e-9), ("(test-offset)", 2.6e-9, 1e-9)])
+    values = {"pre": 1.2e-9, "test": 3.2e-9, "offset": 9e-12, "lead": 0.2e-9, "lag": 0.06e-9}
+    refb_times, refb_levels = pwl_corners(refb_line, values)
+    tcq_times, tcq_levels = pwl_corners(tcq_line, values)
+    time = np.arange(0, 7e-9, 1e-12)
+    en = ~((np.interp(time, refb_times, refb_levels) > VDD / 2) & (np.interp(time, tcq_times, tcq_levels) > VDD / 2))
+    rises = time[1:][en[1:] & ~en[:-1]]
+    falls = time[1:][~en[1:] & en[:-1]]
+
+    # en stays high from the precondition until EN_LOW and the fall delay before the test edge
+    assert rises[1] - falls[0] == pytest.approx(detector.EN_LOW + 0.06e-9 - 0.2e-9, abs=1.5e-12)
+    assert falls[0] == pytest.approx(3.131e-9 - detector.EN_LOW, abs=1.5e-12)
+
 # en_driver
-DRIVER_ROWS = [[3.000e-9, 3.210e-9, 3.180e-9, 3.245e-9, 1.79], [2.790e-9, 3.006e-9, 2.978e-9, 3.044e-9, 1.79],
-               [2.790e-9, 3.002e-9, 2.975e-9, 3.040e-9, 1.79]]
+DRIVER_ROWS = [[3.000e-9, 3.210e-9, 3.180e-9, 3.245e-9, 1.79, 2.700e-9, 2.640e-9],
+               [2.790e-9, 3.006e-9, 2.978e-9, 3.044e-9, 1.79, 2.652e-9, 2.593e-9],
+               [2.790e-9, 3.002e-9, 2.975e-9, 3.040e-9, 1.79, 2.652e-9, 2.590e-9]]
 FIRST = DRIVER_ROWS[:-1]
 
 
@@ -410,17 +386,22 @@ def test_en_driver_reads_the_last_run():
     assert driver["rise"] == pytest.approx(65 * PS, abs=0.01 * PS)
     assert driver["miss"] == pytest.approx(2 * PS, abs=0.01 * PS)
     assert driver["hold"] == pytest.approx(1.79)
+    assert driver["low"] == pytest.approx(350 * PS, abs=0.01 * PS)
+    assert driver["lag"] == pytest.approx(62 * PS, abs=0.01 * PS)
 
 
 @pytest.mark.parametrize("rows, match", [
     (FIRST, "2 runs"),
     (DRIVER_ROWS + DRIVER_ROWS[2:], "4 runs"),
-    (FIRST + [[2.790e-9, 3.002e-9, 3.040e-9, 2.975e-9, 1.79]], "out of order"),
-    (FIRST + [[3.010e-9, 3.002e-9, 2.975e-9, 3.040e-9, 1.79]], "after refb"),
-    ([[2.700e-9, 3.210e-9, 3.180e-9, 3.245e-9, 1.79]] + DRIVER_ROWS[1:], "after refb"),
-    (FIRST + [[2.800e-9, 3.012e-9, 2.985e-9, 3.050e-9, 1.79]], "from its place"),
-    (FIRST + [[2.790e-9, 3.002e-9, 2.800e-9, 3.040e-9, 1.79]], "10 to 90"),
-    (FIRST + [[2.790e-9, 3.002e-9, 2.975e-9, 3.040e-9, 1.4]], "holdb"),
+    (FIRST + [[2.790e-9, 3.002e-9, 3.040e-9, 2.975e-9, 1.79, 2.652e-9, 2.590e-9]], "out of order"),
+    (FIRST + [[3.010e-9, 3.002e-9, 2.975e-9, 3.040e-9, 1.79, 2.652e-9, 2.590e-9]], "after refb"),
+    ([[2.700e-9, 3.210e-9, 3.180e-9, 3.245e-9, 1.79, 2.700e-9, 2.640e-9]] + DRIVER_ROWS[1:], "after refb"),
+    (FIRST + [[2.800e-9, 3.012e-9, 2.985e-9, 3.050e-9, 1.79, 2.662e-9, 2.600e-9]], "from its place"),
+    (FIRST + [[2.790e-9, 3.002e-9, 2.800e-9, 3.040e-9, 1.79, 2.652e-9, 2.590e-9]], "10 to 90"),
+    (FIRST + [[2.790e-9, 3.002e-9, 2.975e-9, 3.040e-9, 1.4, 2.652e-9, 2.590e-9]], "holdb"),
+    (FIRST + [[2.790e-9, 3.002e-9, 2.975e-9, 3.040e-9, 1.79, 2.600e-9, 2.540e-9]], "low for"),
+    (FIRST + [[2.790e-9, 3.002e-9, 2.975e-9, 3.040e-9, 1.79, 2.700e-9, 2.640e-9]], "low for"),
+    (FIRST + [[2.790e-9, 3.002e-9, 2.975e-9, 3.040e-9, 1.79, 2.652e-9, 2.660e-9]], "after tcq"),
 ])
 def test_a_missing_or_wrong_driver_run_fails(rows, match):
     with pytest.raises(detector.BenchError, match=match):
@@ -440,17 +421,48 @@ def test_a_missing_or_garbled_control_level_fails(output):
         detector.control_level(output, VDD)
 
 
-def test_capture_in_the_chosen_band_passes():
-    assert detector.check_capture(0.957e-9, 8, [0.527e-9, 1.25e-9]) == 0.957e-9
+def test_capture_near_the_loop_period_passes():
+    assert detector.check_capture(0.957e-9, 4, 107) == 0.957e-9
+    assert detector.check_capture(1.04e-9, 4, 107) == 1.04e-9
 
 
-@pytest.mark.parametrize("period", [0.527e-9, 0.40e-9, 1.4e-9])
-def test_capture_outside_the_trial_bands_fails(period):
-    with pytest.raises(BenchError):
-        detector.check_capture(period, 8, [0.527e-9, 1.25e-9])
+@pytest.mark.parametrize("period", [0.527e-9, 0.94e-9, 1.06e-9, 2.0e-9])
+def test_capture_away_from_the_loop_period_fails(period):
+    with pytest.raises(BenchError, match="band 4 at code 107"):
+        detector.check_capture(period, 4, 107)
 
 
-def test_capture_in_a_trial_band_itself_passes_and_none_fails():
-    assert detector.check_capture(0.527e-9, 0, [0.527e-9, 1.25e-9]) == 0.527e-9
-    with pytest.raises(BenchError):
-        detector.check_capture(None, 8, [0.527e-9, 1.25e-9])
+def test_capture_without_three_rises_fails():
+    with pytest.raises(BenchError, match="three"):
+        detector.check_capture(None, 4, 107)
+
+
+# aimed_code
+def square_root_ring(at_code=512):
+    """A fit of ln f on ln I for f = K sqrt(I), 1 GHz at at_code, with currents 100 to 300 uA over the codes."""
+    currents = {0: (100e-6, 1.1), 1023: (300e-6, 1.0)}
+    current = 100e-6 + 200e-6 * at_code / 1023
+    fit = np.polynomial.Polynomial([np.log(1e9) - 0.5 * np.log(current), 0.5])
+    return fit, currents
+
+
+def code_of(current):
+    return (current - 100e-6) / 200e-6 * 1023
+
+
+def test_a_fast_ring_here_is_aimed_at_a_lower_code():
+    fit, currents = square_root_ring()
+    current = (100e-6 + 200e-6 * 512 / 1023) * 0.967 ** 2
+    assert detector.aimed_code(fit, currents, 512, 0.967e-9) == pytest.approx(code_of(current), abs=1)
+    assert detector.aimed_code(fit, currents, 512, 0.967e-9) < 450
+
+
+def test_a_slow_ring_here_is_aimed_at_a_higher_code():
+    fit, currents = square_root_ring()
+    current = (100e-6 + 200e-6 * 512 / 1023) * 1.03 ** 2
+    assert detector.aimed_code(fit, currents, 512, 1.03e-9) == pytest.approx(code_of(current), abs=1)
+
+
+def test_a_ring_at_its_period_keeps_its_code():
+    fit, currents = square_root_ring(300)
+    assert detector.aimed_code(fit, currents, 300, 1e-9) == 300

@@ -1,0 +1,45 @@
+# Detector: threshold set by en's low time
+
+The detector's sense amplifier precharges while en is low, and en is low only from the terminal count to the restart edge. In held whole-deck windows at ss_hot (band 4, codes 100 to 88, trim 16, 2 ps step, schematic) en stayed low for 344 to 366 ps before windows that ended near the threshold. The detector bench held en low for about 1.1 ns before its test edge, so it read a threshold that the loop never sees.
+
+## Symptom
+
+With the bench's r edge and en driver at ss_hot (band 4, code 50), only en's low time before the test edge was changed, by moving tcq's rise in the bench's code-16 deck (runs outside signoff, schematic, cells of commit e0ed001):
+
+| en low before the test edge | threshold from early | threshold from late |
+|---|---|---|
+| about 1.1 ns (the bench as it was) | -10.4 ps | -11.5 ps |
+| 700 ps | -11.9 ps | -11.8 ps |
+| 370 ps | -21.3 ps | -21.0 ps |
+| 250 ps | -39.9 ps | no late run read early |
+
+The model bench's held staircase had given -21.7 ps for the whole deck at ss_hot. The bench at 370 ps matched it, and the bench as it was did not. At tt and ff_cold the same change moved the threshold by 1.4 and 0.2 ps between 350 and 700 ps.
+
+## Cause
+
+The sampling clock fell slowly. en's fall reached enb through a 1 um pfet that drives 5.25 um of gates, and clk fell through a 1.75 um pulldown that must also take the charge of the trim bank's units, whose nodes sit at vdd less a threshold behind their switches. At ss_hot clk was still at 0.38 V 240 ps after en fell, and at 0.15 V when en rose again 306 ps after its fall. The precharge pfets, gated by clk, started late. The sense nodes reached only 1.55 to 1.67 V, and the tail, which charges only through the reference device, 0.75 V against 0.92 V after 640 ps. A sense amplifier that starts from lower nodes and a higher clock decides sooner, so the ring had to arrive earlier to read early.
+
+## Fix
+
+The clock buffer's first pfet is 3 um and clk's pulldown 3.5 um, so clk falls within a few tens of ps. The first nfet went from 0.5 to 0.75 um to keep the rise, which times the sample, near its old delay. A 0.84 um pfet precharges the tail. The faster sample moved the threshold about 20 ps towards late, and a seventh always-on unit on the data path brought it back. The overrun flag's replica of the clock buffer in the restart cell follows the same widths at 0.84 of them.
+
+Variants tried in the same decks at ss_hot (thresholds from early, en low 250, 370 and 700 ps):
+
+| Variant | 250 ps | 370 ps | 700 ps |
+|---|---|---|---|
+| cells before | -39.9 | -21.3 | -11.9 |
+| tail precharge alone | -14.5 | -7.5 | 1.5 |
+| precharge pfets 2 to 2.5 um and tail precharge | -68.7 | 11.7 | 25.3 |
+| precharge gated by en, tail precharge | -156.8 | -16.6 | -10.0 |
+| faster clock fall and tail precharge | -1.7 | 2.1 | 2.2 |
+| the same with seven always-on units (the cells now) | -13.3 | -9.4 | -9.1 |
+
+With the cells now, the threshold after 350 and 700 ps of en low is -11.7 and -11.5 ps at tt and -17.2 and -17.3 ps at ff_cold. A first nfet of 0.7 um gave -7.5, -2.7 and -14.5 ps at tt, ss_hot and ff_cold, and 0.9 um -21.6, -23.6 and -23.6 ps. The corners move by different amounts with every knob tried, so ff_cold stays about 8 ps further on the waiting side than ss_hot.
+
+## Bench
+
+The detector bench now drops en 350 ps before the test edge at the pin. A driver run measures en's fall delay after tcq and places tcq by it, as it places refb by en's rise delay, and the bench fails if the last driver run leaves en low for more than 5 ps away from 350 ps. It reports the low time as en_low_ps.
+
+## Step size of the whole deck
+
+The held windows above were also run with the whole deck's default largest step (20 ps) and the same codes. The windows then ran 24 ps (ff_cold) to 31 to 38 ps (ss_hot) longer than with a 2 ps step, so a given code gave a restart error that much later. The decisions about the threshold agreed within the resolution of those runs (at ff_cold early at -26.8 ps and late at -14.0 ps with 2 ps, early at -27.1 ps and late at -17.6 ps with 20 ps). The model and loop benches keep the default step, and this offset is not corrected in them.
