@@ -172,7 +172,7 @@ The landed design (schematic, logic in d_cosim) was read against the design desc
      - At ss_hot the overrun flag's onset and the detector's threshold fall at the same restart error: held windows are early and clean up to about +18 ps and flagged from about +21 ps, so no window is both clean and called late, and the model and loop benches stop there.
      - high
      - The flag's onset lies at least 20 ps of restart error beyond the detector's threshold at every corner: a shorter flag need, a faster en fall, or a detector whose precharge does not depend on the halt.
-     - ``flag_margin`` (model bench, at least 20 ps): 224, 138 and 327 ps at tt, ss_hot and ff_cold (``signoff sim signoff/pll.toml model``, commit 24d754c). The threshold moved to the waiting side (F13), and the detector and the flag's replica precharge through wider pfets, so the detector needs 168 to 207 ps of en low and the replica about 20 to 40 ps more. At the slow cold crossing (ss, 1.71 V, -40 °C) a held staircase gives a margin of 102 ps (``doc/notes/restart-en-edge.md``). The model and loop benches now run at ss_hot.
+     - ``flag_margin`` (model bench, at least 20 ps): 323, 226 and 360 ps at tt, ss_hot and ff_cold (``signoff sim signoff/pll.toml model``, commit 5dec7d7). The threshold moved to the waiting side (F13), the detector and the flag's replica precharge through wider pfets, and the detector's clock falls fast enough that its threshold no longer follows en's low time. At the slow cold crossing (ss, 1.71 V, -40 °C, high R and C) a held staircase puts the threshold at -14.8 ps and the flag 198 ps beyond it (``doc/notes/detector-precharge-en-low.md``; 102 ps with the cells of commit 24d754c, ``doc/notes/restart-en-edge.md``). The model and loop benches run at ss_hot.
    * - F9
      - While r is low, the request's clear fights the retime flop's output pfet, so en rises through the hold pfet alone, 632 ps after the restart edge at ss_hot, and the whole deck's threshold (+18.5 ps) lies far from the detector bench's (-11.4 ps).
      - medium
@@ -197,4 +197,4 @@ The landed design (schematic, logic in d_cosim) was read against the design desc
      - The loop locks on the late side of the gate: at tt the held windows run 0 to +28.4 ps late and the code swings over 5 codes, because the whole deck's detector threshold lies +13 to +20 ps late at trim code 16 (about +5 ps at ff_cold) against -9.85 to -12.0 ps on the detector bench, whose en rose in 62.5 ps where the restart cell's en rose in 150 to 205 ps.
      - high
      - The detector bench drives en from the restart cell's own en driver with the ring gate's load, en's threshold no longer depends on its edge rate, and the threshold lies on the waiting side by more than one code step at every corner.
-     - ``deck_threshold`` (model bench, at most -6 ps): -11.2, -21.7 and -23.1 ps at tt, ss_hot and ff_cold (commit 24d754c), with en rising in 57 to 82 ps. The loop bench holds its lock at 11.0, 22.1 and 20.7 ps, every held window early. The detector bench drives en through the restart cell's start, hold and driver gates with the ring and the flag's replica on en, and gives -13.73, -7.66 and -16.44 ps, so it agrees with the whole deck within one code step at tt only: it replays r at code 512 in the band nearest 1 GHz, not at the loop's band and code (``doc/notes/detector-bench-en-driver.md``, ``detector_threshold`` in ``signoff/pending``). The lock on the waiting side shows the relaunch's phase step in the spur (F7, ``doc/notes/loop-spur-waiting-lock.md``).
+     - ``deck_threshold`` (model bench, at most -6 ps): -5.59, -8.78 and -22.58 ps at tt, ss_hot and ff_cold (commit 5dec7d7), missed at tt, where a window 6.5 ps early read late after an early window and one 1.9 ps early read early after a late one. The detector bench now replays r at the loop's band and code with the gate's load on g, drives en through the restart cell's start, hold and driver gates with the ring and the flag's replica on en, and holds en low for 350 ps before its edge as the terminal count does at lock. It gives -11.02, -8.82 and -16.26 ps, so it agrees with the whole deck within one code step at ss_hot only, and the staircases resolve the threshold to 4.6 ps at tt and 10.6 ps at ff_cold. The detector's threshold had followed en's low time (-21 ps after 370 ps and -11 ps after 700 ps at ss_hot), because its clock fell slowly and its precharge came late; the clock now falls fast and the tail is precharged, which leaves 0.1 to 0.3 ps between 350 and 700 ps of en low (``doc/notes/detector-precharge-en-low.md``, ``detector_threshold`` in ``signoff/pending``). The lock on the waiting side shows the relaunch's phase step in the spur (F7, ``doc/notes/loop-spur-waiting-lock.md``).

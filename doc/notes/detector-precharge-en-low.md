@@ -43,3 +43,17 @@ The detector bench now drops en 350 ps before the test edge at the pin. A driver
 ## Step size of the whole deck
 
 The held windows above were also run with the whole deck's default largest step (20 ps) and the same codes. The windows then ran 24 ps (ff_cold) to 31 to 38 ps (ss_hot) longer than with a 2 ps step, so a given code gave a restart error that much later. The decisions about the threshold agreed within the resolution of those runs (at ff_cold early at -26.8 ps and late at -14.0 ps with 2 ps, early at -27.1 ps and late at -17.6 ps with 20 ps). The model and loop benches keep the default step, and this offset is not corrected in them.
+
+## Results in the whole deck
+
+The model bench's held staircases with these cells (`signoff sim signoff/pll.toml model`, commit 5dec7d7, schematic) put the whole deck's threshold at -5.59, -8.78 and -22.58 ps at tt, ss_hot and ff_cold, against the detector bench's -11.02, -8.82 and -16.26 ps. One code step is 4.4, 3.9 and 3.0 ps there. The two agree at ss_hot, and at tt and ff_cold they part by 5.4 and 6.3 ps. The staircases resolve the threshold only coarsely there:
+
+| Corner | closest early windows | closest late windows |
+|---|---|---|
+| tt | -17.4 ps, then -1.9 ps after a late window | -6.5 ps after an early window, 3.4 ps |
+| ss_hot | -10.7 ps | -6.9 ps |
+| ff_cold | -27.9 ps | -17.3 ps |
+
+At tt a window 6.5 ps early read late after an early window, and one 1.9 ps early read early after a late window, so in the whole deck the decision depends on more than the restart error, by at least 4.6 ps. The bench reads no such dependence on the decision before (hysteresis -0.02 ps). The window before also sets the halt and so the r edge that arrives (design review item F11), which the bench's replayed edge, captured after a fresh relaunch, does not carry. At ff_cold the staircase steps 10.6 ps across the threshold, and the bench's -16.3 ps lies 1 ps outside the gap between the closest early and late windows. The overrun flag sets 323, 226 and 360 ps beyond the threshold (flag_margin).
+
+At the slow cold crossing (ss, 1.71 V, -40 °C, high R and C, band 1) a held staircase of codes 259 to 193 (whole deck, default step, run outside signoff with the model bench's deck functions) read early down to -16.8 ps and late from -12.9 ps, so the threshold lies at -14.8 ± 3.9 ps. The last clean window ran 164.1 ps late and the first flagged one 202.8 ps, so the flag sets 198 ps beyond the threshold there, against 102 ps with the cells before.
