@@ -137,7 +137,7 @@ XMn3 m3 a3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 XMn4 y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends restart_aoi31
 
-* en driver, NAND2 into about 30 fF (ring gate 16 um, detector and replica clock buffers, wiring)
+* en driver, NAND2 into about 20 fF (ring gate 9 um, detector and replica clock buffers, wiring)
 * en must rise in well under 100 ps (57 to 82 ps over the corners), because the ring gate and
 * the detector's clock buffer trip at different levels of a slow edge. So the holdb pfet is wide, while the tcq pfet
 * only keeps en high through the window and stays small, which leaves tcq's load and the

@@ -36,7 +36,12 @@ XMnfr fr nbias vss vss sky130_fd_pr__nfet_01v8 w=11 l=0.35 ad=1.595 as=2.392 pd=
 * lvt NMOS switches run the ring about 10 % faster at every corner.
 * L = 0.15 um because a starved stage at L = 0.3 um stops scaling near
 * 200 uA (539 to 476 ps at 40 fF in the delay table).
-XMpgen g en hg vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* The en pfet only holds g while the ring waits, so it is 1 um. At 8 um it pulled g
+* to 1.79 V before every relaunch, against 1.63 V at other g falls, and the extra
+* swing lengthened the relaunch and the first cycle after it.
+XMpgen g en hg vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Off dummy with the other 7 um, so g keeps its load and every band its tuning
+XMpgd g vdd hg vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
 XMpgr g r hg vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMna1 g en na vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMna2 na r fg vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

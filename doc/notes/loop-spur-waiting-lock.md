@@ -16,9 +16,36 @@ Only the wait itself (11 to 22 ps) is in the restart error. The rest is the gate
 
 One cause was seen in the gate. The ring's gate has both stack orders in parallel, and in the stack with r next to g the middle node charges to about g less a threshold while the ring waits with r high. en's rise then dumps that charge into the gate's footer, which stood at 0.467 V at the relaunch against 0.323 V at every other g fall (held code 304, tt). The relaunching g fall is therefore slow, and so is the stage after it. The first cycle's length also falls as en's low time falls, in late windows too, which the footer alone does not explain. It was not traced further.
 
+A second cause is the level from which g falls. While en is low, the en pfet pulls g up beside the r pfet, so g stands higher than the ring's own swing takes it. In a held staircase at tt (code 304, 13 ps early, schematic) g stood at 1.79 V when the relaunch began, against 1.63 V before every other g fall. Late windows showed the same 1.78 V, because en is low through most of g's rise there too, which fits the first cycle's dependence on en's low time. The extra charge reaches the footer at the relaunch and slows the tail of g's fall, and with it the s stage. A 5 pF capacitor on ictl and on nbias (ideal, in a diagnostic staircase only) left both excesses where they were at the same restart error, so the relaunch does not act through the bias lines.
+
 ## Attempts
 
 1. The cells of commit b9a1040 (en rising in 57 to 82 ps, lock on the waiting side): -23.1, -19.0 and -23.3 dBc.
 2. A gate with en next to g in both stacks, so that no middle node charges while the ring waits, was run in held staircases at tt (schematic, outside the repository, the other cells of commit b9a1040). The free-running ring slowed by about 4 %, so the lock moved from band 7 to band 6 near code 220. Near the balance point the relaunch cost less: a window 31.8 ps early ran its cycle across the restart 40.5 ps and its first cycle 25.9 ps long (53.1 and 27.9 ps with the present gate at 31.5 ps early), and a window 4.1 ps late 14.4 and 15.3 ps (28.1 and 18.7 ps at 3.3 ps late). Far early the relaunch from en came 12 ps sooner than the ring's own r edge would have. The first cycle's stretch hardly moved, and the loop, the ring's rows and the model were not run with this gate, which would move every band. It is a candidate for the repair, not a change of the cells.
+3. The en pfet of the gate (XMpgen) was cut from 8 µm to 1 µm, which is enough to hold g while the ring waits, and the other 7 µm were kept as an off dummy on g and hg, so that g keeps its load and the bands their tuning. g now stands at 1.70 V at the relaunch (code 304, 14 ps early) and the footer at 0.43 V when g crosses mid-supply (0.47 V before). Held staircases at tt (schematic, band 7, trim code 16, codes 340 to 298 each held three windows, run outside the repository with the other cells of commit e0ed001) gave these excesses over the ring's own period. The first window at each code and the first three after the launch were dropped, and the figures are interpolated to the same restart error:
 
-The repair belongs to design review items F7 and F11: null the relaunch's phase step in the gate or the ring (for example keep the starved and stacked nodes from charging while the ring waits), or set the trim target from the measured output step. The spur row stays in `signoff/pending` with these figures.
+| Restart error | cycle across the restart, before | after | first cycle, before | after |
+|---|---|---|---|---|
+| 25 ps early | 49.8 ps | 38.8 ps | 27.2 ps | 22.1 ps |
+| 12 ps early | 39.5 ps | 30.8 ps | 23.9 ps | 18.2 ps |
+| 0 | 31.3 ps | 23.3 ps | 20.5 ps | 14.9 ps |
+| 8 ps late | 27.2 ps | 19.7 ps | 18.9 ps | 13.1 ps |
+
+At 12 ps early the relaunch thus costs 49.0 ps against 63.3 ps, and en to the g fall takes 99.5 ps against 113.1 ps. The ring's period in the held windows at code 304 moved from 996.1 to 996.9 ps (0.08 %), and the model bench's probe still places the held lock at code 302.
+
+The loop bench at tt (`signoff sim signoff/pll.toml loop --corner tt`, schematic, these cells) gave:
+
+| Figure | cells of commit e0ed001 (CI run of adf0074) | attempt 3 |
+|---|---|---|
+| spur_dbc | -23.1 dBc | -24.85 dBc |
+| lock_error_ps | 11.0 ps | 18.2 ps |
+| agreement_pct | 9.1 % | 18.2 % (13 and 15 updates against the model's 11 and 16) |
+| f_out_mhz | 1000.00 MHz | 1000.01 MHz |
+| retime_margin_ps | 399 ps | 410 ps |
+| power_mw | 4.53 mW | 4.53 mW |
+
+The held windows of the early start came 5.2 to 18.5 ps early. The spur improved by 1.7 dB and still misses -25 dBc by 0.15 dB. The ring bench at tt (`signoff sim signoff/pll.toml ring --corner tt`, schematic) puts 1 GHz at band 7, code 363, against code 361 with the cells of commit e0ed001. No band moved by more than 0.12 % at the fit codes, and every ring row is met. The gate is taken into the cells. The loop at ss_hot and ff_cold and the detector bench were not run with it.
+
+The same 1 µm pfet without the dummy ran the ring 1.1 % faster (985.0 ps at code 304), and cut the relaunch by as much in the held staircases (49.4 ps at 12 ps early). The held lock then moved to code 249, and in the loop bench the early start dithered between codes 255 and 256 with errors of +11 and -36 ps, which missed lock_error (36.0 ps) and agreement (100 %) while the spur read -30.2 dBc. In its held staircase the first window after the code stepped from 258 to 255 came 54 ps later than the last of the three windows at 255, where no other code step of the run moved a first window by more than 13 ps. The DAC's carry into bit 8 therefore lengthens the window in which it happens. The steps on the late side of the held staircases (Loop: model agreement with the ring waiting at the gate) lie at codes 288 to 287, 96 to 95 and 416 to 415, each a carry into bit 5, and the staircase of the loop bench run above again stepped 51 ps from 288 to 287. This suggests the same effect, which was not checked further.
+
+The repair belongs to design review items F7 and F11: null the relaunch's phase step in the gate or the ring (for example keep the starved and stacked nodes from charging while the ring waits), or set the trim target from the measured output step. Of the 49 ps that a relaunch 12 ps early still costs after attempt 3, 12 ps is the wait itself. The rest goes with g's remaining 0.07 V above its own swing and with r, which stands at 1.71 V after the wait against 1.66 V in other cycles, and it was not split further. The spur row stays in `signoff/pending`.
