@@ -33,19 +33,19 @@ A second cause is the level from which g falls. While en is low, the en pfet pul
 
 At 12 ps early the relaunch thus costs 49.0 ps against 63.3 ps, and en to the g fall takes 99.5 ps against 113.1 ps. The ring's period in the held windows at code 304 moved from 996.1 to 996.9 ps (0.08 %), and the model bench's probe still places the held lock at code 302.
 
-The loop bench at tt (`signoff sim signoff/pll.toml loop --corner tt`, schematic, these cells) gave:
+The loop bench (`signoff sim signoff/pll.toml loop --corner CORNER`, schematic, these cells) gave these figures, against those of the cells of commit e0ed001 in the CI run of adf0074:
 
-| Figure | cells of commit e0ed001 (CI run of adf0074) | attempt 3 |
-|---|---|---|
-| spur_dbc | -23.1 dBc | -24.85 dBc |
-| lock_error_ps | 11.0 ps | 18.2 ps |
-| agreement_pct | 9.1 % | 18.2 % (13 and 15 updates against the model's 11 and 16) |
-| f_out_mhz | 1000.00 MHz | 1000.01 MHz |
-| retime_margin_ps | 399 ps | 410 ps |
-| power_mw | 4.53 mW | 4.53 mW |
+| Figure | tt, before | tt, attempt 3 | ss_hot, before | ss_hot, attempt 3 | ff_cold, before | ff_cold, attempt 3 |
+|---|---|---|---|---|---|---|
+| spur_dbc | -23.1 dBc | -24.85 dBc | -19.0 dBc | -22.5 dBc | -23.3 dBc | -23.0 dBc |
+| lock_error_ps | 11.0 ps | 18.2 ps | 22.1 ps | 26.5 ps | 20.7 ps | 26.8 ps |
+| agreement_pct | 9.1 % | 18.2 % | 27.8 % | 23.5 % | 42.9 % | 5.9 % |
+| f_out_mhz | 1000.00 MHz | 1000.01 MHz | 1000.00 MHz | 1000.03 MHz | 999.99 MHz | 1000.01 MHz |
+| retime_margin_ps | 399 ps | 410 ps | 347 ps | 350 ps | 444 ps | 460 ps |
+| power_mw | 4.53 mW | 4.53 mW | 3.90 mW | 3.90 mW | 5.33 mW | 5.33 mW |
 
-The held windows of the early start came 5.2 to 18.5 ps early. The spur improved by 1.7 dB and still misses -25 dBc by 0.15 dB. The ring bench at tt (`signoff sim signoff/pll.toml ring --corner tt`, schematic) puts 1 GHz at band 7, code 363, against code 361 with the cells of commit e0ed001. No band moved by more than 0.12 % at the fit codes, and every ring row is met. The gate is taken into the cells. The loop at ss_hot and ff_cold and the detector bench were not run with it.
+The updates to the turn were 13 and 15 at tt against the model's 11 and 16, 12 and 13 at ss_hot against 11 and 17, and 9 and 18 at ff_cold against 9 and 17. The held windows of the early start came 5.2 to 18.5 ps early at tt, 8.7 to 26.5 ps at ss_hot and 15.9 to 26.9 ps at ff_cold. The spur improved by 1.7 dB at tt and 3.5 dB at ss_hot, and lost 0.3 dB at ff_cold, where the lock waits longest. It misses -25 dBc at every corner, and lock_error rose at every corner while staying within 30 ps. The ring bench at tt (`signoff sim signoff/pll.toml ring --corner tt`, schematic) puts 1 GHz at band 7, code 363, against code 361 with the cells of commit e0ed001. No band moved by more than 0.12 % at the fit codes, and every ring row is met. The gate is taken into the cells. The detector bench was not run with it.
 
-The same 1 µm pfet without the dummy ran the ring 1.1 % faster (985.0 ps at code 304), and cut the relaunch by as much in the held staircases (49.4 ps at 12 ps early). The held lock then moved to code 249, and in the loop bench the early start dithered between codes 255 and 256 with errors of +11 and -36 ps, which missed lock_error (36.0 ps) and agreement (100 %) while the spur read -30.2 dBc. In its held staircase the first window after the code stepped from 258 to 255 came 54 ps later than the last of the three windows at 255, where no other code step of the run moved a first window by more than 13 ps. The DAC's carry into bit 8 therefore lengthens the window in which it happens. The steps on the late side of the held staircases (Loop: model agreement with the ring waiting at the gate) lie at codes 288 to 287, 96 to 95 and 416 to 415, each a carry into bit 5, and the staircase of the loop bench run above again stepped 51 ps from 288 to 287. This suggests the same effect, which was not checked further.
+The same 1 µm pfet without the dummy ran the ring 1.1 % faster (985.0 ps at code 304), and cut the relaunch by as much in the held staircases (49.4 ps at 12 ps early). The held lock then moved to code 249, and in the loop bench the early start dithered between codes 255 and 256 with errors of +11 and -36 ps, which missed lock_error (36.0 ps) and agreement (100 %) while the spur read -30.2 dBc. In its held staircase the first window after the code stepped from 258 to 255 came 54 ps later than the last of the three windows at 255, where no other code step of the run moved a first window by more than 13 ps. The DAC's carry into bit 8 therefore lengthens the window in which it happens. The steps on the late side of the held staircases (Loop: model agreement with the ring waiting at the gate) lie at codes 288 to 287, 96 to 95 and 416 to 415, each a carry into bit 5, and the staircases of the loop bench runs above again stepped 51 ps from 288 to 287 at tt, 52 ps from 96 to 95 at ss_hot and 44 ps from 416 to 415 at ff_cold. This suggests the same effect, which was not checked further.
 
 The repair belongs to design review items F7 and F11: null the relaunch's phase step in the gate or the ring (for example keep the starved and stacked nodes from charging while the ring waits), or set the trim target from the measured output step. Of the 49 ps that a relaunch 12 ps early still costs after attempt 3, 12 ps is the wait itself. The rest goes with g's remaining 0.07 V above its own swing and with r, which stands at 1.71 V after the wait against 1.66 V in other cycles, and it was not split further. The spur row stays in `signoff/pending`.
