@@ -476,6 +476,11 @@ def analyse(data, vdd):
     return figures, trace
 
 
+def ring_frequencies(ring, band):
+    """The ring's frequencies (Hz) in band at its codes, so the model can be run again from loop.json."""
+    return [ring.frequency(band, code) for code in ring.codes]
+
+
 def side_by_side(transistor, model, first_window, shift=1):
     """Rows of window, transistor error and code, and model error and code.
 
@@ -567,6 +572,7 @@ def run_loop(environment, point, ring, band):
     summary = {"corner": environment["corner"], "band": band, "probe_code": lock, "model_code": code, "step_ps": step_ps,
                "presets": presets, "plant": {"threshold_ps": deck["threshold"] * 1e12, "overrun_ps": deck["overrun"] * 1e12,
                                              "gate": [list(column) for column in deck["gate"]]},
+               "ring": {"codes": ring.codes.tolist(), "frequencies": ring_frequencies(ring, band)},
                "staircase": deck["table"], "figures": figures,
                "traces": {start: trace for start, (_, trace) in results.items()}, "side_by_side": compared}
     (folder / "loop.json").write_text(json.dumps(summary, indent=1))

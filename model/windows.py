@@ -8,6 +8,8 @@ WINDOW = 20e-9
 FIRST_RESTART = 30e-9
 SAMPLE_AFTER = 8e-9
 AFTER_RESET = 2
+# The DAC's fine bits split one coarse unit 32 ways
+FINE_CODES = 32
 
 
 def restart_edges(data, vdd, tail=WINDOW):
@@ -189,6 +191,11 @@ def overrun_threshold(table):
     return (max(clean) + min(overrun)) / 2, min(overrun) - max(clean)
 
 
+def crosses_carry(code, following):
+    """True when a move between two codes changes the DAC's coarse bits, so every fine switch turns."""
+    return int(code) // FINE_CODES != int(following) // FINE_CODES
+
+
 def carry_table(table, length_at, far_early=-70e-12, largest_step=2):
     """c(x) from successive held windows: x(k+1) - max(0, x(k)) - length_at(code(k+1)), less its far-early value.
 
@@ -202,13 +209,16 @@ def carry_table(table, length_at, far_early=-70e-12, largest_step=2):
     the table. Rows must be consecutive windows after the dropped ones; a
     window that overran gives no error and ends the pairs. A window whose
     code moved more than largest_step codes from the window before runs
-    through the DAC's settling after the move, so it starts no pair.
+    through the DAC's settling after the move, so it starts no pair. Nor
+    does a window whose code crossed a coarse carry of the DAC: there every
+    fine switch turns at once, and their gate charge kicks ictl for a few
+    cycles, which the loop meets only where it crosses that carry.
     """
     pairs = []
     for before, row in zip(table, table[1:]):
         if row["window"] != before["window"] + 1 or before["overrun"] or row["overrun"]:
             continue
-        if abs(row["code"] - before["code"]) > largest_step:
+        if abs(row["code"] - before["code"]) > largest_step or crosses_carry(before["code"], row["code"]):
             continue
         raw = row["error"] - max(0.0, before["error"]) - length_at(row["code"])
         if not np.isfinite(raw):

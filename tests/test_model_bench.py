@@ -374,3 +374,10 @@ def test_flag_margin_goes_negative_when_the_flag_sets_first():
 def test_flag_margin_needs_both_thresholds():
     with pytest.raises(KeyError):
         bench.flag_figures({"threshold": -10 * PS})
+
+
+def test_ring_frequencies_give_back_the_measured_band():
+    ring = Ring([0, 100, 200], {4: [900e6, 1000e6, 1100e6], 5: [800e6, 900e6, 1000e6]})
+    assert bench.ring_frequencies(ring, 4) == pytest.approx([900e6, 1000e6, 1100e6])
+    with pytest.raises(ValueError, match="band 6"):
+        bench.ring_frequencies(ring, 6)

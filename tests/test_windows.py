@@ -274,15 +274,34 @@ def test_carry_table_sign_of_a_slower_next_window():
 
 
 def test_carry_table_skips_a_window_after_a_large_move():
-    # the window after the 25-code move starts no pair, the ones after 2-code moves do
-    table = [carry_row(3, -140, 340), carry_row(4, -140, 340), carry_row(5, -30, 315), carry_row(6, -33, 313),
-             carry_row(7, -20, 311)]
-    (errors, carries), offset = windows.carry_table(table, length_at)
+    # the window after the 25-code move starts no pair, the ones after 2-code moves do; the codes
+    # stay between two coarse carries, and the ring is on time at code 343
+    table = [carry_row(3, -140, 383), carry_row(4, -140, 383), carry_row(5, -30, 358), carry_row(6, -33, 356),
+             carry_row(7, -20, 354)]
+    (errors, carries), offset = windows.carry_table(table, lambda code: length_at(code - 43))
     assert offset == pytest.approx(20 * PS)
     assert np.array(errors) / PS == pytest.approx([-140, -33, -30])
     assert np.array(carries) / PS == pytest.approx([0, 4, -1])
     # allowed, the move's window counts among the far-early ones and moves the reference
-    assert windows.carry_table(table, length_at, largest_step=25)[1] == pytest.approx(25 * PS)
+    assert windows.carry_table(table, lambda code: length_at(code - 43), largest_step=25)[1] == pytest.approx(25 * PS)
+
+
+def test_crosses_carry_known_moves():
+    assert windows.crosses_carry(96, 95) and windows.crosses_carry(95, 96)
+    assert windows.crosses_carry(288, 287) and windows.crosses_carry(415, 416)
+    assert not windows.crosses_carry(97, 96) and not windows.crosses_carry(64, 95)
+    assert windows.crosses_carry(320, 315) and not windows.crosses_carry(0, 31)
+
+
+def test_carry_table_skips_a_window_across_a_coarse_carry():
+    # the window at code 287 follows a move of one code across the carry at 288 and runs about
+    # 40 ps long, so the window before it starts no pair; the window at 286 ends one
+    table = [carry_row(3, -140, 340), carry_row(4, -140, 340), carry_row(5, 10, 290), carry_row(6, 40, 289),
+             carry_row(7, 50, 288), carry_row(8, 100, 287), carry_row(9, 120, 286)]
+    (errors, carries), offset = windows.carry_table(table, length_at)
+    assert offset == pytest.approx(20 * PS)
+    assert np.array(errors) / PS == pytest.approx([-140, 10, 40, 100])
+    assert np.array(carries) / PS == pytest.approx([0, -34, -58, -56])
 
 
 def test_carry_table_fails_without_far_early_or_later_windows():
