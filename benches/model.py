@@ -22,7 +22,7 @@ from model import loop as logic_model  # noqa: E402
 from model import measure  # noqa: E402
 from model import windows  # noqa: E402
 from model.plant import Plant, Ring  # noqa: E402
-from model.tuning import FIT_CODES, TOP_CODE, gain_fits  # noqa: E402
+from model.tuning import FINE_CODES, FIT_CODES, TOP_CODE, gain_fits  # noqa: E402
 
 # The window jitter estimate comes from its own module, which a run without
 # it must not skip
@@ -71,6 +71,7 @@ STAIR_WINDOWS = 30
 LARGEST_STEP = 2
 PROBE_ABOVE = 40
 PROBE_WINDOWS = 5
+CARRY_WINDOWS = 3
 RELOCK_SEEDS = 20
 
 PROBES = ["v(ref)", "v(xpll.en)", "v(xpll.g)", "v(xpll.r)", "v(out)", "v(early)", "v(phase)", "v(overrun)",
@@ -152,28 +153,48 @@ def stair_plan(step):
 
 
 def probe_lock(environment, band, ring):
-    """The code at which the whole deck's held windows last 20 cycles, from one run held early of it.
+    """The code at which the whole deck's held windows last 20 cycles, and the kicks of a coarse carry.
 
     A restarted window is longer than 20 free-running periods by the gate's
     start delay, so the held lock lies some 20 codes above the free-running
     lock code. The probe holds a code PROBE_ABOVE codes above the latter,
     where the windows come early and carry nothing, and corrects it by the
     window-length error of the windows after the two that follow the launch.
+    The run then moves down and back up across the next coarse carry of
+    the DAC, still far early, and returns the lock and the kicks of the two
+    moves (windows.carry_kicks).
     """
+    vdd = environment["vdd"]
     free_running = logic_model.lock_code(Plant(ring), band)
     code = min(free_running + PROBE_ABOVE, TOP_CODE)
-    stop = LAUNCH + PROBE_WINDOWS * WINDOW + READ_MARGIN
-    deck = common.whole_deck(environment, f"held probe at code {code}", band, TRIM_CENTRE, [(0, code)], stop,
-                             name="model_probe")
+    upper = FINE_CODES * (code // FINE_CODES + 1)
+    if upper > TOP_CODE:
+        upper -= FINE_CODES
+    codes = [code] * PROBE_WINDOWS + [upper] * CARRY_WINDOWS + [upper - 1] * CARRY_WINDOWS + [upper] * 2
+    schedule, _ = schedule_of(codes)
+    stop = LAUNCH + len(codes) * WINDOW + READ_MARGIN
+    deck = common.whole_deck(environment, f"held probe at code {code} and across the carry at {upper}", band,
+                             TRIM_CENTRE, schedule, stop, name="model_probe")
     data = common.run_whole(environment, "model_probe", deck)
-    errors, _, _ = windows.windows(data, environment["vdd"], tail=READ_MARGIN / 2)
-    length_error = windows.window_length_error(errors)
+    errors, _, _ = windows.windows(data, vdd, tail=READ_MARGIN / 2)
+    length_error = windows.window_length_error(errors[:PROBE_WINDOWS])
     step = logic_model.step_at(Plant(ring), band, code)
     lock = int(np.clip(round(code + length_error / step), 0, TOP_CODE))
-    log(f"probe at code {code}: restart errors " + ", ".join(f"{error * 1e12:.1f}" for error in errors) +
+    log(f"probe at code {code}: restart errors " + ", ".join(f"{error * 1e12:.1f}" for error in errors[:PROBE_WINDOWS]) +
         f" ps, window length error {length_error * 1e12:.1f} ps, held lock near code {lock} "
         f"(free-running lock code {free_running})")
-    return lock
+
+    # Kicks of the moves across the carry, against the free-running tuning
+    restarts, _ = windows.restart_edges(data, vdd, tail=READ_MARGIN / 2)
+    held = windows.window_codes(data, restarts - 1e-9, vdd)
+    table = [{"window": index + 1, "error": float(error), "code": int(held[index])}
+             for index, error in enumerate(errors)]
+    plant = Plant(ring)
+    kicks = windows.carry_kicks(table[PROBE_WINDOWS:], lambda at: plant.window_length_error(at, band, RATIO))
+    log(f"across the carry at {upper}: restart errors " + ", ".join(
+        f"{row['code']}:{row['error'] * 1e12:.1f}" for row in table[PROBE_WINDOWS:]) +
+        f" ps, kick {kicks[0] * 1e12:.1f} ps down and {kicks[1] * 1e12:.1f} ps up")
+    return lock, kicks
 
 
 def whole_deck_windows(environment, band, ring, lock):
@@ -217,6 +238,12 @@ def whole_deck_windows(environment, band, ring, lock):
     return {"lock": lock, "threshold": threshold, "threshold_resolution": resolution, "overrun": overrun,
             "overrun_resolution": overrun_resolution, "gate": gate, "offset": offset, "start_delays": start_delays,
             "waited": waited, "table": table}
+
+
+def held_plant(environment, band, ring):
+    """The probe's lock and kicks, and the held staircase about that lock."""
+    lock, kicks = probe_lock(environment, band, ring)
+    return {**whole_deck_windows(environment, band, ring, lock), "kicks": kicks}
 
 
 def window_jitter(environment, band, code, stand_in_ps):
@@ -277,9 +304,9 @@ def flag_figures(deck):
 
 
 def plant_of(ring, deck):
-    """The plant's figures from the held staircase: detector offset, overrun threshold and gate table."""
+    """The plant's figures: detector offset, overrun threshold, gate table, lengthening and carry kicks."""
     return {"offset": -deck["threshold"], "trim_step": 0.0, "trim_centre": TRIM_CENTRE,
-            "overrun": deck["overrun"], "gate": deck["gate"], "lengthen": deck["offset"]}
+            "overrun": deck["overrun"], "gate": deck["gate"], "lengthen": deck["offset"], "kicks": deck["kicks"]}
 
 
 def measure_model(environment, point, ring, bands, deck, jitter):
@@ -509,7 +536,7 @@ def run_loop(environment, point, ring, band):
     began = time.time()
 
     # Find the held lock from a probe held early of it, and set the presets 60 ps either side
-    lock = probe_lock(environment, band, ring)
+    lock, kicks = probe_lock(environment, band, ring)
     step_ps = logic_model.step_at(Plant(ring), band, lock) * 1e12
     offset = int(round(OFFSET_PS / step_ps))
     presets = {"early": min(lock + offset, TOP_CODE), "late": max(lock - offset, 0)}
@@ -527,7 +554,7 @@ def run_loop(environment, point, ring, band):
         jobs = {start: pool.submit(run_ngspice, deck, folder / f"loop_{start}.log", stop)
                 for start, deck in decks.items()}
         try:
-            deck = deck_job.result()
+            deck = {**deck_job.result(), "kicks": kicks}
         except BaseException:
             stop.set()
             raise
@@ -571,6 +598,7 @@ def run_loop(environment, point, ring, band):
     figures["agreement_pct"] = logic_model.agreement_pct(transistor, model_counts)
     summary = {"corner": environment["corner"], "band": band, "probe_code": lock, "model_code": code, "step_ps": step_ps,
                "presets": presets, "plant": {"threshold_ps": deck["threshold"] * 1e12, "overrun_ps": deck["overrun"] * 1e12,
+                                             "kicks_ps": [kick * 1e12 for kick in kicks],
                                              "gate": [list(column) for column in deck["gate"]]},
                "ring": {"codes": ring.codes.tolist(), "frequencies": ring_frequencies(ring, band)},
                "staircase": deck["table"], "figures": figures,
@@ -596,7 +624,7 @@ def main():
     common.PRIORITY = 0 if args.loop else 1
     point, ring, bands = tune(environment, args.loop or args.stairs)
     if args.stairs:
-        deck = whole_deck_windows(environment, point["band"], ring, probe_lock(environment, point["band"], ring))
+        deck = held_plant(environment, point["band"], ring)
         common.report({"band": point["band"], "lock_code": deck["lock"], **flag_figures(deck)})
         print(f"stairs_seconds = {time.time() - began:.0f}")
         return
@@ -605,8 +633,7 @@ def main():
         print(f"loop_seconds = {time.time() - began:.0f}")
         return
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
-        deck_job = pool.submit(lambda: whole_deck_windows(environment, point["band"], ring,
-                                                          probe_lock(environment, point["band"], ring)))
+        deck_job = pool.submit(held_plant, environment, point["band"], ring)
         jitter_job = pool.submit(window_jitter, environment, point["band"], point["code"], args.stand_in_jitter_ps)
         deck, jitter = deck_job.result(), jitter_job.result()
     common.report(measure_model(environment, point, ring, bands, deck, jitter))

@@ -6,6 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
+from model.tuning import crosses_carry
+
 WINDOW = 20e-9
 TYPICAL = Path(__file__).resolve().parents[1] / "tests" / "cases" / "plant_typical.json"
 
@@ -94,7 +96,10 @@ class Plant:
     plant's codes are the deck's own. The logic moves dac and band on
     the mid-window reference edge, so window() takes the codes in force at
     the window's end, and the first half of the window runs at those of the
-    previous call: 1 / f is the mean of the two periods. A window whose error passes
+    previous call: 1 / f is the mean of the two periods. A move across a
+    coarse carry of the DAC turns every fine switch, whose gate charge
+    kicks ictl for a few cycles, so such a window runs kicks[0] longer
+    after a move down and kicks[1] after a move up. A window whose error passes
     overrun (the restart edge finds en still high) is an overrun: the
     detector is not clocked, so early keeps its last value, and the logic
     counts the window as late.
@@ -111,7 +116,7 @@ class Plant:
     """
 
     def __init__(self, ring, offset=0.0, trim_step=3.5e-12, trim_centre=16, overrun=0.3e-9, jitter=0.0, seed=1,
-                 cal_noise=0.5e-12, gate=None, lengthen=0.0):
+                 cal_noise=0.5e-12, gate=None, lengthen=0.0, kicks=(0.0, 0.0)):
         if not isinstance(ring, Ring):
             raise TypeError("ring must be a Ring")
         self.ring = ring
@@ -122,6 +127,9 @@ class Plant:
         self.jitter = _finite(jitter, "jitter")
         self.cal_noise = _finite(cal_noise, "cal_noise")
         self.lengthen = _finite(lengthen, "lengthen")
+        if len(kicks) != 2:
+            raise ValueError("kicks holds the kick of a move down and of a move up")
+        self.kicks = (_finite(kicks[0], "kick down"), _finite(kicks[1], "kick up"))
         if self.overrun <= 0:
             raise ValueError("overrun threshold must be positive")
         if self.jitter < 0 or self.cal_noise < 0:
@@ -151,9 +159,12 @@ class Plant:
         if int(ratio) != ratio or ratio < 1:
             raise ValueError(f"ratio must be a positive whole number: {ratio!r}")
         period = 1 / self.ring.frequency(band, dac)
+        kick = 0.0
         if previous is not None:
             period = (period + 1 / self.ring.frequency(previous[1], previous[0])) / 2
-        return ratio * period - WINDOW + self.lengthen
+            if crosses_carry(previous[0], dac):
+                kick = self.kicks[0] if dac < previous[0] else self.kicks[1]
+        return ratio * period - WINDOW + self.lengthen + kick
 
     def gate_delay(self, error):
         """c(x): the gate's extra delay at restart error x, s."""

@@ -7,9 +7,16 @@ TOP_CODE = 1023
 MID_CODE = 512
 FIT_CODES = [0, 341, 682, 1023]
 CARRIES = [(32 * k - 1, 32 * k) for k in range(1, 32)]
+# The DAC's fine bits split one coarse unit 32 ways
+FINE_CODES = 32
 END_STEPS = [(0, 1), (1022, 1023)]
 WINDOW = 20e-9
 TARGET = 1000e6
+
+
+def crosses_carry(code, following):
+    """True when a move between two codes changes the DAC's coarse bits, so every fine switch turns."""
+    return int(code) // FINE_CODES != int(following) // FINE_CODES
 
 
 def gain_fits(currents, frequencies, bands=range(BANDS)):

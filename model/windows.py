@@ -3,13 +3,12 @@
 import numpy as np
 
 from model import measure
+from model.tuning import FINE_CODES, crosses_carry  # noqa: F401
 
 WINDOW = 20e-9
 FIRST_RESTART = 30e-9
 SAMPLE_AFTER = 8e-9
 AFTER_RESET = 2
-# The DAC's fine bits split one coarse unit 32 ways
-FINE_CODES = 32
 
 
 def restart_edges(data, vdd, tail=WINDOW):
@@ -191,11 +190,6 @@ def overrun_threshold(table):
     return (max(clean) + min(overrun)) / 2, min(overrun) - max(clean)
 
 
-def crosses_carry(code, following):
-    """True when a move between two codes changes the DAC's coarse bits, so every fine switch turns."""
-    return int(code) // FINE_CODES != int(following) // FINE_CODES
-
-
 def carry_table(table, length_at, far_early=-70e-12, largest_step=2):
     """c(x) from successive held windows: x(k+1) - max(0, x(k)) - length_at(code(k+1)), less its far-early value.
 
@@ -238,3 +232,33 @@ def carry_table(table, length_at, far_early=-70e-12, largest_step=2):
     errors = [max(error for error, _ in pairs if error < far_early)] + [e for e, _ in merged]
     carries = [0.0] + [c for _, c in merged]
     return (errors, carries), offset
+
+
+def carry_kicks(table, length_at, far_early=-70e-12):
+    """How much longer a window runs after a move across a coarse carry, down and up (s).
+
+    Each kick is the error of the window that the move opens less that of
+    the window before it, held at the code before the move, and less the
+    free-running tuning's move between the two codes (length_at, as in
+    carry_table). The window before and the one ahead of it must come far
+    early at the same code, so the ring waits and both windows start alike.
+    Moves down and up are averaged apart, because the fine switches' gate
+    charge kicks ictl one way when they turn on and the other way when
+    they turn off.
+    """
+    kicks = {"down": [], "up": []}
+    for earlier, before, row in zip(table, table[1:], table[2:]):
+        if not (earlier["window"] + 1 == before["window"] and before["window"] + 1 == row["window"]):
+            continue
+        if earlier["code"] != before["code"] or not crosses_carry(before["code"], row["code"]):
+            continue
+        if max(earlier["error"], before["error"]) >= far_early:
+            raise ValueError(f"the move across the carry at window {row['window']} does not come far early")
+        kick = row["error"] - before["error"] - (length_at(row["code"]) - length_at(before["code"]))
+        if not np.isfinite(kick):
+            raise ValueError(f"window {row['window']} gives no kick")
+        kicks["down" if row["code"] < before["code"] else "up"].append(kick)
+    missing = [way for way, found in kicks.items() if not found]
+    if missing:
+        raise ValueError(f"no held move {' or '.join(missing)} across a coarse carry")
+    return float(np.mean(kicks["down"])), float(np.mean(kicks["up"]))

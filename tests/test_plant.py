@@ -289,3 +289,29 @@ def test_lengthen_moves_every_window_by_the_same_time():
     assert plain.error / PS == pytest.approx(-100) and longer.error / PS == pytest.approx(-10)
     with pytest.raises(ValueError):
         Plant(ring_at(0), lengthen=float("inf"))
+
+
+def test_a_move_across_a_coarse_carry_kicks_its_window():
+    # linear ring at 5 ps a code, on time at 500: the move 513 to 511 crosses the carry at 512 and the
+    # window runs 48 ps long on top of its 5 ps (the mean of the two periods); the move back runs 16 ps short
+    plant = Plant(linear_ring(5.0), overrun=1e-9, kicks=(48 * PS, -16 * PS))
+    plant.window(513, 3, RATIO, 16)
+    plant.window(511, 3, RATIO, 16)
+    assert plant.error / PS == pytest.approx(-60 + 48, abs=0.01)
+    plant.window(513, 3, RATIO, 16)
+    assert plant.error / PS == pytest.approx(-60 - 16, abs=0.01)
+
+    # moves that stay between carries, and a plant without kicks, run as before
+    plant.window(515, 3, RATIO, 16)
+    assert plant.error / PS == pytest.approx(-70, abs=0.01)
+    plain = Plant(linear_ring(5.0), overrun=1e-9)
+    plain.window(513, 3, RATIO, 16)
+    plain.window(511, 3, RATIO, 16)
+    assert plain.error / PS == pytest.approx(-60, abs=0.01)
+
+
+def test_kicks_refuse_bad_values():
+    with pytest.raises(ValueError):
+        Plant(ring_at(0), kicks=(1 * PS,))
+    with pytest.raises(ValueError):
+        Plant(ring_at(0), kicks=(float("nan"), 0.0))

@@ -311,3 +311,27 @@ def test_carry_table_fails_without_far_early_or_later_windows():
         windows.carry_table([carry_row(3, -140, 340), carry_row(4, -140, 340)], length_at)
     with pytest.raises(ValueError, match="carry"):
         windows.carry_table([carry_row(3, -140, 340), carry_row(4, -140, 340)], lambda code: float("nan"))
+
+
+def kick_table(*rows):
+    return [carry_row(window, error_ps, code) for window, (error_ps, code) in enumerate(rows, start=6)]
+
+
+def test_carry_kicks_known_values():
+    # ring on time at 300, 4 ps a code: 320 to 319 is 4 ps longer by the tuning, so a window 52 ps
+    # later than the one before kicks 48 ps; the move back ends 20 ps earlier, so it kicks -16 ps
+    table = kick_table((-200, 320), (-200, 320), (-148, 319), (-210, 319), (-204, 319), (-224, 320), (-200, 320))
+    down, up = windows.carry_kicks(table, length_at)
+    assert down / PS == pytest.approx(48) and up / PS == pytest.approx(-16)
+
+
+def test_carry_kicks_need_both_moves_far_early():
+    down_only = kick_table((-200, 320), (-200, 320), (-148, 319), (-210, 319))
+    with pytest.raises(ValueError, match="up"):
+        windows.carry_kicks(down_only, length_at)
+    near = kick_table((-40, 320), (-40, 320), (10, 319), (-50, 319), (-50, 319), (-70, 320))
+    with pytest.raises(ValueError, match="far early"):
+        windows.carry_kicks(near, length_at)
+    with pytest.raises(ValueError, match="kick"):
+        windows.carry_kicks(kick_table((-200, 320), (-200, 320), (-148, 319), (-200, 319), (-200, 319),
+                                       (-200, 320)), lambda code: float("nan"))
