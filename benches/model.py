@@ -152,6 +152,14 @@ def stair_plan(step):
     return int(round(FAR_EARLY / step)), above, max(1, int(round(LATE_STAIR / step)))
 
 
+def probe_codes(code):
+    """Codes a window of the probe: code, then the next coarse carry above it, one code below and the carry again."""
+    upper = FINE_CODES * (code // FINE_CODES + 1)
+    if upper > TOP_CODE:
+        upper -= FINE_CODES
+    return [code] * PROBE_WINDOWS + [upper] * CARRY_WINDOWS + [upper - 1] * CARRY_WINDOWS + [upper] * 2
+
+
 def probe_lock(environment, band, ring):
     """The code at which the whole deck's held windows last 20 cycles, and the kicks of a coarse carry.
 
@@ -167,10 +175,8 @@ def probe_lock(environment, band, ring):
     vdd = environment["vdd"]
     free_running = logic_model.lock_code(Plant(ring), band)
     code = min(free_running + PROBE_ABOVE, TOP_CODE)
-    upper = FINE_CODES * (code // FINE_CODES + 1)
-    if upper > TOP_CODE:
-        upper -= FINE_CODES
-    codes = [code] * PROBE_WINDOWS + [upper] * CARRY_WINDOWS + [upper - 1] * CARRY_WINDOWS + [upper] * 2
+    codes = probe_codes(code)
+    upper = codes[PROBE_WINDOWS]
     schedule, _ = schedule_of(codes)
     stop = LAUNCH + len(codes) * WINDOW + READ_MARGIN
     deck = common.whole_deck(environment, f"held probe at code {code} and across the carry at {upper}", band,
@@ -180,11 +186,11 @@ def probe_lock(environment, band, ring):
     length_error = windows.window_length_error(errors[:PROBE_WINDOWS])
     step = logic_model.step_at(Plant(ring), band, code)
     lock = int(np.clip(round(code + length_error / step), 0, TOP_CODE))
-    log(f"probe at code {code}: restart errors " + ", ".join(f"{error * 1e12:.1f}" for error in errors[:PROBE_WINDOWS]) +
-        f" ps, window length error {length_error * 1e12:.1f} ps, held lock near code {lock} "
+    log(f"probe at code {code}: restart errors " +
+        ", ".join(f"{error * 1e12:.1f}" for error in errors[:PROBE_WINDOWS]) + f" ps, window length error {length_error * 1e12:.1f} ps, held lock near code {lock} "
         f"(free-running lock code {free_running})")
 
-    # Kicks of the moves across the carry, against the free-running tuning
+    # Read the kicks of the moves across the carry against the free-running tuning
     restarts, _ = windows.restart_edges(data, vdd, tail=READ_MARGIN / 2)
     held = windows.window_codes(data, restarts - 1e-9, vdd)
     table = [{"window": index + 1, "error": float(error), "code": int(held[index])}

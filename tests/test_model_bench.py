@@ -381,3 +381,10 @@ def test_ring_frequencies_give_back_the_measured_band():
     assert bench.ring_frequencies(ring, 4) == pytest.approx([900e6, 1000e6, 1100e6])
     with pytest.raises(ValueError, match="band 6"):
         bench.ring_frequencies(ring, 6)
+
+
+def test_probe_codes_cross_the_next_carry_up_and_back():
+    assert bench.probe_codes(132) == [132] * 5 + [160] * 3 + [159] * 3 + [160] * 2
+    assert bench.probe_codes(448)[5:] == [480] * 3 + [479] * 3 + [480] * 2
+    # no carry above 1023, so the probe takes the one below
+    assert bench.probe_codes(1010)[5:] == [992] * 3 + [991] * 3 + [992] * 2
