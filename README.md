@@ -62,7 +62,7 @@ The transistor loop (loop bench, every block as transistors with the whole pll_c
 | power | loop.power_mw | 4.53 mW | 3.90 mW | 5.33 mW | at most 15 (tt) |
 | model_agreement | loop.agreement_pct | 9.1 % | 27.8 % (missed) | 42.9 % (missed) | at most 20 |
 
-Every held window holds 20 cycles. The model is compared with the transistors window by window from the same state, the deck's error and code after the launch window, and in the deck's own codes, because the plant holds the held windows' own length over the free-running tuning (`doc/notes/loop-agreement-late-start.md`). The transistors needed 12 and 14 updates from the early and late presets at tt against the model's 11 and 15, 12 and 13 at ss_hot against 10 and 18, and 10 and 16 at ff_cold against 7 and 19. The late starts part, because the held staircase's late side holds a step of 40 to 50 ps at one code between 55 and 110 ps late, which the model carries as a function of the error (`doc/notes/loop-agreement-waiting-lock.md`).
+Every held window holds 20 cycles. The model is compared with the transistors window by window from the same state, the deck's error and code after the launch window, and in the deck's own codes, because the plant holds the held windows' own length over the free-running tuning (`doc/notes/loop-agreement-late-start.md`). The transistors needed 12 and 14 updates from the early and late presets at tt against the model's 11 and 15, 12 and 13 at ss_hot against 10 and 18, and 10 and 16 at ff_cold against 7 and 19. The late starts part, because the held staircase's late side holds a step of 40 to 50 ps at one code between 55 and 110 ps late, which the model carried as a function of the error. Each step is the kick of a move across a coarse carry of the DAC, so the plant now leaves such windows out of c(x) and adds the kick, read from the probe run, to every window that crosses a carry (`doc/notes/loop-agreement-waiting-lock.md`).
 
 The held windows dither by one or two codes about the whole deck's threshold, every one of them early (`doc/plots/lock_transient.png`). Each window is therefore relaunched by en, and the relaunch costs more output phase than the wait itself: the cycle across the restart runs 36 to 54 ps longer than the ring's own and the first cycle after it 20 to 41 ps longer, so the output's phase steps 60 to 80 ps at every restart and the spur misses its limit at every corner (design review items F7 and F11, `doc/notes/loop-spur-waiting-lock.md`). The lock on the late side before, where a late ring relaunched on its own edge, gave -27.4 and -27.1 dBc at tt and ff_cold with held errors up to 28.4 ps (CI run of fc65305).
 

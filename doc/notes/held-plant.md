@@ -6,7 +6,7 @@ The model's detector threshold, overrun threshold and gate table come from a sta
 
 The staircase now holds each code for a whole window. The code is set 1.5 ns after the restart edge that opens the window, after g has fallen there, and the row of a window is the restart error at the edge that ends it. The windows are counted from the restart edge that launches the ring after rst, and the first two are dropped (`model/windows.py`, `settled`). The run holds two dropped and two far-early windows 176 ps early of lock, early stairs 35, 26, 18 and 9 ps early of lock, and late stairs that start at lock and fall one code a window. The run ends 5 ns after the first overrun flag, once that window's decision has been read (an ngspice `stop when` breakpoint, then `resume` for the 5 ns).
 
-The early stairs move the code by 2 codes a window because a larger move disturbs the window it opens. In the tt staircase below, the window after a move of 5 codes (320 to 315) ended 81 ps later than the one before it, where the tuning gives 22 ps, and the windows after it fell back on the smooth curve. The staircase's c(x) therefore takes no point from a window whose code moved more than 2 codes. Late stairs of one code close on the overrun by steps of about 10 ps of error, because a window after a late one ends about a third of the lateness sooner.
+The early stairs move the code by 2 codes a window because a larger move disturbs the window it opens. In the tt staircase below, the window after a move of 5 codes (320 to 315) ended 81 ps later than the one before it, where the tuning gives 22 ps, and the windows after it fell back on the smooth curve. That move also crosses the DAC's coarse carry at 320, whose kick alone is 30 to 50 ps (doc/notes/loop-agreement-waiting-lock.md). The staircase's c(x) therefore takes no point from a window whose code moved more than 2 codes or across a coarse carry. Late stairs of one code close on the overrun by steps of about 10 ps of error, because a window after a late one ends about a third of the lateness sooner.
 
 The staircase is centred on the held lock, not on the free-running lock code. A restarted window lasts longer than 20 free-running periods, so the held lock lies 16 to 25 codes above the free-running lock code. A probe run holds the free-running lock code plus 40, where every window is early and carries nothing, and corrects that code by the mean window-length error of its windows 3 to 5. The loop bench runs the same probe and sets its presets 60 ps either side of its held lock. It used to take a calibration run of the loop deck held at the same code, which the tt row below still shows.
 

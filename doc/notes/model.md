@@ -8,7 +8,7 @@ The restart error x of a window is the time at which r reaches the restart gate 
 
     x(k+1) = max(0, x(k)) + c(x(k)) + M · T(band, code) + L − 20 ns + j(k)
 
-where T is the free-running ring period, L how much longer a restarted window that waited long runs than M free-running periods (the gate's start delay and the long first cycle, 92 ps at tt), j the window-end jitter (a seeded normal) and c the carry. The logic moves the code at the mid-window reference edge, so the first half of a window runs at the previous code and T is the mean of the two periods. With L in the plant, the model's codes are the deck's own.
+where T is the free-running ring period, L how much longer a restarted window that waited long runs than M free-running periods (the gate's start delay and the long first cycle, 92 ps at tt), j the window-end jitter (a seeded normal) and c the carry. The logic moves the code at the mid-window reference edge, so the first half of a window runs at the previous code and T is the mean of the two periods. With L in the plant, the model's codes are the deck's own. A window whose code moves across a coarse carry of the DAC (a multiple of 32) runs longer by a kick, one for a move down and one for a move up, because every fine switch turns at once and its gate charge moves ictl for a few cycles.
 
 The carry c(x) is how much later a window ends after one that ended at error x than after one that waited long, beyond max(0, x). It is read end to end from held windows, so it holds the gate's slower start when r and en arrive close together, the longer first cycle after a halt of -x (Ring: memory of the halt before a window), and the shorter window after a late one, which ends about a third of the lateness sooner at tt. It is held at its early end and extended along its last slope past its late end. Without a table c is zero, which is the plant of the design review.
 
@@ -42,8 +42,9 @@ Every parameter is simulated by the model bench at its own corner. Nothing is ca
 | Band and code for 1 GHz, DC currents | `common.operating_point` on the ring deck (iref, dac, ring) |
 | Ring tuning T(band, code) | The whole deck (every block from `cells/pll.spice`, code bits through kit buffers, no logic) in freerun at codes 0, 341, 682 and 1023 of the 1 GHz band and the next slower one (the lock band alone in the loop bench). ln f is fitted against ln I of the ring's DC current, as the ring bench does. |
 | Held lock | A probe run of the whole deck holding the free-running lock code plus 40, where every window comes early, corrected by the mean window-length error of its windows 3 to 5. The loop bench sets its presets from the same probe. |
+| Carry kicks | The same probe run goes on to the next coarse carry above its code and holds 3 windows at the carry, 3 below it and 2 at it again, all far early. Each kick is the error of the window that the move opens less that of the window before it, less the tuning's move between the two codes. |
 | Detector offset | One held staircase of the whole deck about the held lock (Plant read from held codes): two dropped and two far-early windows 176 ps early, early stairs of 2 codes from 35 ps early, then late stairs of one code until a window overruns, each code set just after the restart edge that opens its window. The threshold is the middle of the range of cuts in restart error that miscall the fewest held windows. |
-| Carry c(x) and L | The same staircase: x(k+1) − max(0, x(k)) − M · T + 20 ns for successive held windows whose code moved by 2 codes or less, less its mean over the windows that followed one more than 70 ps early, which is L. The start delays of the same windows are kept beside it. |
+| Carry c(x) and L | The same staircase: x(k+1) − max(0, x(k)) − M · T + 20 ns for successive held windows whose code moved by 2 codes or less and crossed no coarse carry, less its mean over the windows that followed one more than 70 ps early, which is L. The start delays of the same windows are kept beside it. |
 | Overrun threshold | The same staircase: the midpoint of the latest clean window and the earliest window whose overrun pin was set. |
 | Window-end jitter | `estimate()` of `benches/noise.py`, which also gives the random jitter. |
 
