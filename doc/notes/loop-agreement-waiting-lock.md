@@ -70,7 +70,7 @@ These are from the loop bench on commit 7175b33 (schematic).
 
 1. The cells of commit 24d754c, with c(x) read end to end from the held staircase: 9.1 % at tt, 27.8 % at ss_hot and 42.9 % at ff_cold (loop bench, schematic, table above).
 2. The staircase's windows across a coarse carry were left out of c(x) (model only, commit 30983c5). The loop bench at ss_hot on that commit (schematic) gave 12 and 13 updates against the model's 10 and 14, so agreement_pct fell from 27.8 % to 20.0 %. The model's late start now ran 56.1, 62.4, 61.4 and 56.2 ps late in its first windows and turned one window after the transistors. At ff_cold the model was run again without the kicks from the `loop.json` of attempt 3's run (model): 10 and 16 against 7 and 19, 42.9 % as before. Taken into the design.
-3. The plant carries the kick of a move across a coarse carry, read from the probe run (model only, commit 7175b33). The loop bench on that commit (schematic) gave 12 and 13 against 10 and 14 at ss_hot (20.0 %) and 10 and 16 against 7 and 19 at ff_cold (42.9 %), so no count moved. The late starts now follow the transistors through the carry: at ss_hot the window in which the code crosses 95 to 96 ends 38.2 ps late in the model and 36.6 ps in the transistors (62.4 ps in attempt 2), and at ff_cold the one across 415 to 416 ends 76.6 ps late against 67.1 ps (96.4 ps). The model bench on the same commit (schematic) met every row at ss_hot and ff_cold, and relock came to 1.08 and 1.14 µs. The longer probe added about 10 CPU-seconds at ss_hot. Taken into the design.
+3. The plant carries the kick of a move across a coarse carry, read from the probe run (model only, commit 7175b33). The loop bench on that commit (schematic) gave 12 and 13 against 10 and 14 at ss_hot (20.0 %) and 10 and 16 against 7 and 19 at ff_cold (42.9 %), so no count moved. The late starts now follow the transistors through the carry: at ss_hot the window in which the code crosses 95 to 96 ends 38.2 ps late in the model and 36.6 ps in the transistors (62.4 ps in attempt 2), and at ff_cold the one across 415 to 416 ends 76.6 ps late against 67.1 ps (96.4 ps). At tt the loop bench on the same commit gave 12 and 14 against 11 and 15 (9.1 %, as before), with kicks of 32.3 and -23.8 ps at the carry at 352. The model bench on the same commit (schematic) met every row at ss_hot and ff_cold, and relock came to 1.08 and 1.14 µs. The longer probe added about 10 CPU-seconds at ss_hot. Taken into the design.
 
 ## What is left
 
@@ -78,7 +78,7 @@ After the carry the counts still part by 1 to 3 updates, for two reasons that th
 
 The loop deck's windows end earlier than those of the whole deck with its code bits from sources. A whole deck that replayed the code sequence of the early start at ss_hot from attempt 3's run (schematic) ended its windows at codes 117 to 108 7 to 11 ps later than the loop deck (-53.0, -46.5, -42.9 and -40.0 ps against -60.1, -55.8, -51.3 and -49.5 ps for the first four). The model lies between them: after its first window it ends about 3 ps later than the loop deck at ss_hot and 7 to 9 ps later at ff_cold. The DAC's history is not the cause. A whole deck that started at code 512 and moved to 120 before the launch ended its settled windows only 1.6 ps earlier than one that started at 120, and one that moved from 145 to 120 settled within two windows. What in the loop deck (the logic's output cells, the operating point at band 16 and code 512, rst released at 72 ns) shortens its windows is not yet known.
 
-The loop deck's detector flips about 6 ps nearer zero than the staircase reads. Its decisions flip between -18.0 and -14.4 ps at ss_hot and near -16 ps at ff_cold (a window 16.6 ps early was called late and a later one 14.2 ps early early), from the early and the late side alike, while the staircase puts the threshold at -21.7 and -23.1 ps. Its early stairs are 2 codes apart near the threshold, so its cut is only known to within about 9 ps (a window 26.3 ps early was called early and one 17.2 ps early late at ss_hot). With the threshold set to -16 ps, the model's counts came to 11 and 13 at ss_hot and 9 and 17 at ff_cold, so agreement_pct would be 9.1 % and 11.1 % (model, run again from the `loop.json` of attempt 3's runs). Early stairs of one code near the threshold would read it about twice as finely, but the loop deck's earlier windows may hold part of the same offset.
+The loop deck's detector flips about 6 ps nearer zero than the staircase reads. Its decisions flip between -18.0 and -14.4 ps at ss_hot and near -16 ps at ff_cold (a window 16.6 ps early was called late and a later one 14.2 ps early early), from the early and the late side alike, while the staircase puts the threshold at -21.7 and -23.1 ps. Its early stairs are 2 codes apart near the threshold, so its cut is only known to within about 9 ps (a window 26.3 ps early was called early and one 17.2 ps early late at ss_hot). With the threshold set to -16 ps, the model's counts came to 11 and 13 at ss_hot and 9 and 17 at ff_cold, so agreement_pct would be 9.1 % and 11.1 % (model, run again from the `loop.json` of attempt 3's runs). At tt the staircase's threshold (-11.2 ps) already serves, and -16 ps there gave 20 %. Early stairs of one code near the threshold would read it about twice as finely, but the loop deck's earlier windows may hold part of the same offset.
 
 The kick itself belongs to the DAC, whose fine switches turn together at every coarse carry. Dummy switches on ictl driven by the complements of the fine bits would cancel most of the gate charge. Neither the DAC nor the restart cell and ring was changed in these attempts.
 
