@@ -76,9 +76,9 @@ These are from the loop bench on commit 7175b33 (schematic).
 
 After the carry the counts still part by 1 to 3 updates, for two reasons that the staircase does not hold.
 
-The loop deck's windows end earlier than those of the whole deck with its code bits from sources. A whole deck that replayed the code sequence of the early start at ss_hot from attempt 3's run (schematic) ended its windows at codes 117 to 108 7 to 11 ps later than the loop deck (-53.0, -46.5, -42.9 and -40.0 ps against -60.1, -55.8, -51.3 and -49.5 ps for the first four). The model lies between them: after its first window it ends about 3 ps later than the loop deck at ss_hot and 7 to 9 ps later at ff_cold. The DAC's history is not the cause. A whole deck that started at code 512 and moved to 120 before the launch ended its settled windows only 1.6 ps earlier than one that started at 120, and one that moved from 145 to 120 settled within two windows. Nor is the band's: the replay started at band 16 and moved to band 4 before the launch, as the loop deck does, ended every window from the fifth on within 0.1 ps of the replay that started at band 4. Nor is rst's release at 72 ns: a replay with rst released there, and every code move shifted with it, ended every window within 0.1 ps of the first replay. The logic and its output cells (`cells/ctrl_io.spice`) are what remains between the two decks, and what in them shortens the loop deck's windows is not yet known.
+The loop deck's windows end earlier than those of the whole deck with its code bits from sources. A whole deck that replayed the code sequence of the early start at ss_hot from attempt 3's run (schematic) ended its windows at codes 117 to 108 7 to 11 ps later than the loop deck (-53.0, -46.5, -42.9 and -40.0 ps against -60.1, -55.8, -51.3 and -49.5 ps for the first four). The model lies between them: after its first window it ends about 3 ps later than the loop deck at ss_hot and 7 to 9 ps later at ff_cold. The DAC's history is not the cause. A whole deck that started at code 512 and moved to 120 before the launch ended its settled windows only 1.6 ps earlier than one that started at 120, and one that moved from 145 to 120 settled within two windows. Nor is the band's: a replay that started at band 16 and moved to band 4 before the launch, as the loop deck does, ended every window from the fifth on within 0.1 ps of the replay that started at band 4. Nor is rst's release at 72 ns: a replay with rst released there, and every code move shifted with it, ended every window within 0.1 ps of the first replay. The logic and its output cells (`cells/ctrl_io.spice`) are what remains between the two decks, and what in them shortens the loop deck's windows is not yet known.
 
-The loop deck's detector flips about 6 ps nearer zero than the staircase reads. Its decisions flip between -18.0 and -14.4 ps at ss_hot and near -16 ps at ff_cold (a window 16.6 ps early was called late and a later one 14.2 ps early early), from the early and the late side alike, while the staircase puts the threshold at -21.7 and -23.1 ps. Its early stairs are 2 codes apart near the threshold, so its cut is only known to within about 9 ps (a window 26.3 ps early was called early and one 17.2 ps early late at ss_hot). With the threshold set to -16 ps, the model's counts came to 11 and 13 at ss_hot and 9 and 17 at ff_cold, so agreement_pct would be 9.1 % and 11.1 % (model, run again from the `loop.json` of attempt 3's runs). At tt the staircase's threshold (-11.2 ps) already serves, and -16 ps there gave 20 %. Early stairs of one code near the threshold would read it about twice as finely, but the loop deck's earlier windows may hold part of the same offset.
+The loop deck's detector flips about 6 ps nearer zero than the staircase reads. Its decisions flip between -18.0 and -14.4 ps at ss_hot and near -16 ps at ff_cold (a window 16.6 ps early was called late and a later one 14.2 ps early early), from the early and the late side alike, while the staircase puts the threshold at -21.7 and -23.1 ps. The staircase's early stairs are 2 codes apart near the threshold, so its cut is only known to within about 9 ps (a window 26.3 ps early was called early and one 17.2 ps early late at ss_hot). With the threshold set to -16 ps, the model's counts came to 11 and 13 at ss_hot and 9 and 17 at ff_cold, so agreement_pct would be 9.1 % and 11.1 % (model, run again from the `loop.json` of attempt 3's runs). At tt the staircase's threshold (-11.2 ps) already serves, and -16 ps there gave 20 %. Early stairs of one code near the threshold would read it about twice as finely, but the loop deck's earlier windows may hold part of the same offset.
 
 The kick itself belongs to the DAC, whose fine switches turn together at every coarse carry. Dummy switches on ictl driven by the complements of the fine bits would cancel most of the gate charge. Neither the DAC nor the restart cell and ring was changed in these attempts.
 
