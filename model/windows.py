@@ -3,6 +3,7 @@
 import numpy as np
 
 from model import measure
+from model.tuning import FINE_CODES, crosses_carry  # noqa: F401
 
 WINDOW = 20e-9
 FIRST_RESTART = 30e-9
@@ -202,13 +203,16 @@ def carry_table(table, length_at, far_early=-70e-12, largest_step=2):
     the table. Rows must be consecutive windows after the dropped ones; a
     window that overran gives no error and ends the pairs. A window whose
     code moved more than largest_step codes from the window before runs
-    through the DAC's settling after the move, so it starts no pair.
+    through the DAC's settling after the move, so it starts no pair. Nor
+    does a window whose code crossed a coarse carry of the DAC: there every
+    fine switch turns at once, and their gate charge kicks ictl for a few
+    cycles, which the loop meets only where it crosses that carry.
     """
     pairs = []
     for before, row in zip(table, table[1:]):
         if row["window"] != before["window"] + 1 or before["overrun"] or row["overrun"]:
             continue
-        if abs(row["code"] - before["code"]) > largest_step:
+        if abs(row["code"] - before["code"]) > largest_step or crosses_carry(before["code"], row["code"]):
             continue
         raw = row["error"] - max(0.0, before["error"]) - length_at(row["code"])
         if not np.isfinite(raw):
@@ -228,3 +232,33 @@ def carry_table(table, length_at, far_early=-70e-12, largest_step=2):
     errors = [max(error for error, _ in pairs if error < far_early)] + [e for e, _ in merged]
     carries = [0.0] + [c for _, c in merged]
     return (errors, carries), offset
+
+
+def carry_kicks(table, length_at, far_early=-70e-12):
+    """How much longer a window runs after a move across a coarse carry, down and up (s).
+
+    Each kick is the error of the window that the move opens less that of
+    the window before it, held at the code before the move, and less the
+    free-running tuning's move between the two codes (length_at, as in
+    carry_table). The window before and the one ahead of it must come far
+    early at the same code, so the ring waits and both windows start alike.
+    Moves down and up are averaged apart, because the fine switches' gate
+    charge kicks ictl one way when they turn on and the other way when
+    they turn off.
+    """
+    kicks = {"down": [], "up": []}
+    for earlier, before, row in zip(table, table[1:], table[2:]):
+        if not (earlier["window"] + 1 == before["window"] and before["window"] + 1 == row["window"]):
+            continue
+        if earlier["code"] != before["code"] or not crosses_carry(before["code"], row["code"]):
+            continue
+        if max(earlier["error"], before["error"]) >= far_early:
+            raise ValueError(f"the move across the carry at window {row['window']} does not come far early")
+        kick = row["error"] - before["error"] - (length_at(row["code"]) - length_at(before["code"]))
+        if not np.isfinite(kick):
+            raise ValueError(f"window {row['window']} gives no kick")
+        kicks["down" if row["code"] < before["code"] else "up"].append(kick)
+    missing = [way for way, found in kicks.items() if not found]
+    if missing:
+        raise ValueError(f"no held move {' or '.join(missing)} across a coarse carry")
+    return float(np.mean(kicks["down"])), float(np.mean(kicks["up"]))

@@ -374,3 +374,17 @@ def test_flag_margin_goes_negative_when_the_flag_sets_first():
 def test_flag_margin_needs_both_thresholds():
     with pytest.raises(KeyError):
         bench.flag_figures({"threshold": -10 * PS})
+
+
+def test_ring_frequencies_give_back_the_measured_band():
+    ring = Ring([0, 100, 200], {4: [900e6, 1000e6, 1100e6], 5: [800e6, 900e6, 1000e6]})
+    assert bench.ring_frequencies(ring, 4) == pytest.approx([900e6, 1000e6, 1100e6])
+    with pytest.raises(ValueError, match="band 6"):
+        bench.ring_frequencies(ring, 6)
+
+
+def test_probe_codes_cross_the_next_carry_up_and_back():
+    assert bench.probe_codes(132) == [132] * 5 + [160] * 3 + [159] * 3 + [160] * 2
+    assert bench.probe_codes(448)[5:] == [480] * 3 + [479] * 3 + [480] * 2
+    # no carry above 1023, so the probe takes the one below
+    assert bench.probe_codes(1010)[5:] == [992] * 3 + [991] * 3 + [992] * 2
