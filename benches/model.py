@@ -61,12 +61,13 @@ HOLD_AFTER = 1.5e-9
 READ_MARGIN = 1e-9
 OVERRUN_READ = 5e-9
 # Staircase in window-end time, turned into codes by the step at the lock code:
-# two far-early windows, early stairs closing on lock, then late stairs
+# two far-early windows, early stairs closing on lock, then late stairs. The detector's threshold
+# lies 1 to 5 codes above the held lock, so the stairs there are one code apart.
 FAR_EARLY = 176e-12
 FAR_WINDOWS = 2
-EARLY_STAIRS = (35.2e-12, 26.4e-12, 17.6e-12, 8.8e-12)
+EARLY_STAIRS = (35.2e-12, 26.4e-12, 22.0e-12, 17.6e-12, 13.2e-12, 8.8e-12, 4.4e-12)
 LATE_STAIR = 4.4e-12
-STAIR_WINDOWS = 30
+STAIR_WINDOWS = 33
 # A window whose code moved further than this runs through the DAC's settling after the move
 LARGEST_STEP = 2
 PROBE_ABOVE = 40

@@ -134,12 +134,12 @@ def test_stair_codes():
 
 
 def test_stair_plan_in_codes():
-    # 4.4 ps a code: far-early 40 codes, early stairs 8 to 2 above lock, late stairs of 1
+    # 4.4 ps a code: far-early 40 codes, early stairs 8 to 1 above lock, late stairs of 1
     far, above, late = bench.stair_plan(4.4e-12)
-    assert far == 40 and above == [8, 6, 4, 2] and late == 1
+    assert far == 40 and above == [8, 6, 5, 4, 3, 2, 1] and late == 1
     # a third of the step asks for three times the codes
     far, above, late = bench.stair_plan(4.4e-12 / 3)
-    assert far == 120 and above == [24, 18, 12, 6] and late == 3
+    assert far == 120 and above == [24, 18, 15, 12, 9, 6, 3] and late == 3
     # a step larger than a stair keeps the stairs falling, a code at least apart
     far, above, late = bench.stair_plan(20e-12)
     assert above == [2, 1] and late == 1
