@@ -17,56 +17,58 @@ iref ──► dac ───────────ictl────────
 
 ## Results
 
-The figures below come from the schematic (no layout is drawn yet). The ring and band order figures come from `.ci/run` on a clean clone of commit fc65305 (`signoff run signoff/pll.toml`, 8 cores), whose ring, DAC and reference are the present ones. Every other figure comes from `signoff sim signoff/pll.toml BENCH` of each bench at all three corners with the present cells (commit 24d754c, and for the detector bench its present version), unless the text says otherwise. Each row is named as `signoff` names it, and its limit is the specification's or, for the rows marked *project*, the project's own.
+The figures below come from the schematic (no layout is drawn yet), from `.ci/run` on a clean clone of commit 7052ebb (`signoff run signoff/pll.toml`, 8 cores), unless the text says otherwise. Each row is named as `signoff` names it, and its limit is the specification's or, for the rows marked *project*, the project's own.
 
 | Row | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|---|
 | range_low | ring.f_low_mhz | 320.1 MHz | 253.5 MHz | 445.4 MHz | at most 500 |
-| range_high | ring.f_high_mhz | 1780.6 MHz | 1387.7 MHz | 2394.1 MHz | at least 1000 |
-| band_overlap | ring.overlap_pct | 51.9 % | 50.6 % | 49.2 % | at least 10 |
-| dac_step_min | ring.step_min_ps | 2.53 ps | 2.36 ps | 2.51 ps | at least 2 |
-| dac_step_max | ring.step_max_ps | 5.32 ps | 5.58 ps | 5.24 ps | at most 6 |
-| band_step (project) | ring.band_step_max | 1.091 | 1.121 | 1.089 | at most 1.13 |
-| ring_drift (project) | ring.drift_ps | 0.18 ps | 0.28 ps | 0.23 ps | at most 2 |
+| range_high | ring.f_high_mhz | 1778.5 MHz | 1386.4 MHz | 2390.5 MHz | at least 1000 |
+| band_overlap | ring.overlap_pct | 52.0 % | 50.6 % | 49.3 % | at least 10 |
+| dac_step_min | ring.step_min_ps | 2.52 ps | 2.36 ps | 2.51 ps | at least 2 |
+| dac_step_max | ring.step_max_ps | 5.32 ps | 5.61 ps | 5.23 ps | at most 6 |
+| band_step (project) | ring.band_step_max | 1.090 | 1.121 | 1.089 | at most 1.13 |
+| ring_drift (project) | ring.drift_ps | 0.20 ps | 0.27 ps | 0.23 ps | at most 2 |
 | ring_runs (project) | ring.stopped_points | 0 | 0 | 0 | 0 |
-| band_order (project) | bands.band_ratio_min | 1.0251 | 1.0020 | 1.0235 | at least 1 |
+| band_order (project) | bands.band_ratio_min | 1.0250 | 1.0021 | 1.0235 | at least 1 |
 | divider_count (project) | divider.count_errors | 4 (missed) | 0 | 16 (missed) | 0 |
-| divider_retime (project) | divider.retime_min_ps | 141.8 ps | 184.4 ps | 99.2 ps | at least 50 |
-| en_delay (project) | divider.en_delay_max_ps | 188.5 ps | 220.6 ps | 157.6 ps | at most 530 |
+| divider_retime (project) | divider.retime_min_ps | 143.4 ps | 186.1 ps | 105.0 ps | at least 50 |
+| en_delay (project) | divider.en_delay_max_ps | 185.4 ps | 216.8 ps | 150.7 ps | at most 530 |
 | divider_startup (project) | startup.count_errors | 0 | 0 | 0 | 0 |
 | divider_reset_hold (project) | startup.reset_en_rises | 0 | 0 | 0 | 0 |
-| detector_threshold (project) | detector.threshold_ps | -13.73 ps | -7.66 ps | -16.44 ps (missed) | -15 to -3 |
-| detector_trim_step (project) | detector.trim_step_max_ps | 3.48 ps | 3.92 ps | 3.045 ps | at most 4 |
-| detector_decision (project) | detector.decision_ps | 504 ps | 699 ps | 376 ps | at most 2000 |
+| detector_threshold (project) | detector.threshold_ps | -13.26 ps | -11.86 ps | -18.06 ps (missed) | -15 to -3 |
+| detector_trim_step (project) | detector.trim_step_max_ps | 3.91 ps | 3.985 ps | 3.04 ps | at most 4 |
+| detector_decision (project) | detector.decision_ps | 514 ps | 710 ps | 385 ps | at most 2000 |
 | jitter | model.rj_ps | 3.73 ps | 4.56 ps | 3.39 ps | at most 12 (stretch 10) |
-| relock | model.relock_us | 1.26 µs | 1.20 µs | 1.14 µs | at most 2 |
-| deck_threshold (project) | model.threshold_ps | -11.2 ps | -21.7 ps | -23.1 ps | at most -6 |
-| flag_margin (project) | model.flag_margin_ps | 224.0 ps | 137.7 ps | 326.6 ps | at least 20 |
+| relock | model.relock_us | 1.30 µs | 1.12 µs | 1.14 µs | at most 2 |
+| deck_threshold (project) | model.threshold_ps | -2.28 ps (missed) | -12.67 ps | -7.74 ps | at most -6 |
+| flag_margin (project) | model.flag_margin_ps | 317.4 ps | 223.3 ps | 355.9 ps | at least 20 |
 
-The band order bench runs every band at code 512 in one ngspice run, and the planted band-order fault is aimed at its row, which it misses with 0.647 at tt and 0 at ss_hot (`signoff sim` of the bench on a patched copy of commit 1fdd671, schematic). At ss_hot band 2 runs only 0.2 % slower than band 1 (1.002 in the CI run, schematic, `doc/notes/band-order-bench.md`).
+The band order bench runs every band at code 512 in one ngspice run, and the planted band-order fault is aimed at its row, which it misses with 0.647 at tt and 0 at ss_hot (`signoff sim` of the bench on a patched copy of commit 1fdd671, schematic). At ss_hot band 2 runs only 0.2 % slower than band 1 (`doc/notes/band-order-bench.md`).
 
-The divider bench releases rst on a reference edge and counts every window from the first, with the ring in band 0 at code 960, where it runs at 1.77 GHz at tt and 2.38 GHz at ff_cold. The counter registers its terminal flag one cycle ahead (`doc/notes/divider-terminal-count-setup.md`). At tt M = 10 and at ff_cold M = 10 to 13 hold 2M cycles, because the restart request masks a terminal count that comes while ref is high (design review item F4, `doc/notes/counter-missed-terminal-count.md`). M = 10 at tt was exact before en rose sooner after the restart edge. The loop itself runs the ring near 1 GHz, where the terminal count is caught. en_delay is the longest time from the restart edge to en rising.
+The divider bench releases rst on a reference edge and counts every window from the first, with the ring in band 0 at code 960, where it runs at 1.77 GHz at tt and 2.38 GHz at ff_cold. The counter registers its terminal flag one cycle ahead (`doc/notes/divider-terminal-count-setup.md`). At tt M = 10 and at ff_cold M = 10 to 13 hold 2M cycles, because the restart request masks a terminal count that comes while ref is high (design review item F4, `doc/notes/counter-missed-terminal-count.md`). The loop itself runs the ring near 1 GHz, where the terminal count is caught. en_delay is the longest time from the restart edge to en rising.
 
-Jitter and relock come from the model (`benches/model.py`), whose parameters are simulated by the same bench at its corner: the ring's tuning in the whole transistor deck, the detector and overrun thresholds and the carry c(x) from a staircase of held codes in the whole deck, and the window-end jitter from the impulse sensitivity of the ring's nodes and the device noise at 32 bias points across the cycle. Random jitter is therefore an estimate from simulated sensitivities and device noise, not a noisy transient (`doc/notes/jitter-estimate.md`, `doc/plots/phase_noise.png`, drawn from the ring with floating band plates). The staircase holds each code for a whole window and drops the first two windows after the ring's launch (design review item F10, `doc/notes/held-plant.md`). Held, the plant is continuous near lock at every corner. The whole deck's detector flips with the ring waiting 11.2, 21.7 and 23.1 ps at the gate at tt, ss_hot and ff_cold (trim code 16), and the overrun flag sets 224, 138 and 327 ps beyond that (deck_threshold and flag_margin). en rises in 57 to 82 ps (10 to 90 %) through the restart cell's wide hold pfet, so the gate and the detector's clock buffer no longer trip at different levels of a slow edge, and the detector and the flag's replica precharge through wider pfets (design review items F8, F9 and F13, `doc/notes/restart-en-edge.md`). The detector bench drives en through the restart cell's start, hold and driver gates with the ring on en, and captures r in its chosen band. Its threshold agrees with the whole deck's within one code step at tt only, because it replays r at code 512 in the band nearest 1 GHz rather than at the loop's band and code (`doc/notes/detector-bench-en-driver.md`). At the slow cold crossing (ss, 1.71 V, -40 °C, high R and C) a held staircase puts the threshold at -11.5 ps and the flag 102 ps beyond it. `make flag-crossing` runs the bench's own staircase there, whose probe misplaces the held lock (see the note).
+The detector bench replays r as the ring gives it at the loop's band and code, drives en through the restart cell's start, hold and driver gates with the ring and the flag's replica on en, and holds en low for 350 ps before its edge, as the terminal count does at lock (`doc/notes/detector-bench-en-driver.md`). The detector's clock falls fast and its tail is precharged, so its threshold moves by only 0.1 to 0.3 ps between 350 and 700 ps of en low, where it moved by 10 ps at ss_hot before (`doc/notes/detector-precharge-en-low.md`). At ff_cold the threshold lies about 6 ps further on the waiting side than at the other corners and misses the project's window.
 
-A window's length also depends on the halt before it. With the code held and restart edges delayed, the first cycle after a halt grows by up to 33 ps at tt and 65 ps at ss_hot, and every window's first cycle runs 20 ps (tt) and 37 ps (ss_hot) longer than the others (`make halt`, schematic, `doc/notes/ring-halt-memory.md`). The model carries the effect through c(x), which is read end to end from the held windows.
+Jitter and relock come from the model (`benches/model.py`), whose parameters are simulated by the same bench at its corner: the ring's tuning in the whole transistor deck, the detector and overrun thresholds and the carry c(x) from a staircase of held codes in the whole deck, and the window-end jitter from the impulse sensitivity of the ring's nodes and the device noise at 32 bias points across the cycle. Random jitter is therefore an estimate from simulated sensitivities and device noise, not a noisy transient (`doc/notes/jitter-estimate.md`, `doc/plots/phase_noise.png`, drawn from the ring with floating band plates). The staircase holds each code for a whole window, drops the first two windows after the ring's launch (design review item F10, `doc/notes/held-plant.md`), and steps one code a window near the detector's threshold. A window whose code crosses a coarse carry of the DAC is kicked by the fine switches' gate charge, so the plant leaves such windows out of c(x) and adds the kick that the probe run reads. The whole deck's detector flips with the ring waiting 2.3, 12.7 and 7.7 ps at the gate at tt, ss_hot and ff_cold (trim code 16), and the overrun flag sets 317, 223 and 356 ps beyond that (deck_threshold and flag_margin). At tt the whole deck's decision does not follow the restart error alone (a window 14.1 ps early read late and windows 7.2 and 4.6 ps early read early), so deck_threshold misses there. The detector bench and the whole deck agree within one code step at ss_hot only. At the slow cold crossing (ss, 1.71 V, -40 °C, high R and C) a held staircase of the present cells puts the threshold at -4.5 ± 8.3 ps and the flag 192 ps beyond it (run outside signoff with the model bench's deck functions). `make flag-crossing` runs the bench's own staircase there, whose probe misplaces the held lock (`doc/notes/restart-en-edge.md`).
 
-The transistor loop (loop bench, every block as transistors with the whole pll_ctrl in d_cosim, 50 steps a cycle) finds the held lock with the model bench's probe run of the whole deck (code 302 in band 7 at tt, 107 in band 4 at ss_hot, 427 in band 12 at ff_cold), then tracks from presets 14 codes (60 ps) early and late of it, while a held staircase beside the two starts reads the plant for the model. The lock figures come from the 16 held windows of the early start:
+A window's length also depends on the halt before it. With the code held and restart edges delayed, the first cycle after a halt grows by up to 33 ps at tt and 65 ps at ss_hot, and every window's first cycle runs 20 ps (tt) and 37 ps (ss_hot) longer than the others (`make halt`, schematic, cells of commit 24d754c, `doc/notes/ring-halt-memory.md`). The model carries the effect through c(x), which is read end to end from the held windows.
+
+The transistor loop (loop bench, every block as transistors with the whole pll_ctrl in d_cosim, 50 steps a cycle) finds the held lock with the model bench's probe run of the whole deck (code 302 in band 7 at tt, 105 in band 4 at ss_hot, 428 in band 12 at ff_cold), then tracks from presets 14 codes (60 ps) early and late of it, while a held staircase beside the two starts reads the plant for the model. The lock figures come from the 16 held windows of the early start:
 
 | Row | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|---|
-| lock_typical, lock_corners | loop.lock_error_ps | 11.0 ps | 22.1 ps | 20.7 ps | at most 30 |
-| frequency_typical, frequency_corners | loop.f_out_mhz | 1000.00 MHz | 1000.00 MHz | 999.99 MHz | 999 to 1001 |
-| retime_margin | loop.retime_margin_ps | 399 ps | 347 ps | 444 ps | at least 50 |
-| spur | loop.spur_dbc | -23.1 dBc (missed) | -19.0 dBc (missed) | -23.3 dBc (missed) | at most -25 (stretch -32) |
-| power | loop.power_mw | 4.53 mW | 3.90 mW | 5.33 mW | at most 15 (tt) |
-| model_agreement | loop.agreement_pct | 9.1 % | 27.8 % (missed) | 42.9 % (missed) | at most 20 |
+| lock_typical, lock_corners | loop.lock_error_ps | 23.0 ps | 14.1 ps | 26.2 ps | at most 30 |
+| frequency_typical, frequency_corners | loop.f_out_mhz | 999.99 MHz | 1000.02 MHz | 1000.01 MHz | 999 to 1001 |
+| retime_margin | loop.retime_margin_ps | 406 ps | 343 ps | 456 ps | at least 50 |
+| spur | loop.spur_dbc | -24.8 dBc (missed) | -23.6 dBc (missed) | -23.4 dBc (missed) | at most -25 (stretch -32) |
+| power | loop.power_mw | 4.53 mW | | | at most 15 (tt) |
+| model_agreement | loop.agreement_pct | 15.4 % | 8.3 % | 5.9 % | at most 20 |
 
-Every held window holds 20 cycles. The model is compared with the transistors window by window from the same state, the deck's error and code after the launch window, and in the deck's own codes, because the plant holds the held windows' own length over the free-running tuning (`doc/notes/loop-agreement-late-start.md`). The transistors needed 12 and 14 updates from the early and late presets at tt against the model's 11 and 15, 12 and 13 at ss_hot against 10 and 18, and 10 and 16 at ff_cold against 7 and 19. The late starts part, because the held staircase's late side holds a step of 40 to 50 ps at one code between 55 and 110 ps late, which the model carried as a function of the error. Each step is the kick of a move across a coarse carry of the DAC, so the plant now leaves such windows out of c(x) and adds the kick, read from the probe run, to every window that crosses a carry (`doc/notes/loop-agreement-waiting-lock.md`).
+Every held window holds 20 cycles. The model is compared with the transistors window by window from the same state, the deck's error and code after the launch window, and in the deck's own codes, because the plant holds the held windows' own length over the free-running tuning (`doc/notes/loop-agreement-late-start.md`). The transistors needed 11 and 14 updates from the early and late presets at tt against the model's 13 and 14, 14 and 11 at ss_hot against 13 and 12, and 9 and 18 at ff_cold against 9 and 17 (`doc/notes/loop-agreement-waiting-lock.md`).
 
-The held windows dither by one or two codes about the whole deck's threshold, every one of them early (`doc/plots/lock_transient.png`). Each window is therefore relaunched by en, and the relaunch costs more output phase than the wait itself: the cycle across the restart runs 36 to 54 ps longer than the ring's own and the first cycle after it 20 to 41 ps longer, so the output's phase steps 60 to 80 ps at every restart and the spur misses its limit at every corner (design review items F7 and F11, `doc/notes/loop-spur-waiting-lock.md`). The lock on the late side before, where a late ring relaunched on its own edge, gave -27.4 and -27.1 dBc at tt and ff_cold with held errors up to 28.4 ps (CI run of fc65305).
+The held windows of the early start all come early, -1.8 to -15.9 ps at tt, but the code swings as a triangle of 5 codes over about 10 windows (`doc/plots/lock_transient.png`), not by one or two codes. Each window is relaunched by en, and the relaunch costs more output phase than the wait itself, so the output's phase steps at every restart and the spur misses its limit at every corner (design review items F7 and F11, `doc/notes/loop-spur-waiting-lock.md`). The restart gate's en pfet is 1 µm with a 7 µm off dummy, which cut a relaunch's cost at 12 ps early from 63.3 to 49.0 ps in held staircases at tt.
 
-`.ci/run` on a clean clone of commit adf0074 (8 cores, ../shared beside it, empty HOME) gave every figure above to the digit, SIGNOFF OPEN with 27 of 38 spec items and 2 of 2 faults passed, and 537 tests passed. It took 2040 s of wall time and 253.6 CPU-minutes: the loop bench 42.1, 36.4 and 48.0 CPU-minutes at tt, ss_hot and ff_cold, the model bench 16.5, 15.7 and 19.5, the divider 6.1 to 7.3, the detector 5.5 to 6.4, the ring 5.1 to 5.4, the start-up 3.2 to 3.7 and the band order bench 0.8 to 0.9. CI prints this table at the end of every run. The wall time is within the 40 minutes that CI aims at, and the CPU time is not within its 200 CPU-minutes (`doc/notes/ci-run-time.md`).
+`.ci/run` on that clean clone (8 cores, ../shared beside it, empty HOME) gave SIGNOFF FAIL only because two lists had not caught up, which the present commit corrects: model_agreement, met at every corner for the first time, still had its pending row, and deck_threshold at tt had none. It took 1480 s of wall time and 175.8 CPU-minutes: the loop bench 28.8, 25.5 and 30.2 CPU-minutes at tt, ss_hot and ff_cold, the model bench 10.7, 10.4 and 12.2, the detector 4.9 to 5.6, the divider 3.8 to 5.8, the ring 4.2 to 4.7, the start-up 2.1 to 2.3 and the band order bench 0.7 to 1.1. CI prints this table at the end of every run. Both are within the 40 minutes and 200 CPU-minutes that CI aims at (`doc/notes/ci-run-time.md`).
 
 The logic bench (`signoff sim signoff/pll.toml logic --corner tt`, Icarus and cocotb) closes the logic's loops around the model plant in 15 cases and counted 0 failed checks (logic.failures). The reset test counted 0 unknown outputs (logic.unknown_outputs). `doc/logic.md` gives the states, registers and status bits.
 

@@ -162,3 +162,19 @@ Once the loop locks with the ring waiting, the loop and model benches run at ss_
 | band order | 0.9 | 0.8 | 0.9 |
 
 The figures are CPU-minutes of the ngspice runs. The wall time is within 40 minutes, and the CPU time misses 200 CPU-minutes by about a quarter. The detector bench took 1.5 to 2 CPU-minutes a corner before the ring joined its decks.
+
+## With the finer staircase and the faster detector clock
+
+`.ci/run` on a clean clone of commit 7052ebb (8 cores, the shared documents beside it, empty HOME, CI=true, a machine otherwise running one ngspice run for part of the time) took 1480 s and 175.8 CPU-minutes, 169.3 of them in ngspice:
+
+| Bench | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| loop | 28.8 | 25.5 | 30.2 |
+| model | 10.7 | 10.4 | 12.2 |
+| divider | 3.8 | 3.8 | 5.8 |
+| detector | 5.2 | 4.9 | 5.6 |
+| ring | 4.4 | 4.2 | 4.7 |
+| start-up | 2.1 | 2.3 | 2.2 |
+| band order | 1.1 | 0.7 | 0.7 |
+
+The figures are CPU-minutes of the ngspice runs. Both the wall time and the CPU time are within CI's budget of 40 minutes and 200 CPU-minutes. The work grew since the run of adf0074 (three more early stairs in every staircase, a longer probe run in the model and loop benches, and the detector bench's driver runs), so the drop of about 30 % comes from the load on the machine and the cells, not from less work. The two runs were made on different days, and a loaded machine costs up to three times as much for the same work, so the margin of 24 CPU-minutes is not one to count on.

@@ -97,3 +97,5 @@ The bench now holds en low for 350 ps before the test edge, and the detector's c
 | cal_code | 17 | 15 | 21 |
 | en_rise_ps | 65.1 | 81.3 | 53.6 |
 | en_low_ps | 349.9 | 349.7 | 350.0 |
+
+With the restart gate's en pfet at 1 µm (CI run of commit 7052ebb) en rose in 56.2, 70.9 and 46.0 ps, and the bench gave -13.26, -11.86 and -18.06 ps at tt, ss_hot and ff_cold, against the whole deck's -2.28, -12.67 and -7.74 ps (model bench). They agree within one code step at ss_hot only (`doc/notes/detector-precharge-en-low.md`).

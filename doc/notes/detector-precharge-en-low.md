@@ -46,14 +46,20 @@ The held windows above were also run with the whole deck's default largest step 
 
 ## Results in the whole deck
 
-The model bench's held staircases with these cells (`signoff sim signoff/pll.toml model`, commit 5dec7d7, schematic) put the whole deck's threshold at -5.59, -8.78 and -22.58 ps at tt, ss_hot and ff_cold, against the detector bench's -11.02, -8.82 and -16.26 ps. One code step is 4.4, 3.9 and 3.0 ps there. The two agree at ss_hot, and at tt and ff_cold they part by 5.4 and 6.3 ps. The staircases resolve the threshold only coarsely there:
+The model bench's held staircases with these cells (`signoff sim signoff/pll.toml model`, commit 5dec7d7, schematic) put the whole deck's threshold at -5.59, -8.78 and -22.58 ps at tt, ss_hot and ff_cold, against the detector bench's -11.02, -8.82 and -16.26 ps. One code step is 4.4, 3.9 and 3.0 ps there. The two agreed at ss_hot. At tt and ff_cold they parted by 5.4 and 6.3 ps, but the staircase's early stairs were then two codes apart, and the closest early and late windows lay 4.6 ps (tt) and 10.6 ps (ff_cold) apart.
 
-| Corner | closest early windows | closest late windows |
-|---|---|---|
-| tt | -17.4 ps, then -1.9 ps after a late window | -6.5 ps after an early window, 3.4 ps |
-| ss_hot | -10.7 ps | -6.9 ps |
-| ff_cold | -27.9 ps | -17.3 ps |
+The early stairs are now one code apart near the threshold, and the restart gate's en pfet is 1 µm (Loop: restart spur with the ring waiting at the gate, attempt 3), which speeds en's rise by 8 to 10 ps. With both (commit 7052ebb, the same bench runs one corner at a time):
 
-At tt a window 6.5 ps early read late after an early window, and one 1.9 ps early read early after a late window, so in the whole deck the decision depends on more than the restart error, by at least 4.6 ps. The bench reads no such dependence on the decision before (hysteresis -0.02 ps). The window before also sets the halt and so the r edge that arrives (design review item F11), which the bench's replayed edge, captured after a fresh relaunch, does not carry. At ff_cold the staircase steps 10.6 ps across the threshold, and the bench's -16.3 ps lies 1 ps outside the gap between the closest early and late windows. The overrun flag sets 323, 226 and 360 ps beyond the threshold (flag_margin).
+| Corner | detector bench | whole deck | closest early windows | closest late windows |
+|---|---|---|---|---|
+| tt | -13.26 ps | -2.28 ps | -18.3, -7.2 and -4.6 ps | -14.1 ps (after an early window), 0.1 ps |
+| ss_hot | -11.86 ps | -12.67 ps | -15.9 ps | -9.4 ps |
+| ff_cold | -18.06 ps | -7.74 ps | -9.8 ps | -5.7 ps |
 
-At the slow cold crossing (ss, 1.71 V, -40 °C, high R and C, band 1) a held staircase of codes 259 to 193 (whole deck, default step, run outside signoff with the model bench's deck functions) read early down to -16.8 ps and late from -12.9 ps, so the threshold lies at -14.8 ± 3.9 ps. The last clean window ran 164.1 ps late and the first flagged one 202.8 ps, so the flag sets 198 ps beyond the threshold there, against 102 ps with the cells before.
+The two agree within one code step at ss_hot only. At tt the whole deck's decisions are not a function of the restart error alone: a window 14.1 ps early read late after an early window, while windows 7.2 and 4.6 ps early read early. On the commit before, a window 6.5 ps early read late after an early window and one 1.9 ps early read early after a late one. The bench reads no dependence on the decision before (hysteresis -0.02 to -0.05 ps). At ff_cold the whole deck moved by 15 ps with the narrower en pfet, and the bench by 1.8 ps.
+
+The bench replays r from an ideal source, so the charge that g's fall couples back onto r through the gate's r devices, and the halt of the window before (design review item F11), reach the detector in the whole deck and not on the bench. These were not measured apart. The next step is a bench whose ring runs and arrives at the gate itself, with en swept against it.
+
+At the slow cold crossing (ss, 1.71 V, -40 °C, high R and C, band 1) a held staircase of codes 259 to 193 (whole deck, cells of commit 5dec7d7, default step, two-code early stairs, run outside signoff with the model bench's deck functions) read early down to -16.8 ps and late from -12.9 ps, so the threshold lies at -14.8 ± 3.9 ps. The last clean window ran 164.1 ps late and the first flagged one 202.8 ps, so the flag sets 198 ps beyond the threshold there, against 102 ps with the cells before.
+
+With the cells of commit 7052ebb the same staircase (codes 259 to 185, one code a window below 231) read early down to -8.7 ps and late from 4.5 ps. The window after the 19-code move at its start read late at -0.35 ps, so the threshold lies at -4.5 ± 8.3 ps there. The last clean window ran 166.1 ps late and the first flagged one 209.7 ps, so the flag sets 192 ps beyond the threshold.

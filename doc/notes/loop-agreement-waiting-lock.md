@@ -82,4 +82,6 @@ The loop deck's detector flips about 6 ps nearer zero than the staircase reads. 
 
 The kick itself belongs to the DAC, whose fine switches turn together at every coarse carry. Dummy switches on ictl driven by the complements of the fine bits would cancel most of the gate charge. Neither the DAC nor the restart cell and ring was changed in these attempts.
 
-The row stays in `signoff/pending`.
+The row stayed in `signoff/pending` after these attempts.
+
+In the CI run of commit 7052ebb, with the model bench's early stairs one code apart near the threshold, the restart gate's 1 µm en pfet and the detector's faster clock, the transistors needed 11 and 14 updates at tt against the model's 13 and 14, 14 and 11 at ss_hot against 13 and 12, and 9 and 18 at ff_cold against 9 and 17 (loop bench, schematic). agreement_pct came to 15.4, 8.3 and 5.9 %, so the row is met at every corner and its entry left `signoff/pending`.

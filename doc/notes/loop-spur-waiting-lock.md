@@ -49,3 +49,5 @@ The updates to the turn were 13 and 15 at tt against the model's 11 and 16, 12 a
 The same 1 µm pfet without the dummy ran the ring 1.1 % faster (985.0 ps at code 304), and cut the relaunch by as much in the held staircases (49.4 ps at 12 ps early). The held lock then moved to code 249, and in the loop bench the early start dithered between codes 255 and 256 with errors of +11 and -36 ps, which missed lock_error (36.0 ps) and agreement (100 %) while the spur read -30.2 dBc. In its held staircase the first window after the code stepped from 258 to 255 came 54 ps later than the last of the three windows at 255, where no other code step of the run moved a first window by more than 13 ps. The DAC's carry into bit 8 therefore lengthens the window in which it happens. The steps on the late side of the held staircases (Loop: model agreement with the ring waiting at the gate) lie at codes 288 to 287, 96 to 95 and 416 to 415, each a carry into bit 5, and the staircases of the loop bench runs above again stepped 51 ps from 288 to 287 at tt, 52 ps from 96 to 95 at ss_hot and 44 ps from 416 to 415 at ff_cold. This suggests the same effect, which was not checked further.
 
 The repair belongs to design review items F7 and F11: null the relaunch's phase step in the gate or the ring (for example keep the starved and stacked nodes from charging while the ring waits), or set the trim target from the measured output step. Of the 49 ps that a relaunch 12 ps early still costs after attempt 3, 12 ps is the wait itself. The rest goes with g's remaining 0.07 V above its own swing and with r, which stands at 1.71 V after the wait against 1.66 V in other cycles, and it was not split further. The spur row stays in `signoff/pending`.
+
+In the CI run of commit 7052ebb, with attempt 3 and the detector's faster clock (Detector: threshold set by en's low time), the spur read -24.82, -23.59 and -23.38 dBc at tt, ss_hot and ff_cold, and the lock error 23.0, 14.1 and 26.2 ps (loop bench, schematic). The row stays in `signoff/pending` after its three attempts.
