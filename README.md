@@ -68,7 +68,7 @@ Every held window holds 20 cycles. The model is compared with the transistors wi
 
 The held windows of the early start all come early, -1.8 to -15.9 ps at tt, but the code swings as a triangle of 5 codes over about 10 windows (`doc/plots/lock_transient.png`), not by one or two codes. Each window is relaunched by en, and the relaunch costs more output phase than the wait itself, so the output's phase steps at every restart and the spur misses its limit at every corner (design review items F7 and F11, `doc/notes/loop-spur-waiting-lock.md`). The restart gate's en pfet is 1 µm with a 7 µm off dummy, which cut a relaunch's cost at 12 ps early from 63.3 to 49.0 ps in held staircases at tt.
 
-`.ci/run` on that clean clone (8 cores, ../shared beside it, empty HOME) gave SIGNOFF FAIL only because two lists had not caught up, which the present commit corrects: model_agreement, met at every corner for the first time, still had its pending row, and deck_threshold at tt had none. It took 1480 s of wall time and 175.8 CPU-minutes: the loop bench 28.8, 25.5 and 30.2 CPU-minutes at tt, ss_hot and ff_cold, the model bench 10.7, 10.4 and 12.2, the detector 4.9 to 5.6, the divider 3.8 to 5.8, the ring 4.2 to 4.7, the start-up 2.1 to 2.3 and the band order bench 0.7 to 1.1. CI prints this table at the end of every run. Both are within the 40 minutes and 200 CPU-minutes that CI aims at (`doc/notes/ci-run-time.md`).
+`.ci/run` on a clean clone of commit 6d5dee5 (8 cores, ../shared beside it, empty HOME) gave every figure above to the digit, SIGNOFF OPEN with 27 of 38 spec items and 2 of 2 faults passed, and 549 tests passed. It took 1203 s of wall time and 145.6 CPU-minutes: the loop bench 19.3, 17.1 and 21.7 CPU-minutes at tt, ss_hot and ff_cold, the model bench 9.7, 9.5 and 11.0, the detector 5.3 to 6.4, the ring 4.4 to 4.8, the divider 3.5 to 3.8, the start-up 2.1 to 2.4 and the band order bench 0.7 to 0.8. CI prints this table at the end of every run. Both are within the 40 minutes and 200 CPU-minutes that CI aims at (`doc/notes/ci-run-time.md`). The run of 7052ebb, with the same figures, took 1480 s and 175.8 CPU-minutes and ended SIGNOFF FAIL, because model_agreement, met at every corner for the first time, still had its pending row and deck_threshold at tt had none.
 
 The logic bench (`signoff sim signoff/pll.toml logic --corner tt`, Icarus and cocotb) closes the logic's loops around the model plant in 15 cases and counted 0 failed checks (logic.failures). The reset test counted 0 unknown outputs (logic.unknown_outputs). `doc/logic.md` gives the states, registers and status bits.
 
