@@ -63,3 +63,20 @@ The bench replays r from an ideal source, so the charge that g's fall couples ba
 At the slow cold crossing (ss, 1.71 V, -40 °C, high R and C, band 1) a held staircase of codes 259 to 193 (whole deck, cells of commit 5dec7d7, default step, two-code early stairs, run outside signoff with the model bench's deck functions) read early down to -16.8 ps and late from -12.9 ps, so the threshold lies at -14.8 ± 3.9 ps. The last clean window ran 164.1 ps late and the first flagged one 202.8 ps, so the flag sets 198 ps beyond the threshold there, against 102 ps with the cells before.
 
 With the cells of commit 7052ebb the same staircase (codes 259 to 185, one code a window below 231) read early down to -8.7 ps and late from 4.5 ps. The window after the 19-code move at its start read late at -0.35 ps, so the threshold lies at -4.5 ± 8.3 ps there. The last clean window ran 166.1 ps late and the first flagged one 209.7 ps, so the flag sets 192 ps beyond the threshold.
+
+## Held codes near the threshold
+
+To see whether the whole deck's decision follows the restart error alone, codes near the threshold were held for three windows each (whole deck, default step, cells of commit 7052ebb, run outside signoff with the model bench's deck functions, the first two windows after the launch dropped):
+
+| Corner | code | windows (restart error, decision) |
+|---|---|---|
+| tt | 305 | -18.3 e, -16.3 e, -17.1 e |
+| tt | 304 | -14.0 l, -11.9 l, -11.4 l |
+| tt | 303 | -6.6 e, -7.7 e, -7.5 e |
+| tt | 302 | -4.3 e, -2.1 l, -2.4 l |
+| ff_cold | 432 | -24.4 e, -22.4 e, -23.0 e |
+| ff_cold | 431 | -16.1 l, -17.5 e, -18.5 e |
+| ff_cold | 430 | -14.3 e, -13.3 l, -13.1 l |
+| ff_cold | 429 | -11.6 e, -7.7 l, -8.0 l |
+
+At tt every window at code 304 read late at -11.4 to -14.0 ps, and every one at code 303 early at -6.6 to -7.7 ps, so the threshold there moves by at least 7 ps with one code (fine code 16 against 15). At ff_cold the first window after each one-code move read the other way from the two after it, so the decision there also depends on the move before. The detector bench holds ictl and r fixed and sees neither. What in the DAC's state reaches the decision was not traced. The staircase's single threshold is therefore a cut through this spread, which is why deck_threshold reads -2.28 ps at tt.
