@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 from benches.common import (LOAD_G, TARGET, BenchError, bits, environment_from, includes, logger,  # noqa: E402
                             operating_point, printed, report, run, run_bench)
 from model import measure  # noqa: E402
-from model.tuning import TOP_CODE, code_for  # noqa: E402
+from model.tuning import code_for, frequency_at  # noqa: E402
 
 CODES = 32
 MID_TRIM = 16
@@ -171,9 +171,7 @@ def aimed_code(fit, currents, code, period):
     The ring deck's fit gives the frequency at each code, and this deck's
     loads are taken to scale it by the same factor at every code nearby.
     """
-    low, high = currents[0][0], currents[TOP_CODE][0]
-    fitted = np.exp(fit(np.log(low + (high - low) * code / TOP_CODE)))
-    return code_for(fit, currents, TARGET * fitted * period)
+    return code_for(fit, currents, TARGET * frequency_at(fit, currents, code) * period)
 
 
 def capture_at(environment, band, code):
@@ -566,7 +564,7 @@ def driver_lines(environment, timeline):
                   f"meas tran te when v(en)={vdd / 2:.4g} rise=1 {release}",
                   f"meas tran t10 when v(en)={0.1 * vdd:.4g} rise=1 {release}",
                   f"meas tran t90 when v(en)={0.9 * vdd:.4g} rise=1 {release}",
-                  f"meas tran hold find v(holdb) at={timeline['test'] - MID_GUESS - EN_LOW - TCQ_EDGE / 2:.4e}",
+                  f"meas tran hold find v(holdb) when v(tcq)={0.1 * vdd:.4g} rise=1 {release}",
                   f"meas tran tf when v(en)={vdd / 2:.4g} fall=1 {release}",
                   f"meas tran tq when v(tcq)={vdd / 2:.4g} rise=1 {release}",
                   'echo "driver $&tb $&te $&t10 $&t90 $&hold $&tf $&tq"',

@@ -6,9 +6,9 @@ BANDS = 32
 TOP_CODE = 1023
 MID_CODE = 512
 FIT_CODES = [0, 341, 682, 1023]
-CARRIES = [(32 * k - 1, 32 * k) for k in range(1, 32)]
 # The DAC's fine bits split one coarse unit 32 ways
 FINE_CODES = 32
+CARRIES = [(FINE_CODES * k - 1, FINE_CODES * k) for k in range(1, (TOP_CODE + 1) // FINE_CODES)]
 END_STEPS = [(0, 1), (1022, 1023)]
 WINDOW = 20e-9
 TARGET = 1000e6
@@ -85,11 +85,15 @@ def band_step(frequencies, bands=range(BANDS)):
                for band, next_band in zip(bands, bands[1:]) for code in FIT_CODES)
 
 
+def frequency_at(fit, currents, codes):
+    """Fitted frequency of a band at codes, taking I linear in code between the ends."""
+    low, high = currents[0][0], currents[TOP_CODE][0]
+    return np.exp(fit(np.log(low + (high - low) * np.asarray(codes) / TOP_CODE)))
+
+
 def code_for(fit, currents, frequency):
     """Code whose current gives frequency in a band, taking I linear in code between the ends."""
-    low, high = currents[0][0], currents[TOP_CODE][0]
-    codes = np.arange(TOP_CODE + 1)
-    predicted = np.exp(fit(np.log(low + (high - low) * codes / TOP_CODE)))
+    predicted = frequency_at(fit, currents, np.arange(TOP_CODE + 1))
     return int(np.argmin(np.abs(predicted - frequency)))
 
 

@@ -3,7 +3,7 @@
 import numpy as np
 
 from model import measure
-from model.tuning import FINE_CODES, crosses_carry  # noqa: F401
+from model.tuning import crosses_carry
 
 WINDOW = 20e-9
 FIRST_RESTART = 30e-9

@@ -36,6 +36,16 @@ def linear_currents(lsb=50e-9, base=100e-6, bad=None):
     return table
 
 
+
+# fitted frequency and code
+def test_frequency_at_and_code_for_invert_each_other():
+    # f = I^0.5 with I = 100 uA + 50 nA a code: code 420 gives sqrt(121 uA)
+    fit = power_law_fits(0.5)[0]
+    currents = linear_currents()
+    assert tuning.frequency_at(fit, currents, 420) == pytest.approx(np.sqrt(121e-6), rel=1e-6)
+    assert tuning.frequency_at(fit, currents, [0, 420])[0] == pytest.approx(np.sqrt(100e-6), rel=1e-6)
+    assert tuning.code_for(fit, currents, np.sqrt(121e-6)) == 420
+
 # window-end move
 
 def test_window_move_known_answer():
