@@ -180,3 +180,5 @@ The figures are CPU-minutes of the ngspice runs. The wall time is within 40 minu
 The figures are CPU-minutes of the ngspice runs. Both the wall time and the CPU time are within CI's budget of 40 minutes and 200 CPU-minutes. The work grew since the run of adf0074 (three more early stairs in every staircase, a longer probe run in the model and loop benches, and the detector bench's driver runs), so the drop of about 30 % comes from the load on the machine and the cells, not from less work. The two runs were made on different days, and a loaded machine costs up to three times as much for the same work, so the margin of 24 CPU-minutes is not one to count on.
 
 The next run, on a clean clone of commit 6d5dee5 (documents and the pending list changed, the same benches), took 1203 s and 145.6 CPU-minutes on a quiet machine, 139.6 of them in ngspice: the loop bench 19.3, 17.1 and 21.7 CPU-minutes at tt, ss_hot and ff_cold, the model bench 9.7, 9.5 and 11.0, the detector 5.8, 5.3 and 6.4, the ring 4.8, 4.4 and 4.7, the divider 3.7, 3.5 and 3.8, the start-up 2.1, 2.1 and 2.4 and the band order bench 0.8, 0.7 and 0.8. The same work thus took 17 % less CPU time than in the run before, which shared the machine with one ngspice run, so the budget's row has left `signoff/pending`.
+
+A run on a clean clone of commit 0f8a693 (the fitted frequency shared between the tuning code and the detector bench, holdb read where tcq rises) gave the same figures, 550 tests passed and SIGNOFF OPEN, in 1081 s and 128.8 CPU-minutes on a quiet machine.

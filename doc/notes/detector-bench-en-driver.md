@@ -84,7 +84,7 @@ The bench and the whole deck agree within one code step (4.4 ps) at tt only, and
 
 The bench now takes the band and code at which the ring deck runs the ring at 1 GHz (the operating point that the loop and model benches start from), captures r there with the gate's 12 fF and 3 fF loads on g, and moves the code until the captured period is within 5 % of 1 ns. The capture without the g load ran 15 % fast (0.849 ns at band 4, code 197, ss_hot), and with it 0.967 ns. The codes that the bench settles on are 264 (band 7), 50 (band 4) and 395 (band 12) at tt, ss_hot and ff_cold, where the whole deck locks near codes 220, 107 and 427 in the same bands. The ring deck, the detector bench and the whole deck load the ring differently, so one code gives slightly different periods in each.
 
-With that change alone (`signoff sim signoff/pll.toml detector`, cells of commit e0ed001, schematic) the bench gave -13.3, -11.5 and -17.4 ps at tt, ss_hot and ff_cold, against the whole deck's -11.2, -21.7 and -23.1 ps. The replayed r edge matched the whole deck's within 10 mV over the 140 ps after its 50 % point at ss_hot, and en rose in 75 ps in both. What still differed was en's low time before the test edge, about 1.1 ns on the bench and 344 to 366 ps in the loop, which moved the threshold by 10 ps at ss_hot (`doc/notes/detector-precharge-en-low.md`). With 350 to 370 ps of en low the code-16 deck gave -15.4, -21.0 and -18.5 ps with those cells.
+With that change alone (`signoff sim signoff/pll.toml detector`, cells of commit e0ed001, schematic) the bench gave -13.3, -11.5 and -17.4 ps at tt, ss_hot and ff_cold, against the whole deck's -11.2, -21.7 and -23.1 ps. The replayed r edge matched the whole deck's within 10 mV over the 140 ps after its 50 % point at ss_hot, and en rose in 75 ps in both. What still differed was en's low time before the test edge, about 1.1 ns on the bench and 344 to 366 ps in the loop, which moved the threshold by 10 ps at ss_hot (`doc/notes/detector-precharge-en-low.md`). With 350 to 370 ps of en low the code-16 deck gave -15.4, -21.0 and -18.5 ps with those cells (runs outside signoff with the bench's decks, schematic).
 
 The bench now holds en low for 350 ps before the test edge, and the detector's clock falls fast enough that the threshold hardly depends on it. With the cells of commit 5dec7d7 (`signoff sim signoff/pll.toml detector`, schematic):
 

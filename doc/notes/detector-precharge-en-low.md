@@ -23,7 +23,7 @@ The sampling clock fell slowly. en's fall reached enb through a 1 um pfet that d
 
 The clock buffer's first pfet is 3 um and clk's pulldown 3.5 um, so clk falls within a few tens of ps. The first nfet went from 0.5 to 0.75 um to keep the rise, which times the sample, near its old delay. A 0.84 um pfet precharges the tail. The faster sample moved the threshold about 20 ps towards late, and a seventh always-on unit on the data path brought it back. The overrun flag's replica of the clock buffer in the restart cell follows the same widths at 0.84 of them.
 
-Variants tried in the same decks at ss_hot (thresholds from early, en low 250, 370 and 700 ps):
+Variants tried in the same decks at ss_hot (runs outside signoff, schematic, thresholds from early, en low 250, 370 and 700 ps):
 
 | Variant | 250 ps | 370 ps | 700 ps |
 |---|---|---|---|
