@@ -15,7 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import measure
+from model import measure, windows
 from model.tuning import (BANDS, FIT_CODES, MID_CODE, TARGET, code_gain, expected_periods, gain_fits, live_bands,
                           pick_1ghz)
 
@@ -646,9 +646,63 @@ FREERUN_START = 1e-9
 # so the first restart is the one at 32 ns
 WHOLE_RESET = 12.4e-9
 
+# Fine steps through the restart gate. At 50 steps a cycle the whole deck's decision did not
+# follow its own restart error: at tt windows 11 to 14 ps early read late and windows 7 ps
+# early read early, and the cut between early and late lay 8 ps from where a deck with
+# 5 ps steps throughout put it (doc/notes/whole-deck-gate-step.md). Breakpoints every
+# GATE_STEP from GATE_FROM to GATE_UNTIL after each restart's reference source edge make
+# ngspice step finely where the ring meets en, the detector samples and the ring relaunches,
+# and leave the rest of the window at 50 steps a cycle. Both the sources' decks (rst at
+# WHOLE_RESET) and the loop's (the logic's reset) restart at the odd reference edges,
+# 12 ns and every 20 ns on; check_gate_steps fails a run whose restarts fell elsewhere.
+FIRST_RESTART_EDGE = 12e-9
+RESTART_PERIOD = 20e-9
+GATE_STEP = 4e-12
+GATE_FROM = 0.1e-9
+GATE_UNTIL = 0.9e-9
+# the restart edge at the reference's pin comes this soon after the region opens, at most
+GATE_REACH = 0.3e-9
+
+
+def gate_steps(stop, first=FIRST_RESTART_EDGE, period=RESTART_PERIOD):
+    """Deck lines of a source whose corners are breakpoints every GATE_STEP through each restart.
+
+    The source drives a resistor alone, so it adds breakpoints and nothing
+    else. Its level alternates so that no two corners are alike.
+    """
+    if not stop > first + GATE_FROM:
+        raise ValueError(f"a run that stops at {stop!r} s reaches no restart edge")
+    count = int(round((GATE_UNTIL - GATE_FROM) / GATE_STEP))
+    points = ["0 0"]
+    edge = first
+    while edge + GATE_FROM < stop:
+        for k in range(count + 1):
+            when = edge + GATE_FROM + k * GATE_STEP
+            if when >= stop:
+                break
+            points.append(f"{when:.10g} {len(points) % 2}")
+        edge += period
+    return [f"* Breakpoints every {GATE_STEP * 1e12:.0f} ps through each restart (fine steps at the gate)",
+            f"vgatestep gatestep 0 pwl({' '.join(points)})",
+            "rgatestep gatestep 0 1meg"]
+
+
+def check_gate_steps(restarts, first=FIRST_RESTART_EDGE, period=RESTART_PERIOD):
+    """Fail when a restart edge did not fall early in a fine-step region of gate_steps."""
+    restarts = np.asarray(restarts, dtype=float)
+    if not len(restarts):
+        raise BenchError("no restart edge to check against the fine-step regions")
+    opened = first + np.round((restarts - first) / period) * period + GATE_FROM
+    late = restarts - opened
+    outside = (late < 0) | (late > GATE_REACH)
+    if outside.any():
+        raise BenchError(f"restart edge at {restarts[outside][0] * 1e9:.3f} ns lies "
+                         f"{late[outside][0] * 1e12:.0f} ps from its fine-step region's opening, "
+                         f"outside 0 to {GATE_REACH * 1e12:.0f} ps")
+
 
 def whole_deck(environment, title, band, trim, schedule, stop, freerun=False, probes=WHOLE_PROBES, name="whole",
-               reference=REFERENCE, ratio=20, until=None, step=None):
+               reference=REFERENCE, ratio=20, until=None, step=None, gate=None):
     """The whole transistor deck with the logic replaced by sources.
 
     schedule lists (time, code) changes of the DAC code, the first at 0.
@@ -658,7 +712,11 @@ def whole_deck(environment, title, band, trim, schedule, stop, freerun=False, pr
     until is (condition, not_before, after): the run ends after seconds past
     the first time from not_before on that the ngspice condition holds, or
     at stop. step is the largest time step, STEPS_PER_CYCLE a ns unless given.
+    gate adds the fine steps of gate_steps through each restart; unless
+    given, it holds for the standard reference with the ring not free.
     """
+    if gate is None:
+        gate = reference == REFERENCE and not freerun
     vdd = environment["vdd"]
     step = step or 1e-9 / STEPS_PER_CYCLE
     edge = 50e-12
@@ -717,6 +775,7 @@ def whole_deck(environment, title, band, trim, schedule, stop, freerun=False, pr
               *[f"x{pin}load {pin} 0 0 vdd vdd {pin}_load sky130_fd_sc_hd__buf_1"
                 for pin in ("early", "overrun", "phase", "count")],
               "",
+              *(gate_steps(stop) if gate else []),
               ".options method=trap klu",
               ".control",
               "set num_threads=1",
@@ -766,9 +825,15 @@ def resume_lines(until, stop):
 
 
 def run_whole(environment, name, text):
-    """Run a whole deck written by whole_deck and return its wrdata columns."""
+    """Run a whole deck written by whole_deck and return its wrdata columns.
+
+    A deck with the gate's fine steps fails when a restart edge fell outside them.
+    """
     run(environment, name, text)
-    return measure.read_wrdata(environment["dir"] / f"{name}.txt")
+    data = measure.read_wrdata(environment["dir"] / f"{name}.txt")
+    if "vgatestep" in text:
+        check_gate_steps(windows.restart_edges(data, environment["vdd"], tail=0)[0])
+    return data
 
 
 FREERUN_SKIP = 4

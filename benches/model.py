@@ -431,6 +431,8 @@ xctrl vdd 0 ref rst_n early overrun phase count {dac_pins} {band_pins} {trim_pin
 xpll vdd 0 ref out early overrun phase count {dac_pins} {band_pins} {trim_pins} cal freerun {ratio_pins} enb rst pll
 cload out 0 0.5p
 
+{chr(10).join(common.gate_steps(stop))}
+
 * KLU halves the matrix solve time and changes no time point (doc/notes/loop-run-time.md)
 .options method=trap klu
 .control
@@ -572,6 +574,8 @@ def run_loop(environment, point, ring, band):
 
     # Measure the held windows of the early start, and the recovery of both
     runs = {start: measure.read_wrdata(folder / f"loop_{start}.txt") for start in presets}
+    for run in runs.values():
+        common.check_gate_steps(windows.restart_edges(run, environment["vdd"], tail=0)[0])
     results = {"early": analyse(runs["early"], environment["vdd"])}
     results["late"] = (None, recovery(runs["late"], environment["vdd"], +1)[0])
     figures, _ = results["early"]

@@ -5,10 +5,12 @@
 * clk must fall fast when en falls, because the trim bank's charge held it near 0.4 V for
 * 200 ps at ss_hot with a 1 um pfet and a 1.75 um pulldown here. The precharge then came
 * late, and the threshold read -21 ps after 370 ps of en low and -11 ps after 700 ps at
-* ss_hot. The wide pfet and pulldown do the fall. The nfet is sized with them for the rise,
-* which times the sample (doc/notes/detector-precharge-en-low.md).
+* ss_hot. The wide pfet and pulldown do the fall. The nfet times the sample on en's rise
+* (doc/notes/detector-precharge-en-low.md). At 0.85 um a sooner sample moves ss_hot about
+* twice as far to the waiting side as ff_cold, which with lighter data units below brings
+* the three corners within 2.2 ps of each other (doc/notes/detector-corner-spread.md).
 XMpc1 enb en vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMnc1 enb en vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+XMnc1 enb en vss vss sky130_fd_pr__nfet_01v8 w=0.85 l=0.15 ad=0.2465 as=0.2465 pd=2.28 ps=2.28
 XMpc2 clk enb vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
 XMnc2 clk enb vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
 
@@ -44,15 +46,15 @@ XMnb1 x r nb vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 
 XMnb2 nb ein vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * Data delay matched to the clock buffer
-* Always-on trim-type units on xd make the data path slower than the clock at code 16,
-* so the ring must wait at the gate before it reads early. With the faster clock fall,
-* seven units and the small one put the threshold at -11.7, -9.4 and -17.2 ps at tt,
-* ss_hot and ff_cold after 350 ps of en low. Each unit moves it about 11 ps at ss_hot,
-* and the small one, its switch drain doing most of it, about 7 ps.
+* Always-on units on xd make the data path slower than the clock at code 16, so the ring
+* must wait at the gate before it reads early. Seven units of 0.57 um and the small one put
+* the threshold at -10.6, -12.2 and -12.4 ps at tt, ss_hot and ff_cold on the detector
+* bench; each 0.05 um of unit width moves every corner about 2 ps. The small one, its
+* switch drain doing most of it, moves the threshold about 7 ps.
 XMpd2 xd x vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
 XMnd2 xd x vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
 XMfsw xd vdd fct vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=7
-XMfct vss fct vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.3 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=7
+XMfct vss fct vss vss sky130_fd_pr__nfet_01v8 w=0.57 l=0.3 ad=0.1653 as=0.1653 pd=1.72 ps=1.72 m=7
 XMhsw xd vdd hct vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMhct vss hct vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 

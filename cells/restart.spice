@@ -155,7 +155,7 @@ XMn2 m1 b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=
 * detector clock buffer at 0.84 of its widths, loaded as the detector's clock at trim code 16
 * The fast clock fall follows the detector's, so that ready still tracks its precharge.
 XMpc1 enr en vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-XMnc1 enr en vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
+XMnc1 enr en vss vss sky130_fd_pr__nfet_01v8 w=0.71 l=0.15 ad=0.2059 as=0.2059 pd=2 ps=2
 XMpc2 clkr enr vdd vdd sky130_fd_pr__pfet_01v8 w=2.94 l=0.15 ad=0.8526 as=0.8526 pd=6.46 ps=6.46
 XMnc2 clkr enr vss vss sky130_fd_pr__nfet_01v8 w=2.94 l=0.15 ad=0.8526 as=0.8526 pd=6.46 ps=6.46
 XMcl vss clkr vss vss sky130_fd_pr__nfet_01v8 w=0.95 l=0.3 ad=0.2755 as=0.2755 pd=2.48 ps=2.48 m=16

@@ -180,6 +180,48 @@ def test_whole_deck_code_bits(tmp_path):
     assert "vfreerunsrc freerunsrc 0 0" in deck
 
 
+def gate_times(deck):
+    line = next(line for line in deck.splitlines() if line.startswith("vgatestep"))
+    values = line[line.index("pwl(") + 4:-1].split()
+    return np.array([float(value) for value in values[0::2]]), np.array([float(value) for value in values[1::2]])
+
+
+def test_gate_steps_cover_each_restart_and_nothing_else():
+    times, levels = gate_times("\n".join(common.gate_steps(52.5 * NS)))
+    assert times[0] == 0
+    # regions from 0.1 to 0.9 ns after the reference edges at 12 and 32 ns, then 52 ns up to the stop
+    first = times[1:202]
+    assert first[0] == pytest.approx(12.1 * NS) and first[-1] == pytest.approx(12.9 * NS)
+    assert np.diff(first) == pytest.approx(np.full(200, 4 * PS))
+    assert times[202] == pytest.approx(32.1 * NS) and times[402] == pytest.approx(32.9 * NS)
+    assert times[403] == pytest.approx(52.1 * NS) and times[-1] < 52.5 * NS
+    assert not np.any((times > 13 * NS) & (times < 32 * NS))
+    assert np.all(np.diff(times) > 0) and np.all(levels[1:] != levels[:-1])
+    with pytest.raises(ValueError):
+        common.gate_steps(12.05 * NS)
+
+
+def test_whole_deck_gate_steps_only_at_the_standard_reference():
+    environment = {"vdd": 1.8, "header": "h.spice", "netlist": "n.spice"}
+    assert "vgatestep" in common.whole_deck(environment, "test", 3, 16, [(0, 513)], 100 * NS)
+    assert "vgatestep" not in common.whole_deck(environment, "test", 3, 16, [(0, 513)], 100 * NS, freerun=True)
+    assert "vgatestep" not in common.whole_deck(environment, "test", 3, 16, [(0, 513)], 100 * NS,
+                                                reference="pwl(0 0 1n {vdd})")
+    assert "vgatestep" not in common.whole_deck(environment, "test", 3, 16, [(0, 513)], 100 * NS, gate=False)
+
+
+def test_check_gate_steps_fails_a_restart_outside_its_region():
+    common.check_gate_steps([32.137 * NS, 52.14 * NS, 72.1 * NS, 92.39 * NS])
+    with pytest.raises(common.BenchError, match="52.050 ns"):
+        common.check_gate_steps([32.137 * NS, 52.05 * NS])
+    with pytest.raises(common.BenchError, match="42.137 ns"):
+        common.check_gate_steps([42.137 * NS])
+    with pytest.raises(common.BenchError, match="52.450 ns"):
+        common.check_gate_steps([32.137 * NS, 52.45 * NS])
+    with pytest.raises(common.BenchError):
+        common.check_gate_steps([])
+
+
 # Relock band
 
 def test_relock_band_needs_both_frequencies():

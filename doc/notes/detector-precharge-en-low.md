@@ -42,7 +42,7 @@ The detector bench now drops en 350 ps before the test edge at the pin. A driver
 
 ## Step size of the whole deck
 
-The held windows above were also run with the whole deck's default largest step (20 ps) and the same codes. The windows then ran 24 ps (ff_cold) to 31 to 38 ps (ss_hot) longer than with a 2 ps step, so a given code gave a restart error that much later. The decisions about the threshold agreed within the resolution of those runs (at ff_cold early at -26.8 ps and late at -14.0 ps with 2 ps, early at -27.1 ps and late at -17.6 ps with 20 ps). The model and loop benches keep the default step, and this offset is not corrected in them.
+The held windows above were also run with the whole deck's default largest step (20 ps) and the same codes. The windows then ran 24 ps (ff_cold) to 31 to 38 ps (ss_hot) longer than with a 2 ps step, so a given code gave a restart error that much later. The decisions about the threshold agreed within the resolution of those runs (at ff_cold early at -26.8 ps and late at -14.0 ps with 2 ps, early at -27.1 ps and late at -17.6 ps with 20 ps). The model and loop benches then kept the default step. The decisions at ff_cold quoted here were later found to depend on the step as well; the whole deck now steps finely at the gate (Whole deck: the detector's decision at 50 steps a cycle).
 
 ## Results in the whole deck
 
@@ -79,4 +79,4 @@ To see whether the whole deck's decision follows the restart error alone, codes 
 | ff_cold | 430 | -14.3 e, -13.3 l, -13.1 l |
 | ff_cold | 429 | -11.6 e, -7.7 l, -8.0 l |
 
-At tt every window at code 304 read late at -11.4 to -14.0 ps, and every one at code 303 early at -6.6 to -7.7 ps, so the threshold there moves by at least 7 ps with one code (fine code 16 against 15). At ff_cold the first window after each one-code move read the other way from the two after it, so the decision there also depends on the move before. The detector bench holds ictl and r fixed and sees neither. What in the DAC's state reaches the decision was not traced. The staircase's single threshold is therefore a cut through this spread, which is why deck_threshold reads -2.28 ps at tt.
+At tt every window at code 304 read late at -11.4 to -14.0 ps, and every one at code 303 early at -6.6 to -7.7 ps, so the threshold there moves by at least 7 ps with one code (fine code 16 against 15). At ff_cold the first window after each one-code move read the other way from the two after it, so the decision there also depends on the move before. The detector bench holds ictl and r fixed and sees neither. The staircase's single threshold was therefore a cut through this spread, which is why deck_threshold read -2.28 ps at tt. The cause was not the DAC's state but the deck's 20 ps step: with fine steps at the gate the same held codes read early and late in order of restart error at every corner, and the whole deck agrees with the detector bench within one code step (Whole deck: the detector's decision at 50 steps a cycle).
