@@ -1,0 +1,25 @@
+# Loop: the model turns two windows sooner than the transistors
+
+## Symptom
+
+With the whole deck stepping finely at the gate and the detector's corners within 2 ps of each other (`signoff sim signoff/pll.toml loop`, commit 2e5da83, schematic), model_agreement read 18.2, 16.7 and 22.2 % at tt, ss_hot and ff_cold, against 15.4, 8.3 and 5.9 % in the CI run of commit 7052ebb. From the early preset the transistors took 13, 14 and 11 updates to the turn against the model's 11, 12 and 9; from the late preset 14, 11 and 16 against 15, 12 and 18. The row misses at ff_cold.
+
+## What was measured
+
+The model's plant is the ring's free-running tuning with the held staircase's lengthening and carry c(x). In the early start every window before the turn waits at the gate, so its error follows its code. At the same code the loop deck's windows came 10 to 12 ps earlier than the staircase's at every corner (tt: code 306, -36.1 ps in the loop against -24.3 ps on the staircase; ff_cold: code 432, -30.8 against -17.7 ps), and the model, which follows the staircase, reached the threshold about two windows sooner. The loop's windows had the same offset in the run of commit 7052ebb (ff_cold, code 439: -60.8 ps against -49.3 ps in the model), where the counts still agreed within 20 %.
+
+The ring's period in the middle of each window (g falls from 3 to 17 ns after the window starts, tt, codes falling one a window) shows where the offset lies:
+
+| Deck | code 310 | code 306 | code 303 |
+|---|---|---|---|
+| loop bench, early start | 995.66 ps | 996.58 ps | 997.39 ps |
+| sources, code changed 1.5 ns after the restart | 996.24 ps | 997.10 ps | 997.87 ps |
+| sources, code changed at the mid-window edge, as the logic does | 996.07 ps | 996.95 ps | 997.81 ps |
+| the same, three windows at the logic's reset code 512 first | 996.02 ps | 996.87 ps | 997.76 ps |
+| the same as the mid-window deck, with a breakpoint at every reference edge | about as the mid-window deck (errors within 0.5 ps) | | |
+
+(runs outside signoff with the model bench's deck functions, cells of commit 2e5da83). The ring in the loop deck runs 0.4 to 0.5 ps a cycle faster at the same code, about 10 ps over a window. The update at the mid-window edge accounts for about 0.1 ps of it, the DAC's start from code 512 for under 0.1 ps, and the extra time points that the co-simulated logic's events add were not reproduced by breakpoints at the reference edges.
+
+## Status
+
+Not traced. The two decks differ in the logic's co-simulation and its bridges, the outputs' loads (kit buffers on early, overrun, phase and count in the source deck, the bridges' inputs in the loop deck) and the reset sequence. Each window's free-running part is also shortened numerically by about 37 ps at 50 steps a cycle (Whole deck: the detector's decision at 50 steps a cycle), so an offset of 10 ps between decks that step differently is within that error. model_agreement at ff_cold stands on the pending list (first attempt).
