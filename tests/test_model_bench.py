@@ -189,16 +189,16 @@ def gate_times(deck):
 def test_gate_steps_cover_each_restart_and_nothing_else():
     times, levels = gate_times("\n".join(common.gate_steps(52.5 * NS)))
     assert times[0] == 0
-    # regions from 0.1 to 0.9 ns after the reference edges at 12 and 32 ns, then 52 ns up to the stop
-    first = times[1:202]
-    assert first[0] == pytest.approx(12.1 * NS) and first[-1] == pytest.approx(12.9 * NS)
-    assert np.diff(first) == pytest.approx(np.full(200, 4 * PS))
-    assert times[202] == pytest.approx(32.1 * NS) and times[402] == pytest.approx(32.9 * NS)
-    assert times[403] == pytest.approx(52.1 * NS) and times[-1] < 52.5 * NS
+    # regions from 0.2 to 0.66 ns after the reference edges at 12 and 32 ns, then 52 ns up to the stop
+    first = times[1:117]
+    assert first[0] == pytest.approx(12.2 * NS) and first[-1] == pytest.approx(12.66 * NS)
+    assert np.diff(first) == pytest.approx(np.full(115, 4 * PS))
+    assert times[117] == pytest.approx(32.2 * NS) and times[232] == pytest.approx(32.66 * NS)
+    assert times[233] == pytest.approx(52.2 * NS) and times[-1] < 52.5 * NS
     assert not np.any((times > 13 * NS) & (times < 32 * NS))
     assert np.all(np.diff(times) > 0) and np.all(levels[1:] != levels[:-1])
     with pytest.raises(ValueError):
-        common.gate_steps(12.05 * NS)
+        common.gate_steps(12.15 * NS)
 
 
 def test_whole_deck_gate_steps_only_at_the_standard_reference():
@@ -211,13 +211,13 @@ def test_whole_deck_gate_steps_only_at_the_standard_reference():
 
 
 def test_check_gate_steps_fails_a_restart_outside_its_region():
-    common.check_gate_steps([32.137 * NS, 52.14 * NS, 72.1 * NS, 92.39 * NS])
-    with pytest.raises(common.BenchError, match="52.050 ns"):
-        common.check_gate_steps([32.137 * NS, 52.05 * NS])
+    common.check_gate_steps([32.137 * NS, 52.14 * NS, 72.01 * NS, 92.19 * NS])
+    with pytest.raises(common.BenchError, match="52.250 ns"):
+        common.check_gate_steps([32.137 * NS, 52.25 * NS])
     with pytest.raises(common.BenchError, match="42.137 ns"):
         common.check_gate_steps([42.137 * NS])
-    with pytest.raises(common.BenchError, match="52.450 ns"):
-        common.check_gate_steps([32.137 * NS, 52.45 * NS])
+    with pytest.raises(common.BenchError, match="51.990 ns"):
+        common.check_gate_steps([32.137 * NS, 51.99 * NS])
     with pytest.raises(common.BenchError):
         common.check_gate_steps([])
 

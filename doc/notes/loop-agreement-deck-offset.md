@@ -18,8 +18,12 @@ The ring's period in the middle of each window (g falls from 3 to 17 ns after th
 | the same, three windows at the logic's reset code 512 first | 996.02 ps | 996.87 ps | 997.76 ps |
 | the same as the mid-window deck, with a breakpoint at every reference edge | about as the mid-window deck (errors within 0.5 ps) | | |
 
-(runs outside signoff with the model bench's deck functions, cells of commit 2e5da83). The ring in the loop deck runs 0.4 to 0.5 ps a cycle faster at the same code, about 10 ps over a window. The update at the mid-window edge accounts for about 0.1 ps of it, the DAC's start from code 512 for under 0.1 ps, and the extra time points that the co-simulated logic's events add were not reproduced by breakpoints at the reference edges.
+(runs outside signoff with the model bench's deck functions, cells of commit 2e5da83). The ring in the loop deck runs 0.4 to 0.5 ps a cycle faster at the same code, about 10 ps over a window. The update at the mid-window edge accounts for about 0.1 ps of it, the DAC's start from code 512 for under 0.1 ps, and breakpoints at the reference edges alone changed nothing.
+
+## Cause
+
+The time step of the ring's free-running part. In the middle of each window (3 to 17 ns after its start, tt) the loop deck takes 1015 time points in 14 ns and the staircase 748, at the same largest step of 20 ps: the co-simulated logic and its bridges add time points. At 50 steps a cycle a window's free-running part is shortened numerically by about 37 ps (Whole deck: the detector's decision at 50 steps a cycle), so a deck that steps more often runs a faster ring. The source deck at a largest step of 13.8 ps, the loop deck's mean step there, ran the same codes 18.6 ps earlier than at 20 ps (code 306: -43.9 against -25.3 ps), beyond the loop deck's -36.1 ps, so the loop deck's windows lie between the two, as a deck with unevenly shorter steps would.
 
 ## Status
 
-Not traced. The two decks differ in the logic's co-simulation and its bridges, the outputs' loads (kit buffers on early, overrun, phase and count in the source deck, the bridges' inputs in the loop deck) and the reset sequence. Each window's free-running part is also shortened numerically by about 37 ps at 50 steps a cycle (Whole deck: the detector's decision at 50 steps a cycle), so an offset of 10 ps between decks that step differently is within that error. model_agreement at ff_cold stands on the pending list (first attempt).
+Not mended. A free-running part that converges in both decks needs about 5 ps steps (2.8 times the CPU of the whole decks), and 10 ps steps would leave about 9 ps of shortening and cost about 1.6 times as much; CI's budget of 200 CPU-minutes holds neither with the loop and model benches at three corners. model_agreement at ff_cold stands on the pending list (first attempt).
