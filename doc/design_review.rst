@@ -152,7 +152,7 @@ The landed loop (schematic, every block as transistors, locked at tt) was read b
      - The restart spur at tt is -29.3 dBc while the restart error is at most 12.7 ps, which would give -37.9 dBc, so about 20 ps a window of output phase step is not seen by the r-to-en measure.
      - medium
      - Measure the output phase step of each window in the loop bench and set the trim target to null it.
-     - Not covered yet. ``spur`` (loop bench, at most -25 dBc) reads -25.6, -23.6 and -24.4 dBc at tt, ss_hot and ff_cold (CI run of commit c74aa2b), met at tt only. With the lock on the waiting side every window is relaunched by en, and the relaunch costs 49 ps of output phase at 12 ps early at tt after the gate's en pfet went to 1 µm (63 ps before, ``doc/notes/loop-spur-waiting-lock.md``).
+     - Not covered yet. ``spur`` (loop bench, at most -25 dBc) reads -25.6, -23.3 and -24.4 dBc at tt, ss_hot and ff_cold (CI run of commit f9316f7), met at tt only. With the lock on the waiting side every window is relaunched by en, and the relaunch costs 49 ps of output phase at 12 ps early at tt after the gate's en pfet went to 1 µm (63 ps before, ``doc/notes/loop-spur-waiting-lock.md``).
 
 Review of the logic and model landing
 -------------------------------------
@@ -172,12 +172,12 @@ The landed design (schematic, logic in d_cosim) was read against the design desc
      - At ss_hot the overrun flag's onset and the detector's threshold fall at the same restart error: held windows are early and clean up to about +18 ps and flagged from about +21 ps, so no window is both clean and called late, and the model and loop benches stop there.
      - high
      - The flag's onset lies at least 20 ps of restart error beyond the detector's threshold at every corner: a shorter flag need, a faster en fall, or a detector whose precharge does not depend on the halt.
-     - ``flag_margin`` (model bench, at least 20 ps): 302.5, 243.7 and 419.8 ps at tt, ss_hot and ff_cold (CI run of commit c74aa2b). The threshold moved to the waiting side (F13), the detector and the flag's replica precharge through wider pfets, and the detector's clock falls fast enough that its threshold no longer follows en's low time. At the slow cold crossing (ss, 1.71 V, -40 °C, high R and C) a held staircase of the cells of commit 2e5da83, with the whole deck stepping finely at the gate, reads early down to -17.0 ps and late from -4.9 ps, and the last clean window ran 180.8 ps late and the first flagged one 231.3 ps, so the flag sets at least 186 ps beyond the threshold there (run outside signoff with the model bench's deck functions, ``doc/notes/whole-deck-gate-step.md``; 102 ps with the cells of commit 24d754c, ``doc/notes/restart-en-edge.md``). The model and loop benches run at ss_hot.
+     - ``flag_margin`` (model bench, at least 20 ps): 309.4, 215.3 and 407.9 ps at tt, ss_hot and ff_cold (CI run of commit f9316f7). The threshold moved to the waiting side (F13), the detector and the flag's replica precharge through wider pfets, and the detector's clock falls fast enough that its threshold no longer follows en's low time. At the slow cold crossing (ss, 1.71 V, -40 °C, high R and C) a held staircase of the cells of commit 2e5da83, with the whole deck stepping finely at the gate, reads early down to -17.0 ps and late from -4.9 ps, and the last clean window ran 180.8 ps late and the first flagged one 231.3 ps, so the flag sets at least 186 ps beyond the threshold there (run outside signoff with the model bench's deck functions, ``doc/notes/whole-deck-gate-step.md``; 102 ps with the cells of commit 24d754c, ``doc/notes/restart-en-edge.md``). The model and loop benches run at ss_hot.
    * - F9
      - While r is low, the request's clear fights the retime flop's output pfet, so en rises through the hold pfet alone, 632 ps after the restart edge at ss_hot, and the whole deck's threshold (+18.5 ps) lies far from the detector bench's (-11.4 ps).
      - medium
      - The request's clear overpowers the retime flop, so the restart edge to en rise is at most 530 ps at ss_hot.
-     - ``en_delay`` (divider bench, at most 530 ps): 185.4, 216.8 and 150.7 ps at tt, ss_hot and ff_cold (CI run of commit 7052ebb), and 334 ps at ss_hot in the whole deck at lock (commit 24d754c). start now lowers the hold gate itself and en rises through an 8 µm holdb pfet, so its edge no longer depends on the clear's fight, which still runs in a late window and is left as it was. ``phase_error`` (restart bench) is not covered yet.
+     - ``en_delay`` (divider bench, at most 530 ps): 185.5, 216.9 and 150.8 ps at tt, ss_hot and ff_cold (CI run of commit f9316f7), and 334 ps at ss_hot in the whole deck at lock (commit 24d754c). start now lowers the hold gate itself and en rises through an 8 µm holdb pfet, so its edge no longer depends on the clear's fight, which still runs in a late window and is left as it was. ``phase_error`` (restart bench) is not covered yet.
    * - F10
      - The model bench's staircases changed the code 5 ns before each restart edge and kept the first two windows after rst, so a row labelled with one code ran 15 ns at the code before, and near lock at ss_hot the plant seemed to jump 79 ps over three codes.
      - high
@@ -197,4 +197,4 @@ The landed design (schematic, logic in d_cosim) was read against the design desc
      - The loop locks on the late side of the gate: at tt the held windows run 0 to +28.4 ps late and the code swings over 5 codes, because the whole deck's detector threshold lies +13 to +20 ps late at trim code 16 (about +5 ps at ff_cold) against -9.85 to -12.0 ps on the detector bench, whose en rose in 62.5 ps where the restart cell's en rose in 150 to 205 ps.
      - high
      - The detector bench drives en from the restart cell's own en driver with the ring gate's load, en's threshold no longer depends on its edge rate, and the threshold lies on the waiting side by more than one code step at every corner.
-     - ``deck_threshold`` (model bench, at most -6 ps): -11.24, -14.57 and -13.60 ps at tt, ss_hot and ff_cold, and ``detector_threshold`` (detector bench, -15 to -3 ps): -10.63, -12.24 and -12.44 ps (CI run of commit c74aa2b), so the two agree within one code step (4.4, 3.9 and 3.0 ps) at every corner and lie on the waiting side. The detector bench replays r at the loop's band and code with the gate's load on g, drives en through the restart cell's start, hold and driver gates with the ring and the flag's replica on en, and holds en low for 350 ps before its edge as the terminal count does at lock. The whole deck had read -2.28 ps at tt, with windows 11 to 14 ps early read late and windows 7 ps early read early, because at 50 steps a cycle the detector's decision did not follow the deck's own restart error; every whole deck now steps finely through the gate, and its held windows read early and late in order of restart error (``doc/notes/whole-deck-gate-step.md``). The detector's clock falls fast and its tail is precharged, which leaves 0.1 to 0.3 ps between 350 and 700 ps of en low (``doc/notes/detector-precharge-en-low.md``), and a 0.85 µm first clock nfet with lighter data units brings the corners within 2 ps of each other (``doc/notes/detector-corner-spread.md``). The loop bench's held windows come 3.8 to 14.7, 5.7 to 16.3 and 6.4 to 16.8 ps early at tt, ss_hot and ff_cold, every one on the waiting side, and the code dithers over 4 codes (3 codes peak to peak) with a period of 6 windows, because each decision moves the code at the next mid-window edge. The lock on the waiting side shows the relaunch's phase step in the spur (F7, ``doc/notes/loop-spur-waiting-lock.md``).
+     - ``deck_threshold`` (model bench, at most -6 ps): -10.90, -13.86 and -12.69 ps at tt, ss_hot and ff_cold, and ``detector_threshold`` (detector bench, -15 to -3 ps): -10.63, -12.24 and -12.44 ps (CI run of commit f9316f7), so the two agree within one code step (4.4, 3.9 and 3.0 ps) at every corner and lie on the waiting side. The detector bench replays r at the loop's band and code with the gate's load on g, drives en through the restart cell's start, hold and driver gates with the ring and the flag's replica on en, and holds en low for 350 ps before its edge as the terminal count does at lock. The whole deck had read -2.28 ps at tt, with windows 11 to 14 ps early read late and windows 7 ps early read early, because at 50 steps a cycle the detector's decision did not follow the deck's own restart error; every whole deck now steps finely through the gate, and its held windows read early and late in order of restart error (``doc/notes/whole-deck-gate-step.md``). The detector's clock falls fast and its tail is precharged, which leaves 0.1 to 0.3 ps between 350 and 700 ps of en low (``doc/notes/detector-precharge-en-low.md``), and a 0.85 µm first clock nfet with lighter data units brings the corners within 2 ps of each other (``doc/notes/detector-corner-spread.md``). The loop bench's 16 held windows come 2.2 to 13.7, 5.0 to 22.2 and 6.1 to 17.1 ps early at tt, ss_hot and ff_cold, every one on the waiting side, and the code dithers over 4, 5 and 4 codes (at tt with a period of 6 windows), not one or two, because each decision moves the code only at the next mid-window edge. The lock on the waiting side shows the relaunch's phase step in the spur (F7, ``doc/notes/loop-spur-waiting-lock.md``).

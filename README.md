@@ -17,7 +17,7 @@ iref ──► dac ───────────ictl────────
 
 ## Results
 
-The figures below come from the schematic (no layout is drawn yet), from `.ci/run` on a clean clone of commit 7052ebb (`signoff run signoff/pll.toml`, 8 cores), unless the text says otherwise. Each row is named as `signoff` names it, and its limit is the specification's or, for the rows marked *project*, the project's own.
+The figures below come from the schematic (no layout is drawn yet), from `.ci/run` on a clean clone of commit f9316f7 (`signoff run signoff/pll.toml`, 8 cores), unless the text says otherwise. Each row is named as `signoff` names it, and its limit is the specification's or, for the rows marked *project*, the project's own.
 
 | Row | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|---|
@@ -31,44 +31,44 @@ The figures below come from the schematic (no layout is drawn yet), from `.ci/ru
 | ring_runs (project) | ring.stopped_points | 0 | 0 | 0 | 0 |
 | band_order (project) | bands.band_ratio_min | 1.0250 | 1.0021 | 1.0235 | at least 1 |
 | divider_count (project) | divider.count_errors | 4 (missed) | 0 | 16 (missed) | 0 |
-| divider_retime (project) | divider.retime_min_ps | 143.4 ps | 186.1 ps | 105.0 ps | at least 50 |
-| en_delay (project) | divider.en_delay_max_ps | 185.4 ps | 216.8 ps | 150.7 ps | at most 530 |
+| divider_retime (project) | divider.retime_min_ps | 143.3 ps | 186.0 ps | 104.9 ps | at least 50 |
+| en_delay (project) | divider.en_delay_max_ps | 185.5 ps | 216.9 ps | 150.8 ps | at most 530 |
 | divider_startup (project) | startup.count_errors | 0 | 0 | 0 | 0 |
 | divider_reset_hold (project) | startup.reset_en_rises | 0 | 0 | 0 | 0 |
-| detector_threshold (project) | detector.threshold_ps | -13.26 ps | -11.86 ps | -18.06 ps (missed) | -15 to -3 |
-| detector_trim_step (project) | detector.trim_step_max_ps | 3.91 ps | 3.985 ps | 3.04 ps | at most 4 |
-| detector_decision (project) | detector.decision_ps | 514 ps | 710 ps | 385 ps | at most 2000 |
+| detector_threshold (project) | detector.threshold_ps | -10.63 ps | -12.24 ps | -12.44 ps | -15 to -3 |
+| detector_trim_step (project) | detector.trim_step_max_ps | 3.915 ps | 3.98 ps | 3.05 ps | at most 4 |
+| detector_decision (project) | detector.decision_ps | 507 ps | 699 ps | 380 ps | at most 2000 |
 | jitter | model.rj_ps | 3.73 ps | 4.56 ps | 3.39 ps | at most 12 (stretch 10) |
-| relock | model.relock_us | 1.30 µs | 1.12 µs | 1.14 µs | at most 2 |
-| deck_threshold (project) | model.threshold_ps | -2.28 ps (missed) | -12.67 ps | -7.74 ps | at most -6 |
-| flag_margin (project) | model.flag_margin_ps | 317.4 ps | 223.3 ps | 355.9 ps | at least 20 |
+| relock | model.relock_us | 1.26 µs | 1.14 µs | 1.12 µs | at most 2 |
+| deck_threshold (project) | model.threshold_ps | -10.90 ps | -13.86 ps | -12.69 ps | at most -6 |
+| flag_margin (project) | model.flag_margin_ps | 309.4 ps | 215.3 ps | 407.9 ps | at least 20 |
 
 The band order bench runs every band at code 512 in one ngspice run, and the planted band-order fault is aimed at its row, which it misses with 0.647 at tt and 0 at ss_hot (`signoff sim` of the bench on a patched copy of commit 1fdd671, schematic). At ss_hot band 2 runs only 0.2 % slower than band 1 (`doc/notes/band-order-bench.md`).
 
 The divider bench releases rst on a reference edge and counts every window from the first, with the ring in band 0 at code 960, where it runs at 1.77 GHz at tt and 2.38 GHz at ff_cold. The counter registers its terminal flag one cycle ahead (`doc/notes/divider-terminal-count-setup.md`). At tt M = 10 and at ff_cold M = 10 to 13 hold 2M cycles, because the restart request masks a terminal count that comes while ref is high (design review item F4, `doc/notes/counter-missed-terminal-count.md`). The loop itself runs the ring near 1 GHz, where the terminal count is caught. en_delay is the longest time from the restart edge to en rising.
 
-The detector bench replays r as the ring gives it at the loop's band and code, drives en through the restart cell's start, hold and driver gates with the ring and the flag's replica on en, and holds en low for 350 ps before its edge, as the terminal count does at lock (`doc/notes/detector-bench-en-driver.md`). The detector's clock falls fast and its tail is precharged, so its threshold moves by only 0.1 to 0.3 ps between 350 and 700 ps of en low, where it moved by 10 ps at ss_hot before (`doc/notes/detector-precharge-en-low.md`). At ff_cold the threshold lies about 6 ps further on the waiting side than at the other corners and misses the project's window.
+The detector bench replays r as the ring gives it at the loop's band and code, drives en through the restart cell's start, hold and driver gates with the ring and the flag's replica on en, and holds en low for 350 ps before its edge, as the terminal count does at lock (`doc/notes/detector-bench-en-driver.md`). The detector's clock falls fast and its tail is precharged, so its threshold moves by only 0.1 to 0.3 ps between 350 and 700 ps of en low, where it moved by 10 ps at ss_hot before (`doc/notes/detector-precharge-en-low.md`). The clock buffer's first nfet (0.85 µm) and lighter always-on data units put the three corners within 2 ps of each other, where ff_cold lay 6 ps further on the waiting side and missed the project's window before (`doc/notes/detector-corner-spread.md`).
 
-Jitter and relock come from the model (`benches/model.py`), whose parameters are simulated by the same bench at its corner: the ring's tuning in the whole transistor deck, the detector and overrun thresholds and the carry c(x) from a staircase of held codes in the whole deck, and the window-end jitter from the impulse sensitivity of the ring's nodes and the device noise at 32 bias points across the cycle. Random jitter is therefore an estimate from simulated sensitivities and device noise, not a noisy transient (`doc/notes/jitter-estimate.md`, `doc/plots/phase_noise.png`, drawn from the ring with floating band plates). The staircase holds each code for a whole window, drops the first two windows after the ring's launch (design review item F10, `doc/notes/held-plant.md`), and steps one code a window near the detector's threshold. A window whose code crosses a coarse carry of the DAC is kicked by the fine switches' gate charge, so the plant leaves such windows out of c(x) and adds the kick that the probe run reads. The whole deck's detector flips with the ring waiting 2.3, 12.7 and 7.7 ps at the gate at tt, ss_hot and ff_cold (trim code 16), and the overrun flag sets 317, 223 and 356 ps beyond that (deck_threshold and flag_margin). At tt the whole deck's decision does not follow the restart error alone (a window 14.1 ps early read late and windows 7.2 and 4.6 ps early read early), so deck_threshold misses there. The detector bench and the whole deck agree within one code step at ss_hot only. At the slow cold crossing (ss, 1.71 V, -40 °C, high R and C) a held staircase of the present cells puts the threshold at -4.5 ± 8.3 ps and the flag 192 ps beyond it (run outside signoff with the model bench's deck functions). `make flag-crossing` runs the bench's own staircase there, whose probe misplaces the held lock (`doc/notes/restart-en-edge.md`).
+Jitter and relock come from the model (`benches/model.py`), whose parameters are simulated by the same bench at its corner: the ring's tuning in the whole transistor deck, the detector and overrun thresholds and the carry c(x) from a staircase of held codes in the whole deck, and the window-end jitter from the impulse sensitivity of the ring's nodes and the device noise at 32 bias points across the cycle. Random jitter is therefore an estimate from simulated sensitivities and device noise, not a noisy transient (`doc/notes/jitter-estimate.md`, `doc/plots/phase_noise.png`, drawn from the ring with floating band plates). The staircase holds each code for a whole window, drops the first two windows after the ring's launch (design review item F10, `doc/notes/held-plant.md`), and steps one code a window near the detector's threshold. A window whose code crosses a coarse carry of the DAC is kicked by the fine switches' gate charge, so the plant leaves such windows out of c(x) and adds the kick that the probe run reads. Every whole deck steps finely through the restart gate (breakpoints every 4 ps from 0.2 to 0.66 ns after each restart's reference edge), because at 50 steps a cycle the detector's decision did not follow the deck's own restart error (`doc/notes/whole-deck-gate-step.md`). The whole deck's detector then flips with the ring waiting 10.9, 13.9 and 12.7 ps at the gate at tt, ss_hot and ff_cold (trim code 16), within one code step (4.4, 3.9 and 3.0 ps) of the detector bench, and the overrun flag sets 309, 215 and 408 ps beyond that (deck_threshold and flag_margin). At the slow cold crossing (ss, 1.71 V, -40 °C, high R and C) a held staircase of the cells of commit 2e5da83, with the fine steps, reads early down to -17.0 ps and late from -4.9 ps, and the flag sets at least 186 ps beyond the threshold (run outside signoff with the model bench's deck functions). `make flag-crossing` runs the bench's own staircase there, whose probe misplaces the held lock (`doc/notes/restart-en-edge.md`).
 
 A window's length also depends on the halt before it. With the code held and restart edges delayed, the first cycle after a halt grows by up to 33 ps at tt and 65 ps at ss_hot, and every window's first cycle runs 20 ps (tt) and 37 ps (ss_hot) longer than the others (`make halt`, schematic, cells of commit 24d754c, `doc/notes/ring-halt-memory.md`). The model carries the effect through c(x), which is read end to end from the held windows.
 
-The transistor loop (loop bench, every block as transistors with the whole pll_ctrl in d_cosim, 50 steps a cycle) finds the held lock with the model bench's probe run of the whole deck (code 302 in band 7 at tt, 105 in band 4 at ss_hot, 428 in band 12 at ff_cold), then tracks from presets 14 codes (60 ps) early and late of it, while a held staircase beside the two starts reads the plant for the model. The lock figures come from the 16 held windows of the early start:
+The transistor loop (loop bench, every block as transistors with the whole pll_ctrl in d_cosim, 50 steps a cycle with the fine steps through the gate) finds the held lock with the model bench's probe run of the whole deck (code 302 in band 7 at tt, 105 in band 4 at ss_hot, 428 in band 12 at ff_cold), then tracks from presets 14 codes (60 ps) early and late of it, while a held staircase beside the two starts reads the plant for the model. The lock figures come from the 16 held windows of the early start:
 
 | Row | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|---|
-| lock_typical, lock_corners | loop.lock_error_ps | 23.0 ps | 14.1 ps | 26.2 ps | at most 30 |
-| frequency_typical, frequency_corners | loop.f_out_mhz | 999.99 MHz | 1000.02 MHz | 1000.01 MHz | 999 to 1001 |
-| retime_margin | loop.retime_margin_ps | 406 ps | 343 ps | 456 ps | at least 50 |
-| spur | loop.spur_dbc | -24.8 dBc (missed) | -23.6 dBc (missed) | -23.4 dBc (missed) | at most -25 (stretch -32) |
+| lock_typical, lock_corners | loop.lock_error_ps | 13.7 ps | 22.2 ps | 17.1 ps | at most 30 |
+| frequency_typical, frequency_corners | loop.f_out_mhz | 1000.01 MHz | 1000.00 MHz | 999.97 MHz | 999 to 1001 |
+| retime_margin | loop.retime_margin_ps | 405 ps | 343 ps | 456 ps | at least 50 |
+| spur | loop.spur_dbc | -25.6 dBc | -23.3 dBc (missed) | -24.4 dBc (missed) | at most -25 (stretch -32) |
 | power | loop.power_mw | 4.53 mW | | | at most 15 (tt) |
-| model_agreement | loop.agreement_pct | 15.4 % | 8.3 % | 5.9 % | at most 20 |
+| model_agreement | loop.agreement_pct | 30.0 % (missed) | 16.7 % | 22.2 % (missed) | at most 20 |
 
-Every held window holds 20 cycles. The model is compared with the transistors window by window from the same state, the deck's error and code after the launch window, and in the deck's own codes, because the plant holds the held windows' own length over the free-running tuning (`doc/notes/loop-agreement-late-start.md`). The transistors needed 11 and 14 updates from the early and late presets at tt against the model's 13 and 14, 14 and 11 at ss_hot against 13 and 12, and 9 and 18 at ff_cold against 9 and 17 (`doc/notes/loop-agreement-waiting-lock.md`).
+Every held window holds 20 cycles. The model is compared with the transistors window by window from the same state, the deck's error and code after the launch window, and in the deck's own codes, because the plant holds the held windows' own length over the free-running tuning (`doc/notes/loop-agreement-late-start.md`). The transistors needed 13 and 14 updates from the early and late presets at tt against the model's 10 and 16, 14 and 11 at ss_hot against 12 and 12, and 11 and 16 at ff_cold against 9 and 18. At the same code the loop deck's ring runs 0.4 to 0.5 ps a cycle faster than the staircase's, from which the model's plant is read, because the co-simulated logic adds time points and the free-running part of a window is not converged at 50 steps a cycle, so the model turns two or three windows sooner and model_agreement misses at tt and ff_cold (`doc/notes/loop-agreement-deck-offset.md`).
 
-The held windows of the early start all come early, -1.8 to -15.9 ps at tt, but the code swings as a triangle of 5 codes over about 10 windows (`doc/plots/lock_transient.png`), not by one or two codes. Each window is relaunched by en, and the relaunch costs more output phase than the wait itself, so the output's phase steps at every restart and the spur misses its limit at every corner (design review items F7 and F11, `doc/notes/loop-spur-waiting-lock.md`). The restart gate's en pfet is 1 µm with a 7 µm off dummy, which cut a relaunch's cost at 12 ps early from 63.3 to 49.0 ps in held staircases at tt.
+The held windows of the early start all come early, -2.2 to -13.7 ps at tt, -5.0 to -22.2 ps at ss_hot and -6.1 to -17.1 ps at ff_cold, and the code dithers over 4, 5 and 4 codes (`doc/plots/lock_transient.png`), not by one or two codes, because each decision moves the code only at the next mid-window edge. Each window is relaunched by en, and the relaunch costs more output phase than the wait itself, so the output's phase steps at every restart and the spur misses its limit at ss_hot and ff_cold (design review items F7 and F11, `doc/notes/loop-spur-waiting-lock.md`). The restart gate's en pfet is 1 µm with a 7 µm off dummy, which cut a relaunch's cost at 12 ps early from 63.3 to 49.0 ps in held staircases at tt.
 
-`.ci/run` on a clean clone of commit 6d5dee5 (8 cores, ../shared beside it, empty HOME) gave every figure above to the digit, SIGNOFF OPEN with 27 of 38 spec items and 2 of 2 faults passed, and 549 tests passed. It took 1203 s of wall time and 145.6 CPU-minutes: the loop bench 19.3, 17.1 and 21.7 CPU-minutes at tt, ss_hot and ff_cold, the model bench 9.7, 9.5 and 11.0, the detector 5.3 to 6.4, the ring 4.4 to 4.8, the divider 3.5 to 3.8, the start-up 2.1 to 2.4 and the band order bench 0.7 to 0.8. CI prints this table at the end of every run. Both are within the 40 minutes and 200 CPU-minutes that CI aims at (`doc/notes/ci-run-time.md`). The run of 7052ebb, with the same figures, took 1480 s and 175.8 CPU-minutes and ended SIGNOFF FAIL, because model_agreement, met at every corner for the first time, still had its pending row and deck_threshold at tt had none.
+`.ci/run` on a clean clone of commit f9316f7 (8 cores, ../shared beside it, empty HOME) gave every figure above, SIGNOFF OPEN with 28 of 38 spec items and 2 of 2 faults passed, and 553 tests passed. It took 1874 s of wall time and 231.9 CPU-minutes: the loop bench 34.2, 32.1 and 39.1 CPU-minutes at tt, ss_hot and ff_cold, the model bench 17.3, 16.6 and 19.5, the detector 6.1 to 6.5, the ring 5.4 to 6.1, the divider 5.2 to 5.9, the start-up 3.2 to 3.5 and the band order bench 0.8 to 0.9. CI prints this table at the end of every run. The wall time is within the 40 minutes that CI aims at, and the CPU time misses its 200 CPU-minutes (`ci-budget` in `signoff/pending`, `doc/notes/ci-run-time.md`): the fine steps through the gate added about a third to the loop and model benches' time points, and the unchanged benches also took 20 to 55 % more CPU than in the quiet run of commit 0f8a693 (128.8 CPU-minutes).
 
 The logic bench (`signoff sim signoff/pll.toml logic --corner tt`, Icarus and cocotb) closes the logic's loops around the model plant in 15 cases and counted 0 failed checks (logic.failures). The reset test counted 0 unknown outputs (logic.unknown_outputs). `doc/logic.md` gives the states, registers and status bits.
 

@@ -182,3 +182,19 @@ The figures are CPU-minutes of the ngspice runs. Both the wall time and the CPU 
 The next run, on a clean clone of commit 6d5dee5 (documents and the pending list changed, the same benches), took 1203 s and 145.6 CPU-minutes on a quiet machine, 139.6 of them in ngspice: the loop bench 19.3, 17.1 and 21.7 CPU-minutes at tt, ss_hot and ff_cold, the model bench 9.7, 9.5 and 11.0, the detector 5.8, 5.3 and 6.4, the ring 4.8, 4.4 and 4.7, the divider 3.7, 3.5 and 3.8, the start-up 2.1, 2.1 and 2.4 and the band order bench 0.8, 0.7 and 0.8. The same work thus took 17 % less CPU time than in the run before, which shared the machine with one ngspice run, so the budget's row has left `signoff/pending`.
 
 A run on a clean clone of commit 0f8a693 (the fitted frequency shared between the tuning code and the detector bench, holdb read where tcq rises) gave the same figures, 550 tests passed and SIGNOFF OPEN, in 1081 s and 128.8 CPU-minutes on a quiet machine.
+
+## With fine steps through the restart gate
+
+Every whole deck now steps finely through the restart gate (Whole deck: the detector's decision at 50 steps a cycle). `.ci/run` on a clean clone of commit c74aa2b, with breakpoints from 0.1 to 0.9 ns after each restart's reference edge, took 2145 s and 259.8 CPU-minutes (251.0 in ngspice; the loop bench 36.6, 31.7 and 44.4 CPU-minutes at tt, ss_hot and ff_cold, the model bench 18.9, 19.8 and 21.6), with one scratch ngspice run queued beside it. With the region narrowed to 0.2 to 0.66 ns, which gave the same decisions, `.ci/run` on a clean clone of commit f9316f7 took 1874 s and 231.9 CPU-minutes, 223.9 of them in ngspice:
+
+| Bench | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| loop | 34.2 | 32.1 | 39.1 |
+| model | 17.3 | 16.6 | 19.5 |
+| detector | 6.1 | 6.3 | 6.5 |
+| ring | 5.6 | 5.4 | 6.1 |
+| divider | 5.9 | 5.2 | 5.5 |
+| start-up | 3.5 | 3.3 | 3.2 |
+| band order | 0.9 | 0.8 | 0.9 |
+
+The wall time is within 40 minutes, and the CPU time misses 200 CPU-minutes. Against the quiet run of 0f8a693 the loop and model benches took 1.8 times as much, of which the fine steps account for about a third more time points (62.8 against 98.8 thousand in the loop's early start at tt with the wider region, about 1.35 times with the narrow one), while the ring, divider and start-up benches, whose work did not change, took 20 to 55 % more, so the machine's load accounts for the rest. The row `ci-budget` is back in `signoff/pending`. What would meet the budget is fewer whole-deck windows (the loop's two starts and the staircase at every corner) or cheaper steps at the gate.

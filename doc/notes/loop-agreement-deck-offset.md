@@ -4,6 +4,8 @@
 
 With the whole deck stepping finely at the gate and the detector's corners within 2 ps of each other (`signoff sim signoff/pll.toml loop`, commit 2e5da83, schematic), model_agreement read 18.2, 16.7 and 22.2 % at tt, ss_hot and ff_cold, against 15.4, 8.3 and 5.9 % in the CI run of commit 7052ebb. From the early preset the transistors took 13, 14 and 11 updates to the turn against the model's 11, 12 and 9; from the late preset 14, 11 and 16 against 15, 12 and 18. The row misses at ff_cold.
 
+In the CI run of commit f9316f7, with the fine-step region narrowed, the counts were 13, 14 and 11 from the early preset against the model's 10, 12 and 9, and model_agreement read 30.0, 16.7 and 22.2 %: one update moved at tt.
+
 ## What was measured
 
 The model's plant is the ring's free-running tuning with the held staircase's lengthening and carry c(x). In the early start every window before the turn waits at the gate, so its error follows its code. At the same code the loop deck's windows came 10 to 12 ps earlier than the staircase's at every corner (tt: code 306, -36.1 ps in the loop against -24.3 ps on the staircase; ff_cold: code 432, -30.8 against -17.7 ps), and the model, which follows the staircase, reached the threshold about two windows sooner. The loop's windows had the same offset in the run of commit 7052ebb (ff_cold, code 439: -60.8 ps against -49.3 ps in the model), where the counts still agreed within 20 %.

@@ -52,4 +52,4 @@ The repair belongs to design review items F7 and F11: null the relaunch's phase 
 
 In the CI run of commit 7052ebb, with attempt 3 and the detector's faster clock (Detector: threshold set by en's low time), the spur read -24.82, -23.59 and -23.38 dBc at tt, ss_hot and ff_cold, and the lock error 23.0, 14.1 and 26.2 ps (loop bench, schematic). The row stays in `signoff/pending` after its three attempts.
 
-With the whole deck stepping finely at the gate and the detector's threshold at -10.6, -12.2 and -12.4 ps on its bench (Whole deck: the detector's decision at 50 steps a cycle; Detector: threshold 6 ps further out at ff_cold), the loop bench on commit 2e5da83 (schematic) read the spur at -25.64, -23.61 and -24.39 dBc at tt, ss_hot and ff_cold, the lock error at 14.7, 16.3 and 16.8 ps, and the held windows of the early start 3.8 to 14.7 ps early at tt, 5.7 to 16.3 ps at ss_hot and 6.4 to 16.8 ps at ff_cold, every one on the waiting side. The spur now meets its limit at tt, and still misses at ss_hot and ff_cold, with no new attempt on the relaunch itself.
+With the whole deck stepping finely at the gate and the detector's threshold at -10.6, -12.2 and -12.4 ps on its bench (Whole deck: the detector's decision at 50 steps a cycle; Detector: threshold 6 ps further out at ff_cold), the loop bench on commit 2e5da83 (schematic) read the spur at -25.64, -23.61 and -24.39 dBc at tt, ss_hot and ff_cold, the lock error at 14.7, 16.3 and 16.8 ps, and the held windows of the early start 3.8 to 14.7 ps early at tt, 5.7 to 16.3 ps at ss_hot and 6.4 to 16.8 ps at ff_cold, every one on the waiting side. The spur now meets its limit at tt, and still misses at ss_hot and ff_cold, with no new attempt on the relaunch itself. In the CI run of commit f9316f7, with the fine-step region narrowed to 0.2 to 0.66 ns, the spur read -25.60, -23.30 and -24.39 dBc and the lock error 13.7, 22.2 and 17.1 ps.

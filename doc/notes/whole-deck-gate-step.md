@@ -40,3 +40,7 @@ Every one of these read early and late in order of restart error, with no window
 ## Fix
 
 Every whole deck with the standard reference, and the loop bench's deck, carries a source whose corners are breakpoints every 4 ps from 0.2 to 0.66 ns after each restart's reference source edge (`gate_steps` in benches/common.py). The restart edge itself comes 117 to 168 ps after the source edge over the corners and en rises 150 to 220 ps after that, so the region holds en's rise, the ring's arrival near the threshold and the sense amplifier's split. Held codes at tt and ss_hot (cells of commit 2e5da83) gave the same decisions with the region from 0.2 to 0.66 ns as from 0.15 to 0.95 ns, with restart errors within 0.8 ps and 31 % fewer time points; breakpoints every 6 ps instead of 4 ps took more time points, not fewer. With the region from 0.1 to 0.9 ns the CI run of commit c74aa2b took 259.8 CPU-minutes (loop bench 36.6, 31.7 and 44.4, model bench 18.9, 19.8 and 21.6 at tt, ss_hot and ff_cold), against 128.8 for commit 0f8a693 without it. ngspice must land on each corner, so it steps finely where the ring meets en, the detector samples and the ring relaunches, and keeps 50 steps a cycle for the rest of the window. A run whose restart edges fall outside those regions fails. The window's free-running part keeps its numerical shortening, which the held probe and staircase read like any other part of the window length, so the model's plant and the deck agree on it.
+
+## Results
+
+In the CI run of commit f9316f7 (schematic) the model bench's held staircases put the whole deck's threshold at -10.90, -13.86 and -12.69 ps at tt, ss_hot and ff_cold, every window in order of restart error, against -10.63, -12.24 and -12.44 ps on the detector bench, so deck_threshold is met and the two agree within one code step at every corner. The run took 231.9 CPU-minutes, over CI's 200 (Run time of CI, With fine steps through the restart gate).
