@@ -659,13 +659,13 @@ WHOLE_RESET = 12.4e-9
 # reference edges, 12 ns and every 20 ns on; check_gate_steps fails a run whose restarts
 # fell elsewhere.
 FIRST_RESTART_EDGE = 12e-9
-RESTART_PERIOD = 20e-9
+GATE_SOURCE = "vgatestep"
 GATE_STEP = 4e-12
 GATE_FROM = 0.2e-9
 GATE_UNTIL = 0.66e-9
 
 
-def gate_steps(stop, first=FIRST_RESTART_EDGE, period=RESTART_PERIOD):
+def gate_steps(stop, first=FIRST_RESTART_EDGE, period=windows.WINDOW):
     """Deck lines of a source whose corners are breakpoints every GATE_STEP through each restart.
 
     The source drives a resistor alone, so it adds breakpoints and nothing
@@ -684,11 +684,11 @@ def gate_steps(stop, first=FIRST_RESTART_EDGE, period=RESTART_PERIOD):
             points.append(f"{when:.10g} {len(points) % 2}")
         edge += period
     return [f"* Breakpoints every {GATE_STEP * 1e12:.0f} ps through each restart (fine steps at the gate)",
-            f"vgatestep gatestep 0 pwl({' '.join(points)})",
+            f"{GATE_SOURCE} gatestep 0 pwl({' '.join(points)})",
             "rgatestep gatestep 0 1meg"]
 
 
-def check_gate_steps(restarts, first=FIRST_RESTART_EDGE, period=RESTART_PERIOD):
+def check_gate_steps(restarts, first=FIRST_RESTART_EDGE, period=windows.WINDOW):
     """Fail when a restart edge did not fall between its reference source edge and its fine-step region."""
     restarts = np.asarray(restarts, dtype=float)
     if not len(restarts):
@@ -703,7 +703,7 @@ def check_gate_steps(restarts, first=FIRST_RESTART_EDGE, period=RESTART_PERIOD):
 
 
 def whole_deck(environment, title, band, trim, schedule, stop, freerun=False, probes=WHOLE_PROBES, name="whole",
-               reference=REFERENCE, ratio=20, until=None, step=None, gate=None):
+               reference=REFERENCE, ratio=20, until=None, step=None):
     """The whole transistor deck with the logic replaced by sources.
 
     schedule lists (time, code) changes of the DAC code, the first at 0.
@@ -713,11 +713,10 @@ def whole_deck(environment, title, band, trim, schedule, stop, freerun=False, pr
     until is (condition, not_before, after): the run ends after seconds past
     the first time from not_before on that the ngspice condition holds, or
     at stop. step is the largest time step, STEPS_PER_CYCLE a ns unless given.
-    gate adds the fine steps of gate_steps through each restart; unless
-    given, it holds for the standard reference with the ring not free.
+    With the standard reference and the ring not free, the deck steps
+    finely through each restart (gate_steps).
     """
-    if gate is None:
-        gate = reference == REFERENCE and not freerun
+    gate = reference == REFERENCE and not freerun
     vdd = environment["vdd"]
     step = step or 1e-9 / STEPS_PER_CYCLE
     edge = 50e-12
@@ -825,16 +824,18 @@ def resume_lines(until, stop):
             "end"]
 
 
-def run_whole(environment, name, text):
-    """Run a whole deck written by whole_deck and return its wrdata columns.
-
-    A deck with the gate's fine steps fails when a restart edge fell outside them.
-    """
-    run(environment, name, text)
-    data = measure.read_wrdata(environment["dir"] / f"{name}.txt")
-    if "vgatestep" in text:
-        check_gate_steps(windows.restart_edges(data, environment["vdd"], tail=0)[0])
+def read_whole(path, vdd, gated):
+    """A whole deck's wrdata columns; a gated run fails when a restart edge fell outside its fine steps."""
+    data = measure.read_wrdata(path)
+    if gated:
+        check_gate_steps(windows.restart_edges(data, vdd, tail=0)[0])
     return data
+
+
+def run_whole(environment, name, text):
+    """Run a whole deck written by whole_deck and return its wrdata columns."""
+    run(environment, name, text)
+    return read_whole(environment["dir"] / f"{name}.txt", environment["vdd"], GATE_SOURCE in text)
 
 
 FREERUN_SKIP = 4

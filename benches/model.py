@@ -410,7 +410,7 @@ vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
 
 * Reference through a source impedance and a kit driver
-vrefsrc refsrc 0 pulse(0 {vdd} 2n 100p 100p 4.9n 10n)
+vrefsrc refsrc 0 {common.REFERENCE.format(vdd=vdd)}
 rsource refsrc refin 50
 xrefdrv refin 0 0 vbench vbench ref sky130_fd_sc_hd__clkbuf_4
 vrstsrc rstsrc 0 {reset}
@@ -573,9 +573,7 @@ def run_loop(environment, point, ring, band):
             log(f"{start} start simulated after {time.time() - began:.0f} s")
 
     # Measure the held windows of the early start, and the recovery of both
-    runs = {start: measure.read_wrdata(folder / f"loop_{start}.txt") for start in presets}
-    for run in runs.values():
-        common.check_gate_steps(windows.restart_edges(run, environment["vdd"], tail=0)[0])
+    runs = {start: common.read_whole(folder / f"loop_{start}.txt", environment["vdd"], gated=True) for start in presets}
     results = {"early": analyse(runs["early"], environment["vdd"])}
     results["late"] = (None, recovery(runs["late"], environment["vdd"], +1)[0])
     figures, _ = results["early"]

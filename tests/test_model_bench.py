@@ -207,7 +207,6 @@ def test_whole_deck_gate_steps_only_at_the_standard_reference():
     assert "vgatestep" not in common.whole_deck(environment, "test", 3, 16, [(0, 513)], 100 * NS, freerun=True)
     assert "vgatestep" not in common.whole_deck(environment, "test", 3, 16, [(0, 513)], 100 * NS,
                                                 reference="pwl(0 0 1n {vdd})")
-    assert "vgatestep" not in common.whole_deck(environment, "test", 3, 16, [(0, 513)], 100 * NS, gate=False)
 
 
 def test_check_gate_steps_fails_a_restart_outside_its_region():
