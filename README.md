@@ -68,7 +68,7 @@ Every held window holds 20 cycles. The model is compared with the transistors wi
 
 The held windows of the early start all come early, -2.2 to -13.7 ps at tt, -5.0 to -22.2 ps at ss_hot and -6.1 to -17.1 ps at ff_cold, and the code dithers over 4, 5 and 4 codes (`doc/plots/lock_transient.png`), not by one or two codes, because each decision moves the code only at the next mid-window edge. Each window is relaunched by en, and the relaunch costs more output phase than the wait itself, so the output's phase steps at every restart and the spur misses its limit at ss_hot and ff_cold (design review items F7 and F11, `doc/notes/loop-spur-waiting-lock.md`). The restart gate's en pfet is 1 µm with a 7 µm off dummy, which cut a relaunch's cost at 12 ps early from 63.3 to 49.0 ps in held staircases at tt.
 
-`.ci/run` on a clean clone of commit f9316f7 (8 cores, ../shared beside it, empty HOME) gave every figure above, SIGNOFF OPEN with 28 of 38 spec items and 2 of 2 faults passed, and 553 tests passed. It took 1874 s of wall time and 231.9 CPU-minutes: the loop bench 34.2, 32.1 and 39.1 CPU-minutes at tt, ss_hot and ff_cold, the model bench 17.3, 16.6 and 19.5, the detector 6.1 to 6.5, the ring 5.4 to 6.1, the divider 5.2 to 5.9, the start-up 3.2 to 3.5 and the band order bench 0.8 to 0.9. CI prints this table at the end of every run. The wall time is within the 40 minutes that CI aims at, and the CPU time misses its 200 CPU-minutes (`ci-budget` in `signoff/pending`, `doc/notes/ci-run-time.md`): the fine steps through the gate added about a third to the loop and model benches' time points, and the unchanged benches also took 20 to 55 % more CPU than in the quiet run of commit 0f8a693 (128.8 CPU-minutes).
+`.ci/run` on a clean clone of commit f9316f7 (8 cores, ../shared beside it, empty HOME) gave every figure above, SIGNOFF OPEN with 28 of 38 spec items and 2 of 2 faults passed, and 553 tests passed. It took 1874 s of wall time and 231.9 CPU-minutes: the loop bench 34.2, 32.1 and 39.1 CPU-minutes at tt, ss_hot and ff_cold, the model bench 17.3, 16.6 and 19.5, the detector 6.1 to 6.5, the ring 5.4 to 6.1, the divider 5.2 to 5.9, the start-up 3.2 to 3.5 and the band order bench 0.8 to 0.9. CI prints this table at the end of every run. The wall time is within the 40 minutes that CI aims at, and the CPU time misses its 200 CPU-minutes (`ci-budget` in `signoff/pending`, `doc/notes/ci-run-time.md`): the fine steps through the gate added about a third to the loop and model benches' time points, and the unchanged benches also took 20 to 55 % more CPU than in the quiet run of commit 0f8a693 (128.8 CPU-minutes). The run of commit 9387b90, in which the benches were only restructured and wrote the same decks, gave every figure above to the digit, SIGNOFF OPEN and 553 tests passed, in 1929 s and 237.7 CPU-minutes.
 
 The logic bench (`signoff sim signoff/pll.toml logic --corner tt`, Icarus and cocotb) closes the logic's loops around the model plant in 15 cases and counted 0 failed checks (logic.failures). The reset test counted 0 unknown outputs (logic.unknown_outputs). `doc/logic.md` gives the states, registers and status bits.
 

@@ -197,4 +197,4 @@ Every whole deck now steps finely through the restart gate (Whole deck: the dete
 | start-up | 3.5 | 3.3 | 3.2 |
 | band order | 0.9 | 0.8 | 0.9 |
 
-The wall time is within 40 minutes, and the CPU time misses 200 CPU-minutes. Against the quiet run of 0f8a693 the loop and model benches took 1.8 times as much, of which the fine steps account for about a third more time points (62.8 against 98.8 thousand in the loop's early start at tt with the wider region, about 1.35 times with the narrow one), while the ring, divider and start-up benches, whose work did not change, took 20 to 55 % more, so the machine's load accounts for the rest. The row `ci-budget` is back in `signoff/pending`. What would meet the budget is fewer whole-deck windows (the loop's two starts and the staircase at every corner) or cheaper steps at the gate.
+The wall time is within 40 minutes, and the CPU time misses 200 CPU-minutes. Against the quiet run of 0f8a693 the loop and model benches took 1.8 times as much, of which the fine steps account for about a third more time points (62.8 against 98.8 thousand in the loop's early start at tt with the wider region, about 1.35 times with the narrow one), while the ring, divider and start-up benches, whose work did not change, took 20 to 55 % more, so the machine's load accounts for the rest. The row `ci-budget` is back in `signoff/pending`. What would meet the budget is fewer whole-deck windows (the loop's two starts and the staircase at every corner) or cheaper steps at the gate. `.ci/run` on a clean clone of commit 9387b90, which reads the gated runs through one helper and writes the same decks, gave the same figures, SIGNOFF OPEN and 553 tests passed, in 1929 s and 237.7 CPU-minutes (loop bench 35.6, 32.9 and 38.5, model bench 16.7, 16.7 and 19.5).

@@ -24,3 +24,5 @@ The first nfet of the clock buffer is 0.85 um (0.75 before) and the seven always
 | small unit's switch off, its cap removed | -8.75 ps | -5.98 ps | -13.91 ps |
 
 The corners now lie within 2.2 ps of each other, against 7.1 ps before.
+
+This is the third recorded attempt at detector_threshold; the first two (the bench's en driver, and the fast clock fall with the tail precharge) are in Detector bench: en from the restart cell's driver and Detector: threshold set by en's low time. In the CI run of commit f9316f7 (detector bench, schematic) the threshold read -10.63, -12.24 and -12.44 ps, met at every corner, with trim steps of 3.915, 3.98 and 3.05 ps and decisions 507, 699 and 380 ps after en.
