@@ -54,10 +54,16 @@ bands: env
 model: env
 	$(SIGNOFF) sim $(CONFIG) model --corner tt
 
-# Run the typical-corner lock transient and plot it
+# Run the typical-corner lock transient and plot it. signoff sim exits non-zero when a row
+# misses, and the plot is still drawn then; only a bench that wrote no loop.json stops here
+LOOP_OUT ?= $(SIM).loop
+LOCK_PLOT ?= doc/plots/lock_transient.png
 loop: env rtl
-	$(SIGNOFF) sim $(CONFIG) loop --corner tt
-	python3 benches/plot_loop.py $(SIM).loop/spec/loop/tt/loop.json doc/plots/lock_transient.png \
+	@$(SIGNOFF) sim $(CONFIG) loop --corner tt --out $(LOOP_OUT); status=$$?; \
+	if [ $$status -ne 0 ]; then echo "loop: signoff sim exited $$status, so a row missed or the bench failed (see the rows above)"; fi
+	@test -s $(LOOP_OUT)/spec/loop/tt/loop.json || \
+		{ echo "loop: the bench wrote no $(LOOP_OUT)/spec/loop/tt/loop.json, so it did not run to its end" >&2; exit 1; }
+	python3 benches/plot_loop.py $(LOOP_OUT)/spec/loop/tt/loop.json $(LOCK_PLOT) \
 		"$(SIGNOFF) sim $(CONFIG) loop --corner tt (make loop), schematic"
 
 # Run the cocotb logic bench and the reset test

@@ -707,7 +707,7 @@ def whole_deck(environment, title, band, trim, schedule, stop, freerun=False, pr
     """The whole transistor deck with the logic replaced by sources.
 
     schedule lists (time, code) changes of the DAC code, the first at 0.
-    The code bits reach the DAC through kit buffers, as the logic's do.
+    The code bits reach the DAC through a bridge and kit buffers, as the logic's do.
     With freerun, freerun rises at FREERUN_START and the ring runs free.
     reference is the reference source's waveform, with {vdd} for the supply.
     until is (condition, not_before, after): the run ends after seconds past
@@ -734,7 +734,15 @@ def whole_deck(environment, title, band, trim, schedule, stop, freerun=False, pr
              "rsource refsrc refin 50",
              "xrefdrv refin 0 0 vbench vbench ref sky130_fd_sc_hd__clkbuf_4",
              "",
-             "* Code bits through kit buffers"]
+             "* Code bits through the logic's output bridges and kit buffers. Any XSPICE instance makes",
+             "* ngspice take a third more time points in a window's free-running part, so a deck without",
+             "* one runs its ring slower than the loop deck does at the same code",
+             f".model code_sense adc_bridge in_low={vdd / 2:.4g} in_high={vdd / 2:.4g} rise_delay=10p fall_delay=10p",
+             f".model code_drive dac_bridge out_low=0 out_high={vdd:.4g} out_undef={vdd / 2:.4g} t_rise=50p t_fall=50p",
+             f"acodesense [{' '.join(f'dac{bit}src' for bit in range(10))}] "
+             f"[{' '.join(f'd_dac{bit}' for bit in range(10))}] code_sense",
+             f"acodedrive [{' '.join(f'd_dac{bit}' for bit in range(10))}] "
+             f"[{' '.join(f'dac{bit}in' for bit in range(10))}] code_drive"]
     for bit in range(10):
         points = []
         for index, (when, code) in enumerate(schedule):
@@ -745,7 +753,6 @@ def whole_deck(environment, title, band, trim, schedule, stop, freerun=False, pr
                 before = vdd * ((schedule[index - 1][1] >> bit) & 1)
                 points += [f"{when:.6g} {before}", f"{when + edge:.6g} {level}"]
         lines += [f"vdac{bit}src dac{bit}src 0 pwl({' '.join(points)})",
-                  f"rdac{bit}src dac{bit}src dac{bit}in 1k",
                   f"xdac{bit}buf dac{bit}in 0 0 vdd vdd dac{bit} sky130_fd_sc_hd__buf_1"]
     lines += ["", "* Static levels through a source impedance"]
     statics = {**{f"band{bit}": (band >> bit) & 1 for bit in range(5)},

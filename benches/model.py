@@ -38,13 +38,16 @@ HELD = 16
 SETTLE_MARGIN = 4
 OFFSET_PS = 60.0
 # The early start holds its turn (window 17 at tt), 4 windows more and the 16 held windows, and
-# the late start ends 50 ns after its first early decision from 150 ns on, which is its turn. TRACK starts
-# at 72 ns, once the logic has written its presets and released rst
+# the late start ends once the window after its first early decision from 150 ns on has its code,
+# which is its turn. TRACK starts at 72 ns, once the logic has written its presets and released rst,
+# and the ring launches at the restart of 92 ns
 RUN_TIME = {"early": 0.89e-6, "late": 0.85e-6}
 TURN_WATCHED = 150e-9
-TURN_READ = 50e-9
+TURN_READ = 25e-9
+LOOP_LAUNCH = 92e-9
 VVP = ROOT / "build" / "rtl" / "ctrl_preset.vvp"
-# Track mode with gear 1
+# Hold mode, and track mode with gear 1
+HOLD = 1
 TRACK = 2
 TRIM_MID = 16
 # rst_n rises here, inside the reference's high phase after its 12 ns edge, so that every
@@ -62,11 +65,15 @@ READ_MARGIN = 1e-9
 OVERRUN_READ = 5e-9
 # Staircase in window-end time, turned into codes by the step at the lock code:
 # two far-early windows, early stairs closing on lock, then late stairs. The detector's threshold
-# lies 1 to 5 codes above the held lock, so the stairs there are one code apart.
+# lies 1 to 5 codes above the held lock, so the stairs there are one code apart. The late stairs
+# are one code apart over the first 52.8 ps below lock, which the loop's late start crosses, and
+# two codes apart beyond, where the lateness a window carries grows by 10 to 50 ps a stair anyway.
+# The staircase ends at its first overrun or after STAIR_WINDOWS windows, whichever comes first
 FAR_EARLY = 176e-12
 FAR_WINDOWS = 2
 EARLY_STAIRS = (35.2e-12, 26.4e-12, 22.0e-12, 17.6e-12, 13.2e-12, 8.8e-12, 4.4e-12)
 LATE_STAIR = 4.4e-12
+LATE_FINE = 52.8e-12
 STAIR_WINDOWS = 33
 # A window whose code moved further than this runs through the DAC's settling after the move
 LARGEST_STEP = 2
@@ -127,22 +134,26 @@ def schedule_of(codes):
     return schedule, LAUNCH + len(codes) * WINDOW + SAMPLE_AFTER + READ_MARGIN
 
 
-def stair_codes(lock, far, above, late_step):
-    """Codes a window: the dropped and far-early windows, the early stairs, then down late_step a window.
+def stair_codes(lock, far, above, late_step, fine):
+    """Codes a window: the dropped and far-early windows, the early stairs, then the late stairs.
 
     above lists the codes above lock of the early stairs, in falling order.
     The early stairs close on lock by steps of a few codes, because a
-    window after a larger move of the code runs through the DAC's settling,
-    and a late window ends about a third of its lateness sooner, so the
-    late stairs close on the overrun by ever smaller steps of error.
+    window after a larger move of the code runs through the DAC's settling.
+    The late stairs go down late_step a window for fine stairs and twice
+    that beyond. A late window carries its lateness into the next, so
+    the late stairs close on the overrun by growing steps of error.
     """
     codes = [lock + far] * (windows.AFTER_RESET + FAR_WINDOWS) + [lock + offset for offset in above]
-    codes += [lock - late_step * k for k in range(STAIR_WINDOWS - len(above))]
+    offset = 0
+    for k in range(STAIR_WINDOWS - len(above)):
+        codes.append(lock - offset)
+        offset += late_step if k < fine else 2 * late_step
     return [int(np.clip(code, 0, TOP_CODE)) for code in codes]
 
 
 def stair_plan(step):
-    """Far-early offset, early stairs and late step in codes, from the window-end move of a code (s)."""
+    """Far-early offset, early stairs, late step and fine late stairs in codes, from the window-end move of a code (s)."""
     if not step > 0:
         raise ValueError(f"the window-end step must be positive, not {step!r}")
     above = []
@@ -150,7 +161,8 @@ def stair_plan(step):
         code = max(1, int(round(offset / step)))
         if not above or code < above[-1]:
             above.append(code)
-    return int(round(FAR_EARLY / step)), above, max(1, int(round(LATE_STAIR / step)))
+    late_step = max(1, int(round(LATE_STAIR / step)))
+    return int(round(FAR_EARLY / step)), above, late_step, max(1, int(round(LATE_FINE / (late_step * step))))
 
 
 def probe_codes(code):
@@ -159,6 +171,11 @@ def probe_codes(code):
     if upper > TOP_CODE:
         upper -= FINE_CODES
     return [code] * PROBE_WINDOWS + [upper] * CARRY_WINDOWS + [upper - 1] * CARRY_WINDOWS + [upper] * 2
+
+
+def probe_code(ring, band):
+    """The code that the probe holds, PROBE_ABOVE codes above the free-running lock code."""
+    return min(logic_model.lock_code(Plant(ring), band) + PROBE_ABOVE, TOP_CODE)
 
 
 def probe_lock(environment, band, ring):
@@ -171,11 +188,12 @@ def probe_lock(environment, band, ring):
     window-length error of the windows after the two that follow the launch.
     The run then moves down and back up across the next coarse carry of
     the DAC, still far early, and returns the lock and the kicks of the two
-    moves (windows.carry_kicks).
+    moves (windows.carry_kicks), and the restart errors of the held
+    windows after the two that follow the launch.
     """
     vdd = environment["vdd"]
     free_running = logic_model.lock_code(Plant(ring), band)
-    code = min(free_running + PROBE_ABOVE, TOP_CODE)
+    code = probe_code(ring, band)
     codes = probe_codes(code)
     upper = codes[PROBE_WINDOWS]
     schedule, _ = schedule_of(codes)
@@ -201,7 +219,7 @@ def probe_lock(environment, band, ring):
     log(f"across the carry at {upper}: restart errors " + ", ".join(
         f"{row['code']}:{row['error'] * 1e12:.1f}" for row in table[PROBE_WINDOWS:]) +
         f" ps, kick {kicks[0] * 1e12:.1f} ps down and {kicks[1] * 1e12:.1f} ps up")
-    return lock, kicks
+    return lock, kicks, errors[windows.AFTER_RESET:PROBE_WINDOWS]
 
 
 def whole_deck_windows(environment, band, ring, lock):
@@ -214,8 +232,8 @@ def whole_deck_windows(environment, band, ring, lock):
     overrun.
     """
     vdd = environment["vdd"]
-    far, above, late_step = stair_plan(logic_model.step_at(Plant(ring), band, lock))
-    codes = stair_codes(lock, far, above, late_step)
+    far, above, late_step, fine = stair_plan(logic_model.step_at(Plant(ring), band, lock))
+    codes = stair_codes(lock, far, above, late_step, fine)
     schedule, stop = schedule_of(codes)
     watched = LAUNCH + (windows.AFTER_RESET + 1) * WINDOW
     deck = common.whole_deck(environment, f"held staircase about code {lock}", band, TRIM_CENTRE, schedule, stop,
@@ -232,7 +250,10 @@ def whole_deck_windows(environment, band, ring, lock):
         raise BenchError("the staircase holds no window after the two that follow the launch")
 
     threshold, resolution = windows.detector_threshold(held)
-    overrun, overrun_resolution = windows.overrun_threshold(held)
+    overrun, overrun_resolution, beyond = windows.overrun_onset(held)
+    if beyond:
+        log(f"no window overran in the staircase's {len(codes)} windows; the flag sets beyond "
+            f"{overrun * 1e12:.1f} ps, which the plant takes as its onset")
     # Read c(x) end to end, and the gate's part of it from the start delays alone
     plant = Plant(ring)
     gate, offset = windows.carry_table(held, lambda code: plant.window_length_error(code, band, RATIO),
@@ -243,14 +264,62 @@ def whole_deck_windows(environment, band, ring, lock):
     log("of which the gate's start delay (ps): " + ", ".join(f"{x * 1e12:.1f}:{c * 1e12:.1f}"
                                                            for x, c in zip(*start_delays)))
     return {"lock": lock, "threshold": threshold, "threshold_resolution": resolution, "overrun": overrun,
-            "overrun_resolution": overrun_resolution, "gate": gate, "offset": offset, "start_delays": start_delays,
+            "overrun_resolution": overrun_resolution, "flag_beyond": beyond, "gate": gate, "offset": offset, "start_delays": start_delays,
             "waited": waited, "table": table}
 
 
 def held_plant(environment, band, ring):
-    """The probe's lock and kicks, and the held staircase about that lock."""
-    lock, kicks = probe_lock(environment, band, ring)
-    return {**whole_deck_windows(environment, band, ring, lock), "kicks": kicks}
+    """The probe's lock, kicks and held windows, and the held staircase about that lock."""
+    lock, kicks, held = probe_lock(environment, band, ring)
+    return {**whole_deck_windows(environment, band, ring, lock), "kicks": kicks, "probe_held": held}
+
+
+# Stepping of the plant's decks against the loop deck
+
+HOLD_READ = PROBE_WINDOWS - windows.AFTER_RESET
+
+
+def link_logic(folder):
+    """Link the compiled logic beside the decks, because ngspice lowers the case of sim_args."""
+    if not VVP.exists():
+        raise BenchError(f"{VVP} is missing; run make rtl")
+    (folder / VVP.name).unlink(missing_ok=True)
+    (folder / VVP.name).symlink_to(VVP)
+
+
+def hold_windows(environment, band, code):
+    """Restart errors of the loop deck's windows 3 to PROBE_WINDOWS, with the logic holding code (s).
+
+    The probe reads the same windows of the whole deck at the same code, so
+    the two differ only in how ngspice steps each deck.
+    """
+    folder, vdd = environment["dir"], environment["vdd"]
+    link_logic(folder)
+    stop = LOOP_LAUNCH + PROBE_WINDOWS * WINDOW + READ_MARGIN
+    deck = folder / "loop_hold.sp"
+    deck.write_text(loop_deck("hold", code, band, environment, mode=HOLD, stop=stop))
+    run_ngspice(deck, folder / "loop_hold.log")
+    data = common.read_whole(folder / "loop_hold.txt", vdd, gated=True)
+    restarts, _ = windows.restart_edges(data, vdd, tail=READ_MARGIN / 2)
+    errors, _, _ = windows.windows(data, vdd, tail=READ_MARGIN / 2)
+    held = errors[windows.AFTER_RESET:PROBE_WINDOWS]
+    if len(held) < HOLD_READ:
+        raise BenchError(f"the held loop deck ends {len(errors)} windows after its launch, {PROBE_WINDOWS} needed")
+    codes = windows.window_codes(data, restarts[windows.AFTER_RESET:PROBE_WINDOWS] - 1e-9, vdd)
+    if np.any(codes != code):
+        raise BenchError(f"the logic held codes {codes.tolist()}, not {code}")
+    log(f"loop deck holding code {code}: restart errors " + ", ".join(f"{e * 1e12:.1f}" for e in errors) + " ps")
+    return held
+
+
+def deck_offset(loop_held, probe_held):
+    """How much later the loop deck's held windows end than the probe's, on average (s)."""
+    loop_held, probe_held = np.asarray(loop_held, dtype=float), np.asarray(probe_held, dtype=float)
+    if not len(loop_held) or len(loop_held) != len(probe_held):
+        raise ValueError(f"{len(loop_held)} loop windows against {len(probe_held)} probe windows")
+    if not (np.all(np.isfinite(loop_held)) and np.all(np.isfinite(probe_held))):
+        raise ValueError("a held window's error is not a number")
+    return float(np.mean(loop_held) - np.mean(probe_held))
 
 
 def window_jitter(environment, band, code, stand_in_ps):
@@ -305,9 +374,14 @@ def tune(environment, for_loop):
 
 
 def flag_figures(deck):
-    """The whole deck's detector threshold, the overrun flag's onset and the margin between them, in ps."""
+    """The whole deck's detector threshold, the overrun flag's onset and the margin between them, in ps.
+
+    When no window of the staircase overran, the onset and the margin are
+    lower bounds, and flag_beyond is 1.
+    """
     threshold, overrun = deck["threshold"] * 1e12, deck["overrun"] * 1e12
-    return {"threshold_ps": threshold, "overrun_ps": overrun, "flag_margin_ps": overrun - threshold}
+    return {"threshold_ps": threshold, "overrun_ps": overrun, "flag_margin_ps": overrun - threshold,
+            "flag_beyond": int(bool(deck.get("flag_beyond", False)))}
 
 
 def plant_of(ring, deck):
@@ -373,7 +447,7 @@ def measure_model(environment, point, ring, bands, deck, jitter):
                          "gate": [list(column) for column in deck["gate"]], "lengthen": deck["offset"],
                          "start_delays": [list(column) for column in deck["start_delays"]], "waited": deck["waited"]},
                "resolution_ps": {"threshold": deck["threshold_resolution"] * 1e12,
-                                 "overrun": deck["overrun_resolution"] * 1e12},
+                                 "overrun": None if deck["flag_beyond"] else deck["overrun_resolution"] * 1e12},
                "wait_scores_ps": {f"{key * 1e12:.1f}": value * 1e12 for key, value in scores.items()},
                "relock_us": [value * 1e6 for value in relocks], "windows": deck["table"], "figures": figures}
     (environment["dir"] / "model.json").write_text(json.dumps(summary, indent=1))
@@ -383,10 +457,14 @@ def measure_model(environment, point, ring, bands, deck, jitter):
 
 # Transistor loop
 
-def loop_deck(start, preset, band, environment):
-    """The whole transistor deck, from a preset code, with the logic in d_cosim."""
+def loop_deck(start, preset, band, environment, mode=TRACK, stop=None):
+    """The whole transistor deck, from a preset code, with the logic in d_cosim.
+
+    The logic tracks from the preset in mode TRACK and holds it in mode
+    HOLD. The run stops at RUN_TIME[start] unless stop is given.
+    """
     vdd = environment["vdd"]
-    stop = RUN_TIME[start]
+    stop = RUN_TIME[start] if stop is None else stop
     step = 1e-9 / common.STEPS_PER_CYCLE
     includes = [*common.includes(environment, kit_cells=False),
                 f'.include "{ROOT / "cells" / "pll.spice"}"', f'.include "{ROOT / "cells" / "ctrl_io.spice"}"',
@@ -418,7 +496,7 @@ xrstdrv rstsrc 0 0 vbench vbench rst_n sky130_fd_sc_hd__buf_1
 
 * Logic, with a kit buffer on every output, its presets written through the register bus
 xctrl vdd 0 ref rst_n early overrun phase count {dac_pins} {band_pins} {trim_pins} cal freerun {ratio_pins} enb
-+ rst ctrl_io mode={TRACK} dac_preset={preset} band_preset={band} trim_preset={TRIM_MID}
++ rst ctrl_io mode={mode} dac_preset={preset} band_preset={band} trim_preset={TRIM_MID}
 + ratio_set={RATIO} vvp="./ctrl_preset.vvp"
 
 * The logic's outputs at their reset levels in the operating point. Icarus does not
@@ -536,16 +614,11 @@ def side_by_side(transistor, model, first_window, shift=1):
 def run_loop(environment, point, ring, band):
     """Held lock and plant, the transistor loop from both presets, and the model from the same presets."""
     folder = environment["dir"]
-    if not VVP.exists():
-        raise BenchError(f"{VVP} is missing; run make rtl")
-
-    # ngspice lowers the case of sim_args, so the logic is linked beside the decks
-    (folder / VVP.name).unlink(missing_ok=True)
-    (folder / VVP.name).symlink_to(VVP)
+    link_logic(folder)
     began = time.time()
 
     # Find the held lock from a probe held early of it, and set the presets 60 ps either side
-    lock, kicks = probe_lock(environment, band, ring)
+    lock, kicks, _ = probe_lock(environment, band, ring)
     step_ps = logic_model.step_at(Plant(ring), band, lock) * 1e12
     offset = int(round(OFFSET_PS / step_ps))
     presets = {"early": min(lock + offset, TOP_CODE), "late": max(lock - offset, 0)}
@@ -641,11 +714,15 @@ def main():
         common.report(run_loop(environment, point, ring, point["band"]))
         print(f"loop_seconds = {time.time() - began:.0f}")
         return
-    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+    with concurrent.futures.ThreadPoolExecutor(3) as pool:
         deck_job = pool.submit(held_plant, environment, point["band"], ring)
+        hold_job = pool.submit(hold_windows, environment, point["band"], probe_code(ring, point["band"]))
         jitter_job = pool.submit(window_jitter, environment, point["band"], point["code"], args.stand_in_jitter_ps)
-        deck, jitter = deck_job.result(), jitter_job.result()
-    common.report(measure_model(environment, point, ring, bands, deck, jitter))
+        deck, loop_held, jitter = deck_job.result(), hold_job.result(), jitter_job.result()
+    figures = measure_model(environment, point, ring, bands, deck, jitter)
+    offset = deck_offset(loop_held, deck["probe_held"])
+    log(f"the loop deck's held windows end {offset * 1e12:.2f} ps after the probe's at the same code")
+    common.report({**figures, "deck_offset_ps": offset * 1e12})
     print(f"model_seconds = {time.time() - began:.0f}")
 
 

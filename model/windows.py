@@ -190,6 +190,20 @@ def overrun_threshold(table):
     return (max(clean) + min(overrun)) / 2, min(overrun) - max(clean)
 
 
+def overrun_onset(table):
+    """Restart error at which the overrun flag sets, its resolution, and whether it lies beyond the table.
+
+    When no window overran, the onset lies beyond the latest clean window,
+    whose error is returned as a lower bound with no resolution (None) and
+    True.
+    """
+    if not table:
+        raise ValueError("no window to read the overrun flag from")
+    if any(row["overrun"] for row in table):
+        return (*overrun_threshold(table), False)
+    return max(row["error"] for row in table), None, True
+
+
 def carry_table(table, length_at, far_early=-70e-12, largest_step=2):
     """c(x) from successive held windows: x(k+1) - max(0, x(k)) - length_at(code(k+1)), less its far-early value.
 

@@ -114,6 +114,18 @@ def test_overrun_threshold_fails_without_an_overrun_or_out_of_order():
         windows.overrun_threshold([row(60, overrun=True)])
 
 
+def test_overrun_onset_known_and_beyond_the_staircase():
+    table = [row(60, early=False), row(120, early=False), row(240, early=False, overrun=True)]
+    assert windows.overrun_onset(table) == (pytest.approx(180 * PS), pytest.approx(120 * PS), False)
+    # no overrun: the latest clean window bounds the onset, in either order
+    assert windows.overrun_onset([row(60), row(253), row(120)]) == (pytest.approx(253 * PS), None, True)
+    assert windows.overrun_onset([row(253), row(60)]) == (pytest.approx(253 * PS), None, True)
+    with pytest.raises(ValueError):
+        windows.overrun_onset([])
+    with pytest.raises(ValueError):
+        windows.overrun_onset([row(60, overrun=True), row(120)])
+
+
 # Schedules and decks
 
 def test_schedule_changes_codes_just_after_each_restart_edge():
@@ -124,25 +136,27 @@ def test_schedule_changes_codes_just_after_each_restart_edge():
 
 
 def test_stair_codes():
-    codes = bench.stair_codes(200, 40, [15, 10, 6, 3, 1], 2)
+    codes = bench.stair_codes(200, 40, [15, 10, 6, 3, 1], 2, 3)
     assert codes[:4] == [240] * 4
-    assert codes[4:11] == [215, 210, 206, 203, 201, 200, 198]
+    assert codes[4:13] == [215, 210, 206, 203, 201, 200, 198, 196, 194]
+    # past the fine stairs the late stairs go down twice the late step
+    assert codes[13:15] == [190, 186]
     assert len(codes) == 4 + bench.STAIR_WINDOWS
-    assert codes[-1] == 200 - 2 * (bench.STAIR_WINDOWS - 6)
-    assert bench.stair_codes(1000, 40, [15, 1], 2)[:5] == [1023, 1023, 1023, 1023, 1015]
-    assert bench.stair_codes(10, 40, [15, 1], 2)[-1] == 0
+    assert codes[-1] == 200 - 2 * 3 - 4 * (bench.STAIR_WINDOWS - 5 - 4)
+    assert bench.stair_codes(1000, 40, [15, 1], 2, 3)[:5] == [1023, 1023, 1023, 1023, 1015]
+    assert bench.stair_codes(10, 40, [15, 1], 2, 3)[-1] == 0
 
 
 def test_stair_plan_in_codes():
-    # 4.4 ps a code: far-early 40 codes, early stairs 8 to 1 above lock, late stairs of 1
-    far, above, late = bench.stair_plan(4.4e-12)
-    assert far == 40 and above == [8, 6, 5, 4, 3, 2, 1] and late == 1
-    # a third of the step asks for three times the codes
-    far, above, late = bench.stair_plan(4.4e-12 / 3)
-    assert far == 120 and above == [24, 18, 15, 12, 9, 6, 3] and late == 3
+    # 4.4 ps a code: far-early 40 codes, early stairs 8 to 1 above lock, late stairs of 1, 12 of them fine
+    far, above, late, fine = bench.stair_plan(4.4e-12)
+    assert far == 40 and above == [8, 6, 5, 4, 3, 2, 1] and late == 1 and fine == 12
+    # a third of the step asks for three times the codes, and as many fine stairs
+    far, above, late, fine = bench.stair_plan(4.4e-12 / 3)
+    assert far == 120 and above == [24, 18, 15, 12, 9, 6, 3] and late == 3 and fine == 12
     # a step larger than a stair keeps the stairs falling, a code at least apart
-    far, above, late = bench.stair_plan(20e-12)
-    assert above == [2, 1] and late == 1
+    far, above, late, fine = bench.stair_plan(20e-12)
+    assert above == [2, 1] and late == 1 and fine == 3
 
 
 @pytest.mark.parametrize("step", [0.0, -4e-12, float("nan")])
@@ -410,6 +424,42 @@ def test_flag_margin_is_the_onset_past_the_threshold():
 
 def test_flag_margin_goes_negative_when_the_flag_sets_first():
     assert bench.flag_figures({"threshold": 18.5 * PS, "overrun": 6.0 * PS})["flag_margin_ps"] == pytest.approx(-12.5)
+
+
+def test_flag_margin_beyond_the_staircase_is_a_lower_bound():
+    figures = bench.flag_figures({"threshold": -10.9 * PS, "overrun": 253.0 * PS, "flag_beyond": True})
+    assert figures["flag_margin_ps"] == pytest.approx(263.9) and figures["flag_beyond"] == 1
+    assert bench.flag_figures({"threshold": -10.9 * PS, "overrun": 253.0 * PS, "flag_beyond": False})["flag_beyond"] == 0
+
+
+def test_deck_offset_is_the_loop_deck_later_than_the_probe():
+    assert bench.deck_offset([-11.3 * PS, -11.0 * PS, -11.3 * PS], [-9.9 * PS, -10.1 * PS, -10.0 * PS]) == \
+        pytest.approx(-1.2 * PS)
+    assert bench.deck_offset([-9.9 * PS, -10.1 * PS], [-11.3 * PS, -11.0 * PS]) == pytest.approx(1.15 * PS)
+    with pytest.raises(ValueError):
+        bench.deck_offset([-11 * PS], [-10 * PS, -10 * PS])
+    with pytest.raises(ValueError):
+        bench.deck_offset([], [])
+    with pytest.raises(ValueError):
+        bench.deck_offset([float("nan")], [-10 * PS])
+
+
+def test_hold_deck_holds_the_preset_and_stops_early():
+    environment = {"vdd": 1.8, "header": "h.spice", "netlist": "n.spice"}
+    deck = bench.loop_deck("hold", 333, 7, environment, mode=bench.HOLD, stop=193e-9)
+    assert "mode=1 dac_preset=333 band_preset=7" in deck
+    assert any(line.startswith("tran ") and " 1.93e-07 " in line for line in deck.splitlines())
+    assert "wrdata loop_hold.txt" in deck and "stop when" not in deck
+    assert "mode=2 dac_preset=316" in bench.loop_deck("early", 316, 7, environment)
+
+
+def test_whole_deck_drives_the_code_through_bridges():
+    environment = {"vdd": 1.8, "header": "h.spice", "netlist": "n.spice"}
+    deck = common.whole_deck(environment, "test", 3, 16, [(0, 513)], 100 * NS)
+    assert ".model code_drive dac_bridge out_low=0 out_high=1.8 out_undef=0.9 t_rise=50p t_fall=50p" in deck
+    sense = next(line for line in deck.splitlines() if line.startswith("acodesense"))
+    assert "dac9src" in sense and "d_dac0" in sense
+    assert "xdac3buf dac3in 0 0 vdd vdd dac3 sky130_fd_sc_hd__buf_1" in deck
 
 
 def test_flag_margin_needs_both_thresholds():
