@@ -198,3 +198,38 @@ The landed design (schematic, logic in d_cosim) was read against the design desc
      - high
      - The detector bench drives en from the restart cell's own en driver with the ring gate's load, en's threshold no longer depends on its edge rate, and the threshold lies on the waiting side by more than one code step at every corner.
      - ``deck_threshold`` (model bench, at most -6 ps): -10.90, -13.86 and -12.69 ps at tt, ss_hot and ff_cold, and ``detector_threshold`` (detector bench, -15 to -3 ps): -10.63, -12.24 and -12.44 ps (CI run of commit f9316f7), so the two agree within one code step (4.4, 3.9 and 3.0 ps) at every corner and lie on the waiting side. The detector bench replays r at the loop's band and code with the gate's load on g, drives en through the restart cell's start, hold and driver gates with the ring and the flag's replica on en, and holds en low for 350 ps before its edge as the terminal count does at lock. The whole deck had read -2.28 ps at tt, with windows 11 to 14 ps early read late and windows 7 ps early read early, because at 50 steps a cycle the detector's decision did not follow the deck's own restart error; every whole deck now steps finely through the gate, and its held windows read early and late in order of restart error (``doc/notes/whole-deck-gate-step.md``). The detector's clock falls fast and its tail is precharged, which leaves 0.1 to 0.3 ps between 350 and 700 ps of en low (``doc/notes/detector-precharge-en-low.md``), and a 0.85 µm first clock nfet with lighter data units brings the corners within 2 ps of each other (``doc/notes/detector-corner-spread.md``). The loop bench's 16 held windows come 2.2 to 13.7, 5.0 to 22.2 and 6.1 to 17.1 ps early at tt, ss_hot and ff_cold, every one on the waiting side, and the code dithers over 4, 5 and 4 codes (at tt with a period of 6 windows), not one or two, because each decision moves the code only at the next mid-window edge. The lock on the waiting side shows the relaunch's phase step in the spur (F7, ``doc/notes/loop-spur-waiting-lock.md``).
+
+Review of the waiting-lock landing
+----------------------------------
+
+The landed loop, which locks with the ring waiting at the gate, was run whole from a clean clone and read window by window, and the loop was run at tt with supply steps. The rows below are those taken up so far; F12 and F17 wait for the benches that cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 28 20
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F14
+     - CI took 344.4 CPU-minutes in a quiet clean-clone run, against 200, with the loop and model benches at 1.8 times the work of an earlier landing.
+     - high
+     - Fewer time points in every whole deck without changing a reading, CI within 200 CPU-minutes, and the loop bench within 0.6 times its CPU, side by side.
+     - Not met (``ci-budget`` in ``signoff/pending``). Side by side at tt the loop bench took 79.1 CPU-minutes against 69.5 for commit 4aa586f (1.14 times), because the plant's decks now step as the loop deck does (F15), which costs about 30 % in them. The late stairs past the lock's first 52.8 ps are two codes apart and the late start ends sooner after its turn. The fine steps through the gate take a tenth of a whole deck's CPU, not the half their time points suggest, so narrowing them was not taken (``doc/notes/ci-run-time.md``).
+   * - F15
+     - The model's plant was read from whole decks with sources in place of the logic and compared with the loop deck, whose ring ran 0.4 to 0.5 ps a cycle faster at the same code, so model_agreement missed at tt and ff_cold.
+     - high
+     - The plant's decks step as the loop deck does, and a row holds the two decks' windows within 2 ps at the same held code.
+     - ``deck_match`` (model bench, ±2 ps): -1.09, -0.92 and -0.71 ps at tt, ss_hot and ff_cold (``signoff sim`` of the model bench, this landing). Any XSPICE instance makes ngspice take a third more time points throughout a run, and the whole decks had none. Their code bits now pass through the logic's output bridges (``doc/notes/plant-deck-stepping.md``). ``model_agreement``: see the README.
+   * - F16
+     - ``make loop`` stopped on a missed row before it drew the lock transient.
+     - medium
+     - The target prints every row, says that a row missed, draws the plot, and fails only when the bench wrote no result.
+     - ``tests/test_make_loop.py`` runs the target with a stand-in for ``signoff`` in both cases (``doc/notes/make-loop-missed-row.md``).
+   * - F18
+     - At the fast hot low-supply crossing no stair overran by 253 ps, and the model and loop benches stopped with no figure.
+     - medium
+     - The staircase steps on until the flag sets, within a stated bound, and a flag beyond it is printed as a margin of at least the bound.
+     - The staircase ends at its first overrun or after 33 windows, and a flag beyond that is printed as a lower bound with ``flag_beyond`` = 1 (``doc/notes/staircase-flag-bound.md``, unit tests of ``overrun_onset``). The crossing itself was not run again.

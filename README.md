@@ -17,7 +17,7 @@ iref ──► dac ───────────ictl────────
 
 ## Results
 
-The figures below come from the schematic (no layout is drawn yet), from `.ci/run` on a clean clone of commit f9316f7 (`signoff run signoff/pll.toml`, 8 cores), unless the text says otherwise. Each row is named as `signoff` names it, and its limit is the specification's or, for the rows marked *project*, the project's own.
+The figures below come from the schematic (no layout is drawn yet). The ring, band order, divider, start-up and detector rows come from `.ci/run` on a clean clone of commit f9316f7, whose cells and benches for those rows are unchanged here, and the model and loop rows from the runs that the text under the second table names. Each row is named as `signoff` names it, and its limit is the specification's or, for the rows marked *project*, the project's own.
 
 | Row | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|---|
@@ -40,8 +40,9 @@ The figures below come from the schematic (no layout is drawn yet), from `.ci/ru
 | detector_decision (project) | detector.decision_ps | 507 ps | 699 ps | 380 ps | at most 2000 |
 | jitter | model.rj_ps | 3.73 ps | 4.56 ps | 3.39 ps | at most 12 (stretch 10) |
 | relock | model.relock_us | 1.26 µs | 1.14 µs | 1.12 µs | at most 2 |
-| deck_threshold (project) | model.threshold_ps | -10.90 ps | -13.86 ps | -12.69 ps | at most -6 |
-| flag_margin (project) | model.flag_margin_ps | 309.4 ps | 215.3 ps | 407.9 ps | at least 20 |
+| deck_threshold (project) | model.threshold_ps | -10.48 ps | -7.87 ps | -12.73 ps | at most -6 |
+| flag_margin (project) | model.flag_margin_ps | 341.9 ps | 220.3 ps | 392.7 ps | at least 20 |
+| deck_match (project) | model.deck_offset_ps | -1.09 ps | -0.92 ps | -0.71 ps | -2 to 2 |
 
 The band order bench runs every band at code 512 in one ngspice run, and the planted band-order fault is aimed at its row, which it misses with 0.647 at tt and 0 at ss_hot (`signoff sim` of the bench on a patched copy of commit 1fdd671, schematic). At ss_hot band 2 runs only 0.2 % slower than band 1 (`doc/notes/band-order-bench.md`).
 
@@ -49,26 +50,26 @@ The divider bench releases rst on a reference edge and counts every window from 
 
 The detector bench replays r as the ring gives it at the loop's band and code, drives en through the restart cell's start, hold and driver gates with the ring and the flag's replica on en, and holds en low for 350 ps before its edge, as the terminal count does at lock (`doc/notes/detector-bench-en-driver.md`). The detector's clock falls fast and its tail is precharged, so its threshold moves by only 0.1 to 0.3 ps between 350 and 700 ps of en low, where it moved by 10 ps at ss_hot before (`doc/notes/detector-precharge-en-low.md`). The clock buffer's first nfet (0.85 µm) and lighter always-on data units put the three corners within 2 ps of each other, where ff_cold lay 6 ps further on the waiting side and missed the project's window before (`doc/notes/detector-corner-spread.md`).
 
-Jitter and relock come from the model (`benches/model.py`), whose parameters are simulated by the same bench at its corner: the ring's tuning in the whole transistor deck, the detector and overrun thresholds and the carry c(x) from a staircase of held codes in the whole deck, and the window-end jitter from the impulse sensitivity of the ring's nodes and the device noise at 32 bias points across the cycle. Random jitter is therefore an estimate from simulated sensitivities and device noise, not a noisy transient (`doc/notes/jitter-estimate.md`, `doc/plots/phase_noise.png`, drawn from the ring with floating band plates). The staircase holds each code for a whole window, drops the first two windows after the ring's launch (design review item F10, `doc/notes/held-plant.md`), and steps one code a window near the detector's threshold. A window whose code crosses a coarse carry of the DAC is kicked by the fine switches' gate charge, so the plant leaves such windows out of c(x) and adds the kick that the probe run reads. Every whole deck steps finely through the restart gate (breakpoints every 4 ps from 0.2 to 0.66 ns after each restart's reference edge), because at 50 steps a cycle the detector's decision did not follow the deck's own restart error (`doc/notes/whole-deck-gate-step.md`). The whole deck's detector then flips with the ring waiting 10.9, 13.9 and 12.7 ps at the gate at tt, ss_hot and ff_cold (trim code 16), within one code step (4.4, 3.9 and 3.0 ps) of the detector bench, and the overrun flag sets 309, 215 and 408 ps beyond that (deck_threshold and flag_margin). At the slow cold crossing (ss, 1.71 V, -40 °C, high R and C) a held staircase of the cells of commit 2e5da83, with the fine steps, reads early down to -17.0 ps and late from -4.9 ps, and the flag sets at least 186 ps beyond the threshold (run outside signoff with the model bench's deck functions). `make flag-crossing` runs the bench's own staircase there, whose probe misplaces the held lock (`doc/notes/restart-en-edge.md`).
+Jitter and relock come from the model (`benches/model.py`), whose parameters are simulated by the same bench at its corner: the ring's tuning in the whole transistor deck, the detector and overrun thresholds and the carry c(x) from a staircase of held codes in the whole deck, and the window-end jitter from the impulse sensitivity of the ring's nodes and the device noise at 32 bias points across the cycle. Random jitter is therefore an estimate from simulated sensitivities and device noise, not a noisy transient (`doc/notes/jitter-estimate.md`, `doc/plots/phase_noise.png`, drawn from the ring with floating band plates). The staircase holds each code for a whole window, drops the first two windows after the ring's launch (design review item F10, `doc/notes/held-plant.md`), and steps one code a window near the detector's threshold. A window whose code crosses a coarse carry of the DAC is kicked by the fine switches' gate charge, so the plant leaves such windows out of c(x) and adds the kick that the probe run reads. Every whole deck steps finely through the restart gate (breakpoints every 4 ps from 0.2 to 0.66 ns after each restart's reference edge), because at 50 steps a cycle the detector's decision did not follow the deck's own restart error (`doc/notes/whole-deck-gate-step.md`). The whole deck's detector then flips with the ring waiting 10.5, 7.9 and 12.7 ps at the gate at tt, ss_hot and ff_cold (trim code 16), within one code step (4.4 and 3.0 ps) of the detector bench at tt and ff_cold and 4.4 ps from it at ss_hot, where one code step is 3.9 ps, and the overrun flag sets 342, 220 and 393 ps beyond that (deck_threshold and flag_margin, with the plant decks stepped as the loop deck). At the slow cold crossing (ss, 1.71 V, -40 °C, high R and C) a held staircase of the cells of commit 2e5da83, with the fine steps, reads early down to -17.0 ps and late from -4.9 ps, and the flag sets at least 186 ps beyond the threshold (run outside signoff with the model bench's deck functions). `make flag-crossing` runs the bench's own staircase there, whose probe misplaces the held lock (`doc/notes/restart-en-edge.md`).
 
 A window's length also depends on the halt before it. With the code held and restart edges delayed, the first cycle after a halt grows by up to 33 ps at tt and 65 ps at ss_hot, and every window's first cycle runs 20 ps (tt) and 37 ps (ss_hot) longer than the others (`make halt`, schematic, cells of commit 24d754c, `doc/notes/ring-halt-memory.md`). The model carries the effect through c(x), which is read end to end from the held windows.
 
-The transistor loop (loop bench, every block as transistors with the whole pll_ctrl in d_cosim, 50 steps a cycle with the fine steps through the gate) finds the held lock with the model bench's probe run of the whole deck (code 302 in band 7 at tt, 105 in band 4 at ss_hot, 428 in band 12 at ff_cold), then tracks from presets 14 codes (60 ps) early and late of it, while a held staircase beside the two starts reads the plant for the model. The lock figures come from the 16 held windows of the early start:
+The transistor loop (loop bench, every block as transistors with the whole pll_ctrl in d_cosim, 50 steps a cycle with the fine steps through the gate) finds the held lock with the model bench's probe run of the whole deck (code 301 in band 7 at tt, 104 in band 4 at ss_hot, 427 in band 12 at ff_cold), then tracks from presets 14 codes (60 ps) early and late of it, while a held staircase beside the two starts reads the plant for the model. The lock figures come from the 16 held windows of the early start:
 
 | Row | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|---|
-| lock_typical, lock_corners | loop.lock_error_ps | 13.7 ps | 22.2 ps | 17.1 ps | at most 30 |
-| frequency_typical, frequency_corners | loop.f_out_mhz | 1000.01 MHz | 1000.00 MHz | 999.97 MHz | 999 to 1001 |
+| lock_typical, lock_corners | loop.lock_error_ps | 13.5 ps | 15.4 ps | 16.9 ps | at most 30 |
+| frequency_typical, frequency_corners | loop.f_out_mhz | 1000.00 MHz | 1000.00 MHz | 999.99 MHz | 999 to 1001 |
 | retime_margin | loop.retime_margin_ps | 405 ps | 343 ps | 456 ps | at least 50 |
-| spur | loop.spur_dbc | -25.6 dBc | -23.3 dBc (missed) | -24.4 dBc (missed) | at most -25 (stretch -32) |
+| spur | loop.spur_dbc | -25.6 dBc | -23.6 dBc (missed) | -24.4 dBc (missed) | at most -25 (stretch -32) |
 | power | loop.power_mw | 4.53 mW | | | at most 15 (tt) |
-| model_agreement | loop.agreement_pct | 30.0 % (missed) | 16.7 % | 22.2 % (missed) | at most 20 |
+| model_agreement | loop.agreement_pct | 9.1 % | 9.1 % | 11.1 % | at most 20 |
 
-Every held window holds 20 cycles. The model is compared with the transistors window by window from the same state, the deck's error and code after the launch window, and in the deck's own codes, because the plant holds the held windows' own length over the free-running tuning (`doc/notes/loop-agreement-late-start.md`). The transistors needed 13 and 14 updates from the early and late presets at tt against the model's 10 and 16, 14 and 11 at ss_hot against 12 and 12, and 11 and 16 at ff_cold against 9 and 18. At the same code the loop deck's ring runs 0.4 to 0.5 ps a cycle faster than the staircase's, from which the model's plant is read, because the co-simulated logic adds time points and the free-running part of a window is not converged at 50 steps a cycle, so the model turns two or three windows sooner and model_agreement misses at tt and ff_cold (`doc/notes/loop-agreement-deck-offset.md`).
+Every held window holds 20 cycles. The model is compared with the transistors window by window from the same state, the deck's error and code after the launch window, and in the deck's own codes, because the plant holds the held windows' own length over the free-running tuning (`doc/notes/loop-agreement-late-start.md`). The transistors needed 12 and 15 updates from the early and late presets at tt against the model's 11 and 15, 13 and 12 at ss_hot against 13 and 11, and 10 and 17 at ff_cold against 9 and 17. The probe, the staircase and the free-running tuning from which the model reads its plant now drive the code bits through the logic's output bridges, because any XSPICE instance makes ngspice take a third more time points throughout a run, and before this the loop deck's ring ran 0.4 to 0.5 ps a cycle faster than the staircase's at the same code (design review item F15, `doc/notes/plant-deck-stepping.md`). The model bench checks it at every corner with the loop deck holding the probe's code, whose windows 3 to 5 end within 1.1 ps of the probe's (deck_match).
 
 The held windows of the early start all come early, -2.2 to -13.7 ps at tt, -5.0 to -22.2 ps at ss_hot and -6.1 to -17.1 ps at ff_cold, and the code dithers over 4, 5 and 4 codes (`doc/plots/lock_transient.png`), not by one or two codes, because each decision moves the code only at the next mid-window edge. Each window is relaunched by en, and the relaunch costs more output phase than the wait itself, so the output's phase steps at every restart and the spur misses its limit at ss_hot and ff_cold (design review items F7 and F11, `doc/notes/loop-spur-waiting-lock.md`). The restart gate's en pfet is 1 µm with a 7 µm off dummy, which cut a relaunch's cost at 12 ps early from 63.3 to 49.0 ps in held staircases at tt.
 
-`.ci/run` on a clean clone of commit f9316f7 (8 cores, ../shared beside it, empty HOME) gave every figure above, SIGNOFF OPEN with 28 of 38 spec items and 2 of 2 faults passed, and 553 tests passed. It took 1874 s of wall time and 231.9 CPU-minutes: the loop bench 34.2, 32.1 and 39.1 CPU-minutes at tt, ss_hot and ff_cold, the model bench 17.3, 16.6 and 19.5, the detector 6.1 to 6.5, the ring 5.4 to 6.1, the divider 5.2 to 5.9, the start-up 3.2 to 3.5 and the band order bench 0.8 to 0.9. CI prints this table at the end of every run. The wall time is within the 40 minutes that CI aims at, and the CPU time misses its 200 CPU-minutes (`ci-budget` in `signoff/pending`, `doc/notes/ci-run-time.md`): the fine steps through the gate added about a third to the loop and model benches' time points, and the unchanged benches also took 20 to 55 % more CPU than in the quiet run of commit 0f8a693 (128.8 CPU-minutes). The run of commit 9387b90, in which the benches were only restructured and wrote the same decks, gave every figure above to the digit, SIGNOFF OPEN and 553 tests passed, in 1929 s and 237.7 CPU-minutes.
+The model rows at tt and ss_hot and the loop rows come from `.ci/run` on a clean clone of commit 64b9b56 (8 cores, ../shared beside it, empty HOME), and the model rows at ff_cold from `signoff sim signoff/pll.toml model --corner ss_hot,ff_cold` of the same benches. That CI run took over 60 minutes of wall time, past the 40 that CI aims at, and its CPU-minutes were not yet read when this was written. Side by side on one machine the loop bench at tt took 79.1 CPU-minutes against 69.5 for commit 4aa586f, 1.14 times, not the 0.6 times aimed at, because the plant's decks now step as the loop deck does, which costs about 30 % in them (`ci-budget` in `signoff/pending`, `doc/notes/ci-run-time.md`). The staircase's late stairs are two codes apart past the first 52.8 ps below the lock, the late start ends 25 ns after its first early decision, and a staircase that meets no overrun within its 33 windows prints the flag's margin as a lower bound with flag_beyond = 1 instead of stopping the bench (`doc/notes/staircase-flag-bound.md`).
 
 The logic bench (`signoff sim signoff/pll.toml logic --corner tt`, Icarus and cocotb) closes the logic's loops around the model plant in 15 cases and counted 0 failed checks (logic.failures). The reset test counted 0 unknown outputs (logic.unknown_outputs). `doc/logic.md` gives the states, registers and status bits.
 
@@ -76,7 +77,7 @@ The logic bench (`signoff sim signoff/pll.toml logic --corner tt`, Icarus and co
 
 You need the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with its Icarus co-simulation library, Icarus Verilog, Python 3.11 and the `signoff` command (the project's sign-off tool, installed on the design machines). Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list in `signoff/pending`.
 
-Two commands do all the set-up. The first installs the pinned Python packages (numpy, scipy, matplotlib, pytest and cocotb), compiles the logic and runs the typical-corner lock transient of the whole transistor loop, writing `doc/plots/lock_transient.png`. The second runs the unit tests.
+Two commands do all the set-up. The first installs the pinned Python packages (numpy, scipy, matplotlib, pytest and cocotb), compiles the logic and runs the typical-corner lock transient of the whole transistor loop (about 40 minutes on 8 cores), writing `doc/plots/lock_transient.png`. It prints every row, and when a row misses it says so and still draws the plot. It fails only when the bench wrote no result. The second runs the unit tests.
 
 ```
 make loop

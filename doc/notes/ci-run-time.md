@@ -198,3 +198,29 @@ Every whole deck now steps finely through the restart gate (Whole deck: the dete
 | band order | 0.9 | 0.8 | 0.9 |
 
 The wall time is within 40 minutes, and the CPU time misses 200 CPU-minutes. Against the quiet run of 0f8a693 the loop and model benches took 1.8 times as much, of which the fine steps account for about a third more time points (62.8 against 98.8 thousand in the loop's early start at tt with the wider region, about 1.35 times with the narrow one), while the ring, divider and start-up benches, whose work did not change, took 20 to 55 % more, so the machine's load accounts for the rest. The row `ci-budget` is back in `signoff/pending`. What would meet the budget is fewer whole-deck windows (the loop's two starts and the staircase at every corner) or cheaper steps at the gate. `.ci/run` on a clean clone of commit 9387b90, which reads the gated runs through one helper and writes the same decks, gave the same figures, SIGNOFF OPEN and 553 tests passed, in 1929 s and 237.7 CPU-minutes (loop bench 35.6, 32.9 and 38.5, model bench 16.7, 16.7 and 19.5).
+
+## With the plant decks stepped as the loop deck
+
+Every whole deck now drives its code bits through bridges, so ngspice steps the probe, the staircase and the free-running tuning as it steps the loop deck (Plant decks: stepped as the loop deck is). That costs about a third more time points and about 30 % more CPU in those decks. Against it, the late stairs are two codes apart past the first 52.8 ps below the lock, the late start ends 25 ns after its first early decision instead of 50 ns, and the model bench runs one more deck, the loop deck holding the probe's code for five windows.
+
+### Loop bench side by side
+
+`signoff sim signoff/pll.toml loop --corner tt` of commit 4aa586f and of this commit, started together on one 8-core machine that also ran the model bench at ss_hot and ff_cold for part of the time (schematic), in CPU-seconds of the ngspice runs:
+
+| Run | 4aa586f | this commit |
+|---|---|---|
+| early start | 1663 | 1699 |
+| late start | 873 | 889 |
+| staircase | 976 (31 windows) | 1277 (30 windows) |
+| probe | 459 | 589 |
+| free-running tuning, four decks | 146 | 232 |
+| ring sweeps for the operating point | 54 | 62 |
+| all | 4171 (69.5 CPU-minutes) | 4747 (79.1 CPU-minutes) |
+
+The loop bench thus takes 1.14 times the CPU of 4aa586f, not at most 0.6 times. The late start came from a preset one code further (287 against 288, from the probe's lock at 301 against 302) and took one update more, so its shorter end did not show. The early start, the late start and the 16 held windows hold two thirds of the bench, and none of their windows can go without changing what lock_corners, spur, retime_margin and model_agreement read. The fine steps through the gate are not where the time goes either. Three windows at each of codes 300, 302 and 304 at tt (whole deck with bridges, the cells of 4aa586f, runs outside signoff side by side) took 343 CPU-s with breakpoints every 4 ps from 0.2 to 0.66 ns, 333 CPU-s with breakpoints every 12 ps and 307 CPU-s with none, although the 4 ps breakpoints add 480 of the window's 1930 time points. The steps there are small, and each takes one or two iterations. A sine forcing in the same region added nothing, because the truncation error of an isolated node does not bind the step. The three decks made the same decision in every one of the nine windows, which is why the region was not narrowed: it saves a tenth at most, and the decisions near the threshold are what it is there for.
+
+This is the fourth recorded attempt on the budget. What is left would need fewer simulated windows in the starts or fewer devices in every whole deck (the counter holds 217 of the IP's 507 transistors).
+
+### Whole run
+
+The CI run of this commit is given in the README and the pending list.
