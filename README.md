@@ -69,7 +69,7 @@ Every held window holds 20 cycles. The model is compared with the transistors wi
 
 The held windows of the early start all come early, -2.2 to -13.7 ps at tt, -5.0 to -22.2 ps at ss_hot and -6.1 to -17.1 ps at ff_cold, and the code dithers over 4, 5 and 4 codes (`doc/plots/lock_transient.png`), not by one or two codes, because each decision moves the code only at the next mid-window edge. Each window is relaunched by en, and the relaunch costs more output phase than the wait itself, so the output's phase steps at every restart and the spur misses its limit at ss_hot and ff_cold (design review items F7 and F11, `doc/notes/loop-spur-waiting-lock.md`). The restart gate's en pfet is 1 µm with a 7 µm off dummy, which cut a relaunch's cost at 12 ps early from 63.3 to 49.0 ps in held staircases at tt.
 
-The model rows at tt and ss_hot and the loop rows come from `.ci/run` on a clean clone of commit 64b9b56 (8 cores, ../shared beside it, empty HOME), and the model rows at ff_cold from `signoff sim signoff/pll.toml model --corner ss_hot,ff_cold` of the same benches. That CI run took over 60 minutes of wall time, past the 40 that CI aims at, and its CPU-minutes were not yet read when this was written. Side by side on one machine the loop bench at tt took 79.1 CPU-minutes against 69.5 for commit 4aa586f, 1.14 times, not the 0.6 times aimed at, because the plant's decks now step as the loop deck does, which costs about 30 % in them (`ci-budget` in `signoff/pending`, `doc/notes/ci-run-time.md`). The staircase's late stairs are two codes apart past the first 52.8 ps below the lock, the late start ends 25 ns after its first early decision, and a staircase that meets no overrun within its 33 windows prints the flag's margin as a lower bound with flag_beyond = 1 instead of stopping the bench (`doc/notes/staircase-flag-bound.md`).
+The model rows at tt and ss_hot and the loop rows come from `.ci/run` on a clean clone of commit 64b9b56 (8 cores, ../shared beside it, empty HOME), and the model rows at ff_cold from `signoff sim signoff/pll.toml model --corner ss_hot,ff_cold` of the same benches. `.ci/run` on a clean clone of commit 64b9b56 (8 cores, ../shared beside it, empty HOME, nothing else running) exited 0 with SIGNOFF OPEN, 30 of 39 spec items and 2 of 2 faults passed and 560 tests passed, in 4018 s and 493.0 CPU-minutes, over both the 40 minutes and the 200 CPU-minutes: the loop bench 73.5, 60.1 and 85.1 CPU-minutes at tt, ss_hot and ff_cold, the model bench 45.1, 40.2 and 52.0, the detector 11.4 to 11.7, the divider 10.6 to 11.4, the ring 9.3 to 10.5, the start-up 6.3 to 6.9 and the band order bench 1.3 to 1.5. The ring, divider and start-up benches, whose decks did not change, took 1.8 to 1.9 times their CPU in the run of commit f9316f7, so this machine ran the same work about 1.85 times slower, and the loop and model benches took 2.1 and 2.6 times theirs. Side by side on one machine the loop bench at tt took 79.1 CPU-minutes against 69.5 for commit 4aa586f, 1.14 times, not the 0.6 times aimed at, because the plant's decks now step as the loop deck does, which costs about 30 % in them (`ci-budget` in `signoff/pending`, `doc/notes/ci-run-time.md`). The staircase's late stairs are two codes apart past the first 52.8 ps below the lock, the late start ends 25 ns after its first early decision, and a staircase that meets no overrun within its 33 windows prints the flag's margin as a lower bound with flag_beyond = 1 instead of stopping the bench (`doc/notes/staircase-flag-bound.md`).
 
 The logic bench (`signoff sim signoff/pll.toml logic --corner tt`, Icarus and cocotb) closes the logic's loops around the model plant in 15 cases and counted 0 failed checks (logic.failures). The reset test counted 0 unknown outputs (logic.unknown_outputs). `doc/logic.md` gives the states, registers and status bits.
 

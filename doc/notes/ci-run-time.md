@@ -223,4 +223,4 @@ This is the fourth recorded attempt on the budget. What is left would need fewer
 
 ### Whole run
 
-The CI run of this commit is given in the README and the pending list.
+`.ci/run` on a clean clone of commit 64b9b56, the benches of this section, (8 cores, ../shared beside it, empty HOME, nothing else running) exited 0 with SIGNOFF OPEN, 30 of 39 spec items and 2 of 2 faults passed and 560 tests passed, in 4018 s and 493.0 CPU-minutes, over both the 40 minutes and the 200 CPU-minutes: the loop bench 73.5, 60.1 and 85.1 CPU-minutes at tt, ss_hot and ff_cold, the model bench 45.1, 40.2 and 52.0, the detector 11.4 to 11.7, the divider 10.6 to 11.4, the ring 9.3 to 10.5, the start-up 6.3 to 6.9 and the band order bench 1.3 to 1.5. The ring, divider and start-up benches, whose decks did not change, took 1.8 to 1.9 times their CPU in the run of commit f9316f7, so this machine ran the same work about 1.85 times slower, and the loop and model benches took 2.1 and 2.6 times theirs.
