@@ -300,16 +300,14 @@ def hold_windows(environment, band, code):
     deck.write_text(loop_deck("hold", code, band, environment, mode=HOLD, stop=stop))
     run_ngspice(deck, folder / "loop_hold.log")
     data = common.read_whole(folder / "loop_hold.txt", vdd, gated=True)
-    restarts, _ = windows.restart_edges(data, vdd, tail=READ_MARGIN / 2)
-    errors, _, _ = windows.windows(data, vdd, tail=READ_MARGIN / 2)
-    held = errors[windows.AFTER_RESET:PROBE_WINDOWS]
+    table = windows.window_table(data, vdd, tail=READ_MARGIN / 2, sample_after=0.0)
+    held = [row for row in windows.settled(table) if row["window"] <= PROBE_WINDOWS]
     if len(held) < HOLD_READ:
-        raise BenchError(f"the held loop deck ends {len(errors)} windows after its launch, {PROBE_WINDOWS} needed")
-    codes = windows.window_codes(data, restarts[windows.AFTER_RESET:PROBE_WINDOWS] - 1e-9, vdd)
-    if np.any(codes != code):
-        raise BenchError(f"the logic held codes {codes.tolist()}, not {code}")
-    log(f"loop deck holding code {code}: restart errors " + ", ".join(f"{e * 1e12:.1f}" for e in errors) + " ps")
-    return held
+        raise BenchError(f"the held loop deck ends {len(table)} windows after its launch, {PROBE_WINDOWS} needed")
+    if any(row["code"] != code for row in held):
+        raise BenchError(f"the logic held codes {[row['code'] for row in held]}, not {code}")
+    log(f"loop deck holding code {code}: restart errors " + ", ".join(f"{row['error'] * 1e12:.1f}" for row in table) + " ps")
+    return [row["error"] for row in held]
 
 
 def deck_offset(loop_held, probe_held):
@@ -381,7 +379,7 @@ def flag_figures(deck):
     """
     threshold, overrun = deck["threshold"] * 1e12, deck["overrun"] * 1e12
     return {"threshold_ps": threshold, "overrun_ps": overrun, "flag_margin_ps": overrun - threshold,
-            "flag_beyond": int(bool(deck.get("flag_beyond", False)))}
+            "flag_beyond": int(bool(deck["flag_beyond"]))}
 
 
 def plant_of(ring, deck):

@@ -416,14 +416,14 @@ def test_cpu_table_by_bench_and_corner(tmp_path):
 # Overrun flag against the detector threshold
 
 def test_flag_margin_is_the_onset_past_the_threshold():
-    figures = bench.flag_figures({"threshold": -16.4 * PS, "overrun": 92.8 * PS})
+    figures = bench.flag_figures({"threshold": -16.4 * PS, "overrun": 92.8 * PS, "flag_beyond": False})
     assert figures["threshold_ps"] == pytest.approx(-16.4)
     assert figures["overrun_ps"] == pytest.approx(92.8)
     assert figures["flag_margin_ps"] == pytest.approx(109.2)
 
 
 def test_flag_margin_goes_negative_when_the_flag_sets_first():
-    assert bench.flag_figures({"threshold": 18.5 * PS, "overrun": 6.0 * PS})["flag_margin_ps"] == pytest.approx(-12.5)
+    assert bench.flag_figures({"threshold": 18.5 * PS, "overrun": 6.0 * PS, "flag_beyond": False})["flag_margin_ps"] == pytest.approx(-12.5)
 
 
 def test_flag_margin_beyond_the_staircase_is_a_lower_bound():
@@ -465,6 +465,8 @@ def test_whole_deck_drives_the_code_through_bridges():
 def test_flag_margin_needs_both_thresholds():
     with pytest.raises(KeyError):
         bench.flag_figures({"threshold": -10 * PS})
+    with pytest.raises(KeyError):
+        bench.flag_figures({"threshold": -10 * PS, "overrun": 92.8 * PS})
 
 
 def test_ring_frequencies_give_back_the_measured_band():
