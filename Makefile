@@ -8,7 +8,7 @@ SIM := build/signoff/pll.sim
 # Every recipe runs the pinned Python environment first on PATH
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all env tables rtl test ring bands model loop noise divider startup detector logic halt flag-crossing signoff clean
+.PHONY: all env tables rtl test ring bands model loop noise divider startup detector logic halt supply flag-crossing signoff clean
 
 all: env tables rtl
 
@@ -95,6 +95,12 @@ flag-crossing: env
 halt: env
 	$(SIGNOFF) sim benches/halt.toml halt --corner tt --out build/signoff/halt.tt
 	$(SIGNOFF) sim benches/halt.toml halt --corner ss_hot --out build/signoff/halt.ss_hot
+
+# Step the IP's supply by -50 and +50 mV at lock in the transistor loop at tt, and print the windows
+# until the ring halts again and until lock is held again. Its configuration lies outside signoff/,
+# so CI does not run it
+supply: env rtl
+	$(SIGNOFF) sim benches/supply.toml supply --corner tt --out build/signoff/supply.tt
 
 # Run the whole sign-off, every bench and corner at once as in CI; the benches queue
 # their ngspice runs for the machine's cores themselves

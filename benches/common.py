@@ -2,8 +2,10 @@
 
 import contextlib
 import fcntl
+import hashlib
 import os
 import re
+import shutil
 import signal
 import subprocess
 import sys
@@ -244,27 +246,142 @@ def ledger_total(folder):
     return runs, sum(runs.values())
 
 
+# Shared runs. The loop and model benches read the same plant at each corner: the ring's sweeps,
+# its free-running tuning, the probe and the held staircase are the same decks on the same cells.
+# A deck that a signoff run has already simulated in another bench's folder is run once and its
+# outputs are copied, keyed by the deck's text and the contents of the project's files that it
+# includes. The store lies beside the run's spec folder, which signoff empties at every run
+SHARED_RUNS = "shared_runs"
+DONE = "done"
+INCLUDE = re.compile(r'(?im)^\s*\.(?:include|lib)\s+"?([^"\s]+)"?')
+WRDATA = re.compile(r"(?im)^\s*wrdata\s+(\S+)")
+# Output that the store cannot name, or a deck that reads files beside it
+UNSHARED = re.compile(r"(?im)^\s*(?:write|wrs2p|hardcopy|snsave|shell|codemodel|load|source)\b|"
+                      r"^\s*(?:print|echo)\b[^\n]*>|d_cosim|\bfile\s*=")
+
+
+def shared_folder(folder):
+    """The store of shared runs for a run folder that lies at RUN/spec/BENCH/CORNER, else None."""
+    folder = Path(folder).resolve()
+    if len(folder.parents) < 3 or folder.parents[1].name != "spec":
+        return None
+    return folder.parents[2] / SHARED_RUNS
+
+
+def deck_key(folder, text):
+    """A hash of a deck and of every project file that it includes, or None for a deck that cannot be shared.
+
+    The run folder's own path and comment lines are taken out of the text
+    (signoff names the bench in the cells' first line), so that the same
+    deck in two benches' folders gets the same key. Kit files are taken by path,
+    and the project's (the header, the cells) by their contents, through
+    their own includes. A deck with an output other than wrdata, or that
+    reads a file the key does not cover, is not shared.
+    """
+    folder = Path(folder).resolve()
+    kit = os.environ.get("PDK_ROOT")
+    digest = hashlib.sha256()
+    pending, seen = [(None, text)], set()
+    while pending:
+        source, content = pending.pop(0)
+        if source is None and UNSHARED.search(content):
+            return None
+        digest.update(content_of(content, folder).encode())
+        for name in INCLUDE.findall(content):
+            path = Path(os.path.expandvars(name))
+            path = path if path.is_absolute() else folder / path
+            if path in seen:
+                continue
+            seen.add(path)
+            if kit and str(path).startswith(kit.rstrip("/") + "/"):
+                digest.update(f"kit {path}".encode())
+                continue
+            if not path.is_file():
+                return None
+            pending.append((path, path.read_text(errors="replace")))
+    return digest.hexdigest()
+
+
+def content_of(text, folder):
+    """A deck's or an included file's lines as ngspice reads them: no comment lines, the run folder as {run}."""
+    lines = [line for line in text.replace(str(folder), "{run}").splitlines() if not line.lstrip().startswith("*")]
+    return "\n".join(lines)
+
+
+@contextlib.contextmanager
+def shared_run(folder, text):
+    """Hold the store entry of a deck while it runs: its folder, or None when the deck is not shared.
+
+    A second bench with the same deck waits here, outside the simulation
+    slots, until the first has run it, and then finds the entry done.
+    """
+    store = shared_folder(folder)
+    key = None if store is None else deck_key(folder, text)
+    if key is None:
+        yield None
+        return
+    entry = store / key
+    entry.mkdir(parents=True, exist_ok=True)
+    with open(store / f"{key}.lock", "w") as handle:
+        fcntl.flock(handle, fcntl.LOCK_EX)
+        try:
+            yield entry
+        finally:
+            fcntl.flock(handle, fcntl.LOCK_UN)
+
+
+def reuse(entry, folder, text):
+    """Copy a done entry's outputs into the run folder; its standard output and log, or None when not done."""
+    if entry is None or not (entry / DONE).exists():
+        return None
+    for name in WRDATA.findall(text):
+        shutil.copyfile(entry / Path(name).name, Path(folder) / name)
+    return (entry / "stdout.txt").read_text(), (entry / "log.txt").read_text()
+
+
+def store(entry, folder, text, stdout, log_text):
+    """Keep a successful run's outputs, standard output and log in its entry, and mark it done last."""
+    if entry is None:
+        return
+    for name in WRDATA.findall(text):
+        shutil.copyfile(Path(folder) / name, entry / Path(name).name)
+    (entry / "stdout.txt").write_text(stdout)
+    (entry / "log.txt").write_text(log_text)
+    (entry / DONE).write_text(f"{folder}\n")
+
+
 def run(environment, name, text, ignore=None):
     """Write deck name.cir in the bench folder, run it in batch mode and return its standard output.
 
-    ignore is a compiled pattern of expected messages, cut from each line before the failure check.
+    ignore is a compiled pattern of expected messages, cut from each line
+    before the failure check. A deck that another bench of the same signoff
+    run has simulated is not run again: its outputs are copied (shared_run).
     """
     folder = environment["dir"]
     path = folder / f"{name}.cir"
     path.write_text(text)
-    with simulation_slot(), tempfile.TemporaryFile("w+") as output, tempfile.TemporaryFile("w+") as errors:
-        print(f"{environment['corner']}: running {path.name}", file=sys.stderr, flush=True)
-        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=output, stderr=errors, text=True)
-        code = finish(process, folder, path.name)
-        output.seek(0)
-        errors.seek(0)
-        stdout, stderr = output.read(), errors.read()
-    (folder / f"{name}.log").write_text(stdout + stderr)
-    if code != 0:
-        raise BenchError(f"ngspice failed on {path.name} (exit {code}), see {name}.log")
-    found = failure(stdout + "\n" + stderr, ignore)
-    if found:
-        raise BenchError(f"ngspice reported '{found}' in {path.name}")
+    with shared_run(folder, text) as entry:
+        reused = reuse(entry, folder, text)
+        if reused is not None:
+            print(f"{environment['corner']}: {path.name} reused from {(entry / DONE).read_text().strip()}",
+                  file=sys.stderr, flush=True)
+            (folder / f"{name}.log").write_text(reused[1])
+            return reused[0]
+        with simulation_slot(), tempfile.TemporaryFile("w+") as output, tempfile.TemporaryFile("w+") as errors:
+            print(f"{environment['corner']}: running {path.name}", file=sys.stderr, flush=True)
+            process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=output, stderr=errors,
+                                       text=True)
+            code = finish(process, folder, path.name)
+            output.seek(0)
+            errors.seek(0)
+            stdout, stderr = output.read(), errors.read()
+        (folder / f"{name}.log").write_text(stdout + stderr)
+        if code != 0:
+            raise BenchError(f"ngspice failed on {path.name} (exit {code}), see {name}.log")
+        found = failure(stdout + "\n" + stderr, ignore)
+        if found:
+            raise BenchError(f"ngspice reported '{found}' in {path.name}")
+        store(entry, folder, text, stdout, stdout + stderr)
     return stdout
 
 

@@ -42,6 +42,12 @@ OFFSET_PS = 60.0
 # which is its turn. TRACK starts at 72 ns, once the logic has written its presets and released rst,
 # and the ring launches at the restart of 92 ns
 RUN_TIME = {"early": 0.89e-6, "late": 0.85e-6}
+# Supply steps at lock, outside CI: from the held lock, the logic locks after 32 windows in TRACK,
+# about 0.75 us into the run, and the loop has 2 us to hold lock again
+SUPPLY_STEPS = {"down": -0.05, "up": 0.05}
+SUPPLY_AT = 0.78e-6
+SUPPLY_EDGE = 1e-9
+SUPPLY_RECOVERY = 2e-6
 TURN_WATCHED = 150e-9
 TURN_READ = 25e-9
 LOOP_LAUNCH = 92e-9
@@ -81,6 +87,8 @@ PROBE_ABOVE = 40
 PROBE_WINDOWS = 5
 CARRY_WINDOWS = 3
 RELOCK_SEEDS = 20
+# Windows within which an upward relock must hold lock, or counts as not relocked
+UPWARD_LIMIT = 1000
 
 PROBES = ["v(ref)", "v(xpll.en)", "v(xpll.g)", "v(xpll.r)", "v(out)", "v(early)", "v(phase)", "v(overrun)",
           *[f"v(dac{bit})" for bit in range(9, -1, -1)], "i(vdd)"]
@@ -388,6 +396,14 @@ def plant_of(ring, deck):
             "overrun": deck["overrun"], "gate": deck["gate"], "lengthen": deck["offset"], "kicks": deck["kicks"]}
 
 
+def relock_up(plant, band, code):
+    """Time of an upward relock (RELOCK_RATIO to RATIO) from code, s, and its trace; None when it holds no lock."""
+    try:
+        return logic_model.relock(plant, band, code, from_ratio=RELOCK_RATIO, to_ratio=RATIO, limit=UPWARD_LIMIT)
+    except logic_model.NoLock as failure:
+        return None, failure.trace
+
+
 def measure_model(environment, point, ring, bands, deck, jitter):
     """The model's figures at this corner: relock with window jitter, and the random jitter estimate.
 
@@ -415,29 +431,24 @@ def measure_model(environment, point, ring, bands, deck, jitter):
     log(f"relock in band {target_band} from code {start}: {min(relocks) * 1e6:.2f} to {max(relocks) * 1e6:.2f} us over "
         f"{RELOCK_SEEDS} seeds, {noiseless * 1e6:.2f} us without jitter")
 
-    # Relock upward, 950 to 1000 MHz in the same band, where the ring starts 5 % slow and overruns
-    # No row reads it yet, so a relock that never holds is logged and leaves the figures out
-    below = None
-    try:
-        below = logic_model.lock_code(Plant(ring, **trimmed), target_band, ratio=RELOCK_RATIO)
-        upward = [logic_model.relock(Plant(ring, **trimmed, jitter=jitter, seed=seed), target_band, below,
-                                     from_ratio=RELOCK_RATIO, to_ratio=RATIO)
-                  for seed in range(1, RELOCK_SEEDS + 1)]
-    except (RuntimeError, ValueError) as failure:
-        upward = None
-        log(f"relock upward in band {target_band} from code {below} failed: {failure}")
-    else:
-        latest = max(max(trace["error"]) for _, trace in upward)
-        log(f"relock upward in band {target_band} from code {below}: {min(t for t, _ in upward) * 1e6:.2f} to "
-            f"{max(t for t, _ in upward) * 1e6:.2f} us over {RELOCK_SEEDS} seeds, the error reaching "
-            f"{latest * 1e9:.2f} ns")
+    # Relock upward, 950 to 1000 MHz in the same band, where the ring starts 5 % slow and overruns.
+    # A seed that holds no lock within the relock's limit of windows counts as that limit, a lower bound
+    below = logic_model.lock_code(Plant(ring, **trimmed), target_band, ratio=RELOCK_RATIO)
+    upward = [relock_up(Plant(ring, **trimmed, jitter=jitter, seed=seed), target_band, below)
+              for seed in range(1, RELOCK_SEEDS + 1)]
+    beyond = [seed for seed, (time_up, _) in enumerate(upward, start=1) if time_up is None]
+    latest = max(max(trace["error"]) for _, trace in upward)
+    times = [UPWARD_LIMIT * WINDOW if time_up is None else time_up for time_up, _ in upward]
+    log(f"relock upward in band {target_band} from code {below}: {min(times) * 1e6:.2f} to {max(times) * 1e6:.2f} us "
+        f"over {RELOCK_SEEDS} seeds, the error reaching {latest * 1e9:.2f} ns" +
+        (f"; seeds {beyond} held no lock within {UPWARD_LIMIT} windows" if beyond else ""))
 
     figures = {"band": band, "lock_code": lock, "step_ps": lock_step * 1e12, **flag_figures(deck),
                "gate_peak_ps": max(deck["gate"][1]) * 1e12,
                "gate_late_ps": deck["gate"][1][-1] * 1e12, "window_jitter_ps": jitter * 1e12, "wait_ps": wait * 1e12,
                "relock_band": target_band, "relock_noiseless_us": noiseless * 1e6, "relock_us": max(relocks) * 1e6}
-    if upward is not None:
-        figures.update({"relock_up_us": max(t for t, _ in upward) * 1e6, "relock_up_error_ns": latest * 1e9})
+    figures.update({"relock_up_us": max(times) * 1e6, "relock_up_beyond": int(bool(beyond)),
+                    "relock_up_error_ns": latest * 1e9})
     if rj_ps is not None:
         figures["rj_ps"] = rj_ps
     summary = {"corner": environment["corner"], "point": {"band": band, "code": code, "step_ps": point["step_ps"]},
@@ -455,13 +466,16 @@ def measure_model(environment, point, ring, bands, deck, jitter):
 
 # Transistor loop
 
-def loop_deck(start, preset, band, environment, mode=TRACK, stop=None):
+def loop_deck(start, preset, band, environment, mode=TRACK, stop=None, supply_step=None):
     """The whole transistor deck, from a preset code, with the logic in d_cosim.
 
     The logic tracks from the preset in mode TRACK and holds it in mode
-    HOLD. The run stops at RUN_TIME[start] unless stop is given.
+    HOLD. The run stops at RUN_TIME[start] unless stop is given. supply_step
+    (volts) steps the IP's supply in SUPPLY_EDGE at SUPPLY_AT.
     """
     vdd = environment["vdd"]
+    supply = f"{vdd}" if supply_step is None else (
+        f"pwl(0 {vdd} {SUPPLY_AT:.6g} {vdd} {SUPPLY_AT + SUPPLY_EDGE:.6g} {vdd + supply_step:.6g})")
     stop = RUN_TIME[start] if stop is None else stop
     step = 1e-9 / common.STEPS_PER_CYCLE
     includes = [*common.includes(environment, kit_cells=False),
@@ -482,7 +496,7 @@ def loop_deck(start, preset, band, environment, mode=TRACK, stop=None):
 {chr(10).join(includes)}
 
 * Supplies; the IP alone draws from vdd
-vdd vdd 0 {vdd}
+vdd vdd 0 {supply}
 vbench vbench 0 {vdd}
 
 * Reference through a source impedance and a kit driver
@@ -687,9 +701,67 @@ def run_loop(environment, point, ring, band):
     return figures
 
 
+def lock_flags(rows, preset):
+    """The logic's lock flag after each window's decision, from the model of the logic fed the deck's decisions.
+
+    The lock and its loss depend on the decisions alone, not on the codes,
+    so the model of the logic in TRACK from the preset gives the flag that
+    the logic in d_cosim holds. The first decision after the launch is
+    dropped, as the logic drops it.
+    """
+    logic = logic_model.Logic(preset, state="track")
+    flags = [False]
+    for row in rows[1:]:
+        logic.update(row["early"], row["overrun"])
+        flags.append(logic.locked)
+    return flags
+
+
+def run_supply(environment, point, ring, band):
+    """The transistor loop held at lock, with the IP's supply stepped each way: windows to a halt and to lock."""
+    folder, vdd = environment["dir"], environment["vdd"]
+    link_logic(folder)
+    lock, _, _ = probe_lock(environment, band, ring)
+    stop = SUPPLY_AT + SUPPLY_RECOVERY + 2 * WINDOW
+    decks = {}
+    for name, step in SUPPLY_STEPS.items():
+        decks[name] = folder / f"loop_supply_{name}.sp"
+        decks[name].write_text(loop_deck(f"supply_{name}", lock, band, environment, stop=stop, supply_step=step))
+    with concurrent.futures.ThreadPoolExecutor(len(decks)) as pool:
+        jobs = {name: pool.submit(run_ngspice, deck, folder / f"loop_supply_{name}.log") for name, deck in decks.items()}
+        for job in jobs.values():
+            job.result()
+    figures, summary = supply_figures(folder, vdd, lock)
+    summary.update({"corner": environment["corner"], "band": band})
+    (folder / "supply.json").write_text(json.dumps(summary, indent=1))
+    return figures
+
+
+def supply_figures(folder, vdd, lock):
+    """Windows to a halt and to a held lock after each supply step, read from the decks' wrdata in folder."""
+    figures, summary = {}, {"preset": lock, "step_at": SUPPLY_AT}
+    for name, step in SUPPLY_STEPS.items():
+        data = measure.read_wrdata(Path(folder) / f"loop_supply_{name}.txt")
+        rows = windows.decision_table(data, vdd)
+        flags = lock_flags(rows, lock)
+        found = windows.disturbance_recovery(rows, SUPPLY_AT, flags)
+        log(f"supply {step * 1e3:+.0f} mV at {SUPPLY_AT * 1e9:.0f} ns (window:code decision, o overrun, L locked): " +
+            ", ".join(f"{row['window']}:{row['code']}{'e' if row['early'] else 'l'}{'o' if row['overrun'] else ''}"
+                      f"{'L' if flag else ''}" for row, flag in zip(rows, flags) if row["restart"] > SUPPLY_AT - 5 * WINDOW))
+        for key in ("halted", "lock"):
+            value = found[key]
+            figures[f"{name}_{key}_windows"] = found["beyond"] if value is None else value
+            figures[f"{name}_{key}_beyond"] = int(value is None)
+        figures[f"{name}_overruns"] = found["overruns"]
+        summary[name] = {"step_v": step, "rows": rows, "locked": flags, **found}
+    return figures, summary
+
+
 def main():
     parser = argparse.ArgumentParser(description="loop model, and with --loop the transistor loop, at one corner")
     parser.add_argument("--loop", action="store_true", help="go on to the whole transistor loop")
+    parser.add_argument("--supply", action="store_true",
+                        help="step the supply by -50 and +50 mV at lock in the transistor loop, outside CI")
     parser.add_argument("--stairs", action="store_true",
                         help="stop after the held staircase, with the detector threshold and the flag's margin")
     parser.add_argument("--stand-in-jitter-ps", type=float,
@@ -702,7 +774,11 @@ def main():
     # Tune the ring with the loads of the whole deck, then read its held windows. The loop's runs
     # go ahead of every other bench's in the queue for simulation slots, and the model's next
     common.PRIORITY = 0 if args.loop else 1
-    point, ring, bands = tune(environment, args.loop or args.stairs)
+    point, ring, bands = tune(environment, args.loop or args.stairs or args.supply)
+    if args.supply:
+        common.report(run_supply(environment, point, ring, point["band"]))
+        print(f"supply_seconds = {time.time() - began:.0f}")
+        return
     if args.stairs:
         deck = held_plant(environment, point["band"], ring)
         common.report({"band": point["band"], "lock_code": deck["lock"], **flag_figures(deck)})

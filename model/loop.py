@@ -21,6 +21,14 @@ LOSS_OVERRUNS = 4
 TARGET_WAITS = np.arange(0.0, 4.01, 0.5) * 1e-12
 
 
+class NoLock(RuntimeError):
+    """A relock that held no lock within its limit, with the trace it ran."""
+
+    def __init__(self, message, trace):
+        super().__init__(message)
+        self.trace = trace
+
+
 def longest_run(decisions):
     longest = run = 0
     last = None
@@ -199,7 +207,7 @@ def relock(plant, band, code, from_ratio=20, to_ratio=19, trim=None, settle=64, 
             locked_at = None
         if locked_at is not None and window + 1 - locked_at >= hold:
             return locked_at * WINDOW, trace
-    raise RuntimeError(f"no lock held {hold} windows within {limit} windows of the ratio step")
+    raise NoLock(f"no lock held {hold} windows within {limit} windows of the ratio step", trace)
 
 
 def updates_to_recover(plant, band, lock_code, offset_ps=60.0, step=1, ratio=20, trim=None, windows=200,

@@ -276,3 +276,61 @@ def carry_kicks(table, length_at, far_early=-70e-12):
     if missing:
         raise ValueError(f"no held move {' or '.join(missing)} across a coarse carry")
     return float(np.mean(kicks["down"])), float(np.mean(kicks["up"]))
+
+
+def decision_table(data, vdd, tail=WINDOW, sample_after=SAMPLE_AFTER):
+    """One row a restart edge, overruns included: time, window, decision, overrun flag and code in force.
+
+    Unlike window_table it runs on past an overrun, as the loop does: the
+    logic reads early and overrun sample_after each restart edge, and the
+    code is read 1 ns before the edge.
+    """
+    t = data["time"]
+    half = vdd / 2
+    restarts, launch = restart_edges(data, vdd, tail)
+    if launch is None:
+        raise ValueError("the ring never started")
+    if not len(restarts):
+        raise ValueError("the run holds no restart edge after the ring started")
+    sampled = restarts + sample_after
+    if sampled[-1] > t[-1]:
+        raise ValueError("the run ends before the last decision is read")
+    early = np.interp(sampled, t, data["v(early)"]) > half
+    overrun = np.interp(sampled, t, data["v(overrun)"]) > half
+    codes = window_codes(data, restarts - 1e-9, vdd)
+    return [{"restart": float(restart), "window": int(round((restart - launch) / WINDOW)),
+             "early": bool(early[index]), "overrun": bool(overrun[index]), "code": int(codes[index])}
+            for index, restart in enumerate(restarts)]
+
+
+def disturbance_recovery(rows, at, locked, hold=32):
+    """Windows from a disturbance at time at until the ring halts again and until lock is held again.
+
+    rows are decision_table rows and locked the logic's lock flag after
+    each row's decision. halted counts the windows after at up to the
+    first window that did not overrun, once one has; it is 0 when no
+    window after at overran. lock counts the windows after at up to the
+    first from which locked holds to the end of the run, for hold windows
+    at least. Either is None when the run ends first, and then beyond
+    gives the windows that the run holds after at, a lower bound.
+    """
+    if len(rows) != len(locked):
+        raise ValueError(f"{len(rows)} windows against {len(locked)} lock flags")
+    after = [index for index, row in enumerate(rows) if row["restart"] > at]
+    if not after:
+        raise ValueError("no window ends after the disturbance")
+    if not any(locked[index] for index in range(after[0])):
+        raise ValueError("the loop held no lock before the disturbance")
+    first = after[0]
+    overran = [index for index in after if rows[index]["overrun"]]
+    halted = 0
+    if overran:
+        back = [index for index in after if index > overran[0] and not rows[index]["overrun"]]
+        halted = back[0] - first + 1 if back else None
+    lock = None
+    unlocked = [index for index in after if not locked[index]]
+    since = unlocked[-1] + 1 if unlocked else first
+    if since < len(rows) and len(rows) - since >= hold:
+        lock = since - first + (1 if unlocked else 0)
+    return {"halted": halted, "lock": lock, "beyond": len(after), "overruns": len(overran),
+            "lock_lost": bool(unlocked)}

@@ -8,13 +8,14 @@ import time
 import numpy as np
 import pytest
 
-from model.plant import Ring
+from model.plant import Plant, Ring
 
 PS = 1e-12
 NS = 1e-9
 
 
 from benches import common  # noqa: E402
+from model import loop as logic_model  # noqa: E402
 from model import windows  # noqa: E402
 from benches import model as bench  # noqa: E402
 
@@ -481,3 +482,20 @@ def test_probe_codes_cross_the_next_carry_up_and_back():
     assert bench.probe_codes(448)[5:] == [480] * 3 + [479] * 3 + [480] * 2
     # no carry above 1023, so the probe takes the one below
     assert bench.probe_codes(1010)[5:] == [992] * 3 + [991] * 3 + [992] * 2
+
+
+def test_relock_up_known_answer_on_the_typical_plant():
+    # The design review's case: the typical plant relocks 950 to 1000 MHz in band 3 in 2.9 us,
+    # the carried error growing to 9.6 ns before the code turns
+    code = logic_model.lock_code(Plant.typical(), 3, ratio=19)
+    time_up, trace = bench.relock_up(Plant.typical(), 3, code)
+    assert time_up == pytest.approx(2.9e-6, abs=0.05e-6)
+    assert max(trace["error"]) == pytest.approx(9.56e-9, abs=0.05e-9)
+
+
+def test_relock_up_without_lock_is_none_with_its_trace():
+    # In band 5 the ring needs a code past the top to reach 1000 MHz, so it never locks
+    code = logic_model.lock_code(Plant.typical(), 5, ratio=19)
+    time_up, trace = bench.relock_up(Plant.typical(), 5, code)
+    assert time_up is None
+    assert len(trace["error"]) == bench.UPWARD_LIMIT

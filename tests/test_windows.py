@@ -335,3 +335,83 @@ def test_carry_kicks_need_both_moves_far_early():
     with pytest.raises(ValueError, match="kick"):
         windows.carry_kicks(kick_table((-200, 320), (-200, 320), (-148, 319), (-200, 319), (-200, 319),
                                        (-200, 320)), lambda code: float("nan"))
+
+
+def test_decision_table_reads_past_the_overrun():
+    rows = windows.decision_table(staircase_record(overrun_at=92e-9), 1.8, tail=9e-9)
+    assert [row["window"] for row in rows] == [1, 2, 3, 4]
+    assert [row["early"] for row in rows] == [True, False, True, True]
+    # the flag is read 8 ns after each restart, so the windows from 92 ns on read it set
+    assert [row["overrun"] for row in rows] == [False, False, True, True]
+    assert [row["code"] for row in rows] == [300, 300, 290, 290]
+
+
+def test_decision_table_fails_when_the_last_decision_is_not_run():
+    data = staircase_record()
+    kept = data["time"] < 118e-9
+    with pytest.raises(ValueError, match="decision"):
+        windows.decision_table({name: values[kept] for name, values in data.items()}, 1.8, tail=3e-9)
+
+
+def decision_rows(overruns, start=0.0):
+    """Rows a window apart from start, overrunning where overruns holds 1."""
+    return [{"restart": start + k * 20e-9, "window": k + 1, "early": bool(k % 2), "overrun": bool(flag), "code": 300}
+            for k, flag in enumerate(overruns)]
+
+
+def test_recovery_counts_windows_to_halt_and_to_lock():
+    # step at 105 ns: windows ending at 120 ns on are after it; 3 overruns, halted again at the fourth
+    rows = decision_rows([0] * 6 + [1, 1, 1] + [0] * 40)
+    locked = [True] * 7 + [False] * 10 + [True] * 32
+    found = windows.disturbance_recovery(rows, 105e-9, locked)
+    assert found["halted"] == 4
+    # windows 7 to 17 after the step (indices 6 to 16) are unlocked, and lock holds from index 17
+    assert found["lock"] == 12
+    assert found["overruns"] == 3 and found["lock_lost"]
+
+
+def test_recovery_without_overrun_or_loss_is_zero():
+    rows = decision_rows([0] * 50)
+    found = windows.disturbance_recovery(rows, 105e-9, [True] * 50)
+    assert found["halted"] == 0 and found["lock"] == 0 and not found["lock_lost"]
+
+
+def test_recovery_that_never_ends_gives_none_and_the_bound():
+    rows = decision_rows([0] * 6 + [1] * 44)
+    locked = [True] * 6 + [False] * 44
+    found = windows.disturbance_recovery(rows, 105e-9, locked)
+    assert found["halted"] is None and found["lock"] is None and found["beyond"] == 44
+
+
+def test_recovery_lock_too_short_to_hold_is_none():
+    rows = decision_rows([0] * 50)
+    locked = [True] * 10 + [False] * 20 + [True] * 20
+    assert windows.disturbance_recovery(rows, 105e-9, locked, hold=32)["lock"] is None
+
+
+def test_recovery_needs_lock_before_and_matching_flags():
+    rows = decision_rows([0] * 50)
+    with pytest.raises(ValueError, match="no lock"):
+        windows.disturbance_recovery(rows, 105e-9, [False] * 6 + [True] * 44)
+    with pytest.raises(ValueError, match="lock flags"):
+        windows.disturbance_recovery(rows, 105e-9, [True] * 49)
+    with pytest.raises(ValueError, match="after the disturbance"):
+        windows.disturbance_recovery(rows, 2e-6, [True] * 50)
+
+
+def test_lock_flags_follow_the_logic_rule():
+    # alternating decisions lock after 32 windows in TRACK; a run of 40 late windows then loses it
+    rows = [{"early": bool(k % 2), "overrun": False} for k in range(40)]
+    rows += [{"early": False, "overrun": False} for _ in range(45)]
+    flags = loop.lock_flags(rows, 300)
+    assert not any(flags[:32]) and flags[33] and flags[39]
+    assert not flags[-1]
+
+
+def test_supply_deck_steps_vdd_only_when_asked():
+    environment = {"header": "header.spice", "netlist": "netlist.spice", "vdd": 1.8}
+    plain = loop.loop_deck("early", 300, 7, environment)
+    stepped = loop.loop_deck("supply_down", 300, 7, environment, stop=3e-6, supply_step=-0.05)
+    assert "vdd vdd 0 1.8\n" in plain
+    assert "vdd vdd 0 pwl(0 1.8 7.8e-07 1.8 7.81e-07 1.75)" in stepped
+    assert "vbench vbench 0 1.8" in stepped

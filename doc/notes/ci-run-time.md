@@ -224,3 +224,16 @@ This is the fourth recorded attempt on the budget. What is left would need fewer
 ### Whole run
 
 `.ci/run` on a clean clone of commit 64b9b56, the benches of this section, (8 cores, ../shared beside it, empty HOME, nothing else running) exited 0 with SIGNOFF OPEN, 30 of 39 spec items and 2 of 2 faults passed and 560 tests passed, in 4018 s and 493.0 CPU-minutes, over both the 40 minutes and the 200 CPU-minutes: the loop bench 73.5, 60.1 and 85.1 CPU-minutes at tt, ss_hot and ff_cold, the model bench 45.1, 40.2 and 52.0, the detector 11.4 to 11.7, the divider 10.6 to 11.4, the ring 9.3 to 10.5, the start-up 6.3 to 6.9 and the band order bench 1.3 to 1.5. The ring, divider and start-up benches, whose decks did not change, took 1.8 to 1.9 times their CPU in the run of commit f9316f7, so this machine ran the same work about 1.85 times slower, and the loop and model benches took 2.1 and 2.6 times theirs.
+
+## Shared plant runs
+
+The loop and model benches read the same plant at each corner: the ring's sweeps for the operating point, its free-running tuning in the lock band, the probe and the held staircase are the same decks on the same cells, and each bench ran them. `common.run` now keys every deck by its text, with the run folder's path and comment lines taken out, and by the contents of the project's files that it includes (the header and the cells that signoff writes into the run folder, whose first line names the bench; kit files by path). A deck that another bench of the same signoff run has simulated is not run again: the second bench waits, outside the simulation slots, until the first has run it, and copies its wrdata outputs, standard output and log. A deck with an output other than wrdata, or one that reads a file the key does not cover (d_cosim, a file source), is never shared, and a failed run is not kept. The store lies beside the run's spec folder, which signoff empties at every run, so nothing carries from one run or commit to the next. `tests/test_shared_runs.py` runs a small RC deck with ngspice in two bench folders, one after the other and both at once.
+
+`signoff sim signoff/pll.toml model --corner tt --out build/share` with the loop bench's command started by hand 20 s later in the same run folder, with the model bench's header and cells (the commit of this section before its figures, schematic, this machine otherwise running `make supply`), in CPU-minutes of the ngspice runs:
+
+| Bench | ran | took from the other |
+|---|---|---|
+| loop | 31.7 (early start 710 s, staircase 518 s, late start 432 s, probe 241 s) | the ring's sweeps and its four free-running decks in band 7 |
+| model | 9.5 (the loop deck holding the probe's code 151 s, the free-running decks of band 8, the noise runs) | the probe and the staircase |
+
+The figures: lock_error 13.56 ps, f_out 999.995 MHz, retime_margin 404.9 ps, spur -25.63 dBc, power 4.53 mW, updates 12 and 15 against the model's 12 and 15 (model_agreement 0 %), deck_threshold -10.37 ps, flag_margin 341.6 ps, deck_match -0.90 ps, relock 1.20 µs, rj 3.73 ps; the CI run of commit 64b9b56 read 13.5 ps, 1000.00 MHz, 405 ps, -25.64 dBc, 4.53 mW, 12 and 15 against 11 and 15, -10.48 ps, 341.9 ps, -1.09 ps, 1.20 µs and 3.73 ps. ngspice does not give the same digits for the same deck in two runs: the probe deck of this run and of a `make supply` run beside it, the same text with the same header and cells, differ at the twelfth digit in the operating point and end 0.1 ps apart in the probe's windows (-132.9 and -133.0 ps), so a shared run stands for the bench's own run within that scatter; the differences from the CI run of 64b9b56 are of about that size (0.1 to 0.2 ps), which is not shown to be their cause. Run alone, as the loop bench by `signoff sim` at one corner, each bench still runs all its decks, so the loop bench at tt is as costly as before (1.14 times that of commit 4aa586f); the saving is in CI, where the model bench at each corner takes about 13 CPU-minutes fewer at this machine's pace. This is the fifth recorded attempt on the budget; the whole run's figures follow.

@@ -1,0 +1,31 @@
+# Upward relock: the late side carries
+
+## Symptom
+
+The model bench's relock from 950 to 1000 MHz in one band, with the ring starting 5 % slow, held no lock within 1000 windows at tt (model bench at tt, `signoff sim`, cells of commit 302ea71, band 8 from code 468). The quiet clean-clone CI run of commit 4aa586f read 2.02 µs at ss_hot and 3.46 µs at ff_cold, with the carried error reaching 13.6 ns. The relock down, 1000 to 950 MHz, takes 1.12 to 1.20 µs at every corner.
+
+## Cause
+
+A ring slower than the reference never halts: each restart edge finds en still high, the request masks the terminal count, and the counter reloads itself at its own terminal count, so every window starts where the last one ended and the lateness adds up window after window. The logic sees only overruns, counted late, and climbs in ACQUIRE's gear of 16 codes. When the code has reached what the slower ring needs, the carried lateness is several ns, and it drains only at the rate that the code has passed that point, so the code must run far past it and come back (design review item F12). The model carries the lateness as the circuit does: x(k+1) = max(0, x(k)) + c(x(k)) + L(code).
+
+## Row
+
+`relock_up` (model.relock_up_us, at most 2 µs, the same limit as relock) is a project row of signoff/pll.toml from this commit. A jitter seed whose relock holds no lock within 1000 windows counts as 20 µs and sets relock_up_beyond, so the figure is a lower bound then. The row stands on signoff/pending until the fix below is built.
+
+## What the model says of the fixes
+
+A scratch study subclassed the model's Plant and Logic and ran them on the typical plant of tests/cases/plant_typical.json (jitter as typed there, five seeds; run outside the benches, script not kept):
+
+| Plant | Logic | Upward relock, band 3 | Band 4 | Largest carried error |
+|---|---|---|---|---|
+| as now | as now | 2.80 to 2.96 µs | 2.64 to 2.68 µs | 9.6 and 10.2 ns |
+| an overrun's restart edge reloads the counter | as now | 1.30 to 1.52 µs | 1.26 to 1.58 µs | 2.0 ns |
+
+With the reload, a window after an overrun starts on the ring's first g fall after the restart edge (modelled as a uniform phase within one period), so the lateness no longer adds up, and the relock up takes about as long as the relock down. A gear in TRACK does not change the upward relock, which runs in ACQUIRE.
+
+For a one-sided early error of 400 ps in TRACK (the +50 mV supply step's case; preset 105 and 113 codes above lock in bands 3 and 4), the present logic turns after 75 windows. A gear that doubles the step after each run of 4 equal decisions (at most 16 to 64 codes) turns it after 10 to 14 windows, but:
+
+- with the gear rising on late runs too (five variants of the run length, the fall at a sign change and the largest step, on the present plant), the carried lateness made it cycle at 100 to 330 ps rms in nine of the ten cases;
+- with the gear rising on early runs alone, the overshoot into the late side leaves a carried error that then drains at one code a window, and the error stays within 30 ps only after 32 to 199 windows (one case not within 200), against 80 to 88 for the present logic, with or without the reload.
+
+So a gear alone is no fix: the overshoot's lateness must not carry, or the gear must stop short of lock by what the code step has already taken. The counter reload on an overrun is the circuit change to build first (restart request reloads the counter, as the design review's fix of F4 also asks), then a gear bounded by the measured run.
