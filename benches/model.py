@@ -748,7 +748,7 @@ def supply_figures(folder, vdd, lock):
         log(f"supply {step * 1e3:+.0f} mV at {SUPPLY_AT * 1e9:.0f} ns (window:code decision, o overrun, L locked): " +
             ", ".join(f"{row['window']}:{row['code']}{'e' if row['early'] else 'l'}{'o' if row['overrun'] else ''}"
                       f"{'L' if flag else ''}" for row, flag in zip(rows, flags) if row["restart"] > SUPPLY_AT - 5 * WINDOW))
-        for key in ("halted", "lock"):
+        for key in ("halted", "lock", "regained"):
             value = found[key]
             figures[f"{name}_{key}_windows"] = found["beyond"] if value is None else value
             figures[f"{name}_{key}_beyond"] = int(value is None)

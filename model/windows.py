@@ -311,8 +311,10 @@ def disturbance_recovery(rows, at, locked, hold=32):
     first window that did not overrun, once one has; it is 0 when no
     window after at overran. lock counts the windows after at up to the
     first from which locked holds to the end of the run, for hold windows
-    at least. Either is None when the run ends first, and then beyond
-    gives the windows that the run holds after at, a lower bound.
+    at least, and regained the same without the hold, so that a lock
+    regained near the end of the run still shows. Each is None when the
+    run ends first, and then beyond gives the windows that the run holds
+    after at, a lower bound.
     """
     if len(rows) != len(locked):
         raise ValueError(f"{len(rows)} windows against {len(locked)} lock flags")
@@ -327,10 +329,12 @@ def disturbance_recovery(rows, at, locked, hold=32):
     if overran:
         back = [index for index in after if index > overran[0] and not rows[index]["overrun"]]
         halted = back[0] - first + 1 if back else None
-    lock = None
+    lock = regained = None
     unlocked = [index for index in after if not locked[index]]
     since = unlocked[-1] + 1 if unlocked else first
-    if since < len(rows) and len(rows) - since >= hold:
-        lock = since - first + (1 if unlocked else 0)
-    return {"halted": halted, "lock": lock, "beyond": len(after), "overruns": len(overran),
+    if since < len(rows):
+        regained = since - first + (1 if unlocked else 0)
+        if len(rows) - since >= hold:
+            lock = regained
+    return {"halted": halted, "lock": lock, "regained": regained, "beyond": len(after), "overruns": len(overran),
             "lock_lost": bool(unlocked)}

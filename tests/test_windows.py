@@ -366,27 +366,30 @@ def test_recovery_counts_windows_to_halt_and_to_lock():
     found = windows.disturbance_recovery(rows, 105e-9, locked)
     assert found["halted"] == 4
     # windows 7 to 17 after the step (indices 6 to 16) are unlocked, and lock holds from index 17
-    assert found["lock"] == 12
+    assert found["lock"] == 12 and found["regained"] == 12
     assert found["overruns"] == 3 and found["lock_lost"]
 
 
 def test_recovery_without_overrun_or_loss_is_zero():
     rows = decision_rows([0] * 50)
     found = windows.disturbance_recovery(rows, 105e-9, [True] * 50)
-    assert found["halted"] == 0 and found["lock"] == 0 and not found["lock_lost"]
+    assert found["halted"] == 0 and found["lock"] == 0 and found["regained"] == 0 and not found["lock_lost"]
 
 
 def test_recovery_that_never_ends_gives_none_and_the_bound():
     rows = decision_rows([0] * 6 + [1] * 44)
     locked = [True] * 6 + [False] * 44
     found = windows.disturbance_recovery(rows, 105e-9, locked)
-    assert found["halted"] is None and found["lock"] is None and found["beyond"] == 44
+    assert found["halted"] is None and found["lock"] is None and found["regained"] is None
+    assert found["beyond"] == 44
 
 
 def test_recovery_lock_too_short_to_hold_is_none():
     rows = decision_rows([0] * 50)
     locked = [True] * 10 + [False] * 20 + [True] * 20
-    assert windows.disturbance_recovery(rows, 105e-9, locked, hold=32)["lock"] is None
+    found = windows.disturbance_recovery(rows, 105e-9, locked, hold=32)
+    # lock comes back at index 30, the 25th window after the step, for 20 windows
+    assert found["lock"] is None and found["regained"] == 25
 
 
 def test_recovery_needs_lock_before_and_matching_flags():

@@ -84,7 +84,7 @@ make loop
 make test
 ```
 
-`make ring` runs the ring bench at tt and redraws `doc/plots/ring_tuning.png`. `make bands` runs the band order bench at every corner. `make model` runs the model bench at tt, `make logic` the logic bench, `make startup` the start-up bench at tt and ff_cold, and `make noise` redraws `doc/plots/phase_noise.png`. `make flag-crossing` runs the model bench's held staircase alone at the slow cold crossing and prints the overrun flag's margin over the detector's threshold there (`benches/flag.toml`, not part of CI). `make halt` measures each window's length against the halt before it at tt and ss_hot (`benches/halt.py`, about 30 CPU-minutes, not part of CI). `make signoff` runs every bench at every corner, as CI does with `.ci/run`, which prints the CPU-minutes of the whole run at its end.
+`make ring` runs the ring bench at tt and redraws `doc/plots/ring_tuning.png`. `make bands` runs the band order bench at every corner. `make model` runs the model bench at tt, `make logic` the logic bench, `make startup` the start-up bench at tt and ff_cold, and `make noise` redraws `doc/plots/phase_noise.png`. `make flag-crossing` runs the model bench's held staircase alone at the slow cold crossing and prints the overrun flag's margin over the detector's threshold there (`benches/flag.toml`, not part of CI). `make halt` measures each window's length against the halt before it at tt and ss_hot (`benches/halt.py`, about 30 CPU-minutes, not part of CI). `make supply` steps the IP's supply by -50 and +50 mV at lock in the transistor loop at tt and prints the windows until the ring halts again and until lock is held again (`benches/supply.toml`, two decks of about 40 CPU-minutes each, not part of CI; `doc/notes/supply-steps.md`). `make signoff` runs every bench at every corner, as CI does with `.ci/run`, which prints the CPU-minutes of the whole run at its end.
 
 ## Blocks
 
@@ -112,7 +112,7 @@ Device sizes are set from the gm/ID and delay tables that `make tables` builds f
 | divider | ring, dac, iref, restart, prescaler, counter | Cycles per window for M = 10 to 20 from the first window after rst, retime margin, restart edge to en rise |
 | startup | as divider | Cycles per window after rst from adverse initial states, en rises under rst |
 | detector | detector, ring, dac, iref, restart | Decision threshold with en from the restart cell's hold gate and en driver and the ring gate on en, trim range and step, decision delay |
-| model | every block | The model's parameters from block runs at its corner, relock time, random jitter estimate, the whole deck's detector threshold and the overrun flag's margin over it |
+| model | every block | The model's parameters from block runs at its corner, relock time down and up, random jitter estimate, the whole deck's detector threshold and the overrun flag's margin over it |
 | loop | every block, with `cells/pll.spice` and the logic | The model bench's runs, then the whole transistor deck from two presets: lock error, output frequency, retime margin, restart spur, power, updates to recover and their agreement with the model |
 | logic | none (no corner) | Failed checks of the cocotb bench around the model plant, unknown outputs after reset |
 

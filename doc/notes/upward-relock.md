@@ -28,4 +28,6 @@ For a one-sided early error of 400 ps in TRACK (the +50 mV supply step's case; p
 - with the gear rising on late runs too (five variants of the run length, the fall at a sign change and the largest step, on the present plant), the carried lateness made it cycle at 100 to 330 ps rms in nine of the ten cases;
 - with the gear rising on early runs alone, the overshoot into the late side leaves a carried error that then drains at one code a window, and the error stays within 30 ps only after 32 to 199 windows (one case not within 200), against 80 to 88 for the present logic, with or without the reload.
 
-So a gear alone is no fix: the overshoot's lateness must not carry, or the gear must stop short of lock by what the code step has already taken. The counter reload on an overrun is the circuit change to build first (restart request reloads the counter, as the design review's fix of F4 also asks), then a gear bounded by the measured run.
+A second variant stepped back by half the last geared step at the first sign change and then went on at one code (largest step 16, 32 or 64, rising after runs of 3 or 4 early decisions; presets 60, 200 and 400 ps early; two seeds; both plants). It turns sooner (8 to 15 windows) but is worse: the runs of 3 or 4 early decisions that the waiting lock makes under window jitter set the gear off at lock, and the loop is thrown 600 to 4000 ps late, so that even from 60 ps early the error stayed within 30 ps only after 194 to 296 windows, or not within 300, against 7 and 8 windows for the present logic, with a tail of 11 to 140 ps rms.
+
+So a gear alone is no fix: the overshoot's lateness must not carry, or the gear must stop short of lock by what the code step has already taken, and it must not rise on the runs that the lock itself makes (longer than LOCK_RUN, 8, would keep it off at lock, at the cost of 8 windows before it rises). The counter reload on an overrun is the circuit change to build first (restart request reloads the counter, as the design review's fix of F4 also asks), then a gear bounded by the measured run.

@@ -1,0 +1,19 @@
+# Supply steps at lock: both directions fail
+
+## Run
+
+`make supply` (benches/supply.toml, `python3 benches/model.py --supply`, kept out of CI) runs the transistor loop at tt from the probe's held lock (code 301, band 7), the logic in d_cosim tracking from it with gear 1, and steps the IP's supply by -50 and +50 mV in 1 ns at 780 ns, after the logic has locked (its lock flag sets at window 33). The run ends 2 µs after the step. For each step the bench prints the windows after the step until the first window that halts again after an overrun (0 when none overran), until the lock flag sets again and holds to the end of the run (regained), and until it holds for 32 windows (lock); a count that the run does not reach is printed as the windows that the run holds after the step (101), with its _beyond flag set. The lock flag is the logic's rule applied by the model of the logic to the deck's own decisions and overrun flags, since the lock and its loss depend on the decisions alone; the logic in the deck has no lock output to probe. The first window that ends after the step is window 1. Schematic, cells of commit 302ea71, this machine otherwise running one model and one loop bench for part of the time; the two decks took 2471 s of wall time between them in parallel.
+
+## Result
+
+| Step | Overruns | Halted again | Lock regained | Lock held 32 windows |
+|---|---|---|---|---|
+| -50 mV | 22 (windows 1 to 22) | window 23 | window 101 (2.02 µs), the run's last | not within the run (beyond 101) |
+| +50 mV | 0 | (no overrun) | window 91 (1.82 µs) | not within the run (beyond 101) |
+
+The issue's bars are a halt within 4 windows of an overrun and a lock held again within 2 µs; both steps miss them.
+
+- -50 mV: the window that ends at 792 ns overruns and 21 more follow, each carrying its lateness into the next (design review item F12). The logic counts them late, falls to ACQUIRE at the fourth overrun and climbs in steps of 16 from code 306 to 578, far past what the slower ring needs. Halted windows come back at window 23, the ring then far early, and the code comes down 4 a window from 594 to 426, then dithers at 432 to 440 and locks at the run's last window.
+- +50 mV: no window overruns, but the ring is faster and every window waits at the gate; the logic stays in TRACK and steps one code a window from 302 to 264 for 40 windows, until the run of 40 equal decisions loses lock. ACQUIRE then steps 16 a window to 183, past the lock, and 4 a window back, and the loop locks at 200 to 204, 91 windows after the step.
+
+These are the failing cases of F12 as the design review gives them, now with a bench that reads them. The fixes the model points to are in doc/notes/upward-relock.md: a restart request that reloads the counter after an overrun, and a gear that does not rise on the lock's own runs.
