@@ -89,7 +89,8 @@ class Plant:
     follows a halt runs longer, and one that follows a late window runs
     shorter, about a third of the lateness. gate gives c as a table
     (errors, delays), held at its early end and extended along its last
-    slope past its late end, since c keeps falling with lateness; without
+    slope past its late end, since c keeps falling with lateness, up to the
+    overrun threshold, beyond which a window does not halt and c is held; without
     it c is zero, which is the plant of the design review. A restarted
     window that waited long runs lengthen longer than ratio free-running
     periods, from the gate's start delay and the first cycle, so the
@@ -167,13 +168,19 @@ class Plant:
         return ratio * period - WINDOW + self.lengthen + kick
 
     def gate_delay(self, error):
-        """c(x): the gate's extra delay at restart error x, s."""
+        """c(x): the gate's extra delay at restart error x, s.
+
+        Held at the table's early end, extended along its last slope past its
+        late end up to the overrun threshold, and held there beyond: an
+        overrun window does not halt, so the gate plays no part in how much
+        of its lateness the next window carries.
+        """
         if self.gate is None:
             return 0.0
         errors, delays = self.gate
         if error > errors[-1]:
             slope = (delays[-1] - delays[-2]) / (errors[-1] - errors[-2])
-            return float(delays[-1] + slope * (error - errors[-1]))
+            return float(delays[-1] + slope * (max(min(error, self.overrun), errors[-1]) - errors[-1]))
         return float(np.interp(error, errors, delays))
 
     def threshold(self, trim):

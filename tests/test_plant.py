@@ -120,6 +120,31 @@ def test_gate_delay_table():
     assert plant.gate_delay(200 * PS) == pytest.approx(-100 * PS)
 
 
+def test_gate_delay_held_past_the_overrun_threshold():
+    # Extended along the last slope, -0.6, up to the 100 ps threshold, then held: an overrun
+    # window does not halt
+    gate = ([-50 * PS, 0, 50 * PS], [0, 20 * PS, -10 * PS])
+    plant = Plant(ring_at(10), overrun=100 * PS, gate=gate)
+    assert plant.gate_delay(80 * PS) == pytest.approx(-28 * PS)
+    assert plant.gate_delay(200 * PS) == pytest.approx(-40 * PS)
+    assert plant.gate_delay(5e-9) == pytest.approx(-40 * PS)
+
+
+def test_gate_delay_rising_at_its_end_does_not_grow_past_the_threshold():
+    # A last slope of +0.15, as the staircase at tt ended, would make a late ring's error grow
+    # 15 % a window past the table; held past the threshold it grows only by the window's length error
+    gate = ([-50 * PS, 200 * PS, 240 * PS], [0, -54 * PS, -48 * PS])
+    plant = Plant(ring_at(-100), overrun=330 * PS, gate=gate)
+    assert plant.gate_delay(330 * PS) == pytest.approx(-34.5 * PS)
+    assert plant.gate_delay(20e-9) == pytest.approx(-34.5 * PS)
+    plant.halted = False
+    plant.error = 1e-9
+    plant.window(0, 3, RATIO, 16)
+    first = plant.error
+    plant.window(0, 3, RATIO, 16)
+    assert plant.error - first == pytest.approx(first - 1e-9, abs=0.01 * PS)
+
+
 def test_gate_table_refuses_bad_points():
     with pytest.raises(ValueError):
         Plant(ring_at(0), gate=([0, -10 * PS], [0, 1 * PS]))
