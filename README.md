@@ -39,7 +39,8 @@ The figures below come from the schematic (no layout is drawn yet). The ring, ba
 | detector_trim_step (project) | detector.trim_step_max_ps | 3.915 ps | 3.98 ps | 3.05 ps | at most 4 |
 | detector_decision (project) | detector.decision_ps | 507 ps | 699 ps | 380 ps | at most 2000 |
 | jitter | model.rj_ps | 3.73 ps | 4.56 ps | 3.39 ps | at most 12 (stretch 10) |
-| relock | model.relock_us | 1.26 µs | 1.14 µs | 1.12 µs | at most 2 |
+| relock | model.relock_us | 1.20 µs | 1.12 µs | 1.14 µs | at most 2 |
+| relock_up (project) | model.relock_up_us | 2.90 µs (missed) | 2.70 µs (missed) | 2.66 µs (missed) | at most 2 |
 | deck_threshold (project) | model.threshold_ps | -10.48 ps | -7.87 ps | -12.73 ps | at most -6 |
 | flag_margin (project) | model.flag_margin_ps | 341.9 ps | 220.3 ps | 392.7 ps | at least 20 |
 | deck_match (project) | model.deck_offset_ps | -1.09 ps | -0.92 ps | -0.71 ps | -2 to 2 |
@@ -53,6 +54,8 @@ The detector bench replays r as the ring gives it at the loop's band and code, d
 Jitter and relock come from the model (`benches/model.py`), whose parameters are simulated by the same bench at its corner: the ring's tuning in the whole transistor deck, the detector and overrun thresholds and the carry c(x) from a staircase of held codes in the whole deck, and the window-end jitter from the impulse sensitivity of the ring's nodes and the device noise at 32 bias points across the cycle. Random jitter is therefore an estimate from simulated sensitivities and device noise, not a noisy transient (`doc/notes/jitter-estimate.md`, `doc/plots/phase_noise.png`, drawn from the ring with floating band plates). The staircase holds each code for a whole window, drops the first two windows after the ring's launch (design review item F10, `doc/notes/held-plant.md`), and steps one code a window near the detector's threshold. A window whose code crosses a coarse carry of the DAC is kicked by the fine switches' gate charge, so the plant leaves such windows out of c(x) and adds the kick that the probe run reads. Every whole deck steps finely through the restart gate (breakpoints every 4 ps from 0.2 to 0.66 ns after each restart's reference edge), because at 50 steps a cycle the detector's decision did not follow the deck's own restart error (`doc/notes/whole-deck-gate-step.md`). The whole deck's detector then flips with the ring waiting 10.5, 7.9 and 12.7 ps at the gate at tt, ss_hot and ff_cold (trim code 16), within one code step (4.4 and 3.0 ps) of the detector bench at tt and ff_cold and 4.4 ps from it at ss_hot, where one code step is 3.9 ps, and the overrun flag sets 342, 220 and 393 ps beyond that (deck_threshold and flag_margin, with the plant decks stepped as the loop deck). At the slow cold crossing (ss, 1.71 V, -40 °C, high R and C) a held staircase of the cells of commit 2e5da83, with the fine steps, reads early down to -17.0 ps and late from -4.9 ps, and the flag sets at least 186 ps beyond the threshold (run outside signoff with the model bench's deck functions). `make flag-crossing` runs the bench's own staircase there, whose probe misplaces the held lock (`doc/notes/restart-en-edge.md`).
 
 A window's length also depends on the halt before it. With the code held and restart edges delayed, the first cycle after a halt grows by up to 33 ps at tt and 65 ps at ss_hot, and every window's first cycle runs 20 ps (tt) and 37 ps (ss_hot) longer than the others (`make halt`, schematic, cells of commit 24d754c, `doc/notes/ring-halt-memory.md`). The model carries the effect through c(x), which is read end to end from the held windows.
+
+The upward relock (950 to 1000 MHz in one band, the ring starting 5 % slow) takes 2.90, 2.70 and 2.66 µs in the model at tt, ss_hot and ff_cold against the 2 µs of the relock down (relock_up, a project row on `signoff/pending`): a ring slower than the reference never halts, so its lateness adds up window after window until the code has passed what the slower ring needs. The model on the typical plant says that a restart request that reloads the counter after an overrun would bring it to 1.3 to 1.5 µs, and that a gear in TRACK alone does not settle (`doc/notes/upward-relock.md`); neither is built. On transistors the same weakness shows after supply steps at lock (`make supply`, tt, schematic): at -50 mV 22 windows overrun and the ring halts again only at the 23rd, and lock comes back 2.02 µs after the step; at +50 mV nothing overruns, but the logic steps one code a window for 40 windows, loses lock and relocks 1.82 µs after the step (`doc/notes/supply-steps.md`, `supply-steps` in `signoff/pending`).
 
 The transistor loop (loop bench, every block as transistors with the whole pll_ctrl in d_cosim, 50 steps a cycle with the fine steps through the gate) finds the held lock with the model bench's probe run of the whole deck (code 301 in band 7 at tt, 104 in band 4 at ss_hot, 427 in band 12 at ff_cold), then tracks from presets 14 codes (60 ps) early and late of it, while a held staircase beside the two starts reads the plant for the model. The lock figures come from the 16 held windows of the early start:
 
@@ -69,7 +72,7 @@ Every held window holds 20 cycles. The model is compared with the transistors wi
 
 The held windows of the early start all come early, -2.2 to -13.7 ps at tt, -5.0 to -22.2 ps at ss_hot and -6.1 to -17.1 ps at ff_cold, and the code dithers over 4, 5 and 4 codes (`doc/plots/lock_transient.png`), not by one or two codes, because each decision moves the code only at the next mid-window edge. Each window is relaunched by en, and the relaunch costs more output phase than the wait itself, so the output's phase steps at every restart and the spur misses its limit at ss_hot and ff_cold (design review items F7 and F11, `doc/notes/loop-spur-waiting-lock.md`). The restart gate's en pfet is 1 µm with a 7 µm off dummy, which cut a relaunch's cost at 12 ps early from 63.3 to 49.0 ps in held staircases at tt.
 
-The model rows at tt and ss_hot and the loop rows come from `.ci/run` on a clean clone of commit 64b9b56 (8 cores, ../shared beside it, empty HOME), and the model rows at ff_cold from `signoff sim signoff/pll.toml model --corner ss_hot,ff_cold` of the same benches. `.ci/run` on a clean clone of commit 64b9b56 (8 cores, ../shared beside it, empty HOME, nothing else running) exited 0 with SIGNOFF OPEN, 30 of 39 spec items and 2 of 2 faults passed and 560 tests passed, in 4018 s and 493.0 CPU-minutes, over both the 40 minutes and the 200 CPU-minutes: the loop bench 73.5, 60.1 and 85.1 CPU-minutes at tt, ss_hot and ff_cold, the model bench 45.1, 40.2 and 52.0, the detector 11.4 to 11.7, the divider 10.6 to 11.4, the ring 9.3 to 10.5, the start-up 6.3 to 6.9 and the band order bench 1.3 to 1.5. The ring, divider and start-up benches, whose decks did not change, took 1.8 to 1.9 times their CPU in the run of commit f9316f7, so this machine ran the same work about 1.85 times slower, and the loop and model benches took 2.1 and 2.6 times theirs. Side by side on one machine the loop bench at tt took 79.1 CPU-minutes against 69.5 for commit 4aa586f, 1.14 times, not the 0.6 times aimed at, because the plant's decks now step as the loop deck does, which costs about 30 % in them (`ci-budget` in `signoff/pending`, `doc/notes/ci-run-time.md`). The staircase's late stairs are two codes apart past the first 52.8 ps below the lock, the late start ends 25 ns after its first early decision, and a staircase that meets no overrun within its 33 windows prints the flag's margin as a lower bound with flag_beyond = 1 instead of stopping the bench (`doc/notes/staircase-flag-bound.md`).
+The model and loop rows come from `.ci/run` on a clean clone of commit e72eda5 (8 cores, ../shared beside it, empty HOME, nothing else running), which exited 0 with SIGNOFF OPEN, 30 of 40 spec items and 2 of 2 faults passed and 586 tests passed, in 1243 s and 150.3 CPU-minutes, within the 40 minutes and the 200 CPU-minutes: the loop and model benches together 31.2, 26.6 and 34.5 CPU-minutes at tt, ss_hot and ff_cold, the detector 5.8 to 6.0, the ring 4.4 to 4.7, the divider 3.7 to 4.1, the start-up 2.2 to 2.3 and the band order bench 0.7. A deck that both the loop and the model bench run at a corner (the ring's sweeps and free-running tuning, the probe and the staircase) is simulated once in a signoff run and copied into the other bench's folder, keyed by the deck's text and the contents of the header and cells it includes (`benches/common.py`, `tests/test_shared_runs.py`). This machine ran the unchanged ring, divider and start-up benches about 1.35 times faster than the machine of the CI run of commit f9316f7, so at that pace the run would take about 200 CPU-minutes, and the loop bench alone at tt (`signoff sim`) still takes 1.14 times the CPU of commit 4aa586f's side by side, not the 0.6 times aimed at, because the plant's decks now step as the loop deck does (`ci-budget` in `signoff/pending`, `doc/notes/ci-run-time.md`). The staircase's late stairs are two codes apart past the first 52.8 ps below the lock, the late start ends 25 ns after its first early decision, and a staircase that meets no overrun within its 33 windows prints the flag's margin as a lower bound with flag_beyond = 1 instead of stopping the bench (`doc/notes/staircase-flag-bound.md`).
 
 The logic bench (`signoff sim signoff/pll.toml logic --corner tt`, Icarus and cocotb) closes the logic's loops around the model plant in 15 cases and counted 0 failed checks (logic.failures). The reset test counted 0 unknown outputs (logic.unknown_outputs). `doc/logic.md` gives the states, registers and status bits.
 

@@ -237,3 +237,19 @@ The loop and model benches read the same plant at each corner: the ring's sweeps
 | model | 9.5 (the loop deck holding the probe's code 151 s, the free-running decks of band 8, the noise runs) | the probe and the staircase |
 
 The figures: lock_error 13.56 ps, f_out 999.995 MHz, retime_margin 404.9 ps, spur -25.63 dBc, power 4.53 mW, updates 12 and 15 against the model's 12 and 15 (model_agreement 0 %), deck_threshold -10.37 ps, flag_margin 341.6 ps, deck_match -0.90 ps, relock 1.20 µs, rj 3.73 ps; the CI run of commit 64b9b56 read 13.5 ps, 1000.00 MHz, 405 ps, -25.64 dBc, 4.53 mW, 12 and 15 against 11 and 15, -10.48 ps, 341.9 ps, -1.09 ps, 1.20 µs and 3.73 ps. ngspice does not give the same digits for the same deck in two runs: the probe deck of this run and of a `make supply` run beside it, the same text with the same header and cells, differ at the twelfth digit in the operating point and end 0.1 ps apart in the probe's windows (-132.9 and -133.0 ps), so a shared run stands for the bench's own run within that scatter; the differences from the CI run of 64b9b56 are of about that size (0.1 to 0.2 ps), which is not shown to be their cause. Run alone, as the loop bench by `signoff sim` at one corner, each bench still runs all its decks, so the loop bench at tt is as costly as before (1.14 times that of commit 4aa586f); the saving is in CI, where the model bench at each corner takes about 13 CPU-minutes fewer at this machine's pace. This is the fifth recorded attempt on the budget; the whole run's figures follow.
+
+### Whole run
+
+`.ci/run` on a clean clone of commit e72eda5 (8 cores, ../shared beside it, empty HOME, CI=true, nothing else running) exited with SIGNOFF OPEN, 30 of 40 spec items and 2 of 2 faults passed and 586 tests passed, in 1243 s and 150.3 CPU-minutes, 144.3 of them in ngspice, within both the 40 minutes and the 200 CPU-minutes:
+
+| Bench | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| loop | 18.6 | 21.4 | 20.1 |
+| model | 12.6 | 5.2 | 14.4 |
+| detector | 6.0 | 5.8 | 6.0 |
+| ring | 4.6 | 4.4 | 4.7 |
+| divider | 3.7 | 4.1 | 4.0 |
+| start-up | 2.3 | 2.2 | 2.2 |
+| band order | 0.7 | 0.7 | 0.7 |
+
+Each bench's share of the shared decks depends on which bench reached a deck first, so the loop and model columns are read together: 31.2, 26.6 and 34.5 CPU-minutes at tt, ss_hot and ff_cold. The run of commit 81246f2 just before it, with the same benches but the plant's c(x) extended without bound (doc/notes/upward-relock.md), took 1327 s and 160.2 CPU-minutes, with every figure the same but relock_up. Both runs read every other row as the README gives it for the CI run of commit 64b9b56, at its printed digits. The ring, divider and start-up benches, whose decks did not change since commit f9316f7, took 0.7 to 0.8 times their CPU in that commit's run, so this machine ran the same work about 1.35 times faster than the machine of that run, and at that pace this run would take about 200 CPU-minutes. The budget is met here with no margin to count on, and the loop bench alone, as `signoff sim` runs it at one corner, is still 1.14 times that of commit 4aa586f, against the 0.6 times aimed at; the `ci-budget` row stays in `signoff/pending` for both. This is the fifth recorded attempt.

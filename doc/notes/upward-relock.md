@@ -8,6 +8,10 @@ The model bench's relock from 950 to 1000 MHz in one band, with the ring startin
 
 A ring slower than the reference never halts: each restart edge finds en still high, the request masks the terminal count, and the counter reloads itself at its own terminal count, so every window starts where the last one ended and the lateness adds up window after window. The logic sees only overruns, counted late, and climbs in ACQUIRE's gear of 16 codes. When the code has reached what the slower ring needs, the carried lateness is several ns, and it drains only at the rate that the code has passed that point, so the code must run far past it and come back (design review item F12). The model carries the lateness as the circuit does: x(k+1) = max(0, x(k)) + c(x(k)) + L(code).
 
+## The model's own fault past the staircase
+
+In the CI run of commit 81246f2 the row read 20 µs (no lock) at tt and ff_cold and 3.6 µs at ss_hot, and at tt and ff_cold the log gave the carried error as 1.7e46 and 1.7e31 s. The plant extended c(x) along its last slope past the staircase's late end, on the reasoning that c keeps falling with lateness. At tt the staircase's last two points (196.6 ps, -53.9 ps and 235.1 ps, -48.1 ps) rise with a slope of +0.15, so a window far past the table carried 1.15 times its error into the next and the error grew 15 % a window without bound. Beyond the overrun threshold the window does not halt and the gate plays no part in what it carries, so nothing in the circuit makes a late ring's lateness grow by a fixed share of itself. The plant now extends c along its last slope only up to the overrun threshold and holds it beyond (model/plant.py, tests/test_plant.py); relock, the wait and the loop bench's starts stay within the table and are not changed. The figures of the row with that mend are in signoff/pending.
+
 ## Row
 
 `relock_up` (model.relock_up_us, at most 2 µs, the same limit as relock) is a project row of signoff/pll.toml from this commit. A jitter seed whose relock holds no lock within 1000 windows counts as 20 µs and sets relock_up_beyond, so the figure is a lower bound then. The row stands on signoff/pending until the fix below is built.
