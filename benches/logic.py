@@ -71,20 +71,38 @@ def declared_cases(module=COCOTB_MODULE):
     return re.findall(r"^@cocotb\.test\(\)\s*\nasync def (\w+)\(", text, re.MULTILINE)
 
 
-def cocotb_failures(log_text, cases, declared):
-    """Failed checks of the cocotb bench as its summary case counts them.
+def listed_cases(module=COCOTB_MODULE):
+    """Names of the cases that the bench module lists as known misses (LISTED_MISSES)."""
+    text = Path(module).read_text()
+    found = re.findall(r"^LISTED_MISSES = \(([^)]*)\)", text, re.MULTILINE)
+    if len(found) != 1:
+        raise BenchError(f"expected one LISTED_MISSES tuple in {Path(module).name}, found {len(found)}")
+    return re.findall(r'"(\w+)"', found[0])
 
-    Every declared case must have run, and a bench whose cases failed while
-    its summary counts no failure did not run as written.
+
+def cocotb_failures(log_text, cases, declared, listed=()):
+    """Failed checks of the cocotb bench, and those of its listed cases, as its summary case counts them.
+
+    Every declared case must have run, every listed case must be declared,
+    and a bench whose unlisted cases failed while its summary counts no
+    failure, or whose listed cases failed while it counts no listed miss,
+    did not run as written.
     """
     missing = [name for name in declared if name not in cases]
     if not declared or missing:
         raise BenchError(f"cases did not run: {', '.join(missing) or 'none declared'}")
+    unknown = [name for name in listed if name not in declared]
+    if unknown:
+        raise BenchError(f"listed cases {', '.join(unknown)} are not declared")
     failures = figure(log_text, "failures")
-    failed_cases = [name for name, passed in cases.items() if not passed]
+    misses = figure(log_text, "listed_misses")
+    failed_cases = [name for name, passed in cases.items() if not passed and name not in listed]
     if failed_cases and failures == 0:
         raise BenchError(f"cases {', '.join(failed_cases)} failed but the summary counts no failure")
-    return failures
+    failed_listed = [name for name in listed if not cases[name]]
+    if failed_listed and misses == 0:
+        raise BenchError(f"listed cases {', '.join(failed_listed)} failed but the summary counts no listed miss")
+    return failures, misses
 
 
 def run_reset_test(folder, root=ROOT):
@@ -119,7 +137,8 @@ def run_cocotb(folder, root=ROOT):
     if run.returncode != 0 and "failures = " not in text:
         raise BenchError(f"the cocotb bench exited with {run.returncode}, see {log_path.name}")
     cases = case_results(build / "results.xml")
-    return cocotb_failures(text, cases, declared_cases(root / "tb" / COCOTB_MODULE.name))
+    module = root / "tb" / COCOTB_MODULE.name
+    return cocotb_failures(text, cases, declared_cases(module), listed_cases(module))
 
 
 def main():
@@ -130,9 +149,10 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     unknown = run_reset_test(folder)
     log(f"{unknown} unknown outputs after reset")
-    failures = run_cocotb(folder)
-    log(f"{failures} failed checks in the cocotb bench")
-    report({"failures": failures, "unknown_outputs": unknown, "logic_seconds": int(round(time.time() - began))})
+    failures, misses = run_cocotb(folder)
+    log(f"{failures} failed checks in the cocotb bench, and {misses} in its listed cases")
+    report({"failures": failures, "listed_misses": misses, "unknown_outputs": unknown,
+            "logic_seconds": int(round(time.time() - began))})
 
 
 if __name__ == "__main__":

@@ -192,7 +192,7 @@ The landed design (schematic, logic in d_cosim) was read against the design desc
      - A supply step of -50 mV at lock in the early-start deck at tt left a window 622 ps late, after which every terminal count fell inside the restart request, en never fell again and the logic stepped blind. A ratio step up takes the same path.
      - high
      - After an overrun the loop regains halted windows within a few windows, and relock in the late direction is measured as the early one is.
-     - Not met. ``make supply`` (transistor loop at tt, locked at code 301, steps of 1 ns at 780 ns, schematic, commit 302ea71's cells; ``doc/notes/supply-steps.md``): at -50 mV 22 windows overrun and the ring halts again at the 23rd, the code climbing to 594, and lock comes back only at the run's last window, 2.02 µs after the step; at +50 mV nothing overruns but the logic steps one code a window for 40 windows, loses lock and relocks 1.82 µs after the step, not yet held 32 windows when the run ends. ``relock_up`` (model bench, project row, at most 2 µs) reads 2.90, 2.70 and 2.66 µs at tt, ss_hot and ff_cold (CI run of commit e72eda5) and stands on ``signoff/pending``; the model's c(x) had grown a late error without bound past the overrun threshold and is now held there. In the model on the typical plant a restart request that reloads the counter after an overrun brings the upward relock from 2.8 to 3.0 µs down to 1.3 to 1.5 µs, and a gear in TRACK alone does not settle (``doc/notes/upward-relock.md``). The circuit is not built, and the logic bench does not run the upward step yet.
+     - Not met. ``make supply`` (transistor loop at tt, locked at code 301, steps of 1 ns at 780 ns, schematic, commit 302ea71's cells; ``doc/notes/supply-steps.md``): at -50 mV 22 windows overrun and the ring halts again at the 23rd, the code climbing to 594, and lock comes back only at the run's last window, 2.02 µs after the step; at +50 mV nothing overruns but the logic steps one code a window for 40 windows, loses lock and relocks 1.82 µs after the step, not yet held 32 windows when the run ends. ``relock_up`` (model bench, project row, at most 2 µs) reads 2.90, 2.70 and 2.66 µs at tt, ss_hot and ff_cold (CI run of commit e72eda5) and stands on ``signoff/pending``; the model's c(x) had grown a late error without bound past the overrun threshold and is now held there. In the model on the typical plant a restart request that reloads the counter after an overrun brings the upward relock from 2.8 to 3.0 µs down to 1.3 to 1.5 µs, and a gear in TRACK alone does not settle (``doc/notes/upward-relock.md``). The circuit is not built. The logic bench's upward step through the model plant relocks in 3.15 µs and stands as a listed miss (``ratio_step_up_within_band``).
    * - F13
      - The loop locks on the late side of the gate: at tt the held windows run 0 to +28.4 ps late and the code swings over 5 codes, because the whole deck's detector threshold lies +13 to +20 ps late at trim code 16 (about +5 ps at ff_cold) against -9.85 to -12.0 ps on the detector bench, whose en rose in 62.5 ps where the restart cell's en rose in 150 to 205 ps.
      - high

@@ -27,8 +27,12 @@ STATES = ["RESET", "START", "BAND", "TRIM", "ACQUIRE", "TRACK", "FAIL", "HOLD"]
 WINDOWED = {"TRIM", "ACQUIRE", "TRACK", "HOLD"}
 NO_BAND, NO_TRIM, NO_LOCK = 1, 2, 3
 
-# Counts of every test, summed by the last one
-totals = {"checks": 0, "failures": 0, "started": 0, "finished": 0}
+# Counts of every test, summed by the last one. A listed case's failed checks count apart
+totals = {"checks": 0, "failures": 0, "listed": 0, "started": 0, "finished": 0}
+
+# Cases that fail on the present logic and stay in, each with its row in signoff/pending. Their failed
+# checks are counted as listed misses, not as failures, and the case still fails in cocotb's results
+LISTED_MISSES = ("ratio_step_up_within_band",)
 
 
 class ScaledRing(Ring):
@@ -58,10 +62,11 @@ def contains(plant, band, ratio):
 class Bench:
     """Drives pll_ctrl as the restart block, detector and counter do, from a plant."""
 
-    def __init__(self, dut, plant, name):
+    def __init__(self, dut, plant, name, listed=False):
         self.dut = dut
         self.plant = plant
         self.name = name
+        self.listed = listed
         self.checks = 0
         self.failures = 0
         self.state = "RESET"
@@ -93,7 +98,7 @@ class Bench:
                  if (b["dac"] < a["dac"] and not a["early"]) or (b["dac"] > a["dac"] and a["early"] and not a["overrun"])]
         self.check("every step follows its decision", not wrong, f"({wrong[:3]})")
         totals["checks"] += self.checks
-        totals["failures"] += self.failures
+        totals["listed" if self.listed else "failures"] += self.failures
         totals["finished"] += 1
         self.dut._log.info(f"{self.name}: {self.checks} checks, {self.failures} failed")
         assert self.failures == 0, f"{self.name}: {self.failures} checks failed"
@@ -350,6 +355,20 @@ async def slowest_band(dut):
     await bank_end_case(dut, 1.6, 10, 31, 30)
 
 
+async def step_within_band(bench, ratio, band, limit_us):
+    """Write ratio and check that the loop relocks within 2 us in band, without a band search."""
+    written = cocotb.utils.get_sim_time("ns")
+    await bench.write(RATIO, ratio)
+    await bench.wait_for(lambda: "ACQUIRE" in bench.states_since(written), 1, "step enters ACQUIRE")
+    await bench.wait_for(lambda: bench.state == "TRACK" and bench.locked(), limit_us, "lock after the step")
+    relock = cocotb.utils.get_sim_time("ns") - written
+    bench.dut._log.info(f"{bench.name}: relocked {relock:.0f} ns after the write")
+    bench.check("relock within 2 us of the write", relock <= 2000, f"({relock:.0f} ns)")
+    states = bench.states_since(written)
+    bench.check("no band search for a target in the band's measured span", "BAND" not in states, f"({states})")
+    bench.check("band kept", bench.value("band") == band)
+
+
 @cocotb.test()
 async def ratio_step_within_band(dut):
     # At 0.97 of the typical speed, band 3 holds 1000 MHz near mid code and 950 MHz inside its span
@@ -358,18 +377,26 @@ async def ratio_step_within_band(dut):
     await bench.cold_start(20)
     band = bench.value("band")
     await bench.check_lock(20, "before the step")
-    written = cocotb.utils.get_sim_time("ns")
-    await bench.write(RATIO, 19)
-    await bench.wait_for(lambda: "ACQUIRE" in bench.states_since(written), 1, "step enters ACQUIRE")
-    await bench.wait_for(lambda: bench.state == "TRACK" and bench.locked(), 2, "lock after the step")
-    relock = cocotb.utils.get_sim_time("ns") - written
-    dut._log.info(f"{bench.name}: relocked {relock:.0f} ns after the write")
-    bench.check("relock within 2 us of the write", relock <= 2000, f"({relock:.0f} ns)")
-    states = bench.states_since(written)
-    bench.check("no band search for a target in the band's measured span", "BAND" not in states, f"({states})")
-    bench.check("band kept", bench.value("band") == band)
+    await step_within_band(bench, 19, band, 2)
     bench.check("ratio output follows", bench.value("ratio") == 19)
     await bench.check_lock(19, "after the step")
+    bench.finish()
+
+
+@cocotb.test()
+async def ratio_step_up_within_band(dut):
+    # The step of ratio_step_within_band and back: from a lock at 950 MHz in band 3 the ring starts 5 %
+    # slow at M = 20, so its windows overrun and carry their lateness until the code has passed what
+    # the slower ring needs (design review item F12)
+    bench = Bench(dut, plant_like_typical(scale=0.97, seed=2), "ratio step 19 to 20", listed=True)
+    await bench.begin()
+    await bench.cold_start(20)
+    band = bench.value("band")
+    await bench.write(RATIO, 19)
+    await bench.wait_for(lambda: bench.state == "TRACK" and bench.locked(), 2, "lock at M = 19 in the same band")
+    await bench.check_lock(19, "before the step")
+    await step_within_band(bench, 20, band, 20)
+    await bench.check_lock(20, "after the step")
     bench.finish()
 
 
@@ -649,4 +676,5 @@ async def summary(dut):
     failures = totals["failures"] + crashed
     print(f"checks = {totals['checks']}")
     print(f"crashed_cases = {crashed}")
+    print(f"listed_misses = {totals['listed']}")
     print(f"failures = {failures}", flush=True)

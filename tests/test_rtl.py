@@ -22,7 +22,7 @@ PORT = re.compile(r"^\s*(input|output)\s+logic\s*(?:\[(\d+):(\d+)\])?\s*(\w+)\s*
 # SPICE node names differ from the port only where the port name is a keyword
 SPICE_NAME = {"ref_clk": "ref"}
 
-COCOTB_CASES = ["cold_start_20", "cold_start_10", "fastest_band", "slowest_band", "ratio_step_within_band", "ratio_step_across_bands", "drift_hop",
+COCOTB_CASES = ["cold_start_20", "cold_start_10", "fastest_band", "slowest_band", "ratio_step_within_band", "ratio_step_up_within_band", "ratio_step_across_bands", "drift_hop",
                 "loss_and_relock", "bad_writes", "override_modes", "loss_blanking", "rails", "fail_no_band", "fail_trim",
                 "fail_rail_exits", "summary"]
 
@@ -216,20 +216,57 @@ def test_declared_cases_of_the_bench():
 
 def test_cocotb_failures_known_answer():
     cases = {"a": True, "b": False, "summary": True}
-    assert logic.cocotb_failures("failures = 4\n", cases, ["a", "b", "summary"]) == 4
-    assert logic.cocotb_failures("failures = 0\n", {"a": True, "summary": True}, ["a", "summary"]) == 0
+    assert logic.cocotb_failures("failures = 4\nlisted_misses = 0\n", cases, ["a", "b", "summary"]) == (4, 0)
+    assert logic.cocotb_failures("failures = 0\nlisted_misses = 0\n", {"a": True, "summary": True},
+                                 ["a", "summary"]) == (0, 0)
+
+
+def test_cocotb_failures_count_a_listed_case_apart():
+    # b is listed and failed; a failed too and is not listed, so only a's checks are failures
+    cases = {"a": False, "b": False, "summary": True}
+    assert logic.cocotb_failures("failures = 2\nlisted_misses = 3\n", cases, ["a", "b", "summary"],
+                                 ["b"]) == (2, 3)
+    assert logic.cocotb_failures("failures = 0\nlisted_misses = 3\n", {"a": True, "b": False, "summary": True},
+                                 ["a", "b", "summary"], ["b"]) == (0, 3)
+    # a listed case that passes counts nothing
+    assert logic.cocotb_failures("failures = 0\nlisted_misses = 0\n", {"a": True, "b": True, "summary": True},
+                                 ["a", "b", "summary"], ["b"]) == (0, 0)
+
+
+def test_cocotb_failures_listed_inconsistent_fails():
+    # A listed case that failed with no listed miss counted, an unlisted failed case hidden as listed,
+    # a listed case that is not declared, and no listed_misses line
+    with pytest.raises(BenchError, match="no listed miss"):
+        logic.cocotb_failures("failures = 0\nlisted_misses = 0\n", {"b": False, "summary": True}, ["b", "summary"],
+                              ["b"])
+    with pytest.raises(BenchError, match="no failure"):
+        logic.cocotb_failures("failures = 0\nlisted_misses = 2\n", {"a": False, "b": False, "summary": True},
+                              ["a", "b", "summary"], ["b"])
+    with pytest.raises(BenchError, match="not declared"):
+        logic.cocotb_failures("failures = 0\nlisted_misses = 0\n", {"a": True, "summary": True}, ["a", "summary"],
+                              ["c"])
+    with pytest.raises(BenchError, match="listed_misses"):
+        logic.cocotb_failures("failures = 0\n", {"a": True, "summary": True}, ["a", "summary"])
+
+
+def test_listed_cases_of_the_bench(tmp_path):
+    assert logic.listed_cases() == ["ratio_step_up_within_band"]
+    module = tmp_path / "bench.py"
+    module.write_text("x = 1\n")
+    with pytest.raises(BenchError, match="LISTED_MISSES"):
+        logic.listed_cases(module)
 
 
 def test_cocotb_failures_inconsistent_fails():
     # A failed case with no failure counted, a case that never ran, and no summary line
     with pytest.raises(BenchError):
-        logic.cocotb_failures("failures = 0\n", {"a": False, "summary": True}, ["a", "summary"])
+        logic.cocotb_failures("failures = 0\nlisted_misses = 0\n", {"a": False, "summary": True}, ["a", "summary"])
     with pytest.raises(BenchError):
-        logic.cocotb_failures("failures = 0\n", {"a": True}, ["a", "summary"])
+        logic.cocotb_failures("failures = 0\nlisted_misses = 0\n", {"a": True}, ["a", "summary"])
     with pytest.raises(BenchError):
-        logic.cocotb_failures("checks = 10\n", {"a": True, "summary": True}, ["a", "summary"])
+        logic.cocotb_failures("checks = 10\nlisted_misses = 0\n", {"a": True, "summary": True}, ["a", "summary"])
     with pytest.raises(BenchError):
-        logic.cocotb_failures("failures = 0\n", {"a": True}, [])
+        logic.cocotb_failures("failures = 0\nlisted_misses = 0\n", {"a": True}, [])
 
 
 def test_missing_reset_test_source_fails(tmp_path):

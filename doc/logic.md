@@ -163,6 +163,7 @@ The cocotb bench (`tb/test_pll_ctrl.py`, run by `tb/run_cocotb.py`) closes the l
 | cold_start_20, cold_start_10 | typical | States in order, START length, a chosen band that brackets and holds the target, trim on the waiting side within one step (at M = 10 with overrun held high through trim), status and counts, lock within 1 MHz and its restart error |
 | fastest_band, slowest_band | 0.78 and 1.6 × typical | Band 0 for 1 GHz and band 31 for 500 MHz with one neighbour measured, then a ratio beyond the end band through BAND |
 | ratio_step_within_band | 0.97 × typical | 20 to 19 without a band search, relock within 2 µs |
+| ratio_step_up_within_band | 0.97 × typical | 20 to 19 and back to 20 without a band search, relock within 2 µs; a listed miss (3.15 µs) |
 | ratio_step_across_bands | typical | 10 to 20 through BAND and no second trim, lock |
 | drift_hop | bank slowed by 12 % over 20 µs | one hop to the faster neighbour without a search, first window after it early, steps of 4 until the first sign change, lock |
 | loss_and_relock | 3 % slower, then back | loss by overruns after an early window, then by a run of 40, relock without a search |
@@ -180,9 +181,11 @@ The figures below come from `make logic` (`signoff sim signoff/pll.toml logic --
 
 | Figure | Value |
 |---|---|
-| logic.failures | 0 of 295 checks in 15 cases |
+| logic.failures | 0 of 319 checks in 16 cases, the listed case's apart |
+| logic.listed_misses | 1 (ratio_step_up_within_band: relock 3.15 µs against 2) |
 | logic.unknown_outputs | 0 in 153 samples |
-| logic.logic_seconds | 71 |
+| logic.logic_seconds | 23 |
 | Relock after the ratio step from 20 to 19, to lock | 1.55 µs |
+| Relock after the ratio step from 19 to 20, to lock | 3.15 µs |
 
 The fault `tests/faults/logic_overrun_early.patch` makes the accumulator take the stale detector output in an overrun window. Run with `benches/logic.py` on a patched copy, the logic bench reported failures = 5, in loss_and_relock and fail_rail_exits.

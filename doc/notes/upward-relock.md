@@ -35,3 +35,7 @@ For a one-sided early error of 400 ps in TRACK (the +50 mV supply step's case; p
 A second variant stepped back by half the last geared step at the first sign change and then went on at one code (largest step 16, 32 or 64, rising after runs of 3 or 4 early decisions; presets 60, 200 and 400 ps early; two seeds; both plants). It turns sooner (8 to 15 windows) but is worse: the runs of 3 or 4 early decisions that the waiting lock makes under window jitter set the gear off at lock, and the loop is thrown 600 to 4000 ps late, so that even from 60 ps early the error stayed within 30 ps only after 194 to 296 windows, or not within 300, against 7 and 8 windows for the present logic, with a tail of 11 to 140 ps rms.
 
 So a gear alone is no fix: the overshoot's lateness must not carry, or the gear must stop short of lock by what the code step has already taken, and it must not rise on the runs that the lock itself makes (longer than LOCK_RUN, 8, would keep it off at lock, at the cost of 8 windows before it rises). The counter reload on an overrun is the circuit change to build first (restart request reloads the counter, as the design review's fix of F4 also asks), then a gear bounded by the measured run.
+
+## Logic bench
+
+The cocotb bench runs the same step through the model plant (case ratio_step_up_within_band): a cold start at M = 20 on the typical plant at 0.97 of its speed locks in band 3, a write of 19 relocks there, and a write of 20 then relocks in 3.15 µs against 2 (`signoff sim signoff/pll.toml logic --corner tt`, Icarus and cocotb). Its plant has no gate table, so a late window carries its whole lateness. Every other check of the case holds: no band search, the band kept, and the lock after the step within 50 ps. The case stays in as a listed miss: tb/test_pll_ctrl.py names it in LISTED_MISSES, its failed checks are counted as logic.listed_misses and not as logic.failures, and the logic bench fails when a listed case fails with no listed miss counted or an unlisted case fails with no failure counted (tests/test_rtl.py).
