@@ -192,7 +192,7 @@ The landed design (schematic, logic in d_cosim) was read against the design desc
      - A supply step of -50 mV at lock in the early-start deck at tt left a window 622 ps late, after which every terminal count fell inside the restart request, en never fell again and the logic stepped blind. A ratio step up takes the same path.
      - high
      - After an overrun the loop regains halted windows within a few windows, and relock in the late direction is measured as the early one is.
-     - Not met. ``make supply`` (transistor loop at tt, locked at code 301, steps of 1 ns at 780 ns, schematic, commit 302ea71's cells; ``doc/notes/supply-steps.md``): at -50 mV 22 windows overrun and the ring halts again at the 23rd, the code climbing to 594, and lock comes back only at the run's last window, 2.02 µs after the step; at +50 mV nothing overruns but the logic steps one code a window for 40 windows, loses lock and relocks 1.82 µs after the step, not yet held 32 windows when the run ends. ``relock_up`` (model bench, project row, at most 2 µs) reads 2.90, 2.70 and 2.66 µs at tt, ss_hot and ff_cold (CI run of commit e72eda5) and stands on ``signoff/pending``; the model's c(x) had grown a late error without bound past the overrun threshold and is now held there. In the model on the typical plant a restart request that reloads the counter after an overrun brings the upward relock from 2.8 to 3.0 µs down to 1.3 to 1.5 µs, and a gear in TRACK alone does not settle (``doc/notes/upward-relock.md``). The circuit is not built. The logic bench's upward step through the model plant relocks in 3.15 µs and stands as a listed miss (``ratio_step_up_within_band``).
+     - Not met. ``make supply`` (transistor loop at tt, locked at code 301, steps of 1 ns at 780 ns, schematic, commit 302ea71's cells; ``doc/notes/supply-steps.md``): at -50 mV 22 windows overrun and the ring halts again at the 23rd, the code climbing to 594, and lock comes back only at the run's last window, 2.02 µs after the step; at +50 mV nothing overruns but the logic steps one code a window for 40 windows, loses lock and relocks 1.82 µs after the step, not yet held 32 windows when the run ends. ``relock_up`` (model bench, project row, at most 2 µs) reads 2.90, 2.70 and 2.66 µs at tt, ss_hot and ff_cold (CI runs of commits e72eda5 and cc4eb1f) and stands on ``signoff/pending``; the model's c(x) had grown a late error without bound past the overrun threshold and is now held there. In the model on the typical plant a restart request that reloads the counter after an overrun brings the upward relock from 2.8 to 3.0 µs down to 1.3 to 1.5 µs, and a gear in TRACK alone does not settle (``doc/notes/upward-relock.md``). The circuit is not built. The logic bench's upward step through the model plant relocks in 3.15 µs and stands as a listed miss (``ratio_step_up_within_band``).
    * - F13
      - The loop locks on the late side of the gate: at tt the held windows run 0 to +28.4 ps late and the code swings over 5 codes, because the whole deck's detector threshold lies +13 to +20 ps late at trim code 16 (about +5 ps at ff_cold) against -9.85 to -12.0 ps on the detector bench, whose en rose in 62.5 ps where the restart cell's en rose in 150 to 205 ps.
      - high
@@ -217,7 +217,7 @@ The landed loop, which locks with the ring waiting at the gate, was run whole fr
      - CI took 344.4 CPU-minutes in a quiet clean-clone run, against 200, with the loop and model benches at 1.8 times the work of an earlier landing.
      - high
      - Fewer time points in every whole deck without changing a reading, CI within 200 CPU-minutes, and the loop bench within 0.6 times its CPU, side by side.
-     - Partly met (``ci-budget`` in ``signoff/pending``). ``.ci/run`` on a clean clone of commit e72eda5 took 1243 s and 150.3 CPU-minutes on 8 cores, within the budget, because a deck that the loop and model benches both run (the ring's sweeps and free-running tuning, the probe, the staircase) is simulated once and copied into the other bench's folder; at the pace of the machine of commit f9316f7's run it would take about 200 CPU-minutes. Side by side at tt the loop bench alone took 79.1 CPU-minutes against 69.5 for commit 4aa586f (1.14 times, not 0.6), because the plant's decks now step as the loop deck does (F15), which costs about 30 % in them. The late stairs past the lock's first 52.8 ps are two codes apart and the late start ends sooner after its turn. The fine steps through the gate take a tenth of a whole deck's CPU, not the half their time points suggest, so narrowing them was not taken (``doc/notes/ci-run-time.md``).
+     - Partly met (``ci-budget`` in ``signoff/pending``). ``.ci/run`` on clean clones of commits e72eda5 and cc4eb1f took 1243 s and 150.3 CPU-minutes and 1272 s and 156.4 CPU-minutes on 8 cores, within the budget, because a deck that the loop and model benches both run (the ring's sweeps and free-running tuning, the probe, the staircase) is simulated once and copied into the other bench's folder; at the pace of the machine of commit f9316f7's run they would take about 200 and 210 CPU-minutes. Side by side at tt the loop bench alone took 79.1 CPU-minutes against 69.5 for commit 4aa586f (1.14 times, not 0.6), because the plant's decks now step as the loop deck does (F15), which costs about 30 % in them. The late stairs past the lock's first 52.8 ps are two codes apart and the late start ends sooner after its turn. The fine steps through the gate take a tenth of a whole deck's CPU, not the half their time points suggest, so narrowing them was not taken (``doc/notes/ci-run-time.md``).
    * - F15
      - The model's plant was read from whole decks with sources in place of the logic and compared with the loop deck, whose ring ran 0.4 to 0.5 ps a cycle faster at the same code, so model_agreement missed at tt and ff_cold.
      - high

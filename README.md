@@ -55,7 +55,7 @@ Jitter and relock come from the model (`benches/model.py`), whose parameters are
 
 A window's length also depends on the halt before it. With the code held and restart edges delayed, the first cycle after a halt grows by up to 33 ps at tt and 65 ps at ss_hot, and every window's first cycle runs 20 ps (tt) and 37 ps (ss_hot) longer than the others (`make halt`, schematic, cells of commit 24d754c, `doc/notes/ring-halt-memory.md`). The model carries the effect through c(x), which is read end to end from the held windows.
 
-The upward relock (950 to 1000 MHz in one band, the ring starting 5 % slow) takes 2.90, 2.70 and 2.66 µs in the model at tt, ss_hot and ff_cold against the 2 µs of the relock down (relock_up, a project row on `signoff/pending`): a ring slower than the reference never halts, so its lateness adds up window after window until the code has passed what the slower ring needs. The model on the typical plant says that a restart request that reloads the counter after an overrun would bring it to 1.3 to 1.5 µs, and that a gear in TRACK alone does not settle (`doc/notes/upward-relock.md`); neither is built. On transistors the same weakness shows after supply steps at lock (`make supply`, tt, schematic): at -50 mV 22 windows overrun and the ring halts again only at the 23rd, and lock comes back 2.02 µs after the step; at +50 mV nothing overruns, but the logic steps one code a window for 40 windows, loses lock and relocks 1.82 µs after the step (`doc/notes/supply-steps.md`, `supply-steps` in `signoff/pending`).
+The upward relock (950 to 1000 MHz in one band, the ring starting 5 % slow) takes 2.90, 2.70 and 2.66 µs in the model at tt, ss_hot and ff_cold (CI run of commit cc4eb1f) against the 2 µs of the relock down (relock_up, a project row on `signoff/pending`): a ring slower than the reference never halts, so its lateness adds up window after window until the code has passed what the slower ring needs. The model on the typical plant says that a restart request that reloads the counter after an overrun would bring it to 1.3 to 1.5 µs, and that a gear in TRACK alone does not settle (`doc/notes/upward-relock.md`); neither is built. On transistors the same weakness shows after supply steps at lock (`make supply`, tt, schematic): at -50 mV 22 windows overrun and the ring halts again only at the 23rd, and lock comes back 2.02 µs after the step; at +50 mV nothing overruns, but the logic steps one code a window for 40 windows, loses lock and relocks 1.82 µs after the step (`doc/notes/supply-steps.md`, `supply-steps` in `signoff/pending`).
 
 The transistor loop (loop bench, every block as transistors with the whole pll_ctrl in d_cosim, 50 steps a cycle with the fine steps through the gate) finds the held lock with the model bench's probe run of the whole deck (code 301 in band 7 at tt, 104 in band 4 at ss_hot, 427 in band 12 at ff_cold), then tracks from presets 14 codes (60 ps) early and late of it, while a held staircase beside the two starts reads the plant for the model. The lock figures come from the 16 held windows of the early start:
 
@@ -72,7 +72,7 @@ Every held window holds 20 cycles. The model is compared with the transistors wi
 
 The held windows of the early start all come early, -2.2 to -13.7 ps at tt, -5.0 to -22.2 ps at ss_hot and -6.1 to -17.1 ps at ff_cold, and the code dithers over 4, 5 and 4 codes (`doc/plots/lock_transient.png`), not by one or two codes, because each decision moves the code only at the next mid-window edge. Each window is relaunched by en, and the relaunch costs more output phase than the wait itself, so the output's phase steps at every restart and the spur misses its limit at ss_hot and ff_cold (design review items F7 and F11, `doc/notes/loop-spur-waiting-lock.md`). The restart gate's en pfet is 1 µm with a 7 µm off dummy, which cut a relaunch's cost at 12 ps early from 63.3 to 49.0 ps in held staircases at tt.
 
-The model and loop rows come from `.ci/run` on a clean clone of commit e72eda5 (8 cores, ../shared beside it, empty HOME, nothing else running), which exited 0 with SIGNOFF OPEN, 30 of 40 spec items and 2 of 2 faults passed and 586 tests passed, in 1243 s and 150.3 CPU-minutes, within the 40 minutes and the 200 CPU-minutes: the loop and model benches together 31.2, 26.6 and 34.5 CPU-minutes at tt, ss_hot and ff_cold, the detector 5.8 to 6.0, the ring 4.4 to 4.7, the divider 3.7 to 4.1, the start-up 2.2 to 2.3 and the band order bench 0.7. A deck that both the loop and the model bench run at a corner (the ring's sweeps and free-running tuning, the probe and the staircase) is simulated once in a signoff run and copied into the other bench's folder, keyed by the deck's text and the contents of the header and cells it includes (`benches/common.py`, `tests/test_shared_runs.py`). This machine ran the unchanged ring, divider and start-up benches about 1.35 times faster than the machine of the CI run of commit f9316f7, so at that pace the run would take about 200 CPU-minutes, and the loop bench alone at tt (`signoff sim`) still takes 1.14 times the CPU of commit 4aa586f's side by side, not the 0.6 times aimed at, because the plant's decks now step as the loop deck does (`ci-budget` in `signoff/pending`, `doc/notes/ci-run-time.md`). The staircase's late stairs are two codes apart past the first 52.8 ps below the lock, the late start ends 25 ns after its first early decision, and a staircase that meets no overrun within its 33 windows prints the flag's margin as a lower bound with flag_beyond = 1 instead of stopping the bench (`doc/notes/staircase-flag-bound.md`).
+The model and loop rows come from `.ci/run` on a clean clone of commit cc4eb1f (8 cores, ../shared beside it, empty HOME, nothing else running), which exited 0 with SIGNOFF OPEN, 30 of 40 spec items and 2 of 2 faults passed and 589 tests passed, in 1272 s and 156.4 CPU-minutes, within the 40 minutes and the 200 CPU-minutes: the loop and model benches together 32.9, 27.6 and 37.0 CPU-minutes at tt, ss_hot and ff_cold, the detector 5.6 to 6.0, the ring 4.5 to 4.9, the divider 3.8 to 4.4, the start-up 2.2 to 2.5 and the band order bench 0.7. A deck that both the loop and the model bench run at a corner (the ring's sweeps and free-running tuning, the probe and the staircase) is simulated once in a signoff run and copied into the other bench's folder, keyed by the deck's text and the contents of the header and cells it includes (`benches/common.py`, `tests/test_shared_runs.py`). This machine ran the unchanged ring, divider and start-up benches about 1.35 times faster than the machine of the CI run of commit f9316f7, so at that pace the run would take about 210 CPU-minutes, over the budget, and the loop bench alone at tt (`signoff sim`) still takes 1.14 times the CPU of commit 4aa586f's side by side, not the 0.6 times aimed at, because the plant's decks now step as the loop deck does (`ci-budget` in `signoff/pending`, `doc/notes/ci-run-time.md`). The staircase's late stairs are two codes apart past the first 52.8 ps below the lock, the late start ends 25 ns after its first early decision, and a staircase that meets no overrun within its 33 windows prints the flag's margin as a lower bound with flag_beyond = 1 instead of stopping the bench (`doc/notes/staircase-flag-bound.md`).
 
 The logic bench (`signoff sim signoff/pll.toml logic --corner tt`, Icarus and cocotb) closes the logic's loops around the model plant in 16 cases and counted 0 failed checks (logic.failures). One case, the ratio step from 19 up to 20 in one band, fails its 2 µs relock check (3.15 µs) and stays in as a listed miss, counted apart as logic.listed_misses (`doc/notes/upward-relock.md`). The reset test counted 0 unknown outputs (logic.unknown_outputs). `doc/logic.md` gives the states, registers and status bits.
 
