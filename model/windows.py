@@ -59,6 +59,31 @@ def window_codes(data, times, vdd):
     return code
 
 
+def decision_table(data, vdd, tail=WINDOW, sample_after=SAMPLE_AFTER):
+    """One row a restart edge, overruns included: time, window, decision, overrun flag and code in force.
+
+    Unlike window_table it runs on past an overrun, as the loop does: the
+    logic reads early and overrun sample_after each restart edge, and the
+    code is read 1 ns before the edge.
+    """
+    t = data["time"]
+    half = vdd / 2
+    restarts, launch = restart_edges(data, vdd, tail)
+    if launch is None:
+        raise ValueError("the ring never started")
+    if not len(restarts):
+        raise ValueError("the run holds no restart edge after the ring started")
+    sampled = restarts + sample_after
+    if sampled[-1] > t[-1]:
+        raise ValueError("the run ends before the last decision is read")
+    early = np.interp(sampled, t, data["v(early)"]) > half
+    overrun = np.interp(sampled, t, data["v(overrun)"]) > half
+    codes = window_codes(data, restarts - 1e-9, vdd)
+    return [{"restart": float(restart), "window": int(round((restart - launch) / WINDOW)),
+             "early": bool(early[index]), "overrun": bool(overrun[index]), "code": int(codes[index])}
+            for index, restart in enumerate(restarts)]
+
+
 def window_table(data, vdd, tail=WINDOW, sample_after=SAMPLE_AFTER):
     """One row a restart edge, for the window that it ends.
 
@@ -74,27 +99,17 @@ def window_table(data, vdd, tail=WINDOW, sample_after=SAMPLE_AFTER):
     """
     t = data["time"]
     half = vdd / 2
-    restarts, launch = restart_edges(data, vdd, tail)
-    if launch is None:
-        raise ValueError("the ring never started")
+    decided = decision_table(data, vdd, tail, sample_after)
     errors, starts, _ = windows(data, vdd, tail)
-    sampled = restarts + sample_after
-    if sampled[-1] > t[-1]:
-        raise ValueError("the run ends before the last decision is read")
-    early = np.interp(sampled, t, data["v(early)"]) > half
-    overrun = np.interp(sampled, t, data["v(overrun)"]) > half
     g_fall = measure.crossings(t, data["v(xpll.g)"], half, "fall")
     en_fall = measure.crossings(t, data["v(xpll.en)"], half, "fall")
     opening = g_fall[np.searchsorted(g_fall, starts)]
-    codes = window_codes(data, restarts - 1e-9, vdd)
     rows = []
-    for index, restart in enumerate(restarts):
-        fell = en_fall[(en_fall > restart - WINDOW / 2) & (en_fall < starts[index])]
-        rows.append({"restart": float(restart), "window": int(round((restart - launch) / WINDOW)),
-                     "error": float(errors[index]), "early": bool(early[index]), "overrun": bool(overrun[index]),
-                     "code": int(codes[index]), "start_delay": float(opening[index] - starts[index]),
-                     "en_low": float(starts[index] - fell[-1]) if len(fell) and not overrun[index] else 0.0})
-        if overrun[index]:
+    for index, row in enumerate(decided):
+        fell = en_fall[(en_fall > row["restart"] - WINDOW / 2) & (en_fall < starts[index])]
+        rows.append({**row, "error": float(errors[index]), "start_delay": float(opening[index] - starts[index]),
+                     "en_low": float(starts[index] - fell[-1]) if len(fell) and not row["overrun"] else 0.0})
+        if row["overrun"]:
             break
     return rows
 
@@ -276,31 +291,6 @@ def carry_kicks(table, length_at, far_early=-70e-12):
     if missing:
         raise ValueError(f"no held move {' or '.join(missing)} across a coarse carry")
     return float(np.mean(kicks["down"])), float(np.mean(kicks["up"]))
-
-
-def decision_table(data, vdd, tail=WINDOW, sample_after=SAMPLE_AFTER):
-    """One row a restart edge, overruns included: time, window, decision, overrun flag and code in force.
-
-    Unlike window_table it runs on past an overrun, as the loop does: the
-    logic reads early and overrun sample_after each restart edge, and the
-    code is read 1 ns before the edge.
-    """
-    t = data["time"]
-    half = vdd / 2
-    restarts, launch = restart_edges(data, vdd, tail)
-    if launch is None:
-        raise ValueError("the ring never started")
-    if not len(restarts):
-        raise ValueError("the run holds no restart edge after the ring started")
-    sampled = restarts + sample_after
-    if sampled[-1] > t[-1]:
-        raise ValueError("the run ends before the last decision is read")
-    early = np.interp(sampled, t, data["v(early)"]) > half
-    overrun = np.interp(sampled, t, data["v(overrun)"]) > half
-    codes = window_codes(data, restarts - 1e-9, vdd)
-    return [{"restart": float(restart), "window": int(round((restart - launch) / WINDOW)),
-             "early": bool(early[index]), "overrun": bool(overrun[index]), "code": int(codes[index])}
-            for index, restart in enumerate(restarts)]
 
 
 def disturbance_recovery(rows, at, locked, hold=32):

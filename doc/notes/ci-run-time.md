@@ -229,7 +229,7 @@ This is the fourth recorded attempt on the budget. What is left would need fewer
 
 The loop and model benches read the same plant at each corner: the ring's sweeps for the operating point, its free-running tuning in the lock band, the probe and the held staircase are the same decks on the same cells, and each bench ran them. `common.run` now keys every deck by its text, with the run folder's path and comment lines taken out, and by the contents of the project's files that it includes (the header and the cells that signoff writes into the run folder, whose first line names the bench; kit files by path). A deck that another bench of the same signoff run has simulated is not run again: the second bench waits, outside the simulation slots, until the first has run it, and copies its wrdata outputs, standard output and log. A deck with an output other than wrdata, or one that reads a file the key does not cover (d_cosim, a file source), is never shared, and a failed run is not kept. The store lies beside the run's spec folder, which signoff empties at every run, so nothing carries from one run or commit to the next. `tests/test_shared_runs.py` runs a small RC deck with ngspice in two bench folders, one after the other and both at once.
 
-`signoff sim signoff/pll.toml model --corner tt --out build/share` with the loop bench's command started by hand 20 s later in the same run folder, with the model bench's header and cells (the commit of this section before its figures, schematic, this machine otherwise running `make supply`), in CPU-minutes of the ngspice runs:
+`signoff sim signoff/pll.toml model --corner tt --out build/share` with the loop bench's command started by hand 20 s later in the same run folder, with the model bench's header and cells (the benches of commit 6209279, schematic, this machine otherwise running `make supply`), in CPU-minutes of the ngspice runs:
 
 | Bench | ran | took from the other |
 |---|---|---|
