@@ -72,7 +72,7 @@ Every held window holds 20 cycles. The model is compared with the transistors wi
 
 The held windows of the early start all come early, -2.2 to -13.7 ps at tt, -5.0 to -22.2 ps at ss_hot and -6.1 to -17.1 ps at ff_cold, and the code dithers over 4, 5 and 4 codes (`doc/plots/lock_transient.png`), not by one or two codes, because each decision moves the code only at the next mid-window edge. Each window is relaunched by en, and the relaunch costs more output phase than the wait itself, so the output's phase steps at every restart and the spur misses its limit at ss_hot and ff_cold (design review items F7 and F11, `doc/notes/loop-spur-waiting-lock.md`). The restart gate's en pfet is 1 µm with a 7 µm off dummy, which cut a relaunch's cost at 12 ps early from 63.3 to 49.0 ps in held staircases at tt.
 
-The model and loop rows come from `.ci/run` on a clean clone of commit cc4eb1f (8 cores, ../shared beside it, empty HOME, nothing else running), which exited 0 with SIGNOFF OPEN, 30 of 40 spec items and 2 of 2 faults passed and 589 tests passed, in 1272 s and 156.4 CPU-minutes, within the 40 minutes and the 200 CPU-minutes: the loop and model benches together 32.9, 27.6 and 37.0 CPU-minutes at tt, ss_hot and ff_cold, the detector 5.6 to 6.0, the ring 4.5 to 4.9, the divider 3.8 to 4.4, the start-up 2.2 to 2.5 and the band order bench 0.7. A deck that both the loop and the model bench run at a corner (the ring's sweeps and free-running tuning, the probe and the staircase) is simulated once in a signoff run and copied into the other bench's folder, keyed by the deck's text and the contents of the header and cells it includes (`benches/common.py`, `tests/test_shared_runs.py`). This machine ran the unchanged ring, divider and start-up benches about 1.35 times faster than the machine of the CI run of commit f9316f7, so at that pace the run would take about 210 CPU-minutes, over the budget, and the loop bench alone at tt (`signoff sim`) still takes 1.14 times the CPU of commit 4aa586f's side by side, not the 0.6 times aimed at, because the plant's decks now step as the loop deck does (`ci-budget` in `signoff/pending`, `doc/notes/ci-run-time.md`). The staircase's late stairs are two codes apart past the first 52.8 ps below the lock, the late start ends 25 ns after its first early decision, and a staircase that meets no overrun within its 33 windows prints the flag's margin as a lower bound with flag_beyond = 1 instead of stopping the bench (`doc/notes/staircase-flag-bound.md`).
+The model and loop rows come from `.ci/run` on a clean clone of commit cc4eb1f (8 cores, ../shared beside it, empty HOME, nothing else running), which exited 0 with SIGNOFF OPEN, 30 of 40 spec items and 2 of 2 faults passed and 589 tests passed, in 1272 s and 156.4 CPU-minutes, within the 40 minutes and the 200 CPU-minutes; a run of commit 6691255, which changes no deck, gave every figure the same in 1283 s and 155.5 CPU-minutes. In the run of cc4eb1f the loop and model benches took together 32.9, 27.6 and 37.0 CPU-minutes at tt, ss_hot and ff_cold, the detector 5.6 to 6.0, the ring 4.5 to 4.9, the divider 3.8 to 4.4, the start-up 2.2 to 2.5 and the band order bench 0.7. A deck that both the loop and the model bench run at a corner (the ring's sweeps and free-running tuning, the probe and the staircase) is simulated once in a signoff run and copied into the other bench's folder, keyed by the deck's text and the contents of the header and cells it includes (`benches/common.py`, `tests/test_shared_runs.py`). This machine ran the unchanged ring, divider and start-up benches about 1.35 times faster than the machine of the CI run of commit f9316f7, so at that pace the run would take about 210 CPU-minutes, over the budget, and the loop bench alone at tt (`signoff sim`) still takes 1.14 times the CPU of commit 4aa586f's side by side, not the 0.6 times aimed at, because the plant's decks now step as the loop deck does (`ci-budget` in `signoff/pending`, `doc/notes/ci-run-time.md`). The staircase's late stairs are two codes apart past the first 52.8 ps below the lock, the late start ends 25 ns after its first early decision, and a staircase that meets no overrun within its 33 windows prints the flag's margin as a lower bound with flag_beyond = 1 instead of stopping the bench (`doc/notes/staircase-flag-bound.md`).
 
 The logic bench (`signoff sim signoff/pll.toml logic --corner tt`, Icarus and cocotb) closes the logic's loops around the model plant in 16 cases and counted 0 failed checks (logic.failures). One case, the ratio step from 19 up to 20 in one band, fails its 2 µs relock check (3.15 µs) and stays in as a listed miss, counted apart as logic.listed_misses (`doc/notes/upward-relock.md`). The reset test counted 0 unknown outputs (logic.unknown_outputs). `doc/logic.md` gives the states, registers and status bits.
 

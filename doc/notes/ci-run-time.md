@@ -255,3 +255,5 @@ The figures: lock_error 13.56 ps, f_out 999.995 MHz, retime_margin 404.9 ps, spu
 Each bench's share of the shared decks depends on which bench reached a deck first, so the loop and model columns are read together: 31.2, 26.6 and 34.5 CPU-minutes at tt, ss_hot and ff_cold. The run of commit 81246f2 just before it, with the same benches but the plant's c(x) extended without bound (doc/notes/upward-relock.md), took 1327 s and 160.2 CPU-minutes, with every figure the same but relock_up. Both runs read every other row as the README gives it for the CI run of commit 64b9b56, at its printed digits. The ring, divider and start-up benches, whose decks did not change since commit f9316f7, took 0.7 to 0.8 times their CPU in that commit's run, so this machine ran the same work about 1.35 times faster than the machine of that run, and at that pace this run would take about 200 CPU-minutes. The budget is met here with no margin to count on, and the loop bench alone, as `signoff sim` runs it at one corner, is still 1.14 times that of commit 4aa586f, against the 0.6 times aimed at; the `ci-budget` row stays in `signoff/pending` for both. This is the fifth recorded attempt.
 
 `.ci/run` on a clean clone of commit cc4eb1f, which adds the logic bench's upward ratio step as a listed miss and changes no deck, gave the same figures, SIGNOFF OPEN with 30 of 40 spec items and 2 of 2 faults and 589 tests passed, in 1272 s and 156.4 CPU-minutes (loop and model benches together 32.9, 27.6 and 37.0 CPU-minutes at tt, ss_hot and ff_cold).
+
+The landed commit 6691255, which builds the window table on the decision table and reads the same rows (compared on the staircases and the held loop deck of the run of cc4eb1f), was run by `/usr/bin/time -v bash .ci/run` in a clean clone with a copy of ../shared beside it, HOME a fresh empty folder and CI=true: exit 0, SIGNOFF OPEN with 30 of 40 spec items and 2 of 2 faults and 589 tests passed, every figure in spec/values.csv as in the run of cc4eb1f, in 21 min 22 s of wall time and 155.5 CPU-minutes (9227.4 s user and 101.1 s system; loop and model benches together 33.2, 28.2 and 36.0 CPU-minutes at tt, ss_hot and ff_cold).
