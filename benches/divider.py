@@ -90,8 +90,8 @@ def adverse_state(vdd, state):
 
     In both states the prescaler is in the phase that gives M + 1 cycles,
     the phase flop makes the next reference edge a restart and overrun is
-    set. Running has en high with the ring running, the request flag set
-    and the counter at 5. Halted has the ring halted and armed, as a reset
+    set. Running has en high with the ring running, the restart's armed
+    and running latches set and the counter at 5. Halted has the ring halted and armed, as a reset
     without a prescaler preset would leave it, with the counter loaded.
     """
     values = {"xrestart.p": vdd, "xrestart.late": vdd}
@@ -104,11 +104,11 @@ def adverse_state(vdd, state):
     flop("xprescaler.q2b", "xprescaler.xstage2", 0.0)
     flop("xrestart.phasefall", "xrestart.xphasefall", 0.0)
     if state == "running":
-        values.update({"en": vdd, "g": 0.0, "xring.s": vdd, "r": vdd, "xrestart.req": vdd, "xrestart.tcq": 0.0})
+        values.update({"en": vdd, "g": 0.0, "xring.s": vdd, "r": vdd, "xrestart.armed": vdd, "xrestart.running": vdd, "xrestart.tcq": 0.0})
         for bit, level in enumerate((0.0, vdd, 0.0, vdd)):
             flop(f"xcounter.cb{bit}", f"xcounter.xf{bit}", level)
     elif state == "halted":
-        values.update({"en": 0.0, "g": vdd, "xring.s": 0.0, "r": vdd, "xrestart.req": 0.0, "xrestart.tcq": vdd})
+        values.update({"en": 0.0, "g": vdd, "xring.s": 0.0, "r": vdd, "xrestart.armed": 0.0, "xrestart.running": 0.0, "xrestart.tcq": vdd})
     else:
         raise ValueError(f"no initial state named {state}")
     return [".ic " + " ".join(f"v({node})={value:.4g}" for node, value in values.items())]
@@ -150,9 +150,9 @@ def divider_deck(schedule, environment, name, stop, code=DAC_CODE, band=0, initi
               f"xdac vdd 0 low ibias {dac_pins} ictl dac",
               dac_nodeset("xdac", "ibias"),
               f"xring vdd 0 ictl en {band_pins} g r ring",
-              "xrestart vdd 0 ref tc freerun cal g r en overrun phase rst restart",
-              "xprescaler vdd 0 g mc gdiv rst prescaler",
-              f"xcounter vdd 0 gdiv en {ratio_pins} mc tc count rst counter",
+              "xrestart vdd 0 ref tc freerun cal g r en overrun phase rst reload restart",
+              "xprescaler vdd 0 g mc gdiv rst reload prescaler",
+              f"xcounter vdd 0 gdiv en reload {ratio_pins} mc tc count rst counter",
               *initial,
               "",
               "* Next stages: output buffer on g, detector on r and en, logic inputs",

@@ -32,8 +32,8 @@ XMn5 q1 clk vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.
 XMn6 y loadb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends counter_flop_high
 
-* Registered inverter, q preset low while load is low (clk must be high)
-.subckt counter_flop_low d clk load loadb q vdd vss
+* Registered inverter for bit 0, q preset low while load is low and high while reload is high (clk must be high)
+.subckt counter_flop_first d clk load loadb reload q vdd vss
 XMp1 x1 d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMp2 x clk x1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMn1 x d vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -47,7 +47,26 @@ XMn4 q y q1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 p
 XMn5 q1 clk vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMp5 y load vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMn6 x loadb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-.ends counter_flop_low
+XMn7 y reload vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends counter_flop_first
+
+* Registered inverter for bit 1, q preset high while loadb is high and low while reload is high (clk must be high)
+.subckt counter_flop_second d clk loadb reload reloadb q vdd vss
+XMp1 x1 d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMp2 x clk x1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMn1 x d vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+XMp3 y clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMn2 y x y1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMn3 y1 clk vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+XMp4 q y vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMn4 q y q1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMn5 q1 clk vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMn6 y loadb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMp5 y reloadb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMn7 x reload vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends counter_flop_second
 
 .subckt counter_inv a y vdd vss
 XMp1 y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -124,11 +143,16 @@ XMn3 y b1 m3 vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.
 XMn4 m3 b2 vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 .ends counter_aoi22
 
-.subckt counter vdd vss clk load ratio4 ratio3 ratio2 ratio1 ratio0 mc tc count rst
+.subckt counter vdd vss clk load reload ratio4 ratio3 ratio2 ratio1 ratio0 mc tc count rst
 * Connect load to en. The counter presets to state 1 while load is low, that is while the ring is halted
 * and clk is high, and reloads itself after the terminal cycle when en stays high. rst holds en low
 * through the restart cell and clears count, with clk held high by the prescaler's preset.
 xloadb load loadb vdd vss counter_inv
+
+* reload presets state 2 while en stays high, so a window relaunched from a running ring counts one
+* prescaler cycle fewer; the restart cell raises it only with load high and the prescaler preset
+xreloadb reload reloadb vdd vss counter_inv
+xsethigh load reloadb sethigh vdd vss counter_nand2
 
 * invert the program value P = ratio4..ratio1
 xp3 ratio4 pb3 vdd vss counter_inv
@@ -143,10 +167,10 @@ xclkb clk clkb vdd vss counter_inv
 xclkd clkb clkd vdd vss counter_clock
 
 * count prescaler cycles from 1 in c3..c0, registered as complements cb3..cb0
-xf0 d0 clkd load loadb cb0 vdd vss counter_flop_low
-xf1 d1 clkd loadb cb1 vdd vss counter_flop_high
-xf2 d2 clkd loadb cb2 vdd vss counter_flop_high
-xf3 d3 clkd loadb cb3 vdd vss counter_flop_high
+xf0 d0 clkd load loadb reload cb0 vdd vss counter_flop_first
+xf1 d1 clkd loadb reload reloadb cb1 vdd vss counter_flop_second
+xf2 d2 clkd sethigh cb2 vdd vss counter_flop_high
+xf3 d3 clkd sethigh cb3 vdd vss counter_flop_high
 xc0 cb0 c0 vdd vss counter_inv
 xc1 cb1 c1 vdd vss counter_inv
 xc2 cb2 c2 vdd vss counter_inv
@@ -175,7 +199,7 @@ xe2 d2 pb2 s2 ratio3 e2 vdd vss counter_aoi22
 xe3 d3 pb3 s3 ratio4 e3 vdd vss counter_aoi22
 xnextb e0 e1 e2 e3 nextb vdd vss counter_nand4
 xnext nextb term next vdd vss counter_nor2
-xfterm next clkd loadb termb vdd vss counter_flop_high
+xfterm next clkd sethigh termb vdd vss counter_flop_high
 xterm termb term vdd vss counter_inv
 
 * raise tc while clk is low in the terminal cycle, one g period around the r fall of cycle M

@@ -68,15 +68,13 @@ XMn1 y a m1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.2
 XMn2 m1 b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends restart_nand2
 
-* start gate, NOR3 with rst on the pfet next to vdd
-* Three series pfets at 1.5x the NOR2's width keep the restart edge as fast as before
-.subckt restart_start a b c y vdd vss
-XMp1 m1 c vdd vdd sky130_fd_pr__pfet_01v8 w=1.89 l=0.15 ad=0.5481 as=0.5481 pd=4.36 ps=4.36
-XMp2 m2 b m1 vdd sky130_fd_pr__pfet_01v8 w=1.89 l=0.15 ad=0.5481 as=0.5481 pd=4.36 ps=4.36
-XMp3 y a m2 vdd sky130_fd_pr__pfet_01v8 w=1.89 l=0.15 ad=0.5481 as=0.5481 pd=4.36 ps=4.36
+* start gate, NOR2 of ref and the static blocks, series pfets 3x the nfets
+* Two series pfets of 1.26 um pull up as the former three of 1.89 um did, with less stack capacitance
+.subckt restart_start a b y vdd vss
+XMp1 m1 b vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMp2 y a m1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XMn1 y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMn2 y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMn3 y c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends restart_start
 
 * Minimum logic, series pfets 3x the nfets
@@ -89,18 +87,15 @@ XMn2 y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.
 XMn3 y c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends restart_nor3
 
-* Hold gate, NOR4 with start beside the request, so that en rises one gate after start
-* instead of three. The start nfet is wide for that edge, into the en driver's wide pfet.
-* The pfet stack only restores holdb once the request has ended, long before the terminal count.
-.subckt restart_hold a b c d y vdd vss
+* Hold gate, NOR3 with start's nfet wide, so that en rises one gate after start
+* into the en driver's wide pfet. The pfet stack only restores holdb once start has ended.
+.subckt restart_hold a b c y vdd vss
 XMp1 m1 a vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XMp2 m2 b m1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XMp3 m3 c m2 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XMp4 y d m3 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMp3 y c m2 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XMn1 y a vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XMn2 y b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMn3 y c vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMn4 y d vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends restart_hold
 
 * Minimum logic, series devices 2x
@@ -124,18 +119,61 @@ XMn2 m2 a2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=
 XMn3 y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends restart_sample
 
-* Request latch, AOI31 with the hold branch cut by rstb
-* Pfets as in the AOI21, so the release is as fast as before; the hold stack only keeps a level
-.subckt restart_aoi31 a1 a2 a3 b y vdd vss
+* Sequence latches, minimum logic with series devices 2x
+.subckt restart_aoi22 a1 a2 b1 b2 y vdd vss
 XMp1 m1 a1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMp2 m1 a2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMp3 m1 a3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMp4 y b m1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMp3 y b1 m1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMp4 y b2 m1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMn1 y a1 m2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMn2 m2 a2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMn3 y b1 m3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMn4 m3 b2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+.ends restart_aoi22
+
+.subckt restart_oai21 a1 a2 b y vdd vss
+XMp1 m1 a1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMp2 y a2 m1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMp3 y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMn1 y a1 m2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMn2 m2 a2 m3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMn3 m3 a3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMn4 y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-.ends restart_aoi31
+XMn2 y a2 m2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMn3 m2 b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends restart_oai21
+
+* g inverter, pfet 3x the nfet so that gb rises early on g's slow starved fall, which ends the reload
+.subckt restart_gate a y vdd vss
+XMp1 y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMn1 y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends restart_gate
+
+* done latch, AOI22 with the set pair at 3x, on the path from the g fall to the reload's end
+.subckt restart_done a1 a2 b1 b2 y vdd vss
+XMp1 m1 a1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMp2 m1 a2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMp3 y b1 m1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMp4 y b2 m1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMn1 y a1 m2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMn2 m2 a2 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMn3 y b1 m3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMn4 m3 b2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+.ends restart_done
+
+* reload gate, NAND3 with the doneb pfet wide, so that the reload ends one gate after doneb falls
+.subckt restart_reloadb a b c y vdd vss
+XMp1 y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMp2 y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMp3 y c vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+XMn1 y a m1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMn2 m1 b m2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMn3 m2 c vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+.ends restart_reloadb
+
+* reload driver, about 10 fF of counter and prescaler preset gates and wiring, so that the release beats the next g rise
+.subckt restart_reload a y vdd vss
+XMp1 y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=4.42 ps=4.42
+XMn1 y a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+.ends restart_reload
+
 
 * en driver, NAND2 into about 20 fF (ring gate 9 um, detector and replica clock buffers, wiring)
 * en must rise in well under 100 ps (57 to 82 ps over the corners), because the ring gate and
@@ -177,7 +215,7 @@ XMnr ready readyb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 cw_pr pr vss 1f
 .ends restart_replica
 
-.subckt restart vdd vss ref tc freerun cal g r en overrun phase rst
+.subckt restart vdd vss ref tc freerun cal g r en overrun phase rst reload
 * buffer ref and rst
 xrefb ref refb vdd vss restart_inv
 xrefi refb refi vdd vss restart_inv
@@ -192,26 +230,59 @@ xphasein phase rstb dphase vdd vss restart_nand2
 * sample phase at the ref fall
 xphasefall p refb phasefall vdd vss restart_flop
 
-* pass ref in the first half of a window only, never under rst
-xstart refb phasefall rst start vdd vss restart_start
+* pass ref in the first half of a window until the ring has been relaunched, never under rst
+* start is the restart request. It ends at the first g fall after a whole g high phase under it, so a
+* terminal count that comes while ref is still high is retimed. The blocks are static at the restart
+* edge, so they are gathered first and the edge passes one two-input gate.
+xblockb phasefall rst done blockb vdd vss restart_nor3
+xblock blockb block vdd vss restart_inv
+xstart refb block start vdd vss restart_start
+xstartb start startb vdd vss restart_inv
+xstartd startb startd vdd vss restart_inv
 
-* hold the restart request until g is low (set-dominant); rst clears it at once
-xrequest req g rstb start requestb vdd vss restart_aoi31
-xrequesti requestb req vdd vss restart_inv
+* step low, armed and done on the g phases; g drives one inverter, as it drove the former request latch
+xgb g gb vdd vss restart_gate
+xgbb gb gbb vdd vss restart_inv
+xlow gb low startd lowb vdd vss restart_oai21
+xlowi lowb low vdd vss restart_inv
+xarmed low gbb armed startd armedb vdd vss restart_aoi22
+xarmedi armedb armed vdd vss restart_inv
+xdone armed gb done refi doneb vdd vss restart_done
+xdonei doneb done vdd vss restart_inv
 
 * hold en high from the restart edge for the request, in freerun, and in cal from the restart to the mid-window edge
 xcalb cal calb vdd vss restart_inv
 xcalphase calb p calphase vdd vss restart_nor2
-xhold start req freerun calphase holdb vdd vss restart_hold
+xhold start freerun calphase holdb vdd vss restart_hold
+
+* reload the counter two g cycles short and preset the prescaler while a request finds the ring running
+* The window that follows then halts before the next restart edge, however late the one before it ran.
+* running is tcq's complement taken at the restart edge of ref, before the request masks tc, and it is
+* cleared at the mid-window edge, so it never carries a stale high into the next request. The reload
+* latches once set, because tcq rising with that edge leaves the flop slow to settle, and a reload that
+* has begun must end whole. doneb ends it two gates after the g fall, before the next g rise, which
+* the prescaler then counts first.
+xrunin tcq phase runin vdd vss restart_nor2
+xrunflop runin refi runq vdd vss restart_flop
+xrunning runq running vdd vss restart_inv
+xnormal cal freerun normal vdd vss restart_nor2
+xreloadset running normal reload setb vdd vss restart_aoi21
+xreloadseti setb set vdd vss restart_inv
+xreload startd set doneb reloadb vdd vss restart_reloadb
+xreloadi reloadb reload vdd vss restart_reload
+
+* note a reload until the mid-window edge, for the overrun flag
+xreloaded reloaded phase reload reloadedb vdd vss restart_aoi21
+xreloadedi reloadedb reloaded vdd vss restart_inv
 
 * retime tc on r falling. tc is ignored while the request is set, and cal and rst set the flop on every r fall.
 * rst also presets the flop, which holds en low once the ring has halted at its next r fall. rst joins cal
 * ahead of the sample gate because tcb falls only about 70 ps before r at ff_cold and takes no more load.
 xcalrst cal rst calrstb vdd vss restart_nor2
 xcalrsti calrstb calrst vdd vss restart_inv
-xsample tc requestb calrst tcb vdd vss restart_sample
+xsample tc startb calrst tcb vdd vss restart_sample
 xrb r rb vdd vss restart_clock
-xretime tcb rb req rstb tcq vdd vss restart_retime
+xretime tcb rb startd rstb tcq vdd vss restart_retime
 
 * drop en once the retime flop sets and nothing holds it
 xdrive tcq holdb en vdd vss restart_drive
@@ -221,10 +292,13 @@ xreplica en ready vdd vss restart_replica
 xhalt halted phase ready haltedb vdd vss restart_aoi21
 xhalti haltedb halted vdd vss restart_inv
 
-* flag overrun at the ref fall after the restart edge unless the window halted
+* flag overrun at the ref fall after the restart edge unless the window halted and was not reloaded
 * The window's en rise comes before that edge at every corner, and the logic reads overrun 5 ns later.
+* A reload after an en dip short of a halt is flagged too, so the logic never takes the shortened
+* window that follows for an early one.
+xhaltok haltedb reloaded haltok vdd vss restart_nor2
 xreadclock refi p rst readclock vdd vss restart_nor3
-xoverrun halted readclock late vdd vss restart_flop
+xoverrun haltok readclock late vdd vss restart_flop
 xlateb late lateb vdd vss restart_inv
 xoverrunout lateb cal freerun overrun vdd vss restart_nor3
 
@@ -235,7 +309,8 @@ XMlate late rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 cw_refi refi vss 1f
 cw_rstb rstb vss 2f
 cw_start start vss 1f
-cw_req req vss 1f
+cw_done done vss 1f
+cw_reload reload vss 2f
 cw_rb rb vss 1f
 cw_tcq tcq vss 1f
 cw_en en vss 3f

@@ -18,6 +18,8 @@ LOCK_RUN = 8
 LOSS_RUN = 40
 LOSS_GRACE = 32
 LOSS_OVERRUNS = 4
+GEAR_RUN = 8
+GEAR_TOP = 16
 TARGET_WAITS = np.arange(0.0, 4.01, 0.5) * 1e-12
 
 
@@ -54,8 +56,23 @@ class Logic:
     the third, which enters TRACK. Lock is reported once the last 32 TRACK
     decisions hold at least 8 sign changes and no run longer than 8. A run
     of 40 equal decisions, not counted in the first 32 TRACK windows, or 4
-    overruns in 32 windows loses lock and re-enters ACQUIRE. An overrun is
-    counted late.
+    overruns in 32 windows loses lock and re-enters ACQUIRE.
+
+    An overrun is counted late, and so is the window after it, which the
+    reloaded counter ends early whatever the ring's speed.
+
+    TRACK moves track_step codes a window, except in two cases. An early
+    decision that takes a run of equal decisions past 8 doubles the step
+    for each decision past the eighth, up to 16 codes (or track_step, if
+    larger), so a one-sided early error drains in about 30 windows rather
+    than at one code a window. The gear starts past LOCK_RUN because the
+    lock's own early runs, up to 8 long, must not set it off. The first
+    late decision after a geared step moves up by that step and the one
+    before it, back to the code of two windows before, which read early:
+    a decision comes a window and a half after its code, so the loop has
+    passed the lock by up to two steps when it first reads late. Late runs
+    never gear up, because a late window's lateness carries into the next
+    one.
     """
 
     def __init__(self, code, state="acquire", track_step=1):
@@ -63,11 +80,17 @@ class Logic:
             raise ValueError(f"unknown state {state!r}")
         if not 0 <= code <= TOP_CODE or int(code) != code:
             raise ValueError(f"code {code!r} lies outside 0 to {TOP_CODE}")
+        if isinstance(track_step, bool) or not isinstance(track_step, (int, np.integer)) or not 1 <= track_step <= 31:
+            raise ValueError(f"track step {track_step!r} is not a whole number from 1 to 31")
         self.code = int(code)
         self.track_step = int(track_step)
         self.locked = False
         self.losses = 0
         self.last = None
+        self.overran = False
+        self.run = 0
+        self.last_step = 0
+        self.step_before = 0
         if state == "acquire":
             self.enter_acquire()
         else:
@@ -89,10 +112,13 @@ class Logic:
         self.loss_run = 0
 
     def update(self, early, overrun=False):
-        late = bool(overrun) or not early
+        late = bool(overrun) or self.overran or not early
+        self.overran = bool(overrun)
         changed = self.last is not None and late != self.last
         previous = self.last
         self.last = late
+        self.run = self.run + 1 if previous is not None and not changed else 1
+        tracking = self.state == "track"
 
         # Shift gears on sign changes
         if self.state == "acquire" and changed:
@@ -103,12 +129,27 @@ class Logic:
                 self.enter_track()
                 self.step = self.track_step
 
+        # Gear up on long early runs in TRACK
+        step = self.step
+        if tracking:
+            step = self._track_step(late, changed)
+
         # Move the accumulator, saturating at both ends
-        self.code = int(np.clip(self.code + (self.step if late else -self.step), 0, TOP_CODE))
+        self.code = int(np.clip(self.code + (step if late else -step), 0, TOP_CODE))
+        self.step_before = self.last_step
+        self.last_step = step
 
         if self.state == "track":
             self._watch_lock(late, previous, bool(overrun))
         return self.code
+
+    def _track_step(self, late, changed):
+        if not late and self.run > GEAR_RUN:
+            doublings = min(self.run - GEAR_RUN, 8)
+            return min(self.track_step * 2 ** doublings, max(GEAR_TOP, self.track_step))
+        if late and changed and self.last_step > self.track_step:
+            return self.last_step + self.step_before
+        return self.track_step
 
     def _watch_lock(self, late, previous, overrun):
         self.track_windows += 1
@@ -147,7 +188,8 @@ def calibrated_code(plant, band, ratio=20, windows=8):
     The plant runs at a fixed code, and the length error of window k is
     e[k+1] - max(e[k], 0) averaged over the windows after the first, so it
     holds the gate's delay at the errors the held windows reach, where the
-    free-running lock code does not.
+    free-running lock code does not. Reload windows, which follow an
+    overrun, are left out.
     """
     if windows < 3:
         raise ValueError("a held run needs 3 windows at least")
@@ -156,12 +198,19 @@ def calibrated_code(plant, band, ratio=20, windows=8):
     def length_error(code):
         trial = copy.deepcopy(plant)
         trial.jitter = 0.0
-        errors = []
+        errors, reloads = [], []
         for _ in range(windows):
             trial.window(code, band, ratio, trim)
             errors.append(trial.error)
-        errors = np.array(errors)
-        return float(np.mean(errors[2:] - np.maximum(errors[1:-1], 0.0)))
+            reloads.append(trial.reloaded)
+
+        # Drop the reload windows, which count two cycles fewer from the running ring
+        held = [after - max(before, 0.0) for before, after, reloaded in zip(errors[1:-1], errors[2:], reloads[2:])
+                if not reloaded]
+        if not held:
+            # Every window overran, so the ring is slow by more than the threshold
+            return max(errors)
+        return float(np.mean(held))
 
     low, high = float(plant.ring.codes[0]), float(plant.ring.codes[-1])
     if not length_error(low) > 0 > length_error(high):

@@ -105,6 +105,20 @@ class Plant:
     detector is not clocked, so early keeps its last value, and the logic
     counts the window as late.
 
+    The restart edge of an overrun reloads the counter, and the next window
+    is a reload window. It counts two cycles fewer than ratio and is
+    launched from the running ring, on its first edge after the restart
+    edge, so it carries nothing of the overrun:
+
+        x(k+1) = L - 2 T + u T + j(k)
+
+    with L the length error of a window that starts on time, T the window's
+    mean ring period and u drawn uniformly from reload_launch. A reload
+    window that still passes overrun is an overrun again. One that halts
+    ends early by about a period, so the detector reads early whatever it
+    would have said, and the next window starts from a halt as usual.
+    reloaded tells whether the last window was a reload window.
+
     The detector reports early when
 
         x + offset + trim_step * (trim - trim_centre) < 0
@@ -117,7 +131,7 @@ class Plant:
     """
 
     def __init__(self, ring, offset=0.0, trim_step=3.5e-12, trim_centre=16, overrun=0.3e-9, jitter=0.0, seed=1,
-                 cal_noise=0.5e-12, gate=None, lengthen=0.0, kicks=(0.0, 0.0)):
+                 cal_noise=0.5e-12, gate=None, lengthen=0.0, kicks=(0.0, 0.0), reload_launch=(0.5, 1.5)):
         if not isinstance(ring, Ring):
             raise TypeError("ring must be a Ring")
         self.ring = ring
@@ -131,6 +145,13 @@ class Plant:
         if len(kicks) != 2:
             raise ValueError("kicks holds the kick of a move down and of a move up")
         self.kicks = (_finite(kicks[0], "kick down"), _finite(kicks[1], "kick up"))
+        try:
+            least, greatest = reload_launch
+        except (TypeError, ValueError):
+            raise ValueError("reload_launch holds the least and the greatest launch delay, in ring periods") from None
+        self.reload_launch = (_finite(least, "least launch delay"), _finite(greatest, "greatest launch delay"))
+        if not 0 <= self.reload_launch[0] < self.reload_launch[1]:
+            raise ValueError(f"reload_launch must be two increasing numbers, not negative: {reload_launch!r}")
         if self.overrun <= 0:
             raise ValueError("overrun threshold must be positive")
         if self.jitter < 0 or self.cal_noise < 0:
@@ -151,6 +172,7 @@ class Plant:
         self.early = False
         self.previous = None
         self.halted = True
+        self.reloaded = False
 
     def window_length_error(self, dac, band, ratio, previous=None):
         """Window length less WINDOW for a ring that starts on time, s.
@@ -159,13 +181,18 @@ class Plant:
         """
         if int(ratio) != ratio or ratio < 1:
             raise ValueError(f"ratio must be a positive whole number: {ratio!r}")
-        period = 1 / self.ring.frequency(band, dac)
+        period = self.window_period(dac, band, previous)
         kick = 0.0
+        if previous is not None and crosses_carry(previous[0], dac):
+            kick = self.kicks[0] if dac < previous[0] else self.kicks[1]
+        return ratio * period - WINDOW + self.lengthen + kick
+
+    def window_period(self, dac, band, previous=None):
+        """Mean ring period over a window whose first half ran at previous, s."""
+        period = 1 / self.ring.frequency(band, dac)
         if previous is not None:
             period = (period + 1 / self.ring.frequency(previous[1], previous[0])) / 2
-            if crosses_carry(previous[0], dac):
-                kick = self.kicks[0] if dac < previous[0] else self.kicks[1]
-        return ratio * period - WINDOW + self.lengthen + kick
+        return period
 
     def gate_delay(self, error):
         """c(x): the gate's extra delay at restart error x, s.
@@ -191,14 +218,23 @@ class Plant:
         """(early, overrun) of the next window in normal mode; error is updated."""
         jitter = self.jitter * self._window_noise.standard_normal()
         length_error = self.window_length_error(dac, band, ratio, self.previous)
+
+        # Judge the last window by its error, so that an error set by hand after an overrun reloads too
+        self.reloaded = not self.halted and self.error > self.overrun
+        if self.reloaded:
+            launch = self._window_noise.uniform(*self.reload_launch)
+            carry = (launch - 2) * self.window_period(dac, band, self.previous)
+        else:
+            # A ring that was halted before this window waited at the gate
+            carry = 0.0 if self.halted else max(0.0, self.error) + self.gate_delay(self.error)
         self.previous = (dac, band)
-        # A ring that was halted before this window waited at the gate
-        carry = 0.0 if self.halted else max(0.0, self.error) + self.gate_delay(self.error)
         self.halted = False
         self.error = carry + length_error + jitter
         if self.error > self.overrun:
             return self.early, True
-        self.early = self.error < self.threshold(trim)
+
+        # A reload window ends about a period early, so its decision tells nothing
+        self.early = True if self.reloaded else self.error < self.threshold(trim)
         return self.early, False
 
     def cal_decision(self, trim):
@@ -209,6 +245,7 @@ class Plant:
         self.error = 0.0
         self.previous = None
         self.halted = True
+        self.reloaded = False
         self.early = self.offset + self.trim_step * (trim - self.trim_centre) + noise < 0
         return self.early
 

@@ -37,11 +37,18 @@ module pll_loop (
   localparam logic [5:0] SPAN = 6'd32;
   localparam logic [5:0] OVERRUN_LIMIT = 6'd4;
   localparam logic [5:0] HOP_WINDOWS = 6'd32;
+  localparam logic [3:0] GEAR_RUN = 4'd8;
+  localparam logic [4:0] GEAR_TOP = 5'd16;
+  localparam logic [3:0] RUN_MAX = 4'd15;
 
   logic [1:0] gear;
   logic [1:0] changes;
   logic       last_late;
   logic       have_last;
+  logic       last_overrun;
+  logic [3:0] gear_run;
+  logic [5:0] last_step;
+  logic [5:0] step_before;
 
   logic [1:0] gear_now;
   logic [1:0] changes_now;
@@ -53,7 +60,13 @@ module pll_loop (
   logic       change;
   logic [1:0] changes_next;
   logic [1:0] gear_next;
-  logic [4:0] step;
+  logic [5:0] step;
+  logic [3:0] gear_run_next;
+  logic [2:0] doublings;
+  logic [8:0] doubled;
+  logic [4:0] gear_top;
+  logic [4:0] geared;
+  logic [5:0] step_back;
   logic [9:0] dac_next;
   logic       clipped;
 
@@ -75,8 +88,9 @@ module pll_loop (
   logic [7:0]  loss_next;
   logic        blanked;
 
-  // An overrun window left the detector unclocked, so it counts as late
-  assign late = overrun || !early;
+  // An overrun window left the detector unclocked, and the reloaded counter ends the next
+  // window early whatever the ring's speed, so both count as late
+  assign late = overrun || last_overrun || !early;
 
   // A start takes its gear at once, so a step on the same edge uses it.
   // The first decision after a start is dropped, because its window ran
@@ -101,6 +115,19 @@ module pll_loop (
   assign change = have_now && (late != last_late);
   assign step_now = run && tick && !load && !fresh_now;
 
+  // Run of equal decisions, this one included
+  assign gear_run_next = (change || !have_now) ? 4'd1 : ((gear_run == RUN_MAX) ? gear_run : gear_run + 4'd1);
+
+  // Double the track step on each early decision past the eighth of a run
+  always_comb begin
+    doublings = 3'd0;
+    if (gear_run_next > GEAR_RUN) doublings = (gear_run_next - GEAR_RUN > 4'd4) ? 3'd4 : 3'(gear_run_next - GEAR_RUN);
+    doubled = {4'd0, gain_slow} << doublings;
+    gear_top = (gain_slow > GEAR_TOP) ? gain_slow : GEAR_TOP;
+    geared = (doubled > {4'd0, gear_top}) ? gear_top : 5'(doubled);
+    step_back = last_step + step_before;
+  end
+
   // Shift gear at the first and third sign change
   always_comb begin
     changes_next = changes_now;
@@ -109,10 +136,16 @@ module pll_loop (
     if (change && changes_next == 2'd1) gear_next = MEDIUM;
     if (change && changes_next == 2'd3) gear_next = SLOW;
     case (gear_next)
-      FAST: step = gain_fast;
-      MEDIUM: step = gain_medium;
-      default: step = gain_slow;
+      FAST: step = {1'b0, gain_fast};
+      MEDIUM: step = {1'b0, gain_medium};
+      default: step = {1'b0, gain_slow};
     endcase
+
+    // In TRACK a late run never gears up, because a late window's lateness carries into the next.
+    // The first late decision after a geared step goes back by the last two steps, since a decision
+    // reads its code a window and a half late and the loop has passed the lock by up to two steps.
+    if (tracking && !late && gear_run_next > GEAR_RUN) step = {1'b0, geared};
+    if (tracking && late && change && last_step > {1'b0, gain_slow}) step = step_back;
   end
 
   // Saturating step
@@ -143,12 +176,17 @@ module pll_loop (
       changes <= 2'd0;
       last_late <= 1'b0;
       have_last <= 1'b0;
+      last_overrun <= 1'b0;
+      gear_run <= 4'd0;
+      last_step <= 6'd0;
+      step_before <= 6'd0;
       fresh <= 1'b0;
       handover <= 1'b0;
       rail <= 1'b0;
     end else begin
       handover <= 1'b0;
       rail <= 1'b0;
+      if (tick) last_overrun <= overrun;
       gear <= gear_now;
       changes <= changes_now;
       have_last <= have_now;
@@ -161,6 +199,9 @@ module pll_loop (
         changes <= changes_next;
         last_late <= late;
         have_last <= 1'b1;
+        gear_run <= gear_run_next;
+        last_step <= step;
+        step_before <= last_step;
         handover <= change && changes_next == 2'd3 && gear_now != SLOW;
         rail <= clipped;
       end

@@ -10,6 +10,7 @@ from cocotb.triggers import FallingEdge, RisingEdge, Timer
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from model import loop as logic_model  # noqa: E402
 from model.plant import WINDOW, Plant, Ring  # noqa: E402
 
 PERIOD_NS = 10
@@ -32,7 +33,7 @@ totals = {"checks": 0, "failures": 0, "listed": 0, "started": 0, "finished": 0}
 
 # Cases that fail on the present logic and stay in, each with its row in signoff/pending. Their failed
 # checks are counted as listed misses, not as failures, and the case still fails in cocotb's results
-LISTED_MISSES = ("ratio_step_up_within_band",)
+LISTED_MISSES = ("loss_and_relock", "loss_blanking", "track_gear")
 
 
 class ScaledRing(Ring):
@@ -89,13 +90,15 @@ class Bench:
     def finish(self):
         self.check("no code moved on a restart edge", self.moved_at_restart == 0, f"({self.moved_at_restart} moved)")
 
-        # A late or overrun window never lowers the code and an early one never raises it
+        # A late, overrun or reload window never lowers the code and an early one never raises it
         pairs = [(a, b) for a, b in zip(self.windows, self.windows[1:])
                  if a["state"] in ("ACQUIRE", "TRACK") and b["state"] in ("ACQUIRE", "TRACK") and a["band"] == b["band"]]
-        fell = [(a["time"], a["dac"], b["dac"]) for a, b in pairs if a["overrun"] and b["dac"] < a["dac"]]
-        self.check("no code fell after an overrun", not fell, f"({fell[:3]})")
+        fell = [(a["time"], a["dac"], b["dac"]) for a, b in pairs
+                if (a["overrun"] or a["reloaded"]) and b["dac"] < a["dac"]]
+        self.check("no code fell after an overrun or a reload window", not fell, f"({fell[:3]})")
         wrong = [(a["time"], a["dac"], b["dac"]) for a, b in pairs
-                 if (b["dac"] < a["dac"] and not a["early"]) or (b["dac"] > a["dac"] and a["early"] and not a["overrun"])]
+                 if (b["dac"] < a["dac"] and not a["early"])
+                 or (b["dac"] > a["dac"] and a["early"] and not a["overrun"] and not a["reloaded"])]
         self.check("every step follows its decision", not wrong, f"({wrong[:3]})")
         totals["checks"] += self.checks
         totals["listed" if self.listed else "failures"] += self.failures
@@ -169,7 +172,8 @@ class Bench:
                 dut.overrun.value = int(overrun)
                 self.windows.append({"time": cocotb.utils.get_sim_time("ns"), "dac": dac, "band": band,
                                      "ratio": ratio, "trim": trim, "error": self.plant.error,
-                                     "early": early, "overrun": overrun, "state": state})
+                                     "early": early, "overrun": overrun, "reloaded": self.plant.reloaded,
+                                     "state": state})
 
     # count toggles every count_period in freerun
     async def counter(self):
@@ -386,9 +390,9 @@ async def ratio_step_within_band(dut):
 @cocotb.test()
 async def ratio_step_up_within_band(dut):
     # The step of ratio_step_within_band and back: from a lock at 950 MHz in band 3 the ring starts 5 %
-    # slow at M = 20, so its windows overrun and carry their lateness until the code has passed what
-    # the slower ring needs (design review item F12)
-    bench = Bench(dut, plant_like_typical(scale=0.97, seed=2), "ratio step 19 to 20", listed=True)
+    # slow at M = 20, so its windows overrun until the code has passed what the slower ring needs
+    # (design review item F12). Each overrun reloads the counter, so the lateness no longer adds up
+    bench = Bench(dut, plant_like_typical(scale=0.97, seed=2), "ratio step 19 to 20")
     await bench.begin()
     await bench.cold_start(20)
     band = bench.value("band")
@@ -456,10 +460,20 @@ async def drift_hop(dut):
     bench.finish()
 
 
+def early_run_at_loss(windows):
+    """Early windows in a row up to the first window in ACQUIRE."""
+    run = 0
+    for window in windows:
+        run = run + 1 if window["early"] else 0
+        if window["state"] == "ACQUIRE":
+            break
+    return run
+
+
 @cocotb.test()
 async def loss_and_relock(dut):
     plant = plant_like_typical(seed=5)
-    bench = Bench(dut, plant, "loss of lock and relock")
+    bench = Bench(dut, plant, "loss of lock and relock", listed=True)
     await bench.begin()
     await bench.cold_start(20)
     await bench.check_lock(20, "before the steps")
@@ -477,22 +491,56 @@ async def loss_and_relock(dut):
     bench.check("relock after overruns without a band search", "BAND" not in states, f"({states})")
     await bench.check_lock(20, "after the slower ring")
 
-    # A 3 % faster ring gives a run of early decisions, and a run of 40 loses lock
+    # A 3 % faster ring gives a run of early decisions, and a run of 40 loses lock. The TRACK gear
+    # now follows that ring, so the run ends sooner and this case is a listed miss
     began = cocotb.utils.get_sim_time("ns")
     plant.ring.scale = 1.0
     await bench.wait_for(lambda: not bench.locked(), 2, "lock lost after a faster ring")
     windows = [w for w in bench.windows if w["time"] >= began]
     bench.check("lost without an overrun", not any(w["overrun"] for w in windows))
-    run = 0
-    for window in windows:
-        run = run + 1 if window["early"] else 0
-        if window["state"] == "ACQUIRE":
-            break
+    run = early_run_at_loss(windows)
     bench.check("lost after a run of 40 early windows", 40 <= run <= 42, f"(run {run})")
     await bench.wait_for(lambda: bench.state == "TRACK" and bench.locked(), 10, "relock after the faster ring")
     states = bench.states_since(began)
     bench.check("relock without a band search", "BAND" not in states, f"({states})")
     await bench.check_lock(20, "after the faster ring")
+    bench.finish()
+
+
+@cocotb.test()
+async def loss_at_rail_and_relock(dut):
+    # The TRACK gear follows the 3 % faster ring of loss_and_relock, so here the ring runs 20 % fast,
+    # beyond what code 0 can slow. The code falls to the rail and every window stays early until a
+    # run of 40 loses lock. The ring is put back as ACQUIRE starts, so the code climbs from the rail
+    plant = plant_like_typical(seed=5)
+    bench = Bench(dut, plant, "loss of lock at a rail and relock")
+    await bench.begin()
+    await bench.cold_start(20)
+    await bench.check_lock(20, "before the step")
+
+    # Put the ring back at the loss
+    def put_back(bench, state):
+        if state == "ACQUIRE":
+            plant.ring.scale = 1.0
+            bench.hooks.remove(put_back)
+
+    began = cocotb.utils.get_sim_time("ns")
+    plant.ring.scale = 1.2
+    bench.hooks.append(put_back)
+    await bench.wait_for(lambda: not bench.locked(), 2, "lock lost after a ring beyond the rail")
+    windows = [w for w in bench.windows if w["time"] >= began]
+    tracked = [w for w in windows if w["state"] == "TRACK"]
+    bench.check("lost without an overrun", not any(w["overrun"] for w in tracked))
+    bench.check("code held at 0 before the loss", len(tracked) > 5 and all(w["dac"] == 0 for w in tracked[-5:]),
+                f"({[w['dac'] for w in tracked[-5:]]})")
+    run = early_run_at_loss(windows)
+    bench.check("lost after a run of 40 early windows", 40 <= run <= 42, f"(run {run})")
+
+    # Relock from the rail
+    await bench.wait_for(lambda: bench.state == "TRACK" and bench.locked(), 10, "relock after the ring is put back")
+    states = bench.states_since(began)
+    bench.check("relock without a band search", "BAND" not in states, f"({states})")
+    await bench.check_lock(20, "after the relock")
     bench.finish()
 
 
@@ -560,28 +608,55 @@ async def override_modes(dut):
     await bench.wait_for(lambda: bench.state == "TRACK", 0.1, "track mode reached within 10 periods")
     await Timer(1, unit="us")
     windows = [w for w in bench.windows[first:] if w["state"] == "TRACK"]
-    # The first decision after the start is dropped
-    moves = {b["dac"] - a["dac"] for a, b in zip(windows[1:], windows[2:])}
+    # The first decision after the start is dropped. The ring is early, so the code falls by one a
+    # window until the run passes 8 decisions, and then by the TRACK gear
+    moves = [b["dac"] - a["dac"] for a, b in zip(windows[1:], windows[2:])]
     bench.check("track starts from the override code", windows and windows[0]["dac"] in (419, 420, 421),
                 f"({windows[0]['dac'] if windows else None})")
-    bench.check("track steps by one", moves <= {-1, 1}, f"({moves})")
+    bench.check("track starts in the slow gear", moves[:8] == [-1] * 8, f"({moves[:8]})")
+    falls = {-move for move in moves if move < 0}
+    bench.check("track falls by the gear's powers of 2 up to 16", falls <= {1, 2, 4, 8, 16}, f"({sorted(falls)})")
+
+    # A rise larger than the track step is a step back, by the two falls before it
+    backs = [(move, -(moves[k - 1] + moves[k - 2])) for k, move in enumerate(moves) if k >= 2 and move > 1]
+    bench.check("track steps back by the last two falls", backs and all(move == last_two for move, last_two in backs),
+                f"({backs})")
     states = [state for when, state in bench.visited if state in ("BAND", "TRIM", "ACQUIRE")]
     bench.check("overrides run no search", states == [], f"({states})")
     bench.finish()
 
 
-@cocotb.test()
-async def loss_blanking(dut):
-    # Code 800 in band 3 runs about 8 % fast, so every window is early for hundreds of windows
-    bench = Bench(dut, plant_like_typical(seed=13), "run blanked at the start of TRACK")
+async def track_early_from_800(bench):
+    """Start TRACK at code 800 in band 3, wait for the loss of lock, and check every tracked window early."""
     await bench.begin()
     await bench.write(CODE, (3 << 10) | 800)
     await bench.write(CONTROL, ENABLE | TRACK_MODE)
     await bench.wait_for(lambda: bench.state == "ACQUIRE", 3, "loss of lock from a run of early windows")
     tracked = [w for w in bench.windows if w["state"] == "TRACK"]
     bench.check("all tracked windows early", all(w["early"] for w in tracked))
+    return tracked
+
+
+@cocotb.test()
+async def loss_blanking(dut):
+    # Code 800 in band 3 runs about 8 % fast, so every window is early for hundreds of windows at one
+    # code a window. The TRACK gear now brings it to lock first, so this case is a listed miss
+    bench = Bench(dut, plant_like_typical(seed=13), "run blanked at the start of TRACK", listed=True)
+    tracked = await track_early_from_800(bench)
 
     # The first decision is dropped, the first 32 are not counted, and the 40th after them loses lock
+    bench.check("loss after 1 + 32 + 40 windows of TRACK", 72 <= len(tracked) <= 74, f"({len(tracked)})")
+    bench.finish()
+
+
+@cocotb.test()
+async def loss_blanking_at_rail(dut):
+    # The TRACK gear brings code 800 of loss_blanking to lock, so here the ring runs 20 % fast and
+    # code 0 is early too. The code falls to the rail and the run of early windows goes on
+    bench = Bench(dut, plant_like_typical(scale=1.2, seed=13), "run blanked at the start of TRACK, at a rail")
+    tracked = await track_early_from_800(bench)
+    bench.check("code held at 0 before the loss", len(tracked) > 5 and all(w["dac"] == 0 for w in tracked[-5:]),
+                f"({[w['dac'] for w in tracked[-5:]]})")
     bench.check("loss after 1 + 32 + 40 windows of TRACK", 72 <= len(tracked) <= 74, f"({len(tracked)})")
     bench.finish()
 
@@ -608,6 +683,91 @@ async def rails(dut):
     await Timer(500, unit="ns")
     bottom = [w["dac"] for w in bench.windows[first:] if w["state"] == "TRACK"]
     bench.check("bottom rail reached and held", bottom[-15:] == [0] * 15, f"({bottom})")
+    bench.finish()
+
+
+def track_preset(plant, offset_ps, band=3):
+    """The code offset_ps early (positive) or late of the model's lock code in band."""
+    lock = logic_model.lock_code(plant, band)
+    return lock + int(round(offset_ps * 1e-12 / logic_model.step_at(plant, band, lock)))
+
+
+def first_track_run(bench):
+    """The windows of the first unbroken stay in TRACK."""
+    start = next((k for k, w in enumerate(bench.windows) if w["state"] == "TRACK"), len(bench.windows))
+    end = next((k for k in range(start, len(bench.windows)) if bench.windows[k]["state"] != "TRACK"), len(bench.windows))
+    return bench.windows[start:end]
+
+
+async def start_track(bench, code, band=3, trim=16):
+    """Enter TRACK at once from code in band, at the centre trim code, as the model's study ran."""
+    await bench.write(CODE, (band << 10) | code)
+    await bench.write(TRIM, trim)
+    await bench.write(CONTROL, ENABLE | TRACK_MODE)
+    await bench.wait_for(lambda: bench.state == "TRACK", 0.1, "track mode reached within 10 periods")
+
+
+@cocotb.test()
+async def track_gear(dut):
+    # 400 ps early the ring waits at the gate, so every window reads early until the code has passed
+    # the lock code. The gear reaches it in 17 windows, where one code a window takes 105. The error
+    # check from window 36 misses by a few ps, so the case is a listed miss
+    plant = plant_like_typical(seed=14)
+    bench = Bench(dut, plant, "TRACK gear from 400 ps early", listed=True)
+    await bench.begin()
+    preset = track_preset(plant, 400)
+    await start_track(bench, preset)
+    await Timer(4, unit="us")
+    windows = first_track_run(bench)
+    bench.check("TRACK held", len(windows) >= 190 and bench.state == "TRACK", f"({len(windows)}, {bench.state})")
+    bench.check("no overrun", not any(w["overrun"] for w in windows))
+
+    # Step 1 for runs of 1 to 8, then 2, 4, 8 and 16, and back by the last two steps at the first late window
+    moves = [b["dac"] - a["dac"] for a, b in zip(windows, windows[1:])]
+    first = next((k for k, move in enumerate(moves) if move), len(moves))
+    turn = next((k for k in range(first, len(moves)) if moves[k] > 0), len(moves))
+    falls = moves[first:turn]
+    geared = [-1] * 8 + [-2, -4, -8] + [-16] * max(0, len(falls) - 11)
+    dut._log.info(f"{bench.name}: from code {preset}, moves {moves[first:turn + 3]}")
+    bench.check("early run geared 1 eight times, then 2, 4, 8 and 16", falls == geared and len(falls) > 11,
+                f"({falls})")
+    last_two = -(falls[-1] + falls[-2]) if len(falls) > 1 else None
+    bench.check("first late window steps back by the last two steps", turn < len(moves) and moves[turn] == last_two,
+                f"({moves[turn:turn + 1]} against {last_two})")
+
+    # Cleared within 36 windows of the first step, and held there for 100 windows. The step back
+    # returns the code to the early side, from where it drains at one code a window
+    errors = [abs(w["error"]) * 1e12 for w in windows[first + 36:first + 136]]
+    worst = max(errors) if errors else None
+    beyond = [(k - first, round(w["error"] * 1e12, 1)) for k, w in enumerate(windows) if k > turn
+              and abs(w["error"]) >= 30e-12]
+    dut._log.info(f"{bench.name}: windows after the turn beyond 30 ps, counted from the first step, {beyond}")
+    bench.check("error within 30 ps over the 100 windows from 36 after the first step",
+                len(errors) == 100 and worst < 30, f"({worst if worst is None else round(worst, 1)} ps)")
+    bench.finish()
+
+
+@cocotb.test()
+async def reload_counts_late(dut):
+    # 400 ps late the first window overruns. The restart edge reloads the counter, and the window
+    # after it halts about a period early and reads early, yet the code rises on both
+    plant = plant_like_typical(seed=15)
+    bench = Bench(dut, plant, "reload window counted late")
+    await bench.begin()
+    await start_track(bench, track_preset(plant, -400))
+    await Timer(2, unit="us")
+    windows = first_track_run(bench)
+
+    # The first decision in TRACK is dropped, so the pairs start at the second window
+    reloads = [k for k in range(2, len(windows) - 1)
+               if windows[k - 1]["overrun"] and windows[k]["reloaded"] and not windows[k]["overrun"]]
+    dut._log.info(f"{bench.name}: {sum(w['overrun'] for w in windows)} overruns, reload windows at {reloads}")
+    bench.check("an overrun followed by a halted reload window", reloads)
+    bench.check("every halted reload window reads early", all(windows[k]["early"] for k in reloads))
+    bench.check("every halted reload window ends before its restart edge",
+                all(windows[k]["error"] < 0 for k in reloads), f"({[windows[k]['error'] for k in reloads]})")
+    raised = [windows[k]["dac"] > windows[k - 1]["dac"] and windows[k + 1]["dac"] > windows[k]["dac"] for k in reloads]
+    bench.check("code raised on the overrun and on the reload window", raised and all(raised), f"({raised})")
     bench.finish()
 
 

@@ -319,7 +319,8 @@ def test_deck_drives_rst_and_sets_the_adverse_state():
                                 initial=divider.adverse_state(VDD, "running"), probes=divider.STARTUP_PROBES)
     assert "xrstdrv rstsrc 0 0 vbench vbench rst sky130_fd_sc_hd__buf_1" in deck
     assert "pwl(0 1.8 2.22e-08 1.8 2.23e-08 0)" in deck
-    assert "phase rst restart" in deck and "gdiv rst prescaler" in deck and "count rst counter" in deck
+    assert "phase rst reload restart" in deck and "gdiv rst reload prescaler" in deck
+    assert "gdiv en reload ratio4" in deck and "count rst counter" in deck
     assert "xdac vdd 0 low ibias high low low low low low low low low low ictl dac" in deck
     assert "xring vdd 0 ictl en low high high high high g r ring" in deck
     assert "vratio3src ratio3src 0 1.8" in deck and "vratio1src ratio1src 0 1.8" in deck
@@ -343,7 +344,7 @@ def test_start_up_run_ends_after_the_last_window():
 def test_halted_state_has_the_ring_armed_in_the_wrong_phase():
     line = divider.adverse_state(VDD, "halted")[0]
     for setting in ("v(en)=0", "v(g)=1.8", "v(r)=1.8", "v(xprescaler.q1b)=1.8", "v(xprescaler.q2b)=0",
-                    "v(xrestart.tcq)=1.8", "v(xrestart.req)=0"):
+                    "v(xrestart.tcq)=1.8", "v(xrestart.armed)=0", "v(xrestart.running)=0"):
         assert setting in line
     assert "xcounter" not in line
     with pytest.raises(ValueError, match="no initial state"):

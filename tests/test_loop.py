@@ -87,6 +87,99 @@ def test_four_overruns_in_32_windows_lose_lock():
     assert logic.state == "acquire"
 
 
+def test_window_after_an_overrun_counts_late():
+    # The reload window reads early, yet moves the code up; the next early window moves it down
+    logic = loop.Logic(500, state="track")
+    assert logic.update(early=True, overrun=True) == 501
+    assert logic.update(early=True) == 502
+    assert logic.update(early=True) == 501
+
+
+def test_overrun_then_overrun_again_then_reload():
+    logic = loop.Logic(500, state="track")
+    codes = [logic.update(early=e, overrun=o) for e, o in ((False, True), (True, True), (True, False), (True, False))]
+    assert codes == [501, 502, 503, 502]
+
+
+def test_previous_overrun_holds_across_a_new_acquisition():
+    logic = loop.Logic(500, state="track")
+    logic.update(early=True, overrun=True)
+    logic.enter_acquire()
+    assert logic.update(early=True) == 517
+
+
+# TRACK gear
+
+def test_early_run_gears_up_and_late_steps_back_by_the_last_two():
+    # runs 1 to 8 step 1, then 2, 4, 8 and 16 from run 12 on. The first late decision takes back
+    # the last two steps of the top gear, 16 + 16, to the code of two decisions before
+    logic = loop.Logic(500, state="track")
+    codes = [logic.update(early=True) for _ in range(14)]
+    assert codes == [499, 498, 497, 496, 495, 494, 493, 492, 490, 486, 478, 462, 446, 430]
+    late = [logic.update(early=False) for _ in range(3)]
+    assert late == [462, 463, 464]
+    assert late[0] == codes[-3]
+
+
+def test_run_of_8_keeps_the_track_step():
+    # the lock allows runs of 8, so they never gear up and the late decision after them steps 1
+    assert loop.GEAR_RUN == loop.LOCK_RUN
+    logic = loop.Logic(500, state="track")
+    feed(logic, ([False] * 8 + [True]) * 3)
+    assert logic.code == 500 - 3 * 7
+    assert logic.last_step == 1
+
+
+@pytest.mark.parametrize("run, last, back", [(9, 490, 3), (10, 486, 6), (11, 478, 12), (12, 462, 24), (13, 446, 32)])
+def test_step_back_is_the_sum_of_the_last_two_steps(run, last, back):
+    # 2 + 1, 4 + 2, 8 + 4, 16 + 8 below the top gear, and 16 + 16 at it
+    logic = loop.Logic(500, state="track")
+    codes = [logic.update(early=True) for _ in range(run)]
+    assert codes[-1] == last
+    assert logic.update(early=False) == last + back == codes[-3]
+    assert logic.last_step == back
+    assert logic.update(early=False) == last + back + 1
+
+
+def test_late_runs_never_gear_up():
+    logic = loop.Logic(500, state="track")
+    assert [logic.update(early=False) for _ in range(12)] == list(range(501, 513))
+    assert logic.update(early=True) == 511
+
+
+def test_gear_tops_out_at_16_from_a_larger_track_step():
+    # from a track step of 4 the gear gives 8 and then 16, so the step back is 16 + 16
+    four = loop.Logic(500, state="track", track_step=4)
+    assert [four.update(early=True) for _ in range(11)] == [496, 492, 488, 484, 480, 476, 472, 468, 460, 444, 428]
+    assert four.update(early=False) == 460
+    assert four.update(early=False) == 464
+
+    # A track step of 20 is never geared above itself, so the late decision takes no step back
+    twenty = loop.Logic(500, state="track", track_step=20)
+    feed(twenty, [False] * 11)
+    assert twenty.code == 280
+    assert twenty.update(early=False) == 300
+
+
+def test_reload_window_ends_an_early_run_with_the_step_back():
+    # the overrun comes on the twelfth window, after steps of 4 and 8, so it steps 12 back
+    logic = loop.Logic(500, state="track")
+    feed(logic, [False] * 11)
+    assert logic.code == 478
+    assert logic.update(early=True, overrun=True) == 490
+    assert logic.update(early=True) == 491
+    assert logic.update(early=True) == 490
+
+
+def test_acquire_keeps_its_gears():
+    logic = loop.Logic(500)
+    assert [logic.update(early=True) for _ in range(8)] == list(range(484, 371, -16))
+    # the handover decision is taken in ACQUIRE and steps 1, whatever ACQUIRE stepped before
+    feed(logic, [True, False, True])
+    assert logic.state == "track"
+    assert logic.code == 372 + 4 - 4 + 1
+
+
 def test_logic_refuses_bad_codes():
     with pytest.raises(ValueError):
         loop.Logic(1024)
@@ -96,15 +189,38 @@ def test_logic_refuses_bad_codes():
         loop.Logic(500, state="hold")
 
 
+@pytest.mark.parametrize("track_step", [0, -1, 32, 2.5, "1", None, True])
+def test_logic_refuses_garbled_track_steps(track_step):
+    # the slow gain register holds whole codes up to 31
+    with pytest.raises(ValueError):
+        loop.Logic(500, state="track", track_step=track_step)
+
+
 # Recovery from a preset
 
-def test_early_start_needs_13_updates():
-    # 60 ps early at 5 ps a code is 12 codes; the 13th update comes from
-    # the window that ran half at the lock code and still ended 2.5 ps early
+def test_early_start_gears_down_and_steps_back():
+    # 60 ps early at 5 ps a code is 12 codes. Eight steps of 1 leave 4, the step of 4 passes the lock
+    # code by 2, and the first late window takes back 4 + 2 to code 504, which then drains one a window
     count, trace = loop.updates_to_recover(linear_plant(), 3, 500, 60)
-    assert trace["code"][0] == 512
-    assert count == 13
-    assert trace["error"][12] == pytest.approx(-2.5 * PS, abs=0.01 * PS)
+    assert trace["code"][:18] == [512, 511, 510, 509, 508, 507, 506, 505, 504, 502, 498, 504, 503, 502, 501, 500,
+                                  499, 500]
+    assert count == 10
+    assert trace["error"][9] == pytest.approx(-15 * PS, abs=0.01 * PS)
+    assert trace["error"][10] == pytest.approx(0, abs=0.01 * PS)
+    assert trace["error"][11] == pytest.approx(-5 * PS, abs=0.01 * PS)
+    assert trace["error"][12] == pytest.approx(-17.5 * PS, abs=0.01 * PS)
+
+
+def test_large_early_start_reaches_the_top_gear():
+    # 150 ps early is 30 codes. Eight steps of 1, then 2, 4, 8 and 16 pass the lock code by 8, and
+    # 16 + 8 back leaves the code 16 early. Its next run gears up again, to 8 and then 8 + 4 back
+    count, trace = loop.updates_to_recover(linear_plant(), 3, 500, 150)
+    assert trace["code"][:13] == [530, 529, 528, 527, 526, 525, 524, 523, 522, 520, 516, 508, 492]
+    assert trace["code"][13:27] == [516, 515, 514, 513, 512, 511, 510, 509, 508, 506, 502, 494, 506, 507]
+    assert count == 12
+    assert trace["error"][11] == pytest.approx(-60 * PS, abs=0.01 * PS)
+    assert trace["error"][14] == pytest.approx(-77.5 * PS, abs=0.01 * PS)
+    assert max(trace["error"]) == pytest.approx(10 * PS, abs=0.01 * PS)
 
 
 def test_step_at_known_ring():
@@ -122,19 +238,26 @@ def test_late_start_carries_its_error():
     assert count > 2 * 12
 
 
-def test_late_start_with_overruns_reenters_acquire():
+def test_late_start_overrun_reloads_and_counts_late():
+    # The seventh window overruns, and the reload window after it, launched one period late, ends
+    # 974 ps early and carries nothing. It reads early, and the logic still counts it late
     plant = linear_plant(overrun=300 * PS)
+    plant.reload_launch = (1.0, 1.0 + 1e-9)
     count, trace = loop.updates_to_recover(plant, 3, 500, -60)
-    assert trace["overrun"][:8] == [False] * 6 + [True] * 2
-    # the fourth overrun loses lock and the code moves 16 a window
-    assert trace["code"][11] - trace["code"][10] == 16
-    assert count == 14
+    assert trace["overrun"][:9] == [False] * 6 + [True] + [False] * 2
+    assert trace["error"][7] == pytest.approx(-973.875 * PS, abs=0.01 * PS)
+    assert trace["error"][8] == pytest.approx(22.5 * PS, abs=0.01 * PS)
+    assert trace["code"][6:10] == [494, 495, 496, 497]
+    assert not any(trace["overrun"][7:])
+    assert count == 18
 
 
 def test_offset_moves_the_turn():
-    # A detector that flips at -10 ps turns two codes sooner
-    count, _ = loop.updates_to_recover(linear_plant(offset=10 * PS), 3, 500, 60)
-    assert count == 11
+    # 15 ps early stays below the gear. A detector that flips at -10 ps turns two codes sooner
+    count, _ = loop.updates_to_recover(linear_plant(), 3, 500, 15)
+    assert count == 4
+    count, _ = loop.updates_to_recover(linear_plant(offset=10 * PS), 3, 500, 15)
+    assert count == 2
 
 
 def test_recovery_refuses_no_offset():

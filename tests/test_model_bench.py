@@ -485,12 +485,12 @@ def test_probe_codes_cross_the_next_carry_up_and_back():
 
 
 def test_relock_up_known_answer_on_the_typical_plant():
-    # The design review's case: the typical plant relocks 950 to 1000 MHz in band 3 in 2.9 us,
-    # the carried error growing to 9.6 ns before the code turns
+    # The design review's case: the typical plant relocks 950 to 1000 MHz in band 3 in 1.2 us. Each
+    # overrun reloads the counter, so the error reaches 1.04 ns only, against 9.6 ns when it carried
     code = logic_model.lock_code(Plant.typical(), 3, ratio=19)
     time_up, trace = bench.relock_up(Plant.typical(), 3, code)
-    assert time_up == pytest.approx(2.9e-6, abs=0.05e-6)
-    assert max(trace["error"]) == pytest.approx(9.56e-9, abs=0.05e-9)
+    assert time_up == pytest.approx(1.2e-6, abs=0.05e-6)
+    assert max(trace["error"]) == pytest.approx(1.04e-9, abs=0.05e-9)
 
 
 def test_relock_up_without_lock_is_none_with_its_trace():

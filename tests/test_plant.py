@@ -137,12 +137,12 @@ def test_gate_delay_rising_at_its_end_does_not_grow_past_the_threshold():
     plant = Plant(ring_at(-100), overrun=330 * PS, gate=gate)
     assert plant.gate_delay(330 * PS) == pytest.approx(-34.5 * PS)
     assert plant.gate_delay(20e-9) == pytest.approx(-34.5 * PS)
+
+    # Below the threshold the window carries the lateness and the extended delay, 300 ps less 39 ps
     plant.halted = False
-    plant.error = 1e-9
+    plant.error = 300 * PS
     plant.window(0, 3, RATIO, 16)
-    first = plant.error
-    plant.window(0, 3, RATIO, 16)
-    assert plant.error - first == pytest.approx(first - 1e-9, abs=0.01 * PS)
+    assert plant.error / PS == pytest.approx(300 - 39 - 100, abs=0.01)
 
 
 def test_gate_table_refuses_bad_points():
@@ -162,9 +162,95 @@ def test_ratio_sets_the_window_length():
 
 def test_overrun_past_the_threshold():
     plant = Plant(ring_at(100), overrun=350 * PS)
-    decisions = [plant.window(0, 3, RATIO, 16) for _ in range(5)]
-    assert [overrun for _, overrun in decisions] == [False, False, False, True, True]
-    assert plant.error == pytest.approx(500 * PS, abs=0.01 * PS)
+    decisions = [plant.window(0, 3, RATIO, 16) for _ in range(4)]
+    assert [overrun for _, overrun in decisions] == [False, False, False, True]
+    assert plant.error == pytest.approx(400 * PS, abs=0.01 * PS)
+    assert not plant.reloaded
+
+
+# Reload after an overrun
+
+def launched_at(periods):
+    """A launch range narrow enough to fix the launch delay at periods ring periods."""
+    return (periods, periods + 1e-9)
+
+
+@pytest.mark.parametrize("launch, expected_ps", [(1.0, 100 - 1005), (0.5, 100 - 1.5 * 1005), (1.5, 100 - 0.5 * 1005)])
+def test_reload_window_error_for_a_given_launch(launch, expected_ps):
+    # Windows 100 ps long have a ring period of 1005 ps. After the overrun the reload window counts
+    # two cycles fewer from the ring's running phase and carries none of the 400 ps
+    plant = Plant(ring_at(100), overrun=350 * PS, reload_launch=launched_at(launch))
+    for _ in range(4):
+        plant.window(0, 3, RATIO, 16)
+    assert plant.window(0, 3, RATIO, 16) == (True, False)
+    assert plant.reloaded
+    assert plant.error / PS == pytest.approx(expected_ps, abs=0.01)
+
+    # The next window starts from a halt
+    assert plant.window(0, 3, RATIO, 16) == (False, False)
+    assert not plant.reloaded
+    assert plant.error / PS == pytest.approx(100, abs=0.01)
+
+
+def test_reload_window_reads_early_whatever_its_error():
+    # 1200 ps long windows, period 1060 ps: the reload window ends 140 ps late, below the threshold,
+    # yet reads early, and the window after it carries the 140 ps as any late window does
+    plant = Plant(ring_at(1200), offset=7.4 * PS, overrun=350 * PS, reload_launch=launched_at(1.0))
+    assert plant.window(0, 3, RATIO, 16) == (False, True)
+    assert plant.window(0, 3, RATIO, 16) == (True, False)
+    assert plant.error / PS == pytest.approx(140, abs=0.01)
+    assert plant.window(0, 3, RATIO, 16) == (True, True)
+    assert plant.error / PS == pytest.approx(1340, abs=0.01)
+
+
+def test_reload_window_past_the_threshold_overruns_again():
+    # 1500 ps long windows, period 1075 ps: launched 1.4 periods late the reload window ends 855 ps
+    # late, so the next one is a reload again
+    plant = Plant(ring_at(1500), overrun=350 * PS, reload_launch=launched_at(1.4))
+    plant.window(0, 3, RATIO, 16)
+    assert plant.window(0, 3, RATIO, 16)[1]
+    assert plant.reloaded and plant.error / PS == pytest.approx(855, abs=0.01)
+    assert plant.window(0, 3, RATIO, 16)[1]
+    assert plant.reloaded and plant.error / PS == pytest.approx(855, abs=0.01)
+
+
+def test_reload_launch_spreads_over_its_range():
+    # Every second window reloads; its launch delay, in periods, is uniform over 0.5 to 1.5
+    plant = Plant(ring_at(400), overrun=350 * PS, seed=5)
+    period = (WINDOW + 400 * PS) / RATIO
+    launches = []
+    for _ in range(2000):
+        plant.window(0, 3, RATIO, 16)
+        if plant.reloaded:
+            launches.append((plant.error - 400 * PS) / period + 2)
+    assert len(launches) == 1000
+    assert 0.5 <= min(launches) < 0.51 and 1.49 < max(launches) <= 1.5
+    assert np.mean(launches) == pytest.approx(1.0, abs=0.03)
+
+
+def test_reload_draws_leave_other_seeds_alone():
+    # Windows that never overrun draw only their jitter, so the window noise is as it was
+    quiet = Plant(ring_at(-100), jitter=6 * PS, seed=3, reload_launch=(0.1, 0.2))
+    plain = Plant(ring_at(-100), jitter=6 * PS, seed=3)
+    for _ in range(20):
+        quiet.window(0, 3, RATIO, 16)
+        plain.window(0, 3, RATIO, 16)
+    assert quiet.error == plain.error
+
+
+def test_cal_decision_ends_a_reload():
+    plant = Plant(ring_at(100), overrun=50 * PS)
+    assert plant.window(0, 3, RATIO, 16)[1]
+    plant.cal_decision(16)
+    plant.window(0, 3, RATIO, 16)
+    assert not plant.reloaded and plant.error / PS == pytest.approx(100, abs=0.01)
+
+
+@pytest.mark.parametrize("launch", [(1.0,), (1.0, 1.5, 2.0), (1.5, 0.5), (1.0, 1.0), (-0.5, 1.0), (0.5, float("nan")),
+                                    ("0.5", "x"), "ab", 1.0])
+def test_reload_launch_refuses_garbled_ranges(launch):
+    with pytest.raises(ValueError):
+        Plant(ring_at(0), reload_launch=launch)
 
 
 def test_overrun_leaves_the_last_decision():

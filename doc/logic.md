@@ -1,6 +1,6 @@
 # Loop control logic
 
-The logic (`rtl/`, top module `pll_ctrl`) runs on the 100 MHz reference. After reset it keeps the restart, prescaler and counter in a known state while the bias settles, finds the band that holds the target frequency by counting the ring in freerun, trims the detector's offset in cal mode, and then closes the loop: a saturating accumulator moves the 10-bit DAC on every window's decision, in large steps while it acquires and in single steps once it tracks. It reports lock, and it leaves lock, hops a band or searches again when the ring drifts or the ratio changes. You control and read it through a small synchronous register bus.
+The logic (`rtl/`, top module `pll_ctrl`) runs on the 100 MHz reference. After reset it keeps the restart, prescaler and counter in a known state while the bias settles, finds the band that holds the target frequency by counting the ring in freerun, trims the detector's offset in cal mode, and then closes the loop: a saturating accumulator moves the 10-bit DAC on every window's decision, in large steps while it acquires and in single steps once it tracks, with a gear for long runs of early windows. It reports lock, and it leaves lock, hops a band or searches again when the ring drifts or the ratio changes. You control and read it through a small synchronous register bus.
 
 | File | Block |
 |---|---|
@@ -16,7 +16,7 @@ The logic (`rtl/`, top module `pll_ctrl`) runs on the 100 MHz reference. After r
 | ref_clk | 1 | in | Reference, 100 MHz. Every flop runs on its rising edge. |
 | rst_n | 1 | in | Chip reset, active low, asynchronous. |
 | early | 1 | in | Detector decision of the last window. |
-| overrun | 1 | in | The last window overran. The logic counts it as late. |
+| overrun | 1 | in | The last window overran. The logic counts it, and the window after it, as late. |
 | phase | 1 | in | Restart phase, high from a restart edge to the next mid-window edge. |
 | count | 1 | in | Counter's terminal count divided by four, asynchronous. |
 | addr | 4 | in | Register address. |
@@ -74,6 +74,20 @@ Trim runs once after power-up, in about 330 windows (6.6 µs).
 ## Acquisition and tracking
 
 Every window steps dac by the gear in force, up when the window was late or overran and down when it was early, saturating at 0 and 1023. ACQUIRE starts in the fast gear (16) and shifts to the medium gear (4) at the first sign change and to the slow gear (1) at the third, where it hands over to TRACK. A step that would pass a rail in ACQUIRE searches the bands again.
+
+The restart edge of an overrun reloads the counter, so the next window counts two ring cycles fewer than M from the running ring and halts early whatever the code. That window counts as late too, whatever the detector reports. The logic keeps overrun as sampled on the last mid-window edge for this, and only reset clears it.
+
+In TRACK the step is the slow gear (gain_slow) except on long early runs, where the run is the number of equal decisions in a row, this one included. No step is larger than 16, or than gain_slow if it is larger.
+
+| Decision in TRACK | Step |
+|---|---|
+| Early, run 1 to 8 | gain_slow |
+| Early, run 9, 10 and 11 | 2, 4 and 8 × gain_slow |
+| Early, run 12 and longer | 16 × gain_slow |
+| First late decision after an early step larger than gain_slow | that step and the one before it |
+| Any other late decision | gain_slow |
+
+A one-sided early error, as after a supply step, then drains in about 35 windows instead of one code a window. The step back returns the code to where it stood two decisions before, which read early. A decision reads its code a window and a half late, so when the first late decision comes the loop has passed the lock by up to two steps, and a smaller step back would leave it on the late side. Late runs never gear up, because a late ring carries its lateness into the next window. The gear starts only past a run of 8, the longest run that the lock allows at the default max_run, because the lock's own early runs at the trimmed threshold would set off a gear that rose sooner (Reload window and TRACK gear, section Lock at the trimmed threshold). That run of 8 is fixed in the logic and does not follow a max_run written to LOCK.
 
 | Event in TRACK | Rule | Action |
 |---|---|---|
@@ -163,29 +177,35 @@ The cocotb bench (`tb/test_pll_ctrl.py`, run by `tb/run_cocotb.py`) closes the l
 | cold_start_20, cold_start_10 | typical | States in order, START length, a chosen band that brackets and holds the target, trim on the waiting side within one step (at M = 10 with overrun held high through trim), status and counts, lock within 1 MHz and its restart error |
 | fastest_band, slowest_band | 0.78 and 1.6 × typical | Band 0 for 1 GHz and band 31 for 500 MHz with one neighbour measured, then a ratio beyond the end band through BAND |
 | ratio_step_within_band | 0.97 × typical | 20 to 19 without a band search, relock within 2 µs |
-| ratio_step_up_within_band | 0.97 × typical | 20 to 19 and back to 20 without a band search, relock within 2 µs; a listed miss (3.15 µs) |
+| ratio_step_up_within_band | 0.97 × typical | 20 to 19 and back to 20 without a band search, relock within 2 µs |
 | ratio_step_across_bands | typical | 10 to 20 through BAND and no second trim, lock |
 | drift_hop | bank slowed by 12 % over 20 µs | one hop to the faster neighbour without a search, first window after it early, steps of 4 until the first sign change, lock |
 | loss_and_relock | 3 % slower, then back | loss by overruns after an early window, then by a run of 40, relock without a search |
+| loss_at_rail_and_relock | 1.2 × typical from lock, then back at the loss | code held at 0, loss by a run of 40 early windows without an overrun, relock without a search |
 | bad_writes | typical | reset values, 12 refused writes that change nothing, refused ratios in TRACK |
-| override_modes | typical | hold keeps the override codes, track starts at once and steps by one |
+| override_modes | typical | hold keeps the override codes, track starts at once with 8 steps of 1, then falls by the gear's powers of 2 up to 16 and steps back by the last two falls |
 | loss_blanking | typical | a run of early windows from the start of TRACK loses lock only after the dropped decision, the 32 uncounted windows and 40 more |
+| loss_blanking_at_rail | 1.2 × typical | as loss_blanking, with the code held at 0 before the loss |
 | rails | typical | saturation at 1023 and at 0 |
+| track_gear | typical, TRACK 400 ps early at trim 16 | eight steps of 1, then 2, 4, 8 and 16 to the first late window and the last two steps back there, no overrun, error within 30 ps over the 100 windows from the 36th after the first step |
+| reload_counts_late | typical, TRACK 400 ps late at trim 16 | an overrun followed by a halted reload window that reads early, and the code raised on both |
 | fail_no_band | 0.5 × typical | FAIL with cause 1, then lock after a reachable ratio |
 | fail_trim | 80 ps offset | FAIL with cause 2 |
 | fail_rail_exits | slowed at each acquisition | FAIL with cause 3 after a second band search |
 
-Every case also checks that no output moved on a restart edge once windows ran, that each step follows its decision, and that the code never falls after an overrun.
+Every case also checks that no output moved on a restart edge once windows ran, that each step follows its decision, and that the code never falls after an overrun or a reload window.
+
+Three cases are listed misses: loss_and_relock, loss_blanking and track_gear. The gear follows the faster ring of loss_and_relock and the early start of loss_blanking, so neither run of 40 early decisions comes. loss_at_rail_and_relock and loss_blanking_at_rail check the same loss with a ring that code 0 cannot slow enough. In track_gear the step back leaves the code early, and it drains from there at one code a window, so the error is still 33.2 ps early at the 37th window after the first step. Reload window and TRACK gear, section Logic bench, gives their failed checks.
 
 The figures below come from `make logic` (`signoff sim signoff/pll.toml logic --corner tt`), with the plant of the model, not a circuit.
 
 | Figure | Value |
 |---|---|
-| logic.failures | 0 of 319 checks in 16 cases, the listed case's apart |
-| logic.listed_misses | 1 (ratio_step_up_within_band: relock 3.15 µs against 2) |
+| logic.failures | 0 of 369 checks in 20 cases, the listed cases' apart |
+| logic.listed_misses | 6 in the 3 listed cases |
 | logic.unknown_outputs | 0 in 153 samples |
-| logic.logic_seconds | 23 |
+| logic.logic_seconds | 25 |
 | Relock after the ratio step from 20 to 19, to lock | 1.55 µs |
-| Relock after the ratio step from 19 to 20, to lock | 3.15 µs |
+| Relock after the ratio step from 19 to 20, to lock | 1.35 µs |
 
-The fault `tests/faults/logic_overrun_early.patch` makes the accumulator take the stale detector output in an overrun window. Run with `benches/logic.py` on a patched copy, the logic bench reported failures = 5, in loss_and_relock and fail_rail_exits.
+The fault `tests/faults/logic_overrun_early.patch` makes the accumulator take the stale detector output in an overrun window. Run with `tb/run_cocotb.py --rtl` on a patched copy of `rtl/`, the bench reported failures = 25, in ratio_step_up_within_band, loss_at_rail_and_relock, rails, reload_counts_late and fail_rail_exits.

@@ -23,3 +23,7 @@ Once start lowers holdb itself and the holdb pfet is wide (Restart: en's edge an
 | ff_cold | M = 10 to 13 | 16 | 12 |
 
 The cause is the same mask, reached by one more ratio at each fast corner. The request still holds for the whole high phase of ref after the restart edge, because a request that ended at the first g fall let an overrun's in-flight terminal count halt the relaunched ring. The start-up bench gave 0 errors and 0 en rises under rst at every corner, and divider_retime stayed met (141.8, 184.4 and 99.2 ps).
+
+## Mended
+
+The request now ends at the first g fall after a whole g high phase under it, and a request that finds the ring running reloads the counter, so no terminal count is masked for the rest of ref's high phase (Restart: the request reloads the counter). The divider bench then held every ratio at every corner, count_errors 0 at tt, ss_hot and ff_cold (`signoff sim signoff/pll.toml divider startup`, schematic).

@@ -80,3 +80,7 @@ Times are from the restart edge of ref. In both windows the terminal count was r
 The same deck with the cells of commit 9c231c2 (counter and sample gate as in 3cfcf86, request unchanged), held at codes 289, 290 and 291, ran windows whose tcq rose 129 to 226 ps after the restart edge, with the late flop reading anywhere from 0.01 to 1.76 V. Every interval between en falls held exactly 20 g cycles, because the request clears the flop for the whole high phase of ref, long after rb has fallen. The extra inverter on g slows the ring by about 0.9 %, so the two cell sets reach the same lateness at different codes.
 
 A request that ends at the first g fall must therefore make sure that a retime flop which set before the request took hold is cleared before the request ends, for example by holding the clear until the flop has sampled a low tc on an r fall, or by reloading the counter as design review item F4 proposes. The deciding flop must also not be left half way, as the late flop was at 0.26 V.
+
+## Mended
+
+The restart cell that ends the request at the first g fall and reloads the counter when the ring is still running is described in Restart: the request reloads the counter. The case is taken from tcq at refi's restart edge, so a terminal count retimed with that edge either halts the ring before the request or is cleared at the counter, and the overrun flag follows the reload.

@@ -29,3 +29,7 @@ A model plant in which a window after an overrun carries no error gave an upward
 ## Not run
 
 The model, loop, detector and band benches were not run on the trial, nor cal and freerun with the new request, nor the supply step of F12 in the transistor loop.
+
+## Built
+
+The reload is now in the cells, with the counter preset to state 2 after a running launch, so the reloaded window counts one prescaler cycle fewer and halts (Restart: the request reloads the counter).

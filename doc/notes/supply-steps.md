@@ -1,4 +1,4 @@
-# Supply steps at lock: both directions fail
+# Supply steps at lock
 
 ## Run
 
@@ -17,3 +17,14 @@ The issue's bars are a halt within 4 windows of an overrun and a lock held again
 - +50 mV: no window overruns, but the ring is faster and every window waits at the gate; the logic stays in TRACK and steps one code a window from 302 to 264 for 40 windows, until the run of 40 equal decisions loses lock. ACQUIRE then steps 16 a window to 183, past the lock, and 4 a window back, and the loop locks at 200 to 204, 91 windows after the step.
 
 These are the failing cases of F12 as the design review gives them, now with a bench that reads them. The fixes the model points to are in doc/notes/upward-relock.md: a restart request that reloads the counter after an overrun, and a gear that does not rise on the lock's own runs.
+
+## With the counter reload and the TRACK gear
+
+The restart request now reloads the counter when it finds the ring running, so the window after an overrun counts one prescaler cycle fewer and halts (Restart: the request reloads the counter), and the logic counts an overrun and the window after it as late and gears up on early runs longer than 8 (Reload window and TRACK gear). `make supply` on these cells, with the logic's first step back after a geared run at half the last step (schematic, this machine also running a whole sign-off; the two decks took 2487 s), gave:
+
+| Step | Overruns | Halted again | Lock regained | Lock held 32 windows |
+|---|---|---|---|---|
+| -50 mV | 7 | window 2 | window 57 (1.14 µs) | window 57 |
+| +50 mV | 0 | (no overrun) | never lost | never lost |
+
+Both bars are met in this run. At -50 mV the window ending after the step overran, and from then on every overrun was followed by a reloaded window that halted. Four overruns in 32 windows lost lock, ACQUIRE climbed in steps of 16 from code 317 to 445, 13 codes past the new lock near 432, came back in steps of 4 and tracked from window 57. The code then drifted up by 16 codes over the next 80 windows as the bias settled at the lower supply. At +50 mV the gear took the code from 302 to 208 in 8 windows after the first 8 single steps, stepped back at the first late window, and tracked at 223 and 224 within 30 windows of the step. The lock flag stayed set throughout, because no run reached 40 and no window overran.

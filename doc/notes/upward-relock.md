@@ -39,3 +39,7 @@ So a gear alone is no fix: the overshoot's lateness must not carry, or the gear 
 ## Logic bench
 
 The cocotb bench runs the same step through the model plant (case ratio_step_up_within_band): a cold start at M = 20 on the typical plant at 0.97 of its speed locks in band 3, a write of 19 relocks there, and a write of 20 then relocks in 3.15 µs against 2 (`signoff sim signoff/pll.toml logic --corner tt`, Icarus and cocotb). Its plant has no gate table, so a late window carries its whole lateness. Every other check of the case holds: no band search, the band kept, and the lock after the step within 50 ps. The case stays in as a listed miss: tb/test_pll_ctrl.py names it in LISTED_MISSES, its failed checks are counted as logic.listed_misses and not as logic.failures, and the logic bench fails when a listed case fails with no listed miss counted or an unlisted case fails with no failure counted (tests/test_rtl.py).
+
+## Built
+
+The restart request now reloads the counter when it finds the ring running, one prescaler cycle short, so the window after an overrun halts and carries nothing (Restart: the request reloads the counter). The model's plant carries the same reload, and the logic counts an overrun and the window after it as late (Reload window and TRACK gear). On the cells and logic of that change the model bench's upward relock read 1.26, 1.46 and 1.22 µs at tt, ss_hot and ff_cold, with the carried error at most 1.13 ns at tt (`make signoff` on the working tree, schematic, logic with the half step back; the final figures are in the README), against 2.90, 2.70 and 2.66 µs before.
