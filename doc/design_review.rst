@@ -137,7 +137,7 @@ The landed loop (schematic, every block as transistors, locked at tt) was read b
      - A terminal count within the reference's high phase is lost (M = 10 at 1.86 GHz, ff_cold), and releasing the request at the first g fall lets an overrun's in-flight terminal count halt the relaunched ring.
      - medium
      - The restart request reloads the counter, so the request can release at the first g fall.
-     - ``divider_count`` in the divider bench at every corner: 0 at tt, ss_hot and ff_cold (``signoff sim`` of the divider and start-up benches, schematic, cells of this landing; before, 4, 0 and 16). The request now ends at the first g fall after a whole g high phase under it, and a request that finds the ring running reloads the counter, one prescaler cycle short, and presets the prescaler, so an in-flight terminal count is cleared at its source (``doc/notes/restart-counter-reload.md``). Held-code whole decks at tt and ss_hot with every window late lost no window, and every reloaded window halted. The restart bench's tc sweep is not built.
+     - ``divider_count`` in the divider bench at every corner: 0 at tt, ss_hot and ff_cold (CI run of commit 661e90a, schematic; before, 4, 0 and 16). The request now ends at the first g fall after a whole g high phase under it, and a request that finds the ring running reloads the counter, one prescaler cycle short, and presets the prescaler, so an in-flight terminal count is cleared at its source (``doc/notes/restart-counter-reload.md``). Held-code whole decks at tt and ss_hot with every window late lost no window, and every reloaded window halted. The restart bench's tc sweep is not built.
    * - F5
      - Trim balances the detector's en path while operation uses its r path, which leaves about 20 ps at 3 sigma at 500 MHz.
      - high
@@ -192,7 +192,7 @@ The landed design (schematic, logic in d_cosim) was read against the design desc
      - A supply step of -50 mV at lock in the early-start deck at tt left a window 622 ps late, after which every terminal count fell inside the restart request, en never fell again and the logic stepped blind. A ratio step up takes the same path.
      - high
      - After an overrun the loop regains halted windows within a few windows, and relock in the late direction is measured as the early one is.
-     - Met in ``make supply`` (transistor loop at tt, locked at code 309, steps of 1 ns at 780 ns, schematic, the cells of this landing and the logic with its first step back at half the last geared step; ``doc/notes/supply-steps.md``): at -50 mV the ring halts again at the second window after the step, 7 windows overrun, each followed by a reloaded window that halts, and lock is held again from window 57 (1.14 µs); at +50 mV nothing overruns and lock is never lost. A restart request that finds the ring running reloads the counter one prescaler cycle short and presets the prescaler, so the window after an overrun halts and carries nothing, and the overrun flag marks it (``doc/notes/restart-counter-reload.md``). The logic counts an overrun and the window after it as late, and in TRACK gears up on early runs longer than 8 and steps back by its last two steps at the first late decision (``doc/notes/track-gear.md``); a one-sided early error of 400 ps then clears in about 35 windows in the model, not the ten aimed at, because a gear that rises sooner is set off by the lock's own runs. ``relock_up`` (model bench, project row, at most 2 µs) is met at every corner; see the README for the CI run.
+     - Met in ``make supply`` (transistor loop at tt, locked at code 309, steps of 1 ns at 780 ns, schematic, cells and logic of commit 661e90a; ``doc/notes/supply-steps.md``): at -50 mV the ring halts again at the second window after the step, 7 windows overrun, each followed by a reloaded window that halts, and lock is held again from window 57 (1.14 µs); at +50 mV nothing overruns and lock is never lost. A restart request that finds the ring running reloads the counter one prescaler cycle short and presets the prescaler, so the window after an overrun halts and carries nothing, and the overrun flag marks it (``doc/notes/restart-counter-reload.md``). The logic counts an overrun and the window after it as late, and in TRACK gears up on early runs longer than 8 and steps back by its last two steps at the first late decision (``doc/notes/track-gear.md``); a one-sided early error of 400 ps then clears in about 35 windows in the model, not the ten aimed at, because a gear that rises sooner is set off by the lock's own runs. ``relock_up`` (model bench, project row, at most 2 µs) reads 1.26, 1.46 and 1.22 µs at tt, ss_hot and ff_cold (CI run of commit 661e90a), against 2.90, 2.70 and 2.66 µs before.
    * - F13
      - The loop locks on the late side of the gate: at tt the held windows run 0 to +28.4 ps late and the code swings over 5 codes, because the whole deck's detector threshold lies +13 to +20 ps late at trim code 16 (about +5 ps at ff_cold) against -9.85 to -12.0 ps on the detector bench, whose en rose in 62.5 ps where the restart cell's en rose in 150 to 205 ps.
      - high

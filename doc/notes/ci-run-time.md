@@ -257,3 +257,7 @@ Each bench's share of the shared decks depends on which bench reached a deck fir
 `.ci/run` on a clean clone of commit cc4eb1f, which adds the logic bench's upward ratio step as a listed miss and changes no deck, gave the same figures, SIGNOFF OPEN with 30 of 40 spec items and 2 of 2 faults and 589 tests passed, in 1272 s and 156.4 CPU-minutes (loop and model benches together 32.9, 27.6 and 37.0 CPU-minutes at tt, ss_hot and ff_cold).
 
 The landed commit 6691255, which builds the window table on the decision table and reads the same rows (compared on the staircases and the held loop deck of the run of cc4eb1f), was run by `/usr/bin/time -v bash .ci/run` in a clean clone with a copy of ../shared beside it, HOME a fresh empty folder and CI=true: exit 0, SIGNOFF OPEN with 30 of 40 spec items and 2 of 2 faults and 589 tests passed, every figure in spec/values.csv as in the run of cc4eb1f, in 21 min 22 s of wall time and 155.5 CPU-minutes (9227.4 s user and 101.1 s system; loop and model benches together 33.2, 28.2 and 36.0 CPU-minutes at tt, ss_hot and ff_cold).
+
+## Counter reload
+
+With the restart cell that reloads the counter and the logic's TRACK gear, `.ci/run` on a clean clone of commit 661e90a (8 cores, ../shared beside it, empty HOME, nothing else running) took 1211 s and 147.7 CPU-minutes, the loop and model benches 31.6, 25.9 and 35.9 CPU-minutes together at tt, ss_hot and ff_cold. The loop bench alone was not run side by side with commit 4aa586f again, so its ratio stands at the 1.14 measured on commit 6691255's cells.

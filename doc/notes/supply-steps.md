@@ -20,11 +20,13 @@ These are the failing cases of F12 as the design review gives them, now with a b
 
 ## With the counter reload and the TRACK gear
 
-The restart request now reloads the counter when it finds the ring running, so the window after an overrun counts one prescaler cycle fewer and halts (Restart: the request reloads the counter), and the logic counts an overrun and the window after it as late and gears up on early runs longer than 8 (Reload window and TRACK gear). `make supply` on these cells, with the logic's first step back after a geared run at half the last step (schematic, this machine also running a whole sign-off; the two decks took 2487 s), gave:
+The restart request now reloads the counter when it finds the ring running, so the window after an overrun counts one prescaler cycle fewer and halts (Restart: the request reloads the counter), and the logic counts an overrun and the window after it as late and gears up on early runs longer than 8 (Reload window and TRACK gear). `make supply` on the cells and logic of commit 661e90a (schematic; the two decks took 2220 s, this machine also running single benches at tt) gave:
 
 | Step | Overruns | Halted again | Lock regained | Lock held 32 windows |
 |---|---|---|---|---|
 | -50 mV | 7 | window 2 | window 57 (1.14 µs) | window 57 |
 | +50 mV | 0 | (no overrun) | never lost | never lost |
 
-Both bars are met in this run. At -50 mV the window ending after the step overran, and from then on every overrun was followed by a reloaded window that halted. Four overruns in 32 windows lost lock, ACQUIRE climbed in steps of 16 from code 317 to 445, 13 codes past the new lock near 432, came back in steps of 4 and tracked from window 57. The code then drifted up by 16 codes over the next 80 windows as the bias settled at the lower supply. At +50 mV the gear took the code from 302 to 208 in 8 windows after the first 8 single steps, stepped back at the first late window, and tracked at 223 and 224 within 30 windows of the step. The lock flag stayed set throughout, because no run reached 40 and no window overran.
+Both bars are met. At -50 mV the window ending after the step overran, and from then on every overrun was followed by a reloaded window that halted. Four overruns in 32 windows lost lock, ACQUIRE climbed in steps of 16 from code 317 to 445, 13 codes past the new lock near 432, came back in steps of 4 and tracked from window 57. The code then drifted up by 16 codes over the next 80 windows as the bias settled at the lower supply. At +50 mV the gear took the code from 302 to 208 in the 8 windows after the first 8 single steps, stepped back by 32 to 240 at the first late window, geared down again to 219 and back to 231, and tracked at 223 and 224 from the 34th window after the step. The lock flag stayed set throughout, because no run reached 40 and no window overran.
+
+An earlier run of the same cells, with the logic's first step back at half the last geared step, gave the same counts (2487 s). At +50 mV it stepped back by 8 to 216 and came up from the late side, one code a window, to 223 and 224 by the 30th window after the step.

@@ -42,4 +42,4 @@ The cocotb bench runs the same step through the model plant (case ratio_step_up_
 
 ## Built
 
-The restart request now reloads the counter when it finds the ring running, one prescaler cycle short, so the window after an overrun halts and carries nothing (Restart: the request reloads the counter). The model's plant carries the same reload, and the logic counts an overrun and the window after it as late (Reload window and TRACK gear). On the cells and logic of that change the model bench's upward relock read 1.26, 1.46 and 1.22 µs at tt, ss_hot and ff_cold, with the carried error at most 1.13 ns at tt (`make signoff` on the working tree, schematic, logic with the half step back; the final figures are in the README), against 2.90, 2.70 and 2.66 µs before.
+The restart request now reloads the counter when it finds the ring running, one prescaler cycle short, so the window after an overrun halts and carries nothing (Restart: the request reloads the counter). The model's plant carries the same reload, and the logic counts an overrun and the window after it as late (Reload window and TRACK gear). In the CI run of commit 661e90a the model bench's upward relock read 1.26, 1.46 and 1.22 µs at tt, ss_hot and ff_cold, with the carried error at most 1.20 ns, against 2.90, 2.70 and 2.66 µs before. The logic bench's case ratio_step_up_within_band relocks in 1.35 µs and is no longer a listed miss.
