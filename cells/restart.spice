@@ -240,7 +240,7 @@ xstart refb block start vdd vss restart_start
 xstartb start startb vdd vss restart_inv
 xstartd startb startd vdd vss restart_inv
 
-* step low, armed and done on the g phases; g drives one inverter, as it drove the former request latch
+* step low, armed and done on the g phases; g drives one inverter alone, to keep the ring's load
 xgb g gb vdd vss restart_gate
 xgbb gb gbb vdd vss restart_inv
 xlow gb low startd lowb vdd vss restart_oai21

@@ -64,7 +64,7 @@ class Logic:
     TRACK moves track_step codes a window, except in two cases. An early
     decision that takes a run of equal decisions past 8 doubles the step
     for each decision past the eighth, up to 16 codes (or track_step, if
-    larger), so a one-sided early error drains in about 30 windows rather
+    larger), so a one-sided early error drains in about 35 windows rather
     than at one code a window. The gear starts past LOCK_RUN because the
     lock's own early runs, up to 8 long, must not set it off. The first
     late decision after a geared step moves up by that step and the one

@@ -2,7 +2,7 @@
 
 ## Design
 
-The restart circuit is being changed so that a restart edge that finds the ring still running reloads the window counter. The window after an overrun then counts two ring cycles fewer than M and is launched from the ring's running phase, so it always halts early and its detector decision tells nothing about the code. The logic (`rtl/pll_loop.sv`) and its model (`model/loop.py`) take two rules for this and for the one-sided early error of a supply step.
+A restart edge that finds the ring still running reloads the window counter (Restart: the request reloads the counter). The window after an overrun then counts two ring cycles fewer than M and is launched from the ring's running phase, so it always halts early and its detector decision tells nothing about the code. The logic (`rtl/pll_loop.sv`) and its model (`model/loop.py`) take two rules for this and for the one-sided early error of a supply step.
 
 A window that overran, and the window after it when it did not overrun itself, count as late whatever the detector reports. The logic keeps overrun as sampled on the last mid-window edge in a flop that only reset clears.
 
@@ -122,7 +122,7 @@ The study of Upward relock: the late side carries, section What the model says o
 
 The gear was first built with half the last step, at least the track step, as the first late decision after a geared step. It was dropped for the step back by the last two steps. In the model it settled a 400 ps early start a few windows sooner at the centre trim code (29 to 36 against 33 to 37), but left the code late after its step back, and the tables above give its larger late errors.
 
-On transistors the loop bench at ss_hot (schematic, the logic in d_cosim) ran the early start from 21 codes above the model's calibrated code (102). Steps of 2, 4, 8 and 16 took it to 15 codes below, and the half step back to 7 below. Windows 15 to 20 then read 96 to 112 ps late, and the lock error (lock_error) was 56 ps against 30.
+On transistors the loop bench at ss_hot (`make signoff` on the working tree of the reload cells before commit 661e90a, schematic, the logic in d_cosim) ran the early start from 21 codes above the model's calibrated code (102). Steps of 2, 4, 8 and 16 took it to 15 codes below, and the half step back to 7 below. Windows 15 to 20 then read 96 to 112 ps late, and the lock error (lock_error) was 56 ps against 30. With the step back by the last two steps the same start went back 24 codes to 9 above, read late for three windows and locked, and lock_error read 16.6 ps (CI run of commit 661e90a, schematic).
 
 ### Gear from run 5 and run 7
 
