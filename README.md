@@ -72,7 +72,7 @@ Every held window holds 20 cycles. The model is compared with the transistors wi
 
 The held windows of the early start all come early, -4.9 to -12.2 ps at tt, -3.7 to -16.6 ps at ss_hot and -7.6 to -13.6 ps at ff_cold, and the code dithers over 3, 5 and 3 codes (`doc/plots/lock_transient.png`), not by one or two codes, because each decision moves the code only at the next mid-window edge. Each window is relaunched by en, and the relaunch costs more output phase than the wait itself, so the output's phase steps at every restart and the spur misses its limit at ss_hot (-23.9 dBc) and meets it at ff_cold by 0.02 dB (design review items F7 and F11, `doc/notes/loop-spur-waiting-lock.md`). The restart gate's en pfet is 1 µm with a 7 µm off dummy, which cut a relaunch's cost at 12 ps early from 63.3 to 49.0 ps in held staircases at tt.
 
-`.ci/run` on a clean clone of commit 661e90a exited 0 with SIGNOFF OPEN, 32 of 40 spec items and 2 of 2 faults passed and 636 tests passed, in 1211 s and 147.7 CPU-minutes (8776 s user and 85 s system under `/usr/bin/time`), within the 40 minutes and the 200 CPU-minutes. The loop and model benches took together 31.6, 25.9 and 35.9 CPU-minutes at tt, ss_hot and ff_cold, the detector 4.6 to 4.8, the ring 4.0 to 4.5, the divider 3.9 to 4.3, the start-up 2.3 to 2.8 and the band order bench 0.6. A deck that both the loop and the model bench run at a corner (the ring's sweeps and free-running tuning, the probe and the staircase) is simulated once in a signoff run and copied into the other bench's folder, keyed by the deck's text and the contents of the header and cells it includes (`benches/common.py`, `tests/test_shared_runs.py`). This machine ran the ring, divider and start-up benches about 1.35 times faster than the machine of the CI run of commit f9316f7, so at that pace the run would take about 200 CPU-minutes, at the budget, and the loop bench alone at tt (`signoff sim`) still takes 1.14 times the CPU of commit 4aa586f's side by side, not the 0.6 times aimed at, because the plant's decks now step as the loop deck does (`ci-budget` in `signoff/pending`, `doc/notes/ci-run-time.md`). The staircase's late stairs are two codes apart past the first 52.8 ps below the lock, the late start ends 25 ns after its first early decision, and a staircase that meets no overrun within its 33 windows prints the flag's margin as a lower bound with flag_beyond = 1 instead of stopping the bench (`doc/notes/staircase-flag-bound.md`).
+`.ci/run` on a clean clone of commit 661e90a exited 0 with SIGNOFF OPEN, 32 of 40 spec items and 2 of 2 faults passed and 636 tests passed, in 1211 s and 147.7 CPU-minutes (8776 s user and 85 s system under `/usr/bin/time`), within the 40 minutes and the 200 CPU-minutes. A run of commit 166a014, which changes only comments and notes, gave every figure the same in 1305 s and 158.4 CPU-minutes. The loop and model benches took together 31.6, 25.9 and 35.9 CPU-minutes at tt, ss_hot and ff_cold, the detector 4.6 to 4.8, the ring 4.0 to 4.5, the divider 3.9 to 4.3, the start-up 2.3 to 2.8 and the band order bench 0.6. A deck that both the loop and the model bench run at a corner (the ring's sweeps and free-running tuning, the probe and the staircase) is simulated once in a signoff run and copied into the other bench's folder, keyed by the deck's text and the contents of the header and cells it includes (`benches/common.py`, `tests/test_shared_runs.py`). This machine ran the ring, divider and start-up benches about 1.35 times faster than the machine of the CI run of commit f9316f7, so at that pace the run would take about 200 CPU-minutes, at the budget, and the loop bench alone at tt (`signoff sim`) still takes 1.14 times the CPU of commit 4aa586f's side by side, not the 0.6 times aimed at, because the plant's decks now step as the loop deck does (`ci-budget` in `signoff/pending`, `doc/notes/ci-run-time.md`). The staircase's late stairs are two codes apart past the first 52.8 ps below the lock, the late start ends 25 ns after its first early decision, and a staircase that meets no overrun within its 33 windows prints the flag's margin as a lower bound with flag_beyond = 1 instead of stopping the bench (`doc/notes/staircase-flag-bound.md`).
 
 The logic bench (`signoff sim signoff/pll.toml logic --corner tt`, Icarus and cocotb) closes the logic's loops around the model plant in 20 cases and counted 0 failed checks (logic.failures). Three cases fail and stay in as listed misses, counted apart as logic.listed_misses (6 checks). loss_and_relock and loss_blanking no longer reach the run of 40 early decisions that they test, because the TRACK gear follows their faster ring, and two cases beside them reach that loss at a rail. track_gear reads 33.2 ps at its 36th window against 30 (`logic-listed-misses` in `signoff/pending`, `doc/logic.md`). The reset test counted 0 unknown outputs (logic.unknown_outputs). `doc/logic.md` gives the states, registers and status bits.
 

@@ -260,4 +260,4 @@ The landed commit 6691255, which builds the window table on the decision table a
 
 ## Counter reload
 
-With the restart cell that reloads the counter and the logic's TRACK gear, `.ci/run` on a clean clone of commit 661e90a (8 cores, ../shared beside it, empty HOME, nothing else running) took 1211 s and 147.7 CPU-minutes, the loop and model benches 31.6, 25.9 and 35.9 CPU-minutes together at tt, ss_hot and ff_cold. The loop bench alone was not run side by side with commit 4aa586f again, so its ratio stands at the 1.14 measured on commit 6691255's cells.
+With the restart cell that reloads the counter and the logic's TRACK gear, `.ci/run` on a clean clone of commit 661e90a (8 cores, ../shared beside it, empty HOME, nothing else running) took 1211 s and 147.7 CPU-minutes (commit 166a014, comments and notes only: 1305 s and 158.4), the loop and model benches 31.6, 25.9 and 35.9 CPU-minutes together at tt, ss_hot and ff_cold. The loop bench alone was not run side by side with commit 4aa586f again, so its ratio stands at the 1.14 measured on commit 6691255's cells.
