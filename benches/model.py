@@ -87,6 +87,9 @@ PROBE_ABOVE = 40
 PROBE_WINDOWS = 5
 CARRY_WINDOWS = 3
 RELOCK_SEEDS = 20
+# A search run outside the tuned bands guesses its frequency from the rough mid-code period of every
+# band, and code 102 runs about 10 % slower than mid code, so the guess is set well below it
+SEARCH_GUESS = 0.6
 # Windows within which an upward relock must hold lock, or counts as not relocked
 UPWARD_LIMIT = 1000
 
@@ -363,6 +366,57 @@ def relock_band(ring, bands, lengthen=0.0):
     return best[0]
 
 
+def logic_search(environment, point, ring, ratio=RATIO):
+    """The band that the logic's own search keeps for ratio, with the ring free-running in the whole deck.
+
+    A band that ring holds gives its frequencies from ring's tuning, which
+    lies within 0.01 % of a run at the code itself. Every other (band, code)
+    that the search reads is run once, the halving's bands one after another
+    and the bracketing pair's codes two at a time. Returns the search's
+    result and the frequencies (Hz) it read.
+    """
+    frequencies = {}
+
+    def measure(band, code):
+        if band in ring.bands:
+            frequencies[(band, code)] = ring.frequency(band, code)
+        else:
+            guess = SEARCH_GUESS / point["periods"][band]
+            frequencies[(band, code)] = common.freerun_frequency(environment, band, code, guess, TRIM_CENTRE,
+                                                                 f"model_search_{band}_{code}")
+        log(f"search: band {band}, code {code}: {frequencies[(band, code)] / 1e6:.2f} MHz free-running, "
+            f"count {logic_model.search_count(frequencies[(band, code)], ratio)}")
+
+    def count(band, code):
+        if (band, code) not in frequencies:
+            measure(band, code)
+        return logic_model.search_count(frequencies[(band, code)], ratio)
+
+    lower = logic_model.halve(lambda band: count(band, logic_model.MID_CODE))
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        list(pool.map(lambda key: measure(*key), [(band, code) for band in (lower, lower + 1)
+                                                  for code in (logic_model.LOW_CODE, logic_model.HIGH_CODE)]))
+    search = logic_model.band_search(count, ratio)
+    if search["band"] is None:
+        raise BenchError(f"the logic's search finds no band for {ratio * 50} MHz: counts {search['counts']}")
+    log(f"search keeps band {search['band']} of {lower} and {lower + 1}, counts {search['counts']}")
+    return search, frequencies
+
+
+def with_band(environment, point, ring, band):
+    """ring, with band tuned in the whole deck too when it lacks it."""
+    if band in ring.bands:
+        return ring
+    extra, _ = whole_deck_ring(environment, point, [band])
+    return Ring(ring.codes, {b: np.exp(curve) for b, curve in {**ring.bands, **extra.bands}.items()})
+
+
+def start_up_band(environment, point, ring):
+    """The logic's search at RATIO, and a ring that holds the band it keeps."""
+    search, _ = logic_search(environment, point, ring)
+    return search, with_band(environment, point, ring, search["band"])
+
+
 def tune(environment, for_loop):
     """Band and code for 1 GHz from the ring deck, and the ring's tuning with the loads of the whole deck.
 
@@ -404,10 +458,27 @@ def relock_up(plant, band, code):
         return None, failure.trace
 
 
-def measure_model(environment, point, ring, bands, deck, jitter):
+def relock_after_start(plant_of_seed, search):
+    """Relock from RATIO to RELOCK_RATIO in the band that the logic's search kept, s, worst of the seeds.
+
+    The step relocks in place when the band's counts hold the new target, as
+    the logic's ratio write tests them. Otherwise the logic runs the whole
+    search again, and the figure is the search's time alone, a lower bound.
+    Returns the time and whether the step ran a search.
+    """
+    band = search["band"]
+    if not logic_model.holds(search["counts"][band], RATIO, RELOCK_RATIO):
+        return logic_model.SEARCH_TIME, True
+    start = logic_model.lock_code(plant_of_seed(None), band)
+    return max(logic_model.relock(plant_of_seed(seed), band, start)[0] for seed in range(1, RELOCK_SEEDS + 1)), False
+
+
+def measure_model(environment, point, ring, bands, deck, jitter, search):
     """The model's figures at this corner: relock with window jitter, and the random jitter estimate.
 
-    jitter is the window jitter (s) and the random jitter estimate from window_jitter.
+    jitter is the window jitter (s) and the random jitter estimate from
+    window_jitter, and search the logic's band search at RATIO, whose band
+    ring holds.
     """
     began = time.time()
     band, code = point["band"], point["code"]
@@ -443,12 +514,22 @@ def measure_model(environment, point, ring, bands, deck, jitter):
         f"over {RELOCK_SEEDS} seeds, the error reaching {latest * 1e9:.2f} ns" +
         (f"; seeds {beyond} held no lock within {UPWARD_LIMIT} windows" if beyond else ""))
 
+    # Relock from 1000 to 950 MHz in the band that the logic's own search keeps at start-up
+    start_time, searched = relock_after_start(
+        lambda seed: Plant(ring, **trimmed) if seed is None else Plant(ring, **trimmed, jitter=jitter, seed=seed), search)
+    log(f"relock after start-up in band {search['band']}: " +
+        (f"the counts {search['counts'][search['band']]} do not hold {RELOCK_RATIO * 50} MHz, so the step runs the "
+         f"search again, {start_time * 1e6:.1f} us at least" if searched else
+         f"{start_time * 1e6:.2f} us, worst of {RELOCK_SEEDS} seeds"))
+
     figures = {"band": band, "lock_code": lock, "step_ps": lock_step * 1e12, **flag_figures(deck),
                "gate_peak_ps": max(deck["gate"][1]) * 1e12,
                "gate_late_ps": deck["gate"][1][-1] * 1e12, "window_jitter_ps": jitter * 1e12, "wait_ps": wait * 1e12,
                "relock_band": target_band, "relock_noiseless_us": noiseless * 1e6, "relock_us": max(relocks) * 1e6}
     figures.update({"relock_up_us": max(times) * 1e6, "relock_up_beyond": int(bool(beyond)),
                     "relock_up_error_ns": latest * 1e9})
+    figures.update({"relock_start_us": start_time * 1e6, "relock_start_band": search["band"],
+                    "relock_start_searched": int(searched)})
     if rj_ps is not None:
         figures["rj_ps"] = rj_ps
     summary = {"corner": environment["corner"], "point": {"band": band, "code": code, "step_ps": point["step_ps"]},
@@ -458,7 +539,10 @@ def measure_model(environment, point, ring, bands, deck, jitter):
                "resolution_ps": {"threshold": deck["threshold_resolution"] * 1e12,
                                  "overrun": None if deck["flag_beyond"] else deck["overrun_resolution"] * 1e12},
                "wait_scores_ps": {f"{key * 1e12:.1f}": value * 1e12 for key, value in scores.items()},
-               "relock_us": [value * 1e6 for value in relocks], "windows": deck["table"], "figures": figures}
+               "relock_us": [value * 1e6 for value in relocks], "windows": deck["table"],
+               "search": {"lower": search["lower"], "band": search["band"],
+                          "counts": {str(key): list(value) for key, value in search["counts"].items()}},
+               "figures": figures}
     (environment["dir"] / "model.json").write_text(json.dumps(summary, indent=1))
     log(f"model figures in {time.time() - began:.0f} s")
     return figures
@@ -788,12 +872,14 @@ def main():
         common.report(run_loop(environment, point, ring, point["band"]))
         print(f"loop_seconds = {time.time() - began:.0f}")
         return
-    with concurrent.futures.ThreadPoolExecutor(3) as pool:
+    with concurrent.futures.ThreadPoolExecutor(4) as pool:
         deck_job = pool.submit(held_plant, environment, point["band"], ring)
         hold_job = pool.submit(hold_windows, environment, point["band"], probe_code(ring, point["band"]))
         jitter_job = pool.submit(window_jitter, environment, point["band"], point["code"], args.stand_in_jitter_ps)
+        search_job = pool.submit(start_up_band, environment, point, ring)
         deck, loop_held, jitter = deck_job.result(), hold_job.result(), jitter_job.result()
-    figures = measure_model(environment, point, ring, bands, deck, jitter)
+        search, ring = search_job.result()
+    figures = measure_model(environment, point, ring, bands, deck, jitter, search)
     offset = deck_offset(loop_held, deck["probe_held"])
     log(f"the loop deck's held windows end {offset * 1e12:.2f} ps after the probe's at the same code")
     common.report({**figures, "deck_offset_ps": offset * 1e12})

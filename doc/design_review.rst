@@ -233,3 +233,21 @@ The landed loop, which locks with the ring waiting at the gate, was run whole fr
      - medium
      - The staircase steps on until the flag sets, within a stated bound, and a flag beyond it is printed as a margin of at least the bound.
      - The staircase ends at its first overrun or after 33 windows, and a flag beyond that is printed as a lower bound with ``flag_beyond`` = 1 (``doc/notes/staircase-flag-bound.md``, unit tests of ``overrun_onset``). The crossing itself was not run again.
+
+Findings after the landings
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 28 20
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - At tt the search kept band 7, which misses 950 MHz, so a 1000 to 950 MHz step searched again for 120 µs.
+     - high
+     - Keep the bracketing band holding more neighbouring ratios.
+     - ``relock_start``; ``ratio_step_after_start``

@@ -22,6 +22,19 @@ GEAR_RUN = 8
 GEAR_TOP = 16
 TARGET_WAITS = np.arange(0.0, 4.01, 0.5) * 1e-12
 
+# Band search
+REFERENCE = 10e-9
+GATE_PERIODS = 1024
+SETTLE_PERIODS = 64
+TARGET_COUNT = 128
+MID_CODE = 512
+LOW_CODE = 102
+HIGH_CODE = 921
+TOP_BAND = 31
+RATIOS = range(10, 21)
+SEARCH_MEASUREMENTS = 11
+SEARCH_TIME = SEARCH_MEASUREMENTS * (GATE_PERIODS + SETTLE_PERIODS) * REFERENCE
+
 
 class NoLock(RuntimeError):
     """A relock that held no lock within its limit, with the trace it ran."""
@@ -169,6 +182,79 @@ class Logic:
         if (not self.locked and len(self.history) == LOCK_WINDOWS and sign_changes(self.history) >= LOCK_CHANGES
                 and longest_run(self.history) <= LOCK_RUN):
             self.locked = True
+
+
+def search_count(frequency, ratio):
+    """The count that the search most often reads from a ring at frequency (Hz) running ratio cycles a terminal count.
+
+    count toggles every second terminal count, so it rises once every
+    4 ratio ring cycles, and the gate of GATE_PERIODS reference periods
+    holds the whole number of rises next to its mean.
+    """
+    if frequency <= 0:
+        raise ValueError(f"a ring at {frequency!r} Hz gives no count")
+    if ratio not in RATIOS:
+        raise ValueError(f"ratio {ratio!r} lies outside 10 to 20")
+    return int(round(GATE_PERIODS * REFERENCE * frequency / (4 * ratio)))
+
+
+def holds(counts, measured_ratio, ratio):
+    """True when counts (at LOW_CODE and HIGH_CODE, taken at measured_ratio) bracket the target of ratio."""
+    low, high = counts
+    return low * measured_ratio <= TARGET_COUNT * ratio <= high * measured_ratio
+
+
+def margin(counts):
+    """Counts between the target and the nearer end of the band's span."""
+    low, high = counts
+    return min(high - TARGET_COUNT, TARGET_COUNT - low)
+
+
+def room(counts, ratio):
+    """How many of the ratios next to ratio, within 10 to 20, the band's counts also hold."""
+    return sum(1 for neighbour in (ratio - 1, ratio + 1) if neighbour in RATIOS and holds(counts, ratio, neighbour))
+
+
+def halve(count):
+    """The faster of the two bands that bracket the target at MID_CODE, from count(band) there.
+
+    Every band bit is kept, from band4 down, while the count stays at the
+    target or above, because a band with more capacitors runs slower.
+    """
+    band = 0
+    for bit in range(4, -1, -1):
+        if count(band | 1 << bit) >= TARGET_COUNT:
+            band |= 1 << bit
+    return min(band, TOP_BAND - 1)
+
+
+def choose_band(lower, faster, slower, ratio):
+    """The band that the search keeps, lower or lower + 1, or None when neither holds the target.
+
+    faster and slower are the counts of lower and lower + 1 at LOW_CODE and
+    HIGH_CODE. Of two bands that hold the target, the one that also holds
+    more of the neighbouring ratios is kept, so that a ratio step of one
+    relocks in place, and between equals the one with the wider margin.
+    """
+    candidates = [(band, counts) for band, counts in ((lower, faster), (lower + 1, slower))
+                  if holds(counts, ratio, ratio)]
+    if not candidates:
+        return None
+    best = max(candidates, key=lambda item: (room(item[1], ratio), margin(item[1]), -item[0]))
+    return best[0]
+
+
+def band_search(count, ratio):
+    """The band search of the logic, from count(band, code), the count at ratio.
+
+    Returns the band kept (None when no band holds the target), the faster
+    band of the bracketing pair, and the counts of both at LOW_CODE and
+    HIGH_CODE. The outer neighbour, which the logic measures last for
+    hops, is not measured here.
+    """
+    lower = halve(lambda band: count(band, MID_CODE))
+    counts = {band: (count(band, LOW_CODE), count(band, HIGH_CODE)) for band in (lower, lower + 1)}
+    return {"band": choose_band(lower, counts[lower], counts[lower + 1], ratio), "lower": lower, "counts": counts}
 
 
 def step_at(plant, band, code, ratio=20):

@@ -121,6 +121,8 @@ module pll_seq (
   logic        upper_holds;
   logic [9:0]  lower_margin;
   logic [9:0]  upper_margin;
+  logic [1:0]  lower_room;
+  logic [1:0]  upper_room;
   logic        keep_upper;
 
   logic        interpolating;
@@ -152,16 +154,33 @@ module pll_seq (
   logic [2:0]  hop_slot;
   logic        hop_known;
 
+  // Counts at codes 102 and 921, taken at ratio measured, that bracket the target of ratio at
+  function automatic logic brackets(input logic [9:0] low, input logic [9:0] high, input logic [4:0] measured,
+                                    input logic [4:0] at);
+    brackets = {5'd0, low} * {10'd0, measured} <= {7'd0, TARGET} * {10'd0, at} &&
+               {5'd0, high} * {10'd0, measured} >= {7'd0, TARGET} * {10'd0, at};
+  endfunction
+
+  // Neighbouring ratios, within 10 to 20, that the counts also bracket
+  function automatic logic [1:0] room(input logic [9:0] low, input logic [9:0] high, input logic [4:0] measured);
+    room = {1'b0, measured > 5'd10 && brackets(low, high, measured, measured - 5'd1)} +
+           {1'b0, measured < 5'd20 && brackets(low, high, measured, measured + 5'd1)};
+  endfunction
+
   // Count edges of the synchronised count
   assign edges_next = (count_rise && edges != 10'h3ff) ? edges + 10'd1 : edges;
   assign measure_done = gating && timer[10:0] == GATE_PERIODS;
 
-  // Bracketing bands, chosen by the wider margin around the target
+  // Bracketing bands. The one that also holds more of the ratios next to the target keeps a ratio
+  // step of one in place, and between equals the wider margin around the target wins
   assign lower_holds = lower_low <= TARGET && lower_high >= TARGET;
   assign upper_holds = upper_low <= TARGET && upper_high >= TARGET;
   assign lower_margin = (lower_high - TARGET < TARGET - lower_low) ? lower_high - TARGET : TARGET - lower_low;
   assign upper_margin = (upper_high - TARGET < TARGET - upper_low) ? upper_high - TARGET : TARGET - upper_low;
-  assign keep_upper = upper_holds && (!lower_holds || upper_margin > lower_margin);
+  assign lower_room = room(lower_low, lower_high, measured_ratio);
+  assign upper_room = room(upper_low, upper_high, measured_ratio);
+  assign keep_upper = upper_holds && (!lower_holds || upper_room > lower_room ||
+                                      (upper_room == lower_room && upper_margin > lower_margin));
 
   // Preset code by linear interpolation between the measured span ends.
   // Each side is the count scaled by 819 and by the measured ratio, so

@@ -33,7 +33,7 @@ totals = {"checks": 0, "failures": 0, "listed": 0, "started": 0, "finished": 0}
 
 # Cases that fail on the present logic and stay in, each with its row in signoff/pending. Their failed
 # checks are counted as listed misses, not as failures, and the case still fails in cocotb's results
-LISTED_MISSES = ("loss_and_relock", "loss_blanking", "track_gear")
+LISTED_MISSES = ("drift_hop", "loss_and_relock", "loss_at_rail_and_relock", "loss_blanking", "track_gear")
 
 
 class ScaledRing(Ring):
@@ -349,8 +349,8 @@ async def bank_end_case(dut, scale, ratio, end, away):
 
 @cocotb.test()
 async def fastest_band(dut):
-    # At 0.78 of the typical speed 1 GHz falls in band 0
-    await bank_end_case(dut, 0.78, 20, 0, 1)
+    # At 0.76 of the typical speed band 0 alone holds 1 GHz (at 0.78 band 1 holds 1000 and 950 MHz)
+    await bank_end_case(dut, 0.76, 20, 0, 1)
 
 
 @cocotb.test()
@@ -405,6 +405,22 @@ async def ratio_step_up_within_band(dut):
 
 
 @cocotb.test()
+async def ratio_step_after_start(dut):
+    # At 1.01 times the typical speed the search's pair is band 3, which holds 1000 MHz with the wider
+    # margin but whose span ends 0.6 % above 950 MHz, and band 4, which holds both. A normal start-up
+    # must keep the band in which the step to 950 MHz relocks in place
+    bench = Bench(dut, plant_like_typical(scale=1.01, seed=6), "ratio step 20 to 19 after start-up")
+    await bench.begin()
+    await bench.cold_start(20)
+    band = bench.value("band")
+    bench.check("the band kept holds 950 MHz", contains(bench.plant, band, 19), f"(band {band})")
+    await bench.check_lock(20, "before the step")
+    await step_within_band(bench, 19, band, 2)
+    await bench.check_lock(19, "after the step")
+    bench.finish()
+
+
+@cocotb.test()
 async def ratio_step_across_bands(dut):
     bench = Bench(dut, plant_like_typical(seed=3), "ratio step 10 to 20")
     await bench.begin()
@@ -421,10 +437,9 @@ async def ratio_step_across_bands(dut):
     bench.finish()
 
 
-@cocotb.test()
-async def drift_hop(dut):
-    plant = plant_like_typical(seed=4)
-    bench = Bench(dut, plant, "drift and band hop")
+async def drift_case(dut, scale, name, listed=False):
+    plant = plant_like_typical(scale=scale, seed=4)
+    bench = Bench(dut, plant, name, listed=listed)
     await bench.begin()
     await bench.cold_start(20)
     await bench.check_lock(20, "before the drift")
@@ -435,7 +450,7 @@ async def drift_hop(dut):
     first_window = len(bench.windows)
     steps = 200
     for step in range(1, steps + 1):
-        plant.ring.scale = 1 - 0.12 * step / steps
+        plant.ring.scale = scale * (1 - 0.12 * step / steps)
         await Timer(100, unit="ns")
     hopped = await bench.wait_for(lambda: bench.value("band") != band, 10, "band hop after the drift")
     await bench.wait_for(lambda: bench.state == "TRACK" and bench.locked(), 10, "lock after the hop")
@@ -458,6 +473,21 @@ async def drift_hop(dut):
                         f"({steps_down})")
     await bench.check_lock(20, "after the hop")
     bench.finish()
+
+
+@cocotb.test()
+async def drift_hop(dut):
+    # The typical plant's band 3 ends within a count of 950 MHz, so the search keeps band 4, which holds
+    # both targets near the top of its span. From there a 12 % slower ring needs band 2, two bands
+    # away, and that band was not measured, so the logic searches again. A listed miss
+    await drift_case(dut, 1.0, "drift and band hop", listed=True)
+
+
+@cocotb.test()
+async def drift_hop_mid_band(dut):
+    # At 0.97 of the typical speed the search keeps band 3 with 1 GHz near mid code, and band 2,
+    # measured as its faster neighbour, holds the target once the ring is 12 % slower
+    await drift_case(dut, 0.97, "drift and band hop from mid band")
 
 
 def early_run_at_loss(windows):
@@ -511,9 +541,12 @@ async def loss_and_relock(dut):
 async def loss_at_rail_and_relock(dut):
     # The TRACK gear follows the 3 % faster ring of loss_and_relock, so here the ring runs 20 % fast,
     # beyond what code 0 can slow. The code falls to the rail and every window stays early until a
-    # run of 40 loses lock. The ring is put back as ACQUIRE starts, so the code climbs from the rail
-    plant = plant_like_typical(seed=5)
-    bench = Bench(dut, plant, "loss of lock at a rail and relock")
+    # run of 40 loses lock. The ring is put back as ACQUIRE starts, so the code climbs from the rail.
+    # The search now keeps band 4 of the typical plant, where the lock lies near code 800, and from
+    # there the gear does not reach the rail within 40 decisions. A listed miss
+    scale = 1.0
+    plant = plant_like_typical(scale=scale, seed=5)
+    bench = Bench(dut, plant, "loss of lock at a rail and relock", listed=True)
     await bench.begin()
     await bench.cold_start(20)
     await bench.check_lock(20, "before the step")
@@ -521,11 +554,11 @@ async def loss_at_rail_and_relock(dut):
     # Put the ring back at the loss
     def put_back(bench, state):
         if state == "ACQUIRE":
-            plant.ring.scale = 1.0
+            plant.ring.scale = scale
             bench.hooks.remove(put_back)
 
     began = cocotb.utils.get_sim_time("ns")
-    plant.ring.scale = 1.2
+    plant.ring.scale = 1.2 * scale
     bench.hooks.append(put_back)
     await bench.wait_for(lambda: not bench.locked(), 2, "lock lost after a ring beyond the rail")
     windows = [w for w in bench.windows if w["time"] >= began]

@@ -290,6 +290,75 @@ def test_typical_relock_within_the_budget():
     assert 0.9e-6 < time < 2e-6
 
 
+# Band search
+
+def test_search_count_known():
+    # 1 GHz at M = 20 toggles count every 40 ns, so 10.24 us holds 128 rises
+    assert loop.search_count(1e9, 20) == 128
+    assert loop.search_count(1e9, 10) == 256
+    assert loop.search_count(0.95e9, 20) == 122
+    assert loop.search_count(1.05e9, 20) == 134
+
+
+@pytest.mark.parametrize("frequency, ratio", [(0.0, 20), (-1e9, 20), (1e9, 9), (1e9, 21)])
+def test_search_count_refuses_garbled_inputs(frequency, ratio):
+    with pytest.raises(ValueError):
+        loop.search_count(frequency, ratio)
+
+
+@pytest.mark.parametrize("counts, ratio, expected", [
+    ((122, 144), 19, False), ((121, 144), 19, True), ((112, 132), 19, True), ((112, 132), 20, True),
+    ((129, 144), 20, False), ((112, 127), 20, False), ((112, 134), 21, False), ((112, 135), 21, True)])
+def test_holds_against_the_target_of_a_ratio(counts, ratio, expected):
+    assert loop.holds(counts, 20, ratio) == expected
+
+
+def test_room_counts_the_neighbouring_ratios_within_range():
+    assert loop.room((112, 132), 20) == 1
+    assert loop.room((122, 144), 20) == 0
+    assert loop.room((110, 140), 15) == 2
+    # at M = 10 only 11 is a neighbour, whose target is 140.8 counts
+    assert loop.room((100, 140), 10) == 0
+    assert loop.room((100, 141), 10) == 1
+
+
+def test_halve_keeps_the_band_bits_while_the_ring_is_fast_enough():
+    assert loop.halve(lambda band: 200 - 8 * band) == 9
+    assert loop.halve(lambda band: 128 if band <= 13 else 127) == 13
+    assert loop.halve(lambda band: 100) == 0
+    # the last band has no slower neighbour, so the pair is 30 and 31
+    assert loop.halve(lambda band: 300) == 30
+
+
+def test_choose_band_keeps_room_for_a_ratio_step_in_both_orders():
+    # The typical corner's pair: band 7 holds 1000 MHz with the wider margin, band 8 holds 950 MHz too
+    assert loop.choose_band(7, (122, 144), (112, 132), 20) == 8
+    assert loop.choose_band(7, (112, 132), (122, 144), 20) == 7
+
+
+def test_choose_band_between_equals_takes_the_wider_margin_in_both_orders():
+    assert loop.choose_band(4, (118, 140), (110, 131), 20) == 4
+    assert loop.choose_band(4, (110, 131), (118, 140), 20) == 5
+    assert loop.choose_band(4, (123, 140), (124, 131), 20) == 4
+
+
+def test_choose_band_takes_the_one_that_holds_the_target():
+    assert loop.choose_band(4, (129, 150), (112, 132), 20) == 5
+    assert loop.choose_band(4, (118, 140), (100, 127), 20) == 4
+    assert loop.choose_band(4, (129, 150), (100, 127), 20) is None
+
+
+def test_band_search_on_a_ring_of_known_counts():
+    offsets = {102: -8, 512: 0, 921: 10}
+    counts = {(band, code): 170 - 8 * band + offsets[code] for band in range(32) for code in offsets}
+    search = loop.band_search(lambda band, code: counts[(band, code)], 20)
+    # at mid code band 5 counts 130 and band 6 counts 122; band 5 spans 122 to 140, which misses 950 MHz,
+    # and band 6 114 to 132
+    assert search["lower"] == 5
+    assert search["counts"] == {5: (122, 140), 6: (114, 132)}
+    assert search["band"] == 6
+
+
 # Trim target
 
 def test_trim_for_wait():

@@ -499,3 +499,93 @@ def test_relock_up_without_lock_is_none_with_its_trace():
     time_up, trace = bench.relock_up(Plant.typical(), 5, code)
     assert time_up is None
     assert len(trace["error"]) == bench.UPWARD_LIMIT
+
+
+# Relock after a normal start-up
+
+def typical_search(counts):
+    return {"band": 3, "lower": 3, "counts": {3: counts, 4: (113, 131)}}
+
+
+def test_relock_after_start_in_place_when_the_band_holds_the_step():
+    time, searched = bench.relock_after_start(
+        lambda seed: Plant.typical() if seed is None else Plant.typical(seed=seed), typical_search((121, 141)))
+    assert not searched
+    assert 0.9e-6 < time < 2e-6
+
+
+def test_relock_after_start_runs_the_search_when_the_band_misses_the_step():
+    # one count more at code 102 puts 950 MHz outside the band's measured span
+    time, searched = bench.relock_after_start(lambda seed: Plant.typical(), typical_search((122, 141)))
+    assert searched
+    assert time == pytest.approx(11 * 1088 * 10e-9)
+
+
+def fake_search(monkeypatch, frequency):
+    """Replace the whole deck's freerun runs with frequency(band, code), and record each point run."""
+    runs = []
+
+    def freerun(environment, band, code, guess, trim, name, step=None):
+        runs.append((band, code))
+        assert guess > 0 and name == f"model_search_{band}_{code}"
+        return frequency(band, code)
+
+    monkeypatch.setattr(bench.common, "freerun_frequency", freerun)
+    return runs
+
+
+def count_ring(band, code):
+    # 1 GHz at count 128: band 7 spans 122 to 144 counts and band 8 112 to 132, as at tt
+    spans = {7: (122, 144), 8: (112, 132)}
+    middle = 133 + 11 * (7 - band)
+    low, high = spans.get(band, (middle - 11, middle + 11))
+    counts = {102: low, 512: (low + high) / 2, 921: high}
+    return (counts[code] + 0.2) / 128 * 1e9
+
+
+def test_logic_search_reads_the_codes_of_the_logic(monkeypatch):
+    runs = fake_search(monkeypatch, count_ring)
+    point = {"periods": {band: 1e-9 * (1 + 0.1 * band) for band in range(32)}}
+    search, frequencies = bench.logic_search({}, point, Ring([0, 1023], {12: [500e6, 600e6]}))
+    assert search["band"] == 8 and search["lower"] == 7
+    assert search["counts"] == {7: (122, 144), 8: (112, 132)}
+    assert runs[:5] == [(16, 512), (8, 512), (4, 512), (6, 512), (7, 512)]
+    assert sorted(runs[5:]) == [(7, 102), (7, 921), (8, 102), (8, 921)]
+    assert len(frequencies) == 9
+
+
+def test_logic_search_fails_when_no_band_holds_the_target(monkeypatch):
+    fake_search(monkeypatch, lambda band, code: 0.9e9 if code == 921 else 1.1e9)
+    point = {"periods": {band: 1e-9 for band in range(32)}}
+    with pytest.raises(bench.BenchError, match="no band"):
+        bench.logic_search({}, point, Ring([0, 1023], {12: [500e6, 600e6]}))
+
+
+def test_logic_search_fails_when_a_run_fails(monkeypatch):
+    def broken(band, code):
+        raise bench.BenchError("model_search_16_512 has 3 g falls in freerun, 17 needed")
+
+    fake_search(monkeypatch, broken)
+    with pytest.raises(bench.BenchError, match="g falls"):
+        bench.logic_search({}, {"periods": {band: 1e-9 for band in range(32)}}, Ring([0, 1023], {12: [5e8, 6e8]}))
+
+
+def test_logic_search_takes_the_tuned_bands_from_the_ring(monkeypatch):
+    runs = fake_search(monkeypatch, count_ring)
+    codes = [0, 102, 512, 921, 1023]
+    tuned = Ring(codes, {band: [count_ring(band, 102) * 0.98, count_ring(band, 102), count_ring(band, 512),
+                                count_ring(band, 921), count_ring(band, 921) * 1.02] for band in (7, 8)})
+    point = {"periods": {band: 1e-9 for band in range(32)}}
+    search, _ = bench.logic_search({}, point, tuned)
+    assert search["band"] == 8 and search["counts"] == {7: (122, 144), 8: (112, 132)}
+    assert runs == [(16, 512), (4, 512), (6, 512)]
+
+
+def test_with_band_adds_a_tuned_band_and_keeps_the_rest(monkeypatch):
+    ring = Ring([0, 100, 200], {4: [900e6, 1000e6, 1100e6]})
+    extra = Ring([0, 100, 200], {3: [1000e6, 1100e6, 1200e6]})
+    monkeypatch.setattr(bench, "whole_deck_ring", lambda environment, point, bands: (extra, {}))
+    merged = bench.with_band({}, {}, ring, 3)
+    assert merged.frequency(3, 100) == pytest.approx(1100e6)
+    assert merged.frequency(4, 200) == pytest.approx(1100e6)
+    assert bench.with_band({}, {}, ring, 4) is ring

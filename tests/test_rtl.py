@@ -22,8 +22,8 @@ PORT = re.compile(r"^\s*(input|output)\s+logic\s*(?:\[(\d+):(\d+)\])?\s*(\w+)\s*
 # SPICE node names differ from the port only where the port name is a keyword
 SPICE_NAME = {"ref_clk": "ref"}
 
-COCOTB_CASES = ["cold_start_20", "cold_start_10", "fastest_band", "slowest_band", "ratio_step_within_band", "ratio_step_up_within_band", "ratio_step_across_bands", "drift_hop",
-                "loss_and_relock", "loss_at_rail_and_relock", "bad_writes", "override_modes", "loss_blanking",
+COCOTB_CASES = ["cold_start_20", "cold_start_10", "fastest_band", "slowest_band", "ratio_step_within_band", "ratio_step_up_within_band", "ratio_step_after_start",
+                "ratio_step_across_bands", "drift_hop", "drift_hop_mid_band", "loss_and_relock", "loss_at_rail_and_relock", "bad_writes", "override_modes", "loss_blanking",
                 "loss_blanking_at_rail", "rails", "track_gear", "reload_counts_late", "fail_no_band", "fail_trim",
                 "fail_rail_exits", "summary"]
 
@@ -251,7 +251,8 @@ def test_cocotb_failures_listed_inconsistent_fails():
 
 
 def test_listed_cases_of_the_bench(tmp_path):
-    assert logic.listed_cases() == ["loss_and_relock", "loss_blanking", "track_gear"]
+    assert logic.listed_cases() == ["drift_hop", "loss_and_relock", "loss_at_rail_and_relock", "loss_blanking",
+                                    "track_gear"]
     module = tmp_path / "bench.py"
     module.write_text("x = 1\n")
     with pytest.raises(BenchError, match="LISTED_MISSES"):

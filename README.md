@@ -41,6 +41,7 @@ The figures below come from the schematic (no layout is drawn yet). Every row co
 | jitter | model.rj_ps | 3.73 ps | 4.56 ps | 3.39 ps | at most 12 (stretch 10) |
 | relock | model.relock_us | 1.08 µs | 1.14 µs | 1.10 µs | at most 2 |
 | relock_up (project) | model.relock_up_us | 1.26 µs | 1.46 µs | 1.22 µs | at most 2 |
+| relock_start (project) | model.relock_start_us | 1.08 µs | | | at most 2 |
 | deck_threshold (project) | model.threshold_ps | -7.96 ps | -10.77 ps | -10.07 ps | at most -6 |
 | flag_margin (project) | model.flag_margin_ps | 269.5 ps | 128.1 ps | 345.5 ps | at least 20 |
 | deck_match (project) | model.deck_offset_ps | -0.62 ps | -0.90 ps | -0.18 ps | -2 to 2 |
@@ -55,7 +56,7 @@ Jitter and relock come from the model (`benches/model.py`), whose parameters are
 
 A window's length also depends on the halt before it. With the code held and restart edges delayed, the first cycle after a halt grows by up to 33 ps at tt and 65 ps at ss_hot, and every window's first cycle runs 20 ps (tt) and 37 ps (ss_hot) longer than the others (`make halt`, schematic, cells of commit 24d754c, `doc/notes/ring-halt-memory.md`). The model carries the effect through c(x), which is read end to end from the held windows.
 
-The upward relock (950 to 1000 MHz in one band, the ring starting 5 % slow) is a project row beside the relock down (relock_up). Before the counter reload a ring slower than the reference never halted, its lateness added up window after window and the relock took 2.90, 2.70 and 2.66 µs (`doc/notes/upward-relock.md`). Now the window after every overrun halts, the logic counts an overrun and the window after it as late, and the model's plant carries the same reload. In TRACK the logic doubles its step on early runs longer than 8, up to 16 codes, and at the first late decision steps back by its last two steps, because a decision comes a window and a half after the code it reads (`doc/notes/track-gear.md`, `doc/logic.md`). A one-sided early error of 400 ps then clears in about 35 windows in the model, not the ten aimed at (`track-gear` in `signoff/pending`), because a gear that rises sooner is set off by the lock's own early runs at the trimmed threshold. On transistors `make supply` steps the IP's supply by -50 and +50 mV at lock at tt (`doc/notes/supply-steps.md`). At -50 mV the ring halts again at the second window after the step and lock is held again 57 windows (1.14 µs) after it, and at +50 mV nothing overruns and lock is never lost.
+The relock row steps the ratio in the measured band that holds both 1000 and 950 MHz nearest its middle. relock_start (project) runs the same step in the band that the logic's own search keeps after a normal start-up, which the model bench finds by running that search on the ring free-running in the whole deck. The search keeps the bracketing band that also holds the neighbouring ratios, so at tt it keeps band 8, where it kept band 7 before and the step ran the whole search again (119.68 µs, `doc/notes/logic-ratio-step-band-edge.md`). The upward relock (950 to 1000 MHz in one band, the ring starting 5 % slow) is a project row beside the relock down (relock_up). Before the counter reload a ring slower than the reference never halted, its lateness added up window after window and the relock took 2.90, 2.70 and 2.66 µs (`doc/notes/upward-relock.md`). Now the window after every overrun halts, the logic counts an overrun and the window after it as late, and the model's plant carries the same reload. In TRACK the logic doubles its step on early runs longer than 8, up to 16 codes, and at the first late decision steps back by its last two steps, because a decision comes a window and a half after the code it reads (`doc/notes/track-gear.md`, `doc/logic.md`). A one-sided early error of 400 ps then clears in about 35 windows in the model, not the ten aimed at (`track-gear` in `signoff/pending`), because a gear that rises sooner is set off by the lock's own early runs at the trimmed threshold. On transistors `make supply` steps the IP's supply by -50 and +50 mV at lock at tt (`doc/notes/supply-steps.md`). At -50 mV the ring halts again at the second window after the step and lock is held again 57 windows (1.14 µs) after it, and at +50 mV nothing overruns and lock is never lost.
 
 The transistor loop (loop bench, every block as transistors with the whole pll_ctrl in d_cosim, 50 steps a cycle with the fine steps through the gate) finds the held lock with the model bench's probe run of the whole deck (code 309 in band 7 at tt, 112 in band 4 at ss_hot, 434 in band 12 at ff_cold), then tracks from presets 14 codes (60 ps) early and late of it, while a held staircase beside the two starts reads the plant for the model. The lock figures come from the 16 held windows of the early start:
 
@@ -74,7 +75,7 @@ The held windows of the early start all come early, -4.9 to -12.2 ps at tt, -3.7
 
 `.ci/run` on a clean clone of commit 661e90a exited 0 with SIGNOFF OPEN, 32 of 40 spec items and 2 of 2 faults passed and 636 tests passed, in 1211 s and 147.7 CPU-minutes (8776 s user and 85 s system under `/usr/bin/time`), within the 40 minutes and the 200 CPU-minutes. A run of commit 166a014, which changes only comments and notes, gave every figure the same in 1305 s and 158.4 CPU-minutes. The loop and model benches took together 31.6, 25.9 and 35.9 CPU-minutes at tt, ss_hot and ff_cold, the detector 4.6 to 4.8, the ring 4.0 to 4.5, the divider 3.9 to 4.3, the start-up 2.3 to 2.8 and the band order bench 0.6. A deck that both the loop and the model bench run at a corner (the ring's sweeps and free-running tuning, the probe and the staircase) is simulated once in a signoff run and copied into the other bench's folder, keyed by the deck's text and the contents of the header and cells it includes (`benches/common.py`, `tests/test_shared_runs.py`). This machine ran the ring, divider and start-up benches about 1.35 times faster than the machine of the CI run of commit f9316f7, so at that pace the run would take about 200 CPU-minutes, at the budget, and the loop bench alone at tt (`signoff sim`) still takes 1.14 times the CPU of commit 4aa586f's side by side, not the 0.6 times aimed at, because the plant's decks now step as the loop deck does (`ci-budget` in `signoff/pending`, `doc/notes/ci-run-time.md`). The staircase's late stairs are two codes apart past the first 52.8 ps below the lock, the late start ends 25 ns after its first early decision, and a staircase that meets no overrun within its 33 windows prints the flag's margin as a lower bound with flag_beyond = 1 instead of stopping the bench (`doc/notes/staircase-flag-bound.md`).
 
-The logic bench (`signoff sim signoff/pll.toml logic --corner tt`, Icarus and cocotb) closes the logic's loops around the model plant in 20 cases and counted 0 failed checks (logic.failures). Three cases fail and stay in as listed misses, counted apart as logic.listed_misses (6 checks). loss_and_relock and loss_blanking no longer reach the run of 40 early decisions that they test, because the TRACK gear follows their faster ring, and two cases beside them reach that loss at a rail. track_gear reads 33.2 ps at its 36th window against 30 (`logic-listed-misses` in `signoff/pending`, `doc/logic.md`). The reset test counted 0 unknown outputs (logic.unknown_outputs). `doc/logic.md` gives the states, registers and status bits.
+The logic bench (`signoff sim signoff/pll.toml logic --corner tt`, Icarus and cocotb) closes the logic's loops around the model plant in 22 cases and counted 0 failed checks (logic.failures). Five cases fail and stay in as listed misses, counted apart as logic.listed_misses (12 checks). The band search keeps the bracketing band that also holds the neighbouring ratios, so that a ratio step of one relocks within the band (ratio_step_after_start), and on the typical plant it now keeps band 4 with 1 GHz near code 800. From there a 12 % slower ring needs a band that was not measured, so drift_hop searches again, and loss_at_rail_and_relock does not reach the rail within its run (`doc/notes/logic-ratio-step-band-edge.md`). loss_and_relock and loss_blanking no longer reach the run of 40 early decisions that they test, because the TRACK gear follows their faster ring, and loss_blanking_at_rail reaches that loss at a rail. track_gear reads 33.2 ps at its 36th window against 30 (`logic-listed-misses` in `signoff/pending`, `doc/logic.md`). The reset test counted 0 unknown outputs (logic.unknown_outputs). `doc/logic.md` gives the states, registers and status bits.
 
 ## Getting started
 
@@ -115,7 +116,7 @@ Device sizes are set from the gm/ID and delay tables that `make tables` builds f
 | divider | ring, dac, iref, restart, prescaler, counter | Cycles per window for M = 10 to 20 from the first window after rst, retime margin, restart edge to en rise |
 | startup | as divider | Cycles per window after rst from adverse initial states, en rises under rst |
 | detector | detector, ring, dac, iref, restart | Decision threshold with en from the restart cell's hold gate and en driver and the ring gate on en, trim range and step, decision delay |
-| model | every block | The model's parameters from block runs at its corner, relock time down and up, random jitter estimate, the whole deck's detector threshold and the overrun flag's margin over it |
+| model | every block | The model's parameters from block runs at its corner, relock time down and up and after the logic's own band search, random jitter estimate, the whole deck's detector threshold and the overrun flag's margin over it |
 | loop | every block, with `cells/pll.spice` and the logic | The model bench's runs, then the whole transistor deck from two presets: lock error, output frequency, retime margin, restart spur, power, updates to recover and their agreement with the model |
 | logic | none (no corner) | Failed checks of the cocotb bench around the model plant, unknown outputs after reset |
 

@@ -27,6 +27,7 @@ so the detector flips at x = −offset at the centre trim code. A larger trim co
 | Function | Result |
 |---|---|
 | `relock` | Time from a ratio write (20 to 19) to a lock that then holds 32 windows. The write takes effect at the next restart, which counts as window 0. |
+| `band_search` | The band that the logic's search keeps for a ratio, from the counts at codes 512, 102 and 921 that a count function gives (`search_count` gives the count of a ring at a frequency), as `rtl/pll_seq.sv` chooses it. The outer neighbour is not measured. |
 | `updates_to_recover` | Updates from a preset 60 ps early or late to the first move against the preset's direction, counted by `measure.updates_to_turn` exactly as the loop bench counts them. |
 | `choose_wait` | The target wait at the gate, from 0 to 4 ps in 0.5 ps steps, that gives the least rms restart error in lock with the window jitter. `trim_for` gives the trim code nearest to it for a plant whose trim step is known. |
 | `agreement_pct` | The worse of the early and late starts of abs(n_transistor − n_model) / n_model · 100. |
@@ -55,6 +56,8 @@ The trim step is not measured, so the model sets the detector's threshold direct
 ## Relock
 
 The relock runs in the measured band that holds both 1000 and 950 MHz with its codes nearest the middle of the DAC span. It starts from the 1000 MHz lock code after 64 windows of TRACK, with the detector's threshold at the chosen wait, and model.relock_us is the worst of 20 seeds.
+
+model.relock_start_us runs the same step in the band that the logic's own search keeps at start-up. The bench runs that search on the ring free-running in the whole deck, at the codes that the logic reads, with each band that the tuning holds taken from its fit (within 0.01 % of a run at the code at tt) and every other band run at that code. When the kept band's counts do not hold 950 MHz, the ratio write runs the whole search again, and the figure is the search's 119.68 µs alone, a lower bound, with relock_start_searched = 1.
 
 ## Comparison with the transistor loop
 

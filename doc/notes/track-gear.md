@@ -102,11 +102,11 @@ The cocotb bench runs both rules through the model plant (`signoff sim signoff/p
 
 override_modes starts TRACK from code 420 on a ring that is early there. It checks that the code falls by powers of 2 up to 16 and that each rise larger than 1 equals the two falls before it. Its run steps back 12 and 32.
 
-Three cases are listed misses.
+Three of the logic bench's listed misses come from the gear.
 
 | Case | Failed checks | Reason |
 |---|---|---|
-| loss_and_relock | lock not lost within 2 µs of the faster ring, no run of 40 (the run before ACQUIRE is 5) | The gear follows the 3 % faster ring (about 600 ps early) and the lock is then held, so the run of 40 early decisions never comes. No window overruns. |
+| loss_and_relock | lock not lost within 2 µs of the faster ring, no run of 40 (no early run before ACQUIRE) | The gear follows the 3 % faster ring (about 600 ps early) and the lock is then held, so the run of 40 early decisions never comes. No window overruns. |
 | loss_blanking | no loss within 3 µs, not every tracked window early, 151 windows of TRACK | The gear brings code 800 to lock, so the run of early windows ends long before 40 counted windows. |
 | track_gear | error 33.2 ps over the 100 windows from the 36th after the first step | The step back leaves the code early, and it drains from there at one code a window. The error is last beyond 30 ps at window 37. |
 
