@@ -19,8 +19,7 @@ XCc y vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * Mixed resistor, 30 kohm
 * At a fixed current the ring runs about 11 % faster from -40 to 125 C, so
 * the current is made to fall with temperature. VGS1 falls and high-po
-* rises (+0.05 %/K), while xhigh-po reads flat in this model set. The mix
-* holds the ring within -4.5 % and +2.8 % of its 27 C frequency at tt.
+* rises (+0.05 %/K), while xhigh-po reads flat in this model set.
 XRh x xm vss sky130_fd_pr__res_high_po_0p35 l=26
 XRx xm vss vss sky130_fd_pr__res_xhigh_po_0p35 l=0.4
 

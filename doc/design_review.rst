@@ -144,7 +144,7 @@ The landed loop (schematic, every block as transistors, locked at tt) was read b
      - Replica input devices with at least 8 times the area, with the threshold checked at the trimmed code at 500 and 1000 MHz.
      - Not covered yet (restart bench, ``phase_error``).
    * - F6
-     - The buffer's first stage was centred for an ideal 50 % input, while g swings 0.12 to 1.51 V at ff, which gives about 46 % duty before mismatch.
+     - The buffer's first stage was centred for an ideal 50 % input, while g swings 0.12 to 1.51 V at ff, and the present ring and buffer give a duty below 44 % before mismatch.
      - medium
      - Bench the buffer from the ring's own g and put its trip point at the middle of g's swing at every corner.
      - Not covered yet (duty bench).

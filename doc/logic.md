@@ -53,7 +53,7 @@ count crosses from the ring's clock domain and passes through two flops before i
 | 6 | FAIL | 0 | 0 | 0 | to BAND on a ratio write, to START or RESET on a CONTROL write |
 | 7 | HOLD | 0 | 0 | 0 | on a CONTROL write |
 
-enb is high only in RESET with power_down set. A write to CONTROL always restarts the sequence from START (or RESET when enable is clear) and clears the FAIL cause, the trim-done flag and the band measurements.
+enb is high only in RESET with power_down set. After a power-down, or when reset ends as the supply comes up, the bias settles more slowly than START lasts at the default settle, so the first band counts are taken at a low current. Hold reset longer or raise settle where that matters. A write to CONTROL always restarts the sequence from START (or RESET when enable is clear) and clears the FAIL cause, the trim-done flag and the band measurements.
 
 In RESET and START the outputs follow the override registers (dac, band and trim from CODE and TRIM, ratio from RATIO), so a transistor deck that writes them sees the right codes before rst falls.
 
@@ -96,7 +96,7 @@ A one-sided early error, as after a supply step, then drains in about 35 windows
 | Loss by overrun | 4 overruns in the last 32 windows | as above |
 | Hop | dac above 921 (faster band) or below 102 (slower band) for 32 windows | one band toward the target, see below |
 
-A hop goes only into a band whose counts were measured. The new code is interpolated in that band so that the ring runs 1.6 % faster than it runs now, which holds the target whatever the bank has drifted since it was measured. The new band and code are set together on a mid-window edge, and ACQUIRE then steps by 4 until the first sign change and hands over in gear 1. A hop into a band that was not measured runs the band search instead.
+A hop goes only into a band whose counts were measured. The new code is interpolated in that band so that the ring runs 1.6 % faster than it runs now, which holds the target whatever the bank has drifted since it was measured. The new band and code are set together on a mid-window edge, and ACQUIRE then steps by 4 until the first sign change and hands over in gear 1. A hop into a band that was not measured runs the band search instead. A band found at one end of the supply and temperature range does not hold the target at the other end. A drift past the measured neighbour bands runs a new band search, and out is not locked while it runs.
 
 A second hop or rail exit before lock is reached again enters FAIL with cause 3.
 
