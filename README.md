@@ -41,7 +41,7 @@ The figures below come from the schematic (no layout is drawn yet). Every row co
 | jitter | model.rj_ps | 3.73 ps | 4.56 ps | 3.39 ps | at most 12 (stretch 10) |
 | relock | model.relock_us | 1.08 µs | 1.14 µs | 1.10 µs | at most 2 |
 | relock_up (project) | model.relock_up_us | 1.26 µs | 1.46 µs | 1.22 µs | at most 2 |
-| relock_start (project) | model.relock_start_us | 1.08 µs | | | at most 2 |
+| relock_start (project) | model.relock_start_us | 1.08 µs | 1.14 µs | 1.16 µs | at most 2 |
 | deck_threshold (project) | model.threshold_ps | -7.96 ps | -10.77 ps | -10.07 ps | at most -6 |
 | flag_margin (project) | model.flag_margin_ps | 269.5 ps | 128.1 ps | 345.5 ps | at least 20 |
 | deck_match (project) | model.deck_offset_ps | -0.62 ps | -0.90 ps | -0.18 ps | -2 to 2 |
