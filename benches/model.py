@@ -88,8 +88,9 @@ PROBE_WINDOWS = 5
 CARRY_WINDOWS = 3
 RELOCK_SEEDS = 20
 # A search run outside the tuned bands guesses its frequency from the rough mid-code period of every
-# band, and code 102 runs about 10 % slower than mid code, so the guess is set well below it
-SEARCH_GUESS = 0.6
+# band. At the codes that the search reads the whole deck ran 0.97 to 1.39 times that frequency over
+# the three corners, so the guess lies 15 % below it
+SEARCH_GUESS = 0.85
 # Windows within which an upward relock must hold lock, or counts as not relocked
 UPWARD_LIMIT = 1000
 
