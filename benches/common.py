@@ -820,7 +820,7 @@ def check_gate_steps(restarts, first=FIRST_RESTART_EDGE, period=windows.WINDOW):
 
 
 def whole_deck(environment, title, band, trim, schedule, stop, freerun=False, probes=WHOLE_PROBES, name="whole",
-               reference=REFERENCE, ratio=20, until=None, step=None):
+               reference=REFERENCE, ratio=20, until=None, step=None, raw=False):
     """The whole transistor deck with the logic replaced by sources.
 
     schedule lists (time, code) changes of the DAC code, the first at 0.
@@ -831,7 +831,8 @@ def whole_deck(environment, title, band, trim, schedule, stop, freerun=False, pr
     the first time from not_before on that the ngspice condition holds, or
     at stop. step is the largest time step, STEPS_PER_CYCLE a ns unless given.
     With the standard reference and the ring not free, the deck steps
-    finely through each restart (gate_steps).
+    finely through each restart (gate_steps). With raw, every node and
+    current is saved and written to name.raw in binary instead of the probes.
     """
     gate = reference == REFERENCE and not freerun
     vdd = environment["vdd"]
@@ -906,11 +907,11 @@ def whole_deck(environment, title, band, trim, schedule, stop, freerun=False, pr
               "set wr_singlescale",
               "set wr_vecnames",
               "option numdgt=12",
-              f"save {' '.join(probes)}",
+              "save all" if raw else f"save {' '.join(probes)}",
               *ending_lines(until, stop),
               f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
               *resume_lines(until, stop),
-              f"wrdata {name}.txt {' '.join(probes)}",
+              *(["set filetype=binary", f"write {name}.raw"] if raw else [f"wrdata {name}.txt {' '.join(probes)}"]),
               "quit",
               ".endc",
               ".end",
