@@ -29,6 +29,9 @@ XMn3 y1 clk vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.
 XMp4 q y vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMn4 q y q1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMn5 q1 clk vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* x floats low while clk is high, and a falling d coupled it to -0.34 V at ss_hot through n1. About
+* 1 fF of inverted pfet gate on x halves that step.
+XMcx vdd x vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMn6 y loadb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends counter_flop_high
 
@@ -89,7 +92,11 @@ XMn2 m1 b m2 vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.
 XMn3 m2 c vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 .ends counter_nand3
 
-.subckt counter_nand4 a b c d y vdd vss
+* Terminal compare gate, NAND4 with a pfet capacitor on each stack node
+* Every input toggles within a window, so a stack node isolated at vss by its lower nfet turning off
+* was pulled to -0.35 V at ff_cold by the next falling gate. About 1.5 fF of inverted pfet gate on
+* each node, as much again as the node's own, keeps them within the 0.3 V below vss that the kit allows.
+.subckt counter_next a b c d y vdd vss
 XMp1 y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 XMp2 y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 XMp3 y c vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
@@ -98,7 +105,10 @@ XMn1 y a m1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.2
 XMn2 m1 b m2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMn3 m2 c m3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMn4 m3 d vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-.ends counter_nand4
+XMc1 vdd m1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMc2 vdd m2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMc3 vdd m3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends counter_next
 
 .subckt counter_nor2 a b y vdd vss
 XMp1 m1 a vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
@@ -177,9 +187,11 @@ xc2 cb2 c2 vdd vss counter_inv
 xc3 cb3 c3 vdd vss counter_inv
 
 * step to c + 1, or back to 1 after the terminal cycle
+* carry2b takes carry1 and c2 in two series nfets, c2 at vss: a three-nfet stack of c2, c1 and c0 had
+* its nodes pulled to -0.46 V at tt and -0.52 V at ff_cold as c1 and c0 fell with c2 low
 xcarry1b c1 c0 carry1b vdd vss counter_nand2
 xcarry1 carry1b carry1 vdd vss counter_inv
-xcarry2b c2 c1 c0 carry2b vdd vss counter_nand3
+xcarry2b carry1 c2 carry2b vdd vss counter_nand2
 xcarry2 carry2b carry2 vdd vss counter_inv
 xd0 c0 termb d0 vdd vss counter_nand2
 xs1 c1 cb0 cb1 c0 s1 vdd vss counter_aoi22
@@ -197,7 +209,7 @@ xe0 cb0 pb0 c0 ratio1 e0 vdd vss counter_aoi22
 xe1 d1 pb1 s1 ratio2 e1 vdd vss counter_aoi22
 xe2 d2 pb2 s2 ratio3 e2 vdd vss counter_aoi22
 xe3 d3 pb3 s3 ratio4 e3 vdd vss counter_aoi22
-xnextb e0 e1 e2 e3 nextb vdd vss counter_nand4
+xnextb e0 e1 e2 e3 nextb vdd vss counter_next
 xnext nextb term next vdd vss counter_nor2
 xfterm next clkd sethigh termb vdd vss counter_flop_high
 xterm termb term vdd vss counter_inv
@@ -206,8 +218,11 @@ xterm termb term vdd vss counter_inv
 xtc clk termb tc vdd vss counter_tc
 
 * swallow one extra clk period in the first prescaler cycle when ratio0 is high
-xfirst c1 c2 c3 first vdd vss counter_nor3
-xmcb ratio0 c0 first mcb vdd vss counter_nand3
+* The static ratio0 holds the nfet at vss and c3 the pfet at vdd, so the stack nodes float only beside
+* the inputs that switch: with c0's nfet at vss the mc gate's nodes fell to -0.36 V at ff_cold, and with
+* c1's pfet at vdd the first gate's rose to 2.0 V at tt
+xfirst c3 c2 c1 first vdd vss counter_nor3
+xmcb c0 first ratio0 mcb vdd vss counter_nand3
 xmc mcb mc vdd vss counter_inv
 
 * toggle count at every second terminal cycle

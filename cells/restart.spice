@@ -68,6 +68,19 @@ XMn1 y a m1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.2
 XMn2 m1 b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends restart_nand2
 
+* block gate, NAND3 of the blocks' complements, series nfets 3x the minimum
+* A NOR3's pfet stack node floated under rst, where phasefall and rst hold two of its pfets off, and
+* phasefall's edges lifted it to 2.06 V at tt; an nfet stack node pumped by the same edges stays
+* within the 0.3 V that the kit allows below vss
+.subckt restart_nand3 a b c y vdd vss
+XMp1 y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMp2 y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMp3 y c vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMn1 y a m1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMn2 m1 b m2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMn3 m2 c vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+.ends restart_nand3
+
 * start gate, NOR2 of ref and the static blocks, series pfets 3x the nfets
 * Two series pfets of 1.26 um pull up as the former three of 1.89 um did, with less stack capacitance
 .subckt restart_start a b y vdd vss
@@ -183,9 +196,11 @@ XMn1 y a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.
 .subckt restart_drive a b y vdd vss
 XMp1 y a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMp2 y b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
-* en falls through the two nfets when the retime flop sets
-XMn1 y a m1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMn2 m1 b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* en falls through the two nfets when the retime flop sets. The tcq nfet sits at vss: tcq floats high
+* while the ring waits, and with that nfet's drain on en, en's rise at the restart edge coupled into tcq
+* and lifted it to 2.34 V at tt and 2.47 V at ff_cold. With its drain on the stack node it stays at 1.98 V.
+XMn1 y b m1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMn2 m1 a vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 .ends restart_drive
 
 * Precharge replica of the detector, ready high once en has been low long enough for its precharge
@@ -234,8 +249,8 @@ xphasefall p refb phasefall vdd vss restart_flop
 * start is the restart request. It ends at the first g fall after a whole g high phase under it, so a
 * terminal count that comes while ref is still high is retimed. The blocks are static at the restart
 * edge, so they are gathered first and the edge passes one two-input gate.
-xblockb phasefall rst done blockb vdd vss restart_nor3
-xblock blockb block vdd vss restart_inv
+xphasefallb phasefall phasefallb vdd vss restart_inv
+xblock phasefallb doneb rstb block vdd vss restart_nand3
 xstart refb block start vdd vss restart_start
 xstartb start startb vdd vss restart_inv
 xstartd startb startd vdd vss restart_inv

@@ -251,3 +251,8 @@ Findings after the landings
      - high
      - Keep the bracketing band holding more neighbouring ratios.
      - ``relock_start``; ``ratio_step_after_start``
+   * - L2
+     - tcq rose to 2.47 V at ff_cold at each restart edge, coupled from en through restart_drive's nfet, and counter stack nodes fell to -0.52 V.
+     - medium
+     - tcq's nfet at vss; counter stacks reordered or given capacitance.
+     - ``node_high`` (pending); ``node_low``

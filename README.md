@@ -35,6 +35,8 @@ The figures below come from the schematic (no layout is drawn yet). Every row co
 | en_delay (project) | divider.en_delay_max_ps | 179.2 ps | 225.5 ps | 141.5 ps | at most 530 |
 | divider_startup (project) | startup.count_errors | 0 | 0 | 0 | 0 |
 | divider_reset_hold (project) | startup.reset_en_rises | 0 | 0 | 0 | 0 |
+| node_high (project) | nodes.high_v | 2.075 V (missed) | 1.895 V | 2.174 V (missed) | at most 1.95 |
+| node_low (project) | nodes.low_v | -0.271 V | -0.268 V | -0.279 V | at least -0.3 |
 | detector_threshold (project) | detector.threshold_ps | -10.99 ps | -12.58 ps | -12.44 ps | -15 to -3 |
 | detector_trim_step (project) | detector.trim_step_max_ps | 3.535 ps | 3.965 ps | 3.06 ps | at most 4 |
 | detector_decision (project) | detector.decision_ps | 507 ps | 699 ps | 380 ps | at most 2000 |
@@ -49,6 +51,8 @@ The figures below come from the schematic (no layout is drawn yet). Every row co
 The band order bench runs every band at code 512 in one ngspice run, and the planted band-order fault is aimed at its row, which it misses with 0.647 at tt and 0 at ss_hot (`signoff sim` of the bench on a patched copy of commit 1fdd671, schematic). At ss_hot band 2 runs only 0.2 % slower than band 1 (`doc/notes/band-order-bench.md`).
 
 The divider bench releases rst on a reference edge and counts every window from the first, with the ring in band 0 at code 960, where it runs at 1.77 GHz at tt and 2.38 GHz at ff_cold. The counter registers its terminal flag one cycle ahead (`doc/notes/divider-terminal-count-setup.md`). The restart request ends at the first g fall after a whole g high phase under it, so a terminal count that comes while ref is still high is retimed and M = 10 holds 10 cycles at every corner (design review item F4). A request that finds the ring still running, because the window before it overran, reloads the counter one prescaler cycle short and presets the prescaler, so an in-flight terminal count is cleared at its source and the window after an overrun halts (`doc/notes/restart-counter-reload.md`). en_delay is the longest time from the restart edge to en rising.
+
+The nodes bench saves every node of the IP in the whole deck, through the release of rst and five restart windows at band 7 and code 321, and with the fastest ring (band 0, code 1023) free-running, and judges the highest and lowest against the operating voltages of the kit's 1.8 V devices (VGS and VDS up to 1.95 V, and no junction forward-biased past 0.3 V). The retime flop's output (tcq) floats high while the ring waits, and the en driver's tcq nfet now sits at vss, because with its drain on en the restart edge coupled tcq up to 2.47 V at ff_cold. The counter's stack nodes stay within 0.3 V of vss, where they fell to -0.52 V. The pfet stack nodes of the TSPC flops and of the NOR gates still rise up to 0.28 V above the supply, so node_high is missed at tt and ff_cold, where the 1.89 V supply leaves 60 mV and 130 of the 400 nodes pass 1.95 V (`doc/notes/node-voltage-range.md`, `node_high` in `signoff/pending`). The node rows come from `signoff sim signoff/pll.toml nodes` at each corner on the cells of this change.
 
 The detector bench replays r as the ring gives it at the loop's band and code, drives en through the restart cell's start, hold and driver gates with the ring and the flag's replica on en, and holds en low for 350 ps before its edge, as the terminal count does at lock (`doc/notes/detector-bench-en-driver.md`). The detector's clock falls fast and its tail is precharged, so its threshold moves by only 0.1 to 0.3 ps between 350 and 700 ps of en low, where it moved by 10 ps at ss_hot before (`doc/notes/detector-precharge-en-low.md`). The clock buffer's first nfet (0.85 µm) and lighter always-on data units put the three corners within 2 ps of each other, where ff_cold lay 6 ps further on the waiting side and missed the project's window before (`doc/notes/detector-corner-spread.md`).
 
@@ -115,6 +119,7 @@ Device sizes are set from the gm/ID and delay tables that `make tables` builds f
 | bands | ring, dac, iref | Smallest frequency ratio of a band to the band above it at code 512, every band in one run, bands where the ring stopped |
 | divider | ring, dac, iref, restart, prescaler, counter | Cycles per window for M = 10 to 20 from the first window after rst, retime margin, restart edge to en rise |
 | startup | as divider | Cycles per window after rst from adverse initial states, en rises under rst |
+| nodes | every block, with `cells/pll.spice` | Highest and lowest voltage of every node of the IP through the release of rst, restart windows and the fastest ring free-running, nodes beyond 1.95 V and -0.3 V |
 | detector | detector, ring, dac, iref, restart | Decision threshold with en from the restart cell's hold gate and en driver and the ring gate on en, trim range and step, decision delay |
 | model | every block | The model's parameters from block runs at its corner, relock time down and up and after the logic's own band search, random jitter estimate, the whole deck's detector threshold and the overrun flag's margin over it |
 | loop | every block, with `cells/pll.spice` and the logic | The model bench's runs, then the whole transistor deck from two presets: lock error, output frequency, retime margin, restart spur, power, updates to recover and their agreement with the model |

@@ -42,7 +42,7 @@ The same decks at ss_hot (band 4, 1.71 V, 125 °C, the ring's period 1.00 to 1.0
 ## Failures on the way
 
 1. The first version took the case from the detector replica's halted. A window that ended 302 ps after the restart edge's source dropped en for 142 ps, halted rose 200 ps after en had come back up, and the reload pulsed for 100 ps in between. The partly loaded counter then lost a window (39 g cycles between en falls, code 280).
-2. The second version took tcq on start. The start gate then had four series pfets (rst, done, phasefall and refb), and start rose in 362 ps (10 to 90 %) against 222 ps before, so en came 65 ps later after ref, and a terminal count retimed up to 54 ps after start escaped the mask and read as a halt. The windows then carried their lateness again (code 280). The static blocks are now gathered by a NOR3 ahead of a two-input start gate, and the case is taken at refi.
+2. The second version took tcq on start. The start gate then had four series pfets (rst, done, phasefall and refb), and start rose in 362 ps (10 to 90 %) against 222 ps before, so en came 65 ps later after ref, and a terminal count retimed up to 54 ps after start escaped the mask and read as a halt. The windows then carried their lateness again (code 280). The static blocks are now gathered by one gate (a NAND3 of their complements) ahead of a two-input start gate, and the case is taken at refi.
 3. With tcq rising together with refi, the flop settled about 500 ps late. The reload ran for 230 ps and took, but running had fallen by the time overrun was read, so the shortened window would have read early. The reload now latches once set, and the overrun flag reads a latch that holds the reload until the mid-window edge.
 4. The release first came 358 ps after the g fall at tt, 140 ps before the next g rise, because g's starved fall is slow and the release passed five minimum gates. A p-skewed g inverter, a wider set pair in the done latch, a wide doneb pfet in the reload gate, a reload driver, and reload presets of its own in the prescaler stages brought it to 245 ps.
 
