@@ -51,6 +51,10 @@ The cells of this change (`signoff sim signoff/pll.toml nodes` at each corner, s
 
 tcq now peaks at 1.98 V at ff_cold, with the rest of the restart cell's outputs, and node_low is met at every corner. node_high is met at ss_hot and missed at tt and ff_cold. At tt the nodes above 1.95 V are the pfet stack nodes listed above (the TSPC flops' x1, the tc gate, the NOR gates of the counter and the restart cell), 0.05 to 0.13 V over. At ff_cold the supply is 1.89 V, 60 mV below the level, and a gate output that its input's edge couples above the supply passes it as well. The 130 nodes there include outputs such as the counter's cb2 and the restart cell's phasefall, and the trim inputs, which the trim switches' gates lift to 2.01 V through the bench's 1 kΩ source. node_high stays in `signoff/pending`.
 
+## Other rows
+
+The en driver's order moves the restart spur, which is a listed miss. The loop bench (`signoff sim`, schematic) read -26.00, -24.21 and -24.65 dBc at tt, ss_hot and ff_cold on these cells against -26.20, -23.87 and -25.02 dBc before, so ff_cold now misses -25 dBc by 0.35 dB and ss_hot comes 0.34 dB closer. With the tcq nfet back at the output and every other change kept, ff_cold read -25.01 dBc, and with the tcq nfet widened to 4.5 µm at vss it read -24.65 dBc. The held lock's error at ff_cold went from 13.7 to 16.5 ps. Every other row held at every corner in the block and model benches (divider, start-up, detector, model).
+
 ## Attempts on node_high
 
 1. The TSPC flops' first stage with its clock pfet at vdd and its d pfet at x, in the restart cell and the counter, with rst at the top of the block NOR3 and gb at the bottom of the low gate (tt). The x1 nodes did not come down (xcounter.xf1.x1 2.003 to 2.091 V, xf0.x1 2.028 to 2.066 V), because the clock's rise now lifts x1 while the d pfet isolates it, and the block gate's m2 rose to 2.133 V and the low gate's m1 from 1.995 to 2.037 V. Not taken.
