@@ -17,7 +17,7 @@ iref ──► dac ───────────ictl────────
 
 ## Results
 
-The figures below come from the schematic (no layout is drawn yet). Every row comes from `.ci/run` on a clean clone of commit 661e90a (8 cores, ../shared beside it, empty HOME, nothing else running), except where the text names another run. Each row is named as `signoff` names it, and its limit is the specification's or, for the rows marked *project*, the project's own.
+The figures below come from the schematic (no layout is drawn yet). Every row comes from `.ci/run` on a clean clone of commit 8f1b423 (8 cores, ../shared beside it, empty HOME, nothing else running), except where the text names another run. Each row is named as `signoff` names it, and its limit is the specification's or, for the rows marked *project*, the project's own.
 
 | Row | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|---|
@@ -31,53 +31,53 @@ The figures below come from the schematic (no layout is drawn yet). Every row co
 | ring_runs (project) | ring.stopped_points | 0 | 0 | 0 | 0 |
 | band_order (project) | bands.band_ratio_min | 1.0250 | 1.0021 | 1.0235 | at least 1 |
 | divider_count (project) | divider.count_errors | 0 | 0 | 0 | 0 |
-| divider_retime (project) | divider.retime_min_ps | 150.1 ps | 178.2 ps | 115.1 ps | at least 50 |
-| en_delay (project) | divider.en_delay_max_ps | 179.2 ps | 225.5 ps | 141.5 ps | at most 530 |
+| divider_retime (project) | divider.retime_min_ps | 140.5 ps | 164.0 ps | 107.7 ps | at least 50 |
+| en_delay (project) | divider.en_delay_max_ps | 188.6 ps | 239.7 ps | 148.5 ps | at most 530 |
 | divider_startup (project) | startup.count_errors | 0 | 0 | 0 | 0 |
 | divider_reset_hold (project) | startup.reset_en_rises | 0 | 0 | 0 | 0 |
 | node_high (project) | nodes.high_v | 2.075 V (missed) | 1.895 V | 2.174 V (missed) | at most 1.95 |
 | node_low (project) | nodes.low_v | -0.271 V | -0.268 V | -0.279 V | at least -0.3 |
-| detector_threshold (project) | detector.threshold_ps | -10.99 ps | -12.58 ps | -12.44 ps | -15 to -3 |
-| detector_trim_step (project) | detector.trim_step_max_ps | 3.535 ps | 3.965 ps | 3.06 ps | at most 4 |
-| detector_decision (project) | detector.decision_ps | 507 ps | 699 ps | 380 ps | at most 2000 |
+| detector_threshold (project) | detector.threshold_ps | -11.34 ps | -13.29 ps | -12.82 ps | -15 to -3 |
+| detector_trim_step (project) | detector.trim_step_max_ps | 3.54 ps | 3.97 ps | 3.05 ps | at most 4 |
+| detector_decision (project) | detector.decision_ps | 515 ps | 704 ps | 389 ps | at most 2000 |
 | jitter | model.rj_ps | 3.73 ps | 4.56 ps | 3.39 ps | at most 12 (stretch 10) |
-| relock | model.relock_us | 1.08 µs | 1.14 µs | 1.10 µs | at most 2 |
-| relock_up (project) | model.relock_up_us | 1.26 µs | 1.46 µs | 1.22 µs | at most 2 |
-| relock_start (project) | model.relock_start_us | 1.08 µs | 1.14 µs | 1.16 µs | at most 2 |
-| deck_threshold (project) | model.threshold_ps | -7.96 ps | -10.77 ps | -10.07 ps | at most -6 |
-| flag_margin (project) | model.flag_margin_ps | 269.5 ps | 128.1 ps | 345.5 ps | at least 20 |
-| deck_match (project) | model.deck_offset_ps | -0.62 ps | -0.90 ps | -0.18 ps | -2 to 2 |
+| relock | model.relock_us | 1.14 µs | 1.14 µs | 1.10 µs | at most 2 |
+| relock_up (project) | model.relock_up_us | 1.26 µs | 1.28 µs | 1.22 µs | at most 2 |
+| relock_start (project) | model.relock_start_us | 1.14 µs | 1.14 µs | 1.16 µs | at most 2 |
+| deck_threshold (project) | model.threshold_ps | -9.34 ps | -13.45 ps | -12.80 ps | at most -6 |
+| flag_margin (project) | model.flag_margin_ps | 238.1 ps | 133.4 ps | 326.0 ps | at least 20 |
+| deck_match (project) | model.deck_offset_ps | -0.94 ps | -0.64 ps | -0.32 ps | -2 to 2 |
 
 The band order bench runs every band at code 512 in one ngspice run, and the planted band-order fault is aimed at its row, which it misses with 0.647 at tt and 0 at ss_hot (`signoff sim` of the bench on a patched copy of commit 1fdd671, schematic). At ss_hot band 2 runs only 0.2 % slower than band 1 (`doc/notes/band-order-bench.md`).
 
 The divider bench releases rst on a reference edge and counts every window from the first, with the ring in band 0 at code 960, where it runs at 1.77 GHz at tt and 2.38 GHz at ff_cold. The counter registers its terminal flag one cycle ahead (`doc/notes/divider-terminal-count-setup.md`). The restart request ends at the first g fall after a whole g high phase under it, so a terminal count that comes while ref is still high is retimed and M = 10 holds 10 cycles at every corner (design review item F4). A request that finds the ring still running, because the window before it overran, reloads the counter one prescaler cycle short and presets the prescaler, so an in-flight terminal count is cleared at its source and the window after an overrun halts (`doc/notes/restart-counter-reload.md`). en_delay is the longest time from the restart edge to en rising.
 
-The nodes bench saves every node of the IP in the whole deck, through the release of rst and five restart windows at band 7 and code 321, and with the fastest ring (band 0, code 1023) free-running, and judges the highest and lowest against the operating voltages of the kit's 1.8 V devices (VGS and VDS up to 1.95 V, and no junction forward-biased past 0.3 V). The retime flop's output (tcq) floats high while the ring waits, and the en driver's tcq nfet now sits at vss, because with its drain on en the restart edge coupled tcq up to 2.47 V at ff_cold. The counter's stack nodes stay within 0.3 V of vss, where they fell to -0.52 V. The pfet stack nodes of the TSPC flops and of the NOR gates still rise up to 0.28 V above the supply, so node_high is missed at tt and ff_cold, where the 1.89 V supply leaves 60 mV and 130 of the 400 nodes pass 1.95 V (`doc/notes/node-voltage-range.md`, `node_high` in `signoff/pending`). The node rows come from `signoff sim signoff/pll.toml nodes` at each corner on the cells of this change.
+The nodes bench saves every node of the IP in the whole deck, through the release of rst and five restart windows at band 7 and code 321, and with the fastest ring (band 0, code 1023) free-running, and judges the highest and lowest against the operating voltages of the kit's 1.8 V devices (VGS and VDS up to 1.95 V, and no junction forward-biased past 0.3 V). The retime flop's output (tcq) floats high while the ring waits, and the en driver's tcq nfet now sits at vss, because with its drain on en the restart edge coupled tcq up to 2.47 V at ff_cold. The counter's stack nodes stay within 0.3 V of vss, where they fell to -0.52 V. The pfet stack nodes of the TSPC flops and of the NOR gates still rise up to 0.28 V above the supply, so node_high is missed at tt and ff_cold, where the 1.89 V supply leaves 60 mV and 130 of the 400 nodes pass 1.95 V (`doc/notes/node-voltage-range.md`, `node_high` in `signoff/pending`).
 
 The detector bench replays r as the ring gives it at the loop's band and code, drives en through the restart cell's start, hold and driver gates with the ring and the flag's replica on en, and holds en low for 350 ps before its edge, as the terminal count does at lock (`doc/notes/detector-bench-en-driver.md`). The detector's clock falls fast and its tail is precharged, so its threshold moves by only 0.1 to 0.3 ps between 350 and 700 ps of en low, where it moved by 10 ps at ss_hot before (`doc/notes/detector-precharge-en-low.md`). The clock buffer's first nfet (0.85 µm) and lighter always-on data units put the three corners within 2 ps of each other, where ff_cold lay 6 ps further on the waiting side and missed the project's window before (`doc/notes/detector-corner-spread.md`).
 
-Jitter and relock come from the model (`benches/model.py`), whose parameters are simulated by the same bench at its corner: the ring's tuning in the whole transistor deck, the detector and overrun thresholds and the carry c(x) from a staircase of held codes in the whole deck, and the window-end jitter from the impulse sensitivity of the ring's nodes and the device noise at 32 bias points across the cycle. Random jitter is therefore an estimate from simulated sensitivities and device noise, not a noisy transient (`doc/notes/jitter-estimate.md`, `doc/plots/phase_noise.png`, drawn from the ring with floating band plates). The staircase holds each code for a whole window, drops the first two windows after the ring's launch (design review item F10, `doc/notes/held-plant.md`), and steps one code a window near the detector's threshold. A window whose code crosses a coarse carry of the DAC is kicked by the fine switches' gate charge, so the plant leaves such windows out of c(x) and adds the kick that the probe run reads. Every whole deck steps finely through the restart gate (breakpoints every 4 ps from 0.2 to 0.66 ns after each restart's reference edge), because at 50 steps a cycle the detector's decision did not follow the deck's own restart error (`doc/notes/whole-deck-gate-step.md`). The whole deck's detector then flips with the ring waiting 8.0, 10.8 and 10.1 ps at the gate at tt, ss_hot and ff_cold (trim code 16, the midpoint between the stairs that read early and late, which lie 4 to 6 ps apart), within 3.0, 1.8 and 2.4 ps of the detector bench, and the overrun flag sets 270, 128 and 346 ps beyond that (deck_threshold and flag_margin, with the plant decks stepped as the loop deck). The flag now sets where the restart reloads the counter, that is where the window's terminal count is retimed after the restart edge, sooner than where the detector's precharge ran short (342, 220 and 393 ps before). At the slow cold crossing (ss, 1.71 V, -40 °C, high R and C) a held staircase of the cells of commit 2e5da83, with the fine steps, reads early down to -17.0 ps and late from -4.9 ps, and the flag sets at least 186 ps beyond the threshold (run outside signoff with the model bench's deck functions). `make flag-crossing` runs the bench's own staircase there, whose probe misplaces the held lock (`doc/notes/restart-en-edge.md`).
+Jitter and relock come from the model (`benches/model.py`), whose parameters are simulated by the same bench at its corner: the ring's tuning in the whole transistor deck, the detector and overrun thresholds and the carry c(x) from a staircase of held codes in the whole deck, and the window-end jitter from the impulse sensitivity of the ring's nodes and the device noise at 32 bias points across the cycle. Random jitter is therefore an estimate from simulated sensitivities and device noise, not a noisy transient (`doc/notes/jitter-estimate.md`, `doc/plots/phase_noise.png`, drawn from the ring with floating band plates). The staircase holds each code for a whole window, drops the first two windows after the ring's launch (design review item F10, `doc/notes/held-plant.md`), and steps one code a window near the detector's threshold. A window whose code crosses a coarse carry of the DAC is kicked by the fine switches' gate charge, so the plant leaves such windows out of c(x) and adds the kick that the probe run reads. Every whole deck steps finely through the restart gate (breakpoints every 4 ps from 0.2 to 0.66 ns after each restart's reference edge), because at 50 steps a cycle the detector's decision did not follow the deck's own restart error (`doc/notes/whole-deck-gate-step.md`). The whole deck's detector then flips with the ring waiting 9.3, 13.4 and 12.8 ps at the gate at tt, ss_hot and ff_cold (trim code 16, the midpoint between the stairs that read early and late, which lie 4 to 6 ps apart), within 2.0, 0.2 and 0.0 ps of the detector bench, and the overrun flag sets 238, 133 and 326 ps beyond that (deck_threshold and flag_margin, with the plant decks stepped as the loop deck). The flag now sets where the restart reloads the counter, that is where the window's terminal count is retimed after the restart edge, sooner than where the detector's precharge ran short (342, 220 and 393 ps before). At the slow cold crossing (ss, 1.71 V, -40 °C, high R and C) a held staircase of the cells of commit 2e5da83, with the fine steps, reads early down to -17.0 ps and late from -4.9 ps, and the flag sets at least 186 ps beyond the threshold (run outside signoff with the model bench's deck functions). `make flag-crossing` runs the bench's own staircase there, whose probe misplaces the held lock (`doc/notes/restart-en-edge.md`).
 
 A window's length also depends on the halt before it. With the code held and restart edges delayed, the first cycle after a halt grows by up to 33 ps at tt and 65 ps at ss_hot, and every window's first cycle runs 20 ps (tt) and 37 ps (ss_hot) longer than the others (`make halt`, schematic, cells of commit 24d754c, `doc/notes/ring-halt-memory.md`). The model carries the effect through c(x), which is read end to end from the held windows.
 
 The relock row steps the ratio in the measured band that holds both 1000 and 950 MHz nearest its middle. relock_start (project) runs the same step in the band that the logic's own search keeps after a normal start-up, which the model bench finds by running that search on the ring free-running in the whole deck. The search keeps the bracketing band that also holds the neighbouring ratios, so at tt it keeps band 8, where it kept band 7 before and the step ran the whole search again (119.68 µs, `doc/notes/logic-ratio-step-band-edge.md`). The upward relock (950 to 1000 MHz in one band, the ring starting 5 % slow) is a project row beside the relock down (relock_up). Before the counter reload a ring slower than the reference never halted, its lateness added up window after window and the relock took 2.90, 2.70 and 2.66 µs (`doc/notes/upward-relock.md`). Now the window after every overrun halts, the logic counts an overrun and the window after it as late, and the model's plant carries the same reload. In TRACK the logic doubles its step on early runs longer than 8, up to 16 codes, and at the first late decision steps back by its last two steps, because a decision comes a window and a half after the code it reads (`doc/notes/track-gear.md`, `doc/logic.md`). A one-sided early error of 400 ps then clears in about 35 windows in the model, not the ten aimed at (`track-gear` in `signoff/pending`), because a gear that rises sooner is set off by the lock's own early runs at the trimmed threshold. On transistors `make supply` steps the IP's supply by -50 and +50 mV at lock at tt (`doc/notes/supply-steps.md`). At -50 mV the ring halts again at the second window after the step and lock is held again 57 windows (1.14 µs) after it, and at +50 mV nothing overruns and lock is never lost.
 
-The transistor loop (loop bench, every block as transistors with the whole pll_ctrl in d_cosim, 50 steps a cycle with the fine steps through the gate) finds the held lock with the model bench's probe run of the whole deck (code 309 in band 7 at tt, 112 in band 4 at ss_hot, 434 in band 12 at ff_cold), then tracks from presets 14 codes (60 ps) early and late of it, while a held staircase beside the two starts reads the plant for the model. The lock figures come from the 16 held windows of the early start:
+The transistor loop (loop bench, every block as transistors with the whole pll_ctrl in d_cosim, 50 steps a cycle with the fine steps through the gate) finds the held lock with the model bench's probe run of the whole deck (code 310 in band 7 at tt, 112 in band 4 at ss_hot, 435 in band 12 at ff_cold), then tracks from presets 14 codes (60 ps) early and late of it, while a held staircase beside the two starts reads the plant for the model. The lock figures come from the 16 held windows of the early start:
 
 | Row | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|---|
-| lock_typical, lock_corners | loop.lock_error_ps | 12.2 ps | 16.6 ps | 13.6 ps | at most 30 |
-| frequency_typical, frequency_corners | loop.f_out_mhz | 1000.00 MHz | 1000.02 MHz | 1000.01 MHz | 999 to 1001 |
-| retime_margin | loop.retime_margin_ps | 399 ps | 335 ps | 450 ps | at least 50 |
-| spur | loop.spur_dbc | -26.2 dBc | -23.9 dBc (missed) | -25.0 dBc | at most -25 (stretch -32) |
+| lock_typical, lock_corners | loop.lock_error_ps | 13.8 ps | 17.1 ps | 16.5 ps | at most 30 |
+| frequency_typical, frequency_corners | loop.f_out_mhz | 999.99 MHz | 999.98 MHz | 999.99 MHz | 999 to 1001 |
+| retime_margin | loop.retime_margin_ps | 391 ps | 322 ps | 444 ps | at least 50 |
+| spur | loop.spur_dbc | -26.0 dBc | -24.2 dBc (missed) | -24.6 dBc (missed) | at most -25 (stretch -32) |
 | power | loop.power_mw | 4.58 mW | | | at most 15 (tt) |
-| model_agreement | loop.agreement_pct | 20.0 % | 18.2 % | 10.0 % | at most 20 |
+| model_agreement | loop.agreement_pct | 20.0 % | 20.0 % | 10.0 % | at most 20 |
 
-Every held window holds 20 cycles. The model is compared with the transistors window by window from the same state, the deck's error and code after the launch window, and in the deck's own codes, because the plant holds the held windows' own length over the free-running tuning (`doc/notes/loop-agreement-late-start.md`). The transistors needed 8 and 15 updates from the early and late presets at tt against the model's 10 and 15, 9 and 11 at ss_hot against 11 and 11, and 9 and 15 at ff_cold against 10 and 15. The TRACK gear starts at the ninth early decision, so the early counts are short and one window is 10 to 12.5 % of them, and tt meets the row at exactly its limit. The probe, the staircase and the free-running tuning from which the model reads its plant now drive the code bits through the logic's output bridges, because any XSPICE instance makes ngspice take a third more time points throughout a run, and before this the loop deck's ring ran 0.4 to 0.5 ps a cycle faster than the staircase's at the same code (design review item F15, `doc/notes/plant-deck-stepping.md`). The model bench checks it at every corner with the loop deck holding the probe's code, whose windows 3 to 5 end within 1.1 ps of the probe's (deck_match).
+Every held window holds 20 cycles. The model is compared with the transistors window by window from the same state, the deck's error and code after the launch window, and in the deck's own codes, because the plant holds the held windows' own length over the free-running tuning (`doc/notes/loop-agreement-late-start.md`). The transistors needed 8 and 15 updates from the early and late presets at tt against the model's 10 and 15, 8 and 13 at ss_hot against 10 and 12, and 9 and 15 at ff_cold against 10 and 15. The TRACK gear starts at the ninth early decision, so the early counts are short and one window is 10 to 12.5 % of them, and tt and ss_hot meet the row at exactly its limit. The probe, the staircase and the free-running tuning from which the model reads its plant now drive the code bits through the logic's output bridges, because any XSPICE instance makes ngspice take a third more time points throughout a run, and before this the loop deck's ring ran 0.4 to 0.5 ps a cycle faster than the staircase's at the same code (design review item F15, `doc/notes/plant-deck-stepping.md`). The model bench checks it at every corner with the loop deck holding the probe's code, whose windows 3 to 5 end within 1.0 ps of the probe's (deck_match).
 
-The held windows of the early start all come early, -4.9 to -12.2 ps at tt, -3.7 to -16.6 ps at ss_hot and -7.6 to -13.6 ps at ff_cold, and the code dithers over 3, 5 and 3 codes (`doc/plots/lock_transient.png`), not by one or two codes, because each decision moves the code only at the next mid-window edge. Each window is relaunched by en, and the relaunch costs more output phase than the wait itself, so the output's phase steps at every restart and the spur misses its limit at ss_hot (-23.9 dBc) and meets it at ff_cold by 0.02 dB (design review items F7 and F11, `doc/notes/loop-spur-waiting-lock.md`). The restart gate's en pfet is 1 µm with a 7 µm off dummy, which cut a relaunch's cost at 12 ps early from 63.3 to 49.0 ps in held staircases at tt.
+The held windows of the early start all come early, -3.1 to -13.8 ps at tt, -2.6 to -17.1 ps at ss_hot and -6.2 to -16.5 ps at ff_cold, and the code dithers over 4, 5 and 4 codes (`doc/plots/lock_transient.png`), not by one or two codes, because each decision moves the code only at the next mid-window edge. Each window is relaunched by en, and the relaunch costs more output phase than the wait itself, so the output's phase steps at every restart and the spur misses its limit at ss_hot (-24.2 dBc) and ff_cold (-24.6 dBc) (design review items F7 and F11, `doc/notes/loop-spur-waiting-lock.md`). With the en driver's tcq nfet at vss the spur moved by +0.2, -0.3 and +0.4 dB at tt, ss_hot and ff_cold, where ff_cold met the limit by 0.02 dB before (`doc/notes/node-voltage-range.md`). The restart gate's en pfet is 1 µm with a 7 µm off dummy, which cut a relaunch's cost at 12 ps early from 63.3 to 49.0 ps in held staircases at tt.
 
-`.ci/run` on a clean clone of commit 661e90a exited 0 with SIGNOFF OPEN, 32 of 40 spec items and 2 of 2 faults passed and 636 tests passed, in 1211 s and 147.7 CPU-minutes (8776 s user and 85 s system under `/usr/bin/time`), within the 40 minutes and the 200 CPU-minutes. A run of commit 166a014, which changes only comments and notes, gave every figure the same in 1305 s and 158.4 CPU-minutes. The loop and model benches took together 31.6, 25.9 and 35.9 CPU-minutes at tt, ss_hot and ff_cold, the detector 4.6 to 4.8, the ring 4.0 to 4.5, the divider 3.9 to 4.3, the start-up 2.3 to 2.8 and the band order bench 0.6. A deck that both the loop and the model bench run at a corner (the ring's sweeps and free-running tuning, the probe and the staircase) is simulated once in a signoff run and copied into the other bench's folder, keyed by the deck's text and the contents of the header and cells it includes (`benches/common.py`, `tests/test_shared_runs.py`). This machine ran the ring, divider and start-up benches about 1.35 times faster than the machine of the CI run of commit f9316f7, so at that pace the run would take about 200 CPU-minutes, at the budget, and the loop bench alone at tt (`signoff sim`) still takes 1.14 times the CPU of commit 4aa586f's side by side, not the 0.6 times aimed at, because the plant's decks now step as the loop deck does (`ci-budget` in `signoff/pending`, `doc/notes/ci-run-time.md`). The staircase's late stairs are two codes apart past the first 52.8 ps below the lock, the late start ends 25 ns after its first early decision, and a staircase that meets no overrun within its 33 windows prints the flag's margin as a lower bound with flag_beyond = 1 instead of stopping the bench (`doc/notes/staircase-flag-bound.md`).
+`.ci/run` on a clean clone of commit 8f1b423 exited 0 with SIGNOFF OPEN, 34 of 43 spec items and 2 of 2 faults passed and 678 tests passed, in 1738 s and 219.2 CPU-minutes (13062 s user and 89 s system under `/usr/bin/time`), within the 40 minutes but over the 200 CPU-minutes (`ci-budget` in `signoff/pending`). The loop and model benches took together 48.7, 41.9 and 55.5 CPU-minutes at tt, ss_hot and ff_cold, the divider 5.9 to 7.0, the detector 4.2 to 4.3, the ring 3.9 to 4.8, the nodes bench 2.6 to 3.8, the start-up 3.3 to 3.9 and the band order bench 0.5 to 0.6. Side by side on a quiet machine the cells of this run cost what the cells of commit 7b25d2a cost (the divider deck at tt 246.8 against 243.7 CPU-s, the model staircase at tt 407.5 against 401.4), so the cells do not account for the growth over the 147.7 CPU-minutes of commit 661e90a. In the CI run the same decks took 354 and 631 CPU-s, 1.4 and 1.6 times their quiet cost, and the nodes bench and the model bench's search runs were added since. A deck that both the loop and the model bench run at a corner (the ring's sweeps and free-running tuning, the probe and the staircase) is simulated once in a signoff run and copied into the other bench's folder, keyed by the deck's text and the contents of the header and cells it includes (`benches/common.py`, `tests/test_shared_runs.py`). The loop bench alone at tt (`signoff sim`) took 1.14 times the CPU of commit 4aa586f's side by side on the cells of commit 6691255, not the 0.6 times aimed at, because the plant's decks step as the loop deck does (`doc/notes/ci-run-time.md`). The staircase's late stairs are two codes apart past the first 52.8 ps below the lock, the late start ends 25 ns after its first early decision, and a staircase that meets no overrun within its 33 windows prints the flag's margin as a lower bound with flag_beyond = 1 instead of stopping the bench (`doc/notes/staircase-flag-bound.md`).
 
 The logic bench (`signoff sim signoff/pll.toml logic --corner tt`, Icarus and cocotb) closes the logic's loops around the model plant in 22 cases and counted 0 failed checks (logic.failures). Five cases fail and stay in as listed misses, counted apart as logic.listed_misses (12 checks). The band search keeps the bracketing band that also holds the neighbouring ratios, so that a ratio step of one relocks within the band (ratio_step_after_start), and on the typical plant it now keeps band 4 with 1 GHz near code 800. From there a 12 % slower ring needs a band that was not measured, so drift_hop searches again, and loss_at_rail_and_relock does not reach the rail within its run (`doc/notes/logic-ratio-step-band-edge.md`). loss_and_relock and loss_blanking no longer reach the run of 40 early decisions that they test, because the TRACK gear follows their faster ring, and loss_blanking_at_rail reaches that loss at a rail. track_gear reads 33.2 ps at its 36th window against 30 (`logic-listed-misses` in `signoff/pending`, `doc/logic.md`). The reset test counted 0 unknown outputs (logic.unknown_outputs). `doc/logic.md` gives the states, registers and status bits.
 

@@ -41,7 +41,7 @@ On the pfet side every stack node that a rising input isolates at vdd is lifted 
 
 ## Result
 
-The cells of this change (`signoff sim signoff/pll.toml nodes` at each corner, schematic, 400 nodes):
+The cells of commit 09baefe (CI run of commit 8f1b423, schematic, 400 nodes):
 
 | Corner | Highest node | Nodes above 1.95 V | Lowest node |
 |---|---|---|---|
@@ -53,7 +53,7 @@ tcq now peaks at 1.98 V at ff_cold, with the rest of the restart cell's outputs,
 
 ## Other rows
 
-The en driver's order moves the restart spur, which is a listed miss. The loop bench (`signoff sim`, schematic) read -26.00, -24.21 and -24.65 dBc at tt, ss_hot and ff_cold on these cells against -26.20, -23.87 and -25.02 dBc before, so ff_cold now misses -25 dBc by 0.35 dB and ss_hot comes 0.34 dB closer. With the tcq nfet back at the output and every other change kept, ff_cold read -25.01 dBc, and with the tcq nfet widened to 4.5 µm at vss it read -24.65 dBc. The held lock's error at ff_cold went from 13.7 to 16.5 ps. Every other row held at every corner in the block and model benches (divider, start-up, detector, model).
+The en driver's order moves the restart spur, which is a listed miss. The loop bench read -26.00, -24.21 and -24.64 dBc at tt, ss_hot and ff_cold on these cells (CI run of commit 8f1b423, schematic) against -26.20, -23.87 and -25.02 dBc in the CI run of commit 661e90a, so ff_cold now misses -25 dBc by 0.36 dB and ss_hot comes 0.34 dB closer. With the tcq nfet back at the output and every other change kept, ff_cold read -25.01 dBc, and with the tcq nfet widened to 4.5 µm at vss it read -24.65 dBc (`signoff sim` of the loop bench on copies of the cells). The held lock's error at ff_cold went from 13.6 to 16.5 ps. Every other row met before is met at every corner in the same CI run.
 
 ## Attempts on node_high
 
