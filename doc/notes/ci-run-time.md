@@ -261,3 +261,20 @@ The landed commit 6691255, which builds the window table on the decision table a
 ## Counter reload
 
 With the restart cell that reloads the counter and the logic's TRACK gear, `.ci/run` on a clean clone of commit 661e90a (8 cores, ../shared beside it, empty HOME, nothing else running) took 1211 s and 147.7 CPU-minutes (commit 166a014, comments and notes only: 1305 s and 158.4), the loop and model benches 31.6, 25.9 and 35.9 CPU-minutes together at tt, ss_hot and ff_cold. The loop bench alone was not run side by side with commit 4aa586f again, so its ratio stands at the 1.14 measured on commit 6691255's cells.
+
+## Nodes bench
+
+With the model bench's search runs and the nodes bench, `.ci/run` on a clean clone of commit 8f1b423 (8 cores, ../shared beside it, empty HOME, nothing else running) took 1738 s and 219.2 CPU-minutes, 213.2 of them in ngspice, and misses the 200 CPU-minutes:
+
+| Bench | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| loop | 39.5 | 32.8 | 44.2 |
+| model | 9.2 | 9.1 | 11.3 |
+| divider | 5.9 | 6.7 | 7.0 |
+| ring | 3.9 | 4.2 | 4.8 |
+| detector | 4.3 | 4.2 | 4.3 |
+| nodes | 3.4 | 2.6 | 3.8 |
+| startup | 3.3 | 3.3 | 3.9 |
+| bands | 0.5 | 0.5 | 0.6 |
+
+The figures are CPU-minutes of the ngspice runs. Two decks of that run, run again side by side on a quiet machine with the cells of 8f1b423 and of 7b25d2a, cost the same with both (the divider deck at tt 246.8 and 243.7 CPU-s, the model staircase at tt 407.5 and 401.4), so the cells do not account for the growth. In the CI run the same decks took 354 and 631 CPU-s, 1.4 and 1.6 times their quiet cost.
