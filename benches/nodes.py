@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 
 from benches import common  # noqa: E402
 from benches.common import BenchError  # noqa: E402
-from model import nodes, windows  # noqa: E402
+from model import measure, nodes, windows  # noqa: E402
 
 # Restart windows: the whole deck with the logic's codes held, rst released after the 12 ns
 # reference edge, five windows from the first restart at 32 ns, and the ring at the band and code
@@ -22,7 +22,7 @@ WINDOW_CODE = 321
 TRIM = 16
 RATIO = 20
 WINDOWS = 5
-WINDOW_STOP = common.FIRST_RESTART_EDGE + (WINDOWS + 1) * 20e-9 + 2e-9
+WINDOW_STOP = common.FIRST_RESTART_EDGE + (WINDOWS + 1) * windows.WINDOW + 2e-9
 
 # The fastest ring, free-running, so the prescaler and counter run at their highest rate
 FREERUN_BAND = 0
@@ -58,16 +58,15 @@ def run_one(environment, name, text):
     """Run one deck and return its node ranges, with the time beyond the limits of its worst nodes logged."""
     common.run(environment, name, text)
     path = environment["dir"] / f"{name}.raw"
-    vectors = nodes.read_raw(path)
+    vectors = measure.read_raw(path)
     ranges = nodes.node_ranges(vectors, in_ip)
     if name == "nodes_windows":
-        probes = {"time": vectors["time"], **{f"v({node})": vectors[node] for node in ("ref", "phase", "xpll.r")}}
-        common.check_gate_steps(windows.restart_edges(probes, environment["vdd"], tail=0)[0])
+        common.check_gate_steps(windows.restart_edges(vectors, environment["vdd"], tail=0)[0])
     t = vectors["time"]
     span = t[-1] - t[0]
     worst = sorted(ranges, key=lambda item: -max(item[2] - nodes.HIGH, nodes.LOW - item[1]))[:SHOWN]
     for node, low, high in worst:
-        beyond = nodes.time_beyond(t, vectors[node])
+        beyond = nodes.time_beyond(t, vectors[f"v({node})"])
         log(f"{environment['corner']} {name}: {node} from {low:.3f} to {high:.3f} V, "
             f"{beyond * 1e9:.2f} of {span * 1e9:.0f} ns beyond {nodes.LOW} to {nodes.HIGH} V")
     path.unlink()

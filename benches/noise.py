@@ -114,50 +114,6 @@ def with_elements(deck, lines):
     return deck.replace(marker, "\n" + "\n".join(lines) + marker)
 
 
-def read_raw(path):
-    """Vectors of a real binary ngspice raw file, by name."""
-    path = Path(path)
-    try:
-        data = path.read_bytes()
-    except OSError as error:
-        raise BenchError(f"cannot read {path}: {error}") from None
-    marker = b"Binary:\n"
-    at = data.find(marker)
-    if at < 0:
-        raise BenchError(f"{path.name} is not a binary raw file")
-    header = data[:at].decode(errors="replace").splitlines()
-    fields = {}
-    names = []
-    listing = False
-    for line in header:
-        if listing:
-            parts = line.split()
-            if len(parts) < 2 or not parts[0].isdigit() or int(parts[0]) != len(names):
-                raise BenchError(f"{path.name} has a garbled variable line '{line.strip()}'")
-            names.append(parts[1])
-        elif line.startswith("Variables:"):
-            listing = True
-        elif ":" in line:
-            key, value = line.split(":", 1)
-            fields[key.strip()] = value.strip()
-    try:
-        count = int(fields["No. Variables"])
-        points = int(fields["No. Points"])
-    except (KeyError, ValueError):
-        raise BenchError(f"{path.name} lacks its variable or point count") from None
-    if "complex" in fields.get("Flags", ""):
-        raise BenchError(f"{path.name} holds complex data")
-    if len(names) != count:
-        raise BenchError(f"{path.name} lists {len(names)} variables, its header says {count}")
-    values = np.frombuffer(data[at + len(marker):], dtype="<f8")
-    if values.size != count * points:
-        raise BenchError(f"{path.name} holds {values.size} values, {count * points} expected")
-    values = values.reshape(points, count)
-    if not np.all(np.isfinite(values)):
-        raise BenchError(f"{path.name} holds a value that is not finite")
-    return {name: values[:, index] for index, name in enumerate(names)}
-
-
 def device_noise(vectors):
     """Frequencies and each device's total and flicker noise densities (A²/Hz) from a noise1 plot.
 
@@ -516,7 +472,7 @@ def ring_rates(environment, isfs, points):
         h_grid = noise.periodic(phase, h, grid)
         thermal, flicker = {}, {}
         for point in range(points):
-            vectors = read_raw(environment["dir"] / f"noise_{node}_{point}.raw")
+            vectors = measure.read_raw(environment["dir"] / f"noise_{node}_{point}.raw")
             f, totals, flickers = device_noise(vectors)
             if frequencies is None:
                 frequencies = f
@@ -546,7 +502,7 @@ def bias_rates(environment, sensitivity, resistors, temperature):
     transfers = {}
     frequencies = None
     for node in ("ictl", "nbias"):
-        vectors = read_raw(environment["dir"] / f"noise_{node}.raw")
+        vectors = measure.read_raw(environment["dir"] / f"noise_{node}.raw")
         f, totals, _ = device_noise(vectors)
         frequencies = f
         # referred to the current drawn at the node: divide by |H|² = (onoise/inoise)²
@@ -562,7 +518,7 @@ def bias_rates(environment, sensitivity, resistors, temperature):
                 continue
             rates[path] = rates.get(path, 0.0) + per[node] * total / gain
     for index, resistor in enumerate(resistors):
-        vectors = read_raw(environment["dir"] / f"noise_body{index}.raw")
+        vectors = measure.read_raw(environment["dir"] / f"noise_body{index}.raw")
         gain = (vectors["onoise_spectrum"] / vectors["inoise_spectrum"]) ** 2
         body = 4 * BOLTZMANN * (temperature + 273.15) / resistor["ohms"]
         rates[resistor["path"] + ".body"] = per["ictl"] * body * gain / transfers["ictl"]

@@ -73,6 +73,50 @@ def read_wrdata(path):
     return {name: data[:, column] for column, name in enumerate(names)}
 
 
+def read_raw(path):
+    """Vectors of a real binary ngspice raw file, by name."""
+    path = Path(path)
+    try:
+        data = path.read_bytes()
+    except OSError as error:
+        raise ValueError(f"cannot read {path}: {error}") from None
+    marker = b"Binary:\n"
+    at = data.find(marker)
+    if at < 0:
+        raise ValueError(f"{path.name} is not a binary raw file")
+    header = data[:at].decode(errors="replace").splitlines()
+    fields = {}
+    names = []
+    listing = False
+    for line in header:
+        if listing:
+            parts = line.split()
+            if len(parts) < 3 or not parts[0].isdigit() or int(parts[0]) != len(names):
+                raise ValueError(f"{path.name} has a garbled variable line '{line.strip()}'")
+            names.append(parts[1])
+        elif line.startswith("Variables:"):
+            listing = True
+        elif ":" in line:
+            key, value = line.split(":", 1)
+            fields[key.strip()] = value.strip()
+    try:
+        count = int(fields["No. Variables"])
+        points = int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise ValueError(f"{path.name} lacks its variable or point count") from None
+    if "complex" in fields.get("Flags", ""):
+        raise ValueError(f"{path.name} holds complex data")
+    if len(names) != count:
+        raise ValueError(f"{path.name} lists {len(names)} variables, its header says {count}")
+    values = np.frombuffer(data[at + len(marker):], dtype="<f8")
+    if values.size != count * points:
+        raise ValueError(f"{path.name} holds {values.size} values, {count * points} expected")
+    values = values.reshape(points, count)
+    if not np.all(np.isfinite(values)):
+        raise ValueError(f"{path.name} holds a value that is not finite")
+    return {name: values[:, index] for index, name in enumerate(names)}
+
+
 def crossings(t, v, level, edge):
     """Times at which v crosses level in the direction edge ('rise' or 'fall').
 

@@ -1,15 +1,90 @@
 """Measurement code tests"""
 
 import math
+import subprocess
 
 import numpy as np
 import pytest
 
-from model.measure import (average_power, held_frequency, crossings, cycles_per_window, dithers, frequency, read_wrdata,
-                           restart_errors, settled_index, spur_dbc, updates_to_turn, window_drift)
+from model.measure import (average_power, held_frequency, crossings, cycles_per_window, dithers, frequency, read_raw,
+                           read_wrdata, restart_errors, settled_index, spur_dbc, updates_to_turn, window_drift)
 
 NS = 1e-9
 PS = 1e-12
+
+
+# binary raw files
+
+def write_raw(path, names, rows, flags="real", count=None, points=None, binary=True):
+    header = ["Title: * test", "Date: today", "Plotname: Noise Spectral Density Curves", f"Flags: {flags}",
+              f"No. Variables: {len(names) if count is None else count}",
+              f"No. Points: {len(rows) if points is None else points}", "Variables:"]
+    header += [f"\t{index}\t{name}\tvoltage-density" for index, name in enumerate(names)]
+    data = "\n".join(header).encode() + b"\n"
+    if binary:
+        data += b"Binary:\n" + np.asarray(rows, dtype="<f8").tobytes()
+    path.write_bytes(data)
+    return path
+
+
+def test_read_raw_known(tmp_path):
+    path = write_raw(tmp_path / "a.raw", ["frequency", "onoise_spectrum"], [[1e3, 2e-12], [1e4, 1e-12]])
+    vectors = read_raw(path)
+    assert vectors["frequency"].tolist() == [1e3, 1e4]
+    assert vectors["onoise_spectrum"].tolist() == [2e-12, 1e-12]
+
+
+@pytest.mark.parametrize("case", ["no binary", "short", "count", "complex", "nan"])
+def test_read_raw_garbled(tmp_path, case):
+    names, rows = ["frequency", "onoise_spectrum"], [[1e3, 2e-12], [1e4, 1e-12]]
+    arguments = {"no binary": {"binary": False}, "short": {"points": 3}, "count": {"count": 3},
+                 "complex": {"flags": "complex"}, "nan": {}}[case]
+    if case == "nan":
+        rows = [[1e3, float("nan")], [1e4, 1e-12]]
+    path = write_raw(tmp_path / "a.raw", names, rows, **arguments)
+    with pytest.raises(ValueError):
+        read_raw(path)
+
+
+def test_read_raw_missing(tmp_path):
+    with pytest.raises(ValueError):
+        read_raw(tmp_path / "none.raw")
+
+
+def test_read_raw_garbled_variable_line(tmp_path):
+    path = tmp_path / "a.raw"
+    header = "Flags: real\nNo. Variables: 2\nNo. Points: 2\nVariables:\n\t0\ttime\ttime\n\t1 v(a)\nBinary:\n"
+    path.write_bytes(header.encode() + np.zeros(4).tobytes())
+    with pytest.raises(ValueError, match="garbled"):
+        read_raw(path)
+
+
+def test_read_raw_reads_ngspice_own_file(tmp_path):
+    # a 1 V step into 1 kOhm and 1 pF through a subcircuit: out ends near 1 - exp(-5), mid above it
+    deck = """* raw reader check
+.subckt rc in out
+r1 in mid 500
+r2 mid out 500
+c1 out 0 1p
+.ends rc
+vin in 0 pwl(0 0 10p 1)
+xpll in out rc
+.control
+save all
+tran 10p 5n
+set filetype=binary
+write check.raw
+quit
+.endc
+.end
+"""
+    (tmp_path / "check.cir").write_text(deck)
+    subprocess.run(["ngspice", "-b", "check.cir"], cwd=tmp_path, check=True, capture_output=True)
+    vectors = read_raw(tmp_path / "check.raw")
+    assert vectors["v(out)"][-1] == pytest.approx(1 - np.exp(-5), abs=0.01)
+    assert vectors["v(xpll.mid)"][-1] > vectors["v(out)"][-1]
+    assert vectors["v(in)"].max() == pytest.approx(1.0)
+    assert "i(vin)" in vectors
 
 
 def bessel(order, x, terms=20):

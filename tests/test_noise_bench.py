@@ -12,44 +12,6 @@ PS = 1e-12
 FC = 1e-15
 
 
-# binary raw files
-
-def write_raw(path, names, rows, flags="real", count=None, points=None, binary=True):
-    header = ["Title: * test", "Date: today", "Plotname: Noise Spectral Density Curves", f"Flags: {flags}",
-              f"No. Variables: {len(names) if count is None else count}",
-              f"No. Points: {len(rows) if points is None else points}", "Variables:"]
-    header += [f"\t{index}\t{name}\tvoltage-density" for index, name in enumerate(names)]
-    data = "\n".join(header).encode() + b"\n"
-    if binary:
-        data += b"Binary:\n" + np.asarray(rows, dtype="<f8").tobytes()
-    path.write_bytes(data)
-    return path
-
-
-def test_read_raw_known(tmp_path):
-    path = write_raw(tmp_path / "a.raw", ["frequency", "onoise_spectrum"], [[1e3, 2e-12], [1e4, 1e-12]])
-    vectors = bench.read_raw(path)
-    assert vectors["frequency"].tolist() == [1e3, 1e4]
-    assert vectors["onoise_spectrum"].tolist() == [2e-12, 1e-12]
-
-
-@pytest.mark.parametrize("case", ["no binary", "short", "count", "complex", "nan"])
-def test_read_raw_garbled(tmp_path, case):
-    names, rows = ["frequency", "onoise_spectrum"], [[1e3, 2e-12], [1e4, 1e-12]]
-    arguments = {"no binary": {"binary": False}, "short": {"points": 3}, "count": {"count": 3},
-                 "complex": {"flags": "complex"}, "nan": {}}[case]
-    if case == "nan":
-        rows = [[1e3, float("nan")], [1e4, 1e-12]]
-    path = write_raw(tmp_path / "a.raw", names, rows, **arguments)
-    with pytest.raises(BenchError):
-        bench.read_raw(path)
-
-
-def test_read_raw_missing(tmp_path):
-    with pytest.raises(BenchError):
-        bench.read_raw(tmp_path / "none.raw")
-
-
 # device noise
 
 def vectors(**extra):

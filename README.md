@@ -52,7 +52,7 @@ The band order bench runs every band at code 512 in one ngspice run, and the pla
 
 The divider bench releases rst on a reference edge and counts every window from the first, with the ring in band 0 at code 960, where it runs at 1.77 GHz at tt and 2.38 GHz at ff_cold. The counter registers its terminal flag one cycle ahead (`doc/notes/divider-terminal-count-setup.md`). The restart request ends at the first g fall after a whole g high phase under it, so a terminal count that comes while ref is still high is retimed and M = 10 holds 10 cycles at every corner (design review item F4). A request that finds the ring still running, because the window before it overran, reloads the counter one prescaler cycle short and presets the prescaler, so an in-flight terminal count is cleared at its source and the window after an overrun halts (`doc/notes/restart-counter-reload.md`). en_delay is the longest time from the restart edge to en rising.
 
-The nodes bench saves every node of the IP in the whole deck, through the release of rst and five restart windows at band 7 and code 321, and with the fastest ring (band 0, code 1023) free-running, and judges the highest and lowest against the operating voltages of the kit's 1.8 V devices (VGS and VDS up to 1.95 V, and no junction forward-biased past 0.3 V). The retime flop's output (tcq) floats high while the ring waits, and the en driver's tcq nfet now sits at vss, because with its drain on en the restart edge coupled tcq up to 2.47 V at ff_cold. The counter's stack nodes stay within 0.3 V of vss, where they fell to -0.52 V. The pfet stack nodes of the TSPC flops and of the NOR gates still rise up to 0.28 V above the supply, so node_high is missed at tt and ff_cold, where the 1.89 V supply leaves 60 mV and 130 of the 400 nodes pass 1.95 V (`doc/notes/node-voltage-range.md`, `node_high` in `signoff/pending`).
+The nodes bench saves every node of the IP in the whole deck, through the release of rst and five restart windows at band 7 and code 321, and with the fastest ring (band 0, code 1023) free-running, and judges the highest and lowest against the operating voltages of the kit's 1.8 V devices (VGS and VDS up to 1.95 V, and no junction forward-biased past 0.3 V). The retime flop's output (tcq) floats high while the ring waits, and the en driver's tcq nfet now sits at vss, because with its drain on en the restart edge coupled tcq up to 2.47 V at ff_cold. The counter's stack nodes stay within 0.3 V of vss, where they fell to -0.52 V (both figures from `signoff sim` of the nodes bench on the cells of commit 7b25d2a, schematic). The pfet stack nodes of the TSPC flops and of the NOR gates still rise up to 0.28 V above the supply, so node_high is missed at tt and ff_cold, where the 1.89 V supply leaves 60 mV and 130 of the 400 nodes pass 1.95 V (CI run of commit 8f1b423) (`doc/notes/node-voltage-range.md`, `node_high` in `signoff/pending`).
 
 The detector bench replays r as the ring gives it at the loop's band and code, drives en through the restart cell's start, hold and driver gates with the ring and the flag's replica on en, and holds en low for 350 ps before its edge, as the terminal count does at lock (`doc/notes/detector-bench-en-driver.md`). The detector's clock falls fast and its tail is precharged, so its threshold moves by only 0.1 to 0.3 ps between 350 and 700 ps of en low, where it moved by 10 ps at ss_hot before (`doc/notes/detector-precharge-en-low.md`). The clock buffer's first nfet (0.85 µm) and lighter always-on data units put the three corners within 2 ps of each other, where ff_cold lay 6 ps further on the waiting side and missed the project's window before (`doc/notes/detector-corner-spread.md`).
 

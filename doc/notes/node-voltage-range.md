@@ -49,7 +49,7 @@ The cells of commit 09baefe (CI run of commit 8f1b423, schematic, 400 nodes):
 | ss_hot | xcounter.xf0.x1, 1.895 V | 0 | xrestart.xdone.m2, -0.268 V |
 | ff_cold | xrestart.xrunin.m1, 2.174 V | 130 | xcounter.xs3.m3, -0.279 V |
 
-tcq now peaks at 1.98 V at ff_cold, with the rest of the restart cell's outputs, and node_low is met at every corner. node_high is met at ss_hot and missed at tt and ff_cold. At tt the nodes above 1.95 V are the pfet stack nodes listed above (the TSPC flops' x1, the tc gate, the NOR gates of the counter and the restart cell), 0.05 to 0.13 V over. At ff_cold the supply is 1.89 V, 60 mV below the level, and a gate output that its input's edge couples above the supply passes it as well. The 130 nodes there include outputs such as the counter's cb2 and the restart cell's phasefall, and the trim inputs, which the trim switches' gates lift to 2.01 V through the bench's 1 kΩ source. node_high stays in `signoff/pending`.
+tcq now peaks at 1.98 V at ff_cold (the bench's two decks run outside signoff on these cells, schematic), with the rest of the restart cell's outputs, and node_low is met at every corner. node_high is met at ss_hot and missed at tt and ff_cold. At tt the nodes above 1.95 V are the pfet stack nodes listed above (the TSPC flops' x1, the tc gate, the NOR gates of the counter and the restart cell), 0.05 to 0.13 V over. At ff_cold the supply is 1.89 V, 60 mV below the level, and a gate output that its input's edge couples above the supply passes it as well. The 130 nodes there include outputs such as the counter's cb2 and the restart cell's phasefall, and the trim inputs, which the trim switches' gates lift to 2.01 V through the bench's 1 kΩ source. node_high stays in `signoff/pending`.
 
 ## Other rows
 
