@@ -41,7 +41,13 @@ OFFSET_PS = 60.0
 # the late start ends once the window after its first early decision from 150 ns on has its code,
 # which is its turn. TRACK starts at 72 ns, once the logic has written its presets and released rst,
 # and the ring launches at the restart of 92 ns
-RUN_TIME = {"early": 0.89e-6, "late": 0.85e-6}
+RUN_TIME = {"early": 0.89e-6, "late": 0.85e-6, "carry": 1.0e-6}
+# Lock next to a coarse carry of the DAC. At tt the logic's own band search keeps band 8, where the
+# loop locks within a few codes of the carry at 736 (code 735 to 736 turns every fine switch and
+# bit 5). The carry start tracks down to it from 22 codes above the carry, at trim code 16, as the
+# start-up's code, aimed fast, also comes down to its lock, and reaches the carry by 0.6 us. It runs
+# at that corner alone
+CARRY_START = {"corner": "tt", "band": 8, "preset": 758}
 # Supply steps at lock, outside CI: from the held lock, the logic locks after 32 windows in TRACK,
 # about 0.75 us into the run, and the loop has 2 us to hold lock again
 SUPPLY_STEPS = {"down": -0.05, "up": 0.05}
@@ -708,11 +714,51 @@ def side_by_side(transistor, model, first_window, shift=1):
     return rows
 
 
+def carry_plan(corner):
+    """Band and preset of the carry start at corner, or None where it does not run."""
+    if corner != CARRY_START["corner"]:
+        return None
+    return CARRY_START["band"], CARRY_START["preset"]
+
+
+def carry_figures(figures, trace):
+    """The carry start's rows and held codes, from analyse's figures and trace of its run."""
+    codes = trace["code"][trace["first_held"]:]
+    if not codes:
+        raise ValueError("the carry start holds no window")
+    return {"carry_lock_error_ps": figures["lock_error_ps"], "carry_spur_dbc": figures["spur_dbc"],
+            "carry_f_out_mhz": figures["f_out_mhz"], "carry_code_low": min(codes), "carry_code_high": max(codes)}
+
+
 def run_loop(environment, point, ring, band):
-    """Held lock and plant, the transistor loop from both presets, and the model from the same presets."""
+    """Held lock and plant, the transistor loop from both presets, and the model from the same presets.
+
+    At the carry start's corner the loop also runs from the carry start,
+    beside the rest, and its held windows give the carry rows.
+    """
     folder = environment["dir"]
     link_logic(folder)
     began = time.time()
+    stop = threading.Event()
+    carry_pool = concurrent.futures.ThreadPoolExecutor(1)
+    carry_job = None
+    plan = carry_plan(environment["corner"])
+    if plan is not None:
+        carry_deck = folder / "loop_carry.sp"
+        carry_deck.write_text(loop_deck("carry", plan[1], plan[0], environment))
+        carry_job = carry_pool.submit(run_ngspice, carry_deck, folder / "loop_carry.log", stop)
+    try:
+        return loop_figures(environment, ring, band, began, stop, carry_job)
+    except BaseException:
+        stop.set()
+        raise
+    finally:
+        carry_pool.shutdown(wait=True)
+
+
+def loop_figures(environment, ring, band, began, stop, carry_job):
+    """run_loop's probe, staircase and starts, and the carry start's figures once carry_job ends."""
+    folder = environment["dir"]
 
     # Find the held lock from a probe held early of it, and set the presets 60 ps either side
     lock, kicks, _ = probe_lock(environment, band, ring)
@@ -727,7 +773,6 @@ def run_loop(environment, point, ring, band):
     for start, preset in presets.items():
         decks[start] = folder / f"loop_{start}.sp"
         decks[start].write_text(loop_deck(start, preset, band, environment))
-    stop = threading.Event()
     with concurrent.futures.ThreadPoolExecutor(3) as pool:
         deck_job = pool.submit(whole_deck_windows, environment, band, ring, lock)
         jobs = {start: pool.submit(run_ngspice, deck, folder / f"loop_{start}.log", stop)
@@ -775,13 +820,25 @@ def run_loop(environment, point, ring, band):
     figures.update({f"updates_{start}": count for start, count in transistor.items()})
     figures.update({f"model_updates_{start}": count for start, count in model_counts.items()})
     figures["agreement_pct"] = logic_model.agreement_pct(transistor, model_counts)
+    carry_trace = None
+    if carry_job is not None:
+        carry_job.result()
+        carry_figures_read, carry_trace = analyse(
+            common.read_whole(folder / "loop_carry.txt", environment["vdd"], gated=True), environment["vdd"])
+        figures.update(carry_figures(carry_figures_read, carry_trace))
+        log(f"carry start in band {CARRY_START['band']} from code {CARRY_START['preset']}, after "
+            f"{time.time() - began:.0f} s (window:code error ps): " +
+            ", ".join(f"{window}:{code} {error:.1f}" for window, code, error in
+                      zip(carry_trace["window"], carry_trace["code"], carry_trace["error_ps"])) +
+            f"; held from window {carry_trace['first_held']}")
     summary = {"corner": environment["corner"], "band": band, "probe_code": lock, "model_code": code, "step_ps": step_ps,
                "presets": presets, "plant": {"threshold_ps": deck["threshold"] * 1e12, "overrun_ps": deck["overrun"] * 1e12,
                                              "kicks_ps": [kick * 1e12 for kick in kicks],
                                              "gate": [list(column) for column in deck["gate"]]},
                "ring": {"codes": ring.codes.tolist(), "frequencies": ring_frequencies(ring, band)},
                "staircase": deck["table"], "figures": figures,
-               "traces": {start: trace for start, (_, trace) in results.items()}, "side_by_side": compared}
+               "traces": {start: trace for start, (_, trace) in results.items()}, "side_by_side": compared,
+               "carry": None if carry_trace is None else {**CARRY_START, "trace": carry_trace}}
     (folder / "loop.json").write_text(json.dumps(summary, indent=1))
     return figures
 

@@ -589,3 +589,40 @@ def test_with_band_adds_a_tuned_band_and_keeps_the_rest(monkeypatch):
     assert merged.frequency(3, 100) == pytest.approx(1100e6)
     assert merged.frequency(4, 200) == pytest.approx(1100e6)
     assert bench.with_band({}, {}, ring, 4) is ring
+
+
+# Carry start
+
+def test_carry_start_runs_at_the_typical_corner_alone():
+    assert bench.carry_plan("tt") == (8, 758)
+    assert bench.carry_plan("ss_hot") is None and bench.carry_plan("ff_cold") is None
+    # The preset lies above the coarse carry at 736, within the loop's start
+    band, preset = bench.carry_plan("tt")
+    assert 736 < preset < 736 + 32
+
+
+def test_carry_deck_tracks_from_its_preset_in_its_band():
+    environment = {"vdd": 1.8, "header": "h.spice", "netlist": "n.spice"}
+    deck = bench.loop_deck("carry", 758, 8, environment)
+    assert "mode=2 dac_preset=758 band_preset=8 trim_preset=16" in deck
+    assert any(line.startswith("tran ") and " 1e-06 " in line for line in deck.splitlines())
+    assert "wrdata loop_carry.txt" in deck and "stop when" not in deck
+
+
+def test_carry_figures_take_the_held_windows():
+    trace = {"code": [744, 743, 742, 736, 735, 736, 735, 736], "first_held": 4}
+    figures = bench.carry_figures({"lock_error_ps": 49.2, "spur_dbc": -24.1, "f_out_mhz": 1000.0}, trace)
+    assert figures["carry_lock_error_ps"] == 49.2 and figures["carry_spur_dbc"] == -24.1
+    assert (figures["carry_code_low"], figures["carry_code_high"]) == (735, 736)
+    # Unequal codes in the other order give the same bounds
+    trace["code"] = [744, 743, 742, 736, 736, 735, 736, 735]
+    assert (bench.carry_figures({"lock_error_ps": 1.0, "spur_dbc": -30.0, "f_out_mhz": 1000.0}, trace)
+            ["carry_code_low"]) == 735
+
+
+def test_carry_figures_fail_without_held_windows_or_figures():
+    with pytest.raises(ValueError):
+        bench.carry_figures({"lock_error_ps": 1.0, "spur_dbc": -30.0, "f_out_mhz": 1000.0},
+                            {"code": [744, 743], "first_held": 2})
+    with pytest.raises(KeyError):
+        bench.carry_figures({"lock_error_ps": 1.0}, {"code": [744, 743], "first_held": 0})
