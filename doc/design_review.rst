@@ -256,3 +256,8 @@ Findings after the landings
      - medium
      - tcq's nfet at vss; counter stacks reordered or given capacitance.
      - ``node_high`` (pending); ``node_low``
+   * - L3
+     - At tt the loop in band 8 stayed on the coarse carry at 736, its windows ending -12 and +24 ps in turn, because a move across a carry moved the window's end by up to 86 ps.
+     - medium
+     - Dummies on ictl, 0.5 µm switches, the same padded drivers for every bit.
+     - ``carry_lock``; ``carry_spur``

@@ -98,8 +98,9 @@ class Plant:
     the mid-window reference edge, so window() takes the codes in force at
     the window's end, and the first half of the window runs at those of the
     previous call: 1 / f is the mean of the two periods. A move across a
-    coarse carry of the DAC turns every fine switch, whose gate charge
-    kicks ictl for a few cycles, so such a window runs kicks[0] longer
+    coarse carry of the DAC turns every fine switch and at least one unit
+    group at once, and what their gates and cascode drains leave on ictl
+    moves the ring for a few cycles, so such a window runs kicks[0] longer
     after a move down and kicks[1] after a move up. A window whose error passes
     overrun (the restart edge finds en still high) is an overrun: the
     detector is not clocked, so early keeps its last value, and the logic

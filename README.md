@@ -101,7 +101,7 @@ Each block is one SPICE subcircuit under `cells/`, and `cells/pll.spice` connect
 | Block | Ports | Function |
 |---|---|---|
 | iref | vdd vss enb ibias | Resistor-defined 20 µA reference with start-up, mixed resistor types |
-| dac | vdd vss enb ibias dac9..dac0 ictl | Starving current I0 + code·Ilsb, fine bits by current division from a coarse unit cell, bias filtered below 1 MHz |
+| dac | vdd vss enb ibias dac9..dac0 ictl | Starving current I0 + code·Ilsb, fine bits by current division from a coarse unit cell, bias filtered below 1 MHz, the same padded drivers on every bit and dummies on ictl so that a coarse carry moves the ring by about one code step at most |
 | ring | vdd vss ictl en band4..band0 g r | NAND restart gate symmetric in its inputs, two inverters, all starved on both rails, binary MIM band bank whose switched plates are held at vss while off |
 | detector | vdd vss r en cal trim4..trim0 early | StrongARM sense amplifier and latch with its own clock buffer, gate-replica data input, trim and calibration inputs |
 | restart | vdd vss ref tc freerun cal g r en overrun phase rst | Reference divide-by-two, set-dominant restart request, tc retimed on r falling, overrun, cal and freerun modes, known state under rst |
@@ -122,7 +122,7 @@ Device sizes are set from the gm/ID and delay tables that `make tables` builds f
 | nodes | every block, with `cells/pll.spice` | Highest and lowest voltage of every node of the IP through the release of rst, restart windows and the fastest ring free-running, nodes beyond 1.95 V and -0.3 V |
 | detector | detector, ring, dac, iref, restart | Decision threshold with en from the restart cell's hold gate and en driver and the ring gate on en, trim range and step, decision delay |
 | model | every block | The model's parameters from block runs at its corner, relock time down and up and after the logic's own band search, random jitter estimate, the whole deck's detector threshold and the overrun flag's margin over it |
-| loop | every block, with `cells/pll.spice` and the logic | The model bench's runs, then the whole transistor deck from two presets: lock error, output frequency, retime margin, restart spur, power, updates to recover and their agreement with the model |
+| loop | every block, with `cells/pll.spice` and the logic | The model bench's runs, then the whole transistor deck from two presets: lock error, output frequency, retime margin, restart spur, power, updates to recover and their agreement with the model; at tt also the carry start, in band 8 from code 758, with its lock error and spur |
 | logic | none (no corner) | Failed checks of the cocotb bench around the model plant, unknown outputs after reset |
 
 Each bench is a Python command under `benches/` that writes plain ngspice decks, and `signoff/pll.toml` runs it at the corners tt, ss_hot and ff_cold. The benches share their deck, run and report helpers through `benches/common.py`. The model is `model/plant.py` (the window-by-window plant), `model/loop.py` (the logic's gears and lock detection) and `model/noise.py` (phase noise from the impulse sensitivity and device noise), and the measurement code is `model/measure.py`, `model/windows.py` (restart edges, held windows, the detector and overrun thresholds and the carry c(x)), `model/halt.py` and `model/tuning.py`, all tested under `tests/`. `studies/track_gear.py` runs the model's TRACK gear from early and late presets and at lock, for the figures of `doc/notes/track-gear.md`. Design notes, including every failure met and its fix, are in `doc/notes/`, and the reviews are in `doc/design_review.rst`.

@@ -8,7 +8,7 @@ The restart error x of a window is the time at which r reaches the restart gate 
 
     x(k+1) = max(0, x(k)) + c(x(k)) + M · T(band, code) + L − 20 ns + j(k)
 
-where T is the free-running ring period, L how much longer a restarted window that waited long runs than M free-running periods (the gate's start delay and the long first cycle, 92 ps at tt), j the window-end jitter (a seeded normal) and c the carry. The logic moves the code at the mid-window reference edge, so the first half of a window runs at the previous code and T is the mean of the two periods. With L in the plant, the model's codes are the deck's own. A window whose code moves across a coarse carry of the DAC (a multiple of 32) runs longer by a kick, one for a move down and one for a move up, because every fine switch turns at once and its gate charge moves ictl for a few cycles.
+where T is the free-running ring period, L how much longer a restarted window that waited long runs than M free-running periods (the gate's start delay and the long first cycle, 92 ps at tt), j the window-end jitter (a seeded normal) and c the carry. The logic moves the code at the mid-window reference edge, so the first half of a window runs at the previous code and T is the mean of the two periods. With L in the plant, the model's codes are the deck's own. A window whose code moves across a coarse carry of the DAC (a multiple of 32) runs longer by a kick, one for a move down and one for a move up, because every fine switch and at least one unit group turn at once, and what their gates and cascode drains leave on ictl moves the ring for a few cycles (`doc/notes/dac-carry-kick.md`).
 
 The carry c(x) is how much later a window ends after one that ended at error x than after one that waited long, beyond max(0, x). It is read end to end from held windows, so it holds the gate's slower start when r and en arrive close together, the longer first cycle after a halt of -x (Ring: memory of the halt before a window), and the shorter window after a late one, which ends about a third of the lateness sooner at tt. It is held at its early end and extended along its last slope past its late end. Without a table c is zero, which is the plant of the design review.
 
