@@ -44,3 +44,9 @@ The carries at 736, 128 and 448 lie next to the loop's lock codes in band 8 at t
 ## Results
 
 The carry start on the taken cells (run alone as above) comes down to the carry and dithers over codes 735 to 737, every held window 5.4 to 14.3 ps early, as a lock away from a carry does. Its held windows give 14.3 ps and -26.9 dBc (carry_lock and carry_spur). At tt the ring bench (`signoff sim`) read the DAC step at every coarse carry and band end at 2.51 to 5.35 ps, against 2.52 to 5.32 ps before.
+
+In the CI run of commit 9c1680e (`.ci/run` on a clean clone, schematic) the carry start read 14.15 ps and -26.89 dBc, its held windows dithering over codes 735 to 737, 5.4 to 14.2 ps early. The model bench's probe read the kicks at the carry above its code as 4.3 and -1.6 ps at tt (352), 2.4 and 0.0 ps at ss_hot (160) and 2.9 and -2.1 ps at ff_cold (480), where the loop bench on commit 7175b33 read 32.3 and -23.8, 37.7 and -24.3, and 28.1 and -19.8 ps. Every row met before was met again at every corner: the lock error 13.3, 15.7 and 15.0 ps, the DAC step 2.35 to 5.65 ps, relock 1.14 to 1.18 µs, relock_up 1.24 to 1.34 µs, deck_threshold -7.93, -16.56 and -11.07 ps and node_low -0.253, -0.266 and -0.293 V. The spur read -25.70, -24.03 and -24.78 dBc at tt, ss_hot and ff_cold, against -26.00, -24.21 and -24.64 dBc in the CI run of commit 8f1b423, so it stays missed at ss_hot and ff_cold.
+
+## Cost
+
+The drivers, pads and dummies add 89 devices to the DAC. Side by side on one machine, the band order deck, which holds only the ring, the DAC and the reference, took 82.1 CPU-s against 54.8 before, and a 40 ns free-running whole deck 109.0 against 100.3 CPU-s, with the same time points. The carry start took 39.5 CPU-minutes of the CI run (`ci-budget` in `signoff/pending`).
