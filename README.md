@@ -56,7 +56,7 @@ The nodes bench saves every node of the IP in the whole deck, through the releas
 
 The detector bench replays r as the ring gives it at the loop's band and code, drives en through the restart cell's start, hold and driver gates with the ring and the flag's replica on en, and holds en low for 350 ps before its edge, as the terminal count does at lock (`doc/notes/detector-bench-en-driver.md`). The detector's clock falls fast and its tail is precharged, so its threshold moves by only 0.1 to 0.3 ps between 350 and 700 ps of en low, where it moved by 10 ps at ss_hot before (`doc/notes/detector-precharge-en-low.md`). The clock buffer's first nfet (0.85 µm) and lighter always-on data units put the three corners within 2 ps of each other, where ff_cold lay 6 ps further on the waiting side and missed the project's window before (`doc/notes/detector-corner-spread.md`).
 
-Jitter and relock come from the model (`benches/model.py`), whose parameters are simulated by the same bench at its corner: the ring's tuning in the whole transistor deck, the detector and overrun thresholds and the carry c(x) from a staircase of held codes in the whole deck, and the window-end jitter from the impulse sensitivity of the ring's nodes and the device noise at 32 bias points across the cycle. Random jitter is therefore an estimate from simulated sensitivities and device noise, not a noisy transient (`doc/notes/jitter-estimate.md`, `doc/plots/phase_noise.png`, drawn from the ring with floating band plates). The staircase holds each code for a whole window, drops the first two windows after the ring's launch (design review item F10, `doc/notes/held-plant.md`), and steps one code a window near the detector's threshold. A window whose code crosses a coarse carry of the DAC still runs a little longer or shorter than its code gives, so the plant leaves such windows out of c(x) and adds the kick that the probe run reads (4.3 and -1.6 ps at the carry at 352 at tt, 2.4 and 0.0 ps at 160 at ss_hot and 2.9 and -2.1 ps at 480 at ff_cold, after a move down and up, where the same probe read 32.3 and -23.8, 37.7 and -24.3, and 28.1 and -19.8 ps before the DAC's mend). Before the DAC had the same padded drivers on every bit, dummies on ictl and 0.5 µm switches, a move across the carry at 736 at tt ran 26.6 ps long going down and 17.4 ps short going up, and one across 512 85.6 and 36.5 ps long (free-running whole decks, `doc/notes/dac-carry-kick.md`). Every whole deck steps finely through the restart gate (breakpoints every 4 ps from 0.2 to 0.66 ns after each restart's reference edge), because at 50 steps a cycle the detector's decision did not follow the deck's own restart error (`doc/notes/whole-deck-gate-step.md`). The whole deck's detector then flips with the ring waiting 9.3, 13.4 and 12.8 ps at the gate at tt, ss_hot and ff_cold (trim code 16, the midpoint between the stairs that read early and late, which lie 4 to 6 ps apart), within 2.0, 0.2 and 0.0 ps of the detector bench, and the overrun flag sets 238, 133 and 326 ps beyond that (deck_threshold and flag_margin, with the plant decks stepped as the loop deck). The flag now sets where the restart reloads the counter, that is where the window's terminal count is retimed after the restart edge, sooner than where the detector's precharge ran short (342, 220 and 393 ps before). At the slow cold crossing (ss, 1.71 V, -40 °C, high R and C) a held staircase of the cells of commit 2e5da83, with the fine steps, reads early down to -17.0 ps and late from -4.9 ps, and the flag sets at least 186 ps beyond the threshold (run outside signoff with the model bench's deck functions). `make flag-crossing` runs the bench's own staircase there, whose probe misplaces the held lock (`doc/notes/restart-en-edge.md`).
+Jitter and relock come from the model (`benches/model.py`), whose parameters are simulated by the same bench at its corner: the ring's tuning in the whole transistor deck, the detector and overrun thresholds and the carry c(x) from a staircase of held codes in the whole deck, and the window-end jitter from the impulse sensitivity of the ring's nodes and the device noise at 32 bias points across the cycle. Random jitter is therefore an estimate from simulated sensitivities and device noise, not a noisy transient (`doc/notes/jitter-estimate.md`, `doc/plots/phase_noise.png`, drawn from the ring with floating band plates). The staircase holds each code for a whole window, drops the first two windows after the ring's launch (design review item F10, `doc/notes/held-plant.md`), and steps one code a window near the detector's threshold. A window whose code crosses a coarse carry of the DAC still runs a little longer or shorter than its code gives, so the plant leaves such windows out of c(x) and adds the kick that the probe run reads (4.3 and -1.6 ps at the carry at 352 at tt, 2.4 and 0.0 ps at 160 at ss_hot and 2.9 and -2.1 ps at 480 at ff_cold, after a move down and up, where the same probe read 32.3 and -23.8, 37.7 and -24.3, and 28.1 and -19.8 ps before the DAC's mend, loop bench on commit 7175b33, schematic). Before the DAC had the same padded drivers on every bit, dummies on ictl and 0.5 µm switches, a move across the carry at 736 at tt ran 26.6 ps long going down and 17.4 ps short going up, and one across 512 85.6 and 36.5 ps long (free-running whole decks, schematic, `doc/notes/dac-carry-kick.md`). Every whole deck steps finely through the restart gate (breakpoints every 4 ps from 0.2 to 0.66 ns after each restart's reference edge), because at 50 steps a cycle the detector's decision did not follow the deck's own restart error (`doc/notes/whole-deck-gate-step.md`). The whole deck's detector then flips with the ring waiting 9.3, 13.4 and 12.8 ps at the gate at tt, ss_hot and ff_cold (trim code 16, the midpoint between the stairs that read early and late, which lie 4 to 6 ps apart), within 2.0, 0.2 and 0.0 ps of the detector bench, and the overrun flag sets 238, 133 and 326 ps beyond that (deck_threshold and flag_margin, with the plant decks stepped as the loop deck). The flag now sets where the restart reloads the counter, that is where the window's terminal count is retimed after the restart edge, sooner than where the detector's precharge ran short (342, 220 and 393 ps before). At the slow cold crossing (ss, 1.71 V, -40 °C, high R and C) a held staircase of the cells of commit 2e5da83, with the fine steps, reads early down to -17.0 ps and late from -4.9 ps, and the flag sets at least 186 ps beyond the threshold (run outside signoff with the model bench's deck functions). `make flag-crossing` runs the bench's own staircase there, whose probe misplaces the held lock (`doc/notes/restart-en-edge.md`).
 
 A window's length also depends on the halt before it. With the code held and restart edges delayed, the first cycle after a halt grows by up to 33 ps at tt and 65 ps at ss_hot, and every window's first cycle runs 20 ps (tt) and 37 ps (ss_hot) longer than the others (`make halt`, schematic, cells of commit 24d754c, `doc/notes/ring-halt-memory.md`). The model carries the effect through c(x), which is read end to end from the held windows.
 
@@ -77,7 +77,7 @@ The transistor loop (loop bench, every block as transistors with the whole pll_c
 
 Every held window holds 20 cycles. The model is compared with the transistors window by window from the same state, the deck's error and code after the launch window, and in the deck's own codes, because the plant holds the held windows' own length over the free-running tuning (`doc/notes/loop-agreement-late-start.md`). The transistors needed 8 and 15 updates from the early and late presets at tt against the model's 10 and 15, 8 and 12 at ss_hot against 10 and 12, and 9 and 15 at ff_cold against 10 and 14. The TRACK gear starts at the ninth early decision, so the early counts are short and one window is 10 to 12.5 % of them, and tt and ss_hot meet the row at exactly its limit. The probe, the staircase and the free-running tuning from which the model reads its plant now drive the code bits through the logic's output bridges, because any XSPICE instance makes ngspice take a third more time points throughout a run, and before this the loop deck's ring ran 0.4 to 0.5 ps a cycle faster than the staircase's at the same code (design review item F15, `doc/notes/plant-deck-stepping.md`). The model bench checks it at every corner with the loop deck holding the probe's code, whose windows 3 to 5 end within 1.0 ps of the probe's (deck_match).
 
-The held windows of the early start all come early, -6.8 to -13.3 ps at tt, -6.9 to -15.7 ps at ss_hot and -5.7 to -15.0 ps at ff_cold, and the code dithers over 3, 4 and 4 codes (`doc/plots/lock_transient.png`), not by one or two codes, because each decision moves the code only at the next mid-window edge. Each window is relaunched by en, and the relaunch costs more output phase than the wait itself, so the output's phase steps at every restart and the spur misses its limit at ss_hot (-24.0 dBc) and ff_cold (-24.8 dBc) (design review items F7 and F11, `doc/notes/loop-spur-waiting-lock.md`). With the en driver's tcq nfet at vss the spur moved by +0.2, -0.3 and +0.4 dB at tt, ss_hot and ff_cold, where ff_cold met the limit by 0.02 dB before (`doc/notes/node-voltage-range.md`). The carry start comes down to the carry at 736 and dithers over codes 735 to 737 with every held window 5.4 to 14.2 ps early. Before the DAC's mend it stayed on the carry, its windows ending -11.8 and +24.0 ps in turn, and read 24.3 ps and -29.8 dBc, within both limits (the carry start run alone with the bench's deck functions, `doc/notes/dac-carry-kick.md`). The restart gate's en pfet is 1 µm with a 7 µm off dummy, which cut a relaunch's cost at 12 ps early from 63.3 to 49.0 ps in held staircases at tt.
+The held windows of the early start all come early, -6.8 to -13.3 ps at tt, -6.9 to -15.7 ps at ss_hot and -5.7 to -15.0 ps at ff_cold, and the code dithers over 3, 4 and 4 codes (`doc/plots/lock_transient.png`), not by one or two codes, because each decision moves the code only at the next mid-window edge. Each window is relaunched by en, and the relaunch costs more output phase than the wait itself, so the output's phase steps at every restart and the spur misses its limit at ss_hot (-24.0 dBc) and ff_cold (-24.8 dBc) (design review items F7 and F11, `doc/notes/loop-spur-waiting-lock.md`). With the en driver's tcq nfet at vss the spur moved by +0.2, -0.3 and +0.4 dB at tt, ss_hot and ff_cold, where ff_cold met the limit by 0.02 dB before (`doc/notes/node-voltage-range.md`). The carry start comes down to the carry at 736 and dithers over codes 735 to 737 with every held window 5.4 to 14.2 ps early. Before the DAC's mend it stayed on the carry, its windows ending -11.8 and +24.0 ps in turn, and read 24.3 ps and -29.8 dBc, within both limits (the carry start run alone with the bench's deck functions, schematic, `doc/notes/dac-carry-kick.md`). The restart gate's en pfet is 1 µm with a 7 µm off dummy, which cut a relaunch's cost at 12 ps early from 63.3 to 49.0 ps in held staircases at tt.
 
 `.ci/run` on a clean clone of commit 9c1680e exited 0 with SIGNOFF OPEN, 36 of 45 spec items and 2 of 2 faults passed and 676 tests passed, in 4646 s and 587.0 CPU-minutes (34817 s user and 401 s system under `/usr/bin/time`), over both the 40 minutes and the 200 CPU-minutes (`ci-budget` in `signoff/pending`). The loop and model benches took together 154.0, 104.0 and 138.2 CPU-minutes at tt, ss_hot and ff_cold (the carry start 39.5 of them at tt), the divider 13.8 to 18.2, the ring 11.8 to 13.0, the start-up 9.2 to 10.3, the detector 8.6 to 9.5, the nodes bench 6.7 to 10.0 and the band order bench 1.5 to 1.7. This machine ran the band order bench at tt alone in 48 s on the cells of commit bda065f before the run and its deck in 54.8 CPU-s after it, where the CI run of commit 8f1b423 took 30 to 36 CPU-s a corner on another machine, so most of the growth over that run's 219.2 CPU-minutes is this machine's pace. Side by side on this machine the DAC's drivers, pads and dummies cost 50 % more CPU in the band order deck, which holds only the ring, the DAC and the reference (82.1 against 54.8 CPU-s), and 9 % more in a free-running whole deck (109.0 against 100.3 CPU-s). A deck that both the loop and the model bench run at a corner (the ring's sweeps and free-running tuning, the probe and the staircase) is simulated once in a signoff run and copied into the other bench's folder, keyed by the deck's text and the contents of the header and cells it includes (`benches/common.py`, `tests/test_shared_runs.py`). The loop bench alone at tt (`signoff sim`) took 1.14 times the CPU of commit 4aa586f's side by side on the cells of commit 6691255, not the 0.6 times aimed at, because the plant's decks step as the loop deck does (`doc/notes/ci-run-time.md`). The staircase's late stairs are two codes apart past the first 52.8 ps below the lock, the late start ends 25 ns after its first early decision, and a staircase that meets no overrun within its 33 windows prints the flag's margin as a lower bound with flag_beyond = 1 instead of stopping the bench (`doc/notes/staircase-flag-bound.md`).
 
